@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# Detector and pump bench
+import pathlib
+import resource
+import string
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from skirl import pump, spice, waveform
+
+HERE = pathlib.Path(__file__).resolve().parent
+SEEDS = range(1, 17)
+
+# Lock runs: trim 8 (17.6 uA at typical), VCTRL at mid-window, the feedback
+# delayed by each offset for a block of reference cycles, the first cycles of
+# every block left to settle.
+TRIM = 8
+MID_WINDOW = 0.665
+REFERENCE_HZ = 250e6
+OFFSETS = (-20e-12, 0.0, 20e-12)
+CYCLE_OFFSETS = (0.0, -20e-12, 0.0, 20e-12)
+CYCLE_MEASURED = (False, True, True, True)
+FIRST_EDGE = 1.5e-9
+RESET_RELEASE = 1e-9
+EDGE = 25e-12
+LEAD = 1e-9
+LOCK_STEP = 50e-12
+TICK = 4e-12
+RISE_WINDOW = (-40e-12, 320e-12)
+FALL_WINDOW = (-40e-12, 150e-12)
+C1 = 70e-12
+C2 = 1e-12
+
+# Oscillator gain run: band 0, the fastest and so the highest gain, at two
+# control levels around mid-window.
+GAIN_LEVELS = (0.635, 0.695)
+GAIN_HOLD = 3e-9
+GAIN_MEASURE = 1.2e-9
+GAIN_STEP = 2e-12
+
+
+def fill(template, **values):
+    return string.Template((HERE / template).read_text()).substitute(**values)
+
+
+def clock(edges, vdd):
+    """PWL points of a clock whose rising edges are given, high for half a period."""
+    half = 0.5 / REFERENCE_HZ
+    points = ["0 0"]
+    for edge in edges:
+        points.append("%.6g 0 %.6g %.6g" % (edge, edge + EDGE, vdd))
+        points.append("%.6g %.6g %.6g 0" % (edge + half, vdd, edge + half + EDGE))
+    return " ".join(points)
+
+
+def ring_run(settings):
+    """Oscillator gain against VREG and the ring's mean load on the regulator."""
+    vdd = settings["vdd"]
+    library = pathlib.Path(settings["netlist"]).read_text().lower()
+    missing = [c for c in ("ring_stage", "phase_buffer", "regulator", "bias")
+               if ".subckt %s " % c not in library]
+    if missing:
+        raise spice.SimulationError("cells missing from the netlist: %s" % ", ".join(missing))
+    points, holds, now = [], [], 0.0
+    for k, level in enumerate(GAIN_LEVELS):
+        points.append("%.6g %.6g" % (now + (0.1e-9 if k else 0.0), level * vdd))
+        now += GAIN_HOLD
+        holds.append((now - GAIN_MEASURE, now))
+        points.append("%.6g %.6g" % (now, level * vdd))
+    name = "pump_ring"
+    deck = fill("pump_ring.sp", preamble=spice.preamble(settings).rstrip(),
+                ring=spice.include("ring").rstrip(), control=" ".join(points),
+                vstart="%.6g" % (GAIN_LEVELS[0] * vdd), step="%.3g" % GAIN_STEP,
+                tstop="%.6g" % now, data=name + ".dat")
+    spice.run(deck, name, settings["dir"])
+    table = spice.read_table(settings["dir"] / (name + ".dat"), stop=now)
+    t = table["time"]
+    frequencies, vregs, currents = [], [], []
+    for start, stop in holds:
+        window = (t >= start) & (t <= stop)
+        vreg = float(np.mean(table["v(vreg)"][window]))
+        edges = waveform.crossings(t, table["v(ph0)"], vreg / 2, "rise")
+        edges = edges[(edges >= start) & (edges <= stop)]
+        frequencies.append(float((edges.size - 1) / (edges[-1] - edges[0])))
+        vregs.append(vreg)
+        currents.append(-waveform.average_power(t, table["i(vring_probe)"], 1.0, start, stop))
+    kvco = pump.gain(frequencies, vregs)
+    ohms = float(np.mean(vregs) / np.mean(currents))
+    if not ohms > 0:
+        raise waveform.MeasurementError("ring draws no current from VREG")
+    print("ring at %.3f and %.3f GHz, VREG %.1f and %.1f mV, Kvco %.2f GHz/V, load %.0f ohm"
+          % (frequencies[0] / 1e9, frequencies[1] / 1e9, vregs[0] * 1e3, vregs[1] * 1e3,
+             kvco / 1e9, ohms), flush=True)
+    return kvco, ohms
+
+
+def schedule():
+    """Reference edges, the feedback delay of each cycle and whether it is measured."""
+    period = 1 / REFERENCE_HZ
+    edges = FIRST_EDGE + period * np.arange(len(CYCLE_OFFSETS))
+    return edges, np.array(CYCLE_OFFSETS), np.array(CYCLE_MEASURED)
+
+
+def ticks(edges):
+    """PWL points of a breakpoint train around the reset release and every clock edge."""
+    half = 0.5 / REFERENCE_HZ
+    windows = [(RESET_RELEASE, FALL_WINDOW)]
+    for edge in edges:
+        windows += [(edge, RISE_WINDOW), (edge + half, FALL_WINDOW)]
+    points, level = ["0 0"], 0.0
+    for centre, (before, after) in windows:
+        for time in np.arange(centre + before, centre + after, TICK):
+            level = 1e-6 - level
+            points.append("%.6g %g" % (time, level))
+    return " ".join(points)
+
+
+def lock_run(settings, netlist, seed, ohms):
+    """Net charge per cycle and VREG ripple at each offset for one draw."""
+    vdd = settings["vdd"]
+    period = 1 / REFERENCE_HZ
+    edges, delays, measured = schedule()
+    tstop = edges[-1] + period - LEAD + 0.1e-9
+    name = "pump_lock%d" % seed
+    preamble = ".include %s\n.include %s" % (settings["header"], netlist)
+    deck = fill("pump_lock.sp", preamble=preamble, ref=clock(edges, vdd),
+                fdiv=clock(edges + delays, vdd),
+                reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
+                ticks=ticks(edges), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
+                step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
+    spice.run(deck, name, settings["dir"])
+    table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
+    t = table["time"]
+    charges = pump.cycle_charges(t, table["v(vctrl)"], table["v(vc1)"], edges, LEAD, period,
+                                 C1 * settings["cspread"], C2 * settings["cspread"])
+    mean_charges, tones = [], []
+    for offset in OFFSETS:
+        chosen = measured & (delays == offset)
+        mean_charges.append(float(np.mean(charges[chosen])))
+        start = edges[chosen][0] - LEAD
+        tones.append(pump.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
+    widths = pump.pulse_widths(t, table["v(up)"], vdd / 2)
+    return mean_charges, tones, widths
+
+
+def main():
+    settings = spice.corner()
+    folder = settings["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
+                                              settings["temp"]), flush=True)
+    kvco, ohms = ring_run(settings)
+
+    nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
+    library = pathlib.Path(settings["netlist"]).read_text()
+    for seed in SEEDS:
+        netlist = folder / ("netlist_seed%d.sp" % seed)
+        netlist.write_text(spice.mismatch(library, seed))
+        charges, tones, widths = lock_run(settings, netlist, seed, ohms)
+        offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.5 * nominal, 1.5 * nominal))
+        ripple = abs(pump.interpolate(OFFSETS, tones, offset))
+        spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
+        print("seed %d: zero charge at %+.2f ps, slope %.2f uA, up pulse %.1f ps, VREG ripple %.3g V"
+              % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
+        print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
+        print("ref_spur_dbc = %.2f" % spur, flush=True)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.MeasurementError, OSError) as error:
+        print("pump bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

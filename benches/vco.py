@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+# Oscillator bench
+import csv
+import pathlib
+import resource
+import string
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from skirl import oscillator, spice, waveform
+
+HERE = pathlib.Path(__file__).resolve().parent
+BANDS = range(8)
+
+# Control levels as fractions of vdd: window bottom, the Kvco pair around
+# mid-window and window top.  Band 0 ends on a level above the window, so
+# VREG sits on its clamp there.
+LEVELS = [0.54, 0.635, 0.695, 0.792]
+CLAMP_LEVEL = 0.9
+KVCO_PAIR = (1, 2)
+FIRST_HOLD = 4.0e-9
+HOLD = 4.0e-9
+RAMP = 0.1e-9
+MEASURE = 1.2e-9
+STEP = 2e-12
+
+# Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
+# whole cycles in one 50 ns window, at mid-window in band 0.
+RIPPLE_BAND = 0
+RIPPLE_LEVEL = 0.665
+RIPPLE_HZ = 20e6
+RIPPLE_AMPLITUDE = 5e-3
+TONES_HZ = [40e6, 100e6, 200e6, 300e6, 400e6, 600e6, 800e6]
+TONE_AMPLITUDE = 1e-3
+SETTLE = 4e-9
+WINDOW = 50e-9
+
+# The ripple run measures no ring frequency, so it takes a coarser step.
+RIPPLE_STEP = 5e-12
+
+
+def taps_stand_in():
+    """Ladder taps from vdd, used while the bias block is not in the library."""
+    return "\n".join([
+        "Rtap_top vdd vtap7 {20.8k*rspread}",
+        "Rtap_upper vtap7 vtap {10.8k*rspread}",
+        "Rtap_lower vtap 0 {68.4k*rspread}",
+    ])
+
+
+def taps_bias():
+    """Bias block with tap 4 selected, precharge off and its pump output loaded."""
+    return "\n".join([
+        "Vregcode2 regcode2_src 0 {vdd}",
+        "Rregcode2 regcode2_src regcode2 1k",
+        "Rregcode1 regcode1 0 1k",
+        "Rregcode0 regcode0 0 1k",
+        "Rprecharge precharge 0 1k",
+        "Cvc1 vc1 0 {70p*cspread}",
+        "Riref iref 0 {100k*rspread}",
+        "Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias",
+    ])
+
+
+def staircase(vdd, band):
+    """Control levels, PWL points, the (start, stop) of every hold and the stop time."""
+    levels = LEVELS + ([CLAMP_LEVEL] if band == 0 else [])
+    points = [(0.0, levels[0] * vdd)]
+    holds = []
+    now = 0.0
+    for k, level in enumerate(levels):
+        if k:
+            now += RAMP
+            points.append((now, level * vdd))
+        hold = FIRST_HOLD if k == 0 else HOLD
+        holds.append((now, now + hold))
+        now += hold
+        points.append((now, level * vdd))
+    return levels, points, holds, now
+
+
+def deck(settings, name, band, taps, vdd_source, vctrl_source, start, tstop, step=STEP):
+    vdd = settings["vdd"]
+    template = string.Template((HERE / "vco_ring.sp").read_text())
+    return template.substitute(
+        preamble=spice.preamble(settings).rstrip(),
+        ring=spice.include("ring").rstrip(),
+        vdd_source=vdd_source,
+        vctrl_source=vctrl_source,
+        band0="%.6g" % (vdd * (band & 1)),
+        band1="%.6g" % (vdd * (band >> 1 & 1)),
+        band2="%.6g" % (vdd * (band >> 2 & 1)),
+        taps=taps,
+        vreg_start="%.6g" % start,
+        gate_start="%.6g" % (vdd - 0.25),
+        step="%.3g" % step,
+        tstop="%.6g" % tstop,
+        data=name + ".dat",
+    )
+
+
+def mean_current(t, current, start, stop):
+    """Mean current into a probe source over a window."""
+    return -waveform.average_power(t, current, 1.0, start, stop)
+
+
+def run_band(settings, band, taps):
+    vdd = settings["vdd"]
+    levels, points, holds, tstop = staircase(vdd, band)
+    name = "vco_band%d" % band
+    text = deck(settings, name, band, taps, "Vdd vdd 0 {vdd}",
+                "Vctrl vctrl_src 0 PWL(%s)" % " ".join("%.6g %.6g" % p for p in points),
+                levels[0] * vdd, tstop)
+    spice.run(text, name, settings["dir"])
+    table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
+    t = table["time"]
+    phases = [table["v(ph%d)" % k] for k in range(8)]
+    rows = []
+    for level, (start, stop) in zip(levels, holds):
+        stop = min(stop, t[-1])
+        window = (t >= stop - MEASURE) & (t <= stop)
+        vreg = float(np.mean(table["v(vreg)"][window]))
+        rows.append(dict(
+            level=level, vctrl=level * vdd, vreg=vreg,
+            vtap7=float(np.mean(table["v(vtap7)"][window])),
+            frequency=oscillator.phase_frequency(t, phases, vreg / 2, stop - MEASURE, stop),
+            ring_current=mean_current(t, table["i(vring_probe)"], stop - MEASURE, stop),
+            buffer_current=mean_current(t, table["i(vbuffer_probe)"], stop - MEASURE, stop)))
+    return rows, table, holds
+
+
+def run_ripple(settings, taps):
+    vdd = settings["vdd"]
+    level = RIPPLE_LEVEL * vdd
+    tstop = SETTLE + WINDOW
+    chain = ["vctrl_src"] + ["vctrl_tone%d" % k for k in range(len(TONES_HZ) - 1)] + ["0"]
+    sources = []
+    for k, tone in enumerate(TONES_HZ):
+        offset = level if k == len(TONES_HZ) - 1 else 0.0
+        sources.append("Vctrl_tone%d %s %s SIN(%.6g %.6g %.6g)"
+                       % (k, chain[k], chain[k + 1], offset, TONE_AMPLITUDE, tone))
+    name = "vco_ripple"
+    text = deck(settings, name, RIPPLE_BAND, taps,
+                "Vdd vdd 0 SIN({vdd} %.6g %.6g)" % (RIPPLE_AMPLITUDE, RIPPLE_HZ),
+                "\n".join(sources), level, tstop, RIPPLE_STEP)
+    spice.run(text, name, settings["dir"])
+    table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
+    t = table["time"]
+    supply = oscillator.tone(t, table["v(vdd)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
+    output = oscillator.tone(t, table["v(vreg)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
+    psr = 20 * np.log10(abs(output) / abs(supply))
+    gains = []
+    for tone in TONES_HZ:
+        cycles = round(tone * WINDOW)
+        gains.append(abs(oscillator.tone(t, table["v(vreg)"], tone, SETTLE, cycles))
+                     / abs(oscillator.tone(t, table["v(vctrl)"], tone, SETTLE, cycles)))
+    bandwidth = oscillator.bandwidth(TONES_HZ, gains)
+    regulator = (-mean_current(t, table["i(vdd)"], SETTLE, tstop)
+                 - mean_current(t, table["i(vring_probe)"], SETTLE, tstop)
+                 - mean_current(t, table["i(vbuffer_probe)"], SETTLE, tstop))
+    return psr, bandwidth, gains, regulator
+
+
+def main():
+    settings = spice.corner()
+    vdd = settings["vdd"]
+    library = pathlib.Path(settings["netlist"]).read_text().lower()
+    taps = taps_bias() if ".subckt bias " in library else taps_stand_in()
+    print("oscillator bench at corner %s, vdd %.3f V" % (settings["corner"], vdd), flush=True)
+
+    results = {}
+    for band in BANDS:
+        print("band %d over the control window" % band, flush=True)
+        results[band] = run_band(settings, band, taps)
+    print("ripple and control tones in band %d" % RIPPLE_BAND, flush=True)
+    psr, bandwidth, gains, regulator = run_ripple(settings, taps)
+
+    # write the tuning table
+    with open(settings["dir"] / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "vreg_v", "frequency_ghz", "ring_ma", "buffer_ma"])
+        for band in BANDS:
+            for row in results[band][0]:
+                writer.writerow([band, "%.4f" % row["vctrl"], "%.4f" % row["vreg"],
+                                 "%.4f" % (row["frequency"] / 1e9),
+                                 "%.4f" % (row["ring_current"] * 1e3),
+                                 "%.4f" % (row["buffer_current"] * 1e3)])
+
+    # range and overlap over the window
+    window = {band: [r for r in results[band][0] if r["level"] in LEVELS] for band in BANDS}
+    spans = [(min(r["frequency"] for r in window[b]), max(r["frequency"] for r in window[b]))
+             for b in BANDS]
+    print("f_low_ghz = %.4f" % (min(s[0] for s in spans) / 1e9))
+    print("f_high_ghz = %.4f" % (max(s[1] for s in spans) / 1e9))
+    print("band_overlap_pct = %.2f" % oscillator.band_overlap(spans))
+
+    # gain and current of every band
+    for band in BANDS:
+        low, high = (window[band][k] for k in KVCO_PAIR)
+        kvco = (high["frequency"] - low["frequency"]) / (high["vctrl"] - low["vctrl"])
+        print("kvco_band%d_ghz_per_v = %.3f" % (band, kvco / 1e9))
+        print("span_band%d_pct = %.1f" % (band, 100 * (spans[band][1] / spans[band][0] - 1)))
+    for band in (0, 7):
+        for row in window[band]:
+            tag = "band%d_%03d" % (band, round(1000 * row["level"]))
+            print("ring_current_%s_ma = %.4f" % (tag, 1e3 * row["ring_current"]))
+            print("buffer_current_%s_ma = %.4f" % (tag, 1e3 * row["buffer_current"]))
+
+    # clamp and highest frequency
+    clamp = results[0][0][-1]
+    print("f_clamp_ghz = %.4f" % (clamp["frequency"] / 1e9))
+    print("regulator_clamp_mv = %.2f" % (1e3 * (clamp["vreg"] - clamp["vtap7"])))
+
+    # step response on the Kvco pair, filtered over one ring period
+    overshoot, settling = [], []
+    for band in BANDS:
+        rows, table, holds = results[band]
+        low, high = rows[KVCO_PAIR[0]], rows[KVCO_PAIR[1]]
+        t = table["time"]
+        filtered = oscillator.smooth(t, table["v(vreg)"], 1 / low["frequency"])
+        start, stop = holds[KVCO_PAIR[1]]
+        o, s = oscillator.step_response(t, filtered, start - RAMP, min(stop, t[-1]),
+                                        low["vreg"], high["vreg"])
+        overshoot.append(o)
+        settling.append(s)
+    print("regulator_overshoot_pct = %.2f" % max(overshoot))
+    print("regulator_settling_ns = %.3f" % (1e9 * max(settling)))
+
+    # ripple run
+    print("regulator_psr_db = %.2f" % psr)
+    print("regulator_bandwidth_mhz = %.1f" % (bandwidth / 1e6))
+    for tone, gain in zip(TONES_HZ, gains):
+        print("regulator_gain_%dmhz_db = %.2f" % (round(tone / 1e6), 20 * np.log10(gain)))
+    print("regulator_bias_current_ma = %.4f" % (1e3 * regulator))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("simulation cpu %.0f s" % (usage.ru_utime + usage.ru_stime))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waveform.MeasurementError) as error:
+        print("vco bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

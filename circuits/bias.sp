@@ -1,0 +1,148 @@
+* Bias, tap ladder and precharge buffer
+.subckt bias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd vss
+
+* enables
+Xenb vss vdd enable enb INVxp33_ASAP7_75t_L
+Xpreb vss vdd precharge enable preb NAND2xp33_ASAP7_75t_L
+Xpre vss vdd preb pre INVxp33_ASAP7_75t_L
+
+* tap ladder, VDD x (0.54 + 0.036 code)
+Nlad ltop enb vdd vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ about 0.2 kOhm, under 0.2 mV of tap error
+Rtop ltop vtap7 {145.6k*rspread}
+R76 vtap7 tap6 {25.2k*rspread}
+R65 tap6 tap5 {25.2k*rspread}
+R54 tap5 tap4 {25.2k*rspread}
+R43 tap4 tap3 {25.2k*rspread}
+R32 tap3 tap2 {25.2k*rspread}
+R21 tap2 tap1 {25.2k*rspread}
+R10 tap1 tap0 {25.2k*rspread}
+Rbot tap0 vss {378k*rspread}
+
+* tap mux, a tree of pass gates loaded by gates only
+Xsel0 vss vdd regcode0 sel0b INVxp33_ASAP7_75t_L
+Xsel1 vss vdd regcode1 sel1b INVxp33_ASAP7_75t_L
+Xsel2 vss vdd regcode2 sel2b INVxp33_ASAP7_75t_L
+Nm0n tap0 sel0b m01 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate, carries no current
+Nm0p tap0 regcode0 m01 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm1n tap1 regcode0 m01 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm1p tap1 sel0b m01 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm2n tap2 sel0b m23 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm2p tap2 regcode0 m23 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm3n tap3 regcode0 m23 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm3p tap3 sel0b m23 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm4n tap4 sel0b m45 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm4p tap4 regcode0 m45 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm5n tap5 regcode0 m45 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm5p tap5 sel0b m45 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm6n tap6 sel0b m67 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm6p tap6 regcode0 m67 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm7n vtap7 regcode0 m67 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nm7p vtap7 sel0b m67 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmln m01 sel1b mlow vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmlp m01 regcode1 mlow vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmmn m23 regcode1 mlow vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmmp m23 sel1b mlow vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmnn m45 sel1b mhigh vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmnp m45 regcode1 mhigh vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmon m67 regcode1 mhigh vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmop m67 sel1b mhigh vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmtn mlow sel2b vtap vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmtp mlow regcode2 vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmun mhigh regcode2 vtap vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+Nmup mhigh sel2b vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mux pass gate
+
+* amplifier bias, a resistor into a diode
+Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ enable switch
+Rbias btop nbias {200k*rspread}
+Nbdio nbias nbias vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 1.8 uA at tt, mirrored into the amplifier tails
+
+* pump reference, tap 3 across Rb
+Nra rgd vrb rgt vss nmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
+Nrb rgate tap3 rgt vss nmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
+Nrc rgd rgd vdd vdd pmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
+Nrd rgate rgd vdd vdd pmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
+Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=2 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, two bias units
+Nrs vrb rgate vdd vdd pmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ reference source, long and split for matching
+Nro iref rgate vdd vdd pmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy into the pump, 1.1 uA at tt
+Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
+Rb vrb vss {412.4k*rspread}
+Crg rgate vdd {1p*cspread}
+
+* precharge buffer, first stage with a resistive load for a fast second pole
+Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
+Npb pg vtap pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
+Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Rpl pg pd1 {100k*rspread}
+Npt pt nbias ptsw vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Nptsw ptsw pre vss vss nmos_lvt nfin=2 l=20n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ tail switch
+Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
+
+* precharge buffer, slow servo that trims the static error of the fast path
+Nsa sd vtap st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
+Nsb sout vc1 st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
+Nsc sd sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
+Nsd sout sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
+Nst st nbias ptsw vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
+Nsi pg sout sit vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo current into the output stage gate
+Nsit sit nbias ptsw vss nmos_lvt nfin=1 l=400n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long, bounds the servo to a few tenths of a uA against windup
+Nsoff sout preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo off
+Cs sout vss {50f*cspread}
+
+* precharge buffer, output stage into C1
+Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=12 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 96 fins, about 250 uA at the drain voltage of tap 4
+Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
+Nsk nod skg vss vss nmos_lvt nfin=8 l=200n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
+Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
+Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias
+Nskoff skg preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sink off
+
+* While off, the inner ends of both output switches are pulled to the far rail,
+* so each switch sees a reverse gate drive and C1 is not discharged by leakage at 125 C.
+Npodoff pod preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ source side to ground when off
+Nnodoff nod pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sink side to vdd when off
+Nvcn vc1 pre vctrl vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ shorts the filter resistor during precharge
+Nvcp vc1 preb vctrl vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ shorts the filter resistor during precharge
+
+* wire loads
+Cw1 enb vss {cwire}
+Cw2 preb vss {cwire}
+Cw3 pre vss {cwire}
+Cw4 ltop vss {cwire}
+Cw5 vtap7 vss {cwire}
+Cw6 tap6 vss {cwire}
+Cw7 tap5 vss {cwire}
+Cw8 tap4 vss {cwire}
+Cw9 tap3 vss {cwire}
+Cw10 tap2 vss {cwire}
+Cw11 tap1 vss {cwire}
+Cw12 tap0 vss {cwire}
+Cw13 sel0b vss {cwire}
+Cw14 sel1b vss {cwire}
+Cw15 sel2b vss {cwire}
+Cw16 m01 vss {cwire}
+Cw17 m23 vss {cwire}
+Cw18 m45 vss {cwire}
+Cw19 m67 vss {cwire}
+Cw20 mlow vss {cwire}
+Cw21 mhigh vss {cwire}
+Cw22 vtap vss {cwire}
+Cw23 btop vss {cwire}
+Cw24 nbias vss {cwire}
+Cw25 rgd vss {cwire}
+Cw26 rgate vss {cwire}
+Cw27 rgt vss {cwire}
+Cw28 vrb vss {cwire}
+Cw29 iref vss {cwire}
+Cw30 pd1 vss {cwire}
+Cw31 pg vss {cwire}
+Cw32 pt vss {cwire}
+Cw33 ptsw vss {cwire}
+Cw34 pod vss {cwire}
+Cw35 nod vss {cwire}
+Cw36 sd vss {cwire}
+Cw37 sout vss {cwire}
+Cw38 st vss {cwire}
+Cw39 sit vss {cwire}
+Cw40 skg vss {cwire}
+.ends bias

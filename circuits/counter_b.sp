@@ -1,0 +1,118 @@
+* Swallow counter B
+.subckt counter_b fps nb0 nb1 load loadb rst rstb mc vdd vss
+
+* parallel port
+Nip nb0b nb0 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static input, minimum
+Nin nb0b nb0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static input, minimum
+Njp nb1b nb1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static input, minimum
+Njn nb1b nb1 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static input, minimum
+
+* complements
+Nup b1b b1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
+Nun b1b b1 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
+Nvp b0b b0 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
+Nvn b0b b0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
+
+* bit 0, b0 = load ? nb0 : b1 and not b0
+Nnpx d0 b1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nnpy d0 b0b vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nnnx d0 b1 ns vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nnny ns b0b vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Na1 as load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na2 as nb0b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na4 at d0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
+Na5 m0 load au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na6 au nb0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na7 m0 loadb av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Na8 av d0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Naq3 ab fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
+Naq4 ab m0 ae vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
+Naq5 ae fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
+Naq6 b0 ab vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, counter TSPC at a quarter rate
+Naq7 b0 fps af vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, counter TSPC at a quarter rate
+Naq8 af ab vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, counter TSPC at a quarter rate
+Nar b0s rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0, so the first period after release is right
+Nas b0 nb0b b0s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 up when nb0 is high
+Nat b0 nb0b b0r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 down when nb0 is low
+Nau b0r rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0
+
+* bit 1, b1 = load ? nb1 : b1 and b0
+Nopx d1 b1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nopy d1 b0 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nonx d1 b1 os vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nony os b0 vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nb1 bs load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb2 bs nb1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb4 bt d1 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
+Nb5 m1 load bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb6 bu nb1b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb7 m1 loadb bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nb8 bv d1 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nbq3 bb fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
+Nbq4 bb m1 be vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
+Nbq5 be fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
+Nbq6 b1 bb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, counter TSPC at a quarter rate
+Nbq7 b1 fps bf vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, counter TSPC at a quarter rate
+Nbq8 bf bb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, counter TSPC at a quarter rate
+Nbr b1s rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1
+Nbs b1 nb1b b1s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 up when nb1 is high
+Nbt b1 nb1b b1r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 down when nb1 is low
+Nbu b1r rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1
+
+* modulus control, registered, mc = b1 or b0 one cycle late
+Nm1 ms b1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
+Nm2 ms b0b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
+Nm9 mm fps ms vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
+Nm0 mm b1b mt vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nma mt b0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
+Nmq3 mb fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
+Nmq4 mb mm me vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
+Nmq5 me fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
+Nmq6 mc mb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, counter TSPC at a quarter rate
+Nmq7 mc fps mf vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, counter TSPC at a quarter rate
+Nmq8 mf mb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, counter TSPC at a quarter rate
+Nmr mc rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears mc while fps is held low in reset
+
+* wire load
+Cwnb0b nb0b vss {cwire}
+Cwnb1b nb1b vss {cwire}
+Cwb1b b1b vss {cwire}
+Cwb0b b0b vss {cwire}
+Cwd0 d0 vss {cwire}
+Cwns ns vss {cwire}
+Cwas as vss {cwire}
+Cwat at vss {cwire}
+Cwau au vss {cwire}
+Cwav av vss {cwire}
+Cwm0 m0 vss {cwire}
+Cwab ab vss {cwire}
+Cwae ae vss {cwire}
+Cwaf af vss {cwire}
+Cwb0 b0 vss {cwire}
+Cwb0s b0s vss {cwire}
+Cwb0r b0r vss {cwire}
+Cwd1 d1 vss {cwire}
+Cwos os vss {cwire}
+Cwbs bs vss {cwire}
+Cwbt bt vss {cwire}
+Cwbu bu vss {cwire}
+Cwbv bv vss {cwire}
+Cwm1 m1 vss {cwire}
+Cwbb bb vss {cwire}
+Cwbe be vss {cwire}
+Cwbf bf vss {cwire}
+Cwb1 b1 vss {cwire}
+Cwb1s b1s vss {cwire}
+Cwb1r b1r vss {cwire}
+Cwms ms vss {cwire}
+Cwmt mt vss {cwire}
+Cwmm mm vss {cwire}
+Cwmb mb vss {cwire}
+Cwme me vss {cwire}
+Cwmf mf vss {cwire}
+Cwmc mc vss {cwire}
+.ends counter_b

@@ -1,0 +1,126 @@
+* Phase-frequency detector
+.subckt pfd ref fdiv rst_n up upb dn dnb vdd vss
+
+* up flop, set on the reference edge
+Nucp uclkb ref vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Nucn uclkb ref vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Numa umb uclkb umc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the master while the clock is low, beats the keeper
+Numn umc clear vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ set only while not cleared
+Nump umb clear vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the master at once
+Numip um umb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Numin um umb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Numkp umb um vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Numkn umb um vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nusa qnu ref usc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ takes the master on the rising edge, beats the keeper
+Nusn usc um vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes only a set master
+Nusp qnu clear vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the output at once
+Nusip uq qnu vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Nusin uq qnu vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Nuskp qnu uq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nuskn qnu uq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+
+* down flop, set on the feedback edge
+Ndcp dclkb fdiv vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Ndcn dclkb fdiv vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Ndma dmb dclkb dmc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the master while the clock is low, beats the keeper
+Ndmn dmc clear vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ set only while not cleared
+Ndmp dmb clear vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the master at once
+Ndmip dm dmb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Ndmin dm dmb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Ndmkp dmb dm vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Ndmkn dmb dm vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Ndsa qnd fdiv dsc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ takes the master on the rising edge, beats the keeper
+Ndsn dsc dm vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes only a set master
+Ndsp qnd clear vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the output at once
+Ndsip dq qnd vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Ndsin dq qnd vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Ndskp qnd dq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Ndskn qnd dq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+
+* reset when both are up, also held by rst_n
+Nclear_a clear da clear_s vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ both up, series pair
+Nclear_b clear_s ua vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ both up, series pair
+Nclear_h clear hold vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ held by rst_n
+Nclear_pa clear_p da vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ pull-up, either flop down
+Nclear_pb clear_p ua vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ pull-up, either flop down
+Nclear_ph clear hold clear_p vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ pull-up, not held
+
+* rst_n taken on the reference edge that releases the divider, so the
+* detector ignores that edge; hold is high at once when rst_n falls
+Nhcp hclkb ref vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Nhcn hclkb ref vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
+Nhma hmb hclkb hmc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ sets the master while the clock is low, beats the keeper
+Nhmn hmc rst_n vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ set only while not cleared
+Nhmp hmb rst_n vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the master at once
+Nhmip hm hmb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Nhmin hm hmb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
+Nhmkp hmb hm vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nhmkn hmb hm vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nhsa hold ref hsc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ takes the master on the rising edge, beats the keeper
+Nhsn hsc hm vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes only a set master
+Nhsp hold rst_n vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the output at once
+Nhsip hq hold vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Nhsin hq hold vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
+Nhskp hold hq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nhskn hold hq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+
+* up outputs, three inverters against two and a pass gate
+Ninv_uap ua qnu vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ first of the delay chain, also the reset feedback
+Ninv_uan ua qnu vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ first of the delay chain, also the reset feedback
+Ninv_ubp ub ua vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ delay chain
+Ninv_ubn ub ua vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ delay chain
+Ninv_ucp up ub vdd vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_ucn up ub vss vss nmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_udp ud qnu vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ complement path
+Ninv_udn ud qnu vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ complement path
+Nupn ud vdd ue vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass gate in place of one inverter delay
+Nupp ud vss ue vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass gate in place of one inverter delay
+Ninv_ufp upb ue vdd vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_ufn upb ue vss vss nmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+
+* down outputs, the same
+Ninv_dap da qnd vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ first of the delay chain, also the reset feedback
+Ninv_dan da qnd vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ first of the delay chain, also the reset feedback
+Ninv_dbp db da vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ delay chain
+Ninv_dbn db da vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ delay chain
+Ninv_dcp dn db vdd vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_dcn dn db vss vss nmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_ddp dd qnd vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ complement path
+Ninv_ddn dd qnd vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ complement path
+Ndnn dd vdd de vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass gate in place of one inverter delay
+Ndnp dd vss de vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass gate in place of one inverter delay
+Ninv_dfp dnb de vdd vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+Ninv_dfn dnb de vss vss nmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ drives the pump switches
+
+* wire loads
+Cw1 qnu vss {cwire}
+Cw2 qnd vss {cwire}
+Cw3 hold vss {cwire}
+Cw4 clear vss {cwire}
+Cw5 ua vss {cwire}
+Cw6 ub vss {cwire}
+Cw7 ud vss {cwire}
+Cw8 ue vss {cwire}
+Cw9 da vss {cwire}
+Cw10 db vss {cwire}
+Cw11 dd vss {cwire}
+Cw12 de vss {cwire}
+Cw13 up vss {cwire}
+Cw14 upb vss {cwire}
+Cw15 dn vss {cwire}
+Cw16 dnb vss {cwire}
+Cw_uclkb uclkb vss {cwire}
+Cw_umb umb vss {cwire}
+Cw_um um vss {cwire}
+Cw_uq uq vss {cwire}
+Cw_dclkb dclkb vss {cwire}
+Cw_dmb dmb vss {cwire}
+Cw_dm dm vss {cwire}
+Cw_dq dq vss {cwire}
+Cw_hclkb hclkb vss {cwire}
+Cw_hmb hmb vss {cwire}
+Cw_hm hm vss {cwire}
+Cw_hq hq vss {cwire}
+Cw_clear_s clear_s vss {cwire}
+Cw_clear_p clear_p vss {cwire}
+.ends pfd

@@ -1,0 +1,1 @@
+"""Skirl supply-regulated ring PLL: benches, measurements and model."""

@@ -1,0 +1,125 @@
+"""Detector and pump measurements."""
+
+import numpy as np
+
+from skirl.waveform import MeasurementError, _checked
+
+
+def stored_charge(t, vctrl, vc1, times, c1, c2):
+    """Charge held on the filter capacitors at the given times."""
+    t, vctrl = _checked(t, vctrl)
+    _, vc1 = _checked(t, vc1)
+    times = np.asarray(times, dtype=float)
+    if times.size < 1 or times.min() < t[0] or times.max() > t[-1] * (1 + 1e-12):
+        raise MeasurementError("charge sample outside the run")
+    if not (c1 > 0 and c2 >= 0):
+        raise MeasurementError("filter capacitors must be positive")
+    return c1 * np.interp(times, t, vc1) + c2 * np.interp(times, t, vctrl)
+
+
+def cycle_charges(t, vctrl, vc1, edges, lead, period, c1, c2):
+    """Net charge into the filter over each reference cycle, from lead before its edge.
+
+    The charge is read from the plate voltages rather than integrated from a
+    probe current, because a probe in series with a large capacitor rings
+    under trapezoidal integration.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 1:
+        raise MeasurementError("no reference edges")
+    if not 0 < lead < period:
+        raise MeasurementError("the lead must lie inside the period")
+    before = stored_charge(t, vctrl, vc1, edges - lead, c1, c2)
+    after = stored_charge(t, vctrl, vc1, edges - lead + period, c1, c2)
+    return after - before
+
+
+def zero_charge_offset(offsets, charges, slope_range, linearity=0.1):
+    """Offset at which a straight line through the charges crosses zero.
+
+    offsets are the feedback delays of the runs and charges their net
+    charge per cycle.  The fitted slope (charge per second of offset, so
+    the pump current) must lie in slope_range, and no point may leave the
+    line by more than linearity times the charge of the offset span; a dead
+    zone or a stuck pump fails here.  Returns the offset and the slope.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise MeasurementError("two or more offsets with one charge each are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("a charge or offset is not finite")
+    if np.ptp(offsets) <= 0:
+        raise MeasurementError("the offsets must differ")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    low, high = slope_range
+    if not low <= slope <= high:
+        raise MeasurementError("charge slope %.3g A outside %.3g to %.3g A" % (slope, low, high))
+    residual = charges - (slope * offsets + intercept)
+    if offsets.size > 2 and np.max(np.abs(residual)) > linearity * slope * np.ptp(offsets):
+        raise MeasurementError("charge is not linear in the offset (largest residual %.3g C)"
+                               % np.max(np.abs(residual)))
+    return float(-intercept / slope), float(slope)
+
+
+def tone(t, v, frequency, start, cycles):
+    """Complex amplitude of v at frequency over whole cycles from start."""
+    t, v = _checked(t, v)
+    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError("a tone needs a positive frequency and whole cycles")
+    stop = start + cycles / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise MeasurementError("tone window outside the run")
+    grid = np.linspace(start, stop, 512 * int(cycles) + 1)
+    samples = np.interp(grid, t, v)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    return complex(2 * np.trapezoid(samples * phasor, grid) / (stop - start))
+
+
+def interpolate(offsets, values, offset):
+    """Linear interpolation of complex values between the two nearest offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if offsets.size < 2 or offsets.shape != values.shape:
+        raise MeasurementError("two or more offsets with one value each are needed")
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], values[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("the offsets must differ")
+    k = int(np.clip(np.searchsorted(offsets, offset), 1, offsets.size - 1))
+    share = (offset - offsets[k - 1]) / (offsets[k] - offsets[k - 1])
+    return complex(values[k - 1] + share * (values[k] - values[k - 1]))
+
+
+def gain(frequencies, voltages):
+    """Oscillator gain in Hz/V from two or more (voltage, frequency) points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    voltages = np.asarray(voltages, dtype=float)
+    if frequencies.size < 2 or frequencies.shape != voltages.shape:
+        raise MeasurementError("two or more points are needed for a gain")
+    if np.ptp(voltages) <= 0:
+        raise MeasurementError("the control voltages must differ")
+    slope = np.polyfit(voltages, frequencies, 1)[0]
+    if not slope > 0:
+        raise MeasurementError("oscillator gain %.3g Hz/V is not positive" % slope)
+    return float(slope)
+
+
+def spur_dbc(kvco, amplitude, reference):
+    """Reference spur of a tone of the given amplitude on the oscillator control."""
+    if not (kvco > 0 and reference > 0 and np.isfinite(amplitude)):
+        raise MeasurementError("spur needs a positive gain and reference frequency")
+    if amplitude <= 0:
+        raise MeasurementError("no ripple at the reference frequency")
+    return float(20 * np.log10(kvco * amplitude / (2 * reference)))
+
+
+def pulse_widths(t, v, level):
+    """Width of each whole high pulse of v."""
+    t, v = _checked(t, v)
+    above = v >= level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    rising = above[k + 1]
+    widths = [times[i + 1] - times[i] for i in range(times.size - 1) if rising[i] and not rising[i + 1]]
+    return np.array(widths)

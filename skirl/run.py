@@ -1,0 +1,340 @@
+"""Skirl model benches"""
+
+import os
+import pathlib
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+
+from skirl import loop, spice, waveform
+
+BENCHES = spice.ROOT / "benches"
+FREF = 250e6
+TREF = 1.0 / FREF
+TAPS = [0.54 + 0.036 * code for code in range(8)]
+UNIT_CURRENT = 1.1e-6
+C1 = 70e-12
+C2 = 1.0e-12
+
+# maximum steps, tried in turn
+SETTLE_STEPS = ("10p", "6p", "4p")
+LOCK_STEPS = ("2p", "1.5p", "1p")
+
+# Trim constant: (8 + trim) = A N / dcount gives 17.6 uA at N = 13 and
+# 12 GHz/V, where dcount is 77.
+TRIM_CONSTANT = 16 * 77 / 13
+
+
+def fill(template, **fields):
+    text = (BENCHES / template).read_text()
+    for key, value in fields.items():
+        text = text.replace("@%s@" % key, str(value))
+    if "@" in text.replace("@ ", ""):
+        left = [word for word in text.split() if word.count("@") >= 2]
+        if left:
+            raise spice.SimulationError("%s: unfilled fields %s" % (template, left[:4]))
+    return text
+
+
+def code_sources(settings, codes, release=None):
+    """Code inputs through a source impedance, as the logic drives them."""
+    vdd = settings["vdd"]
+    lines = []
+    for name, level in codes.items():
+        if name == "div_rst_n" and release is not None:
+            value = "pwl(0 0 %.6g 0 %.6g %.6g)" % (release, release + 25e-12, vdd)
+        else:
+            value = "%.6g" % (vdd if level else 0.0)
+        lines.append("V%s %s_drive 0 %s" % (name, name, value))
+        lines.append("R%s %s_drive %s 1k" % (name, name, name))
+    return "\n".join(lines)
+
+
+def bits(name, value, width):
+    return {"%s%d" % (name, k): (value >> k) & 1 for k in range(width)}
+
+
+class Corner:
+    """One corner's runs of the loop bench."""
+
+    def __init__(self, ratio):
+        self.settings = spice.corner()
+        self.vdd = self.settings["vdd"]
+        self.ratio = ratio
+        self.target = ratio * FREF
+        self.workdir = self.settings["dir"]
+        self.cpu = {}
+        self.ring_cache = {}
+
+    def timed(self, name, deck, data, stop):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck, name, self.workdir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        print("%s took %.0f s of CPU" % (name, self.cpu[name]), flush=True)
+        return spice.read_table(self.workdir / data, stop=stop)
+
+    def stepped(self, name, template, fields, data, stop, steps):
+        """Run a deck at the first maximum step that gets through.
+
+        The kit flip-flops can stall Newton at a few time points, and which
+        points depends on the step sequence, so a stalled run is repeated
+        with the next smaller maximum step.
+        """
+        for attempt, step in enumerate(steps):
+            try:
+                return self.timed("%s_%d" % (name, attempt), fill(template, max_step=step, **fields),
+                                  data, stop)
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                    raise
+                print("%s stalled at a %s maximum step, repeating with %s"
+                      % (name, step, steps[attempt + 1]), flush=True)
+
+    # ring on transistors at a fixed supply
+    def ring(self, band, vreg):
+        key = (band, round(vreg, 6))
+        if key in self.ring_cache:
+            return self.ring_cache[key]
+        buffers = "\n".join("Xbuffer%d n%d ph%d vreg 0 phase_buffer\nCload%d ph%d 0 {20f*cspread}" % (k, k, k, k, k)
+                            for k in range(8))
+        buffers += "\n" + "\n".join("Xshift%d ph%d ph%d shift%d vdd 0 level_shifter" % (k, k, k + 4, k)
+                                    for k in range(4))
+        stop = 3e-9
+        fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                      vreg="%.6g" % vreg, buffers=buffers, stop=stop)
+        for k in range(3):
+            fields["band%d" % k] = "%.6g" % (self.vdd if (band >> k) & 1 else 0.0)
+        table = self.timed("ring_b%d_%dmv" % (band, round(vreg * 1e3)), fill("loop_ring.sp", **fields),
+                           "ring.dat", stop)
+        t = table["time"]
+        frequency = waveform.frequency(t, table["v(ph0)"], vreg / 2, start=1e-9)
+        grid = t >= 1e-9
+        current = -float(np.mean(table["i(Vreg)"][grid]))
+        self.ring_cache[key] = (frequency, current)
+        print("ring band %d at %.1f mV runs at %.4f GHz drawing %.3f mA"
+              % (band, vreg * 1e3, frequency / 1e9, current * 1e3), flush=True)
+        return frequency, current
+
+    def tap(self, code):
+        return self.vdd * TAPS[code]
+
+    def pick_band(self):
+        """Successive approximation on the bank code at tap 4, then the nearer neighbour."""
+        code = 0
+        for bit in (4, 2, 1):
+            frequency, _ = self.ring(code | bit, self.tap(4))
+            if frequency > self.target:
+                code |= bit
+        candidates = [code, min(code + 1, 7)]
+        errors = [abs(self.ring(c, self.tap(4))[0] - self.target) for c in candidates]
+        return candidates[int(np.argmin(errors))]
+
+    def fit_ring(self, band):
+        """Quadratic frequency and current against VREG from taps 2, 4 and 6."""
+        volts = np.array([self.tap(2), self.tap(4), self.tap(6)])
+        runs = [self.ring(band, v) for v in volts]
+        frequency = np.array([r[0] for r in runs])
+        current = np.array([r[1] for r in runs])
+        v0 = volts[1]
+        f_fit = np.polyfit(volts - v0, frequency, 2)
+        i_fit = np.polyfit(volts - v0, current, 2)
+        dcount = 16 * (frequency[2] - frequency[0]) / FREF
+        roots = np.roots(f_fit - np.array([0.0, 0.0, self.target]))
+        roots = roots[np.isreal(roots)].real + v0
+        inside = roots[(roots > volts[0] - 0.05) & (roots < volts[2] + 0.05)]
+        if inside.size != 1:
+            raise waveform.MeasurementError("band %d does not reach %.3f GHz near the window"
+                                            % (band, self.target / 1e9))
+        return dict(v0=v0, f=f_fit, i=i_fit, dcount=dcount, vlock=float(inside[0]),
+                    kvco=(frequency[2] - frequency[0]) / (volts[2] - volts[0]))
+
+    def trim(self, dcount):
+        code = int(round(TRIM_CONSTANT * self.ratio / dcount)) - 8
+        return max(0, min(15, code))
+
+    def divider_codes(self):
+        codes = bits("na", self.ratio // 4, 2)
+        codes.update(bits("nb", self.ratio % 4, 2))
+        return codes
+
+    def divider_delay(self, frequency, vreg):
+        """Delay from the ph0 edge that the retimer takes to the fdiv edge."""
+        period = 1.0 / frequency
+        release = 0.3e-9
+        stop = 0.8e-9 + 1.8 * TREF
+        codes = self.divider_codes()
+        codes["div_rst_n"] = 1
+        fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
+                      ref_start="0.8n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
+                      vreg="%.6g" % vreg, clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
+                      clock_period="%.6g" % period, stop="%.6g" % stop,
+                      codes=code_sources(self.settings, codes, release=release))
+        table = self.timed("divider", fill("loop_divider.sp", **fields), "divider.dat", stop)
+        t = table["time"]
+        clock = waveform.crossings(t, table["v(ph0)"], vreg / 2, "rise")
+        output = waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise")
+        output = output[output > release]
+        if output.size < 2:
+            raise waveform.MeasurementError("divider gave %d edges after release" % output.size)
+        counts = [waveform.cycles_between(clock, a, b) for a, b in zip(output[:-1], output[1:])]
+        if any(c != self.ratio for c in counts):
+            raise waveform.MeasurementError("divider counted %s, not %d" % (counts, self.ratio))
+        prior = clock[np.searchsorted(clock, output[-1]) - 1]
+        delay = float(output[-1] - prior)
+        print("divider delay from ph0 to fdiv is %.1f ps" % (delay * 1e12), flush=True)
+        return delay
+
+    def settle(self, band, trim, fit, delay, step, stop):
+        """Settling run with the behavioural ring and divider."""
+        vlock = fit["vlock"]
+        behavioural = fill("loop_behavioural.sp", vdd="%.6g" % self.vdd, v0="%.6g" % fit["v0"],
+                           f0="%.6g" % fit["f"][2], f1="%.6g" % fit["f"][1], f2="%.6g" % fit["f"][0],
+                           i0="%.6g" % fit["i"][2], i1="%.6g" % fit["i"][1], i2="%.6g" % fit["i"][0],
+                           ftarget="%.6g" % self.target, fref="%.6g" % FREF, delay="%.6g" % delay,
+                           ratio=self.ratio, offset="%.6g" % (-(1e-9 + step - delay) * FREF))
+        path = self.workdir / "behavioural.sp"
+        path.write_text(behavioural)
+        codes = dict(enable=1, cal=0, precharge=0, div_rst_n=1)
+        codes.update(bits("band", band, 3))
+        codes.update(bits("trim", trim, 4))
+        codes.update(bits("regcode", 4, 3))
+        fields = dict(preamble=spice.preamble(self.settings), include_behavioural=".include %s\n" % path,
+                      ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
+                      codes=code_sources(self.settings, codes), vctrl="%.6g" % vlock, stop="%.6g" % stop)
+        table = self.stepped("settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS)
+        t = table["time"]
+        reference = waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
+        feedback = waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise")
+        feedback = feedback[feedback > 0.5e-9]
+        errors = waveform.edge_errors(reference, feedback)
+        for k in range(0, errors.size, 10):
+            print("settling at %.0f ns with %.1f ps of phase error" % (feedback[k] * 1e9, errors[k] * 1e12),
+                  flush=True)
+        end = {name: float(table[name][-1]) for name in ("v(vctrl)", "v(vc1)", "v(vreg)")}
+        return loop.settled_phase_error(reference, feedback, last=10), errors, feedback, end
+
+    def lock_codes(self, band, trim):
+        codes = dict(enable=1, cal=0, precharge=0, div_rst_n=0)
+        codes.update(bits("band", band, 3))
+        codes.update(bits("trim", trim, 4))
+        codes.update(bits("regcode", 4, 3))
+        codes.update(self.divider_codes())
+        return codes
+
+    def transistor_run(self, name, band, trim, start, reference, release, stop):
+        loads = "\n".join("Cslice%d ph%d 0 {20f*cspread}" % (k, k) for k in range(8))
+        points = [(0.0, 0.0)]
+        for edge, following in zip(reference, list(reference[1:]) + [np.inf]):
+            high = min(0.5 * TREF, 0.5 * (following - edge))
+            points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
+                       (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
+        fields = dict(preamble=spice.preamble(self.settings), include_top="".join(
+                          spice.include(block) for block in ("ring", "divider", "skirl")),
+                      ref_points=" ".join("%.6g %.6g" % p for p in points),
+                      codes=code_sources(self.settings, self.lock_codes(band, trim), release=release),
+                      loads=loads, vctrl="%.6g" % start["v(vctrl)"], vc1="%.6g" % start["v(vc1)"],
+                      vreg="%.6g" % start["v(vreg)"], stop="%.6g" % stop)
+        table = self.stepped(name, "loop_lock.sp", fields, "lock.dat", stop, LOCK_STEPS)
+        t = table["time"]
+        edges = dict(
+            reference=waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise"),
+            feedback=waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise"),
+            oscillator=waveform.crossings(t, table["v(ph0)"], start["v(vreg)"] / 2, "rise"))
+        edges["feedback"] = edges["feedback"][edges["feedback"] > release]
+        return table, edges
+
+    def lock(self, band, trim, start, early=30e-12, cycles=10):
+        """Ten reference cycles on transistors from the settled state.
+
+        A first run finds where the released divider puts its first edge;
+        the second places every reference edge after the release that much
+        earlier than the feedback edge it will be paired with.
+        """
+        release = 0.3e-9
+        first = 0.8e-9
+        _, edges = self.transistor_run("lock_probe", band, trim, start, [first], release,
+                                       first + 1.2 * TREF)
+        if edges["feedback"].size < 1:
+            raise waveform.MeasurementError("the divider gave no edge after release")
+        aligned = edges["feedback"][0] - early
+        if aligned - first < 0.3e-9:
+            raise waveform.MeasurementError("first feedback edge %.0f ps after the release edge, "
+                                            "too early to pair" % ((aligned + early - first) * 1e12))
+        reference = [first] + [aligned + k * TREF for k in range(cycles + 1)]
+        stop = reference[-1] + 0.3 * TREF
+        table, edges = self.transistor_run("lock", band, trim, start, reference, release, stop)
+        t = table["time"]
+        judged = edges["reference"][edges["reference"] > first + 0.1e-9]
+        feedback = edges["feedback"]
+        counts = loop.count_errors(judged, feedback, edges["oscillator"], self.ratio, cycles)
+        c1 = C1 * self.settings["cspread"]
+        c2 = C2 * self.settings["cspread"]
+        charge = loop.filter_charge(t, table["v(xskirl.vctrl)"], table["v(xskirl.vc1)"], c1, c2,
+                                    judged[:cycles + 1] - 50e-12)
+        signs = loop.sign_errors(judged, feedback, charge, cycles)
+        errors = feedback[:cycles] - judged[:cycles]
+        for k in range(cycles):
+            print("transistor cycle %d with %.1f ps of phase error and %.2f fC into the filter"
+                  % (k, errors[k] * 1e12, (charge[k + 1] - charge[k]) * 1e15), flush=True)
+        power = waveform.average_power(t, table["i(Vdd)"], self.vdd, judged[0], judged[cycles])
+        settled = loop.settled_phase_error(judged, feedback, last=10)
+        return counts, signs, power, settled
+
+
+def run_loop(long_run=False, ratio=14):
+    corner = Corner(ratio)
+    print("loop bench at %s, dividing by %d" % (corner.settings["corner"], ratio), flush=True)
+
+    band = corner.pick_band()
+    fit = corner.fit_ring(band)
+    trim = corner.trim(fit["dcount"])
+    print("band %d, Kvco %.2f GHz/V, dcount %.1f, trim %d, lock point near %.1f mV"
+          % (band, fit["kvco"] / 1e9, fit["dcount"], trim, fit["vlock"] * 1e3), flush=True)
+
+    delay = corner.divider_delay(corner.target, fit["vlock"])
+    settled, _, _, end = corner.settle(band, trim, fit, delay, step=150e-12, stop=640e-9)
+
+    if long_run:
+        # whole loop on transistors from a 150 ps step, for the record only
+        counts, signs, power, settled_long = corner.lock(band, trim, end, early=150e-12, cycles=150)
+        print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors")
+        print("lock_long_phase_error_ps = %.3f" % (settled_long * 1e12))
+    else:
+        counts, signs, power, _ = corner.lock(band, trim, end)
+
+    print("lock_phase_error_ps comes from the settling run, with the behavioural ring and divider "
+          "fitted at this corner and every other block on transistors")
+    print("lock_count_errors, lock_sign_errors and power_mw come from the transistor run, "
+          "ten reference cycles of the whole PLL on transistors")
+    print("lock_phase_error_ps = %.3f" % (settled * 1e12))
+    print("lock_count_errors = %d" % counts)
+    print("lock_sign_errors = %d" % signs)
+    print("power_mw = %.4f" % (power * 1e3))
+    print("band = %d" % band)
+    print("trim = %d" % trim)
+    print("kvco_ghz_per_v = %.4f" % (fit["kvco"] / 1e9))
+    print("divider_delay_ps = %.2f" % (delay * 1e12))
+    for name, seconds in corner.cpu.items():
+        print("cpu_%s_s = %.1f" % (name, seconds))
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("loop", "loop-long"):
+        print("usage: run.py loop | loop-long", file=sys.stderr)
+        return 2
+    if os.environ.get("SKIRL_LOOP") == "long":
+        argv[1] = "loop-long"
+    try:
+        run_loop(long_run=argv[1] == "loop-long")
+    except (spice.SimulationError, waveform.MeasurementError) as error:
+        print("loop bench failed: %s" % error, file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,105 @@
+"""Running ngspice decks inside signoff command benches."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def include(block):
+    """Include line for a parent block, which signoff leaves to the deck."""
+    return ".include %s\n" % (ROOT / "circuits" / (block + ".sp"))
+
+
+def corner():
+    """Corner settings that signoff passes to a command bench."""
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "RSPREAD", "CSPREAD", "CWIRE",
+             "HEADER", "NETLIST", "DIR"]
+    missing = [n for n in names if not os.environ.get("SIGNOFF_" + n)]
+    if missing:
+        raise SimulationError("not run by signoff: SIGNOFF_%s unset" % ", SIGNOFF_".join(missing))
+    env = {n.lower(): os.environ["SIGNOFF_" + n] for n in names}
+    for key in ("vdd", "temp", "rspread", "cspread", "cwire"):
+        env[key] = float(env[key])
+    env["dir"] = pathlib.Path(env["dir"])
+    return env
+
+
+def preamble(settings):
+    """Lines that every deck of a bench starts with."""
+    return ".include %s\n.include %s\n" % (settings["header"], settings["netlist"])
+
+
+def run(deck, name, workdir):
+    """Write and run one deck in batch mode; raise on any ngspice error."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / (name + ".sp")
+    path.write_text(deck)
+    log = workdir / (name + ".log")
+    print("running %s" % path.name, flush=True)
+    result = subprocess.run(["ngspice", "-b", path.name, "-o", log.name],
+                            cwd=workdir, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += result.stdout
+    for line in text.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "simulation interrupted" in low \
+                or "timestep too small" in low:
+            raise SimulationError("%s: %s" % (name, line.strip()))
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d" % (name, result.returncode))
+    return text
+
+
+def read_table(path, stop=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise SimulationError("%s: no data written" % path.name)
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            rows = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise SimulationError("%s: garbled data (%s)" % (path.name, error)) from None
+    if rows.size == 0 or rows.shape[1] != len(header):
+        raise SimulationError("%s: garbled data" % path.name)
+    table = {name: rows[:, k] for k, name in enumerate(header)}
+    if stop is not None:
+        scale = rows[:, 0]
+        if scale[-1] < stop * (1 - 1e-6):
+            raise SimulationError("%s: run ended at %.4g s, short of %.4g s"
+                                  % (path.name, scale[-1], stop))
+    return table
+
+
+def mismatch(netlist, seed, sigma=0.015):
+    """Give every transistor instance a random threshold shift.
+
+    An instance with multiplier m stands for m devices, so its shift has
+    sigma / sqrt(m).  The draw follows the order of the netlist, so a fixed
+    seed gives the same shifts on every run.
+    """
+    rng = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.splitlines():
+        line, _, comment = line.partition("$")
+        words = line.split()
+        if words and words[0][0] in "Nn" and len(words) >= 6 and "mos" in words[5].lower():
+            m = 1.0
+            for word in words[6:]:
+                if word.lower().startswith("m="):
+                    m = float(word[2:])
+            line = "%s delvtrand=%.6g" % (line.rstrip(), rng.normal(0.0, sigma / np.sqrt(m)))
+        lines.append(line + (" $" + comment if comment else ""))
+    return "\n".join(lines) + "\n"

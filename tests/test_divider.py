@@ -1,0 +1,138 @@
+"""Divider measurement tests"""
+
+import numpy as np
+import pytest
+
+from skirl import divider
+from skirl.waveform import MeasurementError
+
+T = 1 / 3.5e9
+
+
+def output_edges(ratios, start=3e-9, period=T):
+    return start + period * np.concatenate(([0], np.cumsum(ratios)))
+
+
+def test_counts_follow_the_schedule_at_the_load_edge():
+    edges = output_edges([12, 12, 13, 14])
+    schedule = [(0.0, 12), (edges[1] + 2.5 * T, 13), (edges[2] + 2.5 * T, 14)]
+    counts = divider.scheduled_counts(edges, schedule, 5 * T, 1.5 * T)
+    assert list(counts) == [12, 12, 13, 14]
+
+
+def test_change_after_the_load_edge_waits_a_period():
+    edges = output_edges([12, 12, 12])
+    schedule = [(0.0, 12), (edges[2] - 4 * T, 13)]
+    counts = divider.scheduled_counts(edges, schedule, 5 * T, 0.5 * T)
+    assert list(counts) == [12, 12, 12]
+    schedule = [(0.0, 12), (edges[2] - 6 * T, 13)]
+    counts = divider.scheduled_counts(edges, schedule, 5 * T, 0.5 * T)
+    assert list(counts) == [12, 12, 13]
+
+
+def test_change_at_the_load_edge_is_refused():
+    edges = output_edges([12, 12, 12])
+    schedule = [(0.0, 12), (edges[2] - 5 * T, 13)]
+    with pytest.raises(MeasurementError):
+        divider.scheduled_counts(edges, schedule, 5 * T, 1.5 * T)
+
+
+def test_schedule_must_start_before_the_first_load():
+    edges = output_edges([12, 12])
+    with pytest.raises(MeasurementError):
+        divider.scheduled_counts(edges, [(edges[0], 12)], 5 * T, T)
+    with pytest.raises(MeasurementError):
+        divider.scheduled_counts(edges, [], 5 * T, T)
+    with pytest.raises(MeasurementError):
+        divider.scheduled_counts(edges, [(0.0, 12), (5e-9, 13), (4e-9, 14)], 5 * T, T)
+
+
+def test_period_error_of_exact_and_shifted_edges():
+    edges = output_edges([12, 13, 14])
+    errors = divider.period_errors(edges, T, [12, 13, 14])
+    assert np.max(np.abs(errors)) < 1e-16
+    edges[2] += 1.5e-12
+    errors = divider.period_errors(edges, T, [12, 13, 14])
+    assert errors == pytest.approx([0.0, 1.5e-12, -1.5e-12], abs=1e-16)
+    assert divider.worst(errors) == pytest.approx(1.5e-12)
+    assert divider.wrong_counts(errors, T) == 0
+
+
+def test_a_swallowed_cycle_is_a_wrong_count():
+    edges = output_edges([12, 12, 13])
+    errors = divider.period_errors(edges, T, [12, 13, 13])
+    assert divider.wrong_counts(errors, T) == 1
+    assert divider.worst(errors) == pytest.approx(T)
+    errors = divider.period_errors(output_edges([12, 6, 13]), T, [12, 12, 13])
+    assert divider.wrong_counts(errors, T) == 1
+    assert divider.worst(errors) == pytest.approx(6 * T)
+
+
+def test_period_errors_refuse_bad_input():
+    edges = output_edges([12, 13])
+    with pytest.raises(MeasurementError):
+        divider.period_errors(edges, T, [12])
+    with pytest.raises(MeasurementError):
+        divider.period_errors(edges, 0.0, [12, 13])
+    with pytest.raises(MeasurementError):
+        divider.period_errors(edges[::-1], T, [12, 13])
+    with pytest.raises(MeasurementError):
+        divider.period_errors(edges[:1], T, [])
+    with pytest.raises(MeasurementError):
+        divider.period_errors([0.0, np.nan, 2e-9], T, [12, 13])
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert divider.worst([1e-12, -3e-12, 2e-12]) == pytest.approx(3e-12)
+    assert divider.worst([-3e-12, 2e-12, 1e-12][::-1]) == pytest.approx(3e-12)
+    with pytest.raises(MeasurementError):
+        divider.worst([])
+    with pytest.raises(MeasurementError):
+        divider.worst([1e-12, np.inf])
+
+
+def test_reset_skew_pairs_edges_after_release():
+    first = np.array([0.2e-9, 3.0e-9, 6.4e-9, 9.8e-9])
+    second = np.array([3.002e-9, 6.401e-9, 9.8035e-9])
+    assert divider.reset_skew(first, second, 1e-9, 3) == pytest.approx(3.5e-12)
+    assert divider.reset_skew(second, first, 1e-9, 3) == pytest.approx(3.5e-12)
+    assert divider.reset_skew(first, second, 1e-9, 1) == pytest.approx(2e-12)
+
+
+def test_reset_skew_sees_a_whole_cycle_slip():
+    first = output_edges([12, 12], start=3e-9)
+    second = first + T
+    assert divider.reset_skew(first, second, 1e-9, 3) == pytest.approx(T)
+
+
+def test_reset_skew_needs_enough_edges():
+    first = np.array([3.0e-9, 6.4e-9])
+    with pytest.raises(MeasurementError):
+        divider.reset_skew(first, first[:1], 1e-9, 2)
+    with pytest.raises(MeasurementError):
+        divider.reset_skew(first, first, 5e-9, 2)
+    with pytest.raises(MeasurementError):
+        divider.reset_skew(first, first, 1e-9, 0)
+
+
+def test_edge_delay_from_the_last_clock_edge():
+    clock = np.arange(20) * T
+    output = clock[[5, 12]] + 60e-12
+    assert divider.edge_delays(clock, output) == pytest.approx([60e-12, 60e-12])
+    assert divider.edge_delays(clock[::-1], output) == pytest.approx([60e-12, 60e-12])
+    with pytest.raises(MeasurementError):
+        divider.edge_delays(clock + 4e-9, output)
+    with pytest.raises(MeasurementError):
+        divider.edge_delays([], output)
+
+
+def test_held_low_passes_a_quiet_output_and_fails_a_pulse():
+    t = np.linspace(0, 2e-9, 2001)
+    v = np.zeros_like(t)
+    assert divider.held_low(t, v, 0.1e-9, 1.9e-9, 0.07) == 0.0
+    v[1000:1010] = 0.5
+    with pytest.raises(MeasurementError):
+        divider.held_low(t, v, 0.1e-9, 1.9e-9, 0.07)
+    assert divider.held_low(t, v, 1.5e-9, 1.9e-9, 0.07) == 0.0
+    with pytest.raises(MeasurementError):
+        divider.held_low(t, v, 3e-9, 4e-9, 0.07)

@@ -1,0 +1,80 @@
+"""Closed-loop measurement tests"""
+
+import numpy as np
+import pytest
+
+from skirl import loop
+from skirl.waveform import MeasurementError
+
+TREF = 4e-9
+
+
+def test_settled_error_takes_the_last_cycles():
+    reference = np.arange(40) * TREF
+    errors = 150e-12 * np.exp(-np.arange(40) / 8.0)
+    errors[-3] = -12e-12
+    assert loop.settled_phase_error(reference, reference + errors, last=10) == pytest.approx(12e-12)
+    assert loop.settled_phase_error(reference, reference + errors, last=40) == pytest.approx(150e-12)
+    errors[-3] = -errors[-10] / 2
+    assert loop.settled_phase_error(reference, reference + errors, last=10) == pytest.approx(errors[-10])
+
+
+def test_settled_error_needs_enough_edges():
+    with pytest.raises(MeasurementError):
+        loop.settled_phase_error(np.arange(5) * TREF, np.arange(5) * TREF, last=10)
+
+
+def test_exact_counts_give_no_error():
+    reference = np.arange(12) * TREF - 30e-12
+    feedback = np.arange(12) * TREF
+    oscillator = np.arange(12 * 14) * TREF / 14 + 5e-12
+    assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 0
+    assert loop.count_errors(reference, feedback, oscillator, 13, 10) == 10
+
+
+def test_a_dropped_oscillator_edge_is_one_error():
+    reference = np.arange(12) * TREF - 30e-12
+    feedback = np.arange(12) * TREF
+    oscillator = np.delete(np.arange(12 * 14) * TREF / 14 + 5e-12, 14 * 3 + 5)
+    assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 1
+
+
+def test_a_miscounting_divider_is_caught():
+    reference = np.arange(12) * TREF
+    oscillator = np.arange(12 * 14) * TREF / 14 + 5e-12
+    feedback = np.arange(12) * TREF + 10e-12
+    feedback[4:] += TREF / 14
+    assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 1
+
+
+def test_sign_follows_the_error():
+    reference = np.arange(11) * TREF
+    late = reference[:10] + 30e-12
+    rising = np.arange(11) * 1e-15
+    assert loop.sign_errors(reference, late, rising, 10) == 0
+    assert loop.sign_errors(reference, late, -rising, 10) == 10
+    early = reference[:10] - 30e-12
+    assert loop.sign_errors(reference, early, -rising, 10) == 0
+    assert loop.sign_errors(reference, early, rising, 10) == 10
+
+
+def test_one_wrong_cycle_is_counted_once():
+    reference = np.arange(11) * TREF
+    late = reference[:10] + 30e-12
+    charge = np.arange(11) * 1e-15
+    charge[6:] -= 2e-15
+    assert loop.sign_errors(reference, late, charge, 10) == 1
+
+
+def test_unpaired_edges_fail():
+    reference = np.arange(11) * TREF
+    with pytest.raises(MeasurementError):
+        loop.sign_errors(reference, reference[:10] + 0.6 * TREF, np.arange(11.0), 10)
+    with pytest.raises(MeasurementError):
+        loop.sign_errors(reference, reference[:5], np.arange(11.0), 10)
+
+
+def test_filter_charge_weights_both_capacitors():
+    t = np.array([0.0, 1.0])
+    q = loop.filter_charge(t, np.array([0.4, 0.5]), np.array([0.4, 0.45]), 70e-12, 1e-12, [0.0, 1.0])
+    assert q[1] - q[0] == pytest.approx(70e-12 * 0.05 + 1e-12 * 0.1)

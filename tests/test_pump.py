@@ -1,0 +1,146 @@
+"""Detector and pump measurement tests"""
+
+import numpy as np
+import pytest
+
+from skirl import pump
+from skirl.waveform import MeasurementError
+
+PERIOD = 4e-9
+
+
+def ramps(slopes, vstart=0.45, c1=70e-12, step=1e-12):
+    """Filter plates charged by a constant current, a new current each period."""
+    t = np.arange(0.0, PERIOD * len(slopes) + step / 2, step)
+    current = np.repeat(slopes, int(round(PERIOD / step)))[: t.size - 1]
+    vc1 = vstart + np.concatenate(([0.0], np.cumsum(current) * step / c1))
+    return t, vc1.copy(), vc1
+
+
+def test_stored_charge_of_both_plates():
+    t = np.array([0.0, 1e-9])
+    charge = pump.stored_charge(t, np.array([0.4, 0.5]), np.array([0.3, 0.3]), [1e-9], 70e-12, 1e-12)
+    assert charge == pytest.approx([70e-12 * 0.3 + 1e-12 * 0.5])
+
+
+def test_cycle_charges_follow_each_cycle():
+    t, vctrl, vc1 = ramps([0.0, 1e-6, -2e-6])
+    edges = 1.5e-9 + PERIOD * np.arange(2)
+    charges = pump.cycle_charges(t, vctrl, vc1, edges, 1e-9, PERIOD, 70e-12, 0.0)
+    # 1 uA over 0.5 ns, then 1 uA over 3.5 ns and -2 uA over 0.5 ns
+    assert charges == pytest.approx([0.5e-15, 2.5e-15], rel=1e-3)
+
+
+def test_charge_sample_outside_the_run_fails():
+    t, vctrl, vc1 = ramps([1e-6])
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(t, vctrl, vc1, [2e-9], 1e-9, PERIOD, 70e-12, 1e-12)
+    with pytest.raises(MeasurementError):
+        pump.stored_charge(t, vctrl, vc1[:-1], [1e-9], 70e-12, 1e-12)
+
+
+def test_zero_charge_offset_of_a_line():
+    offsets = [-20e-12, 0.0, 20e-12]
+    slope = 17.6e-6
+    charges = [slope * (x - 7e-12) for x in offsets]
+    offset, fitted = pump.zero_charge_offset(offsets, charges, (10e-6, 30e-6))
+    assert offset == pytest.approx(7e-12, rel=1e-6)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+
+
+def test_zero_charge_offset_keeps_its_sign():
+    offsets = [-20e-12, 0.0, 20e-12]
+    charges = [17.6e-6 * (x + 4e-12) for x in offsets]
+    offset, _ = pump.zero_charge_offset(offsets, charges, (10e-6, 30e-6))
+    assert offset == pytest.approx(-4e-12, rel=1e-6)
+
+
+def test_zero_charge_offset_in_either_order():
+    offsets = [20e-12, -20e-12, 0.0]
+    charges = [17.6e-6 * (x - 3e-12) for x in offsets]
+    offset, _ = pump.zero_charge_offset(offsets, charges, (10e-6, 30e-6))
+    assert offset == pytest.approx(3e-12, rel=1e-6)
+
+
+def test_dead_zone_fails():
+    offsets = [-20e-12, 0.0, 20e-12]
+    charges = [-0.35e-15, 0.0, 0.0]
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, charges, (5e-6, 30e-6))
+
+
+def test_a_slope_of_half_the_current_fails():
+    offsets = [-20e-12, 0.0, 20e-12]
+    charges = [8.8e-6 * x for x in offsets]
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, charges, (0.75 * 17.6e-6, 1.25 * 17.6e-6))
+
+
+def test_reversed_pump_fails():
+    offsets = [-20e-12, 0.0, 20e-12]
+    charges = [-17.6e-6 * x for x in offsets]
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset(offsets, charges, (10e-6, 30e-6))
+
+
+def test_garbled_charges_fail():
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset([0.0, 1e-12], [1e-16, float("nan")], (10e-6, 30e-6))
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_offset([0.0], [1e-16], (10e-6, 30e-6))
+
+
+def test_tone_amplitude_and_phase():
+    t = np.linspace(0.0, 20e-9, 20001)
+    v = 0.45 + 1e-3 * np.cos(2 * np.pi * 250e6 * t - 0.3) + 2e-3 * np.cos(2 * np.pi * 500e6 * t)
+    value = pump.tone(t, v, 250e6, 4e-9, 2)
+    assert abs(value) == pytest.approx(1e-3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_tone_needs_whole_cycles_inside_the_run():
+    t = np.linspace(0.0, 10e-9, 1001)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        pump.tone(t, v, 250e6, 4e-9, 2)
+    with pytest.raises(MeasurementError):
+        pump.tone(t, v, 250e6, 0.0, 1.5)
+
+
+def test_interpolation_between_offsets():
+    offsets = [-20e-12, 0.0, 20e-12]
+    values = [1e-4, 2e-4 + 1e-4j, 4e-4]
+    assert pump.interpolate(offsets, values, 10e-12) == pytest.approx(3e-4 + 0.5e-4j)
+    assert pump.interpolate(offsets[::-1], values[::-1], -10e-12) == pytest.approx(1.5e-4 + 0.5e-4j)
+
+
+def test_gain_of_two_points():
+    assert pump.gain([3.0e9, 3.6e9], [0.44, 0.49]) == pytest.approx(12e9)
+    assert pump.gain([3.6e9, 3.0e9], [0.49, 0.44]) == pytest.approx(12e9)
+
+
+def test_falling_gain_fails():
+    with pytest.raises(MeasurementError):
+        pump.gain([3.6e9, 3.0e9], [0.44, 0.49])
+    with pytest.raises(MeasurementError):
+        pump.gain([3.0e9, 3.6e9], [0.44, 0.44])
+
+
+def test_spur_of_a_known_ripple():
+    # 12 GHz/V and 0.1 mV at 250 MHz: a deviation of 1.2 MHz, beta 0.0048, -52.4 dBc.
+    assert pump.spur_dbc(12e9, 1e-4, 250e6) == pytest.approx(-52.40, abs=0.01)
+    assert pump.spur_dbc(24e9, 1e-4, 250e6) == pytest.approx(-46.38, abs=0.01)
+
+
+def test_spur_without_ripple_fails():
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(12e9, 0.0, 250e6)
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(-12e9, 1e-4, 250e6)
+
+
+def test_pulse_widths_of_high_pulses_only():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    v = np.where(((t > 0.5e-9) & (t < 0.6e-9)) | ((t > 1.5e-9) & (t < 1.7e-9)), 0.7, 0.0)
+    assert pump.pulse_widths(t, v, 0.35) == pytest.approx([100e-12, 200e-12], abs=2e-12)
+    assert pump.pulse_widths(t, 0.7 - v, 0.35) == pytest.approx([900e-12], abs=2e-12)

@@ -1,0 +1,79 @@
+"""Deck running and data reading tests"""
+
+import numpy as np
+import pytest
+
+from skirl import spice
+
+CASES = spice.ROOT / "tests" / "cases"
+
+
+def test_table_reads_named_columns():
+    table = spice.read_table(CASES / "table_good.dat", stop=2e-9)
+    assert list(table) == ["time", "v(a)", "v(b)"]
+    assert table["v(b)"][-1] == pytest.approx(0.7)
+
+
+def test_table_short_of_stop_time_fails():
+    with pytest.raises(spice.SimulationError, match="short"):
+        spice.read_table(CASES / "table_good.dat", stop=3e-9)
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.dat")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(CASES / "table_garbled.dat")
+
+
+def test_mismatch_reaches_every_transistor_with_fixed_seed():
+    netlist = (CASES / "mismatch_netlist.sp").read_text()
+    first = spice.mismatch(netlist, 3)
+    again = spice.mismatch(netlist, 3)
+    other = spice.mismatch(netlist, 4)
+    assert first == again and first != other
+    shifted = [line for line in first.splitlines() if "delvtrand=" in line]
+    assert len(shifted) == 3
+    assert "$x=0.1" in shifted[2] and shifted[2].index("delvtrand") < shifted[2].index("$")
+    assert not any("delvtrand" in line for line in first.splitlines() if line.startswith(("R", "C", "X")))
+
+
+def test_mismatch_sigma_and_multiplier():
+    netlist = "\n".join("N%d d g s b nmos_lvt nfin=2 l=20n" % k for k in range(4000))
+    shifts = [float(line.split("delvtrand=")[1]) for line in spice.mismatch(netlist, 1).splitlines()]
+    assert np.std(shifts) == pytest.approx(0.015, rel=0.05)
+    netlist = "\n".join("N%d d g s b nmos_lvt nfin=2 l=20n m=4" % k for k in range(4000))
+    shifts = [float(line.split("delvtrand=")[1]) for line in spice.mismatch(netlist, 1).splitlines()]
+    assert np.std(shifts) == pytest.approx(0.0075, rel=0.05)
+
+
+def test_corner_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimulationError):
+        spice.corner()
+
+
+DECK = """* divider
+V1 a 0 pulse(0 0.7 0 10p 10p 1n 2n)
+R1 a b 1k
+R2 b 0 3k
+.tran 10p 2n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.dat v(b)
+.endc
+.end
+"""
+
+
+def test_run_gives_the_known_answer(tmp_path):
+    spice.run(DECK, "divider", tmp_path)
+    table = spice.read_table(tmp_path / "out.dat", stop=2e-9)
+    assert np.max(table["v(b)"]) == pytest.approx(0.525, rel=1e-3)
+
+
+def test_run_with_an_error_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK.replace("R2 b 0 3k", "R2 b 0 {missing}"), "broken", tmp_path)
