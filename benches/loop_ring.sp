@@ -1,30 +1,31 @@
-* Skirl loop bench ring at a fixed supply
+* Skirl loop bench ring on the regulator at one tap
 @preamble@
 @include_ring@
 .options method=trap klu
 
-* supplies and bank code
+* rail and calibration codes
 Vdd vdd 0 {vdd}
-Vreg vreg 0 @vreg@
-Vband0 band0s 0 @band0@
-Vband1 band1s 0 @band1@
-Vband2 band2s 0 @band2@
-Rband0 band0s band0 1k
-Rband1 band1s band1 1k
-Rband2 band2s band2 1k
+@codes@
 
-* ring, buffers, slice loads and the divider's input stage
-Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring
+* bias, filter and regulator following the tap, as during calibration
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+Xfilter vctrl vc1 0 loop_filter
+Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
+Riref iref 0 {100k*rspread}
+
+* ring, buffers, slice loads and the divider's input stage, fed through a probe
+Vprobe vreg ring_supply 0
+Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 ring_supply 0 ring
 @buffers@
 
 * start the ring from one side
-.ic v(n0)=0 v(n4)=@vreg@
+.ic v(n0)=0 v(n4)=@vtap@
 
-.tran 0.5p @stop@ 0 0.5p
+.tran 0.5p @stop@ 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ring.dat v(ph0) i(Vreg)
+wrdata ring.dat v(ph0) v(vreg) i(Vprobe)
 .endc
 .end

@@ -52,6 +52,9 @@ Xfilter vctrl vc1 0 loop_filter
 Vtick tick 0 PWL(${ticks})
 Rtick tick 0 1meg
 
+* The replica and matching nodes are high-gain nodes that the operating point
+* search can miss at -40 C, so they are seeded at the filter voltage.
+.nodeset v(xpump.rep)=${vstart} v(xpump.match)=${vstart}
 .ic v(vctrl)=${vstart} v(vc1)=${vstart}
 .tran ${step} ${tstop}
 .control

@@ -84,7 +84,7 @@ def main():
           % (np.interp(lock["stop"], t, table["v(vc1)"]) * 1e3, lock["tap"],
              startup.tap_voltage(vdd, lock["tap"]) * 1e3))
     print("supply current %.1f uA while counting"
-          % (-waveform.average_power(t, table["i(vdd)"], 1.0, steps[1]["start"], last) * 1e6))
+          % (waveform.average_power(t, table["i(vdd)"], 1.0, steps[1]["start"], last) * 1e6))
     step_name, signal, error = startup.worst(rows)
     print("largest error on %s in %s" % (signal, step_name))
     print("tap_error_mv = %.3f" % (error * 1e3))

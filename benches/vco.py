@@ -42,15 +42,6 @@ WINDOW = 50e-9
 RIPPLE_STEP = 5e-12
 
 
-def taps_stand_in():
-    """Ladder taps from vdd, used while the bias block is not in the library."""
-    return "\n".join([
-        "Rtap_top vdd vtap7 {20.8k*rspread}",
-        "Rtap_upper vtap7 vtap {10.8k*rspread}",
-        "Rtap_lower vtap 0 {68.4k*rspread}",
-    ])
-
-
 def taps_bias():
     """Bias block with tap 4 selected, precharge off and its pump output loaded."""
     return "\n".join([
@@ -167,8 +158,7 @@ def run_ripple(settings, taps):
 def main():
     settings = spice.corner()
     vdd = settings["vdd"]
-    library = pathlib.Path(settings["netlist"]).read_text().lower()
-    taps = taps_bias() if ".subckt bias " in library else taps_stand_in()
+    taps = taps_bias()
     print("oscillator bench at corner %s, vdd %.3f V" % (settings["corner"], vdd), flush=True)
 
     results = {}

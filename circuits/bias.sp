@@ -74,8 +74,9 @@ Npb pg vtap pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16
 Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Rpl pg pd1 {100k*rspread}
-Npt pt nbias ptsw vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
-Nptsw ptsw pre vss vss nmos_lvt nfin=2 l=20n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ tail switch
+Npt pt skg vss vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Nptup pt pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the pair off while precharge is low
+Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle mirror node, which is otherwise held by a diode at zero current
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
 * precharge buffer, slow servo that trims the static error of the fast path
@@ -83,10 +84,13 @@ Nsa sd vtap st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-0
 Nsb sout vc1 st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
 Nsc sd sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
 Nsd sout sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
-Nst st nbias ptsw vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
+Nst st skg vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
 Nsi pg sout sit vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo current into the output stage gate
-Nsit sit nbias ptsw vss nmos_lvt nfin=1 l=400n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long, bounds the servo to a few tenths of a uA against windup
+Nsit sit skg vss vss nmos_lvt nfin=1 l=400n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long, bounds the servo to a few tenths of a uA against windup
 Nsoff sout preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo off
+Nstup st pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo pair off
+Nsdup sd pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle servo mirror node
+Nsitup sit pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo output off
 Cs sout vss {50f*cspread}
 
 * precharge buffer, output stage into C1
@@ -137,12 +141,11 @@ Cw29 iref vss {cwire}
 Cw30 pd1 vss {cwire}
 Cw31 pg vss {cwire}
 Cw32 pt vss {cwire}
-Cw33 ptsw vss {cwire}
-Cw34 pod vss {cwire}
-Cw35 nod vss {cwire}
-Cw36 sd vss {cwire}
-Cw37 sout vss {cwire}
-Cw38 st vss {cwire}
-Cw39 sit vss {cwire}
-Cw40 skg vss {cwire}
+Cw33 pod vss {cwire}
+Cw34 nod vss {cwire}
+Cw35 sd vss {cwire}
+Cw36 sout vss {cwire}
+Cw37 st vss {cwire}
+Cw38 sit vss {cwire}
+Cw39 skg vss {cwire}
 .ends bias

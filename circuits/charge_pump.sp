@@ -47,21 +47,22 @@ Nrpen pr2 vss pr1 vdd pmos_lvt nfin=2 l=20n m=16 asej=2.7e-15 adej=2.7e-15 psej=
 Nrpst match vss pr2 vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
 
 * gate-line amplifier, drives the source diode through a transconductor
-Nla vla vctrl vlt vss nmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair, four fingers for a few mV of offset
-Nlb vlo match vlt vss nmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
-Nlc vla vla vdd vdd pmos_lvt nfin=2 l=300n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load, long for gain
-Nld vlo vla vdd vdd pmos_lvt nfin=2 l=300n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
+Nla vla vctrl vlt vss nmos_lvt nfin=2 l=300n m=16 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair, 16 fingers for a few mV of offset
+Nlb vlo match vlt vss nmos_lvt nfin=2 l=300n m=16 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
+Nlc vla vla vdd vdd pmos_lvt nfin=2 l=300n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load, long for gain
+Nld vlo vla vdd vdd pmos_lvt nfin=2 l=300n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
 Nlt vlt iref vss vss nmos_lvt nfin=1 l=700n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, four units
 Nlg pbias vlo vss vss nmos_lvt nfin=1 l=150n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets the source diode current
 Nlp pbias pbias vdd vdd pmos_lvt nfin=2 l=300n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ source diode, two units
+Nlk pbias iref vss vss nmos_lvt nfin=1 l=700n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit keeps the source diode conducting, so the operating point is found at -40 C
 Cla vlo vss {1p*cspread}
 Clp pbias vdd {0.2p*cspread}
 
 * replica buffer, follows vctrl
-Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=16 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 16 fingers, as its offset sets the charge shared at each switching
-Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=16 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
-Nbc vba vba vdd vdd pmos_lvt nfin=4 l=150n m=16 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, wide so that its drain sits near the output
-Nbd rep vba vdd vdd pmos_lvt nfin=4 l=150n m=16 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
+Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 32 fingers, as its offset sets the charge shared at each switching
+Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
+Nbc vba vba vdd vdd pmos_lvt nfin=4 l=150n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, wide so that its drain sits near the output
+Nbd rep vba vdd vdd pmos_lvt nfin=4 l=150n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
 Nbt vbt iref vss vss nmos_lvt nfin=1 l=700n m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, 32 units, so that the idle up and down difference moves the replica by a few mV only
 Crep rep vss {1p*cspread}
 

@@ -47,7 +47,7 @@ def lock(source, target):
     vdd = float(np.max(table["v(ref)"]))
     reference = waveform.crossings(t, table["v(ref)"], vdd / 2, "rise")
     feedback = waveform.crossings(t, table["v(fdiv)"], vdd / 2, "rise")
-    feedback = feedback[feedback > 0.5e-9]
+    feedback = feedback[feedback > 4.2e-9]
     errors = waveform.edge_errors(reference, feedback)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=110)
     top.plot(feedback * 1e9, errors * 1e12, marker=".", markersize=3)

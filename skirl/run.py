@@ -94,30 +94,32 @@ class Corner:
                 print("%s stalled at a %s maximum step, repeating with %s"
                       % (name, step, steps[attempt + 1]), flush=True)
 
-    # ring on transistors at a fixed supply
-    def ring(self, band, vreg):
-        key = (band, round(vreg, 6))
+    # ring on transistors, its regulator following a tap
+    def ring(self, band, code):
+        key = (band, code)
         if key in self.ring_cache:
             return self.ring_cache[key]
-        buffers = "\n".join("Xbuffer%d n%d ph%d vreg 0 phase_buffer\nCload%d ph%d 0 {20f*cspread}" % (k, k, k, k, k)
-                            for k in range(8))
+        buffers = "\n".join("Xbuffer%d n%d ph%d ring_supply 0 phase_buffer\nCload%d ph%d 0 {20f*cspread}"
+                            % (k, k, k, k, k) for k in range(8))
         buffers += "\n" + "\n".join("Xshift%d ph%d ph%d shift%d vdd 0 level_shifter" % (k, k, k + 4, k)
                                     for k in range(4))
+        codes = dict(enable=1, cal=1, precharge=1)
+        codes.update(bits("band", band, 3))
+        codes.update(bits("regcode", code, 3))
         stop = 3e-9
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
-                      vreg="%.6g" % vreg, buffers=buffers, stop=stop)
-        for k in range(3):
-            fields["band%d" % k] = "%.6g" % (self.vdd if (band >> k) & 1 else 0.0)
-        table = self.timed("ring_b%d_%dmv" % (band, round(vreg * 1e3)), fill("loop_ring.sp", **fields),
-                           "ring.dat", stop)
+                      codes=code_sources(self.settings, codes), buffers=buffers,
+                      vtap="%.6g" % self.tap(code), stop=stop)
+        table = self.timed("ring_b%d_t%d" % (band, code), fill("loop_ring.sp", **fields), "ring.dat", stop)
         t = table["time"]
-        frequency = waveform.frequency(t, table["v(ph0)"], vreg / 2, start=1e-9)
         grid = t >= 1e-9
-        current = -float(np.mean(table["i(Vreg)"][grid]))
-        self.ring_cache[key] = (frequency, current)
-        print("ring band %d at %.1f mV runs at %.4f GHz drawing %.3f mA"
-              % (band, vreg * 1e3, frequency / 1e9, current * 1e3), flush=True)
-        return frequency, current
+        vreg = float(np.mean(table["v(vreg)"][grid]))
+        frequency = waveform.frequency(t, table["v(ph0)"], vreg / 2, start=1e-9)
+        current = float(np.mean(table["i(Vprobe)"][grid]))
+        self.ring_cache[key] = (frequency, current, vreg)
+        print("ring band %d at tap %d (VREG %.1f mV) runs at %.4f GHz drawing %.3f mA"
+              % (band, code, vreg * 1e3, frequency / 1e9, current * 1e3), flush=True)
+        return frequency, current, vreg
 
     def tap(self, code):
         return self.vdd * TAPS[code]
@@ -126,31 +128,37 @@ class Corner:
         """Successive approximation on the bank code at tap 4, then the nearer neighbour."""
         code = 0
         for bit in (4, 2, 1):
-            frequency, _ = self.ring(code | bit, self.tap(4))
-            if frequency > self.target:
+            if self.ring(code | bit, 4)[0] > self.target:
                 code |= bit
         candidates = [code, min(code + 1, 7)]
-        errors = [abs(self.ring(c, self.tap(4))[0] - self.target) for c in candidates]
+        errors = [abs(self.ring(c, 4)[0] - self.target) for c in candidates]
         return candidates[int(np.argmin(errors))]
 
     def fit_ring(self, band):
-        """Quadratic frequency and current against VREG from taps 2, 4 and 6."""
-        volts = np.array([self.tap(2), self.tap(4), self.tap(6)])
-        runs = [self.ring(band, v) for v in volts]
+        """Frequency and current against VREG from taps 2, 4 and 6.
+
+        The lock point is the tap voltage that gives the target frequency.
+        The regulator takes VCTRL and the tap through matched input pairs, so
+        VCTRL settles near that voltage in closed loop.
+        """
+        runs = [self.ring(band, code) for code in (2, 4, 6)]
         frequency = np.array([r[0] for r in runs])
         current = np.array([r[1] for r in runs])
-        v0 = volts[1]
-        f_fit = np.polyfit(volts - v0, frequency, 2)
-        i_fit = np.polyfit(volts - v0, current, 2)
+        vreg = np.array([r[2] for r in runs])
+        taps = np.array([self.tap(code) for code in (2, 4, 6)])
+        v0 = vreg[1]
+        f_fit = np.polyfit(vreg - v0, frequency, 2)
+        i_fit = np.polyfit(vreg - v0, current, 2)
         dcount = 16 * (frequency[2] - frequency[0]) / FREF
-        roots = np.roots(f_fit - np.array([0.0, 0.0, self.target]))
-        roots = roots[np.isreal(roots)].real + v0
-        inside = roots[(roots > volts[0] - 0.05) & (roots < volts[2] + 0.05)]
+        tap_fit = np.polyfit(taps - taps[1], frequency, 2)
+        roots = np.roots(tap_fit - np.array([0.0, 0.0, self.target]))
+        roots = roots[np.isreal(roots)].real + taps[1]
+        inside = roots[(roots > taps[0] - 0.05) & (roots < taps[2] + 0.05)]
         if inside.size != 1:
             raise waveform.MeasurementError("band %d does not reach %.3f GHz near the window"
                                             % (band, self.target / 1e9))
         return dict(v0=v0, f=f_fit, i=i_fit, dcount=dcount, vlock=float(inside[0]),
-                    kvco=(frequency[2] - frequency[0]) / (volts[2] - volts[0]))
+                    kvco=(frequency[2] - frequency[0]) / (vreg[2] - vreg[0]))
 
     def trim(self, dcount):
         code = int(round(TRIM_CONSTANT * self.ratio / dcount)) - 8
@@ -195,21 +203,25 @@ class Corner:
                            f0="%.6g" % fit["f"][2], f1="%.6g" % fit["f"][1], f2="%.6g" % fit["f"][0],
                            i0="%.6g" % fit["i"][2], i1="%.6g" % fit["i"][1], i2="%.6g" % fit["i"][0],
                            ftarget="%.6g" % self.target, fref="%.6g" % FREF, delay="%.6g" % delay,
-                           ratio=self.ratio, offset="%.6g" % (-(1e-9 + step - delay) * FREF))
+                           ratio=self.ratio, offset="%.6g" % (-(1e-9 + step - delay) * FREF),
+                           release="%.6g" % (1e-9 + 0.8 * TREF))
         path = self.workdir / "behavioural.sp"
         path.write_text(behavioural)
-        codes = dict(enable=1, cal=0, precharge=0, div_rst_n=1)
+        # the detector is released on the first reference edge and ignores it,
+        # so the loop starts on the second edge with the preset phase error
+        codes = dict(enable=1, cal=0, precharge=0, div_rst_n=0)
         codes.update(bits("band", band, 3))
         codes.update(bits("trim", trim, 4))
         codes.update(bits("regcode", 4, 3))
         fields = dict(preamble=spice.preamble(self.settings), include_behavioural=".include %s\n" % path,
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
-                      codes=code_sources(self.settings, codes), vctrl="%.6g" % vlock, stop="%.6g" % stop)
+                      codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
+                      stop="%.6g" % stop)
         table = self.stepped("settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS)
         t = table["time"]
         reference = waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
         feedback = waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise")
-        feedback = feedback[feedback > 0.5e-9]
+        feedback = feedback[feedback > 1e-9 + 0.8 * TREF]
         errors = waveform.edge_errors(reference, feedback)
         for k in range(0, errors.size, 10):
             print("settling at %.0f ns with %.1f ps of phase error" % (feedback[k] * 1e9, errors[k] * 1e12),
