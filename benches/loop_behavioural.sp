@@ -2,7 +2,7 @@
 * Ring excess phase in cycles against N x fref, so the integrated node
 * stays small and keeps its precision over a long run.
 .subckt behavioural_ring vreg vss phase
-Bload vreg vss i={@i0@ + @i1@*(v(vreg, vss)-@v0@) + @i2@*(v(vreg, vss)-@v0@)^2}
+Bload vreg vss i={v(vreg, vss)*(@g0@ + @g1@*(v(vreg, vss)-@v0@) + @g2@*(v(vreg, vss)-@v0@)^2)}
 Cphase phase vss 1
 Bphase vss phase i={@f1@*(v(vreg, vss)-@v0@) + @f2@*(v(vreg, vss)-@v0@)^2 + @f0@ - @ftarget@}
 .ends behavioural_ring

@@ -37,7 +37,7 @@ C2 = 1e-12
 # Oscillator gain run: band 0, the fastest and so the highest gain, at two
 # control levels around mid-window.
 GAIN_LEVELS = (0.635, 0.695)
-GAIN_HOLD = 3e-9
+GAIN_HOLD = 4e-9
 GAIN_MEASURE = 1.2e-9
 GAIN_STEP = 2e-12
 
@@ -73,7 +73,8 @@ def ring_run(settings):
     name = "pump_ring"
     deck = fill("pump_ring.sp", preamble=spice.preamble(settings).rstrip(),
                 ring=spice.include("ring").rstrip(), control=" ".join(points),
-                vstart="%.6g" % (GAIN_LEVELS[0] * vdd), step="%.3g" % GAIN_STEP,
+                vstart="%.6g" % (GAIN_LEVELS[0] * vdd), gate_start="%.6g" % (vdd - 0.25),
+                step="%.3g" % GAIN_STEP,
                 tstop="%.6g" % now, data=name + ".dat")
     spice.run(deck, name, settings["dir"])
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=now)
@@ -160,7 +161,7 @@ def main():
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
         charges, tones, widths = lock_run(settings, netlist, seed, ohms)
-        offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.5 * nominal, 1.5 * nominal))
+        offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
         spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
         print("seed %d: zero charge at %+.2f ps, slope %.2f uA, up pulse %.1f ps, VREG ripple %.3g V"

@@ -54,9 +54,10 @@ Cload5 ph5 0 {20f*cspread}
 Cload6 ph6 0 {20f*cspread}
 Cload7 ph7 0 {20f*cspread}
 
-* start from an operating point with the ring unbalanced
-.ic v(n0)=0 v(n4)=${vstart}
-.tran ${step} ${tstop}
+* Start from set initial conditions with the ring unbalanced, because the
+* operating point search of this deck can fail at -40 C.
+.ic v(vreg)=${vstart} v(vctrl)=${vstart} v(n0)=0 v(n4)=${vstart} v(xregulator.gate)=${gate_start} v(xregulator.mirror)=${gate_start}
+.tran ${step} ${tstop} uic
 .control
 set wr_singlescale
 set wr_vecnames

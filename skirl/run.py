@@ -148,7 +148,8 @@ class Corner:
         taps = np.array([self.tap(code) for code in (2, 4, 6)])
         v0 = vreg[1]
         f_fit = np.polyfit(vreg - v0, frequency, 2)
-        i_fit = np.polyfit(vreg - v0, current, 2)
+        # supply current as a conductance, so the load vanishes at 0 V
+        g_fit = np.polyfit(vreg - v0, current / vreg, 2)
         dcount = 16 * (frequency[2] - frequency[0]) / FREF
         tap_fit = np.polyfit(taps - taps[1], frequency, 2)
         roots = np.roots(tap_fit - np.array([0.0, 0.0, self.target]))
@@ -157,8 +158,39 @@ class Corner:
         if inside.size != 1:
             raise waveform.MeasurementError("band %d does not reach %.3f GHz near the window"
                                             % (band, self.target / 1e9))
-        return dict(v0=v0, f=f_fit, i=i_fit, dcount=dcount, vlock=float(inside[0]),
+        roots = np.roots(f_fit - np.array([0.0, 0.0, self.target]))
+        roots = roots[np.isreal(roots)].real + v0
+        vreg_lock = roots[(roots > vreg[0] - 0.05) & (roots < vreg[2] + 0.05)]
+        if vreg_lock.size != 1:
+            raise waveform.MeasurementError("no single VREG gives %.3f GHz" % (self.target / 1e9))
+        return dict(v0=v0, f=f_fit, g=g_fit, dcount=dcount, vlock=float(inside[0]),
+                    vreg_lock=float(vreg_lock[0]),
                     kvco=(frequency[2] - frequency[0]) / (vreg[2] - vreg[0]))
+
+    def lock_vctrl(self, fit):
+        """VCTRL that puts VREG at the lock point with cal low.
+
+        The regulator's VCTRL and tap inputs differ by a few millivolts of
+        offset, worth a few percent of frequency, so the preset is taken from
+        a DC sweep of the regulator on the fitted ring load.
+        """
+        codes = dict(enable=1, cal=0, precharge=0)
+        codes.update(bits("regcode", 4, 3))
+        low, high = fit["vlock"] - 0.04, fit["vlock"] + 0.04
+        deck = fill("loop_regulator.sp", preamble=spice.preamble(self.settings),
+                    codes=code_sources(self.settings, codes), vctrl="%.6g" % fit["vlock"],
+                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
+                    v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
+        spice.run(deck, "regulator", self.workdir)
+        table = spice.read_table(self.workdir / "regulator.dat")
+        vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
+        if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
+            raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"
+                                            % (fit["vreg_lock"] * 1e3))
+        preset = float(np.interp(fit["vreg_lock"], vreg, vctrl))
+        print("VCTRL preset %.1f mV puts VREG at %.1f mV" % (preset * 1e3, fit["vreg_lock"] * 1e3),
+              flush=True)
+        return preset
 
     def trim(self, dcount):
         code = int(round(TRIM_CONSTANT * self.ratio / dcount)) - 8
@@ -198,10 +230,10 @@ class Corner:
 
     def settle(self, band, trim, fit, delay, step, stop):
         """Settling run with the behavioural ring and divider."""
-        vlock = fit["vlock"]
+        vlock = self.lock_vctrl(fit)
         behavioural = fill("loop_behavioural.sp", vdd="%.6g" % self.vdd, v0="%.6g" % fit["v0"],
                            f0="%.6g" % fit["f"][2], f1="%.6g" % fit["f"][1], f2="%.6g" % fit["f"][0],
-                           i0="%.6g" % fit["i"][2], i1="%.6g" % fit["i"][1], i2="%.6g" % fit["i"][0],
+                           g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
                            ftarget="%.6g" % self.target, fref="%.6g" % FREF, delay="%.6g" % delay,
                            ratio=self.ratio, offset="%.6g" % (-(1e-9 + step - delay) * FREF),
                            release="%.6g" % (1e-9 + 0.8 * TREF))
