@@ -142,7 +142,7 @@ def lock_run(settings, netlist, seed, ohms):
         chosen = measured & (delays == offset)
         mean_charges.append(float(np.mean(charges[chosen])))
         start = edges[chosen][0] - LEAD
-        tones.append(pump.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
+        tones.append(waveform.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
     widths = pump.pulse_widths(t, table["v(up)"], vdd / 2)
     return mean_charges, tones, widths
 

@@ -140,14 +140,14 @@ def run_ripple(settings, taps):
     spice.run(text, name, settings["dir"])
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     t = table["time"]
-    supply = oscillator.tone(t, table["v(vdd)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
-    output = oscillator.tone(t, table["v(vreg)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
+    supply = waveform.tone(t, table["v(vdd)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
+    output = waveform.tone(t, table["v(vreg)"], RIPPLE_HZ, SETTLE, RIPPLE_HZ * WINDOW)
     psr = 20 * np.log10(abs(output) / abs(supply))
     gains = []
     for tone in TONES_HZ:
         cycles = round(tone * WINDOW)
-        gains.append(abs(oscillator.tone(t, table["v(vreg)"], tone, SETTLE, cycles))
-                     / abs(oscillator.tone(t, table["v(vctrl)"], tone, SETTLE, cycles)))
+        gains.append(abs(waveform.tone(t, table["v(vreg)"], tone, SETTLE, cycles))
+                     / abs(waveform.tone(t, table["v(vctrl)"], tone, SETTLE, cycles)))
     bandwidth = oscillator.bandwidth(TONES_HZ, gains)
     regulator = (-mean_current(t, table["i(vdd)"], SETTLE, tstop)
                  - mean_current(t, table["i(vring_probe)"], SETTLE, tstop)

@@ -116,7 +116,88 @@ Ports
 Results
 -------
 
-@results_table@
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Lowest frequency reached (GHz)
+     - at most 3.0
+     - 1.168
+     - 0.865
+     - 1.850
+     - vco
+   * - Highest frequency reached (GHz)
+     - at least 3.5
+     - 6.994
+     - 4.943
+     - 9.691
+     - vco
+   * - Band overlap (%)
+     - at least 4
+     - 114.4
+     - 75.7
+     - 129.6
+     - vco
+   * - Reference spur, worst of 16 seeds at -40 and 125 C (dBc)
+     - at most -35
+     - -48.2
+     - -51.9
+     - -46.2
+     - pump
+   * - Static phase error, worst of 16 seeds at -40 and 125 C (ps)
+     - at most 20
+     - 24.6, missed
+     - 29.4, missed
+     - 31.6, missed
+     - pump
+   * - Divider period error, worst case (ps)
+     - at most 2
+     - 0.027
+     - @dp_ss@
+     - 0.039
+     - divider
+   * - Divider reset skew, worst case (ps)
+     - at most 5
+     - 3.46
+     - @ds_ss@
+     - 3.19
+     - divider
+   * - Calibration tap error (mV)
+     - at most 2
+     - 5.3, missed
+     - 14.2, missed
+     - 3.1, missed
+     - startup
+   * - Settled phase error, settling run (ps)
+     - at most 20
+     - 1.93
+     - 2.29
+     - @pe_ff@
+     - loop
+   * - Cycles without exactly 14 ring cycles, transistor run
+     - 0
+     - 0
+     - 0
+     - @cnt_ff@
+     - loop
+   * - Cycles with a wrong correction sign, transistor run
+     - 0
+     - 0
+     - 0
+     - @sgn_ff@
+     - loop
+   * - Power at 3.5 GHz, transistor run (mW)
+     - at most 14 (tt)
+     - 0.657
+     - 0.482
+     - @pw_ff@
+     - loop
+
 
 Loop bench
 ----------
@@ -146,12 +227,138 @@ without exactly 14 ring cycles (between reference edges and between feedback
 edges), the cycles whose net filter charge does not oppose the phase error,
 and the mean power drawn from VDD.
 
-@loop_table@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band picked
+     - 3
+     - 0
+     - 7
+   * - Kvco at taps 2 to 6 (GHz/V)
+     - 16.54
+     - 16.26
+     - 18.06
+   * - dcount
+     - 107.6
+     - 97.1
+     - 123.2
+   * - Trim code
+     - 4
+     - 6
+     - 3
+   * - VCTRL preset (mV)
+     - 481.3
+     - 429.1
+     - 484.4
+   * - Divider delay, ph0 to fdiv (ps)
+     - 52.2
+     - 74.0
+     - @dd_ff@
+   * - CPU, ring runs (s)
+     - 154
+     - 188
+     - @cr_ff@
+   * - CPU, divider run (s)
+     - 77
+     - 81
+     - @cd_ff@
+   * - CPU, settling run (s)
+     - 454
+     - 462
+     - @cs_ff@
+   * - CPU, transistor runs, probe and ten cycles (s)
+     - 113 + 633
+     - 79 + 596
+     - @ct_ff@
+
 
 Block benches
 -------------
 
-@block_table@
+The oscillator figures come from the ``vco`` bench. Its tt run was repeated
+for this datasheet and for the tuning plot (``doc/tuning_tt.png``); the ss and
+ff figures come from the runs made while the ring and regulator were designed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Frequency with VREG on its clamp, band 0 (GHz)
+     - 7.17
+     - 5.18
+     - 9.82
+   * - VREG above tap 7 on the clamp (mV)
+     - 11.5
+     - 13.6
+     - 9.1
+   * - Regulator step overshoot, worst band (%)
+     - 0.21
+     - 2.39
+     - 0.78
+   * - Regulator settling, worst band (ns)
+     - 1.82
+     - 3.26
+     - 0.93
+   * - PSR at 20 MHz, vdd to VREG (dB)
+     - -23.7
+     - -23.6
+     - -29.6
+   * - VCTRL to VREG bandwidth from tones (MHz)
+     - 308
+     - 254, not trusted
+     - 659
+   * - Regulator and bias current (mA)
+     - 0.237
+     - 0.168
+     - 0.342
+
+Kvco at mid-window at tt, band 0 to band 7, is 24.1, 21.4, 18.6, 16.8, 14.7,
+13.5, 12.3 and 11.4 GHz/V. Every band spans 147 to 168 % over the window at
+tt.
+
+The divider figures come from the ``divider`` bench runs for this datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Ring maximum, band 0 with VREG on its clamp (GHz)
+     - 7.06
+     - @rm_ss@
+     - 9.91
+   * - Fast clock, 1.1 times that (GHz)
+     - 7.77
+     - @fc_ss@
+     - 10.90
+   * - Delay ph0 to fdiv at 3.5 GHz (ps)
+     - 56.8
+     - @dl_ss@
+     - 37.5
+   * - First fdiv edge after the releasing ref edge at 3.5 GHz (ns)
+     - 1.64
+     - @fe_ss@
+     - 1.61
+   * - Supply current at 3.5 GHz (uA)
+     - 75.9
+     - @cu_ss@
+     - 83.8
+
+The pump figures come from DC runs made while the pump was designed, with an
+ideal 1.1 uA reference. At trim 8 the UP current is 17.29, 17.45 and 17.54 uA
+at VCTRL of 0.380, 0.465 and 0.525 V at tt, and it stays within 1.5 % over the
+window at ss and ff. The detector's UP pulse is 44 to 60 ps wide in the tt
+``pump`` bench runs.
+
 
 What was not run
 ----------------

@@ -28,7 +28,7 @@ built yet stays open and names the part that will close it.
        carries the regulator's measured response and sets the trim constant.
        The regulator bandwidth is held to 150 to 300 MHz.
      - ``model`` bench rows ``bandwidth`` and ``peaking``
-     - @row1@
+     - Open. The model bench is not built yet, so ``bandwidth`` and ``peaking`` stand pending. The filter in ``loop_filter.sp`` has the fixed values.
    * - 2
      - The Kvco count at tap 6 drives the ring to 4.1 to 4.9 GHz at N = 14,
        above the divider's rating, so a dropped pulse shrinks the count and
@@ -40,7 +40,7 @@ built yet stays open and names the part that will close it.
        calibration.
      - ``divider`` bench at 1.1 times the ring's measured maximum; logic
        bench case of loss of lock
-     - @row2@
+     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.78, 5.64 and 10.91 GHz) with 0.10 ps of period error at worst, met at every corner. The restart on loss of lock waits for the logic.
    * - 3
      - With -35 dB of PSR the supply TIE is 6.5 to 7.9 ps at tt and ss
        before the divider's own delay modulation, which leaves no margin.
@@ -49,7 +49,7 @@ built yet stays open and names the part that will close it.
        Kvco/f0, and the delay modulation of the VDD-domain divider and PFD
        measured and added.
      - ``noise`` bench row ``supply_jitter``
-     - @row3@
+     - Open. The noise bench is not built yet. The PSR at 20 MHz is -23.7 dB at tt (``vco`` bench), short of the -41 dB that the budget assumes, and is recorded in ``doc/failures.rst``.
    * - 4
      - With 5 mA of load and 100 pF of decoupling a Miller-compensated
        regulator has about 30 degrees of margin. Decoupling small enough for
@@ -60,7 +60,7 @@ built yet stays open and names the part that will close it.
        referred to vdd, unity-gain frequency of 200 MHz or more with 60
        degrees in every band, decoupling sized for the margin.
      - ``vco`` bench regulator step and PSR runs
-     - @row4@
+     - Partly shown. The pass device is at l = 60 nm with its gate driver referred to vdd. The ``vco`` bench's steps overshoot by 2.4 % at worst and settle within 3.3 ns in every band at every corner. The PSR at 20 MHz (-23.6 to -29.6 dB) misses -41 dB, and no bench measures the unity-gain frequency and phase margin yet.
    * - 5
      - Bank switches driven at VDD level move their on-resistance by 2.2 %
        for 10 mV of ripple, a path around the regulator worth 1.8 times the
@@ -70,7 +70,7 @@ built yet stays open and names the part that will close it.
        ``ring.sp``. The ripple run feeds every code input from the rippled
        rail.
      - ``ring.sp`` as built; ``noise`` bench ripple run
-     - @row5@
+     - Built. The bank switch gates are driven by VREG-supplied inverters in ``ring.sp``. The ripple run waits for the noise bench.
    * - 6
      - The precharge and the latched UP current of the PFD load the ladder,
        so tap 4 reads 23 to 108 mV low during the counts. At ss the search
@@ -80,7 +80,7 @@ built yet stays open and names the part that will close it.
      - Taps loaded by gates only, a unity-gain precharge buffer on the C1
        plate and VCTRL, and the PFD held in reset with the divider.
      - ``startup`` bench row ``calibration_taps``
-     - @row6@
+     - Built, row missed. The taps are loaded by gates only, the precharge buffer sits in ``bias.sp``, and the detector is held in reset with the divider. The ``startup`` bench gives 5.3 mV at tt, on C1 after the step from tap 2 to tap 6 (vtap stays within 0.35 mV), so ``calibration_taps`` stands pending.
    * - 7
      - A three-step binary search never counts the band it ends on at the
        edge of the bank, and a target beyond band 0 closes the loop with
@@ -89,7 +89,7 @@ built yet stays open and names the part that will close it.
      - The end band is counted when the search ends at band 0 or 7, and
        cal_fail is set unless 16 N lies between the tap 2 and tap 6 counts.
      - logic bench cases just inside and outside bands 0 and 7
-     - @row7@
+     - Open. The logic is not built yet.
    * - 8
      - A counter clocked by a stopped ``fdiv`` or ``fcount`` never closes its
        window, and in lock a synchroniser on ``fdiv`` gives 31 or 33 counts.
@@ -99,7 +99,7 @@ built yet stays open and names the part that will close it.
        counter sampled at the window boundaries.
      - logic bench cases with stopped clocks and ``fdiv`` 0 to 50 ps from
        ``ref``
-     - @row8@
+     - Open. The logic is not built yet.
    * - 9
      - The closed loop on transistors from a 150 ps step has not settled
        after 150 ns, and settling needs 240 to 480 ns, or 40 to 80 minutes a
@@ -109,7 +109,7 @@ built yet stays open and names the part that will close it.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - @row9@
+     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (@ff9@ at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and
@@ -119,25 +119,25 @@ built yet stays open and names the part that will close it.
        15 mV / sqrt(m) for an instance with multiplier m, the least PFD reset
        on-time.
      - ``pump`` bench row ``static_phase_error`` at -40 and 125 C
-     - @row10@
+     - Built, row missed. The pump is made of 1.1 uA unit cells, and the ``pump`` bench draws every transistor's offset from seeds 1 to 16. It gives 24.6 ps at tt, 29.4 ps at ss and 31.6 ps at ff on the worst seed, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
    * - 11
      - The jitter budget left out the filter resistor's 4kTR noise and the
        error amplifier.
      - minor
      - Both are in the budget and must be in the noise model.
      - ``noise`` bench row ``jitter``
-     - @row11@
+     - Open. The noise bench is not built yet.
    * - 12
      - A pump window fixed in volts leaves only 105 mV for the UP source at
        ss, because the taps scale with VDD.
      - minor
      - The window is the ladder's span, 0.54 to 0.79 of VDD.
      - ``vco`` and ``pump`` benches over that window
-     - @row12@
+     - Built. The ``vco`` bench sweeps VCTRL over 0.54 to 0.79 of VDD at every corner and meets ``range_low``, ``range_high`` and ``band_overlap`` there. DC runs made while designing the pump keep its current within 1.5 % over that window at tt, ss and ff.
    * - 13
      - A new N while running keeps the trim of the old N, which lowers the
        loop gain by about 21 %.
      - minor
      - A write to NSEL while running restarts calibration.
      - logic bench case
-     - @row13@
+     - Open. The logic is not built yet.

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from skirl.waveform import MeasurementError, cycles_between, edge_errors
+from skirl.waveform import MeasurementError, edge_errors
 
 
 def settled_phase_error(reference, feedback, last=10):
@@ -13,11 +13,25 @@ def settled_phase_error(reference, feedback, last=10):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def oscillator_cycles(oscillator, start, stop):
+    """Oscillator cycles between two instants, from its interpolated phase.
+
+    The phase is the edge count, interpolated linearly between edges, so an
+    edge that lies a few picoseconds either side of an instant does not turn
+    a count of N into N - 1 or N + 1.
+    """
+    oscillator = np.asarray(oscillator, dtype=float)
+    if oscillator.size < 2 or start < oscillator[0] or stop > oscillator[-1]:
+        raise MeasurementError("oscillator edges do not span %.4g s to %.4g s" % (start, stop))
+    index = np.arange(oscillator.size, dtype=float)
+    return float(np.interp(stop, oscillator, index) - np.interp(start, oscillator, index))
+
+
 def count_errors(reference, feedback, oscillator, ratio, cycles):
-    """Cycles in which the oscillator does not make exactly ratio cycles.
+    """Cycles in which the oscillator does not make ratio cycles, to half a cycle.
 
     Each of the first `cycles` reference periods is judged twice: oscillator
-    edges between two reference edges, and between the matching two feedback
+    cycles between two reference edges, and between the matching two feedback
     edges, so that a slipped ring and a miscounting divider both show.
     """
     reference = np.asarray(reference, dtype=float)
@@ -26,9 +40,9 @@ def count_errors(reference, feedback, oscillator, ratio, cycles):
         raise MeasurementError("fewer than %d reference or feedback cycles" % cycles)
     wrong = 0
     for k in range(cycles):
-        by_reference = cycles_between(oscillator, reference[k], reference[k + 1])
-        by_feedback = cycles_between(oscillator, feedback[k], feedback[k + 1])
-        if by_reference != ratio or by_feedback != ratio:
+        by_reference = oscillator_cycles(oscillator, reference[k], reference[k + 1])
+        by_feedback = oscillator_cycles(oscillator, feedback[k], feedback[k + 1])
+        if abs(by_reference - ratio) >= 0.5 or abs(by_feedback - ratio) >= 0.5:
             wrong += 1
     return wrong
 

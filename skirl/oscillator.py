@@ -81,20 +81,6 @@ def step_response(t, v, t_step, stop, before, after, band=0.05):
     return overshoot, settling
 
 
-def tone(t, v, frequency, start, cycles):
-    """Complex amplitude of v at frequency over whole cycles from start."""
-    t, v = waveform._checked(t, v)
-    if frequency <= 0 or cycles < 1:
-        raise MeasurementError("tone needs a positive frequency and one or more cycles")
-    stop = start + cycles / frequency
-    if start < t[0] or stop > t[-1] * (1 + 1e-9):
-        raise MeasurementError("tone window outside the run")
-    grid = np.linspace(start, stop, 400 * int(cycles) + 1)
-    samples = np.interp(grid, t, v)
-    phasor = np.exp(-2j * np.pi * frequency * grid)
-    return 2 * np.trapezoid(samples * phasor, grid) / (stop - start)
-
-
 def bandwidth(frequencies, gains):
     """Frequency at which a gain falls 3 dB below its value at the first frequency."""
     f = np.asarray(frequencies, dtype=float)

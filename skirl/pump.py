@@ -62,20 +62,6 @@ def zero_charge_offset(offsets, charges, slope_range, linearity=0.1):
     return float(-intercept / slope), float(slope)
 
 
-def tone(t, v, frequency, start, cycles):
-    """Complex amplitude of v at frequency over whole cycles from start."""
-    t, v = _checked(t, v)
-    if frequency <= 0 or cycles < 1 or int(cycles) != cycles:
-        raise MeasurementError("a tone needs a positive frequency and whole cycles")
-    stop = start + cycles / frequency
-    if start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise MeasurementError("tone window outside the run")
-    grid = np.linspace(start, stop, 512 * int(cycles) + 1)
-    samples = np.interp(grid, t, v)
-    phasor = np.exp(-2j * np.pi * frequency * grid)
-    return complex(2 * np.trapezoid(samples * phasor, grid) / (stop - start))
-
-
 def interpolate(offsets, values, offset):
     """Linear interpolation of complex values between the two nearest offsets."""
     offsets = np.asarray(offsets, dtype=float)

@@ -39,6 +39,10 @@ def fill(template, **fields):
     return text
 
 
+class OperatingPointError(spice.SimulationError):
+    pass
+
+
 def code_sources(settings, codes, release=None):
     """Code inputs through a source impedance, as the logic drives them."""
     vdd = settings["vdd"]
@@ -89,7 +93,10 @@ class Corner:
                 return self.timed("%s_%d" % (name, attempt), fill(template, max_step=step, **fields),
                                   data, stop)
             except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                text = str(error).lower()
+                if "op failed" in text or "initial timepoint" in text:
+                    raise OperatingPointError(str(error)) from None
+                if "timestep too small" not in text or attempt == len(steps) - 1:
                     raise
                 print("%s stalled at a %s maximum step, repeating with %s"
                       % (name, step, steps[attempt + 1]), flush=True)
@@ -269,7 +276,7 @@ class Corner:
         codes.update(self.divider_codes())
         return codes
 
-    def transistor_run(self, name, band, trim, start, reference, release, stop):
+    def transistor_run(self, name, band, trim, start, reference, release, stop, cold=False):
         loads = "\n".join("Cslice%d ph%d 0 {20f*cspread}" % (k, k) for k in range(8))
         points = [(0.0, 0.0)]
         for edge, following in zip(reference, list(reference[1:]) + [np.inf]):
@@ -281,7 +288,7 @@ class Corner:
                       ref_points=" ".join("%.6g %.6g" % p for p in points),
                       codes=code_sources(self.settings, self.lock_codes(band, trim), release=release),
                       loads=loads, vctrl="%.6g" % start["v(vctrl)"], vc1="%.6g" % start["v(vc1)"],
-                      vreg="%.6g" % start["v(vreg)"], stop="%.6g" % stop)
+                      vreg="%.6g" % start["v(vreg)"], stop="%.6g" % stop, uic="uic" if cold else "")
         table = self.stepped(name, "loop_lock.sp", fields, "lock.dat", stop, LOCK_STEPS)
         t = table["time"]
         edges = dict(
@@ -298,10 +305,22 @@ class Corner:
         the second places every reference edge after the release that much
         earlier than the feedback edge it will be paired with.
         """
-        release = 0.3e-9
-        first = 0.8e-9
+        try:
+            return self.lock_from(band, trim, start, early, cycles, cold=False)
+        except OperatingPointError:
+            # The dynamic nodes of the divider can leave ngspice without an
+            # operating point, so start from the preset voltages instead and
+            # give bias, regulator and pump 10 ns to come up before release.
+            print("no operating point for the whole PLL, starting from the preset voltages",
+                  flush=True)
+            return self.lock_from(band, trim, start, early, cycles, cold=True)
+
+    def lock_from(self, band, trim, start, early, cycles, cold):
+        settle = 10e-9 if cold else 0.0
+        release = settle + 0.3e-9
+        first = settle + 0.8e-9
         _, edges = self.transistor_run("lock_probe", band, trim, start, [first], release,
-                                       first + 1.2 * TREF)
+                                       first + 1.2 * TREF, cold)
         if edges["feedback"].size < 1:
             raise waveform.MeasurementError("the divider gave no edge after release")
         aligned = edges["feedback"][0] - early
@@ -310,7 +329,7 @@ class Corner:
                                             "too early to pair" % ((aligned + early - first) * 1e12))
         reference = [first] + [aligned + k * TREF for k in range(cycles + 1)]
         stop = reference[-1] + 0.3 * TREF
-        table, edges = self.transistor_run("lock", band, trim, start, reference, release, stop)
+        table, edges = self.transistor_run("lock", band, trim, start, reference, release, stop, cold)
         t = table["time"]
         judged = edges["reference"][edges["reference"] > first + 0.1e-9]
         feedback = edges["feedback"]

@@ -76,8 +76,9 @@ def read_table(path, stop=None):
         raise SimulationError("%s: garbled data" % path.name)
     table = {name: rows[:, k] for k, name in enumerate(header)}
     if stop is not None:
+        # decks print their stop time to six digits, so allow for that rounding
         scale = rows[:, 0]
-        if scale[-1] < stop * (1 - 1e-6):
+        if scale[-1] < stop * (1 - 1e-5):
             raise SimulationError("%s: run ended at %.4g s, short of %.4g s"
                                   % (path.name, scale[-1], stop))
     return table

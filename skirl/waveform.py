@@ -86,3 +86,18 @@ def average_power(t, current, supply, start, stop):
     tt = np.concatenate(([start], t[grid], [stop]))
     ii = np.interp(tt, t, current)
     return -supply * np.trapezoid(ii, tt) / (stop - start)
+
+
+def tone(t, v, frequency, start, cycles):
+    """Complex amplitude of v at frequency over whole cycles from start."""
+    t, v = _checked(t, v)
+    whole = int(round(cycles))
+    if frequency <= 0 or whole < 1 or abs(cycles - whole) > 1e-6:
+        raise MeasurementError("a tone needs a positive frequency and whole cycles")
+    stop = start + whole / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise MeasurementError("tone window outside the run")
+    grid = np.linspace(start, stop, 512 * whole + 1)
+    samples = np.interp(grid, t, v)
+    phasor = np.exp(-2j * np.pi * frequency * grid)
+    return complex(2 * np.trapezoid(samples * phasor, grid) / (stop - start))

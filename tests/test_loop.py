@@ -27,21 +27,22 @@ def test_settled_error_needs_enough_edges():
 def test_exact_counts_give_no_error():
     reference = np.arange(12) * TREF - 30e-12
     feedback = np.arange(12) * TREF
-    oscillator = np.arange(12 * 14) * TREF / 14 + 5e-12
+    oscillator = np.arange(-2, 12 * 14 + 2) * TREF / 14 + 5e-12
     assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 0
     assert loop.count_errors(reference, feedback, oscillator, 13, 10) == 10
+    assert loop.count_errors(reference, feedback, oscillator, 15, 10) == 10
 
 
 def test_a_dropped_oscillator_edge_is_one_error():
     reference = np.arange(12) * TREF - 30e-12
     feedback = np.arange(12) * TREF
-    oscillator = np.delete(np.arange(12 * 14) * TREF / 14 + 5e-12, 14 * 3 + 5)
+    oscillator = np.delete(np.arange(-2, 12 * 14 + 2) * TREF / 14 + 5e-12, 14 * 3 + 7)
     assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 1
 
 
 def test_a_miscounting_divider_is_caught():
     reference = np.arange(12) * TREF
-    oscillator = np.arange(12 * 14) * TREF / 14 + 5e-12
+    oscillator = np.arange(-2, 12 * 14 + 2) * TREF / 14 + 5e-12
     feedback = np.arange(12) * TREF + 10e-12
     feedback[4:] += TREF / 14
     assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 1
@@ -78,3 +79,28 @@ def test_filter_charge_weights_both_capacitors():
     t = np.array([0.0, 1.0])
     q = loop.filter_charge(t, np.array([0.4, 0.5]), np.array([0.4, 0.45]), 70e-12, 1e-12, [0.0, 1.0])
     assert q[1] - q[0] == pytest.approx(70e-12 * 0.05 + 1e-12 * 0.1)
+
+
+def test_an_edge_beside_a_reference_edge_still_counts_right():
+    reference = np.arange(12) * TREF
+    feedback = reference + 52e-12
+    oscillator = np.arange(-2, 12 * 14 + 2) * TREF / 14 + 1e-12
+    oscillator[14 * 5] -= 2e-12
+    assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 0
+
+
+def test_a_slow_drift_is_not_a_miscount():
+    reference = np.arange(12) * TREF
+    period = TREF / 14 * (1 + 2e-3)
+    oscillator = np.arange(-2, 12 * 14 + 2) * period
+    feedback = oscillator[::14][:12] + 52e-12
+    assert loop.count_errors(reference, feedback, oscillator, 14, 10) == 0
+
+
+def test_oscillator_cycles_known_answer_and_span():
+    oscillator = np.arange(100) * 1e-9
+    assert loop.oscillator_cycles(oscillator, 10.5e-9, 24.25e-9) == pytest.approx(13.75)
+    with pytest.raises(MeasurementError):
+        loop.oscillator_cycles(oscillator, -1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.oscillator_cycles(oscillator, 5e-9, 200e-9)

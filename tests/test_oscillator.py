@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from skirl import oscillator
+from skirl import oscillator, waveform
 from skirl.waveform import MeasurementError
 
 
@@ -118,15 +118,15 @@ def test_tone_amplitude_and_rejection():
     print("20 MHz tone beside a 100 MHz tone")
     t = np.linspace(0, 60e-9, 60001)
     v = 0.7 + 5e-3 * np.sin(2 * np.pi * 20e6 * t + 0.3) + 2e-3 * np.sin(2 * np.pi * 100e6 * t)
-    assert abs(oscillator.tone(t, v, 20e6, 5e-9, 1)) == pytest.approx(5e-3, rel=1e-3)
-    assert abs(oscillator.tone(t, v, 100e6, 5e-9, 5)) == pytest.approx(2e-3, rel=1e-3)
+    assert abs(waveform.tone(t, v, 20e6, 5e-9, 1)) == pytest.approx(5e-3, rel=1e-3)
+    assert abs(waveform.tone(t, v, 100e6, 5e-9, 5)) == pytest.approx(2e-3, rel=1e-3)
 
 
 def test_tone_window_outside_run_fails():
     print("tone window past the end of the run")
     t = np.linspace(0, 30e-9, 3001)
     with pytest.raises(MeasurementError):
-        oscillator.tone(t, np.zeros(t.shape), 20e6, 5e-9, 1)
+        waveform.tone(t, np.zeros(t.shape), 20e6, 5e-9, 1)
 
 
 def test_bandwidth_of_first_order_response():

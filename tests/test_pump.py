@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from skirl import pump
+from skirl import pump, waveform
 from skirl.waveform import MeasurementError
 
 PERIOD = 4e-9
@@ -93,7 +93,7 @@ def test_garbled_charges_fail():
 def test_tone_amplitude_and_phase():
     t = np.linspace(0.0, 20e-9, 20001)
     v = 0.45 + 1e-3 * np.cos(2 * np.pi * 250e6 * t - 0.3) + 2e-3 * np.cos(2 * np.pi * 500e6 * t)
-    value = pump.tone(t, v, 250e6, 4e-9, 2)
+    value = waveform.tone(t, v, 250e6, 4e-9, 2)
     assert abs(value) == pytest.approx(1e-3, rel=1e-3)
     assert np.angle(value) == pytest.approx(-0.3, abs=1e-3)
 
@@ -102,9 +102,9 @@ def test_tone_needs_whole_cycles_inside_the_run():
     t = np.linspace(0.0, 10e-9, 1001)
     v = np.zeros_like(t)
     with pytest.raises(MeasurementError):
-        pump.tone(t, v, 250e6, 4e-9, 2)
+        waveform.tone(t, v, 250e6, 4e-9, 2)
     with pytest.raises(MeasurementError):
-        pump.tone(t, v, 250e6, 0.0, 1.5)
+        waveform.tone(t, v, 250e6, 0.0, 1.5)
 
 
 def test_interpolation_between_offsets():

@@ -20,7 +20,24 @@ Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interf
 
 ## Results
 
-@results@
+Each figure below is the worst over the bench's cases at that corner, from one `signoff sim signoff/skirl.toml BENCH --corner C` run of the named bench on the schematic. A figure marked missed is on the pending list.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency reached | at most 3.0 GHz | 1.17 | 0.87 | 1.85 | `vco` |
+| Highest frequency reached | at least 3.5 GHz | 6.99 | 4.94 | 9.69 | `vco` |
+| Band overlap | at least 4 % | 114 | 76 | 130 | `vco` |
+| Reference spur (-40 and 125 C) | at most -35 dBc | -48.2 | -51.9 | -46.2 | `pump` |
+| Static phase error (-40 and 125 C, 16 seeds) | at most 20 ps | 24.6 missed | 29.4 missed | 31.6 missed | `pump` |
+| Divider period error | at most 2 ps | 0.027 | @div_period_ss@ | 0.039 | `divider` |
+| Divider reset skew | at most 5 ps | 3.46 | @div_skew_ss@ | 3.19 | `divider` |
+| Calibration tap error | at most 2 mV | 5.3 missed | 14.2 missed | 3.1 missed | `startup` |
+| Settled phase error (settling run) | at most 20 ps | @lock_pe@ | `loop` |
+| Cycles without exactly N ring cycles (transistor run) | 0 | @lock_count@ | `loop` |
+| Cycles with a wrong correction sign (transistor run) | 0 | @lock_sign@ | `loop` |
+| Power at 3.5 GHz (transistor run) | at most 14 mW | @power@ | `loop` |
+
+The rows of the model bench (cold-start lock time, bandwidth, peaking), the noise bench (integrated and supply-induced jitter), the model's agreement with the transistors, the logic and its flow are not built yet, so they have no figure.
 
 Figures marked schematic come from ngspice runs of the transistor netlists (no layout exists). The loop bench's settled phase error comes from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors. `doc/datasheet.rst` gives every figure at every corner with the CPU time of each run, and `signoff/pending` lists every figure that is not met yet, every part that is not built yet, and why.
 
