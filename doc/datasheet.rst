@@ -158,13 +158,13 @@ Results
    * - Divider period error, worst case (ps)
      - at most 2
      - 0.027
-     - @dp_ss@
+     - 0.057
      - 0.039
      - divider
    * - Divider reset skew, worst case (ps)
      - at most 5
      - 3.46
-     - @ds_ss@
+     - 4.54
      - 3.19
      - divider
    * - Calibration tap error (mV)
@@ -177,25 +177,25 @@ Results
      - at most 20
      - 1.93
      - 2.29
-     - @pe_ff@
+     - 2.56
      - loop
    * - Cycles without exactly 14 ring cycles, transistor run
      - 0
      - 0
      - 0
-     - @cnt_ff@
+     - 3, missed
      - loop
    * - Cycles with a wrong correction sign, transistor run
      - 0
      - 0
      - 0
-     - @sgn_ff@
+     - 10, missed
      - loop
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
      - 0.657
      - 0.482
-     - @pw_ff@
+     - 0.738
      - loop
 
 
@@ -257,24 +257,36 @@ and the mean power drawn from VDD.
    * - Divider delay, ph0 to fdiv (ps)
      - 52.2
      - 74.0
-     - @dd_ff@
+     - 35.3
    * - CPU, ring runs (s)
      - 154
      - 188
-     - @cr_ff@
+     - 166
    * - CPU, divider run (s)
      - 77
      - 81
-     - @cd_ff@
+     - 76
    * - CPU, settling run (s)
      - 454
      - 462
-     - @cs_ff@
+     - 718, after a stalled attempt at a 10 ps step
    * - CPU, transistor runs, probe and ten cycles (s)
      - 113 + 633
      - 79 + 596
-     - @ct_ff@
+     - 225 + 744, from preset voltages
 
+
+The tt and ss counts of ring cycles were measured from the waveforms of those
+runs with the final count, the ring's interpolated phase advance over each
+cycle. The runs themselves printed 1 and 2 with the first count, which
+counted ``ph0`` edges between reference edges (see ``doc/failures.rst``).
+At ff ngspice finds no operating point for the whole PLL (the divider's
+dynamic nodes leave its matrix singular), so the ff transistor run starts from
+the preset VCTRL, C1 and VREG without one and releases the divider after
+10 ns. The filter then loses about 6 fC in every cycle whatever the phase
+error, the phase error grows from 30 ps to 700 ps over the ten cycles, and the
+ff count and sign rows stand pending. The ff transistor runs start from the
+end of the ff settling run above.
 
 Block benches
 -------------
@@ -334,23 +346,23 @@ The divider figures come from the ``divider`` bench runs for this datasheet.
      - ff
    * - Ring maximum, band 0 with VREG on its clamp (GHz)
      - 7.06
-     - @rm_ss@
+     - 5.13
      - 9.91
    * - Fast clock, 1.1 times that (GHz)
      - 7.77
-     - @fc_ss@
+     - 5.64
      - 10.90
    * - Delay ph0 to fdiv at 3.5 GHz (ps)
      - 56.8
-     - @dl_ss@
+     - 82.6
      - 37.5
    * - First fdiv edge after the releasing ref edge at 3.5 GHz (ns)
      - 1.64
-     - @fe_ss@
+     - 1.66
      - 1.61
    * - Supply current at 3.5 GHz (uA)
      - 75.9
-     - @cu_ss@
+     - 71.8
      - 83.8
 
 The pump figures come from DC runs made while the pump was designed, with an
@@ -359,6 +371,14 @@ at VCTRL of 0.380, 0.465 and 0.525 V at tt, and it stays within 1.5 % over the
 window at ss and ff. The detector's UP pulse is 44 to 60 ps wide in the tt
 ``pump`` bench runs.
 
+
+Plots
+-----
+
+``doc/tuning_tt.png`` (frequency against VCTRL for every band) and
+``doc/lock_tt.png`` (phase error, VCTRL and VREG of the settling run) were
+made by ``doc/plots.py`` (``make plots``) from the tt runs of the ``vco`` and
+``loop`` benches whose figures are given above.
 
 What was not run
 ----------------

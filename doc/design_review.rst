@@ -40,7 +40,7 @@ built yet stays open and names the part that will close it.
        calibration.
      - ``divider`` bench at 1.1 times the ring's measured maximum; logic
        bench case of loss of lock
-     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.78, 5.64 and 10.91 GHz) with 0.10 ps of period error at worst, met at every corner. The restart on loss of lock waits for the logic.
+     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.77, 5.64 and 10.90 GHz) with 0.057 ps of period error at worst, and the common release within 4.54 ps, met at every corner. The restart on loss of lock waits for the logic.
    * - 3
      - With -35 dB of PSR the supply TIE is 6.5 to 7.9 ps at tt and ss
        before the divider's own delay modulation, which leaves no margin.
@@ -109,7 +109,7 @@ built yet stays open and names the part that will close it.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (@ff9@ at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
+     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (2.6 ps at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. At ff the transistor run has no operating point and starts from preset voltages, and its count and sign rows stand pending. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and

@@ -15,7 +15,6 @@ BENCHES = spice.ROOT / "benches"
 FREF = 250e6
 TREF = 1.0 / FREF
 TAPS = [0.54 + 0.036 * code for code in range(8)]
-UNIT_CURRENT = 1.1e-6
 C1 = 70e-12
 C2 = 1.0e-12
 
@@ -32,10 +31,9 @@ def fill(template, **fields):
     text = (BENCHES / template).read_text()
     for key, value in fields.items():
         text = text.replace("@%s@" % key, str(value))
-    if "@" in text.replace("@ ", ""):
-        left = [word for word in text.split() if word.count("@") >= 2]
-        if left:
-            raise spice.SimulationError("%s: unfilled fields %s" % (template, left[:4]))
+    left = [word for word in text.split() if word.count("@") >= 2]
+    if left:
+        raise spice.SimulationError("%s: unfilled fields %s" % (template, left[:4]))
     return text
 
 
@@ -188,8 +186,7 @@ class Corner:
                     codes=code_sources(self.settings, codes), vctrl="%.6g" % fit["vlock"],
                     g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
                     v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        spice.run(deck, "regulator", self.workdir)
-        table = spice.read_table(self.workdir / "regulator.dat")
+        table = self.timed("regulator", deck, "regulator.dat", None)
         vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
         if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
             raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"

@@ -3,19 +3,17 @@
 Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interface, designed on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5 %, -40 to 125 °C). It multiplies a 250 MHz reference by N = 12, 13 or 14 and delivers eight phases, 45 degrees apart, at 3.0, 3.25 or 3.5 GHz. The ring runs from its own regulator (VREG), so ripple on the 0.7 V rail reaches it only through the regulator. The feedback divider is a dual-modulus 4/5 TSPC design with N = 4 NA + NB, a load pulse ORed with the terminal count, a retiming flip-flop on the oscillator clock, and a synchronous reset that releases every instance on one reference edge. Every analog block is hand-written SPICE on transistors, pre-layout, with junction areas and 0.15 fF of wire load on every net.
 
 ```
- ref ---+---------------------------------------------+
-        |                                             |
-     +--v--+  up, dn  +------+ vctrl +-----------+ VREG +--------------+ ph0..ph7
-     | pfd |--------->| pump |---+-->| regulator |----->| ring, 4 stages|---> buffers ---> slices
-     +--^--+          +--^---+   |   +-----^-----+      | 3-bit bank    |
-        |            trim|    +--v---+     | vtap, vtap7+-------+-------+
-        |                |    |filter|  +--+---+              | ph0, ph4
-        |                +----| bias |--| ladder, precharge    |
-        |                     +------+  +-------+              |
-        |   fdiv   +------------------------------------------v--+
-        +----------| divider: level shifter, 4/5 prescaler,       |--> fcount
-                   | counters A and B, load OR TC, retimer         |
-                   +-----------------------------------------------+
+          +-----+ up, dn +------+ vctrl +-----------+ VREG +------+ ph0..ph7
+ ref --+->| pfd |------->| pump |---+-->| regulator |----->| ring |--+--> buffers --> slices
+       |  +--^--+        +--^---+   |   +-----^-----+      +--^---+  |
+       |     |       trim   |    filter       | vtap, vtap7   | band |
+       |     |           +--+-----------------+--+            |      |
+       |     |           | bias, ladder, precharge|        band[2:0] | ph0, ph4
+       |     |           +------------------------+                  |
+       |     | fdiv  +-------------------------------------------+   |
+       +-----+-------| divider: level shifter, 4/5 prescaler,    |<--+
+                     | counters A and B, load OR TC, retimer     |--> fcount
+                     +-------------------------------------------+
 ```
 
 ## Results
@@ -29,13 +27,13 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Band overlap | at least 4 % | 114 | 76 | 130 | `vco` |
 | Reference spur (-40 and 125 C) | at most -35 dBc | -48.2 | -51.9 | -46.2 | `pump` |
 | Static phase error (-40 and 125 C, 16 seeds) | at most 20 ps | 24.6 missed | 29.4 missed | 31.6 missed | `pump` |
-| Divider period error | at most 2 ps | 0.027 | @div_period_ss@ | 0.039 | `divider` |
-| Divider reset skew | at most 5 ps | 3.46 | @div_skew_ss@ | 3.19 | `divider` |
+| Divider period error | at most 2 ps | 0.027 | 0.057 | 0.039 | `divider` |
+| Divider reset skew | at most 5 ps | 3.46 | 4.54 | 3.19 | `divider` |
 | Calibration tap error | at most 2 mV | 5.3 missed | 14.2 missed | 3.1 missed | `startup` |
-| Settled phase error (settling run) | at most 20 ps | @lock_pe@ | `loop` |
-| Cycles without exactly N ring cycles (transistor run) | 0 | @lock_count@ | `loop` |
-| Cycles with a wrong correction sign (transistor run) | 0 | @lock_sign@ | `loop` |
-| Power at 3.5 GHz (transistor run) | at most 14 mW | @power@ | `loop` |
+| Settled phase error (settling run) | at most 20 ps | 1.93 | 2.29 | 2.56 | `loop` |
+| Cycles without exactly N ring cycles (transistor run) | 0 | 0 | 0 | 3 missed | `loop` |
+| Cycles with a wrong correction sign (transistor run) | 0 | 0 | 0 | 10 missed | `loop` |
+| Power at 3.5 GHz (transistor run) | at most 14 mW | 0.66 | 0.48 | 0.74 | `loop` |
 
 The rows of the model bench (cold-start lock time, bandwidth, peaking), the noise bench (integrated and supply-induced jitter), the model's agreement with the transistors, the logic and its flow are not built yet, so they have no figure.
 
