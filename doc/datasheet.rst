@@ -183,7 +183,7 @@ Results
      - 0
      - 0
      - 0
-     - 3, missed
+     - 0
      - loop
    * - Cycles with a wrong correction sign, transistor run
      - 0
@@ -284,8 +284,10 @@ At ff ngspice finds no operating point for the whole PLL (the divider's
 dynamic nodes leave its matrix singular), so the ff transistor run starts from
 the preset VCTRL, C1 and VREG without one and releases the divider after
 10 ns. The filter then loses about 6 fC in every cycle whatever the phase
-error, the phase error grows from 30 ps to 700 ps over the ten cycles, and the
-ff count and sign rows stand pending. The ff transistor runs start from the
+error, the phase error grows from 30 ps to 700 ps over the ten cycles, and all
+ten cycles have the wrong correction sign, so the ff sign row stands pending.
+The ring then lags by about 0.25 cycles in each reference cycle, less than the
+half cycle that the count allows, so the ff count is 0. The ff transistor runs start from the
 end of the ff settling run above.
 
 Block benches

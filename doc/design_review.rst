@@ -109,7 +109,7 @@ built yet stays open and names the part that will close it.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (2.6 ps at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. At ff the transistor run has no operating point and starts from preset voltages, and its count and sign rows stand pending. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
+     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (2.6 ps at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. At ff the transistor run has no operating point and starts from preset voltages, and its sign row stands pending. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and

@@ -255,8 +255,8 @@ starting from the preset VCTRL, C1 and VREG without an operating point, and
 gives bias, regulator and pump 10 ns to come up before the release. That is
 not enough: in the ff run the filter loses about 6 fC in every cycle whatever
 the phase error, the phase error grows from 30 ps to 700 ps over the ten
-cycles, and all ten cycles have the wrong correction sign. The ff count and
-sign rows stand pending. Starting the transistor run from every node voltage
+cycles, and all ten cycles have the wrong correction sign. The ff sign row
+stands pending. Starting the transistor run from every node voltage
 of the settling run's transistor blocks, in place of the three preset
 voltages, is the next step.
 

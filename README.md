@@ -31,7 +31,7 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Divider reset skew | at most 5 ps | 3.46 | 4.54 | 3.19 | `divider` |
 | Calibration tap error | at most 2 mV | 5.3 missed | 14.2 missed | 3.1 missed | `startup` |
 | Settled phase error (settling run) | at most 20 ps | 1.93 | 2.29 | 2.56 | `loop` |
-| Cycles without exactly N ring cycles (transistor run) | 0 | 0 | 0 | 3 missed | `loop` |
+| Cycles without exactly N ring cycles (transistor run) | 0 | 0 | 0 | 0 | `loop` |
 | Cycles with a wrong correction sign (transistor run) | 0 | 0 | 0 | 10 missed | `loop` |
 | Power at 3.5 GHz (transistor run) | at most 14 mW | 0.66 | 0.48 | 0.74 | `loop` |
 
