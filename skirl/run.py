@@ -142,9 +142,8 @@ class Corner:
     def fit_ring(self, band):
         """Frequency and current against VREG from taps 2, 4 and 6.
 
-        The lock point is the tap voltage that gives the target frequency.
-        The regulator takes VCTRL and the tap through matched input pairs, so
-        VCTRL settles near that voltage in closed loop.
+        The tap voltage that gives the target frequency centres the sweep
+        that sets the VCTRL preset (lock_vctrl).
         """
         runs = [self.ring(band, code) for code in (2, 4, 6)]
         frequency = np.array([r[0] for r in runs])
@@ -157,20 +156,19 @@ class Corner:
         g_fit = np.polyfit(vreg - v0, current / vreg, 2)
         dcount = 16 * (frequency[2] - frequency[0]) / FREF
         tap_fit = np.polyfit(taps - taps[1], frequency, 2)
-        roots = np.roots(tap_fit - np.array([0.0, 0.0, self.target]))
-        roots = roots[np.isreal(roots)].real + taps[1]
-        inside = roots[(roots > taps[0] - 0.05) & (roots < taps[2] + 0.05)]
-        if inside.size != 1:
-            raise waveform.MeasurementError("band %d does not reach %.3f GHz near the window"
-                                            % (band, self.target / 1e9))
-        roots = np.roots(f_fit - np.array([0.0, 0.0, self.target]))
-        roots = roots[np.isreal(roots)].real + v0
-        vreg_lock = roots[(roots > vreg[0] - 0.05) & (roots < vreg[2] + 0.05)]
-        if vreg_lock.size != 1:
-            raise waveform.MeasurementError("no single VREG gives %.3f GHz" % (self.target / 1e9))
-        return dict(v0=v0, f=f_fit, g=g_fit, dcount=dcount, vlock=float(inside[0]),
-                    vreg_lock=float(vreg_lock[0]),
+        vlock = self.reaching(tap_fit, taps, "band %d at a tap voltage near the window" % band)
+        vreg_lock = self.reaching(f_fit, vreg, "a single VREG")
+        return dict(v0=v0, f=f_fit, g=g_fit, dcount=dcount, vlock=vlock, vreg_lock=vreg_lock,
                     kvco=(frequency[2] - frequency[0]) / (vreg[2] - vreg[0]))
+
+    def reaching(self, fit, volts, what):
+        """Voltage within 50 mV of the three fitted points that gives the target."""
+        roots = np.roots(fit - np.array([0.0, 0.0, self.target]))
+        roots = roots[np.isreal(roots)].real + volts[1]
+        inside = roots[(roots > volts[0] - 0.05) & (roots < volts[2] + 0.05)]
+        if inside.size != 1:
+            raise waveform.MeasurementError("no %s gives %.3f GHz" % (what, self.target / 1e9))
+        return float(inside[0])
 
     def lock_vctrl(self, fit):
         """VCTRL that puts VREG at the lock point with cal low.
