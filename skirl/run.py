@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from skirl import loop, spice, waveform
+from skirl import loop, model, spice, waveform
 
 BENCHES = spice.ROOT / "benches"
 FREF = 250e6
@@ -21,10 +21,6 @@ C2 = 1.0e-12
 # maximum steps, tried in turn
 SETTLE_STEPS = ("10p", "6p", "4p")
 LOCK_STEPS = ("2p", "1.5p", "1p")
-
-# Trim constant: (8 + trim) = A N / dcount gives 17.6 uA at N = 13 and
-# 12 GHz/V, where dcount is 77.
-TRIM_CONSTANT = 16 * 77 / 13
 
 
 def fill(template, **fields):
@@ -195,8 +191,7 @@ class Corner:
         return preset
 
     def trim(self, dcount):
-        code = int(round(TRIM_CONSTANT * self.ratio / dcount)) - 8
-        return max(0, min(15, code))
+        return model.trim_code(self.ratio, dcount)
 
     def divider_codes(self):
         codes = bits("na", self.ratio // 4, 2)
@@ -380,16 +375,35 @@ def run_loop(long_run=False, ratio=14):
         print("cpu_%s_s = %.1f" % (name, seconds))
 
 
+def run_model():
+    from skirl import modelbench
+    modelbench.run()
+
+
+def run_noise():
+    from skirl import noisebench
+    noisebench.run()
+
+
+BENCH_RUNS = {
+    "loop": run_loop,
+    "loop-long": lambda: run_loop(long_run=True),
+    "model": run_model,
+    "noise": run_noise,
+}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop", "loop-long"):
-        print("usage: run.py loop | loop-long", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in BENCH_RUNS:
+        print("usage: run.py %s" % " | ".join(BENCH_RUNS), file=sys.stderr)
         return 2
-    if os.environ.get("SKIRL_LOOP") == "long":
-        argv[1] = "loop-long"
+    name = argv[1]
+    if name == "loop" and os.environ.get("SKIRL_LOOP") == "long":
+        name = "loop-long"
     try:
-        run_loop(long_run=argv[1] == "loop-long")
-    except (spice.SimulationError, waveform.MeasurementError) as error:
-        print("loop bench failed: %s" % error, file=sys.stderr)
+        BENCH_RUNS[name]()
+    except (spice.SimulationError, waveform.MeasurementError, ValueError) as error:
+        print("%s bench failed: %s" % (name, error), file=sys.stderr)
         return 1
     return 0
 
