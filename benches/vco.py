@@ -2,6 +2,7 @@
 # Oscillator bench
 import csv
 import pathlib
+import re
 import resource
 import string
 import sys
@@ -41,18 +42,24 @@ WINDOW = 50e-9
 # The ripple run measures no ring frequency, so it takes a coarser step.
 RIPPLE_STEP = 5e-12
 
+# Small-signal runs: every band at mid-window with the ring and buffers as
+# their measured load, and band 0 again at the widened ring's three times
+# that load.
+LOAD_SCALE = 3.0
+OPERATING_TOLERANCE = 0.02
 
-def taps_bias():
+
+def taps_bias(suffix="", supply="vdd"):
     """Bias block with tap 4 selected, precharge off and its pump output loaded."""
-    return "\n".join([
-        "Vregcode2 regcode2_src 0 {vdd}",
-        "Rregcode2 regcode2_src regcode2 1k",
-        "Rregcode1 regcode1 0 1k",
-        "Rregcode0 regcode0 0 1k",
-        "Rprecharge precharge 0 1k",
-        "Cvc1 vc1 0 {70p*cspread}",
-        "Riref iref 0 {100k*rspread}",
-        "Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias",
+    return "\n".join(line.replace("@", suffix) for line in [
+        "Vregcode2@ regcode2_src@ 0 {vdd}",
+        "Rregcode2@ regcode2_src@ regcode2@ 1k",
+        "Rregcode1@ regcode1@ 0 1k",
+        "Rregcode0@ regcode0@ 0 1k",
+        "Rprecharge@ precharge@ 0 1k",
+        "Cvc1@ vc1@ 0 {70p*cspread}",
+        "Riref@ iref@ 0 {100k*rspread}",
+        "Xbias@ enable regcode0@ regcode1@ regcode2@ precharge@ vctrl@ vc1@ vtap@ vtap7@ iref@ %s 0 bias" % supply,
     ])
 
 
@@ -148,11 +155,94 @@ def run_ripple(settings, taps):
         cycles = round(tone * WINDOW)
         gains.append(abs(waveform.tone(t, table["v(vreg)"], tone, SETTLE, cycles))
                      / abs(waveform.tone(t, table["v(vctrl)"], tone, SETTLE, cycles)))
-    bandwidth = oscillator.bandwidth(TONES_HZ, gains)
     regulator = (-mean_current(t, table["i(vdd)"], SETTLE, tstop)
                  - mean_current(t, table["i(vring_probe)"], SETTLE, tstop)
                  - mean_current(t, table["i(vbuffer_probe)"], SETTLE, tstop))
-    return psr, bandwidth, gains, regulator
+    return psr, gains, regulator
+
+
+def regulator_copies(tag, load):
+    """Closed and open copies of the regulator on one ring load model."""
+    lines = []
+    for copy, supply, port, subckt in (("closed", "vdd_ripple", "", "regulator"),
+                                       ("open", "vdd", " sense_%s" % tag, "regulator_open")):
+        s = "_%s_%s" % (copy, tag)
+        taps = "_" + copy
+        lines += [
+            "Rctrl%s vctrl_test vctrl%s 1k" % (s, s),
+            "Cctrl%s vctrl%s 0 5f" % (s, s),
+            "Xregulator%s vctrl%s vtap%s vtap7%s cal enable vreg%s %s 0%s %s"
+            % (s, s, taps, taps, s, supply, port, subckt),
+            "Rload%s vreg%s load%s %.6g" % (s, s, s, load["resistance"]),
+            "Vload%s load%s 0 %.6g" % (s, s, load["vreg"] - load["current"] * load["resistance"]),
+            "Cload%s vreg%s 0 %.6g" % (s, s, load["capacitance"]),
+        ]
+    lines.append("Vinject_%s sense_%s vreg_open_%s dc 0 ac 1" % (tag, tag, tag))
+    return "\n".join(lines)
+
+
+def run_small_signal(settings, loads):
+    """Supply rejection, control response and loop gain at every load."""
+    level = RIPPLE_LEVEL * settings["vdd"]
+    netlist = pathlib.Path(settings["netlist"]).read_text()
+
+    # supply sweep (ac1) and control sweep (ac2) of every copy
+    vectors, names = [], []
+    for tag in loads:
+        for key, expression in (("psr", "ac1.v(vreg_closed_%s)" % tag),
+                                ("control", "ac2.v(vreg_closed_%s)/ac2.v(vctrl_closed_%s)" % (tag, tag)),
+                                ("loop", "-ac1.v(vreg_open_%s)/ac1.v(sense_%s)" % (tag, tag))):
+            for part in ("real", "imag"):
+                name = "%s_%s_%s" % (key, part, tag)
+                vectors.append("let %s = %s(%s)" % (name, part, expression))
+                names.append(name)
+    name = "vco_small_signal"
+    template = string.Template((HERE / "vco_regulator.sp").read_text())
+    text = template.substitute(
+        preamble=spice.preamble(settings).rstrip(),
+        opened=oscillator.open_loop_subckt(netlist, "regulator", "vreg").rstrip(),
+        taps="\n".join(taps_bias("_" + copy, supply) for copy, supply in (("closed", "vdd_ripple"),
+                                                                           ("open", "vdd"))),
+        level="%.6g" % level,
+        copies="\n\n".join(regulator_copies(tag, load) for tag, load in loads.items()),
+        operating=" ".join("v(vreg_%s_%s)" % (copy, tag) for tag in loads for copy in ("closed", "open")),
+        vectors="\n".join(vectors),
+        names=" ".join(names),
+        data=name + ".dat",
+    )
+    log = spice.run(text, name, settings["dir"])
+
+    # check that every copy sits at its band's measured VREG
+    for tag, load in loads.items():
+        for copy in ("closed", "open"):
+            found = re.findall(r"v\(vreg_%s_%s\)\s*=\s*(\S+)" % (copy, tag), log)
+            if len(found) != 1:
+                raise waveform.MeasurementError("no operating point of the %s copy at %s" % (copy, tag))
+            if abs(float(found[0]) - load["vreg"]) > OPERATING_TOLERANCE:
+                raise waveform.MeasurementError("%s copy at %s sits at %.4f V, the band ran at %.4f V"
+                                                % (copy, tag, float(found[0]), load["vreg"]))
+
+    table = spice.read_table(settings["dir"] / (name + ".dat"))
+    f = table["frequency"]
+    results = {}
+    for tag in loads:
+        response = {key: table["%s_real_%s" % (key, tag)] + 1j * table["%s_imag_%s" % (key, tag)]
+                    for key in ("psr", "control", "loop")}
+        ugf, margin = oscillator.loop_margin(f, response["loop"])
+        results[tag] = dict(
+            ugf=ugf, margin=margin,
+            bandwidth=oscillator.bandwidth(f, np.abs(response["control"])),
+            peaking=oscillator.peaking_db(f, response["control"]),
+            psr=20 * np.log10(oscillator.magnitude_at(f, response["psr"], RIPPLE_HZ)))
+    return results
+
+
+def band_load(rows):
+    """Ring and buffer load of a band between the Kvco pair of levels."""
+    low, high = (dict(vreg=rows[k]["vreg"], frequency=rows[k]["frequency"],
+                      current=rows[k]["ring_current"] + rows[k]["buffer_current"])
+                 for k in KVCO_PAIR)
+    return oscillator.ring_load(low, high)
 
 
 def main():
@@ -166,7 +256,15 @@ def main():
         print("band %d over the control window" % band, flush=True)
         results[band] = run_band(settings, band, taps)
     print("ripple and control tones in band %d" % RIPPLE_BAND, flush=True)
-    psr, bandwidth, gains, regulator = run_ripple(settings, taps)
+    psr, gains, regulator = run_ripple(settings, taps)
+
+    loads = {"band%d" % band: band_load(results[band][0]) for band in BANDS}
+    heavy = dict(loads["band0"])
+    heavy.update(current=LOAD_SCALE * heavy["current"], resistance=heavy["resistance"] / LOAD_SCALE,
+                 capacitance=LOAD_SCALE * heavy["capacitance"])
+    print("regulator small-signal runs on every band's load and on three times band 0", flush=True)
+    small = run_small_signal(settings, dict(loads, widened=heavy))
+    widened = small.pop("widened")
 
     # write the tuning table
     with open(settings["dir"] / "tuning.csv", "w", newline="") as handle:
@@ -220,10 +318,28 @@ def main():
     print("regulator_settling_ns = %.3f" % (1e9 * max(settling)))
 
     # ripple run
-    print("regulator_psr_db = %.2f" % psr)
-    print("regulator_bandwidth_mhz = %.1f" % (bandwidth / 1e6))
+    print("psr_20mhz_db = %.2f" % psr)
     for tone, gain in zip(TONES_HZ, gains):
         print("regulator_gain_%dmhz_db = %.2f" % (round(tone / 1e6), 20 * np.log10(gain)))
+
+    # small-signal runs, worst band
+    worst = oscillator.worst_regulator(small)
+    print("regulator_phase_margin_deg = %.1f" % worst["margin"][1])
+    print("regulator_ugf_mhz = %.1f" % (worst["ugf"][1] / 1e6))
+    print("regulator_bandwidth_mhz = %.1f" % (worst["bandwidth"][1] / 1e6))
+    print("regulator_bandwidth_max_mhz = %.1f" % (max(r["bandwidth"] for r in small.values()) / 1e6))
+    print("regulator_peaking_db = %.2f" % max(r["peaking"] for r in small.values()))
+    print("regulator_psr_ac_worst_db = %.2f" % max(r["psr"] for r in small.values()))
+    for name in loads:
+        r = small[name]
+        print("regulator_margin_%s_deg = %.1f" % (name, r["margin"]))
+        print("regulator_ugf_%s_mhz = %.1f" % (name, r["ugf"] / 1e6))
+        print("regulator_psr_ac_%s_db = %.2f" % (name, r["psr"]))
+        print("ring_load_%s_ohm = %.1f" % (name, loads[name]["resistance"]))
+    print("regulator_margin_widened_deg = %.1f" % widened["margin"])
+    print("regulator_ugf_widened_mhz = %.1f" % (widened["ugf"] / 1e6))
+    print("regulator_bandwidth_widened_mhz = %.1f" % (widened["bandwidth"] / 1e6))
+    print("regulator_psr_ac_widened_db = %.2f" % widened["psr"])
     print("regulator_bias_current_ma = %.4f" % (1e3 * regulator))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -3,15 +3,21 @@
 .subckt regulator vctrl vtap vtap7 cal enable vreg vdd vss
 
 * control inverters
-Nenb_p enb enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ control inverter, minimum size
-Nenb_n enb enable vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ control inverter, minimum size
-Ncalb_p calb cal vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ control inverter, minimum size
-Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ control inverter, minimum size
+Nenb_p enb enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum size
+Nenb_n enb enable vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum size
+Ncalb_p calb cal vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum size
+Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum size
 
-* bias current
-Nbias_en rtop enb vdd vdd pmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ enable switch, small drop
-Rbias rtop vbn {7k*rspread}
-Nbias vbn vbn vss vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ diode of all tails
+* bias, beta multiplier
+* The current is about n Vt ln(4) / Rbias, so gm of the weak-inversion pairs follows 1 / Rbias
+* and not the temperature. Rstart keeps it off the zero-current state.
+Nbias vbn vbn vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ weak inversion, unit of every tail and sink
+Nbias_k vbp vbn rsrc vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ four times Nbias
+Rbias rsrc vss {3k*rspread}
+Nbiasp_d vbp vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, saturated at 0.665 V
+Nbiasp_m vbn vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nbiasp_d
+Rstart vdd vbn {1meg*rspread}
+Nbiasp_off vbp enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the mirror off when disabled
 Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds tails off when disabled
 
 * reference select
@@ -21,32 +27,41 @@ Nselb_pass vbnb cal vbn vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej
 Nselb_off vbnb calb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the vtap pair off
 
 * error amplifier, vctrl pair
-Ntaila taila vbna vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ tail, twice the bias
-Nina_ref gate vctrl taila vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ input, weak inversion keeps the tail saturated at the window bottom
-Nina_fb mirror vreg taila vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ input, weak inversion keeps the tail saturated at the window bottom
+Ntaila taila vbna vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ twice the bias
+Nina_ref gate vctrl taila vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ weak inversion keeps the tail saturated at the window bottom
+Nina_fb mirror vreg taila vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nina_ref
 
 * error amplifier, vtap pair
-Ntailb tailb vbnb vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ tail, twice the bias
+Ntailb tailb vbnb vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ twice the bias
 Ninb_ref gate vtap tailb vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches the vctrl pair
 Ninb_fb mirror vreg tailb vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches the vctrl pair
 
 * mirror load referred to vdd
-Nload_diode mirror mirror vdd vdd pmos_lvt nfin=16 l=40n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ mirror referred to vdd, so the pass gate follows the rail
-Nload_out gate mirror vdd vdd pmos_lvt nfin=16 l=40n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ mirror referred to vdd, so the pass gate follows the rail
+* The mirror runs at the pass device's current density at the ring load, so both input drains
+* sit at the same voltage and their drain modulation by vdd cancels.
+Nload_diode mirror mirror vdd vdd pmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ pass device density at 0.5 mA
+Nload_out gate mirror vdd vdd pmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ matches Nload_diode
+Nboost_m mirror vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two units, lifts the mirror pole above the unity-gain frequency
+Nboost_g gate vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ balances Nboost_m
 
 * clamp at vtap7
-Ntailc tailc vbn vss vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ clamp tail, equal to the bias
-Nclamp_fb clampout vreg tailc vss nmos_lvt nfin=6 l=60n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ fewer fins, trips above vtap7
+Ntailc tailc vbn vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ equal to the bias
+Nclamp_fb clampout vreg tailc vss nmos_lvt nfin=7 l=60n asej=9.45e-15 adej=9.45e-15 psej=4.78e-07 pdej=4.78e-07 $ one fin fewer, trips about 10 mV above vtap7
 Nclamp_ref clampmirror vtap7 tailc vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ reference side
-Nclamp_diode clampmirror clampmirror vdd vdd pmos_lvt nfin=8 l=40n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ clamp mirror
-Nclamp_load clampout clampmirror vdd vdd pmos_lvt nfin=8 l=40n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ clamp mirror
+Nclamp_diode clampmirror clampmirror vdd vdd pmos_lvt nfin=32 l=40n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, keeps the idle clamp output near vdd
+Nclamp_load clampout clampmirror vdd vdd pmos_lvt nfin=32 l=40n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nclamp_diode
+* Idle, the clamp output follows vtap7 and not vdd, so any drop across the load leaks
+* rail ripple into the gate through the pull-up at 125 C.
 Nclamp_pull gate clampout vdd vdd pmos_lvt nfin=48 l=60n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ outruns the amplifier sink, holds vreg within 20 mV of vtap7
 
 * pass device and compensation
-Npass vreg gate vdd vdd pmos_lvt nfin=1400 l=60n asej=1.89e-12 adej=1.89e-12 psej=7.57e-05 pdej=7.57e-05 $ three times minimum length, 80 mV dropout at 5 mA at ss
-Ccomp gate vreg {0.3p*cspread}
-Cdecap vreg vss {2p*cspread}
-Nbleed vreg vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ minimum load, sinks the pass leakage at 125 C
+Npass vreg gate vdd vdd pmos_lvt nfin=4200 l=60n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ three times minimum length, deep weak inversion at the ring load for its output resistance
+Ccomp gate vreg {0.15p*cspread}
+* Ccomp ties the gate to vreg, so at 20 MHz it draws the rail ripple out of the gate. Cff draws
+* the same current from the mirror, which the mirror returns into the gate.
+Cff mirror vss {0.23p*cspread}
+Cdecap vreg vss {0.7p*cspread}
+Nbleed vreg vbn vss vss nmos_lvt nfin=64 l=60n asej=8.64e-14 adej=8.64e-14 psej=3.556e-06 pdej=3.556e-06 $ minimum load, keeps the pass gm up in the lightest band
 
 * shutdown
 Ngate_off gate enable vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass device off when disabled
@@ -55,8 +70,9 @@ Nvreg_off vreg enb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=
 * wire load
 Cw_enb enb vss {cwire}
 Cw_calb calb vss {cwire}
-Cw_rtop rtop vss {cwire}
 Cw_vbn vbn vss {cwire}
+Cw_vbp vbp vss {cwire}
+Cw_rsrc rsrc vss {cwire}
 Cw_vbna vbna vss {cwire}
 Cw_vbnb vbnb vss {cwire}
 Cw_taila taila vss {cwire}

@@ -1,11 +1,15 @@
 # Oscillator measurement tests
 import math
+import pathlib
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 from skirl import oscillator, waveform
 from skirl.waveform import MeasurementError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def ring_phases(frequency, count, stop, points=40000):
@@ -148,3 +152,134 @@ def test_bandwidth_rejects_bad_input(f, g):
     print("bad gain list", f, g)
     with pytest.raises(MeasurementError):
         oscillator.bandwidth(f, g)
+
+
+def two_pole_loop(f, gain, first, second):
+    s = 2j * np.pi * np.asarray(f)
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def exact_margin(gain, first, second):
+    magnitude = lambda x: abs(two_pole_loop(x, gain, first, second)) - 1
+    crossing = optimize.brentq(magnitude, first, 100 * second)
+    phase = np.degrees(np.angle(two_pole_loop(crossing, gain, first, second)))
+    return crossing, 180 + phase
+
+
+@pytest.mark.parametrize("gain, first, second", [(1000, 0.3e6, 500e6), (300, 1e6, 200e6)])
+def test_loop_margin_of_two_pole_loop(gain, first, second):
+    print("two-pole loop, gain", gain, "poles", first, second)
+    f = np.logspace(6, 10, 101)
+    ugf, margin = oscillator.loop_margin(f, two_pole_loop(f, gain, first, second))
+    expected_ugf, expected_margin = exact_margin(gain, first, second)
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+
+
+def test_loop_margin_of_third_pole():
+    print("third pole takes phase at crossover")
+    f = np.logspace(6, 10, 401)
+    s = 2j * np.pi * f
+    loop = two_pole_loop(f, 1000, 0.3e6, 2e9) / (1 + s / (2 * np.pi * 600e6))
+    ugf, margin = oscillator.loop_margin(f, loop)
+    crossing = optimize.brentq(lambda x: abs(1000 / ((1 + 1j * x / 0.3e6) * (1 + 1j * x / 2e9)
+                                                    * (1 + 1j * x / 600e6))) - 1, 1e6, 1e10)
+    expected = 90 - sum(np.degrees(np.arctan(crossing / p)) for p in (2e9, 600e6)) \
+        + np.degrees(np.arctan(0.3e6 / crossing))
+    assert ugf == pytest.approx(crossing, rel=0.01)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_loop_margin_rejects_positive_feedback_and_bad_input():
+    print("inverted loop, loop below one, loop never crossing, garbled arrays")
+    f = np.logspace(6, 10, 101)
+    loop = two_pole_loop(f, 1000, 0.3e6, 500e6)
+    for bad in (-loop, loop / 1e4, loop * 1e6):
+        with pytest.raises(MeasurementError):
+            oscillator.loop_margin(f, bad)
+    with pytest.raises(MeasurementError):
+        oscillator.loop_margin(f[:-1], loop)
+    with pytest.raises(MeasurementError):
+        oscillator.loop_margin(f, np.where(f > 1e8, np.nan, loop))
+    with pytest.raises(MeasurementError):
+        oscillator.loop_margin(f[::-1], loop)
+
+
+def test_peaking_of_second_order_response():
+    print("second-order response, damping 0.3")
+    zeta = 0.3
+    f = np.logspace(6, 10, 4001)
+    x = f / 300e6
+    response = 1 / (1 - x ** 2 + 2j * zeta * x)
+    expected = 20 * np.log10(1 / (2 * zeta * np.sqrt(1 - zeta ** 2)))
+    assert oscillator.peaking_db(f, response) == pytest.approx(expected, abs=0.05)
+    assert oscillator.peaking_db(f, 1 / (1 + 1j * x)) == pytest.approx(0, abs=1e-9)
+
+
+def test_magnitude_at_first_order_corner():
+    print("first-order response read at 20 MHz")
+    f = np.logspace(6, 10, 101)
+    response = 0.01 / (1 + 1j * f / 40e6)
+    assert oscillator.magnitude_at(f, response, 20e6) == pytest.approx(0.01 / np.sqrt(1.25), rel=2e-3)
+    with pytest.raises(MeasurementError):
+        oscillator.magnitude_at(f, response, 20e10)
+
+
+def test_ring_load_from_two_levels():
+    print("ring load between two control levels")
+    low = dict(vreg=0.44, current=0.4e-3, frequency=4e9)
+    high = dict(vreg=0.48, current=0.52e-3, frequency=4.6e9)
+    load = oscillator.ring_load(low, high)
+    assert load["resistance"] == pytest.approx(0.04 / 0.12e-3)
+    assert load["current"] == pytest.approx(0.46e-3)
+    assert load["capacitance"] == pytest.approx(0.46e-3 / (0.46 * 4.3e9))
+    with pytest.raises(MeasurementError):
+        oscillator.ring_load(high, low)
+    with pytest.raises(MeasurementError):
+        oscillator.ring_load(low, dict(high, frequency=float("nan")))
+
+
+@pytest.mark.parametrize("order", [("band0", "band7"), ("band7", "band0")])
+def test_worst_regulator_in_both_orders(order):
+    print("worst band picked with the bands in order", order)
+    runs = {"band0": dict(ugf=210e6, margin=72.0, bandwidth=330e6),
+            "band7": dict(ugf=230e6, margin=64.0, bandwidth=310e6)}
+    worst = oscillator.worst_regulator({name: runs[name] for name in order})
+    assert worst["ugf"] == ("band0", 210e6)
+    assert worst["margin"] == ("band7", 64.0)
+    assert worst["bandwidth"] == ("band7", 310e6)
+
+
+def test_worst_regulator_needs_runs():
+    print("no runs, and a run without a margin")
+    with pytest.raises(MeasurementError):
+        oscillator.worst_regulator({})
+    with pytest.raises(MeasurementError):
+        oscillator.worst_regulator({"band0": dict(ugf=1e8, margin=float("nan"), bandwidth=1e8)})
+
+
+def test_open_loop_subckt_moves_feedback_gates():
+    print("regulator copy with its feedback gate on a new port")
+    netlist = (CASES / "regulator_netlist.sp").read_text()
+    opened = oscillator.open_loop_subckt(netlist, "regulator", "vreg")
+    lines = opened.splitlines()
+    assert lines[0] == ".subckt regulator_open vctrl vtap vtap7 cal enable vreg vdd vss sense"
+    assert "Nin_fb mirror sense tail vss nmos_lvt nfin=32 l=60n $ feedback input" in lines
+    assert "Npass vreg gate vdd vdd pmos_lvt nfin=1400 l=60n" in lines
+    assert "Nbleed vreg vbn vss vss nmos_lvt nfin=16 l=60n" in lines
+    assert "Ccomp gate vreg 0.3p" in lines
+    assert lines[-1] == ".ends regulator_open"
+    assert "Nx" not in opened
+
+
+def test_open_loop_subckt_rejects_missing_parts():
+    print("missing subcircuit, missing port, no feedback gate, no .ends")
+    netlist = (CASES / "regulator_netlist.sp").read_text()
+    with pytest.raises(MeasurementError):
+        oscillator.open_loop_subckt(netlist, "nokit_regulator", "vreg")
+    with pytest.raises(MeasurementError):
+        oscillator.open_loop_subckt(netlist, "regulator", "vout")
+    with pytest.raises(MeasurementError):
+        oscillator.open_loop_subckt(netlist.replace("Nin_fb mirror vreg", "Nin_fb mirror vtap"), "regulator", "vreg")
+    with pytest.raises(MeasurementError):
+        oscillator.open_loop_subckt(netlist.replace(".ends regulator", ""), "regulator", "vreg")
