@@ -10,13 +10,16 @@ Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 
 * bias, beta multiplier
 * The current is about n Vt ln(4) / Rbias, so gm of the weak-inversion pairs follows 1 / Rbias
-* and not the temperature. Rstart keeps it off the zero-current state.
+* and not the temperature. Rstart keeps it off the zero-current state; at 300 kOhm or more
+* ngspice finds no operating point for the bias block and the regulator together. Cbias
+* filters the rail ripple that Rstart brings in.
 Nbias vbn vbn vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ weak inversion, unit of every tail and sink
 Nbias_k vbp vbn rsrc vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ four times Nbias
 Rbias rsrc vss {3k*rspread}
 Nbiasp_d vbp vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, saturated at 0.665 V
 Nbiasp_m vbn vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nbiasp_d
-Rstart vdd vbn {1meg*rspread}
+Rstart vdd vbn {150k*rspread}
+Cbias vbn vss {10p*cspread}
 Nbiasp_off vbp enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the mirror off when disabled
 Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds tails off when disabled
 
@@ -53,13 +56,16 @@ Nclamp_load clampout clampmirror vdd vdd pmos_lvt nfin=32 l=40n asej=4.32e-14 ad
 * Idle, the clamp output follows vtap7 and not vdd, so any drop across the load leaks
 * rail ripple into the gate through the pull-up at 125 C.
 Nclamp_pull gate clampout vdd vdd pmos_lvt nfin=48 l=60n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ outruns the amplifier sink, holds vreg within 20 mV of vtap7
+* Cclamp makes the clamp output the clamp loop's dominant pole; without it the clamp
+* loop rings at tt and ff.
+Cclamp clampout vdd {0.15p*cspread}
 
 * pass device and compensation
 Npass vreg gate vdd vdd pmos_lvt nfin=4200 l=60n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ three times minimum length, deep weak inversion at the ring load for its output resistance
 Ccomp gate vreg {0.15p*cspread}
 * Ccomp ties the gate to vreg, so at 20 MHz it draws the rail ripple out of the gate. Cff draws
 * the same current from the mirror, which the mirror returns into the gate.
-Cff mirror vss {0.23p*cspread}
+Cff mirror vss {0.21p*cspread}
 Cdecap vreg vss {0.7p*cspread}
 Nbleed vreg vbn vss vss nmos_lvt nfin=64 l=60n asej=8.64e-14 adej=8.64e-14 psej=3.556e-06 pdej=3.556e-06 $ minimum load, keeps the pass gm up in the lightest band
 
