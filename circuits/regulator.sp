@@ -11,15 +11,13 @@ Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 * bias, beta multiplier
 * The current is about n Vt ln(4) / Rbias, so gm of the weak-inversion pairs follows 1 / Rbias
 * and not the temperature. Rstart keeps it off the zero-current state; at 300 kOhm or more
-* ngspice finds no operating point for the bias block and the regulator together. Cbias
-* filters the rail ripple that Rstart brings in.
+* ngspice finds no operating point for the bias block and the regulator together.
 Nbias vbn vbn vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ weak inversion, unit of every tail and sink
 Nbias_k vbp vbn rsrc vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ four times Nbias
 Rbias rsrc vss {3k*rspread}
 Nbiasp_d vbp vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, saturated at 0.665 V
 Nbiasp_m vbn vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nbiasp_d
 Rstart vdd vbn {150k*rspread}
-Cbias vbn vss {10p*cspread}
 Nbiasp_off vbp enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the mirror off when disabled
 Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds tails off when disabled
 
@@ -65,7 +63,7 @@ Npass vreg gate vdd vdd pmos_lvt nfin=4200 l=60n asej=5.67e-12 adej=5.67e-12 pse
 Ccomp gate vreg {0.15p*cspread}
 * Ccomp ties the gate to vreg, so at 20 MHz it draws the rail ripple out of the gate. Cff draws
 * the same current from the mirror, which the mirror returns into the gate.
-Cff mirror vss {0.21p*cspread}
+Cff mirror vss {0.23p*cspread}
 Cdecap vreg vss {0.7p*cspread}
 Nbleed vreg vbn vss vss nmos_lvt nfin=64 l=60n asej=8.64e-14 adej=8.64e-14 psej=3.556e-06 pdej=3.556e-06 $ minimum load, keeps the pass gm up in the lightest band
 
