@@ -266,3 +266,202 @@ Run end check
 A divider run at ss was reported short of its stop time because the deck
 printed the stop time to six digits and the check allowed one part in a
 million. The check now allows one part in 100000.
+
+Regulator PSR at 20 MHz: cause
+------------------------------
+
+The first cut gave -23.7 dB at tt in the vco bench. Its cause was found in
+small-signal runs of the regulator alone (schematic, tt, VCTRL at 0.665 VDD,
+the ring stood in for by 330 Ohm to a source that sets 0.5 mA), moving one
+suspect at a time. These decks were run by hand outside signoff and are not
+kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Suspect moved
+     - Loop gain at 20 MHz
+     - PSR at 20 MHz
+   * - None (first cut)
+     - 21.1 dB
+     - -23.6 dB
+   * - Pass device output resistance, l = 100 nm at the same W/L
+     - 20.4 dB
+     - -23.3 dB
+   * - Decoupling, 2 pF to 20 pF
+     - 20.6 dB
+     - -23.5 dB (margin 40 degrees)
+   * - Loop gain, Ccomp 0.3 pF to 0.15 pF
+     - 26.2 dB
+     - -29.1 dB
+   * - Bias current doubled
+     - 22.6 dB
+     - -25.1 dB
+   * - Bias resistor fed from a clean supply
+     - 21.1 dB
+     - -23.3 dB
+   * - Gate reference, Ccomp moved to the source of a cascode
+     - 26.2 dB
+     - -31.7 dB
+
+Only the loop gain moved the PSR, and it moved it decibel for decibel. The
+pass device's output resistance and the decoupling did not, so the first
+cut's explanation (the rail reaching the ring through the output resistance)
+was wrong. The Miller capacitor ties the pass gate to VREG, so at 20 MHz it
+draws a current of 2 pi f Ccomp times the ripple out of a gate that should
+follow vdd. The amplifier corrects that only by its own gain, which leaves
+Vsg of the pass device carrying about 2 pi f Ccomp / gm of the ripple, the
+inverse of the loop gain at 20 MHz. Moving the capacitor to a cascode
+source removed that term but exposed a second one: the two input drains no
+longer moved together with vdd, and their drain modulation put 1 to 3 % of
+the ripple at the amplifier input.
+
+Regulator PSR at 20 MHz: attempts
+---------------------------------
+
+The plan asks for -41 dB at tt, ss and ff with 60 degrees of margin in every
+band, a unity-gain frequency of 200 MHz or more and a VCTRL to VREG bandwidth
+of 150 MHz or more at ss. The first four attempts were small-signal runs of
+the regulator alone as above, at mid-window (0.5 mA), at the bottom of the
+window with the lightest band (0.13 mA), at the top (0.73 mA) and at three
+times the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Miller current through a separate common-gate buffer into the gate,
+       the buffer's current returned by a ratioed mirror
+     - -45 to -70 dB at tt, but the local loop around the pass device
+       peaks 7 to 10 dB near 1 GHz (margin 25 to 57 degrees), because the
+       pass stage has a gain of only about 4 into the ring load
+   * - Direct Miller capacitor kept, and a capacitor of 1.3 Ccomp from the
+       mirror node to ground, which the mirror turns into an equal and
+       opposite current at the gate
+     - -40.3 dB at tt, -28.3 dB at ss (unity gain at 79 MHz at ss, because
+       the resistor bias gives the input pair 4.8 times more gm at ff than
+       at ss)
+   * - Beta-multiplier bias, mirror current raised by two bias units into
+       both mirror nodes, mirror at the pass device's current density
+     - -44 to -46 dB at every corner at mid-window, but only -21 to -28 dB
+       at ss at three times the load and at the top of the window, where the
+       gate sits 50 mV below the mirror node and the input drains no longer
+       match
+   * - Pass device widened from 1400 to 4200 fins at l = 60 nm, mirror at
+       192 fins, Ccomp 0.15 pF, feed-forward capacitor 0.23 pF, decoupling
+       0.7 pF, 64-fin bleeder
+     - -46 to -64 dB at mid-window, -40.2 dB at ss at three times the load,
+       margin 62 degrees or more, unity gain at 202 MHz or more at ss
+   * - The same in the vco bench
+     - -43.0 dB at ss in the ripple run against -52.9 dB in the small-signal
+       run, which had clean taps. At 125 C the idle clamp output sat 33 mV
+       below vdd and followed vtap7, so the clamp pull-up leaked rail ripple
+       into the gate
+   * - Clamp mirror widened from 8 to 32 fins, clamp feedback input from 6 to
+       7 fins; the small-signal run now feeds its closed copies from a bias
+       block on the rippled rail
+     - -50.8 dB at tt and -46.8 dB at ss in the ripple run (vco bench,
+       build/sim-regulator-vco-tt and -ss of that version)
+   * - Start resistor from 1 MOhm to 150 kOhm, 10 pF on the bias node,
+       0.15 pF from the clamp output to vdd, feed-forward capacitor 0.21 pF
+     - -46.4 dB at ss at mid-window (regulator alone), but the bias then
+       took over 3 ns to start, and the vco bench found no ring cycle in
+       its first hold at tt and ss
+   * - The same without the bias node filter, feed-forward capacitor
+       0.23 pF
+     - see below
+
+The last two changes were forced by other failures, each described below:
+the loop bench's DC sweep of the regulator found no operating point, and the
+clamp loop rang. The last design, from ``signoff sim signoff/skirl.toml vco
+--corner C --out build/sim-regulator-vco-C`` (schematic), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - PSR at 20 MHz, ripple run, band 0 (dB)
+     - -53.1
+     - -44.4
+     - -70.4
+   * - PSR at 20 MHz, worst band, small-signal run (dB)
+     - -53.1AC
+     - -44.4AC
+     - -70.4AC
+   * - Phase margin, worst band (degrees)
+     - 66.3
+     - 69.0
+     - 66.8
+   * - Unity-gain frequency, lowest band (MHz)
+     - 361.1
+     - 228.7
+     - 566.6
+   * - VCTRL to VREG bandwidth, lowest and highest band (MHz)
+     - 557 to 611
+     - 363 to 387
+     - 867 to 944
+   * - Three times the band 0 load: margin (degrees), unity gain (MHz), PSR (dB)
+     - 76.7, 310.0, -50.4
+     - 78.2, 200.4, -40.4
+     - 76.5, 481.2, -53.4
+
+The ripple run is band 0 at 0.665 VDD with the ring and buffers; the
+small-signal run loads the regulator with each band's measured incremental
+resistance and switched capacitance at the same level. At three times the
+band 0 load the unity-gain frequency at ss stays at 200.4 MHz, but the PSR
+at ss is -40.4 dB, 0.6 dB short of -41 dB, because the heavier load lowers
+the pass device's output resistance. The design is kept at the present
+load. The clamp reads 7.6 mV (tt), 40.7 mV (ss) and 14.5 mV (ff) above
+tap 7 at the end of the bench's 4 ns hold; at ss that is still settling,
+and the same band 0 deck run by hand with the hold extended to 20 ns
+settles at 14.1 mV after 8 ns.
+
+Across the window the PSR at ss falls as VCTRL nears tap 7 (runs of the
+regulator alone with taps that follow vdd, 330 Ohm load, last design). It is
+-42.7 dB at tap 2, -42.5 dB at mid-window, -38.7 dB at 0.72 VDD and
+-29.7 dB at tap 6; at tt it stays between -51.1 and -53.5 dB and at ff
+between -54.2 and -71.0 dB. With clean taps the ss figure at tap 6 is
+-46.8 dB. The clamp's input pair works in weak inversion, so at tap 6 it is
+only about 35 mV from its trip point and well inside its linear range, and
+its output carries the difference between vtap7, which follows vdd, and
+VREG, which does not. A 2 pF capacitor from the clamp output to vdd brought
+tap 6 to -41.7 dB but let VREG overshoot tap 7 by 69 mV for over 10 ns after
+a step of VCTRL to 0.9 VDD, so it was not kept. A clamp that idles fully
+off, for example with a second gain stage, is the next step.
+
+The dropout with VCTRL at vdd and 5 mA is 100 mV at ss, 80.1 mV at tt and
+68 mV at ff (runs of the regulator alone), against the plan's 80 mV, because
+the amplifier cannot pull the gate below its tail node; the first cut gave
+226, 160 and 119 mV.
+
+Regulator operating point with the bias block
+---------------------------------------------
+
+With a 1 MOhm start resistor in the beta multiplier, ngspice found no
+operating point for the bias block and the regulator together, although it
+found one for each alone. The loop bench's DC sweep of the regulator then
+failed (build/sim-regulator-loop-tt of that version), and the vco bench's
+small-signal run fell back to a transient operating point. With 150 kOhm
+the operating point converges directly in both. The larger start current
+brings rail ripple onto the bias node, which costs about 3 dB of PSR at ss.
+A 10 pF filter on the bias node won that back but slowed the bias start-up
+past the vco bench's first 4 ns hold, so it was dropped. The small-signal
+deck also sets
+``itl1=1000`` and ``vntol=1e-5``, and the bench checks that every copy sits
+within 20 mV of the VREG that its band ran at.
+
+Clamp loop ringing
+------------------
+
+After VCTRL steps from 0.792 to 0.9 VDD, the clamp loop of the regulator
+with the 4200-fin pass device rang by 35 to 65 mV peak around its level at
+tt and ff and had not settled after 80 ns (transient of the regulator alone
+into 750 Ohm). The first cut rang too, by 20 to 36 mV. A 0.15 pF capacitor
+from the clamp output to vdd makes that node the clamp loop's dominant pole.
+VREG now peaks 61 to 80 mV above tap 7 for a few nanoseconds after the step
+and settles within 10 ns to 13.8 mV (ss), 10.4 mV (tt) and 8.4 mV (ff) above
+tap 7.
