@@ -38,9 +38,10 @@ Ninb_ref gate vtap tailb vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 
 Ninb_fb mirror vreg tailb vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches the vctrl pair
 
 * mirror load referred to vdd
-* The mirror runs at the pass device's current density at the ring load, so both input drains
-* sit at the same voltage and their drain modulation by vdd cancels.
-Nload_diode mirror mirror vdd vdd pmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ pass device density at 0.5 mA
+* Both input drains follow vdd, so their drain modulation by the rail cancels only as far
+* as the two drains sit at the same voltage; the wide mirror keeps its node within 30 to
+* 50 mV of the gate at the ring load.
+Nload_diode mirror mirror vdd vdd pmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ wide and long, near the gate voltage
 Nload_out gate mirror vdd vdd pmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ matches Nload_diode
 Nboost_m mirror vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two units, lifts the mirror pole above the unity-gain frequency
 Nboost_g gate vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ balances Nboost_m

@@ -343,7 +343,7 @@ times the load.
        the resistor bias gives the input pair 4.8 times more gm at ff than
        at ss)
    * - Beta-multiplier bias, mirror current raised by two bias units into
-       both mirror nodes, mirror at the pass device's current density
+       both mirror nodes, mirror widened to 128 fins at l = 60 nm
      - -44 to -46 dB at every corner at mid-window, but only -21 to -28 dB
        at ss at three times the load and at the top of the window, where the
        gate sits 50 mV below the mirror node and the input drains no longer
