@@ -366,8 +366,8 @@ times the load.
    * - Start resistor from 1 MOhm to 150 kOhm, 10 pF on the bias node,
        0.15 pF from the clamp output to vdd, feed-forward capacitor 0.21 pF
      - -46.4 dB at ss at mid-window (regulator alone), but the bias then
-       took over 3 ns to start, and the vco bench found no ring cycle in
-       its first hold at tt and ss
+       started so slowly that the vco bench found no ring cycle in its
+       first hold at tt and in its second at ss
    * - The same without the bias node filter, feed-forward capacitor
        0.23 pF
      - see below
@@ -389,9 +389,9 @@ clamp loop rang. The last design, from ``signoff sim signoff/skirl.toml vco
      - -44.4
      - -70.4
    * - PSR at 20 MHz, worst band, small-signal run (dB)
-     - -53.1AC
-     - -44.4AC
-     - -70.4AC
+     - -51.3
+     - -43.5
+     - -64.2
    * - Phase margin, worst band (degrees)
      - 66.3
      - 69.0
@@ -449,10 +449,9 @@ small-signal run fell back to a transient operating point. With 150 kOhm
 the operating point converges directly in both. The larger start current
 brings rail ripple onto the bias node, which costs about 3 dB of PSR at ss.
 A 10 pF filter on the bias node won that back but slowed the bias start-up
-past the vco bench's first 4 ns hold, so it was dropped. The small-signal
-deck also sets
-``itl1=1000`` and ``vntol=1e-5``, and the bench checks that every copy sits
-within 20 mV of the VREG that its band ran at.
+past the vco bench's first holds, so it was dropped. The small-signal deck
+also sets ``itl1=1000`` and ``vntol=1e-5``, and the bench checks that every
+copy sits within 20 mV of the VREG that its band ran at.
 
 Clamp loop ringing
 ------------------
