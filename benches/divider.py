@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Divider bench
+import math
 import pathlib
 import re
 import resource
@@ -31,6 +32,7 @@ RING_STEP = 1e-12
 # smallest swing that the level shifter can see in lock.
 NA = 3
 RATIOS = [12, 13, 14, 12]
+PARTED_RATIOS = [14, 12, 13, 14]
 SLOW_HZ = 3.5e9
 MARGIN = 1.1
 WINDOW_LEVEL = 0.54
@@ -52,6 +54,25 @@ GUARD = 1.5
 FIRST_EDGE = 6
 CHANGE_AFTER = 2.5
 RESTART = 3
+
+# Release sweep at 3.5 GHz, in oscillator cycles.  The two instances are
+# released with different NB, so their prescalers and counters part before
+# each reset is asserted.  The counter clock stops FROZEN cycles after an
+# assertion, and the first hold is long enough to judge fcount in reset after
+# a reset asserted while counting.
+RELEASES = 8
+ASSERT_AFTER = 10.5
+HOLD = 6
+LONG_HOLD = 13
+RISE_AFTER = 3
+REF_HIGH = 3
+NB_SET = 1
+PARTED_NB = [(0, 2), (2, 0)]
+FROZEN = 5
+
+# Counter and prescaler nodes read from each instance
+STATE_NODES = ["xcounta.a1", "xcounta.a0", "load", "xcountb.b1", "xcountb.b0",
+               "mc", "xprescaler.q1", "xprescaler.y2"]
 
 
 def taps_bias():
@@ -139,20 +160,51 @@ def loads():
     return "\n".join(lines)
 
 
-def plan(frequency):
-    """Source timing, ratio schedule and predicted output edges for one run."""
+def plan(frequency, releases):
+    """Release, assertion and ratio timing for one run, with the predicted output edges.
+
+    The first release comes after power-up, where both instances start alike,
+    and the ratios are then stepped on each instance in its own order.  Each
+    later release comes a further eighth of a cycle from the clock.
+    """
     period = 1.0 / frequency
     first_crossing = CLOCK_START + EDGE / 2
-    # put the reference edge half a cycle from the clock, near RELEASE_NEAR
-    m = round((RELEASE_NEAR - first_crossing) / period)
-    release = first_crossing + (m + 0.5) * period
-    first = first_crossing + (m + FIRST_EDGE) * period
-    edges = first + period * np.concatenate(([0], np.cumsum(RATIOS)))
-    schedule = [(0.0, RATIOS[0])]
-    for k in range(1, len(RATIOS)):
-        if RATIOS[k] != RATIOS[k - 1]:
-            schedule.append((edges[k - 1] + CHANGE_AFTER * period, RATIOS[k]))
-    return period, release, schedule, edges
+    cycle = round((RELEASE_NEAR - first_crossing) / period)
+    times = [first_crossing + (cycle + 0.5) * period]
+
+    # ratios stepped after the first release, in another order on the second instance
+    first = times[0] + (FIRST_EDGE - 0.5) * period
+    edges, schedules = [], []
+    for ratios in (RATIOS, PARTED_RATIOS):
+        side = first + period * np.concatenate(([0], np.cumsum(ratios)))
+        schedule = [(0.0, ratios[0])]
+        for k in range(1, len(ratios)):
+            if ratios[k] != ratios[k - 1]:
+                schedule.append((side[k - 1] + CHANGE_AFTER * period, ratios[k]))
+        edges.append(side)
+        schedules.append(schedule)
+    tstop = max(side[-1] for side in edges) + 2 * period
+
+    # sweep releases, the first after a long hold
+    asserts = []
+    pairs = [(RATIOS[0] - 4 * NA, PARTED_RATIOS[0] - 4 * NA)]
+    for j in range(1, releases):
+        asserts.append(tstop - period if j == 1 else times[-1] + ASSERT_AFTER * period)
+        hold = LONG_HOLD if j == 1 else HOLD
+        cycle = math.ceil((asserts[-1] - first_crossing) / period + hold - 0.5 - (j - 1) / (releases - 1))
+        times.append(first_crossing + (cycle + 0.5 + (j - 1) / (releases - 1)) * period)
+        pairs.append(PARTED_NB[j % 2])
+        tstop = times[-1] + (FIRST_EDGE + 2) * period
+
+    # NB of each instance, set while the reset before each release is held
+    sources = []
+    for side in (0, 1):
+        source = list(schedules[side])
+        for j, asserted in enumerate(asserts):
+            source.append((asserted + NB_SET * period, 4 * NA + pairs[j + 1][side]))
+        sources.append(source)
+    return dict(period=period, releases=times, asserts=asserts, pairs=pairs, schedules=schedules,
+                edges=edges, sources=sources, tstop=tstop)
 
 
 def bit_source(schedule, bit, vdd):
@@ -163,11 +215,53 @@ def bit_source(schedule, bit, vdd):
     return " ".join(points)
 
 
-def divider_run(settings, name, frequency, swing, files):
+def reference_source(timing, vdd):
+    """One reference edge for each release, low again well before the next rst_n rise."""
+    points = ["0 0"]
+    for t in timing["releases"]:
+        fall = t + REF_HIGH * timing["period"]
+        points.append("%.6g 0 %.6g %.6g %.6g %.6g %.6g 0"
+                      % (t - EDGE / 2, t + EDGE / 2, vdd, fall - EDGE / 2, vdd, fall + EDGE / 2))
+    return " ".join(points)
+
+
+def reset_source(timing, vdd):
+    points = ["0 0 %.6g 0 %.6g %.6g" % (RESET_RISE, RESET_RISE + EDGE, vdd)]
+    for t in timing["asserts"]:
+        rise = t + RISE_AFTER * timing["period"]
+        points.append("%.6g %.6g %.6g 0 %.6g 0 %.6g %.6g"
+                      % (t - EDGE / 2, vdd, t + EDGE / 2, rise - EDGE / 2, rise + EDGE / 2, vdd))
+    return " ".join(points)
+
+
+def states(table, instance, at, vdd):
+    """Bits of the counter and prescaler nodes at one time, as a string, read loosely."""
+    return "".join("1" if np.interp(at, table["time"], table["v(%s.%s)" % (instance, node)]) > vdd / 2
+                   else "0" for node in STATE_NODES)
+
+
+def reset_state(table, instance, at, vdd, nb):
+    """Check that the counters of one instance sit in their reset state."""
+    t = table["time"]
+    bits = {node: divider.logic_level(t, table["v(%s.%s)" % (instance, node)], at, vdd)
+            for node in STATE_NODES[:6]}
+    want = {"xcounta.a1": 1, "xcounta.a0": 1, "load": 0, "xcountb.b1": nb >> 1 & 1,
+            "xcountb.b0": nb & 1, "mc": 0}
+    wrong = [node for node in want if bits[node] != want[node]]
+    if wrong:
+        raise waveform.MeasurementError("%s not in its reset state at %.4g s: %s"
+                                        % (instance, at, ", ".join(wrong)))
+
+
+def divider_run(settings, name, frequency, swing, files, releases):
     vdd = settings["vdd"]
-    period, release, schedule, predicted = plan(frequency)
-    tstop = predicted[-1] + 2 * period
-    text = string.Template((HERE / "divider_run.sp").read_text()).substitute(
+    timing = plan(frequency, releases)
+    period = timing["period"]
+    tstop = timing["tstop"]
+    vectors = ["v(ph0)", "v(ref)", "v(rst_n)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
+               "v(fcount_b)", "i(vdda)"]
+    vectors += ["v(%s.%s)" % (x, node) for x in ("xa", "xb") for node in STATE_NODES]
+    fields = dict(
         header=settings["header"],
         netlists=files,
         swing="%.6g" % swing,
@@ -177,15 +271,17 @@ def divider_run(settings, name, frequency, swing, files):
         period="%.6g" % period,
         rsource="%g" % SOURCE_OHMS,
         vdd="%.6g" % vdd,
-        ref_delay="%.6g" % (release - EDGE / 2),
-        rst_rise="%.6g" % RESET_RISE,
-        rst_high="%.6g" % (RESET_RISE + EDGE),
-        nb0=bit_source(schedule, 0, vdd),
-        nb1=bit_source(schedule, 1, vdd),
+        ref=reference_source(timing, vdd),
+        rst=reset_source(timing, vdd),
         loads=loads(),
         step="%.3g" % (period / STEPS_PER_CYCLE),
         tstop="%.6g" % tstop,
+        vectors=" ".join(vectors),
         data=name + ".dat")
+    for side, source in zip("ab", timing["sources"]):
+        for bit in (0, 1):
+            fields["nb%s%d" % (side, bit)] = bit_source(source, bit, vdd)
+    text = string.Template((HERE / "divider_run.sp").read_text()).substitute(fields)
     spice.run(text, name, settings["dir"])
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     t = table["time"]
@@ -194,50 +290,91 @@ def divider_run(settings, name, frequency, swing, files):
     clock = waveform.crossings(t, table["v(ph0)"], swing / 2, "rise")
     clock_period = float(np.mean(waveform.periods(clock[clock > CLOCK_START + period])))
 
-    # held low in reset, then both instances released on one reference edge
-    ref_edge = waveform.crossings(t, table["v(ref)"], vdd / 2, "rise")
-    ref_edge = float(ref_edge[ref_edge > RESET_RISE][0])
-    for net in ("fdiv_a", "fdiv_b"):
-        divider.held_low(t, table["v(%s)" % net], CLOCK_START, ref_edge, 0.1 * vdd)
-    first = waveform.crossings(t, table["v(fdiv_a)"], vdd / 2, "rise")
-    second = waveform.crossings(t, table["v(fdiv_b)"], vdd / 2, "rise")
-    skew = divider.reset_skew(first, second, ref_edge, len(RATIOS) + 1)
+    # one reference edge for each planned release
+    ref_edges = waveform.crossings(t, table["v(ref)"], vdd / 2, "rise")
+    if ref_edges.size != releases or np.any(np.abs(ref_edges - timing["releases"]) > period / 4):
+        raise waveform.MeasurementError("%d reference edges, %d releases planned"
+                                        % (ref_edges.size, releases))
+    outputs = [waveform.crossings(t, table["v(%s)" % net], vdd / 2, "rise")
+               for net in ("fdiv_a", "fdiv_b")]
+    fcount = [waveform.crossings(t, table["v(%s)" % net], vdd / 2, "rise")
+              for net in ("fcount_a", "fcount_b")]
 
-    # every period of both instances against its ratio
-    errors = []
-    for edges in (first, second):
-        edges = edges[edges > ref_edge][:len(RATIOS) + 1]
+    # every period of both instances after the first release against its ratio
+    release = ref_edges[0]
+    stop = timing["asserts"][0] if releases > 1 else tstop
+    errors, first = [], []
+    for edges, schedule, ratios in zip(outputs, timing["schedules"], (RATIOS, PARTED_RATIOS)):
+        edges = edges[(edges > release) & (edges < stop)]
+        if edges.size != len(ratios) + 1:
+            raise waveform.MeasurementError("%s: %d output edges after the first release, %d planned"
+                                            % (name, edges.size, len(ratios) + 1))
         counts = divider.scheduled_counts(edges, schedule, LOAD_LATENCY * clock_period,
                                           GUARD * clock_period)
-        if list(counts) != RATIOS:
+        if list(counts) != ratios:
             raise waveform.MeasurementError("periods governed by %s, planned %s"
-                                            % (list(counts), RATIOS))
+                                            % (list(counts), ratios))
         period_error = divider.period_errors(edges, clock_period, counts)
         wrong = divider.wrong_counts(period_error, clock_period)
         if wrong:
             raise waveform.MeasurementError("%s: %d periods with the wrong count, %s cycles"
                                             % (name, wrong, np.round(np.diff(edges) / clock_period, 3)))
         errors.append(period_error)
+        first.append(edges)
 
-    # prescaler output while NB = 0, in reset and after the restart
-    fcount = waveform.crossings(t, table["v(fcount_a)"], vdd / 2, "rise")
+    # every release: the fdiv outputs held, the counters in their reset state,
+    # the instances parted before, and the skew of the first edges after
+    skews, offsets = [], []
+    held = [(CLOCK_START, ref_edges[0])] + [(a + FROZEN * period, r) for a, r in
+                                            zip(timing["asserts"], ref_edges[1:])]
+    for j, release in enumerate(ref_edges):
+        for net in ("fdiv_a", "fdiv_b"):
+            divider.held_low(t, table["v(%s)" % net], held[j][0], release, 0.1 * vdd)
+        for instance, nb in zip(("xa", "xb"), timing["pairs"][j]):
+            reset_state(table, instance, release - period / 4, vdd, nb)
+        stop = timing["asserts"][j] if j < releases - 1 else tstop
+        skew = divider.reset_skew(*[edges[edges < stop] for edges in outputs], release, 1)
+        phase = ((release - clock[0]) / clock_period) % 1
+        if j == 0:
+            print("release after power-up, %.3f cycle after the clock: NB %d and %d, skew %.3f ps"
+                  % (phase, timing["pairs"][j][0], timing["pairs"][j][1], skew * 1e12), flush=True)
+            first_skew = skew
+            continue
+        asserted = timing["asserts"][j - 1]
+        offset = divider.edge_offset(fcount[0], fcount[1], asserted + period, release)
+        before = [states(table, x, asserted - period / 4, vdd) for x in ("xa", "xb")]
+        print("release %d, %.3f cycle after the clock: NB %d and %d, fcount %.2f cycles apart "
+              "in reset, states %s and %s when it was asserted, skew %.3f ps"
+              % (j, phase, timing["pairs"][j][0], timing["pairs"][j][1], offset / clock_period,
+                 before[0], before[1], skew * 1e12), flush=True)
+        if offset < clock_period / 2:
+            raise waveform.MeasurementError("release %d: fcount of the two instances %.1f ps apart "
+                                            "in reset, so they were not parted" % (j, offset * 1e12))
+        offsets.append(offset)
+        skews.append(skew)
+
+    # prescaler outputs in reset whatever NB holds, and after the first restart while NB = 0
+    second_load = first[0][1] - LOAD_LATENCY * period
+    windows = [[(SETTLE, ref_edges[0]), (ref_edges[0] + RESTART * period, second_load + 3.5 * period)],
+               [(SETTLE, ref_edges[0])]]
+    if releases > 1:
+        for side in windows:
+            side.append((timing["asserts"][0] + FROZEN * period, ref_edges[1]))
     fcount_error = []
-    second_load = first[first > ref_edge][1] - LOAD_LATENCY * period
-    for start, stop in ((SETTLE, ref_edge),
-                        (ref_edge + RESTART * period, second_load + 3.5 * period)):
-        edges = fcount[(fcount > start) & (fcount < stop)]
-        fcount_error.append(divider.period_errors(edges, clock_period, [4] * (edges.size - 1)))
+    for edges, side in zip(fcount, windows):
+        for start, stop in side:
+            inside = edges[(edges > start) & (edges < stop)]
+            fcount_error.append(divider.period_errors(inside, clock_period, [4] * (inside.size - 1)))
     fcount_error = np.concatenate(fcount_error)
     if divider.wrong_counts(fcount_error, clock_period):
         raise waveform.MeasurementError("%s: fcount is not a quarter of the clock" % name)
 
     # delay from the ph0 edge, and supply current over whole output periods
-    edges = first[first > ref_edge][:len(RATIOS) + 1]
-    delay = float(np.mean(divider.edge_delays(clock, edges)))
-    current = waveform.average_power(t, table["i(vdda)"], 1.0, edges[0], edges[-1])
-    return dict(period_error=divider.worst(np.concatenate(errors)), skew=skew,
-                fcount_error=divider.worst(fcount_error), delay=delay, current=current,
-                latency=float(first[first > ref_edge][0] - ref_edge))
+    delay = float(np.mean(divider.edge_delays(clock, first[0])))
+    current = waveform.average_power(t, table["i(vdda)"], 1.0, first[0][0], first[0][-1])
+    return dict(period_error=divider.worst(np.concatenate(errors)), skews=skews or [first_skew],
+                offsets=offsets, fcount_error=divider.worst(fcount_error), delay=delay,
+                current=current, latency=float(first[0][0] - ref_edges[0]))
 
 
 def cpu():
@@ -257,13 +394,17 @@ def main():
     print("ring run took %.0f s of cpu" % cpu(), flush=True)
 
     files = netlists(settings)
-    cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd), ("fast", MARGIN * ring, vreg)]
-    for tag, frequency, swing in cases:
-        print("two instances at %.3f GHz, phases of %.3f V, ratios %s"
-              % (frequency / 1e9, swing, " ".join(str(r) for r in RATIOS)), flush=True)
-        result = divider_run(settings, "divider_" + tag, frequency, swing, files)
+    cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd, RELEASES + 1), ("fast", MARGIN * ring, vreg, 1)]
+    for tag, frequency, swing, releases in cases:
+        print("two instances at %.3f GHz, phases of %.3f V, ratios %s and %s, then %d releases"
+              % (frequency / 1e9, swing, " ".join(str(r) for r in RATIOS),
+                 " ".join(str(r) for r in PARTED_RATIOS), releases - 1), flush=True)
+        result = divider_run(settings, "divider_" + tag, frequency, swing, files, releases)
         print("period_error_ps = %.3f" % (1e12 * result["period_error"]))
-        print("reset_skew_ps = %.3f" % (1e12 * result["skew"]))
+        for skew in result["skews"]:
+            print("reset_skew_ps = %.3f" % (1e12 * skew))
+        if result["offsets"]:
+            print("parted_%s_cycles = %.2f" % (tag, min(result["offsets"]) * frequency))
         print("fcount_error_%s_ps = %.3f" % (tag, 1e12 * result["fcount_error"]))
         print("delay_%s_ps = %.2f" % (tag, 1e12 * result["delay"]))
         print("first_edge_%s_ns = %.4f" % (tag, 1e9 * result["latency"]))

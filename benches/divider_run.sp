@@ -16,28 +16,36 @@ Rph4 ph4_src ph4 {${rsource}*rspread}
 Cph0 ph0 0 {20f*cspread}
 Cph4 ph4 0 {20f*cspread}
 
-* reference, reset and parallel port
-Vref ref_src 0 PULSE(0 ${vdd} ${ref_delay} 25p 25p 1.975n 4n)
+* reference edges that release the divider, and the reset
+Vref ref_src 0 PWL(${ref})
 Rref ref_src ref 1k
 Cref ref 0 1f
-Vrst rst_src 0 PWL(0 0 ${rst_rise} 0 ${rst_high} ${vdd})
+Vrst rst_src 0 PWL(${rst})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 1f
+
+* parallel ports, NA shared, NB for each instance
 Vna na_src 0 ${vdd}
 Rna0 na_src na0 1k
 Rna1 na_src na1 1k
-Vnb0 nb0_src 0 PWL(${nb0})
-Vnb1 nb1_src 0 PWL(${nb1})
-Rnb0 nb0_src nb0 1k
-Rnb1 nb1_src nb1 1k
 Cna0 na0 0 1f
 Cna1 na1 0 1f
-Cnb0 nb0 0 1f
-Cnb1 nb1 0 1f
+Vnba0 nba0_src 0 PWL(${nba0})
+Vnba1 nba1_src 0 PWL(${nba1})
+Vnbb0 nbb0_src 0 PWL(${nbb0})
+Vnbb1 nbb1_src 0 PWL(${nbb1})
+Rnba0 nba0_src nba0 1k
+Rnba1 nba1_src nba1 1k
+Rnbb0 nbb0_src nbb0 1k
+Rnbb1 nbb1_src nbb1 1k
+Cnba0 nba0 0 1f
+Cnba1 nba1 0 1f
+Cnbb0 nbb0 0 1f
+Cnbb1 nbb1 0 1f
 
 * two instances
-Xa ph0 ph4 ref na0 na1 nb0 nb1 rst_n fdiv_a fcount_a vdda 0 divider
-Xb ph0 ph4 ref na0 na1 nb0 nb1 rst_n fdiv_b fcount_b vddb 0 divider_b
+Xa ph0 ph4 ref na0 na1 nba0 nba1 rst_n fdiv_a fcount_a vdda 0 divider
+Xb ph0 ph4 ref na0 na1 nbb0 nbb1 rst_n fdiv_b fcount_b vddb 0 divider_b
 
 * detector and logic inputs as loads
 ${loads}
@@ -47,6 +55,6 @@ ${loads}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ${data} v(ph0) v(ref) v(rst_n) v(fdiv_a) v(fdiv_b) v(fcount_a) v(fcount_b) i(vdda)
+wrdata ${data} ${vectors}
 .endc
 .end

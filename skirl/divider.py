@@ -105,3 +105,38 @@ def held_low(t, v, start, stop, level):
     if peak >= level:
         raise MeasurementError("output reached %.3f V while held, limit %.3f V" % (peak, level))
     return peak
+
+
+def edge_offset(first, second, start, stop):
+    """Largest distance from an edge of either set in [start, stop] to the nearest edge of the other.
+
+    Two instances in the same state give a few picoseconds of mismatch; a
+    whole input cycle or more means that they hold different states.
+    """
+    first = np.sort(np.asarray(first, dtype=float))
+    second = np.sort(np.asarray(second, dtype=float))
+    if not start < stop:
+        raise MeasurementError("empty window from %g to %g s" % (start, stop))
+    worst = 0.0
+    for edges, other in ((first, second), (second, first)):
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size == 0 or other.size == 0:
+            raise MeasurementError("no edge between %g and %g s" % (start, stop))
+        k = np.searchsorted(other, inside)
+        below = other[np.clip(k - 1, 0, other.size - 1)]
+        above = other[np.clip(k, 0, other.size - 1)]
+        nearest = np.minimum(np.abs(inside - below), np.abs(inside - above))
+        worst = max(worst, float(np.max(nearest)))
+    return worst
+
+
+def logic_level(t, v, at, vdd):
+    """Logic value of a node at one time, refused when it sits between the rails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or not t[0] <= at <= t[-1]:
+        raise MeasurementError("no sample at %g s" % at)
+    level = float(np.interp(at, t, v))
+    if 0.3 * vdd < level < 0.7 * vdd:
+        raise MeasurementError("node at %.3f V at %g s, neither high nor low" % (level, at))
+    return int(level > vdd / 2)

@@ -136,3 +136,44 @@ def test_held_low_passes_a_quiet_output_and_fails_a_pulse():
     assert divider.held_low(t, v, 1.5e-9, 1.9e-9, 0.07) == 0.0
     with pytest.raises(MeasurementError):
         divider.held_low(t, v, 3e-9, 4e-9, 0.07)
+
+
+def test_edge_offset_of_parted_and_aligned_instances():
+    first = 1e-9 + 4 * T * np.arange(6)
+    second = first + T
+    assert divider.edge_offset(first, second, 1e-9, 5e-9) == pytest.approx(T)
+    assert divider.edge_offset(second, first, 1e-9, 5e-9) == pytest.approx(T)
+    assert divider.edge_offset(first, first + 2e-12, 1e-9, 5e-9) == pytest.approx(2e-12)
+    assert divider.edge_offset(first, first + 2 * T, 1e-9, 5e-9) == pytest.approx(2 * T)
+
+
+def test_edge_offset_takes_the_worst_edge_of_either_set():
+    first = 1e-9 + 4 * T * np.arange(6)
+    second = first.copy()
+    second[3] += 1.5 * T
+    assert divider.edge_offset(first, second, 1e-9, 8e-9) == pytest.approx(1.5 * T)
+    assert divider.edge_offset(second, first, 1e-9, 8e-9) == pytest.approx(1.5 * T)
+    assert divider.edge_offset(first, second[::-1], 1e-9, 8e-9) == pytest.approx(1.5 * T)
+    assert divider.edge_offset(first, second, 1e-9, 3e-9) < 1e-15
+
+
+def test_edge_offset_needs_edges_in_the_window():
+    first = 1e-9 + 4 * T * np.arange(6)
+    with pytest.raises(MeasurementError):
+        divider.edge_offset(first, [], 1e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        divider.edge_offset(first, first, 20e-9, 30e-9)
+    with pytest.raises(MeasurementError):
+        divider.edge_offset(first, first, 5e-9, 1e-9)
+
+
+def test_logic_level_reads_high_low_and_refuses_the_middle():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.where(t < 0.5e-9, 0.02, 0.68)
+    assert divider.logic_level(t, v, 0.2e-9, 0.7) == 0
+    assert divider.logic_level(t, v, 0.8e-9, 0.7) == 1
+    assert divider.logic_level(t, 0.7 - v, 0.8e-9, 0.7) == 0
+    with pytest.raises(MeasurementError):
+        divider.logic_level(t, np.full_like(t, 0.35), 0.5e-9, 0.7)
+    with pytest.raises(MeasurementError):
+        divider.logic_level(t, v, 2e-9, 0.7)
