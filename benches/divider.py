@@ -396,9 +396,9 @@ def main():
     files = netlists(settings)
     cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd, RELEASES + 1), ("fast", MARGIN * ring, vreg, 1)]
     for tag, frequency, swing, releases in cases:
-        print("two instances at %.3f GHz, phases of %.3f V, ratios %s and %s, then %d releases"
+        print("two instances at %.3f GHz, phases of %.3f V, ratios %s and %s, %d releases"
               % (frequency / 1e9, swing, " ".join(str(r) for r in RATIOS),
-                 " ".join(str(r) for r in PARTED_RATIOS), releases - 1), flush=True)
+                 " ".join(str(r) for r in PARTED_RATIOS), releases), flush=True)
         result = divider_run(settings, "divider_" + tag, frequency, swing, files, releases)
         print("period_error_ps = %.3f" % (1e12 * result["period_error"]))
         for skew in result["skews"]:

@@ -266,3 +266,32 @@ Run end check
 A divider run at ss was reported short of its stop time because the deck
 printed the stop time to six digits and the check allowed one part in a
 million. The check now allows one part in 100000.
+
+Divider reset skew from alike instances
+---------------------------------------
+
+The first divider bench released two instances that came out of power-up in
+the same state, on one clock and one reset, so its reset skew would have read
+a few picoseconds even with a prescaler or counter flip-flop left out of the
+reset. The bench now parts the instances before every release it judges. They
+run different ratio sequences after the first release (12, 13, 14, 12 and 14,
+12, 13, 14) and then hold NB = 0 and 2 in turn, so when reset is asserted
+their prescalers stand one or two oscillator cycles apart and counter B and
+MC differ. Eight releases follow, each a further eighth of a 3.5 GHz cycle
+from the clock. At each release the bench checks that both fcount outputs
+were at least half a cycle apart in reset, that counter A holds 3, counter B
+holds NB and load and MC are low, and then measures the skew of the first
+output edges. It also checks that fcount is exactly a quarter of the clock
+while reset is held with NB = 0 and with NB = 2. The divider met all of this
+without a change to its circuits. In the schematic runs of the divider bench
+at tt, ss and ff (``signoff sim signoff/skirl.toml divider --corner C``), the
+worst skew over the eight releases is 3.455, 4.549 and 3.186 ps against the
+specification's 5 ps, the instances were at least 0.99 cycles apart in reset
+before every release, and the skew does not move with the release phase. It
+alternates by about 0.01 ps with the NB that each instance held, so it is set
+by the threshold draws of the two clock paths and not by the reset.
+
+Initial conditions on the second instance's prescaler nodes did not part the
+instances. In the first 0.2 ns of a run the phase-set path and the level
+shifter, coming up from 0 V, put both prescalers into the same state, so the
+bench parts them with NB and the ratio sequences instead.
