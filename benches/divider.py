@@ -341,15 +341,17 @@ def divider_run(settings, name, frequency, swing, files, releases):
             first_skew = skew
             continue
         asserted = timing["asserts"][j - 1]
-        offset = divider.edge_offset(fcount[0], fcount[1], asserted + period, release)
+        offset = divider.edge_offset(fcount[0], fcount[1], ref_edges[j - 1] + RESTART * period, release)
+        in_reset = divider.edge_offset(fcount[0], fcount[1], asserted + period, release)
         before = [states(table, x, asserted - period / 4, vdd) for x in ("xa", "xb")]
-        print("release %d, %.3f cycle after the clock: NB %d and %d, fcount %.2f cycles apart "
-              "in reset, states %s and %s when it was asserted, skew %.3f ps"
-              % (j, phase, timing["pairs"][j][0], timing["pairs"][j][1], offset / clock_period,
-                 before[0], before[1], skew * 1e12), flush=True)
+        print("release %d, %.3f cycle after the clock: NB %d and %d, fcount up to %.2f cycles apart "
+              "since the last release and %.2f in reset, states %s and %s when it was asserted, "
+              "skew %.3f ps" % (j, phase, timing["pairs"][j][0], timing["pairs"][j][1],
+                                offset / clock_period, in_reset / clock_period, before[0], before[1],
+                                skew * 1e12), flush=True)
         if offset < clock_period / 2:
-            raise waveform.MeasurementError("release %d: fcount of the two instances %.1f ps apart "
-                                            "in reset, so they were not parted" % (j, offset * 1e12))
+            raise waveform.MeasurementError("release %d: fcount of the two instances never more than "
+                                            "%.1f ps apart, so they were not parted" % (j, offset * 1e12))
         offsets.append(offset)
         skews.append(skew)
 
