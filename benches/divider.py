@@ -317,8 +317,10 @@ def divider_run(settings, name, frequency, swing, files, releases):
         period_error = divider.period_errors(edges, clock_period, counts)
         wrong = divider.wrong_counts(period_error, clock_period)
         if wrong:
-            raise waveform.MeasurementError("%s: %d periods with the wrong count, %s cycles"
-                                            % (name, wrong, np.round(np.diff(edges) / clock_period, 3)))
+            # A period of the wrong count is a measured failure, so it is
+            # printed within the period error rather than stopping the bench.
+            print("%s: %d periods with the wrong count, %s cycles"
+                  % (name, wrong, np.round(np.diff(edges) / clock_period, 3)), flush=True)
         errors.append(period_error)
         first.append(edges)
 

@@ -278,10 +278,10 @@ run different ratio sequences after the first release (12, 13, 14, 12 and 14,
 12, 13, 14) and then hold NB = 0 and 2 in turn, so when reset is asserted
 their prescalers stand one or two oscillator cycles apart and counter B and
 MC differ. Eight releases follow, each a further eighth of a 3.5 GHz cycle
-from the clock. At each release the bench checks that both fcount outputs
-were at least half a cycle apart in reset, that counter A holds 3, counter B
-holds NB and load and MC are low, and then measures the skew of the first
-output edges. It also checks that fcount is exactly a quarter of the clock
+from the clock. At each release the bench checks that the two fcount outputs
+stood at least half a cycle apart at some time since the previous release,
+that counter A holds 3, counter B holds NB and load and MC are low, and then
+measures the skew of the first output edges. It also checks that fcount is exactly a quarter of the clock
 while reset is held with NB = 0 and with NB = 2. The divider met all of this
 without a change to its circuits. In the schematic runs of the divider bench
 at tt, ss and ff (``signoff sim signoff/skirl.toml divider --corner C``), the
@@ -295,3 +295,12 @@ Initial conditions on the second instance's prescaler nodes did not part the
 instances. In the first 0.2 ns of a run the phase-set path and the level
 shifter, coming up from 0 V, put both prescalers into the same state, so the
 bench parts them with NB and the ratio sequences instead.
+
+The bench first judged the parting on the fcount outputs in reset alone. With
+the prescaler's phase set tied off (the planted fault), the prescalers carry
+their phase through each release, so their offset walks from release to
+release and reached zero before release 5 at ss. The bench then stopped
+without printing the skews that show the fault. Between two releases the
+instance with NB = 2 runs one more divide-by-5 cycle than the other, so the
+two fcount outputs always stand a cycle apart at some time in that span, and
+the bench now judges the parting there.
