@@ -304,3 +304,9 @@ without printing the skews that show the fault. Between two releases the
 instance with NB = 2 runs one more divide-by-5 cycle than the other, so the
 two fcount outputs always stand a cycle apart at some time in that span, and
 the bench now judges the parting there.
+
+At ff the same fault also gave the fast run (10.9 GHz) a first period of 11
+cycles where 12 were planned. The bench stopped on any period of the wrong
+count, so that run printed no figure. Such a period is now reported and
+carried in ``period_error_ps``, whose row it fails, and the run goes on to
+print every skew.
