@@ -281,15 +281,16 @@ MC differ. Eight releases follow, each a further eighth of a 3.5 GHz cycle
 from the clock. At each release the bench checks that the two fcount outputs
 stood at least half a cycle apart at some time since the previous release,
 that counter A holds 3, counter B holds NB and load and MC are low, and then
-measures the skew of the first output edges. It also checks that fcount is exactly a quarter of the clock
-while reset is held with NB = 0 and with NB = 2. The divider met all of this
-without a change to its circuits. In the schematic runs of the divider bench
-at tt, ss and ff (``signoff sim signoff/skirl.toml divider --corner C``), the
-worst skew over the eight releases is 3.455, 4.549 and 3.186 ps against the
-specification's 5 ps, the instances were at least 0.99 cycles apart in reset
-before every release, and the skew does not move with the release phase. It
-alternates by about 0.01 ps with the NB that each instance held, so it is set
-by the threshold draws of the two clock paths and not by the reset.
+measures the skew of the first output edges. It also checks that fcount is
+exactly a quarter of the clock while reset is held with NB = 0 and with
+NB = 2. The divider met all of this without a change to its circuits. In the
+schematic runs of the divider bench at tt, ss and ff (``signoff sim
+signoff/skirl.toml divider --corner C``), the worst skew over the eight
+releases is 3.455, 4.549 and 3.186 ps against the specification's 5 ps, the
+instances were at least 0.99 cycles apart in reset before every release, and
+the skew does not move with the release phase. It changes by about 0.01 ps
+with the NB that each instance held, so it is set by the threshold draws of
+the two clock paths and not by the reset.
 
 Initial conditions on the second instance's prescaler nodes did not part the
 instances. In the first 0.2 ns of a run the phase-set path and the level
