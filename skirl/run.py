@@ -349,7 +349,11 @@ def run_loop(long_run=False, ratio=14):
           % (band, fit["kvco"] / 1e9, fit["dcount"], trim, fit["vlock"] * 1e3), flush=True)
 
     delay = corner.divider_delay(corner.target, fit["vlock"])
-    settled, _, _, end = corner.settle(band, trim, fit, delay, step=150e-12, stop=640e-9)
+    settled, errors, feedback, end = corner.settle(band, trim, fit, delay, step=150e-12, stop=640e-9)
+
+    # phase-domain model of this run's own blocks against the settling run
+    from skirl import modelbench
+    model_error = modelbench.agreement(corner, band, trim, fit, delay, feedback, errors)
 
     if long_run:
         # whole loop on transistors from a 150 ps step, for the record only
@@ -363,7 +367,10 @@ def run_loop(long_run=False, ratio=14):
           "fitted at this corner and every other block on transistors")
     print("lock_count_errors, lock_sign_errors and power_mw come from the transistor run, "
           "ten reference cycles of the whole PLL on transistors")
+    print("model_error_pct compares the phase-domain model, built from this run's block runs, "
+          "with the settling run's phase error")
     print("lock_phase_error_ps = %.3f" % (settled * 1e12))
+    print("model_error_pct = %.3f" % model_error)
     print("lock_count_errors = %d" % counts)
     print("lock_sign_errors = %d" % signs)
     print("power_mw = %.4f" % (power * 1e3))

@@ -1,0 +1,373 @@
+"""Skirl model bench"""
+
+import resource
+
+import numpy as np
+from scipy import optimize
+
+from skirl import model, spice, waveform
+from skirl.run import Corner, FREF, bits, code_sources, fill
+
+RATIOS = (12, 13, 14)
+SEEDS = range(1, 17)
+STEP = 150e-12
+
+# fit limits
+FILTER_TOLERANCE = 0.01
+REGULATOR_TOLERANCE = 0.03
+REGULATOR_FIT_TOP = 5e8
+
+
+# loop filter
+
+def filter_admittance(f, r, c1, c2):
+    """Y = s C2 + s C1 / (1 + s R C1), seen from VCTRL"""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def checked_response(f, values, what):
+    f = np.asarray(f, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if f.ndim != 1 or f.shape != values.shape or f.size < 8:
+        raise waveform.MeasurementError("%s needs eight or more frequencies with one value each" % what)
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(values))):
+        raise waveform.MeasurementError("%s holds a non-finite value" % what)
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise waveform.MeasurementError("%s frequencies must be positive and rising" % what)
+    return f, values
+
+
+def fit_filter(f, admittance, tolerance=FILTER_TOLERANCE):
+    """R, C1 and C2 of the filter from its admittance at VCTRL.
+
+    The start comes from the ends of the sweep: the total capacitance from
+    the lowest frequency, C2 from the highest and R from the real part there.
+    The fit is then refined in relative error and judged on its worst point.
+    """
+    f, admittance = checked_response(f, admittance, "filter admittance")
+    w = 2 * np.pi * f
+    total = admittance.imag[0] / w[0]
+    c2 = admittance.imag[-1] / w[-1]
+    if not (total > 0 and c2 > 0 and total > c2 and admittance.real[-1] > 0):
+        raise waveform.MeasurementError("filter admittance is not that of R with C1 beside C2")
+    start = np.log([1 / admittance.real[-1], total - c2, c2])
+
+    def residual(x):
+        misfit = filter_admittance(f, *np.exp(x)) / admittance - 1
+        return np.concatenate([misfit.real, misfit.imag])
+
+    result = optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    r, c1, c2 = np.exp(result.x)
+    worst = np.max(np.abs(filter_admittance(f, r, c1, c2) / admittance - 1))
+    if not w[-1] * r * c2 > 3:
+        raise waveform.MeasurementError("sweep does not reach the C2 pole, or no C2 was found")
+    if worst > tolerance:
+        raise waveform.MeasurementError("filter differs from R with C1 beside C2 by %.1f %%" % (worst * 100))
+    return float(r), float(c1), float(c2)
+
+
+# regulator
+
+def pole_pair(f, k, f0, q):
+    """H = k / (1 + s / (q w0) + s^2 / w0^2)"""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    w0 = 2 * np.pi * f0
+    return k / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def fit_pole_pair(f, response, top=REGULATOR_FIT_TOP, tolerance=REGULATOR_TOLERANCE):
+    """Gain, natural frequency and Q of a pole pair fitted up to top.
+
+    The fit is judged against the data up to the same frequency, as the
+    largest difference over the low-frequency gain.
+    """
+    f, response = checked_response(f, response, "regulator response")
+    chosen = f <= top
+    if np.count_nonzero(chosen) < 8:
+        raise waveform.MeasurementError("fewer than eight regulator points below %.3g Hz" % top)
+    f, response = f[chosen], response[chosen]
+    k = abs(response[0])
+    if not k > 0 or response.real[0] <= 0:
+        raise waveform.MeasurementError("regulator response has no positive gain at low frequency")
+    below = np.nonzero(np.abs(response) < k / np.sqrt(2))[0]
+    f0 = f[below[0]] if below.size else f[-1]
+
+    def residual(x):
+        misfit = (pole_pair(f, x[0], np.exp(x[1]), np.exp(x[2])) - response) / k
+        return np.concatenate([misfit.real, misfit.imag])
+
+    result = optimize.least_squares(residual, [k, np.log(f0), np.log(0.7)], method="lm")
+    k, f0, q = result.x[0], np.exp(result.x[1]), np.exp(result.x[2])
+    worst = np.max(np.abs(pole_pair(f, k, f0, q) - response)) / abs(k)
+    if not k > 0 or worst > tolerance:
+        raise waveform.MeasurementError("regulator differs from a pole pair by %.1f %% of its gain"
+                                        % (worst * 100))
+    return float(k), float(f0), float(q), float(worst)
+
+
+def pole_pair_polynomials(k, f0, q):
+    w0 = 2 * np.pi * f0
+    return (k * w0 ** 2,), (1.0, w0 / q, w0 ** 2)
+
+
+# pump current over the seeds
+
+def current_range(currents):
+    """Lowest and highest pump current, over both directions of every seed.
+
+    currents maps each seed to its (UP, DN) pair; the lower of the pair
+    marks the low end and the higher the top end.
+    """
+    if not currents:
+        raise waveform.MeasurementError("no pump currents")
+    values = np.array(list(currents.values()), dtype=float)
+    if values.ndim != 2 or values.shape[1] != 2 or not np.all(np.isfinite(values)):
+        raise waveform.MeasurementError("each seed needs one UP and one DN current")
+    if np.any(values <= 0):
+        raise waveform.MeasurementError("a pump current is not positive")
+    seeds = list(currents)
+    low, high = int(np.argmin(values.min(axis=1))), int(np.argmax(values.max(axis=1)))
+    return (seeds[low], float(values[low].min())), (seeds[high], float(values[high].max()))
+
+
+# model against the settling run
+
+def trajectory_error(times, errors, model_errors, step):
+    """Largest difference of two phase-error trajectories, in percent of the step."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if times.size < 10 or times.shape != errors.shape or errors.shape != model_errors.shape:
+        raise waveform.MeasurementError("trajectories need ten or more matching points")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(model_errors))):
+        raise waveform.MeasurementError("a trajectory holds a non-finite value")
+    if np.any(np.diff(times) <= 0):
+        raise waveform.MeasurementError("trajectory times must rise")
+    if not step != 0:
+        raise waveform.MeasurementError("the step must not be zero")
+    return float(100 * np.max(np.abs(errors - model_errors)) / abs(step))
+
+
+def compare_settling(loop, feedback, errors, step=STEP):
+    """Model's error trajectory against the settling run's, from its first edge.
+
+    The model starts from the run's own first phase error, which should sit
+    within a fifth of the step that the run was given.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if feedback.shape != errors.shape or feedback.size < 10:
+        raise waveform.MeasurementError("settling run gave too few paired edges")
+    start = errors[0]
+    if abs(start - step) > 0.2 * abs(step):
+        raise waveform.MeasurementError("settling run starts %.1f ps from its %.1f ps step"
+                                        % ((start - step) * 1e12, step * 1e12))
+    # evaluate on an even grid, because the edges drift by picoseconds
+    grid = np.linspace(feedback[0], feedback[-1], 8 * feedback.size + 1)
+    expected = np.interp(feedback, grid, loop.step_error(grid, start))
+    return trajectory_error(feedback, errors, expected, step), expected
+
+
+class Blocks:
+    """Block runs that the model takes, at one corner."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.settings = corner.settings
+        self.workdir = corner.workdir
+
+    def filter_values(self):
+        deck = fill("model_filter.sp", preamble=spice.preamble(self.settings))
+        table = self.corner.timed("filter", deck, "filter.dat", None)
+        r, c1, c2 = fit_filter(table["frequency"], table["yr"] + 1j * table["yi"])
+        print("filter fitted from its AC run: R %.3f kOhm, C1 %.2f pF, C2 %.3f pF"
+              % (r / 1e3, c1 * 1e12, c2 * 1e12), flush=True)
+        return r, c1, c2
+
+    def lock_vctrl(self, fit, name="regulator_dc"):
+        """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
+        codes = dict(enable=1, cal=0, precharge=0)
+        codes.update(bits("regcode", 4, 3))
+        low, high = fit["vlock"] - 0.04, fit["vlock"] + 0.04
+        deck = fill("model_regulator_dc.sp", preamble=spice.preamble(self.settings),
+                    codes=code_sources(self.settings, codes), vctrl="%.6g" % fit["vlock"],
+                    vreg="%.6g" % fit["vreg_lock"],
+                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
+                    v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
+        table = self.corner.timed(name, deck, "regulator.dat", None)
+        vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
+        if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
+            raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"
+                                            % (fit["vreg_lock"] * 1e3))
+        return float(np.interp(fit["vreg_lock"], vreg, vctrl))
+
+    def regulator(self, fit, vctrl, name="regulator_ac"):
+        codes = dict(enable=1, cal=0, precharge=0)
+        codes.update(bits("regcode", 4, 3))
+        deck = fill("model_regulator.sp", preamble=spice.preamble(self.settings),
+                    codes=code_sources(self.settings, codes), vctrl="%.6g" % vctrl,
+                    vreg="%.6g" % fit["vreg_lock"],
+                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
+                    v0="%.6g" % fit["v0"])
+        table = self.corner.timed(name, deck, "regulator_ac.dat", None)
+        k, f0, q, worst = fit_pole_pair(table["frequency"], table["hr"] + 1j * table["hi"])
+        print("regulator at VCTRL %.1f mV: gain %.4f, pole pair at %.1f MHz with Q %.3f, "
+              "within %.2f %% of its AC run up to %.0f MHz"
+              % (vctrl * 1e3, k, f0 / 1e6, q, worst * 100, REGULATOR_FIT_TOP / 1e6), flush=True)
+        return pole_pair_polynomials(k, f0, q)
+
+    def pump_currents(self, points, seed=None):
+        """UP and DN currents for each (trim, VCTRL) point, from one DC run.
+
+        Each point gets its own bias, pump and filter, all with the seed's
+        threshold draw, so one operating point serves every trim.
+        """
+        vdd = self.settings["vdd"]
+        library = open(self.settings["netlist"]).read()
+        if seed is None:
+            netlist, name = self.settings["netlist"], "pump_nominal"
+        else:
+            name = "pump_seed%d" % seed
+            netlist = self.workdir / ("netlist_seed%d.sp" % seed)
+            netlist.write_text(spice.mismatch(library, seed))
+        codes = dict(enable=1, precharge=0)
+        codes.update(bits("regcode", 4, 3))
+        pumps, probes = [], []
+        for k, (trim, vctrl) in enumerate(points):
+            for direction, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
+                tag = "%s%d" % (direction, k)
+                for pin, level in zip(("up", "upb", "dn", "dnb"), levels):
+                    codes["%s_%s" % (pin, tag)] = level
+                codes.update({"trim%d_%s" % (b, tag): (trim >> b) & 1 for b in range(4)})
+                pumps.append("\n".join([
+                    "Vhold_%s vctrl_%s 0 %.6g" % (tag, tag, vctrl),
+                    "Xbias_%s enable regcode0 regcode1 regcode2 precharge vctrl_%s vc1_%s vtap_%s "
+                    "vtap7_%s iref_%s vdd 0 bias" % ((tag,) * 6),
+                    "Xpump_%s up_%s upb_%s dn_%s dnb_%s iref_%s trim0_%s trim1_%s trim2_%s trim3_%s "
+                    "vctrl_%s vdd 0 charge_pump" % ((tag,) * 11),
+                    "Xfilter_%s vctrl_%s vc1_%s 0 loop_filter" % ((tag,) * 3)]))
+                probes.append("print i(Vhold_%s)" % tag)
+        deck = fill("model_pump.sp", preamble=".include %s\n.include %s\n" % (self.settings["header"], netlist),
+                    codes=code_sources(self.settings, codes), pumps="\n\n".join(pumps),
+                    probes="\n".join(probes))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = spice.run(deck, name, self.workdir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        values = read_prints(text, ["i(vhold_%s%d)" % (d, k) for k in range(len(points)) for d in ("up", "dn")])
+        # the held source takes in what UP delivers and gives what DN sinks
+        currents = []
+        for k in range(len(points)):
+            currents.append((values["i(vhold_up%d)" % k], -values["i(vhold_dn%d)" % k]))
+        return currents
+
+
+def read_prints(text, names):
+    """Values of 'name = value' lines that ngspice printed, every name once."""
+    found = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower() in names:
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise waveform.MeasurementError("unreadable value in %r" % line.strip()) from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise waveform.MeasurementError("ngspice printed no %s" % ", ".join(missing))
+    return found
+
+
+def lock_kvco(fit):
+    """Slope of the fitted frequency against VREG at the lock point."""
+    slope = np.polyval(np.polyder(fit["f"]), fit["vreg_lock"] - fit["v0"])
+    if not slope > 0:
+        raise waveform.MeasurementError("ring gain %.3g Hz/V at the lock point is not positive" % slope)
+    return float(slope)
+
+
+def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None):
+    """Phase-domain loop of one run's own block results, with the nominal pump."""
+    r, c1, c2 = filter_values or blocks.filter_values()
+    vctrl = blocks.lock_vctrl(fit)
+    regulator = blocks.regulator(fit, vctrl)
+    up, dn = blocks.pump_currents([(trim, vctrl)])[0]
+    kvco = lock_kvco(fit)
+    print("model of band %d, trim %d: UP %.3f uA, DN %.3f uA, Kvco %.2f GHz/V at the lock point, "
+          "divider delay %.1f ps" % (band, trim, up * 1e6, dn * 1e6, kvco / 1e9, delay * 1e12), flush=True)
+    return model.Loop(0.5 * (up + dn), kvco, corner.ratio, r=r, c1=c1, c2=c2, regulator=regulator, delay=delay)
+
+
+def agreement(corner, band, trim, fit, delay, feedback, errors):
+    """Loop bench: model_error_pct of its settling run."""
+    blocks = Blocks(corner)
+    loop = loop_model(corner, blocks, band, trim, fit, delay)
+    percent, expected = compare_settling(loop, feedback, errors)
+    for k in range(0, errors.size, 20):
+        print("at %.0f ns the settling run holds %.1f ps and the model %.1f ps"
+              % (feedback[k] * 1e9, errors[k] * 1e12, expected[k] * 1e12), flush=True)
+    return percent
+
+
+def run():
+    corners = {ratio: Corner(ratio) for ratio in RATIOS}
+    first = corners[RATIOS[0]]
+    for corner in corners.values():
+        corner.ring_cache = first.ring_cache
+        corner.cpu = first.cpu
+    settings = first.settings
+    print("model bench at %s, N = %s" % (settings["corner"], ", ".join(map(str, RATIOS))), flush=True)
+    blocks = Blocks(first)
+
+    # filter, ring, trim and regulator for every N
+    r, c1, c2 = blocks.filter_values()
+    parts = {}
+    for ratio, corner in corners.items():
+        band = corner.pick_band()
+        fit = corner.fit_ring(band)
+        trim = corner.trim(fit["dcount"])
+        vctrl = blocks.lock_vctrl(fit, "regulator_dc_n%d" % ratio)
+        regulator = blocks.regulator(fit, vctrl, "regulator_ac_n%d" % ratio)
+        kvco = lock_kvco(fit)
+        parts[ratio] = dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco)
+        print("N = %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
+              "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
+                                 vctrl * 1e3), flush=True)
+
+    # divider delay, which the retimer sets whatever N is
+    last = corners[RATIOS[-1]]
+    delay = last.divider_delay(last.target, parts[RATIOS[-1]]["fit"]["vlock"])
+
+    # pump current, nominal and over the seeds
+    points = [(parts[ratio]["trim"], parts[ratio]["vctrl"]) for ratio in RATIOS]
+    nominal = blocks.pump_currents(points)
+    seeds = {seed: blocks.pump_currents(points, seed) for seed in SEEDS}
+    for k, ratio in enumerate(RATIOS):
+        up, dn = nominal[k]
+        spread = {seed: currents[k] for seed, currents in seeds.items()}
+        (low_seed, low), (high_seed, high) = current_range(spread)
+        parts[ratio]["currents"] = [("nominal", 0.5 * (up + dn)), ("seed %d" % low_seed, low),
+                                    ("seed %d" % high_seed, high)]
+        print("N = %d, trim %d: nominal UP %.3f uA and DN %.3f uA, lowest %.3f uA (seed %d), "
+              "highest %.3f uA (seed %d)" % (ratio, parts[ratio]["trim"], up * 1e6, dn * 1e6,
+                                              low * 1e6, low_seed, high * 1e6, high_seed), flush=True)
+
+    # closed loop for every N and pump current
+    print("bandwidth_mhz and peaking_db come from the phase-domain model, with the filter, ring, "
+          "regulator, divider and pump taken from this run's transistor simulations at this corner")
+    for ratio in RATIOS:
+        part = parts[ratio]
+        for label, icp in part["currents"]:
+            loop = model.Loop(icp, part["kvco"], ratio, r=r, c1=c1, c2=c2,
+                              regulator=part["regulator"], delay=delay)
+            bandwidth, peaking = loop.bandwidth(), loop.peaking_db()
+            print("N = %d, %s pump current %.3f uA: bandwidth %.2f MHz, peaking %.2f dB"
+                  % (ratio, label, icp * 1e6, bandwidth / 1e6, peaking), flush=True)
+            print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
+            print("peaking_db = %.4f" % peaking)
+
+    total = sum(first.cpu.values())
+    for name, seconds in first.cpu.items():
+        print("cpu_%s_s = %.1f" % (name, seconds))
+    print("simulation CPU %.0f s" % total)

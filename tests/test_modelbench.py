@@ -1,0 +1,231 @@
+"""Model bench measurement tests"""
+
+import numpy as np
+import pytest
+
+from skirl import model, modelbench
+from skirl.waveform import MeasurementError
+
+
+F_FILTER = np.logspace(4, 10, 121)
+F_REGULATOR = np.logspace(6, 10, 81)
+
+
+def test_filter_fit_of_the_nominal_network():
+    print("fitting the nominal filter")
+    admittance = modelbench.filter_admittance(F_FILTER, 2.8e3, 70e-12, 1e-12)
+    r, c1, c2 = modelbench.fit_filter(F_FILTER, admittance)
+    assert r == pytest.approx(2.8e3, rel=1e-4)
+    assert c1 == pytest.approx(70e-12, rel=1e-4)
+    assert c2 == pytest.approx(1e-12, rel=1e-4)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    print("fitting a filter with a small C1 and a large C2")
+    admittance = modelbench.filter_admittance(F_FILTER, 3.36e3, 7e-12, 2.4e-12)
+    r, c1, c2 = modelbench.fit_filter(F_FILTER, admittance)
+    assert (r, c1, c2) == pytest.approx((3.36e3, 7e-12, 2.4e-12), rel=1e-4)
+
+
+def test_filter_fit_refuses_other_networks():
+    print("fitting networks that are not the filter")
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER, np.full(F_FILTER.size, 1 / 2.8e3, dtype=complex))
+    # a series RC, with no C2, has no capacitive admittance at the top
+    s = 2j * np.pi * F_FILTER
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER, s * 70e-12 / (1 + s * 2.8e3 * 70e-12))
+    # a parallel RC beside the network leaves a misfit
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER, modelbench.filter_admittance(F_FILTER, 2.8e3, 70e-12, 1e-12)
+                              + 1 / 50e3 / (1 + s * 50e3 * 1e-12))
+
+
+def test_filter_fit_refuses_garbled_data():
+    print("fitting garbled filter data")
+    admittance = modelbench.filter_admittance(F_FILTER, 2.8e3, 70e-12, 1e-12)
+    bad = admittance.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER, bad)
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER[::-1], admittance)
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER, admittance[:-1])
+    with pytest.raises(MeasurementError):
+        modelbench.fit_filter(F_FILTER[:4], admittance[:4])
+
+
+def test_pole_pair_fit_of_a_known_response():
+    print("fitting a 300 MHz pole pair")
+    response = modelbench.pole_pair(F_REGULATOR, 0.98, 300e6, 0.6)
+    k, f0, q, worst = modelbench.fit_pole_pair(F_REGULATOR, response)
+    assert k == pytest.approx(0.98, rel=1e-4)
+    assert f0 == pytest.approx(300e6, rel=1e-4)
+    assert q == pytest.approx(0.6, rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_pole_pair_fit_of_a_peaked_response():
+    print("fitting a peaked 150 MHz pole pair")
+    response = modelbench.pole_pair(F_REGULATOR, 1.02, 150e6, 1.5)
+    k, f0, q, _ = modelbench.fit_pole_pair(F_REGULATOR, response)
+    assert (k, f0, q) == pytest.approx((1.02, 150e6, 1.5), rel=1e-4)
+
+
+def test_pole_pair_polynomials_give_the_same_response():
+    print("comparing the polynomials with the pole pair")
+    numerator, denominator = modelbench.pole_pair_polynomials(0.97, 250e6, 0.8)
+    s = 2j * np.pi * F_REGULATOR
+    direct = np.polyval(numerator, s) / np.polyval(denominator, s)
+    assert np.allclose(direct, modelbench.pole_pair(F_REGULATOR, 0.97, 250e6, 0.8), rtol=1e-9)
+
+
+def test_pole_pair_fit_refuses_a_response_it_does_not_fit():
+    print("fitting a single pole with a zero, and an inverted response")
+    s = 2j * np.pi * F_REGULATOR
+    # a pole pair with a zero at the pole frequency behaves as one pole
+    w = 2 * np.pi * 100e6
+    with pytest.raises(MeasurementError):
+        modelbench.fit_pole_pair(F_REGULATOR, (1 + s / (0.2 * w)) / (1 + s / w) ** 2)
+    with pytest.raises(MeasurementError):
+        modelbench.fit_pole_pair(F_REGULATOR, -modelbench.pole_pair(F_REGULATOR, 1.0, 300e6, 0.7))
+
+
+def test_pole_pair_fit_refuses_garbled_data():
+    print("fitting garbled regulator data")
+    response = modelbench.pole_pair(F_REGULATOR, 0.98, 300e6, 0.6)
+    bad = response.copy()
+    bad[3] = np.inf
+    with pytest.raises(MeasurementError):
+        modelbench.fit_pole_pair(F_REGULATOR, bad)
+    with pytest.raises(MeasurementError):
+        modelbench.fit_pole_pair(F_REGULATOR, response[:10])
+    with pytest.raises(MeasurementError):
+        modelbench.fit_pole_pair(F_REGULATOR[F_REGULATOR > 2e9], response[F_REGULATOR > 2e9])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_range_picks_the_ends_in_either_order(order):
+    print("picking the lowest and highest pump current")
+    currents = {1: (13.0e-6, 13.4e-6), 2: (12.1e-6, 14.2e-6), 3: (13.9e-6, 12.8e-6), 4: (13.1e-6, 13.3e-6)}
+    currents = dict(list(currents.items())[::order])
+    low, high = modelbench.current_range(currents)
+    assert low == (2, 12.1e-6)
+    assert high == (2, 14.2e-6)
+    currents[3] = (11.0e-6, 14.5e-6)[::order]
+    low, high = modelbench.current_range(currents)
+    assert low == (3, 11.0e-6)
+    assert high == (3, 14.5e-6)
+
+
+def test_current_range_refuses_bad_currents():
+    print("picking from missing and garbled currents")
+    with pytest.raises(MeasurementError):
+        modelbench.current_range({})
+    with pytest.raises(MeasurementError):
+        modelbench.current_range({1: (13e-6, np.nan)})
+    with pytest.raises(MeasurementError):
+        modelbench.current_range({1: (13e-6, -13e-6)})
+    with pytest.raises(MeasurementError):
+        modelbench.current_range({1: (13e-6,)})
+
+
+def test_trajectory_error_of_a_known_offset():
+    print("comparing trajectories that differ by 9 ps")
+    t = np.arange(100) * 4e-9
+    errors = 150e-12 * np.exp(-t / 100e-9)
+    assert modelbench.trajectory_error(t, errors + 9e-12, errors, 150e-12) == pytest.approx(6.0, rel=1e-9)
+    assert modelbench.trajectory_error(t, errors - 9e-12, errors, 150e-12) == pytest.approx(6.0, rel=1e-9)
+    # the largest difference counts, wherever it lies and whichever way
+    bump = errors.copy()
+    bump[40] += 30e-12
+    bump[60] -= 12e-12
+    assert modelbench.trajectory_error(t, bump, errors, 150e-12) == pytest.approx(20.0, rel=1e-9)
+    assert modelbench.trajectory_error(t, errors, bump, -150e-12) == pytest.approx(20.0, rel=1e-9)
+
+
+def test_trajectory_error_refuses_bad_input():
+    print("comparing garbled trajectories")
+    t = np.arange(20) * 4e-9
+    errors = np.zeros(20)
+    with pytest.raises(MeasurementError):
+        modelbench.trajectory_error(t, errors, errors[:-1], 150e-12)
+    bad = errors.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasurementError):
+        modelbench.trajectory_error(t, bad, errors, 150e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.trajectory_error(t[::-1], errors, errors, 150e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.trajectory_error(t, errors, errors, 0.0)
+    with pytest.raises(MeasurementError):
+        modelbench.trajectory_error(t[:5], errors[:5], errors[:5], 150e-12)
+
+
+def plan_loop():
+    pole = 2 * np.pi * 300e6
+    return model.Loop(13.2e-6, 16.5e9, 14, regulator=((pole ** 2,), (1.0, pole / 0.7, pole ** 2)),
+                      delay=52e-12)
+
+
+def test_compare_settling_matches_the_model_itself():
+    print("comparing the model with its own trajectory")
+    loop = plan_loop()
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    errors = loop.step_error(feedback, 148e-12)
+    percent, expected = modelbench.compare_settling(loop, feedback, errors)
+    assert percent < 0.05
+    assert np.allclose(expected, errors, atol=0.05e-12)
+
+
+def test_compare_settling_sees_a_slower_loop():
+    print("comparing the model with a loop of half the pump current")
+    loop = plan_loop()
+    slow = model.Loop(loop.icp / 2, loop.kvco, loop.ratio, regulator=loop.regulator, delay=loop.delay)
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    errors = slow.step_error(feedback, 150e-12)
+    percent, _ = modelbench.compare_settling(loop, feedback, errors)
+    assert percent > 10
+    # and the other way round
+    reverse, _ = modelbench.compare_settling(slow, feedback, loop.step_error(feedback, 150e-12))
+    assert reverse > 10
+
+
+def test_compare_settling_sees_a_static_offset():
+    print("comparing a run that settles 6 ps off")
+    loop = plan_loop()
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    errors = loop.step_error(feedback, 150e-12)
+    errors[1:] += 6e-12
+    percent, _ = modelbench.compare_settling(loop, feedback, errors)
+    assert percent == pytest.approx(4.0, abs=0.05)
+
+
+def test_compare_settling_refuses_a_wrong_start():
+    print("comparing a run that starts with the wrong sign")
+    loop = plan_loop()
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    with pytest.raises(MeasurementError):
+        modelbench.compare_settling(loop, feedback, loop.step_error(feedback, -150e-12))
+    with pytest.raises(MeasurementError):
+        modelbench.compare_settling(loop, feedback[:5], loop.step_error(feedback[:5], 150e-12))
+
+
+def test_read_prints():
+    print("reading printed currents")
+    text = "Doing analysis\ni(vhold_up0) = 1.31e-05\n i(vhold_dn0) = -1.29e-05\n"
+    values = modelbench.read_prints(text, ["i(vhold_up0)", "i(vhold_dn0)"])
+    assert values == {"i(vhold_up0)": 1.31e-05, "i(vhold_dn0)": -1.29e-05}
+    with pytest.raises(MeasurementError):
+        modelbench.read_prints(text, ["i(vhold_up0)", "i(vhold_up1)"])
+    with pytest.raises(MeasurementError):
+        modelbench.read_prints("i(vhold_up0) = nothing\n", ["i(vhold_up0)"])
+
+
+def test_lock_kvco_is_the_slope_at_the_lock_point():
+    print("taking Kvco at the lock point")
+    fit = dict(f=np.array([-4e9, 16e9, 3.2e9]), v0=0.48, vreg_lock=0.5)
+    assert modelbench.lock_kvco(fit) == pytest.approx(16e9 - 2 * 4e9 * 0.02)
+    with pytest.raises(MeasurementError):
+        modelbench.lock_kvco(dict(f=np.array([0.0, -1e9, 3e9]), v0=0.48, vreg_lock=0.5))
