@@ -1,6 +1,6 @@
 * Skirl model bench pump currents at the lock point
 @preamble@
-.options klu
+@solver@
 
 * rail and codes
 Vdd vdd 0 {vdd}

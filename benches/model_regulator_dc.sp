@@ -1,22 +1,20 @@
 * Skirl model bench regulator sweep at the lock point
 @preamble@
-.options klu
+@solver@
 
 * rail, codes and VCTRL
 Vdd vdd 0 {vdd}
 @codes@
 Vctrl vctrl 0 @vctrl@
 
-* The fitted load conducts negatively far below the lock point, so the
-* operating point search needs VREG seeded near it.
-.nodeset v(vreg)=@vreg@
-
 * bias and regulator with cal low, loaded by the fitted ring current
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
 Cvc1 vc1 0 {70p*cspread}
 Riref iref 0 {100k*rspread}
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
-Bload vreg 0 i={v(vreg)*(@g0@ + @g1@*(v(vreg)-@v0@) + @g2@*(v(vreg)-@v0@)^2)}
+* The fitted conductance turns negative well below the window, where Newton
+* can wander during the operating point search, so it is floored at 0.1 mS.
+Bload vreg 0 i={v(vreg)*max(@g0@ + @g1@*(v(vreg)-@v0@) + @g2@*(v(vreg)-@v0@)^2, 1e-4)}
 
 .dc Vctrl @low@ @high@ 2m
 .control

@@ -266,3 +266,22 @@ Run end check
 A divider run at ss was reported short of its stop time because the deck
 printed the stop time to six digits and the check allowed one part in a
 million. The check now allows one part in 100000.
+
+Regulator operating point on the fitted ring load
+-------------------------------------------------
+
+The model bench runs the regulator on the ring's fitted load, the load form of
+the loop bench (the ring current as VREG times a conductance quadratic in
+VREG, fitted at taps 2, 4 and 6). In the first tt model bench run ngspice
+found no operating point for the DC sweep at N = 12 (band 4), nor at N = 14
+(band 3) with the sweep starting at 0.445 V, with singular matrices on the
+bias block's kit inverters and then "timestep too small". The fitted
+conductance turns negative below about 0.3 V, where Newton wanders during the
+operating point search. The model bench's own regulator decks floor the
+conductance at 0.1 mS, which only acts far below the window, and both sweeps
+then converge. At ff the AC deck at N = 12 still found no operating point
+with KLU, but did with VREG seeded or without KLU, so each model bench deck
+whose operating point fails is repeated with VREG seeded at the lock point
+and then with the default solver. The loop bench's own regulator sweep
+(``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
+in the same way at a band and lock point that the loop bench has not met yet.

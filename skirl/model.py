@@ -12,9 +12,11 @@ C1 = 70e-12
 C2 = 1.0e-12
 
 # Trim rule (8 + trim) = round(A N / dcount), where dcount is the fcount
-# difference between taps 2 and 6 over 64 reference cycles.  A puts Icp at
-# 17.6 uA for N = 13 and a dcount of 77 (12 GHz/V).
-TRIM_CONSTANT = 16 * 77 / 13
+# difference between taps 2 and 6 over 64 reference cycles.  A is set from
+# the model bench runs at tt, ss and ff with N = 12, 13 and 14: it centres the
+# nominal closed-loop bandwidth on 10 MHz, the middle of the 7 to 13 MHz
+# window, and lies mid-way between the values at which a trim code changes.
+TRIM_CONSTANT = 98.25
 TRIM_MAX = 15
 
 JITTER_BAND = (1e4, 1e8)

@@ -169,6 +169,15 @@ def compare_settling(loop, feedback, errors, step=STEP):
     return trajectory_error(feedback, errors, expected, step), expected
 
 
+# The bias block's kit inverters leave the operating point singular at some
+# VCTRL and corner, differently with and without KLU, so a deck whose operating
+# point fails is repeated with VREG seeded and then with the default solver.
+SOLVERS = ((".options klu", "KLU"),
+           (".options klu\n.nodeset v(vreg)=%(vreg).6g", "KLU and VREG seeded"),
+           (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"))
+PLAIN_SOLVERS = ((".options klu", "KLU"), ("", "the default solver"))
+
+
 class Blocks:
     """Block runs that the model takes, at one corner."""
 
@@ -185,17 +194,39 @@ class Blocks:
               % (r / 1e3, c1 * 1e12, c2 * 1e12), flush=True)
         return r, c1, c2
 
+    def converged(self, name, template, fields, data, vreg=None):
+        """Table of a deck, repeated with the next solver while its operating point fails."""
+        solvers = SOLVERS if vreg is not None else PLAIN_SOLVERS
+        for attempt, (solver, _) in enumerate(solvers):
+            deck = fill(template, solver=solver % dict(vreg=vreg or 0.0), **fields)
+            try:
+                if data is None:
+                    return self.timed_text("%s_%d" % (name, attempt), deck)
+                return self.corner.timed("%s_%d" % (name, attempt), deck, data, None)
+            except spice.SimulationError as error:
+                text = str(error).lower()
+                if not ("op failed" in text or "timestep too small" in text) or attempt == len(solvers) - 1:
+                    raise
+                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1][1]),
+                      flush=True)
+
+    def timed_text(self, name, deck):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = spice.run(deck, name, self.workdir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        return text
+
     def lock_vctrl(self, fit, name="regulator_dc"):
         """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
         codes = dict(enable=1, cal=0, precharge=0)
         codes.update(bits("regcode", 4, 3))
         low, high = fit["vlock"] - 0.04, fit["vlock"] + 0.04
-        deck = fill("model_regulator_dc.sp", preamble=spice.preamble(self.settings),
-                    codes=code_sources(self.settings, codes), vctrl="%.6g" % fit["vlock"],
-                    vreg="%.6g" % fit["vreg_lock"],
-                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
-                    v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        table = self.corner.timed(name, deck, "regulator.dat", None)
+        fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
+                      vctrl="%.6g" % fit["vlock"], g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1],
+                      g2="%.6g" % fit["g"][0], v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
+        table = self.converged(name, "model_regulator_dc.sp", fields, "regulator.dat",
+                               fit["vreg_lock"] - fit["vlock"] + low)
         vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
         if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
             raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"
@@ -205,12 +236,10 @@ class Blocks:
     def regulator(self, fit, vctrl, name="regulator_ac"):
         codes = dict(enable=1, cal=0, precharge=0)
         codes.update(bits("regcode", 4, 3))
-        deck = fill("model_regulator.sp", preamble=spice.preamble(self.settings),
-                    codes=code_sources(self.settings, codes), vctrl="%.6g" % vctrl,
-                    vreg="%.6g" % fit["vreg_lock"],
-                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
-                    v0="%.6g" % fit["v0"])
-        table = self.corner.timed(name, deck, "regulator_ac.dat", None)
+        fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
+                      vctrl="%.6g" % vctrl, g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1],
+                      g2="%.6g" % fit["g"][0], v0="%.6g" % fit["v0"])
+        table = self.converged(name, "model_regulator.sp", fields, "regulator_ac.dat", fit["vreg_lock"])
         k, f0, q, worst = fit_pole_pair(table["frequency"], table["hr"] + 1j * table["hi"])
         print("regulator at VCTRL %.1f mV: gain %.4f, pole pair at %.1f MHz with Q %.3f, "
               "within %.2f %% of its AC run up to %.0f MHz"
@@ -248,13 +277,10 @@ class Blocks:
                     "vctrl_%s vdd 0 charge_pump" % ((tag,) * 11),
                     "Xfilter_%s vctrl_%s vc1_%s 0 loop_filter" % ((tag,) * 3)]))
                 probes.append("print i(Vhold_%s)" % tag)
-        deck = fill("model_pump.sp", preamble=".include %s\n.include %s\n" % (self.settings["header"], netlist),
-                    codes=code_sources(self.settings, codes), pumps="\n\n".join(pumps),
-                    probes="\n".join(probes))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(deck, name, self.workdir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        fields = dict(preamble=".include %s\n.include %s\n" % (self.settings["header"], netlist),
+                      codes=code_sources(self.settings, codes), pumps="\n\n".join(pumps),
+                      probes="\n".join(probes))
+        text = self.converged(name, "model_pump.sp", fields, None)
         values = read_prints(text, ["i(vhold_%s%d)" % (d, k) for k in range(len(points)) for d in ("up", "dn")])
         # the held source takes in what UP delivers and gives what DN sinks
         currents = []
@@ -317,7 +343,7 @@ def run():
         corner.ring_cache = first.ring_cache
         corner.cpu = first.cpu
     settings = first.settings
-    print("model bench at %s, N = %s" % (settings["corner"], ", ".join(map(str, RATIOS))), flush=True)
+    print("model bench at %s, dividing by %s" % (settings["corner"], ", ".join(map(str, RATIOS))), flush=True)
     blocks = Blocks(first)
 
     # filter, ring, trim and regulator for every N
@@ -331,7 +357,7 @@ def run():
         regulator = blocks.regulator(fit, vctrl, "regulator_ac_n%d" % ratio)
         kvco = lock_kvco(fit)
         parts[ratio] = dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco)
-        print("N = %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
+        print("divide by %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
               "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
                                  vctrl * 1e3), flush=True)
 
@@ -349,7 +375,7 @@ def run():
         (low_seed, low), (high_seed, high) = current_range(spread)
         parts[ratio]["currents"] = [("nominal", 0.5 * (up + dn)), ("seed %d" % low_seed, low),
                                     ("seed %d" % high_seed, high)]
-        print("N = %d, trim %d: nominal UP %.3f uA and DN %.3f uA, lowest %.3f uA (seed %d), "
+        print("divide by %d, trim %d: nominal UP %.3f uA and DN %.3f uA, lowest %.3f uA (seed %d), "
               "highest %.3f uA (seed %d)" % (ratio, parts[ratio]["trim"], up * 1e6, dn * 1e6,
                                               low * 1e6, low_seed, high * 1e6, high_seed), flush=True)
 
@@ -362,7 +388,7 @@ def run():
             loop = model.Loop(icp, part["kvco"], ratio, r=r, c1=c1, c2=c2,
                               regulator=part["regulator"], delay=delay)
             bandwidth, peaking = loop.bandwidth(), loop.peaking_db()
-            print("N = %d, %s pump current %.3f uA: bandwidth %.2f MHz, peaking %.2f dB"
+            print("divide by %d, %s pump current %.3f uA: bandwidth %.2f MHz, peaking %.2f dB"
                   % (ratio, label, icp * 1e6, bandwidth / 1e6, peaking), flush=True)
             print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
             print("peaking_db = %.4f" % peaking)

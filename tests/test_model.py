@@ -75,8 +75,10 @@ def test_plan_loop_figures():
 
 
 def test_trim_rule():
-    assert model.trim_code(13, 77.0) == 8
-    assert model.trim_code(14, 107.6) == round(16 * 77 / 13 * 14 / 107.6) - 8
+    assert model.trim_code(13, 77.0, constant=16 * 77 / 13) == 8
+    assert model.trim_code(13, 77.0) == 9
+    assert model.trim_code(14, 107.6) == 5
+    assert model.trim_code(12, 123.2) == 2
     assert model.trim_code(12, 1000.0) == 0
     assert model.trim_code(14, 10.0) == 15
     with pytest.raises(ValueError):
