@@ -285,3 +285,18 @@ whose operating point fails is repeated with VREG seeded at the lock point
 and then with the default solver. The loop bench's own regulator sweep
 (``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
 in the same way at a band and lock point that the loop bench has not met yet.
+
+Bandwidth under pump mismatch
+-----------------------------
+
+The specification allows 7 to 13 MHz after trim, and the model bench judges
+the nominal pump current and the lowest and highest current over seeds 1 to
+16. The trim corrects Kvco and N only, so each seed's pump current error goes
+straight into the loop gain. In the model bench runs the UP and DN currents
+spread over about four to one across the seeds (at tt and trim 4, 6.3 uA for
+seed 8 against 25.0 uA for seed 15, with 13.1 uA nominal), and the bandwidth
+follows (4.4 to 19.6 MHz at tt), while the nominal current stays within the
+window at every corner and N. No trim constant can hold a four to one spread
+in a window of less than two to one. The spread is the same one that sets the
+static phase error (the unit current through the bias mirror and the single
+reference diode), so the row stays pending with that row.

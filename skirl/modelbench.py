@@ -212,10 +212,11 @@ class Blocks:
 
     def timed_text(self, name, deck):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(deck, name, self.workdir)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        return text
+        try:
+            return spice.run(deck, name, self.workdir)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     def lock_vctrl(self, fit, name="regulator_dc"):
         """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
@@ -393,7 +394,7 @@ def run():
             print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
             print("peaking_db = %.4f" % peaking)
 
-    total = sum(first.cpu.values())
     for name, seconds in first.cpu.items():
         print("cpu_%s_s = %.1f" % (name, seconds))
-    print("simulation CPU %.0f s" % total)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("simulation CPU %.0f s, failed operating point attempts included" % (used.ru_utime + used.ru_stime))
