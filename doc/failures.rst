@@ -282,7 +282,12 @@ conductance at 0.1 mS, which only acts far below the window, and both sweeps
 then converge. At ff the AC deck at N = 12 still found no operating point
 with KLU, but did with VREG seeded or without KLU, so each model bench deck
 whose operating point fails is repeated with VREG seeded at the lock point
-and then with the default solver. The loop bench's own regulator sweep
+and then with the default solver. With C1 entered a decade low (the planted
+filter fault) the ff sweep at N = 12 failed all three, although its fitted
+load differed from the clean run's in the fourth digit only. It converged
+with 1 GOhm from every node to ground (``rshunt``), which is now the last
+attempt. The shunts are not the first choice, because they move the nominal
+pump current by 1.1 % at tt. The loop bench's own regulator sweep
 (``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
 in the same way at a band and lock point that the loop bench has not met yet.
 

@@ -171,11 +171,15 @@ def compare_settling(loop, feedback, errors, step=STEP):
 
 # The bias block's kit inverters leave the operating point singular at some
 # VCTRL and corner, differently with and without KLU, so a deck whose operating
-# point fails is repeated with VREG seeded and then with the default solver.
+# point fails is repeated with VREG seeded, then with the default solver, and
+# last with 1 GOhm from every node to ground.  The shunts move the pump
+# current by about 1 % at tt, so they are never the first choice.
+SHUNTS = ".options klu rshunt=1e9"
 SOLVERS = ((".options klu", "KLU"),
            (".options klu\n.nodeset v(vreg)=%(vreg).6g", "KLU and VREG seeded"),
-           (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"))
-PLAIN_SOLVERS = ((".options klu", "KLU"), ("", "the default solver"))
+           (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"),
+           (SHUNTS, "KLU and node shunts"))
+PLAIN_SOLVERS = ((".options klu", "KLU"), ("", "the default solver"), (SHUNTS, "KLU and node shunts"))
 
 
 class Blocks:
