@@ -34,6 +34,11 @@ FALL_WINDOW = (-40e-12, 150e-12)
 C1 = 70e-12
 C2 = 1e-12
 
+# Current runs: every seed at three trims, and the nominal netlist over the
+# control window.
+CURRENT_TRIMS = (8, 0, 15)
+WINDOW = (0.54, 0.665, 0.79)
+
 # Oscillator gain run: band 0, the fastest and so the highest gain, at two
 # control levels around mid-window.
 GAIN_LEVELS = (0.635, 0.695)
@@ -147,12 +152,46 @@ def lock_run(settings, netlist, seed, ohms):
     return mean_charges, tones, widths
 
 
+def current_runs(settings):
+    """UP and DN currents of every seed at mid-window, and the nominal ones over the window."""
+    vdd, folder = settings["vdd"], settings["dir"]
+    spreads = {}
+    for trim in CURRENT_TRIMS:
+        ups, dns = [], []
+        for seed in SEEDS:
+            up, dn = pump.seed_currents(settings, seed, trim, MID_WINDOW * vdd, folder)
+            ups.append(up)
+            dns.append(dn)
+            label = "seed %d" % seed if trim == TRIM else "seed %d trim %d" % (seed, trim)
+            print("%s up %.2f uA dn %.2f uA" % (label, up * 1e6, dn * 1e6), flush=True)
+        spreads[trim] = pump.current_spread(ups, dns)
+        print("trim %d: mean up %.2f uA dn %.2f uA, spread %.2f %%"
+              % (trim, np.mean(ups) * 1e6, np.mean(dns) * 1e6, spreads[trim]), flush=True)
+
+    errors = {}
+    for trim in CURRENT_TRIMS:
+        nominal = pump.nominal_current(trim, vdd, settings["rspread"])
+        worst = 0.0
+        for share in WINDOW:
+            up, dn = pump.seed_currents(settings, None, trim, share * vdd, folder)
+            worst = max(worst, abs(up / nominal - 1), abs(dn / nominal - 1))
+            print("nominal trim %d at %.3f V: up %.2f uA dn %.2f uA against %.2f uA"
+                  % (trim, share * vdd, up * 1e6, dn * 1e6, nominal * 1e6), flush=True)
+        errors[trim] = 100 * worst
+    print("current_spread_pct = %.2f" % spreads[TRIM])
+    print("current_spread_trim0_pct = %.2f" % spreads[0])
+    print("current_spread_trim15_pct = %.2f" % spreads[15])
+    print("window_error_pct = %.2f" % errors[TRIM])
+    print("window_error_trims_pct = %.2f" % max(errors.values()), flush=True)
+
+
 def main():
     settings = spice.corner()
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
                                               settings["temp"]), flush=True)
+    current_runs(settings)
     kvco, ohms = ring_run(settings)
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]

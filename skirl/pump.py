@@ -1,7 +1,11 @@
 """Detector and pump measurements."""
 
+import pathlib
+import string
+
 import numpy as np
 
+from skirl import spice
 from skirl.waveform import MeasurementError, _checked
 
 
@@ -109,3 +113,72 @@ def pulse_widths(t, v, level):
     rising = above[k + 1]
     widths = [times[i + 1] - times[i] for i in range(times.size - 1) if rising[i] and not rising[i + 1]]
     return np.array(widths)
+
+
+def read_currents(text):
+    """UP and DN currents from the printed lines of a pump current run."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("up_amps", "dn_amps") and words[1] == "=":
+            if words[0] in found:
+                raise MeasurementError("%s printed twice" % words[0])
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise MeasurementError("unreadable %s: %s" % (words[0], words[2])) from None
+    for name in ("up_amps", "dn_amps"):
+        if name not in found:
+            raise MeasurementError("no %s in the run output" % name)
+        if not (np.isfinite(found[name]) and found[name] > 0):
+            raise MeasurementError("%s of %g is not a positive current" % (name, found[name]))
+    return found["up_amps"], found["dn_amps"]
+
+
+def seed_currents(settings, seed, trim, vctrl, workdir):
+    """UP and DN currents of the bias generator and pump with one seed's mismatch.
+
+    settings are the corner settings of a signoff bench (skirl.spice.corner).
+    The seed's threshold shifts are drawn over the whole netlist of the bench,
+    as the lock runs draw them, so a seed means the same devices in both.  A
+    seed of None runs the netlist without mismatch.  One DC run at VCTRL =
+    vctrl volts gives both currents, in amperes.
+    """
+    if not (isinstance(trim, (int, np.integer)) and 0 <= trim <= 15):
+        raise MeasurementError("trim must be an integer from 0 to 15, not %r" % (trim,))
+    if not 0 < vctrl < settings["vdd"]:
+        raise MeasurementError("control voltage %g V outside the supply" % vctrl)
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    # draw the seed's shifts
+    library = pathlib.Path(settings["netlist"]).read_text()
+    tag = "nominal" if seed is None else "seed%d" % seed
+    netlist = workdir / ("pump_currents_%s.sp" % tag)
+    netlist.write_text(library if seed is None else spice.mismatch(library, seed))
+
+    # fill and run the deck
+    bits = {"trim%d" % k: ("high" if trim >> k & 1 else "0") for k in range(4)}
+    template = string.Template((spice.ROOT / "benches" / "pump_currents.sp").read_text())
+    deck = template.substitute(preamble=".include %s\n.include %s" % (settings["header"], netlist),
+                               vctrl="%.6g" % vctrl, **bits)
+    name = "pump_currents_%s_trim%d_%dmv" % (tag, trim, round(vctrl * 1e3))
+    return read_currents(spice.run(deck, name, workdir))
+
+
+def current_spread(up, dn):
+    """Worst distance, in percent, of any seed's UP or DN current from its own mean."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.ndim != 1 or up.size < 2 or up.shape != dn.shape:
+        raise MeasurementError("two or more seeds with an UP and a DN current each are needed")
+    if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))):
+        raise MeasurementError("a current is not finite")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasurementError("a current is not positive")
+    return float(100 * max(np.max(np.abs(up / up.mean() - 1)), np.max(np.abs(dn / dn.mean() - 1))))
+
+
+def nominal_current(trim, vdd, rspread):
+    """Pump current that the bias sets without mismatch, (8 + trim) x 1.1 uA at 0.7 V."""
+    return (8 + trim) * 1.1e-6 * (vdd / 0.7) / rspread

@@ -1,5 +1,7 @@
 """Detector and pump measurement tests"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -144,3 +146,84 @@ def test_pulse_widths_of_high_pulses_only():
     v = np.where(((t > 0.5e-9) & (t < 0.6e-9)) | ((t > 1.5e-9) & (t < 1.7e-9)), 0.7, 0.0)
     assert pump.pulse_widths(t, v, 0.35) == pytest.approx([100e-12, 200e-12], abs=2e-12)
     assert pump.pulse_widths(t, 0.7 - v, 0.35) == pytest.approx([900e-12], abs=2e-12)
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_currents_read_from_a_run():
+    up, dn = pump.read_currents((CASES / "pump_currents_good.log").read_text())
+    assert up == pytest.approx(17.523e-6, rel=1e-9)
+    assert dn == pytest.approx(17.491e-6, rel=1e-9)
+
+
+def test_currents_keep_their_names():
+    text = "dn_amps = 2.0e-05\nup_amps = 1.0e-05\n"
+    assert pump.read_currents(text) == pytest.approx((1.0e-05, 2.0e-05))
+
+
+def test_garbled_current_fails():
+    with pytest.raises(MeasurementError):
+        pump.read_currents((CASES / "pump_currents_garbled.log").read_text())
+
+
+def test_missing_current_fails():
+    with pytest.raises(MeasurementError):
+        pump.read_currents("up_amps = 1.7e-05\n")
+    with pytest.raises(MeasurementError):
+        pump.read_currents("")
+
+
+def test_current_printed_twice_fails():
+    with pytest.raises(MeasurementError):
+        pump.read_currents("up_amps = 1.7e-05\nup_amps = 1.8e-05\ndn_amps = 1.7e-05\n")
+
+
+def test_reversed_or_absent_current_fails():
+    with pytest.raises(MeasurementError):
+        pump.read_currents("up_amps = -1.7e-05\ndn_amps = 1.7e-05\n")
+    with pytest.raises(MeasurementError):
+        pump.read_currents("up_amps = 1.7e-05\ndn_amps = 0\n")
+    with pytest.raises(MeasurementError):
+        pump.read_currents("up_amps = nan\ndn_amps = 1.7e-05\n")
+
+
+def test_spread_of_known_currents():
+    # UP mean 20 uA, worst 22 uA (10 %); DN mean 10 uA, worst 9.5 uA (5 %)
+    up = [18e-6, 20e-6, 22e-6, 20e-6]
+    dn = [10e-6, 10.5e-6, 9.5e-6, 10e-6]
+    assert pump.current_spread(up, dn) == pytest.approx(10.0, rel=1e-9)
+    assert pump.current_spread(dn, up) == pytest.approx(10.0, rel=1e-9)
+
+
+def test_spread_picks_the_worst_direction_in_either_order():
+    up = [10e-6, 10.2e-6, 9.8e-6]
+    dn = [10e-6, 10.6e-6, 9.4e-6]
+    assert pump.current_spread(up, dn) == pytest.approx(6.0, rel=1e-9)
+    assert pump.current_spread(dn, up) == pytest.approx(6.0, rel=1e-9)
+    assert pump.current_spread(up[::-1], dn[::-1]) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_spread_of_garbled_currents_fails():
+    with pytest.raises(MeasurementError):
+        pump.current_spread([10e-6], [10e-6])
+    with pytest.raises(MeasurementError):
+        pump.current_spread([10e-6, 11e-6], [10e-6])
+    with pytest.raises(MeasurementError):
+        pump.current_spread([10e-6, float("nan")], [10e-6, 11e-6])
+    with pytest.raises(MeasurementError):
+        pump.current_spread([10e-6, -11e-6], [10e-6, 11e-6])
+
+
+def test_nominal_current_follows_trim_supply_and_resistor():
+    assert pump.nominal_current(8, 0.7, 1.0) == pytest.approx(17.6e-6)
+    assert pump.nominal_current(0, 0.7, 1.0) == pytest.approx(8.8e-6)
+    assert pump.nominal_current(15, 0.665, 1.2) == pytest.approx(25.3e-6 * 0.95 / 1.2)
+
+
+def test_seed_currents_refuse_a_bad_trim_or_voltage(tmp_path):
+    settings = {"vdd": 0.7, "netlist": str(tmp_path / "none.sp"), "header": str(tmp_path / "h.sp")}
+    with pytest.raises(MeasurementError):
+        pump.seed_currents(settings, 1, 16, 0.45, tmp_path)
+    with pytest.raises(MeasurementError):
+        pump.seed_currents(settings, 1, 8, 0.75, tmp_path)
