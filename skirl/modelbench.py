@@ -5,7 +5,7 @@ import resource
 import numpy as np
 from scipy import optimize
 
-from skirl import model, spice, waveform
+from skirl import model, pump, spice, waveform
 from skirl.run import Corner, FREF, bits, code_sources, fill
 
 RATIOS = (12, 13, 14)
@@ -172,14 +172,13 @@ def compare_settling(loop, feedback, errors, step=STEP):
 # The bias block's kit inverters leave the operating point singular at some
 # VCTRL and corner, differently with and without KLU, so a deck whose operating
 # point fails is repeated with VREG seeded, then with the default solver, and
-# last with 1 GOhm from every node to ground.  The shunts move the pump
-# current by about 1 % at tt, so they are never the first choice.
+# last with 1 GOhm from every node to ground.  The shunts moved the pump
+# current of a DC run by about 1 % at tt, so they come last.
 SHUNTS = ".options klu rshunt=1e9"
 SOLVERS = ((".options klu", "KLU"),
            (".options klu\n.nodeset v(vreg)=%(vreg).6g", "KLU and VREG seeded"),
            (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"),
            (SHUNTS, "KLU and node shunts"))
-PLAIN_SOLVERS = ((".options klu", "KLU"), ("", "the default solver"), (SHUNTS, "KLU and node shunts"))
 
 
 class Blocks:
@@ -198,14 +197,12 @@ class Blocks:
               % (r / 1e3, c1 * 1e12, c2 * 1e12), flush=True)
         return r, c1, c2
 
-    def converged(self, name, template, fields, data, vreg=None):
+    def converged(self, name, template, fields, data, vreg):
         """Table of a deck, repeated with the next solver while its operating point fails."""
-        solvers = SOLVERS if vreg is not None else PLAIN_SOLVERS
+        solvers = SOLVERS
         for attempt, (solver, _) in enumerate(solvers):
-            deck = fill(template, solver=solver % dict(vreg=vreg or 0.0), **fields)
+            deck = fill(template, solver=solver % dict(vreg=vreg), **fields)
             try:
-                if data is None:
-                    return self.timed_text("%s_%d" % (name, attempt), deck)
                 return self.corner.timed("%s_%d" % (name, attempt), deck, data, None)
             except spice.SimulationError as error:
                 text = str(error).lower()
@@ -213,14 +210,6 @@ class Blocks:
                     raise
                 print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1][1]),
                       flush=True)
-
-    def timed_text(self, name, deck):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        try:
-            return spice.run(deck, name, self.workdir)
-        finally:
-            after = resource.getrusage(resource.RUSAGE_CHILDREN)
-            self.corner.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     def lock_vctrl(self, fit, name="regulator_dc"):
         """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
@@ -252,62 +241,18 @@ class Blocks:
         return pole_pair_polynomials(k, f0, q)
 
     def pump_currents(self, points, seed=None):
-        """UP and DN currents for each (trim, VCTRL) point, from one DC run.
-
-        Each point gets its own bias, pump and filter, all with the seed's
-        threshold draw, so one operating point serves every trim.
-        """
-        vdd = self.settings["vdd"]
-        library = open(self.settings["netlist"]).read()
-        if seed is None:
-            netlist, name = self.settings["netlist"], "pump_nominal"
-        else:
-            name = "pump_seed%d" % seed
-            netlist = self.workdir / ("netlist_seed%d.sp" % seed)
-            netlist.write_text(spice.mismatch(library, seed))
-        codes = dict(enable=1, precharge=0)
-        codes.update(bits("regcode", 4, 3))
-        pumps, probes = [], []
-        for k, (trim, vctrl) in enumerate(points):
-            for direction, levels in (("up", (1, 0, 0, 1)), ("dn", (0, 1, 1, 0))):
-                tag = "%s%d" % (direction, k)
-                for pin, level in zip(("up", "upb", "dn", "dnb"), levels):
-                    codes["%s_%s" % (pin, tag)] = level
-                codes.update({"trim%d_%s" % (b, tag): (trim >> b) & 1 for b in range(4)})
-                pumps.append("\n".join([
-                    "Vhold_%s vctrl_%s 0 %.6g" % (tag, tag, vctrl),
-                    "Xbias_%s enable regcode0 regcode1 regcode2 precharge vctrl_%s vc1_%s vtap_%s "
-                    "vtap7_%s iref_%s vdd 0 bias" % ((tag,) * 6),
-                    "Xpump_%s up_%s upb_%s dn_%s dnb_%s iref_%s trim0_%s trim1_%s trim2_%s trim3_%s "
-                    "vctrl_%s vdd 0 charge_pump" % ((tag,) * 11),
-                    "Xfilter_%s vctrl_%s vc1_%s 0 loop_filter" % ((tag,) * 3)]))
-                probes.append("print i(Vhold_%s)" % tag)
-        fields = dict(preamble=".include %s\n.include %s\n" % (self.settings["header"], netlist),
-                      codes=code_sources(self.settings, codes), pumps="\n\n".join(pumps),
-                      probes="\n".join(probes))
-        text = self.converged(name, "model_pump.sp", fields, None)
-        values = read_prints(text, ["i(vhold_%s%d)" % (d, k) for k in range(len(points)) for d in ("up", "dn")])
-        # the held source takes in what UP delivers and gives what DN sinks
+        """UP and DN currents for each (trim, VCTRL) point, from DC runs of bias and pump."""
         currents = []
-        for k in range(len(points)):
-            currents.append((values["i(vhold_up%d)" % k], -values["i(vhold_dn%d)" % k]))
-        return currents
-
-
-def read_prints(text, names):
-    """Values of 'name = value' lines that ngspice printed, every name once."""
-    found = {}
-    for line in text.splitlines():
-        words = line.replace("=", " = ").split()
-        if len(words) == 3 and words[1] == "=" and words[0].lower() in names:
+        for trim, vctrl in points:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
             try:
-                found[words[0].lower()] = float(words[2])
-            except ValueError:
-                raise waveform.MeasurementError("unreadable value in %r" % line.strip()) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise waveform.MeasurementError("ngspice printed no %s" % ", ".join(missing))
-    return found
+                currents.append(pump.seed_currents(self.settings, seed, trim, vctrl, self.workdir))
+            finally:
+                after = resource.getrusage(resource.RUSAGE_CHILDREN)
+                name = "pump_%s_trim%d" % ("nominal" if seed is None else "seed%d" % seed, trim)
+                self.corner.cpu[name] = (self.corner.cpu.get(name, 0.0) + (after.ru_utime + after.ru_stime)
+                                         - (before.ru_utime + before.ru_stime))
+        return currents
 
 
 def lock_kvco(fit):

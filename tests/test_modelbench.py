@@ -212,17 +212,6 @@ def test_compare_settling_refuses_a_wrong_start():
         modelbench.compare_settling(loop, feedback[:5], loop.step_error(feedback[:5], 150e-12))
 
 
-def test_read_prints():
-    print("reading printed currents")
-    text = "Doing analysis\ni(vhold_up0) = 1.31e-05\n i(vhold_dn0) = -1.29e-05\n"
-    values = modelbench.read_prints(text, ["i(vhold_up0)", "i(vhold_dn0)"])
-    assert values == {"i(vhold_up0)": 1.31e-05, "i(vhold_dn0)": -1.29e-05}
-    with pytest.raises(MeasurementError):
-        modelbench.read_prints(text, ["i(vhold_up0)", "i(vhold_up1)"])
-    with pytest.raises(MeasurementError):
-        modelbench.read_prints("i(vhold_up0) = nothing\n", ["i(vhold_up0)"])
-
-
 def test_lock_kvco_is_the_slope_at_the_lock_point():
     print("taking Kvco at the lock point")
     fit = dict(f=np.array([-4e9, 16e9, 3.2e9]), v0=0.48, vreg_lock=0.5)
