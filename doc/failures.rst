@@ -297,11 +297,16 @@ Bandwidth under pump mismatch
 The specification allows 7 to 13 MHz after trim, and the model bench judges
 the nominal pump current and the lowest and highest current over seeds 1 to
 16. The trim corrects Kvco and N only, so each seed's pump current error goes
-straight into the loop gain. In the model bench runs the UP and DN currents
-spread over about four to one across the seeds (at tt and trim 4, 6.3 uA for
-seed 8 against 25.0 uA for seed 15, with 13.1 uA nominal), and the bandwidth
-follows (4.4 to 19.6 MHz at tt), while the nominal current stays within the
-window at every corner and N. No trim constant can hold a four to one spread
-in a window of less than two to one. The spread is the same one that sets the
-static phase error (the unit current through the bias mirror and the single
-reference diode), so the row stays pending with that row.
+straight into the loop gain. In the first model bench runs, with the pump and
+bias reference of the first loop, the UP and DN currents spread over about
+four to one across the seeds (at tt and trim 5, 6.9 uA for seed 8 against
+26.9 uA for seed 15, with 14.2 uA nominal), and the bandwidth followed
+(4.7 to 20.9 MHz at tt, 5.6 to 18.9 MHz at ss, 4.4 to 27.0 MHz at ff), while
+the nominal current stayed within the window at every corner and N. No trim
+constant can hold a four to one spread in a window of less than two to one.
+The cause was the unit current through the bias mirror and the single
+reference diode, the same one that sets the static phase error. With the
+bias passing the current of Rb straight into the pump and the pump built of
+matched 1.1 uA units, the currents stay within 4 % of nominal over the seeds,
+and the model bench gives 9.5 to 10.3 MHz at tt, 10.0 to 11.2 MHz at ss and
+9.2 to 10.9 MHz at ff, with at most 1.02 dB of peaking.
