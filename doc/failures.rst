@@ -509,3 +509,47 @@ cycles where 12 were planned. The bench stopped on any period of the wrong
 count, so that run printed no figure. Such a period is now reported and
 carried in ``period_error_ps``, whose row it fails, and the run goes on to
 print every skew.
+
+Regulator operating point on the fitted ring load
+-------------------------------------------------
+
+The model bench runs the regulator on the ring's fitted load, the load form of
+the loop bench (the ring current as VREG times a conductance quadratic in
+VREG, fitted at taps 2, 4 and 6). In the first tt model bench run ngspice
+found no operating point for the DC sweep at N = 12 (band 4), nor at N = 14
+(band 3) with the sweep starting at 0.445 V, with singular matrices on the
+bias block's kit inverters and then "timestep too small". The fitted
+conductance turns negative below about 0.3 V, where Newton wanders during the
+operating point search. The model bench's own regulator decks floor the
+conductance at 0.1 mS, which only acts far below the window, and both sweeps
+then converge. At ff the AC deck at N = 12 still found no operating point
+with KLU, but did with VREG seeded or without KLU, so each model bench deck
+whose operating point fails is repeated with VREG seeded at the lock point
+and then with the default solver. With C1 entered a decade low (the planted
+filter fault) the ff sweep at N = 12 failed all three, although its fitted
+load differed from the clean run's in the fourth digit only. It converged
+with 1 GOhm from every node to ground (``rshunt``), which is now the last
+attempt. The shunts are not the first choice, because they move the nominal
+pump current by 1.1 % at tt. The loop bench's own regulator sweep
+(``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
+in the same way at a band and lock point that the loop bench has not met yet.
+
+Bandwidth under pump mismatch
+-----------------------------
+
+The specification allows 7 to 13 MHz after trim, and the model bench judges
+the nominal pump current and the lowest and highest current over seeds 1 to
+16. The trim corrects Kvco and N only, so each seed's pump current error goes
+straight into the loop gain. In the first model bench runs, with the pump and
+bias reference of the first loop, the UP and DN currents spread over about
+four to one across the seeds (at tt and trim 5, 6.9 uA for seed 8 against
+26.9 uA for seed 15, with 14.2 uA nominal), and the bandwidth followed
+(4.7 to 20.9 MHz at tt, 5.6 to 18.9 MHz at ss, 4.4 to 27.0 MHz at ff), while
+the nominal current stayed within the window at every corner and N. No trim
+constant can hold a four to one spread in a window of less than two to one.
+The cause was the unit current through the bias mirror and the single
+reference diode, the same one that sets the static phase error. With the
+bias passing the current of Rb straight into the pump and the pump built of
+matched 1.1 uA units, the currents stay within 4 % of nominal over the seeds,
+and the model bench gives 9.5 to 10.3 MHz at tt, 10.0 to 11.2 MHz at ss and
+9.2 to 10.9 MHz at ff, with at most 1.02 dB of peaking.
