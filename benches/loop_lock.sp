@@ -17,8 +17,13 @@ Xskirl ref enable band0 band1 band2 trim0 trim1 trim2 trim3 regcode0 regcode1 re
 + cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 skirl
 @loads@
 
-.ic v(xskirl.vctrl)=@vctrl@ v(xskirl.vc1)=@vc1@ v(xskirl.vreg)=@vreg@ v(xskirl.n0)=0 v(xskirl.n4)=@vreg@
-.tran 0.5p @stop@ 0 @max_step@ @uic@
+* start state, since the divider's dynamic nodes leave no operating point
+@initial@
+
+* block nodes just before the release
+@measures@
+
+.tran 0.5p @stop@ 0 @max_step@ uic
 .control
 set wr_singlescale
 set wr_vecnames

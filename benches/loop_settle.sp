@@ -29,6 +29,7 @@ Xdivider phase fdiv 0 behavioural_divider
 set wr_singlescale
 set wr_vecnames
 run
+wrnodev settle.ic
 wrdata settle.dat v(ref) v(fdiv) v(vctrl) v(vc1) v(vreg)
 .endc
 .end

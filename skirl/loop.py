@@ -1,5 +1,7 @@
 """Closed-loop figures: settled phase error, cycle counts, correction sign."""
 
+import re
+
 import numpy as np
 
 from skirl.waveform import MeasurementError, edge_errors
@@ -70,3 +72,81 @@ def sign_errors(reference, feedback, charge, cycles):
         raise MeasurementError("feedback edges are not paired with reference edges")
     delivered = np.diff(charge[:cycles + 1])
     return int(np.count_nonzero(delivered * errors <= 0))
+
+
+IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_state(text):
+    """Node voltages from the .ic lines that ngspice's wrnodev writes."""
+    state = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if match is None:
+            raise MeasurementError("unparsed node state line: %s" % line[:60])
+        try:
+            state[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise MeasurementError("unparsed node voltage: %s" % line[:60]) from None
+    if not state:
+        raise MeasurementError("no node voltages in the state")
+    return state
+
+
+def carried_state(state, owners, prefix):
+    """Node voltages of some blocks, renamed for the same nodes one level down.
+
+    owners maps each instance (xpump) or net between instances (vctrl) of the
+    run that wrote the state to the block it belongs to.  Every owner must
+    appear in the state, so that no block starts from nothing unnoticed.
+    """
+    carried = {}
+    for name, value in state.items():
+        if name in owners or name.split(".")[0] in owners:
+            carried[prefix + name] = value
+    missing = [owner for owner in owners
+               if owner not in state and not any(name.startswith(owner + ".") for name in state)]
+    if missing:
+        raise MeasurementError("no node state for %s" % ", ".join(sorted(missing)))
+    return carried
+
+
+def departures(expected, found, owners, prefix):
+    """Largest departure of any node of each block from its expected voltage.
+
+    Returns block, then (departure, node), for the blocks that owners names.
+    """
+    worst = {}
+    for name, value in expected.items():
+        if name not in found:
+            raise MeasurementError("no voltage found for node %s" % name)
+        local = name[len(prefix):] if name.startswith(prefix) else name
+        owner = owners.get(local, owners.get(local.split(".")[0]))
+        if owner is None:
+            continue
+        departure = abs(found[name] - value)
+        if owner not in worst or departure > worst[owner][0]:
+            worst[owner] = (departure, name)
+    absent = sorted(set(owners.values()) - set(worst))
+    if absent:
+        raise MeasurementError("no node of %s to compare" % ", ".join(absent))
+    return worst
+
+
+def read_measures(text, names):
+    """Values of the named .meas results in an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0].lower() in names:
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise MeasurementError("unparsed measure line: %s" % line.strip()[:60]) from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError("measures missing from the log: %s" % ", ".join(missing[:4]))
+    return found

@@ -26,6 +26,17 @@ LOCK_STEPS = ("2p", "1.5p", "1p")
 # 12 GHz/V, where dcount is 77.
 TRIM_CONSTANT = 16 * 77 / 13
 
+# settling-run nodes carried into the whole PLL, by block
+CARRIED = {"xpfd": "pfd", "up": "pfd", "upb": "pfd", "dn": "pfd", "dnb": "pfd",
+           "xpump": "pump", "vctrl": "filter", "vc1": "filter",
+           "xbias": "bias", "iref": "bias", "vtap": "bias", "vtap7": "bias",
+           "xregulator": "regulator", "vreg": "regulator"}
+
+# Hold the divider and detector in reset while the ring starts and the
+# divider's dynamic nodes come out of their zero start.
+WARMUP = 2e-9
+PRESET_WARMUP = 10e-9
+
 
 def fill(template, **fields):
     text = (BENCHES / template).read_text()
@@ -70,12 +81,15 @@ class Corner:
         self.workdir = self.settings["dir"]
         self.cpu = {}
         self.ring_cache = {}
+        self.settled_state = None
+        self.last_log = None
 
     def timed(self, name, deck, data, stop):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.run(deck, name, self.workdir)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.last_log = self.workdir / (name + ".log")
         print("%s took %.0f s of CPU" % (name, self.cpu[name]), flush=True)
         return spice.read_table(self.workdir / data, stop=stop)
 
@@ -251,7 +265,13 @@ class Corner:
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
                       stop="%.6g" % stop)
+        state = self.workdir / "settle.ic"
+        if state.exists():
+            state.unlink()
         table = self.stepped("settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS)
+        if not state.exists():
+            raise spice.SimulationError("settling run wrote no node state")
+        self.settled_state = loop.read_state(state.read_text())
         t = table["time"]
         reference = waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
         feedback = waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise")
@@ -271,27 +291,77 @@ class Corner:
         codes.update(self.divider_codes())
         return codes
 
-    def transistor_run(self, name, band, trim, start, reference, release, stop, cold=False):
+    def start_state(self, start, mode):
+        """Initial voltages inside the whole PLL for one way of starting it.
+
+        "settle" carries every node of detector, pump, filter, bias and
+        regulator from the end of the settling run.  "preset" sets VCTRL, C1
+        and VREG only, and "preset+BLOCK" adds the nodes of one block to that.
+        """
+        preset = {"xskirl.vctrl": start["v(vctrl)"], "xskirl.vc1": start["v(vc1)"],
+                  "xskirl.vreg": start["v(vreg)"]}
+        if mode == "preset":
+            return preset
+        carried = self.watched()
+        if mode == "settle":
+            return carried
+        block = mode.partition("+")[2]
+        if not mode.startswith("preset+") or block not in CARRIED.values():
+            raise spice.SimulationError("unknown start %s" % mode)
+        owners = {owner for owner, name in CARRIED.items() if name == block}
+        preset.update({name: value for name, value in carried.items()
+                       if name[len("xskirl."):].split(".")[0] in owners})
+        return preset
+
+    def watched(self):
+        if self.settled_state is None:
+            raise spice.SimulationError("no node state from the settling run")
+        return loop.carried_state(self.settled_state, CARRIED, "xskirl.")
+
+    def transistor_run(self, name, band, trim, start, carried, reference, release, stop):
+        """Whole PLL on transistors without an operating point.
+
+        Every block node in carried starts at its voltage, the ring starts
+        from one side, and the rail, reference and codes start at their
+        source values.  Every node of the
+        settled state is read back just before the release.
+        """
         loads = "\n".join("Cslice%d ph%d 0 {20f*cspread}" % (k, k) for k in range(8))
         points = [(0.0, 0.0)]
         for edge, following in zip(reference, list(reference[1:]) + [np.inf]):
             high = min(0.5 * TREF, 0.5 * (following - edge))
             points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
+        codes = self.lock_codes(band, trim)
+
+        # Start every source node at its value at zero time.  With uic a node
+        # left out starts at 0 V, so a capacitor to the rail would start
+        # uncharged and kick its far node by VDD on the first step.
+        initial = {"vdd": self.vdd, "refs": 0.0, "ref": 0.0}
+        for code, level in codes.items():
+            initial[code] = initial[code + "_drive"] = self.vdd if level else 0.0
+        initial.update({"xskirl.n0": 0.0, "xskirl.n4": start["v(vreg)"]})
+        initial.update(carried)
+        nodes = sorted(self.watched())
         fields = dict(preamble=spice.preamble(self.settings), include_top="".join(
                           spice.include(block) for block in ("ring", "divider", "skirl")),
                       ref_points=" ".join("%.6g %.6g" % p for p in points),
-                      codes=code_sources(self.settings, self.lock_codes(band, trim), release=release),
-                      loads=loads, vctrl="%.6g" % start["v(vctrl)"], vc1="%.6g" % start["v(vc1)"],
-                      vreg="%.6g" % start["v(vreg)"], stop="%.6g" % stop, uic="uic" if cold else "")
+                      codes=code_sources(self.settings, codes, release=release), loads=loads,
+                      initial="\n".join(".ic v(%s)=%.6g" % item for item in initial.items()),
+                      measures="\n".join(".meas tran state%d find v(%s) at=%.6g"
+                                         % (k, node, release - 20e-12) for k, node in enumerate(nodes)),
+                      stop="%.6g" % stop)
         table = self.stepped(name, "loop_lock.sp", fields, "lock.dat", stop, LOCK_STEPS)
+        measured = loop.read_measures(self.last_log.read_text(errors="replace"),
+                                      ["state%d" % k for k in range(len(nodes))])
+        found = {node: measured["state%d" % k] for k, node in enumerate(nodes)}
         t = table["time"]
         edges = dict(
             reference=waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise"),
             feedback=waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise"),
             oscillator=waveform.crossings(t, table["v(ph0)"], start["v(vreg)"] / 2, "rise"))
         edges["feedback"] = edges["feedback"][edges["feedback"] > release]
-        return table, edges
+        return table, edges, found
 
     def lock(self, band, trim, start, early=30e-12, cycles=10):
         """Ten reference cycles on transistors from the settled state.
@@ -300,22 +370,18 @@ class Corner:
         the second places every reference edge after the release that much
         earlier than the feedback edge it will be paired with.
         """
-        try:
-            return self.lock_from(band, trim, start, early, cycles, cold=False)
-        except OperatingPointError:
-            # The dynamic nodes of the divider can leave ngspice without an
-            # operating point, so start from the preset voltages instead and
-            # give bias, regulator and pump 10 ns to come up before release.
-            print("no operating point for the whole PLL, starting from the preset voltages",
-                  flush=True)
-            return self.lock_from(band, trim, start, early, cycles, cold=True)
+        mode = os.environ.get("SKIRL_LOOP_START", "settle")
+        carried = self.start_state(start, mode)
+        if mode != "settle":
+            print("transistor run starts from %s, not from the settled state" % mode, flush=True)
+        warmup = WARMUP if mode == "settle" else PRESET_WARMUP
+        return self.lock_from(band, trim, start, carried, warmup, early, cycles)
 
-    def lock_from(self, band, trim, start, early, cycles, cold):
-        settle = 10e-9 if cold else 0.0
-        release = settle + 0.3e-9
-        first = settle + 0.8e-9
-        _, edges = self.transistor_run("lock_probe", band, trim, start, [first], release,
-                                       first + 1.2 * TREF, cold)
+    def lock_from(self, band, trim, start, carried, warmup, early, cycles):
+        release = warmup + 0.3e-9
+        first = warmup + 0.8e-9
+        _, edges, _ = self.transistor_run("lock_probe", band, trim, start, carried, [first], release,
+                                          first + 1.2 * TREF)
         if edges["feedback"].size < 1:
             raise waveform.MeasurementError("the divider gave no edge after release")
         aligned = edges["feedback"][0] - early
@@ -324,7 +390,12 @@ class Corner:
                                             "too early to pair" % ((aligned + early - first) * 1e12))
         reference = [first] + [aligned + k * TREF for k in range(cycles + 1)]
         stop = reference[-1] + 0.3 * TREF
-        table, edges = self.transistor_run("lock", band, trim, start, reference, release, stop, cold)
+        table, edges, found = self.transistor_run("lock", band, trim, start, carried, reference,
+                                                  release, stop)
+        worst = loop.departures(self.watched(), found, CARRIED, "xskirl.")
+        for block, (departure, node) in sorted(worst.items()):
+            print("at release the %s is within %.2f mV of its settled state (worst node %s)"
+                  % (block, departure * 1e3, node), flush=True)
         t = table["time"]
         judged = edges["reference"][edges["reference"] > first + 0.1e-9]
         feedback = edges["feedback"]

@@ -1,5 +1,7 @@
 """Closed-loop measurement tests"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -104,3 +106,87 @@ def test_oscillator_cycles_known_answer_and_span():
         loop.oscillator_cycles(oscillator, -1e-9, 5e-9)
     with pytest.raises(MeasurementError):
         loop.oscillator_cycles(oscillator, 5e-9, 200e-9)
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
+OWNERS = {"xpfd": "pfd", "up": "pfd", "xpump": "pump", "vctrl": "filter", "vc1": "filter",
+          "xbias": "bias", "iref": "bias", "xregulator": "regulator", "vreg": "regulator"}
+
+
+def test_node_state_is_read_from_wrnodev_lines():
+    state = loop.read_state((CASES / "node_state.ic").read_text())
+    print("read %d node voltages" % len(state))
+    assert len(state) == 12
+    assert state["vctrl"] == pytest.approx(0.452113)
+    assert state["xpump.xtrim0.net1"] == pytest.approx(0.35)
+    assert state["ref"] == 0.0
+
+
+@pytest.mark.parametrize("text", ["", "* header only\n", ".ic v(vctrl) = 0.45\nvctrl 0.45\n",
+                                  ".ic v(vctrl) = fast\n", ".ic v(vctrl = 0.45\n"])
+def test_a_garbled_node_state_fails(text):
+    with pytest.raises(MeasurementError):
+        loop.read_state(text)
+
+
+def test_carried_state_keeps_the_owned_nodes_one_level_down():
+    state = loop.read_state((CASES / "node_state.ic").read_text())
+    carried = loop.carried_state(state, OWNERS, "xskirl.")
+    assert carried["xskirl.xpump.xtrim0.net1"] == pytest.approx(0.35)
+    assert carried["xskirl.vreg"] == pytest.approx(0.431007)
+    assert "xskirl.ref" not in carried and "xskirl.xring.phase" not in carried
+    assert "xskirl.vtap" not in carried
+    assert len(carried) == 10
+
+
+def test_carried_state_fails_on_a_block_with_no_nodes():
+    state = loop.read_state((CASES / "node_state.ic").read_text())
+    del state["xbias.pbias"]
+    with pytest.raises(MeasurementError, match="xbias"):
+        loop.carried_state(state, OWNERS, "xskirl.")
+    with pytest.raises(MeasurementError, match="vtap"):
+        loop.carried_state(state, dict(OWNERS, vtap="bias"), "xskirl.")
+
+
+def test_departures_pick_the_worst_node_of_each_block():
+    expected = {"xskirl.xpump.a": 0.40, "xskirl.xpump.b": 0.30, "xskirl.vctrl": 0.45,
+                "xskirl.vc1": 0.45, "xskirl.xpfd.q": 0.0, "xskirl.xbias.n": 0.3,
+                "xskirl.xregulator.g": 0.2}
+    found = dict(expected)
+    found["xskirl.xpump.a"] = 0.41
+    found["xskirl.xpump.b"] = 0.27
+    found["xskirl.vc1"] = 0.449
+    worst = loop.departures(expected, found, OWNERS, "xskirl.")
+    assert worst["pump"][0] == pytest.approx(0.03)
+    assert worst["pump"][1] == "xskirl.xpump.b"
+    assert worst["filter"] == (pytest.approx(0.001), "xskirl.vc1")
+    assert worst["pfd"][0] == 0.0
+    found["xskirl.xpump.a"] = 0.35
+    worst = loop.departures(expected, found, OWNERS, "xskirl.")
+    assert worst["pump"] == (pytest.approx(0.05), "xskirl.xpump.a")
+
+
+def test_departures_fail_on_a_missing_node_or_block():
+    expected = {"xskirl.xpump.a": 0.4, "xskirl.vctrl": 0.45}
+    with pytest.raises(MeasurementError, match="xpump.a"):
+        loop.departures(expected, {"xskirl.vctrl": 0.45}, {"xpump": "pump", "vctrl": "filter"},
+                        "xskirl.")
+    with pytest.raises(MeasurementError, match="bias"):
+        loop.departures(expected, dict(expected), {"xpump": "pump", "vctrl": "filter",
+                                                   "xbias": "bias"}, "xskirl.")
+
+
+def test_measures_are_read_from_the_log():
+    text = ("Doing analysis at TEMP = -40\n"
+            "state0              =  5.199493e-01\nstate1              =  -2.5e-03\n"
+            "state10             =  7.000000e-01\n")
+    found = loop.read_measures(text, ["state0", "state1", "state10"])
+    assert found == {"state0": pytest.approx(0.5199493), "state1": pytest.approx(-2.5e-3),
+                     "state10": pytest.approx(0.7)}
+
+
+def test_a_missing_or_garbled_measure_fails():
+    with pytest.raises(MeasurementError, match="state2"):
+        loop.read_measures("state0 = 0.5\nstate1 = 0.4\n", ["state0", "state1", "state2"])
+    with pytest.raises(MeasurementError):
+        loop.read_measures("state0 = failed\n", ["state0"])
