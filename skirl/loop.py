@@ -114,6 +114,24 @@ def carried_state(state, owners, prefix):
     return carried
 
 
+def renamed_state(state, names):
+    """Node voltages of the named instances and nets under new names.
+
+    names maps an instance or net of the run that wrote the state (xbuffer3,
+    ph3) to its name in the deck that starts from it (xskirl.xbuffer3, ph3).
+    """
+    renamed = {}
+    for name, value in state.items():
+        head, dot, rest = name.partition(".")
+        if head in names:
+            renamed[names[head] + dot + rest] = value
+    missing = [head for head in names
+               if head not in state and not any(name.startswith(head + ".") for name in state)]
+    if missing:
+        raise MeasurementError("no node state for %s" % ", ".join(sorted(missing)))
+    return renamed
+
+
 def departures(expected, found, owners, prefix):
     """Largest departure of any node of each block from its expected voltage.
 

@@ -32,6 +32,16 @@ CARRIED = {"xpfd": "pfd", "up": "pfd", "upb": "pfd", "dn": "pfd", "dnb": "pfd",
            "xbias": "bias", "iref": "bias", "vtap": "bias", "vtap7": "bias",
            "xregulator": "regulator", "vreg": "regulator"}
 
+# ring-run nodes carried into the whole PLL, and the shifters that load the phases
+RING_NODES = dict({"xring": "xskirl.xring", "xshift0": "xskirl.xdivider.xshift",
+                   "shift0": "xskirl.xdivider.clk"},
+                  **{"n%d" % k: "xskirl.n%d" % k for k in range(8)},
+                  **{"xbuffer%d" % k: "xskirl.xbuffer%d" % k for k in range(8)},
+                  **{"ph%d" % k: "ph%d" % k for k in range(8)},
+                  **{"xshift%d" % k: "xskirl.xdummy%d%d" % (k, k + 4) for k in (1, 2, 3)},
+                  **{"shift%d" % k: "xskirl.dummy%d%d" % (k, k + 4) for k in (1, 2, 3)})
+RING_SUPPLIED = ("xring", "n", "xbuffer", "ph")
+
 # Hold the divider and detector in reset while the ring starts and the
 # divider's dynamic nodes come out of their zero start.
 WARMUP = 2e-9
@@ -129,7 +139,9 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       codes=code_sources(self.settings, codes), buffers=buffers,
                       vtap="%.6g" % self.tap(code), stop=stop)
-        table = self.timed("ring_b%d_t%d" % (band, code), fill("loop_ring.sp", **fields), "ring.dat", stop)
+        # keep the last node voltages, from which the transistor run starts its ring
+        deck = fill("loop_ring.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev ring_b%d_t%d.ic\n" % key)
+        table = self.timed("ring_b%d_t%d" % (band, code), deck, "ring.dat", stop)
         t = table["time"]
         grid = t >= 1e-9
         vreg = float(np.mean(table["v(vreg)"][grid]))
@@ -313,6 +325,24 @@ class Corner:
                        if name[len("xskirl."):].split(".")[0] in owners})
         return preset
 
+    def ring_start(self, band, vreg):
+        """Ring, buffer and shifter nodes from the ring run at tap 4.
+
+        The ring starts running rather than from rest, because a ring at 0 V
+        draws enough charge from VREG in its first 100 ps to kick VCTRL
+        through the regulator.  Nodes on VREG are scaled from that run's VREG
+        to the start value.
+        """
+        path = self.workdir / ("ring_b%d_t4.ic" % band)
+        if not path.exists():
+            raise spice.SimulationError("no node state from the ring run of band %d at tap 4" % band)
+        state = loop.read_state(path.read_text())
+        scale = vreg / state["ring_supply"]
+        for name in state:
+            if name.split(".")[0].rstrip("0123456789") in RING_SUPPLIED:
+                state[name] *= scale
+        return loop.renamed_state(state, RING_NODES)
+
     def watched(self):
         if self.settled_state is None:
             raise spice.SimulationError("no node state from the settling run")
@@ -340,7 +370,7 @@ class Corner:
         initial = {"vdd": self.vdd, "refs": 0.0, "ref": 0.0}
         for code, level in codes.items():
             initial[code] = initial[code + "_drive"] = self.vdd if level else 0.0
-        initial.update({"xskirl.n0": 0.0, "xskirl.n4": start["v(vreg)"]})
+        initial.update(self.ring_start(band, start["v(vreg)"]))
         initial.update(carried)
         nodes = sorted(self.watched())
         fields = dict(preamble=spice.preamble(self.settings), include_top="".join(

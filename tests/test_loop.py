@@ -190,3 +190,15 @@ def test_a_missing_or_garbled_measure_fails():
         loop.read_measures("state0 = 0.5\nstate1 = 0.4\n", ["state0", "state1", "state2"])
     with pytest.raises(MeasurementError):
         loop.read_measures("state0 = failed\n", ["state0"])
+
+
+def test_renamed_state_moves_instances_and_nets():
+    state = {"xring.xstage0.a": 0.2, "n0": 0.0, "n4": 0.48, "ph0": 0.01, "xshift0.ga": 0.36,
+             "shift0": 0.7, "vdd": 0.735, "xbias.pbias": 0.3}
+    names = {"xring": "xskirl.xring", "n0": "xskirl.n0", "n4": "xskirl.n4", "ph0": "ph0",
+             "xshift0": "xskirl.xdivider.xshift", "shift0": "xskirl.xdivider.clk"}
+    renamed = loop.renamed_state(state, names)
+    assert renamed == {"xskirl.xring.xstage0.a": 0.2, "xskirl.n0": 0.0, "xskirl.n4": 0.48,
+                       "ph0": 0.01, "xskirl.xdivider.xshift.ga": 0.36, "xskirl.xdivider.clk": 0.7}
+    with pytest.raises(MeasurementError, match="xbuffer0"):
+        loop.renamed_state(state, dict(names, xbuffer0="xskirl.xbuffer0"))
