@@ -422,7 +422,10 @@ class Corner:
         stop = reference[-1] + 0.3 * TREF
         table, edges, found = self.transistor_run("lock", band, trim, start, carried, reference,
                                                   release, stop)
-        worst = loop.departures(self.watched(), found, CARRIED, "xskirl.")
+        # The detector's flip-flops are held in reset until the release, so only
+        # its outputs are compared with the running state of the settling run.
+        outputs = {owner: block for owner, block in CARRIED.items() if owner != "xpfd"}
+        worst = loop.departures(self.watched(), found, outputs, "xskirl.")
         for block, (departure, node) in sorted(worst.items()):
             print("at release the %s is within %.2f mV of its settled state (worst node %s)"
                   % (block, departure * 1e3, node), flush=True)
