@@ -32,15 +32,14 @@ CARRIED = {"xpfd": "pfd", "up": "pfd", "upb": "pfd", "dn": "pfd", "dnb": "pfd",
            "xbias": "bias", "iref": "bias", "vtap": "bias", "vtap7": "bias",
            "xregulator": "regulator", "vreg": "regulator"}
 
-# ring-run nodes carried into the whole PLL, and the shifters that load the phases
+# ring-run nodes carried into the whole PLL, with the shifters that load the phases
 RING_NODES = dict({"xring": "xskirl.xring", "xshift0": "xskirl.xdivider.xshift",
                    "shift0": "xskirl.xdivider.clk"},
                   **{"n%d" % k: "xskirl.n%d" % k for k in range(8)},
-                  **{"xbuffer%d" % k: "xskirl.xbuffer%d" % k for k in range(8)},
                   **{"ph%d" % k: "ph%d" % k for k in range(8)},
                   **{"xshift%d" % k: "xskirl.xdummy%d%d" % (k, k + 4) for k in (1, 2, 3)},
                   **{"shift%d" % k: "xskirl.dummy%d%d" % (k, k + 4) for k in (1, 2, 3)})
-RING_SUPPLIED = ("xring", "n", "xbuffer", "ph")
+RING_SUPPLIED = ("xring", "n", "ph")
 
 # Hold the divider and detector in reset while the ring starts and the
 # divider's dynamic nodes come out of their zero start.
@@ -326,7 +325,7 @@ class Corner:
         return preset
 
     def ring_start(self, band, vreg):
-        """Ring, buffer and shifter nodes from the ring run at tap 4.
+        """Ring, phase and shifter nodes from the ring run at tap 4.
 
         The ring starts running rather than from rest, because a ring at 0 V
         draws enough charge from VREG in its first 100 ps to kick VCTRL
