@@ -17,13 +17,14 @@ Xskirl ref enable band0 band1 band2 trim0 trim1 trim2 trim3 regcode0 regcode1 re
 + cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 skirl
 @loads@
 
-* start state, since the divider's dynamic nodes leave no operating point
+* Hold every node for the operating point, because the divider's dynamic
+* nodes leave the matrix singular when they are free.
 @initial@
 
 * block nodes just before the release
 @measures@
 
-.tran 0.5p @stop@ 0 @max_step@ uic
+.tran 0.5p @stop@ 0 @max_step@
 .control
 set wr_singlescale
 set wr_vecnames

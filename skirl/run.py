@@ -40,10 +40,11 @@ RING_NODES = dict({"xring": "xskirl.xring", "xshift0": "xskirl.xdivider.xshift",
                   **{"xshift%d" % k: "xskirl.xdummy%d%d" % (k, k + 4) for k in (1, 2, 3)},
                   **{"shift%d" % k: "xskirl.dummy%d%d" % (k, k + 4) for k in (1, 2, 3)})
 RING_SUPPLIED = ("xring", "n", "ph")
+DIVIDER_NODES = {"xdivider": "xskirl.xdivider", "fdiv": "fdiv", "fcount": "fcount"}
 
 # Hold the divider and detector in reset while the ring starts and the
 # divider's dynamic nodes come out of their zero start.
-WARMUP = 2e-9
+WARMUP = 1e-9
 PRESET_WARMUP = 10e-9
 
 
@@ -91,6 +92,7 @@ class Corner:
         self.cpu = {}
         self.ring_cache = {}
         self.settled_state = None
+        self.divider_start = {}
         self.last_log = None
 
     def timed(self, name, deck, data, stop):
@@ -255,6 +257,25 @@ class Corner:
         print("divider delay from ph0 to fdiv is %.1f ps" % (delay * 1e12), flush=True)
         return delay
 
+    def divider_reset_state(self, frequency, vreg):
+        """Divider nodes after 2 ns of clocks with its reset held and no reference edge."""
+        period = 1.0 / frequency
+        stop = 2e-9
+        codes = self.divider_codes()
+        codes["div_rst_n"] = 0
+        fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
+                      ref_start="%.6g" % (2 * stop), ref_high="%.6g" % (0.5 * TREF - 20e-12),
+                      ref_period="%.6g" % TREF, vreg="%.6g" % vreg, clock_start="0.1n",
+                      clock_high="%.6g" % (0.5 * period - 25e-12), clock_period="%.6g" % period,
+                      stop="%.6g" % stop, codes=code_sources(self.settings, codes))
+        deck = fill("loop_divider.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev divider_reset.ic\n")
+        self.timed("divider_reset", deck, "divider.dat", stop)
+        state = loop.read_state((self.workdir / "divider_reset.ic").read_text())
+        divider = loop.renamed_state(state, DIVIDER_NODES)
+        if divider["fdiv"] > 0.1 * self.vdd:
+            raise waveform.MeasurementError("fdiv at %.0f mV with the divider reset" % (divider["fdiv"] * 1e3))
+        return divider
+
     def settle(self, band, trim, fit, delay, step, stop):
         """Settling run with the behavioural ring and divider."""
         vlock = self.lock_vctrl(fit)
@@ -348,11 +369,12 @@ class Corner:
         return loop.carried_state(self.settled_state, CARRIED, "xskirl.")
 
     def transistor_run(self, name, band, trim, start, carried, reference, release, stop):
-        """Whole PLL on transistors without an operating point.
+        """Whole PLL on transistors from a given voltage on every node.
 
-        Every block node in carried starts at its voltage, the ring starts
-        from one side, and the rail, reference and codes start at their
-        source values.  Every node of the
+        The block nodes in carried, the ring and shifters from the ring run,
+        the divider in reset from its own run, and the rail, reference and
+        codes at their source values are all held for the operating point,
+        which then only solves the devices' inner nodes.  Every node of the
         settled state is read back just before the release.
         """
         loads = "\n".join("Cslice%d ph%d 0 {20f*cspread}" % (k, k) for k in range(8))
@@ -369,6 +391,7 @@ class Corner:
         initial = {"vdd": self.vdd, "refs": 0.0, "ref": 0.0}
         for code, level in codes.items():
             initial[code] = initial[code + "_drive"] = self.vdd if level else 0.0
+        initial.update(self.divider_start)
         initial.update(self.ring_start(band, start["v(vreg)"]))
         initial.update(carried)
         nodes = sorted(self.watched())
@@ -399,6 +422,7 @@ class Corner:
         the second places every reference edge after the release that much
         earlier than the feedback edge it will be paired with.
         """
+        self.divider_start = self.divider_reset_state(self.target, start["v(vreg)"])
         mode = os.environ.get("SKIRL_LOOP_START", "settle")
         carried = self.start_state(start, mode)
         if mode != "settle":
