@@ -266,3 +266,70 @@ Run end check
 A divider run at ss was reported short of its stop time because the deck
 printed the stop time to six digits and the check allowed one part in a
 million. The check now allows one part in 100000.
+
+Transistor run start at ff
+--------------------------
+
+The ff transistor run lost about 6 fC from the filter in every cycle because
+the bias and the pump had not come up when the divider was released. The
+start without an operating point (``uic``) set only VCTRL, C1, VREG and two
+ring nodes. ngspice then starts every other node at 0 V, the rail ``vdd``
+included, although its source holds VDD from the first time point. Every
+capacitance to the rail therefore started uncharged and kicked its far node
+by VDD on the first step, and 10 ns was not enough for the bias and the pump
+to recover. To find the block, the transistor run reads every node of the
+detector, pump, filter, bias and regulator 20 ps before the release and
+compares it with the end of the settling run. The detector's own flip-flops
+are held in reset until the release, so only its outputs are compared. Each
+row below is one ff run of the loop bench with the same band (7), trim (3)
+and settling run, which gives ``lock_phase_error_ps`` = 2.562 in every run
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start of the transistor run
+     - Worst departure at release
+     - Filter charge a cycle
+     - Sign errors
+     - Run (``--out``)
+   * - ``uic``, VCTRL, C1 and VREG preset, rail at 0 V, released after 10 ns (the earlier start)
+     - bias 476 mV (``vrb``), pump 436 mV (``rep``), regulator 10.8 mV
+     - -6.4 to -5.6 fC, phase error 29 to 699 ps
+     - 10
+     - ``build/sim-lock-loop-ff-preset``
+   * - As above, rail, reference and codes at their source values
+     - bias 257 mV (``iref``), pump 273 mV (``match``), regulator 9.4 mV
+     - -0.5 to 1.5 fC, phase error 32 to -10 ps
+     - 3
+     - ``build/sim-lock-loop-ff-preset-rail``
+   * - ``uic``, every node of the five blocks from the settling run, ring at rest, released after 2 ns
+     - bias 59 mV, pump 273 mV (``match``), regulator 31 mV, VCTRL 8.2 mV
+     - -0.7 to 1.3 fC, phase error 29 to -24 ps
+     - 2
+     - ``build/sim-lock-loop-ff-ringrest``
+
+The rail at 0 V is the cause of the lost charge, because the charge follows the
+phase error once the rail starts at its value. Two more faults of the start
+showed in these runs. A ring at rest draws its node charge from VREG in the
+first 100 ps (VREG fell 30 mV), and the regulator couples that into VCTRL,
+which rose 19 mV. A first run that carried the settled state with the rail
+still at 0 V put the pump's ``pbias`` at 1.00 V at release, above the 0.735 V
+rail (stopped after its first run, not kept). Under ``uic`` the inner drain
+and source nodes of the BSIM-CMG devices also start at 0 V, and ngspice's
+``wrnodev`` does not list them, so even a fully carried start jumped VCTRL by
+6.5 mV on the first step in a short run of the same deck.
+
+The transistor run now holds every node for the operating point, so that the
+operating point only solves the devices' inner nodes. The five blocks come
+from the end of the settling run, the ring, phases and shifters from the ring
+run of the chosen band at tap 4 (scaled to the settled VREG), the divider from
+a 2 ns run of its own with the reset held and no reference edge, and the rail,
+reference and codes from their sources. The divider's dynamic nodes are then
+defined, which the free operating point lacked. The divider and detector are
+released 1 ns after the start.
+
+The pump's replica node (``match``) does not hold at VCTRL while the detector
+is held in reset. In the ff settling run it ended 79 mV below VCTRL, and from
+that state it rose at about 75 mV/ns during the hold (a short run of the same
+deck), while ``pbias`` moved 6 mV. It stays the largest departure at release.

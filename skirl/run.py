@@ -42,10 +42,9 @@ RING_NODES = dict({"xring": "xskirl.xring", "xshift0": "xskirl.xdivider.xshift",
 RING_SUPPLIED = ("xring", "n", "ph")
 DIVIDER_NODES = {"xdivider": "xskirl.xdivider", "fdiv": "fdiv", "fcount": "fcount"}
 
-# Hold the divider and detector in reset while the ring starts and the
-# divider's dynamic nodes come out of their zero start.
+# Hold the divider and detector in reset for a few ring cycles, because the
+# divider's state comes from a run whose clock phase differs from the ring's.
 WARMUP = 1e-9
-PRESET_WARMUP = 10e-9
 
 
 def fill(template, **fields):
@@ -323,28 +322,6 @@ class Corner:
         codes.update(self.divider_codes())
         return codes
 
-    def start_state(self, start, mode):
-        """Initial voltages inside the whole PLL for one way of starting it.
-
-        "settle" carries every node of detector, pump, filter, bias and
-        regulator from the end of the settling run.  "preset" sets VCTRL, C1
-        and VREG only, and "preset+BLOCK" adds the nodes of one block to that.
-        """
-        preset = {"xskirl.vctrl": start["v(vctrl)"], "xskirl.vc1": start["v(vc1)"],
-                  "xskirl.vreg": start["v(vreg)"]}
-        if mode == "preset":
-            return preset
-        carried = self.watched()
-        if mode == "settle":
-            return carried
-        block = mode.partition("+")[2]
-        if not mode.startswith("preset+") or block not in CARRIED.values():
-            raise spice.SimulationError("unknown start %s" % mode)
-        owners = {owner for owner, name in CARRIED.items() if name == block}
-        preset.update({name: value for name, value in carried.items()
-                       if name[len("xskirl."):].split(".")[0] in owners})
-        return preset
-
     def ring_start(self, band, vreg):
         """Ring, phase and shifter nodes from the ring run at tap 4.
 
@@ -385,9 +362,7 @@ class Corner:
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
         codes = self.lock_codes(band, trim)
 
-        # Start every source node at its value at zero time.  With uic a node
-        # left out starts at 0 V, so a capacitor to the rail would start
-        # uncharged and kick its far node by VDD on the first step.
+        # hold rail, reference and codes at their zero-time values
         initial = {"vdd": self.vdd, "refs": 0.0, "ref": 0.0}
         for code, level in codes.items():
             initial[code] = initial[code + "_drive"] = self.vdd if level else 0.0
@@ -423,12 +398,7 @@ class Corner:
         earlier than the feedback edge it will be paired with.
         """
         self.divider_start = self.divider_reset_state(self.target, start["v(vreg)"])
-        mode = os.environ.get("SKIRL_LOOP_START", "settle")
-        carried = self.start_state(start, mode)
-        if mode != "settle":
-            print("transistor run starts from %s, not from the settled state" % mode, flush=True)
-        warmup = WARMUP if mode == "settle" else PRESET_WARMUP
-        return self.lock_from(band, trim, start, carried, warmup, early, cycles)
+        return self.lock_from(band, trim, start, self.watched(), WARMUP, early, cycles)
 
     def lock_from(self, band, trim, start, carried, warmup, early, cycles):
         release = warmup + 0.3e-9
