@@ -308,6 +308,11 @@ and settling run, which gives ``lock_phase_error_ps`` = 2.562 in every run
      - -0.7 to 1.3 fC, phase error 29 to -24 ps
      - 2
      - ``build/sim-lock-loop-ff-ringrest``
+   * - Every node held for the operating point, as described below, released after 1 ns
+     - pump 94 mV (``match``), bias 0.31 mV, regulator 0.16 mV, VCTRL 0.17 mV
+     - 0.004 to 0.79 fC, phase error 29 to 22 ps
+     - 0
+     - ``build/sim-lock-loop-ff``
 
 The rail at 0 V is the cause of the lost charge, because the charge follows the
 phase error once the rail starts at its value. Two more faults of the start
@@ -333,3 +338,11 @@ The pump's replica node (``match``) does not hold at VCTRL while the detector
 is held in reset. In the ff settling run it ended 79 mV below VCTRL, and from
 that state it rose at about 75 mV/ns during the hold (a short run of the same
 deck), while ``pbias`` moved 6 mV. It stays the largest departure at release.
+
+With that start the tt and ss runs hold every block within 0.1 mV of its
+settled state at release, and the filter charge a cycle follows the phase
+error smoothly (0.35 to 0.92 fC at tt, 0.37 to 0.76 fC at ss). At ff the
+charge swings between 0.004 and 0.79 fC with a period of about four reference
+cycles while the phase error stays between 22 and 31 ps, so the last of the
+ten cycles has the right sign by only 0.004 fC. The ff sign row is met with
+no margin.
