@@ -346,3 +346,15 @@ charge swings between 0.004 and 0.79 fC with a period of about four reference
 cycles while the phase error stays between 22 and 31 ps, so the last of the
 ten cycles has the right sign by only 0.004 fC. The ff sign row is met with
 no margin.
+
+The swing comes from the pump's gate-line loop, which oscillates at ff. The
+ff ten-cycle deck was repeated with the pump's inner nodes written out
+(``build/diag-lock-ff``, the same deck as ``build/sim-lock-loop-ff``). Its
+replica node ``match`` swings between 0.34 and 0.59 V about a VCTRL of
+0.484 V, and the source diode ``pbias`` between 0.337 and 0.350 V, with a
+period of four reference cycles and no decay over the ten cycles. The cycles
+with the least charge are those in which ``pbias`` is highest. The UP and DN
+pulses stay at 29 to 34 ps and 19 to 20 ps, so the detector is not the cause.
+The 79 mV by which ``match`` ended below VCTRL in the ff settling run is a
+sample of the same oscillation. The fix belongs to the pump (the gate-line
+loop's compensation at ff) and is not made here.
