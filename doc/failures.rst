@@ -276,6 +276,24 @@ the ring stood in for by 330 Ohm to a source that sets 0.5 mA), moving one
 suspect at a time. These decks were run by hand outside signoff and are not
 kept.
 
+Transistor run start at ff
+--------------------------
+
+The ff transistor run lost about 6 fC from the filter in every cycle because
+the bias and the pump had not come up when the divider was released. The
+start without an operating point (``uic``) set only VCTRL, C1, VREG and two
+ring nodes. ngspice then starts every other node at 0 V, the rail ``vdd``
+included, although its source holds VDD from the first time point. Every
+capacitance to the rail therefore started uncharged and kicked its far node
+by VDD on the first step, and 10 ns was not enough for the bias and the pump
+to recover. To find the block, the transistor run reads every node of the
+detector, pump, filter, bias and regulator 20 ps before the release and
+compares it with the end of the settling run. The detector's own flip-flops
+are held in reset until the release, so only its outputs are compared. Each
+row below is one ff run of the loop bench with the same band (7), trim (3)
+and settling run, which gives ``lock_phase_error_ps`` = 2.562 in every run
+(schematic).
+
 .. list-table::
    :header-rows: 1
 
@@ -553,3 +571,74 @@ bias passing the current of Rb straight into the pump and the pump built of
 matched 1.1 uA units, the currents stay within 4 % of nominal over the seeds,
 and the model bench gives 9.5 to 10.3 MHz at tt, 10.0 to 11.2 MHz at ss and
 9.2 to 10.9 MHz at ff, with at most 1.02 dB of peaking.
+
+   * - Start of the transistor run
+     - Worst departure at release
+     - Filter charge a cycle
+     - Sign errors
+     - Run (``--out``)
+   * - ``uic``, VCTRL, C1 and VREG preset, rail at 0 V, released after 10 ns (the earlier start)
+     - bias 476 mV (``vrb``), pump 436 mV (``rep``), regulator 10.8 mV
+     - -6.4 to -5.6 fC, phase error 29 to 699 ps
+     - 10
+     - ``build/sim-lock-loop-ff-preset``
+   * - As above, rail, reference and codes at their source values
+     - bias 257 mV (``iref``), pump 273 mV (``match``), regulator 9.4 mV
+     - -0.5 to 1.5 fC, phase error 32 to -10 ps
+     - 3
+     - ``build/sim-lock-loop-ff-preset-rail``
+   * - ``uic``, every node of the five blocks from the settling run, ring at rest, released after 2 ns
+     - bias 59 mV, pump 273 mV (``match``), regulator 31 mV, VCTRL 8.2 mV
+     - -0.7 to 1.3 fC, phase error 29 to -24 ps
+     - 2
+     - ``build/sim-lock-loop-ff-ringrest``
+   * - Every node held for the operating point, as described below, released after 1 ns
+     - pump 94 mV (``match``), bias 0.31 mV, regulator 0.16 mV, VCTRL 0.17 mV
+     - 0.004 to 0.79 fC, phase error 29 to 22 ps
+     - 0
+     - ``build/sim-lock-loop-ff``
+
+The rail at 0 V is the cause of the lost charge, because the charge follows the
+phase error once the rail starts at its value. Two more faults of the start
+showed in these runs. A ring at rest draws its node charge from VREG in the
+first 100 ps (VREG fell 30 mV), and the regulator couples that into VCTRL,
+which rose 19 mV. A first run that carried the settled state with the rail
+still at 0 V put the pump's ``pbias`` at 1.00 V at release, above the 0.735 V
+rail (stopped after its first run, not kept). Under ``uic`` the inner drain
+and source nodes of the BSIM-CMG devices also start at 0 V, and ngspice's
+``wrnodev`` does not list them, so even a fully carried start jumped VCTRL by
+6.5 mV on the first step in a short run of the same deck.
+
+The transistor run now holds every node for the operating point, so that the
+operating point only solves the devices' inner nodes. The five blocks come
+from the end of the settling run, the ring, phases and shifters from the ring
+run of the chosen band at tap 4 (scaled to the settled VREG), the divider from
+a 2 ns run of its own with the reset held and no reference edge, and the rail,
+reference and codes from their sources. The divider's dynamic nodes are then
+defined, which the free operating point lacked. The divider and detector are
+released 1 ns after the start.
+
+The pump's replica node (``match``) does not hold at VCTRL while the detector
+is held in reset. In the ff settling run it ended 79 mV below VCTRL, and from
+that state it rose at about 75 mV/ns during the hold (a short run of the same
+deck), while ``pbias`` moved 6 mV. It stays the largest departure at release.
+
+With that start the tt and ss runs hold every block within 0.1 mV of its
+settled state at release, and the filter charge a cycle follows the phase
+error smoothly (0.35 to 0.92 fC at tt, 0.37 to 0.76 fC at ss). At ff the
+charge swings between 0.004 and 0.79 fC with a period of about four reference
+cycles while the phase error stays between 22 and 31 ps, so the last of the
+ten cycles has the right sign by only 0.004 fC. The ff sign row is met with
+no margin.
+
+The swing comes from the pump's gate-line loop, which oscillates at ff. The
+ff ten-cycle deck was repeated with the pump's inner nodes written out
+(``build/diag-lock-ff``, the same deck as ``build/sim-lock-loop-ff``). Its
+replica node ``match`` swings between 0.34 and 0.59 V about a VCTRL of
+0.484 V, and the source diode ``pbias`` between 0.337 and 0.350 V, with a
+period of four reference cycles and no decay over the ten cycles. The cycles
+with the least charge are those in which ``pbias`` is highest. The UP and DN
+pulses stay at 29 to 34 ps and 19 to 20 ps, so the detector is not the cause.
+The 79 mV by which ``match`` ended below VCTRL in the ff settling run is a
+sample of the same oscillation. The fix belongs to the pump (the gate-line
+loop's compensation at ff) and is not made here.

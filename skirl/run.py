@@ -22,6 +22,26 @@ C2 = 1.0e-12
 SETTLE_STEPS = ("10p", "6p", "4p")
 LOCK_STEPS = ("2p", "1.5p", "1p")
 
+# settling-run nodes carried into the whole PLL, by block
+CARRIED = {"xpfd": "pfd", "up": "pfd", "upb": "pfd", "dn": "pfd", "dnb": "pfd",
+           "xpump": "pump", "vctrl": "filter", "vc1": "filter",
+           "xbias": "bias", "iref": "bias", "vtap": "bias", "vtap7": "bias",
+           "xregulator": "regulator", "vreg": "regulator"}
+
+# ring-run nodes carried into the whole PLL, with the shifters that load the phases
+RING_NODES = dict({"xring": "xskirl.xring", "xshift0": "xskirl.xdivider.xshift",
+                   "shift0": "xskirl.xdivider.clk"},
+                  **{"n%d" % k: "xskirl.n%d" % k for k in range(8)},
+                  **{"ph%d" % k: "ph%d" % k for k in range(8)},
+                  **{"xshift%d" % k: "xskirl.xdummy%d%d" % (k, k + 4) for k in (1, 2, 3)},
+                  **{"shift%d" % k: "xskirl.dummy%d%d" % (k, k + 4) for k in (1, 2, 3)})
+RING_SUPPLIED = ("xring", "n", "ph")
+DIVIDER_NODES = {"xdivider": "xskirl.xdivider", "fdiv": "fdiv", "fcount": "fcount"}
+
+# Hold the divider and detector in reset for a few ring cycles, because the
+# divider's state comes from a run whose clock phase differs from the ring's.
+WARMUP = 1e-9
+
 
 def fill(template, **fields):
     text = (BENCHES / template).read_text()
@@ -66,12 +86,16 @@ class Corner:
         self.workdir = self.settings["dir"]
         self.cpu = {}
         self.ring_cache = {}
+        self.settled_state = None
+        self.divider_start = {}
+        self.last_log = None
 
     def timed(self, name, deck, data, stop):
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.run(deck, name, self.workdir)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.last_log = self.workdir / (name + ".log")
         print("%s took %.0f s of CPU" % (name, self.cpu[name]), flush=True)
         return spice.read_table(self.workdir / data, stop=stop)
 
@@ -111,7 +135,9 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       codes=code_sources(self.settings, codes), buffers=buffers,
                       vtap="%.6g" % self.tap(code), stop=stop)
-        table = self.timed("ring_b%d_t%d" % (band, code), fill("loop_ring.sp", **fields), "ring.dat", stop)
+        # keep the last node voltages, from which the transistor run starts its ring
+        deck = fill("loop_ring.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev ring_b%d_t%d.ic\n" % key)
+        table = self.timed("ring_b%d_t%d" % (band, code), deck, "ring.dat", stop)
         t = table["time"]
         grid = t >= 1e-9
         vreg = float(np.mean(table["v(vreg)"][grid]))
@@ -225,6 +251,25 @@ class Corner:
         print("divider delay from ph0 to fdiv is %.1f ps" % (delay * 1e12), flush=True)
         return delay
 
+    def divider_reset_state(self, frequency, vreg):
+        """Divider nodes after 2 ns of clocks with its reset held and no reference edge."""
+        period = 1.0 / frequency
+        stop = 2e-9
+        codes = self.divider_codes()
+        codes["div_rst_n"] = 0
+        fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
+                      ref_start="%.6g" % (2 * stop), ref_high="%.6g" % (0.5 * TREF - 20e-12),
+                      ref_period="%.6g" % TREF, vreg="%.6g" % vreg, clock_start="0.1n",
+                      clock_high="%.6g" % (0.5 * period - 25e-12), clock_period="%.6g" % period,
+                      stop="%.6g" % stop, codes=code_sources(self.settings, codes))
+        deck = fill("loop_divider.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev divider_reset.ic\n")
+        self.timed("divider_reset", deck, "divider.dat", stop)
+        state = loop.read_state((self.workdir / "divider_reset.ic").read_text())
+        divider = loop.renamed_state(state, DIVIDER_NODES)
+        if divider["fdiv"] > 0.1 * self.vdd:
+            raise waveform.MeasurementError("fdiv at %.0f mV with the divider reset" % (divider["fdiv"] * 1e3))
+        return divider
+
     def settle(self, band, trim, fit, delay, step, stop):
         """Settling run with the behavioural ring and divider."""
         vlock = self.lock_vctrl(fit)
@@ -246,7 +291,13 @@ class Corner:
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
                       stop="%.6g" % stop)
+        state = self.workdir / "settle.ic"
+        if state.exists():
+            state.unlink()
         table = self.stepped("settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS)
+        if not state.exists():
+            raise spice.SimulationError("settling run wrote no node state")
+        self.settled_state = loop.read_state(state.read_text())
         t = table["time"]
         reference = waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise")
         feedback = waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise")
@@ -266,27 +317,73 @@ class Corner:
         codes.update(self.divider_codes())
         return codes
 
-    def transistor_run(self, name, band, trim, start, reference, release, stop, cold=False):
+    def ring_start(self, band, vreg):
+        """Ring, phase and shifter nodes from the ring run at tap 4.
+
+        The ring starts running rather than from rest, because a ring at 0 V
+        draws enough charge from VREG in its first 100 ps to kick VCTRL
+        through the regulator.  Nodes on VREG are scaled from that run's VREG
+        to the start value.
+        """
+        path = self.workdir / ("ring_b%d_t4.ic" % band)
+        if not path.exists():
+            raise spice.SimulationError("no node state from the ring run of band %d at tap 4" % band)
+        state = loop.read_state(path.read_text())
+        scale = vreg / state["ring_supply"]
+        for name in state:
+            if name.split(".")[0].rstrip("0123456789") in RING_SUPPLIED:
+                state[name] *= scale
+        return loop.renamed_state(state, RING_NODES)
+
+    def watched(self):
+        if self.settled_state is None:
+            raise spice.SimulationError("no node state from the settling run")
+        return loop.carried_state(self.settled_state, CARRIED, "xskirl.")
+
+    def transistor_run(self, name, band, trim, start, carried, reference, release, stop):
+        """Whole PLL on transistors from a given voltage on every node.
+
+        The block nodes in carried, the ring and shifters from the ring run,
+        the divider in reset from its own run, and the rail, reference and
+        codes at their source values are all held for the operating point,
+        which then only solves the devices' inner nodes.  Every node of the
+        settled state is read back just before the release.
+        """
         loads = "\n".join("Cslice%d ph%d 0 {20f*cspread}" % (k, k) for k in range(8))
         points = [(0.0, 0.0)]
         for edge, following in zip(reference, list(reference[1:]) + [np.inf]):
             high = min(0.5 * TREF, 0.5 * (following - edge))
             points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
+        codes = self.lock_codes(band, trim)
+
+        # hold rail, reference and codes at their zero-time values
+        initial = {"vdd": self.vdd, "refs": 0.0, "ref": 0.0}
+        for code, level in codes.items():
+            initial[code] = initial[code + "_drive"] = self.vdd if level else 0.0
+        initial.update(self.divider_start)
+        initial.update(self.ring_start(band, start["v(vreg)"]))
+        initial.update(carried)
+        nodes = sorted(self.watched())
         fields = dict(preamble=spice.preamble(self.settings), include_top="".join(
                           spice.include(block) for block in ("ring", "divider", "skirl")),
                       ref_points=" ".join("%.6g %.6g" % p for p in points),
-                      codes=code_sources(self.settings, self.lock_codes(band, trim), release=release),
-                      loads=loads, vctrl="%.6g" % start["v(vctrl)"], vc1="%.6g" % start["v(vc1)"],
-                      vreg="%.6g" % start["v(vreg)"], stop="%.6g" % stop, uic="uic" if cold else "")
+                      codes=code_sources(self.settings, codes, release=release), loads=loads,
+                      initial="\n".join(".ic v(%s)=%.6g" % item for item in initial.items()),
+                      measures="\n".join(".meas tran state%d find v(%s) at=%.6g"
+                                         % (k, node, release - 20e-12) for k, node in enumerate(nodes)),
+                      stop="%.6g" % stop)
         table = self.stepped(name, "loop_lock.sp", fields, "lock.dat", stop, LOCK_STEPS)
+        measured = loop.read_measures(self.last_log.read_text(errors="replace"),
+                                      ["state%d" % k for k in range(len(nodes))])
+        found = {node: measured["state%d" % k] for k, node in enumerate(nodes)}
         t = table["time"]
         edges = dict(
             reference=waveform.crossings(t, table["v(ref)"], self.vdd / 2, "rise"),
             feedback=waveform.crossings(t, table["v(fdiv)"], self.vdd / 2, "rise"),
             oscillator=waveform.crossings(t, table["v(ph0)"], start["v(vreg)"] / 2, "rise"))
         edges["feedback"] = edges["feedback"][edges["feedback"] > release]
-        return table, edges
+        return table, edges, found
 
     def lock(self, band, trim, start, early=30e-12, cycles=10):
         """Ten reference cycles on transistors from the settled state.
@@ -295,22 +392,14 @@ class Corner:
         the second places every reference edge after the release that much
         earlier than the feedback edge it will be paired with.
         """
-        try:
-            return self.lock_from(band, trim, start, early, cycles, cold=False)
-        except OperatingPointError:
-            # The dynamic nodes of the divider can leave ngspice without an
-            # operating point, so start from the preset voltages instead and
-            # give bias, regulator and pump 10 ns to come up before release.
-            print("no operating point for the whole PLL, starting from the preset voltages",
-                  flush=True)
-            return self.lock_from(band, trim, start, early, cycles, cold=True)
+        self.divider_start = self.divider_reset_state(self.target, start["v(vreg)"])
+        return self.lock_from(band, trim, start, self.watched(), WARMUP, early, cycles)
 
-    def lock_from(self, band, trim, start, early, cycles, cold):
-        settle = 10e-9 if cold else 0.0
-        release = settle + 0.3e-9
-        first = settle + 0.8e-9
-        _, edges = self.transistor_run("lock_probe", band, trim, start, [first], release,
-                                       first + 1.2 * TREF, cold)
+    def lock_from(self, band, trim, start, carried, warmup, early, cycles):
+        release = warmup + 0.3e-9
+        first = warmup + 0.8e-9
+        _, edges, _ = self.transistor_run("lock_probe", band, trim, start, carried, [first], release,
+                                          first + 1.2 * TREF)
         if edges["feedback"].size < 1:
             raise waveform.MeasurementError("the divider gave no edge after release")
         aligned = edges["feedback"][0] - early
@@ -319,7 +408,15 @@ class Corner:
                                             "too early to pair" % ((aligned + early - first) * 1e12))
         reference = [first] + [aligned + k * TREF for k in range(cycles + 1)]
         stop = reference[-1] + 0.3 * TREF
-        table, edges = self.transistor_run("lock", band, trim, start, reference, release, stop, cold)
+        table, edges, found = self.transistor_run("lock", band, trim, start, carried, reference,
+                                                  release, stop)
+        # The detector's flip-flops are held in reset until the release, so only
+        # its outputs are compared with the running state of the settling run.
+        outputs = {owner: block for owner, block in CARRIED.items() if owner != "xpfd"}
+        worst = loop.departures(self.watched(), found, outputs, "xskirl.")
+        for block, (departure, node) in sorted(worst.items()):
+            print("at release the %s is within %.2f mV of its settled state (worst node %s)"
+                  % (block, departure * 1e3, node), flush=True)
         t = table["time"]
         judged = edges["reference"][edges["reference"] > first + 0.1e-9]
         feedback = edges["feedback"]
