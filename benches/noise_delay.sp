@@ -1,0 +1,32 @@
+* Skirl noise bench level shifter and detector inputs frozen at their switching points
+@preamble@
+.options method=trap
+
+* rail and reset
+Vdd vdd 0 {vdd}
+Vrst rst_drive 0 {vdd}
+Rrst rst_drive rst_n 1k
+
+* The shifter inputs are AC coupled, so at DC its inverters sit at their own
+* switching point, which is where every clock edge crosses them.
+Vph0 ph0 0 @vreg_half@
+Vph4 ph4 0 @vreg_half@
+Xshift ph0 ph4 clk vdd 0 level_shifter
+Cclk clk 0 8f
+
+* detector inputs held where its input inverters switch
+Vref refs 0 @ref_level@
+Rref refs ref 500
+Vfdiv fdivs 0 @fdiv_level@
+Rfdiv fdivs fdiv 500
+Xpfd ref fdiv rst_n up upb dn dnb vdd 0 pfd
+
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
+
+.control
+set sqrnoise
+set filetype=ascii
+@analyses@
+.endc
+.end

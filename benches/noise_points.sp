@@ -1,0 +1,33 @@
+* Skirl noise bench ring frozen at points of its cycle
+@preamble@
+@include_ring@
+.options method=trap
+
+* rail and codes
+Vdd vdd 0 {vdd}
+@codes@
+
+* bias and regulator with VCTRL held at the lock point
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+Riref iref 0 {100k*rspread}
+Xfilter vctrl vc1 0 loop_filter
+Vctrl vctrl 0 @vctrl@
+Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
+
+* ring, buffers and slice loads
+Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring
+@buffers@
+
+* ring nodes held at the frozen state, each current sensed as a voltage
+@holds@
+
+* The noise input is a dummy source, so that no held node carries an AC value.
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
+
+.control
+set sqrnoise
+set filetype=ascii
+@analyses@
+.endc
+.end

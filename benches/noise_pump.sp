@@ -1,0 +1,39 @@
+* Skirl noise bench pump, bias and filter at the lock point
+@preamble@
+.options method=trap
+
+* rail and codes
+Vdd vdd 0 {vdd}
+@codes@
+
+* detector outputs held in one state at a time
+Vup up_drive 0 0
+Rup up_drive up 1k
+Vupb upb_drive 0 {vdd}
+Rupb upb_drive upb 1k
+Vdn dn_drive 0 0
+Rdn dn_drive dn 1k
+Vdnb dnb_drive 0 {vdd}
+Rdnb dnb_drive dnb 1k
+
+* pump fed by the bias, VCTRL held at the lock point and its current sensed
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
+Cvc1 vc1 0 {70p*cspread}
+Vhold vctrl 0 @vctrl@
+Hsense sense 0 Vhold 1
+
+* filter on its own with C1 held, so VCTRL shows the resistor alone
+Xfilter rfront rback 0 loop_filter
+Vback rback 0 @vctrl@
+
+* The noise input is a dummy source, so that no held node carries an AC value.
+Vnoise_in noise_in 0 dc 0 ac 1
+Rnoise_in noise_in 0 1k
+
+.control
+set sqrnoise
+set filetype=ascii
+@analyses@
+.endc
+.end

@@ -1,0 +1,31 @@
+* Skirl noise bench ring at the lock point
+@preamble@
+@include_ring@
+.options method=trap klu
+
+* rail and codes
+@vdd_source@
+@codes@
+
+* bias, regulator following VCTRL, filter holding the lock point
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+Riref iref 0 {100k*rspread}
+Xfilter vctrl vc1 0 loop_filter
+Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
+
+* ring, buffers and slice loads
+Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring
+@buffers@
+
+* charge kicks into n0
+@kicks@
+
+.ic v(vctrl)=@vctrl@ v(vc1)=@vctrl@ v(n0)=0 v(n4)=@vreg@
+.tran 0.5p @stop@ 0 @max_step@
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata @data@ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(vreg) v(vctrl) v(vdd)
+.endc
+.end

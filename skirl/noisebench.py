@@ -1,0 +1,810 @@
+"""Skirl noise bench"""
+
+import csv
+import pathlib
+import re
+import resource
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+import numpy as np
+from scipy import constants, optimize
+
+from skirl import model, spice, waveform
+from skirl.run import FREF, TREF, Corner, bits, code_sources, fill
+from skirl.waveform import MeasurementError
+
+RATIO = 14
+PHASES = 8
+
+# charge kicks into n0, about 1 % of the node's swing charge each
+KICKS = 24
+KICK_CHARGE = 0.05e-15
+KICK_WIDTH = 4e-12
+KICK_LEAD = 3e-9
+KICK_FIT_START = 2e-9
+KICK_SETTLE = 0.6
+ISF_STEP = "1p"
+
+# frozen bias points, a quarter of a stage delay apart
+BIAS_POINTS = 4
+NOISE_SWEEP = "dec 3 1k 10g"
+
+# supply ripple, 10 mV pk-pk at 20 MHz
+RIPPLE_HZ = 20e6
+RIPPLE_PP = 10e-3
+RIPPLE_SETTLE = 3e-9
+RIPPLE_STEP = "3p"
+DIVIDER_EDGES = 5
+DIVIDER_STEP = "1p"
+
+FILTER_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0)
+SPECTRUM = np.logspace(3, 9, 241)
+
+ESTIMATE = ("an estimate from simulated sensitivities and device noise (impulse sensitivity "
+            "from charge kicks and .noise at frozen bias points), carried through the model")
+
+
+# ASCII raw files of ngspice noise runs
+
+def read_noise(path):
+    """Frequency and every vector of an ASCII noise raw file, as a dict."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasurementError("%s: no noise data written" % path.name)
+    text = path.read_text(errors="replace")
+    head, marker, body = text.partition("\nValues:\n")
+    counts = dict(re.findall(r"^No\. (Variables|Points):\s*(\d+)", head, re.M))
+    if not marker or len(counts) != 2:
+        raise MeasurementError("%s: not an ASCII raw file" % path.name)
+    variables, points = int(counts["Variables"]), int(counts["Points"])
+    listing = head.partition("\nVariables:\n")[2].splitlines()
+    names = [line.split()[1] for line in listing[:variables] if len(line.split()) >= 2]
+    try:
+        values = np.array(body.split(), dtype=float)
+    except ValueError:
+        raise MeasurementError("%s: garbled values" % path.name) from None
+    if len(names) != variables or points < 2 or values.size != points * (variables + 1):
+        raise MeasurementError("%s: garbled noise data" % path.name)
+    table = values.reshape(points, variables + 1)[:, 1:]
+    vectors = {name: table[:, k] for k, name in enumerate(names)}
+    if names[0] != "frequency" or "onoise_spectrum" not in vectors:
+        raise MeasurementError("%s: no noise spectrum" % path.name)
+    return vectors
+
+
+def device_noise(vectors, keep):
+    """Total and flicker output PSD of every device whose name passes keep."""
+    devices = {}
+    for name in vectors:
+        if name.startswith("onoise_") and name + "_1overf" in vectors:
+            device = name[len("onoise_"):]
+            if keep(device):
+                devices[device] = (vectors[name], vectors[name + "_1overf"])
+    return devices
+
+
+def summed(vectors, keep):
+    devices = device_noise(vectors, keep)
+    if not devices:
+        raise MeasurementError("no device noise passes the selection")
+    total = sum(d[0] for d in devices.values())
+    flicker = sum(d[1] for d in devices.values())
+    return total, flicker
+
+
+def at(frequency, values, f):
+    """Log-log interpolation of a PSD."""
+    return float(np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(values, 1e-300)))))
+
+
+def ring_role(device):
+    """Device role at its node, the same for every stage and both sides."""
+    role = re.sub(r"xstage\d+\.|xbuffer\d+\.", "", device)
+    return role.replace("mainn", "mainp").replace("latchn", "latchp").replace("outn_", "outp_")
+
+
+# impulse sensitivity from kicks
+
+def cycle_numbers(edges, start, period):
+    """Whole cycle count of every edge of one set, counted from start.
+
+    The count must not follow the edges' own time shifts, so it is rounded
+    from the first edge of the set; a missing or extra edge is an error.
+    """
+    if edges.size == 0:
+        raise MeasurementError("an edge set is empty")
+    counts = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(counts) != 1):
+        raise MeasurementError("an edge set skips or repeats a cycle")
+    return counts + np.floor((edges[0] - start) / period + 0.5)
+
+
+def kick_steps(edge_sets, kicks, period, settle):
+    """Time shift of the edges that each kick leaves behind.
+
+    Every edge set (one node, one direction) is fitted as its own offset plus
+    a common period and a slow curvature, with a step at every kick.  Edges
+    within settle periods after a kick are left out while the amplitude
+    recovers.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    rows, times = [], []
+    start = min(np.min(e) for e in edge_sets if len(e))
+    for index, edges in enumerate(edge_sets):
+        edges = np.asarray(edges, dtype=float)
+        for cycle, t in zip(cycle_numbers(edges, start, period), edges):
+            since = t - kicks
+            if np.any((since > 0) & (since < settle * period)):
+                continue
+            row = np.zeros(len(edge_sets) + 2 + kicks.size)
+            row[index] = 1.0
+            row[len(edge_sets)] = cycle
+            row[len(edge_sets) + 1] = cycle ** 2
+            row[len(edge_sets) + 2:] = since > 0
+            rows.append(row)
+            times.append(t)
+    rows = np.array(rows)
+    if rows.shape[0] < rows.shape[1] + 8:
+        raise MeasurementError("%d edges are too few for %d kicks" % (rows.shape[0], kicks.size))
+    after = rows[:, len(edge_sets) + 2:]
+    if np.any(after.sum(axis=0) == 0) or np.any(after.sum(axis=0) == after.shape[0]):
+        raise MeasurementError("a kick has no measured edge before or after it")
+    solution, *_ = np.linalg.lstsq(rows, np.array(times), rcond=None)
+    return solution[len(edge_sets) + 2:]
+
+
+def impulse_sensitivity(rising, edge_sets, kicks, charge, period, settle=KICK_SETTLE):
+    """Kick phase (cycles after a rising edge of the kicked node) and sensitivity (rad/C).
+
+    A phase advance is positive, so a kick that moves later edges earlier has
+    a positive sensitivity.
+    """
+    if not charge:
+        raise MeasurementError("kick charge must not be zero")
+    rising = np.sort(np.asarray(rising, dtype=float))
+    shifts = kick_steps(edge_sets, kicks, period, settle)
+    before = np.searchsorted(rising, kicks) - 1
+    if np.any(before < 0):
+        raise MeasurementError("a kick comes before the first rising edge")
+    phase = np.mod((kicks - rising[before]) / period, 1.0)
+    sensitivity = -2 * np.pi * shifts / period / charge
+    order = np.argsort(phase)
+    return phase[order], sensitivity[order]
+
+
+def ring_phase_noise(f, isf_phase, isf, sample_phase, white, flicker, nodes=PHASES):
+    """Free-running one-sided phase PSD (rad^2/Hz) of a ring of equal nodes.
+
+    white maps each device role to its white current PSD (A^2/Hz) at the
+    sample phases, flicker to its flicker PSD at the sample phases (rows) and
+    the frequencies f (columns).  White noise adds as the mean of h^2 S over
+    the cycle; flicker is upconverted by the mean of h sqrt(S), role by role.
+    """
+    f = np.asarray(f, dtype=float)
+    grid = (np.arange(256) + 0.5) / 256
+    if len(isf_phase) < 8 or len(sample_phase) < 4:
+        raise MeasurementError("too few kicks or bias points for a cycle")
+    h = np.interp(grid, isf_phase, isf, period=1.0)
+    white_sum = 0.0
+    flicker_sum = np.zeros_like(f)
+    for role, samples in white.items():
+        psd = np.interp(grid, sample_phase, samples, period=1.0)
+        white_sum += np.mean(h ** 2 * psd)
+        slow = np.asarray(flicker[role], dtype=float)
+        root = np.array([np.interp(grid, sample_phase, np.sqrt(slow[:, k]), period=1.0)
+                         for k in range(f.size)])
+        flicker_sum += np.mean(h * root, axis=1) ** 2
+    return nodes * (white_sum + flicker_sum) / (2 * np.pi * f) ** 2
+
+
+# ripple measurements
+
+def tone_fit(t, values, frequency, slope=True):
+    """Complex amplitude of a tone in samples, beside an offset and, if asked, a slope."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.size < 4 or t.shape != values.shape:
+        raise MeasurementError("a tone fit needs four or more samples")
+    w = 2 * np.pi * frequency
+    columns = [np.ones_like(t), np.cos(w * t), np.sin(w * t)]
+    if slope:
+        columns.append(t - t.mean())
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError("samples cannot tell the tone from an offset or a slope")
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return complex(solution[1], -solution[2])
+
+
+def phase_modulation(edge_sets, frequency, period):
+    """Edge time modulation (complex, s) common to every edge set.
+
+    Each set is an edge sequence of its own offset; the modulation is
+    A cos(wt) + B sin(wt), returned as A - jB, the phasor of the delay.
+    """
+    rows, times = [], []
+    start = min(np.min(e) for e in edge_sets)
+    w = 2 * np.pi * frequency
+    for index, edges in enumerate(edge_sets):
+        edges = np.asarray(edges, dtype=float)
+        for cycle, t in zip(cycle_numbers(edges, start, period), edges):
+            row = np.zeros(len(edge_sets) + 4)
+            row[index] = 1.0
+            row[len(edge_sets):] = [cycle, np.cos(w * t), np.sin(w * t), cycle ** 2]
+            rows.append(row)
+            times.append(t)
+    rows = np.array(rows)
+    if rows.shape[0] < rows.shape[1] + 8:
+        raise MeasurementError("too few edges for a phase modulation")
+    solution, *_ = np.linalg.lstsq(rows, np.array(times), rcond=None)
+    return complex(solution[len(edge_sets) + 1], -solution[len(edge_sets) + 2])
+
+
+def ripple_tie(loop, ring_gain, delay_gain, ripple, frequency=RIPPLE_HZ):
+    """Closed-loop output TIE, pk-pk (s), for ripple of peak phasor ripple (V).
+
+    ring_gain is the free-running output phase per volt (rad/V, advance
+    positive) and delay_gain the feedback-path delay per volt (s/V).
+    """
+    f = np.array([frequency])
+    phase = (ring_gain * loop.transfer("oscillator", f)[0]
+             + delay_gain * loop.transfer("delay", f)[0]) * ripple
+    return float(2 * abs(phase) / (2 * np.pi * FREF * loop.ratio))
+
+
+def run_folder(path):
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(spice.ROOT))
+    except ValueError:
+        return str(path)
+
+
+def flicker_corner(f, psd, white):
+    """Offset below which the phase noise is more than twice its white part."""
+    above = np.nonzero(psd > 2 * white)[0]
+    return float(f[above[-1]]) if above.size else float(f[0])
+
+
+def worst_corner(jitter):
+    """Corner and value of the largest jitter in a {corner: value} map."""
+    if not jitter:
+        raise MeasurementError("no corner to compare")
+    for corner, value in jitter.items():
+        if not np.isfinite(value):
+            raise MeasurementError("corner %s has no finite figure" % corner)
+    corner = max(jitter, key=lambda c: jitter[c])
+    return corner, jitter[corner]
+
+
+def filter_table(paths):
+    """Worst corner of every scaled filter, from each corner's filters.csv."""
+    rows = {}
+    for path in paths:
+        path = pathlib.Path(path)
+        if not path.exists():
+            raise MeasurementError("%s does not exist" % path)
+        with path.open() as handle:
+            for row in csv.DictReader(handle):
+                try:
+                    key = float(row["scale"])
+                    rows.setdefault(key, {})[row["corner"]] = float(row["jitter_ps"])
+                except (KeyError, ValueError):
+                    raise MeasurementError("%s: garbled row %r" % (path.name, row)) from None
+    if not rows:
+        raise MeasurementError("no filter rows")
+    return {scale: worst_corner(by_corner) for scale, by_corner in sorted(rows.items())}
+
+
+def fit_pole_pair(f, response):
+    """DC gain, natural frequency (rad/s) and damping of a measured response."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    response = np.asarray(response, dtype=complex)
+
+    def misfit(p):
+        gain, wn, zeta = p[0], np.exp(p[1]), p[2]
+        model_response = gain * wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+        error = (model_response - response) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    start = [abs(response[0]), np.log(2 * np.pi * 300e6), 0.7]
+    result = optimize.least_squares(misfit, start, bounds=([0, np.log(1e7), 0.05], [2, np.log(1e11), 5]))
+    if not result.success or np.max(np.abs(result.fun)) > 0.25:
+        raise MeasurementError("the regulator response is not a pole pair")
+    return result.x[0], float(np.exp(result.x[1])), result.x[2]
+
+
+# transistor runs
+
+class NoiseCorner(Corner):
+
+    def __init__(self):
+        super().__init__(RATIO)
+        self.vdd_phasor = None
+
+    def ring_codes(self, band):
+        codes = dict(enable=1, cal=0, precharge=0)
+        codes.update(bits("band", band, 3))
+        codes.update(bits("regcode", 4, 3))
+        return codes
+
+    @staticmethod
+    def buffers():
+        return "\n".join("Xbuffer%d n%d ph%d vreg 0 phase_buffer\nCload%d ph%d 0 {20f*cspread}"
+                         % (k, k, k, k, k) for k in range(PHASES))
+
+    def rippled_codes(self, codes, release=None):
+        """Code inputs through 1 kOhm from the rippled rail, as the logic on it drives them."""
+        lines = []
+        for name, level in codes.items():
+            if name == "div_rst_n" and release is not None:
+                lines.append("B%s %s_drive 0 v=v(vdd)*min(max((time-%.6g)/25p, 0), 1)"
+                             % (name, name, release))
+            elif level:
+                lines.append("V%s vdd %s_drive 0" % (name, name))
+            else:
+                lines.append("V%s %s_drive 0 0" % (name, name))
+            lines.append("R%s %s_drive %s 1k" % (name, name, name))
+        return "\n".join(lines)
+
+    def ripple_source(self):
+        return "Vdd vdd 0 sin({vdd} %.6g %.6g)" % (RIPPLE_PP / 2, RIPPLE_HZ)
+
+    def ring_transient(self, name, band, vctrl, vreg, stop, step, kicks="", ripple=False):
+        codes = self.ring_codes(band)
+        fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                      vdd_source=self.ripple_source() if ripple else "Vdd vdd 0 {vdd}",
+                      codes=self.rippled_codes(codes) if ripple else code_sources(self.settings, codes),
+                      buffers=self.buffers(), kicks=kicks, vctrl="%.6g" % vctrl, vreg="%.6g" % vreg,
+                      stop="%.6g" % stop, max_step=step, data=name + ".dat")
+        return self.timed(name, fill("noise_ring.sp", **fields), name + ".dat", stop)
+
+    def kicks(self, period):
+        """Triangular current pulses into n0, each spaced two cycles and a fraction apart."""
+        times = KICK_LEAD + np.arange(KICKS) * (2 + 1.0 / KICKS) * period
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        points = ["0 0"]
+        for t in times:
+            points.append("%.6g 0 %.6g %.6g %.6g 0" % (t - KICK_WIDTH / 2, t, peak, t + KICK_WIDTH / 2))
+        return times, "Ikick 0 n0 pwl(%s)" % " ".join(points)
+
+    def isf(self, band, vctrl, vreg):
+        period = 1.0 / self.target
+        times, kicks = self.kicks(period)
+        stop = times[-1] + 4 * period
+        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEP, kicks=kicks)
+        t = table["time"]
+        level = float(np.mean(table["v(vreg)"][t > 0.5e-9])) / 2
+        rising = [waveform.crossings(t, table["v(n%d)" % k], level, "rise") for k in range(PHASES)]
+        falling = [waveform.crossings(t, table["v(n%d)" % k], level, "fall") for k in range(PHASES)]
+        sets = [e[e > KICK_FIT_START] for e in rising + falling]
+        lead = rising[0][(rising[0] > KICK_FIT_START) & (rising[0] < times[0])]
+        if lead.size < 3:
+            raise MeasurementError("too few ring cycles before the first kick")
+        measured = float(np.mean(np.diff(lead)))
+        phase, sensitivity = impulse_sensitivity(rising[0], sets, times, KICK_CHARGE, measured)
+        swing = float(np.ptp(table["v(n0)"][t > KICK_FIT_START]))
+        return dict(table=table, period=measured, phase=phase, isf=sensitivity, rising=rising,
+                    level=level, lead=lead, swing=swing)
+
+    def frozen_points(self, isf):
+        """Ring states at BIAS_POINTS times a quarter stage apart, and each node's phase there.
+
+        Each bias point is frozen by holding all eight ring nodes at their
+        voltages from the kick run at that time, before the first kick, and
+        letting every other node find its operating point.
+        """
+        table, period = isf["table"], isf["period"]
+        t = table["time"]
+        origin = isf["lead"][-2]
+        lags = []
+        for k in range(PHASES):
+            edges = isf["rising"][k]
+            edges = edges[edges > origin - period]
+            lags.append(np.mod(edges[0] - origin, period))
+        points = []
+        for j in range(BIAS_POINTS):
+            time = origin + j * period / (PHASES * BIAS_POINTS)
+            volts = [float(np.interp(time, t, table["v(n%d)" % k])) for k in range(PHASES)]
+            phases = [float(np.mod((time - origin - lags[k]) / period, 1.0)) for k in range(PHASES)]
+            points.append((volts, phases))
+        return points
+
+    def ring_noise(self, band, vctrl, points):
+        holds = "\n".join("Vhold%d n%d 0 @hold%d@\nHsense%d sense%d 0 Vhold%d 1" % (k, k, k, k, k, k)
+                          for k in range(PHASES))
+        analyses = []
+        plot = 1
+        files = []
+        for j, (volts, _) in enumerate(points):
+            analyses += ["alter vhold%d dc = %.6g" % (k, v) for k, v in enumerate(volts)]
+            for k in range(PHASES):
+                analyses += ["noise v(sense%d) vnoise_in %s 1" % (k, NOISE_SWEEP),
+                             "setplot noise%d" % plot, "write point%d_node%d.raw" % (j, k)]
+                plot += 2
+            analyses += ["noise v(vreg) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
+                         "write point%d_vreg.raw" % j]
+            plot += 2
+            files.append(["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j])
+        analyses += ["alter vctrl ac = 1", "unset wr_vecnames", "ac dec 10 1meg 3g", "let response_real = real(v(vreg))",
+                     "let response_imag = imag(v(vreg))", "wrdata regulator_ac.dat response_real response_imag"]
+        for k, v in enumerate(points[0][0]):
+            holds = holds.replace("@hold%d@" % k, "%.6g" % v)
+        deck = fill("noise_points.sp", preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                    codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
+                    vctrl="%.6g" % vctrl, holds=holds, analyses="\n".join(analyses))
+        self.simulate("points", deck)
+        return [[read_noise(self.workdir / name) for name in group] for group in files]
+
+    def simulate(self, name, deck):
+        """Run a deck that writes its own files, counting its CPU time."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log = spice.run(deck, name, self.workdir)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        print("%s took %.0f s of CPU" % (name, self.cpu[name]), flush=True)
+        return log
+
+    def pump_noise(self, trim, vctrl):
+        """Noise into VCTRL with both pump sources on and both idle, and the pump current."""
+        states = dict(on=(1, 1), idle=(0, 0), up=(1, 0), down=(0, 1))
+        codes = dict(enable=1, cal=0, precharge=0)
+        codes.update(bits("trim", trim, 4))
+        codes.update(bits("regcode", 4, 3))
+        lines = []
+        plot = 1
+        for state in ("on", "idle", "up", "down"):
+            up, down = states[state]
+            lines += ["alter vup dc = %.6g" % (self.vdd * up), "alter vupb dc = %.6g" % (self.vdd * (1 - up)),
+                      "alter vdn dc = %.6g" % (self.vdd * down), "alter vdnb dc = %.6g" % (self.vdd * (1 - down))]
+            if state in ("on", "idle"):
+                lines += ["noise v(sense) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
+                          "write pump_%s.raw" % state]
+                plot += 2
+            else:
+                lines += ["op", "print i(vhold)"]
+        lines += ["noise v(rfront) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
+                  "write resistor.raw"]
+        deck = fill("noise_pump.sp", preamble=spice.preamble(self.settings),
+                    codes=code_sources(self.settings, codes), vctrl="%.6g" % vctrl, analyses="\n".join(lines))
+        log = self.simulate("pump", deck)
+        currents = [float(v) for v in re.findall(r"^i\(vhold\)\s*=\s*(\S+)", log, re.M)]
+        if len(currents) != 2:
+            raise MeasurementError("pump deck printed %d of its two currents" % len(currents))
+        # current into the held node: UP sources it out of the source, DN sinks it
+        icp = 0.5 * (abs(currents[0]) + abs(currents[1]))
+        names = ("pump_on.raw", "pump_idle.raw", "resistor.raw")
+        return icp, currents, [read_noise(self.workdir / n) for n in names]
+
+    def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
+        period = 1.0 / self.target
+        codes = self.divider_codes()
+        codes.update(bits("trim", trim, 4))
+        codes["div_rst_n"] = 1
+        points = [(0.0, 0.0)]
+        for edge, following in zip(ref_edges, list(ref_edges[1:]) + [np.inf]):
+            high = min(0.5 * TREF, 0.5 * (following - edge))
+            points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
+                       (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
+        fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
+                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=0.3e-9),
+                      ref_points=" ".join("%.6g %.6g" % p for p in points), vreg="%.6g" % vreg,
+                      clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
+                      clock_period="%.6g" % period, vctrl="%.6g" % vctrl, stop="%.6g" % stop,
+                      max_step=DIVIDER_STEP, data="divider.dat")
+        name = "divider_probe" if len(ref_edges) == 1 else "divider_ripple"
+        return self.timed(name, fill("noise_divider.sp", **fields), "divider.dat", stop)
+
+    def delay_noise(self, vreg, ref_level, fdiv_level):
+        analyses = []
+        files = {}
+        plot = 1
+        for label, node in (("shifter", "xshift.xa"), ("reference", "xpfd.uclkb"), ("feedback", "xpfd.dclkb")):
+            analyses += ["noise v(%s) vnoise_in %s 1" % (node, NOISE_SWEEP), "setplot noise%d" % plot,
+                         "write delay_%s.raw" % label]
+            files[label] = "delay_%s.raw" % label
+            plot += 2
+        deck = fill("noise_delay.sp", preamble=spice.preamble(self.settings), vreg_half="%.6g" % (vreg / 2),
+                    ref_level="%.6g" % ref_level, fdiv_level="%.6g" % fdiv_level, analyses="\n".join(analyses))
+        self.simulate("delay", deck)
+        return {label: read_noise(self.workdir / name) for label, name in files.items()}
+
+
+# bench
+
+def onto(frequency, psd, f=SPECTRUM):
+    """A PSD from a .noise grid on the model's grid, log-log."""
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+def ring_sources(noise, points, f_out):
+    """White and flicker current PSD of every ring role at every sample phase."""
+    phases, white, flicker = [], {}, {}
+    for group, (_, node_phases) in zip(noise, points):
+        for k in range(PHASES):
+            vectors = group[k]
+            frequency = vectors["frequency"]
+            roles = {}
+            for device, (total, slow) in device_noise(vectors, lambda d: "xring." in d or "xbuffer" in d).items():
+                role = ring_role(device)
+                previous = roles.get(role, (0.0, 0.0))
+                roles[role] = (previous[0] + total, previous[1] + slow)
+            if not roles:
+                raise MeasurementError("no ring device in the noise of node %d" % k)
+            phases.append(node_phases[k])
+            for role, (total, slow) in roles.items():
+                white.setdefault(role, []).append(max(at(frequency, total - slow, f_out), 0.0))
+                flicker.setdefault(role, []).append(onto(frequency, slow))
+    return (np.array(phases), {r: np.array(v) for r, v in white.items()},
+            {r: np.array(v) for r, v in flicker.items()})
+
+
+def edge_sets(table, names, level, start):
+    t = table["time"]
+    sets = []
+    for name in names:
+        for edge in ("rise", "fall"):
+            edges = waveform.crossings(t, table[name], level, edge)
+            sets.append(edges[edges > start])
+    return sets
+
+
+def paired(edges, near, window):
+    """The first edge within window after each time in near."""
+    edges = np.asarray(edges, dtype=float)
+    out = []
+    for t in near:
+        found = edges[(edges >= t - 20e-12) & (edges < t + window)]
+        if not found.size:
+            raise MeasurementError("no edge within %.0f ps after %.3f ns" % (window * 1e12, t * 1e9))
+        out.append(found[0])
+    return np.array(out)
+
+
+def integrated(vectors):
+    f = vectors["frequency"]
+    return float(np.trapezoid(vectors["onoise_spectrum"], f))
+
+
+def read_ac(path):
+    """Frequency and complex response from wrdata of the real and imaginary parts."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasurementError("%s: no AC data written" % path.name)
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise MeasurementError("%s: garbled AC data" % path.name) from None
+    if rows.shape[0] < 4 or rows.shape[1] != 4 or np.any(rows[:, 0] != rows[:, 2]):
+        raise MeasurementError("%s: garbled AC data" % path.name)
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 3]
+
+
+def run():
+    corner = NoiseCorner()
+    settings = corner.settings
+    name = settings["corner"]
+    print("noise bench at %s, dividing by %d" % (name, RATIO), flush=True)
+
+    # calibration picks
+    band = corner.pick_band()
+    fit = corner.fit_ring(band)
+    trim = corner.trim(fit["dcount"])
+    vreg = fit["vreg_lock"]
+    vctrl = corner.lock_vctrl(fit)
+    f_out = corner.target
+    kvco = float(np.polyval(np.polyder(fit["f"]), vreg - fit["v0"]))
+    print("band %d, trim %d, lock point VCTRL %.1f mV, VREG %.1f mV, local Kvco %.2f GHz/V"
+          % (band, trim, vctrl * 1e3, vreg * 1e3, kvco / 1e9), flush=True)
+
+    # ring impulse sensitivity
+    isf = corner.isf(band, vctrl, vreg)
+    print("ring period %.2f ps, n0 swing %.0f mV, ISF from %d kicks of %.3f fC"
+          % (isf["period"] * 1e12, isf["swing"] * 1e3, KICKS, KICK_CHARGE * 1e15), flush=True)
+    for x, h in zip(isf["phase"], isf["isf"]):
+        print("  kick at %.3f cycle: %.4g rad/fC" % (x, h * 1e-15))
+
+    # ring device noise at frozen bias points
+    points = corner.frozen_points(isf)
+    noise = corner.ring_noise(band, vctrl, points)
+    phases, white, flicker = ring_sources(noise, points, f_out)
+    ring_psd = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white, flicker)
+    grid = (np.arange(256) + 0.5) / 256
+    h = np.interp(grid, isf["phase"], isf["isf"], period=1.0)
+    white_only = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white,
+                                  {r: np.full_like(v, 1e-300) for r, v in flicker.items()})
+    corner_hz = flicker_corner(SPECTRUM, ring_psd, white_only)
+    print("ring ISF: rms %.4g rad/fC, mean %.4g rad/fC; free-running %.1f dBc/Hz at 1 MHz (white alone %.1f), "
+          "flicker corner %.3g Hz" % (np.sqrt(np.mean(h ** 2)) * 1e-15, np.mean(h) * 1e-15,
+                                      10 * np.log10(at(SPECTRUM, ring_psd, 1e6) / 2),
+                                      10 * np.log10(at(SPECTRUM, white_only, 1e6) / 2), corner_hz), flush=True)
+    frequency = noise[0][0]["frequency"]
+    vreg_regulator = np.mean([onto(frequency, summed(g[PHASES], lambda d: "xregulator." in d)[0])
+                              for g in noise], axis=0)
+    vreg_bias = np.mean([onto(frequency, summed(g[PHASES], lambda d: "xbias." in d)[0]) for g in noise], axis=0)
+
+    # regulator response with the ring frozen
+    ac_f, ac_h = read_ac(corner.workdir / "regulator_ac.dat")
+    gain, wn, zeta = fit_pole_pair(ac_f[ac_f <= 1e9], ac_h[ac_f <= 1e9])
+    regulator = ((gain * wn ** 2,), (1.0, 2 * zeta * wn, wn ** 2))
+    print("regulator VCTRL to VREG: gain %.3f, pole pair %.0f MHz, damping %.2f"
+          % (gain, wn / 2 / np.pi / 1e6, zeta), flush=True)
+
+    # pump, bias and filter resistor
+    icp, currents, (pump_on, pump_idle, resistor) = corner.pump_noise(trim, vctrl)
+    resistor_psd = at(resistor["frequency"], resistor["onoise_spectrum"], 1e4)
+    print("pump current %.2f uA (UP %.2f, DN %.2f), filter resistor %.3g V^2/Hz (4kTR %.3g)"
+          % (icp * 1e6, abs(currents[0]) * 1e6, abs(currents[1]) * 1e6, resistor_psd,
+             4 * constants.k * (settings["temp"] + 273.15) * model.R * settings["rspread"]), flush=True)
+
+    # ring ripple run
+    period = isf["period"]
+    stop = RIPPLE_SETTLE + 1.0 / RIPPLE_HZ
+    table = corner.ring_transient("ripple", band, vctrl, vreg, stop, RIPPLE_STEP, ripple=True)
+    t = table["time"]
+    window = t >= RIPPLE_SETTLE
+    supply = waveform.tone(t, table["v(vdd)"], RIPPLE_HZ, RIPPLE_SETTLE, 1)
+    psr = 20 * np.log10(abs(waveform.tone(t, table["v(vreg)"], RIPPLE_HZ, RIPPLE_SETTLE, 1)) / abs(supply))
+    level = float(np.mean(table["v(vreg)"][window])) / 2
+    shift = phase_modulation(edge_sets(table, ["v(ph%d)" % k for k in range(PHASES)], level, RIPPLE_SETTLE),
+                             RIPPLE_HZ, period)
+    ring_gain = -2 * np.pi * f_out * shift / supply
+    print("ripple run: PSR %.1f dB at 20 MHz, output phase %.4g rad/V free-running"
+          % (psr, abs(ring_gain)), flush=True)
+
+    # divider and detector on the same ripple
+    probe = corner.divider_ripple(vctrl, vreg, trim, 1.7e-9, [0.8e-9])
+    first = waveform.crossings(probe["time"], probe["v(fdiv)"], corner.vdd / 2, "rise")
+    first = first[first > 0.85e-9]
+    if not first.size:
+        raise MeasurementError("the divider gave no edge in the probe run")
+    ref_edges = [0.8e-9] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
+    table = corner.divider_ripple(vctrl, vreg, trim, ref_edges[-1] + 0.4e-9, ref_edges)
+    t = table["time"]
+    half = corner.vdd / 2
+    reference = np.array(ref_edges[1:])
+    up = paired(waveform.crossings(t, table["v(up)"], half, "rise"), reference, 150e-12)
+    down = paired(waveform.crossings(t, table["v(dn)"], half, "rise"), reference, 150e-12)
+    up_fall = paired(waveform.crossings(t, table["v(up)"], half, "fall"), up, 300e-12)
+    down_fall = paired(waveform.crossings(t, table["v(dn)"], half, "fall"), down, 300e-12)
+    fdiv = paired(waveform.crossings(t, table["v(fdiv)"], half, "rise"), reference - 100e-12, 250e-12)
+    clock = waveform.crossings(t, table["v(ph0)"], vreg / 2, "rise")
+    delay = float(np.mean([f - clock[clock < f][-1] for f in fdiv]))
+    duty = float(np.mean(np.concatenate([up_fall - up, down_fall - down]))) * FREF
+    divider_supply = tone_fit(t, table["v(vdd)"], RIPPLE_HZ)
+    delay_gain = tone_fit(down, down - up, RIPPLE_HZ, slope=False) / divider_supply
+    print("divider delay %.1f ps, detector pulses %.1f ps wide (duty %.4f), delay %.4g ps/V on the ripple"
+          % (delay * 1e12, duty / FREF * 1e12, duty, abs(delay_gain) * 1e12), flush=True)
+
+    # divider and detector delay noise at their switching points
+    uclkb = waveform.crossings(t, table["v(xpfd.uclkb)"], half, "fall")
+    dclkb = waveform.crossings(t, table["v(xpfd.dclkb)"], half, "fall")
+    ref_level = float(np.mean(np.interp(uclkb[uclkb > 1e-9], t, table["v(ref)"])))
+    fdiv_level = float(np.mean(np.interp(dclkb[dclkb > 1e-9], t, table["v(fdiv)"])))
+    delays = corner.delay_noise(vreg, ref_level, fdiv_level)
+    slopes = {}
+    for label, node in (("shifter", "v(xdivider.xshift.xa)"), ("reference", "v(xpfd.uclkb)"),
+                        ("feedback", "v(xpfd.dclkb)")):
+        v = table[node]
+        edges = waveform.crossings(t, v, half, "both")
+        edges = edges[edges > 1e-9]
+        slope = np.gradient(v, t)
+        slopes[label] = float(np.mean(np.abs(np.interp(edges, t, slope))))
+    edge_variance = sum(integrated(delays[label]) / slopes[label] ** 2 for label in delays)
+    delay_psd = np.full_like(SPECTRUM, 2 * edge_variance / FREF)
+    print("delay noise per edge %.1f fs rms (shifter, reference and feedback inputs)"
+          % (np.sqrt(edge_variance) * 1e15), flush=True)
+
+    # pump and bias at the lock duty
+    pump_parts = [summed(state, lambda d: "xpump." in d)[0] for state in (pump_on, pump_idle)]
+    bias_parts = [summed(state, lambda d: "xbias." in d)[0] for state in (pump_on, pump_idle)]
+    pump_frequency = pump_on["frequency"]
+    pump_psd = onto(pump_frequency, duty * pump_parts[0] + (1 - duty) * pump_parts[1])
+    bias_psd = onto(pump_frequency, duty * bias_parts[0] + (1 - duty) * bias_parts[1])
+
+    # loop model
+    loop = model.Loop.at_corner(icp, kvco, RATIO, settings["rspread"], settings["cspread"],
+                                regulator=regulator, delay=delay)
+    print("model loop: bandwidth %.2f MHz, peaking %.2f dB" % (loop.bandwidth() / 1e6, loop.peaking_db()),
+          flush=True)
+
+    def spectra(scale=1.0):
+        pumped = scaled_loop(loop, scale)
+        out = {
+            "ring": pumped.output_spectrum("oscillator", SPECTRUM, ring_psd),
+            "pump": pumped.output_spectrum("pump", SPECTRUM, pump_psd * scale),
+            "bias": (pumped.output_spectrum("pump", SPECTRUM, bias_psd * scale ** 2)
+                     + pumped.output_spectrum("vreg", SPECTRUM, vreg_bias)),
+            "resistor": pumped.output_spectrum("resistor", SPECTRUM, np.full_like(SPECTRUM, resistor_psd / scale)),
+            "regulator": pumped.output_spectrum("vreg", SPECTRUM, vreg_regulator),
+            "delay": pumped.output_spectrum("delay", SPECTRUM, delay_psd),
+        }
+        return pumped, out
+
+    _, out = spectra()
+    total = sum(out.values())
+    shares = {source: model.integrated_jitter(SPECTRUM, psd, f_out) for source, psd in out.items()}
+    jitter = model.integrated_jitter(SPECTRUM, total, f_out)
+
+    # spectra file
+    path = corner.workdir / "spectra.txt"
+    with path.open("w") as handle:
+        handle.write("# Output phase noise by source (rad^2/Hz, one-sided), noise bench at %s, %s.\n"
+                     % (name, ESTIMATE))
+        handle.write("# Written by skirl/noisebench.py in %s. ring_free is the free-running ring.\n"
+                     % run_folder(corner.workdir))
+        handle.write("frequency ring pump bias resistor regulator delay total ring_free\n")
+        for k, f in enumerate(SPECTRUM):
+            values = [out[s][k] for s in ("ring", "pump", "bias", "resistor", "regulator", "delay")]
+            handle.write("%.6g %s %.6g %.6g\n" % (f, " ".join("%.6g" % v for v in values), total[k], ring_psd[k]))
+
+    # filters at the same bandwidth and damping
+    rows = []
+    for scale in FILTER_SCALES:
+        scaled, parts = spectra(scale)
+        rows.append(dict(corner=name, scale=scale, r_kohm=scaled.r / 1e3, c1_pf=scaled.c1 * 1e12,
+                         icp_ua=scaled.icp * 1e6, bandwidth_mhz=scaled.bandwidth() / 1e6,
+                         peaking_db=scaled.peaking_db(),
+                         resistor_ps=model.integrated_jitter(SPECTRUM, parts["resistor"], f_out) * 1e12,
+                         pump_ps=model.integrated_jitter(SPECTRUM, parts["pump"], f_out) * 1e12,
+                         jitter_ps=model.integrated_jitter(SPECTRUM, sum(parts.values()), f_out) * 1e12))
+    with (corner.workdir / "filters.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({k: (v if isinstance(v, str) else "%.4g" % v) for k, v in row.items()})
+    for row in rows:
+        print("filter R %.2f kOhm, C1 %.0f pF, Icp %.1f uA: bandwidth %.2f MHz, peaking %.2f dB, "
+              "resistor %.2f ps, pump %.2f ps, jitter %.2f ps (model)"
+              % (row["r_kohm"], row["c1_pf"], row["icp_ua"], row["bandwidth_mhz"], row["peaking_db"],
+                 row["resistor_ps"], row["pump_ps"], row["jitter_ps"]))
+
+    # supply TIE
+    tie = ripple_tie(loop, ring_gain, delay_gain, RIPPLE_PP / 2)
+    tie_ring = ripple_tie(loop, ring_gain, 0.0, RIPPLE_PP / 2)
+    tie_delay = ripple_tie(loop, 0.0, delay_gain, RIPPLE_PP / 2)
+
+    print("jitter_rms_ps, ring_jitter_ps and the share_* lines are %s; none is the jitter of a "
+          "noiseless transient" % ESTIMATE)
+    print("supply_tie_pp_ps closes the model loop around the ring ripple gain and the divider and detector "
+          "delay modulation, each from a transistor run with 10 mV pk-pk at 20 MHz on the rail")
+    print("jitter_rms_ps = %.4f" % (jitter * 1e12))
+    print("supply_tie_pp_ps = %.4f" % (tie * 1e12))
+    print("ring_jitter_ps = %.4f" % (shares["ring"] * 1e12))
+    for source, value in shares.items():
+        print("share_%s_ps = %.4f" % (source, value * 1e12))
+    print("supply_tie_ring_ps = %.4f" % (tie_ring * 1e12))
+    print("supply_tie_delay_ps = %.4f" % (tie_delay * 1e12))
+    print("reference_gain_db = %.3f" % (20 * np.log10(abs(loop.transfer("reference", np.array([1e4]))[0]))))
+    print("psr_db = %.2f" % psr)
+    print("band = %d" % band)
+    print("trim = %d" % trim)
+    print("kvco_ghz_per_v = %.4f" % (kvco / 1e9))
+    print("icp_ua = %.4f" % (icp * 1e6))
+    print("bandwidth_mhz = %.4f" % (loop.bandwidth() / 1e6))
+    print("peaking_db = %.4f" % loop.peaking_db())
+    print("divider_delay_ps = %.2f" % (delay * 1e12))
+    print("pump_duty = %.5f" % duty)
+    for step, seconds in corner.cpu.items():
+        print("cpu_%s_s = %.1f" % (step, seconds))
+    print("cpu_total_s = %.1f" % sum(corner.cpu.values()))
+
+
+def scaled_loop(loop, scale):
+    """The same loop with R divided and C1, C2 and Icp multiplied by scale."""
+    return model.Loop(loop.icp * scale, loop.kvco, loop.ratio, r=loop.r / scale, c1=loop.c1 * scale,
+                      c2=loop.c2 * scale, regulator=loop.regulator, delay=loop.delay)
+
+
+def main(argv):
+    """Worst corner of every scaled filter from the filters.csv of each corner run."""
+    table = filter_table(argv[1:])
+    for scale, (corner, value) in table.items():
+        print("scale %.1f: worst %.3f ps at %s" % (scale, value, corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,205 @@
+"""Noise bench measurement tests"""
+
+import pathlib
+
+import numpy as np
+import pytest
+
+from skirl import model, noisebench
+from skirl.waveform import MeasurementError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+F0 = 3.5e9
+PERIOD = 1 / F0
+QMAX = 4e-15
+
+
+def sine_ring_edges(kicks, charge, stop, isf, nodes=8):
+    """Rising and falling zero crossings of an eight-phase ring kicked at the given times.
+
+    The excess phase steps by isf(theta) charge / QMAX at each kick, where
+    theta is the phase of node 0, v0 = cos(theta).
+    """
+    steps = []
+    excess = 0.0
+    for t in kicks:
+        theta = 2 * np.pi * F0 * t + excess
+        step = isf(theta) * charge / QMAX
+        steps.append((t, step))
+        excess += step
+    rising, falling = [], []
+    for node in range(nodes):
+        lag = 2 * np.pi * node / nodes
+        for target, out in ((-np.pi / 2, rising), (np.pi / 2, falling)):
+            edges = []
+            m = 0
+            while True:
+                goal = target + lag + 2 * np.pi * m
+                t = goal / (2 * np.pi * F0)
+                for kick, step in steps:
+                    if t > kick:
+                        t -= step / (2 * np.pi * F0)
+                if t > stop:
+                    break
+                if t > 0:
+                    edges.append(t)
+                m += 1
+            out.append(np.array(edges))
+    return rising, falling
+
+
+def test_isf_of_a_sine_oscillator():
+    print("kicking an ideal sine ring at 24 phases")
+    kicks = 1.5e-9 + np.arange(24) * (2 + 1 / 24) * PERIOD
+    charge = 0.05e-15
+    rising, falling = sine_ring_edges(kicks, charge, kicks[-1] + 5 * PERIOD, lambda theta: -np.sin(theta))
+    phase, sensitivity = noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, charge, PERIOD)
+    # from the rising crossing of node 0 (theta = -pi/2) the ISF is cos(2 pi x)
+    expected = np.cos(2 * np.pi * phase) / QMAX
+    assert np.max(np.abs(sensitivity - expected)) < 0.02 / QMAX
+    assert sensitivity[np.argmin(np.abs(phase - 0.0))] > 0.9 / QMAX
+    assert sensitivity[np.argmin(np.abs(phase - 0.5))] < -0.9 / QMAX
+
+
+def test_isf_needs_edges_around_every_kick():
+    kicks = 1.5e-9 + np.arange(24) * (2 + 1 / 24) * PERIOD
+    rising, falling = sine_ring_edges(kicks, 0.05e-15, kicks[-1] - 3 * PERIOD, lambda theta: -np.sin(theta))
+    with pytest.raises(MeasurementError):
+        noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, 0.05e-15, PERIOD)
+    with pytest.raises(MeasurementError):
+        noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, 0.0, PERIOD)
+
+
+def test_white_ring_noise_integrates_to_the_known_jitter():
+    print("integrating a ring spectrum from a flat ISF and white noise")
+    f = np.logspace(3, 9, 121)
+    x = np.linspace(0, 1, 32, endpoint=False)
+    h = np.full(24, 2e14)
+    white = {"device": np.full(x.size, 1e-24)}
+    flicker = {"device": np.full((x.size, f.size), 1e-300)}
+    psd = noisebench.ring_phase_noise(f, np.linspace(0, 1, 24, endpoint=False), h, x, white, flicker)
+    a = 8 * (2e14) ** 2 * 1e-24 / (2 * np.pi) ** 2
+    assert psd == pytest.approx(a / f ** 2, rel=1e-6)
+    expected = np.sqrt(a * (1 / 1e4 - 1 / 1e8)) / (2 * np.pi * F0)
+    assert model.integrated_jitter(f, psd, F0) == pytest.approx(expected, rel=3e-3)
+
+
+def test_flicker_needs_a_dc_term_of_the_isf():
+    f = np.logspace(3, 9, 13)
+    x = np.linspace(0, 1, 32, endpoint=False)
+    kicks = np.linspace(0, 1, 64, endpoint=False)
+    white = {"device": np.zeros(x.size)}
+    flicker = {"device": np.tile(1e-20 / f, (x.size, 1))}
+    balanced = noisebench.ring_phase_noise(f, kicks, np.cos(2 * np.pi * kicks) * 1e14, x, white, flicker)
+    offset = noisebench.ring_phase_noise(f, kicks, (0.5 + np.cos(2 * np.pi * kicks)) * 1e14, x, white, flicker)
+    assert np.all(balanced < 1e-6 * offset)
+    assert offset == pytest.approx(8 * (0.5e14) ** 2 * 1e-20 / f / (2 * np.pi * f) ** 2, rel=1e-3)
+
+
+def test_phase_modulation_of_known_edges():
+    print("recovering a 20 MHz edge modulation of 1.5 ps")
+    fm = 20e6
+    amplitude, angle = 1.5e-12, 0.7
+    sets = []
+    for node in range(8):
+        ideal = 3e-9 + node * PERIOD / 8 + np.arange(int(50e-9 / PERIOD)) * PERIOD
+        sets.append(ideal + amplitude * np.cos(2 * np.pi * fm * ideal + angle))
+    phasor = noisebench.phase_modulation(sets, fm, PERIOD)
+    assert abs(phasor) == pytest.approx(amplitude, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(angle, abs=2e-3)
+
+
+def test_tone_fit_of_a_few_delay_samples():
+    t = 2e-9 + np.arange(5) * 4e-9
+    delay = 60e-12 + 0.4e-12 * np.cos(2 * np.pi * 20e6 * t - 1.1)
+    phasor = noisebench.tone_fit(t, delay, 20e6, slope=False)
+    assert abs(phasor) == pytest.approx(0.4e-12, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(-1.1, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        noisebench.tone_fit(t[:2], delay[:2], 20e6)
+
+
+def test_ripple_tie_of_a_known_phase_modulation():
+    loop = model.Loop.at_corner(13.2e-6, 16.5e9, 14, regulator=((2 * np.pi * 300e6,), (1, 2 * np.pi * 300e6)))
+    error = abs(loop.transfer("oscillator", np.array([20e6]))[0])
+    # 0.01 rad/mV of free-running ring phase, 5 mV peak
+    ring_gain = 10.0
+    expected = 2 * ring_gain * 5e-3 * error / (2 * np.pi * 3.5e9)
+    assert noisebench.ripple_tie(loop, ring_gain, 0.0, 5e-3) == pytest.approx(expected, rel=1e-9)
+    # a delay of 1 ps/mV in phase with it adds to the output phase through the loop
+    both = noisebench.ripple_tie(loop, ring_gain, 1e-9, 5e-3)
+    delay_only = noisebench.ripple_tie(loop, 0.0, 1e-9, 5e-3)
+    assert delay_only > 0
+    assert both <= noisebench.ripple_tie(loop, ring_gain, 0.0, 5e-3) + delay_only + 1e-18
+
+
+def test_read_noise_case():
+    vectors = noisebench.read_noise(CASES / "noise_good.txt")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e6, 1e9])
+    ring = noisebench.summed(vectors, lambda d: "xring." in d)
+    assert ring[0] == pytest.approx([3e-24, 1.002e-24, 1e-24])
+    assert ring[1][0] == pytest.approx(2e-24)
+    assert set(noisebench.device_noise(vectors, lambda d: True)) == {"n.xring.xstage0.nmainp_p",
+                                                                       "n.xregulator.npass"}
+    with pytest.raises(MeasurementError):
+        noisebench.summed(vectors, lambda d: "xpump." in d)
+
+
+def test_read_noise_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasurementError):
+        noisebench.read_noise(tmp_path / "none.raw")
+    with pytest.raises(MeasurementError):
+        noisebench.read_noise(CASES / "noise_garbled.txt")
+    (tmp_path / "short.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\n")
+    with pytest.raises(MeasurementError):
+        noisebench.read_noise(tmp_path / "short.raw")
+
+
+def test_ring_roles_match_across_stages_and_sides():
+    assert noisebench.ring_role("n.xring.xstage2.nmainn_p") == noisebench.ring_role("n.xring.xstage0.nmainp_p")
+    assert noisebench.ring_role("n.xring.xstage3.noutn_switch1") == "n.xring.noutp_switch1"
+    assert noisebench.ring_role("n.xring.xstage1.nlatchp_n") != noisebench.ring_role("n.xring.xstage1.nlatchp_p")
+
+
+def test_worst_corner_in_both_orders():
+    assert noisebench.worst_corner({"tt": 3.1, "ss": 4.2, "ff": 2.9}) == ("ss", 4.2)
+    assert noisebench.worst_corner({"ff": 2.9, "ss": 4.2, "tt": 3.1}) == ("ss", 4.2)
+    assert noisebench.worst_corner({"ss": 2.0, "tt": 3.0}) == ("tt", 3.0)
+    with pytest.raises(MeasurementError):
+        noisebench.worst_corner({})
+    with pytest.raises(MeasurementError):
+        noisebench.worst_corner({"tt": float("nan")})
+
+
+def test_filter_table_picks_the_worst_corner_in_both_orders():
+    first = noisebench.filter_table([CASES / "filters_tt.csv", CASES / "filters_ss.csv"])
+    second = noisebench.filter_table([CASES / "filters_ss.csv", CASES / "filters_tt.csv"])
+    assert first == second
+    assert first[1.0] == ("ss", 5.2)
+    assert first[2.0] == ("tt", 4.1)
+    with pytest.raises(MeasurementError):
+        noisebench.filter_table([CASES / "filters_garbled.csv"])
+    with pytest.raises(MeasurementError):
+        noisebench.filter_table([CASES / "filters_none.csv"])
+
+
+def test_pole_pair_fit():
+    f = np.logspace(6, 9.5, 40)
+    wn, zeta = 2 * np.pi * 350e6, 0.6
+    s = 2j * np.pi * f
+    response = 0.98 * wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
+    gain, fitted_wn, fitted_zeta = noisebench.fit_pole_pair(f, response)
+    assert gain == pytest.approx(0.98, rel=1e-4)
+    assert fitted_wn == pytest.approx(wn, rel=1e-4)
+    assert fitted_zeta == pytest.approx(zeta, rel=1e-4)
+    with pytest.raises(MeasurementError):
+        noisebench.fit_pole_pair(f, 1 + s / (2 * np.pi * 50e6))
+
+
+def test_flicker_corner_of_a_known_spectrum():
+    f = np.logspace(3, 9, 601)
+    white = 1e-2 / f ** 2
+    psd = white + 1e3 / f ** 3
+    # flicker equals white at 100 kHz
+    assert noisebench.flicker_corner(f, psd, white) == pytest.approx(1e5, rel=0.03)
+    assert noisebench.flicker_corner(f, white, white) == f[0]
