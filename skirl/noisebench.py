@@ -18,14 +18,18 @@ from skirl.waveform import MeasurementError
 RATIO = 14
 PHASES = 8
 
-# charge kicks into n0, about 1 % of the node's swing charge each
-KICKS = 24
+# Charge kicks into n0, about 1 % of the node's swing charge each.  Kicks
+# alternate between a source from ground and one from VREG, because the
+# regulator answers a charge that enters from ground and not one that is
+# taken from VREG, as a PMOS noise current is.
+KICKS = 40
 KICK_CHARGE = 0.05e-15
-KICK_WIDTH = 4e-12
+KICK_WIDTH = 6e-12
 KICK_LEAD = 3e-9
 KICK_FIT_START = 2e-9
 KICK_SETTLE = 0.6
-ISF_STEP = "1p"
+# maximum steps of the kick run, tried in turn
+ISF_STEPS = ("1p", "0.7p")
 
 # frozen bias points, a quarter of a stage delay apart
 BIAS_POINTS = 4
@@ -35,7 +39,7 @@ NOISE_SWEEP = "dec 3 1k 10g"
 RIPPLE_HZ = 20e6
 RIPPLE_PP = 10e-3
 RIPPLE_SETTLE = 3e-9
-RIPPLE_STEP = "3p"
+RIPPLE_STEPS = ("3p", "2p")
 DIVIDER_EDGES = 5
 DIVIDER_STEP = "1p"
 
@@ -170,26 +174,37 @@ def impulse_sensitivity(rising, edge_sets, kicks, charge, period, settle=KICK_SE
         raise MeasurementError("a kick comes before the first rising edge")
     phase = np.mod((kicks - rising[before]) / period, 1.0)
     sensitivity = -2 * np.pi * shifts / period / charge
-    order = np.argsort(phase)
-    return phase[order], sensitivity[order]
+    return phase, sensitivity
 
 
-def ring_phase_noise(f, isf_phase, isf, sample_phase, white, flicker, nodes=PHASES):
+def pull_up(role):
+    """PMOS roles, whose noise current is taken from VREG."""
+    return role.endswith("_p")
+
+
+def ring_phase_noise(f, isf_phase, isf, sample_phase, white, flicker, nodes=PHASES, supply_isf=None):
     """Free-running one-sided phase PSD (rad^2/Hz) of a ring of equal nodes.
 
     white maps each device role to its white current PSD (A^2/Hz) at the
     sample phases, flicker to its flicker PSD at the sample phases (rows) and
     the frequencies f (columns).  White noise adds as the mean of h^2 S over
     the cycle; flicker is upconverted by the mean of h sqrt(S), role by role.
+    supply_isf, as (phase, sensitivity), serves the PMOS roles when given.
     """
     f = np.asarray(f, dtype=float)
     grid = (np.arange(256) + 0.5) / 256
     if len(isf_phase) < 8 or len(sample_phase) < 4:
         raise MeasurementError("too few kicks or bias points for a cycle")
-    h = np.interp(grid, isf_phase, isf, period=1.0)
+    ground = np.interp(grid, isf_phase, isf, period=1.0)
+    supply = ground
+    if supply_isf is not None:
+        if len(supply_isf[0]) < 8:
+            raise MeasurementError("too few supply kicks for a cycle")
+        supply = np.interp(grid, supply_isf[0], supply_isf[1], period=1.0)
     white_sum = 0.0
     flicker_sum = np.zeros_like(f)
     for role, samples in white.items():
+        h = supply if pull_up(role) else ground
         psd = np.interp(grid, sample_phase, samples, period=1.0)
         white_sum += np.mean(h ** 2 * psd)
         slow = np.asarray(flicker[role], dtype=float)
@@ -352,29 +367,49 @@ class NoiseCorner(Corner):
     def ripple_source(self):
         return "Vdd vdd 0 sin({vdd} %.6g %.6g)" % (RIPPLE_PP / 2, RIPPLE_HZ)
 
-    def ring_transient(self, name, band, vctrl, vreg, stop, step, kicks="", ripple=False):
+    def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False):
+        """Ring run at the first maximum step that gets through.
+
+        A kick that lands on a fast edge can stall Newton, so a stalled run
+        is repeated with the next smaller maximum step.
+        """
         codes = self.ring_codes(band)
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       vdd_source=self.ripple_source() if ripple else "Vdd vdd 0 {vdd}",
                       codes=self.rippled_codes(codes) if ripple else code_sources(self.settings, codes),
                       buffers=self.buffers(), kicks=kicks, vctrl="%.6g" % vctrl, vreg="%.6g" % vreg,
-                      stop="%.6g" % stop, max_step=step, data=name + ".dat")
-        return self.timed(name, fill("noise_ring.sp", **fields), name + ".dat", stop)
+                      stop="%.6g" % stop, data=name + ".dat")
+        for attempt, step in enumerate(steps):
+            try:
+                return self.timed("%s_%d" % (name, attempt), fill("noise_ring.sp", max_step=step, **fields),
+                                  name + ".dat", stop)
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                    raise
+                print("%s stalled at a %s maximum step, repeating with %s" % (name, step, steps[attempt + 1]),
+                      flush=True)
 
     def kicks(self, period):
-        """Triangular current pulses into n0, each spaced two cycles and a fraction apart."""
+        """Triangular current pulses into n0, each spaced two cycles and a fraction apart.
+
+        Even kicks come from ground and odd kicks from VREG, so each kind
+        covers the cycle in steps of 2 / KICKS.
+        """
         times = KICK_LEAD + np.arange(KICKS) * (2 + 1.0 / KICKS) * period
         peak = 2 * KICK_CHARGE / KICK_WIDTH
-        points = ["0 0"]
-        for t in times:
-            points.append("%.6g 0 %.6g %.6g %.6g 0" % (t - KICK_WIDTH / 2, t, peak, t + KICK_WIDTH / 2))
-        return times, "Ikick 0 n0 pwl(%s)" % " ".join(points)
+        sources = []
+        for name, start in (("ground", "0"), ("vreg", "vreg")):
+            points = ["0 0"]
+            for t in times[0 if name == "ground" else 1::2]:
+                points.append("%.9g 0 %.9g %.6g %.9g 0" % (t - KICK_WIDTH / 2, t, peak, t + KICK_WIDTH / 2))
+            sources.append("Ikick_%s %s n0 pwl(%s)" % (name, start, " ".join(points)))
+        return times, "\n".join(sources)
 
     def isf(self, band, vctrl, vreg):
         period = 1.0 / self.target
         times, kicks = self.kicks(period)
         stop = times[-1] + 4 * period
-        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEP, kicks=kicks)
+        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks)
         t = table["time"]
         level = float(np.mean(table["v(vreg)"][t > 0.5e-9])) / 2
         rising = [waveform.crossings(t, table["v(n%d)" % k], level, "rise") for k in range(PHASES)]
@@ -386,8 +421,9 @@ class NoiseCorner(Corner):
         measured = float(np.mean(np.diff(lead)))
         phase, sensitivity = impulse_sensitivity(rising[0], sets, times, KICK_CHARGE, measured)
         swing = float(np.ptp(table["v(n0)"][t > KICK_FIT_START]))
-        return dict(table=table, period=measured, phase=phase, isf=sensitivity, rising=rising,
-                    level=level, lead=lead, swing=swing)
+        return dict(table=table, period=measured, phase=phase[0::2], isf=sensitivity[0::2],
+                    supply=(phase[1::2], sensitivity[1::2]), rising=rising, level=level, lead=lead,
+                    swing=swing)
 
     def frozen_points(self, isf):
         """Ring states at BIAS_POINTS times a quarter stage apart, and each node's phase there.
@@ -601,25 +637,30 @@ def run():
 
     # ring impulse sensitivity
     isf = corner.isf(band, vctrl, vreg)
-    print("ring period %.2f ps, n0 swing %.0f mV, ISF from %d kicks of %.3f fC"
+    print("ring period %.2f ps, n0 swing %.0f mV, ISF from %d kicks of %.3f fC, half from ground, half from VREG"
           % (isf["period"] * 1e12, isf["swing"] * 1e3, KICKS, KICK_CHARGE * 1e15), flush=True)
-    for x, h in zip(isf["phase"], isf["isf"]):
-        print("  kick at %.3f cycle: %.4g rad/fC" % (x, h * 1e-15))
+    for x, h, y, g in zip(isf["phase"], isf["isf"], *isf["supply"]):
+        print("  kick from ground at %.3f cycle: %.4g rad/fC, from VREG at %.3f cycle: %.4g rad/fC"
+              % (x, h * 1e-15, y, g * 1e-15))
 
     # ring device noise at frozen bias points
     points = corner.frozen_points(isf)
     noise = corner.ring_noise(band, vctrl, points)
     phases, white, flicker = ring_sources(noise, points, f_out)
-    ring_psd = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white, flicker)
-    grid = (np.arange(256) + 0.5) / 256
-    h = np.interp(grid, isf["phase"], isf["isf"], period=1.0)
+    ring_psd = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white, flicker,
+                                supply_isf=isf["supply"])
     white_only = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white,
-                                  {r: np.full_like(v, 1e-300) for r, v in flicker.items()})
+                                  {r: np.full_like(v, 1e-300) for r, v in flicker.items()},
+                                  supply_isf=isf["supply"])
     corner_hz = flicker_corner(SPECTRUM, ring_psd, white_only)
-    print("ring ISF: rms %.4g rad/fC, mean %.4g rad/fC; free-running %.1f dBc/Hz at 1 MHz (white alone %.1f), "
-          "flicker corner %.3g Hz" % (np.sqrt(np.mean(h ** 2)) * 1e-15, np.mean(h) * 1e-15,
-                                      10 * np.log10(at(SPECTRUM, ring_psd, 1e6) / 2),
-                                      10 * np.log10(at(SPECTRUM, white_only, 1e6) / 2), corner_hz), flush=True)
+    grid = (np.arange(256) + 0.5) / 256
+    for label, (x, sensitivity) in (("from ground", (isf["phase"], isf["isf"])), ("from VREG", isf["supply"])):
+        h = np.interp(grid, x, sensitivity, period=1.0)
+        print("ring ISF %s: rms %.4g rad/fC, mean %.4g rad/fC"
+              % (label, np.sqrt(np.mean(h ** 2)) * 1e-15, np.mean(h) * 1e-15), flush=True)
+    print("ring free-running: %.1f dBc/Hz at 1 MHz (white alone %.1f), flicker corner %.3g Hz"
+          % (10 * np.log10(at(SPECTRUM, ring_psd, 1e6) / 2), 10 * np.log10(at(SPECTRUM, white_only, 1e6) / 2),
+             corner_hz), flush=True)
     frequency = noise[0][0]["frequency"]
     vreg_regulator = np.mean([onto(frequency, summed(g[PHASES], lambda d: "xregulator." in d)[0])
                               for g in noise], axis=0)
@@ -642,7 +683,7 @@ def run():
     # ring ripple run
     period = isf["period"]
     stop = RIPPLE_SETTLE + 1.0 / RIPPLE_HZ
-    table = corner.ring_transient("ripple", band, vctrl, vreg, stop, RIPPLE_STEP, ripple=True)
+    table = corner.ring_transient("ripple", band, vctrl, vreg, stop, RIPPLE_STEPS, ripple=True)
     t = table["time"]
     window = t >= RIPPLE_SETTLE
     supply = waveform.tone(t, table["v(vdd)"], RIPPLE_HZ, RIPPLE_SETTLE, 1)

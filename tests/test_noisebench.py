@@ -203,3 +203,16 @@ def test_flicker_corner_of_a_known_spectrum():
     # flicker equals white at 100 kHz
     assert noisebench.flicker_corner(f, psd, white) == pytest.approx(1e5, rel=0.03)
     assert noisebench.flicker_corner(f, white, white) == f[0]
+
+
+def test_pull_up_roles_take_the_supply_isf():
+    f = np.logspace(3, 9, 13)
+    x = np.linspace(0, 1, 32, endpoint=False)
+    kicks = np.linspace(0, 1, 20, endpoint=False)
+    white = {"n.xring.nmainp_p": np.full(x.size, 1e-24), "n.xring.nmainp_n": np.full(x.size, 3e-24)}
+    flicker = {role: np.full((x.size, f.size), 1e-300) for role in white}
+    both = noisebench.ring_phase_noise(f, kicks, np.full(20, 1e14), x, white, flicker,
+                                       supply_isf=(kicks, np.full(20, 2e14)))
+    expected = 8 * ((1e14) ** 2 * 3e-24 + (2e14) ** 2 * 1e-24) / (2 * np.pi * f) ** 2
+    assert both == pytest.approx(expected, rel=1e-9)
+    assert noisebench.pull_up("n.xring.nlatchp_p") and not noisebench.pull_up("n.xring.noutp_switch0")
