@@ -1,6 +1,7 @@
 * Skirl noise bench level shifter and detector inputs frozen at their switching points
 @preamble@
 .options method=trap
+@solver@
 
 * rail and reset
 Vdd vdd 0 {vdd}

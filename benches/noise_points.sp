@@ -2,6 +2,7 @@
 @preamble@
 @include_ring@
 .options method=trap
+@solver@
 
 * rail and codes
 Vdd vdd 0 {vdd}

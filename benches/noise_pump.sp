@@ -1,6 +1,7 @@
 * Skirl noise bench pump, bias and filter at the lock point
 @preamble@
 .options method=trap
+@solver@
 
 * rail and codes
 Vdd vdd 0 {vdd}

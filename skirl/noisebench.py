@@ -9,9 +9,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
-from scipy import constants, optimize
+from scipy import constants
 
-from skirl import model, spice, waveform
+from skirl import model, modelbench, spice, waveform
 from skirl.run import FREF, TREF, Corner, bits, code_sources, fill
 from skirl.waveform import MeasurementError
 
@@ -19,14 +19,15 @@ RATIO = 14
 PHASES = 8
 
 # Charge kicks into n0, about 1 % of the node's swing charge each.  Kicks
-# alternate between a source from ground and one from VREG, because the
-# regulator answers a charge that enters from ground and not one that is
-# taken from VREG, as a PMOS noise current is.
+# alternate between a source from ground and one from VREG, because an NMOS
+# noise current takes its charge from ground and a PMOS one from VREG, and
+# the regulator's answer to the charge is part of each one's sensitivity.
 KICKS = 40
 KICK_CHARGE = 0.05e-15
 KICK_WIDTH = 6e-12
-KICK_LEAD = 3e-9
-KICK_FIT_START = 2e-9
+# VREG settles from its operating point within about 4 ns at ss
+KICK_LEAD = 5.5e-9
+KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # maximum steps of the kick run, tried in turn
 ISF_STEPS = ("1p", "0.7p")
@@ -38,7 +39,7 @@ NOISE_SWEEP = "dec 3 1k 10g"
 # supply ripple, 10 mV pk-pk at 20 MHz
 RIPPLE_HZ = 20e6
 RIPPLE_PP = 10e-3
-RIPPLE_SETTLE = 3e-9
+RIPPLE_SETTLE = 6e-9
 RIPPLE_STEPS = ("3p", "2p")
 DIVIDER_EDGES = 5
 DIVIDER_STEP = "1p"
@@ -114,15 +115,15 @@ def ring_role(device):
 def cycle_numbers(edges, start, period):
     """Whole cycle count of every edge of one set, counted from start.
 
-    The count must not follow the edges' own time shifts, so it is rounded
-    from the first edge of the set; a missing or extra edge is an error.
+    The count must not follow the edges' own time shifts, so every edge
+    counts one cycle; a missing or extra edge is an error.
     """
     if edges.size == 0:
         raise MeasurementError("an edge set is empty")
-    counts = np.round((edges - edges[0]) / period)
-    if np.any(np.diff(counts) != 1):
+    steps = np.round(np.diff(edges) / period)
+    if np.any(steps != 1):
         raise MeasurementError("an edge set skips or repeats a cycle")
-    return counts + np.floor((edges[0] - start) / period + 0.5)
+    return np.arange(edges.size) + np.floor((edges[0] - start) / period + 0.5)
 
 
 def kick_steps(edge_sets, kicks, period, settle):
@@ -313,24 +314,6 @@ def filter_table(paths):
     return {scale: worst_corner(by_corner) for scale, by_corner in sorted(rows.items())}
 
 
-def fit_pole_pair(f, response):
-    """DC gain, natural frequency (rad/s) and damping of a measured response."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    response = np.asarray(response, dtype=complex)
-
-    def misfit(p):
-        gain, wn, zeta = p[0], np.exp(p[1]), p[2]
-        model_response = gain * wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
-        error = (model_response - response) / np.abs(response)
-        return np.concatenate([error.real, error.imag])
-
-    start = [abs(response[0]), np.log(2 * np.pi * 300e6), 0.7]
-    result = optimize.least_squares(misfit, start, bounds=([0, np.log(1e7), 0.05], [2, np.log(1e11), 5]))
-    if not result.success or np.max(np.abs(result.fun)) > 0.25:
-        raise MeasurementError("the regulator response is not a pole pair")
-    return result.x[0], float(np.exp(result.x[1])), result.x[2]
-
-
 # transistor runs
 
 class NoiseCorner(Corner):
@@ -448,7 +431,7 @@ class NoiseCorner(Corner):
             points.append((volts, phases))
         return points
 
-    def ring_noise(self, band, vctrl, points):
+    def ring_noise(self, band, vctrl, vreg, points):
         holds = "\n".join("Vhold%d n%d 0 @hold%d@\nHsense%d sense%d 0 Vhold%d 1" % (k, k, k, k, k, k)
                           for k in range(PHASES))
         analyses = []
@@ -464,15 +447,31 @@ class NoiseCorner(Corner):
                          "write point%d_vreg.raw" % j]
             plot += 2
             files.append(["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j])
-        analyses += ["alter vctrl ac = 1", "unset wr_vecnames", "ac dec 10 1meg 3g", "let response_real = real(v(vreg))",
-                     "let response_imag = imag(v(vreg))", "wrdata regulator_ac.dat response_real response_imag"]
         for k, v in enumerate(points[0][0]):
             holds = holds.replace("@hold%d@" % k, "%.6g" % v)
-        deck = fill("noise_points.sp", preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
-                    codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
-                    vctrl="%.6g" % vctrl, holds=holds, analyses="\n".join(analyses))
-        self.simulate("points", deck)
+        fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                      codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
+                      vctrl="%.6g" % vctrl, holds=holds, analyses="\n".join(analyses))
+        self.converged("points", "noise_points.sp", fields, (".nodeset v(vreg)=%.6g" % vreg,))
         return [[read_noise(self.workdir / name) for name in group] for group in files]
+
+    def converged(self, name, template, fields, seeds=()):
+        """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
+
+        KLU breaks .noise, so the kit inverters' singular operating points are
+        met with seeds and with rshunt instead of another solver.
+        """
+        solvers = ("",) + tuple(seeds) + (".options rshunt=1e12",)
+        for attempt, solver in enumerate(solvers):
+            try:
+                return self.simulate("%s_%d" % (name, attempt), fill(template, solver=solver, **fields))
+            except spice.SimulationError as error:
+                text = str(error).lower()
+                if not ("op failed" in text or "operating point" in text or "timestep too small" in text) \
+                        or attempt == len(solvers) - 1:
+                    raise
+                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1]),
+                      flush=True)
 
     def simulate(self, name, deck):
         """Run a deck that writes its own files, counting its CPU time."""
@@ -484,35 +483,27 @@ class NoiseCorner(Corner):
         return log
 
     def pump_noise(self, trim, vctrl):
-        """Noise into VCTRL with both pump sources on and both idle, and the pump current."""
-        states = dict(on=(1, 1), idle=(0, 0), up=(1, 0), down=(0, 1))
+        """Noise into VCTRL with both pump sources on and with both idle, and the filter resistor."""
+        states = dict(on=(1, 1), idle=(0, 0))
         codes = dict(enable=1, cal=0, precharge=0)
         codes.update(bits("trim", trim, 4))
         codes.update(bits("regcode", 4, 3))
         lines = []
         plot = 1
-        for state in ("on", "idle", "up", "down"):
+        for state in ("on", "idle"):
             up, down = states[state]
             lines += ["alter vup dc = %.6g" % (self.vdd * up), "alter vupb dc = %.6g" % (self.vdd * (1 - up)),
-                      "alter vdn dc = %.6g" % (self.vdd * down), "alter vdnb dc = %.6g" % (self.vdd * (1 - down))]
-            if state in ("on", "idle"):
-                lines += ["noise v(sense) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
-                          "write pump_%s.raw" % state]
-                plot += 2
-            else:
-                lines += ["op", "print i(vhold)"]
+                      "alter vdn dc = %.6g" % (self.vdd * down), "alter vdnb dc = %.6g" % (self.vdd * (1 - down)),
+                      "noise v(sense) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
+                      "write pump_%s.raw" % state]
+            plot += 2
         lines += ["noise v(rfront) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
                   "write resistor.raw"]
-        deck = fill("noise_pump.sp", preamble=spice.preamble(self.settings),
-                    codes=code_sources(self.settings, codes), vctrl="%.6g" % vctrl, analyses="\n".join(lines))
-        log = self.simulate("pump", deck)
-        currents = [float(v) for v in re.findall(r"^i\(vhold\)\s*=\s*(\S+)", log, re.M)]
-        if len(currents) != 2:
-            raise MeasurementError("pump deck printed %d of its two currents" % len(currents))
-        # current into the held node: UP sources it out of the source, DN sinks it
-        icp = 0.5 * (abs(currents[0]) + abs(currents[1]))
-        names = ("pump_on.raw", "pump_idle.raw", "resistor.raw")
-        return icp, currents, [read_noise(self.workdir / n) for n in names]
+        fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
+                      vctrl="%.6g" % vctrl, analyses="\n".join(lines))
+        self.converged("pump", "noise_pump.sp", fields,
+                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
+        return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
         period = 1.0 / self.target
@@ -542,9 +533,9 @@ class NoiseCorner(Corner):
                          "write delay_%s.raw" % label]
             files[label] = "delay_%s.raw" % label
             plot += 2
-        deck = fill("noise_delay.sp", preamble=spice.preamble(self.settings), vreg_half="%.6g" % (vreg / 2),
-                    ref_level="%.6g" % ref_level, fdiv_level="%.6g" % fdiv_level, analyses="\n".join(analyses))
-        self.simulate("delay", deck)
+        fields = dict(preamble=spice.preamble(self.settings), vreg_half="%.6g" % (vreg / 2),
+                      ref_level="%.6g" % ref_level, fdiv_level="%.6g" % fdiv_level, analyses="\n".join(analyses))
+        self.converged("delay", "noise_delay.sp", fields)
         return {label: read_noise(self.workdir / name) for label, name in files.items()}
 
 
@@ -604,20 +595,6 @@ def integrated(vectors):
     return float(np.trapezoid(vectors["onoise_spectrum"], f))
 
 
-def read_ac(path):
-    """Frequency and complex response from wrdata of the real and imaginary parts."""
-    path = pathlib.Path(path)
-    if not path.exists():
-        raise MeasurementError("%s: no AC data written" % path.name)
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise MeasurementError("%s: garbled AC data" % path.name) from None
-    if rows.shape[0] < 4 or rows.shape[1] != 4 or np.any(rows[:, 0] != rows[:, 2]):
-        raise MeasurementError("%s: garbled AC data" % path.name)
-    return rows[:, 0], rows[:, 1] + 1j * rows[:, 3]
-
-
 def run():
     corner = NoiseCorner()
     settings = corner.settings
@@ -645,7 +622,7 @@ def run():
 
     # ring device noise at frozen bias points
     points = corner.frozen_points(isf)
-    noise = corner.ring_noise(band, vctrl, points)
+    noise = corner.ring_noise(band, vctrl, vreg, points)
     phases, white, flicker = ring_sources(noise, points, f_out)
     ring_psd = ring_phase_noise(SPECTRUM, isf["phase"], isf["isf"], phases, white, flicker,
                                 supply_isf=isf["supply"])
@@ -666,15 +643,14 @@ def run():
                               for g in noise], axis=0)
     vreg_bias = np.mean([onto(frequency, summed(g[PHASES], lambda d: "xbias." in d)[0]) for g in noise], axis=0)
 
-    # regulator response with the ring frozen
-    ac_f, ac_h = read_ac(corner.workdir / "regulator_ac.dat")
-    gain, wn, zeta = fit_pole_pair(ac_f[ac_f <= 1e9], ac_h[ac_f <= 1e9])
-    regulator = ((gain * wn ** 2,), (1.0, 2 * zeta * wn, wn ** 2))
-    print("regulator VCTRL to VREG: gain %.3f, pole pair %.0f MHz, damping %.2f"
-          % (gain, wn / 2 / np.pi / 1e6, zeta), flush=True)
+    # regulator response and pump current from the model bench's block runs
+    blocks = modelbench.Blocks(corner)
+    regulator = blocks.regulator(fit, vctrl)
+    currents = blocks.pump_currents([(trim, vctrl)])[0]
+    icp = 0.5 * (currents[0] + currents[1])
 
-    # pump, bias and filter resistor
-    icp, currents, (pump_on, pump_idle, resistor) = corner.pump_noise(trim, vctrl)
+    # pump, bias and filter resistor noise
+    pump_on, pump_idle, resistor = corner.pump_noise(trim, vctrl)
     resistor_psd = at(resistor["frequency"], resistor["onoise_spectrum"], 1e4)
     print("pump current %.2f uA (UP %.2f, DN %.2f), filter resistor %.3g V^2/Hz (4kTR %.3g)"
           % (icp * 1e6, abs(currents[0]) * 1e6, abs(currents[1]) * 1e6, resistor_psd,
@@ -811,6 +787,8 @@ def run():
           "noiseless transient" % ESTIMATE)
     print("supply_tie_pp_ps closes the model loop around the ring ripple gain and the divider and detector "
           "delay modulation, each from a transistor run with 10 mV pk-pk at 20 MHz on the rail")
+    print("the reference clock is taken as noiseless; its own phase noise reaches the output multiplied "
+          "by reference_gain_db, N times the closed-loop response at 10 kHz")
     print("jitter_rms_ps = %.4f" % (jitter * 1e12))
     print("supply_tie_pp_ps = %.4f" % (tie * 1e12))
     print("ring_jitter_ps = %.4f" % (shares["ring"] * 1e12))

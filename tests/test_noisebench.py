@@ -183,19 +183,6 @@ def test_filter_table_picks_the_worst_corner_in_both_orders():
         noisebench.filter_table([CASES / "filters_none.csv"])
 
 
-def test_pole_pair_fit():
-    f = np.logspace(6, 9.5, 40)
-    wn, zeta = 2 * np.pi * 350e6, 0.6
-    s = 2j * np.pi * f
-    response = 0.98 * wn ** 2 / (s ** 2 + 2 * zeta * wn * s + wn ** 2)
-    gain, fitted_wn, fitted_zeta = noisebench.fit_pole_pair(f, response)
-    assert gain == pytest.approx(0.98, rel=1e-4)
-    assert fitted_wn == pytest.approx(wn, rel=1e-4)
-    assert fitted_zeta == pytest.approx(zeta, rel=1e-4)
-    with pytest.raises(MeasurementError):
-        noisebench.fit_pole_pair(f, 1 + s / (2 * np.pi * 50e6))
-
-
 def test_flicker_corner_of_a_known_spectrum():
     f = np.logspace(3, 9, 601)
     white = 1e-2 / f ** 2
