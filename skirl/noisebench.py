@@ -126,41 +126,44 @@ def cycle_numbers(edges, start, period):
     return np.arange(edges.size) + np.floor((edges[0] - start) / period + 0.5)
 
 
-def kick_steps(edge_sets, kicks, period, settle):
+def kick_steps(edge_sets, reference_sets, kicks, period, settle):
     """Time shift of the edges that each kick leaves behind.
 
-    Every edge set (one node, one direction) is fitted as its own offset plus
-    a common period and a slow curvature, with a step at every kick.  Edges
-    within settle periods after a kick are left out while the amplitude
-    recovers.
+    Each edge is compared with the same edge of a run without kicks, so the
+    start-up settling and any drift of VCTRL drop out.  The differences are
+    fitted as a step at every kick; edges within settle periods after a kick
+    are left out while the amplitude recovers.
     """
     kicks = np.asarray(kicks, dtype=float)
-    rows, times = [], []
-    start = min(np.min(e) for e in edge_sets if len(e))
-    for index, edges in enumerate(edge_sets):
+    if len(edge_sets) != len(reference_sets) or not edge_sets:
+        raise MeasurementError("kicked and reference runs have different edge sets")
+    rows, shifts = [], []
+    for edges, reference in zip(edge_sets, reference_sets):
         edges = np.asarray(edges, dtype=float)
-        for cycle, t in zip(cycle_numbers(edges, start, period), edges):
+        reference = np.asarray(reference, dtype=float)
+        if edges.size != reference.size or edges.size == 0:
+            raise MeasurementError("kicked and reference runs have %d and %d edges in a set"
+                                   % (edges.size, reference.size))
+        difference = edges - reference
+        if np.any(np.abs(difference) > period / 4):
+            raise MeasurementError("a kicked edge is more than a quarter period from its reference")
+        for t, shift in zip(edges, difference):
             since = t - kicks
             if np.any((since > 0) & (since < settle * period)):
                 continue
-            row = np.zeros(len(edge_sets) + 2 + kicks.size)
-            row[index] = 1.0
-            row[len(edge_sets)] = cycle
-            row[len(edge_sets) + 1] = cycle ** 2
-            row[len(edge_sets) + 2:] = since > 0
-            rows.append(row)
-            times.append(t)
+            rows.append(np.concatenate(([1.0], since > 0)))
+            shifts.append(shift)
     rows = np.array(rows)
     if rows.shape[0] < rows.shape[1] + 8:
         raise MeasurementError("%d edges are too few for %d kicks" % (rows.shape[0], kicks.size))
-    after = rows[:, len(edge_sets) + 2:]
+    after = rows[:, 1:]
     if np.any(after.sum(axis=0) == 0) or np.any(after.sum(axis=0) == after.shape[0]):
         raise MeasurementError("a kick has no measured edge before or after it")
-    solution, *_ = np.linalg.lstsq(rows, np.array(times), rcond=None)
-    return solution[len(edge_sets) + 2:]
+    solution, *_ = np.linalg.lstsq(rows, np.array(shifts), rcond=None)
+    return solution[1:]
 
 
-def impulse_sensitivity(rising, edge_sets, kicks, charge, period, settle=KICK_SETTLE):
+def impulse_sensitivity(rising, edge_sets, reference_sets, kicks, charge, period, settle=KICK_SETTLE):
     """Kick phase (cycles after a rising edge of the kicked node) and sensitivity (rad/C).
 
     A phase advance is positive, so a kick that moves later edges earlier has
@@ -169,7 +172,7 @@ def impulse_sensitivity(rising, edge_sets, kicks, charge, period, settle=KICK_SE
     if not charge:
         raise MeasurementError("kick charge must not be zero")
     rising = np.sort(np.asarray(rising, dtype=float))
-    shifts = kick_steps(edge_sets, kicks, period, settle)
+    shifts = kick_steps(edge_sets, reference_sets, kicks, period, settle)
     before = np.searchsorted(rising, kicks) - 1
     if np.any(before < 0):
         raise MeasurementError("a kick comes before the first rising edge")
@@ -389,31 +392,36 @@ class NoiseCorner(Corner):
         return times, "\n".join(sources)
 
     def isf(self, band, vctrl, vreg):
+        """Kick run and a run without kicks from the same start."""
         period = 1.0 / self.target
         times, kicks = self.kicks(period)
         stop = times[-1] + 4 * period
+        reference = self.ring_transient("still", band, vctrl, vreg, stop, ISF_STEPS)
         table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks)
-        t = table["time"]
-        level = float(np.mean(table["v(vreg)"][t > 0.5e-9])) / 2
-        rising = [waveform.crossings(t, table["v(n%d)" % k], level, "rise") for k in range(PHASES)]
-        falling = [waveform.crossings(t, table["v(n%d)" % k], level, "fall") for k in range(PHASES)]
-        sets = [e[e > KICK_FIT_START] for e in rising + falling]
-        lead = rising[0][(rising[0] > KICK_FIT_START) & (rising[0] < times[0])]
+        level = float(np.mean(reference["v(vreg)"][reference["time"] > KICK_FIT_START])) / 2
+        runs = []
+        for run in (table, reference):
+            t = run["time"]
+            rising = [waveform.crossings(t, run["v(n%d)" % k], level, "rise") for k in range(PHASES)]
+            falling = [waveform.crossings(t, run["v(n%d)" % k], level, "fall") for k in range(PHASES)]
+            runs.append((rising, [e[e > KICK_FIT_START] for e in rising + falling]))
+        (rising, sets), (still_rising, still_sets) = runs
+        lead = still_rising[0][(still_rising[0] > KICK_FIT_START) & (still_rising[0] < times[0])]
         if lead.size < 3:
             raise MeasurementError("too few ring cycles before the first kick")
         measured = float(np.mean(np.diff(lead)))
-        phase, sensitivity = impulse_sensitivity(rising[0], sets, times, KICK_CHARGE, measured)
-        swing = float(np.ptp(table["v(n0)"][t > KICK_FIT_START]))
-        return dict(table=table, period=measured, phase=phase[0::2], isf=sensitivity[0::2],
-                    supply=(phase[1::2], sensitivity[1::2]), rising=rising, level=level, lead=lead,
+        phase, sensitivity = impulse_sensitivity(rising[0], sets, still_sets, times, KICK_CHARGE, measured)
+        swing = float(np.ptp(reference["v(n0)"][reference["time"] > KICK_FIT_START]))
+        return dict(table=reference, period=measured, phase=phase[0::2], isf=sensitivity[0::2],
+                    supply=(phase[1::2], sensitivity[1::2]), rising=still_rising, level=level, lead=lead,
                     swing=swing)
 
     def frozen_points(self, isf):
         """Ring states at BIAS_POINTS times a quarter stage apart, and each node's phase there.
 
         Each bias point is frozen by holding all eight ring nodes at their
-        voltages from the kick run at that time, before the first kick, and
-        letting every other node find its operating point.
+        voltages from the run without kicks at that time, and letting every
+        other node find its operating point.
         """
         table, period = isf["table"], isf["period"]
         t = table["time"]

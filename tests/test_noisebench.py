@@ -52,8 +52,11 @@ def test_isf_of_a_sine_oscillator():
     print("kicking an ideal sine ring at 24 phases")
     kicks = 1.5e-9 + np.arange(24) * (2 + 1 / 24) * PERIOD
     charge = 0.05e-15
-    rising, falling = sine_ring_edges(kicks, charge, kicks[-1] + 5 * PERIOD, lambda theta: -np.sin(theta))
-    phase, sensitivity = noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, charge, PERIOD)
+    stop = kicks[-1] + 5 * PERIOD
+    rising, falling = sine_ring_edges(kicks, charge, stop, lambda theta: -np.sin(theta))
+    still_rising, still_falling = sine_ring_edges(kicks, 0.0, stop, lambda theta: -np.sin(theta))
+    phase, sensitivity = noisebench.impulse_sensitivity(rising[0], rising + falling,
+                                                        still_rising + still_falling, kicks, charge, PERIOD)
     # from the rising crossing of node 0 (theta = -pi/2) the ISF is cos(2 pi x)
     expected = np.cos(2 * np.pi * phase) / QMAX
     assert np.max(np.abs(sensitivity - expected)) < 0.02 / QMAX
@@ -61,13 +64,34 @@ def test_isf_of_a_sine_oscillator():
     assert sensitivity[np.argmin(np.abs(phase - 0.5))] < -0.9 / QMAX
 
 
+def test_isf_ignores_a_drift_common_to_both_runs():
+    kicks = 1.5e-9 + np.arange(24) * (2 + 1 / 24) * PERIOD
+    stop = kicks[-1] + 5 * PERIOD
+    rising, falling = sine_ring_edges(kicks, 0.05e-15, stop, lambda theta: 0.5 - np.sin(theta))
+    still_rising, still_falling = sine_ring_edges(kicks, 0.0, stop, lambda theta: 0.0)
+
+    def drift(sets):
+        return [e + 1e-5 * (e - 1e-9) ** 2 / 1e-9 for e in sets]
+
+    phase, sensitivity = noisebench.impulse_sensitivity(
+        rising[0], drift(rising + falling), drift(still_rising + still_falling), kicks, 0.05e-15, PERIOD)
+    assert np.max(np.abs(sensitivity - (0.5 + np.cos(2 * np.pi * phase)) / QMAX)) < 0.02 / QMAX
+
+
 def test_isf_needs_edges_around_every_kick():
     kicks = 1.5e-9 + np.arange(24) * (2 + 1 / 24) * PERIOD
-    rising, falling = sine_ring_edges(kicks, 0.05e-15, kicks[-1] - 3 * PERIOD, lambda theta: -np.sin(theta))
+    stop = kicks[-1] - 3 * PERIOD
+    rising, falling = sine_ring_edges(kicks, 0.05e-15, stop, lambda theta: -np.sin(theta))
+    still_rising, still_falling = sine_ring_edges(kicks, 0.0, stop, lambda theta: 0.0)
     with pytest.raises(MeasurementError):
-        noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, 0.05e-15, PERIOD)
+        noisebench.impulse_sensitivity(still_rising[0], rising + falling, still_rising + still_falling,
+                                       kicks, 0.05e-15, PERIOD)
     with pytest.raises(MeasurementError):
-        noisebench.impulse_sensitivity(rising[0], rising + falling, kicks, 0.0, PERIOD)
+        noisebench.impulse_sensitivity(still_rising[0], rising + falling, still_rising + still_falling,
+                                       kicks, 0.0, PERIOD)
+    with pytest.raises(MeasurementError):
+        noisebench.impulse_sensitivity(still_rising[0], rising + falling, still_rising[:-1] + still_falling,
+                                       kicks, 0.05e-15, PERIOD)
 
 
 def test_white_ring_noise_integrates_to_the_known_jitter():
