@@ -66,15 +66,48 @@ def lock(source, target):
     print("wrote %s" % target)
 
 
+def phase_noise(source, target):
+    """Output phase noise by source from the noise bench's spectra file."""
+    lines = source.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    folder = next((line.split(" in ", 1)[1].split(". ")[0] for line in comments if " in " in line), None)
+    if folder is None:
+        raise SystemExit("%s does not name the run that wrote it" % source)
+    header = lines[len(comments)].split()
+    table = np.loadtxt(lines[len(comments) + 1:], ndmin=2)
+    if table.shape[1] != len(header) or table.shape[0] < 2:
+        raise SystemExit("%s is garbled" % source)
+    columns = dict(zip(header, table.T))
+    f = columns["frequency"]
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
+    for name in ("ring", "regulator", "resistor", "pump", "bias", "delay", "total"):
+        style = dict(color="k", linewidth=1.6) if name == "total" else dict(linewidth=1.0)
+        axes.semilogx(f, 10 * np.log10(columns[name] / 2), label=name, **style)
+    axes.axvspan(1e4, 1e8, color="0.95", zorder=0)
+    axes.set_ylim(-170, -80)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Output phase noise by source, model estimate from\nsimulated sensitivities and device noise (%s)"
+                   % folder, fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(target)
+    print("wrote %s" % target)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tuning", type=pathlib.Path,
                         default=BUILD / "skirl.sim.vco" / "spec" / "vco" / "tt" / "tuning.csv")
     parser.add_argument("--settle", type=pathlib.Path,
                         default=BUILD / "skirl.sim.loop" / "spec" / "loop" / "tt" / "settle.dat")
+    parser.add_argument("--noise", type=pathlib.Path,
+                        default=BUILD / "skirl.sim.noise" / "spec" / "noise" / "tt" / "spectra.txt")
     arguments = parser.parse_args()
     tuning(arguments.tuning, DOC / "tuning_tt.png")
     lock(arguments.settle, DOC / "lock_tt.png")
+    phase_noise(arguments.noise, DOC / "phase_noise_tt.png")
 
 
 if __name__ == "__main__":
