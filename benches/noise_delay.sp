@@ -15,7 +15,7 @@ Vph4 ph4 0 @vreg_half@
 Xshift ph0 ph4 clk vdd 0 level_shifter
 Cclk clk 0 8f
 
-* detector inputs held where its input inverters switch
+* detector inputs held at mid-rail, where its input inverters switch
 Vref refs 0 @ref_level@
 Rref refs ref 500
 Vfdiv fdivs 0 @fdiv_level@

@@ -285,3 +285,107 @@ whose operating point fails is repeated with VREG seeded at the lock point
 and then with the default solver. The loop bench's own regulator sweep
 (``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
 in the same way at a band and lock point that the loop bench has not met yet.
+
+Noise bench edge fits
+---------------------
+
+The first fits of the kick and ripple runs took each edge's cycle number
+from its own time, so the period term followed the edges and absorbed the
+shifts that were being measured (the unit test with a known 1.5 ps
+modulation read 1e-21 s). Every edge now counts exactly one cycle from the
+edge before it in its set.
+
+The first kick runs fitted the kicked edges alone, with an offset, a period
+and a curvature, and started kicking at 1.5 ns and then 3 ns. VREG settles
+from its operating point for about 2.5 ns at tt and 4 ns at ss, and VCTRL
+drifts on C1 at 125 C, and a step of one sign every two cycles cannot be
+told from a change of period. The ISF then had a mean of 0.055 to
+0.068 rad/fC at tt and 0.18 rad/fC at ss, against -0.003 rad/fC in a
+diagnostic deck with VREG from a fixed source, and the ring's share read
+4.4 ps at tt and 6.5 ps at ss. The bench now makes a second run without kicks
+from the same start and compares every kicked edge with its twin. The mean
+is then -0.004 to -0.010 rad/fC at tt and -0.001 to -0.007 rad/fC at ss,
+and the ring's share is 2.6 ps at tt and 4.1 ps at ss.
+
+A kick from ground into n0 that landed on a fast edge once stopped a 1 ps
+run with a time step too small. The kicks are now 6 ps wide, and a stalled
+run is repeated at a 0.7 ps maximum step.
+
+Noise bench operating points
+----------------------------
+
+With trim 5 at tt, the pump deck found no operating point with one pump
+source steered to VCTRL. The pump current now comes from the model bench's
+own DC run, and every noise deck repeats a failed operating point with node
+seeds and then with ``rshunt``, because KLU breaks ``.noise``.
+
+Integrated jitter
+-----------------
+
+The specification allows 5 ps rms from 10 kHz to 100 MHz at the worst
+corner, and 3.5 ps at typical as a stretch row. The noise bench estimates it
+from simulated sensitivities and device noise through the model. The run of
+each corner (``signoff sim signoff/skirl.toml noise --corner C --out
+build/sim-noise-noise-C``) gives these shares (ps rms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Ring
+     - 2.60
+     - 4.08
+     - @ff_ring@
+   * - Regulator and error amplifier
+     - 2.69
+     - 4.07
+     - @ff_regulator@
+   * - Filter resistor
+     - 2.38
+     - 3.04
+     - @ff_resistor@
+   * - Pump
+     - 0.40
+     - 0.64
+     - @ff_pump@
+   * - Bias and reference current
+     - 0.27
+     - 0.61
+     - @ff_bias@
+   * - Divider and detector delay
+     - 0.02
+     - 0.04
+     - @ff_delay@
+   * - Total
+     - 4.46
+     - 6.58
+     - @ff_total@
+
+The row is missed at ss, and the stretch row is missed at tt. The plan
+budgets 1.5 ps for the ring, 0.8 ps for the regulator and 2.0 ps for the
+resistor. The ring and its buffers draw about 0.4 mW against 3.5 mW
+budgeted, and the ring's share is 1.7 times its budget at tt and 2.7 times
+at ss. The regulator's share comes from its error amplifier, whose input
+pairs and PMOS mirror, in about equal parts, give 7.6 nV/rtHz at 1 MHz at
+VREG at tt (11 nV/rtHz at ss) with VCTRL held, and that reaches the ring
+through Kvco. No circuit was changed for this row,
+so no attempt is recorded; it stays pending until the ring is widened and
+the regulator is redesigned at the final ring load.
+
+The model was also run with filters scaled for the same bandwidth and
+damping (R divided by a, C1, C2 and Icp multiplied by a, pump noise scaled
+with its current). Even a = 4 (0.7 kOhm, 280 pF at tt) leaves the worst
+corner at @worst_a4@ ps, because the ring and the regulator stay.
+
+Supply-induced jitter
+---------------------
+
+The specification allows 8 ps pk-pk of TIE in closed loop for 10 mV pk-pk
+at 20 MHz on the rail. The noise bench reads 27.7 ps at tt, 60.1 ps at ss
+and @ff_tie@ ps at ff. Nearly all of it comes through the regulator into the
+ring (27.3 ps at tt, 59.5 ps at ss), where the PSR at the lock point is
+-23.7 dB at tt and -17.5 dB at ss; the divider and detector delay adds 0.7
+and 1.0 ps. The row waits for the regulator that reaches -41 dB.

@@ -323,7 +323,6 @@ class NoiseCorner(Corner):
 
     def __init__(self):
         super().__init__(RATIO)
-        self.vdd_phasor = None
 
     def ring_codes(self, band):
         codes = dict(enable=1, cal=0, precharge=0)
@@ -704,11 +703,7 @@ def run():
           % (delay * 1e12, duty / FREF * 1e12, duty, abs(delay_gain) * 1e12), flush=True)
 
     # divider and detector delay noise at their switching points
-    uclkb = waveform.crossings(t, table["v(xpfd.uclkb)"], half, "fall")
-    dclkb = waveform.crossings(t, table["v(xpfd.dclkb)"], half, "fall")
-    ref_level = float(np.mean(np.interp(uclkb[uclkb > 1e-9], t, table["v(ref)"])))
-    fdiv_level = float(np.mean(np.interp(dclkb[dclkb > 1e-9], t, table["v(fdiv)"])))
-    delays = corner.delay_noise(vreg, ref_level, fdiv_level)
+    delays = corner.delay_noise(vreg, half, half)
     slopes = {}
     for label, node in (("shifter", "v(xdivider.xshift.xa)"), ("reference", "v(xpfd.uclkb)"),
                         ("feedback", "v(xpfd.dclkb)")):
