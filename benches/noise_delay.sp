@@ -3,9 +3,10 @@
 .options method=trap
 @solver@
 
-* rail and reset
+* rail, and the detector held in reset, so that its latches have one state
+* while its input inverters sit at their switching point
 Vdd vdd 0 {vdd}
-Vrst rst_drive 0 {vdd}
+Vrst rst_drive 0 0
 Rrst rst_drive rst_n 1k
 
 * The shifter inputs are AC coupled, so at DC its inverters sit at their own
