@@ -338,31 +338,31 @@ build/sim-noise-noise-C``) gives these shares (ps rms).
    * - Ring
      - 2.60
      - 4.08
-     - @ff_ring@
+     - 1.87
    * - Regulator and error amplifier
      - 2.69
      - 4.07
-     - @ff_regulator@
+     - 2.06
    * - Filter resistor
      - 2.38
      - 3.04
-     - @ff_resistor@
+     - 2.08
    * - Pump
      - 0.40
      - 0.64
-     - @ff_pump@
+     - 0.24
    * - Bias and reference current
      - 0.27
      - 0.61
-     - @ff_bias@
+     - 0.06
    * - Divider and detector delay
-     - 0.02
      - 0.04
-     - @ff_delay@
+     - 0.12
+     - 0.02
    * - Total
      - 4.46
      - 6.58
-     - @ff_total@
+     - 3.48
 
 The row is missed at ss, and the stretch row is missed at tt. The plan
 budgets 1.5 ps for the ring, 0.8 ps for the regulator and 2.0 ps for the
@@ -378,14 +378,14 @@ the regulator is redesigned at the final ring load.
 The model was also run with filters scaled for the same bandwidth and
 damping (R divided by a, C1, C2 and Icp multiplied by a, pump noise scaled
 with its current). Even a = 4 (0.7 kOhm, 280 pF at tt) leaves the worst
-corner at @worst_a4@ ps, because the ring and the regulator stay.
+corner at 6.00 ps, because the ring and the regulator stay.
 
 Supply-induced jitter
 ---------------------
 
 The specification allows 8 ps pk-pk of TIE in closed loop for 10 mV pk-pk
 at 20 MHz on the rail. The noise bench reads 27.7 ps at tt, 60.1 ps at ss
-and @ff_tie@ ps at ff. Nearly all of it comes through the regulator into the
+and 14.7 ps at ff. Nearly all of it comes through the regulator into the
 ring (27.3 ps at tt, 59.5 ps at ss), where the PSR at the lock point is
 -23.7 dB at tt and -17.5 dB at ss; the divider and detector delay adds 0.7
 and 1.0 ps. The row waits for the regulator that reaches -41 dB.
