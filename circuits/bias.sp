@@ -56,11 +56,16 @@ Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e
 Rbias btop nbias {200k*rspread}
 Nbdio nbias nbias vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 1.8 uA at tt, mirrored into the amplifier tails
 
-* pump reference, VDD - tap 7 across Rb
+* pump reference, 0.208 VDD across Rb
+* The reference has a divider of its own at the ratio of tap 7, because the
+* input pair's gates would slow the ladder that the regulator clamp follows.
+Nrsw rtop enb vdd vdd pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ about 50 Ohm, 0.2 % of the Rb voltage
+Rr1 rtop rref {20.8k*rspread}
+Rr2 rref vss {79.2k*rspread}
 * The pass device carries the current of Rb into the pump, so no mirror stands
 * between the resistor and the pump. Only the amplifier offset reaches IREF.
 Nra rgd vrb rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, 1024 fingers for 0.7 mV of offset on 0.146 V
-Nrb rgo vtap7 rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
+Nrb rgo rref rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
 Nrc rgd rgd vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode, as many fingers as the pair, since the input common mode leaves it little gate drive
 Nrd rgo rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode
 Nre rgate rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output source, a copy of its load
@@ -144,6 +149,8 @@ Cw27 rgt vss {cwire}
 Cw28 vrb vss {cwire}
 Cw40 rgo vss {cwire}
 Cw41 rgm vss {cwire}
+Cw42 rtop vss {cwire}
+Cw43 rref vss {cwire}
 Cw29 iref vss {cwire}
 Cw30 pd1 vss {cwire}
 Cw31 pg vss {cwire}
