@@ -266,3 +266,130 @@ Run end check
 A divider run at ss was reported short of its stop time because the deck
 printed the stop time to six digits and the check allowed one part in a
 million. The check now allows one part in 100000.
+
+Pump current spread under mismatch
+----------------------------------
+
+The plan holds every seed's UP and DN current within 5 % of its mean over
+seeds 1 to 16. The first pump spread from 8 to 35 uA. Its spread was budgeted
+by giving one device group its seed's threshold draws at a time, with every
+other device left without mismatch, in DC runs of the bias generator and the
+pump (``benches/pump_currents.sp``, schematic, at trim 8 and mid-window, tt
+at 25 C, run outside signoff on the pump bench's netlist). The sigma over the
+16 seeds was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - UP sigma
+     - DN sigma
+   * - All
+     - 32 %
+     - 29 %
+   * - Bias mirror from the reference source to the pump (4 fingers each)
+     - 23.6 %
+     - 23.7 %
+   * - Pump reference diode (one instance)
+     - 13.0 %
+     - 13.1 %
+   * - UP replica pair
+     - 5.9 %
+     - 0
+   * - UP sources
+     - 4.8 %
+     - 0
+   * - Bias reference amplifier
+     - 3.5 %
+     - 3.5 %
+   * - DN sinks
+     - 0
+     - 3.0 %
+   * - Gate-line amplifier
+     - 0.5 %
+     - 0
+
+Every other group moved the currents by less than 0.1 %. The two largest
+terms are mirrors in moderate to weak inversion with one to four instances.
+
+The bias now drives the voltage between VDD and tap 7 (0.208 VDD) across Rb
+and passes the current of Rb into the pump through a PMOS inside the
+amplifier's loop, so the bias mirror is gone and only the amplifier offset
+reaches IREF. IREF is 17.6 uA at tt, into a pump diode of 16 units. The
+amplifier is a symmetrical OTA with 1024-finger devices, its dominant pole on
+the pass gate. Every NMOS copy in the pump is made of units of 16 fingers at
+l = 12u, every PMOS copy of units of 32 fingers at l = 5u, and the replica
+pair has 32 units. The same DC runs of the final design at ff and -40 C, the
+worst temperature, give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - UP sigma
+     - DN sigma
+   * - All
+     - 2.0 %
+     - 1.3 %
+   * - Pump reference diode
+     - 1.0 %
+     - 1.0 %
+   * - UP sources
+     - 1.1 %
+     - 0
+   * - UP replica pair
+     - 1.0 %
+     - 0
+   * - DN sinks
+     - 0
+     - 0.9 %
+   * - Bias amplifier input pair and loads
+     - 0.4 %
+     - 0.4 %
+   * - Bias amplifier output mirrors and tail
+     - 0.4 %
+     - 0.4 %
+   * - Rest of the bias, including the bias diode
+     - 0.5 %
+     - 0.5 %
+   * - Gate-line amplifier
+     - 0.3 %
+     - 0
+
+The worst seed in those runs lies 2.5 to 3.8 % from the mean at trim 8 over
+tt, ss and ff at -40 and 125 C. The pump bench prints the same figure as
+``current_spread_pct``, with every seed's currents.
+
+The static phase error did not follow the currents down. In the pump bench
+(schematic) its worst seed went from 24.6 to 30.5 ps at tt (-40 C, before the
+reference divider was added), from 29.4 to 37.9 ps at ss and from 31.6 to
+24.3 ps at ff, while the UP to DN ratio now spreads by 1.6 % sigma against
+7 % before, which is worth well under a picosecond. The likely cause, not yet
+checked by a run, is the larger capacitance of the source and sink drains,
+which shares charge with the replica node at each switching through the
+replica buffer's offset.
+
+Three failures were met on the way. A two-stage Miller amplifier for the new
+reference oscillated at ff and -40 C, its reference node swinging from 0.49 to 0.67 V
+near 1.7 MHz, so it was replaced by the symmetrical OTA. At 125 C the
+amplifier's fingers ran at about 2 nA, close to their own leakage, and the
+reference sat 5.5 mV off at ss, so the tail went from two to sixteen bias
+units. At the top of the window at ff and 125 C the gate-line amplifier's
+input pair left saturation and held the replica node 49 mV above VCTRL,
+which put the UP current 32 % high; the input pair is now l = 3u, so that its
+tail sits lower, and the source diode transconductor is six fingers at
+l = 500n. The 1024-finger input pair first sat on tap 7 of the ladder, which
+then settled so slowly after a start without an operating point that the
+regulator clamp held VREG low in the pump bench's ring run at ss and -40 C,
+and the ring did not start. The reference now has a divider of its own at
+the same ratio.
+
+The UP gate line does not settle in a transient where VCTRL is held and the
+UP current is steered into it from the enable edge. It swings by about 25 %
+either way with a period of 0.5 to 1 us, with the earlier pump as with this one
+(transient runs of the same deck outside signoff, schematic, tt at 25 C and
+ff at -40 C). The DC figures come from the operating point and are not
+affected, and the lock runs of the pump bench start from the operating
+point and last 17 ns. The cause is not found yet. The replica node, held
+between two high-impedance sources, integrates the UP and DN difference, so
+the gate-line loop holds two slow poles.
