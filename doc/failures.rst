@@ -276,35 +276,6 @@ the ring stood in for by 330 Ohm to a source that sets 0.5 mA), moving one
 suspect at a time. These decks were run by hand outside signoff and are not
 kept.
 
-Transistor run start at ff
---------------------------
-
-The ff transistor run lost about 6 fC from the filter in every cycle because
-the bias and the pump had not come up when the divider was released. The
-start without an operating point (``uic``) set only VCTRL, C1, VREG and two
-ring nodes. ngspice then starts every other node at 0 V, the rail ``vdd``
-included, although its source holds VDD from the first time point. Every
-capacitance to the rail therefore started uncharged and kicked its far node
-by VDD on the first step, and 10 ns was not enough for the bias and the pump
-to recover. To find the block, the transistor run reads every node of the
-detector, pump, filter, bias and regulator 20 ps before the release and
-compares it with the end of the settling run. The detector's own flip-flops
-are held in reset until the release, so only its outputs are compared. Each
-row below is one ff run of the loop bench with the same band (7), trim (3)
-and settling run, which gives ``lock_phase_error_ps`` = 2.562 in every run
-(schematic).
-
-Pump current spread under mismatch
-----------------------------------
-
-The plan holds every seed's UP and DN current within 5 % of its mean over
-seeds 1 to 16. The first pump spread from 8 to 35 uA. Its spread was budgeted
-by giving one device group its seed's threshold draws at a time, with every
-other device left without mismatch, in DC runs of the bias generator and the
-pump (``benches/pump_currents.sp``, schematic, at trim 8 and mid-window, tt
-at 25 C, run outside signoff on the pump bench's netlist). The sigma over the
-16 seeds was:
-
 .. list-table::
    :header-rows: 1
 
@@ -583,6 +554,27 @@ matched 1.1 uA units, the currents stay within 4 % of nominal over the seeds,
 and the model bench gives 9.5 to 10.3 MHz at tt, 10.0 to 11.2 MHz at ss and
 9.2 to 10.9 MHz at ff, with at most 1.02 dB of peaking.
 
+Transistor run start at ff
+--------------------------
+
+The ff transistor run lost about 6 fC from the filter in every cycle because
+the bias and the pump had not come up when the divider was released. The
+start without an operating point (``uic``) set only VCTRL, C1, VREG and two
+ring nodes. ngspice then starts every other node at 0 V, the rail ``vdd``
+included, although its source holds VDD from the first time point. Every
+capacitance to the rail therefore started uncharged and kicked its far node
+by VDD on the first step, and 10 ns was not enough for the bias and the pump
+to recover. To find the block, the transistor run reads every node of the
+detector, pump, filter, bias and regulator 20 ps before the release and
+compares it with the end of the settling run. The detector's own flip-flops
+are held in reset until the release, so only its outputs are compared. Each
+row below is one ff run of the loop bench with the same band (7), trim (3)
+and settling run, which gives ``lock_phase_error_ps`` = 2.562 in every run
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
    * - Start of the transistor run
      - Worst departure at release
      - Filter charge a cycle
@@ -696,47 +688,6 @@ from simulated sensitivities and device noise through the model. The run of
 each corner (``signoff sim signoff/skirl.toml noise --corner C --out
 build/sim-noise-noise-C``) gives these shares (ps rms).
 
-   * - Devices given mismatch
-     - UP sigma
-     - DN sigma
-   * - All
-     - 32 %
-     - 29 %
-   * - Bias mirror from the reference source to the pump (4 fingers each)
-     - 23.6 %
-     - 23.7 %
-   * - Pump reference diode (one instance)
-     - 13.0 %
-     - 13.1 %
-   * - UP replica pair
-     - 5.9 %
-     - 0
-   * - UP sources
-     - 4.8 %
-     - 0
-   * - Bias reference amplifier
-     - 3.5 %
-     - 3.5 %
-   * - DN sinks
-     - 0
-     - 3.0 %
-   * - Gate-line amplifier
-     - 0.5 %
-     - 0
-
-Every other group moved the currents by less than 0.1 %. The two largest
-terms are mirrors in moderate to weak inversion with one to four instances.
-
-The bias now drives the voltage between VDD and tap 7 (0.208 VDD) across Rb
-and passes the current of Rb into the pump through a PMOS inside the
-amplifier's loop, so the bias mirror is gone and only the amplifier offset
-reaches IREF. IREF is 17.6 uA at tt, into a pump diode of 16 units. The
-amplifier is a symmetrical OTA with 1024-finger devices, its dominant pole on
-the pass gate. Every NMOS copy in the pump is made of units of 16 fingers at
-l = 12u, every PMOS copy of units of 32 fingers at l = 5u, and the replica
-pair has 32 units. The same DC runs of the final design at ff and -40 C, the
-worst temperature, give:
-
 .. list-table::
    :header-rows: 1
 
@@ -798,6 +749,64 @@ and 14.7 ps at ff. Nearly all of it comes through the regulator into the
 ring (27.3 ps at tt, 59.5 ps at ss), where the PSR at the lock point is
 -23.7 dB at tt and -17.5 dB at ss; the divider and detector delay adds 0.7
 and 1.0 ps. The row waits for the regulator that reaches -41 dB.
+
+Pump current spread under mismatch
+----------------------------------
+
+The plan holds every seed's UP and DN current within 5 % of its mean over
+seeds 1 to 16. The first pump spread from 8 to 35 uA. Its spread was budgeted
+by giving one device group its seed's threshold draws at a time, with every
+other device left without mismatch, in DC runs of the bias generator and the
+pump (``benches/pump_currents.sp``, schematic, at trim 8 and mid-window, tt
+at 25 C, run outside signoff on the pump bench's netlist). The sigma over the
+16 seeds was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - UP sigma
+     - DN sigma
+   * - All
+     - 32 %
+     - 29 %
+   * - Bias mirror from the reference source to the pump (4 fingers each)
+     - 23.6 %
+     - 23.7 %
+   * - Pump reference diode (one instance)
+     - 13.0 %
+     - 13.1 %
+   * - UP replica pair
+     - 5.9 %
+     - 0
+   * - UP sources
+     - 4.8 %
+     - 0
+   * - Bias reference amplifier
+     - 3.5 %
+     - 3.5 %
+   * - DN sinks
+     - 0
+     - 3.0 %
+   * - Gate-line amplifier
+     - 0.5 %
+     - 0
+
+Every other group moved the currents by less than 0.1 %. The two largest
+terms are mirrors in moderate to weak inversion with one to four instances.
+
+The bias now drives the voltage between VDD and tap 7 (0.208 VDD) across Rb
+and passes the current of Rb into the pump through a PMOS inside the
+amplifier's loop, so the bias mirror is gone and only the amplifier offset
+reaches IREF. IREF is 17.6 uA at tt, into a pump diode of 16 units. The
+amplifier is a symmetrical OTA with 1024-finger devices, its dominant pole on
+the pass gate. Every NMOS copy in the pump is made of units of 16 fingers at
+l = 12u, every PMOS copy of units of 32 fingers at l = 5u, and the replica
+pair has 32 units. The same DC runs of the final design at ff and -40 C, the
+worst temperature, give:
+
+.. list-table::
+   :header-rows: 1
 
    * - Devices given mismatch
      - UP sigma
