@@ -876,3 +876,14 @@ affected, and the lock runs of the pump bench start from the operating
 point and last 17 ns. The cause is not found yet. The replica node, held
 between two high-impedance sources, integrates the UP and DN difference, so
 the gate-line loop holds two slow poles.
+
+Bias output load in the block benches
+-------------------------------------
+
+The block benches without a pump loaded the bias output ``iref`` with
+100 kOhm, which suited the first 1.1 uA reference. With the 17.6 uA
+reference that resistor asks for 1.76 V, so the bias output device went into
+triode (``iref`` at 0.68 V at ff) and the ring run of band 7 at tap 6 at ff
+found no operating point (loop and noise benches, schematic). The same deck
+converged with 20 kOhm in place of 100 kOhm, run by hand. Every such bench
+now loads ``iref`` with a copy of the pump's reference diode, its real load.
