@@ -877,13 +877,28 @@ point and last 17 ns. The cause is not found yet. The replica node, held
 between two high-impedance sources, integrates the UP and DN difference, so
 the gate-line loop holds two slow poles.
 
-Bias output load in the block benches
--------------------------------------
+Matched pump in the closed loop
+-------------------------------
 
-The block benches without a pump loaded the bias output ``iref`` with
-100 kOhm, which suited the first 1.1 uA reference. With the 17.6 uA
-reference that resistor asks for 1.76 V, so the bias output device went into
-triode (``iref`` at 0.68 V at ff) and the ring run of band 7 at tap 6 at ff
-found no operating point (loop and noise benches, schematic). The same deck
-converged with 20 kOhm in place of 100 kOhm, run by hand. Every such bench
-now loads ``iref`` with a copy of the pump's reference diode, its real load.
+The matched pump and bias (the pump of 1.1 uA units of long devices, fed by
+the 17.6 uA reference with its own divider) kept every seed's current within
+4.7 % of the mean in the pump bench, but in the loop bench's settling run the
+phase error did not settle. At tt it swung 18, -39, 60, -77 and 47 ps at 245,
+325, 405, 485 and 565 ns, and at ff -76, 66, -122, 65 and -191 ps, while ss
+settled to 1.6 ps (loop bench runs on the merged tree with the new
+regulator, schematic). The pump bench had already shown the cause: the UP
+gate-line loop does not settle in a transient, because the replica node sits
+between two high-impedance sources and integrates the UP and DN difference,
+and the loop's amplifier output and the large gate line of the long PMOS
+sources add two more slow poles. The lock rows were met with the first pump,
+so the first pump and bias are back in place, and the matched pump stays a
+recorded attempt at the current spread. The gate-line loop must be
+compensated before the matched pump can return.
+
+The same merged runs showed a second fault of the matched bias. The block
+benches without a pump loaded ``iref`` with 100 kOhm, which suits the first
+pump's reference, but with 17.6 uA that resistor asks for 1.76 V, so the bias
+output device went into triode (``iref`` at 0.68 V at ff) and the ring run of
+band 7 at tap 6 at ff found no operating point. The same deck converged with
+the pump's reference diode as the load, run by hand. With the matched bias
+those benches must load ``iref`` with that diode.
