@@ -530,9 +530,11 @@ filter fault) the ff sweep at N = 12 failed all three, although its fitted
 load differed from the clean run's in the fourth digit only. It converged
 with 1 GOhm from every node to ground (``rshunt``), which is now the last
 attempt. The shunts are not the first choice, because they move the nominal
-pump current by 1.1 % at tt. The loop bench's own regulator sweep
-(``loop_regulator.sp``) has the unfloored load and no repeat, so it can fail
-in the same way at a band and lock point that the loop bench has not met yet.
+pump current by 1.1 % at tt. The loop bench's own regulator sweep had the
+unfloored load and no repeat, and it failed in the same way at ff once the
+new regulator was in (loop and noise benches, schematic). The loop and noise
+benches now take their VCTRL preset from the model bench's sweep, with its
+floor and repeats.
 
 Bandwidth under pump mismatch
 -----------------------------

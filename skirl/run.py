@@ -197,21 +197,11 @@ class Corner:
 
         The regulator's VCTRL and tap inputs differ by a few millivolts of
         offset, worth a few percent of frequency, so the preset is taken from
-        a DC sweep of the regulator on the fitted ring load.
+        a DC sweep of the regulator on the fitted ring load, the same sweep
+        as the model bench's, with its repeats for a failed operating point.
         """
-        codes = dict(enable=1, cal=0, precharge=0)
-        codes.update(bits("regcode", 4, 3))
-        low, high = fit["vlock"] - 0.04, fit["vlock"] + 0.04
-        deck = fill("loop_regulator.sp", preamble=spice.preamble(self.settings),
-                    codes=code_sources(self.settings, codes), vctrl="%.6g" % fit["vlock"],
-                    g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
-                    v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        table = self.timed("regulator", deck, "regulator.dat", None)
-        vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
-        if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
-            raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"
-                                            % (fit["vreg_lock"] * 1e3))
-        preset = float(np.interp(fit["vreg_lock"], vreg, vctrl))
+        from skirl import modelbench
+        preset = modelbench.Blocks(self).lock_vctrl(fit, name="regulator")
         print("VCTRL preset %.1f mV puts VREG at %.1f mV" % (preset * 1e3, fit["vreg_lock"] * 1e3),
               flush=True)
         return preset
