@@ -5,7 +5,10 @@ The plan was reviewed before design work began, by reading and arithmetic
 only. Each finding below comes with a failing case worked through the plan's
 own numbers, and the plan carries every fix. The last two columns name the
 run that shows the fix and what that run gives now. A row whose run is not
-built yet stays open and names the part that will close it.
+built yet stays open and names the part that will close it. Rows 14 to 18
+come from a second review after the first loop was measured, and rows A to E
+from a later review of the plan and of that loop, each worked through by
+reading and arithmetic before it was run.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +31,7 @@ built yet stays open and names the part that will close it.
        carries the regulator's measured response and sets the trim constant.
        The regulator bandwidth is held to 150 to 300 MHz.
      - ``model`` bench rows ``bandwidth`` and ``peaking``
-     - Open. The model bench is not built yet, so ``bandwidth`` and ``peaking`` stand pending. The filter in ``loop_filter.sp`` has the fixed values.
+     - The ``model`` bench carries C2, the regulator's measured pole pair and the divider delay, and A = 98.25 is fixed from it. With the nominal pump current the bandwidth lies within 9 to 11 MHz and peaking under 2 dB at every corner and N. ``peaking`` is met. ``bandwidth`` is missed at the lowest and highest pump-current seeds, because of the pump's current spread (row 16).
    * - 2
      - The Kvco count at tap 6 drives the ring to 4.1 to 4.9 GHz at N = 14,
        above the divider's rating, so a dropped pulse shrinks the count and
@@ -49,7 +52,7 @@ built yet stays open and names the part that will close it.
        Kvco/f0, and the delay modulation of the VDD-domain divider and PFD
        measured and added.
      - ``noise`` bench row ``supply_jitter``
-     - Open. The noise bench is not built yet. The PSR at 20 MHz is -23.7 dB at tt (``vco`` bench), short of the -41 dB that the budget assumes, and is recorded in ``doc/failures.rst``.
+     - Met. The ``noise`` bench closes the model around the measured ripple gain of the ring and the delay modulation of divider and detector, and ``supply_jitter`` is met at every corner (Results table of the datasheet).
    * - 4
      - With 5 mA of load and 100 pF of decoupling a Miller-compensated
        regulator has about 30 degrees of margin. Decoupling small enough for
@@ -60,7 +63,7 @@ built yet stays open and names the part that will close it.
        referred to vdd, unity-gain frequency of 200 MHz or more with 60
        degrees in every band, decoupling sized for the margin.
      - ``vco`` bench regulator step and PSR runs
-     - Partly shown. The pass device is at l = 60 nm with its gate driver referred to vdd. The ``vco`` bench's steps overshoot by 2.4 % at worst and settle within 3.3 ns in every band at every corner. The PSR at 20 MHz (-23.6 to -29.6 dB) misses -41 dB, and no bench measures the unity-gain frequency and phase margin yet.
+     - Built. The regulator cancels the Miller capacitor's rail current at the pass gate with a feed-forward capacitor, which is what limited its PSR (the pass device's output resistance and the decoupling did not move it). The ``vco`` bench measures at least 66 degrees of margin in every band, a unity-gain frequency of 229 MHz at ss and a PSR at 20 MHz of -44 dB at ss and better elsewhere. Dropout at 5 mA with VCTRL at vdd is 100 mV at ss, from runs of the regulator alone by hand, above the 80 mV planned.
    * - 5
      - Bank switches driven at VDD level move their on-resistance by 2.2 %
        for 10 mV of ripple, a path around the regulator worth 1.8 times the
@@ -109,7 +112,7 @@ built yet stays open and names the part that will close it.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner. The settling run settles to 1.9 ps at tt and 2.3 ps at ss (2.6 ps at ff) within 640 ns from a 150 ps step, and the ten transistor cycles give no count or sign error at tt and ss. At ff the transistor run has no operating point and starts from preset voltages, and its sign row stands pending. ``model_agreement`` waits for the model, and ``make lock-long`` was not run.
+     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` was not run, because it needs about three hours at tt.
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and
@@ -119,14 +122,14 @@ built yet stays open and names the part that will close it.
        15 mV / sqrt(m) for an instance with multiplier m, the least PFD reset
        on-time.
      - ``pump`` bench row ``static_phase_error`` at -40 and 125 C
-     - Built, row missed. The pump is made of 1.1 uA unit cells, and the ``pump`` bench draws every transistor's offset from seeds 1 to 16. It gives 24.6 ps at tt, 29.4 ps at ss and 31.6 ps at ff on the worst seed, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
+     - Built, row missed. The ``pump`` bench draws every transistor's offset from seeds 1 to 16 and gives 24.6 ps at tt, 29.4 ps at ss and 31.6 ps at ff on the worst seed, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
    * - 11
      - The jitter budget left out the filter resistor's 4kTR noise and the
        error amplifier.
      - minor
      - Both are in the budget and must be in the noise model.
      - ``noise`` bench row ``jitter``
-     - Open. The noise bench is not built yet.
+     - Built, row missed. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. The regulator is now the largest source and the ring exceeds its budget, so ``jitter`` is missed at tt and ss (row 15).
    * - 12
      - A pump window fixed in volts leaves only 105 mV for the UP source at
        ss, because the taps scale with VDD.
@@ -141,3 +144,100 @@ built yet stays open and names the part that will close it.
      - A write to NSEL while running restarts calibration.
      - logic bench case
      - Open. The logic is not built yet.
+   * - 14
+     - A precharge to the nearest tap leaves VCTRL up to half a tap from the
+       lock point. The slow closed-loop pole near 1 / (R C1) is fully excited
+       by that C1 offset, and the error stays above 20 ps until 1.09 us
+       after release at ss.
+     - serious
+     - The precharge lands within 3 mV of the lock point estimated from the
+       counts, and lock is judged within 20 ps of the settled error.
+     - ``model`` bench row ``cold_start_lock``; logic bench case of a
+       half-tap precharge error
+     - Open. The logic and the cold-start run are not built yet.
+   * - 15
+     - The ring and buffers draw about 0.4 mW of the 3.5 mW budgeted, so the
+       ring's jitter share is well over its 1.5 ps, and a regulator
+       redesigned before the ring is widened is designed at the wrong load.
+     - serious
+     - Measure the ring's phase noise first, size the ring from it, and
+       design the regulator at the final load.
+     - ``noise`` bench row ``jitter`` with its shares
+     - Confirmed, row missed. The ``noise`` bench puts the ring at 2.5 ps at tt and 3.3 ps at ss, over its budget, and the new regulator's error amplifier at 4.6 and 5.1 ps. The ring is not widened yet. The regulator keeps 66 degrees of margin and about -40 dB of PSR at ss at three times today's ring load (``vco`` bench), so a ring up to three times wider needs no new regulator loop.
+   * - 16
+     - The trim corrects Kvco and N only, so each seed's pump-current error
+       goes straight into the loop gain. A 10 % spread takes the bandwidth
+       to 6.5 to 13.4 MHz.
+     - serious
+     - The pump current stays within 5 % of its mean over the seeds, and
+       the model carries the lowest and highest seed.
+     - ``model`` bench bandwidth at the lowest and highest seed; ``pump``
+       bench current per seed
+     - Confirmed, row missed. The ``pump`` bench prints every seed's UP and DN current and the ``model`` bench the bandwidth at the extreme seeds. With the pump in place the seeds spread from about 6 to 37 uA at trim 3 at ff and ``bandwidth`` misses. A pump of long matched units held every seed within 4.7 % and met ``bandwidth`` at every corner, but its gate-line loop kept the settling run from settling, so it is not in place (``doc/failures.rst``).
+   * - 17
+     - At 60 degrees of margin the VCTRL to VREG bandwidth is about 1.4
+       times the unity-gain frequency, and the spread moves that frequency
+       2.25 times from ss to ff, so a floor of 200 MHz and a ceiling of
+       300 MHz cannot both hold.
+     - minor
+     - Unity-gain frequency of 200 MHz or more at ss, and the top set by
+       the loop rows with the regulator's measured response in the model.
+     - ``vco`` bench regulator runs; ``model`` bench rows at ff
+     - Met. The unity-gain frequency is 229 MHz at ss and 567 MHz at ff (``vco`` bench). The ``model`` bench carries the measured pole pair, which lies near 430 MHz at tt, 220 MHz at ss and 780 MHz at ff, and meets ``peaking`` at ff.
+   * - 18
+     - With ``sync_in`` the AND of every ``ready``, an instance that fails
+       never raises ``ready`` and the others wait for ever. If ``ref`` stops
+       in lock, the logic freezes with lock high while the ring falls.
+     - serious
+     - ``ready`` means calibration has ended, passed or failed. A release
+       that does not come in a set time sets its own status bit. A
+       reference watchdog in the ``fcount`` domain clears lock and holds the
+       detector in reset.
+     - logic bench cases of a failed partner and of a stopped ``ref``
+     - Open. The logic is not built yet.
+   * - A
+     - A divider reset that also stops the prescaler leaves ``fcount`` static
+       during the counts, and one that leaves it running releases instances
+       in random prescaler states, up to three cycles apart.
+     - serious
+     - The prescaler runs as a divide by 4 while ``div_rst_n`` is low and is
+       set to one phase in the two cycles after release. Detector and pump
+       are idle while ``div_rst_n`` is low.
+     - ``divider`` bench, ``fcount`` in reset and the release from differing
+       states
+     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.5 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
+   * - B
+     - With a precharge half a tap off, both lock windows count 32 edges
+       while the phase error is still about 310 ps, so lock is asserted on a
+       false flag.
+     - serious
+     - The lock windows open only after a fixed acquisition wait, and the
+       logic bench fails if the phase error exceeds 20 ps of its settled
+       value at or after the lock flag.
+     - logic bench cold-start and precharge cases
+     - Not built yet. The rule is in the datasheet's start-up section, and the case stands on the pending list.
+   * - C
+     - Instances whose searches end after different numbers of counts
+       release their dividers up to 42 reference cycles apart.
+     - serious
+     - A ``ready`` output, and ``div_rst_n`` held low until ``sync_in`` is
+       sampled high.
+     - logic bench case of two instances with unequal searches
+     - Not built yet. The rule is in the datasheet's start-up section, and the case stands on the pending list.
+   * - D
+     - The reset skew bench started both instances from one operating
+       point, so it read near zero even with a reset that missed a
+       flip-flop.
+     - serious
+     - Start the instances in different states, show that they differ, and
+       sweep the release over one oscillator period in eight steps.
+     - ``divider`` row ``divider_reset``; fault ``prescaler_phase_tied``
+     - Fixed. The instances are at least one cycle apart before every release, the eight releases are judged, and the fault with the prescaler's phase set tied off gives skews of 280 to 580 ps and fails ``divider_reset``.
+   * - E
+     - A pump of single reference devices in weak inversion spreads its
+       current from 8 to 35 uA over the seeds.
+     - serious
+     - Split every mirror from the bias reference to the unit cells into
+       units at a low gm/Id.
+     - ``pump`` bench current per seed; ``model`` bench extreme seeds
+     - Attempted, not in place. See row 16.

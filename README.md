@@ -18,26 +18,31 @@ Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interf
 
 ## Results
 
-Each figure below is the worst over the bench's cases at that corner, from one `signoff sim signoff/skirl.toml BENCH --corner C` run of the named bench on the schematic. A figure marked missed is on the pending list.
+Each figure below is the worst over the bench's cases at that corner, from one `signoff sim signoff/skirl.toml BENCH --corner C` run of the named bench. A schematic figure comes from ngspice runs of the transistor netlists (no layout exists). A model figure comes from the phase-domain model (`skirl/model.py`), whose every parameter the same bench measured on the schematic at that corner in that run, and a jitter figure is an estimate from simulated sensitivities and device noise. A figure marked missed stands on the pending list.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency reached | at most 3.0 GHz | 1.17 | 0.87 | 1.85 | `vco` |
-| Highest frequency reached | at least 3.5 GHz | 6.99 | 4.94 | 9.69 | `vco` |
-| Band overlap | at least 4 % | 114 | 76 | 130 | `vco` |
-| Reference spur (-40 and 125 C) | at most -35 dBc | -48.2 | -51.9 | -46.2 | `pump` |
-| Static phase error (-40 and 125 C, 16 seeds) | at most 20 ps | 24.6 missed | 29.4 missed | 31.6 missed | `pump` |
-| Divider period error | at most 2 ps | 0.027 | 0.057 | 0.039 | `divider` |
-| Divider reset skew | at most 5 ps | 3.46 | 4.54 | 3.19 | `divider` |
-| Calibration tap error | at most 2 mV | 5.3 missed | 14.2 missed | 3.1 missed | `startup` |
-| Settled phase error (settling run) | at most 20 ps | 1.93 | 2.29 | 2.56 | `loop` |
-| Cycles without exactly N ring cycles (transistor run) | 0 | 0 | 0 | 0 | `loop` |
-| Cycles with a wrong correction sign (transistor run) | 0 | 0 | 0 | 10 missed | `loop` |
-| Power at 3.5 GHz (transistor run) | at most 14 mW | 0.66 | 0.48 | 0.74 | `loop` |
+| Lowest frequency reached (GHz) | at most 3.0 | 1.190 | 0.933 | 1.870 | `vco`, schematic |
+| Highest frequency reached (GHz) | at least 3.5 | 6.994 | 5.092 | 9.663 | `vco`, schematic |
+| Band overlap (%) | at least 4 | 109.7 | 67.8 | 126.8 | `vco`, schematic |
+| Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -48.3 | -52.0 | -46.3 | `pump`, schematic |
+| Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 24.6, missed | 29.4, missed | 31.6, missed | `pump`, schematic |
+| Divider period error (ps) | at most 2 | 0.056 | 0.067 | 0.038 | `divider`, schematic |
+| Divider reset skew (ps) | at most 5 | 1.564 | 1.963 | 1.973 | `divider`, schematic |
+| Calibration tap error (mV) | at most 2 | 5.3, missed | 14.2, missed | 3.1, missed | `startup`, schematic |
+| Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 4.61 to 20.00, missed | 5.75 to 17.00, missed | 4.41 to 26.39, missed | `model`, model |
+| Peaking after trim (dB) | at most 2 | 1.24 | 0.78 | 1.90 | `model`, model |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 5.83, missed | 6.69, missed | 4.85 | `noise`, model estimate |
+| Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.51 | 2.67 | 0.72 | `noise`, model on transistor ripple runs |
+| Settled phase error, settling run (ps) | at most 20 | 1.92 | 1.33 | -- | `loop`, schematic |
+| Model against the settling run (% of the step) | at most 20 | 7.2 | 6.5 | -- | `loop`, model and schematic |
+| Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | -- | `loop`, schematic |
+| Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | -- | `loop`, schematic |
+| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 0.845 | 0.769 | -- | `loop`, schematic |
 
-The rows of the model bench (cold-start lock time, bandwidth, peaking), the noise bench (integrated and supply-induced jitter), the model's agreement with the transistors, the logic and its flow are not built yet, so they have no figure.
+The cold-start lock time, the logic's bench and reset test, the flow's violations and slack, and the duty cycle have no figure yet, because the start-up logic, its flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is missed and gates nothing.
 
-Figures marked schematic come from ngspice runs of the transistor netlists (no layout exists). The loop bench's settled phase error comes from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors. `doc/datasheet.rst` gives every figure at every corner with the CPU time of each run, and `signoff/pending` lists every figure that is not met yet, every part that is not built yet, and why.
+The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` gives every figure at every corner with the run time of each bench, and `signoff/pending` lists every figure that is not met yet, every part that is not built yet, and why.
 
 ## Commands
 
@@ -46,7 +51,7 @@ Figures marked schematic come from ngspice runs of the transistor netlists (no l
 | `make lock` | The loop bench at the typical corner, printing its figures |
 | `make test` | The unit tests, then `signoff run signoff/skirl.toml` whole, then `signoff/pending` |
 | `make lock-long` | The whole closed loop on transistors from a 150 ps step at typical, recorded in `doc/lock_long.txt` (not part of CI) |
-| `make plots` | The tuning-curve and lock-transient plots in `doc/`, from the last `vco` and `loop` bench runs at typical |
+| `make plots` | The tuning-curve, lock-transient and phase-noise-by-source plots in `doc/`, from the last `vco`, `loop` and `noise` bench runs at typical |
 
 The project needs ngspice with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off command, which runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `.ci/run` installs the Python packages and runs `make test`.
 
@@ -56,7 +61,7 @@ The project needs ngspice with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Py
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and the top `skirl.sp` |
 | `benches/` | Bench scripts and deck templates, and the behavioural loop deck |
-| `skirl/` | The loop bench script (`run.py`) and the measurements |
+| `skirl/` | The phase-domain model (`model.py`), the script of the `loop`, `model` and `noise` benches (`run.py`, `modelbench.py`, `noisebench.py`) and the measurements |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurements and their test inputs |
+| `tests/` | Unit tests of the model and the measurements, their test inputs, and the planted faults (`tests/faults/`) |
 | `doc/` | Datasheet, design review, failure notes, plots and their generator |
