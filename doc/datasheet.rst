@@ -248,31 +248,31 @@ marked missed stands on the pending list with its reason.
      - at most 20
      - 1.92
      - 1.33
-     - --
+     - 2.74
      - ``loop``, schematic
    * - Model against the settling run (% of the step)
      - at most 20
      - 7.2
      - 6.5
-     - --
+     - 5.8
      - ``loop``, model and schematic
    * - Cycles without exactly 14 ring cycles, transistor run
      - 0
      - 0
      - 0
-     - --
+     - 0
      - ``loop``, schematic
    * - Cycles with a wrong correction sign, transistor run
      - 0
      - 0
      - 0
-     - --
+     - 2, missed
      - ``loop``, schematic
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
      - 0.845
      - 0.769
-     - --
+     - 0.960
      - ``loop``, schematic
 
 The stretch row for integrated jitter at typical (3.5 ps) is missed at
@@ -323,39 +323,39 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
    * - Band picked
      - 3
      - 1
-     - --
+     - 7
    * - Trim code
      - 5
      - 9
-     - --
+     - 3
    * - Kvco at taps 2 to 6 (GHz/V)
      - 16.46
      - 13.68
-     - --
+     - 18.08
    * - Divider delay, ph0 to fdiv (ps)
      - 52.2
      - 73.6
-     - --
+     - 35.3
    * - Settled phase error (ps)
      - 1.92
      - 1.33
-     - --
+     - 2.74
    * - Model error (% of 150 ps)
      - 7.2
      - 6.5
-     - --
+     - 5.8
    * - Count errors, ten cycles
      - 0
      - 0
-     - --
+     - 0
    * - Sign errors, ten cycles
      - 0
      - 0
-     - --
+     - 2
    * - Power (mW)
      - 0.845
      - 0.769
-     - --
+     - 0.960
 
 Model bench
 -----------
@@ -694,7 +694,7 @@ pump bench runs its two temperatures one after the other here.
    * - loop
      - 1935
      - 1899
-     - --
+     - 2208
 
 Plots
 -----

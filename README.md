@@ -34,11 +34,11 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Peaking after trim (dB) | at most 2 | 1.24 | 0.78 | 1.90 | `model`, model |
 | Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 5.83, missed | 6.69, missed | 4.85 | `noise`, model estimate |
 | Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.51 | 2.67 | 0.72 | `noise`, model on transistor ripple runs |
-| Settled phase error, settling run (ps) | at most 20 | 1.92 | 1.33 | -- | `loop`, schematic |
-| Model against the settling run (% of the step) | at most 20 | 7.2 | 6.5 | -- | `loop`, model and schematic |
-| Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | -- | `loop`, schematic |
-| Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | -- | `loop`, schematic |
-| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 0.845 | 0.769 | -- | `loop`, schematic |
+| Settled phase error, settling run (ps) | at most 20 | 1.92 | 1.33 | 2.74 | `loop`, schematic |
+| Model against the settling run (% of the step) | at most 20 | 7.2 | 6.5 | 5.8 | `loop`, model and schematic |
+| Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
+| Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 2, missed | `loop`, schematic |
+| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 0.845 | 0.769 | 0.960 | `loop`, schematic |
 
 The cold-start lock time, the logic's bench and reset test, the flow's violations and slack, and the duty cycle have no figure yet, because the start-up logic, its flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is missed and gates nothing.
 
