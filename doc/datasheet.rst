@@ -357,6 +357,12 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - 0.769
      - 0.960
 
+At ff two of the ten cycles deliver a small negative charge (-0.08 and
+-0.12 fC) while the feedback edge is 13 to 29 ps late, so the sign row is
+missed there. The charge a cycle swings with a period of about four
+reference cycles, because the pump's gate-line loop oscillates at ff and
+holds the replica node tens of millivolts off VCTRL (``doc/failures.rst``).
+
 Model bench
 -----------
 
@@ -553,7 +559,7 @@ degrees of margin at worst, and its small-signal PSR at 20 MHz is
 -50.4, -40.4, -53.4 dB at tt, ss and ff. Note that at ss the PSR falls to about
 -30 dB as VCTRL nears tap 6, where the clamp leaves its off state (regulator
 alone, run by hand), so the supply row depends on the ss lock point, which
-lies near tap 2 at N = 14 today.
+lies near tap 4 at N = 14 today.
 
 Pump
 ----

@@ -737,6 +737,17 @@ through Kvco. No circuit was changed for this row,
 so no attempt is recorded; it stays pending until the ring is widened and
 the regulator is redesigned at the final ring load.
 
+The regulator that met the supply row raised its own share. With it in place
+the noise bench gives 5.83 ps at tt, 6.69 ps at ss and 4.85 ps at ff, of
+which the regulator and error amplifier give 4.67, 5.14 and 3.94 ps, the
+ring 2.54, 3.40 and 1.91 ps and the filter resistor 2.35, 2.42 and 2.07 ps
+(model estimates from simulated sensitivities and device noise, first pump in
+place). The error amplifier's noise reaches VREG across the regulator's whole
+bandwidth and the ring integrates it outside the loop bandwidth, so the next
+attempt is an amplifier with more gm in its input pair and larger mirror
+devices for flicker, checked against the supply row, together with a wider
+ring. No attempt at the jitter row itself has been made yet.
+
 The model was also run with filters scaled for the same bandwidth and
 damping (R divided by a, C1, C2 and Icp multiplied by a, pump noise scaled
 with its current). Even a = 4 (0.7 kOhm, 280 pF at tt) leaves the worst
@@ -750,7 +761,10 @@ at 20 MHz on the rail. The noise bench reads 27.7 ps at tt, 60.1 ps at ss
 and 14.7 ps at ff. Nearly all of it comes through the regulator into the
 ring (27.3 ps at tt, 59.5 ps at ss), where the PSR at the lock point is
 -23.7 dB at tt and -17.5 dB at ss; the divider and detector delay adds 0.7
-and 1.0 ps. The row waits for the regulator that reaches -41 dB.
+and 1.0 ps. With the regulator that cancels the Miller capacitor's rail
+current the same bench gives 1.51 ps at tt, 2.67 ps at ss and 0.72 ps at ff,
+with a PSR at the lock point of -52 dB at tt and -41 dB at ss, and the row is
+met.
 
 Pump current spread under mismatch
 ----------------------------------
@@ -904,3 +918,17 @@ output device went into triode (``iref`` at 0.68 V at ff) and the ring run of
 band 7 at tap 6 at ff found no operating point. The same deck converged with
 the pump's reference diode as the load, run by hand. With the matched bias
 those benches must load ``iref`` with that diode.
+
+Transistor run sign at ff with the new regulator
+-------------------------------------------------
+
+With the first pump and the regulator that cancels the Miller capacitor's
+rail current, the ff transistor run (loop bench, schematic) starts from the
+settled state of every block and gives no count error, but two of its ten
+cycles deliver -0.08 and -0.12 fC while the feedback edge is 13 to 29 ps
+late. The charge a cycle again swings with a period of about four reference
+cycles, the signature of the pump's gate-line loop found in the earlier ff
+runs, and the settling run at ff settles to 2.7 ps. The cause lies in the
+pump's gate-line compensation, the same loop that kept the matched pump from
+settling, so the sign row at ff stays pending until that loop is
+compensated.
