@@ -163,7 +163,7 @@ reading and arithmetic before it was run.
      - Measure the ring's phase noise first, size the ring from it, and
        design the regulator at the final load.
      - ``noise`` bench row ``jitter`` with its shares
-     - Confirmed, row missed. The ``noise`` bench puts the ring at 2.5 ps at tt and 3.3 ps at ss, over its budget, and the new regulator's error amplifier at 4.6 and 5.1 ps. The ring is not widened yet. The regulator keeps 66 degrees of margin and about -40 dB of PSR at ss at three times today's ring load (``vco`` bench), so a ring up to three times wider needs no new regulator loop.
+     - Confirmed, row missed. The ``noise`` bench puts the ring at 2.5 ps at tt and 3.4 ps at ss, over its budget, and the new regulator's error amplifier at 4.7 and 5.1 ps. The ring is not widened yet. The regulator keeps 66 degrees of margin and about -40 dB of PSR at ss at three times today's ring load (``vco`` bench), so a ring up to three times wider needs no new regulator loop.
    * - 16
      - The trim corrects Kvco and N only, so each seed's pump-current error
        goes straight into the loop gain. A 10 % spread takes the bandwidth
@@ -205,7 +205,7 @@ reading and arithmetic before it was run.
        are idle while ``div_rst_n`` is low.
      - ``divider`` bench, ``fcount`` in reset and the release from differing
        states
-     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.5 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
+     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.61 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
    * - B
      - With a precharge half a tap off, both lock windows count 32 edges
        while the phase error is still about 310 ps, so lock is asserted on a
