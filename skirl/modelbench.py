@@ -275,14 +275,14 @@ def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None):
     return model.Loop(0.5 * (up + dn), kvco, corner.ratio, r=r, c1=c1, c2=c2, regulator=regulator, delay=delay)
 
 
-def agreement(corner, band, trim, fit, delay, feedback, errors):
-    """Loop bench: model_error_pct of its settling run."""
+def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run"):
+    """Loop bench: model_error_pct of one of its runs."""
     blocks = Blocks(corner)
     loop = loop_model(corner, blocks, band, trim, fit, delay)
     percent, expected = compare_settling(loop, feedback, errors)
     for k in range(0, errors.size, 20):
-        print("at %.0f ns the settling run holds %.1f ps and the model %.1f ps"
-              % (feedback[k] * 1e9, errors[k] * 1e12, expected[k] * 1e12), flush=True)
+        print("at %.0f ns the %s holds %.1f ps and the model %.1f ps"
+              % (feedback[k] * 1e9, name, errors[k] * 1e12, expected[k] * 1e12), flush=True)
     return percent
 
 

@@ -422,7 +422,7 @@ class Corner:
                   % (k, errors[k] * 1e12, (charge[k + 1] - charge[k]) * 1e15), flush=True)
         power = waveform.average_power(t, table["i(Vdd)"], self.vdd, judged[0], judged[cycles])
         settled = loop.settled_phase_error(judged, feedback, last=10)
-        return counts, signs, power, settled
+        return counts, signs, power, settled, (feedback[:cycles], errors)
 
 
 def run_loop(long_run=False, ratio=14):
@@ -444,11 +444,15 @@ def run_loop(long_run=False, ratio=14):
 
     if long_run:
         # whole loop on transistors from a 150 ps step, for the record only
-        counts, signs, power, settled_long = corner.lock(band, trim, end, early=150e-12, cycles=150)
+        counts, signs, power, settled_long, (edges, run_errors) = corner.lock(
+            band, trim, end, early=150e-12, cycles=150)
+        long_error = modelbench.agreement(corner, band, trim, fit, delay, edges, run_errors,
+                                          name="transistor run")
         print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors")
         print("lock_long_phase_error_ps = %.3f" % (settled_long * 1e12))
+        print("lock_long_model_error_pct = %.3f" % long_error)
     else:
-        counts, signs, power, _ = corner.lock(band, trim, end)
+        counts, signs, power, _, _ = corner.lock(band, trim, end)
 
     print("lock_phase_error_ps comes from the settling run, with the behavioural ring and divider "
           "fitted at this corner and every other block on transistors")
