@@ -263,10 +263,11 @@ def lock_kvco(fit):
     return float(slope)
 
 
-def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None):
+def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl=None):
     """Phase-domain loop of one run's own block results, with the nominal pump."""
     r, c1, c2 = filter_values or blocks.filter_values()
-    vctrl = blocks.lock_vctrl(fit)
+    if vctrl is None:
+        vctrl = blocks.lock_vctrl(fit)
     regulator = blocks.regulator(fit, vctrl)
     up, dn = blocks.pump_currents([(trim, vctrl)])[0]
     kvco = lock_kvco(fit)
@@ -277,8 +278,9 @@ def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None):
 
 def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run"):
     """Loop bench: model_error_pct of one of its runs."""
+    # the settling run's own VCTRL preset, from the same regulator sweep
     blocks = Blocks(corner)
-    loop = loop_model(corner, blocks, band, trim, fit, delay)
+    loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset)
     percent, expected = compare_settling(loop, feedback, errors)
     for k in range(0, errors.size, 20):
         print("at %.0f ns the %s holds %.1f ps and the model %.1f ps"

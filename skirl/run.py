@@ -87,6 +87,7 @@ class Corner:
         self.cpu = {}
         self.ring_cache = {}
         self.settled_state = None
+        self.vctrl_preset = None
         self.divider_start = {}
         self.last_log = None
 
@@ -202,6 +203,7 @@ class Corner:
         """
         from skirl import modelbench
         preset = modelbench.Blocks(self).lock_vctrl(fit, name="regulator")
+        self.vctrl_preset = preset
         print("VCTRL preset %.1f mV puts VREG at %.1f mV" % (preset * 1e3, fit["vreg_lock"] * 1e3),
               flush=True)
         return preset
