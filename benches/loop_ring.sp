@@ -11,7 +11,7 @@ Vdd vdd 0 {vdd}
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
 Xfilter vctrl vc1 0 loop_filter
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
-Riref iref 0 {100k*rspread}
+Nrefload iref iref 0 0 nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ the pump reference diode, the bias output's real load
 
 * ring, buffers, slice loads and the divider's input stage, fed through a probe
 Vprobe vreg ring_supply 0

@@ -10,7 +10,7 @@ Vctrl vctrl 0 dc @vctrl@ ac 1
 * bias and regulator with cal low, loaded by the fitted ring current
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
 Cvc1 vc1 0 {70p*cspread}
-Riref iref 0 {100k*rspread}
+Nrefload iref iref 0 0 nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ the pump reference diode, the bias output's real load
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 * The fitted conductance turns negative well below the window, where Newton
 * can wander during the operating point search, so it is floored at 0.1 mS.

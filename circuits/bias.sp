@@ -56,17 +56,27 @@ Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e
 Rbias btop nbias {200k*rspread}
 Nbdio nbias nbias vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 1.8 uA at tt, mirrored into the amplifier tails
 
-* pump reference, tap 3 across Rb
-Nra rgd vrb rgt vss nmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
-Nrb rgate tap3 rgt vss nmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
-Nrc rgd rgd vdd vdd pmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
-Nrd rgate rgd vdd vdd pmos_lvt nfin=2 l=100n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
-Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=2 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, two bias units
-Nrs vrb rgate vdd vdd pmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ reference source, long and split for matching
-Nro iref rgate vdd vdd pmos_lvt nfin=2 l=300n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy into the pump, 1.1 uA at tt
+* pump reference, 0.208 VDD across Rb
+* The reference has a divider of its own at the ratio of tap 7, because the
+* input pair's gates would slow the ladder that the regulator clamp follows.
+Nrsw rtop enb vdd vdd pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ about 50 Ohm, 0.2 % of the Rb voltage
+Rr1 rtop rref {20.8k*rspread}
+Rr2 rref vss {79.2k*rspread}
+* The pass device carries the current of Rb into the pump, so no mirror stands
+* between the resistor and the pump. Only the amplifier offset reaches IREF.
+Nra rgd vrb rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, 1024 fingers for 0.7 mV of offset on 0.146 V
+Nrb rgo rref rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
+Nrc rgd rgd vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode, as many fingers as the pair, since the input common mode leaves it little gate drive
+Nrd rgo rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode
+Nre rgate rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output source, a copy of its load
+Nrf rgm rgd vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the other load into the output sink mirror
+Nrg rgm rgm vss vss nmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink mirror diode
+Nrh rgate rgm vss vss nmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink, takes the pass gate low
+Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
+Crg rgate vdd {10p*cspread}
+Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=40n m=4 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ pass device, in triode at the ss top of the pump diode voltage
 Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
-Rb vrb vss {412.4k*rspread}
-Crg rgate vdd {1p*cspread}
+Rb vdd vrb {8.27k*rspread}
 
 * precharge buffer, first stage with a resistive load for a fast second pole
 Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
@@ -137,6 +147,10 @@ Cw25 rgd vss {cwire}
 Cw26 rgate vss {cwire}
 Cw27 rgt vss {cwire}
 Cw28 vrb vss {cwire}
+Cw40 rgo vss {cwire}
+Cw41 rgm vss {cwire}
+Cw42 rtop vss {cwire}
+Cw43 rref vss {cwire}
 Cw29 iref vss {cwire}
 Cw30 pd1 vss {cwire}
 Cw31 pg vss {cwire}

@@ -932,3 +932,237 @@ runs, and the settling run at ff settles to 2.7 ps. The cause lies in the
 pump's gate-line compensation, the same loop that kept the matched pump from
 settling, so the sign row at ff stays pending until that loop is
 compensated.
+
+Gate-line loop stability
+------------------------
+
+The UP gate line ``pbias`` is set by a loop of its own. The amplifier Nla to
+Nld compares the replica node ``match`` with VCTRL and drives the source diode
+Nlp through Nlg, and the replica sources then move ``match``. Its loop gain
+was measured in AC runs of the bias and pump with the loop broken at the gate
+of Nlg (1 GH in series from ``vlo``, the test signal through 10 F), both
+outputs idle, trim 8 and VCTRL held at 0.54, 0.665 and 0.79 of VDD. The runs
+used scratch decks outside signoff on the cell netlists of the bench
+(schematic). The worst margin over the three VCTRL levels, with its crossover,
+was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First pump
+     - Matched pump, before compensation
+     - Matched pump, compensated
+   * - tt, -40 C
+     - -21 deg at 57 MHz
+     - -76 deg at 13.5 MHz
+     - 80 deg at 5.0 MHz
+   * - tt, 25 C
+     - -13 deg at 45 MHz
+     - -68 deg at 11.1 MHz
+     - 87 deg at 2.5 MHz
+   * - tt, 125 C
+     - 3 deg at 31 MHz
+     - -47 deg at 7.7 MHz
+     - 85 deg at 1.2 MHz
+   * - ss, -40 C
+     - -16 deg at 38 MHz
+     - -67 deg at 10.4 MHz
+     - 89 deg at 3.7 MHz
+   * - ss, 25 C
+     - -8 deg at 30 MHz
+     - -56 deg at 8.4 MHz
+     - 99 deg at 1.6 MHz
+   * - ss, 125 C
+     - 9 deg at 20 MHz
+     - -31 deg at 5.4 MHz
+     - 95 deg at 0.71 MHz
+   * - ff, -40 C
+     - -27 deg at 88 MHz
+     - -86 deg at 17.8 MHz
+     - 70 deg at 6.2 MHz
+   * - ff, 25 C
+     - -19 deg at 71 MHz
+     - -80 deg at 14.8 MHz
+     - 74 deg at 3.4 MHz
+   * - ff, 125 C
+     - -4 deg at 50 MHz
+     - -62 deg at 10.7 MHz
+     - 70 deg at 1.8 MHz
+
+The margin is best at the top of the window, where the sources approach triode
+and the DC loop gain is lowest. In the first pump the amplifier output (1 pF
+on ``vlo``) is the dominant pole near 250 kHz, and the gate line adds a pole
+near 20 MHz at tt, so over the lower two thirds of the window the crossover
+lies at 14 to 97 MHz, past the gate-line pole. A loop that rings at tens of
+MHz is consistent with the swing of the charge a cycle over about four
+reference cycles in the ff transistor run. In the matched pump the 2016 source
+fingers at l = 5u load the gate line heavily, and its pole falls near 1 MHz,
+and the replica node between its two long sources adds a pole of its own at a
+few MHz, lowest at the bottom of the window. With three poles at or below a
+few MHz, a larger capacitor on ``vlo`` alone lowers the crossover only as its
+square root.
+
+Attempts on the matched pump, with the worst margin over tt, ss and ff at -40
+and 125 C, tt at 25 C, and the three VCTRL levels (same AC runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compensation
+     - Worst margin
+   * - 10 pF on ``vlo``
+     - -36 deg
+   * - 30 pF on ``vlo``
+     - -11 deg
+   * - 10 pF on ``vlo`` in series with 20 kOhm (a zero at 0.8 MHz)
+     - -15 deg
+   * - The same, and 10 kOhm from ``match`` to ``rep``
+     - 72 deg
+   * - The same, and 30 kOhm from ``match`` to ``rep``
+     - 36 deg
+   * - 20 pF with 10 kOhm, and 30 kOhm in series with 10 pF from ``match`` to
+       ground
+     - 63 deg
+   * - 30 pF with 8 kOhm, and 30 kOhm in series with 10 pF from ``match`` to
+       ground
+     - 70 deg
+
+A resistor from ``match`` to ``rep`` passes the replica buffer's offset into
+the replica balance (about 1 % of UP current sigma at 10 kOhm, by estimate),
+so it was dropped for a resistor in series with a capacitor, which makes the
+replica node resistive above about 0.5 MHz and leaves its DC balance alone.
+The last row is in place. Over every corner at -40, 25 and 125 C its crossover
+lies at 0.13 to 6.2 MHz and its DC gain at 20 to 60 dB. Trim 0 and 15 at
+mid-window (tt at -40 and 25 C, ff at -40 and 125 C, and ss at 125 C at 0.54
+of VDD) give 69 degrees or more, the least at ff, -40 C and trim 15.
+
+The same loop was run in transient with VCTRL held, stepped by 20 mV at 0.2 us
+and back at 2 us, at tt (25 C), ss (125 C) and ff (-40 C) at 0.54 and 0.79 of
+VDD (scratch decks, schematic). Before the change the matched pump's UP
+current swung by 18 to 120 % pk-pk at the end of each hold at every corner but
+ss at the top of the window, and the first pump by 13 % at tt and 25 % at ff
+at the bottom of the window. With the compensation in place the matched pump's
+UP current is within 1 % of its final value 23 ns to 1.16 us after each step,
+and moves by less than 0.8 % pk-pk in the last 0.5 us of each hold. The
+slowest case is ss at 125 C at the top of the window, where the crossover is
+lowest.
+
+The first pump was compensated the same way in scratch decks only (3 kOhm in
+series with 10 pF on ``vlo``, 30 kOhm in series with 3 pF from ``match``),
+with 74 degrees or more over the same cases and a transient that settles
+within 1 % in 19 to 712 ns. It is not in place, since the matched pump settles
+in the loop.
+
+With the compensated gate line in place, the matched pump and bias are back
+(the pump of 1.1 uA units of long devices and the 17.6 uA reference with its
+own divider), and the block benches load ``iref`` with the pump's reference
+diode again. The pump bench (schematic, at tt, ss and ff) prints every seed's
+UP and DN current and gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread at trim 8, 0, 15 (%)
+     - Window error over trims (%)
+     - Static phase error (ps)
+     - Reference spur (dBc)
+   * - tt, -40 C
+     - 4.61, 6.45, 4.79
+     - 0.76
+     - 30.7
+     - -48.6
+   * - tt, 125 C
+     - 3.28, 3.84, 3.12
+     - 5.85
+     - 27.6
+     - -54.3
+   * - ss, -40 C
+     - 4.59, 6.30, 4.76
+     - 1.94
+     - 38.2
+     - -46.7
+   * - ss, 125 C
+     - 3.20, 3.70, 3.05
+     - 3.69
+     - 33.9
+     - -55.0
+   * - ff, -40 C
+     - 4.68, 6.59, 4.79
+     - 1.30
+     - 24.8
+     - -49.5
+   * - ff, 125 C
+     - 3.26, 3.96, 3.22
+     - 6.79
+     - 22.5
+     - -52.7
+
+Every seed lies within 5 % of the mean at trim 8 and 15, but at trim 0, where
+only the eight always-on units carry the current, the worst seed reaches 6.6 %
+at -40 C. The static phase error is worse than with the first pump at tt (30.7
+against 24.6 ps) and ss (38.2 against 29.4 ps) and better at ff (24.8 against
+31.6 ps), about as the matched pump gave before the compensation, so the gate
+line does not set it. Its cause was found by giving one device group its
+seed's threshold draws at a time in the pump bench's lock deck (scratch runs
+on the bench's own netlists, schematic). For seed 16 at tt and -40 C the
+offset is 4.5 ps without mismatch, 24.0 ps with the replica buffer (Nba to
+Nbt) alone, 6.5 ps with the rest of the pump alone, 9.0 ps with the detector
+alone and 30.7 ps with all. Seed 10 gives 23.4 ps with the replica buffer
+alone against 28.0 ps with all, and seed 16 at ss and -40 C 27.7 ps against
+6.2 ps without mismatch and 38.2 ps with all. The replica buffer's offset sets
+most of the static phase error, through the charge that the long source and
+sink drains share at each switching, so the next attempt at that row is a
+buffer with less offset. At 125 C every nominal current lies 2 to 7 % above (8
++ trim) x 1.1 uA at all three control levels, most at trim 0 (UP 5.8 % high at
+tt and 6.8 % at ff), so the window error there comes from the reference at 125
+C, not from the window.
+
+The loop bench now settles and meets every lock row at every corner (loop
+bench at tt, ss and ff, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settled phase error, settling run (ps)
+     - Model against settling run (%)
+     - Count errors, transistor run
+     - Sign errors, transistor run
+     - Power (mW)
+   * - tt
+     - 0.75
+     - 5.0
+     - 0
+     - 0
+     - 0.925
+   * - ss
+     - 1.53
+     - 3.9
+     - 0
+     - 0
+     - 0.829
+   * - ff
+     - 1.00
+     - 4.4
+     - 0
+     - 0
+     - 1.073
+
+The settling run's phase error falls from 140 ps to within 11 ps by 85 ns and
+to 0.75 to 1.53 ps over its last ten cycles, where the matched pump without
+compensation swung by 40 to 190 ps. In the ff transistor run the charge a
+cycle now falls steadily from 0.36 to 0.20 fC over the ten cycles as the phase
+error falls from 28.6 to 17.6 ps, so the swing with a period of four reference
+cycles is gone and the sign row is met at ff. The start-up bench at tt
+(schematic) gives 5.3 mV of tap error, as before.
+
+The model bench, with the nominal pump current and the lowest and highest seed
+at N = 12 to 14, gives 9.14 to 10.26 MHz at tt, 9.61 to 10.74 MHz at ss and
+9.03 to 11.12 MHz at ff, with at most 0.72, 0.54 and 1.03 dB of peaking
+(model, from each run's own block simulations), so the bandwidth row is met at
+every corner. Not run with this pump: the noise bench, the oscillator and
+divider benches, whose bias load changed back to the pump's reference diode,
+and ``make lock-long``. The replica buffer's own loop and the bias reference
+amplifier were not given AC runs of their own.
