@@ -1162,7 +1162,11 @@ The model bench, with the nominal pump current and the lowest and highest seed
 at N = 12 to 14, gives 9.14 to 10.26 MHz at tt, 9.61 to 10.74 MHz at ss and
 9.03 to 11.12 MHz at ff, with at most 0.72, 0.54 and 1.03 dB of peaking
 (model, from each run's own block simulations), so the bandwidth row is met at
-every corner. Not run with this pump: the noise bench, the oscillator and
-divider benches, whose bias load changed back to the pump's reference diode,
-and ``make lock-long``. The replica buffer's own loop and the bias reference
-amplifier were not given AC runs of their own.
+every corner. With the reference diode as the bias load again, the oscillator
+bench (schematic) gives the same range and overlap as before at tt, ss and ff
+(1.190 to 6.994 GHz with 109.7 %, 0.933 to 5.092 GHz with 67.8 % and 1.870 to
+9.663 GHz with 126.8 %), and the divider bench (schematic) gives at most
+0.074, 0.088 and 0.039 ps of period error and 0.174, 0.118 and 0.144 ps of
+reset skew. Not run with this pump: the noise bench and ``make lock-long``.
+The replica buffer's own loop and the bias reference amplifier were not given
+AC runs of their own.
