@@ -753,6 +753,158 @@ damping (R divided by a, C1, C2 and Icp multiplied by a, pump noise scaled
 with its current). Even a = 4 (0.7 kOhm, 280 pF at tt) leaves the worst
 corner at 6.00 ps, because the ring and the regulator stay.
 
+The ring's share was traced to its devices before the ring was changed. The
+bench sums the ring's device noise by role (one device of a stage, the same
+on every stage and side). That sum was repeated one role at a time, with the
+white and flicker parts apart, on the files of the noise bench runs at tt and
+ss before the change (``build/sim-ring-noise-tt-base`` and
+``build/sim-ring-noise-ss-base``, schematic, which reproduce the shares
+above). The script was run by hand outside signoff and is not kept. The
+ring's flicker corner is 112 kHz at tt and 89 kHz at ss, far below the loop
+bandwidth, under which the loop removes the ring's noise, so white noise sets
+the share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring devices, first ring (ps rms)
+     - tt
+     - ss
+   * - Main inverters, NMOS, white
+     - 1.64
+     - 2.15
+   * - Main inverters, PMOS, white
+     - 1.47
+     - 2.01
+   * - Latch, NMOS, white
+     - 0.85
+     - 1.12
+   * - Latch, PMOS, white
+     - 0.80
+     - 1.13
+   * - Bank switches, white
+     - 0.25
+     - 0.35
+   * - Phase buffers and band decode, white
+     - 0.06
+     - 0.07
+   * - Every ring device, flicker
+     - 0.40
+     - 0.49
+   * - Ring share
+     - 2.54
+     - 3.40
+
+The main inverters give three quarters of the ring's noise power, the latch
+a fifth and flicker under 3 %, so a longer channel would gain little. The
+ring was widened instead, with the main inverters, latch, bank and switches
+scaled together. By the 1/power rule the budget of 1.7 ps at ss and 1.3 ps
+at tt asks for about four times the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring share, tt / ss / ff (ps)
+     - Jitter, tt / ss / ff (ps)
+     - Kvco at the lock point, tt / ss / ff (GHz/V)
+     - Runs
+   * - First ring: main inverters 12 and 6 fins, latch 3 and 2 fins, bank
+       unit 1 fF
+     - 2.54 / 3.40 / 1.91
+     - 5.83 / 6.69 / 4.85
+     - 16.44 / 13.52 / 18.48
+     - ``build/sim-ring-noise-tt-base`` and ``-ss-base``, ff from the run
+       above
+   * - Every ring device four times, bank unit 4 fF, band decode drivers
+       four times
+     - 1.19 / 1.62 / 0.98
+     - 5.33 / 5.78 / 5.04
+     - 16.78 / 13.83 / 21.11
+     - ``build/sim-ring-noise-C-x4``
+   * - The same with a bank unit of 5 fF and switches of 10, 20 and 40
+       fins
+     - not run / 1.90 / 0.84
+     - not run / 6.64 / 4.21
+     - not run / 15.76 / 17.82
+     - ``build/sim-ring-noise-ff-bank5``, ``build/sim-ring-noise-ss-bank5``
+
+The share fell by 2.1 times at tt and ss, a little more than the 1/power rule
+gives, because the phase buffers, which stay, are a smaller part of every
+node's load. For the same reason the four-times ring runs faster in every
+band, and at ff it locked at 468 mV in band 7, the slowest band, where the
+tuning curve is steep. Kvco at the lock point rose by 14 %, and with it the
+regulator's share at ff (3.94 to 4.36 ps) and the resistor's (2.07 to
+2.31 ps), so ff went over 5 ps although its ring share halved.
+
+A bank unit of 5 fF (second attempt) moved the ff lock point to 495 mV in
+band 7, and the noise bench gave 4.21 ps at ff with 0.84 ps from the ring and
+3.64 ps from the regulator. It was not kept. At ss the slowest band ran so
+slowly at the bottom of the window that the vco bench's 1.2 ns measuring
+window held less than one cycle, and that bench failed
+(``build/sim-ring-vco-ss-bank5``). The noise bench at ss then locked low in
+band 1 (447 mV, Kvco 15.76 GHz/V against 13.83), which raised the regulator's
+share to 5.66 ps and the total to 6.64 ps. The four-times ring with the
+4 fF unit is in place. A bank that sits the ff lock point higher without
+slowing band 7 at ss, for example a smaller step for the top bit only, is the
+next step.
+
+The other figures of the four-times ring (schematic, ``signoff sim
+signoff/skirl.toml BENCH --corner C --out build/sim-ring-BENCH-C-x4``) are
+below, beside those of the first ring from the runs of the last regulator
+design and the noise bench figures given above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First ring, tt / ss / ff
+     - Four-times ring, tt / ss / ff
+   * - Lowest frequency reached (GHz)
+     - 1.190 / 0.933 / 1.870
+     - 1.284 / 0.978 / 2.056
+   * - Highest frequency reached (GHz)
+     - 6.994 / 5.092 / 9.663
+     - 9.177 / 6.685 / 12.594
+   * - Band overlap (%)
+     - 109.7 / 67.8 / 126.8
+     - 95.1 / 56.3 / 112.8
+   * - Regulator phase margin, worst band (degrees)
+     - 66.3 / 69.0 / 66.8
+     - 71.1 / 72.6 / 72.0
+   * - Regulator unity-gain frequency, lowest band (MHz)
+     - 361 / 229 / 567
+     - 335 / 216 / 516
+   * - PSR at 20 MHz, ripple run, band 0 (dB)
+     - -53.1 / -44.4 / -70.4
+     - -56.2 / -42.7 / -52.2
+   * - PSR at the lock point, noise bench (dB)
+     - -52.0 / -41.2 / -66.5
+     - -55.3 / -39.2 / -65.9
+   * - Supply-induced TIE, noise bench (ps pk-pk)
+     - 1.51 / 2.67 / 0.72
+     - 0.87 / 3.46 / 0.35
+   * - Ring and buffer current, band 0 at 0.635 VDD (mA)
+     - not recorded
+     - 0.317 and 0.328 / 0.235 and 0.241 / 0.497 and 0.460
+
+At three times the new band 0 load the regulator keeps 80.1, 81.3 and
+80.1 degrees at tt, ss and ff. The spans of the bands at ss are 99.8 to
+114.7 %, and Kvco in band 0 at ss is 20.3 GHz/V. The duty of the eight
+phases at the lock point, read from the noise bench's run without kicks
+(nominal devices, no mismatch), is 50.15 % at tt and 50.89 % at ss against
+50.17 and 50.95 % before, and every phase lies within 0.03 degrees of its
+45-degree step (0.04 degrees before). The ring runs up to 12.93 GHz in band
+0 on the clamp at ff (9.94 GHz before), and the divider bench at ff, whose
+fast run is then at 14.23 GHz, gives a period error of 0.115 ps and a reset
+skew of 1.973 ps (``build/sim-ring-divider-ff-x4``). The loop bench at tt
+(``build/sim-ring-loop-tt-x4``) gives 1.915 ps of settled phase error, 7.32 %
+model error, no count or sign error, and 1.069 mW of power at 3.5 GHz against
+0.845 mW before. The phase bench does not exist, so duty and phase spacing
+under mismatch were not checked. The divider bench at tt and ss, the loop
+bench at ss and ff, and the pump, startup and model benches were not run for
+this change.
+
 Supply-induced jitter
 ---------------------
 
