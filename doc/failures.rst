@@ -746,12 +746,183 @@ place). The error amplifier's noise reaches VREG across the regulator's whole
 bandwidth and the ring integrates it outside the loop bandwidth, so the next
 attempt is an amplifier with more gm in its input pair and larger mirror
 devices for flicker, checked against the supply row, together with a wider
-ring. No attempt at the jitter row itself has been made yet.
+ring. The attempts that followed are below.
 
 The model was also run with filters scaled for the same bandwidth and
 damping (R divided by a, C1, C2 and Icp multiplied by a, pump noise scaled
 with its current). Even a = 4 (0.7 kOhm, 280 pF at tt) leaves the worst
 corner at 6.00 ps, because the ring and the regulator stay.
+
+The regulator's share was traced in ``.noise`` runs of the regulator and its
+bias alone, with VCTRL held at 0.665 VDD by a source and the ring stood in for
+by 330 Ohm to a source that sets 0.5 mA (schematic, decks run by hand outside
+signoff and not kept). Each device group's VREG noise was carried through the
+model loop with the noise bench's pump current and Kvco. The totals agree with
+the noise bench within 2 % (4.68 ps at tt against 4.67 ps, 5.21 ps at ss
+against 5.14 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group, first regulator (tt)
+     - Share (ps rms)
+     - Of which flicker (ps rms)
+     - VREG noise at 1 MHz and 100 MHz (nV/rtHz)
+   * - PMOS mirror load
+     - 3.51
+     - 0.26
+     - 9.8, 9.7
+   * - Boost sinks
+     - 2.38
+     - 0.61
+     - 7.3, 6.3
+   * - Input pair
+     - 1.94
+     - 0.20
+     - 5.5, 5.3
+   * - Beta-multiplier bias
+     - 0.38
+     - 0.05
+     - 1.0, 2.2
+   * - Tails, clamp, bleeder, select switches, pass device
+     - 0.04 or less each
+     -
+     -
+
+The noise is white and flat from 1 MHz to beyond 100 MHz, so it is weighted
+most from the loop bandwidth up to 100 MHz, where the ring integrates it as
+Kvco/s. Flicker gives under 0.7 ps. The mirror dominates. Each group's share
+follows its gm against the input pair's: the boost sinks add two bias units
+to each mirror device, which puts three times the pair current through the
+mirror, gives it three times the pair's gm, and adds the sinks' own noise.
+That explains the rise from 2.69 to 4.67 ps. The sinks are there because the
+feed-forward capacitor loads the mirror node, and the mirror pole sits at
+about gm(mirror) / gm(pair) times the unity-gain frequency. Every design that
+keeps the feed-forward capacitor trades the mirror's noise against that pole.
+
+Attempts, each against the budget of about 1.5 ps at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Boost sinks removed, tails at ten bias units, inputs 160 fins, mirror
+       320 fins, Ccomp 0.8 pF in series with 250 Ohm, Cff 1.0 pF, clamp
+       pull-up 192 fins
+     - 1.27 ps at tt and 1.44 ps at ss (small-signal runs as above), margin
+       74.6 degrees and unity gain at 249 MHz at ss (vco bench,
+       build/sim-regnoise-vco-ss-v1). The ripple run read -37.1 dB, because
+       the node between Ccomp and the resistor starts at 0 V when the bench
+       starts from its partial initial state, and the regulator was still
+       recovering in the ripple window; with that node set to VREG the same
+       deck gave -48.2 dB. The noise bench stopped because the regulator's
+       response then differs from a pole pair by 5.9 % (build/sim-regnoise-noise-ss-v1).
+       Not kept
+   * - The same without the series resistor, bleeder at 64 to 192 fins
+     - Margin 50 to 58 degrees in the lightest band at tt and ss
+       (small-signal runs), because the mirror pole falls to about the
+       unity-gain frequency
+   * - Boost sinks of one input's current (mirror pole at about twice the
+       unity-gain frequency), Ccomp 1.0 pF, bleeder 128 or 256 fins
+     - 1.74 ps at tt and 1.95 ps at ss, margin 60.2 to 65.2 degrees
+       (small-signal runs). The bleeder raises the pass device's gm in the
+       lightest band and with it the margin
+   * - The same scaled to twelve tail units, inputs 192 fins, mirror 768
+       fins, boost sinks 48 fins, Ccomp 1.2 pF, Cff 1.5 pF, bleeder 256
+       fins, clamp pull-up 224 fins (kept)
+     - see below
+   * - Clamp tail, clamp pair and clamp capacitor doubled (kept)
+     - The wider pull-up slowed the clamp. VREG settles 4 ns after a VCTRL
+       step to 0.9 VDD at 11.8 mV above tap 7 at ss against 29.4 mV before
+       (transient of the regulator alone into 476 Ohm), and the clamp loop
+       does not ring at ff
+
+The kept design, from ``signoff sim signoff/skirl.toml noise --corner C --out
+build/sim-regnoise-noise-C`` (model estimates from simulated sensitivities and
+device noise, schematic ripple runs), gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - Regulator and error amplifier share (ps rms)
+     - 1.59
+     - 1.80
+   * - Ring share (ps rms)
+     - 2.56
+     - 3.38
+   * - Filter resistor share (ps rms)
+     - 2.35
+     - 2.45
+   * - Integrated jitter (ps rms)
+     - 3.85
+     - 4.65
+   * - Supply TIE in closed loop (ps pk-pk)
+     - 1.97
+     - 0.94
+   * - PSR at the lock point, ripple run (dB)
+     - -47.1
+     - -46.9
+
+The jitter row is now met at tt and ss, and the stretch row (3.5 ps at tt)
+is still missed, mostly through the ring and the filter resistor. At ss the
+regulator's share splits into the mirror (1.27 ps), the input pair (0.89 ps)
+and the boost sinks (0.78 ps), taken from the same run's VREG noise through
+the model loop. The tt and ss noise runs were made before the clamp change in
+the last row above, which leaves the amplifier as it was, and the ff noise
+bench was not run on this design.
+
+The regulator and its bias now draw 1.78 mA at ss against 0.52 mA before,
+about 0.9 mW more. Because the larger pair has far more gm than the drain
+mismatch of its inputs, VREG now follows VCTRL within 3 mV at the bottom of
+the window at ss, where the first regulator sat 10 to 15 mV high. The ring
+then runs at 0.85 GHz in band 7 at 0.54 VDD at ss, and the vco bench stops
+there (build/sim-regnoise-vco-ss), because its 1.2 ns measure window needs
+nine rising edges of the eight phases, about 0.94 GHz or more. The first
+regulator passed at 0.93 GHz with one edge to spare. The ss figures below come
+from a copy of the vco bench with a 1.6 ns window, run outside signoff on the
+same netlist (build/scratch/vco-ss-m16-v2d, schematic), so the bench's window
+must be widened before the vco bench can pass at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ss
+     - First regulator (build/sim-regnoise-vco-ss-base)
+     - Kept design (build/scratch/vco-ss-m16-v2d)
+   * - PSR at 20 MHz, ripple run, band 0 (dB)
+     - -44.4
+     - -44.3
+   * - Phase margin, worst band (degrees)
+     - 69.0
+     - 64.0
+   * - Unity-gain frequency, lowest band (MHz)
+     - 228.7
+     - 238.9
+   * - VCTRL to VREG bandwidth, lowest band (MHz)
+     - 363
+     - 395
+   * - Three times the band 0 load: margin (degrees), unity gain (MHz), PSR (dB)
+     - 78.2, 200.4, -40.4
+     - 70.1, 217.5, -43.2
+   * - VREG above tap 7 on the clamp, end of the 4 ns hold (mV)
+     - 40.7
+     - 34.5
+   * - Step overshoot, worst band (%)
+     - 1.50
+     - 3.62
+   * - Step settling, worst band (ns)
+     - 1.75
+     - 1.70
+   * - Regulator and bias current (mA)
+     - 0.52
+     - 1.81
+
+Every figure holds except the step overshoot, which rose from 1.5 % to 3.6 %
+with the lower margin, and whose cause was not traced further.
 
 Supply-induced jitter
 ---------------------
