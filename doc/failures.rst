@@ -921,8 +921,14 @@ must be widened before the vco bench can pass at ss.
      - 0.52
      - 1.81
 
-Every figure holds except the step overshoot, which rose from 1.5 % to 3.6 %
-with the lower margin, and whose cause was not traced further.
+The tt run of the vco bench itself (``signoff sim signoff/skirl.toml vco
+--corner tt --out build/sim-regnoise-vco-tt``, schematic) gives -46.5 dB of
+PSR in the ripple run (-53.1 dB before), 63.0 degrees of margin at worst,
+unity gain at 388 MHz, 627 MHz of VCTRL to VREG bandwidth, 69.6 degrees,
+354 MHz and -46.3 dB at three times the band 0 load, 3.2 mV on the clamp,
+3.87 % overshoot, 1.12 ns settling and 1.76 mA. Every figure holds except the
+step overshoot, which rose from about 1.5 % to 3.6 to 3.9 % with the lower
+margin, and whose cause was not traced further.
 
 Supply-induced jitter
 ---------------------
