@@ -25,7 +25,9 @@ KVCO_PAIR = (1, 2)
 FIRST_HOLD = 4.0e-9
 HOLD = 4.0e-9
 RAMP = 0.1e-9
-MEASURE = 1.2e-9
+# The slowest band at the window bottom runs near 0.85 GHz at ss, and the
+# frequency fit needs nine phase edges, so the window must hold 1.6 ns.
+MEASURE = 1.6e-9
 STEP = 2e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
