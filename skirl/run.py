@@ -53,6 +53,9 @@ def fill(template, **fields):
     return text
 
 
+SOLVER_LINE = ".options method=trap klu"
+
+
 class OperatingPointError(spice.SimulationError):
     pass
 
@@ -138,7 +141,7 @@ class Corner:
                       vtap="%.6g" % self.tap(code), stop=stop)
         # keep the last node voltages, from which the transistor run starts its ring
         deck = fill("loop_ring.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev ring_b%d_t%d.ic\n" % key)
-        table = self.timed("ring_b%d_t%d" % (band, code), deck, "ring.dat", stop)
+        table = self.ring_converged("ring_b%d_t%d" % key, deck, self.tap(code), stop)
         t = table["time"]
         grid = t >= 1e-9
         vreg = float(np.mean(table["v(vreg)"][grid]))
@@ -148,6 +151,30 @@ class Corner:
         print("ring band %d at tap %d (VREG %.1f mV) runs at %.4f GHz drawing %.3f mA"
               % (band, code, vreg * 1e3, frequency / 1e9, current * 1e3), flush=True)
         return frequency, current, vreg
+
+    def ring_converged(self, name, deck, vtap, stop):
+        """Ring run, repeated with the next solver while its operating point fails.
+
+        With the bias block's kit inverters the ring, regulator and bias find
+        no operating point under KLU at some taps and corners (band 7 at tap 6
+        at ff), so the run is repeated with VREG seeded at its tap, then with
+        the default solver, then with 1 GOhm from every node to ground.
+        """
+        solvers = [(SOLVER_LINE, "KLU"),
+                   (SOLVER_LINE + "\n.nodeset v(vreg)=%.6g" % vtap, "KLU and VREG seeded"),
+                   (".options method=trap\n.nodeset v(vreg)=%.6g" % vtap, "the default solver and VREG seeded"),
+                   (SOLVER_LINE + " rshunt=1e9", "KLU and node shunts")]
+        if SOLVER_LINE not in deck:
+            raise spice.SimulationError("%s: no solver line to vary" % name)
+        for attempt, (solver, _) in enumerate(solvers):
+            try:
+                return self.timed(name, deck.replace(SOLVER_LINE, solver), "ring.dat", stop)
+            except spice.SimulationError as error:
+                text = str(error).lower()
+                if not ("op failed" in text or "initial timepoint" in text) or attempt == len(solvers) - 1:
+                    raise
+                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1][1]),
+                      flush=True)
 
     def tap(self, code):
         return self.vdd * TAPS[code]

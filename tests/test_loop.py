@@ -202,3 +202,45 @@ def test_renamed_state_moves_instances_and_nets():
                        "ph0": 0.01, "xskirl.xdivider.xshift.ga": 0.36, "xskirl.xdivider.clk": 0.7}
     with pytest.raises(MeasurementError, match="xbuffer0"):
         loop.renamed_state(state, dict(names, xbuffer0="xskirl.xbuffer0"))
+
+
+# ring run solver repeats
+
+def ring_corner(failures):
+    from skirl import run, spice
+    corner = run.Corner.__new__(run.Corner)
+    decks = []
+
+    def timed(name, deck, data, stop):
+        decks.append(deck)
+        if len(decks) <= failures:
+            raise spice.SimulationError("%s: Error: Transient op failed, timestep too small" % name)
+        return "table"
+
+    corner.timed = timed
+    return corner, decks
+
+
+def test_ring_run_repeats_with_vreg_seeded():
+    from skirl import run
+    corner, decks = ring_corner(1)
+    deck = "* ring\n%s\n.tran 1p 3n\n" % run.SOLVER_LINE
+    assert corner.ring_converged("ring_b7_t6", deck, 0.555, 3e-9) == "table"
+    assert len(decks) == 2
+    assert ".nodeset v(vreg)=0.555" in decks[1] and ".nodeset" not in decks[0]
+
+
+def test_ring_run_fails_after_every_solver():
+    from skirl import run, spice
+    corner, decks = ring_corner(10)
+    with pytest.raises(spice.SimulationError):
+        corner.ring_converged("ring_b7_t6", "* ring\n%s\n" % run.SOLVER_LINE, 0.555, 3e-9)
+    assert len(decks) == 4
+
+
+def test_ring_run_without_solver_line_fails():
+    from skirl import spice
+    corner, decks = ring_corner(0)
+    with pytest.raises(spice.SimulationError):
+        corner.ring_converged("ring_b7_t6", "* ring\n.tran 1p 3n\n", 0.555, 3e-9)
+    assert decks == []
