@@ -53,8 +53,10 @@ Vtick tick 0 PWL(${ticks})
 Rtick tick 0 1meg
 
 * The replica and matching nodes are high-gain nodes that the operating point
-* search can miss at -40 C, so they are seeded at the filter voltage.
-.nodeset v(xpump.rep)=${vstart} v(xpump.match)=${vstart}
+* search can miss at -40 C, so they are seeded at the filter voltage. VREG,
+* which follows VCTRL, is seeded too, because the regulator's wide pairs leave
+* the search without a solution for some draws at ss and -40 C.
+.nodeset v(xpump.rep)=${vstart} v(xpump.match)=${vstart} v(vreg)=${vstart}
 .ic v(vctrl)=${vstart} v(vc1)=${vstart}
 .tran ${step} ${tstop}
 .control
