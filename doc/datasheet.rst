@@ -174,87 +174,87 @@ marked missed stands on the pending list with its reason.
      - Bench, source
    * - Lowest frequency reached (GHz)
      - at most 3.0
-     - 1.190
-     - 0.933
-     - 1.870
+     - 1.246
+     - 0.914
+     - 2.026
      - ``vco``, schematic
    * - Highest frequency reached (GHz)
      - at least 3.5
-     - 6.994
-     - 5.092
-     - 9.663
+     - 9.137
+     - 6.587
+     - 12.575
      - ``vco``, schematic
    * - Band overlap (%)
      - at least 4
-     - 109.7
-     - 67.8
-     - 126.8
+     - 98.8
+     - 61.7
+     - 114.9
      - ``vco``, schematic
    * - Reference spur, 16 seeds at -40 and 125 C (dBc)
      - at most -35
-     - -48.3
-     - -52.0
-     - -46.3
+     - -48.8
+     - -49.5
+     - -47.5
      - ``pump``, schematic
    * - Static phase error, 16 seeds at -40 and 125 C (ps)
      - at most 20
-     - 24.6, missed
-     - 29.4, missed
-     - 31.6, missed
+     - 30.7, missed
+     - 38.2, missed
+     - 24.8, missed
      - ``pump``, schematic
    * - Divider period error (ps)
      - at most 2
-     - 0.056
-     - 0.067
-     - 0.038
+     - 0.105
+     - 0.080
+     - 0.097
      - ``divider``, schematic
    * - Divider reset skew (ps)
      - at most 5
-     - 1.564
-     - 1.963
-     - 1.973
+     - 0.174
+     - 0.118
+     - 0.144
      - ``divider``, schematic
    * - Calibration tap error (mV)
      - at most 2
      - 5.3, missed
-     - 14.2, missed
+     - 14.4, missed
      - 3.1, missed
      - ``startup``, schematic
    * - Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz)
      - 7 to 13
-     - 4.61 to 20.00, missed
-     - 5.75 to 17.00, missed
-     - 4.41 to 26.39, missed
+     - 9.00 to 10.28
+     - 9.64 to 10.96
+     - 9.17 to 11.32
      - ``model``, model
    * - Peaking after trim (dB)
      - at most 2
-     - 1.24
-     - 0.78
-     - 1.90
+     - 0.73
+     - 0.54
+     - 1.02
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 5.83, missed
-     - 6.69, missed
-     - 4.85
+     - 3.11
+     - 3.43
+     - 3.00
      - ``noise``, model estimate
    * - Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk)
      - at most 8
-     - 1.51
-     - 2.67
-     - 0.72
+     - 1.66
+     - 3.33
+     - 1.17
      - ``noise``, model on transistor ripple runs
    * - Settled phase error, settling run (ps)
      - at most 20
-     - 1.92
-     - 1.33
-     - 2.74
+     - 0.81
+     - 2.49
+     - 1.15
      - ``loop``, schematic
    * - Model against the settling run (% of the step)
      - at most 20
-     - 7.2
-     - 6.5
-     - 5.8
+     - 5.2
+     - 4.7
+     - 4.8
      - ``loop``, model and schematic
    * - Cycles without exactly 14 ring cycles, transistor run
      - 0
@@ -266,17 +266,18 @@ marked missed stands on the pending list with its reason.
      - 0
      - 0
      - 0
-     - 2, missed
+     - 0
      - ``loop``, schematic
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
-     - 0.845
-     - 0.769
-     - 0.960
+     - 2.035
+     - 1.870
+     - 2.299
      - ``loop``, schematic
 
-The stretch row for integrated jitter at typical (3.5 ps) is missed at
-5.83 ps and gates nothing. The duty-cycle stretch row has no bench yet.
+The stretch row for integrated jitter at typical (3.5 ps) is met at 3.11 ps
+(``noise`` bench, model estimate). The duty-cycle stretch row has no bench
+yet.
 
 Loop bench
 ----------
@@ -321,29 +322,29 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - ss
      - ff
    * - Band picked
-     - 3
-     - 1
+     - 4
+     - 2
      - 7
    * - Trim code
      - 5
      - 9
-     - 3
+     - 2
    * - Kvco at taps 2 to 6 (GHz/V)
-     - 16.46
-     - 13.68
-     - 18.08
+     - 16.82
+     - 13.99
+     - 20.33
    * - Divider delay, ph0 to fdiv (ps)
      - 52.2
-     - 73.6
+     - 73.4
      - 35.3
    * - Settled phase error (ps)
-     - 1.92
-     - 1.33
-     - 2.74
+     - 0.81
+     - 2.49
+     - 1.15
    * - Model error (% of 150 ps)
-     - 7.2
-     - 6.5
-     - 5.8
+     - 5.2
+     - 4.7
+     - 4.8
    * - Count errors, ten cycles
      - 0
      - 0
@@ -351,17 +352,15 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
    * - Sign errors, ten cycles
      - 0
      - 0
-     - 2
+     - 0
    * - Power (mW)
-     - 0.845
-     - 0.769
-     - 0.960
+     - 2.035
+     - 1.870
+     - 2.299
 
-At ff two of the ten cycles deliver a small negative charge (-0.08 and
--0.12 fC) while the feedback edge is 13 to 29 ps late, so the sign row is
-missed there. The charge a cycle swings with a period of about four
-reference cycles, because the pump's gate-line loop oscillates at ff and
-holds the replica node tens of millivolts off VCTRL (``doc/failures.rst``).
+Every cycle's charge opposes the phase error at every corner now that the
+pump's gate-line loop is compensated. Before, that loop rang at ff and two of
+the ten cycles there had the wrong sign (``doc/failures.rst``).
 
 Model bench
 -----------
@@ -385,17 +384,17 @@ peaking for the nominal pump current and for the lowest and highest seed.
      - ss
      - ff
    * - Bandwidth, lowest of N and seeds (MHz)
-     - 4.61
-     - 5.75
-     - 4.41
+     - 9.00
+     - 9.64
+     - 9.17
    * - Bandwidth, highest of N and seeds (MHz)
-     - 20.00
-     - 17.00
-     - 26.39
+     - 10.28
+     - 10.96
+     - 11.32
    * - Peaking, worst (dB)
-     - 1.24
-     - 0.78
-     - 1.90
+     - 0.73
+     - 0.54
+     - 1.02
 
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.
@@ -436,70 +435,68 @@ are silent in a transient.
      - ss
      - ff
    * - Ring
-     - 2.54
-     - 3.40
-     - 1.91
+     - 1.21
+     - 1.62
+     - 1.02
    * - Regulator and error amplifier
-     - 4.67
-     - 5.14
-     - 3.94
+     - 1.58
+     - 1.75
+     - 1.49
    * - Filter resistor
      - 2.35
-     - 2.42
-     - 2.07
+     - 2.43
+     - 2.31
    * - Pump
-     - 0.39
-     - 0.62
-     - 0.24
+     - 0.40
+     - 0.35
+     - 0.60
    * - Bias and reference current
-     - 0.27
-     - 0.67
      - 0.06
+     - 0.19
+     - 0.08
    * - Divider and detector delay
-     - 0.04
+     - 0.05
      - 0.12
      - 0.02
    * - Total
-     - 5.83
-     - 6.69
-     - 4.85
+     - 3.11
+     - 3.43
+     - 3.00
    * - Supply TIE through the ring (ps pk-pk)
-     - 1.25
-     - 3.32
-     - 0.20
+     - 1.92
+     - 4.25
+     - 1.37
    * - Supply TIE through divider and detector delay (ps pk-pk)
-     - 0.70
-     - 0.88
-     - 0.53
-   * - Supply TIE in closed loop (ps pk-pk)
-     - 1.51
-     - 2.67
      - 0.72
+     - 0.96
+     - 0.59
+   * - Supply TIE in closed loop (ps pk-pk)
+     - 1.66
+     - 3.33
+     - 1.17
    * - PSR at the lock point, 20 MHz (dB)
-     - -52.0
-     - -41.2
-     - -66.5
+     - -47.5
+     - -39.4
+     - -51.3
    * - Band and trim
-     - 3
-     - 1
-     - 7
+     - 4 and 5
+     - 2 and 9
+     - 7 and 2
    * - Pump current (uA)
-     - 14.16
-     - 14.43
-     - 15.96
+     - 14.42
+     - 14.93
+     - 14.54
    * - Kvco at the lock point (GHz/V)
-     - 16.44
-     - 13.52
-     - 18.48
+     - 16.79
+     - 13.86
+     - 21.08
 
-The regulator's error amplifier is now the largest source. The regulator that
-reaches the supply rejection of the supply row added noise, so the jitter row
-is missed at tt and ss (see ``doc/failures.rst``). The ring's share is above
-its 1.5 ps budget because the ring and buffers draw far less than the power
-budget allows, so a wider ring is the next step. The model was also run with
-filters scaled for the same bandwidth and damping (R divided by a, C1, C2 and
-the pump current multiplied by a). Even a = 4 leaves the worst corner over
-5 ps, because the ring and the regulator stay.
+The filter resistor is now the largest source. The ring is four times the
+width of the first design, and the error amplifier has large input pairs and
+a mirror that carries twice the pair current, because the first amplifier's
+mirror and boost sinks gave most of its noise (``doc/failures.rst``). The
+stretch row of 3.5 ps at typical is met. Every figure in this table is a
+model estimate from simulated sensitivities and device noise.
 
 Regulator
 ---------
@@ -518,48 +515,51 @@ transient in band 0 at 0.665 VDD with the real ring.
      - ss
      - ff
    * - PSR at 20 MHz, ripple run, band 0 (dB)
-     - -53.1
-     - -44.4
-     - -70.3
+     - -45.1
+     - -44.5
+     - -47.2
    * - PSR at 20 MHz, small-signal, worst band (dB)
-     - -51.3
-     - -43.5
-     - -64.2
+     - -46.6
+     - -46.5
+     - -50.5
    * - Phase margin, worst band (degrees)
-     - 66.3
-     - 69.0
-     - 66.8
+     - 65.4
+     - 65.9
+     - 65.1
    * - Unity-gain frequency, lowest band (MHz)
-     - 361
-     - 229
-     - 567
+     - 371
+     - 230
+     - 619
    * - VCTRL to VREG bandwidth, lowest band (MHz)
-     - 557
-     - 363
-     - 867
+     - 576
+     - 368
+     - 948
    * - VREG above tap 7 on the clamp (mV)
-     - 7.6
-     - 40.7
-     - 14.5
+     - 10.6
+     - 36.2
+     - 8.7
    * - Step overshoot, worst band (%)
-     - 1.57
-     - 1.50
-     - 1.21
+     - 2.69
+     - 2.50
+     - 2.83
    * - Step settling, worst band (ns)
-     - 1.18
+     - 1.15
      - 1.75
-     - 0.78
+     - 0.72
    * - Regulator and bias current (mA)
-     - 0.504
-     - 0.519
-     - 0.538
+     - 1.847
+     - 1.872
+     - 2.002
 
-At three times the band 0 ring load the regulator keeps 76.5
-degrees of margin at worst, and its small-signal PSR at 20 MHz is
--50.4, -40.4, -53.4 dB at tt, ss and ff. Note that at ss the PSR falls to about
--30 dB as VCTRL nears tap 6, where the clamp leaves its off state (regulator
-alone, run by hand), so the supply row depends on the ss lock point, which
-lies near tap 4 at N = 14 today.
+The error amplifier has input pairs of 192 fins on tails of twelve bias
+units and a mirror of 768 fins, sized for its noise (``noise`` bench). At
+three times the band 0 load of the present ring the regulator keeps 72.0
+degrees of margin at worst, and its small-signal PSR at 20 MHz is -43.9,
+-39.2 and -46.8 dB at tt, ss and ff. The step overshoot, which no row
+judges, is 2.5 to 2.8 % against about 1.5 % with the first amplifier. Note
+that at ss the PSR falls to about -30 dB as VCTRL nears tap 6, where the
+clamp leaves its off state (first regulator alone, run by hand), so the
+supply row depends on the ss lock point, which lies near tap 4 at N = 14.
 
 Pump
 ----
@@ -577,35 +577,42 @@ pump and bias.
      - ss
      - ff
    * - Worst seed's current from the mean, trim 8 (%)
-     - 74.8
-     - 71.3
-     - 77.1
+     - 4.61
+     - 4.59
+     - 4.68
    * - Same at trim 0 (%)
-     - 86.5
-     - 82.7
-     - 89.3
+     - 6.45
+     - 6.30
+     - 6.59
    * - Same at trim 15 (%)
-     - 69.6
-     - 66.2
-     - 71.8
+     - 4.79
+     - 4.76
+     - 4.79
    * - Nominal current over the window, trim 8 (%)
-     - 9.50
-     - 4.06
-     - 24.56
+     - 2.69
+     - 1.14
+     - 3.80
    * - Static phase error, worst seed (ps)
-     - 24.6
-     - 29.4
-     - 31.6
+     - 30.7
+     - 38.2
+     - 24.8
    * - Reference spur, worst seed (dBc)
-     - -48.3
-     - -52.0
-     - -46.3
+     - -48.8
+     - -49.5
+     - -47.5
 
-The current spread comes from the pump's reference diode and the bias mirror,
-which are single devices in weak inversion. A pump of long matched units held
-the spread within 4.7 % in the pump bench, but its gate-line loop kept the
-settling run from settling, so the first pump is in place (see
-``doc/failures.rst``).
+The pump and its bias are built of 1.1 uA units of long devices (16 NMOS
+fingers or 32 PMOS fingers), and every copy of the reference is made of whole
+units, so each instance averages the threshold draws of its fingers. Every
+seed then stays within 5 % of the mean at trims 8 and 15. At trim 0 only the
+eight fixed units carry the current, and the worst seed lies 6.6 % off. The
+UP gate line is set by a loop of its own that compares the replica node with
+VCTRL. It is compensated by 8 kOhm in series with 30 pF at the amplifier
+output and 30 kOhm in series with 10 pF on the replica node, which gives 69
+degrees or more of margin at every corner, temperature and trim in AC runs
+of scratch decks outside signoff (``doc/failures.rst``). The static phase
+error comes mostly from the replica buffer's offset, so that row is still
+missed.
 
 Divider
 -------
@@ -626,44 +633,45 @@ from the clock, and over the release of the fast run.
      - ss
      - ff
    * - Ring maximum, band 0 on the clamp (GHz)
-     - 6.87
-     - 5.15
-     - 9.94
+     - 9.21
+     - 6.41
+     - 12.59
    * - Period error, worst case (ps)
-     - 0.056
-     - 0.067
-     - 0.038
+     - 0.105
+     - 0.080
+     - 0.097
    * - Reset skew, worst release (ps)
-     - 1.564
-     - 1.963
-     - 1.973
+     - 0.174
+     - 0.118
+     - 0.144
    * - Fewest cycles between the instances before a release
      - 1.00
-     - 0.99
+     - 1.00
      - 1.00
    * - fcount period error in reset, 3.5 GHz (ps)
-     - 0.272
-     - 0.605
-     - 0.213
+     - 0.220
+     - 0.508
+     - 0.174
    * - Delay ph0 to fdiv at 3.5 GHz (ps)
-     - 59.7
-     - 86.7
-     - 40.3
+     - 57.6
+     - 83.8
+     - 38.0
    * - First fdiv edge after the releasing edge at 3.5 GHz (ns)
-     - 1.638
-     - 1.668
-     - 1.616
+     - 1.636
+     - 1.665
+     - 1.614
    * - Supply current at 3.5 GHz (uA)
-     - 76.1
-     - 72.1
-     - 84.0
+     - 75.7
+     - 71.7
+     - 83.2
 
 Bench CPU time
 --------------
 
 Each figure is the wall time of one ``signoff sim signoff/skirl.toml BENCH
---corner C -j 1`` run on one core, with about eight such runs sharing the
-8-core machine, so it is a little above the CPU time of the bench alone. The
+--corner C -j 1`` run on one core, with nine or ten such runs sharing the
+8-core machine, so it is up to about a quarter above the CPU time of the
+bench alone. The
 pump bench runs its two temperatures one after the other here.
 
 .. list-table::
@@ -674,33 +682,33 @@ pump bench runs its two temperatures one after the other here.
      - ss (s)
      - ff (s)
    * - vco
-     - 617
-     - 581
-     - 686
+     - 937
+     - 1035
+     - 1015
    * - pump
-     - 1045
-     - 990
-     - 983
+     - 1273
+     - 1251
+     - 1292
    * - divider
-     - 416
-     - 421
-     - 517
+     - 663
+     - 600
+     - 595
    * - startup
-     - 82
-     - 73
-     - 67
+     - 151
+     - 120
+     - 89
    * - model
-     - 476
-     - 406
-     - 378
+     - 492
+     - 387
+     - 434
    * - noise
-     - 977
-     - 953
-     - 1130
+     - 1584
+     - 1241
+     - 1736
    * - loop
-     - 1935
-     - 1899
-     - 2208
+     - 2634
+     - 2575
+     - 3138
 
 Plots
 -----

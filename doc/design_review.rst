@@ -31,7 +31,7 @@ reading and arithmetic before it was run.
        carries the regulator's measured response and sets the trim constant.
        The regulator bandwidth is held to 150 to 300 MHz.
      - ``model`` bench rows ``bandwidth`` and ``peaking``
-     - The ``model`` bench carries C2, the regulator's measured pole pair and the divider delay, and A = 98.25 is fixed from it. With the nominal pump current the bandwidth lies within 9 to 11 MHz and peaking under 2 dB at every corner and N. ``peaking`` is met. ``bandwidth`` is missed at the lowest and highest pump-current seeds, because of the pump's current spread (row 16).
+     - The ``model`` bench carries C2, the regulator's measured pole pair and the divider delay, and A = 98.25 is fixed from it. With the pump of matched units the bandwidth lies within 9.00 to 11.32 MHz at every corner and N, for the nominal current and the lowest and highest seed, and peaking is 1.02 dB at worst. ``bandwidth`` and ``peaking`` are met.
    * - 2
      - The Kvco count at tap 6 drives the ring to 4.1 to 4.9 GHz at N = 14,
        above the divider's rating, so a dropped pulse shrinks the count and
@@ -122,14 +122,14 @@ reading and arithmetic before it was run.
        15 mV / sqrt(m) for an instance with multiplier m, the least PFD reset
        on-time.
      - ``pump`` bench row ``static_phase_error`` at -40 and 125 C
-     - Built, row missed. The ``pump`` bench draws every transistor's offset from seeds 1 to 16 and gives 24.6 ps at tt, 29.4 ps at ss and 31.6 ps at ff on the worst seed, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
+     - Built, row missed. The ``pump`` bench draws every transistor's offset from seeds 1 to 16 and gives 30.7 ps at tt, 38.2 ps at ss and 24.8 ps at ff on the worst seed with the pump of matched units, most of it from the replica buffer's offset, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
    * - 11
      - The jitter budget left out the filter resistor's 4kTR noise and the
        error amplifier.
      - minor
      - Both are in the budget and must be in the noise model.
      - ``noise`` bench row ``jitter``
-     - Built, row missed. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. The regulator is now the largest source and the ring exceeds its budget, so ``jitter`` is missed at tt and ss (row 15).
+     - Met. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. After the ring was widened and the error amplifier redesigned for noise (row 15), ``jitter`` is 3.11 ps at tt, 3.43 ps at ss and 3.00 ps at ff, with the filter resistor the largest share (2.31 to 2.43 ps), all model estimates from simulated sensitivities and device noise.
    * - 12
      - A pump window fixed in volts leaves only 105 mV for the UP source at
        ss, because the taps scale with VDD.
@@ -163,7 +163,7 @@ reading and arithmetic before it was run.
      - Measure the ring's phase noise first, size the ring from it, and
        design the regulator at the final load.
      - ``noise`` bench row ``jitter`` with its shares
-     - Confirmed, row missed. The ``noise`` bench puts the ring at 2.5 ps at tt and 3.4 ps at ss, over its budget, and the new regulator's error amplifier at 4.7 and 5.1 ps. The ring is not widened yet. The regulator keeps 66 degrees of margin and about -40 dB of PSR at ss at three times today's ring load (``vco`` bench), so a ring up to three times wider needs no new regulator loop.
+     - Confirmed and repaired. The ``noise`` bench put the first ring at 2.5 ps at tt and 3.4 ps at ss, mostly white noise of the main inverters, and the error amplifier at 4.7 and 5.1 ps, mostly its mirror and boost sinks. The ring is now four times wider (1.21, 1.62 and 1.02 ps at tt, ss and ff), and the amplifier was redesigned with larger pairs and a smaller boost and then run on the wider ring's load (1.58, 1.75 and 1.49 ps), which meets ``jitter`` at every corner (``noise`` bench, model estimates). Each attempt is in ``doc/failures.rst``.
    * - 16
      - The trim corrects Kvco and N only, so each seed's pump-current error
        goes straight into the loop gain. A 10 % spread takes the bandwidth
@@ -173,7 +173,7 @@ reading and arithmetic before it was run.
        the model carries the lowest and highest seed.
      - ``model`` bench bandwidth at the lowest and highest seed; ``pump``
        bench current per seed
-     - Confirmed, row missed. The ``pump`` bench prints every seed's UP and DN current and the ``model`` bench the bandwidth at the extreme seeds. With the pump in place the seeds spread from about 6 to 37 uA at trim 3 at ff and ``bandwidth`` misses. A pump of long matched units held every seed within 4.7 % and met ``bandwidth`` at every corner, but its gate-line loop kept the settling run from settling, so it is not in place (``doc/failures.rst``).
+     - Confirmed and repaired. The ``pump`` bench prints every seed's UP and DN current and the ``model`` bench the bandwidth at the extreme seeds. The first pump's seeds spread from about 6 to 37 uA. The pump of long matched units, with its gate-line loop now compensated to 69 degrees or more, holds every seed within 4.7 % of the mean at trim 8 (6.6 % at trim 0), and ``bandwidth`` is met at every corner (``doc/failures.rst``).
    * - 17
      - At 60 degrees of margin the VCTRL to VREG bandwidth is about 1.4
        times the unity-gain frequency, and the spread moves that frequency

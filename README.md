@@ -22,25 +22,25 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | at most 3.0 | 1.190 | 0.933 | 1.870 | `vco`, schematic |
-| Highest frequency reached (GHz) | at least 3.5 | 6.994 | 5.092 | 9.663 | `vco`, schematic |
-| Band overlap (%) | at least 4 | 109.7 | 67.8 | 126.8 | `vco`, schematic |
-| Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -48.3 | -52.0 | -46.3 | `pump`, schematic |
-| Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 24.6, missed | 29.4, missed | 31.6, missed | `pump`, schematic |
-| Divider period error (ps) | at most 2 | 0.056 | 0.067 | 0.038 | `divider`, schematic |
-| Divider reset skew (ps) | at most 5 | 1.564 | 1.963 | 1.973 | `divider`, schematic |
-| Calibration tap error (mV) | at most 2 | 5.3, missed | 14.2, missed | 3.1, missed | `startup`, schematic |
-| Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 4.61 to 20.00, missed | 5.75 to 17.00, missed | 4.41 to 26.39, missed | `model`, model |
-| Peaking after trim (dB) | at most 2 | 1.24 | 0.78 | 1.90 | `model`, model |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 5.83, missed | 6.69, missed | 4.85 | `noise`, model estimate |
-| Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.51 | 2.67 | 0.72 | `noise`, model on transistor ripple runs |
-| Settled phase error, settling run (ps) | at most 20 | 1.92 | 1.33 | 2.74 | `loop`, schematic |
-| Model against the settling run (% of the step) | at most 20 | 7.2 | 6.5 | 5.8 | `loop`, model and schematic |
+| Lowest frequency reached (GHz) | at most 3.0 | 1.246 | 0.914 | 2.026 | `vco`, schematic |
+| Highest frequency reached (GHz) | at least 3.5 | 9.137 | 6.587 | 12.575 | `vco`, schematic |
+| Band overlap (%) | at least 4 | 98.8 | 61.7 | 114.9 | `vco`, schematic |
+| Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -48.8 | -49.5 | -47.5 | `pump`, schematic |
+| Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 30.7, missed | 38.2, missed | 24.8, missed | `pump`, schematic |
+| Divider period error (ps) | at most 2 | 0.105 | 0.080 | 0.097 | `divider`, schematic |
+| Divider reset skew (ps) | at most 5 | 0.174 | 0.118 | 0.144 | `divider`, schematic |
+| Calibration tap error (mV) | at most 2 | 5.3, missed | 14.4, missed | 3.1, missed | `startup`, schematic |
+| Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 9.00 to 10.28 | 9.64 to 10.96 | 9.17 to 11.32 | `model`, model |
+| Peaking after trim (dB) | at most 2 | 0.73 | 0.54 | 1.02 | `model`, model |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 3.11 | 3.43 | 3.00 | `noise`, model estimate |
+| Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.66 | 3.33 | 1.17 | `noise`, model on transistor ripple runs |
+| Settled phase error, settling run (ps) | at most 20 | 0.81 | 2.49 | 1.15 | `loop`, schematic |
+| Model against the settling run (% of the step) | at most 20 | 5.2 | 4.7 | 4.8 | `loop`, model and schematic |
 | Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
-| Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 2, missed | `loop`, schematic |
-| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 0.845 | 0.769 | 0.960 | `loop`, schematic |
+| Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
+| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 2.035 | 1.870 | 2.299 | `loop`, schematic |
 
-The cold-start lock time, the logic's bench and reset test, the flow's violations and slack, and the duty cycle have no figure yet, because the start-up logic, its flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is missed and gates nothing.
+The cold-start lock time, the logic's bench and reset test, the flow's violations and slack, and the duty cycle have no figure yet, because the start-up logic, its flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is met at 3.11 ps (model estimate).
 
 The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` gives every figure at every corner with the run time of each bench, and `signoff/pending` lists every figure that is not met yet, every part that is not built yet, and why.
 
