@@ -1499,3 +1499,27 @@ bench (schematic) gives the same range and overlap as before at tt, ss and ff
 reset skew. Not run with this pump: the noise bench and ``make lock-long``.
 The replica buffer's own loop and the bias reference amplifier were not given
 AC runs of their own.
+
+Operating points after the merge of the pump, ring and regulator
+---------------------------------------------------------------
+
+The first runs of every bench on the tree with the matched pump, the
+four-times ring and the larger error amplifier (``signoff sim
+signoff/skirl.toml BENCH --corner C --out build/sim-int-BENCH-C``,
+schematic) stopped in three places, although each change had passed its own
+benches alone.
+
+- The loop and noise benches at ff stopped in the ring run of band 7 at
+  tap 6, whose operating point failed under KLU (singular matrix at the
+  bias block's ladder and at the pass device). The same deck converged with
+  VREG seeded at its tap, with the default solver, and with 1 GOhm node
+  shunts, each run by hand. The ring runs now repeat in that order when the
+  operating point fails, as the model bench's regulator runs already did.
+- The pump bench at ss and -40 C stopped in the lock run of seed 9, where
+  gmin and source stepping both failed. Seeding VREG at the filter voltage,
+  which it follows in that deck, found the operating point, so the lock
+  runs now seed it with the replica and matching nodes.
+- With the larger pairs VREG follows VCTRL within 3 mV at the bottom of the
+  window, and band 7 at ss runs near 0.85 GHz there. The vco bench's 1.2 ns
+  measuring window then held fewer than the nine phase edges that the
+  frequency fit needs. The window is now 1.6 ns of the 4 ns hold.
