@@ -30,5 +30,8 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata lock.dat v(ref) v(fdiv) v(ph0) v(xskirl.vctrl) v(xskirl.vc1) v(xskirl.vreg) i(Vdd)
+* Quit here, because with .meas lines in the deck batch mode runs the whole
+* transient a second time after the control block.
+quit
 .endc
 .end
