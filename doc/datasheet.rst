@@ -726,10 +726,21 @@ What was run and what was not
   No layout of the analog blocks exists, so nothing is extracted.
 - The closed loop on transistors is judged in two runs at every corner, the
   settling run with a behavioural ring and divider and ten reference cycles
-  of the whole PLL on transistors. ``make lock-long``, the whole PLL on
-  transistors for 600 ns from a 150 ps step, was not run, because at about
-  20 s of CPU for each nanosecond it needs about three hours at tt. The
-  model's difference against that run is therefore not known.
+  of the whole PLL on transistors.
+- ``make lock-long`` (the whole PLL on transistors for 600 ns from a 150 ps
+  step at tt) was started once, on commit 66fc807, which still had the first
+  pump, the first ring and the first error amplifier. Its transient reached
+  604 ns after about 2.5 hours on one core of the shared machine, and its
+  data was written. ngspice then began the same transient a second time,
+  because batch mode repeats the analysis of a deck with ``.meas`` lines
+  after its control block, so the run was stopped and the bench printed no
+  figure. Read from that run's data with the bench's own edge and model
+  functions, outside the bench, the phase error settles to 1.81 ps over the
+  last ten cycles (1.92 ps in that commit's settling run), and the model
+  built from the block figures that the run printed differs from it by
+  8.2 % of the step. The transistor-run deck now quits after its control
+  block, which halves the transistor runs of the loop bench. No long run was
+  made on the present design.
 - Jitter and phase noise are estimates from simulated sensitivities and
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and

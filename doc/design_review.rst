@@ -112,7 +112,7 @@ reading and arithmetic before it was run.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` was not run, because it needs about three hours at tt.
+     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` was run once at tt on an earlier commit and stopped in ngspice's repeat of its transient, so it printed no figure. Its data, read outside the bench, settles to 1.81 ps and lies 8.2 % of the step from the model (datasheet, what was run).
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and

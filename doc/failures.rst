@@ -1523,3 +1523,15 @@ benches alone.
   window, and band 7 at ss runs near 0.85 GHz there. The vco bench's 1.2 ns
   measuring window then held fewer than the nine phase edges that the
   frequency fit needs. The window is now 1.6 ns of the 4 ns hold.
+
+Transient run twice in batch mode
+---------------------------------
+
+The transistor-run deck of the loop bench carries ``.meas`` lines that read
+the block nodes just before the release. In batch mode ngspice ran the
+whole transient a second time after the control block had run it and
+written its data, so every transistor run cost twice its CPU, and ``make
+lock-long`` (600 ns) was still in its second pass an hour after its data was
+complete. A three-line deck run by hand showed the same: with a ``.meas``
+line the transient ran twice, and with ``quit`` at the end of the control
+block once. The deck now quits after writing its data.
