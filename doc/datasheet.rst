@@ -498,6 +498,14 @@ mirror and boost sinks gave most of its noise (``doc/failures.rst``). The
 stretch row of 3.5 ps at typical is met. Every figure in this table is a
 model estimate from simulated sensitivities and device noise.
 
+The noise bench also runs the model with the filter scaled for the same
+bandwidth and damping (R divided by a, C1, C2 and the pump current
+multiplied by a). The worst corner, ss, gives 3.43 ps at a = 1, 2.96 ps at
+a = 2 and 2.69 ps at a = 4. The filter is kept at a = 1 (2.8 kOhm and 70 pF
+at tt), because the row holds 1.57 ps of margin there and a larger a
+multiplies the area of C1 and the pump current. The trim constant A = 98.25
+therefore stays as fixed from the model bench.
+
 Regulator
 ---------
 
@@ -671,7 +679,9 @@ Bench CPU time
 Each figure is the wall time of one ``signoff sim signoff/skirl.toml BENCH
 --corner C -j 1`` run on one core, with nine or ten such runs sharing the
 8-core machine, so it is up to about a quarter above the CPU time of the
-bench alone. The
+bench alone. The loop bench's times were taken before its transistor-run
+deck quit after the control block, so each of its two transistor runs ran
+its transient twice (``doc/failures.rst``). The
 pump bench runs its two temperatures one after the other here.
 
 .. list-table::
