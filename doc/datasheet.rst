@@ -14,7 +14,10 @@ level-shifted oscillator. The detector and the divider are released together
 on one reference edge.
 
 Every figure here comes from a ``signoff sim signoff/skirl.toml BENCH
---corner C`` run of the named bench, made on the tree of this datasheet. A
+--corner C --out build/sim-int-BENCH-C`` run of the named bench, made on
+commits d0c216e to 700aa53, which differ from this tree only in how some
+operating points are seeded and in documents. The CI run of commit 67c6e66
+printed the same jitter, bandwidth, supply and power figures. A
 figure from a block bench or from the loop bench's runs is a schematic
 simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
 the phase-domain model (``skirl/model.py``) computes it from parameters that
