@@ -16,7 +16,8 @@ on one reference edge.
 Every figure here comes from a ``signoff sim signoff/skirl.toml BENCH
 --corner C --out build/sim-int-BENCH-C`` run of the named bench, made on
 commits d0c216e to 700aa53, which differ from this tree only in how some
-operating points are seeded and in documents. The CI run of commit 67c6e66
+operating points are seeded, in the transistor-run deck that now quits after
+its data, and in documents. The CI run of commit 67c6e66
 printed the same jitter, bandwidth, supply and power figures. A
 figure from a block bench or from the loop bench's runs is a schematic
 simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
