@@ -1,0 +1,223 @@
+"""Skirl wire-load study"""
+
+import argparse
+import concurrent.futures
+import csv
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CONFIG = "signoff/skirl.toml"
+LIMITS = ROOT / "signoff" / "skirl.limits.toml"
+BENCHES = ("vco", "pump", "divider", "startup", "model", "noise", "loop")
+CORNERS = ("tt", "ss", "ff")
+NOMINAL = 0.15e-15
+DOUBLED = 0.30e-15
+BUILD = ROOT / "build" / "wires"
+TARGET = ROOT / "doc" / "wire_loads.rst"
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def load_folder(cwire):
+    return BUILD / ("cwire-%.2f" % (cwire * 1e15))
+
+
+def commit():
+    """HEAD, marked when the tree has changes that are not committed."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+# runs
+
+def run_one(bench, corner, cwire):
+    folder = load_folder(cwire) / ("%s-%s" % (bench, corner))
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(folder)]
+    if cwire != NOMINAL:
+        command += ["--at", "cwire=%.6g" % cwire]
+    stamp = commit()
+    print("running %s at %s with %.2f fF of wire load" % (bench, corner, cwire * 1e15), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "study.log").write_text(result.stdout + result.stderr)
+    (folder / "commit.txt").write_text(stamp + "\n")
+    print("%s at %s with %.2f fF done, exit %d" % (bench, corner, cwire * 1e15, result.returncode),
+          flush=True)
+    return bench, corner, cwire, result.returncode
+
+
+def run(benches, corners, loads, jobs):
+    work = [(b, c, w) for w in loads for b in benches for c in corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda item: run_one(*item), work))
+    return results
+
+
+# figures
+
+def read_values(path):
+    """Figures of one run folder's values.csv, as {(row, corner): [values]}."""
+    if not path.exists():
+        raise StudyError("%s is missing" % path)
+    figures = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise StudyError("%s has no row, where and value columns" % path)
+        for line in reader:
+            corner = line["where"].split()[0] if line["where"] else ""
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise StudyError("%s: row %s has no number (%r)" % (path, line["row"], line["value"])) from None
+            figures.setdefault((line["row"], corner), []).append(value)
+    if not figures:
+        raise StudyError("%s holds no figures" % path)
+    return figures
+
+
+def limits():
+    table = tomllib.loads(LIMITS.read_text())
+    rows = {}
+    for spec in table["spec"]:
+        if spec.get("stretch"):
+            continue
+        rows[spec["name"]] = dict(bench=spec["figure"].split(".")[0], low=spec.get("min"),
+                                  high=spec.get("max"), unit=spec.get("unit", ""),
+                                  corners=spec.get("corners", list(CORNERS)), about=spec["about"])
+    return rows
+
+
+def worst(values, low, high):
+    """The value nearest its limit, and the margin left to that limit."""
+    if not values:
+        raise StudyError("no value to judge")
+    candidates = []
+    for value in values:
+        margins = []
+        if low is not None:
+            margins.append(value - low)
+        if high is not None:
+            margins.append(high - value)
+        candidates.append((min(margins), value))
+    margin, value = min(candidates)
+    return value, margin
+
+
+def study(benches=BENCHES, corners=CORNERS):
+    """Rows at both loads: (row, corner, limit text, nominal, doubled) with (value, margin) pairs."""
+    table = []
+    for name, row in limits().items():
+        if row["bench"] not in benches:
+            continue
+        for corner in corners:
+            if corner not in row["corners"]:
+                continue
+            pair = []
+            for cwire in (NOMINAL, DOUBLED):
+                path = load_folder(cwire) / ("%s-%s" % (row["bench"], corner)) / "spec" / "values.csv"
+                values = read_values(path).get((name, corner)) if path.exists() else None
+                pair.append(worst(values, row["low"], row["high"]) if values else None)
+            table.append((name, corner, row, pair[0], pair[1]))
+    return table
+
+
+def limit_text(row):
+    if row["low"] is not None and row["high"] is not None:
+        return "%g to %g" % (row["low"], row["high"])
+    if row["low"] is not None:
+        return "at least %g" % row["low"]
+    return "at most %g" % row["high"]
+
+
+def write(table, path=TARGET):
+    commits = {}
+    for cwire in (NOMINAL, DOUBLED):
+        for folder in sorted(load_folder(cwire).glob("*-*")):
+            stamp = (folder / "commit.txt").read_text().strip() if (folder / "commit.txt").exists() else "unknown"
+            commits.setdefault(stamp, []).append("%s at %.2f fF" % (folder.name, cwire * 1e15))
+    lines = [".. Generated by doc/wire_loads.py (make wires); do not edit.",
+             "",
+             "Wire loads doubled",
+             "==================",
+             "",
+             "Every analog bench was run at tt, ss and ff with the local wire load on every net at its",
+             "nominal 0.15 fF and doubled to 0.30 fF (``signoff sim signoff/skirl.toml BENCH --corner C",
+             "--at cwire=3e-16``). Each figure is the worst of the bench's values at that corner, the one",
+             "nearest its limit, and the margin is its distance from the limit in the row's unit (negative",
+             "where the row is missed). Figures are from the schematic, or from the model where the row is",
+             "a model row. Stretch rows are left out.",
+             "",
+             "The runs were made on these commits:",
+             ""]
+    for stamp, runs in sorted(commits.items()):
+        lines.append("- %s: %s" % (stamp, ", ".join(runs)))
+    lines += ["",
+              ".. list-table::",
+              "   :header-rows: 1",
+              "",
+              "   * - Row",
+              "     - Corner",
+              "     - Limit",
+              "     - 0.15 fF",
+              "     - Margin",
+              "     - 0.30 fF",
+              "     - Margin",
+              "     - Change"]
+    missing = 0
+    for name, corner, row, nominal, doubled in table:
+        unit = " %s" % row["unit"] if row["unit"] else ""
+        cells = []
+        for pair in (nominal, doubled):
+            cells += ["%.4g" % pair[0], "%.4g" % pair[1]] if pair else ["no figure", "-"]
+        change = "%+.4g" % (doubled[0] - nominal[0]) if nominal and doubled else "-"
+        missing += (nominal is None) + (doubled is None)
+        lines += ["   * - %s" % name, "     - %s" % corner, "     - %s%s" % (limit_text(row), unit)]
+        lines += ["     - %s" % cell for cell in cells + [change]]
+    if missing:
+        lines += ["", "%d figures are missing, because their runs gave none (each run's study.log says why)."
+                  % missing]
+    path.write_text("\n".join(lines) + "\n")
+    print("wrote %s" % path)
+    return missing
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="analog benches at nominal and doubled wire load")
+    parser.add_argument("action", choices=("run", "report", "all"))
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--loads", default="0.15,0.30", help="wire loads in fF")
+    parser.add_argument("--jobs", type=int, default=7)
+    options = parser.parse_args(argv[1:])
+    benches = options.benches.split(",")
+    corners = options.corners.split(",")
+    failed = []
+    if options.action in ("run", "all"):
+        loads = [float(x) * 1e-15 for x in options.loads.split(",")]
+        failed = [r for r in run(benches, corners, loads, options.jobs) if r[3] != 0]
+        for bench, corner, cwire, code in failed:
+            print("%s at %s with %.2f fF exited %d (recorded in its study.log)"
+                  % (bench, corner, cwire * 1e15, code))
+    if options.action in ("report", "all"):
+        try:
+            missing = write(study(BENCHES, CORNERS))
+        except StudyError as error:
+            print("wire-load study failed: %s" % error, file=sys.stderr)
+            return 1
+        if missing:
+            print("wire-load study: %d figures missing" % missing, file=sys.stderr)
+            return 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
