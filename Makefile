@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long test unit signoff plots clean
+.PHONY: all lock lock-long test unit signoff plots wires clean
 
 all: test
 
@@ -25,6 +25,9 @@ test: unit
 
 plots:
 	$(PYTHON) doc/plots.py
+
+wires:
+	$(PYTHON) doc/wire_loads.py all
 
 clean:
 	rm -rf build .pytest_cache

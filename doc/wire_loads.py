@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import csv
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -73,7 +74,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise StudyError("%s has no row, where and value columns" % path)
         for line in reader:
-            corner = line["where"].split()[0] if line["where"] else ""
+            corner = re.split(r"[\s,;]+", line["where"].strip())[0]
             try:
                 value = float(line["value"])
             except ValueError:
