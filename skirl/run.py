@@ -60,6 +60,33 @@ class OperatingPointError(spice.SimulationError):
     pass
 
 
+# The bias block's kit inverters leave the operating point singular at some
+# VCTRL, corner and wire load, differently with and without KLU, so a deck
+# whose operating point fails is repeated with VREG seeded, then with the
+# default solver, and last with 1 GOhm from every node to ground.
+def transient_solvers(vreg):
+    """Solver lines of a transient deck, in the order they are tried."""
+    return [(SOLVER_LINE, "KLU"),
+            (SOLVER_LINE + "\n.nodeset v(vreg)=%.6g" % vreg, "KLU and VREG seeded"),
+            (".options method=trap\n.nodeset v(vreg)=%.6g" % vreg, "the default solver and VREG seeded"),
+            (SOLVER_LINE + " rshunt=1e9", "KLU and node shunts")]
+
+
+OPERATING_POINT_FAILURES = ("op failed", "initial timepoint")
+
+
+def until_converged(name, solvers, attempt, failures=OPERATING_POINT_FAILURES):
+    """attempt(solver line) for each solver in turn while its operating point fails."""
+    for k, (solver, _) in enumerate(solvers):
+        try:
+            return attempt(solver)
+        except spice.SimulationError as error:
+            text = str(error).lower()
+            if not any(f in text for f in failures) or k == len(solvers) - 1:
+                raise
+            print("%s found no operating point, repeating with %s" % (name, solvers[k + 1][1]), flush=True)
+
+
 def code_sources(settings, codes, release=None):
     """Code inputs through a source impedance, as the logic drives them."""
     vdd = settings["vdd"]
@@ -92,6 +119,7 @@ class Corner:
         self.settled_state = None
         self.vctrl_preset = None
         self.divider_start = {}
+        self.first_edge = None
         self.last_log = None
 
     def timed(self, name, deck, data, stop):
@@ -103,7 +131,7 @@ class Corner:
         print("%s took %.0f s of CPU" % (name, self.cpu[name]), flush=True)
         return spice.read_table(self.workdir / data, stop=stop)
 
-    def stepped(self, name, template, fields, data, stop, steps):
+    def stepped(self, name, template, fields, data, stop, steps, solver=SOLVER_LINE):
         """Run a deck at the first maximum step that gets through.
 
         The kit flip-flops can stall Newton at a few time points, and which
@@ -112,8 +140,10 @@ class Corner:
         """
         for attempt, step in enumerate(steps):
             try:
-                return self.timed("%s_%d" % (name, attempt), fill(template, max_step=step, **fields),
-                                  data, stop)
+                deck = fill(template, max_step=step, **fields)
+                if SOLVER_LINE not in deck:
+                    raise spice.SimulationError("%s: no solver line to vary" % template)
+                return self.timed("%s_%d" % (name, attempt), deck.replace(SOLVER_LINE, solver), data, stop)
             except spice.SimulationError as error:
                 text = str(error).lower()
                 if "op failed" in text or "initial timepoint" in text:
@@ -157,24 +187,12 @@ class Corner:
 
         With the bias block's kit inverters the ring, regulator and bias find
         no operating point under KLU at some taps and corners (band 7 at tap 6
-        at ff), so the run is repeated with VREG seeded at its tap, then with
-        the default solver, then with 1 GOhm from every node to ground.
+        at ff), so the run is repeated with VREG seeded at its tap.
         """
-        solvers = [(SOLVER_LINE, "KLU"),
-                   (SOLVER_LINE + "\n.nodeset v(vreg)=%.6g" % vtap, "KLU and VREG seeded"),
-                   (".options method=trap\n.nodeset v(vreg)=%.6g" % vtap, "the default solver and VREG seeded"),
-                   (SOLVER_LINE + " rshunt=1e9", "KLU and node shunts")]
         if SOLVER_LINE not in deck:
             raise spice.SimulationError("%s: no solver line to vary" % name)
-        for attempt, (solver, _) in enumerate(solvers):
-            try:
-                return self.timed(name, deck.replace(SOLVER_LINE, solver), "ring.dat", stop)
-            except spice.SimulationError as error:
-                text = str(error).lower()
-                if not ("op failed" in text or "initial timepoint" in text) or attempt == len(solvers) - 1:
-                    raise
-                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1][1]),
-                      flush=True)
+        return until_converged(name, transient_solvers(vtap),
+                               lambda solver: self.timed(name, deck.replace(SOLVER_LINE, solver), "ring.dat", stop))
 
     def tap(self, code):
         return self.vdd * TAPS[code]
@@ -247,11 +265,12 @@ class Corner:
         """Delay from the ph0 edge that the retimer takes to the fdiv edge."""
         period = 1.0 / frequency
         release = 0.3e-9
-        stop = 0.8e-9 + 1.8 * TREF
+        first = 0.8e-9
+        stop = first + 1.8 * TREF
         codes = self.divider_codes()
         codes["div_rst_n"] = 1
         fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
-                      ref_start="0.8n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
+                      ref_start="%.6g" % first, ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       vreg="%.6g" % vreg, clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
                       clock_period="%.6g" % period, stop="%.6g" % stop,
                       codes=code_sources(self.settings, codes, release=release))
@@ -267,7 +286,9 @@ class Corner:
             raise waveform.MeasurementError("divider counted %s, not %d" % (counts, self.ratio))
         prior = clock[np.searchsorted(clock, output[-1]) - 1]
         delay = float(output[-1] - prior)
-        print("divider delay from ph0 to fdiv is %.1f ps" % (delay * 1e12), flush=True)
+        self.first_edge = float(output[0] - first)
+        print("divider delay from ph0 to fdiv is %.1f ps, first edge %.3f ns after the releasing "
+              "reference edge" % (delay * 1e12, self.first_edge * 1e9), flush=True)
         return delay
 
     def divider_reset_state(self, frequency, vreg):
@@ -313,7 +334,8 @@ class Corner:
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()
-        table = self.stepped("settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS)
+        table = until_converged("settle", transient_solvers(fit["vreg_lock"]), lambda solver: self.stepped(
+            "settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS, solver=solver))
         if not state.exists():
             raise spice.SimulationError("settling run wrote no node state")
         self.settled_state = loop.read_state(state.read_text())

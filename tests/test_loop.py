@@ -244,3 +244,37 @@ def test_ring_run_without_solver_line_fails():
     with pytest.raises(spice.SimulationError):
         corner.ring_converged("ring_b7_t6", "* ring\n.tran 1p 3n\n", 0.555, 3e-9)
     assert decks == []
+
+
+def test_a_failure_other_than_the_operating_point_is_not_repeated():
+    from skirl import run, spice
+    tried = []
+
+    def attempt(solver):
+        tried.append(solver)
+        raise spice.SimulationError("settle_0: Error: no such vector v(ref)")
+
+    with pytest.raises(spice.SimulationError, match="no such vector"):
+        run.until_converged("settle", run.transient_solvers(0.48), attempt)
+    assert len(tried) == 1
+
+
+def test_settling_run_repeats_its_deck_with_vreg_seeded(tmp_path):
+    from skirl import run, spice
+    corner = run.Corner.__new__(run.Corner)
+    decks = []
+
+    def timed(name, deck, data, stop):
+        decks.append((name, deck))
+        if len(decks) == 1:
+            raise spice.SimulationError("%s: doAnalyses: TRAN: Timestep too small; initial timepoint" % name)
+        return "table"
+
+    corner.timed = timed
+    template = tmp_path / "settle.sp"
+    template.write_text("* settle\n%s\n.tran 1p 10n\n.options maxstep=@max_step@\n" % run.SOLVER_LINE)
+    table = run.until_converged("settle", run.transient_solvers(0.48), lambda solver: corner.stepped(
+        "settle", str(template), {}, "settle.dat", 10e-9, ("10p", "6p"), solver=solver))
+    assert table == "table" and len(decks) == 2
+    assert ".nodeset v(vreg)=0.48" in decks[1][1] and ".nodeset" not in decks[0][1]
+    assert "maxstep=10p" in decks[1][1]
