@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long test unit signoff plots clean
+.PHONY: all lock lock-long plant-table test unit signoff plots clean
 
 all: test
 
@@ -12,6 +12,14 @@ lock:
 
 lock-long:
 	SKIRL_LOOP=long signoff sim $(CONFIG) loop --corner tt | tee doc/lock_long.txt
+
+# signoff sim exits non-zero while a row of these benches is unmet or not measured
+# (cold_start_lock, until the model bench runs the logic), so its status is
+# ignored and the generator judges the two runs' outputs itself.
+plant-table:
+	rm -rf build/plant-table
+	-signoff sim $(CONFIG) vco model --corner tt -j 2 --out build/plant-table
+	$(PYTHON) skirl/planttable.py build/plant-table build/plant-table tests/cases/plant_tt.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,60 @@
+// fcount window counter
+`timescale 1ps/1fs
+
+module skirl_frequency_counter #(
+  parameter int WIDTH = 12
+) (
+  input  logic             fcount,
+  input  logic             rst_n,
+  input  logic             ref_clk,
+  input  logic             reset_n,
+  input  logic             window_start,
+  output logic [WIDTH-1:0] window_count
+);
+
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] gray;
+  logic [WIDTH-1:0] gray_sampled;
+  logic [WIDTH-1:0] value;
+  logic [WIDTH-1:0] start_value;
+
+  // Count in the fcount domain
+  always_ff @(posedge fcount or negedge rst_n) begin
+    if (!rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= binary + 1'b1;
+      gray   <= binary ^ (binary >> 1);
+    end
+  end
+
+  // Carry the Gray code to ref_clk
+  skirl_synchronizer #(
+    .WIDTH(WIDTH)
+  ) gray_synchronizer (
+    .clock   (ref_clk),
+    .reset_n (reset_n),
+    .data_in (gray),
+    .data_out(gray_sampled)
+  );
+
+  // Convert back to binary
+  always_comb begin
+    for (int i = 0; i < WIDTH; i++) begin
+      value[i] = ^(gray_sampled >> i);
+    end
+  end
+
+  // Subtract the count at the window start
+  always_ff @(posedge ref_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      start_value <= '0;
+    end else if (window_start) begin
+      start_value <= value;
+    end
+  end
+
+  assign window_count = value - start_value;
+
+endmodule

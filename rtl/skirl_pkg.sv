@@ -1,0 +1,24 @@
+// Skirl start-up constants
+`timescale 1ps/1fs
+
+/* verilator lint_off MODDUP */  // The lint command lists this file twice, so the second read is a duplicate.
+package skirl_pkg;
+
+  localparam int WAKE_CYCLES = 50;   // bias and regulator start
+  localparam int BAND_SETTLE_CYCLES = 10;   // settle after band change
+  localparam int BAND_WINDOW_CYCLES = 32;   // band count window
+  localparam int KVCO_SETTLE_CYCLES = 10;   // settle at tap 2
+  localparam int KVCO_STEP_SETTLE_CYCLES = 50;   // settle after tap step
+  localparam int KVCO_WINDOW_CYCLES = 64;   // Kvco count window
+  localparam int PRECHARGE_CYCLES = 50;   // precharge to lock point
+  localparam int RELEASE_TIMEOUT_CYCLES = 256;   // longest wait for sync_in
+  localparam int ACQUIRE_CYCLES = 188;   // closed-loop acquisition wait
+  localparam int LOCK_WINDOW_CYCLES = 32;   // lock window length
+  localparam int LOCK_WINDOWS = 2;   // good windows for lock
+  localparam int LOCK_ATTEMPTS = 8;   // windows allowed before lock
+  localparam int WATCHDOG_COUNTS = 64;   // fcount cycles without ref
+  localparam int TRIM_NUMERATOR = 393;   // TRIM_CONSTANT 98.25 = 393 / 4
+  localparam int TRIM_DENOMINATOR = 4;   // trim constant denominator
+
+endpackage
+/* verilator lint_on MODDUP */

@@ -1,0 +1,25 @@
+// Two-flop synchroniser
+`timescale 1ps/1fs
+
+module skirl_synchronizer #(
+  parameter int WIDTH = 1
+) (
+  input  logic             clock,
+  input  logic             reset_n,
+  input  logic [WIDTH-1:0] data_in,
+  output logic [WIDTH-1:0] data_out
+);
+
+  logic [WIDTH-1:0] stage;
+
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      stage    <= '0;
+      data_out <= '0;
+    end else begin
+      stage    <= data_in;
+      data_out <= stage;
+    end
+  end
+
+endmodule

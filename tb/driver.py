@@ -1,0 +1,347 @@
+# Plant driver and APB master for the logic bench
+import functools
+import json
+import math
+import os
+import pathlib
+import re
+
+import cocotb
+from cocotb.triggers import FallingEdge, Lock, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from skirl import model, plant
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PACKAGE = pathlib.Path(os.environ.get("SKIRL_RTL", ROOT / "rtl")) / "skirl_pkg.sv"
+CONSTANT_LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;")
+
+FEMTO = 1e-15
+TREF = plant.TREF
+
+# longest interval between plant steps when nothing is due
+HORIZON = 2e-9
+
+OUTPUTS = ("enable", "cal", "precharge", "regcode", "fine", "band", "trim", "na", "nb", "div_rst_n", "ready")
+CONTROLS = set(OUTPUTS) - {"ready"}
+
+# STATUS bits
+LOCK, LOSS_OF_LOCK, CAL_FAIL, BUSY, RELEASE_TIMEOUT, READY, REF_LOST = (1 << k for k in range(7))
+ADDRESS = dict(CTRL=0x00, NSEL=0x04, BAND=0x08, TRIM=0x0C, STATUS=0x10, KVCO=0x14, COUNT=0x18)
+
+
+def constants(path=PACKAGE):
+    """The localparam lines of skirl_pkg, by name."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = CONSTANT_LINE.match(line)
+        if match:
+            values[match.group(1)] = int(match.group(2))
+    wanted = ("WAKE_CYCLES", "ACQUIRE_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "LOCK_ATTEMPTS",
+              "RELEASE_TIMEOUT_CYCLES", "WATCHDOG_COUNTS", "PRECHARGE_CYCLES")
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise ValueError("%s: no constants %s" % (path, missing))
+    return values
+
+
+def now():
+    return get_sim_time("fs") * FEMTO
+
+
+class Instance:
+    """One skirl_logic and its plant, with the names of its ports."""
+
+    def __init__(self, dut, parameters, ratio, prefix=""):
+        self.dut = dut
+        self.prefix = prefix
+        self.plant = plant.Plant(parameters, ratio=ratio)
+        self.parameters = parameters
+        self.fcount = self.port("fcount")
+        self.fdiv = self.port("fdiv")
+        self.outputs = {name: self.port(name) for name in OUTPUTS}
+        self.values = {name: None for name in OUTPUTS}
+        self.changes = {name: [] for name in OUTPUTS}
+        self.driven = {"fcount": None, "fdiv": None}
+        self.trace = []
+        self.fcount_rises = []
+
+    def port(self, name):
+        return getattr(self.dut, self.prefix + name)
+
+    def drive(self):
+        for name in ("fcount", "fdiv"):
+            level = getattr(self.plant, name)
+            if level != self.driven[name]:
+                getattr(self, name).value = level
+                self.driven[name] = level
+                if name == "fcount" and level:
+                    self.fcount_rises.append(self.plant.t)
+
+    def read(self, t, names=OUTPUTS):
+        self.trace.append((t, self.plant.vctrl))
+        changed = {}
+        for name in names:
+            handle = self.outputs[name]
+            if not handle.value.is_resolvable:
+                raise AssertionError("%s%s is %s at %.1f ns" % (self.prefix, name, handle.value, t * 1e9))
+            value = int(handle.value)
+            if value != self.values[name]:
+                changed[name] = value
+                self.values[name] = value
+                self.changes[name].append((t, value))
+        controls = {name: value for name, value in changed.items() if name in CONTROLS}
+        if controls:
+            self.plant.control(t, **controls)
+
+    def first(self, name, value, after=0.0):
+        """Time at which an output first took a value after a time."""
+        for t, v in self.changes[name]:
+            if t >= after and v == value:
+                return t
+        return None
+
+
+class Bench:
+    """Reference clock and plants, stepped from event to event beside the logic."""
+
+    def __init__(self, dut, instances, ref_port="ref_clk", tie=()):
+        self.dut = dut
+        self.instances = instances
+        self.tie = list(tie)
+        self.tied = [None] * len(self.tie)
+        self.ref = getattr(dut, ref_port)
+        self.reference = None
+        self.task = None
+        self.last_edges = []
+
+    def start(self):
+        t = now()
+        self.reference = plant.Reference(start=TREF * (math.floor(t / TREF) + 1))
+        for instance in self.instances:
+            instance.plant.advance(t)
+        self.ref.value = 0
+        self.task = cocotb.start_soon(self.run())
+
+    def stop_reference(self):
+        self.reference.running = False
+
+    def restart_reference(self):
+        t = now()
+        self.reference.next = TREF * (math.floor(t / TREF) + 1)
+        self.reference.rising = True
+        self.reference.running = True
+
+    async def run(self):
+        ticks = get_sim_time("fs")
+        while True:
+            t = ticks * FEMTO
+            due = t + 0.5 * FEMTO
+            for instance in self.instances:
+                instance.plant.fire(due)
+            edge = None
+            if self.reference.next_time() <= due:
+                _, edge = self.reference.take()
+                self.ref.value = int(edge)
+                self.last_edges.append(t)
+                for instance in self.instances:
+                    instance.plant.reference(t, edge)
+            for instance in self.instances:
+                instance.drive()
+            await ReadOnly()
+
+            # outputs move on reference edges, and div_rst_n also with the watchdog
+            for instance in self.instances:
+                instance.read(t, OUTPUTS if edge is not None else ("div_rst_n",))
+            following = min([self.reference.next_time(), t + HORIZON]
+                            + [instance.plant.next_event() for instance in self.instances])
+            step = max(1, round(following / FEMTO) - ticks)
+            await Timer(step, unit="fs")
+            ticks += step
+
+            # inputs tied to outputs follow a step later, because ReadOnly allows no write
+            for k, (handle, instance, name) in enumerate(self.tie):
+                value = instance.values[name]
+                if value is not None and value != self.tied[k]:
+                    handle.value = value
+                    self.tied[k] = value
+
+
+class Apb:
+    """APB master on ref_clk, shared by the case and its lock monitor."""
+
+    def __init__(self, dut, prefix=""):
+        self.dut = dut
+        self.prefix = prefix
+        self.clock = dut.ref_clk
+        self.lock = Lock()
+        for name, value in (("psel", 0), ("penable", 0), ("pwrite", 0), ("paddr", 0), ("pwdata", 0)):
+            self.port(name).value = value
+
+    def port(self, name):
+        return getattr(self.dut, self.prefix + name)
+
+    async def transfer(self, address, write, data=0):
+        async with self.lock:
+            await RisingEdge(self.clock)
+            self.port("psel").value = 1
+            self.port("penable").value = 0
+            self.port("pwrite").value = int(write)
+            self.port("paddr").value = address
+            self.port("pwdata").value = data
+            await RisingEdge(self.clock)
+            self.port("penable").value = 1
+            await FallingEdge(self.clock)
+            if not self.port("pready").value.is_resolvable or int(self.port("pready").value) != 1:
+                raise AssertionError("pready is %s" % self.port("pready").value)
+            value = self.port("prdata").value
+            error = int(self.port("pslverr").value)
+            await RisingEdge(self.clock)
+            self.port("psel").value = 0
+            self.port("penable").value = 0
+        if not value.is_resolvable:
+            raise AssertionError("prdata is %s reading 0x%02x" % (value, address))
+        return int(value), error
+
+    async def read(self, name):
+        value, error = await self.transfer(ADDRESS[name], False)
+        if error:
+            raise AssertionError("pslverr reading %s" % name)
+        return value
+
+    async def write(self, name, data):
+        _, error = await self.transfer(ADDRESS[name], True, data)
+        if error:
+            raise AssertionError("pslverr writing %s" % name)
+
+
+class StatusMonitor:
+    """STATUS read every few reference cycles, with the time each bit changed."""
+
+    def __init__(self, apb, gap=2):
+        self.apb = apb
+        self.gap = gap
+        self.samples = []
+        self.task = cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            value = await self.apb.read("STATUS")
+            self.samples.append((now(), value))
+            for _ in range(self.gap):
+                await RisingEdge(self.apb.clock)
+
+    def rises(self, bit, after=0.0):
+        """Time of the first sample with the bit set after a time, and of the sample before it."""
+        previous = after
+        for t, value in self.samples:
+            if t < after:
+                continue
+            if value & bit:
+                return t, previous
+            previous = t
+        return None, None
+
+    def falls(self, bit, after=0.0):
+        for t, value in self.samples:
+            if t >= after and not value & bit:
+                return t
+        return None
+
+    def last(self):
+        return self.samples[-1][1] if self.samples else None
+
+    def stop(self):
+        self.task.cancel()
+
+
+async def wait_for(condition, limit, clock, step=4):
+    """Wait in reference cycles until condition() holds, at most limit seconds of simulation."""
+    end = now() + limit
+    while not condition():
+        if now() > end:
+            return False
+        for _ in range(step):
+            await RisingEdge(clock)
+    return True
+
+
+async def wait_time(seconds):
+    await Timer(round(seconds / FEMTO), unit="fs")
+
+
+# calibration rule on the plant's own counts
+
+def count(p, band, code, cycles, scale=1.0):
+    """fcount cycles over a window at a tap, with the regulator following the tap."""
+    tuning = plant.Tuning(p.bands[band], p.vdd)
+    frequency, _ = tuning.at(plant.tap_level(p.vdd, code))
+    return scale * frequency * cycles * TREF / 4
+
+
+def rule(p, ratio, manual_band=None):
+    """Band, trim and cal_fail that the calibration must choose, with every count rounding.
+
+    Each window count may come out at its value rounded either way, so the
+    answer is the set of outcomes over those roundings.
+    """
+    outcomes = set()
+    exact = {(b, c, n): count(p, b, c, n) for b in range(8) for c in (2, 4, 6) for n in (32, 64)}
+    for rounding in (math.floor, math.ceil):
+        counts = {key: rounding(value) for key, value in exact.items()}
+        outcomes.add(decide(counts, ratio, manual_band))
+    return outcomes, exact
+
+
+def decide(counts, ratio, manual_band=None):
+    target = 8 * ratio
+    if manual_band is None:
+        code = 0
+        for bit in (4, 2, 1):
+            if counts[(code | bit, 4, 32)] > target:
+                code |= bit
+        candidates = [code] + ([code + 1] if code < 7 else [])
+        band = min(candidates, key=lambda b: (abs(counts[(b, 4, 32)] - target), b))
+    else:
+        band = manual_band
+    c2, c6 = counts[(band, 2, 64)], counts[(band, 6, 64)]
+    failed = not (c2 < 16 * ratio < c6) or c6 - c2 <= 0
+    trim = None if failed else model.trim_code(ratio, c6 - c2)
+    return band, trim, failed
+
+
+# results
+
+RECORDED = set()
+
+
+def record(name, row, passed, figures, crashed=False):
+    RECORDED.add(name)
+    path = os.environ.get("SKIRL_RESULTS")
+    line = json.dumps(dict(name=name, row=row, passed=bool(passed), figures=figures, crashed=crashed))
+    if path:
+        with open(path, "a") as handle:
+            handle.write(line + "\n")
+    cocotb.log.info("%s (row %s): %s, %s", name, row, "pass" if passed else "FAIL", figures)
+
+
+def case(name, row):
+    """Run a case so that it always leaves a record.
+
+    A failed assertion before the case's own checks is a failed check, for
+    example an unknown output; any other exception is a crash of the bench.
+    """
+    def wrap(function):
+        @functools.wraps(function)
+        async def guarded(dut):
+            try:
+                await function(dut)
+            except AssertionError as error:
+                if name not in RECORDED:
+                    record(name, row, False, "stopped: %s" % error)
+                raise
+            except Exception as error:
+                record(name, row, False, "crashed: %s: %s" % (type(error).__name__, error), crashed=True)
+                raise
+        return guarded
+    return wrap

@@ -1,0 +1,458 @@
+# Logic bench cases, one skirl_logic
+import cocotb
+from cocotb.triggers import FallingEdge, RisingEdge
+
+import cases
+import driver
+from cases import (LOCK_BUDGET, Single, cold_start, frequency_at, judged, outcome_text, outside_scale, ps,
+                   table, us)
+from driver import BUSY, CAL_FAIL, LOCK, LOSS_OF_LOCK, READY, REF_LOST, TREF, now, wait_time
+from skirl import plant
+
+HALF_TAP = 0.018
+SMALL_OFFSET = 3e-3
+EDGE_MARGIN = 0.03
+FREQUENCY_JUMP = 1.2
+FORCED_OFFSETS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
+FORCED_WINDOWS = 4
+
+# The filter's own charge sharing after the last pump pulse takes about
+# 20 R C2 to fall below 1 uV, so VCTRL is judged from then on.
+HOLD_SETTLE = 60e-9
+
+# fcount cycles beyond the count: the three-flop ref_clk sampler and the output flop
+WATCHDOG_LATENCY = 4
+
+
+def lock_checks(result, ratio):
+    checks = [("lock", result["locked"])]
+    if not result["locked"]:
+        return checks, "no lock (STATUS 0x%02x), rule %s" % (result.get("status") or 0,
+                                                              outcome_text(result["outcomes"]))
+    chosen = (result["band"], result["trim"], False)
+    checks += [("band and trim of the rule", chosen in result["outcomes"]),
+               ("lock after the acquisition wait", result["acquisition"] >= result["wait"]),
+               ("settled value found", result["departure"] is not None),
+               ("phase error within 20 ps of settled from the lock flag on",
+                result["departure"] is not None and result["departure"] <= cases.BAND_PHASE),
+               ("no loss of lock", not result["status"] & LOSS_OF_LOCK)]
+    figures = ("N = %d, band %d, trim %d (rule %s), lock flag %s from enable, %s after release "
+               "(wait %s), settled %s, largest departure from the flag on %s, lock time %s, "
+               "precharge %.2f mV from the lock point" % (
+                   ratio, result["band"], result["trim"], outcome_text(result["outcomes"]),
+                   us(result["flag_time"]), us(result["acquisition"]), us(result["wait"]),
+                   ps(result["settled"]), ps(result["departure"]), us(result["lock_time"]),
+                   1e3 * (result["precharge_error"] or 0.0)))
+    return checks, figures
+
+
+async def run_cold(dut, ratio):
+    _, result = await cold_start(dut, table(), ratio)
+    checks, figures = lock_checks(result, ratio)
+    judged("cold_start_n%d" % ratio, 7, checks, figures)
+
+
+@cocotb.test()
+@driver.case("cold_start_n12", 7)
+async def cold_start_n12(dut):
+    await run_cold(dut, 12)
+
+
+@cocotb.test()
+@driver.case("cold_start_n13", 7)
+async def cold_start_n13(dut):
+    await run_cold(dut, 13)
+
+
+@cocotb.test()
+@driver.case("cold_start_n14", 7)
+async def cold_start_n14(dut):
+    await run_cold(dut, 14)
+
+
+# precharge away from the lock point
+
+def expected_level_error(parameters, ratio):
+    """Precharge level of the calibration's rule less the lock point, from the exact counts."""
+    outcomes, exact = driver.rule(parameters, ratio)
+    band = sorted(outcomes)[0][0]
+    c2, c4, c6 = exact[(band, 2, 64)], 2 * exact[(band, 4, 32)], exact[(band, 6, 64)]
+    target = 16 * ratio
+    if c2 < c4 < c6:
+        if target <= c4:
+            level = 16 + 16 * (target - c2) / (c4 - c2)
+        else:
+            level = 32 + 16 * (target - c4) / (c6 - c4)
+    else:
+        level = 16 + 32 * (target - c2) / (c6 - c2)
+    level = min(max(round(level), 16), 48)
+    voltage = parameters.vdd * (0.54 + 0.036 * level / 8)
+    lock = plant.Plant(parameters, ratio).lock_vctrl(band, ratio)
+    return voltage - lock
+
+
+async def run_offset(dut, name, offset):
+    base = table()
+    ratio = 14
+    extra = max(0.0, offset - abs(expected_level_error(base, ratio)))
+    _, result = await cold_start(dut, base.replace(precharge_error=extra), ratio)
+    checks, figures = lock_checks(result, ratio)
+    checks = [c for c in checks if c[0] != "band and trim of the rule"]
+    if result["locked"]:
+        checks.append(("lock within 3 us of enable", result["lock_time"] is not None
+                       and result["lock_time"] <= LOCK_BUDGET))
+    judged(name, 14, checks, "offset asked %.2f mV; " % (offset * 1e3) + figures)
+
+
+@cocotb.test()
+@driver.case("precharge_half_tap", 14)
+async def precharge_half_tap(dut):
+    await run_offset(dut, "precharge_half_tap", HALF_TAP * table().vdd)
+
+
+@cocotb.test()
+@driver.case("precharge_3mv", 14)
+async def precharge_3mv(dut):
+    await run_offset(dut, "precharge_3mv", SMALL_OFFSET)
+
+
+# band edges
+
+def edge_scale(parameters, band, inside, ratio=14):
+    """Scale that puts the target just inside or just outside band 0 (tap 6) or band 7 (tap 2)."""
+    target = ratio * plant.FREF
+    if band == 0:
+        edge = frequency_at(parameters, 0, 6)
+        return target / edge * (1 + EDGE_MARGIN if inside else 1 - EDGE_MARGIN)
+    edge = frequency_at(parameters, 7, 2)
+    return target / edge * (1 - EDGE_MARGIN if inside else 1 + EDGE_MARGIN)
+
+
+async def calibrate_only(dut, parameters, ratio, limit=4e-6):
+    single = Single(dut, parameters, ratio)
+    await single.start(ratio)
+    ended = await single.calibrated(limit)
+    await wait_time(1e-6)
+    single.status.stop()
+    return single, ended
+
+
+async def run_edge(dut, band, inside):
+    base = table()
+    ratio = 14
+    scale = edge_scale(base, band, inside)
+    scaled = base.scaled(scale)
+    outcomes, _ = driver.rule(scaled, ratio)
+    single, ended = await calibrate_only(dut, scaled, ratio)
+    status = single.status.last() or 0
+    chosen_band = single.instance.values["band"]
+    failed = bool(status & CAL_FAIL)
+    wanted = [(o[0], o[2]) for o in outcomes]
+    checks = [("case sets up the intended edge", all(b == band and f == (not inside) for b, f in wanted)),
+              ("calibration ended", ended),
+              ("band or cal_fail of the rule", (chosen_band, failed) in wanted
+               and (failed or (chosen_band, single.instance.values["trim"], False) in outcomes))]
+    if failed:
+        checks.append(("loop left open", not single.plant.releases))
+    name = "band%d_%s" % (band, "inside" if inside else "outside")
+    judged(name, 7, checks, "frequencies x %.4f, band %d, %s, rule %s" % (
+        scale, chosen_band, "cal_fail" if failed else "trim %d" % single.instance.values["trim"],
+        outcome_text(outcomes)))
+
+
+@cocotb.test()
+@driver.case("band0_inside", 7)
+async def band0_inside(dut):
+    await run_edge(dut, 0, True)
+
+
+@cocotb.test()
+@driver.case("band0_outside", 7)
+async def band0_outside(dut):
+    await run_edge(dut, 0, False)
+
+
+@cocotb.test()
+@driver.case("band7_inside", 7)
+async def band7_inside(dut):
+    await run_edge(dut, 7, True)
+
+
+@cocotb.test()
+@driver.case("band7_outside", 7)
+async def band7_outside(dut):
+    await run_edge(dut, 7, False)
+
+
+@cocotb.test()
+@driver.case("outside_every_band", 7)
+async def outside_every_band(dut):
+    base = table()
+    ratio = 14
+    scale = outside_scale(base, ratio)
+    single, ended = await calibrate_only(dut, base.scaled(scale), ratio)
+    await wait_time(1e-6)
+    status = single.status.last() or 0
+    checks = [("calibration ended", ended), ("cal_fail", status & CAL_FAIL),
+              ("loop left open", not single.plant.releases), ("no lock", not status & LOCK),
+              ("not busy", not status & BUSY)]
+    judged("outside_every_band", 7, checks, "frequencies x %.3f, STATUS 0x%02x" % (scale, status))
+
+
+# stopped clocks
+
+@cocotb.test()
+@driver.case("fcount_stopped_in_search", 8)
+async def fcount_stopped_in_search(dut):
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    c = single.constants
+    await wait_time((c["WAKE_CYCLES"] + 20) * TREF)
+    single.plant.fcount_stopped = True
+    stopped_at = now()
+    ended = await single.calibrated(4e-6)
+    status = single.status.last() or 0
+    single.status.stop()
+    single.plant.fcount_stopped = False
+    checks = [("calibration ended", ended), ("cal_fail", status & CAL_FAIL),
+              ("loop left open", not single.plant.releases)]
+    judged("fcount_stopped_in_search", 8, checks, "fcount stopped %.0f ns after start, ready %s later, "
+           "STATUS 0x%02x" % ((stopped_at - single.started) * 1e9,
+                              us(single.status.rises(READY, stopped_at)[0] - stopped_at if ended else None),
+                              status))
+
+
+@cocotb.test()
+@driver.case("fdiv_stopped_in_lock", 8)
+async def fdiv_stopped_in_lock(dut):
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock before the stop", locked)]
+    figures = "no lock"
+    if locked:
+        await wait_time(0.2e-6)
+        single.plant.fdiv_stopped = True
+        stopped_at = now()
+        c = single.constants
+        limit = 3 * c["LOCK_WINDOW_CYCLES"] * TREF
+        seen = await single.until(lambda: single.has(LOSS_OF_LOCK) and not single.has(LOCK), limit + 0.1e-6)
+        dropped, _ = single.status.rises(LOSS_OF_LOCK, stopped_at)
+        checks += [("loss of lock and lock cleared", seen),
+                   ("within three windows", seen and dropped - stopped_at <= limit + 8 * TREF)]
+        figures = "loss of lock %s after fdiv stopped" % (us(dropped - stopped_at) if dropped else "never")
+    single.status.stop()
+    judged("fdiv_stopped_in_lock", 8, checks, figures)
+
+
+@cocotb.test()
+@driver.case("fdiv_near_reference", 8)
+async def fdiv_near_reference(dut):
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock before forcing fdiv", locked)]
+    held = []
+    if locked:
+        await wait_time(0.2e-6)
+        for offset in FORCED_OFFSETS:
+            await FallingEdge(dut.ref_clk)
+            single.plant.force_fdiv(offset)
+            begun = now()
+            await wait_time(FORCED_WINDOWS * single.constants["LOCK_WINDOW_CYCLES"] * TREF)
+            lost, _ = single.status.rises(LOSS_OF_LOCK, begun)
+            held.append((offset, lost is None and single.has(LOCK)))
+            if not held[-1][1]:
+                break
+        single.plant.force_fdiv(None)
+    single.status.stop()
+    for k, offset in enumerate(FORCED_OFFSETS):
+        ok = k < len(held) and held[k][1]
+        checks.append(("fdiv %+.0f ps keeps 32 edges a window%s" % (
+            offset * 1e12, "" if k < len(held) else " (not reached)"), ok))
+    judged("fdiv_near_reference", 8, checks, "offsets %s ps, %d windows each" % (
+        ", ".join("%+.0f" % (o * 1e12) for o in FORCED_OFFSETS), FORCED_WINDOWS))
+
+
+# changes in lock
+
+@cocotb.test()
+@driver.case("frequency_jump", 2)
+async def frequency_jump(dut):
+    base = table()
+    ratio = 14
+    single = Single(dut, base, ratio)
+    await single.start(ratio)
+    locked = await single.locked()
+    checks = [("lock before the jump", locked)]
+    figures = "no first lock"
+    if locked:
+        await wait_time(0.2e-6)
+        single.plant.scale = FREQUENCY_JUMP
+        jumped = now()
+        lost = await single.until(lambda: single.has(LOSS_OF_LOCK), 2e-6)
+        relocked = lost and await single.until(lambda: single.has(LOCK), 6e-6)
+        outcomes, _ = driver.rule(base.scaled(FREQUENCY_JUMP), ratio)
+        chosen = (single.instance.values["band"], single.instance.values["trim"], False)
+        sticky = single.has(LOSS_OF_LOCK)
+        await single.apb.write("STATUS", LOSS_OF_LOCK)
+        await wait_time(4 * 3 * TREF)
+        cleared = not single.has(LOSS_OF_LOCK)
+        checks += [("loss of lock", lost), ("recalibrated and locked again", relocked),
+                   ("band and trim of the rule for the new plant", relocked and chosen in outcomes),
+                   ("loss of lock still set after relock", sticky), ("loss of lock cleared by writing 1", cleared)]
+        lost_at, _ = single.status.rises(LOSS_OF_LOCK, jumped)
+        relock_at, _ = single.status.rises(LOCK, lost_at) if lost_at else (None, None)
+        figures = ("frequencies x %.2f, loss of lock %s after the jump, relock %s after it, band %d, trim %d "
+                   "(rule %s)" % (FREQUENCY_JUMP, us(lost_at - jumped if lost_at else None),
+                                  us(relock_at - jumped if relock_at else None), chosen[0], chosen[1],
+                                  outcome_text(outcomes)))
+    single.status.stop()
+    judged("frequency_jump", 2, checks, figures)
+
+
+@cocotb.test()
+@driver.case("nsel_while_running", 13)
+async def nsel_while_running(dut):
+    base = table()
+    single = Single(dut, base, 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock at N = 14", locked)]
+    figures = "no first lock"
+    if locked:
+        await wait_time(0.2e-6)
+        single.plant.ratio = 12
+        written = now()
+        await single.apb.write("NSEL", 12)
+        restarted = await single.until(lambda: single.has(BUSY) and not single.has(LOCK), 0.2e-6)
+        relocked = await single.until(lambda: single.has(LOCK), 6e-6)
+        outcomes, _ = driver.rule(base, 12)
+        values = single.instance.values
+        chosen = (values["band"], values["trim"], False)
+        checks += [("recalibration started", restarted), ("locked at N = 12", relocked),
+                   ("divider port N = 12", 4 * values["na"] + values["nb"] == 12),
+                   ("band and trim of the rule for N = 12", chosen in outcomes)]
+        relock_at, _ = single.status.rises(LOCK, written)
+        figures = "relock %s after the write, band %d, trim %d (rule %s), na %d, nb %d" % (
+            us(relock_at - written if relock_at else None), chosen[0], chosen[1], outcome_text(outcomes),
+            values["na"], values["nb"])
+    single.status.stop()
+    judged("nsel_while_running", 13, checks, figures)
+
+
+@cocotb.test()
+@driver.case("reference_stopped", 18)
+async def reference_stopped(dut):
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock before the stop", locked)]
+    figures = "no lock"
+    if locked:
+        await wait_time(0.2e-6)
+        single.status.stop()
+        single.bench.stop_reference()
+        stopped = now()
+        c = single.constants
+        await wait_time(1e-6)
+        held_at = single.instance.first("div_rst_n", 0, stopped)
+        samples = [(t, v) for t, v in single.instance.trace if held_at is not None and t >= held_at + HOLD_SETTLE]
+        drift = max(abs(v - samples[0][1]) for _, v in samples) if samples else None
+        before = [v for t, v in single.instance.trace if t <= stopped]
+        moved = samples[0][1] - before[-1] if samples and before else None
+        last_change = max(t for t in single.bench.last_edges if t <= stopped)
+        counted = None if held_at is None else sum(1 for t in single.instance.fcount_rises
+                                                   if last_change < t <= held_at)
+        single.bench.restart_reference()
+        for _ in range(4):
+            await RisingEdge(dut.ref_clk)
+        status = await single.apb.read("STATUS")
+        checks += [("detector held in reset", held_at is not None),
+                   ("held within the watchdog count", counted is not None
+                    and counted <= c["WATCHDOG_COUNTS"] + WATCHDOG_LATENCY),
+                   ("VCTRL holds within 1 mV", drift is not None and drift <= 1e-3),
+                   ("lock cleared", not status & LOCK), ("loss of lock set", status & LOSS_OF_LOCK),
+                   ("ref_lost set", status & REF_LOST)]
+        single.status = driver.StatusMonitor(single.apb)
+        relocked = await single.until(lambda: single.has(LOCK), 6e-6)
+        checks.append(("locked again after ref returns", relocked))
+        single.status.stop()
+        figures = ("div_rst_n low %s after the last ref edge (%s fcount cycles), VCTRL moved %s before the "
+                   "hold and drifted %s from %.0f ns after it on, STATUS 0x%02x" % (
+            "never" if held_at is None else "%.1f ns" % ((held_at - last_change) * 1e9), counted,
+            "n/a" if moved is None else "%.2f mV" % (moved * 1e3),
+            "n/a" if drift is None else "%.3f mV" % (drift * 1e3), HOLD_SETTLE * 1e9, status))
+    judged("reference_stopped", 18, checks, figures)
+
+
+# registers
+
+@cocotb.test()
+@driver.case("registers", 13)
+async def registers(dut):
+    base = table()
+    single = Single(dut, base, 14)
+    for name in ("fcount", "fdiv"):
+        getattr(dut, name).value = 0
+    dut.sync_in.value = 0
+    single.bench.start()
+    await cases.reset(dut)
+    apb = single.apb = driver.Apb(dut)
+    checks = []
+    expected = dict(CTRL=0, NSEL=14, BAND=3, TRIM=8, STATUS=0, KVCO=0, COUNT=0)
+    read = {}
+    for name, value in expected.items():
+        read[name] = await apb.read(name)
+        checks.append(("%s resets to 0x%x" % (name, value), read[name] == value))
+
+    # NSEL takes 12 to 14 only
+    for value, wanted in ((12, 12), (13, 13), (11, 13), (15, 13), (14, 14)):
+        await apb.write("NSEL", value)
+        checks.append(("NSEL write %d reads %d" % (value, wanted), await apb.read("NSEL") == wanted))
+
+    # CTRL keeps manual, start reads 0
+    await apb.write("CTRL", 0b100)
+    checks.append(("CTRL manual reads back", await apb.read("CTRL") == 0b100))
+    await apb.write("CTRL", 0)
+    _, error = await apb.transfer(0x1C, False)
+    checks.append(("pslverr outside the map", error == 1))
+
+    # manual band and trim through a calibration
+    outcomes, _ = driver.rule(base, 14)
+    band = sorted(outcomes)[0][0]
+    trim = 10
+    await apb.write("BAND", band)
+    await apb.write("TRIM", trim)
+    single.status = driver.StatusMonitor(apb)
+    started = now()
+    await apb.write("CTRL", 0b111)
+    control = await apb.read("CTRL")
+    checks.append(("start reads 0", control == 0b101))
+    ended = await single.calibrated(4e-6)
+    bands = {v for t, v in single.instance.changes["band"] if t > started + 2 * TREF}
+    trims = {v for t, v in single.instance.changes["trim"] if t > started + 2 * TREF}
+    checks += [("calibration ended", ended),
+               ("band output only the manual band", bands <= {band} and single.instance.values["band"] == band),
+               ("trim output only the manual trim", trims <= {trim} and single.instance.values["trim"] == trim)]
+    single.status.stop()
+    checks.append(("BAND reads the band in use", await apb.read("BAND") == band))
+    checks.append(("TRIM reads the trim in use", await apb.read("TRIM") == trim))
+    kvco = await apb.read("KVCO")
+    _, exact = driver.rule(base, 14)
+    dcount = exact[(band, 6, 64)] - exact[(band, 2, 64)]
+    checks.append(("KVCO dcount within 2 of the plant's", abs((kvco & 0xFFF) - dcount) <= 2))
+    checks.append(("KVCO precharge level 16 to 48", 16 <= (kvco >> 16) & 0x3F <= 48))
+
+    # KVCO and COUNT are read only
+    for name in ("KVCO", "COUNT"):
+        await apb.transfer(driver.ADDRESS[name], True, 0xFFFFFFFF)
+    checks.append(("KVCO ignores a write", await apb.read("KVCO") == kvco))
+    checks.append(("COUNT ignores a write", await apb.read("COUNT") != 0xFFF))
+    await apb.write("CTRL", 0)
+    await wait_time(4 * TREF)
+    idle = await apb.read("STATUS")
+    checks.append(("enable cleared returns to idle", not idle & BUSY and single.instance.values["enable"] == 0
+                   and single.instance.values["div_rst_n"] == 0))
+    judged("registers", 13, checks, "reset reads %s, manual band %d trim %d, KVCO 0x%06x (dcount %.1f expected)"
+           % (", ".join("%s 0x%x" % item for item in read.items()), band, trim, kvco, dcount))

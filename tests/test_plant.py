@@ -1,0 +1,257 @@
+# Plant tests
+import pathlib
+
+import numpy as np
+import pytest
+
+from skirl import model, plant, planttable
+from skirl.modelbench import pole_pair_polynomials
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+KVCO = 17e9
+OFFSET = 2e-3
+
+
+def parameters(**changes):
+    """A plant near tt: 17 GHz/V in every band, bands 12 % apart, 3.5 GHz in band 4 at tap 4."""
+    vreg = np.array([0.35, 0.42, 0.48, 0.54, 0.60])
+    bands = []
+    for band in range(8):
+        middle = 3.5e9 * 1.12 ** (4 - band)
+        bands.append(plant.Band(vreg, middle + KVCO * (vreg - 0.4788), vreg - OFFSET, vreg))
+    values = dict(vdd=0.7, bands=bands, regulator_gain=1.0, regulator_f0=250e6, regulator_q=0.7,
+                  r=2.8e3, c1=70e-12, c2=1e-12, unit_current=1.1e-6, divider_delay=50e-12)
+    values.update(changes)
+    return plant.PlantParameters(**values)
+
+
+def settled_at_tap(p, band, code=4, ratio=14):
+    """Plant after 1 us of precharge and cal at a tap, divider held."""
+    ring = plant.Plant(p, ratio=ratio)
+    ring.control(0.0, enable=1, cal=1, precharge=1, band=band, regcode=code, na=ratio // 4, nb=ratio % 4)
+    plant.run(ring, 1e-6)
+    return ring
+
+
+def test_fcount_is_a_quarter_of_the_ring_in_reset():
+    print("open loop at tap 4, divider held")
+    p = parameters()
+    ring = plant.Plant(p)
+    ring.control(0.0, enable=1, cal=1, precharge=1, band=4, regcode=4)
+    edges = plant.run(ring, 1.5e-6)
+    fcount = edges["fcount"][edges["fcount"] > 0.5e-6]
+    expected = 3.5e9 + KVCO * (plant.tap_level(0.7, 4) + OFFSET - 0.4788)
+    assert ring.frequency()[0] == pytest.approx(expected, rel=1e-6)
+    assert 1 / np.mean(np.diff(fcount)) == pytest.approx(expected / 4, rel=1e-6)
+    assert edges["fdiv"].size == 0
+
+
+@pytest.mark.parametrize("ratio", [12, 13, 14])
+def test_fdiv_divides_by_n_after_release(ratio):
+    print("open loop at tap 4, divider released, N = %d" % ratio)
+    p = parameters()
+    ring = settled_at_tap(p, band=4, ratio=ratio)
+    ring.control(ring.t, div_rst_n=1)
+    edges = plant.run(ring, 3e-6)
+    f = ring.frequency()[0]
+    fdiv = edges["fdiv"]
+    assert 1 / np.mean(np.diff(fdiv)) == pytest.approx(f / ratio, rel=1e-6)
+
+    # first edge after the releasing reference edge, then na fcount cycles a divider cycle
+    release = ring.releases[0]
+    assert fdiv[0] - release == pytest.approx(p.first_edge_latency, abs=1e-12)
+    fcount = edges["fcount"]
+    counts = [np.count_nonzero((fcount >= a) & (fcount < b)) for a, b in zip(fdiv[:-1], fdiv[1:])]
+    assert set(counts) == {3}
+
+
+def closed_loop(p, band=4, ratio=14, trim=5, stop=3e-6):
+    """Loop closed from VCTRL at the lock point, released on the reference edge at 1 us."""
+    ring = plant.Plant(p, ratio=ratio)
+    lock = ring.lock_vctrl(band, ratio)
+    # with the divider held the pump is idle, so VCTRL holds its preset
+    codes = dict(enable=1, cal=0, precharge=0, band=band, trim=trim, na=ratio // 4, nb=ratio % 4)
+    ring.control(0.0, **codes)
+    ring.vc1 = ring.vctrl = ring.z = lock
+    plant.run(ring, 0.99e-6)
+    ring.control(ring.t, div_rst_n=1)
+    plant.run(ring, stop)
+    return ring, lock
+
+
+def model_loop(p, band, ratio, trim, lock):
+    k = p.bands[band]
+    vreg = np.interp(lock, k.regulator_input, k.regulator_output)
+    kvco = np.interp(vreg, k.vreg, np.gradient(k.frequency, k.vreg))
+    gain = np.interp(lock, k.regulator_input, np.gradient(k.regulator_output, k.regulator_input))
+    return model.Loop(model.pump_current(trim, p.unit_current), kvco, ratio, r=p.r, c1=p.c1, c2=p.c2,
+                      regulator=pole_pair_polynomials(gain, p.regulator_f0, p.regulator_q),
+                      delay=p.divider_delay)
+
+
+@pytest.mark.parametrize("step", [100e-12, -60e-12])
+def test_phase_step_follows_the_model(step):
+    print("closed loop from a %.0f ps phase step" % (step * 1e12))
+    p = parameters(first_edge_latency=plant.TREF + step)
+    ring, lock = closed_loop(p)
+    times, errors = (np.array(v) for v in zip(*ring.pairs))
+    assert errors[0] == pytest.approx(step, abs=1e-12)
+    # Each detector pulse delivers its charge at the reference edge, so the
+    # sampled loop leads the continuous-time model by half a reference period.
+    grid = np.linspace(times[0], times[-1] + plant.TREF, 20 * times.size + 1)
+    response = model_loop(p, 4, 14, 5, lock).step_error(grid, errors[0])
+    expected = np.interp(times + 0.5 * plant.TREF, grid, response)
+    misfit = np.max(np.abs(errors - expected)) / abs(step)
+    print("largest difference from the model %.2f %% of the step" % (100 * misfit))
+    assert misfit < 0.03
+    assert abs(errors[-1]) < 0.01 * abs(step)
+
+
+@pytest.mark.parametrize("late, rises", [(150e-12, True), (-150e-12, False)])
+def test_late_fdiv_pumps_up(late, rises):
+    print("first detector cycle with fdiv %.0f ps from the reference" % (late * 1e12))
+    p = parameters(first_edge_latency=plant.TREF + late)
+    ring, lock = closed_loop(p, stop=0.99e-6 + 2.5 * plant.TREF)
+    assert len(ring.pairs) == 1
+    assert ring.pairs[0][1] == pytest.approx(late, abs=1e-12)
+    charge = p.c1 * (ring.vc1 - lock) + p.c2 * (ring.vctrl - lock)
+    assert abs(charge) == pytest.approx(model.pump_current(5, p.unit_current) * abs(late), rel=0.01)
+    assert (charge > 0) == rises
+    assert (ring.vctrl > lock) == rises
+
+
+def test_band_scaling_moves_every_frequency():
+    p = parameters()
+    faster = p.scaled(1.2)
+    assert np.allclose(faster.bands[3].frequency, 1.2 * p.bands[3].frequency)
+    assert plant.Plant(faster).lock_vctrl(4, 14) < plant.Plant(p).lock_vctrl(4, 14)
+
+
+def test_precharge_error_moves_away_from_the_lock_point():
+    p = parameters(precharge_error=3e-3)
+    ring = plant.Plant(p, ratio=14)
+    lock = ring.lock_vctrl(4, 14)
+    ring.control(0.0, enable=1, cal=1, precharge=1, band=4, regcode=4, fine=0)
+    assert plant.tap_level(0.7, 4) > lock
+    assert ring.precharge_level() == pytest.approx(plant.tap_level(0.7, 4) + 3e-3)
+    ring.control(0.0, regcode=2)
+    assert ring.precharge_level() == pytest.approx(plant.tap_level(0.7, 2) - 3e-3)
+
+
+def test_generated_table_reads():
+    p = plant.PlantParameters.from_toml(CASES / "plant_tt.toml")
+    assert len(p.bands) == 8
+    assert p.first_edge_latency == pytest.approx(1.636e-9)
+    again = plant.PlantParameters.from_table(__import__("tomllib").loads(p.to_toml("copy")))
+    assert again.r == pytest.approx(p.r)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(plant.TableError):
+        plant.PlantParameters.from_toml(CASES / "plant_garbled.toml")
+
+
+def test_missing_parameter_fails(tmp_path):
+    text = (CASES / "plant_tt.toml").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("c1_f")]
+    path = tmp_path / "plant.toml"
+    path.write_text("\n".join(lines))
+    with pytest.raises(plant.TableError, match="c1_f"):
+        plant.PlantParameters.from_toml(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plant.PlantParameters.from_toml(tmp_path / "none.toml")
+
+
+def test_falling_band_fails():
+    p = parameters()
+    band = p.bands[2]
+    with pytest.raises(plant.TableError):
+        plant.Band(band.vreg, band.frequency[::-1], band.regulator_input, band.regulator_output)
+
+
+# plant table generator
+
+def test_table_from_the_bench_outputs():
+    print("plant table from a vco tuning table and a model bench log")
+    p = planttable.parameters(CASES / "plant_tuning_good.csv", CASES / "plant_model_good.log", 0.7)
+    assert (p.r, p.c1, p.c2) == pytest.approx((2.8e3, 70e-12, 1e-12))
+    assert (p.regulator_gain, p.regulator_f0, p.regulator_q) == pytest.approx((0.9935, 646.2e6, 0.642))
+    assert p.unit_current == pytest.approx(0.5 * (14.427 + 14.414) * 1e-6 / 13)
+    assert p.up_dn_ratio == pytest.approx(14.427 / 14.414)
+    assert p.divider_delay == pytest.approx(52.2e-12)
+    assert p.bands[4].frequency[2] == pytest.approx(3.5454e9)
+    assert p.bands[0].regulator_input[-1] == pytest.approx(0.63)
+    written = plant.PlantParameters.from_toml(CASES / "plant_tt.toml")
+    assert written.regulator_f0 == pytest.approx(p.regulator_f0)
+    assert np.allclose(written.bands[7].frequency, p.bands[7].frequency)
+
+
+def test_garbled_tuning_table_fails():
+    with pytest.raises(planttable.InputError, match="line 21"):
+        planttable.read_tuning(CASES / "plant_tuning_garbled.csv")
+
+
+def test_garbled_model_log_fails():
+    with pytest.raises(planttable.InputError, match="regulator"):
+        planttable.read_model_log(CASES / "plant_model_garbled.log")
+
+
+def test_model_log_without_divider_fails(tmp_path):
+    text = (CASES / "plant_model_good.log").read_text()
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(line for line in text.splitlines() if "divider delay" not in line))
+    with pytest.raises(planttable.InputError, match="divider"):
+        planttable.read_model_log(path)
+
+
+def test_tuning_without_a_band_fails(tmp_path):
+    lines = (CASES / "plant_tuning_good.csv").read_text().splitlines()
+    path = tmp_path / "tuning.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith("7,")))
+    with pytest.raises(planttable.InputError, match="7"):
+        planttable.read_tuning(path)
+
+
+def test_generator_fails_without_its_runs(tmp_path):
+    assert planttable.main(["planttable.py", str(tmp_path), str(tmp_path), str(tmp_path / "out.toml")]) == 1
+    assert not (tmp_path / "out.toml").exists()
+
+
+# bench measurements on the plant
+
+def bench_driver():
+    import sys
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tb"))
+    import cases
+    import driver
+    return cases, driver
+
+
+def test_rule_picks_the_band_nearest_the_target():
+    _, driver = bench_driver()
+    p = parameters()
+    # tap 4 runs band 4 at 3.534 GHz and band 5 at 3.155 GHz, target 3.5 GHz
+    outcomes, exact = driver.rule(p, 14)
+    assert exact[(4, 4, 32)] == pytest.approx((3.5e9 + KVCO * (plant.tap_level(0.7, 4) + OFFSET - 0.4788)) * 32e-9)
+    dcount = exact[(4, 6, 64)] - exact[(4, 2, 64)]
+    assert {o[:2] for o in outcomes} == {(4, model.trim_code(14, round(dcount)))}
+    assert not any(o[2] for o in outcomes)
+    # at a fifth of the frequency the target lies above band 0 at tap 6
+    assert all(o[2] for o in driver.rule(p.scaled(0.2), 14)[0])
+
+
+def test_settling_judges_the_departure_from_the_settled_value():
+    cases, _ = bench_driver()
+    times = np.arange(400) * plant.TREF
+    errors = 5e-12 + 300e-12 * np.exp(-times / 100e-9)
+    settled, departure, last_out = cases.settling(list(zip(times, errors)), times[100])
+    assert settled == pytest.approx(5e-12, abs=1e-15)
+    assert departure == pytest.approx(300e-12 * np.exp(-times[100] / 100e-9), rel=1e-6)
+    crossing = 100e-9 * np.log(300 / 20)
+    assert last_out == pytest.approx(crossing, abs=plant.TREF)
+    # a late step after the lock flag is caught
+    errors[300] += 30e-12
+    assert cases.settling(list(zip(times, errors)), times[100])[1] > 20e-12
