@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long test unit signoff plots wires clean
+.PHONY: all lock lock-long plant-table test unit signoff plots wires clean
 
 all: test
 
@@ -12,6 +12,13 @@ lock:
 
 lock-long:
 	SKIRL_LOOP=long signoff sim $(CONFIG) loop --corner tt | tee doc/lock_long.txt
+
+# signoff sim exits non-zero while a row of these benches is missed, so its
+# status is ignored and the generator judges the two runs' outputs itself.
+plant-table:
+	rm -rf build/plant-table
+	-signoff sim $(CONFIG) vco model --corner tt -j 2 --out build/plant-table
+	$(PYTHON) skirl/planttable.py build/plant-table build/plant-table tests/cases/plant_tt.toml
 
 unit:
 	$(PYTHON) -m pytest -q tests
