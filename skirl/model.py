@@ -1,5 +1,7 @@
 """Skirl phase-domain model"""
 
+import math
+
 import numpy as np
 from scipy import optimize, signal
 
@@ -26,7 +28,8 @@ def trim_code(ratio, dcount, constant=TRIM_CONSTANT):
     """Pump trim code that the calibration picks for N and the Kvco count."""
     if not dcount > 0:
         raise ValueError("Kvco count %r is not positive" % (dcount,))
-    return int(min(TRIM_MAX, max(0, round(constant * ratio / dcount) - 8)))
+    # half up, as the logic rounds
+    return int(min(TRIM_MAX, max(0, math.floor(constant * ratio / dcount + 0.5) - 8)))
 
 
 def pump_current(trim, unit=UNIT_CURRENT):

@@ -1,12 +1,13 @@
 """Skirl model bench"""
 
 import resource
+import sys
 
 import numpy as np
 from scipy import optimize
 
 from skirl import model, pump, spice, waveform
-from skirl.run import Corner, FREF, bits, code_sources, fill
+from skirl.run import Corner, FREF, bits, code_sources, fill, until_converged
 
 RATIOS = (12, 13, 14)
 SEEDS = range(1, 17)
@@ -169,16 +170,13 @@ def compare_settling(loop, feedback, errors, step=STEP):
     return trajectory_error(feedback, errors, expected, step), expected
 
 
-# The bias block's kit inverters leave the operating point singular at some
-# VCTRL and corner, differently with and without KLU, so a deck whose operating
-# point fails is repeated with VREG seeded, then with the default solver, and
-# last with 1 GOhm from every node to ground.  The shunts moved the pump
-# current of a DC run by about 1 % at tt, so they come last.
-SHUNTS = ".options klu rshunt=1e9"
+# DC and AC decks have no transient solver line, so their own solver lines are
+# varied the same way.  A DC sweep that loses convergence part-way reports a
+# step that is too small, and is repeated too.
 SOLVERS = ((".options klu", "KLU"),
            (".options klu\n.nodeset v(vreg)=%(vreg).6g", "KLU and VREG seeded"),
            (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"),
-           (SHUNTS, "KLU and node shunts"))
+           (".options klu rshunt=1e9", "KLU and node shunts"))
 
 
 class Blocks:
@@ -188,6 +186,7 @@ class Blocks:
         self.corner = corner
         self.settings = corner.settings
         self.workdir = corner.workdir
+        self.pole_pair = None
 
     def filter_values(self):
         deck = fill("model_filter.sp", preamble=spice.preamble(self.settings))
@@ -199,17 +198,11 @@ class Blocks:
 
     def converged(self, name, template, fields, data, vreg):
         """Table of a deck, repeated with the next solver while its operating point fails."""
-        solvers = SOLVERS
-        for attempt, (solver, _) in enumerate(solvers):
-            deck = fill(template, solver=solver % dict(vreg=vreg), **fields)
-            try:
-                return self.corner.timed("%s_%d" % (name, attempt), deck, data, None)
-            except spice.SimulationError as error:
-                text = str(error).lower()
-                if not ("op failed" in text or "timestep too small" in text) or attempt == len(solvers) - 1:
-                    raise
-                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1][1]),
-                      flush=True)
+        solvers = [(solver % dict(vreg=vreg), label) for solver, label in SOLVERS]
+        runs = iter(range(len(solvers)))
+        return until_converged(name, solvers, lambda solver: self.corner.timed(
+            "%s_%d" % (name, next(runs)), fill(template, solver=solver, **fields), data, None),
+            failures=("op failed", "timestep too small"))
 
     def lock_vctrl(self, fit, name="regulator_dc"):
         """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
@@ -238,6 +231,7 @@ class Blocks:
         print("regulator at VCTRL %.1f mV: gain %.4f, pole pair at %.1f MHz with Q %.3f, "
               "within %.2f %% of its AC run up to %.0f MHz"
               % (vctrl * 1e3, k, f0 / 1e6, q, worst * 100, REGULATOR_FIT_TOP / 1e6), flush=True)
+        self.pole_pair = (k, f0, q)
         return pole_pair_polynomials(k, f0, q)
 
     def pump_currents(self, points, seed=None):
@@ -288,6 +282,68 @@ def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling r
     return percent
 
 
+# cold start
+
+BANDS = range(8)
+SEARCH_TAP = 4
+KVCO_TAPS = (2, 6)
+
+# The precharge is allowed to sit as far from its level as the calibration-tap
+# limit (2 mV), on top of the logic's own rounding, and the run takes that
+# error in the direction away from the lock point.
+PRECHARGE_ALLOWANCE = 2e-3
+
+
+def plant_bands(corner, chosen):
+    """The plant's bands from this run's ring runs.
+
+    A chosen band has runs at taps 2, 4 and 6.  Any other band has only its
+    run at tap 4, which is all that the band search counts, so its curve is
+    the nearest chosen band's, scaled in frequency and moved in VREG onto
+    that one run.
+    """
+    from skirl import plant
+
+    taps = (KVCO_TAPS[0], SEARCH_TAP, KVCO_TAPS[1])
+    measured = {}
+    for band in sorted(chosen):
+        runs = [corner.ring(band, code) for code in taps]
+        measured[band] = dict(vreg=[r[2] for r in runs], frequency=[r[0] for r in runs],
+                              regulator_input=[corner.tap(code) for code in taps])
+    bands = []
+    for band in BANDS:
+        if band in measured:
+            shape = measured[band]
+            bands.append(plant.Band(shape["vreg"], shape["frequency"], shape["regulator_input"],
+                                    shape["vreg"]))
+            continue
+        nearest = min(measured, key=lambda b: (abs(b - band), b))
+        shape = measured[nearest]
+        frequency, _, vreg = corner.ring(band, SEARCH_TAP)
+        scale = frequency / shape["frequency"][1]
+        shift = vreg - shape["vreg"][1]
+        moved = [v + shift for v in shape["vreg"]]
+        bands.append(plant.Band(moved, [f * scale for f in shape["frequency"]], shape["regulator_input"],
+                                moved))
+    return bands
+
+
+def plant_parameters(corner, bands, part, filter_values, delay, first_edge):
+    """Plant of one N from this run's block results."""
+    from skirl import plant
+
+    r, c1, c2 = filter_values
+    k, f0, q = part["pole_pair"]
+    up, dn = part["nominal"]
+    # The plant's regulator follows the tap map in closed loop too, so the
+    # offset between the VCTRL and tap inputs joins the precharge error.
+    offset = abs(part["fit"]["vlock"] - part["vctrl"])
+    return plant.PlantParameters(
+        vdd=corner.vdd, bands=bands, regulator_gain=k, regulator_f0=f0, regulator_q=q,
+        r=r, c1=c1, c2=c2, unit_current=0.5 * (up + dn) / (8 + part["trim"]), up_dn_ratio=up / dn,
+        divider_delay=delay, first_edge_latency=first_edge, precharge_error=PRECHARGE_ALLOWANCE + offset)
+
+
 def run():
     corners = {ratio: Corner(ratio) for ratio in RATIOS}
     first = corners[RATIOS[0]]
@@ -308,14 +364,17 @@ def run():
         vctrl = blocks.lock_vctrl(fit, "regulator_dc_n%d" % ratio)
         regulator = blocks.regulator(fit, vctrl, "regulator_ac_n%d" % ratio)
         kvco = lock_kvco(fit)
-        parts[ratio] = dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco)
+        parts[ratio] = dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco,
+                            pole_pair=blocks.pole_pair)
         print("divide by %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
               "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
                                  vctrl * 1e3), flush=True)
 
-    # divider delay, which the retimer sets whatever N is
-    last = corners[RATIOS[-1]]
-    delay = last.divider_delay(last.target, parts[RATIOS[-1]]["fit"]["vlock"])
+    # divider delay, which the retimer sets whatever N is, and the first edge after release for every N
+    for ratio, corner in corners.items():
+        parts[ratio]["delay"] = corner.divider_delay(corner.target, parts[ratio]["fit"]["vlock"])
+        parts[ratio]["first_edge"] = corner.first_edge
+    delay = parts[RATIOS[-1]]["delay"]
 
     # pump current, nominal and over the seeds
     points = [(parts[ratio]["trim"], parts[ratio]["vctrl"]) for ratio in RATIOS]
@@ -323,6 +382,7 @@ def run():
     seeds = {seed: blocks.pump_currents(points, seed) for seed in SEEDS}
     for k, ratio in enumerate(RATIOS):
         up, dn = nominal[k]
+        parts[ratio]["nominal"] = (up, dn)
         spread = {seed: currents[k] for seed, currents in seeds.items()}
         (low_seed, low), (high_seed, high) = current_range(spread)
         parts[ratio]["currents"] = [("nominal", 0.5 * (up + dn)), ("seed %d" % low_seed, low),
@@ -345,7 +405,58 @@ def run():
             print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
             print("peaking_db = %.4f" % peaking)
 
+    cold_start(first, parts, (r, c1, c2), delay)
+
     for name, seconds in first.cpu.items():
         print("cpu_%s_s = %.1f" % (name, seconds))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s, failed operating point attempts included" % (used.ru_utime + used.ru_stime))
+
+
+def cold_start(first, parts, filter_values, delay):
+    """model bench: lock_time_us, the RTL in Icarus with this corner's plant, for every N.
+
+    Each N has its own plant, from its own regulator, pump current and
+    first divider edge.  A band that the logic picks without runs at taps 2
+    and 6 is measured there and the cold start is repeated.
+    """
+    sys.path.insert(0, str(spice.ROOT / "tb"))
+    import runner
+
+    chosen = {part["band"] for part in parts.values()}
+    results = {}
+    for ratio in RATIOS:
+        part = parts[ratio]
+        for attempt in range(2):
+            bands = plant_bands(first, chosen)
+            parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"])
+            table = first.workdir / ("plant_n%d.toml" % ratio)
+            table.write_text(parameters.to_toml(
+                "Plant of divide by %d at %s, written by skirl/modelbench.py from this run's block runs"
+                % (ratio, first.settings["corner"])))
+            try:
+                found = runner.cold_start(table, parameters.precharge_error,
+                                          build_dir=first.workdir / ("cold_start_n%d" % ratio))[ratio]
+            except runner.SimulationError as error:
+                raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
+            if found["band"] in chosen:
+                break
+            print("the logic picked band %d at divide by %d, which has no runs at taps 2 and 6; "
+                  "measuring it and starting again" % (found["band"], ratio), flush=True)
+            chosen.add(found["band"])
+        else:
+            raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
+                                            % (ratio, found["band"]))
+        if found["lock_time"] is None:
+            raise waveform.MeasurementError("the logic did not lock at divide by %d" % ratio)
+        results[ratio] = found
+        print("cold start at divide by %d: band %d, trim %d, precharge %.2f mV from the lock point at release "
+              "(%.2f mV added), settled phase error %.1f ps, locked %.3f us after enable"
+              % (ratio, found["band"], found["trim"], found["precharge_error"] * 1e3,
+                 parameters.precharge_error * 1e3, found["settled"] * 1e12, found["lock_time"] * 1e6),
+              flush=True)
+    print("lock_time_us comes from the start-up logic's RTL in Icarus, with the phase-domain model of this "
+          "corner, built from this run's block runs, as its plant")
+    for ratio in RATIOS:
+        print("lock_time_us = %.4f" % (results[ratio]["lock_time"] * 1e6))
+    return results

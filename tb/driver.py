@@ -13,7 +13,7 @@ from cocotb.utils import get_sim_time
 from skirl import model, plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PACKAGE = pathlib.Path(os.environ.get("SKIRL_RTL", ROOT / "rtl")) / "skirl_pkg.sv"
+PACKAGE = ROOT / "rtl" / "skirl_pkg.sv"
 CONSTANT_LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;")
 
 FEMTO = 1e-15

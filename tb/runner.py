@@ -1,6 +1,5 @@
 # Logic bench runner: Icarus through cocotb's runner
 import json
-import os
 import pathlib
 import sys
 
@@ -12,8 +11,7 @@ for path in (str(ROOT), str(TB)):
 
 from cocotb_tools.runner import get_runner
 
-# SKIRL_RTL points the bench at another copy of the logic, for a fault run
-RTL = pathlib.Path(os.environ.get("SKIRL_RTL", ROOT / "rtl"))
+RTL = ROOT / "rtl"
 TIMESCALE = ("1ps", "1fs")
 
 # the single-instance cases, in the order that they are run and printed

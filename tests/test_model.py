@@ -81,6 +81,8 @@ def test_trim_rule():
     assert model.trim_code(12, 123.2) == 2
     assert model.trim_code(12, 1000.0) == 0
     assert model.trim_code(14, 10.0) == 15
+    # 98.25 x 14 / 131 = 10.5 exactly, which rounds up as in the logic
+    assert model.trim_code(14, 131.0) == 3
     with pytest.raises(ValueError):
         model.trim_code(14, 0.0)
     with pytest.raises(ValueError):
