@@ -291,6 +291,8 @@ class Plant:
         self.fcount_stopped = False
         self.fdiv_stopped = False
         self.fdiv_offset = None
+        self.fdiv_every = None
+        self.fdiv_change = 0
         self.forced = set()
         self.last_reference = None
 
@@ -456,24 +458,35 @@ class Plant:
         if self.fdiv_offset is not None and self.released:
             self.force_next(t + (TREF if self.fdiv_offset < 0 else 0.0))
 
-    def force_fdiv(self, offset):
+    def force_fdiv(self, offset, every=None, change=0):
         """fdiv edges at a fixed offset from every reference rising edge, or None for the divider's.
 
         Each reference edge gets one forced edge, so that a change of offset
         neither drops nor adds an edge; an edge ahead of the reference is
-        scheduled at the reference edge before it.
+        scheduled at the reference edge before it.  With every = K, each Kth
+        reference edge gets no edge (change -1) or a second one half a period
+        after the first (change +1).
         """
+        if change not in (-1, 0, 1) or (change and not (isinstance(every, int) and every > 0)):
+            raise ValueError("forced fdiv change %r every %r reference edges" % (change, every))
         # end a pulse of the other source, so that the next edge is seen
         self.fdiv = 0
         self.fdiv_offset = offset
+        self.fdiv_every, self.fdiv_change = every, change
         if offset is not None and offset < 0 and self.last_reference is not None and self.released:
             self.force_next(self.last_reference + TREF)
 
     def force_next(self, reference):
         key = round(reference / TREF)
-        if key not in self.forced:
-            self.forced.add(key)
-            self.push(reference + self.fdiv_offset, "forced")
+        if key in self.forced:
+            return
+        self.forced.add(key)
+        odd = self.fdiv_change and key % self.fdiv_every == 0
+        if odd and self.fdiv_change < 0:
+            return
+        self.push(reference + self.fdiv_offset, "forced")
+        if odd and self.fdiv_change > 0:
+            self.push(reference + self.fdiv_offset + 0.5 * TREF, "forced")
 
     def detector(self, side, t):
         if side == "up" and not self.up:
@@ -539,7 +552,7 @@ class Plant:
                 return False
             self.fdiv = 1
             if kind == "forced":
-                self.push(self.t + 0.5 * TREF, "forced_fall")
+                self.push(self.t + 0.25 * TREF, "forced_fall")
             self.detector("dn", self.t)
             return True
         if kind in ("fdiv_fall", "forced_fall"):

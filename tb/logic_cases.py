@@ -274,6 +274,43 @@ async def fdiv_near_reference(dut):
         ", ".join("%+.0f" % (o * 1e12) for o in FORCED_OFFSETS), FORCED_WINDOWS))
 
 
+async def run_miscount(dut, name, change):
+    """In lock, fdiv with one edge too few or too many in every window must lose lock."""
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock before forcing fdiv", locked)]
+    figures = "no lock"
+    if locked:
+        await wait_time(0.2e-6)
+        c = single.constants
+        await FallingEdge(dut.ref_clk)
+        single.plant.force_fdiv(0.0, every=c["LOCK_WINDOW_CYCLES"], change=change)
+        begun = now()
+        limit = 3 * c["LOCK_WINDOW_CYCLES"] * TREF
+        seen = await single.until(lambda: single.has(LOSS_OF_LOCK) and not single.has(LOCK), limit + 0.1e-6)
+        dropped, _ = single.status.rises(LOSS_OF_LOCK, begun)
+        single.plant.force_fdiv(None)
+        checks += [("loss of lock and lock cleared", seen),
+                   ("within three windows", seen and dropped - begun <= limit + 8 * TREF)]
+        figures = "%d edges a window, loss of lock %s after" % (
+            c["LOCK_WINDOW_CYCLES"] + change, us(dropped - begun) if dropped else "never")
+    single.status.stop()
+    judged(name, 8, checks, figures)
+
+
+@cocotb.test()
+@driver.case("fdiv_one_edge_short", 8)
+async def fdiv_one_edge_short(dut):
+    await run_miscount(dut, "fdiv_one_edge_short", -1)
+
+
+@cocotb.test()
+@driver.case("fdiv_one_edge_over", 8)
+async def fdiv_one_edge_over(dut):
+    await run_miscount(dut, "fdiv_one_edge_over", 1)
+
+
 # changes in lock
 
 @cocotb.test()

@@ -21,6 +21,7 @@ CASES = [
     ("band0_inside", "7"), ("band0_outside", "7"), ("band7_inside", "7"), ("band7_outside", "7"),
     ("outside_every_band", "7"),
     ("fcount_stopped_in_search", "8"), ("fdiv_stopped_in_lock", "8"), ("fdiv_near_reference", "8"),
+    ("fdiv_one_edge_short", "8"), ("fdiv_one_edge_over", "8"),
     ("frequency_jump", "2"), ("nsel_while_running", "13"),
     ("two_instances_unequal_search", "18"), ("two_instances_failed_partner", "18"),
     ("reference_stopped", "18"), ("registers", "13"),

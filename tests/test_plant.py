@@ -255,3 +255,23 @@ def test_settling_judges_the_departure_from_the_settled_value():
     # a late step after the lock flag is caught
     errors[300] += 30e-12
     assert cases.settling(list(zip(times, errors)), times[100])[1] > 20e-12
+
+
+@pytest.mark.parametrize("change, edges", [(0, 32), (-1, 28), (1, 36)])
+def test_forced_fdiv_drops_or_adds_one_edge_in_every_kth_cycle(change, edges):
+    print("forced fdiv, one edge changed every 8 reference cycles")
+    ring = settled_at_tap(parameters(), band=4)
+    ring.control(ring.t, div_rst_n=1)
+    plant.run(ring, ring.t + 10 * plant.TREF)
+    ring.force_fdiv(0.0, every=8, change=change)
+    start = ring.t
+    found = plant.run(ring, start + 32 * plant.TREF + 0.5 * plant.TREF)["fdiv"]
+    assert found.size == edges
+
+
+def test_forced_fdiv_change_needs_a_period():
+    ring = plant.Plant(parameters())
+    with pytest.raises(ValueError):
+        ring.force_fdiv(0.0, change=-1)
+    with pytest.raises(ValueError):
+        ring.force_fdiv(0.0, every=8, change=2)
