@@ -96,6 +96,11 @@ module skirl_sequencer
   localparam int WINDOW_LONGEST = maximum(BAND_WINDOW_CYCLES, KVCO_WINDOW_CYCLES);
   localparam int WAIT_LONGEST = maximum(maximum(WAKE_CYCLES, PRECHARGE_CYCLES),
                                         maximum(ACQUIRE_CYCLES, RELEASE_TIMEOUT_CYCLES));
+  // The trim division must end within the precharge
+  if (PRECHARGE_CYCLES <= DIVIDER_WIDTH + 2) begin : precharge_too_short
+    $error("PRECHARGE_CYCLES must exceed the divider's %0d cycles", DIVIDER_WIDTH + 1);
+  end
+
   localparam int TIMER_WIDTH = $clog2(maximum(maximum(SETTLE_LONGEST, WINDOW_LONGEST), WAIT_LONGEST) + 1);
 
   typedef enum logic [4:0] {
@@ -109,7 +114,6 @@ module skirl_sequencer
     KVCO_HIGH_SETTLE,
     KVCO_HIGH_COUNT,
     TRIM_CHECK,
-    TRIM_DIVIDE,
     LEVEL_SETUP,
     LEVEL_DIVIDE,
     LEVEL_APPLY,
@@ -127,6 +131,7 @@ module skirl_sequencer
   } segment_type;
 
   state_type              state;
+  logic                   trim_pending;
   logic [TIMER_WIDTH-1:0] timer;
   logic                   timer_done;
   logic                   manual_run;
@@ -252,10 +257,11 @@ module skirl_sequencer
   logic                     divider_done;
   logic [DIVIDER_WIDTH-1:0] quotient;
 
-  assign divider_start    = (state == TRIM_CHECK && !manual_run && counts_rising)
-                         || (state == LEVEL_SETUP && segment_valid);
-  assign divider_dividend = state == TRIM_CHECK ? trim_dividend : level_dividend;
-  assign divider_divisor  = state == TRIM_CHECK ? trim_divisor : level_divisor;
+  // The level is divided first, because the precharge needs it; the trim is
+  // divided while the precharge runs, since the pump stays idle until release.
+  assign divider_start    = (state == LEVEL_SETUP && segment_valid) || (state == LEVEL_APPLY && trim_pending);
+  assign divider_dividend = state == LEVEL_APPLY ? trim_dividend : level_dividend;
+  assign divider_divisor  = state == LEVEL_APPLY ? trim_divisor : level_divisor;
 
   skirl_divider #(
     .WIDTH(DIVIDER_WIDTH)
@@ -314,6 +320,7 @@ module skirl_sequencer
     if (!reset_n) begin
       state        <= IDLE;
       timer        <= '0;
+      trim_pending <= 1'b0;
       manual_run   <= 1'b0;
       code         <= '0;
       search_bit   <= '0;
@@ -365,6 +372,7 @@ module skirl_sequencer
       div_release <= 1'b0;
       ready       <= 1'b0;
       cal_fail    <= 1'b0;
+      trim_pending <= 1'b0;
     end else begin
       case (state)
         IDLE, FAILED: ;
@@ -477,23 +485,13 @@ module skirl_sequencer
         end
 
         TRIM_CHECK: begin
-          cal_fail <= !target_inside;
-          if (manual_run) begin
-            state <= LEVEL_SETUP;
-          end else if (counts_rising) begin
-            state <= TRIM_DIVIDE;
-          end else begin
+          cal_fail     <= !target_inside;
+          trim_pending <= !manual_run && counts_rising;
+          if (!manual_run && !counts_rising) begin
             // A zero or negative dcount takes the largest trim
-            trim  <= 4'(TRIM_MAXIMUM);
-            state <= LEVEL_SETUP;
+            trim <= 4'(TRIM_MAXIMUM);
           end
-        end
-
-        TRIM_DIVIDE: begin
-          if (divider_done) begin
-            trim  <= trim_limited;
-            state <= LEVEL_SETUP;
-          end
+          state <= LEVEL_SETUP;
         end
 
         LEVEL_SETUP: begin
@@ -522,6 +520,10 @@ module skirl_sequencer
         end
 
         PRECHARGE: begin
+          if (divider_done && trim_pending) begin
+            trim         <= trim_limited;
+            trim_pending <= 1'b0;
+          end
           if (!timer_done) begin
             timer <= timer - 1'b1;
           end else begin

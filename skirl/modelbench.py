@@ -370,11 +370,11 @@ def run():
               "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
                                  vctrl * 1e3), flush=True)
 
-    # divider delay, which the retimer sets whatever N is, and the first edge after release for every N
-    for ratio, corner in corners.items():
-        parts[ratio]["delay"] = corner.divider_delay(corner.target, parts[ratio]["fit"]["vlock"])
-        parts[ratio]["first_edge"] = corner.first_edge
-    delay = parts[RATIOS[-1]]["delay"]
+    # divider delay and first edge after release, which the retimer sets whatever N is
+    last = corners[RATIOS[-1]]
+    delay = last.divider_delay(last.target, parts[RATIOS[-1]]["fit"]["vlock"])
+    for part in parts.values():
+        part["first_edge"] = last.first_edge
 
     # pump current, nominal and over the seeds
     points = [(parts[ratio]["trim"], parts[ratio]["vctrl"]) for ratio in RATIOS]
@@ -416,8 +416,7 @@ def run():
 def cold_start(first, parts, filter_values, delay):
     """model bench: lock_time_us, the RTL in Icarus with this corner's plant, for every N.
 
-    Each N has its own plant, from its own regulator, pump current and
-    first divider edge.  A band that the logic picks without runs at taps 2
+    Each N has its own plant, from its own regulator and pump current.  A band that the logic picks without runs at taps 2
     and 6 is measured there and the cold start is repeated.
     """
     sys.path.insert(0, str(spice.ROOT / "tb"))
