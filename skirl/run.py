@@ -262,10 +262,14 @@ class Corner:
         return codes
 
     def divider_delay(self, frequency, vreg):
-        """Delay from the ph0 edge that the retimer takes to the fdiv edge."""
+        """Delay from the ph0 edge that the retimer takes to the fdiv edge.
+
+        The clock runs for 2 ns in reset before the releasing reference edge,
+        so that the first fdiv edge after it starts from the reset state.
+        """
         period = 1.0 / frequency
-        release = 0.3e-9
-        first = 0.8e-9
+        release = 2.0e-9
+        first = 2.3e-9
         stop = first + 1.8 * TREF
         codes = self.divider_codes()
         codes["div_rst_n"] = 1
