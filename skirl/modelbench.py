@@ -434,7 +434,7 @@ def cold_start(first, parts, filter_values, delay):
                 "Plant of divide by %d at %s, written by skirl/modelbench.py from this run's block runs"
                 % (ratio, first.settings["corner"])))
             try:
-                found = runner.cold_start(table, parameters.precharge_error,
+                found = runner.cold_start(table, parameters.precharge_error, ratios=(ratio,),
                                           build_dir=first.workdir / ("cold_start_n%d" % ratio))[ratio]
             except runner.SimulationError as error:
                 raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
@@ -450,12 +450,14 @@ def cold_start(first, parts, filter_values, delay):
             raise waveform.MeasurementError("the logic did not lock at divide by %d" % ratio)
         results[ratio] = found
         print("cold start at divide by %d: band %d, trim %d, precharge %.2f mV from the lock point at release "
-              "(%.2f mV added), settled phase error %.1f ps, locked %.3f us after enable"
+              "(%.2f mV added), settled phase error %.1f ps, within 20 ps of it %.3f us after release, "
+              "locked %.3f us after enable"
               % (ratio, found["band"], found["trim"], found["precharge_error"] * 1e3,
-                 parameters.precharge_error * 1e3, found["settled"] * 1e12, found["lock_time"] * 1e6),
-              flush=True)
+                 parameters.precharge_error * 1e3, found["settled"] * 1e12, found["settling"] * 1e6,
+                 found["lock_time"] * 1e6), flush=True)
     print("lock_time_us comes from the start-up logic's RTL in Icarus, with the phase-domain model of this "
           "corner, built from this run's block runs, as its plant")
     for ratio in RATIOS:
         print("lock_time_us = %.4f" % (results[ratio]["lock_time"] * 1e6))
+        print("settling_after_release_us = %.4f" % (results[ratio]["settling"] * 1e6))
     return results

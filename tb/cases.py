@@ -117,6 +117,7 @@ async def cold_start(dut, parameters, ratio):
         enable_at=enable_at, release_at=release_at, lock_at=lock_at, lock_before=lock_before,
         settled=settled, departure=departure,
         lock_time=None if last_out is None else max(lock_at, last_out) - enable_at,
+        settling=None if last_out is None else last_out - release_at,
         flag_time=lock_at - enable_at, acquisition=lock_at - release_at, wait=wait,
         precharge_error=single.plant.release_errors[-1],
         status=single.status.last())

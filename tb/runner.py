@@ -92,8 +92,8 @@ def run_all(out):
     return read_results(results), int(reset_file.read_text())
 
 
-def cold_start(table, precharge_error=0.0, build_dir=None):
-    """Cold start at N = 12, 13 and 14 on the RTL with the plant of a parameter table.
+def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14)):
+    """Cold start at each N of ratios on the RTL with the plant of a parameter table.
 
     table is a file in the format of tests/cases/plant_tt.toml, and
     precharge_error (V) replaces its extra precharge error, which moves the
@@ -101,8 +101,9 @@ def cold_start(table, precharge_error=0.0, build_dir=None):
     a dict of lock_time (s, from enable to the later of the lock flag and the
     last time the phase error leaves a band of 20 ps around its settled
     value, or None without lock), band, trim, precharge_error (V, VCTRL less
-    the lock point at release) and settled (s, the mean phase error of the
-    last 40 cycles of a run that goes on 1 us past lock).  A build or
+    the lock point at release), settled (s, the mean phase error of the
+    last 40 cycles of a run that goes on 1 us past lock) and settling (s,
+    from release to the last time the phase error leaves that band).  A build or
     simulation that cannot run raises SimulationError.
     """
     build_dir = pathlib.Path(build_dir or ROOT / "build" / "logic-cold-start")
@@ -111,13 +112,14 @@ def cold_start(table, precharge_error=0.0, build_dir=None):
     if results.exists():
         results.unlink()
     simulate(build_dir, "skirl_logic", "cold_start_cases", results,
-             SKIRL_TABLE=pathlib.Path(table).resolve(), SKIRL_PRECHARGE_ERROR=repr(float(precharge_error)))
+             SKIRL_TABLE=pathlib.Path(table).resolve(), SKIRL_PRECHARGE_ERROR=repr(float(precharge_error)),
+             SKIRL_RATIOS=",".join(str(int(n)) for n in ratios))
     found = {}
     for row in read_results(results):
         figures = row["figures"]
         found[figures["ratio"]] = {key: figures[key] for key in
-                                   ("lock_time", "band", "trim", "precharge_error", "settled")}
-    missing = [n for n in (12, 13, 14) if n not in found]
+                                   ("lock_time", "band", "trim", "precharge_error", "settled", "settling")}
+    missing = [n for n in ratios if n not in found]
     if missing:
         raise SimulationError("cold start gave no result for N = %s" % missing)
     return found
