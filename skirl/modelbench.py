@@ -438,6 +438,9 @@ def cold_start(first, parts, filter_values, delay):
                                           build_dir=first.workdir / ("cold_start_n%d" % ratio))[ratio]
             except runner.SimulationError as error:
                 raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
+            if found["lock_time"] is None:
+                raise waveform.MeasurementError("the logic did not lock at divide by %d (band %s, trim %s)"
+                                                % (ratio, found["band"], found["trim"]))
             if found["band"] in chosen:
                 break
             print("the logic picked band %d at divide by %d, which has no runs at taps 2 and 6; "
@@ -446,8 +449,6 @@ def cold_start(first, parts, filter_values, delay):
         else:
             raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
                                             % (ratio, found["band"]))
-        if found["lock_time"] is None:
-            raise waveform.MeasurementError("the logic did not lock at divide by %d" % ratio)
         results[ratio] = found
         print("cold start at divide by %d: band %d, trim %d, precharge %.2f mV from the lock point at release "
               "(%.2f mV added), settled phase error %.1f ps, within 20 ps of it %.3f us after release, "
