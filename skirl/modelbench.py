@@ -297,19 +297,23 @@ PRECHARGE_ALLOWANCE = 2e-3
 def plant_bands(corner, chosen):
     """The plant's bands from this run's ring runs.
 
-    A chosen band has runs at taps 2, 4 and 6.  Any other band has only its
-    run at tap 4, which is all that the band search counts, so its curve is
+    A chosen band has runs at taps 2, 4 and 6, and at tap 0 where the logic
+    counts it.  Any other band has only its run at tap 4, which is all that the band search counts, so its curve is
     the nearest chosen band's, scaled in frequency and moved in VREG onto
     that one run.
     """
     from skirl import plant
 
-    taps = (KVCO_TAPS[0], SEARCH_TAP, KVCO_TAPS[1])
     measured = {}
     for band in sorted(chosen):
+        # every tap that this run measured the band at, tap 0 too where the logic counts it
+        for code in (KVCO_TAPS[0], SEARCH_TAP, KVCO_TAPS[1]):
+            corner.ring(band, code)
+        taps = sorted(code for b, code in corner.ring_cache if b == band)
         runs = [corner.ring(band, code) for code in taps]
         measured[band] = dict(vreg=[r[2] for r in runs], frequency=[r[0] for r in runs],
-                              regulator_input=[corner.tap(code) for code in taps])
+                              regulator_input=[corner.tap(code) for code in taps],
+                              centre=taps.index(SEARCH_TAP))
     bands = []
     for band in BANDS:
         if band in measured:
@@ -320,8 +324,8 @@ def plant_bands(corner, chosen):
         nearest = min(measured, key=lambda b: (abs(b - band), b))
         shape = measured[nearest]
         frequency, _, vreg = corner.ring(band, SEARCH_TAP)
-        scale = frequency / shape["frequency"][1]
-        shift = vreg - shape["vreg"][1]
+        scale = frequency / shape["frequency"][shape["centre"]]
+        shift = vreg - shape["vreg"][shape["centre"]]
         moved = [v + shift for v in shape["vreg"]]
         bands.append(plant.Band(moved, [f * scale for f in shape["frequency"]], shape["regulator_input"],
                                 moved))

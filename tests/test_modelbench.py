@@ -218,3 +218,42 @@ def test_lock_kvco_is_the_slope_at_the_lock_point():
     assert modelbench.lock_kvco(fit) == pytest.approx(16e9 - 2 * 4e9 * 0.02)
     with pytest.raises(MeasurementError):
         modelbench.lock_kvco(dict(f=np.array([0.0, -1e9, 3e9]), v0=0.48, vreg_lock=0.5))
+
+
+class RingRuns:
+    """Ring runs of a corner, band b at tap c running at (1 + c / 8) GHz / (1.1 ** b)."""
+
+    vdd = 0.7
+
+    def __init__(self, runs):
+        self.ring_cache = {}
+        for band, code in runs:
+            self.ring(band, code)
+
+    def tap(self, code):
+        return self.vdd * (0.54 + 0.036 * code)
+
+    def ring(self, band, code):
+        key = (band, code)
+        if key not in self.ring_cache:
+            self.ring_cache[key] = ((1 + code / 8) * 1e9 / 1.1 ** band, 1e-3, 0.4 + 0.05 * code)
+        return self.ring_cache[key]
+
+
+def test_plant_bands_use_every_run_of_a_chosen_band():
+    corner = RingRuns([(4, 0), (4, 2), (4, 4), (4, 6)])
+    bands = modelbench.plant_bands(corner, {4})
+    assert list(bands[4].frequency) == pytest.approx([1e9 / 1.1 ** 4 * (1 + c / 8) for c in (0, 2, 4, 6)])
+    assert list(bands[4].regulator_input) == pytest.approx([corner.tap(c) for c in (0, 2, 4, 6)])
+
+
+@pytest.mark.parametrize("chosen, other", [({2}, 3), ({5}, 3)])
+def test_plant_bands_scale_the_nearest_chosen_band_onto_a_tap4_run(chosen, other):
+    corner = RingRuns([])
+    bands = modelbench.plant_bands(corner, chosen)
+    source = next(iter(chosen))
+    # the scaled band passes through its own tap-4 run and keeps the chosen band's shape
+    f4 = corner.ring(other, 4)[0]
+    assert np.interp(0.6, bands[other].vreg, bands[other].frequency) == pytest.approx(f4)
+    ratio = bands[other].frequency / bands[source].frequency
+    assert ratio == pytest.approx(np.full(3, 1.1 ** (source - other)))
