@@ -100,10 +100,11 @@ Ports
      - VDD
      - Ladder tap at VDD x (0.54 + 0.036 code). With ``cal`` high the
        regulator follows the tap instead of VCTRL
-   * - ``precharge``
+   * - ``precharge``, ``fine[2:0]``
      - in
      - VDD
-     - Buffer drives C1 and VCTRL to the tap
+     - Buffer drives C1 and VCTRL to the level VDD x (0.54 + 0.036 (code +
+       fine / 8)). The regulator's reference takes the tap alone
    * - ``na[1:0]``, ``nb[1:0]``
      - in
      - VDD
@@ -123,43 +124,197 @@ Ports
      - Prescaler output. It runs at f/4 while ``div_rst_n`` is low, whatever
        NB holds, and whenever NB = 0
 
+The start-up logic ``skirl_logic`` drives every input above but ``ref`` and
+``vdd``, and reads ``fdiv`` and ``fcount``. Its own ports are these. Every
+output is driven from a flip-flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``
+     - in
+     - The 250 MHz reference (``ref`` is a keyword of SystemVerilog)
+   * - ``rst_n``
+     - in
+     - Asynchronous reset, active low, released on ``ref_clk``
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[4:0]``, ``pwdata[31:0]``,
+       ``prdata[31:0]``, ``pready``, ``pslverr``
+     - APB
+     - Register port on ``ref_clk``
+   * - ``fcount``, ``fdiv``
+     - in
+     - From the divider
+   * - ``ready``
+     - out
+     - Calibration of this instance has ended, passed or failed
+   * - ``sync_in``
+     - in
+     - Common release, the AND of every instance's ``ready``
+   * - ``enable``, ``cal``, ``precharge``, ``regcode[2:0]``, ``fine[2:0]``,
+       ``band[2:0]``, ``trim[3:0]``, ``na[1:0]``, ``nb[1:0]``, ``div_rst_n``
+     - out
+     - To the analog block
+
 Start-up and calibration
 ------------------------
 
-The start-up logic is not built yet, so today you drive every code input
-yourself and the benches set band, trim and codes from their own runs. The
-logic will follow the sequence below, and each rule in it is a check of the
-logic bench that is still to come (``signoff/pending``).
+The start-up logic (``rtl/``, top ``skirl_logic``) runs on the reference and
+drives every code input of the analog block. After reset you set NSEL, then
+write CTRL with enable and start, and the logic calibrates the loop and
+closes it. It raises ``ready`` when calibration has ended, passed or failed,
+and sets STATUS.lock once the loop has locked. The sequence is the following.
 
-1. Enable bias and regulator with ``cal`` high at tap 4, ``precharge`` high
-   and ``div_rst_n`` low, so that detector and pump are idle. Set NB = 0 so
-   that ``fcount`` is f/4, and wait 200 ns.
-2. Search the band whose ``fcount`` count at tap 4 over 32 reference cycles
-   lies nearest 8 N. A search that ends at band 0 or 7 counts that band too.
-3. Count Kvco as the difference dcount of the counts at taps 2 and 6 over 64
-   cycles each, and set the trim by (8 + trim) = round(A N / dcount), limited
-   to 0 to 15, with A = 98.25 (``skirl/model.py``). Calibration fails, and the
-   loop stays open, unless 16 N lies between the two counts.
-4. Precharge C1 and VCTRL to the lock point estimated from the counts, within
-   3 mV.
-5. Raise ``ready`` at the end of calibration, passed or failed. Load NA and
-   NB, drop ``cal`` and ``precharge``, and keep ``div_rst_n`` low until
-   ``sync_in`` is sampled high. With several instances, ``sync_in`` is the AND
-   of every ``ready``, so instances whose searches took different numbers of
-   counts are still released on one reference edge. A release that does not
-   come within a set time sets its own status bit.
-6. After the release, wait a fixed acquisition time, set from the model's
-   slowest settling over corners and N, before the lock windows open. Lock is
-   asserted after two windows of 32 reference cycles with exactly 32 ``fdiv``
-   edges, and from the lock flag on the phase error must stay within 20 ps of
-   its settled value. Without that wait a precharge half a tap from the lock
-   point would let both windows count 32 edges while the error is still
-   about 310 ps.
+1. Wake. ``enable``, ``cal`` and ``precharge`` are high at tap 4,
+   ``div_rst_n`` is low and NB = 0, so the detector and pump are idle, the
+   regulator follows the tap and ``fcount`` runs at f/4.
+2. Band search. A successive approximation on the bank code, bit 2 first,
+   counts ``fcount`` over 32 reference cycles at tap 4 against the target
+   8 N. The nearer of the final code and the next slower band is chosen, and
+   a search that ends at band 0 counts band 0 too, so every band is judged on
+   its own count.
+3. Kvco. ``fcount`` is counted over 64 cycles at tap 2 and then at tap 6, and
+   dcount is their difference. Calibration fails (STATUS.cal_fail), and the
+   loop stays open, unless the target 16 N lies between the two counts.
+4. Trim and precharge level. The precharge moves to the lock point estimated
+   from the counts, piecewise linear through the counts at taps 2, 4 and 6,
+   in eighths of a tap (``regcode`` and ``fine``). The trim is
+   (8 + trim) = round(A N / dcount), rounded half up and limited to 0 to 15,
+   with A = 98.25. It is divided while the precharge runs.
+5. Release. ``ready`` rises, NA and NB are loaded, and the logic waits for
+   ``sync_in``. On the reference edge after it sees ``sync_in`` high it drops
+   ``cal`` and ``precharge`` and raises ``div_rst_n`` together, so that every
+   instance sharing one ``sync_in`` is released on one reference edge. A
+   release that does not come within 256 cycles sets STATUS.release_timeout
+   and goes ahead, so that no instance waits for ever on a partner that
+   failed.
+6. Acquisition and lock. After a fixed acquisition wait of 160 cycles the
+   lock detector judges windows of 32 reference cycles. Lock is asserted
+   after two windows with exactly 32 ``fdiv`` edges each, and busy falls.
 
-Note that the divider reset must leave the prescaler running. The counts of
-steps 2 and 3 come from ``fcount`` while ``div_rst_n`` is low, and the
-``divider`` bench shows on transistors that ``fcount`` runs at f/4 in reset
-and that every instance leaves reset in the same state.
+For one instance, tie ``sync_in`` to ``ready``. For several, drive every
+``sync_in`` with the AND of every ``ready``.
+
+In lock every window is still judged. A window with any other count clears
+lock, sets the sticky STATUS.loss_of_lock and restarts calibration, and so
+does a write of a new N to NSEL while calibration runs or the loop is locked.
+Before lock, more than eight windows without lock count as a loss of lock. A
+reference watchdog in the ``fcount`` domain clears lock and holds the
+detector in reset when ``ref`` stops for 64 ``fcount`` cycles, so that
+VCTRL holds instead of falling, and sets loss_of_lock and ref_lost. When
+``ref`` returns the logic calibrates again.
+
+Note that the divider reset leaves the prescaler running. The counts come
+from ``fcount`` while ``div_rst_n`` is low, and the ``divider`` bench shows on
+transistors that ``fcount`` runs at f/4 in reset and that every instance
+leaves reset in the same state.
+
+The ``fcount`` counter is a free-running Gray-code counter in its own clock
+domain, sampled at the window boundaries through two flip-flops, so a stopped
+``fcount`` reads as no counts and ends in cal_fail. In lock the ``fdiv``
+edges sit at the ``ref`` rising edges, so ``fdiv`` toggles a flip-flop that
+``ref`` samples on its falling edge through two flip-flops, and an ``fdiv``
+edge up to 50 ps either side of a ``ref`` edge still counts exactly once.
+
+.. list-table:: Start-up timing, in reference cycles of 4 ns
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Time
+   * - Wake
+     - 50
+     - 200 ns
+   * - Band search, three or four counts, each 10 to settle, 2 to
+       synchronise and 32 to count
+     - 132 or 176
+     - 528 or 704 ns
+   * - Kvco at tap 2 (10 + 2 + 64) and at tap 6 (50 + 2 + 64)
+     - 192
+     - 768 ns
+   * - Level division, then precharge to the level (trim divided meanwhile)
+     - about 25 + 50
+     - about 300 ns
+   * - Release on ``sync_in``
+     - 2 to 3
+     - about 10 ns
+   * - Acquisition wait
+     - 160
+     - 640 ns
+   * - Lock detection, two windows
+     - 64
+     - 256 ns
+
+The acquisition wait was set from the ``model`` bench's cold starts at tt,
+ss and ff (``model`` row ``cold_start_lock``, below): the slowest settling
+within 20 ps of the settled phase error came 0.78 us after release (ss,
+N = 12), and the lock flag comes 0.90 us after release.
+
+Registers
+---------
+
+The register block is APB on the reference clock, with a 5-bit byte address
+(word aligned). ``pready`` is always high, and ``pslverr`` is set for an
+address outside the map or not word aligned, whose write is ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Name
+     - Bits
+     - Reset
+     - Function
+   * - 0x00
+     - CTRL
+     - 0 enable, 1 start, 2 manual
+     - 0
+     - Writing enable = 1 with start = 1 starts calibration, and start
+       reads 0. Writing enable = 0 returns to idle at once, with the loop
+       open. With manual = 1 the band search and trim are skipped and BAND
+       and TRIM are used; the Kvco counts still place the precharge and
+       judge cal_fail
+   * - 0x04
+     - NSEL
+     - 3:0 N
+     - 14
+     - Writes outside 12 to 14 are ignored. A new N while calibrating or
+       locked restarts calibration
+   * - 0x08
+     - BAND
+     - 2:0
+     - 3
+     - Write sets the manual band; read gives the band in use
+   * - 0x0C
+     - TRIM
+     - 3:0
+     - 8
+     - Write sets the manual trim; read gives the trim in use
+   * - 0x10
+     - STATUS
+     - 0 lock, 1 loss_of_lock, 2 cal_fail, 3 busy, 4 release_timeout,
+       5 ready, 6 ref_lost
+     - 0
+     - loss_of_lock, release_timeout and ref_lost are sticky and are cleared
+       by writing 1
+   * - 0x14
+     - KVCO
+     - 11:0 dcount, 21:16 precharge level
+     - 0
+     - dcount is the tap-6 count less the tap-2 count; the level is
+       8 regcode + fine
+   * - 0x18
+     - COUNT
+     - 11:0
+     - 0
+     - The last window count, for bring-up
+
+Where the plan of the logic was silent, the reset values (N = 14, band 3,
+trim 8), the meaning of start while a calibration runs (it starts again), the
+eight windows allowed before lock and the 256-cycle release time-out were
+chosen here, as a PHY integrator would expect.
 
 Results
 -------

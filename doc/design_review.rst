@@ -43,7 +43,7 @@ reading and arithmetic before it was run.
        calibration.
      - ``divider`` bench at 1.1 times the ring's measured maximum; logic
        bench case of loss of lock
-     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.77, 5.64 and 10.90 GHz) with 0.057 ps of period error at worst, and the common release within 4.54 ps, met at every corner. The restart on loss of lock waits for the logic.
+     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.77, 5.64 and 10.90 GHz) with 0.057 ps of period error at worst, and the common release within 4.54 ps, met at every corner. Logic bench case ``frequency_jump`` shows the restart on loss of lock: sticky loss of lock, recalibration and relock with the new band and trim.
    * - 3
      - With -35 dB of PSR the supply TIE is 6.5 to 7.9 ps at tt and ss
        before the divider's own delay modulation, which leaves no margin.
@@ -92,7 +92,7 @@ reading and arithmetic before it was run.
      - The end band is counted when the search ends at band 0 or 7, and
        cal_fail is set unless 16 N lies between the tap 2 and tap 6 counts.
      - logic bench cases just inside and outside bands 0 and 7
-     - Open. The logic is not built yet.
+     - Built. The logic counts the end band when the search ends at band 0 and sets cal_fail unless 16 N lies between the Kvco counts. Logic bench cases ``band0_inside``, ``band0_outside``, ``band7_inside``, ``band7_outside`` and ``outside_every_band`` (cal_fail, loop left open) and the cold starts at N = 12, 13 and 14 (band and trim of the rule) pass (``logic`` bench, RTL).
    * - 8
      - A counter clocked by a stopped ``fdiv`` or ``fcount`` never closes its
        window, and in lock a synchroniser on ``fdiv`` gives 31 or 33 counts.
@@ -102,7 +102,7 @@ reading and arithmetic before it was run.
        counter sampled at the window boundaries.
      - logic bench cases with stopped clocks and ``fdiv`` 0 to 50 ps from
        ``ref``
-     - Open. The logic is not built yet.
+     - Built. ``fcount`` drives a free-running Gray-code counter sampled through two flip-flops, and ``fdiv`` toggles a flip-flop sampled on the falling reference edge. Logic bench cases ``fcount_stopped_in_search`` (cal_fail, no hang), ``fdiv_stopped_in_lock`` (loss of lock within one window), ``fdiv_near_reference`` (32 edges a window at -50 to +50 ps) and ``fdiv_one_edge_short`` and ``fdiv_one_edge_over`` (loss of lock) pass. The planted fault ``lock_window_31_edges`` fails ``logic_bench``.
    * - 9
      - The closed loop on transistors from a 150 ps step has not settled
        after 150 ns, and settling needs 240 to 480 ns, or 40 to 80 minutes a
@@ -143,7 +143,7 @@ reading and arithmetic before it was run.
      - minor
      - A write to NSEL while running restarts calibration.
      - logic bench case
-     - Open. The logic is not built yet.
+     - Built. A write of a new N to NSEL while calibrating or locked restarts calibration. Logic bench case ``nsel_while_running`` relocks with the trim of the new N.
    * - 14
      - A precharge to the nearest tap leaves VCTRL up to half a tap from the
        lock point. The slow closed-loop pole near 1 / (R C1) is fully excited
@@ -154,7 +154,7 @@ reading and arithmetic before it was run.
        counts, and lock is judged within 20 ps of the settled error.
      - ``model`` bench row ``cold_start_lock``; logic bench case of a
        half-tap precharge error
-     - Open. The logic and the cold-start run are not built yet.
+     - Built. The logic precharges to the lock point in eighths of a tap, through a level block of its own, and opens the lock windows only after a fixed acquisition wait. Logic bench cases ``precharge_half_tap`` and ``precharge_3mv`` lock with the flag never early, and the ``model`` bench's cold starts give ``cold_start_lock`` at every corner (datasheet).
    * - 15
      - The ring and buffers draw about 0.4 mW of the 3.5 mW budgeted, so the
        ring's jitter share is well over its 1.5 ps, and a regulator
@@ -194,7 +194,7 @@ reading and arithmetic before it was run.
        reference watchdog in the ``fcount`` domain clears lock and holds the
        detector in reset.
      - logic bench cases of a failed partner and of a stopped ``ref``
-     - Open. The logic is not built yet.
+     - Built. ``ready`` means that calibration has ended, passed or failed, a release time-out sets STATUS.release_timeout, and a reference watchdog in the ``fcount`` domain holds the detector in reset. Logic bench cases ``two_instances_failed_partner`` (the good instance is released) and ``reference_stopped`` (lock cleared, loss of lock and ref_lost set, VCTRL holds once the detector is held) pass.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
@@ -215,7 +215,7 @@ reading and arithmetic before it was run.
        logic bench fails if the phase error exceeds 20 ps of its settled
        value at or after the lock flag.
      - logic bench cold-start and precharge cases
-     - Not built yet. The rule is in the datasheet's start-up section, and the case stands on the pending list.
+     - Built. Lock windows open after the acquisition wait, and the logic bench fails a cold start or precharge case whose phase error departs by more than 20 ps from its settled value at or after the lock flag. The cases pass.
    * - C
      - Instances whose searches end after different numbers of counts
        release their dividers up to 42 reference cycles apart.
@@ -223,7 +223,7 @@ reading and arithmetic before it was run.
      - A ``ready`` output, and ``div_rst_n`` held low until ``sync_in`` is
        sampled high.
      - logic bench case of two instances with unequal searches
-     - Not built yet. The rule is in the datasheet's start-up section, and the case stands on the pending list.
+     - Built. ``div_rst_n`` stays low until ``sync_in`` is sampled high. Logic bench case ``two_instances_unequal_search`` releases both instances on one reference edge.
    * - D
      - The reset skew bench started both instances from one operating
        point, so it read near zero even with a reset that missed a

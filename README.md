@@ -40,7 +40,7 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
 | Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 2.035 | 1.870 | 2.299 | `loop`, schematic |
 
-The cold-start lock time, the logic's bench and reset test, the flow's violations and slack, and the duty cycle have no figure yet, because the start-up logic, its flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is met at 3.11 ps (model estimate).
+The flow's violations and slack and the duty cycle have no figure yet, because the logic's OpenROAD flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is met at 3.11 ps (model estimate).
 
 The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` gives every figure at every corner with the run time of each bench, and `signoff/pending` lists every figure that is not met yet, every part that is not built yet, and why.
 
@@ -51,9 +51,11 @@ The loop bench's settled phase error and the model's agreement come from its set
 | `make lock` | The loop bench at the typical corner, printing its figures |
 | `make test` | The unit tests, then `signoff run signoff/skirl.toml` whole, then `signoff/pending` |
 | `make lock-long` | The whole closed loop on transistors from a 150 ps step at typical, recorded in `doc/lock_long.txt` (not part of CI) |
+| `make wires` | Every analog bench at tt, ss and ff with the wire load on every net at 0.15 fF and doubled to 0.30 fF, written to `doc/wire_loads.rst` (not part of CI) |
+| `make plant-table` | The `vco` and `model` benches at tt, and from them the logic bench's plant table `tests/cases/plant_tt.toml` |
 | `make plots` | The tuning-curve, lock-transient and phase-noise-by-source plots in `doc/`, from the last `vco`, `loop` and `noise` bench runs at typical |
 
-The project needs ngspice with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Python 3 with NumPy, SciPy, Matplotlib and pytest, and `signoff`, the project's sign-off command, which runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `.ci/run` installs the Python packages and runs `make test`.
+The project needs ngspice with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, and `signoff`, the project's sign-off command, which runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list. `.ci/run` installs Icarus Verilog if it is missing and the Python packages, and runs `make test`.
 
 ## Layout
 
@@ -61,6 +63,8 @@ The project needs ngspice with OSDI support, the ASAP7 PDK under `$PDK_ROOT`, Py
 |---|---|
 | `circuits/` | One SPICE subcircuit a block, and the top `skirl.sp` |
 | `benches/` | Bench scripts and deck templates, and the behavioural loop deck |
+| `rtl/` | The start-up logic in SystemVerilog, one module a file, with its constants in `skirl_pkg.sv` |
+| `tb/` | The logic bench: cocotb cases on Icarus around the phase-domain plant (`skirl/plant.py`) |
 | `skirl/` | The phase-domain model (`model.py`), the script of the `loop`, `model` and `noise` benches (`run.py`, `modelbench.py`, `noisebench.py`) and the measurements |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `tests/` | Unit tests of the model and the measurements, their test inputs, and the planted faults (`tests/faults/`) |
