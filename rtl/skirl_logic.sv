@@ -64,6 +64,7 @@ module skirl_logic (
   logic                   cal_fail;
   logic [COUNT_WIDTH-1:0] dcount;
   logic [LEVEL_WIDTH-1:0] level;
+  logic                   low_pair;
   logic [COUNT_WIDTH-1:0] last_count;
   logic                   lock_lost;
   logic                   release_timeout;
@@ -122,6 +123,7 @@ module skirl_logic (
     .trim           (trim),
     .dcount         (dcount),
     .level          (level),
+    .low_pair       (low_pair),
     .last_count     (last_count),
     .lock_lost      (lock_lost),
     .release_timeout(release_timeout),
@@ -164,6 +166,7 @@ module skirl_logic (
     .cal_fail            (cal_fail),
     .dcount              (dcount),
     .level               (level),
+    .low_pair            (low_pair),
     .last_count          (last_count),
     .lock_lost           (lock_lost),
     .release_timeout     (release_timeout),

@@ -39,6 +39,7 @@ module skirl_registers #(
   input  logic [3:0]             trim,
   input  logic [COUNT_WIDTH-1:0] dcount,
   input  logic [LEVEL_WIDTH-1:0] level,
+  input  logic                   low_pair,
   input  logic [COUNT_WIDTH-1:0] last_count,
   input  logic                   lock_lost,
   input  logic                   release_timeout,
@@ -58,6 +59,7 @@ module skirl_registers #(
   localparam logic [3:0] RATIO_RESET = 4'd14;
 
   localparam int LEVEL_OFFSET = 16;
+  localparam int LOW_PAIR_BIT = 24;
 
   logic [2:0]  word;
   logic        mapped;
@@ -160,6 +162,7 @@ module skirl_registers #(
       ADDRESS_KVCO: begin
         read_data[COUNT_WIDTH-1:0]           = dcount;
         read_data[LEVEL_OFFSET+:LEVEL_WIDTH] = level;
+        read_data[LOW_PAIR_BIT]              = low_pair;
       end
       ADDRESS_COUNT:  read_data[COUNT_WIDTH-1:0] = last_count;
       default: ;

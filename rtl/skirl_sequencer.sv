@@ -47,6 +47,7 @@ module skirl_sequencer
   output logic                   cal_fail,
   output logic [COUNT_WIDTH-1:0] dcount,
   output logic [LEVEL_WIDTH-1:0] level,
+  output logic                   low_pair,
   output logic [COUNT_WIDTH-1:0] last_count,
   output logic                   lock_lost,
   output logic                   release_timeout,
@@ -58,13 +59,16 @@ module skirl_sequencer
   endfunction
 
   // Taps and levels
+  localparam int TAP_BOTTOM = 0;
   localparam int TAP_LOW = 2;
   localparam int TAP_CENTRE = 4;
   localparam int TAP_HIGH = 6;
   localparam int FINE_STEPS = 8;
+  localparam int LEVEL_BOTTOM = TAP_BOTTOM * FINE_STEPS;
   localparam int LEVEL_LOW = TAP_LOW * FINE_STEPS;
   localparam int LEVEL_CENTRE = TAP_CENTRE * FINE_STEPS;
   localparam int LEVEL_HIGH = TAP_HIGH * FINE_STEPS;
+  localparam int BOTTOM_SPAN = LEVEL_LOW - LEVEL_BOTTOM;
   localparam int LOWER_SPAN = LEVEL_CENTRE - LEVEL_LOW;
   localparam int UPPER_SPAN = LEVEL_HIGH - LEVEL_CENTRE;
   localparam int CHORD_SPAN = LEVEL_HIGH - LEVEL_LOW;
@@ -111,8 +115,8 @@ module skirl_sequencer
     BAND_CHOOSE,
     KVCO_LOW_SETTLE,
     KVCO_LOW_COUNT,
-    KVCO_HIGH_SETTLE,
-    KVCO_HIGH_COUNT,
+    KVCO_STEP_SETTLE,
+    KVCO_STEP_COUNT,
     TRIM_CHECK,
     LEVEL_SETUP,
     LEVEL_DIVIDE,
@@ -125,6 +129,7 @@ module skirl_sequencer
   } state_type;
 
   typedef enum logic [1:0] {
+    BOTTOM_SEGMENT,
     LOWER_SEGMENT,
     UPPER_SEGMENT,
     CHORD
@@ -140,7 +145,7 @@ module skirl_sequencer
   logic [COUNT_WIDTH-1:0] band_counts [8];
   logic [COUNT_WIDTH-1:0] count_low;
   logic [COUNT_WIDTH-1:0] count_centre;
-  logic [COUNT_WIDTH-1:0] count_high;
+  logic [COUNT_WIDTH-1:0] count_step;
   logic [LEVEL_WIDTH-1:0] level_base;
   logic                   begin_calibration;
 
@@ -179,18 +184,25 @@ module skirl_sequencer
   assign chosen_band      = !manual_run && code != 3'd7 && distance_above < distance_at_code ? code_above
                                                                                            : code;
 
-  // Check the Kvco counts
+  // Check the Kvco chord. It runs from tap 2 to tap 6, or from tap 0 to tap 4 (the low pair) when
+  // the tap-2 count already exceeds the target, so that a lock point below tap 2 is still reached.
   logic [WIDE_WIDTH-1:0] low_wide;
   logic [WIDE_WIDTH-1:0] centre_wide;
-  logic [WIDE_WIDTH-1:0] high_wide;
+  logic [WIDE_WIDTH-1:0] step_wide;
+  logic [WIDE_WIDTH-1:0] chord_start;
+  logic [WIDE_WIDTH-1:0] chord_end;
+  logic                  low_pair_next;
   logic                  target_inside;
   logic                  counts_rising;
 
   assign low_wide      = WIDE_WIDTH'(count_low);
   assign centre_wide   = WIDE_WIDTH'(count_centre) * WIDE_WIDTH'(WINDOW_RATIO);
-  assign high_wide     = WIDE_WIDTH'(count_high);
-  assign target_inside = low_wide < kvco_target && kvco_target < high_wide;
-  assign counts_rising = high_wide > low_wide;
+  assign step_wide     = WIDE_WIDTH'(count_step);
+  assign chord_start   = low_pair ? step_wide : low_wide;
+  assign chord_end     = low_pair ? centre_wide : step_wide;
+  assign low_pair_next = kvco_target < window_wide;
+  assign target_inside = chord_start < kvco_target && (low_pair || kvco_target < chord_end);
+  assign counts_rising = chord_end > chord_start;
 
   // Form the trim operands, round(TRIM_NUMERATOR N / (TRIM_DENOMINATOR dcount)) half up
   logic [DIVIDER_WIDTH-1:0] trim_dividend;
@@ -212,15 +224,22 @@ module skirl_sequencer
   logic [DIVIDER_WIDTH-1:0] level_divisor;
 
   always_comb begin
-    if (low_wide < centre_wide && centre_wide < high_wide && kvco_target <= centre_wide) begin
+    if (low_pair) begin
+      segment = BOTTOM_SEGMENT;
+    end else if (low_wide < centre_wide && centre_wide < step_wide && kvco_target <= centre_wide) begin
       segment = LOWER_SEGMENT;
-    end else if (low_wide < centre_wide && centre_wide < high_wide) begin
+    end else if (low_wide < centre_wide && centre_wide < step_wide) begin
       segment = UPPER_SEGMENT;
     end else begin
       segment = CHORD;
     end
 
     case (segment)
+      BOTTOM_SEGMENT: begin
+        segment_low  = step_wide;
+        segment_high = low_wide;
+        segment_base = LEVEL_WIDTH'(LEVEL_BOTTOM);
+      end
       LOWER_SEGMENT: begin
         segment_low  = low_wide;
         segment_high = centre_wide;
@@ -228,12 +247,12 @@ module skirl_sequencer
       end
       UPPER_SEGMENT: begin
         segment_low  = centre_wide;
-        segment_high = high_wide;
+        segment_high = step_wide;
         segment_base = LEVEL_WIDTH'(LEVEL_CENTRE);
       end
       default: begin
         segment_low  = low_wide;
-        segment_high = high_wide;
+        segment_high = step_wide;
         segment_base = LEVEL_WIDTH'(LEVEL_LOW);
       end
     endcase
@@ -243,6 +262,7 @@ module skirl_sequencer
     level_denominator = DIVIDER_WIDTH'(segment_high - segment_low);
 
     case (segment)
+      BOTTOM_SEGMENT: level_dividend = DIVIDER_WIDTH'(2 * BOTTOM_SPAN) * level_numerator + level_denominator;
       LOWER_SEGMENT: level_dividend = DIVIDER_WIDTH'(2 * LOWER_SPAN) * level_numerator + level_denominator;
       UPPER_SEGMENT: level_dividend = DIVIDER_WIDTH'(2 * UPPER_SPAN) * level_numerator + level_denominator;
       default:       level_dividend = DIVIDER_WIDTH'(2 * CHORD_SPAN) * level_numerator + level_denominator;
@@ -278,13 +298,15 @@ module skirl_sequencer
   // Limit the trim and the level
   logic [3:0]               trim_limited;
   logic [DIVIDER_WIDTH:0]   level_sum;
+  logic [LEVEL_WIDTH-1:0]   level_ceiling;
   logic [LEVEL_WIDTH-1:0]   level_limited;
 
   assign trim_limited  = quotient <= DIVIDER_WIDTH'(TRIM_OFFSET) ? 4'd0
                        : quotient >= DIVIDER_WIDTH'(TRIM_OFFSET + TRIM_MAXIMUM) ? 4'(TRIM_MAXIMUM)
                        : 4'(quotient - DIVIDER_WIDTH'(TRIM_OFFSET));
   assign level_sum     = (DIVIDER_WIDTH + 1)'(level_base) + (DIVIDER_WIDTH + 1)'(quotient);
-  assign level_limited = level_sum > (DIVIDER_WIDTH + 1)'(LEVEL_HIGH) ? LEVEL_WIDTH'(LEVEL_HIGH)
+  assign level_ceiling = low_pair ? LEVEL_WIDTH'(LEVEL_LOW) : LEVEL_WIDTH'(LEVEL_HIGH);
+  assign level_limited = level_sum > (DIVIDER_WIDTH + 1)'(level_ceiling) ? level_ceiling
                        : LEVEL_WIDTH'(level_sum);
 
   // Detect lock, stopping on the same edge as the sequence
@@ -312,7 +334,7 @@ module skirl_sequencer
   assign ref_lost_acknowledge = ref_lost_seen && (state == IDLE || state == WAKE) && !div_release && !lock;
   assign release_timeout      = state == RELEASE_WAIT && !sync_seen && timer_done && enabled && !begin_calibration;
   assign window_start         = timer_done && (state == BAND_SETTLE || state == KVCO_LOW_SETTLE
-                                               || state == KVCO_HIGH_SETTLE);
+                                               || state == KVCO_STEP_SETTLE);
   assign busy                 = state != IDLE && state != FAILED && !lock;
 
   // Step the sequence
@@ -326,7 +348,8 @@ module skirl_sequencer
       search_bit   <= '0;
       count_low    <= '0;
       count_centre <= '0;
-      count_high   <= '0;
+      count_step   <= '0;
+      low_pair     <= 1'b0;
       level_base   <= '0;
       dcount       <= '0;
       level        <= '0;
@@ -458,34 +481,35 @@ module skirl_sequencer
           end else begin
             count_low  <= window_count;
             last_count <= window_count;
-            regcode    <= 3'(TAP_HIGH);
-            state      <= KVCO_HIGH_SETTLE;
+            low_pair   <= low_pair_next;
+            regcode    <= low_pair_next ? 3'(TAP_BOTTOM) : 3'(TAP_HIGH);
+            state      <= KVCO_STEP_SETTLE;
             timer      <= TIMER_WIDTH'(KVCO_STEP_SETTLE_CYCLES + SAMPLE_LATENCY - 1);
           end
         end
 
-        KVCO_HIGH_SETTLE: begin
+        KVCO_STEP_SETTLE: begin
           if (!timer_done) begin
             timer <= timer - 1'b1;
           end else begin
-            state <= KVCO_HIGH_COUNT;
+            state <= KVCO_STEP_COUNT;
             timer <= TIMER_WIDTH'(KVCO_WINDOW_CYCLES - 1);
           end
         end
 
-        KVCO_HIGH_COUNT: begin
+        KVCO_STEP_COUNT: begin
           if (!timer_done) begin
             timer <= timer - 1'b1;
           end else begin
-            count_high <= window_count;
+            count_step <= window_count;
             last_count <= window_count;
-            dcount     <= window_count - count_low;
+            dcount     <= low_pair ? COUNT_WIDTH'(centre_wide - window_wide) : window_count - count_low;
             state      <= TRIM_CHECK;
           end
         end
 
         TRIM_CHECK: begin
-          cal_fail     <= !target_inside;
+          cal_fail     <= !target_inside || !counts_rising;
           trim_pending <= !manual_run && counts_rising;
           if (!manual_run && !counts_rising) begin
             // A zero or negative dcount takes the largest trim

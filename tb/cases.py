@@ -150,5 +150,5 @@ def frequency_at(parameters, band, code):
 
 
 def outside_scale(parameters, ratio=14):
-    """Scale that puts the target below band 7 at tap 2, so outside every band."""
-    return ratio * plant.FREF / frequency_at(parameters, 7, 2) * OUTSIDE_EVERY_BAND
+    """Scale that puts the target below band 7 at tap 0, so outside every band."""
+    return ratio * plant.FREF / frequency_at(parameters, 7, 0) * OUTSIDE_EVERY_BAND

@@ -29,6 +29,11 @@ CONTROLS = set(OUTPUTS) - {"ready"}
 LOCK, LOSS_OF_LOCK, CAL_FAIL, BUSY, RELEASE_TIMEOUT, READY, REF_LOST = (1 << k for k in range(7))
 ADDRESS = dict(CTRL=0x00, NSEL=0x04, BAND=0x08, TRIM=0x0C, STATUS=0x10, KVCO=0x14, COUNT=0x18)
 
+# KVCO fields
+DCOUNT_MASK = 0xFFF
+LEVEL_SHIFT, LEVEL_MASK = 16, 0x3F
+LOW_PAIR = 1 << 24
+
 
 def constants(path=PACKAGE):
     """The localparam lines of skirl_pkg, by name."""
@@ -286,7 +291,7 @@ def rule(p, ratio, manual_band=None):
     answer is the set of outcomes over those roundings.
     """
     outcomes = set()
-    exact = {(b, c, n): count(p, b, c, n) for b in range(8) for c in (2, 4, 6) for n in (32, 64)}
+    exact = {(b, c, n): count(p, b, c, n) for b in range(8) for c in (0, 2, 4, 6) for n in (32, 64)}
     for rounding in (math.floor, math.ceil):
         counts = {key: rounding(value) for key, value in exact.items()}
         outcomes.add(decide(counts, ratio, manual_band))
@@ -304,10 +309,25 @@ def decide(counts, ratio, manual_band=None):
         band = min(candidates, key=lambda b: (abs(counts[(b, 4, 32)] - target), b))
     else:
         band = manual_band
-    c2, c6 = counts[(band, 2, 64)], counts[(band, 6, 64)]
-    failed = not (c2 < 16 * ratio < c6) or c6 - c2 <= 0
-    trim = None if failed else model.trim_code(ratio, c6 - c2)
+    _, dcount, inside = kvco_chord(counts, band, ratio)
+    failed = not inside or dcount <= 0
+    trim = None if failed else model.trim_code(ratio, dcount)
     return band, trim, failed
+
+
+def kvco_chord(counts, band, ratio):
+    """Low pair, dcount and whether 16 N lies on the chord, from one band's counts.
+
+    The chord runs from tap 2 to tap 6, or from tap 0 to tap 4 (2 c4 - c0)
+    when the tap-2 count already lies above 16 N.
+    """
+    target = 16 * ratio
+    c2 = counts[(band, 2, 64)]
+    if target < c2:
+        c0, c4 = counts[(band, 0, 64)], 2 * counts[(band, 4, 32)]
+        return True, c4 - c0, c0 < target
+    c6 = counts[(band, 6, 64)]
+    return False, c6 - c2, c2 < target < c6
 
 
 # results

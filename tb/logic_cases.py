@@ -70,22 +70,53 @@ async def cold_start_n14(dut):
     await run_cold(dut, 14)
 
 
+# lock point below tap 2, on the plant of the model bench at ff
+
+FF_TABLE = driver.ROOT / "tests" / "cases" / "plant_ff_n12.toml"
+
+
+@cocotb.test()
+@driver.case("lock_point_below_tap2", 7)
+async def lock_point_below_tap2(dut):
+    parameters = plant.PlantParameters.from_toml(FF_TABLE)
+    ratio = 12
+    single, result = await cold_start(dut, parameters, ratio)
+    checks, figures = lock_checks(result, ratio)
+    outcomes, exact = driver.rule(parameters, ratio)
+    band = sorted(outcomes)[0][0]
+    kvco = await single.apb.read("KVCO")
+    c0, c2 = exact[(band, 0, 64)], exact[(band, 2, 64)]
+    dcount = 2 * exact[(band, 4, 32)] - c0
+    expected_level = 16 * (16 * ratio - c0) / (c2 - c0)
+    level = (kvco >> driver.LEVEL_SHIFT) & driver.LEVEL_MASK
+    checks = [("case sets up a lock point below tap 2",
+               all(16 * ratio < exact[(b, 2, 64)] for b, _, _ in outcomes))] + checks
+    checks += [("KVCO low pair set", kvco & driver.LOW_PAIR),
+               ("KVCO dcount within 2 of the plant's 2 c4 - c0", abs((kvco & driver.DCOUNT_MASK) - dcount) <= 2),
+               ("KVCO precharge level within 1 of the plant's", abs(level - expected_level) <= 1)]
+    judged("lock_point_below_tap2", 7, checks, "%s; KVCO 0x%07x, dcount %d (%.1f expected), level %d (%.1f "
+           "expected)" % (figures, kvco, kvco & driver.DCOUNT_MASK, dcount, level, expected_level))
+
+
 # precharge away from the lock point
 
 def expected_level_error(parameters, ratio):
     """Precharge level of the calibration's rule less the lock point, from the exact counts."""
     outcomes, exact = driver.rule(parameters, ratio)
     band = sorted(outcomes)[0][0]
-    c2, c4, c6 = exact[(band, 2, 64)], 2 * exact[(band, 4, 32)], exact[(band, 6, 64)]
+    c0, c2, c4, c6 = (exact[(band, 0, 64)], exact[(band, 2, 64)], 2 * exact[(band, 4, 32)],
+                      exact[(band, 6, 64)])
     target = 16 * ratio
-    if c2 < c4 < c6:
-        if target <= c4:
-            level = 16 + 16 * (target - c2) / (c4 - c2)
-        else:
-            level = 32 + 16 * (target - c4) / (c6 - c4)
+    floor, ceiling = 16, 48
+    if target < c2:
+        level, floor, ceiling = 16 * (target - c0) / (c2 - c0), 0, 16
+    elif c2 < c4 < c6 and target <= c4:
+        level = 16 + 16 * (target - c2) / (c4 - c2)
+    elif c2 < c4 < c6:
+        level = 32 + 16 * (target - c4) / (c6 - c4)
     else:
         level = 16 + 32 * (target - c2) / (c6 - c2)
-    level = min(max(round(level), 16), 48)
+    level = min(max(round(level), floor), ceiling)
     voltage = parameters.vdd * (0.54 + 0.036 * level / 8)
     lock = plant.Plant(parameters, ratio).lock_vctrl(band, ratio)
     return voltage - lock
@@ -119,12 +150,12 @@ async def precharge_3mv(dut):
 # band edges
 
 def edge_scale(parameters, band, inside, ratio=14):
-    """Scale that puts the target just inside or just outside band 0 (tap 6) or band 7 (tap 2)."""
+    """Scale that puts the target just inside or just outside band 0 (tap 6) or band 7 (tap 0)."""
     target = ratio * plant.FREF
     if band == 0:
         edge = frequency_at(parameters, 0, 6)
         return target / edge * (1 + EDGE_MARGIN if inside else 1 - EDGE_MARGIN)
-    edge = frequency_at(parameters, 7, 2)
+    edge = frequency_at(parameters, 7, 0)
     return target / edge * (1 - EDGE_MARGIN if inside else 1 + EDGE_MARGIN)
 
 
@@ -478,8 +509,10 @@ async def registers(dut):
     kvco = await apb.read("KVCO")
     _, exact = driver.rule(base, 14)
     dcount = exact[(band, 6, 64)] - exact[(band, 2, 64)]
-    checks.append(("KVCO dcount within 2 of the plant's", abs((kvco & 0xFFF) - dcount) <= 2))
-    checks.append(("KVCO precharge level 16 to 48", 16 <= (kvco >> 16) & 0x3F <= 48))
+    checks.append(("KVCO dcount within 2 of the plant's", abs((kvco & driver.DCOUNT_MASK) - dcount) <= 2))
+    checks.append(("KVCO precharge level 16 to 48",
+                   16 <= (kvco >> driver.LEVEL_SHIFT) & driver.LEVEL_MASK <= 48))
+    checks.append(("KVCO low pair clear", not kvco & driver.LOW_PAIR))
 
     # KVCO and COUNT are read only
     for name in ("KVCO", "COUNT"):

@@ -16,7 +16,7 @@ TIMESCALE = ("1ps", "1fs")
 
 # the single-instance cases, in the order that they are run and printed
 CASES = [
-    ("cold_start_n12", "7"), ("cold_start_n13", "7"), ("cold_start_n14", "7"),
+    ("cold_start_n12", "7"), ("cold_start_n13", "7"), ("cold_start_n14", "7"), ("lock_point_below_tap2", "7"),
     ("precharge_half_tap", "14"), ("precharge_3mv", "14"),
     ("band0_inside", "7"), ("band0_outside", "7"), ("band7_inside", "7"), ("band7_outside", "7"),
     ("outside_every_band", "7"),
@@ -106,7 +106,7 @@ def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14)):
     from release to the last time the phase error leaves that band).  A build or
     simulation that cannot run raises SimulationError.
     """
-    build_dir = pathlib.Path(build_dir or ROOT / "build" / "logic-cold-start")
+    build_dir = pathlib.Path(build_dir or ROOT / "build" / "logic-cold-start").resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     results = build_dir / "cold_start.jsonl"
     if results.exists():

@@ -243,6 +243,39 @@ def test_rule_picks_the_band_nearest_the_target():
     assert all(o[2] for o in driver.rule(p.scaled(0.2), 14)[0])
 
 
+def band7_counts(c0, c2, c4, c6):
+    """Counts with every band too fast at tap 4, so the search ends on band 7."""
+    counts = {(b, 4, 32): 200 for b in range(7)}
+    counts.update({(7, 0, 64): c0, (7, 2, 64): c2, (7, 4, 32): c4, (7, 6, 64): c6})
+    return counts
+
+
+def test_rule_takes_taps_0_and_4_below_tap_2():
+    _, driver = bench_driver()
+    # 16 N = 192 lies below c2 = 200, so dcount = 2 x 130 - 150 = 110 and 98.25 x 12 / 110 = 10.7
+    assert driver.decide(band7_counts(150, 200, 130, 320), 12) == (7, 3, False)
+    assert driver.kvco_chord(band7_counts(150, 200, 130, 320), 7, 12) == (True, 110, True)
+    # c0 at or above 16 N fails
+    assert driver.decide(band7_counts(192, 200, 130, 320), 12)[2]
+    assert driver.decide(band7_counts(195, 200, 130, 320), 12)[2]
+    # at or above c2 the chord stays taps 2 to 6: 98.25 x 13 / 120 = 10.6
+    assert driver.kvco_chord(band7_counts(150, 200, 130, 320), 7, 13) == (False, 120, True)
+    assert driver.decide(band7_counts(150, 200, 130, 320), 13) == (7, 3, False)
+    assert driver.decide(band7_counts(150, 192, 130, 320), 12)[2]
+    # a tap-4 count at or below half of c0 fails
+    assert driver.decide(band7_counts(150, 200, 75, 320), 12)[2]
+
+
+def test_rule_on_the_ff_plant_locks_on_the_low_pair():
+    _, driver = bench_driver()
+    p = plant.PlantParameters.from_toml(CASES / "plant_ff_n12.toml")
+    outcomes, exact = driver.rule(p, 12)
+    assert exact[(7, 2, 64)] > 16 * 12 > exact[(7, 0, 64)]
+    dcount = 2 * exact[(7, 4, 32)] - exact[(7, 0, 64)]
+    assert {o[:2] for o in outcomes} == {(7, model.trim_code(12, round(dcount)))}
+    assert not any(o[2] for o in outcomes)
+
+
 def test_settling_judges_the_departure_from_the_settled_value():
     cases, _ = bench_driver()
     times = np.arange(400) * plant.TREF
