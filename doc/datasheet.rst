@@ -177,7 +177,13 @@ and sets STATUS.lock once the loop has locked. The sequence is the following.
    its own count.
 3. Kvco. ``fcount`` is counted over 64 cycles at tap 2 and then at tap 6, and
    dcount is their difference. Calibration fails (STATUS.cal_fail), and the
-   loop stays open, unless the target 16 N lies between the two counts.
+   loop stays open, unless the target 16 N lies between the two counts. When
+   the tap-2 count already reaches 16 N, the lock point lies below tap 2, and
+   the second count is made at tap 0 instead. The chord then runs from tap 0
+   to tap 4, dcount is twice the search's tap-4 count less the tap-0 count,
+   calibration fails unless the tap-0 count lies below 16 N, and KVCO bit 24
+   is set. At ff, 3.0 GHz lies about 5 mV below tap 2 in band 7, so N = 12
+   takes this path there.
 4. Trim and precharge level. The precharge moves to the lock point estimated
    from the counts, piecewise linear through the counts at taps 2, 4 and 6,
    in eighths of a tap (``regcode`` and ``fine``). The trim is
@@ -301,9 +307,10 @@ address outside the map or not word aligned, whose write is ignored.
        by writing 1
    * - 0x14
      - KVCO
-     - 11:0 dcount, 21:16 precharge level
+     - 11:0 dcount, 21:16 precharge level, 24 low pair
      - 0
-     - dcount is the tap-6 count less the tap-2 count; the level is
+     - dcount is the tap-6 count less the tap-2 count, or on the low pair
+       twice the tap-4 count less the tap-0 count; the level is
        8 regcode + fine
    * - 0x18
      - COUNT

@@ -200,7 +200,7 @@ module skirl_sequencer
   assign step_wide     = WIDE_WIDTH'(count_step);
   assign chord_start   = low_pair ? step_wide : low_wide;
   assign chord_end     = low_pair ? centre_wide : step_wide;
-  assign low_pair_next = kvco_target < window_wide;
+  assign low_pair_next = kvco_target <= window_wide;
   assign target_inside = chord_start < kvco_target && (low_pair || kvco_target < chord_end);
   assign counts_rising = chord_end > chord_start;
 

@@ -223,7 +223,7 @@ class Corner:
         # supply current as a conductance, so the load vanishes at 0 V
         g_fit = np.polyfit(vreg - v0, current / vreg, 2)
         dcount = 16 * (frequency[2] - frequency[0]) / FREF
-        if self.target < frequency[0]:
+        if self.target <= frequency[0]:
             # the logic counts tap 0 in place of tap 6 when the lock point lies below tap 2
             dcount = 16 * (frequency[1] - self.ring(band, 0)[0]) / FREF
         tap_fit = np.polyfit(taps - taps[1], frequency, 2)

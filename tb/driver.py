@@ -319,11 +319,11 @@ def kvco_chord(counts, band, ratio):
     """Low pair, dcount and whether 16 N lies on the chord, from one band's counts.
 
     The chord runs from tap 2 to tap 6, or from tap 0 to tap 4 (2 c4 - c0)
-    when the tap-2 count already lies above 16 N.
+    when the tap-2 count already lies at or above 16 N.
     """
     target = 16 * ratio
     c2 = counts[(band, 2, 64)]
-    if target < c2:
+    if target <= c2:
         c0, c4 = counts[(band, 0, 64)], 2 * counts[(band, 4, 32)]
         return True, c4 - c0, c0 < target
     c6 = counts[(band, 6, 64)]

@@ -394,6 +394,7 @@ async def nsel_while_running(dut):
         written = now()
         await single.apb.write("NSEL", 12)
         restarted = await single.until(lambda: single.has(BUSY) and not single.has(LOCK), 0.2e-6)
+        unlocked = now()
         relocked = await single.until(lambda: single.has(LOCK), 6e-6)
         outcomes, _ = driver.rule(base, 12)
         values = single.instance.values
@@ -401,7 +402,7 @@ async def nsel_while_running(dut):
         checks += [("recalibration started", restarted), ("locked at N = 12", relocked),
                    ("divider port N = 12", 4 * values["na"] + values["nb"] == 12),
                    ("band and trim of the rule for N = 12", chosen in outcomes)]
-        relock_at, _ = single.status.rises(LOCK, written)
+        relock_at, _ = single.status.rises(LOCK, unlocked)
         figures = "relock %s after the write, band %d, trim %d (rule %s), na %d, nb %d" % (
             us(relock_at - written if relock_at else None), chosen[0], chosen[1], outcome_text(outcomes),
             values["na"], values["nb"])

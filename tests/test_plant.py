@@ -258,10 +258,12 @@ def test_rule_takes_taps_0_and_4_below_tap_2():
     # c0 at or above 16 N fails
     assert driver.decide(band7_counts(192, 200, 130, 320), 12)[2]
     assert driver.decide(band7_counts(195, 200, 130, 320), 12)[2]
-    # at or above c2 the chord stays taps 2 to 6: 98.25 x 13 / 120 = 10.6
+    # with 16 N above c2 the chord stays taps 2 to 6: 98.25 x 13 / 120 = 10.6
     assert driver.kvco_chord(band7_counts(150, 200, 130, 320), 7, 13) == (False, 120, True)
     assert driver.decide(band7_counts(150, 200, 130, 320), 13) == (7, 3, False)
-    assert driver.decide(band7_counts(150, 192, 130, 320), 12)[2]
+    # 16 N equal to c2 takes the low pair too
+    assert driver.kvco_chord(band7_counts(150, 192, 130, 320), 7, 12) == (True, 110, True)
+    assert driver.decide(band7_counts(150, 192, 130, 320), 12) == (7, 3, False)
     # a tap-4 count at or below half of c0 fails
     assert driver.decide(band7_counts(150, 200, 75, 320), 12)[2]
 
