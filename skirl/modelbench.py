@@ -454,6 +454,10 @@ def cold_start(first, parts, filter_values, delay):
             raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
                                             % (ratio, found["band"]))
         results[ratio] = found
+        if found["trim"] != part["trim"]:
+            print("the logic's trim %d at divide by %d differs from the %d that the model takes from the ring "
+                  "runs' frequencies, because the logic counts whole fcount edges"
+                  % (found["trim"], ratio, part["trim"]), flush=True)
         print("cold start at divide by %d: band %d, trim %d, precharge %.2f mV from the lock point at release "
               "(%.2f mV added), settled phase error %.1f ps, within 20 ps of it %.3f us after release, "
               "locked %.3f us after enable"
