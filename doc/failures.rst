@@ -1535,3 +1535,58 @@ lock-long`` (600 ns) was still in its second pass an hour after its data was
 complete. A three-line deck run by hand showed the same: with a ``.meas``
 line the transient ran twice, and with ``quit`` at the end of the control
 block once. The deck now quits after writing its data.
+
+Settling run without an operating point at doubled wire load
+------------------------------------------------------------
+
+With 0.30 fF on every net the loop bench's settling run at tt found no
+operating point ("trouble with node ref" at the initial time point), and the
+bench stopped, because only the ring runs repeated a failed operating point
+with another solver. The settling run now goes through the same repeats (VREG
+seeded, then the default solver, then node shunts), and the ring runs, the
+regulator runs and the settling run share one helper for them.
+
+First divider edge from an unsettled reset
+------------------------------------------
+
+The model bench's divider run released the reset on the first reference edge
+at 0.8 ns, after 2.5 clock cycles in reset, and gave its first ``fdiv`` edge
+0.23 ns after that edge, where the ``divider`` bench gives 1.64 ns. The
+divider had not reached its reset state, so the run's first edge did not
+describe a release. The run now clocks the divider in reset for 2 ns before
+the releasing edge, and gives 1.61 ns (ss) and 1.57 ns (ff). A run of the
+same deck at N = 12 counted 13 clock cycles between its first two edges,
+so the first edge is taken from the N = 14 run for every N.
+
+No lock at 3.0 GHz at ff
+------------------------
+
+At ff the ring's slowest band runs at 3.11 GHz at tap 2, so at N = 12 the
+target 16 N lay below the tap-2 count, the logic set cal_fail, and the PLL
+never locked at 3.0 GHz at ff, although the ring reaches 3.0 GHz about 5 mV
+below tap 2 (``model`` bench at ff, the logic with its plant). The logic now
+makes its second Kvco count at tap 0 when the tap-2 count reaches 16 N, takes
+the chord from tap 0 to tap 4 (twice the search's tap-4 count less the tap-0
+count) and places the precharge between taps 0 and 2. The model bench takes
+the same chord for its own trim, and runs the ring at tap 0 for it.
+
+Logic that two of the tools would not take
+------------------------------------------
+
+Yosys's ``read_slang`` rejects a flip-flop with both an asynchronous reset
+and an asynchronous set. The three flip-flops that the reference watchdog sets
+at once (the sticky loss-of-lock and ref-lost bits and the detector hold) are
+therefore cleared synchronously by the internal reset, and the outputs stay
+defined after reset because they are gated by flip-flops that reset
+asynchronously. Icarus reads ``rtl/*.sv`` in name order and failed on an
+``import skirl_pkg`` in files that sort before the package, so those modules
+take the constants as parameters from the sequencer.
+
+Plant bugs found by its own tests
+---------------------------------
+
+The plant's regulator state ran unscaled, so the exponential between events
+lost precision and VCTRL crept by 0.4 mV/us with the pump idle. Scaling the
+state by the regulator's natural frequency fixed it. A forced ``fdiv`` stream
+lost an edge when it began while the divider's own pulse was still high; the
+pulse is now ended at the switch.
