@@ -12,7 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/skirl.toml"
 LIMITS = ROOT / "signoff" / "skirl.limits.toml"
-BENCHES = ("vco", "pump", "divider", "startup", "model", "noise", "loop")
+BENCHES = ("loop", "noise", "pump", "vco", "divider", "model", "startup")
 CORNERS = ("tt", "ss", "ff")
 NOMINAL = 0.15e-15
 DOUBLED = 0.30e-15
@@ -56,7 +56,8 @@ def run_one(bench, corner, cwire):
 
 
 def run(benches, corners, loads, jobs):
-    work = [(b, c, w) for w in loads for b in benches for c in corners]
+    # benches in the order given, so that the longest can be started first
+    work = [(b, c, w) for b in benches for w in loads for c in corners]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: run_one(*item), work))
     return results
