@@ -925,10 +925,15 @@ What was run and what was not
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
   the ISF's linearity in kick size was not checked.
-- The start-up logic, its bench, the cold-start lock time, the OpenROAD flow,
-  the phase bench and the logic and layout faults are not built, so their
-  rows have no figure.
-- No run doubles the wire loads.
+- The start-up logic is RTL, simulated in Icarus. Its bench and the cold
+  starts of the ``model`` bench close the loop around the phase-domain model
+  as the plant, never around the transistors, and the plant takes the
+  detector's reset on-time (30 ps) and the precharge buffer's time constant
+  (40 ns) as assumed values rather than measured ones. The logic has not been
+  through synthesis to the kit's cells or timing, because its OpenROAD flow
+  is not built.
+- The OpenROAD flow, the phase bench and the layout fault are not built, so
+  the flow rows and the duty-cycle row have no figure.
 - The figures above come from runs of each bench at each corner made before
   the CI run. The CI run itself prints the same figures, and its report
   (``build/signoff/skirl/report.json``) is the record of sign-off.
