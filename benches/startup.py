@@ -13,12 +13,12 @@ from skirl import spice, startup, waveform
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-# Supply ramp, enable after it, the lock tap at the end of the sequence and
-# the ring stand-in on VREG: about 1 kOhm, with the load moved by 40 uA at
-# each band change as the bank switches.
+# Supply ramp, enable after it, the lock level at the end of the sequence (in
+# eighths of a tap from tap 0) and the ring stand-in on VREG: about 1 kOhm,
+# with the load moved by 40 uA at each band change as the bank switches.
 RAMP = 10e-9
 ENABLE = 20e-9
-LOCK_TAP = 3
+LOCK_LEVEL = 24
 RING_OHMS = 1000
 BAND_LOAD = (0.0, 40e-6, -40e-6, 20e-6)
 EDGE = 25e-12
@@ -55,7 +55,10 @@ def main():
     print("startup bench at %s, %.3f V, %g C" % (settings["corner"], vdd, settings["temp"]),
           flush=True)
 
-    steps = startup.sequence(ENABLE, LOCK_TAP)
+    timing = startup.constants()
+    print("sequence from %s: %s" % (startup.PACKAGE.name,
+                                    ", ".join("%s %d" % (k, timing[k]) for k in startup.TIMING)))
+    steps = startup.sequence(ENABLE, LOCK_LEVEL, timing)
     tstop = steps[-1]["stop"]
     changes = startup.code_changes(steps)
     bits = {k: pwl([(t, code >> k & 1) for t, code in changes], vdd) for k in range(3)}
@@ -80,14 +83,16 @@ def main():
     for step_name, signal, error in rows:
         print("%s %s within %.3f mV of its tap" % (step_name, signal, error * 1e3))
     lock = steps[-1]
-    print("vc1 at %.1f mV after the lock tap step, tap %d is %.1f mV"
-          % (np.interp(lock["stop"], t, table["v(vc1)"]) * 1e3, lock["tap"],
-             startup.tap_voltage(vdd, lock["tap"]) * 1e3))
+    level = startup.level_voltage(vdd, lock["tap"], lock["fine"])
+    lock_error = startup.level_error(t, table["v(vc1)"], lock, vdd)
+    print("vc1 at %.2f mV at the end of the lock level step, tap %d and %d eighths is %.2f mV"
+          % ((level + lock_error) * 1e3, lock["tap"], lock["fine"], level * 1e3))
     print("supply current %.1f uA while counting"
           % (waveform.average_power(t, table["i(vdd)"], 1.0, steps[1]["start"], last) * 1e6))
     step_name, signal, error = startup.worst(rows)
     print("largest error on %s in %s" % (signal, step_name))
     print("tap_error_mv = %.3f" % (error * 1e3))
+    print("lock_level_error_mv = %.3f" % (abs(lock_error) * 1e3))
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))

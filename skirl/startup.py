@@ -1,53 +1,116 @@
 """Start-up sequence and tap error measurements."""
 
+import pathlib
+import re
+
 import numpy as np
 
 from skirl.waveform import MeasurementError, _checked
 
+PACKAGE = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "skirl_pkg.sv"
 REFERENCE_HZ = 250e6
-WAKE = 200e-9
-SETTLE = 40e-9
-BAND_CYCLES = 32
 BAND_STEPS = 4
-KVCO_CYCLES = 64
 KVCO_TAPS = (2, 6)
 SEARCH_TAP = 4
+FINE_STEPS = 8
+
+# constants of the logic that the sequence is built from
+TIMING = ("WAKE_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES", "KVCO_SETTLE_CYCLES",
+          "KVCO_STEP_SETTLE_CYCLES", "KVCO_WINDOW_CYCLES", "PRECHARGE_CYCLES")
+
+CONSTANT = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([0-9]+)\s*;\s*(//.*)?$")
+
+
+def constants(path=PACKAGE):
+    """The logic's localparam int constants, read from its package file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError("%s: %s" % (path.name, error)) from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if "localparam" not in line:
+            continue
+        match = CONSTANT.match(line)
+        if not match:
+            raise MeasurementError("%s line %d: unparsed constant %r" % (path.name, number, line.strip()))
+        name, value = match.group(1), int(match.group(2))
+        if name in values:
+            raise MeasurementError("%s line %d: %s given twice" % (path.name, number, name))
+        values[name] = value
+    missing = [name for name in TIMING if name not in values]
+    if missing:
+        raise MeasurementError("%s: no %s" % (path.name, ", ".join(missing)))
+    zero = [name for name in TIMING if values[name] <= 0]
+    if zero:
+        raise MeasurementError("%s: %s must be positive" % (path.name, ", ".join(zero)))
+    return values
+
+
+def level_voltage(vdd, code, fine=0):
+    """Ladder tap, or the precharge level fine eighths of a tap above it."""
+    if not 0 <= code <= 7 or int(code) != code:
+        raise MeasurementError("tap code %r outside 0 to 7" % (code,))
+    if not 0 <= fine < FINE_STEPS or int(fine) != fine:
+        raise MeasurementError("fine code %r outside 0 to 7" % (fine,))
+    return vdd * (0.54 + 0.036 * (code + fine / FINE_STEPS))
 
 
 def tap_voltage(vdd, code):
     """Ideal ladder tap."""
-    if not 0 <= code <= 7 or int(code) != code:
-        raise MeasurementError("tap code %r outside 0 to 7" % (code,))
-    return vdd * (0.54 + 0.036 * code)
+    return level_voltage(vdd, code)
 
 
-def sequence(start, lock_tap, lock_hold=50e-9):
-    """Steps of the calibration from enable at start.
+def sequence(start, lock_level, timing=None):
+    """Steps of the calibration from enable at start, timed by the logic's constants.
 
-    Each step is a dict with name, start, stop, tap and window, where window
+    lock_level is the precharge level in eighths of a tap from tap 0.  Each
+    step is a dict with name, start, stop, tap, fine and window, where window
     is the (start, stop) of its count, or None for a step that counts nothing.
     """
-    if not 0 <= lock_tap <= 7:
-        raise MeasurementError("lock tap outside 0 to 7")
+    if timing is None:
+        timing = constants()
+    if not 0 <= lock_level <= 7 * FINE_STEPS or int(lock_level) != lock_level:
+        raise MeasurementError("lock level %r outside tap 0 to tap 7" % (lock_level,))
+    missing = [name for name in TIMING if name not in timing]
+    if missing:
+        raise MeasurementError("no %s" % ", ".join(missing))
     period = 1 / REFERENCE_HZ
-    steps = [dict(name="wake", start=start, stop=start + WAKE, tap=SEARCH_TAP, window=None)]
-    now = start + WAKE
-    plan = [("band%d" % k, SEARCH_TAP, BAND_CYCLES) for k in range(BAND_STEPS)]
-    plan += [("kvco_tap%d" % tap, tap, KVCO_CYCLES) for tap in KVCO_TAPS]
-    for name, tap, cycles in plan:
-        stop = now + SETTLE + cycles * period
-        steps.append(dict(name=name, start=now, stop=stop, tap=tap, window=(now + SETTLE, stop)))
+
+    # wake at the search tap
+    wake = timing["WAKE_CYCLES"] * period
+    steps = [dict(name="wake", start=start, stop=start + wake, tap=SEARCH_TAP, fine=0, window=None)]
+    now = start + wake
+
+    # band search, then the two Kvco taps, the second after the four-tap step
+    plan = [("band%d" % k, SEARCH_TAP, timing["BAND_SETTLE_CYCLES"], timing["BAND_WINDOW_CYCLES"])
+            for k in range(BAND_STEPS)]
+    plan.append(("kvco_tap%d" % KVCO_TAPS[0], KVCO_TAPS[0], timing["KVCO_SETTLE_CYCLES"],
+                 timing["KVCO_WINDOW_CYCLES"]))
+    plan.append(("kvco_tap%d" % KVCO_TAPS[1], KVCO_TAPS[1], timing["KVCO_STEP_SETTLE_CYCLES"],
+                 timing["KVCO_WINDOW_CYCLES"]))
+    for name, tap, settle, cycles in plan:
+        opens = now + settle * period
+        stop = opens + cycles * period
+        steps.append(dict(name=name, start=now, stop=stop, tap=tap, fine=0, window=(opens, stop)))
         now = stop
-    steps.append(dict(name="lock_tap", start=now, stop=now + lock_hold, tap=lock_tap, window=None))
+
+    # precharge to the lock level
+    tap, fine = divmod(int(lock_level), FINE_STEPS)
+    if tap == 7 and fine:
+        raise MeasurementError("lock level above tap 7")
+    steps.append(dict(name="lock_level", start=now, stop=now + timing["PRECHARGE_CYCLES"] * period,
+                      tap=tap, fine=fine, window=None))
     return steps
 
 
-def code_changes(steps):
-    """(time, code) at which the tap code must change, the first at the first step."""
+def code_changes(steps, field="tap"):
+    """(time, code) at which a code (tap or fine) must change, the first at the first step."""
     changes = []
     for step in steps:
-        if not changes or changes[-1][1] != step["tap"]:
-            changes.append((step["start"], step["tap"]))
+        if not changes or changes[-1][1] != step[field]:
+            changes.append((step["start"], step[field]))
     return changes
 
 
@@ -73,12 +136,20 @@ def tap_errors(t, signals, steps, vdd):
     for step in steps:
         if step["window"] is None:
             continue
-        ideal = tap_voltage(vdd, step["tap"])
+        ideal = level_voltage(vdd, step["tap"], step["fine"])
         for name, v in signals.items():
             rows.append((step["name"], name, window_error(t, v, ideal, *step["window"])))
     if not rows:
         raise MeasurementError("no count window in the sequence")
     return rows
+
+
+def level_error(t, v, step, vdd):
+    """Signed error of v from the step's level at the end of the step."""
+    t, v = _checked(t, v)
+    if not t[0] <= step["stop"] <= t[-1] * (1 + 1e-12):
+        raise MeasurementError("step end outside the run")
+    return float(np.interp(step["stop"], t, v)) - level_voltage(vdd, step["tap"], step["fine"])
 
 
 def worst(rows):

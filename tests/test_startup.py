@@ -1,38 +1,113 @@
 """Start-up sequence and tap error tests"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
 from skirl import startup
 from skirl.waveform import MeasurementError
 
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
-def test_tap_voltages():
+
+def timing():
+    return startup.constants(CASES / "startup_constants.sv")
+
+
+def test_tap_and_level_voltages():
     assert startup.tap_voltage(0.7, 0) == pytest.approx(0.378)
     assert startup.tap_voltage(0.7, 7) == pytest.approx(0.5544)
     assert startup.tap_voltage(0.665, 4) == pytest.approx(0.45486)
+    assert startup.level_voltage(0.7, 3, 5) == pytest.approx(0.7 * (0.54 + 0.036 * 3.625))
+    assert startup.level_voltage(0.7, 3, 5) - startup.level_voltage(0.7, 3, 4) == pytest.approx(3.15e-3)
     with pytest.raises(MeasurementError):
         startup.tap_voltage(0.7, 8)
+    with pytest.raises(MeasurementError):
+        startup.level_voltage(0.7, 3, 8)
+
+
+def test_constants_of_a_known_file():
+    values = timing()
+    assert values["WAKE_CYCLES"] == 25
+    assert values["KVCO_STEP_SETTLE_CYCLES"] == 30
+    assert values["KVCO_WINDOW_CYCLES"] == 40
+    assert values["LOCK_WINDOWS"] == 2
+
+
+def test_project_constants_hold_the_sequence():
+    values = startup.constants()
+    assert all(values[name] > 0 for name in startup.TIMING)
+
+
+def test_garbled_constant_fails():
+    with pytest.raises(MeasurementError, match="unparsed"):
+        startup.constants(CASES / "startup_constants_garbled.sv")
+
+
+def test_missing_constant_fails():
+    with pytest.raises(MeasurementError, match="PRECHARGE_CYCLES"):
+        startup.constants(CASES / "startup_constants_missing.sv")
+    with pytest.raises(MeasurementError):
+        startup.constants(CASES / "no_such_package.sv")
+
+
+def test_repeated_or_zero_constant_fails(tmp_path):
+    text = (CASES / "startup_constants.sv").read_text()
+    twice = tmp_path / "twice.sv"
+    twice.write_text(text.replace("endpackage", "  localparam int WAKE_CYCLES = 26;\nendpackage"))
+    with pytest.raises(MeasurementError, match="twice"):
+        startup.constants(twice)
+    zero = tmp_path / "zero.sv"
+    zero.write_text(text.replace("BAND_SETTLE_CYCLES = 5;", "BAND_SETTLE_CYCLES = 0;"))
+    with pytest.raises(MeasurementError, match="positive"):
+        startup.constants(zero)
 
 
 def test_sequence_timing():
-    steps = startup.sequence(20e-9, 3)
+    steps = startup.sequence(20e-9, 29, timing())
     names = [s["name"] for s in steps]
     assert names == ["wake", "band0", "band1", "band2", "band3", "kvco_tap2", "kvco_tap6",
-                     "lock_tap"]
-    assert steps[1]["start"] == pytest.approx(220e-9)
-    assert steps[1]["window"] == pytest.approx((260e-9, 388e-9))
-    assert steps[5]["window"][1] - steps[5]["window"][0] == pytest.approx(256e-9)
-    assert steps[6]["start"] == pytest.approx(220e-9 + 4 * 168e-9 + 296e-9)
+                     "lock_level"]
+
+    # wake 25 cycles, band steps 5 + 16 cycles
+    assert steps[0]["stop"] == pytest.approx(120e-9)
+    assert steps[1]["window"] == pytest.approx((140e-9, 204e-9))
+    assert steps[4]["window"] == pytest.approx((392e-9, 456e-9))
+
+    # tap 2 after 7 cycles, tap 6 after 30, both counted over 40
+    assert steps[5]["window"] == pytest.approx((484e-9, 644e-9))
+    assert steps[6]["start"] == pytest.approx(644e-9)
+    assert steps[6]["window"] == pytest.approx((764e-9, 924e-9))
+
+    # lock level for 20 cycles
+    assert (steps[7]["start"], steps[7]["stop"]) == pytest.approx((924e-9, 1004e-9))
     assert [s["tap"] for s in steps] == [4, 4, 4, 4, 4, 2, 6, 3]
+    assert [s["fine"] for s in steps] == [0, 0, 0, 0, 0, 0, 0, 5]
     assert steps[0]["window"] is None and steps[-1]["window"] is None
 
 
-def test_code_changes_only_when_the_tap_moves():
-    steps = startup.sequence(0.0, 6)
+def test_sequence_without_a_constant_fails():
+    values = timing()
+    del values["KVCO_STEP_SETTLE_CYCLES"]
+    with pytest.raises(MeasurementError):
+        startup.sequence(0.0, 24, values)
+
+
+def test_lock_level_outside_the_ladder_fails():
+    for level in (-1, 57, 64, 24.5):
+        with pytest.raises(MeasurementError):
+            startup.sequence(0.0, level, timing())
+
+
+def test_code_changes_only_when_the_code_moves():
+    steps = startup.sequence(0.0, 45, timing())
     changes = startup.code_changes(steps)
-    assert [c for _, c in changes] == [4, 2, 6]
-    assert changes[1][0] == pytest.approx(200e-9 + 4 * 168e-9)
+    assert [c for _, c in changes] == [4, 2, 6, 5]
+    assert changes[1][0] == pytest.approx(100e-9 + 4 * 84e-9)
+    assert [c for _, c in startup.code_changes(startup.sequence(0.0, 48, timing()))] == [4, 2, 6]
+    fine = startup.code_changes(steps, "fine")
+    assert fine == [(0.0, 0), (pytest.approx(904e-9), 5)]
 
 
 def test_window_error_of_a_step():
@@ -49,15 +124,22 @@ def test_window_outside_the_run_fails():
         startup.window_error(t, np.zeros_like(t), 0.0, 50e-9, 150e-9)
 
 
-def test_worst_error_in_either_order():
-    steps = startup.sequence(0.0, 3)
+def ideal_run(steps, vdd):
     stop = steps[-1]["stop"]
     t = np.unique(np.concatenate((np.linspace(0.0, stop, 20001), [s["start"] for s in steps])))
     ideal = np.zeros_like(t)
     for step in steps:
-        ideal[t > step["start"]] = startup.tap_voltage(0.7, step["tap"])
-    late = ideal + np.where((t > 1.2e-6) & (t < 1.25e-6), 1.5e-3, 0.0)
-    early = ideal + np.where((t > 0.3e-6) & (t < 0.31e-6), -0.8e-3, 0.0)
+        ideal[t > step["start"]] = startup.level_voltage(vdd, step["tap"], step["fine"])
+    return t, ideal
+
+
+def test_worst_error_in_either_order():
+    steps = startup.sequence(0.0, 24, timing())
+    t, ideal = ideal_run(steps, 0.7)
+    tap6 = steps[6]["window"]
+    band1 = steps[2]["window"]
+    late = ideal + np.where((t > tap6[0] + 20e-9) & (t < tap6[0] + 70e-9), 1.5e-3, 0.0)
+    early = ideal + np.where((t > band1[0] + 10e-9) & (t < band1[0] + 20e-9), -0.8e-3, 0.0)
     for signals in ({"vtap": late, "vc1": early}, {"vc1": early, "vtap": late}):
         rows = startup.tap_errors(t, signals, steps, 0.7)
         name, signal, error = startup.worst(rows)
@@ -65,8 +147,31 @@ def test_worst_error_in_either_order():
         assert error == pytest.approx(1.5e-3, rel=1e-6)
 
 
+def test_settle_time_is_not_judged():
+    steps = startup.sequence(0.0, 24, timing())
+    t, ideal = ideal_run(steps, 0.7)
+    tap6 = steps[6]
+    settling = ideal + np.where((t > tap6["start"]) & (t < tap6["window"][0] - 1e-9), 20e-3, 0.0)
+    rows = startup.tap_errors(t, {"vc1": settling}, steps, 0.7)
+    assert startup.worst(rows)[2] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_lock_level_error_at_the_end_of_its_step():
+    steps = startup.sequence(0.0, 29, timing())
+    t, ideal = ideal_run(steps, 0.7)
+    lock = steps[-1]
+    assert startup.level_error(t, ideal, lock, 0.7) == pytest.approx(0.0, abs=1e-12)
+
+    # a plain tap 3 is five eighths low, a level one eighth up is high
+    plain = np.where(t > lock["start"], startup.tap_voltage(0.7, 3), ideal)
+    assert startup.level_error(t, plain, lock, 0.7) == pytest.approx(-5 * 3.15e-3)
+    assert startup.level_error(t, ideal + 3.15e-3, lock, 0.7) == pytest.approx(3.15e-3)
+    with pytest.raises(MeasurementError):
+        startup.level_error(t[t < lock["start"]], ideal[t < lock["start"]], lock, 0.7)
+
+
 def test_no_signals_fails():
-    steps = startup.sequence(0.0, 3)
+    steps = startup.sequence(0.0, 24, timing())
     t = np.linspace(0.0, steps[-1]["stop"], 101)
     with pytest.raises(MeasurementError):
         startup.tap_errors(t, {}, steps, 0.7)
