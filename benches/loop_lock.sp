@@ -14,7 +14,8 @@ Cref ref 0 2f
 
 * the whole PLL on transistors, phases loaded as by the slices
 Xskirl ref enable band0 band1 band2 trim0 trim1 trim2 trim3 regcode0 regcode1 regcode2
-+ cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 skirl
++ fine0 fine1 fine2 cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ vdd 0 skirl
 @loads@
 
 * Hold every node for the operating point, because the divider's dynamic

@@ -8,7 +8,9 @@ Vdd vdd 0 {vdd}
 Vctrl vctrl 0 dc @vctrl@ ac 1
 
 * bias and regulator with cal low, loaded by the fitted ring current
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+* vlevel is tied to vtap, because precharge stays low in this deck and the
+* level block would only add devices
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
 Cvc1 vc1 0 {70p*cspread}
 Nrefload iref iref 0 0 nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ the pump reference diode, the bias output's real load
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator

@@ -18,7 +18,9 @@ Vdnb dnb_drive 0 {vdd}
 Rdnb dnb_drive dnb 1k
 
 * pump fed by the bias, VCTRL held at the lock point and its current sensed
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+* vlevel is tied to vtap, because precharge stays low in this deck and the
+* level block would only add devices
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Cvc1 vc1 0 {70p*cspread}
 Vhold vctrl 0 @vctrl@

@@ -34,7 +34,9 @@ Cctrl vctrl 0 5f
 Cvc1 vc1 0 {70p*cspread}
 * the pump reference diode, the bias output's real load
 Nrefload iref iref 0 0 nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+* vlevel is tied to vtap, because precharge stays low in this deck and the
+* level block would only add devices
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 Vring_probe vreg ring_supply 0
 Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 ring_supply 0 ring

@@ -18,7 +18,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 # with the load moved by 40 uA at each band change as the bank switches.
 RAMP = 10e-9
 ENABLE = 20e-9
-LOCK_LEVEL = 24
+LOCK_LEVEL = 29
 RING_OHMS = 1000
 BAND_LOAD = (0.0, 40e-6, -40e-6, 20e-6)
 EDGE = 25e-12
@@ -62,6 +62,8 @@ def main():
     tstop = steps[-1]["stop"]
     changes = startup.code_changes(steps)
     bits = {k: pwl([(t, code >> k & 1) for t, code in changes], vdd) for k in range(3)}
+    fine_changes = startup.code_changes(steps, "fine")
+    fine = {k: pwl([(t, code >> k & 1) for t, code in fine_changes], vdd) for k in range(3)}
     last = steps[-1]["start"]
     name = "startup_sequence"
     deck = string.Template((HERE / "startup_sequence.sp").read_text()).substitute(
@@ -70,6 +72,7 @@ def main():
         enable=pwl([(ENABLE, 1)], vdd),
         precharge=pwl([(ENABLE, 1)], vdd),
         regcode0=bits[0], regcode1=bits[1], regcode2=bits[2],
+        fine0=fine[0], fine1=fine[1], fine2=fine[2],
         ring_ohms="%.6g" % RING_OHMS,
         band_load=band_load(steps),
         step="%.3g" % STEP, tstop="%.6g" % tstop, data=name + ".dat")
@@ -87,6 +90,8 @@ def main():
     lock_error = startup.level_error(t, table["v(vc1)"], lock, vdd)
     print("vc1 at %.2f mV at the end of the lock level step, tap %d and %d eighths is %.2f mV"
           % ((level + lock_error) * 1e3, lock["tap"], lock["fine"], level * 1e3))
+    print("vlevel %+.2f mV from the level at the end of that step"
+          % (startup.level_error(t, table["v(vlevel)"], lock, vdd) * 1e3))
     print("supply current %.1f uA while counting"
           % (waveform.average_power(t, table["i(vdd)"], 1.0, steps[1]["start"], last) * 1e6))
     step_name, signal, error = startup.worst(rows)

@@ -22,6 +22,15 @@ Cregcode1 regcode1 0 5f
 Vregcode2 regcode2_src 0 PWL(${regcode2})
 Rregcode2 regcode2_src regcode2 1k
 Cregcode2 regcode2 0 5f
+Vfine0 fine0_src 0 PWL(${fine0})
+Rfine0 fine0_src fine0 1k
+Cfine0 fine0 0 5f
+Vfine1 fine1_src 0 PWL(${fine1})
+Rfine1 fine1_src fine1 1k
+Cfine1 fine1 0 5f
+Vfine2 fine2_src 0 PWL(${fine2})
+Rfine2 fine2_src fine2 1k
+Cfine2 fine2 0 5f
 Rtrim3 vdd trim3 1k
 Ctrim3 trim3 0 5f
 Rtrim2 trim2 0 1k
@@ -39,11 +48,12 @@ Cfdiv fdiv 0 5f
 Rref ref 0 500
 Cref ref 0 5f
 
-* detector, pump, filter, bias and regulator
+* detector, pump, filter, bias, precharge level and regulator
 Xpfd ref fdiv rst_n up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Xfilter vctrl vc1 0 loop_filter
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd 0 bias
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd 0 bias
+Xlevel precharge regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd 0 precharge_level
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 
 * ring load on vreg, stepped at every band change
@@ -55,6 +65,6 @@ Iband vreg 0 PWL(${band_load})
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ${data} v(vdd) v(vtap) v(vc1) v(vctrl) v(vreg) v(up) v(dn) i(vdd)
+wrdata ${data} v(vdd) v(vtap) v(vlevel) v(vc1) v(vctrl) v(vreg) v(up) v(dn) i(vdd)
 .endc
 .end

@@ -62,7 +62,9 @@ def taps_bias(suffix="", supply="vdd"):
         "Cvc1@ vc1@ 0 {70p*cspread}",
         "* the pump reference diode, the bias output's real load",
         "Nrefload@ iref@ iref@ 0 0 nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07",
-        "Xbias@ enable regcode0@ regcode1@ regcode2@ precharge@ vctrl@ vc1@ vtap@ vtap7@ iref@ %s 0 bias" % supply,
+        "* vlevel is tied to vtap, because precharge stays low here",
+        "Xbias@ enable regcode0@ regcode1@ regcode2@ precharge@ vctrl@ vc1@ vtap@ vtap7@ vtap@ iref@ %s 0 bias"
+        % supply,
     ])
 
 

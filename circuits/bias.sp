@@ -1,5 +1,5 @@
 * Bias, tap ladder and precharge buffer
-.subckt bias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd vss
+.subckt bias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd vss
 
 * enables
 Xenb vss vdd enable enb INVxp33_ASAP7_75t_L
@@ -79,8 +79,10 @@ Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 pse
 Rb vdd vrb {8.27k*rspread}
 
 * precharge buffer, first stage with a resistive load for a fast second pole
+* The buffer follows vlevel, the precharge level, which can lie between taps,
+* so it takes its input from a port of its own rather than from vtap.
 Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
-Npb pg vtap pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
+Npb pg vlevel pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
 Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Rpl pg pd1 {100k*rspread}
@@ -90,7 +92,7 @@ Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.5
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
 * precharge buffer, slow servo that trims the static error of the fast path
-Nsa sd vtap st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
+Nsa sd vlevel st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
 Nsb sout vc1 st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
 Nsc sd sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
 Nsd sout sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain

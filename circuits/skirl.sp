@@ -1,6 +1,7 @@
 * Skirl top
 .subckt skirl ref enable band0 band1 band2 trim0 trim1 trim2 trim3 regcode0 regcode1 regcode2
-+ cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
++ fine0 fine1 fine2 cal precharge na0 na1 nb0 nb1 div_rst_n fdiv fcount ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
++ vdd vss
 
 * detector, pump and filter
 Xpfd ref fdiv div_rst_n up upb dn dnb vdd vss pfd
@@ -8,7 +9,8 @@ Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd vss charge_pump
 Xfilter vctrl vc1 vss loop_filter
 
 * bias, ladder and precharge
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 iref vdd vss bias
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd vss bias
+Xlevel precharge regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd vss precharge_level
 
 * oscillator supply
 Xregulator vctrl vtap vtap7 cal enable vreg vdd vss regulator

@@ -333,6 +333,7 @@ class Corner:
         codes.update(bits("band", band, 3))
         codes.update(bits("trim", trim, 4))
         codes.update(bits("regcode", 4, 3))
+        codes.update(bits("fine", 0, 3))
         codes.update(self.divider_codes())
         return codes
 
