@@ -81,11 +81,11 @@ Rb vdd vrb {8.27k*rspread}
 * precharge buffer, first stage with a resistive load for a fast second pole
 * The buffer follows vlevel, the precharge level, which can lie between taps,
 * so it takes its input from a port of its own rather than from vtap.
-Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
-Npb pg vlevel pt vss nmos_lvt nfin=4 l=60n m=2 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, weak inversion for gm
+Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
+Npb pg vlevel pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
 Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
-Rpl pg pd1 {100k*rspread}
+Rpl pg pd1 {200k*rspread}
 Npt pt skg vss vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
 Nptup pt pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the pair off while precharge is low
 Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle mirror node, which is otherwise held by a diode at zero current
@@ -106,8 +106,8 @@ Nsitup sit pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 Cs sout vss {50f*cspread}
 
 * precharge buffer, output stage into C1
-Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=12 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 96 fins, about 250 uA at the drain voltage of tap 4
-Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
+Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins, sized against the sink for the least static error on C1 from tap 2 to tap 6
+Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=32 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 10 to 13 mV drop, which leaves the source out of triode at tap 6 at ss
 Nsk nod skg vss vss nmos_lvt nfin=8 l=200n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
 Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
 Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias

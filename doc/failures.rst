@@ -1535,3 +1535,84 @@ lock-long`` (600 ns) was still in its second pass an hour after its data was
 complete. A three-line deck run by hand showed the same: with a ``.meas``
 line the transient ran twice, and with ``quit`` at the end of the control
 block once. The deck now quits after writing its data.
+
+Tap error with the logic's settle times
+---------------------------------------
+
+The startup bench takes its sequence from the logic's constants in
+``rtl/skirl_pkg.sv``, so C1 has 200 ns to settle after the step from tap 2
+to tap 6 and 40 ns after the step from tap 4 to tap 2. With the buffer as it
+stood the row was still missed, at 3.66 mV at tt, 8.21 mV at ss and 2.99 mV
+at ff (``build/startup-timing-C``, schematic). Most of that error was static:
+C1 sat 2.4 to 3.7 mV above its tap at tt in every window, long after the
+step. Only the tap 2 window at ss opened while C1 was still settling.
+
+Each suspect was then moved alone, in runs of the bench's own deck with one
+change to the bias block (worst window error in mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+   * - Count windows opened 100 ns later, read from the same runs
+     - 3.66
+     - 5.17
+   * - Amplifier bias resistor 100 kOhm in place of 200 kOhm
+     - 1.57
+     - 6.28, C1 6.2 mV low at tap 6
+   * - Servo output held off
+     - 1.97
+     - 7.04
+   * - C1 halved
+     - not run
+     - 5.17
+   * - Output source 48 fins in place of 96
+     - 16.6, C1 low
+     - 38.2, C1 low
+
+The settle time and the load move only the tap 2 window at ss. The static
+error moves with the bias, the servo and the size of the output source. The
+servo can only sink current from the output source's gate, so it can only
+raise C1. Because the fast path alone already put C1 above its tap, the
+servo worked at the bottom of its range and added about 1.7 mV at tt. At tap
+6 at ss only about 0.15 V is left across the output source, so it runs near
+triode, and the first stage's input pair, whose source sits at the input
+level less its gate voltage, cannot pull the gate any lower. A larger sink
+current then leaves C1 low there.
+
+Attempts, each at every corner with the precharge level block in place
+(worst window error in mV, schematic). The first two were runs of the
+bench's deck with the change, and the third is the design, run with
+``signoff sim signoff/skirl.toml startup --corner C -j 1 --out
+build/startup-C``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - Output source of 80 fins in place of 96, so that the fast path sits
+       close to its tap with the servo inside its range
+     - 0.99
+     - 4.71, C1 still settling at tap 2 and 3.4 mV low at tap 6
+     - 1.05
+   * - As above, with the first stage's load at 200 kOhm in place of 100 kOhm
+       for twice the gain
+     - 1.09
+     - 2.23, C1 2.2 mV low at tap 6
+     - 1.13
+   * - As above, with an input pair of 4 fins in place of 8 and an output
+       switch of 256 fins in place of 128, which leave the output source
+       about 45 mV more drive and drain voltage at tap 6
+     - 1.20
+     - 1.73
+     - 1.46
+
+The row is met at every corner with the third attempt. What is left is a
+static error of about +1.2 mV at tt and ff, and from +1.3 mV at tap 4 to
+-0.9 mV at tap 6 at ss. The bench draws no mismatch, so the buffer's random
+offset is not part of this figure.
