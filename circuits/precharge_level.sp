@@ -15,12 +15,11 @@ Ninv4p fine1b fine1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 ps
 Ninv5n fine2b fine2 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ select complement
 Ninv5p fine2b fine2 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ select complement
 
-* A ladder of its own, twice the bias ladder's resistance, so that the buffer
-* inputs never load the regulator's taps. The fine code moves 1, 2 and 4
-* eighths of a tap (0.0045 VDD each) from the top of the ladder to its
-* bottom, so every tap rises by fine / 8 of a tap and the total stays fixed.
-* Each switched resistor is set so that it steps by its exact share against
-* its bypass switch at tt (0.66 kOhm for 8 NMOS fins, 0.89 kOhm for 8 PMOS).
+* ladder of its own, so that the buffer never loads the regulator's taps
+* The fine code moves 1, 2 and 4 eighths of a tap from the top of the ladder
+* to its bottom, so every tap rises by fine / 8 of a tap and the total stays
+* fixed. Each switched resistor allows for its bypass switch at tt (0.66 kOhm
+* for 8 NMOS fins, 0.89 kOhm for 8 PMOS fins).
 Nen lo0 precharge vss vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ ladder on while precharging only
 R0lo lo1 lo0 {6.90k*rspread}
 Nby0lo lo1 fine0b lo0 vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ shorts the lower eighth for fine0 low, at the grounded end for full gate drive
