@@ -107,7 +107,7 @@ Cs sout vss {50f*cspread}
 
 * precharge buffer, output stage into C1
 Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins, sized against the sink for the least static error on C1 from tap 2 to tap 6
-Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=32 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 10 to 13 mV drop, which leaves the source out of triode at tap 6 at ss
+Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
 Nsk nod skg vss vss nmos_lvt nfin=8 l=200n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
 Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
 Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias

@@ -1595,8 +1595,8 @@ build/startup-C``:
      - tt
      - ss
      - ff
-   * - Output source of 80 fins in place of 96, so that the fast path sits
-       close to its tap with the servo inside its range
+   * - Output source of 80 fins in place of 96, so that the fast path alone
+       sits closer to its tap
      - 0.99
      - 4.71, C1 still settling at tap 2 and 3.4 mV low at tap 6
      - 1.05
@@ -1605,14 +1605,18 @@ build/startup-C``:
      - 1.09
      - 2.23, C1 2.2 mV low at tap 6
      - 1.13
-   * - As above, with an input pair of 4 fins in place of 8 and an output
-       switch of 256 fins in place of 128, which leave the output source
-       about 45 mV more drive and drain voltage at tap 6
-     - 1.20
-     - 1.73
-     - 1.46
+   * - As above, with an input pair of 4 fins in place of 8, whose source
+       then sits about 34 mV lower, so the first stage can give the output
+       source more drive at tap 6
+     - 1.11
+     - 1.80, C1 1.8 mV low at tap 6
+     - 1.36
 
 The row is met at every corner with the third attempt. What is left is a
-static error of about +1.2 mV at tt and ff, and from +1.3 mV at tap 4 to
--0.9 mV at tap 6 at ss. The bench draws no mismatch, so the buffer's random
+static error of +0.5 to +1.4 mV at tt and ff, and from +1.0 mV at tap 4 to
+-1.8 mV at tap 6 at ss, where the margin is 0.2 mV. An output switch of 256
+fins in place of 128 on top of the third attempt gave 1.20, 1.73 and
+1.46 mV, but it was not kept, because while precharge is low it adds about
+15 nA of leakage onto C1 at 125 C (DC runs of the pump bench's current deck
+at tt, VCTRL 553 mV). The bench draws no mismatch, so the buffer's random
 offset is not part of this figure.
