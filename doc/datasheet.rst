@@ -565,6 +565,20 @@ peaking for the nominal pump current and for the lowest and highest seed.
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.
 
+The same bench then runs the cold start. It measures every band at tap 4, as
+the band search counts them, and builds a plant for each N from its own ring,
+regulator, filter, pump and divider runs (``skirl/plant.py``). The start-up
+logic's RTL runs in Icarus with that plant in the loop (``tb/runner.py``),
+from ``enable`` through the search, the Kvco counts, the precharge, the release
+and the lock flag, and the bench prints ``lock_time_us``, the time from
+``enable`` to the later of the lock flag and the last time the phase error
+leaves a band of 20 ps around its settled value. The precharge starts from
+its worst error: the logic's own rounding of the level, the offset between
+the regulator's VCTRL and tap inputs at the lock point, and 2 mV more (the
+calibration-tap limit), taken away from the lock point. The first ``fdiv``
+edge comes at the delay that the bench's divider run measures after the
+releasing edge, at N = 14 for every N.
+
 Noise bench
 -----------
 
