@@ -579,6 +579,113 @@ calibration-tap limit), taken away from the lock point. The first ``fdiv``
 edge comes at the delay that the bench's divider run measures after the
 releasing edge, at N = 14 for every N.
 
+Logic bench
+-----------
+
+The logic bench (``python3 benches/logic.py``) runs the RTL in Icarus under cocotb with the
+phase-domain plant (``skirl/plant.py``) in the loop, built from ``tests/cases/plant_tt.toml``,
+which ``make plant-table`` made from the ``vco`` and ``model`` benches at tt. Every case is a
+check of the design review row it names. A reset test then drives every input unknown until
+reset and counts every output bit that is unknown after it. The run of commit b0b2db1
+(``signoff sim signoff/skirl.toml logic --corner tt``, RTL) gave 0 failures and 0 unknown
+output bits after reset (55 before it), in about 70 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Review row
+     - Check
+     - Result
+   * - ``cold_start_n12``
+     - 7
+     - Cold start at N = 12: lock with the band and trim of the rule, the flag after the acquisition wait, phase error within 20 ps of settled from the flag on
+     - pass
+   * - ``cold_start_n13``
+     - 7
+     - Cold start at N = 13, the same checks
+     - pass
+   * - ``cold_start_n14``
+     - 7
+     - Cold start at N = 14, the same checks
+     - pass
+   * - ``lock_point_below_tap2``
+     - 7
+     - Cold start at N = 12 on the ff plant, lock point below tap 2: the low pair, dcount and level as the rule gives, and the checks of a cold start
+     - pass
+   * - ``precharge_half_tap``
+     - 14
+     - Precharge 12.6 mV (half a tap) from the lock point: lock within the budget, flag never early
+     - pass
+   * - ``precharge_3mv``
+     - 14
+     - Precharge 3 mV from the lock point, the same checks
+     - pass
+   * - ``band0_inside``
+     - 7
+     - Target just inside band 0: band 0 and the rule's trim
+     - pass
+   * - ``band0_outside``
+     - 7
+     - Target just outside band 0: cal_fail
+     - pass
+   * - ``band7_inside``
+     - 7
+     - Target just inside band 7: band 7 and the rule's trim
+     - pass
+   * - ``band7_outside``
+     - 7
+     - Target just outside band 7: cal_fail
+     - pass
+   * - ``outside_every_band``
+     - 7
+     - Target outside every band: cal_fail, loop left open, no lock
+     - pass
+   * - ``fcount_stopped_in_search``
+     - 8
+     - fcount stopped during the search: cal_fail, no hang
+     - pass
+   * - ``fdiv_stopped_in_lock``
+     - 8
+     - fdiv stopped in lock: loss of lock within three windows
+     - pass
+   * - ``fdiv_near_reference``
+     - 8
+     - fdiv -50 to +50 ps from ref in lock: 32 edges every window
+     - pass
+   * - ``fdiv_one_edge_short``
+     - 8
+     - One fdiv edge missing in every window: loss of lock
+     - pass
+   * - ``fdiv_one_edge_over``
+     - 8
+     - A second fdiv edge in one cycle of every window: loss of lock
+     - pass
+   * - ``frequency_jump``
+     - 2
+     - Plant 20 % faster in lock: sticky loss of lock, recalibration, relock with the new band and trim
+     - pass
+   * - ``nsel_while_running``
+     - 13
+     - NSEL 14 to 12 in lock: recalibration and relock with the trim of N = 12
+     - pass
+   * - ``two_instances_unequal_search``
+     - 18
+     - Two instances with unequal searches, sync_in the AND of both ready: released on one ref edge
+     - pass
+   * - ``two_instances_failed_partner``
+     - 18
+     - Two instances, one outside every band: cal_fail on one, the other released
+     - pass
+   * - ``reference_stopped``
+     - 18
+     - ref stopped in lock: lock cleared, loss of lock and ref_lost set, detector held, VCTRL holds
+     - pass
+   * - ``registers``
+     - 13
+     - Reset values, read and write of each register, manual band and trim
+     - pass
+
 Noise bench
 -----------
 
