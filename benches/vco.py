@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from skirl import oscillator, spice, waveform
+from skirl import oscillator, run, spice, waveform
 
 HERE = pathlib.Path(__file__).resolve().parent
 BANDS = range(8)
@@ -215,7 +215,14 @@ def run_small_signal(settings, loads):
         names=" ".join(names),
         data=name + ".dat",
     )
-    log = spice.run(text, name, settings["dir"])
+    # The many copies of bias and regulator can leave the operating point
+    # singular (ff), so a failed one is repeated with 1 GOhm on every node.
+    options = ".options itl1=1000 vntol=1e-5"
+    if options not in text:
+        raise spice.SimulationError("%s: no options line to vary" % name)
+    solvers = [(options, "its own options"), (options + "\n.options rshunt=1e9", "node shunts")]
+    log = run.until_converged(name, solvers, lambda solver: spice.run(text.replace(options, solver), name,
+                                                                       settings["dir"]))
 
     # check that every copy sits at its band's measured VREG
     for tag, load in loads.items():

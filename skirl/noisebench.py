@@ -508,8 +508,10 @@ class NoiseCorner(Corner):
                   "write resistor.raw"]
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
-        self.converged("pump", "noise_pump.sp", fields,
-                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
+        # At ff the bias block's enable input can leave the operating point
+        # singular, so it is seeded at its drive level too.
+        seed = ".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl)
+        self.converged("pump", "noise_pump.sp", fields, (seed, seed + " v(enable)=%.6g" % self.vdd))
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
