@@ -254,9 +254,11 @@ edge up to 50 ps either side of a ``ref`` edge still counts exactly once.
      - 256 ns
 
 The acquisition wait was set from the ``model`` bench's cold starts at tt,
-ss and ff (``model`` row ``cold_start_lock``, below): the slowest settling
-within 20 ps of the settled phase error came 0.78 us after release (ss,
-N = 12), and the lock flag comes 0.90 us after release.
+ss and ff (row ``cold_start_lock``): the slowest settling within 20 ps of the
+settled phase error came 0.80 us after release (ss), and the lock flag comes
+0.90 us after release. With three band counts the lock flag comes 2.69 us
+after ``enable`` at every corner and N, and a search that also counts band 0
+adds 0.18 us.
 
 Registers
 ---------

@@ -1675,3 +1675,17 @@ fins in place of 128 on top of the third attempt gave 1.20, 1.73 and
 15 nA of leakage onto C1 at 125 C (DC runs of the pump bench's current deck
 at tt, VCTRL 553 mV). The bench draws no mismatch, so the buffer's random
 offset is not part of this figure.
+
+Operating points at ff after the precharge buffer resize
+--------------------------------------------------------
+
+After the precharge buffer was resized and took its input from the level
+port, two decks found no operating point at ff with their own repeats: the
+``vco`` bench's small-signal deck (many copies of bias and regulator) and the
+``noise`` bench's pump deck, both with "trouble with node enable". The buffer
+is off in both decks, so the change moved only Newton's path. Run by hand,
+the pump deck converged with a node seed on ``enable`` at its drive level or
+with 1 GOhm on every node, and the small-signal deck with 1 GOhm on every
+node. The pump deck now adds the ``enable`` seed to its repeats (shunts add
+noise of their own to a ``.noise`` run), and the small-signal deck repeats
+with the shunts.

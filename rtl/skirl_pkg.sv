@@ -12,8 +12,8 @@ package skirl_pkg;
   localparam int KVCO_WINDOW_CYCLES = 64;   // Kvco count window
   localparam int PRECHARGE_CYCLES = 50;   // precharge to lock point
   localparam int RELEASE_TIMEOUT_CYCLES = 256;   // longest wait for sync_in
-  // The slowest settling after release in the model bench runs at tt, ss and ff was 0.78 us (ss,
-  // N = 12), and the lock flag comes 2 windows after the wait, 0.91 us after release.
+  // The slowest settling after release in the model bench runs at tt, ss and ff was 0.80 us (ss),
+  // and the lock flag comes 2 windows after the wait, 0.90 us after release.
   localparam int ACQUIRE_CYCLES = 160;   // closed-loop acquisition wait
   localparam int LOCK_WINDOW_CYCLES = 32;   // lock window length
   localparam int LOCK_WINDOWS = 2;   // good windows for lock
