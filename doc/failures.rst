@@ -1684,8 +1684,8 @@ port, two decks found no operating point at ff with their own repeats: the
 ``vco`` bench's small-signal deck (many copies of bias and regulator) and the
 ``noise`` bench's pump deck, both with "trouble with node enable". The buffer
 is off in both decks, so the change moved only Newton's path. Run by hand,
-the pump deck converged with a node seed on ``enable`` at its drive level or
-with 1 GOhm on every node, and the small-signal deck with 1 GOhm on every
-node. The pump deck now adds the ``enable`` seed to its repeats (shunts add
-noise of their own to a ``.noise`` run), and the small-signal deck repeats
-with the shunts.
+the pump deck converged with 1 GOhm on every node at both wire loads, while
+a node seed on ``enable`` helped at one load only, and the small-signal deck
+converged with 1 GOhm on every node. Both now repeat with those shunts as
+their last resort. The shunts' current noise, 4 fA/rtHz, is far below that of
+the devices they shunt in the pump's ``.noise`` run.

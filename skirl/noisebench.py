@@ -466,9 +466,11 @@ class NoiseCorner(Corner):
         """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
 
         KLU breaks .noise, so the kit inverters' singular operating points are
-        met with seeds and with rshunt instead of another solver.
+        met with seeds and with rshunt instead of another solver.  At ff the
+        pump deck needs 1 GOhm; its current noise, 4 fA/rtHz, is far below
+        that of any device it shunts.
         """
-        solvers = ("",) + tuple(seeds) + (".options rshunt=1e12",)
+        solvers = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
         for attempt, solver in enumerate(solvers):
             try:
                 return self.simulate("%s_%d" % (name, attempt), fill(template, solver=solver, **fields))
@@ -508,10 +510,8 @@ class NoiseCorner(Corner):
                   "write resistor.raw"]
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
-        # At ff the bias block's enable input can leave the operating point
-        # singular, so it is seeded at its drive level too.
-        seed = ".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl)
-        self.converged("pump", "noise_pump.sp", fields, (seed, seed + " v(enable)=%.6g" % self.vdd))
+        self.converged("pump", "noise_pump.sp", fields,
+                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
