@@ -13,12 +13,16 @@ load pulse is ORed with the terminal count and retimed by a flip-flop on the
 level-shifted oscillator. The detector and the divider are released together
 on one reference edge.
 
-Every figure here comes from a ``signoff sim signoff/skirl.toml BENCH
---corner C --out build/sim-int-BENCH-C`` run of the named bench, made on
-commits d0c216e to 700aa53, which differ from this tree only in how some
-operating points are seeded, in the transistor-run deck that now quits after
-its data, and in documents. The CI run of commit 67c6e66
-printed the same jitter, bandwidth, supply and power figures. A
+The Results table and the start-up, logic bench and model bench sections
+come from ``signoff sim signoff/skirl.toml BENCH --corner C`` runs of the
+named bench at 0.15 fF, made by ``make wires`` (``doc/wire_loads.rst``) on
+commit b0b2db1, with the ``vco`` and ``noise`` benches at ff run again on
+1fc9dca (vco) and ba92edb (noise) after their operating-point repeats were added. The
+detail tables of the loop, noise, regulator, pump and divider benches come
+from the earlier runs of commits d0c216e to 700aa53, which had the first
+precharge buffer, no precharge level block and no start-up logic. Where those
+runs and the new ones give the same row, they agree to the digits shown here
+except for the ff rows that the logic's Kvco chord moved (model bench). A
 figure from a block bench or from the loop bench's runs is a schematic
 simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
 the phase-domain model (``skirl/model.py``) computes it from parameters that
@@ -372,9 +376,9 @@ marked missed stands on the pending list with its reason.
      - ``pump``, schematic
    * - Divider period error (ps)
      - at most 2
-     - 0.105
+     - 0.107
      - 0.080
-     - 0.097
+     - 0.096
      - ``divider``, schematic
    * - Divider reset skew (ps)
      - at most 5
@@ -384,21 +388,27 @@ marked missed stands on the pending list with its reason.
      - ``divider``, schematic
    * - Calibration tap error (mV)
      - at most 2
-     - 5.3, missed
-     - 14.4, missed
-     - 3.1, missed
+     - 1.11
+     - 1.80
+     - 1.36
      - ``startup``, schematic
+   * - Cold-start lock, N = 12 to 14 (us)
+     - at most 3
+     - 2.69
+     - 2.69
+     - 2.69
+     - ``model``, the logic's RTL with the model
    * - Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz)
      - 7 to 13
      - 9.00 to 10.28
      - 9.64 to 10.96
-     - 9.17 to 11.32
+     - 8.94 to 10.54
      - ``model``, model
    * - Peaking after trim (dB)
      - at most 2
      - 0.73
      - 0.54
-     - 1.02
+     - 1.04
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
@@ -421,7 +431,7 @@ marked missed stands on the pending list with its reason.
    * - Model against the settling run (% of the step)
      - at most 20
      - 5.2
-     - 4.7
+     - 4.8
      - 4.8
      - ``loop``, model and schematic
    * - Cycles without exactly 14 ring cycles, transistor run
@@ -443,7 +453,9 @@ marked missed stands on the pending list with its reason.
      - 2.299
      - ``loop``, schematic
 
-The stretch row for integrated jitter at typical (3.5 ps) is met at 3.11 ps
+The logic bench's run of commit b0b2db1 (RTL, held at tt) gave 0 failed
+checks and 0 unknown output bits after reset, against 0 for both rows. The
+stretch row for integrated jitter at typical (3.5 ps) is met at 3.11 ps
 (``noise`` bench, model estimate). The duty-cycle stretch row has no bench
 yet.
 
@@ -554,15 +566,23 @@ peaking for the nominal pump current and for the lowest and highest seed.
    * - Bandwidth, lowest of N and seeds (MHz)
      - 9.00
      - 9.64
-     - 9.17
+     - 8.94
    * - Bandwidth, highest of N and seeds (MHz)
      - 10.28
      - 10.96
-     - 11.32
+     - 10.54
    * - Peaking, worst (dB)
      - 0.73
      - 0.54
-     - 1.02
+     - 1.04
+   * - Cold-start lock, worst of N (us)
+     - 2.69
+     - 2.69
+     - 2.69
+   * - Settling within 20 ps after release, slowest of N (us)
+     - 0.68
+     - 0.80
+     - 0.46
 
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.

@@ -66,7 +66,11 @@ def run(benches, corners, loads, jobs):
 # figures
 
 def read_values(path):
-    """Figures of one run folder's values.csv, as {(row, corner): [values]}."""
+    """Figures of one run folder's values.csv, as {(row, corner): [values]}.
+
+    A run that failed leaves the header alone, and its rows then have no
+    figure in the report.
+    """
     if not path.exists():
         raise StudyError("%s is missing" % path)
     figures = {}
@@ -81,8 +85,6 @@ def read_values(path):
             except ValueError:
                 raise StudyError("%s: row %s has no number (%r)" % (path, line["row"], line["value"])) from None
             figures.setdefault((line["row"], corner), []).append(value)
-    if not figures:
-        raise StudyError("%s holds no figures" % path)
     return figures
 
 

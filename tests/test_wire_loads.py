@@ -47,3 +47,9 @@ def test_missed_row_has_a_negative_margin():
 def test_no_values_fail():
     with pytest.raises(wire_loads.StudyError):
         wire_loads.worst([], None, 20)
+
+
+def test_a_failed_run_leaves_no_figures(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n")
+    assert wire_loads.read_values(path) == {}
