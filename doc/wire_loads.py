@@ -134,6 +134,17 @@ def study(benches=BENCHES, corners=CORNERS):
     return table
 
 
+def failure(folder):
+    """The bench's own failure message from a run's log, or None for a run that ended."""
+    log = folder / "study.log"
+    if not log.exists():
+        return "no log"
+    for line in log.read_text(errors="replace").splitlines():
+        if "bench failed:" in line:
+            return line.split("bench failed:", 1)[1].split("; see ")[0].strip()
+    return None
+
+
 def limit_text(row):
     if row["low"] is not None and row["high"] is not None:
         return "%g to %g" % (row["low"], row["high"])
@@ -187,8 +198,12 @@ def write(table, path=TARGET):
         lines += ["   * - %s" % name, "     - %s" % corner, "     - %s%s" % (limit_text(row), unit)]
         lines += ["     - %s" % cell for cell in cells + [change]]
     if missing:
-        lines += ["", "%d figures are missing, because their runs gave none (each run's study.log says why)."
-                  % missing]
+        lines += ["", "%d figures are missing, because these runs failed:" % missing, ""]
+        for cwire in (NOMINAL, DOUBLED):
+            for folder in sorted(load_folder(cwire).glob("*-*")):
+                reason = failure(folder)
+                if reason:
+                    lines.append("- %s at %.2f fF: %s" % (folder.name, cwire * 1e15, reason))
     path.write_text("\n".join(lines) + "\n")
     print("wrote %s" % path)
     return missing

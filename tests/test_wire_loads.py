@@ -53,3 +53,12 @@ def test_a_failed_run_leaves_no_figures(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n")
     assert wire_loads.read_values(path) == {}
+
+
+def test_the_failure_of_a_run_is_read_from_its_log(tmp_path):
+    (tmp_path / "study.log").write_text("pump ss: the command of bench pump exited with 1: pump bench failed: "
+                                        "pump_lock9: Error: Transient op failed; see build/x/command.log\n")
+    assert wire_loads.failure(tmp_path) == "pump_lock9: Error: Transient op failed"
+    (tmp_path / "study.log").write_text("row jitter, met\n")
+    assert wire_loads.failure(tmp_path) is None
+    assert wire_loads.failure(tmp_path / "nothing") == "no log"
