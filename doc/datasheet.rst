@@ -982,6 +982,27 @@ from the clock, and over the release of the fast run.
      - 71.7
      - 83.2
 
+Doubled wire loads
+------------------
+
+``make wires`` ran every analog bench at every corner with the local wire load
+on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
+each row's figure and margin at both loads. Doubling removes these margins:
+
+- The divider no longer works at 1.1 times the ring's highest frequency. Its
+  period error reaches 11.2 ps at tt and 5.9 ps at ff against 2 ps, the reset
+  skew 13.7 ps and 8.1 ps against 5 ps, and at ss the bench fails because the
+  fast instance gives too few output edges. Below that frequency the divider
+  counts right, so the margin that the 1.1 factor was meant to give is gone.
+- The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
+  from 1.57 to 0.82 ps (model estimate).
+- At ss and -40 C the pump bench found no operating point for one seed, so
+  its static phase error and spur at ss have no figure there. The static
+  phase error, already missed, grows by 2.3 to 3.2 ps at tt and ff.
+- The settled phase error of the settling run grows by 0.7 to 3.7 ps, and the
+  range, bandwidth, peaking, calibration taps, cold-start lock, supply TIE,
+  power and model agreement move by a few percent of their margins at most.
+
 Bench CPU time
 --------------
 
