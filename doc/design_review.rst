@@ -83,7 +83,7 @@ reading and arithmetic before it was run.
      - Taps loaded by gates only, a unity-gain precharge buffer on the C1
        plate and VCTRL, and the PFD held in reset with the divider.
      - ``startup`` bench row ``calibration_taps``
-     - Built, row missed. The taps are loaded by gates only, the precharge buffer sits in ``bias.sp``, and the detector is held in reset with the divider. The ``startup`` bench gives 5.3 mV at tt, on C1 after the step from tap 2 to tap 6 (vtap stays within 0.35 mV), so ``calibration_taps`` stands pending.
+     - Met. The taps are loaded by gates only, the precharge buffer sits in ``bias.sp`` and follows a level block with a ladder of its own, and the detector is held in reset with the divider. With the logic's settle times (200 ns after the four-tap step) and the buffer resized, the ``startup`` bench gives 1.11, 1.80 and 1.36 mV at tt, ss and ff against 2 mV (``doc/failures.rst`` records the attempts). The bench draws no mismatch, so the buffer's random offset is not judged.
    * - 7
      - A three-step binary search never counts the band it ends on at the
        edge of the bank, and a target beyond band 0 closes the loop with
