@@ -1011,11 +1011,11 @@ Each figure is the wall time of one ``signoff sim signoff/skirl.toml BENCH
 8-core machine, so it is up to about a quarter above the CPU time of the
 bench alone. The loop bench's times were taken before its transistor-run
 deck quit after the control block, so each of its two transistor runs ran
-its transient twice (``doc/failures.rst``). With that fixed, the loop
-bench's transistor run took 487 to 566 s of CPU in the CI run of commit
-67c6e66, and the whole of CI took about 52 minutes on the 8-core machine
-(the specification rows 41 minutes, then the fault reruns 10 minutes), which
-is above the 30 minutes aimed at. The
+its transient twice (``doc/failures.rst``). With that fixed, the whole of CI on a clean
+clone of commit 95f5671 took about 37 minutes on the 8-core machine (the
+specification rows 21 minutes, then the three fault reruns 9 minutes, the
+rest installing and unit tests), which is still above the 30 minutes aimed
+at. The
 pump bench runs its two temperatures one after the other here.
 
 .. list-table::
