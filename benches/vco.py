@@ -221,7 +221,7 @@ def run_small_signal(settings, loads):
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % name)
     solvers = [(options, "its own options"), (options + "\n.options rshunt=1e9", "node shunts")]
-    log = run.until_converged(name, solvers, lambda solver: spice.run(text.replace(options, solver), name,
+    log = run.until_converged(name, solvers, lambda solver, _: spice.run(text.replace(options, solver), name,
                                                                        settings["dir"]))
 
     # check that every copy sits at its band's measured VREG

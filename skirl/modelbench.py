@@ -7,6 +7,7 @@ import numpy as np
 from scipy import optimize
 
 from skirl import model, pump, spice, waveform
+from skirl.startup import KVCO_TAPS, SEARCH_TAP
 from skirl.run import Corner, FREF, bits, code_sources, fill, until_converged
 
 RATIOS = (12, 13, 14)
@@ -199,9 +200,8 @@ class Blocks:
     def converged(self, name, template, fields, data, vreg):
         """Table of a deck, repeated with the next solver while its operating point fails."""
         solvers = [(solver % dict(vreg=vreg), label) for solver, label in SOLVERS]
-        runs = iter(range(len(solvers)))
-        return until_converged(name, solvers, lambda solver: self.corner.timed(
-            "%s_%d" % (name, next(runs)), fill(template, solver=solver, **fields), data, None),
+        return until_converged(name, solvers, lambda solver, attempt: self.corner.timed(
+            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields), data, None),
             failures=("op failed", "timestep too small"))
 
     def lock_vctrl(self, fit, name="regulator_dc"):
@@ -284,10 +284,6 @@ def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling r
 
 # cold start
 
-BANDS = range(8)
-SEARCH_TAP = 4
-KVCO_TAPS = (2, 6)
-
 # The precharge is allowed to sit as far from its level as the calibration-tap
 # limit (2 mV), on top of the logic's own rounding, and the run takes that
 # error in the direction away from the lock point.
@@ -298,9 +294,9 @@ def plant_bands(corner, chosen):
     """The plant's bands from this run's ring runs.
 
     A chosen band has runs at taps 2, 4 and 6, and at tap 0 where the logic
-    counts it.  Any other band has only its run at tap 4, which is all that the band search counts, so its curve is
-    the nearest chosen band's, scaled in frequency and moved in VREG onto
-    that one run.
+    counts it.  Any other band has only its run at tap 4, which is all that
+    the band search counts, so its curve is the nearest chosen band's, scaled
+    in frequency and moved in VREG onto that one run.
     """
     from skirl import plant
 
@@ -315,7 +311,7 @@ def plant_bands(corner, chosen):
                               regulator_input=[corner.tap(code) for code in taps],
                               centre=taps.index(SEARCH_TAP))
     bands = []
-    for band in BANDS:
+    for band in range(plant.BANDS):
         if band in measured:
             shape = measured[band]
             bands.append(plant.Band(shape["vreg"], shape["frequency"], shape["regulator_input"],
@@ -420,8 +416,9 @@ def run():
 def cold_start(first, parts, filter_values, delay):
     """model bench: lock_time_us, the RTL in Icarus with this corner's plant, for every N.
 
-    Each N has its own plant, from its own regulator and pump current.  A band that the logic picks without runs at taps 2
-    and 6 is measured there and the cold start is repeated.
+    Each N has its own plant, from its own regulator and pump current.  A
+    band that the logic picks without runs at taps 2 and 6 is measured there
+    and the cold start is repeated.
     """
     sys.path.insert(0, str(spice.ROOT / "tb"))
     import runner

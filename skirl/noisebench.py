@@ -12,7 +12,7 @@ import numpy as np
 from scipy import constants
 
 from skirl import model, modelbench, spice, waveform
-from skirl.run import FREF, TREF, Corner, bits, code_sources, fill
+from skirl.run import FREF, TREF, Corner, bits, code_sources, fill, until_converged
 from skirl.waveform import MeasurementError
 
 RATIO = 14
@@ -470,17 +470,10 @@ class NoiseCorner(Corner):
         pump deck needs 1 GOhm; its current noise, 4 fA/rtHz, is far below
         that of any device it shunts.
         """
-        solvers = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
-        for attempt, solver in enumerate(solvers):
-            try:
-                return self.simulate("%s_%d" % (name, attempt), fill(template, solver=solver, **fields))
-            except spice.SimulationError as error:
-                text = str(error).lower()
-                if not ("op failed" in text or "operating point" in text or "timestep too small" in text) \
-                        or attempt == len(solvers) - 1:
-                    raise
-                print("%s found no operating point, repeating with %s" % (name, solvers[attempt + 1]),
-                      flush=True)
+        lines = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
+        return until_converged(name, [(line, line) for line in lines], lambda solver, attempt: self.simulate(
+            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields)),
+            failures=("op failed", "operating point", "timestep too small"))
 
     def simulate(self, name, deck):
         """Run a deck that writes its own files, counting its CPU time."""

@@ -76,10 +76,10 @@ OPERATING_POINT_FAILURES = ("op failed", "initial timepoint")
 
 
 def until_converged(name, solvers, attempt, failures=OPERATING_POINT_FAILURES):
-    """attempt(solver line) for each solver in turn while its operating point fails."""
+    """attempt(solver line, attempt number) for each solver in turn while its operating point fails."""
     for k, (solver, _) in enumerate(solvers):
         try:
-            return attempt(solver)
+            return attempt(solver, k)
         except spice.SimulationError as error:
             text = str(error).lower()
             if not any(f in text for f in failures) or k == len(solvers) - 1:
@@ -191,8 +191,8 @@ class Corner:
         """
         if SOLVER_LINE not in deck:
             raise spice.SimulationError("%s: no solver line to vary" % name)
-        return until_converged(name, transient_solvers(vtap),
-                               lambda solver: self.timed(name, deck.replace(SOLVER_LINE, solver), "ring.dat", stop))
+        return until_converged(name, transient_solvers(vtap), lambda solver, _: self.timed(
+            name, deck.replace(SOLVER_LINE, solver), "ring.dat", stop))
 
     def tap(self, code):
         return self.vdd * TAPS[code]
@@ -341,7 +341,7 @@ class Corner:
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()
-        table = until_converged("settle", transient_solvers(fit["vreg_lock"]), lambda solver: self.stepped(
+        table = until_converged("settle", transient_solvers(fit["vreg_lock"]), lambda solver, _: self.stepped(
             "settle", "loop_settle.sp", fields, "settle.dat", stop, SETTLE_STEPS, solver=solver))
         if not state.exists():
             raise spice.SimulationError("settling run wrote no node state")

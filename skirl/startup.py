@@ -21,8 +21,11 @@ TIMING = ("WAKE_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES", "KVCO_SETTL
 CONSTANT = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*([0-9]+)\s*;\s*(//.*)?$")
 
 
-def constants(path=PACKAGE):
-    """The logic's localparam int constants, read from its package file."""
+def constants(path=PACKAGE, needed=TIMING):
+    """The logic's localparam int constants, read from its package file.
+
+    Every constant in needed must be there and be positive.
+    """
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -39,10 +42,10 @@ def constants(path=PACKAGE):
         if name in values:
             raise MeasurementError("%s line %d: %s given twice" % (path.name, number, name))
         values[name] = value
-    missing = [name for name in TIMING if name not in values]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise MeasurementError("%s: no %s" % (path.name, ", ".join(missing)))
-    zero = [name for name in TIMING if values[name] <= 0]
+    zero = [name for name in needed if values[name] <= 0]
     if zero:
         raise MeasurementError("%s: %s must be positive" % (path.name, ", ".join(zero)))
     return values

@@ -4,17 +4,14 @@ import json
 import math
 import os
 import pathlib
-import re
 
 import cocotb
 from cocotb.triggers import FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from skirl import model, plant
+from skirl import model, plant, startup
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-PACKAGE = ROOT / "rtl" / "skirl_pkg.sv"
-CONSTANT_LINE = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;")
 
 FEMTO = 1e-15
 TREF = plant.TREF
@@ -35,19 +32,11 @@ LEVEL_SHIFT, LEVEL_MASK = 16, 0x3F
 LOW_PAIR = 1 << 24
 
 
-def constants(path=PACKAGE):
-    """The localparam lines of skirl_pkg, by name."""
-    values = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        match = CONSTANT_LINE.match(line)
-        if match:
-            values[match.group(1)] = int(match.group(2))
-    wanted = ("WAKE_CYCLES", "ACQUIRE_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS", "LOCK_ATTEMPTS",
-              "RELEASE_TIMEOUT_CYCLES", "WATCHDOG_COUNTS", "PRECHARGE_CYCLES")
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise ValueError("%s: no constants %s" % (path, missing))
-    return values
+def constants(path=startup.PACKAGE):
+    """The constants of skirl_pkg that the bench times its checks by."""
+    return startup.constants(path, needed=("WAKE_CYCLES", "ACQUIRE_CYCLES", "LOCK_WINDOW_CYCLES",
+                                           "LOCK_WINDOWS", "LOCK_ATTEMPTS", "RELEASE_TIMEOUT_CYCLES",
+                                           "WATCHDOG_COUNTS", "PRECHARGE_CYCLES"))
 
 
 def now():

@@ -250,7 +250,7 @@ def test_a_failure_other_than_the_operating_point_is_not_repeated():
     from skirl import run, spice
     tried = []
 
-    def attempt(solver):
+    def attempt(solver, _):
         tried.append(solver)
         raise spice.SimulationError("settle_0: Error: no such vector v(ref)")
 
@@ -273,7 +273,7 @@ def test_settling_run_repeats_its_deck_with_vreg_seeded(tmp_path):
     corner.timed = timed
     template = tmp_path / "settle.sp"
     template.write_text("* settle\n%s\n.tran 1p 10n\n.options maxstep=@max_step@\n" % run.SOLVER_LINE)
-    table = run.until_converged("settle", run.transient_solvers(0.48), lambda solver: corner.stepped(
+    table = run.until_converged("settle", run.transient_solvers(0.48), lambda solver, _: corner.stepped(
         "settle", str(template), {}, "settle.dat", 10e-9, ("10p", "6p"), solver=solver))
     assert table == "table" and len(decks) == 2
     assert ".nodeset v(vreg)=0.48" in decks[1][1] and ".nodeset" not in decks[0][1]
