@@ -987,7 +987,8 @@ Doubled wire loads
 
 ``make wires`` ran every analog bench at every corner with the local wire load
 on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
-each row's figure and margin at both loads. Doubling removes these margins:
+each row's figure and margin at both loads (schematic, or model for the
+model rows). Doubling removes these margins:
 
 - The divider no longer works at 1.1 times the ring's highest frequency. Its
   period error reaches 11.2 ps at tt and 5.9 ps at ff against 2 ps, the reset
