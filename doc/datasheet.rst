@@ -990,11 +990,13 @@ on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
 each row's figure and margin at both loads (schematic, or model for the
 model rows). Doubling removes these margins:
 
-- The divider no longer works at 1.1 times the ring's highest frequency. Its
-  period error reaches 11.2 ps at tt and 5.9 ps at ff against 2 ps, the reset
-  skew 13.7 ps and 8.1 ps against 5 ps, and at ss the bench fails because the
-  fast instance gives too few output edges. Below that frequency the divider
-  counts right, so the margin that the 1.1 factor was meant to give is gone.
+- The divider bench misses both its rows. Its period error reaches 11.2 ps
+  at tt and 5.9 ps at ff against 2 ps, and its reset skew 13.7 ps and
+  8.1 ps against 5 ps. At ss its 3.5 GHz run, with the phases at 0.54 VDD,
+  gives four output edges after the first release where five were planned,
+  and the bench stops. The run's logs were not kept, so which of the
+  bench's two runs (3.5 GHz at the bottom of the window, or 1.1 times the
+  ring's highest frequency) gave the tt and ff figures was not looked up.
 - The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
   from 1.57 to 0.82 ps (model estimate).
 - At ss and -40 C the pump bench found no operating point for one seed, so

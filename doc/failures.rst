@@ -1694,12 +1694,12 @@ Divider and pump bench at doubled wire load
 -------------------------------------------
 
 The ``make wires`` run with 0.30 fF on every net (``doc/wire_loads.rst``)
-found two failures that are not mended. The divider miscounts at 1.1 times
-the ring's highest frequency: 11.2 ps of period error and 13.7 ps of reset
-skew at tt, 5.9 and 8.1 ps at ff, and at ss the fast instance gives four
-output edges where five were planned. Its stages were sized for 1.1 times the
-ring's maximum at 0.15 fF, and the extra load slows them past that rate; which
-stage fails first was not found. The pump bench at ss and -40 C found no
+found two failures that are not mended. The divider bench misses both its
+rows, with 11.2 ps of period error and 13.7 ps of reset skew at tt and 5.9
+and 8.1 ps at ff, and at ss its 3.5 GHz run with the phases at 0.54 VDD gives
+four output edges after the first release where five were planned. The
+cause was not found: the run folders were not kept, so neither the failing
+run of the tt and ff figures nor the first stage to fail was looked up. The pump bench at ss and -40 C found no
 operating point for seed 9's lock run, the seed that needed VREG seeded at
 0.15 fF. No row judges the doubled load, so both stand as recorded margins,
 not as rows missed.

@@ -43,7 +43,7 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Failed checks of the logic bench | 0 (tt) | 0 | | | `logic`, RTL |
 | Unknown output bits after reset | 0 (tt) | 0 | | | `logic`, RTL |
 
-`doc/wire_loads.rst` gives every row again with the wire load doubled to 0.30 fF (`make wires`). The divider then misses its period and reset rows at 1.1 times the ring's highest frequency, and the jitter at ss rises from 3.43 to 4.18 ps.
+`doc/wire_loads.rst` gives every row again with the wire load doubled to 0.30 fF (`make wires`). The divider bench then misses its period and reset rows at tt and ff and fails at ss, and the jitter at ss rises from 3.43 to 4.18 ps.
 
 The flow's violations and slack and the duty cycle have no figure yet, because the logic's OpenROAD flow and the phase bench are not built. The stretch row for jitter at typical (3.5 ps) is met at 3.11 ps (model estimate).
 
