@@ -1002,9 +1002,10 @@ model rows). Doubling removes these margins:
 - At ss and -40 C the pump bench found no operating point for one seed, so
   its static phase error and spur at ss have no figure there. The static
   phase error, already missed, grows by 2.3 to 3.2 ps at tt and ff.
-- The settled phase error of the settling run grows by 0.7 to 3.7 ps, and the
-  range, bandwidth, peaking, calibration taps, cold-start lock, supply TIE,
-  power and model agreement move by a few percent of their margins at most.
+- The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
+  range, bandwidth, peaking, calibration taps, cold-start lock, power and
+  model agreement move by about a tenth of their margin at most, and the
+  supply TIE at ss falls from 3.33 to 1.09 ps.
 
 Bench CPU time
 --------------
