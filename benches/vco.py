@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from skirl import oscillator, run, spice, waveform
+from skirl import loop, oscillator, run, spice, waveform
 
 HERE = pathlib.Path(__file__).resolve().parent
 BANDS = range(8)
@@ -49,6 +49,9 @@ RIPPLE_STEP = 5e-12
 # that load.
 LOAD_SCALE = 3.0
 OPERATING_TOLERANCE = 0.02
+
+# nets between the bias block and the rest that the small-signal deck copies
+BIAS_NETS = ["regcode2", "regcode1", "regcode0", "precharge", "vctrl", "vc1", "iref", "vtap", "vtap7"]
 
 
 def taps_bias(suffix="", supply="vdd"):
@@ -102,6 +105,7 @@ def deck(settings, name, band, taps, vdd_source, vctrl_source, start, tstop, ste
         step="%.3g" % step,
         tstop="%.6g" % tstop,
         data=name + ".dat",
+        state=name + ".ic",
     )
 
 
@@ -186,7 +190,76 @@ def regulator_copies(tag, load):
     return "\n".join(lines)
 
 
-def run_small_signal(settings, loads):
+def ring_state(path):
+    """Node voltages that a ring run wrote with wrnodev at its last time point."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise spice.SimulationError("%s: no node state written" % path.name)
+    return loop.read_state(path.read_text(errors="replace"))
+
+
+def small_signal_seeds(bias_state, band_states, loads):
+    """Node voltages for the small-signal deck from ring runs at the same codes.
+
+    Both bias copies take the nodes of bias_state, and the regulator copies
+    of every load take those of band_states[tag], except VREG, which takes
+    the load's own mean VREG.
+    """
+    seeds = {}
+    for copy in ("closed", "open"):
+        seeds.update(loop.renamed_state(bias_state, dict(
+            {net: net + "_" + copy for net in BIAS_NETS}, xbias="xbias_" + copy)))
+    for tag, load in loads.items():
+        if tag not in band_states:
+            raise waveform.MeasurementError("no ring run state for the %s load" % tag)
+        for copy in ("closed", "open"):
+            s = "_%s_%s" % (copy, tag)
+            seeds.update(loop.renamed_state(band_states[tag], dict(
+                xregulator="xregulator" + s, vctrl="vctrl" + s)))
+            seeds["vreg" + s] = load["vreg"]
+        seeds["sense_" + tag] = load["vreg"]
+    return seeds
+
+
+def nodeset_lines(seeds):
+    """One .nodeset line for each node voltage."""
+    if not seeds:
+        raise waveform.MeasurementError("no node voltages to seed")
+    lines = []
+    for node, value in seeds.items():
+        if not np.isfinite(value) or not re.fullmatch(r"[^()\s=]+", node):
+            raise waveform.MeasurementError("cannot seed node %r with %r" % (node, value))
+        lines.append(".nodeset v(%s)=%.6g" % (node, value))
+    return "\n".join(lines)
+
+
+def operating_point_steps(log):
+    """How ngspice reached each operating point of a log, in order.
+
+    Each analysis gives "direct" when Newton converged at once, else the
+    stepping that completed, or "transient" when it fell back to a transient
+    operating point.
+    """
+    steps = []
+    for block in log.split("Doing analysis at TEMP")[1:]:
+        notes = [line.strip().lower() for line in block.splitlines()
+                 if line.strip().lower().startswith(("note:", "warning:"))]
+        started = [n for n in notes if n.startswith("note: starting") or n == "note: transient op started"]
+        if "note: transient op started" in notes:
+            steps.append("transient")
+        elif not started:
+            steps.append("direct")
+        else:
+            done = [n[len("note: "):-len(" completed")] for n in notes if n.endswith(" completed")]
+            if not done:
+                raise waveform.MeasurementError("operating point steps started and none completed")
+            steps.append(done[-1])
+    if not steps:
+        raise waveform.MeasurementError("no analysis in the log")
+    return steps
+
+
+def run_small_signal(settings, loads, seeds):
     """Supply rejection, control response and loop gain at every load."""
     level = RIPPLE_LEVEL * settings["vdd"]
     netlist = pathlib.Path(settings["netlist"]).read_text()
@@ -215,14 +288,18 @@ def run_small_signal(settings, loads):
         names=" ".join(names),
         data=name + ".dat",
     )
-    # The many copies of bias and regulator can leave the operating point
-    # singular (ff), so a failed one is repeated with 1 GOhm on every node.
+    # Start from the ring runs' node voltages. Unseeded at ff, gmin and source
+    # stepping failed and the transient operating point ran for many minutes.
+    # A failed operating point is repeated with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % name)
-    solvers = [(options, "its own options"), (options + "\n.options rshunt=1e9", "node shunts")]
+    seeded = options + "\n" + nodeset_lines(seeds)
+    solvers = [(seeded, "ring run seeds"), (seeded + "\n.options rshunt=1e9", "ring run seeds and node shunts")]
     log = run.until_converged(name, solvers, lambda solver, _: spice.run(text.replace(options, solver), name,
                                                                        settings["dir"]))
+
+    print("small-signal operating points: %s" % ", ".join(operating_point_steps(log)), flush=True)
 
     # check that every copy sits at its band's measured VREG
     for tag, load in loads.items():
@@ -275,7 +352,10 @@ def main():
     heavy.update(current=LOAD_SCALE * heavy["current"], resistance=heavy["resistance"] / LOAD_SCALE,
                  capacitance=LOAD_SCALE * heavy["capacitance"])
     print("regulator small-signal runs on every band's load and on three times band 0", flush=True)
-    small = run_small_signal(settings, dict(loads, widened=heavy))
+    states = {"band%d" % band: ring_state(settings["dir"] / ("vco_band%d.ic" % band)) for band in BANDS}
+    states["widened"] = states["band0"]
+    small_loads = dict(loads, widened=heavy)
+    small = run_small_signal(settings, small_loads, small_signal_seeds(states["band0"], states, small_loads))
     widened = small.pop("widened")
 
     # write the tuning table

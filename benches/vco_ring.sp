@@ -57,6 +57,7 @@ Cload7 ph7 0 {20f*cspread}
 set wr_singlescale
 set wr_vecnames
 run
+wrnodev ${state}
 wrdata ${data} v(vdd) v(vctrl) v(vreg) v(vtap7) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vring_probe) i(vbuffer_probe) i(vdd)
 .endc
 .end

@@ -1,0 +1,88 @@
+# Oscillator bench seed tests
+import importlib.util
+import pathlib
+
+import pytest
+
+from skirl.spice import SimulationError
+from skirl.waveform import MeasurementError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("vco_bench", ROOT / "benches" / "vco.py")
+vco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(vco)
+
+LOADS = {"band0": dict(vreg=0.5503), "widened": dict(vreg=0.5491)}
+
+
+def seeds_of(name="vco_ring_state.ic"):
+    state = vco.ring_state(CASES / name)
+    return vco.small_signal_seeds(state, {"band0": state, "widened": state}, LOADS)
+
+
+def test_ring_state_is_read_from_wrnodev_lines():
+    print("reading the ring run state")
+    state = vco.ring_state(CASES / "vco_ring_state.ic")
+    assert len(state) == 25
+    assert state["xregulator.gate"] == pytest.approx(0.418369)
+    assert state["xbias.xenb.x_pm_invxp33_asap7_75t_l%a.1"] == pytest.approx(0.735003)
+
+
+def test_missing_or_garbled_ring_state_fails():
+    print("reading a missing and a garbled ring run state")
+    with pytest.raises(SimulationError):
+        vco.ring_state(CASES / "vco_ring_state_absent.ic")
+    with pytest.raises(MeasurementError):
+        vco.ring_state(CASES / "vco_ring_state_garbled.ic")
+
+
+def test_seeds_copy_bias_and_regulator_nodes():
+    print("seeding both bias copies and two regulator loads")
+    seeds = seeds_of()
+    for copy in ("closed", "open"):
+        assert seeds["xbias_%s.tap3" % copy] == pytest.approx(0.476622)
+        assert seeds["vtap7_%s" % copy] == pytest.approx(0.582614)
+        assert seeds["iref_%s" % copy] == pytest.approx(0.0238428)
+        assert seeds["vctrl_%s" % copy] == pytest.approx(0.582121)
+        for tag in LOADS:
+            assert seeds["xregulator_%s_%s.gate" % (copy, tag)] == pytest.approx(0.418369)
+            assert seeds["vctrl_%s_%s" % (copy, tag)] == pytest.approx(0.582121)
+    assert "vdd" not in seeds and "vctrl_src_closed" not in seeds and "xring.xstage0.out" not in seeds
+    assert not any(node.startswith(("xring", "xbuffer", "n0", "ph0")) for node in seeds)
+
+
+def test_seeds_take_each_load_vreg_not_the_run_end():
+    print("seeding VREG from the loads")
+    seeds = seeds_of()
+    assert seeds["vreg_closed_band0"] == pytest.approx(0.5503)
+    assert seeds["vreg_open_widened"] == pytest.approx(0.5491)
+    assert seeds["sense_band0"] == pytest.approx(0.5503)
+    assert seeds["sense_widened"] == pytest.approx(0.5491)
+
+
+def test_seeds_need_a_regulator_in_the_state_and_a_state_for_every_load():
+    print("seeding from a state without regulator, and a load without state")
+    with pytest.raises(MeasurementError, match="xregulator"):
+        seeds_of("vco_ring_state_no_regulator.ic")
+    state = vco.ring_state(CASES / "vco_ring_state.ic")
+    with pytest.raises(MeasurementError, match="widened"):
+        vco.small_signal_seeds(state, {"band0": state}, LOADS)
+
+
+def test_nodeset_lines():
+    print("writing nodeset lines")
+    text = vco.nodeset_lines({"vreg_closed_band0": 0.5503, "xbias_open.xenb.x_pm_invxp33_asap7_75t_l%a.1": 0.735003})
+    assert text.splitlines() == [".nodeset v(vreg_closed_band0)=0.5503",
+                                 ".nodeset v(xbias_open.xenb.x_pm_invxp33_asap7_75t_l%a.1)=0.735003"]
+    lines = vco.nodeset_lines(seeds_of()).splitlines()
+    assert ".nodeset v(xregulator_open_widened.mirror)=0.451889" in lines
+    assert len(lines) == len(seeds_of())
+
+
+@pytest.mark.parametrize("seeds", [{}, {"vreg": float("nan")}, {"vreg": float("inf")},
+                                   {"v(vreg)": 0.5}, {"vreg ph0": 0.5}, {"": 0.5}])
+def test_bad_seeds_fail(seeds):
+    with pytest.raises(MeasurementError):
+        vco.nodeset_lines(seeds)
