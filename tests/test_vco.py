@@ -86,3 +86,26 @@ def test_nodeset_lines():
 def test_bad_seeds_fail(seeds):
     with pytest.raises(MeasurementError):
         vco.nodeset_lines(seeds)
+
+
+def test_operating_point_steps_of_real_logs():
+    print("reading the operating point steps of two small-signal logs")
+    gmin = (CASES / "vco_small_signal_gmin.log").read_text()
+    assert vco.operating_point_steps(gmin) == ["dynamic gmin stepping"] * 3
+    transient = (CASES / "vco_small_signal_transient.log").read_text()
+    assert vco.operating_point_steps(transient) == ["transient"]
+
+
+def test_operating_point_steps_tell_a_direct_point_from_a_stepped_one():
+    print("one direct point, then one after source stepping")
+    log = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\nNo. of Data Rows : 1\n"
+           "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+           "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert vco.operating_point_steps(log) == ["direct", "source stepping"]
+
+
+@pytest.mark.parametrize("name", ["vco_small_signal_cut.log", "vco_ring_state.ic"])
+def test_operating_point_steps_of_a_cut_or_foreign_log_fail(name):
+    with pytest.raises(MeasurementError):
+        vco.operating_point_steps((CASES / name).read_text())
