@@ -288,9 +288,8 @@ def run_small_signal(settings, loads, seeds):
         names=" ".join(names),
         data=name + ".dat",
     )
-    # Start from the ring runs' node voltages. Unseeded at ff, gmin and source
-    # stepping failed and the transient operating point ran for many minutes.
-    # A failed operating point is repeated with 1 GOhm on every node.
+    # Start from the ring runs' node voltages, and repeat a failed operating
+    # point with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % name)

@@ -11,6 +11,11 @@ Ren enable_src enable 1k
 Rcal cal 0 1k
 Ccal cal 0 2f
 ${taps}
+* In the loop the filter resistor ties C1 to VCTRL. Here C1 would hang on the
+* off precharge switches alone, and at ff (-40 C) ngspice then finds no
+* operating point, so 1 GOhm holds it near VCTRL as the loop does.
+Rvc1_closed vc1_closed vctrl_closed 1g
+Rvc1_open vc1_open vctrl_open 1g
 Vctrl_closed vctrl_src_closed 0 ${level}
 Rctrl_closed vctrl_src_closed vctrl_closed 1k
 Cctrl_closed vctrl_closed 0 5f
