@@ -10,8 +10,9 @@ all: test
 lock:
 	signoff sim $(CONFIG) loop --corner tt
 
+# The long run has a configuration of its own, whose time-out allows for it.
 lock-long:
-	SKIRL_LOOP=long signoff sim $(CONFIG) loop --corner tt | tee doc/lock_long.txt
+	signoff sim benches/lock_long.toml loop_long --corner tt | tee doc/lock_long.txt
 
 # signoff sim exits non-zero while a row of these benches is missed, so its
 # status is ignored and the generator judges the two runs' outputs itself.
