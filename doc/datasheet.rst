@@ -1020,7 +1020,13 @@ clone of commit 95f5671 took about 37 minutes on the 8-core machine (the
 specification rows 21 minutes, then the three fault reruns 9 minutes, the
 rest installing and unit tests), which is still above the 30 minutes aimed
 at. The
-pump bench runs its two temperatures one after the other here.
+pump bench runs its two temperatures one after the other here. The ``vco``
+row comes from commit 086f9ca with about eight simulations sharing the
+machine. Its small-signal deck, which now holds C1 near VCTRL
+(``doc/failures.rst``), took 42 s (ss) to 101 s (ff) of that. Before, its
+operating point took about 13 minutes of a 21-minute ff run on a quiet
+machine.
+At ff with 0.30 fF the same commit took 724 s.
 
 .. list-table::
    :header-rows: 1
@@ -1030,9 +1036,9 @@ pump bench runs its two temperatures one after the other here.
      - ss (s)
      - ff (s)
    * - vco
-     - 937
-     - 1035
-     - 1015
+     - 657
+     - 646
+     - 772
    * - pump
      - 1273
      - 1251

@@ -1690,6 +1690,64 @@ converged with 1 GOhm on every node. Both now repeat with those shunts as
 their last resort. The shunts' current noise, 4 fA/rtHz, is far below that of
 the devices they shunt in the pump's ``.noise`` run.
 
+Small-signal operating point at ff
+----------------------------------
+
+On a machine shared with other simulations, the ``vco`` bench at ff ran into
+its 30-minute time-out. Its band and ripple runs had taken 20 minutes, and in
+the small-signal deck dynamic gmin, true gmin and source stepping all failed,
+after which ngspice fell back to a transient operating point that was still
+running at the time-out. Run alone, the bench took 21 minutes, about 13 of
+them in that operating point. A run of commit 6bb46f2 at ff showed the same
+fallback.
+
+The cause is C1's node (``vc1``) in the deck's two bias copies. In the loop
+the filter resistor ties C1 to VCTRL, but the deck carries C1 alone, so at DC
+the node hangs on the bias block's off precharge switches and only their
+leakage holds it. The ff corner runs at -40 C, where that leakage is least.
+The ff deck was run by hand to its operating point with one change at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the ff deck
+     - Operating point
+   * - None
+     - Gmin and source stepping fail, transient fallback
+   * - 1 GOhm from ``vc1`` to ground
+     - Dynamic gmin stepping, 20 s
+   * - 27 C in place of -40 C
+     - Dynamic gmin stepping, 34 s
+   * - Node seeds from the band runs
+     - Dynamic gmin stepping, 39 s at 0.15 fF, transient fallback at 0.30 fF
+   * - Node seeds from the ripple run
+     - Transient fallback
+   * - Node seeds from the deck's own solved operating point
+     - Transient fallback
+
+The node seeds are ``.nodeset`` lines from the node voltages that a ring run
+writes at its last time point (``wrnodev``). The band-run seeds give both
+bias copies the nodes of band 0, every regulator copy those of its own band
+and every VREG its load's mean VREG. Note that the kit's transistor model
+has internal nodes that ``wrnodev`` does not write, so a seed never sets
+every node, and even the exact solution as a seed did not converge.
+
+The small-signal deck now ties each bias copy's C1 to its VCTRL input
+through 1 GOhm, which holds it near VCTRL (0.439 V against 0.489 V at ff) as
+the loop does, and leaves C1 as its AC path to ground. The band-run seeds
+stay and node shunts remain the last repeat. The bench prints how ngspice
+found each of the deck's three operating points (the ``op`` and the two
+``ac`` sweeps).
+
+With the change, each of the three operating points converged by dynamic
+gmin stepping in the bench runs of commit 086f9ca (``signoff sim
+signoff/skirl.toml vco --corner C``, schematic) at tt, ss and ff and at ff
+with 0.30 fF, and the small-signal deck took 42 to 101 s with the machine
+full. Every figure that the bench prints at tt, ss and ff equals that of the
+same bench on commit 8391620, which had the seeds but not the 1 GOhm, so
+the resistor moves none of them. By hand at ff, the deck with the 1 GOhm
+converged the same way without the seeds, in 22 s at either wire load.
+
 Divider and pump bench at doubled wire load
 -------------------------------------------
 
