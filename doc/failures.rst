@@ -1698,8 +1698,8 @@ its 30-minute time-out. Its band and ripple runs had taken 20 minutes, and in
 the small-signal deck dynamic gmin, true gmin and source stepping all failed,
 after which ngspice fell back to a transient operating point that was still
 running at the time-out. Run alone, the bench took 21 minutes, about 13 of
-them in that operating point. A run of commit 6bb46f2 at ff showed the same
-fallback.
+them in that operating point. A run at ff of commit 6bb46f2, with only the
+band runs' node-state writes added, showed the same fallback.
 
 The cause is C1's node (``vc1``) in the deck's two bias copies. In the loop
 the filter resistor ties C1 to VCTRL, but the deck carries C1 alone, so at DC
@@ -1719,7 +1719,7 @@ The ff deck was run by hand to its operating point with one change at a time:
    * - 27 C in place of -40 C
      - Dynamic gmin stepping, 34 s
    * - Node seeds from the band runs
-     - Dynamic gmin stepping, 39 s at 0.15 fF, transient fallback at 0.30 fF
+     - Dynamic gmin stepping, 39 s, but transient fallback at 0.30 fF (bench run of commit 8391620)
    * - Node seeds from the ripple run
      - Transient fallback
    * - Node seeds from the deck's own solved operating point
