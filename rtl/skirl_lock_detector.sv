@@ -8,16 +8,16 @@ module skirl_lock_detector #(
   parameter int WINDOWS,
   parameter int ATTEMPTS
 ) (
-  input  logic clock,
-  input  logic reset_n,
-  input  logic run,
-  input  logic fdiv_edge,
-  output logic lock,
-  output logic lock_lost
+  input  logic       clock,
+  input  logic       reset_n,
+  input  logic       run,
+  input  logic [2:0] fdiv_edge,
+  output logic       lock,
+  output logic       lock_lost
 );
 
   localparam int CYCLE_WIDTH = $clog2(WINDOW_CYCLES);
-  localparam int EDGE_WIDTH = $clog2(WINDOW_CYCLES + 1);
+  localparam int EDGE_WIDTH = $clog2(7 * WINDOW_CYCLES + 1);
   localparam int GOOD_WIDTH = $clog2(WINDOWS + 1);
   localparam int ATTEMPT_WIDTH = $clog2(ATTEMPTS + 2);
 

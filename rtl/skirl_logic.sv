@@ -43,7 +43,7 @@ module skirl_logic (
   localparam logic [2:0] BAND_RESET = 3'd3;
   localparam logic [3:0] TRIM_RESET = 4'd8;
 
-  /* verilator lint_off SYNCASYNCNET */  // The flops set by ref_lost take reset_n as a synchronous clear.
+  /* verilator lint_off SYNCASYNCNET */  // The watchdog's hold flop takes reset_n as a synchronous clear.
   logic                   reset_n;
   /* verilator lint_on SYNCASYNCNET */
   logic                   sync_seen;
@@ -56,12 +56,13 @@ module skirl_logic (
   logic [3:0]             manual_trim;
   logic                   window_start;
   logic [COUNT_WIDTH-1:0] window_count;
-  logic                   fdiv_edge;
+  logic [2:0]             fdiv_edge;
   logic                   div_release;
   logic                   busy;
   logic                   lock_held;
   logic                   lock;
   logic                   cal_fail;
+  logic                   lock_fail;
   logic [COUNT_WIDTH-1:0] dcount;
   logic [LEVEL_WIDTH-1:0] level;
   logic                   low_pair;
@@ -70,8 +71,6 @@ module skirl_logic (
   logic                   release_timeout;
   logic                   ref_lost;
   logic                   ref_lost_hold;
-  logic                   ref_lost_seen;
-  logic                   ref_lost_acknowledge;
 
   assign pready = 1'b1;
 
@@ -80,10 +79,12 @@ module skirl_logic (
   assign div_rst_n = div_release && !ref_lost_hold;
   assign lock      = lock_held && !ref_lost_hold;
 
-  skirl_reset_synchronizer reset_synchronizer (
-    .clock  (ref_clk),
-    .rst_n  (rst_n),
-    .reset_n(reset_n)
+  // Assert the reset at once and release it on the second ref_clk edge
+  skirl_synchronizer reset_synchronizer (
+    .clock   (ref_clk),
+    .reset_n (rst_n),
+    .data_in (1'b1),
+    .data_out(reset_n)
   );
 
   skirl_synchronizer sync_synchronizer (
@@ -118,6 +119,7 @@ module skirl_logic (
     .lock           (lock),
     .busy           (busy),
     .cal_fail       (cal_fail),
+    .lock_fail      (lock_fail),
     .ready          (ready),
     .band           (band),
     .trim           (trim),
@@ -146,7 +148,7 @@ module skirl_logic (
     .manual_band         (manual_band),
     .manual_trim         (manual_trim),
     .sync_seen           (sync_seen),
-    .ref_lost_seen       (ref_lost_seen),
+    .ref_lost            (ref_lost),
     .window_count        (window_count),
     .fdiv_edge           (fdiv_edge),
     .window_start        (window_start),
@@ -164,13 +166,13 @@ module skirl_logic (
     .busy                (busy),
     .lock                (lock_held),
     .cal_fail            (cal_fail),
+    .lock_fail           (lock_fail),
     .dcount              (dcount),
     .level               (level),
     .low_pair            (low_pair),
     .last_count          (last_count),
     .lock_lost           (lock_lost),
-    .release_timeout     (release_timeout),
-    .ref_lost_acknowledge(ref_lost_acknowledge)
+    .release_timeout     (release_timeout)
   );
 
   skirl_frequency_counter #(
@@ -193,14 +195,13 @@ module skirl_logic (
   );
 
   skirl_reference_watchdog reference_watchdog (
-    .fcount       (fcount),
-    .rst_n        (rst_n),
-    .ref_clk      (ref_clk),
-    .reset_n      (reset_n),
-    .acknowledge  (ref_lost_acknowledge),
-    .ref_lost     (ref_lost),
-    .ref_lost_hold(ref_lost_hold),
-    .ref_lost_seen(ref_lost_seen)
+    .fcount     (fcount),
+    .rst_n      (rst_n),
+    .ref_clk    (ref_clk),
+    .reset_n    (reset_n),
+    .loop_closed(div_release),
+    .hold       (ref_lost_hold),
+    .ref_lost   (ref_lost)
   );
 
 endmodule

@@ -18,7 +18,12 @@ package skirl_pkg;
   localparam int LOCK_WINDOW_CYCLES = 32;   // lock window length
   localparam int LOCK_WINDOWS = 2;   // good windows for lock
   localparam int LOCK_ATTEMPTS = 8;   // windows allowed before lock
-  localparam int WATCHDOG_COUNTS = 64;   // fcount cycles without ref
+  localparam int LOCK_RETRIES = 2;   // calibrations again before lock_fail
+  // The hold comes on the 13th fcount edge after the last ref_clk edge (the count, the sampler and
+  // the trip flop), 17.3 ns at 0.75 GHz, the fcount of lock. Both ref_clk edges restart the count.
+  // At 2.5 GHz a ref_clk phase is 5 cycles, and the first change after fcount starts is seen within
+  // 8, which leaves 2 to spare.
+  localparam int WATCHDOG_COUNTS = 10;   // fcount cycles without ref
   localparam int TRIM_NUMERATOR = 393;   // TRIM_CONSTANT 98.25 = 393 / 4
   localparam int TRIM_DENOMINATOR = 4;   // trim constant denominator
 

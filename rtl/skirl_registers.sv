@@ -34,6 +34,7 @@ module skirl_registers #(
   input  logic                   lock,
   input  logic                   busy,
   input  logic                   cal_fail,
+  input  logic                   lock_fail,
   input  logic                   ready,
   input  logic [2:0]             band,
   input  logic [3:0]             trim,
@@ -114,35 +115,28 @@ module skirl_registers #(
     end
   end
 
-  // Set the sticky flags, at once on a lost reference. ref_lost sets them asynchronously because
-  // ref_clk has stopped while it is high, and the reset is synchronous because read_slang
-  // takes one asynchronous control a flop.
-  always_ff @(posedge clock or posedge ref_lost) begin
-    if (ref_lost) begin
-      loss_of_lock_sticky <= 1'b1;
-      ref_lost_sticky     <= 1'b1;
-    end else if (!reset_n) begin
-      loss_of_lock_sticky <= 1'b0;
-      ref_lost_sticky     <= 1'b0;
+  // Set the sticky flags, each before its clear
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      loss_of_lock_sticky    <= 1'b0;
+      ref_lost_sticky        <= 1'b0;
+      release_timeout_sticky <= 1'b0;
     end else begin
-      if (lock_lost) begin
+      if (lock_lost || ref_lost) begin
         loss_of_lock_sticky <= 1'b1;
       end else if (write_status && pwdata[1]) begin
         loss_of_lock_sticky <= 1'b0;
       end
-      if (write_status && pwdata[6]) begin
+      if (ref_lost) begin
+        ref_lost_sticky <= 1'b1;
+      end else if (write_status && pwdata[6]) begin
         ref_lost_sticky <= 1'b0;
       end
-    end
-  end
-
-  always_ff @(posedge clock or negedge reset_n) begin
-    if (!reset_n) begin
-      release_timeout_sticky <= 1'b0;
-    end else if (release_timeout) begin
-      release_timeout_sticky <= 1'b1;
-    end else if (write_status && pwdata[4]) begin
-      release_timeout_sticky <= 1'b0;
+      if (release_timeout) begin
+        release_timeout_sticky <= 1'b1;
+      end else if (write_status && pwdata[4]) begin
+        release_timeout_sticky <= 1'b0;
+      end
     end
   end
 
@@ -157,8 +151,8 @@ module skirl_registers #(
       ADDRESS_NSEL:   read_data[3:0] = divide_ratio;
       ADDRESS_BAND:   read_data[2:0] = band;
       ADDRESS_TRIM:   read_data[3:0] = trim;
-      ADDRESS_STATUS: read_data[6:0] = {ref_lost_sticky, ready, release_timeout_sticky, busy, cal_fail,
-                                        loss_of_lock_sticky, lock};
+      ADDRESS_STATUS: read_data[7:0] = {lock_fail, ref_lost_sticky, ready, release_timeout_sticky, busy,
+                                        cal_fail, loss_of_lock_sticky, lock};
       ADDRESS_KVCO: begin
         read_data[COUNT_WIDTH-1:0]           = dcount;
         read_data[LEVEL_OFFSET+:LEVEL_WIDTH] = level;

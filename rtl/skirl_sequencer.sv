@@ -23,9 +23,9 @@ module skirl_sequencer
 
   // Measurements
   input  logic                   sync_seen,
-  input  logic                   ref_lost_seen,
+  input  logic                   ref_lost,
   input  logic [COUNT_WIDTH-1:0] window_count,
-  input  logic                   fdiv_edge,
+  input  logic [2:0]             fdiv_edge,
   output logic                   window_start,
 
   // Analog controls
@@ -45,13 +45,13 @@ module skirl_sequencer
   output logic                   busy,
   output logic                   lock,
   output logic                   cal_fail,
+  output logic                   lock_fail,
   output logic [COUNT_WIDTH-1:0] dcount,
   output logic [LEVEL_WIDTH-1:0] level,
   output logic                   low_pair,
   output logic [COUNT_WIDTH-1:0] last_count,
   output logic                   lock_lost,
-  output logic                   release_timeout,
-  output logic                   ref_lost_acknowledge
+  output logic                   release_timeout
 );
 
   function automatic int maximum(input int a, input int b);
@@ -106,6 +106,7 @@ module skirl_sequencer
   end
 
   localparam int TIMER_WIDTH = $clog2(maximum(maximum(SETTLE_LONGEST, WINDOW_LONGEST), WAIT_LONGEST) + 1);
+  localparam int RETRY_WIDTH = $clog2(LOCK_RETRIES + 1);
 
   typedef enum logic [4:0] {
     IDLE,
@@ -147,6 +148,9 @@ module skirl_sequencer
   logic [COUNT_WIDTH-1:0] count_centre;
   logic [COUNT_WIDTH-1:0] count_step;
   logic [LEVEL_WIDTH-1:0] level_base;
+  logic                   lock_reached;
+  logic [RETRY_WIDTH-1:0] retries;
+  logic                   give_up;
   logic                   begin_calibration;
 
   // Scale the targets, fcount being the ring over four at nb = 0
@@ -328,14 +332,15 @@ module skirl_sequencer
     .lock_lost(window_lost)
   );
 
-  // Derive events and status
-  assign lock_lost            = state == LOCK_DETECT && window_lost;
-  assign begin_calibration    = start || restart || lock_lost || (ref_lost_seen && state != IDLE);
-  assign ref_lost_acknowledge = ref_lost_seen && (state == IDLE || state == WAKE) && !div_release && !lock;
-  assign release_timeout      = state == RELEASE_WAIT && !sync_seen && timer_done && enabled && !begin_calibration;
-  assign window_start         = timer_done && (state == BAND_SETTLE || state == KVCO_LOW_SETTLE
-                                               || state == KVCO_STEP_SETTLE);
-  assign busy                 = state != IDLE && state != FAILED && !lock;
+  // Derive events and status. A loop that loses the windows before lock in LOCK_RETRIES + 1
+  // calibrations in a row gives up, so that ready stays high for the partners.
+  assign lock_lost         = state == LOCK_DETECT && window_lost;
+  assign give_up           = lock_lost && !lock_reached && retries == RETRY_WIDTH'(LOCK_RETRIES);
+  assign begin_calibration = start || restart || (lock_lost && !give_up) || (ref_lost && state != IDLE);
+  assign release_timeout   = state == RELEASE_WAIT && !sync_seen && timer_done && enabled && !begin_calibration;
+  assign window_start      = timer_done && (state == BAND_SETTLE || state == KVCO_LOW_SETTLE
+                                            || state == KVCO_STEP_SETTLE);
+  assign busy              = state != IDLE && state != FAILED && !lock;
 
   // Step the sequence
   always_ff @(posedge clock or negedge reset_n) begin
@@ -355,6 +360,9 @@ module skirl_sequencer
       level        <= '0;
       last_count   <= '0;
       cal_fail     <= 1'b0;
+      lock_fail    <= 1'b0;
+      lock_reached <= 1'b0;
+      retries      <= '0;
       enable       <= 1'b0;
       cal          <= 1'b1;
       precharge    <= 1'b0;
@@ -395,7 +403,14 @@ module skirl_sequencer
       div_release <= 1'b0;
       ready       <= 1'b0;
       cal_fail    <= 1'b0;
+      lock_fail   <= 1'b0;
       trim_pending <= 1'b0;
+      lock_reached <= 1'b0;
+      if (start || restart) begin
+        retries <= '0;
+      end else if (lock_lost && !lock_reached) begin
+        retries <= retries + 1'b1;
+      end
     end else begin
       case (state)
         IDLE, FAILED: ;
@@ -589,7 +604,21 @@ module skirl_sequencer
           end
         end
 
-        LOCK_DETECT: ;
+        LOCK_DETECT: begin
+          if (lock) begin
+            lock_reached <= 1'b1;
+            retries      <= '0;
+          end
+          if (give_up) begin
+            // Open the loop for good on the tap, as after cal_fail
+            cal         <= 1'b1;
+            div_release <= 1'b0;
+            regcode     <= 3'(TAP_CENTRE);
+            fine        <= '0;
+            lock_fail   <= 1'b1;
+            state       <= FAILED;
+          end
+        end
 
         default: state <= IDLE;
       endcase

@@ -12,12 +12,19 @@ module skirl_synchronizer #(
 
   logic [WIDTH-1:0] stage;
 
+  skirl_synchronizer_stage #(
+    .WIDTH(WIDTH)
+  ) first (
+    .clock   (clock),
+    .reset_n (reset_n),
+    .data_in (data_in),
+    .data_out(stage)
+  );
+
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      stage    <= '0;
       data_out <= '0;
     end else begin
-      stage    <= data_in;
       data_out <= stage;
     end
   end

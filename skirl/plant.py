@@ -20,6 +20,12 @@ GRID_STEP = 0.5e-3
 # time quantum of the state; every interval is a whole number of them
 QUANTUM = 1e-15
 
+# forced fdiv pulses: width, and where an added edge goes after the regular one, in reference
+# periods. The added edge keeps clear of both reference edges, so the logic counts it in the
+# same cycle as the regular edge.
+FORCED_WIDTH = 0.25
+ADDED_EDGE = 0.3
+
 
 PADE_ORDER = 6
 PADE = [math.factorial(2 * PADE_ORDER - k) * math.factorial(PADE_ORDER)
@@ -464,8 +470,8 @@ class Plant:
         Each reference edge gets one forced edge, so that a change of offset
         neither drops nor adds an edge; an edge ahead of the reference is
         scheduled at the reference edge before it.  With every = K, each Kth
-        reference edge gets no edge (change -1) or a second one half a period
-        after the first (change +1).
+        reference edge gets no edge (change -1) or a second one ADDED_EDGE of a
+        period after the first (change +1).
         """
         if change not in (-1, 0, 1) or (change and not (isinstance(every, int) and every > 0)):
             raise ValueError("forced fdiv change %r every %r reference edges" % (change, every))
@@ -486,7 +492,7 @@ class Plant:
             return
         self.push(reference + self.fdiv_offset, "forced")
         if odd and self.fdiv_change > 0:
-            self.push(reference + self.fdiv_offset + 0.5 * TREF, "forced")
+            self.push(reference + self.fdiv_offset + ADDED_EDGE * TREF, "forced")
 
     def detector(self, side, t):
         if side == "up" and not self.up:
@@ -552,7 +558,7 @@ class Plant:
                 return False
             self.fdiv = 1
             if kind == "forced":
-                self.push(self.t + 0.25 * TREF, "forced_fall")
+                self.push(self.t + FORCED_WIDTH * TREF, "forced_fall")
             self.detector("dn", self.t)
             return True
         if kind in ("fdiv_fall", "forced_fall"):

@@ -14,6 +14,30 @@ PAST_LOCK = 1.0e-6
 LOCK_BUDGET = 3e-6
 OUTSIDE_EVERY_BAND = 1.3
 
+# Start-up timing from the datasheet's table, in reference cycles. The bench never reads
+# rtl/skirl_pkg.sv, so that a wrong constant in the logic fails a case.
+WAKE_CYCLES = 50
+SEARCH_CYCLES = 176
+KVCO_CYCLES = 192
+LEVEL_CYCLES = 75
+RELEASE_CYCLES = 3
+RELEASE_TIMEOUT_CYCLES = 256
+ACQUIRE_CYCLES = 160
+LOCK_WINDOW_CYCLES = 32
+LOCK_WINDOWS = 2
+WINDOWS_BEFORE_LOSS = 9
+CALIBRATIONS_WITHOUT_LOCK = 3
+REPORT_CYCLES = 3
+
+# fcount rising edges from the last ref edge to the hold, the later one when that first edge
+# falls within the synchroniser's aperture
+WATCHDOG_EDGES = (13, 14)
+
+# longest calibration, from begin to ready, and the time that a calibration without lock takes
+CALIBRATION_CYCLES = WAKE_CYCLES + SEARCH_CYCLES + KVCO_CYCLES + LEVEL_CYCLES
+UNLOCKED_CYCLES = (CALIBRATION_CYCLES + RELEASE_CYCLES + ACQUIRE_CYCLES
+                   + WINDOWS_BEFORE_LOSS * LOCK_WINDOW_CYCLES)
+
 
 def table():
     path = os.environ.get("SKIRL_TABLE", str(driver.ROOT / "tests" / "cases" / "plant_tt.toml"))
@@ -36,7 +60,6 @@ class Single:
 
     def __init__(self, dut, parameters, ratio=14):
         self.dut = dut
-        self.constants = driver.constants()
         self.instance = driver.Instance(dut, parameters, ratio)
         self.bench = driver.Bench(dut, [self.instance], tie=[(dut.sync_in, self.instance, "ready")])
         self.plant = self.instance.plant
@@ -78,6 +101,19 @@ class Single:
     def enable_time(self):
         return self.instance.first("enable", 1, self.started)
 
+    def tripped(self):
+        """Whether any STATUS sample shows the watchdog's report."""
+        return any(value & driver.REF_LOST for _, value in self.status.samples)
+
+
+def release_cycles(instance, after=0.0):
+    """Reference cycles from the first rise of ready to the first rise of div_rst_n after a time."""
+    ready = instance.first("ready", 1, after)
+    released = instance.first("div_rst_n", 1, after)
+    if ready is None or released is None:
+        return None
+    return round((released - ready) / TREF)
+
 
 def settling(pairs, lock_at):
     """Settled phase error, the largest departure from it from lock_at on, and when it last left 20 ps."""
@@ -110,8 +146,7 @@ async def cold_start(dut, parameters, ratio):
     enable_at = single.enable_time()
     release_at = single.plant.releases[-1]
     settled, departure, last_out = settling(single.plant.pairs, lock_before)
-    c = single.constants
-    wait = (c["ACQUIRE_CYCLES"] + c["LOCK_WINDOWS"] * c["LOCK_WINDOW_CYCLES"]) * TREF
+    wait = (ACQUIRE_CYCLES + LOCK_WINDOWS * LOCK_WINDOW_CYCLES) * TREF
     result.update(
         band=single.instance.values["band"], trim=single.instance.values["trim"],
         enable_at=enable_at, release_at=release_at, lock_at=lock_at, lock_before=lock_before,
@@ -120,7 +155,8 @@ async def cold_start(dut, parameters, ratio):
         settling=None if last_out is None else last_out - release_at,
         flag_time=lock_at - enable_at, acquisition=lock_at - release_at, wait=wait,
         precharge_error=single.plant.release_errors[-1],
-        status=single.status.last())
+        release_cycles=release_cycles(single.instance, single.started),
+        tripped=single.tripped(), status=single.status.last())
     return single, result
 
 

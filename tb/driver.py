@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from skirl import model, plant, startup
+from skirl import model, plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -19,24 +19,20 @@ TREF = plant.TREF
 # longest interval between plant steps when nothing is due
 HORIZON = 2e-9
 
+# ready to sync_in through the AND of every ready, well outside the synchronisers' aperture
+TIE_DELAY = 0.2e-9
+
 OUTPUTS = ("enable", "cal", "precharge", "regcode", "fine", "band", "trim", "na", "nb", "div_rst_n", "ready")
 CONTROLS = set(OUTPUTS) - {"ready"}
 
 # STATUS bits
-LOCK, LOSS_OF_LOCK, CAL_FAIL, BUSY, RELEASE_TIMEOUT, READY, REF_LOST = (1 << k for k in range(7))
+LOCK, LOSS_OF_LOCK, CAL_FAIL, BUSY, RELEASE_TIMEOUT, READY, REF_LOST, LOCK_FAIL = (1 << k for k in range(8))
 ADDRESS = dict(CTRL=0x00, NSEL=0x04, BAND=0x08, TRIM=0x0C, STATUS=0x10, KVCO=0x14, COUNT=0x18)
 
 # KVCO fields
 DCOUNT_MASK = 0xFFF
 LEVEL_SHIFT, LEVEL_MASK = 16, 0x3F
 LOW_PAIR = 1 << 24
-
-
-def constants(path=startup.PACKAGE):
-    """The constants of skirl_pkg that the bench times its checks by."""
-    return startup.constants(path, needed=("WAKE_CYCLES", "ACQUIRE_CYCLES", "LOCK_WINDOW_CYCLES",
-                                           "LOCK_WINDOWS", "LOCK_ATTEMPTS", "RELEASE_TIMEOUT_CYCLES",
-                                           "WATCHDOG_COUNTS", "PRECHARGE_CYCLES"))
 
 
 def now():
@@ -73,7 +69,7 @@ class Instance:
                     self.fcount_rises.append(self.plant.t)
 
     def read(self, t, names=OUTPUTS):
-        self.trace.append((t, self.plant.vctrl))
+        self.trace.append((t, self.plant.vctrl, self.plant.vc1))
         changed = {}
         for name in names:
             handle = self.outputs[name]
@@ -103,11 +99,12 @@ class Bench:
         self.dut = dut
         self.instances = instances
         self.tie = list(tie)
-        self.tied = [None] * len(self.tie)
         self.ref = getattr(dut, ref_port)
         self.reference = None
         self.task = None
         self.last_edges = []
+        self.scheduled = [None] * len(self.tie)
+        self.pending = []
 
     def start(self):
         t = now()
@@ -147,18 +144,25 @@ class Bench:
             # outputs move on reference edges, and div_rst_n also with the watchdog
             for instance in self.instances:
                 instance.read(t, OUTPUTS if edge is not None else ("div_rst_n",))
+
+            # inputs tied to outputs follow after the gate between them
+            for k, (handle, instance, name) in enumerate(self.tie):
+                value = instance.values[name]
+                if value is not None and value != self.scheduled[k]:
+                    self.scheduled[k] = value
+                    self.pending.append((round((t + TIE_DELAY) / FEMTO), k, value))
             following = min([self.reference.next_time(), t + HORIZON]
                             + [instance.plant.next_event() for instance in self.instances])
             step = max(1, round(following / FEMTO) - ticks)
+            if self.pending:
+                step = max(1, min(step, min(due for due, _, _ in self.pending) - ticks))
             await Timer(step, unit="fs")
             ticks += step
 
-            # inputs tied to outputs follow a step later, because ReadOnly allows no write
-            for k, (handle, instance, name) in enumerate(self.tie):
-                value = instance.values[name]
-                if value is not None and value != self.tied[k]:
-                    handle.value = value
-                    self.tied[k] = value
+            # write the tied inputs that are due, which ReadOnly does not allow earlier
+            for due, k, value in [entry for entry in self.pending if entry[0] <= ticks]:
+                self.tie[k][0].value = value
+            self.pending = [entry for entry in self.pending if entry[0] > ticks]
 
 
 class Apb:
@@ -244,6 +248,26 @@ class StatusMonitor:
 
     def last(self):
         return self.samples[-1][1] if self.samples else None
+
+    def stop(self):
+        self.task.cancel()
+
+
+class WindowMonitor:
+    """Edge count of every window that the lock detector judges, read at the window's last edge."""
+
+    def __init__(self, dut):
+        self.clock = dut.ref_clk
+        self.detector = dut.sequencer.lock_detector
+        self.counts = []
+        self.task = cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.clock)
+            judged = (self.detector.run.value, self.detector.window_end.value, self.detector.window_edges.value)
+            if all(value.is_resolvable for value in judged) and int(judged[0]) and int(judged[1]):
+                self.counts.append((now(), int(judged[2])))
 
     def stop(self):
         self.task.cancel()

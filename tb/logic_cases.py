@@ -4,9 +4,10 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 import cases
 import driver
-from cases import (LOCK_BUDGET, Single, cold_start, frequency_at, judged, outcome_text, outside_scale, ps,
-                   table, us)
-from driver import BUSY, CAL_FAIL, LOCK, LOSS_OF_LOCK, READY, REF_LOST, TREF, now, wait_time
+from cases import (CALIBRATION_CYCLES, CALIBRATIONS_WITHOUT_LOCK, LOCK_BUDGET, LOCK_WINDOW_CYCLES,
+                   RELEASE_CYCLES, REPORT_CYCLES, UNLOCKED_CYCLES, WAKE_CYCLES, WATCHDOG_EDGES, Single,
+                   cold_start, frequency_at, judged, outcome_text, outside_scale, ps, table, us)
+from driver import BUSY, CAL_FAIL, LOCK, LOCK_FAIL, LOSS_OF_LOCK, READY, REF_LOST, TREF, now, wait_time
 from skirl import plant
 
 HALF_TAP = 0.018
@@ -17,11 +18,19 @@ FORCED_OFFSETS = (-50e-12, -25e-12, 0.0, 25e-12, 50e-12)
 FORCED_WINDOWS = 4
 
 # The filter's own charge sharing after the last pump pulse takes about
-# 20 R C2 to fall below 1 uV, so VCTRL is judged from then on.
+# 20 R C2 to fall below 1 uV, so its drift is judged from then on.
 HOLD_SETTLE = 60e-9
 
-# fcount cycles beyond the count: the three-flop ref_clk sampler and the output flop
-WATCHDOG_LATENCY = 4
+# VCTRL from the last ref edge to the hold, and its drift once held
+HOLD_MOVEMENT = 5e-3
+HOLD_DRIFT = 1e-3
+
+# the watchdog must hold at the fastest fcount of the counts
+FAST_FCOUNT = 2.6e9
+FCOUNT_LIMIT = 2.5e9
+
+# time that the logic is watched after it has settled in a failure
+SETTLED_WATCH = 2e-6
 
 
 def lock_checks(result, ratio):
@@ -35,14 +44,16 @@ def lock_checks(result, ratio):
                ("settled value found", result["departure"] is not None),
                ("phase error within 20 ps of settled from the lock flag on",
                 result["departure"] is not None and result["departure"] <= cases.BAND_PHASE),
-               ("no loss of lock", not result["status"] & LOSS_OF_LOCK)]
+               ("no loss of lock", not result["status"] & LOSS_OF_LOCK),
+               ("released on the third ref edge after ready", result["release_cycles"] == RELEASE_CYCLES),
+               ("no watchdog trip", not result["tripped"])]
     figures = ("N = %d, band %d, trim %d (rule %s), lock flag %s from enable, %s after release "
                "(wait %s), settled %s, largest departure from the flag on %s, lock time %s, "
-               "precharge %.2f mV from the lock point" % (
+               "precharge %.2f mV from the lock point, released %s cycles after ready" % (
                    ratio, result["band"], result["trim"], outcome_text(result["outcomes"]),
                    us(result["flag_time"]), us(result["acquisition"]), us(result["wait"]),
                    ps(result["settled"]), ps(result["departure"]), us(result["lock_time"]),
-                   1e3 * (result["precharge_error"] or 0.0)))
+                   1e3 * (result["precharge_error"] or 0.0), result["release_cycles"]))
     return checks, figures
 
 
@@ -180,7 +191,7 @@ async def run_edge(dut, band, inside):
     failed = bool(status & CAL_FAIL)
     wanted = [(o[0], o[2]) for o in outcomes]
     checks = [("case sets up the intended edge", all(b == band and f == (not inside) for b, f in wanted)),
-              ("calibration ended", ended),
+              ("calibration ended", ended), ("no watchdog trip", not single.tripped()),
               ("band or cal_fail of the rule", (chosen_band, failed) in wanted
                and (failed or (chosen_band, single.instance.values["trim"], False) in outcomes))]
     if failed:
@@ -226,7 +237,7 @@ async def outside_every_band(dut):
     status = single.status.last() or 0
     checks = [("calibration ended", ended), ("cal_fail", status & CAL_FAIL),
               ("loop left open", not single.plant.releases), ("no lock", not status & LOCK),
-              ("not busy", not status & BUSY)]
+              ("not busy", not status & BUSY), ("no watchdog trip", not single.tripped())]
     judged("outside_every_band", 7, checks, "frequencies x %.3f, STATUS 0x%02x" % (scale, status))
 
 
@@ -237,8 +248,7 @@ async def outside_every_band(dut):
 async def fcount_stopped_in_search(dut):
     single = Single(dut, table(), 14)
     await single.start(14)
-    c = single.constants
-    await wait_time((c["WAKE_CYCLES"] + 20) * TREF)
+    await wait_time((WAKE_CYCLES + 20) * TREF)
     single.plant.fcount_stopped = True
     stopped_at = now()
     ended = await single.calibrated(4e-6)
@@ -265,8 +275,7 @@ async def fdiv_stopped_in_lock(dut):
         await wait_time(0.2e-6)
         single.plant.fdiv_stopped = True
         stopped_at = now()
-        c = single.constants
-        limit = 3 * c["LOCK_WINDOW_CYCLES"] * TREF
+        limit = 3 * LOCK_WINDOW_CYCLES * TREF
         seen = await single.until(lambda: single.has(LOSS_OF_LOCK) and not single.has(LOCK), limit + 0.1e-6)
         dropped, _ = single.status.rises(LOSS_OF_LOCK, stopped_at)
         checks += [("loss of lock and lock cleared", seen),
@@ -290,7 +299,7 @@ async def fdiv_near_reference(dut):
             await FallingEdge(dut.ref_clk)
             single.plant.force_fdiv(offset)
             begun = now()
-            await wait_time(FORCED_WINDOWS * single.constants["LOCK_WINDOW_CYCLES"] * TREF)
+            await wait_time(FORCED_WINDOWS * LOCK_WINDOW_CYCLES * TREF)
             lost, _ = single.status.rises(LOSS_OF_LOCK, begun)
             held.append((offset, lost is None and single.has(LOCK)))
             if not held[-1][1]:
@@ -314,18 +323,22 @@ async def run_miscount(dut, name, change):
     figures = "no lock"
     if locked:
         await wait_time(0.2e-6)
-        c = single.constants
         await FallingEdge(dut.ref_clk)
-        single.plant.force_fdiv(0.0, every=c["LOCK_WINDOW_CYCLES"], change=change)
+        windows = driver.WindowMonitor(dut)
+        single.plant.force_fdiv(0.0, every=LOCK_WINDOW_CYCLES, change=change)
         begun = now()
-        limit = 3 * c["LOCK_WINDOW_CYCLES"] * TREF
+        limit = 3 * LOCK_WINDOW_CYCLES * TREF
         seen = await single.until(lambda: single.has(LOSS_OF_LOCK) and not single.has(LOCK), limit + 0.1e-6)
         dropped, _ = single.status.rises(LOSS_OF_LOCK, begun)
         single.plant.force_fdiv(None)
-        checks += [("loss of lock and lock cleared", seen),
+        windows.stop()
+        wanted = LOCK_WINDOW_CYCLES + change
+        read = [count for t, count in windows.counts if t > begun]
+        checks += [("the detector reads %d edges in a window" % wanted, wanted in read),
+                   ("loss of lock and lock cleared", seen),
                    ("within three windows", seen and dropped - begun <= limit + 8 * TREF)]
-        figures = "%d edges a window, loss of lock %s after" % (
-            c["LOCK_WINDOW_CYCLES"] + change, us(dropped - begun) if dropped else "never")
+        figures = "%d edges forced a window, the detector read %s, loss of lock %s after" % (
+            wanted, ", ".join(str(count) for count in read) or "none", us(dropped - begun) if dropped else "never")
     single.status.stop()
     judged(name, 8, checks, figures)
 
@@ -367,6 +380,7 @@ async def frequency_jump(dut):
         await wait_time(4 * 3 * TREF)
         cleared = not single.has(LOSS_OF_LOCK)
         checks += [("loss of lock", lost), ("recalibrated and locked again", relocked),
+                   ("no watchdog trip", not single.tripped()),
                    ("band and trim of the rule for the new plant", relocked and chosen in outcomes),
                    ("loss of lock still set after relock", sticky), ("loss of lock cleared by writing 1", cleared)]
         lost_at, _ = single.status.rises(LOSS_OF_LOCK, jumped)
@@ -400,6 +414,7 @@ async def nsel_while_running(dut):
         values = single.instance.values
         chosen = (values["band"], values["trim"], False)
         checks += [("recalibration started", restarted), ("locked at N = 12", relocked),
+                   ("no watchdog trip", not single.tripped()),
                    ("divider port N = 12", 4 * values["na"] + values["nb"] == 12),
                    ("band and trim of the rule for N = 12", chosen in outcomes)]
         relock_at, _ = single.status.rises(LOCK, unlocked)
@@ -410,9 +425,94 @@ async def nsel_while_running(dut):
     judged("nsel_while_running", 13, checks, figures)
 
 
+def charge_voltage(instance, t):
+    """VCTRL once C1 and C2 have shared their charge, from the plant state at or before t."""
+    p = instance.parameters
+    entries = [entry for entry in instance.trace if entry[0] <= t]
+    if not entries:
+        return None
+    _, vctrl, vc1 = entries[-1]
+    return (p.c1 * vc1 + p.c2 * vctrl) / (p.c1 + p.c2)
+
+
 @cocotb.test()
-@driver.case("reference_stopped", 18)
+@driver.case("reference_stopped", 21)
 async def reference_stopped(dut):
+    single = Single(dut, table(), 14)
+    await single.start(14)
+    locked = await single.locked()
+    checks = [("lock before the stop", locked)]
+    figures = "no lock"
+    if locked:
+        await wait_time(0.2e-6)
+        single.status.stop()
+        tripped_before = single.tripped()
+        single.bench.stop_reference()
+        stopped = now()
+        await wait_time(1e-6)
+        instance = single.instance
+        held_at = instance.first("div_rst_n", 0, stopped)
+        last_change = max(t for t in single.bench.last_edges if t <= stopped)
+        moved = None
+        if held_at is not None:
+            moved = charge_voltage(instance, held_at) - charge_voltage(instance, last_change)
+        samples = [v for t, v, _ in instance.trace if held_at is not None and t >= held_at + HOLD_SETTLE]
+        drift = max(abs(v - samples[0]) for v in samples) if samples else None
+        counted = None if held_at is None else sum(1 for t in instance.fcount_rises if last_change < t <= held_at)
+        single.bench.restart_reference()
+        for _ in range(4):
+            await RisingEdge(dut.ref_clk)
+        status = await single.apb.read("STATUS")
+        checks += [("no watchdog trip while ref ran", not tripped_before),
+                   ("detector held in reset", held_at is not None),
+                   ("held on fcount edge %d or %d after the last ref edge" % WATCHDOG_EDGES,
+                    counted in WATCHDOG_EDGES),
+                   ("VCTRL moved at most %.0f mV from the last ref edge to the hold" % (HOLD_MOVEMENT * 1e3),
+                    moved is not None and abs(moved) <= HOLD_MOVEMENT),
+                   ("VCTRL holds within %.0f mV once held" % (HOLD_DRIFT * 1e3),
+                    drift is not None and drift <= HOLD_DRIFT),
+                   ("lock cleared", not status & LOCK), ("loss of lock set", status & LOSS_OF_LOCK),
+                   ("ref_lost set", status & REF_LOST)]
+        single.status = driver.StatusMonitor(single.apb)
+        relocked = await single.until(lambda: single.has(LOCK), 6e-6)
+        checks.append(("locked again after ref returns", relocked))
+        single.status.stop()
+        figures = ("div_rst_n low %s after the last ref edge (fcount edge %s), VCTRL moved %s from the last "
+                   "ref edge to the hold and drifted %s from %.0f ns after it on, STATUS 0x%02x" % (
+                       "never" if held_at is None else "%.1f ns" % ((held_at - last_change) * 1e9), counted,
+                       "n/a" if moved is None else "%.2f mV" % (moved * 1e3),
+                       "n/a" if drift is None else "%.3f mV" % (drift * 1e3), HOLD_SETTLE * 1e9, status))
+    judged("reference_stopped", 21, checks, figures)
+
+
+def fastest_fcount(rises, span=10):
+    """Highest fcount frequency over span consecutive cycles."""
+    if len(rises) <= span:
+        return 0.0
+    return max(span / (rises[k + span] - rises[k]) for k in range(len(rises) - span))
+
+
+@cocotb.test()
+@driver.case("fcount_fast", 21)
+async def fcount_fast(dut):
+    base = table()
+    scale = 4 * FAST_FCOUNT / frequency_at(base, 0, 4)
+    single = Single(dut, base.scaled(scale), 14)
+    await single.start(14, manual=(0, 8))
+    ended = await single.calibrated(4e-6)
+    await wait_time(0.2e-6)
+    single.status.stop()
+    status = single.status.last() or 0
+    fastest = fastest_fcount(single.instance.fcount_rises)
+    checks = [("calibration ended", ended), ("fcount reached %.1f GHz" % (FCOUNT_LIMIT / 1e9), fastest >= FCOUNT_LIMIT),
+              ("no watchdog trip", not single.tripped()), ("no loss of lock", not status & LOSS_OF_LOCK)]
+    judged("fcount_fast", 21, checks, "band 0 at frequencies x %.2f, fcount up to %.2f GHz, STATUS 0x%02x" % (
+        scale, fastest / 1e9, status))
+
+
+@cocotb.test()
+@driver.case("reference_and_fcount_stopped", 22)
+async def reference_and_fcount_stopped(dut):
     single = Single(dut, table(), 14)
     await single.start(14)
     locked = await single.locked()
@@ -423,36 +523,62 @@ async def reference_stopped(dut):
         single.status.stop()
         single.bench.stop_reference()
         stopped = now()
-        c = single.constants
-        await wait_time(1e-6)
-        held_at = single.instance.first("div_rst_n", 0, stopped)
-        samples = [(t, v) for t, v in single.instance.trace if held_at is not None and t >= held_at + HOLD_SETTLE]
-        drift = max(abs(v - samples[0][1]) for _, v in samples) if samples else None
-        before = [v for t, v in single.instance.trace if t <= stopped]
-        moved = samples[0][1] - before[-1] if samples and before else None
-        last_change = max(t for t in single.bench.last_edges if t <= stopped)
-        counted = None if held_at is None else sum(1 for t in single.instance.fcount_rises
-                                                   if last_change < t <= held_at)
+        await wait_time(0.5e-6)
+        held = single.instance.first("div_rst_n", 0, stopped) is not None
+        single.plant.fcount_stopped = single.plant.fdiv_stopped = True
+        await wait_time(0.5e-6)
+        releases = len(single.plant.releases)
         single.bench.restart_reference()
-        for _ in range(4):
-            await RisingEdge(dut.ref_clk)
-        status = await single.apb.read("STATUS")
-        checks += [("detector held in reset", held_at is not None),
-                   ("held within the watchdog count", counted is not None
-                    and counted <= c["WATCHDOG_COUNTS"] + WATCHDOG_LATENCY),
-                   ("VCTRL holds within 1 mV", drift is not None and drift <= 1e-3),
-                   ("lock cleared", not status & LOCK), ("loss of lock set", status & LOSS_OF_LOCK),
-                   ("ref_lost set", status & REF_LOST)]
+        returned = now()
+        bound = (REPORT_CYCLES + CALIBRATION_CYCLES) * TREF
         single.status = driver.StatusMonitor(single.apb)
-        relocked = await single.until(lambda: single.has(LOCK), 6e-6)
-        checks.append(("locked again after ref returns", relocked))
+        await wait_time(bound + SETTLED_WATCH)
         single.status.stop()
-        figures = ("div_rst_n low %s after the last ref edge (%s fcount cycles), VCTRL moved %s before the "
-                   "hold and drifted %s from %.0f ns after it on, STATUS 0x%02x" % (
-            "never" if held_at is None else "%.1f ns" % ((held_at - last_change) * 1e9), counted,
-            "n/a" if moved is None else "%.2f mV" % (moved * 1e3),
-            "n/a" if drift is None else "%.3f mV" % (drift * 1e3), HOLD_SETTLE * 1e9, status))
-    judged("reference_stopped", 18, checks, figures)
+        status = single.status.last() or 0
+        instance = single.instance
+        ready_at = instance.first("ready", 1, returned)
+        falls = [t for t, v in instance.changes["ready"] if t >= returned and v == 0]
+        checks += [("detector held before fcount stopped", held),
+                   ("ready within %.2f us of the return" % (bound * 1e6),
+                    ready_at is not None and ready_at - returned <= bound),
+                   ("one calibration after the return", len(falls) == 1),
+                   ("ready held from then on", instance.values["ready"] == 1
+                    and (ready_at is not None and all(t < ready_at for t in falls))),
+                   ("cal_fail", status & CAL_FAIL), ("ref_lost set", status & REF_LOST),
+                   ("not busy", not status & BUSY), ("no lock", not status & LOCK),
+                   ("loop left open", len(single.plant.releases) == releases)]
+        figures = "ready %s after ref returned, %d calibration(s), STATUS 0x%02x" % (
+            us(ready_at - returned if ready_at is not None else None), len(falls), status)
+    judged("reference_and_fcount_stopped", 22, checks, figures)
+
+
+@cocotb.test()
+@driver.case("fdiv_dead_from_start", 23)
+async def fdiv_dead_from_start(dut):
+    single = Single(dut, table(), 14)
+    single.plant.fdiv_stopped = True
+    await single.start(14)
+    bound = CALIBRATIONS_WITHOUT_LOCK * UNLOCKED_CYCLES * TREF
+    ended = await single.until(lambda: single.has(LOCK_FAIL), bound + 0.2e-6)
+    await wait_time(SETTLED_WATCH)
+    single.status.stop()
+    status = single.status.last() or 0
+    instance = single.instance
+    enable_at = single.enable_time()
+    failed_at, _ = single.status.rises(LOCK_FAIL, single.started)
+    rises = [t for t, v in instance.changes["ready"] if t > single.started and v == 1]
+    falls = [t for t, v in instance.changes["ready"] if rises and t > rises[-1] and v == 0]
+    checks = [("lock_fail set", ended),
+              ("lock_fail within %.2f us of enable" % (bound * 1e6),
+               failed_at is not None and enable_at is not None and failed_at - enable_at <= bound),
+              ("ready rose %d times" % CALIBRATIONS_WITHOUT_LOCK, len(rises) == CALIBRATIONS_WITHOUT_LOCK),
+              ("ready held high after", not falls and instance.values["ready"] == 1),
+              ("ready, not busy, no cal_fail, no lock",
+               status & READY and not status & (BUSY | CAL_FAIL | LOCK)),
+              ("loop open", instance.values["div_rst_n"] == 0), ("no watchdog trip", not single.tripped())]
+    judged("fdiv_dead_from_start", 23, checks, "ready rose at %s us, lock_fail %s after enable, STATUS 0x%02x" % (
+        ", ".join("%.2f" % ((t - enable_at) * 1e6) for t in rises) if enable_at is not None else "n/a",
+        us(failed_at - enable_at if failed_at is not None and enable_at is not None else None), status))
 
 
 # registers
@@ -527,3 +653,33 @@ async def registers(dut):
                    and single.instance.values["div_rst_n"] == 0))
     judged("registers", 13, checks, "reset reads %s, manual band %d trim %d, KVCO 0x%06x (dcount %.1f expected)"
            % (", ".join("%s 0x%x" % item for item in read.items()), band, trim, kvco, dcount))
+
+
+# synchroniser model
+
+MODELLED = ("reset_synchronizer", "sync_synchronizer", "frequency_counter.gray_synchronizer",
+            "edge_synchronizer.gray_synchronizer", "reference_watchdog.ref_synchronizer",
+            "reference_watchdog.toggle_synchronizer", "reference_watchdog.level_synchronizer")
+TALLIES = ("near_samples", "old_taken", "new_taken", "reset_kept")
+
+
+@cocotb.test()
+@driver.case("synchronizer_model", 24)
+async def synchronizer_model(dut):
+    """The bench's first-stage model sits in every synchroniser and drew both values over the cases."""
+    found = {}
+    for path in MODELLED:
+        handle = dut
+        try:
+            for part in path.split(".") + ["first"]:
+                handle = getattr(handle, part)
+            found[path] = {name: int(getattr(handle, name).value) for name in TALLIES}
+        except AttributeError:
+            found[path] = None
+    checks = [("model in %s" % path, found[path] is not None) for path in MODELLED]
+    modelled = [tally for tally in found.values() if tally]
+    checks += [("old value taken", sum(t["old_taken"] for t in modelled) > 0),
+               ("new value taken", sum(t["new_taken"] for t in modelled) > 0)]
+    judged("synchronizer_model", 24, checks, "; ".join(
+        "%s %s" % (path, "not modelled" if tally is None else "%d near the edge, %d old, %d new, %d kept in reset"
+                   % tuple(tally[name] for name in TALLIES)) for path, tally in found.items()))

@@ -14,6 +14,10 @@ from cocotb_tools.runner import get_runner
 RTL = ROOT / "rtl"
 TIMESCALE = ("1ps", "1fs")
 
+# RTL files that the bench replaces with its own models
+MODELS = {"skirl_synchronizer_stage.sv": TB / "skirl_synchronizer_stage.sv"}
+SYNCHRONIZER_SEED = 1
+
 # the single-instance cases, in the order that they are run and printed
 CASES = [
     ("cold_start_n12", "7"), ("cold_start_n13", "7"), ("cold_start_n14", "7"), ("lock_point_below_tap2", "7"),
@@ -24,7 +28,9 @@ CASES = [
     ("fdiv_one_edge_short", "8"), ("fdiv_one_edge_over", "8"),
     ("frequency_jump", "2"), ("nsel_while_running", "13"),
     ("two_instances_unequal_search", "18"), ("two_instances_failed_partner", "18"),
-    ("reference_stopped", "18"), ("registers", "13"),
+    ("two_instances_partner_never_ready", "23"),
+    ("reference_stopped", "21"), ("fcount_fast", "21"), ("reference_and_fcount_stopped", "22"),
+    ("fdiv_dead_from_start", "23"), ("registers", "13"), ("synchronizer_model", "24"),
 ]
 
 
@@ -33,11 +39,14 @@ class SimulationError(RuntimeError):
 
 
 def sources():
-    """RTL files with the package first, because Icarus needs it before its users."""
+    """RTL files with the package first, because Icarus needs it before its users, and the bench's
+    models in place of the files they stand for."""
     files = sorted(RTL.glob("*.sv"))
     package = RTL / "skirl_pkg.sv"
-    if package not in files:
-        raise SimulationError("no %s" % package)
+    for path in [package] + [RTL / name for name in MODELS]:
+        if path not in files:
+            raise SimulationError("no %s" % path)
+    files = [MODELS.get(f.name, f) for f in files]
     return [package] + [f for f in files if f != package]
 
 
@@ -60,7 +69,8 @@ def simulate(build_dir, toplevel, module, results, testcase=None, extra_sources=
     try:
         runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=str(build_dir),
                     test_dir=str(build_dir), testcase=testcase, results_xml=str(xml),
-                    extra_env=environment(results, **extra), timescale=TIMESCALE, seed=1)
+                    extra_env=environment(results, **extra), timescale=TIMESCALE, seed=1,
+                    plusargs=["+synchronizer_seed=%d" % SYNCHRONIZER_SEED])
     except SystemExit as error:
         raise SimulationError("simulation of %s exited with %s" % (module, error.code)) from None
     if not xml.exists():

@@ -52,7 +52,8 @@ module skirl_pair (
 
   logic sync;
 
-  assign sync = a_ready & b_ready;
+  // Delay the AND by its gate and wires, which keeps it outside the synchronisers' aperture
+  assign #200 sync = a_ready & b_ready;
 
   skirl_logic a (
     .ref_clk, .rst_n,

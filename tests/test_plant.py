@@ -304,6 +304,21 @@ def test_forced_fdiv_drops_or_adds_one_edge_in_every_kth_cycle(change, edges):
     assert found.size == edges
 
 
+def test_added_fdiv_edge_keeps_clear_of_both_reference_edges():
+    print("added fdiv edge against the reference edges")
+    ring = settled_at_tap(parameters(), band=4)
+    ring.control(ring.t, div_rst_n=1)
+    plant.run(ring, ring.t + 10 * plant.TREF)
+    ring.force_fdiv(0.0, every=8, change=1)
+    found = plant.run(ring, ring.t + 16 * plant.TREF)["fdiv"]
+    phases = np.sort(np.mod(found / plant.TREF + 0.5, 1.0) - 0.5)
+    # the regular edges sit on the rising edges, the added ones between rising and falling edge
+    added = phases[np.abs(phases) > 0.01]
+    assert added.size == 2
+    assert np.allclose(added, plant.ADDED_EDGE, atol=1e-6)
+    assert np.all(np.abs(added - 0.5) > 0.1) and np.all(np.abs(added) > 0.1)
+
+
 def test_forced_fdiv_change_needs_a_period():
     ring = plant.Plant(parameters())
     with pytest.raises(ValueError):
