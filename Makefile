@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long plant-table test unit signoff plots wires clean
+.PHONY: all lock lock-long plant-table test unit signoff plots wires mutants clean
 
 all: test
 
@@ -35,6 +35,10 @@ plots:
 
 wires:
 	$(PYTHON) doc/wire_loads.py all
+
+# Each mutant under tests/mutants runs the logic bench on a patched copy in build/mutants.
+mutants:
+	$(PYTHON) tests/mutants/run.py --jobs 2
 
 clean:
 	rm -rf build .pytest_cache

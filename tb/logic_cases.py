@@ -435,11 +435,9 @@ def charge_voltage(instance, t):
     return (p.c1 * vc1 + p.c2 * vctrl) / (p.c1 + p.c2)
 
 
-@cocotb.test()
-@driver.case("reference_stopped", 21)
-async def reference_stopped(dut):
-    single = Single(dut, table(), 14)
-    await single.start(14)
+async def run_reference_stop(dut, name, parameters, ratio):
+    single = Single(dut, parameters, ratio)
+    await single.start(ratio)
     locked = await single.locked()
     checks = [("lock before the stop", locked)]
     figures = "no lock"
@@ -477,12 +475,25 @@ async def reference_stopped(dut):
         relocked = await single.until(lambda: single.has(LOCK), 6e-6)
         checks.append(("locked again after ref returns", relocked))
         single.status.stop()
-        figures = ("div_rst_n low %s after the last ref edge (fcount edge %s), VCTRL moved %s from the last "
-                   "ref edge to the hold and drifted %s from %.0f ns after it on, STATUS 0x%02x" % (
+        figures = ("N = %d, trim %d, div_rst_n low %s after the last ref edge (fcount edge %s), VCTRL moved %s "
+                   "from the last ref edge to the hold and drifted %s from %.0f ns after it on, STATUS 0x%02x" % (
+                       ratio, instance.values["trim"],
                        "never" if held_at is None else "%.1f ns" % ((held_at - last_change) * 1e9), counted,
                        "n/a" if moved is None else "%.2f mV" % (moved * 1e3),
                        "n/a" if drift is None else "%.3f mV" % (drift * 1e3), HOLD_SETTLE * 1e9, status))
-    judged("reference_stopped", 21, checks, figures)
+    judged(name, 21, checks, figures)
+
+
+@cocotb.test()
+@driver.case("reference_stopped", 21)
+async def reference_stopped(dut):
+    await run_reference_stop(dut, "reference_stopped", table(), 14)
+
+
+@cocotb.test()
+@driver.case("reference_stopped_ff", 21)
+async def reference_stopped_ff(dut):
+    await run_reference_stop(dut, "reference_stopped_ff", plant.PlantParameters.from_toml(FF_TABLE), 14)
 
 
 def fastest_fcount(rises, span=10):
@@ -666,16 +677,20 @@ TALLIES = ("near_samples", "old_taken", "new_taken", "reset_kept")
 @cocotb.test()
 @driver.case("synchronizer_model", 24)
 async def synchronizer_model(dut):
-    """The bench's first-stage model sits in every synchroniser and drew both values over the cases."""
+    """The bench's first-stage model samples every crossing (a synchroniser's first stage, or the
+    stage itself), and drew both values over the cases."""
     found = {}
     for path in MODELLED:
-        handle = dut
-        try:
-            for part in path.split(".") + ["first"]:
-                handle = getattr(handle, part)
-            found[path] = {name: int(getattr(handle, name).value) for name in TALLIES}
-        except AttributeError:
-            found[path] = None
+        found[path] = None
+        for parts in (path.split(".") + ["first"], path.split(".")):
+            handle = dut
+            try:
+                for part in parts:
+                    handle = getattr(handle, part)
+                found[path] = {name: int(getattr(handle, name).value) for name in TALLIES}
+                break
+            except AttributeError:
+                continue
     checks = [("model in %s" % path, found[path] is not None) for path in MODELLED]
     modelled = [tally for tally in found.values() if tally]
     checks += [("old value taken", sum(t["old_taken"] for t in modelled) > 0),
