@@ -39,6 +39,10 @@ UNLOCKED_CYCLES = (CALIBRATION_CYCLES + RELEASE_CYCLES + ACQUIRE_CYCLES
                    + WINDOWS_BEFORE_LOSS * LOCK_WINDOW_CYCLES)
 
 
+# count monitors of the case that runs, judged with it
+COUNTING = []
+
+
 def table():
     path = os.environ.get("SKIRL_TABLE", str(driver.ROOT / "tests" / "cases" / "plant_tt.toml"))
     return plant.PlantParameters.from_toml(path)
@@ -60,6 +64,7 @@ class Single:
 
     def __init__(self, dut, parameters, ratio=14):
         self.dut = dut
+        COUNTING.clear()
         self.instance = driver.Instance(dut, parameters, ratio)
         self.bench = driver.Bench(dut, [self.instance], tie=[(dut.sync_in, self.instance, "ready")])
         self.plant = self.instance.plant
@@ -72,6 +77,9 @@ class Single:
             getattr(self.dut, name).value = 0
         self.bench.start()
         await reset(self.dut)
+        COUNTING.clear()
+        self.counts = driver.CountMonitor(self.dut, self.instance)
+        COUNTING.append(self.counts)
         self.apb = driver.Apb(self.dut)
         await self.apb.write("NSEL", ratio)
         control = 0b011
@@ -169,7 +177,19 @@ def us(seconds):
 
 
 def judged(name, row, checks, figures):
-    """Record a case from its named checks; every failed check is listed."""
+    """Record a case from its named checks; every failed check is listed.
+
+    A case that started a Single is also judged on every fcount count that
+    the logic sampled.
+    """
+    checks = list(checks)
+    for monitor in COUNTING:
+        worst = monitor.worst()
+        checks.append(("every sampled fcount count within the plant's counts about the edge",
+                       worst is not None and worst == 0))
+        figures += "; sampled fcount counts %s" % ("no samples" if worst is None else
+                                                   "within the plant's" if worst == 0 else "off by up to %d" % worst)
+    COUNTING.clear()
     failed = [label for label, ok in checks if not ok]
     text = figures + ("" if not failed else "; failed: " + ", ".join(failed))
     record(name, row, not failed, text)

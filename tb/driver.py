@@ -6,6 +6,7 @@ import os
 import pathlib
 
 import cocotb
+import numpy as np
 from cocotb.triggers import FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -21,6 +22,9 @@ HORIZON = 2e-9
 
 # ready to sync_in through the AND of every ready, well outside the synchronisers' aperture
 TIE_DELAY = 0.2e-9
+
+# either side of a sampling edge, as in the synchroniser model (tb/skirl_synchronizer_stage.sv)
+APERTURE = 50e-12
 
 OUTPUTS = ("enable", "cal", "precharge", "regcode", "fine", "band", "trim", "na", "nb", "div_rst_n", "ready")
 CONTROLS = set(OUTPUTS) - {"ready"}
@@ -268,6 +272,53 @@ class WindowMonitor:
             judged = (self.detector.run.value, self.detector.window_end.value, self.detector.window_edges.value)
             if all(value.is_resolvable for value in judged) and int(judged[0]) and int(judged[1]):
                 self.counts.append((now(), int(judged[2])))
+
+    def stop(self):
+        self.task.cancel()
+
+
+class CountMonitor:
+    """The fcount count that the logic has sampled, at every reference rising edge.
+
+    The count read at edge k is the Gray code that the first stage took at
+    edge k - 2.  It must lie between the plant's count of fcount edges up to
+    APERTURE before that edge and up to APERTURE after it, less the one edge
+    by which the Gray register lags, whatever the model drew.
+    """
+
+    def __init__(self, dut, instance):
+        self.clock = dut.ref_clk
+        self.value = dut.frequency_counter.value
+        self.instance = instance
+        self.samples = []
+        self.task = cocotb.start_soon(self.run())
+
+    async def run(self):
+        while True:
+            await RisingEdge(self.clock)
+            if self.value.value.is_resolvable:
+                self.samples.append((now(), int(self.value.value)))
+
+    def worst(self):
+        """Largest distance of a sampled count outside its interval, or None before any fcount edge."""
+        rises = np.array(self.instance.fcount_rises)
+        if rises.size < 2 or len(self.samples) < 3:
+            return None
+        modulus = 1 << len(self.value)
+        worst = 0
+        for k in range(2, len(self.samples)):
+            taken = self.samples[k - 2][0]
+            low = int(np.searchsorted(rises, taken - APERTURE, side="right")) - 1
+            high = int(np.searchsorted(rises, taken + APERTURE, side="right")) - 1
+            if high < 1:
+                continue
+            value = self.samples[k][1]
+            below = (low - value) % modulus
+            above = (value - high) % modulus
+            if (value - low) % modulus <= high - low:
+                continue
+            worst = max(worst, min(below, above))
+        return worst
 
     def stop(self):
         self.task.cancel()

@@ -42,20 +42,13 @@ def verdict(text, status):
     return None, failed
 
 
-def tracked_files():
-    listing = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True)
-    return [name for name in listing.stdout.decode().split("\0") if name]
-
-
 def copy_tree(target):
+    """The committed tree of HEAD, so that edits made while the mutants run do not reach them."""
     if target.exists():
         shutil.rmtree(target)
-    for name in tracked_files():
-        source = ROOT / name
-        if source.is_file():
-            destination = target / name
-            destination.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, destination)
+    target.mkdir(parents=True)
+    archive = subprocess.run(["git", "archive", "--format=tar", "HEAD"], cwd=ROOT, capture_output=True, check=True)
+    subprocess.run(["tar", "-x", "-C", str(target)], input=archive.stdout, check=True)
 
 
 def run_mutant(patch, out):
@@ -100,10 +93,10 @@ def main():
         return 1
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    print("mutants of commit %s%s, %d of them, %d at once" % (commit, " (with uncommitted changes)" if dirty else "",
-                                                             len(patches), args.jobs), flush=True)
+    if not commit:
+        print("no commit to copy in %s" % ROOT, file=sys.stderr)
+        return 1
+    print("mutants of commit %s, %d of them, %d at once" % (commit, len(patches), args.jobs), flush=True)
 
     results, errors = [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
