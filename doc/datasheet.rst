@@ -194,12 +194,13 @@ and sets STATUS.lock once the loop has locked. The sequence is the following.
    (8 + trim) = round(A N / dcount), rounded half up and limited to 0 to 15,
    with A = 98.25. It is divided while the precharge runs.
 5. Release. ``ready`` rises, NA and NB are loaded, and the logic waits for
-   ``sync_in``. On the reference edge after it sees ``sync_in`` high it drops
-   ``cal`` and ``precharge`` and raises ``div_rst_n`` together, so that every
+   ``sync_in``. It drops ``cal`` and ``precharge`` and raises ``div_rst_n``
+   together on the third reference edge after ``sync_in`` rises (two
+   synchroniser stages and the sequencer's own flip-flop), so that every
    instance sharing one ``sync_in`` is released on one reference edge. A
-   release that does not come within 256 cycles sets STATUS.release_timeout
-   and goes ahead, so that no instance waits for ever on a partner that
-   failed.
+   release that does not come within 256 cycles of ``ready`` sets
+   STATUS.release_timeout and goes ahead, so that no instance waits for ever
+   on a partner that failed or was never enabled.
 6. Acquisition and lock. After a fixed acquisition wait of 160 cycles the
    lock detector judges windows of 32 reference cycles. Lock is asserted
    after two windows with exactly 32 ``fdiv`` edges each, and busy falls.
@@ -210,11 +211,11 @@ For one instance, tie ``sync_in`` to ``ready``. For several, drive every
 In lock every window is still judged. A window with any other count clears
 lock, sets the sticky STATUS.loss_of_lock and restarts calibration, and so
 does a write of a new N to NSEL while calibration runs or the loop is locked.
-Before lock, more than eight windows without lock count as a loss of lock. A
-reference watchdog in the ``fcount`` domain clears lock and holds the
-detector in reset when ``ref`` stops for 64 ``fcount`` cycles, so that
-VCTRL holds instead of falling, and sets loss_of_lock and ref_lost. When
-``ref`` returns the logic calibrates again.
+Before lock, eight windows may pass without lock, and the ninth counts as a
+loss of lock. A loop that reaches no lock in three calibrations in a row
+gives up: the logic sets STATUS.lock_fail, opens the loop with the regulator
+on tap 4, and keeps ``ready`` high, so that the partners of a failed instance
+are not released again and again. A lock resets the count.
 
 Note that the divider reset leaves the prescaler running. The counts come
 from ``fcount`` while ``div_rst_n`` is low, and the ``divider`` bench shows on
@@ -223,10 +224,36 @@ leaves reset in the same state.
 
 The ``fcount`` counter is a free-running Gray-code counter in its own clock
 domain, sampled at the window boundaries through two flip-flops, so a stopped
-``fcount`` reads as no counts and ends in cal_fail. In lock the ``fdiv``
-edges sit at the ``ref`` rising edges, so ``fdiv`` toggles a flip-flop that
-``ref`` samples on its falling edge through two flip-flops, and an ``fdiv``
-edge up to 50 ps either side of a ``ref`` edge still counts exactly once.
+``fcount`` reads as no counts and ends in cal_fail. ``fdiv`` drives a 3-bit
+Gray-code counter of its own, which ``ref`` samples on its falling edge
+through two flip-flops. In lock the ``fdiv`` edges sit at the ``ref`` rising
+edges, half a cycle from the sampling edge, so an ``fdiv`` edge up to 50 ps
+either side of a ``ref`` edge still counts exactly once, and a cycle with two
+or more edges counts each of them (up to seven).
+
+Reference watchdog
+~~~~~~~~~~~~~~~~~~
+
+With ``ref`` stopped in lock the detector's DN stays on at the full pump
+current, about 0.2 mV a ns on C1 and C2 together. A watchdog in the
+``fcount`` domain therefore samples ``ref`` through a synchroniser and counts
+``fcount`` cycles since the last change of ``ref``. Both edges of ``ref``
+restart the count, and after 10 cycles without one the watchdog holds the
+detector in reset at once, through a flip-flop that it sets asynchronously.
+The hold comes on the 13th rising ``fcount`` edge after the last ``ref``
+edge, which is 17.3 ns at 0.75 GHz, the ``fcount`` of lock at every N. The
+watchdog never trips while ``ref`` runs, up to the fastest ``fcount`` of the
+counts (about 2.5 GHz, or five cycles a ``ref`` phase), because the first
+change of ``ref`` after ``fcount`` starts is seen within eight cycles.
+
+The trip crosses into the ``ref`` domain as a toggle, and the logic acts on
+each change once. When ``ref`` returns, the change reaches the sequencer on
+the third reference edge, and the logic clears lock, sets the sticky
+STATUS.loss_of_lock and STATUS.ref_lost, and calibrates again. The hold is
+released only once the loop is open and the trip is seen to have ended. If
+``fcount`` stops too while ``ref`` is away, the trip never ends, the hold
+stays, and the one calibration that follows reads no counts and ends in
+``ready`` with cal_fail, with the loop open.
 
 .. list-table:: Start-up timing, in reference cycles of 4 ns
    :header-rows: 1
@@ -245,17 +272,34 @@ edge up to 50 ps either side of a ``ref`` edge still counts exactly once.
      - 192
      - 768 ns
    * - Level division, then precharge to the level (trim divided meanwhile)
-     - about 25 + 50
-     - about 300 ns
-   * - Release on ``sync_in``
-     - 2 to 3
-     - about 10 ns
+     - at most 25 + 50
+     - at most 300 ns
+   * - Release, from ``sync_in`` rising to the third reference edge
+     - 3
+     - 12 ns
+   * - Release time-out, from ``ready``
+     - 256
+     - 1.024 us
    * - Acquisition wait
      - 160
      - 640 ns
    * - Lock detection, two windows
      - 64
      - 256 ns
+   * - Windows before lock, the ninth a loss of lock
+     - 9 x 32
+     - 1.152 us
+   * - Calibrations without lock before lock_fail
+     - 3
+     -
+   * - Watchdog report, from ``ref`` returning to the sequencer
+     - 3
+     - 12 ns
+   * - Watchdog hold, rising ``fcount`` edges after the last ``ref`` edge
+       (the 14th when that first ``fcount`` edge falls within 50 ps of the
+       ``ref`` edge)
+     - 13 ``fcount`` cycles
+     - 17.3 ns at 0.75 GHz
 
 The acquisition wait was set from the ``model`` bench's cold starts at tt,
 ss and ff (row ``cold_start_lock``): the slowest settling within 20 ps of the
@@ -307,10 +351,11 @@ address outside the map or not word aligned, whose write is ignored.
    * - 0x10
      - STATUS
      - 0 lock, 1 loss_of_lock, 2 cal_fail, 3 busy, 4 release_timeout,
-       5 ready, 6 ref_lost
+       5 ready, 6 ref_lost, 7 lock_fail
      - 0
      - loss_of_lock, release_timeout and ref_lost are sticky and are cleared
-       by writing 1
+       by writing 1. lock_fail is set when the loop gave up after three
+       calibrations without lock, and is cleared when a calibration starts
    * - 0x14
      - KVCO
      - 11:0 dcount, 21:16 precharge level, 24 low pair
@@ -326,8 +371,9 @@ address outside the map or not word aligned, whose write is ignored.
 
 Where the plan of the logic was silent, the reset values (N = 14, band 3,
 trim 8), the meaning of start while a calibration runs (it starts again), the
-eight windows allowed before lock and the 256-cycle release time-out were
-chosen here, as a PHY integrator would expect.
+eight windows allowed before lock, the 256-cycle release time-out and the
+three calibrations before lock_fail were chosen here, as a PHY integrator
+would expect.
 
 Results
 -------
@@ -604,13 +650,67 @@ releasing edge, at N = 14 for every N.
 Logic bench
 -----------
 
-The logic bench (``python3 benches/logic.py``) runs the RTL in Icarus under cocotb with the
-phase-domain plant (``skirl/plant.py``) in the loop, built from ``tests/cases/plant_tt.toml``,
-which ``make plant-table`` made from the ``vco`` and ``model`` benches at tt. Every case is a
-check of the design review row it names. A reset test then drives every input unknown until
-reset and counts every output bit that is unknown after it. The run of commit b0b2db1
-(``signoff sim signoff/skirl.toml logic --corner tt``, RTL) gave 0 failures and 0 unknown
-output bits after reset (55 before it), in about 70 s.
+The logic bench (``python3 benches/logic.py``) runs the RTL in Icarus under
+cocotb with the phase-domain plant (``skirl/plant.py``) in the loop, built
+from ``tests/cases/plant_tt.toml``, which ``make plant-table`` made from the
+``vco`` and ``model`` benches at tt. Every case is a check of the design
+review row it names. A reset test then drives every input unknown until reset
+and counts every output bit that is unknown after it.
+
+Every timing that a case expects is written in the bench (``tb/cases.py``)
+as the number in the start-up timing table above, and the bench never reads
+``rtl/skirl_pkg.sv``, so a wrong constant in the logic fails a case. The
+runner compiles ``tb/skirl_synchronizer_stage.sv`` in place of the first
+stage of every synchroniser (``rtl/skirl_synchronizer_stage.sv``), and every
+crossing of the logic samples through that module: the reset and ``sync_in``
+synchronisers, the Gray-coded ``fcount`` and ``fdiv`` counts, and the
+watchdog's ``ref`` sampler, trip toggle and trip level. In the model a bit
+that changes within 50 ps of the sampling edge, on either side, is taken at
+its old or its new value, and a reset released within 50 ps either lets the
+flop take its input or keeps it in reset. Each choice is drawn from a fixed
+seed (``synchronizer_seed`` = 1) and the instance's name, in every case and
+in the model bench's cold starts. ``tb/skirl_pair.sv`` delays the AND of the
+two ``ready`` outputs by 200 ps, and the single-instance cases tie
+``sync_in`` to ``ready`` with the same delay, so that the release stays
+outside the aperture as a gate and its wires would keep it. Every case that
+runs one instance also checks each ``fcount`` count that the logic sampled
+(one a reference cycle) against the plant's count of ``fcount`` edges 50 ps
+before and 50 ps after the sampling edge, and the count must lie between
+them.
+
+The run of commit 9a48de5 (``signoff sim signoff/skirl.toml logic -j 1``,
+RTL, no corners) met both rows, with 0 failed cases and 0 unknown output bits
+after reset (55 before it), in about 180 s. The figures of the start-up
+supervision cases in that run were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Figure
+   * - ``reference_stopped`` (tt plant, N = 14, trim 5)
+     - Hold 19.7 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
+       VCTRL 3.60 mV lower, then no drift
+   * - ``reference_stopped_ff`` (ff plant, N = 14, trim 2)
+     - Hold 20.2 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
+       VCTRL 4.65 mV lower, then no drift
+   * - ``fcount_fast``
+     - ``fcount`` up to 2.60 GHz with no trip
+   * - ``reference_and_fcount_stopped``
+     - ``ready`` with cal_fail 1.900 us after ``ref`` returned, after one
+       calibration
+   * - ``fdiv_dead_from_start``
+     - ``ready`` rose 1.78, 5.36 and 8.94 us after ``enable``, lock_fail at
+       10.77 us
+   * - ``two_instances_partner_never_ready``
+     - Release 256 cycles after ``ready``
+   * - ``fdiv_one_edge_over``, ``fdiv_one_edge_short``
+     - The detector read 33 and 31 edges in a window
+   * - ``synchronizer_model``
+     - 5647 samples of the ``fcount`` count and 7425 of the watchdog's ``ref``
+       sampler fell within the aperture, and the first stages in the ``ref``
+       domain stayed in reset one more cycle 10 to 15 times each, because
+       each of their resets is released at a ``ref`` edge
 
 .. list-table::
    :header-rows: 1
@@ -621,7 +721,7 @@ output bits after reset (55 before it), in about 70 s.
      - Result
    * - ``cold_start_n12``
      - 7
-     - Cold start at N = 12: lock with the band and trim of the rule, the flag after the acquisition wait, phase error within 20 ps of settled from the flag on
+     - Cold start at N = 12: lock with the band and trim of the rule, the flag after the acquisition wait, phase error within 20 ps of settled from the flag on, release on the third reference edge after ``ready``, no watchdog trip
      - pass
    * - ``cold_start_n13``
      - 7
@@ -677,11 +777,11 @@ output bits after reset (55 before it), in about 70 s.
      - pass
    * - ``fdiv_one_edge_short``
      - 8
-     - One fdiv edge missing in every window: loss of lock
+     - One fdiv edge missing in every 32nd cycle: the detector reads 31 in a window, loss of lock
      - pass
    * - ``fdiv_one_edge_over``
      - 8
-     - A second fdiv edge in one cycle of every window: loss of lock
+     - A second fdiv edge 1.2 ns after the first in every 32nd cycle: the detector reads 33 in a window, loss of lock
      - pass
    * - ``frequency_jump``
      - 2
@@ -693,20 +793,114 @@ output bits after reset (55 before it), in about 70 s.
      - pass
    * - ``two_instances_unequal_search``
      - 18
-     - Two instances with unequal searches, sync_in the AND of both ready: released on one ref edge
+     - Two instances with unequal searches, ``sync_in`` the AND of both ``ready``: released on one reference edge, the third after the later ``ready``
      - pass
    * - ``two_instances_failed_partner``
      - 18
-     - Two instances, one outside every band: cal_fail on one, the other released
+     - Two instances, one outside every band: cal_fail on one, the other released by ``sync_in`` on the third edge after the later ``ready``, no time-out
+     - pass
+   * - ``two_instances_partner_never_ready``
+     - 23
+     - Two instances, the partner never enabled: released 256 to 258 cycles after its own ``ready``, release_timeout set, then lock
      - pass
    * - ``reference_stopped``
-     - 18
-     - ref stopped in lock: lock cleared, loss of lock and ref_lost set, detector held, VCTRL holds
+     - 21
+     - ref stopped in lock at tt: the hold on ``fcount`` edge 13 or 14, VCTRL moves at most 5 mV from the last ref edge to the hold and at most 1 mV once held, lock cleared, loss of lock and ref_lost set, relock when ref returns
+     - pass
+   * - ``reference_stopped_ff``
+     - 21
+     - The same on the ff plant (``tests/cases/plant_ff_n12.toml``) at N = 14
+     - pass
+   * - ``fcount_fast``
+     - 21
+     - Band 0 scaled to give fcount 2.6 GHz at tap 4 (manual band): no watchdog trip
+     - pass
+   * - ``reference_and_fcount_stopped``
+     - 22
+     - ref stops in lock, then fcount and fdiv stop, then ref returns: one calibration, ``ready`` with cal_fail within 1.98 us (the report and the longest calibration of the timing table), ``ready`` held, loop open
+     - pass
+   * - ``fdiv_dead_from_start``
+     - 23
+     - fdiv dead from enable: ``ready`` rises three times, lock_fail within 11.33 us of enable (three calibrations without lock), ``ready`` held high, loop open
      - pass
    * - ``registers``
      - 13
      - Reset values, read and write of each register, manual band and trim
      - pass
+   * - ``synchronizer_model``
+     - 24
+     - The bench's model sits at every crossing and took both the old and the new value over the run
+     - pass
+
+The RTL passes Icarus, Verilator and Yosys with no warning and no latch. The
+commands were these, with ``FILES`` the package followed by the other files
+of ``rtl/``::
+
+    iverilog -g2012 -Wall -o /dev/null FILES
+    verilator --lint-only -Wall --top-module skirl_logic FILES
+    yosys -p "read_slang FILES --top skirl_logic; synth -top skirl_logic; select -assert-none t:$dlatch t:$_DLATCH_P_ t:$_DLATCH_N_"
+
+Yosys prints only ABC's own note that a network is combinational. That
+synthesis is Yosys's generic one, not to the kit's cells, and no timing was
+run, because the logic's OpenROAD flow is not built. For the same reason no
+constraint yet holds the skew between the Gray-coded bits of the ``fcount``
+and ``fdiv`` counts, on which their crossings rely.
+
+Note that the synchroniser model takes a changing bit's old or new value but
+does not model how long a flop stays metastable, so a synchroniser cut to
+one flip-flop shows in the bench only through its latency.
+
+Mutants
+~~~~~~~
+
+``make mutants`` (not part of CI) applies each patch of ``tests/mutants/`` to
+a copy of the tree in ``build/mutants/`` and runs the logic bench there. Each
+patch begins by saying that it is a deliberate test bug. A mutant is caught
+when the bench reports a failed case or an unknown output bit, and the
+target exits with an error when any mutant could not be run. The planted
+fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
+
+The run of ``make mutants`` on commit 9a48de5 (RTL, the bench as above)
+caught all six mutants and missed none. Note that the shortened watchdog
+sampler is caught only because its hold comes one ``fcount`` edge early,
+with VCTRL still within 5 mV, and that the synchronisers cut to one
+flip-flop are caught by their latency, not by a value that the model drew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mutant
+     - Result
+     - Failed checks
+   * - ``gray_coding_removed``, binary count across domains
+     - caught
+     - The sampled ``fcount`` counts in all 23 single-instance cases, and the
+       band and trim of ``cold_start_n13``
+   * - ``synchronizers_one_flop``, every synchroniser cut to one flip-flop
+     - caught
+     - The sampled ``fcount`` counts in 23 cases, the release on the third
+       edge after ``ready`` in every cold start and both pair cases, and the
+       watchdog's hold edge
+   * - ``watchdog_sampler_short``, the watchdog's sampler one flip-flop
+       shorter
+     - caught
+     - The hold on ``fcount`` edge 12 instead of 13 or 14
+       (``reference_stopped`` and ``reference_stopped_ff``)
+   * - ``watchdog_256_cycles``, a watchdog of 256 cycles
+     - caught
+     - The hold 769 ns after the last ``ref`` edge with VCTRL 155.8 mV lower
+       at tt, no hold at all on the ff plant, and no ref_lost after ``ref``
+       and ``fcount`` stop
+   * - ``release_timeout_4000_cycles``, a release time-out of 4000 cycles
+     - caught
+     - The release time, STATUS.release_timeout and the lock of
+       ``two_instances_partner_never_ready``
+   * - ``fdiv_sampled_on_rising_edge``, the ``fdiv`` count sampled on the
+       rising ``ref`` edge
+     - caught
+     - Loss of lock after the flag in every cold start and the window
+       counts of ``fdiv_one_edge_short`` and ``fdiv_one_edge_over``, 15
+       cases in all
 
 Noise bench
 -----------

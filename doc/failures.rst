@@ -1591,6 +1591,76 @@ state by the regulator's natural frequency fixed it. A forced ``fdiv`` stream
 lost an edge when it began while the divider's own pulse was still high; the
 pulse is now ended at the switch.
 
+Reference watchdog too slow for VCTRL
+-------------------------------------
+
+With ``ref`` stopped in lock, the detector holds DN on at the full pump
+current, which drops VCTRL by its I R at once and then moves C1 by about
+0.2 mV a ns. The first watchdog waited 64 ``fcount`` cycles, and the hold came
+116 ns after the last ``ref`` edge with VCTRL 23 mV lower (logic bench at tt).
+The bench did not fail, because its drift check began 60 ns after the hold
+and its latency limit came from ``skirl_pkg``. The IR drop also slows the
+ring, so ``fcount`` falls from 0.75 GHz to about 0.65 GHz before the hold.
+
+A count of 8 held after 16.1 ns with VCTRL 2.87 mV lower (tt), but it tripped
+in three cases whose plant is scaled to 2.3 to 2.7 GHz of ``fcount`` in
+WAKE. The count runs from the first ``fcount`` edge after the ring starts,
+and when the sampler's stale value equals ``ref``, the first change is seen
+only after up to half a ``ref`` period and the synchroniser's cycles, 8.4
+cycles at 2.7 GHz. A count of 10 holds on the 13th ``fcount`` edge, after
+19.7 ns and 3.60 mV at tt (trim 5) and 20.2 ns and 4.65 mV on the ff plant at
+N = 14 (trim 2), and no case trips while ``ref`` runs (``fcount_fast`` reaches
+2.6 GHz). The case now judges the movement from the last ``ref`` edge to the
+hold, from the charge on C1 and C2.
+
+Stale watchdog report
+---------------------
+
+The watchdog's report was a level in the ``fcount`` domain, cleared only when
+the ``fcount`` domain saw ``ref`` again, and the sequencer began a
+calibration whenever it saw the level outside IDLE. If ``fcount`` stopped while
+``ref`` was away, the level never cleared and the sequencer re-entered WAKE
+on every edge once ``ref`` returned. The trip now toggles a flip-flop, the
+``ref`` domain acts on each change of the synchronised toggle once, and the
+sticky bits are set from that event. The hold of the detector is released
+only once the synchronised trip level has been seen high and then low with
+the loop open, so its asynchronous set is never released against a low
+input, and a trip that never ends keeps the detector held while the one
+calibration ends in cal_fail.
+
+Recalibration for ever
+----------------------
+
+A loop that never locked (``fdiv`` dead) lost its ninth window, calibrated
+again and raised ``ready`` every 3.6 us, and every partner's ``sync_in``
+followed it. The sequencer now counts the calibrations that end without lock
+and gives up after the third, with STATUS.lock_fail, the loop open and
+``ready`` held high. In the bench the two instances' case with a failed
+partner never reached the release time-out, because a partner with cal_fail
+raises ``ready``, so a case with a partner that is never enabled was added.
+
+A logic bench that could not fail
+---------------------------------
+
+The bench passed with the Gray coding removed, with every synchroniser cut
+to one flip-flop and with the watchdog's sampler one flip-flop shorter,
+because in a zero-delay simulation no flop ever samples a bit while it
+changes. Its expected timings were read from ``skirl_pkg``, so a wrong
+constant moved the check with it. The bench now models every synchroniser's
+first stage as taking the old or the new value near the edge, writes the
+datasheet's numbers as its own, checks the release and the watchdog's hold
+to the edge, and checks every sampled ``fcount`` count against the plant's
+own count of edges about the sampling edge.
+
+``fdiv_one_edge_over`` added its second edge half a period after the first,
+on the falling edge where the toggle is sampled, and the detector read 31.
+Placed anywhere else it reads 31 as well, because the toggle counts at most
+one edge a reference cycle and two edges in one cycle cancel. A toggle would
+also read 32 for an ``fdiv`` of three edges a cycle. ``fdiv`` now drives a 3-bit
+Gray-code counter, whose sampled difference counts up to seven edges a cycle,
+and the added edge comes 1.2 ns after the regular one, where the detector
+reads 33.
+
 Tap error with the logic's settle times
 ---------------------------------------
 
