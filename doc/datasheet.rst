@@ -231,30 +231,6 @@ edges, half a cycle from the sampling edge, so an ``fdiv`` edge up to 50 ps
 either side of a ``ref`` edge still counts exactly once, and a cycle with two
 or more edges counts each of them (up to seven).
 
-Reference watchdog
-~~~~~~~~~~~~~~~~~~
-
-With ``ref`` stopped in lock the detector's DN stays on at the full pump
-current, about 0.2 mV a ns on C1 and C2 together. A watchdog in the
-``fcount`` domain therefore samples ``ref`` through a synchroniser and counts
-``fcount`` cycles since the last change of ``ref``. Both edges of ``ref``
-restart the count, and after 10 cycles without one the watchdog holds the
-detector in reset at once, through a flip-flop that it sets asynchronously.
-The hold comes on the 13th rising ``fcount`` edge after the last ``ref``
-edge, which is 17.3 ns at 0.75 GHz, the ``fcount`` of lock at every N. The
-watchdog never trips while ``ref`` runs, up to the fastest ``fcount`` of the
-counts (about 2.5 GHz, or five cycles a ``ref`` phase), because the first
-change of ``ref`` after ``fcount`` starts is seen within eight cycles.
-
-The trip crosses into the ``ref`` domain as a toggle, and the logic acts on
-each change once. When ``ref`` returns, the change reaches the sequencer on
-the third reference edge, and the logic clears lock, sets the sticky
-STATUS.loss_of_lock and STATUS.ref_lost, and calibrates again. The hold is
-released only once the loop is open and the trip is seen to have ended. If
-``fcount`` stops too while ``ref`` is away, the trip never ends, the hold
-stays, and the one calibration that follows reads no counts and ends in
-``ready`` with cal_fail, with the loop open.
-
 .. list-table:: Start-up timing, in reference cycles of 4 ns
    :header-rows: 1
 
@@ -307,6 +283,30 @@ settled phase error came 0.80 us after release (ss), and the lock flag comes
 0.90 us after release. With three band counts the lock flag comes 2.69 us
 after ``enable`` at every corner and N, and a search that also counts band 0
 adds 0.18 us.
+
+Reference watchdog
+~~~~~~~~~~~~~~~~~~
+
+With ``ref`` stopped in lock the detector's DN stays on at the full pump
+current, about 0.2 mV a ns on C1 and C2 together. A watchdog in the
+``fcount`` domain therefore samples ``ref`` through a synchroniser and counts
+``fcount`` cycles since the last change of ``ref``. Both edges of ``ref``
+restart the count, and after 10 cycles without one the watchdog holds the
+detector in reset at once, through a flip-flop that it sets asynchronously.
+The hold comes on the 13th rising ``fcount`` edge after the last ``ref``
+edge, which is 17.3 ns at 0.75 GHz, the ``fcount`` of lock at every N. The
+watchdog never trips while ``ref`` runs, up to the fastest ``fcount`` of the
+counts (about 2.5 GHz, or five cycles a ``ref`` phase), because the first
+change of ``ref`` after ``fcount`` starts is seen within eight cycles.
+
+The trip crosses into the ``ref`` domain as a toggle, and the logic acts on
+each change once. When ``ref`` returns, the change reaches the sequencer on
+the third reference edge, and the logic clears lock, sets the sticky
+STATUS.loss_of_lock and STATUS.ref_lost, and calibrates again. The hold is
+released only once the loop is open and the trip is seen to have ended. If
+``fcount`` stops too while ``ref`` is away, the trip never ends, the hold
+stays, and the one calibration that follows reads no counts and ends in
+``ready`` with cal_fail, with the loop open.
 
 Registers
 ---------
