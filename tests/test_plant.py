@@ -325,3 +325,57 @@ def test_forced_fdiv_change_needs_a_period():
         ring.force_fdiv(0.0, change=-1)
     with pytest.raises(ValueError):
         ring.force_fdiv(0.0, every=8, change=2)
+
+
+def count_monitor(rises, samples, width=12):
+    """A bench count monitor on recorded edges and samples, without a simulator."""
+    _, driver = bench_driver()
+    monitor = driver.CountMonitor.__new__(driver.CountMonitor)
+    monitor.instance = type("Recorded", (), {"fcount_rises": list(rises)})()
+    monitor.value = [0] * width
+    monitor.samples = list(samples)
+    return monitor
+
+
+def gray_samples(rises, edges):
+    """Counts that an ideal Gray synchroniser gives: edges up to two samples back, less one."""
+    rises = np.array(rises)
+    return [(edges[k], max(int(np.count_nonzero(rises <= edges[k - 2])) - 1, 0) if k >= 2 else 0)
+            for k in range(len(edges))]
+
+
+def test_count_monitor_takes_exact_counts():
+    print("sampled fcount counts of an ideal synchroniser")
+    edges = [k * 4e-9 for k in range(40)]
+    rises = [0.3e-9 + k * 1.1e-9 for k in range(140)]
+    assert count_monitor(rises, gray_samples(rises, edges)).worst() == 0
+
+
+def test_count_monitor_allows_either_value_within_the_aperture_only():
+    edges = [k * 4e-9 for k in range(40)]
+    rises = [0.3e-9 + k * 1.1e-9 for k in range(140)]
+    rises[50] = edges[15] + 30e-12
+    samples = gray_samples(rises, edges)
+    # the edge 30 ps after edge 15 may be taken by it, which the sample two edges later shows
+    taken = list(samples)
+    taken[17] = (taken[17][0], taken[17][1] + 1)
+    assert count_monitor(rises, taken).worst() == 0
+    # a count two above the exact one there is a miss by one
+    taken[17] = (taken[17][0], taken[17][1] + 1)
+    assert count_monitor(rises, taken).worst() == 1
+    # with no edge near, one more or one less is a miss
+    for change in (1, -1, 3):
+        wrong = list(samples)
+        wrong[20] = (wrong[20][0], wrong[20][1] + change)
+        assert count_monitor(rises, wrong).worst() == abs(change)
+
+
+def test_count_monitor_wraps_and_needs_samples():
+    edges = [k * 4e-9 for k in range(1300)]
+    rises = [0.3e-9 + k * 1.1e-9 for k in range(4700)]
+    samples = [(t, value % 4096) for t, value in gray_samples(rises, edges)]
+    assert count_monitor(rises, samples).worst() == 0
+    shifted = [(t, (value + 2) % 4096) for t, value in samples]
+    assert count_monitor(rises, shifted).worst() == 2
+    assert count_monitor(rises, samples[:2]).worst() is None
+    assert count_monitor([], gray_samples([], edges[:10])).worst() is None
