@@ -490,10 +490,21 @@ async def reference_stopped(dut):
     await run_reference_stop(dut, "reference_stopped", table(), 14)
 
 
+# The pump current over C1 and C2 at N = 14, with the trim of its lock, is the highest of the three N
+# at each corner's plant.
+STOP_TABLES = {corner: driver.ROOT / "tests" / "cases" / ("plant_%s_n14.toml" % corner) for corner in ("ss", "ff")}
+
+
+@cocotb.test()
+@driver.case("reference_stopped_ss", 21)
+async def reference_stopped_ss(dut):
+    await run_reference_stop(dut, "reference_stopped_ss", plant.PlantParameters.from_toml(STOP_TABLES["ss"]), 14)
+
+
 @cocotb.test()
 @driver.case("reference_stopped_ff", 21)
 async def reference_stopped_ff(dut):
-    await run_reference_stop(dut, "reference_stopped_ff", plant.PlantParameters.from_toml(FF_TABLE), 14)
+    await run_reference_stop(dut, "reference_stopped_ff", plant.PlantParameters.from_toml(STOP_TABLES["ff"]), 14)
 
 
 def fastest_fcount(rises, span=10):

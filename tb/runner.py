@@ -29,8 +29,9 @@ CASES = [
     ("frequency_jump", "2"), ("nsel_while_running", "13"),
     ("two_instances_unequal_search", "18"), ("two_instances_failed_partner", "18"),
     ("two_instances_partner_never_ready", "23"),
-    ("reference_stopped", "21"), ("reference_stopped_ff", "21"), ("fcount_fast", "21"), ("reference_and_fcount_stopped", "22"),
-    ("fdiv_dead_from_start", "23"), ("registers", "13"), ("synchronizer_model", "24"),
+    ("reference_stopped", "21"), ("reference_stopped_ss", "21"), ("reference_stopped_ff", "21"),
+    ("fcount_fast", "21"), ("reference_and_fcount_stopped", "22"), ("fdiv_dead_from_start", "23"),
+    ("registers", "13"), ("synchronizer_model", "24"),
 ]
 
 
