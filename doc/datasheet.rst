@@ -678,10 +678,13 @@ runs one instance also checks each ``fcount`` count that the logic sampled
 before and 50 ps after the sampling edge, and the count must lie between
 them.
 
-The run of commit 9a48de5 (``signoff sim signoff/skirl.toml logic -j 1``,
+The run of commit 585ddcd (``signoff sim signoff/skirl.toml logic -j 1``,
 RTL, no corners) met both rows, with 0 failed cases and 0 unknown output bits
-after reset (55 before it), in about 180 s. The figures of the start-up
-supervision cases in that run were these.
+after reset (55 before it), in about 160 s. The ss and ff plants of N = 14
+were written by the ``model`` bench's runs at ss and ff on commit 16f13ec,
+and N = 14 takes the highest pump current over C1 and C2 of the three N at
+tt, ss and ff. The figures of the start-up supervision cases in that run
+were these.
 
 .. list-table::
    :header-rows: 1
@@ -691,9 +694,12 @@ supervision cases in that run were these.
    * - ``reference_stopped`` (tt plant, N = 14, trim 5)
      - Hold 19.7 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
        VCTRL 3.60 mV lower, then no drift
+   * - ``reference_stopped_ss`` (ss plant, N = 14, trim 9)
+     - Hold 19.3 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
+       VCTRL 3.03 mV lower, then no drift
    * - ``reference_stopped_ff`` (ff plant, N = 14, trim 2)
-     - Hold 20.2 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
-       VCTRL 4.65 mV lower, then no drift
+     - Hold 20.1 ns after the last ``ref`` edge, on ``fcount`` edge 13, with
+       VCTRL 4.63 mV lower, then no drift
    * - ``fcount_fast``
      - ``fcount`` up to 2.60 GHz with no trip
    * - ``reference_and_fcount_stopped``
@@ -707,9 +713,9 @@ supervision cases in that run were these.
    * - ``fdiv_one_edge_over``, ``fdiv_one_edge_short``
      - The detector read 33 and 31 edges in a window
    * - ``synchronizer_model``
-     - 5647 samples of the ``fcount`` count and 7425 of the watchdog's ``ref``
+     - 5778 samples of the ``fcount`` count and 7614 of the watchdog's ``ref``
        sampler fell within the aperture, and the first stages in the ``ref``
-       domain stayed in reset one more cycle 10 to 15 times each, because
+       domain stayed in reset one more cycle 12 to 16 times each, because
        each of their resets is released at a ``ref`` edge
 
 .. list-table::
@@ -807,9 +813,13 @@ supervision cases in that run were these.
      - 21
      - ref stopped in lock at tt: the hold on ``fcount`` edge 13 or 14, VCTRL moves at most 5 mV from the last ref edge to the hold and at most 1 mV once held, lock cleared, loss of lock and ref_lost set, relock when ref returns
      - pass
+   * - ``reference_stopped_ss``
+     - 21
+     - The same on the ss plant of N = 14 (``tests/cases/plant_ss_n14.toml``)
+     - pass
    * - ``reference_stopped_ff``
      - 21
-     - The same on the ff plant (``tests/cases/plant_ff_n12.toml``) at N = 14
+     - The same on the ff plant of N = 14 (``tests/cases/plant_ff_n14.toml``)
      - pass
    * - ``fcount_fast``
      - 21
@@ -860,7 +870,7 @@ when the bench reports a failed case or an unknown output bit, and the
 target exits with an error when any mutant could not be run. The planted
 fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
 
-The run of ``make mutants`` on commit 9a48de5 (RTL, the bench as above)
+The run of ``make mutants`` on commit 585ddcd (RTL, the bench as above)
 caught all six mutants and missed none. Note that the shortened watchdog
 sampler is caught only because its hold comes one ``fcount`` edge early,
 with VCTRL still within 5 mV, and that the synchronisers cut to one
@@ -874,23 +884,24 @@ flip-flop are caught by their latency, not by a value that the model drew.
      - Failed checks
    * - ``gray_coding_removed``, binary count across domains
      - caught
-     - The sampled ``fcount`` counts in all 23 single-instance cases, and the
-       band and trim of ``cold_start_n13``
+     - The sampled ``fcount`` counts in all 24 cases that run one instance
+       through a calibration, and the band and trim of ``cold_start_n13``
    * - ``synchronizers_one_flop``, every synchroniser cut to one flip-flop
      - caught
-     - The sampled ``fcount`` counts in 23 cases, the release on the third
-       edge after ``ready`` in every cold start and both pair cases, and the
-       watchdog's hold edge
+     - The sampled ``fcount`` counts in the same 24 cases, the release on
+       the third edge after ``ready`` in every cold start and two pair cases,
+       and the watchdog's hold edge
    * - ``watchdog_sampler_short``, the watchdog's sampler one flip-flop
        shorter
      - caught
-     - The hold on ``fcount`` edge 12 instead of 13 or 14
-       (``reference_stopped`` and ``reference_stopped_ff``)
+     - The hold on ``fcount`` edge 12 instead of 13 or 14 in all three
+       ``reference_stopped`` cases, with VCTRL 2.72 to 4.17 mV lower
    * - ``watchdog_256_cycles``, a watchdog of 256 cycles
      - caught
      - The hold 769 ns after the last ``ref`` edge with VCTRL 155.8 mV lower
-       at tt, no hold at all on the ff plant, and no ref_lost after ``ref``
-       and ``fcount`` stop
+       on the tt plant and 555 ns and 96.9 mV on the ss plant, no hold within
+       1 us on the ff plant, and no ref_lost after ``ref`` and ``fcount``
+       stop
    * - ``release_timeout_4000_cycles``, a release time-out of 4000 cycles
      - caught
      - The release time, STATUS.release_timeout and the lock of
@@ -899,7 +910,7 @@ flip-flop are caught by their latency, not by a value that the model drew.
        rising ``ref`` edge
      - caught
      - Loss of lock after the flag in every cold start and the window
-       counts of ``fdiv_one_edge_short`` and ``fdiv_one_edge_over``, 15
+       counts of ``fdiv_one_edge_short`` and ``fdiv_one_edge_over``, 16
        cases in all
 
 Noise bench

@@ -251,10 +251,10 @@ reading and arithmetic before it was run.
      - serious
      - Trip within about 20 ns at the slowest ``fcount`` of lock (0.75 GHz)
        and never at the fastest ``fcount`` of the counts (2.5 GHz).
-     - logic bench cases ``reference_stopped``, ``reference_stopped_ff``
-       (movement from the last ``ref`` edge to the hold at most 5 mV) and
-       ``fcount_fast``
-     - Repaired. The watchdog holds the detector after 10 ``fcount`` cycles without a ``ref`` edge, on the 13th ``fcount`` edge (17.3 ns at 0.75 GHz). Logic bench run of commit 9a48de5: ``reference_stopped`` holds after 19.7 ns with VCTRL 3.60 mV lower at tt (trim 5), ``reference_stopped_ff`` after 20.2 ns and 4.65 mV on the ff plant (trim 2), both within 5 mV, and ``fcount_fast`` runs ``fcount`` at 2.60 GHz with no trip. No ss plant exists in ``tests/cases``, so ss is not run. The mutant of 256 cycles fails (155.8 mV at tt).
+     - logic bench cases ``reference_stopped``, ``reference_stopped_ss``,
+       ``reference_stopped_ff`` (movement from the last ``ref`` edge to the
+       hold at most 5 mV) and ``fcount_fast``
+     - Repaired. The watchdog holds the detector after 10 ``fcount`` cycles without a ``ref`` edge, on the 13th ``fcount`` edge (17.3 ns at 0.75 GHz). Logic bench run of commit 585ddcd at N = 14, each with the trim of its lock: the hold comes after 19.7 ns with VCTRL 3.60 mV lower on the tt plant (trim 5), after 19.3 ns and 3.03 mV on the ss plant (trim 9) and after 20.1 ns and 4.63 mV on the ff plant (trim 2), all within 5 mV, and ``fcount_fast`` runs ``fcount`` at 2.60 GHz with no trip. The mutant of 256 cycles fails.
    * - 22
      - The watchdog's report was a level cleared only in the ``fcount``
        domain, and the sequencer started a calibration on that level. If
@@ -264,7 +264,7 @@ reading and arithmetic before it was run.
      - serious
      - The report crosses as a toggle, acted on once.
      - logic bench case ``reference_and_fcount_stopped``
-     - Repaired. The trip toggles a flip-flop whose synchronised change the sequencer takes once, and the hold of the detector stays until the trip is seen to end. Logic bench case ``reference_and_fcount_stopped`` (run of commit 9a48de5) ends in ``ready`` with cal_fail 1.900 us after ``ref`` returns, within its bound of 1.98 us, after one calibration and with the loop open.
+     - Repaired. The trip toggles a flip-flop whose synchronised change the sequencer takes once, and the hold of the detector stays until the trip is seen to end. Logic bench case ``reference_and_fcount_stopped`` (run of commit 585ddcd) ends in ``ready`` with cal_fail 1.900 us after ``ref`` returns, within its bound of 1.98 us, after one calibration and with the loop open.
    * - 23
      - A loop that never locks (``fdiv`` dead) recalibrated for ever, with
        ``ready`` rising every 3.6 us and cal_fail never set, and every
@@ -276,7 +276,7 @@ reading and arithmetic before it was run.
        high; a case with a partner that never raises ``ready``.
      - logic bench cases ``fdiv_dead_from_start`` and
        ``two_instances_partner_never_ready``
-     - Repaired. Three calibrations in a row without lock end in STATUS.lock_fail with the loop open and ``ready`` held high. In the run of commit 9a48de5 ``fdiv_dead_from_start`` raises ``ready`` three times and sets lock_fail 10.77 us after ``enable``, and ``two_instances_partner_never_ready`` releases the good instance 256 cycles after its ``ready`` with release_timeout set. The mutant of 4000 cycles fails the second case.
+     - Repaired. Three calibrations in a row without lock end in STATUS.lock_fail with the loop open and ``ready`` held high. In the run of commit 585ddcd ``fdiv_dead_from_start`` raises ``ready`` three times and sets lock_fail 10.77 us after ``enable``, and ``two_instances_partner_never_ready`` releases the good instance 256 cycles after its ``ready`` with release_timeout set. The mutant of 4000 cycles fails the second case.
    * - 24
      - The logic bench passed with the Gray coding removed, with every
        synchroniser cut to one flip-flop and with the watchdog's sampler one
@@ -291,4 +291,4 @@ reading and arithmetic before it was run.
        the flow constrains the Gray bits' skew.
      - logic bench with the review's mutants (``make mutants``), each
        recorded as caught or missed
-     - Built, except the constraint on the Gray bits' skew, which belongs to the OpenROAD flow, not built yet. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 9a48de5 caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.
+     - Built, except the constraint on the Gray bits' skew, which belongs to the OpenROAD flow, not built yet. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 585ddcd caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.

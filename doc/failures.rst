@@ -1607,9 +1607,10 @@ in three cases whose plant is scaled to 2.3 to 2.7 GHz of ``fcount`` in
 WAKE. The count runs from the first ``fcount`` edge after the ring starts,
 and when the sampler's stale value equals ``ref``, the first change is seen
 only after up to half a ``ref`` period and the synchroniser's cycles, 8.4
-cycles at 2.7 GHz. A count of 10 holds on the 13th ``fcount`` edge, after
-19.7 ns and 3.60 mV at tt (trim 5) and 20.2 ns and 4.65 mV on the ff plant at
-N = 14 (trim 2), and no case trips while ``ref`` runs (``fcount_fast`` reaches
+cycles at 2.7 GHz. A count of 10 holds on the 13th ``fcount`` edge at
+N = 14, after 19.7 ns and 3.60 mV on the tt plant (trim 5), 19.3 ns and
+3.03 mV on the ss plant (trim 9) and 20.1 ns and 4.63 mV on the ff plant
+(trim 2), and no case trips while ``ref`` runs (``fcount_fast`` reaches
 2.6 GHz). The case now judges the movement from the last ``ref`` edge to the
 hold, from the charge on C1 and C2.
 
