@@ -672,8 +672,8 @@ seed (``synchronizer_seed`` = 1) and the instance's name, in every case and
 in the model bench's cold starts. ``tb/skirl_pair.sv`` delays the AND of the
 two ``ready`` outputs by 200 ps, and the single-instance cases tie
 ``sync_in`` to ``ready`` with the same delay, so that the release stays
-outside the aperture as a gate and its wires would keep it. Every case that
-runs one instance also checks each ``fcount`` count that the logic sampled
+outside the aperture as a gate and its wires would keep it. Every case of
+one instance but ``registers`` also checks each ``fcount`` count that the logic sampled
 (one a reference cycle) against the plant's count of ``fcount`` edges 50 ps
 before and 50 ps after the sampling edge, and the count must lie between
 them.
