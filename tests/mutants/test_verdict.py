@@ -4,7 +4,7 @@ import importlib.util
 import pathlib
 
 HERE = pathlib.Path(__file__).resolve().parent
-CASES = HERE / "cases"
+CASES = HERE.parent / "cases"
 
 spec = importlib.util.spec_from_file_location("mutant_run", HERE / "run.py")
 run = importlib.util.module_from_spec(spec)
@@ -12,7 +12,7 @@ spec.loader.exec_module(run)
 
 
 def verdict(name, status=0):
-    return run.verdict((CASES / name).read_text(), status)
+    return run.verdict((CASES / ("mutant_" + name)).read_text(), status)
 
 
 def test_a_failed_case_catches():
