@@ -47,15 +47,15 @@ module skirl_synchronizer_stage #(
       changed_at[i] = -1.0e9;
     end
     released_at = -1.0e9;
-    new_value     = data_in;
-    old_value      = data_in;
+    new_value   = data_in;
+    old_value   = data_in;
   end
 
   // Record each bit's last change
   always @(data_in) begin
     for (int i = 0; i < WIDTH; i++) begin
       if (data_in[i] !== new_value[i]) begin
-        old_value[i]     = new_value[i];
+        old_value[i]  = new_value[i];
         changed_at[i] = $realtime;
       end
     end
