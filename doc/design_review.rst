@@ -8,7 +8,10 @@ run that shows the fix and what that run gives now. A row whose run is not
 built yet stays open and names the part that will close it. Rows 14 to 18
 come from a second review after the first loop was measured, and rows A to E
 from a later review of the plan and of that loop, each worked through by
-reading and arithmetic before it was run.
+reading and arithmetic before it was run. Rows 19 to 24 come from a third
+review of the divider and the start-up logic as built, in which every
+failing case was shown by a run (the divider bench with the wire load
+doubled, and the logic bench with probe cases and mutants on a copy).
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,8 @@ The loop bench's settled phase error and the model's agreement come from its set
 |---|---|
 | `make lock` | The loop bench at the typical corner, printing its figures |
 | `make test` | The unit tests, then `signoff run signoff/skirl.toml` whole, then `signoff/pending` |
-| `make lock-long` | The whole closed loop on transistors from a 150 ps step at typical, recorded in `doc/lock_long.txt` (not part of CI) |
+| `make lock-long` | The whole closed loop on transistors from a 150 ps step at typical, under its own configuration `benches/lock_long.toml` with a longer time-out, recorded in `doc/lock_long.txt` (not part of CI) |
+| `make mutants` | The logic bench on patched copies of the RTL, one for each mutant under `tests/mutants/`, reporting each as caught or missed (not part of CI) |
 | `make wires` | Every analog bench at tt, ss and ff with the wire load on every net at 0.15 fF and doubled to 0.30 fF, written to `doc/wire_loads.rst` (not part of CI) |
 | `make plant-table` | The `vco` and `model` benches at tt, and from them the logic bench's plant table `tests/cases/plant_tt.toml` |
 | `make plots` | The tuning-curve, lock-transient and phase-noise-by-source plots in `doc/`, from the last `vco`, `loop` and `noise` bench runs at typical |
