@@ -34,6 +34,7 @@ NA = 3
 RATIOS = [12, 13, 14, 12]
 PARTED_RATIOS = [14, 12, 13, 14]
 SLOW_HZ = 3.5e9
+LOW_HZ = 3.0e9
 MARGIN = 1.1
 WINDOW_LEVEL = 0.54
 EDGE = 25e-12
@@ -51,6 +52,7 @@ SETTLE = 0.6e-9
 # after release, so fcount is judged in reset and again after the restart.
 LOAD_LATENCY = 5
 GUARD = 1.5
+LONGEST_CYCLE = 5.5
 FIRST_EDGE = 6
 CHANGE_AFTER = 2.5
 RESTART = 3
@@ -73,6 +75,15 @@ FROZEN = 5
 # Counter and prescaler nodes read from each instance
 STATE_NODES = ["xcounta.a1", "xcounta.a0", "load", "xcountb.b1", "xcountb.b0",
                "mc", "xprescaler.q1", "xprescaler.y2"]
+COUNTER_OUTPUTS = STATE_NODES[:6] + ["handb"]
+
+# Search for the highest frequency with exact counts, from the 1.1-times run
+# up to twice the ring's maximum.  Its runs release once, earlier than the
+# others, and step through each ratio once.
+SEARCH_TOP = 2.0
+SEARCH_STEPS = 4
+SEARCH_RELEASE = 1.2e-9
+SEARCH_RATIOS = ([12, 13, 14], [14, 12, 13])
 
 
 def taps_bias():
@@ -162,7 +173,7 @@ def loads():
     return "\n".join(lines)
 
 
-def plan(frequency, releases):
+def plan(frequency, releases, ratios=(RATIOS, PARTED_RATIOS), release_near=RELEASE_NEAR):
     """Release, assertion and ratio timing for one run, with the predicted output edges.
 
     The first release comes after power-up, where both instances start alike,
@@ -171,25 +182,25 @@ def plan(frequency, releases):
     """
     period = 1.0 / frequency
     first_crossing = CLOCK_START + EDGE / 2
-    cycle = round((RELEASE_NEAR - first_crossing) / period)
+    cycle = round((release_near - first_crossing) / period)
     times = [first_crossing + (cycle + 0.5) * period]
 
     # ratios stepped after the first release, in another order on the second instance
     first = times[0] + (FIRST_EDGE - 0.5) * period
     edges, schedules = [], []
-    for ratios in (RATIOS, PARTED_RATIOS):
-        side = first + period * np.concatenate(([0], np.cumsum(ratios)))
-        schedule = [(0.0, ratios[0])]
-        for k in range(1, len(ratios)):
-            if ratios[k] != ratios[k - 1]:
-                schedule.append((side[k - 1] + CHANGE_AFTER * period, ratios[k]))
+    for sequence in ratios:
+        side = first + period * np.concatenate(([0], np.cumsum(sequence)))
+        schedule = [(0.0, sequence[0])]
+        for k in range(1, len(sequence)):
+            if sequence[k] != sequence[k - 1]:
+                schedule.append((side[k - 1] + CHANGE_AFTER * period, sequence[k]))
         edges.append(side)
         schedules.append(schedule)
     tstop = max(side[-1] for side in edges) + 2 * period
 
     # sweep releases, the first after a long hold
     asserts = []
-    pairs = [(RATIOS[0] - 4 * NA, PARTED_RATIOS[0] - 4 * NA)]
+    pairs = [(ratios[0][0] - 4 * NA, ratios[1][0] - 4 * NA)]
     for j in range(1, releases):
         asserts.append(tstop - period if j == 1 else times[-1] + ASSERT_AFTER * period)
         hold = LONG_HOLD if j == 1 else HOLD
@@ -255,14 +266,15 @@ def reset_state(table, instance, at, vdd, nb):
                                         % (instance, at, ", ".join(wrong)))
 
 
-def divider_run(settings, name, frequency, swing, files, releases):
+def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIOS, PARTED_RATIOS),
+                release_near=RELEASE_NEAR):
     vdd = settings["vdd"]
-    timing = plan(frequency, releases)
+    timing = plan(frequency, releases, ratios, release_near)
     period = timing["period"]
     tstop = timing["tstop"]
     vectors = ["v(ph0)", "v(ref)", "v(rst_n)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
                "v(fcount_b)", "i(vdda)"]
-    vectors += ["v(%s.%s)" % (x, node) for x in ("xa", "xb") for node in STATE_NODES]
+    vectors += ["v(%s.%s)" % (x, node) for x in ("xa", "xb") for node in STATE_NODES + ["handb", "fps", "clk"]]
     fields = dict(
         header=settings["header"],
         netlists=files,
@@ -305,17 +317,17 @@ def divider_run(settings, name, frequency, swing, files, releases):
     # every period of both instances after the first release against its ratio
     release = ref_edges[0]
     stop = timing["asserts"][0] if releases > 1 else tstop
-    errors, first = [], []
-    for edges, schedule, ratios in zip(outputs, timing["schedules"], (RATIOS, PARTED_RATIOS)):
+    errors, first, wrong_total = [], [], 0
+    for edges, schedule, sequence in zip(outputs, timing["schedules"], ratios):
         edges = edges[(edges > release) & (edges < stop)]
-        if edges.size != len(ratios) + 1:
+        if edges.size != len(sequence) + 1:
             raise waveform.MeasurementError("%s: %d output edges after the first release, %d planned"
-                                            % (name, edges.size, len(ratios) + 1))
+                                            % (name, edges.size, len(sequence) + 1))
         counts = divider.scheduled_counts(edges, schedule, LOAD_LATENCY * clock_period,
                                           GUARD * clock_period)
-        if list(counts) != ratios:
+        if list(counts) != list(sequence):
             raise waveform.MeasurementError("periods governed by %s, planned %s"
-                                            % (list(counts), ratios))
+                                            % (list(counts), list(sequence)))
         period_error = divider.period_errors(edges, clock_period, counts)
         wrong = divider.wrong_counts(period_error, clock_period)
         if wrong:
@@ -323,8 +335,29 @@ def divider_run(settings, name, frequency, swing, files, releases):
             # printed within the period error rather than stopping the bench.
             print("%s: %d periods with the wrong count, %s cycles"
                   % (name, wrong, np.round(np.diff(edges) / clock_period, 3)), flush=True)
+        wrong_total += wrong
         errors.append(period_error)
         first.append(edges)
+
+    # counter outputs while they hold low, and the retimer input against its
+    # capturing edge, on both instances from each release to the next assertion
+    ends = list(timing["asserts"][:releases - 1]) + [tstop]
+    intervals = list(zip(ref_edges, ends))
+    rises, margins = [], []
+    for x in ("xa", "xb"):
+        fps = waveform.crossings(t, table["v(%s.fps)" % x], vdd / 2, "rise")
+        cycles = divider.counting_cycles(fps, intervals, LONGEST_CYCLE * clock_period)
+        for node in COUNTER_OUTPUTS:
+            rises.append(divider.low_rise(t, table["v(%s.%s)" % (x, node)], cycles, clock_period, vdd))
+        osc = waveform.crossings(t, table["v(%s.clk)" % x], vdd / 2, "rise")
+        for start, end in intervals:
+            handb = np.concatenate([waveform.crossings(t, table["v(%s.handb)" % x], vdd / 2, sense)
+                                    for sense in ("rise", "fall")])
+            handb = handb[(handb > start) & (handb < end)]
+            if handb.size:
+                margins.append(divider.setup_margins(handb, fps, osc))
+    if not margins:
+        raise waveform.MeasurementError("%s: the retimer input never changed while counting" % name)
 
     # every release: the fdiv outputs held, the counters in their reset state,
     # the instances parted before, and the skew of the first edges after
@@ -380,7 +413,8 @@ def divider_run(settings, name, frequency, swing, files, releases):
     current = waveform.average_power(t, table["i(vdda)"], 1.0, first[0][0], first[0][-1])
     return dict(period_error=divider.worst(np.concatenate(errors)), skews=skews or [first_skew],
                 offsets=offsets, fcount_error=divider.worst(fcount_error), delay=delay,
-                current=current, latency=float(first[0][0] - ref_edges[0]))
+                current=current, latency=float(first[0][0] - ref_edges[0]), wrong=wrong_total,
+                low_rise=max(rises), setup=float(np.min(np.concatenate(margins))))
 
 
 def cpu():
@@ -400,7 +434,8 @@ def main():
     print("ring run took %.0f s of cpu" % cpu(), flush=True)
 
     files = netlists(settings)
-    cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd, RELEASES + 1), ("fast", MARGIN * ring, vreg, 1)]
+    cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd, RELEASES + 1), ("low", LOW_HZ, WINDOW_LEVEL * vdd, 1),
+             ("fast", MARGIN * ring, vreg, 1)]
     for tag, frequency, swing, releases in cases:
         print("two instances at %.3f GHz, phases of %.3f V, ratios %s and %s, %d releases"
               % (frequency / 1e9, swing, " ".join(str(r) for r in RATIOS),
@@ -416,7 +451,34 @@ def main():
         print("first_edge_%s_ns = %.4f" % (tag, 1e9 * result["latency"]))
         print("current_%s_ua = %.2f" % (tag, 1e6 * result["current"]))
         print("clock_%s_ghz = %.4f" % (tag, frequency / 1e9))
+        print("low_rise_%s_mv = %.2f" % (tag, 1e3 * result["low_rise"]))
+        print("retimer_setup_%s_ps = %.2f" % (tag, 1e12 * result["setup"]))
         print("%s run done, %.0f s of cpu so far" % (tag, cpu()), flush=True)
+        if tag == "fast" and result["wrong"]:
+            raise waveform.MeasurementError("the 1.1-times run miscounts, so the search has no passing end")
+
+    step = 0
+
+    def exact(frequency):
+        nonlocal step
+        step += 1
+        try:
+            result = divider_run(settings, "divider_search%d" % step, frequency, vreg, files, 1,
+                                 SEARCH_RATIOS, SEARCH_RELEASE)
+            wrong = result["wrong"]
+        except waveform.MeasurementError as error:
+            print("search at %.3f GHz: %s" % (frequency / 1e9, error), flush=True)
+            return False
+        print("search at %.3f GHz: %s, %.0f s of cpu so far"
+              % (frequency / 1e9, "%d periods miscounted" % wrong if wrong else "exact counts", cpu()),
+              flush=True)
+        return wrong == 0
+
+    print("highest frequency with exact counts, %d halvings from %.3f to %.3f GHz"
+          % (SEARCH_STEPS, MARGIN * ring / 1e9, SEARCH_TOP * ring / 1e9), flush=True)
+    low, high = divider.bisect(exact, MARGIN * ring, SEARCH_TOP * ring, SEARCH_STEPS)
+    print("exact_count_max_ghz = %.3f" % (low / 1e9))
+    print("search resolution %.3f GHz" % ((high - low) / 1e9), flush=True)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * Program counter A
-.subckt counter_a fps na0 na1 rst rstb load loadb tcb vdd vss
+.subckt counter_a fps na0 na1 rst rstb load loadb handb vdd vss
 
 * parallel port
 Nip na0b na0 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static input, minimum
@@ -13,17 +13,27 @@ Na2 as na0b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na4 at a0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
-Na5 m0 load au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Na6 au na0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Na7 m0 loadb av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Na8 av a0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Naq3 ab fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, drives the terminal count, which must reach the retimer in one clock
-Naq4 ab m0 ae vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, drives the terminal count, which must reach the retimer in one clock
-Naq5 ae fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, drives the terminal count, which must reach the retimer in one clock
-Naq6 a0 ab vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, drives the terminal count, which must reach the retimer in one clock
-Naq7 a0 fps af vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, drives the terminal count, which must reach the retimer in one clock
-Naq8 af ab vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, drives the terminal count, which must reach the retimer in one clock
+Na5 m0 na0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
+Na6 au load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Na7 m0 a0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
+Na8 av loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m0
+Naq3 ab fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
+Naq4 ab m0 ae vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
+Naq5 ae fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
+Naq6 a0 ab vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, two fins to win the hold race with the end of the load pulse
+Naq7 a0 fps af vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, two fins to win the hold race with the end of the load pulse
+Naq8 af ab vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, two fins to win the hold race with the end of the load pulse
 Nar a0 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a0 while fps is held low in reset
+
+* bit 0 keepers, for the two or three cycles that each clock phase lasts
+Nak1 ab a0 ak1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab high while a0 is low
+Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
+Nak3 ab a0 ak3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab low while a0 is high, only with the clock high
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on ab at the clock edge
+Nak7 a0 a0b ak7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
+Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nak9 a0 a0b ak9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
+Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
 
 * bit 1, a1 = load ? na1 : a1 and a0, set in reset
 Nnpx c10 a1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
@@ -35,29 +45,35 @@ Nb2 bs na1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb4 bt c10 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
-Nb5 m1 load bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Nb6 bu na1b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Nb7 m1 loadb bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Nb8 bv c10 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
-Nbq3 bb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, drives the terminal count, which must reach the retimer in one clock
-Nbq4 bb m1 be vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, drives the terminal count, which must reach the retimer in one clock
-Nbq5 be fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, drives the terminal count, which must reach the retimer in one clock
-Nbq6 a1 bb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, drives the terminal count, which must reach the retimer in one clock
-Nbq7 a1 fps bf vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, drives the terminal count, which must reach the retimer in one clock
-Nbq8 bf bb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, drives the terminal count, which must reach the retimer in one clock
+Nb5 m1 na1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
+Nb6 bu load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Nb7 m1 c10 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
+Nb8 bv loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m1
+Nbq3 bb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
+Nbq4 bb m1 be vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
+Nbq5 be fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
+Nbq6 a1 bb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, two fins to win the hold race with the end of the load pulse
+Nbq7 a1 fps bf vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, two fins to win the hold race with the end of the load pulse
+Nbq8 bf bb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, two fins to win the hold race with the end of the load pulse
 Nbr a1 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a1 while fps is held low in reset
+
+* bit 1 keepers
+Nbk1 bb a1 bk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb high while a1 is low
+Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
+Nbk3 bb a1 bk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb low while a1 is high, only with the clock high
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on bb at the clock edge
+Nbk7 a1 a1b bk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
+Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nbk9 a1 a1b bk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
+Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
 
 * complements
 Nup a1b a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
 Nun a1b a1 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
-Nvp a0b a0 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ on the terminal count path
-Nvn a0b a0 vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ on the terminal count path
+Nvp a0b a0 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
+Nvn a0b a0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
 
-* terminal count at A = 2, and the load pulse one cycle later
-Ntpx tcb a1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ terminal count to the retimer, on the one-clock path
-Ntpy tcb a0b vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ terminal count to the retimer, on the one-clock path
-Ntnx tcb a1 ts vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ terminal count to the retimer, on the one-clock path
-Ntny ts a0b vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ terminal count to the retimer, on the one-clock path
+* load pulse, registered A = 2
 Nl1 ls a1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nl2 lt a0 ls vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nl9 ml fps lt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
@@ -70,8 +86,42 @@ Nlq6 load lb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-
 Nlq7 load fps lf vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, drives four mux gates
 Nlq8 lf lb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, drives four mux gates
 Nlr load rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears the load pulse while fps is held low in reset
-Nwp loadb load vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates and the output OR
-Nwn loadb load vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates and the output OR
+Nwp loadb load vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates
+Nwn loadb load vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates
+
+* load keepers
+Nlk1 lb load lk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb high while load is low
+Nlk2 lk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
+Nlk3 lb load lk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb low while load is high, only with the clock high
+Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on lb at the clock edge
+Nlk7 load loadb lk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
+Nlk8 lk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nlk9 load loadb lk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
+Nlk0 lk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+
+* hand-off to the retimer, handb low in the terminal-count and load states (A = 2 and 1)
+Nh1 hs a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
+Nh9 mh fps hs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
+Nh0 mh a1 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
+Nhq3 hb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, drives the retimer input, which must arrive within one clock
+Nhq4 hb mh he vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, drives the retimer input, which must arrive within one clock
+Nhq5 he fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, drives the retimer input, which must arrive within one clock
+Nhq6 handb hb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, drives the retimer input, which must arrive within one clock
+Nhq7 handb fps hf vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, drives the retimer input, which must arrive within one clock
+Nhq8 hf hb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, drives the retimer input, which must arrive within one clock
+Nhr handb rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets handb while fps is held low in reset, so fdiv starts low
+Nhp hand handb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
+Nhn hand handb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
+
+* hand-off keepers
+Nhk1 hb handb hk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb high while handb is low
+Nhk2 hk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
+Nhk3 hb handb hk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb low while handb is high, only with the clock high
+Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on hb at the clock edge
+Nhk7 handb hand hk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
+Nhk8 hk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nhk9 handb hand hk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
+Nhk0 hk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
 
 * wire load
 Cwna0b na0b vss {cwire}
@@ -98,8 +148,6 @@ Cwbf bf vss {cwire}
 Cwa1 a1 vss {cwire}
 Cwa1b a1b vss {cwire}
 Cwa0b a0b vss {cwire}
-Cwtcb tcb vss {cwire}
-Cwts ts vss {cwire}
 Cwls ls vss {cwire}
 Cwlt lt vss {cwire}
 Cwml ml vss {cwire}
@@ -108,4 +156,27 @@ Cwle le vss {cwire}
 Cwlf lf vss {cwire}
 Cwload load vss {cwire}
 Cwloadb loadb vss {cwire}
+Cwak1 ak1 vss {cwire}
+Cwak3 ak3 vss {cwire}
+Cwak7 ak7 vss {cwire}
+Cwak9 ak9 vss {cwire}
+Cwbk1 bk1 vss {cwire}
+Cwbk3 bk3 vss {cwire}
+Cwbk7 bk7 vss {cwire}
+Cwbk9 bk9 vss {cwire}
+Cwlk1 lk1 vss {cwire}
+Cwlk3 lk3 vss {cwire}
+Cwlk7 lk7 vss {cwire}
+Cwlk9 lk9 vss {cwire}
+Cwhs hs vss {cwire}
+Cwmh mh vss {cwire}
+Cwhb hb vss {cwire}
+Cwhe he vss {cwire}
+Cwhf hf vss {cwire}
+Cwhandb handb vss {cwire}
+Cwhand hand vss {cwire}
+Cwhk1 hk1 vss {cwire}
+Cwhk3 hk3 vss {cwire}
+Cwhk7 hk7 vss {cwire}
+Cwhk9 hk9 vss {cwire}
 .ends counter_a

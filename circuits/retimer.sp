@@ -1,5 +1,5 @@
 * Output retimer and reset synchronizer
-.subckt retimer clk fpsb ref rst_n tcb loadb rst rstb phaseb fps fdiv vdd vss
+.subckt retimer clk fpsb ref rst_n handb rst rstb phaseb fps fdiv vdd vss
 
 * reset taken on the reference edge, asserted at once
 Ncp refb ref vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local reference complement
@@ -68,17 +68,15 @@ Npnx phaseb holdb ps vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 Npny ps late vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives one prescaler gate
 
 * counter clock, held low until the prescaler restarts
-Ngp gs fpsb vdd vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ counter clock pull-up, tripled for the stack and the counter delay
-Ngq fps late gs vdd pmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ gates the counter clock while the divider is held
-Ngn fps fpsb vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ counter clock pull-down, seven TSPC clock inputs
+Ngp gs fpsb vdd vdd pmos_lvt nfin=10 l=20n asej=1.35e-14 adej=1.35e-14 psej=6.4e-07 pdej=6.4e-07 $ counter clock pull-up, twice the pull-down for the stack
+Ngq fps late gs vdd pmos_lvt nfin=10 l=20n asej=1.35e-14 adej=1.35e-14 psej=6.4e-07 pdej=6.4e-07 $ gates the counter clock while the divider is held
+Ngn fps fpsb vss vss nmos_lvt nfin=5 l=20n asej=6.75e-15 adej=6.75e-15 psej=3.7e-07 pdej=3.7e-07 $ counter clock pull-down, 40 fins of TSPC clock inputs at a fan-out of 8
 Ngr fps late vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the counter clock low in reset
 
-* retiming flip-flop on the oscillator clock, fq = tc or load
-Nf1 fs tcb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input, output path TSPC
-Nf2 fs loadb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input, output path TSPC
+* retiming flip-flop on the oscillator clock, fq = not handb
+Nf1 fs handb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input, output path TSPC
 Nf9 fa clk fs vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clock, output path TSPC
-Nf0 fa tcb ft vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ stack, output path TSPC
-Nfa ft loadb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ stack, output path TSPC
+Nf0 fa handb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input, output path TSPC
 Nfq3 fb clk vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, output path TSPC
 Nfq4 fb fa fe vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, output path TSPC
 Nfq5 fe clk vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, output path TSPC
@@ -133,7 +131,6 @@ Cwps ps vss {cwire}
 Cwgs gs vss {cwire}
 Cwfps fps vss {cwire}
 Cwfs fs vss {cwire}
-Cwft ft vss {cwire}
 Cwfa fa vss {cwire}
 Cwfb fb vss {cwire}
 Cwfe fe vss {cwire}

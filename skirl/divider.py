@@ -140,3 +140,88 @@ def logic_level(t, v, at, vdd):
     if 0.3 * vdd < level < 0.7 * vdd:
         raise MeasurementError("node at %.3f V at %g s, neither high nor low" % (level, at))
     return int(level > vdd / 2)
+
+
+def low_rise(t, v, cycles, settle, vdd):
+    """Highest level of a node over the counter clock cycles in which it must hold low.
+
+    Each cycle runs from one rising clock edge to the next, given as
+    (start, stop), and the node must hold low in it when it reads below
+    vdd / 2 `settle` after the start.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape:
+        raise MeasurementError("no waveform")
+    if not settle > 0:
+        raise MeasurementError("settle time must be positive")
+    peaks = []
+    for start, stop in cycles:
+        if not start + settle < stop or start < t[0] or stop > t[-1]:
+            raise MeasurementError("cycle from %.4g to %.4g s is shorter than the settle time "
+                                   "or outside the run" % (start, stop))
+        if np.interp(start + settle, t, v) >= vdd / 2:
+            continue
+        window = (t >= start + settle) & (t <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasurementError("no samples in the cycle at %.4g s" % start)
+        peaks.append(float(np.max(v[window])))
+    if not peaks:
+        raise MeasurementError("no clock cycle in which the node holds low")
+    return max(peaks)
+
+
+def counting_cycles(edges, intervals, longest):
+    """Pairs of successive clock edges inside the counting intervals, no longer than `longest`."""
+    edges = np.sort(np.asarray(edges, dtype=float))
+    cycles = []
+    for start, stop in intervals:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        cycles += [(a, b) for a, b in zip(inside[:-1], inside[1:]) if b - a <= longest]
+    if not cycles:
+        raise MeasurementError("no whole clock cycle while counting")
+    return cycles
+
+
+def setup_margins(inputs, launch_edges, clock_edges):
+    """Time from each retimer input transition to the oscillator edge meant to capture it.
+
+    The input changes after a rising edge of the counter clock, which the
+    prescaler launches from the last oscillator edge before it. The hand-off
+    is a one-cycle path, so the next oscillator edge after that one captures
+    the input. A negative margin is an input that came after that edge.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    launch = np.sort(np.asarray(launch_edges, dtype=float))
+    clock = np.sort(np.asarray(clock_edges, dtype=float))
+    if inputs.size == 0:
+        raise MeasurementError("no input transitions")
+    margins = []
+    for crossing in inputs:
+        k = np.searchsorted(launch, crossing) - 1
+        if k < 0:
+            raise MeasurementError("input transition at %.4g s before any counter clock edge" % crossing)
+        j = np.searchsorted(clock, launch[k]) - 1
+        if j < 0 or j + 1 >= clock.size:
+            raise MeasurementError("no oscillator edges around the counter clock edge at %.4g s" % launch[k])
+        margins.append(clock[j + 1] - crossing)
+    return np.array(margins)
+
+
+def bisect(passes, low, high, steps):
+    """Highest value that passes, from a fixed number of halvings of [low, high].
+
+    The low end is taken to pass, and the high end must fail, or the search
+    has no answer.
+    """
+    if not low < high or steps < 1:
+        raise MeasurementError("empty search from %g to %g" % (low, high))
+    if passes(high):
+        raise MeasurementError("passes at the top of the search, %g" % high)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
