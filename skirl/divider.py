@@ -162,7 +162,7 @@ def low_rise(t, v, cycles, settle, vdd):
                                    "or outside the run" % (start, stop))
         if np.interp(start + settle, t, v) >= vdd / 2:
             continue
-        window = (t >= start + settle) & (t <= stop)
+        window = (t >= start + settle) & (t < stop)
         if np.count_nonzero(window) < 2:
             raise MeasurementError("no samples in the cycle at %.4g s" % start)
         peaks.append(float(np.max(v[window])))

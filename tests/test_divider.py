@@ -177,3 +177,113 @@ def test_logic_level_reads_high_low_and_refuses_the_middle():
         divider.logic_level(t, np.full_like(t, 0.35), 0.5e-9, 0.7)
     with pytest.raises(MeasurementError):
         divider.logic_level(t, v, 2e-9, 0.7)
+
+
+def held_node(levels, cycle=4 * T, settle=T, steps=400):
+    """A counter output over cycles of the counter clock, low or high in each, with a creep to `peak`."""
+    t, v, cycles = [], [], []
+    for k, (high, peak) in enumerate(levels):
+        start = 1e-9 + k * cycle
+        x = np.linspace(start, start + cycle, steps, endpoint=False)
+        level = 0.7 if high else peak * (x - start) / cycle
+        t.append(x)
+        v.append(np.full_like(x, level) if high else level)
+        cycles.append((start, start + cycle))
+    t.append([cycles[-1][1]])
+    v.append([v[-1][-1]])
+    return np.concatenate(t), np.concatenate(v), cycles
+
+
+def test_low_rise_takes_the_creep_of_a_low_cycle():
+    t, v, cycles = held_node([(False, 0.2), (True, 0), (False, 0.05)])
+    assert divider.low_rise(t, v, cycles, T, 0.7) == pytest.approx(0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("order", [[0.05, 0.3], [0.3, 0.05]])
+def test_low_rise_is_the_worst_cycle_in_either_order(order):
+    t, v, cycles = held_node([(False, order[0]), (False, order[1])])
+    assert divider.low_rise(t, v, cycles, T, 0.7) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_low_rise_leaves_the_falling_edge_out():
+    t, v, cycles = held_node([(False, 0.04)])
+    v = np.where(t < cycles[0][0] + 0.5 * T, 0.7, v)
+    assert divider.low_rise(t, v, cycles, T, 0.7) == pytest.approx(0.04, abs=2e-3)
+    with pytest.raises(MeasurementError):
+        divider.low_rise(t, v, cycles, 0.25 * T, 0.7)
+
+
+def test_low_rise_refuses_bad_input():
+    t, v, cycles = held_node([(True, 0), (True, 0)])
+    with pytest.raises(MeasurementError):
+        divider.low_rise(t, v, cycles, T, 0.7)
+    t, v, cycles = held_node([(False, 0.1)])
+    with pytest.raises(MeasurementError):
+        divider.low_rise(t, v, [(cycles[0][0], cycles[0][1] + 1e-9)], T, 0.7)
+    with pytest.raises(MeasurementError):
+        divider.low_rise(t[:1], v[:1], cycles, T, 0.7)
+    with pytest.raises(MeasurementError):
+        divider.low_rise(t, v, cycles, 0.0, 0.7)
+
+
+def test_counting_cycles_drop_the_stopped_clock_and_other_intervals():
+    edges = np.concatenate((1e-9 + 4 * T * np.arange(4), 8e-9 + 5 * T * np.arange(3)))
+    cycles = divider.counting_cycles(edges, [(0, 12e-9)], 5.5 * T)
+    assert len(cycles) == 5
+    assert all(b - a <= 5.5 * T for a, b in cycles)
+    cycles = divider.counting_cycles(edges[::-1], [(0, 4e-9)], 5.5 * T)
+    assert cycles == [(pytest.approx(a), pytest.approx(b)) for a, b in zip(edges[:2], edges[1:3])]
+    with pytest.raises(MeasurementError):
+        divider.counting_cycles(edges, [(20e-9, 30e-9)], 5.5 * T)
+
+
+P = 100e-12
+
+
+def test_setup_margin_to_the_edge_after_the_launching_one():
+    clock = 1e-9 + P * np.arange(40)
+    launch = clock[[4, 8, 12]] + 30e-12
+    inputs = launch + 40e-12
+    assert divider.setup_margins(inputs, launch, clock) == pytest.approx([30e-12] * 3, abs=1e-16)
+    assert divider.setup_margins(inputs[::-1], launch[::-1], clock[::-1]) == pytest.approx([30e-12] * 3,
+                                                                                         abs=1e-16)
+
+
+def test_a_late_input_has_a_negative_margin_and_the_worst_is_found():
+    clock = 1e-9 + P * np.arange(40)
+    launch = clock[[4, 8]] + 30e-12
+    inputs = np.array([launch[0] + 20e-12, launch[1] + 100e-12])
+    margins = divider.setup_margins(inputs, launch, clock)
+    assert margins == pytest.approx([50e-12, -30e-12], abs=1e-16)
+    assert np.min(divider.setup_margins(inputs[::-1], launch, clock)) == pytest.approx(-30e-12, abs=1e-16)
+
+
+def test_setup_margin_refuses_missing_edges():
+    clock = 1e-9 + P * np.arange(40)
+    launch = clock[[4, 8]] + 30e-12
+    with pytest.raises(MeasurementError):
+        divider.setup_margins([], launch, clock)
+    with pytest.raises(MeasurementError):
+        divider.setup_margins([0.5e-9], launch, clock)
+    with pytest.raises(MeasurementError):
+        divider.setup_margins([launch[1] + 10e-12], launch, clock[:9])
+
+
+def test_bisection_steps_to_the_threshold():
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x <= 7.3
+
+    assert divider.bisect(passes, 5.0, 9.0, 4) == (7.25, 7.5)
+    assert calls == [9.0, 7.0, 8.0, 7.5, 7.25]
+
+
+def test_bisection_without_a_failing_top_or_range_fails():
+    with pytest.raises(MeasurementError):
+        divider.bisect(lambda x: True, 5.0, 9.0, 4)
+    with pytest.raises(MeasurementError):
+        divider.bisect(lambda x: False, 9.0, 5.0, 4)
+    with pytest.raises(MeasurementError):
+        divider.bisect(lambda x: False, 5.0, 9.0, 0)

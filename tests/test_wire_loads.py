@@ -62,3 +62,62 @@ def test_the_failure_of_a_run_is_read_from_its_log(tmp_path):
     (tmp_path / "study.log").write_text("row jitter, met\n")
     assert wire_loads.failure(tmp_path) is None
     assert wire_loads.failure(tmp_path / "nothing") == "no log"
+
+
+def test_recorded_report_is_read_back():
+    rows, commits, failures = wire_loads.recorded(HERE / "cases" / "wire_report_recorded.rst")
+    assert rows[("range_low", "tt")] == ["at most 3 GHz", "1.246", "1.754", "1.241", "1.759", "-0.0053"]
+    assert rows[("divider_period", "ss")] == ["at most 2 ps", "0.08", "1.92", "no figure", "-", "-"]
+    assert commits["1fc9dca"] == ["vco-ff at 0.15 fF", "vco-ff at 0.30 fF"]
+    assert ("pump-ss at 0.30 fF", "pump_lock9: Error: Transient op failed, timestep too small") in failures
+
+
+def test_garbled_or_foreign_reports_fail(tmp_path):
+    with pytest.raises(wire_loads.StudyError):
+        wire_loads.recorded(HERE / "cases" / "wire_report_garbled.rst")
+    with pytest.raises(wire_loads.StudyError):
+        wire_loads.recorded(HERE / "cases" / "wire_values_good.csv")
+    with pytest.raises(wire_loads.StudyError):
+        wire_loads.recorded(tmp_path / "no_such_report.rst")
+
+
+def test_run_names_give_their_bench():
+    assert wire_loads.run_bench("divider-tt at 0.30 fF") == "divider"
+    assert wire_loads.run_bench("vco-ff at 0.15 fF") == "vco"
+
+
+def test_one_bench_rerun_keeps_the_other_rows(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire_loads, "BUILD", tmp_path / "wires")
+    for cwire in (wire_loads.NOMINAL, wire_loads.DOUBLED):
+        for corner in wire_loads.CORNERS:
+            folder = wire_loads.load_folder(cwire) / ("divider-%s" % corner)
+            folder.mkdir(parents=True)
+            (folder / "commit.txt").write_text("abc1234\n")
+            (folder / "study.log").write_text("row divider_period, met\n")
+    row = wire_loads.limits()["divider_period"]
+    table = [("divider_period", corner, row, (0.2, 1.8), (0.3, 1.7)) for corner in wire_loads.CORNERS]
+    row = wire_loads.limits()["divider_reset"]
+    table += [("divider_reset", corner, row, (1.0, 4.0), (6.0, -1.0)) for corner in wire_loads.CORNERS]
+    kept = wire_loads.recorded(HERE / "cases" / "wire_report_recorded.rst")
+    out = tmp_path / "report.rst"
+    missing = wire_loads.write(table, path=out, benches=("divider",), kept=kept)
+    rows, commits, failures = wire_loads.recorded(out)
+    assert rows[("divider_period", "ss")] == ["at most 2 ps", "0.2", "1.8", "0.3", "1.7", "+0.1"]
+    assert rows[("divider_reset", "ff")][3:5] == ["6", "-1"]
+    assert rows[("range_low", "tt")] == kept[0][("range_low", "tt")]
+    assert rows[("static_phase_error", "ss")] == kept[0][("static_phase_error", "ss")]
+    assert commits["1fc9dca"] == ["vco-ff at 0.15 fF", "vco-ff at 0.30 fF"]
+    assert not any(run.startswith("divider") for run in commits["b0b2db1"])
+    assert "loop-tt at 0.15 fF" in commits["b0b2db1"]
+    assert sorted(commits["abc1234"]) == sorted("divider-%s at %s fF" % (c, w) for c in wire_loads.CORNERS
+                                                for w in ("0.15", "0.30"))
+    assert [run for run, _ in failures] == ["pump-ss at 0.30 fF"]
+    assert missing == 2
+
+
+def test_a_rerun_row_absent_from_the_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire_loads, "BUILD", tmp_path / "wires")
+    rows, commits, failures = wire_loads.recorded(HERE / "cases" / "wire_report_recorded.rst")
+    del rows[("range_low", "tt")]
+    with pytest.raises(wire_loads.StudyError):
+        wire_loads.write([], path=tmp_path / "report.rst", benches=("divider",), kept=(rows, commits, failures))
