@@ -78,12 +78,13 @@ STATE_NODES = ["xcounta.a1", "xcounta.a0", "load", "xcountb.b1", "xcountb.b0",
 COUNTER_OUTPUTS = STATE_NODES[:6] + ["handb"]
 
 # Search for the highest frequency with exact counts, from the 1.1-times run
-# up to twice the ring's maximum.  Its runs release once, earlier than the
-# others, and step through each ratio once.
+# up to twice the ring's maximum.  Its runs release once, a nanosecond
+# earlier than the others, which still leaves two fcount periods in reset,
+# and count N = 12 and 14 on each instance.
 SEARCH_TOP = 2.0
-SEARCH_STEPS = 4
-SEARCH_RELEASE = 1.2e-9
-SEARCH_RATIOS = ([12, 13, 14], [14, 12, 13])
+SEARCH_STEPS = 3
+SEARCH_RELEASE = 2.0e-9
+SEARCH_RATIOS = ([12, 14], [14, 12])
 
 
 def taps_bias():

@@ -14,9 +14,9 @@ Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Na4 at a0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Na5 m0 na0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Na6 au load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Na6 au load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Na7 m0 a0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Na8 av loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m0
+Na8 av loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Naq3 ab fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Naq4 ab m0 ae vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Naq5 ae fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
@@ -46,9 +46,9 @@ Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Nb4 bt c10 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Nb5 m1 na1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Nb6 bu load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Nb6 bu load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Nb7 m1 c10 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Nb8 bv loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m1
+Nb8 bv loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Nbq3 bb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Nbq4 bb m1 be vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Nbq5 be fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse

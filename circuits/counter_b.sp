@@ -24,19 +24,19 @@ Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Na4 at d0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Na5 m0 nb0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Na6 au load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Na6 au load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Na7 m0 d0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Na8 av loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m0
+Na8 av loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Naq3 ab fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
 Naq4 ab m0 ae vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
 Naq5 ae fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
 Naq6 b0 ab vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, counter TSPC at a quarter rate
 Naq7 b0 fps af vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, counter TSPC at a quarter rate
 Naq8 af ab vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, counter TSPC at a quarter rate
-Nar b0s rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0, so the first period after release is right
-Nas b0 nb0b b0s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 up when nb0 is high
-Nat b0 nb0b b0r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 down when nb0 is low
-Nau b0r rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0
+Nar b0 rstb b0s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0, so the first period after release is right; reset gate at b0, so a port write while counting shares nothing onto it
+Nas b0s nb0b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 up in reset when nb0 is high
+Nat b0 rst b0r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b0 follows nb0, reset gate at b0
+Nau b0r nb0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 down in reset when nb0 is low
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
 Nak1 ab b0 ak1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab high while b0 is low
@@ -59,19 +59,19 @@ Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Nb4 bt d1 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Nb5 m1 nb1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Nb6 bu load vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, its mid node follows the port bit
+Nb6 bu load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Nb7 m1 d1 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Nb8 bv loadb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, so the mid node is low or follows m1
+Nb8 bv loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
 Nbq3 bb fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
 Nbq4 bb m1 be vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
 Nbq5 be fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
 Nbq6 b1 bb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, counter TSPC at a quarter rate
 Nbq7 b1 fps bf vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, counter TSPC at a quarter rate
 Nbq8 bf bb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, counter TSPC at a quarter rate
-Nbr b1s rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1
-Nbs b1 nb1b b1s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 up when nb1 is high
-Nbt b1 nb1b b1r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 down when nb1 is low
-Nbu b1r rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1
+Nbr b1 rstb b1s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1, so the first period after release is right; reset gate at b1, so a port write while counting shares nothing onto it
+Nbs b1s nb1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 up in reset when nb1 is high
+Nbt b1 rst b1r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ in reset b1 follows nb1, reset gate at b1
+Nbu b1r nb1b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 down in reset when nb1 is low
 
 * bit 1 keepers
 Nbk1 bb b1 bk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb high while b1 is low

@@ -68,9 +68,9 @@ Npnx phaseb holdb ps vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 Npny ps late vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives one prescaler gate
 
 * counter clock, held low until the prescaler restarts
-Ngp gs fpsb vdd vdd pmos_lvt nfin=10 l=20n asej=1.35e-14 adej=1.35e-14 psej=6.4e-07 pdej=6.4e-07 $ counter clock pull-up, twice the pull-down for the stack
-Ngq fps late gs vdd pmos_lvt nfin=10 l=20n asej=1.35e-14 adej=1.35e-14 psej=6.4e-07 pdej=6.4e-07 $ gates the counter clock while the divider is held
-Ngn fps fpsb vss vss nmos_lvt nfin=5 l=20n asej=6.75e-15 adej=6.75e-15 psej=3.7e-07 pdej=3.7e-07 $ counter clock pull-down, 40 fins of TSPC clock inputs at a fan-out of 8
+Ngp gs fpsb vdd vdd pmos_lvt nfin=12 l=20n asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ counter clock pull-up, twice the pull-down for the stack
+Ngq fps late gs vdd pmos_lvt nfin=12 l=20n asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ gates the counter clock while the divider is held
+Ngn fps fpsb vss vss nmos_lvt nfin=6 l=20n asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ counter clock pull-down, 40 fins of TSPC clock inputs at a fan-out near 7
 Ngr fps late vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the counter clock low in reset
 
 * retiming flip-flop on the oscillator clock, fq = not handb
