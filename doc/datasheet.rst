@@ -934,13 +934,41 @@ missed.
 Divider
 -------
 
+Counter A runs through 3, 2 and 1 at the counter clock (``fps``), and a
+fourth flip-flop registers its bit 1, so its output ``handb`` is low in
+exactly the terminal-count and load states (A = 2 and 1). The retimer takes
+that one registered signal on the oscillator clock, which leaves no gate
+between the counters and the retimer and no gap at the hand-off from
+terminal count to load. The counter clock stays in each phase for two or
+three oscillator cycles, so every counter flip-flop has keepers on its
+precharged node and its output, and every load-multiplexed input stack has
+the port bit or count input at the storage node and the load gate, 80 nm
+long, at the rail (``doc/failures.rst``).
+
 The divider figures come from the ``divider`` bench. It runs two divider
-instances from the ring's highest frequency at the corner (band 0, VREG on
-its clamp) and at 3.5 GHz. Before every release the two instances hold
-prescalers at least one cycle apart and different counter B and MC states,
-and at each release their counters must hold the reset state. The reset skew
-is judged over eight releases at 3.5 GHz, each a further eighth of a cycle
-from the clock, and over the release of the fast run.
+instances at 3.5 GHz, at 3.0 GHz and at 1.1 times the ring's highest
+frequency at the corner (band 0, VREG on its clamp), with N stepped 12 to 14
+on each instance in its own order. The 3.5 and 3.0 GHz runs take their
+phases at 0.54 VDD, the smallest swing in lock. Before every release the two
+instances hold prescalers at least one cycle apart and different counter B
+and MC states, and at each release their counters must hold the reset
+state. The reset skew is judged over eight releases at 3.5 GHz, each a
+further eighth of a cycle from the clock, and over the release of each of
+the other runs. The period error is judged in all three runs.
+
+Three more figures are printed and not judged. The held-low rise is the
+highest level of a counter output (a1, a0, load, b1, b0, MC and handb of
+both instances) over the counter clock cycles in which it reads low one
+oscillator cycle after the clock edge. The hand-off margin is the time from
+each ``handb`` transition to the oscillator edge after the one that launched
+it, the worst of both instances. The highest frequency with exact counts
+comes from a search of four runs from 1.1 to 2 times the ring's maximum,
+three halvings after a first run at the top, each run counting N = 12 and
+14 on each instance after one release, so it is known to within one eighth
+of that span.
+
+The figures below are from ``make wires`` runs of the ``divider`` bench on
+commit 3ad329b at 0.15 fF (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -950,37 +978,93 @@ from the clock, and over the release of the fast run.
      - ss
      - ff
    * - Ring maximum, band 0 on the clamp (GHz)
-     - 9.21
+     - 9.22
      - 6.41
-     - 12.59
-   * - Period error, worst case (ps)
-     - 0.105
-     - 0.080
-     - 0.097
+     - 12.60
+   * - Period error, worst of the three runs (ps)
+     - 0.032
+     - 0.054
+     - 0.039
    * - Reset skew, worst release (ps)
-     - 0.174
-     - 0.118
-     - 0.144
+     - 1.110
+     - 1.283
+     - 0.984
    * - Fewest cycles between the instances before a release
      - 1.00
      - 1.00
      - 1.00
    * - fcount period error in reset, 3.5 GHz (ps)
-     - 0.220
-     - 0.508
-     - 0.174
+     - 0.223
+     - 0.494
+     - 0.170
    * - Delay ph0 to fdiv at 3.5 GHz (ps)
-     - 57.6
-     - 83.8
-     - 38.0
+     - 59.3
+     - 85.9
+     - 39.5
    * - First fdiv edge after the releasing edge at 3.5 GHz (ns)
-     - 1.636
-     - 1.665
-     - 1.614
+     - 1.638
+     - 1.667
+     - 1.616
    * - Supply current at 3.5 GHz (uA)
-     - 75.7
-     - 71.7
-     - 83.2
+     - 80.1
+     - 75.3
+     - 88.6
+   * - Held-low rise of a counter output, worst run (mV)
+     - 7.98
+     - 9.56
+     - 9.54
+   * - Hand-off margin at 1.1 times the ring's maximum (ps)
+     - 26.3
+     - 42.9
+     - 17.3
+
+The reset skew moved from the 0.17 ps of the earlier counters to 1.11 ps at
+tt. Every transistor's threshold draw follows the netlist order, so the new
+counter devices changed the draws of the retimer that follows them, and the
+cause of the change was not looked up further.
+
+Highest frequency with exact counts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is the highest frequency of the search at which both instances
+counted N = 12 and 14 exactly, the next step of the search failed, and the
+resolution is the gap to that step (``divider`` bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.15 fF (GHz)
+     - Resolution (GHz)
+     - 0.30 fF (GHz)
+     - Resolution (GHz)
+   * - tt
+     - 14.29
+     - 1.04
+     - 12.82
+     - 1.00
+   * - ss
+     - 9.94
+     - 0.72
+     - 8.77
+     - 0.64
+   * - ff
+     - 19.53
+     - 1.42
+     - 16.00
+     - 1.36
+
+All six come from the ``make wires`` runs of commit 3ad329b (``divider`` bench,
+``signoff sim signoff/skirl.toml divider --corner C``, with ``--at
+cwire=3e-16`` for 0.30 fF). The study marks the 0.30 fF runs "with
+uncommitted changes", which were edits to ``doc/failures.rst`` and this
+file. Their netlists match the committed circuits device for device, and
+the bench was unchanged. In each of the six the 1.1-times run counted
+exactly and the search's first run, at twice the ring's maximum, did not.
+At 0.30 fF the 1.1-times runs give 0.052, 0.024 and 0.048 ps of period
+error, 0.72, 1.33 and 0.47 ps of reset skew and hand-off margins of 18.6,
+45.1 and 12.7 ps at tt, ss and ff, and the held-low rise over all three
+runs is at most 7.3, 8.4 and 9.6 mV.
 
 Doubled wire loads
 ------------------

@@ -96,6 +96,77 @@ NANDs lengthened to l = 40 nm. At 10 GHz at tt the second version clocked
 ``fdiv`` twice, because the terminal-count path was too slow for one clock.
 A 6-fin counter-clock NOR and 2-fin counter bits on that path fixed it.
 
+Counter nodes held through a long clock phase
+---------------------------------------------
+
+The counters run at a quarter of the oscillator rate, so each phase of their
+clock lasts two or three oscillator cycles, about 1 ns at 3.0 GHz. In the
+first stage of counter B bit 1 (and of the other load-multiplexed bits of
+both counters) the load-gated NMOS sat at the storage node and the port-bit
+NMOS below it. With the port bit low the mid node floated high and shared
+its charge onto the low storage node when load rose, the evaluate device
+went half on, and at 125 C the stored-high node leaked down until b1 crept
+up, MC read 1 and the prescaler swallowed one cycle too many. The ``divider``
+bench at ss with 0.30 fF (``--at cwire=3e-16``, commit 6bb46f2) stopped at
+its 3.5 GHz run with one output edge missing on the second instance, whose
+b1 had risen to 0.46 V in a load cycle and whose b0 to 0.20 V in another.
+
+Every load-multiplexed input stack now has the port bit or count input at
+the storage node and the load gate at the rail. The precharged node of every
+counter flip-flop has a PMOS and an NMOS keeper gated by the output, the NMOS
+one returned through the evaluate foot so that it acts only with the clock
+high, and every counter output has a keeper inverter from its complement.
+Each keeper is a minimum device in series with a 300 nm SRAM-flavour device
+whose gate is tied on, which limits it to 2 to 8 uA over the corners against
+a leakage of about 10 nA. Counter B's reset stacks, which force b0 and b1 to
+NB while reset is held, had the same fault the other way round: the
+new ``low_rise`` figure read 74 to 83 mV at tt, ss and ff with 0.30 fF
+(commit fd271f1), on b0 and b1 where it was looked up (ss), at the times
+when the bench rewrote NB while counting and the port-gated device shared
+the reset stack's mid node onto the output. The reset gate is
+now at the output and the port bit at the rail, and the figure is at most
+9.6 mV at every corner at 0.15 and 0.30 fF (``make wires``, commit 3ad329b).
+
+These attempts failed, each in a deck of one instance at ff, -40 C and
+0.30 fF with NB held (schematic, scratch decks outside signoff):
+
+- A keeper on the first stage's storage node (NMOS gated by the precharged
+  node, to the evaluate foot) drained the node before the evaluate stage had
+  fallen. At 13.8 GHz with NB = 1 the counts read 13 12 12 12. Without that
+  keeper alone they read 13 13 13 13, and with only the counter clock driver
+  put back to its first size they stayed 13 12 12 12. The first stage's low
+  level is therefore held by the stack order and by the precharged node's
+  keeper, which holds against a half-on evaluate device, as it was when
+  keepers there first stopped the counters (above).
+- Counter A's bits 0 and 1 at one fin, once they had left the one-clock
+  path, lost the load of bit 1 at 13.8 GHz (no count after the first load).
+  They stay at two fins.
+- Counter B's bits at two fins gave 13 13 13 at 13.28 GHz with NB = 2, and
+  13 14 14 with the reset stacks of the old order, against 14 14 14 at one
+  fin. They stay at one fin.
+- With one fin, at 13.28 GHz the load edge left b1 at 0.36 V 80 ps after the
+  counter clock edge, because m1 fell 25 to 40 ps after that edge when loadb
+  rose, before the precharged node had fallen, and the keepers then held the
+  half-evaluated state. Load gates at the rail 40 nm long gave 0.67 V at
+  80 ps, and 80 nm long 0.70 V, with b1 through VDD / 2 at 51 ps. They are
+  now 80 nm long in both counters.
+
+Retimer hand-off
+----------------
+
+The retimer took NAND(tcb, loadb), and the terminal count ended 14 to 20 ps
+before load began, so its input dipped at every hand-off. The terminal-count
+path also reached the retimer only 3 to 5 ps before its capturing edge in
+the 1.1-times run at tt with 0.30 fF, which gave that run's 11.24 ps of
+period error and 13.72 ps of reset skew (commit 6bb46f2). A fourth flip-flop
+in counter A, clocked by the counter clock, now registers a1, so its output
+handb is low in exactly the terminal-count and load states and the retimer
+takes that one signal. The counter clock driver, sized for seven clock
+inputs, now drives 40 fins of them with 6 fins (12 and 12 in the pull-up
+stack). The 1.1-times run at tt with 0.30 fF now gives 0.052 ps and 0.72 ps,
+with 18.6 ps from the last ``handb`` transition to its capturing edge
+(``make wires``, commit 3ad329b).
+
 Pump current at the top of the ss window
 ----------------------------------------
 
