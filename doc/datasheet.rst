@@ -1066,6 +1066,46 @@ error, 0.72, 1.33 and 0.47 ps of reset skew and hand-off margins of 18.6,
 45.1 and 12.7 ps at tt, ss and ff, and the held-low rise over all three
 runs is at most 7.3, 8.4 and 9.6 mV.
 
+With 0.30 fF the bench was also run at the other temperature end of each
+corner (``--at cwire=3e-16 --at temp=T``, circuits and bench of commit
+3ad329b, schematic), and both rows are met there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Period error (ps)
+     - Reset skew (ps)
+     - Held-low rise (mV)
+     - Hand-off margin (ps)
+     - Exact counts up to (GHz)
+   * - tt, -40 C
+     - 0.044
+     - 0.623
+     - 7.5
+     - 23.4
+     - 11.95
+   * - tt, 125 C
+     - 0.028
+     - 1.271
+     - 9.8
+     - 20.8
+     - 10.85
+   * - ss, -40 C
+     - 0.043
+     - 0.810
+     - 6.8
+     - 30.0
+     - 9.38
+   * - ff, 125 C
+     - 0.027
+     - 0.956
+     - 11.0
+     - 17.7
+     - 15.55
+
+No run was made at -40 C or 125 C with 0.15 fF.
+
 Doubled wire loads
 ------------------
 

@@ -195,6 +195,64 @@ reading and arithmetic before it was run.
        detector in reset.
      - logic bench cases of a failed partner and of a stopped ``ref``
      - Built. ``ready`` means that calibration has ended, passed or failed, a release time-out sets STATUS.release_timeout, and a reference watchdog in the ``fcount`` domain holds the detector in reset. Logic bench cases ``two_instances_failed_partner`` (the good instance is released) and ``reference_stopped`` (lock cleared, loss of lock and ref_lost set, VCTRL holds once the detector is held) pass.
+   * - 19
+     - Counter B bit 1 (counter A bit 1 alike) has the load-gated NMOS of
+       its first TSPC stage at the storage node and the static port-bit
+       NMOS below it. With NB = 2 the mid node floats high and shares its
+       charge onto the low storage node when load rises (0.21 V at ss with
+       0.30 fF). While the counter clock stays high for two oscillator
+       cycles at 125 C the stored-high node leaks through the half-on
+       evaluate device, b1 creeps up, MC reads 1 and the prescaler divides
+       by 5 once more. At ss with 0.30 fF the counts read 14 15 15 15 at
+       3.5 GHz and 14 15 14 14 at 3.0 GHz, and the bench never runs
+       3.0 GHz at ss.
+     - serious
+     - Static device at the storage node and load-gated device at the
+       rail in every input stack, keepers or static stages for every node
+       held longer than one oscillator cycle.
+     - ``divider`` bench at 3.0 and 3.5 GHz at ss and 125 C, figure
+       ``low_rise`` for the worst rise of a held-low counter output;
+       ``make wires`` with the divider rows at 0.30 fF
+     - Repaired. Every load-multiplexed stack has the port bit or count
+       input at the storage node and an 80 nm load gate at the rail, the
+       reset stacks of counter B have the reset gate at the output, and
+       every counter flip-flop has keepers on its precharged node and its
+       output. A keeper on the first stage's storage node raced the
+       evaluate stage at ff and was left out (``doc/failures.rst``). The
+       ``divider`` bench now also runs 3.0 GHz with N stepped 12 to 14. At
+       ss and 125 C with 0.30 fF it counts exactly at 3.0 and 3.5 GHz, with
+       0.040 ps of period error at worst and a held-low rise of 8.4 mV at
+       worst over its runs, where the same bench on commit 6bb46f2 stopped
+       with an output edge missing (``make wires``, commit 3ad329b, whose
+       0.30 fF runs carried uncommitted edits to the documents only,
+       schematic). With 0.30 fF the bench also holds
+       both divider rows at -40 C at tt and ss and at 125 C at tt and ff,
+       with a held-low rise of 11.0 mV at worst (ff, 125 C).
+   * - 20
+     - The retimer's input is NAND(tcb, loadb), and terminal count ends 14
+       to 20 ps before load starts, so the input dips at every hand-off. At
+       7 to 10 GHz a clock edge falls in the gap and fdiv gains an edge.
+       The terminal-count path reaches the retimer only 3 to 5 ps before
+       its capturing edge in the 1.1-times run at tt with 0.30 fF, which is
+       the tt and ff miss of the wire-load study. The counter clock driver
+       is sized for seven clock inputs and drives 24.
+     - serious
+     - The retimer takes one registered signal that is high in exactly
+       the terminal-count and load states, and the counter clock driver is
+       sized for its fan-out.
+     - ``divider`` bench's 1.1-times run at 0.30 fF; figures
+       ``retimer_setup_fast_ps`` and ``exact_count_max_ghz``
+     - Repaired. A fourth flip-flop in counter A registers bit 1, and the
+       retimer takes its output ``handb`` alone. The counter clock driver
+       is 6 fins (12 and 12 in the pull-up stack) for 40 fins of clock
+       inputs. At 0.30 fF the 1.1-times run gives 0.052 ps of period error
+       and 0.72 ps of reset skew at tt (11.24 and 13.72 ps on commit
+       6bb46f2), with hand-off margins of 18.6, 45.1 and 12.7 ps at tt, ss
+       and ff. Both instances count exactly up to 12.8, 8.8 and 16.0 GHz at
+       tt, ss and ff with 0.30 fF and 14.3, 9.9 and 19.5 GHz with 0.15 fF,
+       and ``doc/wire_loads.rst`` shows both divider rows met at every
+       corner at both loads (``make wires``, commit 3ad329b, whose 0.30 fF runs
+       carried uncommitted edits to the documents only, schematic).
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
