@@ -8,9 +8,9 @@ trim into a passive second-order filter. The filter voltage VCTRL sets a
 PMOS-pass regulator whose output VREG supplies a four-stage pseudo-differential
 ring with a 3-bit capacitor bank, and each of the eight ring nodes drives an
 inverter buffer into its 20 fF slice load. The feedback divider is a 4/5 TSPC
-prescaler with counters A and B (N = 4 NA + NB, NA = 3, NB = 0 to 2), whose
-load pulse is ORed with the terminal count and retimed by a flip-flop on the
-level-shifted oscillator. The detector and the divider are released together
+prescaler with counters A and B (N = 4 NA + NB, NA = 3, NB = 0 to 2). Its
+terminal count and load pulse form one registered signal, which a flip-flop on
+the level-shifted oscillator retimes. The detector and the divider are released together
 on one reference edge.
 
 The Results table and the start-up, logic bench and model bench sections
@@ -1319,13 +1319,12 @@ on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
 each row's figure and margin at both loads (schematic, or model for the
 model rows). Doubling removes these margins:
 
-- The divider bench misses both its rows. Its period error reaches 11.2 ps
-  at tt and 5.9 ps at ff against 2 ps, and its reset skew 13.7 ps and
-  8.1 ps against 5 ps. At ss its 3.5 GHz run, with the phases at 0.54 VDD,
-  gives four output edges after the first release where five were planned,
-  and the bench stops. The run's logs were not kept, so which of the
-  bench's two runs (3.5 GHz at the bottom of the window, or 1.1 times the
-  ring's highest frequency) gave the tt and ff figures was not looked up.
+- The divider keeps both its rows. Its worst period error is 0.052 ps and
+  its worst reset skew 1.369 ps (ss), and the hand-off margin falls from
+  17.3 to 12.7 ps at ff, its smallest (``make wires`` runs of the divider
+  bench on commit 3ad329b, schematic). The divider of commit b0b2db1 missed
+  both rows at 0.30 fF, which the counters' held nodes and the retimer's
+  hand-off caused (``doc/failures.rst``).
 - The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
   from 1.57 to 0.82 ps (model estimate).
 - At ss and -40 C the pump bench found no operating point for one seed, so

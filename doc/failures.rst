@@ -1894,12 +1894,14 @@ Divider and pump bench at doubled wire load
 -------------------------------------------
 
 The ``make wires`` run with 0.30 fF on every net (``doc/wire_loads.rst``)
-found two failures that are not mended. The divider bench misses both its
+found two failures. The divider bench of commit b0b2db1 missed both its
 rows, with 11.2 ps of period error and 13.7 ps of reset skew at tt and 5.9
-and 8.1 ps at ff, and at ss its 3.5 GHz run with the phases at 0.54 VDD gives
-four output edges after the first release where five were planned. The
-cause was not found: the run folders were not kept, so neither the failing
-run of the tt and ff figures nor the first stage to fail was looked up. The pump bench at ss and -40 C found no
-operating point for seed 9's lock run, the seed that needed VREG seeded at
-0.15 fF. No row judges the doubled load, so both stand as recorded margins,
-not as rows missed.
+and 8.1 ps at ff, and at ss its 3.5 GHz run with the phases at 0.54 VDD gave
+four output edges after the first release where five were planned. The run
+folders were not kept, so the cause was not found from that run. Later runs
+found it in the counters' held nodes and the retimer's hand-off, both now
+mended (the notes "Counter nodes held through a long clock phase" and
+"Retimer hand-off"). The pump bench at ss and -40 C found no operating point
+for seed 9's lock run, the seed that needed VREG seeded at 0.15 fF. That is
+not mended, and because no row judges the doubled load it stands as a
+recorded margin, not as a row missed.

@@ -1,6 +1,6 @@
 # Skirl
 
-Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interface, designed on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5 %, -40 to 125 °C). It multiplies a 250 MHz reference by N = 12, 13 or 14 and delivers eight phases, 45 degrees apart, at 3.0, 3.25 or 3.5 GHz. The ring runs from its own regulator (VREG), so ripple on the 0.7 V rail reaches it only through the regulator. The feedback divider is a dual-modulus 4/5 TSPC design with N = 4 NA + NB, a load pulse ORed with the terminal count, a retiming flip-flop on the oscillator clock, and a synchronous reset that releases every instance on one reference edge. Every analog block is hand-written SPICE on transistors, pre-layout, with junction areas and 0.15 fF of wire load on every net.
+Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interface, designed on the ASAP7 predictive PDK (LVT FinFETs, 0.7 V ±5 %, -40 to 125 °C). It multiplies a 250 MHz reference by N = 12, 13 or 14 and delivers eight phases, 45 degrees apart, at 3.0, 3.25 or 3.5 GHz. The ring runs from its own regulator (VREG), so ripple on the 0.7 V rail reaches it only through the regulator. The feedback divider is a dual-modulus 4/5 TSPC design with N = 4 NA + NB, a load pulse ORed with the terminal count in one registered signal, a retiming flip-flop on the oscillator clock, and a synchronous reset that releases every instance on one reference edge. Every analog block is hand-written SPICE on transistors, pre-layout, with junction areas and 0.15 fF of wire load on every net.
 
 ```
           +-----+ up, dn +------+ vctrl +-----------+ VREG +------+ ph0..ph7
