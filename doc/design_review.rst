@@ -6,12 +6,12 @@ only. Each finding below comes with a failing case worked through the plan's
 own numbers, and the plan carries every fix. The last two columns name the
 run that shows the fix and what that run gives now. A row whose run is not
 built yet stays open and names the part that will close it. Rows 14 to 18
-come from a second review after the first loop was measured, and rows A to E
-from a later review of the plan and of that loop, each worked through by
-reading and arithmetic before it was run. Rows 19 to 24 come from a third
-review of the divider and the start-up logic as built, in which every
-failing case was shown by a run (the divider bench with the wire load
-doubled, and the logic bench with probe cases and mutants on a copy).
+come from a second review after the first loop was measured, and rows 19 to
+24 from a third review of the divider and the start-up logic as built, in
+which every failing case was shown by a run (the divider bench with the wire
+load doubled, and the logic bench with probe cases and mutants on a copy).
+Rows A to E come from a later review of the plan and of the first loop, each
+worked through by reading and arithmetic before it was run.
 
 .. list-table::
    :header-rows: 1
@@ -256,52 +256,6 @@ doubled, and the logic bench with probe cases and mutants on a copy).
        and ``doc/wire_loads.rst`` shows both divider rows met at every
        corner at both loads (``make wires``, commit 3ad329b, whose 0.30 fF runs
        carried uncommitted edits to the documents only, schematic).
-   * - A
-     - A divider reset that also stops the prescaler leaves ``fcount`` static
-       during the counts, and one that leaves it running releases instances
-       in random prescaler states, up to three cycles apart.
-     - serious
-     - The prescaler runs as a divide by 4 while ``div_rst_n`` is low and is
-       set to one phase in the two cycles after release. Detector and pump
-       are idle while ``div_rst_n`` is low.
-     - ``divider`` bench, ``fcount`` in reset and the release from differing
-       states
-     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.61 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
-   * - B
-     - With a precharge half a tap off, both lock windows count 32 edges
-       while the phase error is still about 310 ps, so lock is asserted on a
-       false flag.
-     - serious
-     - The lock windows open only after a fixed acquisition wait, and the
-       logic bench fails if the phase error exceeds 20 ps of its settled
-       value at or after the lock flag.
-     - logic bench cold-start and precharge cases
-     - Built. Lock windows open after the acquisition wait, and the logic bench fails a cold start or precharge case whose phase error departs by more than 20 ps from its settled value at or after the lock flag. The cases pass.
-   * - C
-     - Instances whose searches end after different numbers of counts
-       release their dividers up to 42 reference cycles apart.
-     - serious
-     - A ``ready`` output, and ``div_rst_n`` held low until ``sync_in`` is
-       sampled high.
-     - logic bench case of two instances with unequal searches
-     - Built. ``div_rst_n`` stays low until ``sync_in`` is sampled high. Logic bench case ``two_instances_unequal_search`` releases both instances on one reference edge.
-   * - D
-     - The reset skew bench started both instances from one operating
-       point, so it read near zero even with a reset that missed a
-       flip-flop.
-     - serious
-     - Start the instances in different states, show that they differ, and
-       sweep the release over one oscillator period in eight steps.
-     - ``divider`` row ``divider_reset``; fault ``prescaler_phase_tied``
-     - Fixed. The instances are at least one cycle apart before every release, the eight releases are judged, and the fault with the prescaler's phase set tied off gives skews of 280 to 580 ps and fails ``divider_reset``.
-   * - E
-     - A pump of single reference devices in weak inversion spreads its
-       current from 8 to 35 uA over the seeds.
-     - serious
-     - Split every mirror from the bias reference to the unit cells into
-       units at a low gm/Id.
-     - ``pump`` bench current per seed; ``model`` bench extreme seeds
-     - Attempted, not in place. See row 16.
    * - 21
      - With ``ref`` stopped the detector holds DN on at the full pump
        current, and the watchdog needed 64 ``fcount`` cycles (116 ns in the
@@ -353,3 +307,49 @@ doubled, and the logic bench with probe cases and mutants on a copy).
      - logic bench with the review's mutants (``make mutants``), each
        recorded as caught or missed
      - Built, except the constraint on the Gray bits' skew, which belongs to the OpenROAD flow, not built yet. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 585ddcd caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.
+   * - A
+     - A divider reset that also stops the prescaler leaves ``fcount`` static
+       during the counts, and one that leaves it running releases instances
+       in random prescaler states, up to three cycles apart.
+     - serious
+     - The prescaler runs as a divide by 4 while ``div_rst_n`` is low and is
+       set to one phase in the two cycles after release. Detector and pump
+       are idle while ``div_rst_n`` is low.
+     - ``divider`` bench, ``fcount`` in reset and the release from differing
+       states
+     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.61 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
+   * - B
+     - With a precharge half a tap off, both lock windows count 32 edges
+       while the phase error is still about 310 ps, so lock is asserted on a
+       false flag.
+     - serious
+     - The lock windows open only after a fixed acquisition wait, and the
+       logic bench fails if the phase error exceeds 20 ps of its settled
+       value at or after the lock flag.
+     - logic bench cold-start and precharge cases
+     - Built. Lock windows open after the acquisition wait, and the logic bench fails a cold start or precharge case whose phase error departs by more than 20 ps from its settled value at or after the lock flag. The cases pass.
+   * - C
+     - Instances whose searches end after different numbers of counts
+       release their dividers up to 42 reference cycles apart.
+     - serious
+     - A ``ready`` output, and ``div_rst_n`` held low until ``sync_in`` is
+       sampled high.
+     - logic bench case of two instances with unequal searches
+     - Built. ``div_rst_n`` stays low until ``sync_in`` is sampled high. Logic bench case ``two_instances_unequal_search`` releases both instances on one reference edge.
+   * - D
+     - The reset skew bench started both instances from one operating
+       point, so it read near zero even with a reset that missed a
+       flip-flop.
+     - serious
+     - Start the instances in different states, show that they differ, and
+       sweep the release over one oscillator period in eight steps.
+     - ``divider`` row ``divider_reset``; fault ``prescaler_phase_tied``
+     - Fixed. The instances are at least one cycle apart before every release, the eight releases are judged, and the fault with the prescaler's phase set tied off gives skews of 280 to 580 ps and fails ``divider_reset``.
+   * - E
+     - A pump of single reference devices in weak inversion spreads its
+       current from 8 to 35 uA over the seeds.
+     - serious
+     - Split every mirror from the bias reference to the unit cells into
+       units at a low gm/Id.
+     - ``pump`` bench current per seed; ``model`` bench extreme seeds
+     - Attempted, not in place. See row 16.
