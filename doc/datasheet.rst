@@ -1409,20 +1409,19 @@ What was run and what was not
 - The closed loop on transistors is judged in two runs at every corner, the
   settling run with a behavioural ring and divider and ten reference cycles
   of the whole PLL on transistors.
-- ``make lock-long`` (the whole PLL on transistors for 600 ns from a 150 ps
-  step at tt) was started once, on commit 66fc807, which still had the first
-  pump, the first ring and the first error amplifier. Its transient reached
-  604 ns after about 2.5 hours on one core of the shared machine, and its
-  data was written. ngspice then began the same transient a second time,
-  because batch mode repeats the analysis of a deck with ``.meas`` lines
-  after its control block, so the run was stopped and the bench printed no
-  figure. Read from that run's data with the bench's own edge and model
-  functions, outside the bench, the phase error settles to 1.81 ps over the
-  last ten cycles (1.92 ps in that commit's settling run), and the model
-  built from the block figures that the run printed differs from it by
-  8.2 % of the step. The transistor-run deck now quits after its control
-  block, which halves the transistor runs of the loop bench. No long run was
-  made on the present design.
+- ``make lock-long`` runs the whole PLL on transistors for 600 ns from a
+  150 ps step at tt (``doc/lock_long.txt``, schematic). Its run on commit
+  6bb46f2, which has the divider from before the repair of its held nodes
+  and hand-off, took 8276 s of CPU for the transient. The phase error falls
+  below 20 ps in the eleventh cycle and settles to 5.68 ps over the last ten
+  of 150 cycles, against 0.81 ps in the settling run of the same bench run,
+  whose ring and divider are behavioural. The model built from that run's
+  block figures lies within 7.7 % of the step. The bench counts 116 of the
+  150 cycles as wrong-signed. Every one of them has a phase error between
+  -1.2 and 5.7 ps, because the whole loop settles 5.7 ps off zero, so each
+  cycle between 0 and 5.7 ps moves the error towards 5.7 ps rather than
+  zero. The cause of that offset, which the settling run does not show,
+  was not looked into. No long run was made with the present divider.
 - Jitter and phase noise are estimates from simulated sensitivities and
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
