@@ -1413,7 +1413,7 @@ What was run and what was not
   150 ps step at tt (``doc/lock_long.txt``, schematic). Its run on commit
   6bb46f2, which has the divider from before the repair of its held nodes
   and hand-off, took 8276 s of CPU for the transient. The phase error falls
-  below 20 ps in the eleventh cycle and settles to 5.68 ps over the last ten
+  below 20 ps 44 ns after the step (cycle 11) and settles to 5.68 ps over the last ten
   of 150 cycles, against 0.81 ps in the settling run of the same bench run,
   whose ring and divider are behavioural. The model built from that run's
   block figures lies within 7.7 % of the step. The bench counts 116 of the
