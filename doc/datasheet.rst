@@ -29,6 +29,12 @@ the phase-domain model (``skirl/model.py``) computes it from parameters that
 the same bench measured on the schematic at the same corner in the same run.
 No layout exists, so nothing here is extracted.
 
+The Results table's divider and power rows and the logic bench's figures
+come from the CI run of commit 4163f31 on a clean clone, made after the
+repair of the divider's held nodes and hand-off and of the start-up
+supervision. Every other figure of that run agrees with the one in the
+Results table to its last digit, within rounding.
+
 Operating conditions
 --------------------
 
@@ -422,15 +428,15 @@ marked missed stands on the pending list with its reason.
      - ``pump``, schematic
    * - Divider period error (ps)
      - at most 2
-     - 0.107
-     - 0.080
-     - 0.096
+     - 0.032
+     - 0.054
+     - 0.039
      - ``divider``, schematic
    * - Divider reset skew (ps)
      - at most 5
-     - 0.174
-     - 0.118
-     - 0.144
+     - 1.110
+     - 1.283
+     - 0.984
      - ``divider``, schematic
    * - Calibration tap error (mV)
      - at most 2
@@ -494,12 +500,12 @@ marked missed stands on the pending list with its reason.
      - ``loop``, schematic
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
-     - 2.035
-     - 1.870
-     - 2.299
+     - 2.038
+     - 1.873
+     - 2.303
      - ``loop``, schematic
 
-The logic bench's run of commit b0b2db1 (RTL, held at tt) gave 0 failed
+The logic bench's CI run of commit 4163f31 (RTL, held at tt) gave 0 failed
 checks and 0 unknown output bits after reset, against 0 for both rows. The
 stretch row for integrated jitter at typical (3.5 ps) is met at 3.11 ps
 (``noise`` bench, model estimate). The duty-cycle stretch row has no bench

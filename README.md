@@ -18,7 +18,7 @@ Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interf
 
 ## Results
 
-Each figure below is the worst over the bench's cases at that corner, from one `signoff sim signoff/skirl.toml BENCH --corner C` run of the named bench (made by `make wires` at 0.15 fF, on commit b0b2db1, with the `vco` bench at ff on 1fc9dca and the `noise` bench at ff on ba92edb). A schematic figure comes from ngspice runs of the transistor netlists (no layout exists). A model figure comes from the phase-domain model (`skirl/model.py`), whose every parameter the same bench measured on the schematic at that corner in that run, and a jitter figure is an estimate from simulated sensitivities and device noise. The cold-start lock time comes from the start-up logic's RTL in Icarus with that model as its plant. A figure marked missed stands on the pending list.
+Each figure below is the worst over the bench's cases at that corner, from one `signoff sim signoff/skirl.toml BENCH --corner C` run of the named bench (made by `make wires` at 0.15 fF, on commit b0b2db1, with the `vco` bench at ff on 1fc9dca and the `noise` bench at ff on ba92edb). The divider and power rows and the logic bench's rows come from the CI run of commit 4163f31 on a clean clone, which has the divider's held-node and hand-off repair and the logic's supervision repairs, and every other figure of that run agrees with the one given here to its last digit, within rounding. A schematic figure comes from ngspice runs of the transistor netlists (no layout exists). A model figure comes from the phase-domain model (`skirl/model.py`), whose every parameter the same bench measured on the schematic at that corner in that run, and a jitter figure is an estimate from simulated sensitivities and device noise. The cold-start lock time comes from the start-up logic's RTL in Icarus with that model as its plant. A figure marked missed stands on the pending list.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -27,8 +27,8 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Band overlap (%) | at least 4 | 98.8 | 61.7 | 114.9 | `vco`, schematic |
 | Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -48.8 | -49.5 | -47.5 | `pump`, schematic |
 | Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 30.7, missed | 38.2, missed | 24.8, missed | `pump`, schematic |
-| Divider period error (ps) | at most 2 | 0.107 | 0.080 | 0.096 | `divider`, schematic |
-| Divider reset skew (ps) | at most 5 | 0.174 | 0.118 | 0.144 | `divider`, schematic |
+| Divider period error (ps) | at most 2 | 0.032 | 0.054 | 0.039 | `divider`, schematic |
+| Divider reset skew (ps) | at most 5 | 1.110 | 1.283 | 0.984 | `divider`, schematic |
 | Calibration tap error (mV) | at most 2 | 1.11 | 1.80 | 1.36 | `startup`, schematic |
 | Cold-start lock, N = 12 to 14 (us) | at most 3 | 2.69 | 2.69 | 2.69 | `model`, the logic's RTL with the model |
 | Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 9.00 to 10.28 | 9.64 to 10.96 | 8.94 to 10.54 | `model`, model |
@@ -39,7 +39,7 @@ Each figure below is the worst over the bench's cases at that corner, from one `
 | Model against the settling run (% of the step) | at most 20 | 5.2 | 4.8 | 4.8 | `loop`, model and schematic |
 | Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
 | Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
-| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 2.035 | 1.870 | 2.299 | `loop`, schematic |
+| Power at 3.5 GHz, transistor run (mW) | at most 14 (tt) | 2.038 | 1.873 | 2.303 | `loop`, schematic |
 | Failed checks of the logic bench | 0 (tt) | 0 | | | `logic`, RTL |
 | Unknown output bits after reset | 0 (tt) | 0 | | | `logic`, RTL |
 
