@@ -477,7 +477,14 @@ def main():
 
     print("highest frequency with exact counts, %d halvings from %.3f to %.3f GHz"
           % (SEARCH_STEPS, MARGIN * ring / 1e9, SEARCH_TOP * ring / 1e9), flush=True)
-    low, high = divider.bisect(exact, MARGIN * ring, SEARCH_TOP * ring, SEARCH_STEPS)
+    # A divider that still counts at the top of the search leaves the figure
+    # unknown, so it is not printed, and the judged rows above stand.
+    try:
+        low, high = divider.bisect(exact, MARGIN * ring, SEARCH_TOP * ring, SEARCH_STEPS)
+    except divider.AboveSearch:
+        print("exact counts at the top of the search, %.3f GHz, so the highest frequency with "
+              "exact counts lies above it and is not printed" % (SEARCH_TOP * ring / 1e9), flush=True)
+        return
     print("exact_count_max_ghz = %.3f" % (low / 1e9))
     print("search resolution %.3f GHz" % ((high - low) / 1e9), flush=True)
 

@@ -5,6 +5,10 @@ import numpy as np
 from skirl.waveform import MeasurementError
 
 
+class AboveSearch(MeasurementError):
+    """The top of a search passes, so the answer lies above its range."""
+
+
 def scheduled_counts(edges, schedule, latency, guard):
     """Division ratio that governs each output period.
 
@@ -212,12 +216,12 @@ def bisect(passes, low, high, steps):
     """Highest value that passes, from a fixed number of halvings of [low, high].
 
     The low end is taken to pass, and the high end must fail, or the search
-    has no answer.
+    has no answer within its range (AboveSearch).
     """
     if not low < high or steps < 1:
         raise MeasurementError("empty search from %g to %g" % (low, high))
     if passes(high):
-        raise MeasurementError("passes at the top of the search, %g" % high)
+        raise AboveSearch("passes at the top of the search, %g" % high)
     for _ in range(steps):
         middle = (low + high) / 2
         if passes(middle):

@@ -281,8 +281,11 @@ def test_bisection_steps_to_the_threshold():
 
 
 def test_bisection_without_a_failing_top_or_range_fails():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(divider.AboveSearch):
         divider.bisect(lambda x: True, 5.0, 9.0, 4)
+    with pytest.raises(MeasurementError) as empty:
+        divider.bisect(lambda x: False, 5.0, 5.0, 4)
+    assert not isinstance(empty.value, divider.AboveSearch)
     with pytest.raises(MeasurementError):
         divider.bisect(lambda x: False, 9.0, 5.0, 4)
     with pytest.raises(MeasurementError):
