@@ -167,6 +167,21 @@ stack). The 1.1-times run at tt with 0.30 fF now gives 0.052 ps and 0.72 ps,
 with 18.6 ps from the last ``handb`` transition to its capturing edge
 (``make wires``, commit 3ad329b).
 
+Divider bench stopped by its own search in the fault run
+--------------------------------------------------------
+
+The CI run of commit 4163f31 failed its ``prescaler_phase_tied`` fault. With
+the phase-set input of the prescaler tied, the divider bench at ss printed
+reset skews of up to 572.7 ps, then stopped with an error, because its search
+for the highest frequency with exact counts found exact counts at the top of
+its range (12.83 GHz). The tied input takes a device out of the prescaler's
+4/5 loop, so the faulty divider is faster. The bench's exit status then
+discarded every figure of that corner, and signoff reported the fault as not
+caught. A search whose top still counts exactly now says so and prints no
+figure for it, and the judged rows stand. The search itself still fails on
+an empty range. The faults group was then run again on a clean clone of
+commit 2a4198a (``signoff run signoff/skirl.toml --only faults``).
+
 Pump current at the top of the ss window
 ----------------------------------------
 
