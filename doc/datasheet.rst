@@ -1349,18 +1349,24 @@ Each figure is the wall time of one ``signoff sim signoff/skirl.toml BENCH
 8-core machine, so it is up to about a quarter above the CPU time of the
 bench alone. The loop bench's times were taken before its transistor-run
 deck quit after the control block, so each of its two transistor runs ran
-its transient twice (``doc/failures.rst``). With that fixed, the whole of CI on a clean
-clone of commit 95f5671 took about 37 minutes on the 8-core machine (the
-specification rows 21 minutes, then the three fault reruns 9 minutes, the
-rest installing and unit tests), which is still above the 30 minutes aimed
-at. The
-pump bench runs its two temperatures one after the other here. The ``vco``
-row comes from commit 086f9ca with about eight simulations sharing the
-machine. Its small-signal deck, which now holds C1 near VCTRL
-(``doc/failures.rst``), took 42 s (ss) to 101 s (ff) of that. Before, its
-operating point took about 13 minutes of a 21-minute ff run on a quiet
-machine.
-At ff with 0.30 fF the same commit took 724 s.
+its transient twice (``doc/failures.rst``). The pump bench runs its two
+temperatures one after the other. The ``vco`` row comes from commit 086f9ca
+with about eight simulations sharing the machine. Its small-signal deck,
+which now holds C1 near VCTRL (``doc/failures.rst``), took 42 s (ss) to
+101 s (ff) of that, where its operating point had taken about 13 minutes of
+a 21-minute ff run on a quiet machine. At ff with 0.30 fF the same commit
+took 724 s. The ``divider`` row comes from the CI run of commit 4163f31,
+whose divider bench adds the 3.0 GHz run and the search for the highest
+frequency with exact counts. The logic bench took 154 s in that run.
+
+The whole of CI on a clean clone of commit 4163f31 took about 90 minutes on
+the 8-core machine, with ``make lock-long`` sharing it: the specification
+rows 59 minutes, then the three fault reruns 27 minutes, the rest installing
+and unit tests. signoff started the ``loop`` bench about 20 minutes into the
+run, so the loop's 24 to 34 minutes set the end of the specification rows.
+That is far above the 30 minutes aimed at. That run failed its
+``prescaler_phase_tied`` fault, because the divider bench's search stopped
+the bench at ss (``doc/failures.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -1378,9 +1384,9 @@ At ff with 0.30 fF the same commit took 724 s.
      - 1251
      - 1292
    * - divider
-     - 663
-     - 600
-     - 595
+     - 1091
+     - 1000
+     - 1176
    * - startup
      - 151
      - 120
