@@ -179,8 +179,11 @@ its range (12.83 GHz). The tied input takes a device out of the prescaler's
 discarded every figure of that corner, and signoff reported the fault as not
 caught. A search whose top still counts exactly now says so and prints no
 figure for it, and the judged rows stand. The search itself still fails on
-an empty range. The faults group was then run again on a clean clone of
-commit 2a4198a (``signoff run signoff/skirl.toml --only faults``).
+an empty range. In ``signoff run signoff/skirl.toml --only faults`` on a
+clean clone of commit 2a4198a the patched divider bench then ran to its end
+at tt, ss and ff with reset skews of 572.5, 572.7 and 572.4 ps. That run's
+verdict was not read, because its clean baseline of the whole specification
+had not finished.
 
 Pump current at the top of the ss window
 ----------------------------------------
