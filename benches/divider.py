@@ -351,10 +351,10 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
         for node in COUNTER_OUTPUTS:
             rises.append(divider.low_rise(t, table["v(%s.%s)" % (x, node)], cycles, clock_period, vdd))
         osc = waveform.crossings(t, table["v(%s.clk)" % x], vdd / 2, "rise")
+        transitions = np.concatenate([waveform.crossings(t, table["v(%s.handb)" % x], vdd / 2, sense)
+                                      for sense in ("rise", "fall")])
         for start, end in intervals:
-            handb = np.concatenate([waveform.crossings(t, table["v(%s.handb)" % x], vdd / 2, sense)
-                                    for sense in ("rise", "fall")])
-            handb = handb[(handb > start) & (handb < end)]
+            handb = transitions[(transitions > start) & (transitions < end)]
             if handb.size:
                 margins.append(divider.setup_margins(handb, fps, osc))
     if not margins:
