@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long plant-table test unit signoff plots wires mutants clean
+.PHONY: all lock lock-long plant-table test unit signoff plot-runs plots wires mutants clean
 
 all: test
 
@@ -36,8 +36,16 @@ test: unit
 	signoff run $(CONFIG); status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots:
-	$(PYTHON) doc/plots.py
+# The plots' runs: vco, loop and noise at tt, about 35 minutes on three cores.
+# signoff sim exits non-zero while a row is missed, so its status is ignored and
+# doc/plots.py fails on any output that a run did not write.
+PLOT_RUN := build/plots
+plot-runs:
+	rm -rf $(PLOT_RUN)
+	-signoff sim $(CONFIG) vco loop noise --corner tt -j 3 --out $(PLOT_RUN)
+
+plots: plot-runs
+	$(PYTHON) doc/plots.py --runs $(PLOT_RUN)
 
 wires:
 	$(PYTHON) doc/wire_loads.py all

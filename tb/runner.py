@@ -103,7 +103,7 @@ def run_all(out):
     return read_results(results), int(reset_file.read_text())
 
 
-def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14)):
+def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14), trace=None):
     """Cold start at each N of ratios on the RTL with the plant of a parameter table.
 
     table is a file in the format of tests/cases/plant_tt.toml, and
@@ -115,7 +115,8 @@ def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14)):
     the lock point at release), settled (s, the mean phase error of the
     last 40 cycles of a run that goes on 1 us past lock) and settling (s,
     from release to the last time the phase error leaves that band).  A build or
-    simulation that cannot run raises SimulationError.
+    simulation that cannot run raises SimulationError.  With a trace folder,
+    each N also writes the run's trace there (cold_start_nN.json).
     """
     build_dir = pathlib.Path(build_dir or ROOT / "build" / "logic-cold-start").resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -124,7 +125,8 @@ def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14)):
         results.unlink()
     simulate(build_dir, "skirl_logic", "cold_start_cases", results,
              SKIRL_TABLE=pathlib.Path(table).resolve(), SKIRL_PRECHARGE_ERROR=repr(float(precharge_error)),
-             SKIRL_RATIOS=",".join(str(int(n)) for n in ratios))
+             SKIRL_RATIOS=",".join(str(int(n)) for n in ratios),
+             **({} if trace is None else dict(SKIRL_TRACE=pathlib.Path(trace).resolve())))
     found = {}
     for row in read_results(results):
         figures = row["figures"]
