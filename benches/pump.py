@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from skirl import pump, spice, waveform
+from skirl.run import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
 SEEDS = range(1, 17)
@@ -33,6 +34,10 @@ RISE_WINDOW = (-40e-12, 320e-12)
 FALL_WINDOW = (-40e-12, 150e-12)
 C1 = 70e-12
 C2 = 1e-12
+
+# A lock run whose operating point fails is repeated with node shunts, which
+# found the point of seed 9 at ss, -40 C with the wire load doubled.
+LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"))
 
 # Current runs: every seed at three trims, and the nominal netlist over the
 # control window.
@@ -132,12 +137,12 @@ def lock_run(settings, netlist, seed, ohms):
     tstop = edges[-1] + period - LEAD + 0.1e-9
     name = "pump_lock%d" % seed
     preamble = ".include %s\n.include %s" % (settings["header"], netlist)
-    deck = fill("pump_lock.sp", preamble=preamble, ref=clock(edges, vdd),
-                fdiv=clock(edges + delays, vdd),
-                reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
-                ticks=ticks(edges), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
-                step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
-    spice.run(deck, name, settings["dir"])
+    fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
+                  reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
+                  ticks=ticks(edges), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
+                  step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
+    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
+        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]))
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     t = table["time"]
     charges = pump.cycle_charges(t, table["v(vctrl)"], table["v(vc1)"], edges, LEAD, period,

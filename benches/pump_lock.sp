@@ -1,6 +1,7 @@
 * Detector and pump lock run
 ${preamble}
 .options method=trap
+${solver}
 
 * supply and codes through source impedances
 Vdd vdd 0 {vdd}
