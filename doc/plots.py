@@ -167,9 +167,10 @@ def main():
     parser.add_argument("--runs", type=pathlib.Path, default=spice.ROOT / "build" / "plots",
                         help="output folder of signoff sim with the vco, loop and noise benches at tt")
     parser.add_argument("--plant", type=pathlib.Path, default=spice.ROOT / "tests" / "cases" / "plant_tt.toml")
+    parser.add_argument("--commit", help="commit that the runs were made on, if not HEAD")
     arguments = parser.parse_args()
     runs = arguments.runs.resolve()
-    RUN = "commit %s, signoff sim run in %s" % (commit(), runs.relative_to(spice.ROOT) if runs.is_relative_to(
+    RUN = "commit %s, signoff sim run in %s" % (arguments.commit or commit(), runs.relative_to(spice.ROOT) if runs.is_relative_to(
         spice.ROOT) else runs)
     bench = runs / "spec"
     cold_start(arguments.plant.resolve(), runs / "cold_start", DOC / "cold_start_tt.png")
