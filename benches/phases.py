@@ -39,6 +39,10 @@ TOLERANCE = 5e-3
 SEARCH_RUNS = 6
 KVCO_GUESS = 15e9
 
+# When the band's tap-4 run already meets the target, the gain for the
+# seeds comes from one more run this much higher.
+GAIN_STEP = 5e-3
+
 # Seeds run on an ideal VREG.  With the regulator and bias in the deck a
 # seed needs a control search of its own, because their offsets move VREG
 # by up to 0.1 V at the same VCTRL, and every repeat then waits for the
@@ -198,12 +202,15 @@ def lock_point(settings, ratio, cache):
     preamble, ring = nominal(settings)
     run, runs = search(settings, "phases_n%d_nominal" % ratio, preamble, ring, band, target,
                        cache[band], KVCO_GUESS)
+    if len(runs) < 2:
+        runs.append(run_ring(settings, "phases_n%d_gain" % ratio, preamble, ring, band, run["level"] + GAIN_STEP,
+                             target, start=run["state"]))
     for r in runs:
         print("divide by %d, band %d, VCTRL %.2f mV: VREG %.2f mV, %.4f GHz"
               % (ratio, band, r["level"] * 1e3, r["vreg"] * 1e3, r["frequency"] / 1e9), flush=True)
-    if len(runs) < 2:
-        raise waveform.MeasurementError("divide by %d: the tap-4 run met the target, so no gain was measured" % ratio)
     gain = (runs[-1]["frequency"] - runs[-2]["frequency"]) / (runs[-1]["vreg"] - runs[-2]["vreg"])
+    if not gain > 0:
+        raise waveform.MeasurementError("divide by %d: ring frequency does not rise with VREG" % ratio)
     return band, run, gain
 
 
