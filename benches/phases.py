@@ -73,6 +73,11 @@ ORDER = ["v(ph%d)" % k for k in range(8)]
 # Device groups by subcircuit, for runs with mismatch on some groups only
 GROUPS = {"ring": ("ring", "ring_stage"), "buffers": ("phase_buffer",), "shifters": ("level_shifter",)}
 
+# spice.mismatch draws one shift for each device line, and a subcircuit is
+# written once however often it is placed, so every stage, buffer and
+# shifter gets a renamed copy of its own before the draw.
+INSTANCES = {"ring_stage": ("Xstage", 4), "phase_buffer": ("Xbuffer", 8), "level_shifter": ("Xshift", 4)}
+
 
 def regulated(settings, vctrl):
     """Bias, taps and regulator following VCTRL, as the vco bench runs them."""
@@ -111,7 +116,7 @@ def deck(settings, name, preamble, ring, band, supply, start, tstop):
         data=name + ".dat")
 
 
-def run_ring(settings, name, preamble, ring, band, level, target, start=None, regulator=True):
+def run_ring(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False):
     """One run at a VCTRL (regulator) or VREG (ideal supply) level.
 
     Without a start state the run begins from its operating point with the
@@ -126,6 +131,8 @@ def run_ring(settings, name, preamble, ring, band, level, target, start=None, re
     tstop = settle + window
     supply = regulated(settings, level) if regulator else ideal(level)
     text = deck(settings, name, preamble, ring, band, supply, text, tstop)
+    if copies:
+        text = per_instance(text)
     if SOLVER_LINE not in text:
         raise spice.SimulationError("%s: no solver line to vary" % name)
     until_converged(name, transient_solvers(level), lambda solver, _: spice.run(
@@ -140,7 +147,7 @@ def run_ring(settings, name, preamble, ring, band, level, target, start=None, re
     if not state.exists():
         raise spice.SimulationError("%s: no node state written" % name)
     return dict(t=t, phases=columns, start=begin, stop=t[-1], vreg=vreg, level=level,
-                frequency=frequency, state=state, regulator=regulator)
+                frequency=frequency, state=state, regulator=regulator, copies=copies)
 
 
 def search(settings, name, preamble, ring, band, target, first, gain, carried=None):
@@ -166,7 +173,7 @@ def search(settings, name, preamble, ring, band, target, first, gain, carried=No
             raise waveform.MeasurementError("%s: no supply level gives %.3f GHz" % (name, target / 1e9))
         start = last["state"] if carried is None else carried(last["state"])
         runs.append(run_ring(settings, "%s_%d" % (name, attempt), preamble, ring, band, level, target,
-                             start=start, regulator=first["regulator"]))
+                             start=start, regulator=first["regulator"], copies=first["copies"]))
     raise waveform.MeasurementError("%s: search for %.3f GHz did not converge in %d runs"
                                     % (name, target / 1e9, SEARCH_RUNS))
 
@@ -225,6 +232,39 @@ def ring_side(path):
     return out
 
 
+def per_instance(text):
+    """Deck or parent lines with every stage, buffer and shifter placed as its own copy."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        for cell, (prefix, _) in INSTANCES.items():
+            if words and words[-1].lower() == cell and re.fullmatch(prefix + r"\d", words[0], re.I):
+                line = "%s_%s" % (line.rstrip(), words[0][len(prefix):])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def instance_copies(library):
+    """Renamed copies of each placed cell's subcircuit, one for every instance."""
+    copies = []
+    for cell, (_, count) in INSTANCES.items():
+        block, inside = [], False
+        for line in library.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                inside = words[1].lower() == cell
+            if inside:
+                block.append(line)
+            if inside and words and words[0].lower() == ".ends":
+                inside = False
+        if not block:
+            raise spice.SimulationError("cell %s missing from the netlist" % cell)
+        for k in range(count):
+            copies += [re.sub(r"^(\.subckt|\.ends)(\s+)%s\b" % cell, r"\1\2%s_%d" % (cell, k), line, flags=re.I)
+                       for line in block]
+    return "\n".join(copies) + "\n"
+
+
 def mismatch_library(settings, seed, groups=None):
     """The bench's netlist and the ring parent with one seed's threshold shifts.
 
@@ -233,7 +273,8 @@ def mismatch_library(settings, seed, groups=None):
     the same shift in every such run.
     """
     library = pathlib.Path(settings["netlist"]).read_text()
-    drawn = spice.mismatch(library + "\n" + (spice.ROOT / "circuits" / "ring.sp").read_text(), seed)
+    ring = per_instance((spice.ROOT / "circuits" / "ring.sp").read_text())
+    drawn = spice.mismatch(library + "\n" + instance_copies(library) + ring, seed)
     if groups is None:
         return drawn
     kept = {cell for group in groups for cell in GROUPS[group]}
@@ -241,7 +282,7 @@ def mismatch_library(settings, seed, groups=None):
     for line in drawn.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = words[1].lower()
+            inside = re.sub(r"_\d+$", "", words[1].lower())
         elif words and words[0].lower() == ".ends":
             inside = None
         if inside not in kept:
@@ -290,7 +331,7 @@ def seed_run(settings, ratio, band, start, gain, seed, groups):
     name = "phases_n%d_seed%d%s" % (ratio, seed, tag)
     target = ratio * FREF
     first = run_ring(settings, name, preamble, "", band, start["vreg"], target,
-                     start=ring_side(start["state"]), regulator=False)
+                     start=ring_side(start["state"]), regulator=False, copies=True)
     run, runs = search(settings, name, preamble, "", band, target, first, gain, carried=ring_side)
     return run, len(runs), measure(run)
 

@@ -176,18 +176,38 @@ def test_group_mismatch_keeps_the_full_draw(tmp_path):
         if words and words[0].lower() == ".subckt":
             inside = words[1].lower()
         if "delvtrand" in full:
-            if inside == "phase_buffer":
+            if inside.startswith("phase_buffer"):
                 assert part == full
                 kept += 1
             else:
                 assert "delvtrand" not in part
                 dropped += 1
-    assert kept == 2 and dropped > 8
+    assert kept == 2 + 8 * 2 and dropped > 8
+
+
+def test_every_buffer_has_a_draw_of_its_own(tmp_path):
+    print("one buffer copy and one draw for each phase")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "phases_cells.sp").read_text())
+    text = bench.mismatch_library(dict(netlist=netlist), 3)
+    shifts = {}
+    inside = None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        if line.startswith("Nbuffer_p"):
+            shifts[inside] = line.split("delvtrand=")[1]
+    assert sorted(shifts) == ["phase_buffer"] + ["phase_buffer_%d" % k for k in range(8)]
+    assert len(set(shifts.values())) == 9
+    placed = bench.per_instance("Xbuffer5 n5 ph5 vreg 0 phase_buffer\nXstage2 n2 n6 n3 n7 sel0 sel1 sel2 vreg vss ring_stage")
+    assert placed.split("\n")[:2] == ["Xbuffer5 n5 ph5 vreg 0 phase_buffer_5",
+                                      "Xstage2 n2 n6 n3 n7 sel0 sel1 sel2 vreg vss ring_stage_2"]
 
 
 def fake_ring(monkeypatch, frequency):
-    def run(settings, name, preamble, ring, band, level, target, start=None, regulator=True):
-        return dict(frequency=frequency(level), level=level, state=None, regulator=regulator)
+    def run(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False):
+        return dict(frequency=frequency(level), level=level, state=None, regulator=regulator, copies=copies)
     monkeypatch.setattr(bench, "run_ring", run)
 
 
