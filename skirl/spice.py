@@ -85,11 +85,15 @@ def read_table(path, stop=None):
 
 
 def mismatch(netlist, seed, sigma=0.015):
-    """Give every transistor instance a random threshold shift.
+    """Give every transistor line of a netlist a random threshold shift.
 
     An instance with multiplier m stands for m devices, so its shift has
     sigma / sqrt(m).  The draw follows the order of the netlist, so a fixed
-    seed gives the same shifts on every run.
+    seed gives the same shifts on every run.  A subcircuit is written once
+    however often it is placed, so all its placements share its lines'
+    shifts; a bench that needs a draw for each placement gives each one a
+    renamed copy first, as the phase bench does for its stages and
+    buffers and the divider bench for its second divider.
     """
     rng = np.random.default_rng(seed)
     lines = []
