@@ -1,0 +1,37 @@
+# Skirl start-up logic on ASAP7
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = skirl_logic
+export DESIGN_NICKNAME = skirl_logic
+
+# Read the SystemVerilog with the slang frontend built into Yosys
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+
+# Leave the adders to ABC
+# The platform's map turns the 12-bit fcount increment into a ripple of half adders, about 530 ps
+# at the slow corner against a period of 288 ps.
+export ADDER_MAP_FILE =
+
+# Map for the fastest clock, fcount
+# The flow reads the first period of the SDC, which is ref_clk's, and only when written as a number.
+export ABC_CLOCK_PERIOD_IN_PS = 288
+
+# Synthesise at the slow corner and repair at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.45
+
+export HOLD_SLACK_MARGIN  = 20
+export SETUP_SLACK_MARGIN = 10
+
+export OR_SEED = 1
