@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long plant-table test unit signoff plots wires mutants clean
+.PHONY: all lock lock-long plant-table test unit signoff plots wires mutants flow clean
 
 all: test
 
@@ -41,6 +41,11 @@ plots:
 
 wires:
 	$(PYTHON) doc/wire_loads.py all
+
+# The flow runs in build/flow, and the picture is drawn from its GDS.
+flow:
+	$(PYTHON) flow/run.py build/flow
+	$$PYTHON_EXE flow/layout_png.py build/flow/results/asap7/skirl_logic/base/6_final.gds doc/flow_layout.png
 
 # Each mutant under tests/mutants runs the logic bench on a patched copy in build/mutants.
 mutants:
