@@ -1923,3 +1923,56 @@ mended (the notes "Counter nodes held through a long clock phase" and
 for seed 9's lock run, the seed that needed VREG seeded at 0.15 fF. That is
 not mended, and because no row judges the doubled load it stands as a
 recorded margin, not as a row missed.
+
+Logic flow
+----------
+
+The first run of the stock OpenROAD flow on ``skirl_logic`` missed setup at
+the slow corner by 155.8 ps (``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk`` in build/flow-try, timed with
+``flow/sta.tcl``, on the working copy before commit 23f199f, which had
+regular cells only, PLACE_DENSITY 0.60 and no input delay on ``rst_n``). Every miss was in the ``fcount`` domain, and the worst path ran from
+``frequency_counter.binary[1]`` to ``binary[11]``, 415 ps from clock to D
+against the period of 288 ps. The cause is the structure of the 12-bit
+increment, not the placement. These attempts were made, one change at a
+time, on the flow's synthesised netlist of the whole block or on Yosys
+runs by hand of ``skirl_frequency_counter`` alone, timed at the slow corner
+with ideal clocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Clock to ``binary[11]`` D (ps)
+   * - Platform adder map (ripple of HAxp5 half adders)
+     - 528
+   * - ADDER_MAP_FILE cleared (a chain of seven gates from ABC)
+     - 479
+   * - ABC_CLOCK_PERIOD_IN_PS = 288
+     - 479, the netlist unchanged bit for bit
+   * - Yosys's own ABC script with ``-D 150``, counter alone
+     - 452
+   * - ABC scripts with ``balance`` and ``&b``, counter alone
+     - 432 and 472
+   * - Counter alone with every cell moved to LVT
+     - 335
+   * - Counter alone with every cell moved to SLVT
+     - 271
+
+The platform's ABC script takes no delay target, so the clock period has no
+effect, and no script tried broke the chain. OpenROAD's ``restructure
+-target timing`` stopped with signal 11 in ABC's buffering ("Cannot find
+buffer in the current library"). With ASAP7_USE_VT = RVT SLVT the flow's
+timing repair swaps the chain's cells, and the run of ``signoff sim
+signoff/skirl.toml flow -j 1 --out build/flow-sim`` on commit c391b84 met
+setup with 10.9 ps at the slow corner. Synthesis then maps 1143 of the 4505
+cells to SLVT, and the slow corner's leakage rises from 6.5 to 87.5 uW. The
+RTL was not changed. An increment written with a shorter path would let the
+block return to regular cells.
+
+Detailed routing takes most of a run, 481 s of 721 s in the first run and
+399 s of 876 s in the ``signoff sim`` run, on two cores with the machine
+shared. Lowering PLACE_DENSITY from 0.60 to 0.45, in the same run as the
+change of cells, cut the markers after the router's first pass from 1068
+to 884 and left that pass's time near 2.3 minutes, so the bench takes
+about 15 minutes rather than the planned 6.
