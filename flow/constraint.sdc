@@ -45,8 +45,9 @@ set_output_delay -clock ref_clk -min 0 $ref_outputs
 
 # Leave the asynchronous reset untimed
 # rst_n reaches the ref_clk registers only through the reset synchroniser, whose release is timed
-# from its second flop. The fcount and fdiv counters leave reset at zero, where the first count
-# changes one bit, so a release near their edge only shifts the count by one.
+# from its second flop. The fcount and fdiv registers (the counters and the watchdog) leave reset at
+# zero, where the first edge changes at most one bit of each count, so a release near their edge
+# only delays a count by one cycle.
 set_input_delay -clock ref_clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
