@@ -164,7 +164,10 @@ def search(settings, name, preamble, ring, band, target, first, gain, carried=No
             return last, runs
         if attempt == SEARCH_RUNS:
             break
-        if len(runs) > 1:
+        # Keep the gain over a step shorter than GAIN_STEP, because the frequency of a short window
+        # moves by about as much as such a step gives (seed 11 at tt with 0.30 fF read lower at
+        # 489.1 mV than at 487.1 mV).
+        if len(runs) > 1 and abs(last["level"] - runs[-2]["level"]) >= GAIN_STEP:
             gain = (last["frequency"] - runs[-2]["frequency"]) / (last["level"] - runs[-2]["level"])
         if not gain > 0:
             raise waveform.MeasurementError("%s: ring frequency does not rise with its supply" % name)

@@ -222,6 +222,17 @@ def test_control_search_reaches_the_target(monkeypatch):
     assert 2 <= len(runs) <= bench.SEARCH_RUNS
 
 
+def test_control_search_keeps_its_gain_over_a_short_step(monkeypatch):
+    print("control search whose second run reads 50 MHz low after a 3 mV step")
+    errors = iter([0.0, -50e6] + [0.0] * 8)
+    fake_ring(monkeypatch, lambda v: 3.5e9 + 15e9 * (v - 0.49) + next(errors))
+    settings = dict(vdd=0.7)
+    first = bench.run_ring(settings, "first", "", "", 4, 0.487, 3.5e9)
+    run, runs = bench.search(settings, "seed", "", "", 4, 3.5e9, first, 15e9)
+    assert run["frequency"] == pytest.approx(3.5e9, rel=bench.TOLERANCE)
+    assert len(runs) == 4
+
+
 def test_control_search_fails_on_a_dead_or_falling_ring(monkeypatch):
     print("control search on a ring that never reaches the target, and on a falling one")
     settings = dict(vdd=0.7)
