@@ -64,6 +64,10 @@ PERIODS = 8
 STEP = 2e-12
 SETTLED = 0.1
 
+# A regulated run that has not settled is continued from its own end state,
+# up to SETTLE_REPEATS times (the nominal run at ss drifted 0.37 % after 1 ns).
+SETTLE_REPEATS = 3
+
 # Phases in ring order.  Each stage drives n(k+1) from n(k) and n(k+4), and
 # the last one closes the ring with a crossing (n4, n0), so n(k+1) lags n(k)
 # by one stage delay, 45 degrees.  Every buffer inverts, so ph(k+1) lags
@@ -311,6 +315,23 @@ def measure(run):
     return duties, spacing, drift
 
 
+def settled(settings, name, run, band, target):
+    """The nominal run, continued from its own end state while its duty cycles still drift."""
+    preamble, ring = nominal(settings)
+    for repeat in range(SETTLE_REPEATS):
+        try:
+            measure(run)
+            return run
+        except waveform.MeasurementError as error:
+            if "not settled" not in str(error):
+                raise
+            print("%s: %s, continuing it" % (name, error), flush=True)
+        run = run_ring(settings, "%s_settle%d" % (name, repeat + 1), preamble, ring, band, run["level"], target,
+                       start=run["state"])
+    measure(run)
+    return run
+
+
 def summary(duties, spacing):
     phase, duty = phases.worst_deviation(duties, 50.0)
     worst = [phases.worst_deviation(spacing[edge], 45.0) for edge in ("rise", "fall")]
@@ -358,6 +379,7 @@ def main(argv):
     for ratio in args.ratios:
         target = ratio * FREF
         band, run, gain = lock_point(settings, ratio, cache)
+        run = settled(settings, "phases_n%d_nominal" % ratio, run, band, target)
         result = summary(*measure(run)[:2])
         print("nominal, divide by %d, on the regulator: %s" % (ratio, describe(result)), flush=True)
         print("f_nominal_n%d_ghz = %.4f" % (ratio, run["frequency"] / 1e9))

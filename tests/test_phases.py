@@ -233,6 +233,26 @@ def test_control_search_keeps_its_gain_over_a_short_step(monkeypatch):
     assert len(runs) == 4
 
 
+def test_nominal_run_is_continued_until_it_settles(monkeypatch):
+    print("a regulated run that drifts twice, and one that never settles")
+    fake_ring(monkeypatch, lambda v: 3.5e9)
+    monkeypatch.setattr(bench, "nominal", lambda settings: ("", ""))
+    drifts = iter([0.37, 0.2, 0.05])
+
+    def measure(run):
+        drift = next(drifts)
+        if drift > bench.SETTLED:
+            raise MeasurementError("differ by %.3f %%, so the run has not settled" % drift)
+        return None, None, drift
+
+    monkeypatch.setattr(bench, "measure", measure)
+    first = bench.run_ring(dict(vdd=0.7), "first", "", "", 2, 0.48, 3.5e9)
+    assert bench.settled(dict(vdd=0.7), "nominal", first, 2, 3.5e9)["level"] == 0.48
+    drifts = iter([0.37] * (bench.SETTLE_REPEATS + 1))
+    with pytest.raises(MeasurementError, match="not settled"):
+        bench.settled(dict(vdd=0.7), "nominal", first, 2, 3.5e9)
+
+
 def test_control_search_fails_on_a_dead_or_falling_ring(monkeypatch):
     print("control search on a ring that never reaches the target, and on a falling one")
     settings = dict(vdd=0.7)
