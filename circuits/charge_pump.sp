@@ -39,15 +39,15 @@ Xtrim2 vss vdd trim2 trimb2 INVxp33_ASAP7_75t_L
 Xtrim3 vss vdd trim3 trimb3 INVxp33_ASAP7_75t_L
 
 * steering switches
-Nstdn vctrl dn ns vss nmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ acts as a cascode near the top of the window
-Nstdr rep dnb ns vss nmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ mirror of the vctrl switch
+Nstdn vctrl dn ns vss nmos_lvt nfin=8 l=20n m=8 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ eight fingers, as the pair's threshold difference shifts ns between its paths, and a cascode near the top of the window
+Nstdr rep dnb ns vss nmos_lvt nfin=8 l=20n m=8 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ mirror of the vctrl switch
 Nstup vctrl upb ps vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 16 fins keep the drop near 10 mV at 25 uA and ss
 Nstur rep up ps vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ mirror of the vctrl switch
 
 * replica pair of 32 units, its node held at vctrl by the gate-line loop
 Nrsink nr1 iref vss vss nmos_lvt nfin=1 l=12u m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units
 Nrnen nr2 vdd nr1 vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the trim switch
-Nrnst match vdd nr2 vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
+Nrnst match vdd nr2 vss nmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
 Nrsrc pr1 pbias vdd vdd pmos_lvt nfin=1 l=5u m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units
 Nrpen pr2 vss pr1 vdd pmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the trim switch
 Nrpst match vss pr2 vdd pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
@@ -73,10 +73,10 @@ Rm match mz {30k*rspread} $ replica node impedance at the crossover
 Cz mz vss {10p*cspread} $ blocks DC, so the replica balance is untouched
 
 * replica buffer, follows vctrl
-Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 32 fingers, as its offset sets the charge shared at each switching
-Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
-Nbc vba vba vdd vdd pmos_lvt nfin=4 l=150n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, wide so that its drain sits near the output
-Nbd rep vba vdd vdd pmos_lvt nfin=4 l=150n m=32 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
+Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 512 fingers, as its offset sets the charge shared at each switching
+Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
+Nbc vba vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, 128 fingers for offset, long so that its drain sits near the output
+Nbd rep vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
 Nbt vbt iref vss vss nmos_lvt nfin=1 l=1u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 32 units, short to keep the gate line small, so that the idle up and down difference moves the replica by a few mV only
 Crep rep vss {1p*cspread}
 * wire loads
