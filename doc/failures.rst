@@ -220,10 +220,9 @@ and the leakage is about 1 nA.
 Static phase error under mismatch
 ---------------------------------
 
-The specification allows 20 ps. The remaining cause is the spread of the
-absolute pump current over the seeds (8 to 35 uA), which comes from the
-4-finger bias mirror and the single reference diode. Attempts, each with the
-pump bench at tt over seeds 1 to 16:
+The specification allows 20 ps. The first pump took its current through a
+4-finger bias mirror and a single reference diode, and the first attempts were
+made on its replica buffer, each with the pump bench at tt over seeds 1 to 16:
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +239,167 @@ pump bench at tt over seeds 1 to 16:
    * - The same pump with the detector of its own flip-flops
      - 24.6 ps at -40 C, 22.1 ps at 125 C
 
-The row stays pending. The next step is a larger bias mirror at a lower
-gm/Id, so that the unit current spreads less.
+The pump of matched units that followed (see the current spread below) still
+gave a worst seed of 30.7 ps at tt, 38.2 ps at ss and 24.8 ps at ff.
+
+The cause is the charge held on the switched nodes ``ns`` and ``ps``. While
+the pump idles, its currents flow through Nstdr and Nstur into ``rep``, so
+each node sits at a level set by ``rep`` and by its idle switch. During a
+detector pulse the node is handed to VCTRL through Nstdn or Nstup and moves
+towards a level set by VCTRL and by that switch. The charge it gives up
+enters the filter, and ``rep`` restores it after the pulse. AC runs with
+every steering switch off give 200 fF at ``ps``, which carries the drains of
+the 736 PMOS source fingers through the trim switches, and 34 fF at ``ns``
+(tt, 125 C). In idle, ``ps`` follows
+``rep`` with a gain of 0.96, since the PMOS switch is in triode, and ``ns``
+with a gain of 0.63. Within a 55 ps pulse ``ps`` covers only about a quarter of
+its step, so the error is about a fifth of the 13 ps per millivolt that full
+charge sharing (C dV / Icp) would give. Threshold shifts of -5, +5 and +10 mV
+on Nba alone moved ``rep`` by -4.6, +4.6 and +9.2 mV and the offset by +13.8,
+-12.1 and -22.7 ps (tt, 125 C), and the buffer's own draws give about 2.7 ps
+per millivolt at ss and -40 C.
+
+Two offsets set the levels apart. The replica buffer's offset had a sigma of
+about 5.3 mV with 32 fingers in its pair and in its load, and the two halves
+count alike, because both run in weak inversion. The NMOS steering devices
+had two fingers each, so their threshold difference had a sigma of 15 mV,
+and the NMOS switch sets ``ns`` as a cascode. The lock deck was run with the
+draws of one device group at a time (scratch runs on the bench's netlists,
+schematic), at ss and -40 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - Seed 8 (ps)
+     - Seed 13 (ps)
+     - Seed 16 (ps)
+   * - None, first buffer
+     - 6.24
+     - 6.24
+     - 6.24
+   * - Replica buffer, first sizes
+     - 20.76
+     - -15.31
+     - 27.72
+   * - All, first buffer
+     - 1.50
+     - 4.64
+     - 38.24
+   * - None, 512-finger buffer pair and load
+     - 2.74
+     - 2.74
+     - 2.74
+   * - NMOS steering devices
+     - -9.73
+     - 23.43
+     - 6.72
+   * - Detector
+     - -6.82
+     - 5.38
+     - 9.13
+   * - Sources, sinks, trim switches and replica pair
+     - 4.46
+     - 0.90
+     - 1.83
+   * - PMOS steering devices
+     - 3.63
+     - 1.89
+     - 2.84
+   * - Gate-line amplifier
+     - 2.35
+     - 2.46
+     - 2.83
+   * - Bias
+     - 2.71
+     - 2.78
+     - 2.75
+
+The buffer's systematic offset counts as well. At mid-window it was -1.5 mV
+at ss and -40 C and +0.4 mV at ss and 125 C. It follows the load's current
+density, because the mirror node ``vba`` sits at the output voltage at one
+density only, and that density moves with temperature. With 512 load fingers
+at l = 150n it is -0.1 mV at -40 C but +4.7 mV at 125 C (DC runs, schematic).
+
+Attempts on the pump, with the worst seed's figure in ps. The first four were
+screened with the lock deck as above, on the seeds given; the last was run
+in the pump bench (``signoff sim signoff/skirl.toml pump --corner C -j 1``,
+schematic, commit 5ff8df9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt, -40 C
+     - tt, 125 C
+     - ss, -40 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+   * - Buffer pair and load of 512 fingers, load at l = 150n (16 seeds)
+     - 12.7
+     - 19.6
+     - 17.9
+     - not run
+     - 9.2
+     - not run
+   * - Buffer pair of 512 fingers, load of 128 at l = 600n (seeds 1, 10,
+       13, 16)
+     - not run
+     - not run
+     - 22.1
+     - not run
+     - not run
+     - not run
+   * - The same with NMOS steering devices of 8 fingers and a 16-finger
+       replica copy (16 seeds)
+     - 14.1
+     - 11.8
+     - 19.1
+     - 17.3
+     - 10.6
+     - 8.2
+   * - The same with PMOS steering devices of 8 fingers too (seeds 1, 10,
+       14, 16)
+     - not run
+     - not run
+     - 22.0
+     - not run
+     - not run
+     - not run
+   * - Buffer pair of 512 fingers, load of 128 at l = 300n, NMOS steering
+       devices of 8 fingers (pump bench)
+     - 13.92
+     - 13.02
+     - 18.84
+     - 14.73
+     - 10.50
+     - 11.59
+
+The first attempt was dropped for its offset at 125 C, which put every seed
+at tt and 125 C between -19.6 and -0.5 ps. The second missed at seed 16, and
+seed 13 rose to 18.6 ps once its buffer draw no longer cancelled its steering
+devices' draw. The fourth raised the offset without mismatch from 5.8 to
+8.2 ps at ss and -40 C. The last is in place. Its systematic buffer offset at
+mid-window is -0.5 to -0.8 mV at -40 C and +1.3 to +1.9 mV at 125 C, and its
+random offset has a sigma of about 1.7 mV by estimate. The
+worst seed, seed 16 at ss and -40 C, holds 4.8 ps of offset without mismatch
+and about 6 ps from the detector's draws. Seed 16 at ss and 125 C moved by
+0.05 ps when rerun at reltol = 1e-5, and at -40 C that deck finds no
+operating point at that tolerance.
+
+The other figures of the pump bench moved little from those of the matched
+pump under the current spread. The worst spread at trim 8, 0 and 15 is 4.68,
+6.59 and 4.84 % (ff, -40 C), the window error over the trims rose by at most
+0.22 % to 7.01 % (ff, 125 C), and the reference spur is at most -47.5 dBc
+(ff, -40 C, against -49.5 dBc before). The tail of the replica buffer
+is unchanged, so the pump draws no more current. The gate-line loop keeps its
+margin and crossover within one point of a 40-point-per-decade AC sweep at
+tt at -40 and 125 C, ss at 125 C and ff at -40 C, at 0.54, 0.665 and 0.79 of
+VDD, and the replica buffer's closed-loop
+bandwidth went from 93 to 169 MHz at tt and -40 C and from 34 to 58 MHz at ss
+and 125 C (scratch AC runs, schematic). The start-up bench at tt gives the
+same 1.114 mV of tap error as before.
 
 Tap error during calibration
 ----------------------------
