@@ -399,7 +399,9 @@ tt at -40 and 125 C, ss at 125 C and ff at -40 C, at 0.54, 0.665 and 0.79 of
 VDD, and the replica buffer's closed-loop
 bandwidth went from 93 to 169 MHz at tt and -40 C and from 34 to 58 MHz at ss
 and 125 C (scratch AC runs, schematic). The start-up bench at tt gives the
-same 1.114 mV of tap error as before.
+same 1.114 mV of tap error as before. At doubled wire load (``--at
+cwire=3e-16``, tt) the pump bench gives 16.09 ps at -40 C and 13.74 ps at
+125 C, and a reference spur of at most -49.95 dBc.
 
 Tap error during calibration
 ----------------------------
