@@ -64,9 +64,12 @@ PERIODS = 8
 STEP = 2e-12
 SETTLED = 0.1
 
-# A regulated run that has not settled is continued from its own end state,
-# up to SETTLE_REPEATS times (the nominal run at ss drifted 0.37 % after 1 ns).
-SETTLE_REPEATS = 3
+# A regulated run that has not settled is repeated from its own end state
+# with a longer settling time, up to SETTLE_REPEATS times.  A run from a
+# state restarts the regulator's tail, which at ss still moved VREG by 1 mV
+# and the duty cycles by 0.4 % over the window after 1 ns.
+SETTLE_REPEATS = 2
+SETTLE_REGULATED = 4e-9
 
 # Phases in ring order.  Each stage drives n(k+1) from n(k) and n(k+4), and
 # the last one closes the ring with a crossing (n4, n0), so n(k+1) lags n(k)
@@ -120,7 +123,8 @@ def deck(settings, name, preamble, ring, band, supply, start, tstop):
         data=name + ".dat")
 
 
-def run_ring(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False):
+def run_ring(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False,
+             settle=None):
     """One run at a VCTRL (regulator) or VREG (ideal supply) level.
 
     Without a start state the run begins from its operating point with the
@@ -128,9 +132,9 @@ def run_ring(settings, name, preamble, ring, band, level, target, start=None, re
     phases, the measured window, the mean VREG and the ring frequency.
     """
     if start is None:
-        text, settle = ".ic v(n0)=0 v(n4)=%.6g" % level, SETTLE_FROM_REST
+        text, settle = ".ic v(n0)=0 v(n4)=%.6g" % level, settle or SETTLE_FROM_REST
     else:
-        text, settle = ".include %s" % start, SETTLE_FROM_STATE
+        text, settle = ".include %s" % start, settle or SETTLE_FROM_STATE
     window = PERIODS / target
     tstop = settle + window
     supply = regulated(settings, level) if regulator else ideal(level)
@@ -168,11 +172,14 @@ def search(settings, name, preamble, ring, band, target, first, gain, carried=No
             return last, runs
         if attempt == SEARCH_RUNS:
             break
-        # Keep the gain over a step shorter than GAIN_STEP, because the frequency of a short window
-        # moves by about as much as such a step gives (seed 11 at tt with 0.30 fF read lower at
-        # 489.1 mV than at 487.1 mV).
-        if len(runs) > 1 and abs(last["level"] - runs[-2]["level"]) >= GAIN_STEP:
-            gain = (last["frequency"] - runs[-2]["frequency"]) / (last["level"] - runs[-2]["level"])
+        # Keep the last gain where a step shorter than GAIN_STEP gives none, because the frequency
+        # of a short window moves by about as much as such a step gives (seed 11 at tt with 0.30 fF
+        # read lower at 489.1 mV than at 487.1 mV).
+        if len(runs) > 1:
+            step = last["level"] - runs[-2]["level"]
+            secant = (last["frequency"] - runs[-2]["frequency"]) / step
+            if secant > 0 or abs(step) >= GAIN_STEP:
+                gain = secant
         if not gain > 0:
             raise waveform.MeasurementError("%s: ring frequency does not rise with its supply" % name)
         level = last["level"] + (target - last["frequency"]) / gain
@@ -327,7 +334,7 @@ def settled(settings, name, run, band, target):
                 raise
             print("%s: %s, continuing it" % (name, error), flush=True)
         run = run_ring(settings, "%s_settle%d" % (name, repeat + 1), preamble, ring, band, run["level"], target,
-                       start=run["state"])
+                       start=run["state"], settle=SETTLE_REGULATED)
     measure(run)
     return run
 

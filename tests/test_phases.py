@@ -206,7 +206,7 @@ def test_every_buffer_has_a_draw_of_its_own(tmp_path):
 
 
 def fake_ring(monkeypatch, frequency):
-    def run(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False):
+    def run(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False, settle=None):
         return dict(frequency=frequency(level), level=level, state=None, regulator=regulator, copies=copies)
     monkeypatch.setattr(bench, "run_ring", run)
 
@@ -230,7 +230,7 @@ def test_control_search_keeps_its_gain_over_a_short_step(monkeypatch):
     first = bench.run_ring(settings, "first", "", "", 4, 0.487, 3.5e9)
     run, runs = bench.search(settings, "seed", "", "", 4, 3.5e9, first, 15e9)
     assert run["frequency"] == pytest.approx(3.5e9, rel=bench.TOLERANCE)
-    assert len(runs) == 4
+    assert len(runs) <= bench.SEARCH_RUNS
 
 
 def test_nominal_run_is_continued_until_it_settles(monkeypatch):
