@@ -77,7 +77,7 @@ Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 pse
 Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
 Nbc vba vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, 128 fingers for offset, long so that its drain sits near the output
 Nbd rep vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
-Nbt vbt iref vss vss nmos_lvt nfin=1 l=1u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 32 units, short to keep the gate line small, so that the idle up and down difference moves the replica by a few mV only
+Nbt vbt iref vss vss nmos_lvt nfin=1 l=1u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 43 units at tt and 125 C, short to keep the gate line small, so that the idle up and down difference moves the replica by a few mV only
 Crep rep vss {1p*cspread}
 * wire loads
 Cw1 vctrl vss {cwire}

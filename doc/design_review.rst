@@ -125,7 +125,7 @@ worked through by reading and arithmetic before it was run.
        15 mV / sqrt(m) for an instance with multiplier m, the least PFD reset
        on-time.
      - ``pump`` bench row ``static_phase_error`` at -40 and 125 C
-     - Built, row missed. The ``pump`` bench draws every transistor's offset from seeds 1 to 16 and gives 30.7 ps at tt, 38.2 ps at ss and 24.8 ps at ff on the worst seed with the pump of matched units, most of it from the replica buffer's offset, so ``static_phase_error`` stands pending with its attempts in ``doc/failures.rst``.
+     - Built, row met. The ``pump`` bench draws every transistor's offset from seeds 1 to 16. The replica buffer's offset and the NMOS steering pair's threshold difference set most of the error, so the buffer's pair grew to 512 fingers with a 128-finger load at l = 300n and the steering pair to 8 fingers. The worst seed then gave 13.92 ps at tt, 18.84 ps at ss and 11.59 ps at ff on commit 5ff8df9 (schematic, both temperatures), against 30.7, 38.2 and 24.8 ps before. The attempts are in ``doc/failures.rst``.
    * - 11
      - The jitter budget left out the filter resistor's 4kTR noise and the
        error amplifier.
@@ -306,7 +306,7 @@ worked through by reading and arithmetic before it was run.
        the flow constrains the Gray bits' skew.
      - logic bench with the review's mutants (``make mutants``), each
        recorded as caught or missed
-     - Built, except the constraint on the Gray bits' skew, which belongs to the OpenROAD flow, not built yet. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 585ddcd caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.
+     - Built. The flow's constraints (``flow/constraint.sdc``) bound every Gray bit from its register to its first synchroniser stage to one period of the launching clock, with the hold check cut, and the ``flow`` bench times them at the slow and fast corners. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 585ddcd caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
