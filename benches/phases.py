@@ -35,8 +35,8 @@ CONTROL_WINDOW = (0.54, 0.79)
 
 # Searches stop when the ring is within TOLERANCE of the target, and fail
 # after SEARCH_RUNS runs.
-TOLERANCE = 5e-3
-SEARCH_RUNS = 6
+TOLERANCE = 1e-2
+SEARCH_RUNS = 8
 KVCO_GUESS = 15e9
 
 # When the band's tap-4 run already meets the target, the gain for the
@@ -165,23 +165,25 @@ def search(settings, name, preamble, ring, band, target, first, gain, carried=No
     last two runs.  Each repeat starts from the run before, or from carried
     (a function of a state file) where the supply is ideal.
     """
-    runs = [first]
+    if not gain > 0:
+        raise waveform.MeasurementError("%s: ring frequency does not rise with its supply" % name)
+    runs, given = [first], gain
     for attempt in range(1, SEARCH_RUNS + 1):
         last = runs[-1]
         if abs(last["frequency"] / target - 1) <= TOLERANCE:
             return last, runs
         if attempt == SEARCH_RUNS:
             break
-        # Keep the last gain where a step shorter than GAIN_STEP gives none, because the frequency
-        # of a short window moves by about as much as such a step gives (seed 11 at tt with 0.30 fF
-        # read lower at 489.1 mV than at 487.1 mV).
+        # Take the secant gain only within a factor of three of the given one, because the frequency
+        # of a short window moves by about as much as a step of a few mV gives (seed 11 at tt with
+        # 0.30 fF read lower at 489.1 mV than at 487.1 mV, and seed 15 at ss then jumped to 379 mV).
         if len(runs) > 1:
             step = last["level"] - runs[-2]["level"]
             secant = (last["frequency"] - runs[-2]["frequency"]) / step
-            if secant > 0 or abs(step) >= GAIN_STEP:
+            if secant <= 0 and abs(step) >= GAIN_STEP:
+                raise waveform.MeasurementError("%s: ring frequency does not rise with its supply" % name)
+            if given / 3 < secant < 3 * given:
                 gain = secant
-        if not gain > 0:
-            raise waveform.MeasurementError("%s: ring frequency does not rise with its supply" % name)
         level = last["level"] + (target - last["frequency"]) / gain
         if not 0 < level < settings["vdd"]:
             raise waveform.MeasurementError("%s: no supply level gives %.3f GHz" % (name, target / 1e9))
