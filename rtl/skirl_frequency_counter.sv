@@ -12,20 +12,42 @@ module skirl_frequency_counter #(
   output logic [WIDTH-1:0] window_count
 );
 
-  logic [WIDTH-1:0] binary;
-  logic [WIDTH-1:0] gray;
-  logic [WIDTH-1:0] gray_sampled;
-  logic [WIDTH-1:0] value;
-  logic [WIDTH-1:0] start_value;
+  localparam int              GROUP     = 3;
+  localparam int              GROUPS    = WIDTH / GROUP;
+  localparam logic [GROUP-1:0] BELOW_TOP = GROUP'((1 << GROUP) - 2);
+
+  logic [WIDTH-1:0]  binary;
+  logic [GROUPS-1:1] carry_next;
+  logic [GROUPS-1:1] carry;
+  logic [WIDTH-1:0]  gray;
+  logic [WIDTH-1:0]  gray_sampled;
+  logic [WIDTH-1:0]  value;
+  logic [WIDTH-1:0]  start_value;
+
+  // Decode each group's carry a cycle ahead
+  // A 12-bit increment does not settle in one fcount period at the slow corner, so the count steps
+  // in groups of three bits, and a group steps on a carry registered while the lowest group stood
+  // one below its top.
+  assign carry_next[1] = binary[GROUP-1:0] == BELOW_TOP;
+  for (genvar g = 2; g < GROUPS; g++) begin : carries
+    assign carry_next[g] = carry_next[g-1] && &binary[(g-1)*GROUP +: GROUP];
+  end
 
   // Count in the fcount domain
   always_ff @(posedge fcount or negedge rst_n) begin
     if (!rst_n) begin
       binary <= '0;
+      carry  <= '0;
       gray   <= '0;
     end else begin
-      binary <= binary + 1'b1;
-      gray   <= binary ^ (binary >> 1);
+      binary[GROUP-1:0] <= binary[GROUP-1:0] + 1'b1;
+      for (int g = 1; g < GROUPS; g++) begin
+        if (carry[g]) begin
+          binary[g*GROUP +: GROUP] <= binary[g*GROUP +: GROUP] + 1'b1;
+        end
+      end
+      carry <= carry_next;
+      gray  <= binary ^ (binary >> 1);
     end
   end
 

@@ -13,12 +13,10 @@ module skirl_reference_watchdog
   output logic ref_lost
 );
 
-  localparam int QUIET_WIDTH = $clog2(WATCHDOG_COUNTS + 1);
-
   logic                   ref_sampled;
   logic                   ref_previous;
   logic                   ref_changed;
-  logic [QUIET_WIDTH-1:0] quiet_count;
+  logic [WATCHDOG_COUNTS-1:0] quiet;
   /* verilator lint_off SYNCASYNCNET */  // The trip sets the hold at once and also crosses to ref_clk.
   logic                   tripped;
   /* verilator lint_on SYNCASYNCNET */
@@ -39,20 +37,22 @@ module skirl_reference_watchdog
   assign ref_changed = ref_sampled ^ ref_previous;
 
   // Count fcount cycles since the last change of ref_clk, so both edges of ref_clk restart the count
+  // The count is a thermometer code, one flop a cycle, because a binary count with its compare
+  // missed the fcount period at the slow corner by 45 ps.
   always_ff @(posedge fcount or negedge rst_n) begin
     if (!rst_n) begin
       ref_previous <= 1'b0;
-      quiet_count  <= '0;
+      quiet        <= '0;
       tripped      <= 1'b0;
       trip_toggle  <= 1'b0;
     end else begin
       ref_previous <= ref_sampled;
       if (ref_changed) begin
-        quiet_count <= '0;
-        tripped     <= 1'b0;
-      end else if (quiet_count != QUIET_WIDTH'(WATCHDOG_COUNTS)) begin
-        quiet_count <= quiet_count + 1'b1;
-        if (quiet_count == QUIET_WIDTH'(WATCHDOG_COUNTS - 1)) begin
+        quiet   <= '0;
+        tripped <= 1'b0;
+      end else begin
+        quiet <= {quiet[WATCHDOG_COUNTS-2:0], 1'b1};
+        if (quiet[WATCHDOG_COUNTS-2] && !quiet[WATCHDOG_COUNTS-1]) begin
           tripped     <= 1'b1;
           trip_toggle <= ~trip_toggle;
         end
