@@ -13,27 +13,30 @@ terminal count and load pulse form one registered signal, which a flip-flop on
 the level-shifted oscillator retimes. The detector and the divider are released together
 on one reference edge.
 
-The Results table and the start-up, logic bench and model bench sections
-come from ``signoff sim signoff/skirl.toml BENCH --corner C`` runs of the
-named bench at 0.15 fF, made by ``make wires`` (``doc/wire_loads.rst``) on
-commit b0b2db1, with the ``vco`` and ``noise`` benches at ff run again on
-1fc9dca (vco) and ba92edb (noise) after their operating-point repeats were added. The
-detail tables of the loop, noise, regulator, pump and divider benches come
-from the earlier runs of commits d0c216e to 700aa53, which had the first
-precharge buffer, no precharge level block and no start-up logic. Where those
-runs and the new ones give the same row, they agree to the digits shown here
-except for the ff rows that the logic's Kvco chord moved (model bench). A
-figure from a block bench or from the loop bench's runs is a schematic
-simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
-the phase-domain model (``skirl/model.py``) computes it from parameters that
-the same bench measured on the schematic at the same corner in the same run.
-No layout exists, so nothing here is extracted.
+Using Skirl
+-----------
 
-The Results table's divider and power rows and the logic bench's figures
-come from the CI run of commit 4163f31 on a clean clone, made after the
-repair of the divider's held nodes and hand-off and of the start-up
-supervision. Every other figure of that run agrees with the one in the
-Results table to its last digit, within rounding.
+You supply ``vdd`` (0.7 V within 5 %) and a 250 MHz reference on ``ref``,
+and tie the start-up logic ``skirl_logic`` to the analog block as the port
+tables below show. The oscillator's supply VREG is made inside from ``vdd``,
+so no pin or decoupling of your own is needed for it. Each phase output
+drives one slice load of 20 fF, and a different load moves the duty cycle,
+the phase spacing and the ring's frequency range.
+
+To start the PLL, release ``rst_n``, write the divide ratio to NSEL and then
+write CTRL with enable and start. The logic searches the band, measures
+Kvco, sets the pump trim, precharges the filter to the lock point and closes
+the loop. Wait for STATUS.ready and then for STATUS.lock, which comes about
+2.7 us after the write at every corner and N (``model`` bench). If several
+instances must be released together, drive every ``sync_in`` with the AND of
+every ``ready``. To change N, write NSEL again and wait for STATUS.lock. A
+STATUS.cal_fail or STATUS.lock_fail leaves the loop open with ``ready``
+high, and you start again by writing CTRL.
+
+The reference is taken as noiseless in every jitter figure, so you must add
+your reference's own phase noise as it passes through the loop's 7 to 13 MHz
+bandwidth. When the reference stops, the logic holds the detector within
+about 20 ns and recalibrates once the reference returns.
 
 Operating conditions
 --------------------
@@ -386,6 +389,29 @@ Results
 
 Each figure is the worst over the bench's cases at that corner. A figure
 marked missed stands on the pending list with its reason.
+
+The Results table and the start-up, logic bench and model bench sections
+come from ``signoff sim signoff/skirl.toml BENCH --corner C`` runs of the
+named bench at 0.15 fF, made by ``make wires`` (``doc/wire_loads.rst``) on
+commit b0b2db1, with the ``vco`` and ``noise`` benches at ff run again on
+1fc9dca (vco) and ba92edb (noise) after their operating-point repeats were added. The
+detail tables of the loop, noise, regulator, pump and divider benches come
+from the earlier runs of commits d0c216e to 700aa53, which had the first
+precharge buffer, no precharge level block and no start-up logic. Where those
+runs and the new ones give the same row, they agree to the digits shown here
+except for the ff rows that the logic's Kvco chord moved (model bench). A
+figure from a block bench or from the loop bench's runs is a schematic
+simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
+the phase-domain model (``skirl/model.py``) computes it from parameters that
+the same bench measured on the schematic at the same corner in the same run.
+No layout exists, so nothing here is extracted.
+
+The Results table's divider and power rows and the logic bench's figures
+come from the CI run of commit 4163f31 on a clean clone, made after the
+repair of the divider's held nodes and hand-off and of the start-up
+supervision. Every other figure of that run agrees with the one in the
+Results table to its last digit, within rounding.
+
 
 .. list-table::
    :header-rows: 1
@@ -856,11 +882,10 @@ of ``rtl/``::
     verilator --lint-only -Wall --top-module skirl_logic FILES
     yosys -p "read_slang FILES --top skirl_logic; synth -top skirl_logic; select -assert-none t:$dlatch t:$_DLATCH_P_ t:$_DLATCH_N_"
 
-Yosys prints only ABC's own note that a network is combinational. That
-synthesis is Yosys's generic one, not to the kit's cells, and no timing was
-run, because the logic's OpenROAD flow is not built. For the same reason no
-constraint yet holds the skew between the Gray-coded bits of the ``fcount``
-and ``fdiv`` counts, on which their crossings rely.
+Yosys prints only ABC's own note that a network is combinational. The
+synthesis to the kit's cells, the timing and the constraint on the skew
+between the Gray-coded bits of the ``fcount`` and ``fdiv`` counts belong to
+the OpenROAD flow (Logic implementation, below).
 
 Note that the synchroniser model takes a changing bit's old or new value but
 does not model how long a flop stays metastable, so a synchroniser cut to
@@ -1317,6 +1342,83 @@ corner (``--at cwire=3e-16 --at temp=T``, circuits and bench of commit
 
 No run was made at -40 C or 125 C with 0.15 fF.
 
+Phases
+------
+
+The phase bench (``python3 benches/phases.py``) runs the ring, the eight
+phase buffers with their 20 fF slice loads and the four level shifters (the
+divider's on ``ph0`` and ``ph4`` and three pairs of dummies) at the lock
+points of N = 14 and N = 12. It picks the band as the calibration does,
+searches VCTRL on the real regulator and bias until the nominal ring runs
+within 1 % of N x 250 MHz, and then runs seeds 1 to 16 of the mismatch
+draw, each searched to the same frequency on an ideal VREG. Every ring
+stage, buffer and shifter is a renamed copy of its cell, so that each draws
+its own threshold shifts. The duty cycle of each phase is its high time at
+half its own swing over eight settled periods, and the spacing is the delay
+from each phase to the next as a fraction of the period, on rising and on
+falling edges. ``ph(k+1)`` lags ``ph(k)`` by 45 degrees, and ``ph0`` lags
+``ph7``. The nominal netlist is also run on the ideal VREG, and the shift of
+its duty cycle against the regulated run is printed.
+
+@PHASES_TABLE@
+
+The duty cycle is a stretch row (50 % within 2 %), printed and judged by
+nothing. It is missed: the worst seed is about 7 % from 50 %, and the worst
+spacing error is about 22 degrees (18 ps at 3.5 GHz), against 0.1 % and
+0.06 degrees without mismatch. Every ring stage and buffer is a few fins of
+minimum-length devices at VREG near 0.48 V, where a 15 mV threshold shift
+moves an edge by a few picoseconds. If your slices need a tighter phase
+spacing, plan a duty-cycle corrector or a per-phase deskew after the
+buffers. The runs with mismatch drawn on the ring alone or on the buffers
+alone were made before each cell had its own copy, so their figures (3.9 %
+and 3.8 %) stand for shared draws and do not split the figure reliably.
+
+Logic implementation
+--------------------
+
+The start-up logic goes through the stock OpenROAD flow for ASAP7
+(``flow/run.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``,
+``make flow``). Synthesis uses the slow corner's regular-threshold cells
+(CORNER = WC), repair covers the slow and fast corners (CORNERS = slow
+fast), and the router's seed is fixed (OR_SEED = 1). The bench then times
+the routed block with its extracted parasitics (``6_final.spef``) once at
+each corner, one Liberty corner a session, with a 5 % derate on every cell
+and net, and counts the routing and design-rule violations (detailed-route
+DRC, antenna, unrouted and open nets). The flow's ``make lvs`` fails as
+installed, so no LVS of the block was run.
+
+.. list-table:: Clocks and exceptions
+   :header-rows: 1
+
+   * - Constraint
+     - Value and reason
+   * - ``ref_clk``
+     - 4000 ps (250 MHz)
+   * - ``fcount``
+     - 288 ps, 1.1 times a quarter of the ring's highest frequency at ff
+       (12.60 GHz, band 0 on the clamp)
+   * - ``fdiv``
+     - 865 ps, 1.1 times that frequency over N = 12
+   * - Ports on ``ref_clk``
+     - Half a reference cycle outside the block, minimum 0
+   * - ``rst_n``
+     - Not timed. It reaches the ``ref_clk`` registers only through the
+       reset synchroniser, whose release is timed, and the ``fcount`` and
+       ``fdiv`` registers leave reset at zero
+   * - Gray bits of the ``fcount`` and ``fdiv`` counts
+     - At most one launching period from each bit's register to its first
+       synchroniser stage, hold not timed. This bounds the skew between the
+       bits of one count
+   * - Watchdog bits (``ref_clk`` on ``fcount``, trip level, trip toggle)
+     - At most one ``fcount`` period to the first synchroniser stage, hold
+       not timed
+   * - Trip to the hold flop's asynchronous set
+     - Not timed. The set acts only after ``ref_clk`` has stopped
+
+@FLOW_TABLE@
+
+``doc/flow_layout.png`` shows the routed block.
+
 Doubled wire loads
 ------------------
 
@@ -1333,9 +1435,14 @@ model rows). Doubling removes these margins:
   hand-off caused (``doc/failures.rst``).
 - The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
   from 1.57 to 0.82 ps (model estimate).
-- At ss and -40 C the pump bench found no operating point for one seed, so
-  its static phase error and spur at ss have no figure there. The static
-  phase error, already missed, grows by 2.3 to 3.2 ps at tt and ff.
+- At ss and -40 C the pump bench of ``make wires`` found no operating point
+  for seed 9, so ``doc/wire_loads.rst`` has no pump figure at ss and
+  0.30 fF. The pump bench now repeats such a run with KLU and node shunts,
+  and ``signoff sim signoff/skirl.toml pump --corner ss --at cwire=3e-16
+  -j 1`` on commit 103c566 (schematic) then gave a reference spur of
+  -48.06 dBc and a static phase error of 42.19 ps at -40 C (38.96 ps at
+  125 C), against -49.5 dBc and 38.2 ps at 0.15 fF. The static phase error,
+  already missed, grows by 2.3 to 4.0 ps at every corner.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the

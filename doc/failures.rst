@@ -2136,3 +2136,42 @@ shared. Lowering PLACE_DENSITY from 0.60 to 0.45, in the same run as the
 change of cells, cut the markers after the router's first pass from 1068
 to 884 and left that pass's time near 2.3 minutes, so the bench takes
 about 15 minutes rather than the planned 6.
+
+Phase bench
+-----------
+
+The phase bench's first runs gave spacing errors near 6.5 degrees. The
+mismatch draw gives one shift to each device line of the netlist, and a
+subcircuit is written once however often it is placed, so all four ring
+stages, all eight buffers and all four shifters shared one draw, which acts
+as a process skew rather than mismatch. Each stage, buffer and shifter is
+now placed as a renamed copy of its cell, and the worst spacing error rose
+to about 22 degrees at tt (``signoff sim signoff/skirl.toml phases --corner
+tt -j 1`` on commit e17540e, schematic). In the other benches that draw
+mismatch (pump, model and divider) every cell of the project's own is
+placed once, and only the kit logic cells of the pump and bias (the trim
+and code inverters) share draws.
+
+The bench met these faults on the way, each in a run of its own:
+
+- One VCTRL for every seed put the seeds between 1.4 and 4.7 GHz, because
+  the regulator's and bias's offsets moved VREG by up to 114 mV at the same
+  VCTRL. Every seed is now searched to the frequency.
+- Runs started with forced initial voltages (``uic``) left the tap ladder
+  charging for nanoseconds. Runs from rest now start from their operating
+  point, and seeds from the nominal run's state.
+- Seeds on the real regulator drifted by up to 0.14 % in duty cycle over
+  the window and took about 10 minutes for one lock point on two cores.
+  Seeds run on an ideal VREG at their own searched level. Seed 1 gave
+  3.365 % there against 3.285 % on the regulator.
+- With the wire load doubled, seed 11's search read a lower frequency at
+  489.1 mV than at 487.1 mV and stopped as if the ring fell with its supply.
+  At ss seed 15's search then jumped to 379 mV. The frequency of an
+  eight-period window moves by up to about 1 % between runs from nearby
+  states, so the search now takes the secant gain only within a factor of
+  three of the nominal one, stops within 1 % of the target, and stops a ring
+  only when a step of 5 mV or more gives a falling frequency.
+- At ss the nominal run on the regulator differed by 0.37 % in duty cycle
+  between the start and the end of its window after 1 ns, and repeats from
+  its own state restarted the same regulator transient. A repeat now
+  settles for 4 ns.
