@@ -17,6 +17,7 @@ module skirl_frequency_counter #(
   localparam logic [GROUP-1:0] BELOW_TOP = GROUP'((1 << GROUP) - 2);
 
   logic [WIDTH-1:0]  binary;
+  logic [GROUPS-1:1] full;
   logic [GROUPS-1:1] carry_next;
   logic [GROUPS-1:1] carry;
   logic [WIDTH-1:0]  gray;
@@ -27,16 +28,18 @@ module skirl_frequency_counter #(
   // Decode each group's carry a cycle ahead
   // A 12-bit increment does not settle in one fcount period at the slow corner, so the count steps
   // in groups of three bits, and a group steps on a carry registered while the lowest group stood
-  // one below its top.
+  // one below its top. full[g] registers that groups 1 to g are at their top, one group a cycle,
+  // which it has the lowest group's eight cycles to do.
   assign carry_next[1] = binary[GROUP-1:0] == BELOW_TOP;
   for (genvar g = 2; g < GROUPS; g++) begin : carries
-    assign carry_next[g] = carry_next[g-1] && &binary[(g-1)*GROUP +: GROUP];
+    assign carry_next[g] = carry_next[1] && full[g-1];
   end
 
   // Count in the fcount domain
   always_ff @(posedge fcount or negedge rst_n) begin
     if (!rst_n) begin
       binary <= '0;
+      full   <= '0;
       carry  <= '0;
       gray   <= '0;
     end else begin
@@ -45,6 +48,10 @@ module skirl_frequency_counter #(
         if (carry[g]) begin
           binary[g*GROUP +: GROUP] <= binary[g*GROUP +: GROUP] + 1'b1;
         end
+      end
+      full[1] <= &binary[GROUP +: GROUP];
+      for (int g = 2; g < GROUPS; g++) begin
+        full[g] <= full[g-1] && &binary[g*GROUP +: GROUP];
       end
       carry <= carry_next;
       gray  <= binary ^ (binary >> 1);
