@@ -2126,9 +2126,32 @@ buffer in the current library"). With ASAP7_USE_VT = RVT SLVT the flow's
 timing repair swaps the chain's cells, and the run of ``signoff sim
 signoff/skirl.toml flow -j 1 --out build/flow-sim`` on commit c391b84 met
 setup with 10.9 ps at the slow corner. Synthesis then maps 1143 of the 4505
-cells to SLVT, and the slow corner's leakage rises from 6.5 to 87.5 uW. The
-RTL was not changed. An increment written with a shorter path would let the
-block return to regular cells.
+cells to SLVT, and the slow corner's leakage rises from 6.5 to 87.5 uW.
+
+The RTL was then changed so that the block closes on regular cells. Each
+step was a run of ``signoff sim signoff/skirl.toml flow -j 1`` with regular
+cells only (slow-corner setup slack, 5 % derate, routed parasitics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst setup slack at the slow corner
+   * - The ``fcount`` count in three-bit groups, each stepping on a carry
+       decoded a cycle ahead
+     - -44.7 ps, now on the watchdog's 4-bit count and its compare
+   * - The watchdog's count as a thermometer code of ten flip-flops
+     - -30.1 ps, on the carry of the top group, which ANDed the lowest
+       group's decode with the two middle groups' top flags
+   * - The groups' top flags registered one group a cycle (commit 3c6197b)
+     - -2.3 ps, on the three-bit increments built of HAxp5 half adders by
+       the platform's adder map
+   * - ADDER_MAP_FILE cleared again
+     - +8.1 ps, and +23.7 ps of hold at the fast corner
+
+The logic bench passed after each RTL change (0 failures, 0 unknown
+outputs), and ``make mutants`` on commit 3c6197b still caught all six
+mutants. The block then has 4442 cells and no SLVT cell.
 
 Detailed routing takes most of a run, 481 s of 721 s in the first run and
 399 s of 876 s in the ``signoff sim`` run, on two cores with the machine

@@ -11,6 +11,11 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
+# Leave the adders to ABC
+# The platform's adder map builds the counters' three-bit increments of HAxp5 half adders, which
+# left the fcount groups 2.3 ps short of the 288 ps period at the slow corner.
+export ADDER_MAP_FILE =
+
 # Synthesise at the slow corner and repair at both
 export CORNER         = WC
 export CORNERS        = slow fast
