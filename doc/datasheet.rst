@@ -387,31 +387,18 @@ would expect.
 Results
 -------
 
-Each figure is the worst over the bench's cases at that corner. A figure
-marked missed stands on the pending list with its reason.
-
-The Results table and the start-up, logic bench and model bench sections
-come from ``signoff sim signoff/skirl.toml BENCH --corner C`` runs of the
-named bench at 0.15 fF, made by ``make wires`` (``doc/wire_loads.rst``) on
-commit b0b2db1, with the ``vco`` and ``noise`` benches at ff run again on
-1fc9dca (vco) and ba92edb (noise) after their operating-point repeats were added. The
-detail tables of the loop, noise, regulator, pump and divider benches come
-from the earlier runs of commits d0c216e to 700aa53, which had the first
-precharge buffer, no precharge level block and no start-up logic. Where those
-runs and the new ones give the same row, they agree to the digits shown here
-except for the ff rows that the logic's Kvco chord moved (model bench). A
-figure from a block bench or from the loop bench's runs is a schematic
-simulation. A figure of the ``model`` or ``noise`` bench is a model figure:
-the phase-domain model (``skirl/model.py``) computes it from parameters that
-the same bench measured on the schematic at the same corner in the same run.
-No layout exists, so nothing here is extracted.
-
-The Results table's divider and power rows and the logic bench's figures
-come from the CI run of commit 4163f31 on a clean clone, made after the
-repair of the divider's held nodes and hand-off and of the start-up
-supervision. Every other figure of that run agrees with the one in the
-Results table to its last digit, within rounding.
-
+Each figure is the worst over the bench's cases at that corner, from the CI
+run of commit 7f5485f on a clean clone (``bash .ci/run``, which runs
+``signoff run signoff/skirl.toml`` whole). A schematic figure comes from
+ngspice runs of the transistor netlists, since no analog layout exists. A
+model figure comes from the phase-domain model (``skirl/model.py``), whose
+every parameter the same bench measured on the schematic at that corner in
+that run, and a jitter figure is an estimate from simulated sensitivities
+and device noise. The cold-start lock time comes from the start-up logic's
+RTL in Icarus with that model as its plant. The flow rows come from the
+routed start-up logic, timed at the slow and fast corners with the flow's
+extracted parasitics, and are held at tt because no analog corner bears on
+them. Rows with one figure are held at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -442,15 +429,15 @@ Results table to its last digit, within rounding.
      - ``vco``, schematic
    * - Reference spur, 16 seeds at -40 and 125 C (dBc)
      - at most -35
-     - -48.8
-     - -49.5
+     - -49.6
+     - -51.7
      - -47.5
      - ``pump``, schematic
    * - Static phase error, 16 seeds at -40 and 125 C (ps)
      - at most 20
-     - 30.7, missed
-     - 38.2, missed
-     - 24.8, missed
+     - 13.92
+     - 18.84
+     - 11.59
      - ``pump``, schematic
    * - Divider period error (ps)
      - at most 2
@@ -478,9 +465,9 @@ Results table to its last digit, within rounding.
      - ``model``, the logic's RTL with the model
    * - Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz)
      - 7 to 13
-     - 9.00 to 10.28
-     - 9.64 to 10.96
-     - 8.94 to 10.54
+     - 9.01 to 10.30
+     - 9.67 to 10.98
+     - 8.95 to 10.56
      - ``model``, model
    * - Peaking after trim (dB)
      - at most 2
@@ -492,25 +479,31 @@ Results table to its last digit, within rounding.
      - at most 5
      - 3.11
      - 3.43
-     - 3.00
+     - 2.99
+     - ``noise``, model estimate
+   * - Integrated jitter at typical, stretch (ps rms)
+     - at most 3.5 (tt)
+     - 3.11
+     - 
+     - 
      - ``noise``, model estimate
    * - Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk)
      - at most 8
      - 1.66
-     - 3.33
-     - 1.17
+     - 3.11
+     - 1.21
      - ``noise``, model on transistor ripple runs
    * - Settled phase error, settling run (ps)
      - at most 20
-     - 0.81
-     - 2.49
-     - 1.15
+     - 0.25
+     - 0.67
+     - 1.44
      - ``loop``, schematic
    * - Model against the settling run (% of the step)
      - at most 20
-     - 5.2
      - 4.8
-     - 4.8
+     - 4.6
+     - 4.9
      - ``loop``, model and schematic
    * - Cycles without exactly 14 ring cycles, transistor run
      - 0
@@ -526,16 +519,53 @@ Results table to its last digit, within rounding.
      - ``loop``, schematic
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
-     - 2.038
-     - 1.873
-     - 2.303
+     - 2.041
+     - 1.875
+     - 2.306
      - ``loop``, schematic
+   * - Duty-cycle error under mismatch, stretch (%)
+     - at most 2 (tt)
+     - 6.86, missed
+     - 
+     - 
+     - ``phases``, schematic
+   * - Failed checks of the logic bench
+     - 0 (tt)
+     - 0
+     - 
+     - 
+     - ``logic``, RTL
+   * - Unknown output bits after reset
+     - 0 (tt)
+     - 0
+     - 
+     - 
+     - ``logic``, RTL
+   * - Routing and design-rule violations of the routed logic
+     - 0 (tt)
+     - 0
+     - 
+     - 
+     - ``flow``, routed logic
+   * - Setup slack, slow and fast corners, 5 % derate (ns)
+     - at least 0 (tt)
+     - 0.008
+     - 
+     - 
+     - ``flow``, routed logic
+   * - Hold slack, slow and fast corners, 5 % derate (ns)
+     - at least 0 (tt)
+     - 0.024
+     - 
+     - 
+     - ``flow``, routed logic
 
-The logic bench's CI run of commit 4163f31 (RTL, held at tt) gave 0 failed
-checks and 0 unknown output bits after reset, against 0 for both rows. The
-stretch row for integrated jitter at typical (3.5 ps) is met at 3.11 ps
-(``noise`` bench, model estimate). The duty-cycle stretch row has no bench
-yet.
+Every binding row is met. The duty-cycle stretch row, which gates
+nothing, is missed (Phases). The loop, model and noise bench tables below
+come from the same CI run, the pump table from runs of commit 5ff8df9, and
+the divider and phase sections name their runs. The regulator's detail
+table comes from earlier runs of commits d0c216e to 700aa53, which had the
+first pump, the first precharge buffer and no start-up logic.
 
 Loop bench
 ----------
@@ -596,13 +626,13 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - 73.4
      - 35.3
    * - Settled phase error (ps)
-     - 0.81
-     - 2.49
-     - 1.15
+     - 0.25
+     - 0.67
+     - 1.44
    * - Model error (% of 150 ps)
-     - 5.2
-     - 4.7
      - 4.8
+     - 4.6
+     - 4.9
    * - Count errors, ten cycles
      - 0
      - 0
@@ -612,9 +642,9 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - 0
      - 0
    * - Power (mW)
-     - 2.035
-     - 1.870
-     - 2.299
+     - 2.041
+     - 1.875
+     - 2.306
 
 Every cycle's charge opposes the phase error at every corner now that the
 pump's gate-line loop is compensated. Before, that loop rang at ff and two of
@@ -642,13 +672,13 @@ peaking for the nominal pump current and for the lowest and highest seed.
      - ss
      - ff
    * - Bandwidth, lowest of N and seeds (MHz)
-     - 9.00
-     - 9.64
-     - 8.94
+     - 9.01
+     - 9.67
+     - 8.95
    * - Bandwidth, highest of N and seeds (MHz)
-     - 10.28
-     - 10.96
-     - 10.54
+     - 10.30
+     - 10.98
+     - 10.56
    * - Peaking, worst (dB)
      - 0.73
      - 0.54
@@ -658,7 +688,7 @@ peaking for the nominal pump current and for the lowest and highest seed.
      - 2.69
      - 2.69
    * - Settling within 20 ps after release, slowest of N (us)
-     - 0.68
+     - 0.64
      - 0.80
      - 0.46
 
@@ -989,16 +1019,16 @@ are silent in a transient.
      - 1.49
    * - Filter resistor
      - 2.35
-     - 2.43
+     - 2.42
      - 2.31
    * - Pump
      - 0.40
      - 0.35
-     - 0.60
+     - 0.59
    * - Bias and reference current
      - 0.06
      - 0.19
-     - 0.08
+     - 0.09
    * - Divider and detector delay
      - 0.05
      - 0.12
@@ -1006,19 +1036,19 @@ are silent in a transient.
    * - Total
      - 3.11
      - 3.43
-     - 3.00
+     - 2.99
    * - Supply TIE through the ring (ps pk-pk)
      - 1.92
      - 4.25
      - 1.37
    * - Supply TIE through divider and detector delay (ps pk-pk)
-     - 0.72
-     - 0.96
-     - 0.59
+     - 0.91
+     - 1.21
+     - 0.79
    * - Supply TIE in closed loop (ps pk-pk)
      - 1.66
-     - 3.33
-     - 1.17
+     - 3.11
+     - 1.21
    * - PSR at the lock point, 20 MHz (dB)
      - -47.5
      - -39.4
@@ -1028,9 +1058,9 @@ are silent in a transient.
      - 2 and 9
      - 7 and 2
    * - Pump current (uA)
-     - 14.42
-     - 14.93
-     - 14.54
+     - 14.44
+     - 14.96
+     - 14.56
    * - Kvco at the lock point (GHz/V)
      - 16.79
      - 13.86
@@ -1120,7 +1150,9 @@ Pump
 The pump figures come from the ``pump`` bench, whose lock runs hold VCTRL at
 mid-window with trim 8 and move the feedback edge, at -40 and 125 C, over
 seeds 1 to 16. It also prints every seed's UP and DN current from DC runs of
-pump and bias.
+pump and bias. Each figure is the worst of both temperatures from
+``signoff sim signoff/skirl.toml pump --corner C -j 1`` on commit 5ff8df9
+(schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1130,29 +1162,29 @@ pump and bias.
      - ss
      - ff
    * - Worst seed's current from the mean, trim 8 (%)
-     - 4.61
-     - 4.59
+     - 4.66
+     - 4.63
      - 4.68
    * - Same at trim 0 (%)
-     - 6.45
+     - 6.46
      - 6.30
      - 6.59
    * - Same at trim 15 (%)
-     - 4.79
-     - 4.76
-     - 4.79
+     - 4.84
+     - 4.81
+     - 4.84
    * - Nominal current over the window, trim 8 (%)
-     - 2.69
-     - 1.14
-     - 3.80
+     - 2.88
+     - 1.36
+     - 4.00
    * - Static phase error, worst seed (ps)
-     - 30.7
-     - 38.2
-     - 24.8
+     - 13.92
+     - 18.84
+     - 11.59
    * - Reference spur, worst seed (dBc)
-     - -48.8
-     - -49.5
-     - -47.5
+     - -49.63
+     - -51.73
+     - -47.52
 
 The pump and its bias are built of 1.1 uA units of long devices (16 NMOS
 fingers or 32 PMOS fingers), and every copy of the reference is made of whole
@@ -1163,9 +1195,16 @@ UP gate line is set by a loop of its own that compares the replica node with
 VCTRL. It is compensated by 8 kOhm in series with 30 pF at the amplifier
 output and 30 kOhm in series with 10 pF on the replica node, which gives 69
 degrees or more of margin at every corner, temperature and trim in AC runs
-of scratch decks outside signoff (``doc/failures.rst``). The static phase
-error comes mostly from the replica buffer's offset, so that row is still
-missed.
+of scratch decks outside signoff (``doc/failures.rst``).
+
+While the pump idles, the switched source and sink nodes sit at levels set
+by the replica node, and during a pulse they move towards levels set by
+VCTRL. The charge that they give up reaches the filter, so an offset of the
+replica buffer moves the lock point by about 2.7 ps a millivolt, and the
+NMOS steering pair's threshold difference moves it through the sink node.
+The replica buffer's input pair is therefore 512 fingers with a 128-finger
+load at l = 300n, and each NMOS steering device 8 fingers. The margin is
+least at ss and -40 C (18.84 ps against 20 ps).
 
 Divider
 -------
@@ -1360,7 +1399,46 @@ falling edges. ``ph(k+1)`` lags ``ph(k)`` by 45 degrees, and ``ph0`` lags
 ``ph7``. The nominal netlist is also run on the ideal VREG, and the shift of
 its duty cycle against the regulated run is printed.
 
-@PHASES_TABLE@
+.. list-table:: Worst of seeds 1 to 16 and of the eight phases (schematic)
+   :header-rows: 1
+
+   * - Run
+     - Duty-cycle error, N = 14 (%)
+     - Spacing error, N = 14 (degrees)
+     - Duty-cycle error, N = 12 (%)
+     - Spacing error, N = 12 (degrees)
+   * - tt, CI run of commit 7f5485f
+     - 6.86
+     - 21.97
+     - 6.86
+     - 22.89
+   * - tt, 0.30 fF, 42713aa
+     - 6.78
+     - 21.57
+     - 6.83
+     - 22.36
+   * - ss, 42713aa
+     - 6.67
+     - 17.40
+     - 7.48
+     - 19.38
+   * - ff, 3963d27
+     - 7.25
+     - 24.85
+     - 8.75
+     - 29.57
+   * - tt, nominal netlist, no mismatch (CI)
+     - 0.09
+     - 0.06
+     - 0.22
+     - 0.06
+
+At tt the nominal ring ran at 3.4985 GHz in band 4 (VCTRL 484.5 mV) and at
+2.9903 GHz in band 5, and the ideal VREG moved the nominal duty cycle by
+0.03 % at most. The row is held at tt only, so CI runs the bench at tt; the
+other rows of the table are ``signoff sim signoff/skirl.toml phases
+--corner C -j 1`` runs, with ``--at cwire=3e-16`` for the doubled wire
+load.
 
 The duty cycle is a stretch row (50 % within 2 %), printed and judged by
 nothing. It is missed: the worst seed is about 7 % from 50 %, and the worst
@@ -1415,7 +1493,30 @@ installed, so no LVS of the block was run.
    * - Trip to the hold flop's asynchronous set
      - Not timed. The set acts only after ``ref_clk`` has stopped
 
-@FLOW_TABLE@
+.. list-table:: Routed logic, CI run of commit 7f5485f
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Violations (route DRC, antenna, unrouted, open)
+     - 0 (0, 0, 0, 0)
+   * - Setup slack, slow and fast corner (ps)
+     - 8.1 and 159.4
+   * - Hold slack, slow and fast corner (ps)
+     - 51.4 and 23.7
+   * - Die and core area (um2)
+     - 1538 and 1224
+   * - Standard-cell area (um2)
+     - 534.7
+   * - Standard cells, without fill, decap and tap
+     - 4442
+   * - Power, vectorless, slow and fast corner (mW)
+     - 1.02 and 1.71
+
+Every cell is a regular-threshold cell. The setup margin is least on the
+``fcount`` counter, whose count steps in three-bit groups on carries
+decoded a cycle ahead, because a 12-bit increment does not settle in
+288 ps at the slow corner (``doc/failures.rst``).
 
 ``doc/flow_layout.png`` shows the routed block.
 
@@ -1514,46 +1615,66 @@ the bench at ss (``doc/failures.rst``).
 Plots
 -----
 
-``doc/tuning_tt.png`` (frequency against VCTRL for every band, ``vco``
-bench), ``doc/lock_tt.png`` (phase error, VCTRL and VREG of the settling run,
-``loop`` bench) and ``doc/phase_noise_tt.png`` (output phase noise by source,
-``noise`` bench, a model estimate) were made by ``doc/plots.py`` (``make
-plots``) from the tt runs whose figures are given above.
+``make plots`` runs the ``vco``, ``loop`` and ``noise`` benches at tt and the
+flow, and ``doc/plots.py`` then draws these from them. Each title names the
+commit and the run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``doc/tuning_tt.png``
+     - Frequency against VCTRL for every band (``vco`` bench, schematic)
+   * - ``doc/lock_tt.png``
+     - Phase error, VCTRL and VREG of the settling run (``loop`` bench,
+       schematic with a behavioural ring and divider)
+   * - ``doc/phase_noise_tt.png``
+     - Output phase noise by source (``noise`` bench, a model estimate from
+       simulated sensitivities and device noise)
+   * - ``doc/cold_start_tt.png``
+     - VCTRL, the calibration's outputs, STATUS.lock and the phase error
+       from reset to lock at N = 14, the start-up RTL in Icarus with the
+       model plant of ``tests/cases/plant_tt.toml``
+   * - ``doc/flow_layout.png``
+     - The routed start-up logic (``make flow``)
+
+The tuning, lock and phase-noise plots come from the CI run of commit
+7f5485f (``python3 doc/plots.py --runs build/signoff/skirl``), the cold
+start from the RTL of that commit, and the layout from a ``signoff sim
+signoff/skirl.toml flow -j 1`` run of the same tree, whose figures equal the
+CI run's.
 
 What was run and what was not
 -----------------------------
 
-- Every block is a schematic with junction areas and estimated wire loads.
-  No layout of the analog blocks exists, so nothing is extracted.
+- Every analog block is a schematic with junction areas and estimated wire
+  loads. No layout of the analog blocks exists, so nothing analog is
+  extracted. Only the start-up logic is placed and routed, and its timing
+  uses the flow's own extracted parasitics. Its LVS was not run, because the
+  flow's ``make lvs`` fails as installed.
 - The closed loop on transistors is judged in two runs at every corner, the
   settling run with a behavioural ring and divider and ten reference cycles
   of the whole PLL on transistors.
-- ``make lock-long`` runs the whole PLL on transistors for 600 ns from a
-  150 ps step at tt (``doc/lock_long.txt``, schematic). Its run on commit
-  6bb46f2, which has the divider from before the repair of its held nodes
-  and hand-off, took 8276 s of CPU for the transient. The phase error falls
-  below 20 ps 44 ns after the step (cycle 11) and settles to 5.68 ps over the last ten
-  of 150 cycles, against 0.81 ps in the settling run of the same bench run,
-  whose ring and divider are behavioural. The model built from that run's
-  block figures lies within 7.7 % of the step. The bench counts 116 of the
-  150 cycles as wrong-signed. Every one of them has a phase error between
-  -1.2 and 5.7 ps, because the whole loop settles 5.7 ps off zero, so each
-  cycle between 0 and 5.7 ps moves the error towards 5.7 ps rather than
-  zero. The cause of that offset, which the settling run does not show,
-  was not looked into. No long run was made with the present divider.
+- The whole acquisition on transistors is a recorded target at tt only
+  (``make lock-long``, ``doc/lock_long.txt``, schematic). @LONG_RUN@
 - Jitter and phase noise are estimates from simulated sensitivities and
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
   the ISF's linearity in kick size was not checked.
-- The start-up logic is RTL, simulated in Icarus. Its bench and the cold
-  starts of the ``model`` bench close the loop around the phase-domain model
-  as the plant, never around the transistors, and the plant takes the
-  detector's reset on-time (30 ps) and the precharge buffer's time constant
-  (40 ns) as assumed values rather than measured ones. The logic has not been
-  through synthesis to the kit's cells or timing, because its OpenROAD flow
-  is not built.
-- The OpenROAD flow, the phase bench and the layout fault are not built, so
-  the flow rows and the duty-cycle row have no figure.
-- The figures above come from runs of each bench at each corner made before
-  the CI run. The CI run itself prints the same figures, and its report
-  (``build/signoff/skirl/report.json``) is the record of sign-off.
+- Mismatch is a threshold shift alone (15 mV for one fin, scaled by
+  1 / sqrt(m)), drawn from seeds 1 to 16, because the kit has no mismatch
+  models. The kit logic cells placed more than once inside the pump and
+  bias share their draws.
+- The start-up logic is RTL in Icarus. Its bench and the cold starts of the
+  ``model`` bench close the loop around the phase-domain model as the
+  plant, never around the transistors, and the plant takes the detector's
+  reset on-time (30 ps) and the precharge buffer's time constant (40 ns) as
+  assumed values rather than measured ones. No gate-level simulation of the
+  routed logic was run.
+- The logic's power (Logic implementation) is a vectorless estimate of the
+  flow at its two corners. The power row covers the transistor blocks (the
+  analog blocks and the divider), not the start-up logic.
+- The phase bench runs its seeds on an ideal VREG at their own searched
+  level, and only the nominal netlist on the regulator.
+- The duty-cycle stretch row is missed, and no attempt was made at it.

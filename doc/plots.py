@@ -170,7 +170,7 @@ def main():
     parser.add_argument("--commit", help="commit that the runs were made on, if not HEAD")
     arguments = parser.parse_args()
     runs = arguments.runs.resolve()
-    RUN = "commit %s, signoff sim run in %s" % (arguments.commit or commit(), runs.relative_to(spice.ROOT) if runs.is_relative_to(
+    RUN = "commit %s, bench runs in %s" % (arguments.commit or commit(), runs.relative_to(spice.ROOT) if runs.is_relative_to(
         spice.ROOT) else runs)
     bench = runs / "spec"
     cold_start(arguments.plant.resolve(), runs / "cold_start", DOC / "cold_start_tt.png")
