@@ -1536,45 +1536,29 @@ model rows). Doubling removes these margins:
   hand-off caused (``doc/failures.rst``).
 - The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
   from 1.57 to 0.82 ps (model estimate).
-- At ss and -40 C the pump bench of ``make wires`` found no operating point
-  for seed 9, so ``doc/wire_loads.rst`` has no pump figure at ss and
-  0.30 fF. The pump bench now repeats such a run with KLU and node shunts,
-  and ``signoff sim signoff/skirl.toml pump --corner ss --at cwire=3e-16
-  -j 1`` on commit 103c566 (schematic) then gave a reference spur of
-  -48.06 dBc and a static phase error of 42.19 ps at -40 C (38.96 ps at
-  125 C), against -49.5 dBc and 38.2 ps at 0.15 fF. The static phase error,
-  already missed, grows by 2.3 to 4.0 ps at every corner.
+- ``doc/wire_loads.rst`` holds the first pump, whose static phase error
+  missed the row at both loads. The present pump (commit 5ff8df9) was run
+  at 0.30 fF with ``signoff sim signoff/skirl.toml pump --corner C --at
+  cwire=3e-16 -j 1`` (schematic): its worst seed gives 16.09 ps at tt (on
+  5ff8df9), 21.83 ps at ss and 12.22 ps at ff (on 7f5485f), against 13.92,
+  18.84 and 11.59 ps at 0.15 fF. The row is therefore missed at ss and
+  -40 C with the doubled load, and this stands on the pending list with its
+  likely cause (``doc/failures.rst``). The spur holds at -49.95, -51.03 and
+  -47.42 dBc. Before the bench repeated a lock run whose operating point
+  failed, the first pump's seed 9 at ss and -40 C gave no figure.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
   supply TIE at ss falls from 3.33 to 1.09 ps.
 
-Bench CPU time
+Bench run time
 --------------
 
-Each figure is the wall time of one ``signoff sim signoff/skirl.toml BENCH
---corner C -j 1`` run on one core, with nine or ten such runs sharing the
-8-core machine, so it is up to about a quarter above the CPU time of the
-bench alone. The loop bench's times were taken before its transistor-run
-deck quit after the control block, so each of its two transistor runs ran
-its transient twice (``doc/failures.rst``). The pump bench runs its two
-temperatures one after the other. The ``vco`` row comes from commit 086f9ca
-with about eight simulations sharing the machine. Its small-signal deck,
-which now holds C1 near VCTRL (``doc/failures.rst``), took 42 s (ss) to
-101 s (ff) of that, where its operating point had taken about 13 minutes of
-a 21-minute ff run on a quiet machine. At ff with 0.30 fF the same commit
-took 724 s. The ``divider`` row comes from the CI run of commit 4163f31,
-whose divider bench adds the 3.0 GHz run and the search for the highest
-frequency with exact counts. The logic bench took 154 s in that run.
-
-The whole of CI on a clean clone of commit 4163f31 took about 90 minutes on
-the 8-core machine, with ``make lock-long`` sharing it: the specification
-rows 59 minutes, then the three fault reruns 27 minutes, the rest installing
-and unit tests. signoff started the ``loop`` bench about 20 minutes into the
-run, so the loop's 24 to 34 minutes set the end of the specification rows.
-That is far above the 30 minutes aimed at. That run failed its
-``prescaler_phase_tied`` fault, because the divider bench's search stopped
-the bench at ss (``doc/failures.rst``).
+Each figure is the wall time of one bench at one corner in the CI run of
+commit 7f5485f on a clean clone, on the 8-core machine with ``make
+lock-long`` sharing it, from the bench's own log. The pump bench runs once
+for each temperature, and the flow and logic benches once for the whole
+run.
 
 .. list-table::
    :header-rows: 1
@@ -1584,33 +1568,49 @@ the bench at ss (``doc/failures.rst``).
      - ss (s)
      - ff (s)
    * - vco
-     - 657
-     - 646
-     - 772
-   * - pump
-     - 1273
-     - 1251
-     - 1292
+     - 360
+     - 338
+     - 411
+   * - pump, -40 C and 125 C
+     - 268 and 254
+     - 268 and 257
+     - 279 and 273
    * - divider
-     - 1091
-     - 1000
-     - 1176
+     - 875
+     - 808
+     - 935
    * - startup
-     - 151
-     - 120
-     - 89
+     - 86
+     - 82
+     - 77
    * - model
-     - 492
-     - 387
-     - 434
+     - 393
+     - 356
+     - 683
    * - noise
-     - 1584
-     - 1241
-     - 1736
+     - 809
+     - 804
+     - 1145
    * - loop
-     - 2634
-     - 2575
-     - 3138
+     - 1097
+     - 960
+     - 1193
+   * - phases
+     - 327
+     -
+     -
+   * - logic
+     - 136
+     -
+     -
+   * - flow
+     - 834
+     -
+     -
+
+signoff starts the benches in the order of the specification's rows, so
+the ``loop`` bench started 13 minutes into the run and its ff corner set
+the end of the specification rows, 38 minutes after the start. @FAULTS_TIME@
 
 Plots
 -----

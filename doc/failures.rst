@@ -2198,3 +2198,23 @@ The bench met these faults on the way, each in a run of its own:
   between the start and the end of its window after 1 ns, and repeats from
   its own state restarted the same regulator transient. A repeat now
   settles for 4 ns.
+
+Static phase error with the wire load doubled
+---------------------------------------------
+
+With the wire load on every net doubled to 0.30 fF, the pump bench at ss
+and -40 C gives 21.83 ps on seed 16, against 18.84 ps at 0.15 fF, so the
+margin vanishes there (``signoff sim signoff/skirl.toml pump --corner ss
+--at cwire=3e-16 -j 1`` on commit 7f5485f, schematic). The same seed is the
+worst at every corner: 16.09 ps at tt and -40 C at 0.30 fF (13.92 ps at
+0.15 fF), and ff keeps its margin (12.22 ps at 0.30 fF). The spur row holds
+at 0.30 fF (-51.0 dBc at ss, -47.4 dBc at ff).
+
+The extra 0.15 fF is small beside the 34 fF and 200 fF of the switched sink
+and source nodes, so the charge they share hardly moves. The likely cause is
+the detector, whose own mismatch gave seed 16 9.1 ps alone at ss and -40 C
+(one group at a time, attempt runs above), and whose UP and DN delays, and
+so their mismatch, grow with the load on its internal nodes. That was not
+checked by a run with the detector's mismatch alone at 0.30 fF. The fault is
+not mended yet: the next step is that run, and then a detector of larger
+devices on the paths whose delays differ.
