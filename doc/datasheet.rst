@@ -560,8 +560,8 @@ them. Rows with one figure are held at tt only.
      - 
      - ``flow``, routed logic
 
-Every binding row is met. The duty-cycle stretch row, which gates
-nothing, is missed (Phases). The loop, model and noise bench tables below
+Every binding row is met, and the run's last line was ``SIGNOFF PASS``.
+The duty-cycle stretch row, which gates nothing, is missed (Phases). The loop, model and noise bench tables below
 come from the same CI run, the pump table from runs of commit 5ff8df9, and
 the divider and phase sections name their runs. The regulator's detail
 table comes from earlier runs of commits d0c216e to 700aa53, which had the
@@ -1610,7 +1610,14 @@ run.
 
 signoff starts the benches in the order of the specification's rows, so
 the ``loop`` bench started 13 minutes into the run and its ff corner set
-the end of the specification rows, 38 minutes after the start. @FAULTS_TIME@
+the end of the specification rows, 38 minutes after the start. The four planted faults then
+took 1174 s, and each was caught by its row on the patched copy: the tied
+prescaler phase gave a reset skew of 572.7 ps (ss), the C1 a decade low a
+peaking of 6.28 dB (ff), the 31-edge lock window one failed case of the
+logic bench, and the skipped hold repair a hold slack of -0.226 ns. The
+whole CI run, with installing and unit
+tests, took about 59 minutes, against the 30 minutes aimed at. Its last line
+was ``SIGNOFF PASS``.
 
 Plots
 -----
