@@ -746,7 +746,9 @@ after reset (55 before it), in about 160 s. The ss and ff plants of N = 14
 were written by the ``model`` bench's runs at ss and ff on commit 16f13ec,
 and N = 14 takes the highest pump current over C1 and C2 of the three N at
 tt, ss and ff. The figures of the start-up supervision cases in that run
-were these.
+were these. The present RTL, whose ``fcount`` count steps in three-bit
+groups and whose watchdog counts in a thermometer code, met both rows again
+in the CI run of commit 7f5485f.
 
 .. list-table::
    :header-rows: 1
@@ -932,7 +934,8 @@ target exits with an error when any mutant could not be run. The planted
 fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
 
 The run of ``make mutants`` on commit 585ddcd (RTL, the bench as above)
-caught all six mutants and missed none. Note that the shortened watchdog
+caught all six mutants and missed none, and so did the run on commit
+3c6197b, which has the present RTL. Note that the shortened watchdog
 sampler is caught only because its hold comes one ``fcount`` edge early,
 with VCTRL still within 5 mV, and that the synchronisers cut to one
 flip-flop are caught by their latency, not by a value that the model drew.
