@@ -2211,10 +2211,36 @@ worst at every corner: 16.09 ps at tt and -40 C at 0.30 fF (13.92 ps at
 at 0.30 fF (-51.0 dBc at ss, -47.4 dBc at ff).
 
 The extra 0.15 fF is small beside the 34 fF and 200 fF of the switched sink
-and source nodes, so the charge they share hardly moves. The likely cause is
-the detector, whose own mismatch gave seed 16 9.1 ps alone at ss and -40 C
-(one group at a time, attempt runs above), and whose UP and DN delays, and
-so their mismatch, grow with the load on its internal nodes. That was not
-checked by a run with the detector's mismatch alone at 0.30 fF. The fault is
-not mended yet: the next step is that run, and then a detector of larger
-devices on the paths whose delays differ.
+and source nodes, so the charge they share hardly moves. Seed 16 at ss and
+-40 C was run again with mismatch on one device group at a time, at both
+loads, in scratch copies of the bench's lock run (schematic, the netlists
+of the two runs above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch drawn on
+     - 0.15 fF (ps)
+     - 0.30 fF (ps)
+   * - No device
+     - 4.81
+     - 5.37
+   * - Detector only
+     - 10.66
+     - 12.90
+   * - Replica buffer only
+     - 11.72
+     - 12.94
+   * - NMOS steering pair only
+     - 6.30
+     - 7.02
+   * - Every device
+     - 18.84
+     - 21.82
+
+The detector's share moves most, by 1.7 ps beyond the no-mismatch shift of
+0.6 ps, and the UP pulse grows from 59.5 to 68.8 ps with the load, because
+the detector's reset path is slower. The fault is not mended yet. The next
+steps are a detector whose reset path and UP and DN paths are driven harder,
+so that their delays grow less with the load, and larger devices on the
+paths whose delays differ.
