@@ -1545,8 +1545,10 @@ model rows). Doubling removes these margins:
   cwire=3e-16 -j 1`` (schematic): its worst seed gives 16.09 ps at tt (on
   5ff8df9), 21.83 ps at ss and 12.22 ps at ff (on 7f5485f), against 13.92,
   18.84 and 11.59 ps at 0.15 fF. The row is therefore missed at ss and
-  -40 C with the doubled load, and this stands on the pending list with its
-  likely cause (``doc/failures.rst``). The spur holds at -49.95, -51.03 and
+  -40 C with the doubled load, and this stands on the pending list. Runs
+  with mismatch on one device group at a time put the growth mostly on the
+  detector, whose UP pulse grows from 59.5 to 68.8 ps with the load
+  (``doc/failures.rst``). The spur holds at -49.95, -51.03 and
   -47.42 dBc. Before the bench repeated a lock run whose operating point
   failed, the first pump's seed 9 at ss and -40 C gave no figure.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
