@@ -1750,7 +1750,7 @@ The replica buffer's own loop and the bias reference amplifier were not given
 AC runs of their own.
 
 Operating points after the merge of the pump, ring and regulator
----------------------------------------------------------------
+----------------------------------------------------------------
 
 The first runs of every bench on the tree with the matched pump, the
 four-times ring and the larger error amplifier (``signoff sim
