@@ -1669,7 +1669,20 @@ What was run and what was not
   settling run with a behavioural ring and divider and ten reference cycles
   of the whole PLL on transistors.
 - The whole acquisition on transistors is a recorded target at tt only
-  (``make lock-long``, ``doc/lock_long.txt``, schematic). @LONG_RUN@
+  (``make lock-long``, ``doc/lock_long.txt``, schematic). Its run on
+  commit 7f5485f took 5255 s of CPU for the 600 ns transient. The phase
+  error settles from a 150 ps step to 4.06 ps over the last ten of 150
+  cycles, against 0.25 ps in the settling run of the same bench run, whose
+  ring and divider are behavioural, and the model built from that run's
+  block figures lies within 6.1 % of the step. Every cycle counts exactly 14
+  ring cycles. The bench counts 101 cycles as wrong-signed, because the
+  loop settles about 4 ps off zero, so each cycle between zero and that
+  offset moves the error towards it rather than to zero. The offset depends
+  on where the error is read: the reference reaches the detector with a
+  12.1 ps edge (20 to 80 %) through the bench's source and the retimed
+  ``fdiv`` with a 6.3 ps one, and the settled error reads 5.69, 3.99 and
+  2.54 ps at 0.25, 0.35 and 0.45 V (36, 50 and 64 % of VDD). The settling run drives both inputs
+  alike and shows no such offset.
 - Jitter and phase noise are estimates from simulated sensitivities and
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
