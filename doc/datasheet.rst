@@ -1657,6 +1657,25 @@ start from the RTL of that commit, and the layout from a ``signoff sim
 signoff/skirl.toml flow -j 1`` run of the same tree, whose figures equal the
 CI run's.
 
+Release run
+-----------
+
+``signoff run signoff/skirl.toml --release`` ran once, on a clean clone of
+commit d2654ee, whose circuits, benches and logic are those of 7f5485f, with
+an empty HOME. It printed these lines, after the checks that have nothing
+to judge (no Liberty, no rebuilt view, no goal):
+
+.. code-block:: text
+
+   PASS  lock         2 of 2 items passed, 0 s
+   PASS  spec         26 of 26 items passed, 1935 s
+   PASS  faults       4 of 4 items passed, 1199 s
+   SIGNOFF PASS skirl: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Its notes were those of the CI run, among them the duty-cycle stretch row
+missed at 6.862 %. Every figure of its ``spec/values.csv`` equals the CI
+run's.
+
 What was run and what was not
 -----------------------------
 
