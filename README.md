@@ -48,7 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.008 | | | `flow`, routed logic |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.024 | | | `flow`, routed logic |
 
-Every binding row is met, the four planted faults were each caught, and that CI run's last line was `SIGNOFF PASS` (about 59 minutes on 8 cores, against the 30 aimed at). The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 6.9 % from 50 % and the worst phase spacing 22.9 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+Every binding row is met, the four planted faults were each caught, and that CI run's last line was `SIGNOFF PASS` (about 59 minutes on 8 cores, against the 30 aimed at). `signoff run signoff/skirl.toml --release` on a clean clone of d2654ee, with the same circuits and logic, also ended in `SIGNOFF PASS` with the same figures. The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 6.9 % from 50 % and the worst phase spacing 22.9 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the present pump. With the present pump at 0.30 fF the static phase error at ss and -40 C is 21.8 ps, over its 20 ps limit, which stands open on the pending list (datasheet, Doubled wire loads).
 
