@@ -1465,7 +1465,9 @@ fast), and the router's seed is fixed (OR_SEED = 1). The bench then times
 the routed block with its extracted parasitics (``6_final.spef``) once at
 each corner, one Liberty corner a session, with a 5 % derate on every cell
 and net, and counts the routing and design-rule violations (detailed-route
-DRC, antenna, unrouted and open nets). The flow's ``make lvs`` fails as
+DRC, antenna, unrouted and open nets). The platform's technology LEF
+has no antenna rules, so the antenna count finds nothing by construction.
+The flow's ``make lvs`` fails as
 installed, so no LVS of the block was run.
 
 .. list-table:: Clocks and exceptions

@@ -2199,6 +2199,20 @@ The bench met these faults on the way, each in a run of its own:
   its own state restarted the same regulator transient. A repeat now
   settles for 4 ns.
 
+Pump lock run without an operating point
+----------------------------------------
+
+With the wire load doubled, the pump bench at ss and -40 C stopped on seed
+9: its lock run found no transient operating point ("timestep too small",
+every node NaN, trouble at node ``enable``), so the bench gave no figure
+there (``make wires`` on commit b0b2db1, and ``signoff sim
+signoff/skirl.toml pump --corner ss --at cwire=3e-16 -j 1`` on commit
+bde677d). The same deck found its point
+with KLU and node shunts of 1 GOhm, and with gmin at 1e-10, in runs by hand.
+The bench now repeats a lock run whose operating point fails with KLU and
+node shunts, as the model bench does for its own decks, and the run on
+commit 103c566 gave every seed's figure at both temperatures.
+
 Static phase error with the wire load doubled
 ---------------------------------------------
 
