@@ -501,22 +501,23 @@ def run_loop(long_run=False, ratio=14):
     from skirl import modelbench
     model_error = modelbench.agreement(corner, band, trim, fit, delay, feedback, errors)
 
+    cycles = 150 if long_run else 10
     if long_run:
         # whole loop on transistors from a 150 ps step, for the record only
         counts, signs, power, settled_long, (edges, run_errors) = corner.lock(
-            band, trim, end, early=150e-12, cycles=150)
+            band, trim, end, early=150e-12, cycles=cycles)
         long_error = modelbench.agreement(corner, band, trim, fit, delay, edges, run_errors,
                                           name="transistor run")
         print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors")
         print("lock_long_phase_error_ps = %.3f" % (settled_long * 1e12))
         print("lock_long_model_error_pct = %.3f" % long_error)
     else:
-        counts, signs, power, _, _ = corner.lock(band, trim, end)
+        counts, signs, power, _, _ = corner.lock(band, trim, end, cycles=cycles)
 
     print("lock_phase_error_ps comes from the settling run, with the behavioural ring and divider "
           "fitted at this corner and every other block on transistors")
     print("lock_count_errors, lock_sign_errors and power_mw come from the transistor run, "
-          "ten reference cycles of the whole PLL on transistors")
+          "%d reference cycles of the whole PLL on transistors" % cycles)
     print("model_error_pct compares the phase-domain model, built from this run's block runs, "
           "with the settling run's phase error")
     print("lock_phase_error_ps = %.3f" % (settled * 1e12))
