@@ -12,7 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
 CORNERS = ("slow", "fast")
-CORES = 2
+# The flow is the last bench that CI starts, and the detailed router, its longest stage,
+# shortens with threads, so it takes four.
+CORES = 4
 TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0}
 # The flow's make lvs fails as installed, so the flow stops at the final report and GDS.
 
