@@ -25,6 +25,11 @@ module skirl_frequency_counter #(
   logic [WIDTH-1:0]  value;
   logic [WIDTH-1:0]  start_value;
 
+  // Reject a width that the groups do not divide
+  if (WIDTH % GROUP != 0) begin : width_check
+    $error("skirl_frequency_counter: WIDTH must be a multiple of three");
+  end
+
   // Decode each group's carry a cycle ahead
   // A 12-bit increment does not settle in one fcount period at the slow corner, so the count steps
   // in groups of three bits, and a group steps on a carry registered while the lowest group stood
