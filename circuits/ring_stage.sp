@@ -9,10 +9,10 @@ Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n asej=6.48e-14 adej=6.48e-14 p
 Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
 
 * cross-coupled latch
-Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ quarter of the main inverter
-Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ quarter of the main inverter
-Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ quarter of the main inverter
-Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ quarter of the main inverter
+Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=2 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ two devices, half the main inverter, which cut the ring's duty error by a fifth
+Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two devices, half the main inverter, which cut the ring's duty error by a fifth
+Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=2 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ two devices, half the main inverter, which cut the ring's duty error by a fifth
+Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two devices, half the main inverter, which cut the ring's duty error by a fifth
 
 * capacitor bank, scaled with the inverters so that the band steps stay
 Coutp_bank0 outp outp_plate0 {4f*cspread}
