@@ -3,30 +3,30 @@
 .subckt ring_stage inp inn outp outn sel0 sel1 sel2 vreg vss
 
 * main inverters
-Nmainp_p outp inn vreg vreg pmos_lvt nfin=48 l=40n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ four times the first cut, because white noise of the stage devices sets the ring's jitter share
-Nmainp_n outp inn vss vss nmos_lvt nfin=24 l=40n asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
-Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ four times the first cut, because white noise of the stage devices sets the ring's jitter share
-Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
+Nmainp_p outp inn vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ two devices of 48 fins, since their rise and fall mismatch set most of the duty error; the draw gives sigma/sqrt(m), 10.6 mV
+Nmainp_n outp inn vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty, two devices
+Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ two devices of 48 fins, since their rise and fall mismatch set most of the duty error; the draw gives sigma/sqrt(m), 10.6 mV
+Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty, two devices
 
 * cross-coupled latch
-Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=3 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ three devices, three quarters of the main inverter, because a stronger latch cut the duty error at little current
-Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=3 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ three devices, three quarters of the main inverter, because a stronger latch cut the duty error at little current
-Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=3 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ three devices, three quarters of the main inverter, because a stronger latch cut the duty error at little current
-Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=3 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ three devices, three quarters of the main inverter, because a stronger latch cut the duty error at little current
+Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ four devices, half the main inverter as before
+Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ four devices, half the main inverter as before
+Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ four devices, half the main inverter as before
+Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ four devices, half the main inverter as before
 
 * capacitor bank, scaled with the inverters so that the band steps stay
-Coutp_bank0 outp outp_plate0 {4f*cspread}
-Noutp_switch0 outp_plate0 sel0 vss vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two fins a femtofarad, on at the lowest vreg
-Coutp_bank1 outp outp_plate1 {8f*cspread}
-Noutp_switch1 outp_plate1 sel1 vss vss nmos_lvt nfin=16 l=20n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two fins a femtofarad, on at the lowest vreg
-Coutp_bank2 outp outp_plate2 {16f*cspread}
-Noutp_switch2 outp_plate2 sel2 vss vss nmos_lvt nfin=32 l=20n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ two fins a femtofarad, on at the lowest vreg
-Coutn_bank0 outn outn_plate0 {4f*cspread}
-Noutn_switch0 outn_plate0 sel0 vss vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two fins a femtofarad, on at the lowest vreg
-Coutn_bank1 outn outn_plate1 {8f*cspread}
-Noutn_switch1 outn_plate1 sel1 vss vss nmos_lvt nfin=16 l=20n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two fins a femtofarad, on at the lowest vreg
-Coutn_bank2 outn outn_plate2 {16f*cspread}
-Noutn_switch2 outn_plate2 sel2 vss vss nmos_lvt nfin=32 l=20n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ two fins a femtofarad, on at the lowest vreg
+Coutp_bank0 outp outp_plate0 {8f*cspread}
+Noutp_switch0 outp_plate0 sel0 vss vss nmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two fins a femtofarad, on at the lowest vreg
+Coutp_bank1 outp outp_plate1 {16f*cspread}
+Noutp_switch1 outp_plate1 sel1 vss vss nmos_lvt nfin=16 l=20n m=2 asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two fins a femtofarad, on at the lowest vreg
+Coutp_bank2 outp outp_plate2 {32f*cspread}
+Noutp_switch2 outp_plate2 sel2 vss vss nmos_lvt nfin=32 l=20n m=2 asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ two fins a femtofarad, on at the lowest vreg
+Coutn_bank0 outn outn_plate0 {8f*cspread}
+Noutn_switch0 outn_plate0 sel0 vss vss nmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ two fins a femtofarad, on at the lowest vreg
+Coutn_bank1 outn outn_plate1 {16f*cspread}
+Noutn_switch1 outn_plate1 sel1 vss vss nmos_lvt nfin=16 l=20n m=2 asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two fins a femtofarad, on at the lowest vreg
+Coutn_bank2 outn outn_plate2 {32f*cspread}
+Noutn_switch2 outn_plate2 sel2 vss vss nmos_lvt nfin=32 l=20n m=2 asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ two fins a femtofarad, on at the lowest vreg
 
 * wire load
 Cw_outp outp vss {cwire}
