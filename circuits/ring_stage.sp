@@ -3,16 +3,16 @@
 .subckt ring_stage inp inn outp outn sel0 sel1 sel2 vreg vss
 
 * main inverters
-Nmainp_p outp inn vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ two devices of 48 fins, since their rise and fall mismatch set most of the duty error; the draw gives sigma/sqrt(m), 10.6 mV
-Nmainp_n outp inn vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty, two devices
-Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ two devices of 48 fins, since their rise and fall mismatch set most of the duty error; the draw gives sigma/sqrt(m), 10.6 mV
-Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty, two devices
+Nmainp_p outp inn vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ eight times the first cut for the ring's jitter share, in two devices because their rise and fall mismatch sets the duty error; the draw gives the line sigma/sqrt(2)
+Nmainp_n outp inn vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
+Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ eight times the first cut for the ring's jitter share, in two devices because their rise and fall mismatch sets the duty error; the draw gives the line sigma/sqrt(2)
+Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
 
 * cross-coupled latch
-Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ four devices, half the main inverter as before
-Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ four devices, half the main inverter as before
-Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ four devices, half the main inverter as before
-Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ four devices, half the main inverter as before
+Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
+Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
+Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
+Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
 
 * capacitor bank, scaled with the inverters so that the band steps stay
 Coutp_bank0 outp outp_plate0 {8f*cspread}

@@ -2199,6 +2199,138 @@ The bench met these faults on the way, each in a run of its own:
   its own state restarted the same regulator transient. A repeat now
   settles for 4 ns.
 
+Duty cycle under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row ``duty_cycle`` allows 2 % from 50 %. The CI run of commit
+7f5485f gave 6.862 % at tt (worst of seeds 1 to 16 and the eight phases,
+schematic), and the 128 duty cycles of each lock point scattered with a
+sigma of 2.50 %, against 0.09 % on the nominal netlist. The bench was run
+with the draws kept in one device group at a time (``phases.py --groups``
+under ``signoff sim`` with a scratch configuration, tt, commit 64ad4e5,
+which holds the circuits of 7f5485f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - Worst, N = 14 (%)
+     - Worst, N = 12 (%)
+     - Sigma, N = 14 (%)
+   * - Every group (CI run)
+     - 6.862
+     - 6.859
+     - 2.50
+   * - Ring stages
+     - 5.274
+     - 5.383
+     - 2.02
+   * - Phase buffers
+     - 4.917
+     - 4.715
+     - 1.68
+   * - Level shifters
+     - 0.097
+     - 0.236
+     - 0.01
+
+The ring and the buffers share the figure, the ring a little ahead, and the
+shifters do not move it. A shift of 15 mV on one device at a time, on an
+ideal VREG of 484 mV in band 4 (scratch decks built from the bench's ideal
+run), moved the duty cycle of ``ph0`` by 1.12 % for the buffer's PMOS and
+1.09 % for its NMOS, and each main inverter device of a stage moved the
+eight phases by up to 0.8 % (1.2 to 1.3 % in quadrature over the eight).
+The latch devices gave a seventh of that and the shifter devices under
+0.01 %. Summed in quadrature these give sigmas of 1.56 % for the buffers
+and 1.84 % for the ring, close to the group runs. A hand estimate agrees
+for the buffer. One device's shift gives 3.2 ps of high time. The ring node
+slews at 12.9 V/ns rising and 11.1 V/ns falling at mid-swing, and a 15 mV
+shift moves the buffer's switching point by about half as much, which moves
+its two edges by 1.25 ps together (0.44 % of the 286 ps period). The other
+1.95 ps is 4 % of the 44 ps that the buffer takes from the ring node to its
+own mid-swing, so it comes from the drive into the 20 fF load. In the ring
+each stage's rise and fall mismatch passes around the loop to every node.
+
+The mismatch draw counts devices only by ``m``, one shift of sigma
+15 mV / sqrt(m) for each transistor line whatever its fin count or length,
+so each attempt grew the area by adding devices of the same size with
+``m``, and the draw then matches the larger area. Each attempt was run
+with the full bench at tt (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (commit)
+     - Band, VREG at N = 14
+     - Worst, N = 14 / N = 12 (%)
+     - Worst spacing (degrees)
+     - VREG current at 3.5 GHz (uA)
+   * - Present circuits (7f5485f, CI)
+     - 4, 484 mV
+     - 6.862 / 6.859
+     - 22.89
+     - 717
+   * - Buffers of four devices, latches of two (7f03285)
+     - 2, 468 mV
+     - 4.459 / 4.145
+     - 12.97
+     - 776
+   * - Every stage device and bank capacitor doubled, latches of four,
+       buffers of four (f0ac249)
+     - 3, 481 mV
+     - 3.195 / 3.295
+     - 8.60
+     - 1275
+   * - Latches of three on the first main inverters, buffers of four
+       (24c248b)
+     - 2, 493 mV
+     - 4.174 / 4.347
+     - 13.10
+     - 910
+
+The VREG current is that of the ring, buffers and shifter inputs on the
+ideal supply at the nominal lock point of N = 14, from the same scratch
+decks. The calibration picks the band whose tap-4 frequency is nearest the
+target, so every design locks between 0.47 and 0.49 V, and the ring's current grows
+with its device count as its mismatch falls with the square root. A latch
+of half the main inverter cut the ring's share for little current, and a
+stronger one gave little more.
+
+The second attempt is kept (commit 5461937). It costs about 0.39 mW more
+at VDD at tt (558 uA through the regulator, estimated from those decks;
+the loop bench was not run). The oscillator bench holds every row (``signoff
+sim signoff/skirl.toml vco --corner C -j 1``, commit 5461937, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - range_low (GHz, at most 3.0)
+     - range_high (GHz, at least 3.5)
+     - band_overlap (%, at least 4)
+   * - tt
+     - 1.153 (1.246 in CI on 7f5485f)
+     - 7.267 (9.137)
+     - 99.69 (98.82)
+   * - ss
+     - 0.849 (0.914)
+     - 5.228 (6.587)
+     - 63.99 (61.73)
+   * - ff
+     - 1.846 (2.026)
+     - 9.953 (12.576)
+     - 114.45 (114.89)
+
+The top of the range falls by about a fifth because the ring runs slower at
+the clamp, where VREG still sits within 18 mV of tap 7 (7.64 GHz against
+9.42 GHz at tt). The regulator's phase margin stays between 67.2 and 67.6
+degrees at the three corners (65.1 to 65.9 before). Kvco falls by 11 to 22 % in every band, but
+the 3.5 GHz point moves from band 4 to band 3, where Kvco at tt is
+16.31 GHz/V against 16.86 GHz/V in band 4 before.
+
+PHASES_CWIRE_TEXT
+The figure still misses 2 %, and the row stays on the pending list.
+
 Pump lock run without an operating point
 ----------------------------------------
 
