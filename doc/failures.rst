@@ -2205,7 +2205,7 @@ Duty cycle under mismatch
 The stretch row ``duty_cycle`` allows 2 % from 50 %. The CI run of commit
 7f5485f gave 6.862 % at tt (worst of seeds 1 to 16 and the eight phases,
 schematic), and the 128 duty cycles of each lock point scattered with a
-sigma of 2.50 %, against 0.09 % on the nominal netlist. The bench was run
+sigma of 2.50 %, while the nominal netlist's worst phase lies 0.09 % off. The bench was run
 with the draws kept in one device group at a time (``phases.py --groups``
 under ``signoff sim`` with a scratch configuration, tt, commit 64ad4e5,
 which holds the circuits of 7f5485f):
@@ -2242,8 +2242,8 @@ run), moved the duty cycle of ``ph0`` by 1.12 % for the buffer's PMOS and
 eight phases by up to 0.8 % (1.2 to 1.3 % in quadrature over the eight).
 The latch devices gave a seventh of that and the shifter devices under
 0.01 %. Summed in quadrature these give sigmas of 1.56 % for the buffers
-and 1.84 % for the ring, close to the group runs. A hand estimate agrees
-for the buffer. One device's shift gives 3.2 ps of high time. The ring node
+and 1.84 % for the ring, close to the group runs. By hand, the buffer's
+share splits as follows. One device's shift gives 3.2 ps of high time. The ring node
 slews at 12.9 V/ns rising and 11.1 V/ns falling at mid-swing, and a 15 mV
 shift moves the buffer's switching point by about half as much, which moves
 its two edges by 1.25 ps together (0.44 % of the 286 ps period). The other
@@ -2296,10 +2296,11 @@ with its device count as its mismatch falls with the square root. A latch
 of half the main inverter cut the ring's share for little current, and a
 stronger one gave little more.
 
-The second attempt is kept (commit 5461937). It costs about 0.39 mW more
-at VDD at tt (558 uA through the regulator, estimated from those decks;
-the loop bench was not run). The oscillator bench holds every row (``signoff
-sim signoff/skirl.toml vco --corner C -j 1``, commit 5461937, schematic):
+The second attempt is kept (commit 5461937, whose circuits commit 3e6fdec
+only gives new device comments). It costs about 0.39 mW more at VDD at tt,
+from 558 uA more through the regulator in those decks. The oscillator bench
+holds every row (``signoff sim signoff/skirl.toml vco --corner C -j 1``,
+commit 5461937, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -2321,15 +2322,21 @@ sim signoff/skirl.toml vco --corner C -j 1``, commit 5461937, schematic):
      - 9.953 (12.576)
      - 114.45 (114.89)
 
-The top of the range falls by about a fifth because the ring runs slower at
-the clamp, where VREG still sits within 18 mV of tap 7 (7.64 GHz against
-9.42 GHz at tt). The regulator's phase margin stays between 67.2 and 67.6
-degrees at the three corners (65.1 to 65.9 before). Kvco falls by 11 to 22 % in every band, but
-the 3.5 GHz point moves from band 4 to band 3, where Kvco at tt is
-16.31 GHz/V against 16.86 GHz/V in band 4 before.
+The top of the range falls by about a fifth because the ring runs slower on
+the regulator's clamp, where VREG sits on tap 7 as before (7.64 GHz against
+9.42 GHz at tt). The regulator's phase margin is 67.2 to 67.6 degrees at
+the three corners (65.1 to 65.9 before). Kvco falls by 11 to 22 % in every
+band, but the 3.5 GHz point moves from band 4 to band 3, where Kvco at tt is
+16.31 GHz/V against 16.86 GHz/V in band 4 before. The divider bench at tt
+(commit 5461937) holds its rows with 0.035 ps of period error and 1.11 ps
+of reset skew, and its fastest ring falls from 9.22 to 7.16 GHz. With the
+wire load doubled to 0.30 fF the phase bench gives 3.274 % and 8.57 degrees
+(``--at cwire=3e-16``, commit 3e6fdec, schematic), and the bench at 0.15 fF
+on the same commit repeats 3.295 % and 8.60 degrees.
 
-PHASES_CWIRE_TEXT
-The figure still misses 2 %, and the row stays on the pending list.
+The noise and loop benches were not run on the kept design, so its jitter
+and power rows wait for CI. The figure still misses 2 %, and the row stays
+on the pending list.
 
 Pump lock run without an operating point
 ----------------------------------------
