@@ -14,8 +14,10 @@ proc skirl_pins {pattern count} {
 }
 
 # Define the clocks
-# fcount is set at 1.1 times a quarter of the ring's highest frequency (12.60 GHz at ff, band 0 on
-# the clamp), and fdiv at 1.1 times that frequency over the smallest N of 12. Both are rounded down.
+# fcount is set at 1.1 times a quarter of 12.60 GHz, and fdiv at 1.1 times that frequency over the
+# smallest N of 12, both rounded down. 12.60 GHz was the ring's highest frequency at ff (band 0 on the
+# clamp) before its stages were doubled for the duty cycle; the present ring reaches 9.95 GHz there,
+# so both clocks are kept at the faster rate, which still closes.
 set ref_period 4000
 set fcount_period 288
 set fdiv_period 865
