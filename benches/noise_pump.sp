@@ -35,6 +35,9 @@ Vnoise_in noise_in 0 dc 0 ac 1
 Rnoise_in noise_in 0 1k
 
 .control
+* End the run at the first failed operating point, because the bench then
+* repeats the whole deck with its next solver line.
+set strict_errorhandling
 set sqrnoise
 set filetype=ascii
 @analyses@

@@ -468,7 +468,9 @@ class NoiseCorner(Corner):
         KLU breaks .noise, so the kit inverters' singular operating points are
         met with seeds and with rshunt instead of another solver.  At ff the
         pump deck needs 1 GOhm; its current noise, 4 fA/rtHz, is far below
-        that of any device it shunts.
+        that of any device it shunts.  It fails there without shunts because
+        the C1 plate (vc1) has no DC path but the leakage of the precharge
+        switches and gates, which is too small at -40 C to set its voltage.
         """
         lines = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
         return until_converged(name, [(line, line) for line in lines], lambda solver, attempt: self.simulate(
