@@ -257,3 +257,40 @@ def test_plant_bands_scale_the_nearest_chosen_band_onto_a_tap4_run(chosen, other
     assert np.interp(0.6, bands[other].vreg, bands[other].frequency) == pytest.approx(f4)
     ratio = bands[other].frequency / bands[source].frequency
     assert ratio == pytest.approx(np.full(3, 1.1 ** (source - other)))
+
+
+class SolverCorner:
+    """Corner stand-in whose runs fail under the given solver lines."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.tried = []
+
+    def timed(self, name, deck, data, stop):
+        self.tried.append((name, deck))
+        if deck in self.failing:
+            raise modelbench.spice.SimulationError("%s: Error: Transient op failed, timestep too small" % name)
+        return {"deck": deck}
+
+
+def solver_attempts(monkeypatch, failing, shunted):
+    corner = SolverCorner(failing)
+    blocks = object.__new__(modelbench.Blocks)
+    blocks.corner = corner
+    monkeypatch.setattr(modelbench, "fill", lambda template, solver, **fields: solver)
+    blocks.converged("regulator_dc", "model_regulator_dc.sp", {}, "regulator.dat", 0.5, shunted=shunted)
+    return [(name, deck.splitlines()[-1]) for name, deck in corner.tried]
+
+
+def test_regulator_solvers_in_turn(monkeypatch):
+    failing = {".options klu", ".options klu\n.nodeset v(vreg)=0.5", ".nodeset v(vreg)=0.5"}
+    assert solver_attempts(monkeypatch, failing, shunted=False) == [
+        ("regulator_dc_0", ".options klu"), ("regulator_dc_1", ".nodeset v(vreg)=0.5"),
+        ("regulator_dc_2", ".nodeset v(vreg)=0.5"), ("regulator_dc_3", ".options klu rshunt=1e9")]
+    assert solver_attempts(monkeypatch, set(), shunted=False) == [("regulator_dc_0", ".options klu")]
+
+
+def test_shunted_regulator_run_takes_the_shunts_alone(monkeypatch):
+    assert solver_attempts(monkeypatch, set(), shunted=True) == [("regulator_dc_3", ".options klu rshunt=1e9")]
+    with pytest.raises(modelbench.spice.SimulationError):
+        solver_attempts(monkeypatch, {".options klu rshunt=1e9"}, shunted=True)
