@@ -268,12 +268,14 @@ class Corner:
         """Delay from the ph0 edge that the retimer takes to the fdiv edge.
 
         The clock runs for 2 ns in reset before the releasing reference edge,
-        so that the first fdiv edge after it starts from the reset state.
+        so that the first fdiv edge after it starts from the reset state.  The
+        run stops 1.5 reference periods after that edge, past the second fdiv
+        edge, which follows the first by N clock periods, one reference period.
         """
         period = 1.0 / frequency
         release = 2.0e-9
         first = 2.3e-9
-        stop = first + 1.8 * TREF
+        stop = first + 1.5 * TREF
         codes = self.divider_codes()
         codes["div_rst_n"] = 1
         fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
