@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-.PHONY: all lock lock-long plant-table test unit signoff plot-runs plots wires mutants flow clean
+.PHONY: all lock lock-long divider-margin plant-table test unit signoff plot-runs plots wires mutants flow clean
 
 all: test
 
@@ -18,6 +18,12 @@ lock-long:
 	  signoff sim benches/lock_long.toml loop_long --corner tt -j 1 --out $(LONG_OUT); \
 	  echo "Bench log ($(LONG_OUT)/spec/loop_long/tt/command.log):"; \
 	  cat $(LONG_OUT)/spec/loop_long/tt/command.log; } 2>&1 | tee doc/lock_long.txt
+
+# The divider's margin search runs outside signoff CI, with a configuration of
+# its own. The three corners run at once, about 9 minutes on three cores.
+MARGIN_OUT := build/divider-margin
+divider-margin:
+	signoff sim benches/divider_margin.toml divider_margin -j 3 --out $(MARGIN_OUT)
 
 # signoff sim exits non-zero while a row of these benches is missed, so its
 # status is ignored and the generator judges the two runs' outputs itself.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Divider bench
+import argparse
 import math
 import pathlib
 import re
@@ -80,7 +81,9 @@ COUNTER_OUTPUTS = STATE_NODES[:6] + ["handb"]
 # Search for the highest frequency with exact counts, from the 1.1-times run
 # up to twice the ring's maximum.  Its runs release once, a nanosecond
 # earlier than the others, which still leaves two fcount periods in reset,
-# and count N = 12 and 14 on each instance.
+# and count N = 12 and 14 on each instance.  The search is a margin figure
+# for the datasheet, so it runs only with --margin (make divider-margin),
+# which runs the ring and the 1.1-times run ahead of it and skips the others.
 SEARCH_TOP = 2.0
 SEARCH_STEPS = 3
 SEARCH_RELEASE = 2.0e-9
@@ -423,10 +426,11 @@ def cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
+def main(margin):
     settings = spice.corner()
     vdd = settings["vdd"]
-    print("divider bench at corner %s, vdd %.3f V" % (settings["corner"], vdd), flush=True)
+    print("divider bench at corner %s, vdd %.3f V%s"
+          % (settings["corner"], vdd, ", margin search" if margin else ""), flush=True)
 
     print("ring in band 0 with VREG on its clamp", flush=True)
     ring, vreg = ring_maximum(settings)
@@ -437,6 +441,8 @@ def main():
     files = netlists(settings)
     cases = [("slow", SLOW_HZ, WINDOW_LEVEL * vdd, RELEASES + 1), ("low", LOW_HZ, WINDOW_LEVEL * vdd, 1),
              ("fast", MARGIN * ring, vreg, 1)]
+    if margin:
+        cases = cases[-1:]
     for tag, frequency, swing, releases in cases:
         print("two instances at %.3f GHz, phases of %.3f V, ratios %s and %s, %d releases"
               % (frequency / 1e9, swing, " ".join(str(r) for r in RATIOS),
@@ -457,6 +463,11 @@ def main():
         print("%s run done, %.0f s of cpu so far" % (tag, cpu()), flush=True)
         if tag == "fast" and result["wrong"]:
             raise waveform.MeasurementError("the 1.1-times run miscounts, so the search has no passing end")
+
+    if not margin:
+        print("the search for the highest frequency with exact counts was not run "
+              "(make divider-margin runs it)", flush=True)
+        return
 
     step = 0
 
@@ -490,8 +501,12 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Divider bench")
+    parser.add_argument("--margin", action="store_true",
+                        help="search for the highest frequency with exact counts")
+    arguments = parser.parse_args()
     try:
-        main()
+        main(arguments.margin)
     except (spice.SimulationError, waveform.MeasurementError) as error:
         print("divider bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
