@@ -276,7 +276,7 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
     timing = plan(frequency, releases, ratios, release_near)
     period = timing["period"]
     tstop = timing["tstop"]
-    vectors = ["v(ph0)", "v(ref)", "v(rst_n)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
+    vectors = ["v(ph0)", "v(ref)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
                "v(fcount_b)", "i(vdda)"]
     vectors += ["v(%s.%s)" % (x, node) for x in ("xa", "xb") for node in STATE_NODES + ["handb", "fps", "clk"]]
     fields = dict(

@@ -52,6 +52,6 @@ Cload7 ph7 0 {20f*cspread}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ${data} v(vreg) v(vtap7) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+wrdata ${data} v(vreg) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 .endc
 .end
