@@ -1336,8 +1336,9 @@ All six come from the ``make wires`` runs of commit 3ad329b (``divider`` bench,
 ``signoff sim signoff/skirl.toml divider --corner C``, with ``--at
 cwire=3e-16`` for 0.30 fF). From commit da5a9f6 on, the figure comes from
 ``make divider-margin`` and no longer from the ``divider`` bench of signoff CI,
-and its tt run at 0.15 fF on that commit gave 14.29 GHz again. The study marks
-the 0.30 fF runs "with uncommitted changes", which were edits to ``doc/failures.rst`` and this
+and its tt run at 0.15 fF on that commit gave 14.29 GHz again.
+The study marks the 0.30 fF runs "with
+uncommitted changes", which were edits to ``doc/failures.rst`` and this
 file. Their netlists match the committed circuits device for device, and
 the bench was unchanged. In each of the six the 1.1-times run counted
 exactly and the search's first run, at twice the ring's maximum, did not.
