@@ -2253,8 +2253,141 @@ of the two runs above):
      - 21.82
 
 The detector's share moves most, by 1.7 ps beyond the no-mismatch shift of
-0.6 ps, and the UP pulse grows from 59.5 to 68.8 ps with the load, because
-the detector's reset path is slower. The fault is not mended yet. The next
-steps are a detector whose reset path and UP and DN paths are driven harder,
-so that their delays grow less with the load, and larger devices on the
-paths whose delays differ.
+0.6 ps, and the UP pulse grows from 59.5 to 68.8 ps with the load. The same
+lock runs were then repeated with the draws of one detector group only, and
+with the wire load doubled on one group of nets only (every device drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch drawn on
+     - 0.15 fF (ps)
+     - 0.30 fF (ps)
+   * - Up flip-flop
+     - 7.58
+     - 8.72
+   * - Down flip-flop
+     - 8.85
+     - 9.99
+   * - Up output inverters
+     - 2.84
+     - 3.41
+   * - Down output inverters
+     - 6.00
+     - 6.70
+   * - Reset gate, or the hold flip-flop
+     - 4.79 to 4.81
+     - 5.36 to 5.37
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets at 0.30 fF, the rest at 0.15 fF
+     - Seed 16 (ps)
+   * - None
+     - 18.84
+   * - Charge pump
+     - 18.89
+   * - Detector output chains
+     - 19.23
+   * - Reset gate
+     - 19.69
+   * - Flip-flop nets, with ``qnu``, ``qnd`` and ``hold``
+     - 20.74
+   * - Every detector net
+     - 21.78
+
+The flip-flops carry the growth, in their clear. When ``clear`` falls, the
+reference or feedback input is still high, so the slave's set stack keeps
+``qnu`` (``qnd``) low until the master has been cleared. The output rises only
+after a 2-fin PMOS has lifted the master against its keeper, a 1-fin
+inverter has dropped ``um`` (``dm``), and then the slave's own 2-fin clear
+PMOS has won. That chain took 34.1 ps without mismatch and 39.8 ps at
+0.30 fF. Each of its devices carries a full 15 mV draw, and each draw moves
+the end of a pulse by a share of the whole chain's delay. With the detector's
+draws only, ``qnd`` rose 4.8 ps after ``qnu`` at 0.15 fF and 5.8 ps after it
+at 0.30 fF, and the DN switch turned off 6.4 and 7.7 ps later than the UP
+switch, beyond the difference without mismatch. The turn-on edges moved by
+only 1.8 and 2.0 ps. One device at a time at 0.30 fF, the four clear PMOS moved the
+figure most (Nump +2.1, Ndmp +2.0, Nusp -1.6 and Ndsp +2.4 ps from 5.37 ps),
+then Nusa (+1.3 ps) and Ndskp (-1.1 ps).
+
+The mismatch model gives each transistor line one draw of sigma 15 mV, or
+sigma/sqrt(m) for a line with m parallel devices, whatever its fins. A 2-fin
+device therefore draws 15 mV, and four parallel 1-fin devices 7.5 mV. The
+attempts, each screened with the lock run at ss and -40 C, were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 0.15 fF (ps)
+     - 0.30 fF (ps)
+   * - 1. Clear PMOS as four 2-fin devices, master output NMOS as two,
+       reset gate pull-down as three and pull-up as two, first output
+       inverters as two (seeds 10, 14, 16)
+     - 8.28
+     - 8.24
+   * - 2. Clear PMOS as four 1-fin devices, master output NMOS as two, and a
+       four-inverter clear buffer after the reset gate (16 seeds)
+     - 15.98
+     - 17.60
+   * - 3. Attempt 2 with the slave set stacks and the first inverters of
+       both output paths as four 1-fin devices (16 seeds)
+     - 15.00
+     - 15.02
+
+Attempt 1 cleared each flip-flop in 9 ps, and the pulse that opens the UP
+switch fell to 17 to 25 ps. The switches then no longer opened fully, and
+the charge slope rose to between 15.5 and 21.8 uA against 13 uA, so that
+attempt was dropped. Attempt 2 kept the fast clear but set the pulse length
+in a buffer that both flip-flops share, so its delay and its draws move UP
+and DN alike. Its 8 added transistor lines change the draws of every block
+placed after the detector in the netlist, so its seeds are new samples and
+can only be compared as a whole. On its seed 16 the detector's share was
+5.0 ps at 0.15 fF and 5.4 ps at 0.30 fF, mostly from Nusa (+2.7 ps) and from
+the first down inverter (+2.4 ps). Attempt 3 keeps those lines and so the
+draws of attempt 2, scaled by the new m. In attempts 2 and 3 the clear PMOS
+and the slave set stacks went from 2 to 4 fins and the first inverters from 3
+to 4 fins. The model's draw on each fell by 2, where their area alone would
+give 1.4 and 1.15, so part of the gain is in how the draw is counted. On its seed 16 the detector's share is 2.3 ps
+at 0.15 fF and 2.4 ps at 0.30 fF, and the pump's share is 6.1 and 6.8 ps.
+
+Attempt 3 is in place (commit 3949278). The pump bench gives, as the worst
+of seeds 1 to 16 (``signoff sim signoff/skirl.toml pump --corner C -j 2``,
+with and without ``--at cwire=3e-16``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static phase error, 0.15 fF (ps)
+     - Static phase error, 0.30 fF (ps)
+     - Reference spur, worst of both loads (dBc)
+   * - tt, -40 C
+     - 10.37
+     - 11.37
+     - -47.93
+   * - tt, 125 C
+     - 12.45
+     - 13.36
+     - -56.64
+   * - ss, -40 C
+     - 15.00
+     - 15.02
+     - -52.16
+   * - ss, 125 C
+     - 13.20
+     - 14.23
+     - -56.95
+   * - ff, -40 C
+     - 8.38
+     - 9.11
+     - -48.32
+   * - ff, 125 C
+     - 11.37
+     - 12.13
+     - -54.44
+
+The UP pulse is longer than before, 71 to 78 ps over the seeds at ss and
+-40 C against 55 to 70 ps, and 84 to 92 ps at 0.30 fF against 63 to 81 ps.
