@@ -2391,3 +2391,14 @@ with and without ``--at cwire=3e-16``, schematic):
 
 The UP pulse is longer than before, 71 to 78 ps over the seeds at ss and
 -40 C against 55 to 70 ps, and 84 to 92 ps at 0.30 fF against 63 to 81 ps.
+The detector draws 4.29 uW against 3.54 uW before (lock run at ss and
+-40 C without mismatch, scratch, schematic). The start-up bench at tt gives
+the same 1.114 mV of tap error. The loop bench at tt (``signoff sim
+signoff/skirl.toml loop --corner tt -j 1``, commit 3949278, schematic) gives
+no count or sign errors, 4.24 % of model error and 2.041 mW, but its
+settling run now settles at +5.02 ps, against a lock phase error of 0.25 ps
+with the detector of commit 64ad4e5 in the same bench (829 s, run from a
+copy of the tree). Without mismatch the pump bench's lock
+run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
+feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
+apart, so the cause of the rest is not found yet.
