@@ -461,7 +461,9 @@ def main(margin):
         print("low_rise_%s_mv = %.2f" % (tag, 1e3 * result["low_rise"]))
         print("retimer_setup_%s_ps = %.2f" % (tag, 1e12 * result["setup"]))
         print("%s run done, %.0f s of cpu so far" % (tag, cpu()), flush=True)
-        if tag == "fast" and result["wrong"]:
+        # A miscount in the default run stands as its period error, which the row judges, so only the
+        # search, which needs a passing lower end, stops on it.
+        if margin and tag == "fast" and result["wrong"]:
             raise waveform.MeasurementError("the 1.1-times run miscounts, so the search has no passing end")
 
     if not margin:
