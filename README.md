@@ -18,39 +18,39 @@ Skirl is a supply-regulated ring PLL for the PHY of a wide stacked-memory interf
 
 ## Results
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is signed off. Each figure below is the worst over the bench's cases at that corner, from the CI run of commit 7f5485f on a clean clone (`bash .ci/run`). A schematic figure comes from ngspice runs of the transistor netlists, since no analog layout exists. A model figure comes from the phase-domain model (`skirl/model.py`), whose every parameter the same bench measured on the schematic at that corner in that run, and a jitter figure is an estimate from simulated sensitivities and device noise. The cold-start lock time comes from the start-up logic's RTL in Icarus with that model as its plant. The flow rows come from the start-up logic routed by the stock OpenROAD flow and timed at its slow and fast corners. A row with one figure is held at tt only.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is signed off. Each figure below is the worst over the bench's cases at that corner, from the CI run of commit 09db0e6 on a clean clone (`bash .ci/run`). A schematic figure comes from ngspice runs of the transistor netlists, since no analog layout exists. A model figure comes from the phase-domain model (`skirl/model.py`), whose every parameter the same bench measured on the schematic at that corner in that run, and a jitter figure is an estimate from simulated sensitivities and device noise. The cold-start lock time comes from the start-up logic's RTL in Icarus with that model as its plant. The flow rows come from the start-up logic routed by the stock OpenROAD flow and timed at its slow and fast corners. A row with one figure is held at tt only.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency reached (GHz) | at most 3.0 | 1.246 | 0.914 | 2.026 | `vco`, schematic |
-| Highest frequency reached (GHz) | at least 3.5 | 9.137 | 6.587 | 12.575 | `vco`, schematic |
-| Band overlap (%) | at least 4 | 98.8 | 61.7 | 114.9 | `vco`, schematic |
-| Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -49.6 | -51.7 | -47.5 | `pump`, schematic |
-| Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 13.92 | 18.84 | 11.59 | `pump`, schematic |
-| Divider period error (ps) | at most 2 | 0.032 | 0.054 | 0.039 | `divider`, schematic |
+| Lowest frequency reached (GHz) | at most 3.0 | 1.153 | 0.849 | 1.846 | `vco`, schematic |
+| Highest frequency reached (GHz) | at least 3.5 | 7.267 | 5.228 | 9.953 | `vco`, schematic |
+| Band overlap (%) | at least 4 | 99.7 | 64.0 | 114.5 | `vco`, schematic |
+| Reference spur, 16 seeds at -40 and 125 C (dBc) | at most -35 | -50.1 | -54.4 | -50.6 | `pump`, schematic |
+| Static phase error, 16 seeds at -40 and 125 C (ps) | at most 20 | 12.45 | 13.51 | 11.37 | `pump`, schematic |
+| Divider period error (ps) | at most 2 | 0.035 | 0.042 | 0.030 | `divider`, schematic |
 | Divider reset skew (ps) | at most 5 | 1.110 | 1.283 | 0.984 | `divider`, schematic |
 | Calibration tap error (mV) | at most 2 | 1.11 | 1.80 | 1.36 | `startup`, schematic |
-| Cold-start lock, N = 12 to 14 (us) | at most 3 | 2.69 | 2.69 | 2.69 | `model`, the logic's RTL with the model |
-| Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 9.01 to 10.30 | 9.67 to 10.98 | 8.95 to 10.56 | `model`, model |
-| Peaking after trim (dB) | at most 2 | 0.73 | 0.54 | 1.04 | `model`, model |
-| Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 3.11 | 3.43 | 2.99 | `noise`, model estimate |
-| Integrated jitter at typical, stretch (ps rms) | at most 3.5 | 3.11 | | | `noise`, model estimate |
-| Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.66 | 3.11 | 1.21 | `noise`, model on transistor ripple runs |
-| Settled phase error, settling run (ps) | at most 20 | 0.25 | 0.67 | 1.44 | `loop`, schematic |
-| Model against the settling run (% of the step) | at most 20 | 4.8 | 4.6 | 4.9 | `loop`, model and schematic |
+| Cold-start lock, N = 12 to 14 (us) | at most 3 | 2.69 | 2.92 | 2.69 | `model`, the logic's RTL with the model |
+| Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz) | 7 to 13 | 9.08 to 10.14 | 9.79 to 11.05 | 9.72 to 10.58 | `model`, model |
+| Peaking after trim (dB) | at most 2 | 0.73 | 0.53 | 0.97 | `model`, model |
+| Integrated jitter, 10 kHz to 100 MHz (ps rms) | at most 5 | 2.94 | 3.23 | 2.46 | `noise`, model estimate |
+| Integrated jitter at typical, stretch (ps rms) | at most 3.5 | 2.94 | | | `noise`, model estimate |
+| Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk) | at most 8 | 1.61 | 3.77 | 0.90 | `noise`, model on transistor ripple runs |
+| Settled phase error, settling run (ps) | at most 20 | 4.97 | 0.54 | 1.98 | `loop`, schematic |
+| Model against the settling run (% of the step) | at most 20 | 4.1 | 4.7 | 4.6 | `loop`, model and schematic |
 | Cycles without exactly 14 ring cycles, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
 | Cycles with a wrong correction sign, transistor run | 0 | 0 | 0 | 0 | `loop`, schematic |
-| Power at 3.5 GHz, transistor run (mW) | at most 14 | 2.041 | | | `loop`, schematic |
-| Duty-cycle error under mismatch, stretch (%) | at most 2 | 6.86, missed | | | `phases`, schematic |
+| Power at 3.5 GHz, transistor run (mW) | at most 14 | 2.434 | | | `loop`, schematic |
+| Duty-cycle error under mismatch, stretch (%) | at most 2 | 3.30, missed | | | `phases`, schematic |
 | Failed checks of the logic bench | 0 | 0 | | | `logic`, RTL |
 | Unknown output bits after reset | 0 | 0 | | | `logic`, RTL |
 | Routing and design-rule violations | 0 | 0 | | | `flow`, routed logic |
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.008 | | | `flow`, routed logic |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.024 | | | `flow`, routed logic |
 
-Every binding row is met, the four planted faults were each caught, and that CI run's last line was `SIGNOFF PASS` (about 59 minutes on 8 cores, against the 30 aimed at). `signoff run signoff/skirl.toml --release` on a clean clone of d2654ee, with the same circuits and logic, also ended in `SIGNOFF PASS` with the same figures. The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 6.9 % from 50 % and the worst phase spacing 22.9 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+Every binding row is met, the four planted faults were each caught, and that CI run's last line was `SIGNOFF PASS` (about 59 minutes on 8 cores, against the 30 aimed at). `signoff run signoff/skirl.toml --release` has run once, on a clean clone of d2654ee, which has the earlier ring and detector of commit 7f5485f, and ended in `SIGNOFF PASS`. No release run has been made on the present design. The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 3.3 % from 50 % and the worst phase spacing 8.6 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. At tt that run now settles 4.97 ps off zero, against 0.25 ps with the earlier detector, and the cause of that shift has not been split further (`doc/failures.rst`). Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
-`doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the present pump. With the present pump at 0.30 fF the static phase error at ss and -40 C is 21.8 ps, over its 20 ps limit, which stands open on the pending list (datasheet, Doubled wire loads).
+`doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the present pump, detector and ring. With the present detector at 0.30 fF the pump bench gives a static phase error of 15.02 ps at worst (ss, -40 C) against its 20 ps limit, on commit 3949278, which has the earlier ring (datasheet, Doubled wire loads).
 
 ## Commands
 
