@@ -26,8 +26,9 @@ the phase spacing and the ring's frequency range.
 To start the PLL, release ``rst_n``, write the divide ratio to NSEL and then
 write CTRL with enable and start. The logic searches the band, measures
 Kvco, sets the pump trim, precharges the filter to the lock point and closes
-the loop. Wait for STATUS.ready and then for STATUS.lock, which comes about
-2.7 us after the write at every corner and N (``model`` bench). If several
+the loop. Wait for STATUS.ready and then for STATUS.lock, which comes 2.69
+to 2.92 us after the write over the corners and N (``model`` bench in the CI
+run of commit 09db0e6, the logic's RTL with the model). If several
 instances must be released together, drive every ``sync_in`` with the AND of
 every ``ready``. To change N, write NSEL again and wait for STATUS.lock. A
 STATUS.cal_fail or STATUS.lock_fail leaves the loop open with ``ready``
@@ -195,8 +196,10 @@ and sets STATUS.lock once the loop has locked. The sequence is the following.
    the second count is made at tap 0 instead. The chord then runs from tap 0
    to tap 4, dcount is twice the search's tap-4 count less the tap-0 count,
    calibration fails unless the tap-0 count lies below 16 N, and KVCO bit 24
-   is set. At ff, 3.0 GHz lies about 5 mV below tap 2 in band 7, so N = 12
-   takes this path there.
+   is set. With the ring of commit 7f5485f, 3.0 GHz lay about 5 mV below
+   tap 2 in band 7 at ff, so N = 12 took this path there. The present ring
+   runs at 2.81 GHz at tap 2 in band 7 at ff (``model`` bench in the CI run
+   of commit 09db0e6, schematic), so no corner of that run takes it.
 4. Trim and precharge level. The precharge moves to the lock point estimated
    from the counts, piecewise linear through the counts at taps 2, 4 and 6,
    in eighths of a tap (``regcode`` and ``fine``). The trim is
@@ -287,11 +290,15 @@ or more edges counts each of them (up to seven).
      - 17.3 ns at 0.75 GHz
 
 The acquisition wait was set from the ``model`` bench's cold starts at tt,
-ss and ff (row ``cold_start_lock``): the slowest settling within 20 ps of the
-settled phase error came 0.80 us after release (ss), and the lock flag comes
-0.90 us after release. With three band counts the lock flag comes 2.69 us
-after ``enable`` at every corner and N, and a search that also counts band 0
-adds 0.18 us.
+ss and ff with the ring of commit 7f5485f (row ``cold_start_lock``): the
+slowest settling within 20 ps of the settled phase error came 0.80 us after
+release (ss), and the lock flag comes 0.90 us after release. With three band
+counts the lock flag comes 2.69 us after ``enable``, and a search that also
+counts band 0 adds 0.18 us. In the CI run of commit 09db0e6 (the logic's RTL
+with the model) the lock time is 2.69 us at tt and ff and at ss for N = 12.
+At ss the searches of N = 13 and 14 also count band 0, and at N = 14 the
+error settles 0.96 us after release, after the flag, so the lock time there
+is 2.92 us.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
@@ -388,7 +395,7 @@ Results
 -------
 
 Each figure is the worst over the bench's cases at that corner, from the CI
-run of commit 7f5485f on a clean clone (``bash .ci/run``, which runs
+run of commit 09db0e6 on a clean clone (``bash .ci/run``, which runs
 ``signoff run signoff/skirl.toml`` whole). A schematic figure comes from
 ngspice runs of the transistor netlists, since no analog layout exists. A
 model figure comes from the phase-domain model (``skirl/model.py``), whose
@@ -411,39 +418,39 @@ them. Rows with one figure are held at tt only.
      - Bench, source
    * - Lowest frequency reached (GHz)
      - at most 3.0
-     - 1.246
-     - 0.914
-     - 2.026
+     - 1.153
+     - 0.849
+     - 1.846
      - ``vco``, schematic
    * - Highest frequency reached (GHz)
      - at least 3.5
-     - 9.137
-     - 6.587
-     - 12.575
+     - 7.267
+     - 5.228
+     - 9.953
      - ``vco``, schematic
    * - Band overlap (%)
      - at least 4
-     - 98.8
-     - 61.7
-     - 114.9
+     - 99.7
+     - 64.0
+     - 114.5
      - ``vco``, schematic
    * - Reference spur, 16 seeds at -40 and 125 C (dBc)
      - at most -35
-     - -49.6
-     - -51.7
-     - -47.5
+     - -50.1
+     - -54.4
+     - -50.6
      - ``pump``, schematic
    * - Static phase error, 16 seeds at -40 and 125 C (ps)
      - at most 20
-     - 13.92
-     - 18.84
-     - 11.59
+     - 12.45
+     - 13.51
+     - 11.37
      - ``pump``, schematic
    * - Divider period error (ps)
      - at most 2
-     - 0.032
-     - 0.054
-     - 0.039
+     - 0.035
+     - 0.042
+     - 0.030
      - ``divider``, schematic
    * - Divider reset skew (ps)
      - at most 5
@@ -460,50 +467,50 @@ them. Rows with one figure are held at tt only.
    * - Cold-start lock, N = 12 to 14 (us)
      - at most 3
      - 2.69
-     - 2.69
+     - 2.92
      - 2.69
      - ``model``, the logic's RTL with the model
    * - Bandwidth after trim, N = 12 to 14, nominal and extreme seeds (MHz)
      - 7 to 13
-     - 9.01 to 10.30
-     - 9.67 to 10.98
-     - 8.95 to 10.56
+     - 9.08 to 10.14
+     - 9.79 to 11.05
+     - 9.72 to 10.58
      - ``model``, model
    * - Peaking after trim (dB)
      - at most 2
      - 0.73
-     - 0.54
-     - 1.04
+     - 0.53
+     - 0.97
      - ``model``, model
    * - Integrated jitter, 10 kHz to 100 MHz (ps rms)
      - at most 5
-     - 3.11
-     - 3.43
-     - 2.99
+     - 2.94
+     - 3.23
+     - 2.46
      - ``noise``, model estimate
    * - Integrated jitter at typical, stretch (ps rms)
      - at most 3.5 (tt)
-     - 3.11
+     - 2.94
      - 
      - 
      - ``noise``, model estimate
    * - Supply-induced TIE, 10 mV at 20 MHz (ps pk-pk)
      - at most 8
-     - 1.66
-     - 3.11
-     - 1.21
+     - 1.61
+     - 3.77
+     - 0.90
      - ``noise``, model on transistor ripple runs
    * - Settled phase error, settling run (ps)
      - at most 20
-     - 0.25
-     - 0.67
-     - 1.44
+     - 4.97
+     - 0.54
+     - 1.98
      - ``loop``, schematic
    * - Model against the settling run (% of the step)
      - at most 20
-     - 4.8
+     - 4.1
+     - 4.7
      - 4.6
-     - 4.9
      - ``loop``, model and schematic
    * - Cycles without exactly 14 ring cycles, transistor run
      - 0
@@ -519,13 +526,13 @@ them. Rows with one figure are held at tt only.
      - ``loop``, schematic
    * - Power at 3.5 GHz, transistor run (mW)
      - at most 14 (tt)
-     - 2.041
-     - 1.875
-     - 2.306
+     - 2.434
+     - 2.180
+     - 2.924
      - ``loop``, schematic
    * - Duty-cycle error under mismatch, stretch (%)
      - at most 2 (tt)
-     - 6.86, missed
+     - 3.30, missed
      - 
      - 
      - ``phases``, schematic
@@ -561,11 +568,10 @@ them. Rows with one figure are held at tt only.
      - ``flow``, routed logic
 
 Every binding row is met, and the run's last line was ``SIGNOFF PASS``.
-The duty-cycle stretch row, which gates nothing, is missed (Phases). The loop, model and noise bench tables below
-come from the same CI run, the pump table from runs of commit 5ff8df9, and
-the divider and phase sections name their runs. The regulator's detail
-table comes from earlier runs of commits d0c216e to 700aa53, which had the
-first pump, the first precharge buffer and no start-up logic.
+The duty-cycle stretch row, which gates nothing, is missed (Phases). The
+loop, model, noise, regulator, pump and divider tables below come from the
+same CI run. The sections on the highest frequency with exact counts, the
+phases and the doubled wire loads name their own runs.
 
 Loop bench
 ----------
@@ -610,29 +616,29 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - ss
      - ff
    * - Band picked
-     - 4
-     - 2
+     - 3
+     - 1
      - 7
    * - Trim code
      - 5
      - 9
-     - 2
+     - 4
    * - Kvco at taps 2 to 6 (GHz/V)
-     - 16.82
-     - 13.99
-     - 20.33
+     - 16.24
+     - 13.87
+     - 17.61
    * - Divider delay, ph0 to fdiv (ps)
      - 52.2
-     - 73.4
+     - 73.6
      - 35.3
    * - Settled phase error (ps)
-     - 0.25
-     - 0.67
-     - 1.44
+     - 4.97
+     - 0.54
+     - 1.98
    * - Model error (% of 150 ps)
-     - 4.8
+     - 4.1
+     - 4.7
      - 4.6
-     - 4.9
    * - Count errors, ten cycles
      - 0
      - 0
@@ -642,13 +648,20 @@ charge does not oppose the phase error, and the mean power drawn from VDD.
      - 0
      - 0
    * - Power (mW)
-     - 2.041
-     - 1.875
-     - 2.306
+     - 2.434
+     - 2.180
+     - 2.924
 
 Every cycle's charge opposes the phase error at every corner now that the
 pump's gate-line loop is compensated. Before, that loop rang at ff and two of
 the ten cycles there had the wrong sign (``doc/failures.rst``).
+
+At tt the settling run now settles at +4.97 ps, against 0.25 ps in the CI
+run of commit 7f5485f, which had the earlier ring and detector. The loop
+bench at tt on commit 3949278, with the present detector and the earlier
+ring, gave +5.02 ps, so the shift came with the detector. Its cause was not
+split further (``doc/failures.rst``). The power rose from 2.041 to 2.434 mW
+at tt with the present ring and buffers.
 
 Model bench
 -----------
@@ -672,25 +685,25 @@ peaking for the nominal pump current and for the lowest and highest seed.
      - ss
      - ff
    * - Bandwidth, lowest of N and seeds (MHz)
-     - 9.01
-     - 9.67
-     - 8.95
+     - 9.08
+     - 9.79
+     - 9.72
    * - Bandwidth, highest of N and seeds (MHz)
-     - 10.30
-     - 10.98
-     - 10.56
+     - 10.14
+     - 11.05
+     - 10.58
    * - Peaking, worst (dB)
      - 0.73
-     - 0.54
-     - 1.04
+     - 0.53
+     - 0.97
    * - Cold-start lock, worst of N (us)
      - 2.69
-     - 2.69
+     - 2.92
      - 2.69
    * - Settling within 20 ps after release, slowest of N (us)
-     - 0.64
-     - 0.80
-     - 0.46
+     - 0.68
+     - 0.96
+     - 0.42
 
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.
@@ -748,7 +761,9 @@ and N = 14 takes the highest pump current over C1 and C2 of the three N at
 tt, ss and ff. The figures of the start-up supervision cases in that run
 were these. The present RTL, whose ``fcount`` count steps in three-bit
 groups and whose watchdog counts in a thermometer code, met both rows again
-in the CI run of commit 7f5485f.
+in the CI runs of commits 7f5485f and 09db0e6. The plant tables of
+``tests/cases/`` were made before the ring was resized for the duty cycle,
+so the logic bench runs on plants of the earlier ring.
 
 .. list-table::
    :header-rows: 1
@@ -1013,64 +1028,64 @@ are silent in a transient.
      - ss
      - ff
    * - Ring
-     - 1.21
-     - 1.62
-     - 1.02
+     - 0.92
+     - 1.25
+     - 0.67
    * - Regulator and error amplifier
-     - 1.58
-     - 1.75
-     - 1.49
+     - 1.53
+     - 1.70
+     - 1.24
    * - Filter resistor
-     - 2.35
-     - 2.42
-     - 2.31
+     - 2.30
+     - 2.41
+     - 1.95
    * - Pump
      - 0.40
-     - 0.35
-     - 0.59
+     - 0.37
+     - 0.53
    * - Bias and reference current
-     - 0.06
-     - 0.19
-     - 0.09
+     - 0.07
+     - 0.13
+     - 0.08
    * - Divider and detector delay
-     - 0.05
+     - 0.04
      - 0.12
      - 0.02
    * - Total
-     - 3.11
-     - 3.43
-     - 2.99
+     - 2.94
+     - 3.23
+     - 2.46
    * - Supply TIE through the ring (ps pk-pk)
-     - 1.92
-     - 4.25
-     - 1.37
+     - 2.13
+     - 4.79
+     - 1.31
    * - Supply TIE through divider and detector delay (ps pk-pk)
-     - 0.91
-     - 1.21
-     - 0.79
+     - 0.80
+     - 1.09
+     - 0.82
    * - Supply TIE in closed loop (ps pk-pk)
-     - 1.66
-     - 3.11
-     - 1.21
+     - 1.61
+     - 3.77
+     - 0.90
    * - PSR at the lock point, 20 MHz (dB)
-     - -47.5
-     - -39.4
-     - -51.3
+     - -46.8
+     - -38.3
+     - -50.6
    * - Band and trim
-     - 4 and 5
-     - 2 and 9
-     - 7 and 2
+     - 3 and 5
+     - 1 and 9
+     - 7 and 4
    * - Pump current (uA)
      - 14.44
-     - 14.96
-     - 14.56
+     - 14.97
+     - 17.48
    * - Kvco at the lock point (GHz/V)
-     - 16.79
-     - 13.86
-     - 21.08
+     - 16.18
+     - 13.76
+     - 18.04
 
-The filter resistor is now the largest source. The ring is four times the
-width of the first design, and the error amplifier has large input pairs and
+The filter resistor is now the largest source. The ring's main inverters are
+eight times the width of the first design, and the error amplifier has large input pairs and
 a mirror that carries twice the pair current, because the first amplifier's
 mirror and boost sinks gave most of its noise (``doc/failures.rst``). The
 stretch row of 3.5 ps at typical is met. Every figure in this table is a
@@ -1078,16 +1093,17 @@ model estimate from simulated sensitivities and device noise.
 
 The noise bench also runs the model with the filter scaled for the same
 bandwidth and damping (R divided by a, C1, C2 and the pump current
-multiplied by a). The worst corner, ss, gives 3.43 ps at a = 1, 2.96 ps at
-a = 2 and 2.69 ps at a = 4. The filter is kept at a = 1 (2.8 kOhm and 70 pF
-at tt), because the row holds 1.57 ps of margin there and a larger a
+multiplied by a). The worst corner, ss, gives 3.23 ps at a = 1, 2.73 ps at
+a = 2 and 2.45 ps at a = 4. The filter is kept at a = 1 (2.8 kOhm and 70 pF
+at tt), because the row holds 1.77 ps of margin there and a larger a
 multiplies the area of C1 and the pump current. The trim constant A = 98.25
 therefore stays as fixed from the model bench.
 
 Regulator
 ---------
 
-The regulator figures come from the ``vco`` bench. Its small-signal runs load
+The regulator figures come from the ``vco`` bench in the CI run of commit
+09db0e6 (schematic). Its small-signal runs load
 the regulator with each band's measured incremental resistance and switched
 capacitance at mid-window, with the loop broken by a series test source at
 the feedback gates of an open copy. ``psr_20mhz_db`` comes from a ripple
@@ -1101,51 +1117,53 @@ transient in band 0 at 0.665 VDD with the real ring.
      - ss
      - ff
    * - PSR at 20 MHz, ripple run, band 0 (dB)
-     - -45.1
-     - -44.5
-     - -47.2
+     - -46.01
+     - -44.10
+     - -50.35
    * - PSR at 20 MHz, small-signal, worst band (dB)
-     - -46.6
-     - -46.5
-     - -50.5
+     - -46.35
+     - -43.05
+     - -49.54
    * - Phase margin, worst band (degrees)
-     - 65.4
-     - 65.9
-     - 65.1
+     - 67.4
+     - 67.6
+     - 67.2
    * - Unity-gain frequency, lowest band (MHz)
-     - 371
-     - 230
-     - 619
+     - 350
+     - 215
+     - 586
    * - VCTRL to VREG bandwidth, lowest band (MHz)
-     - 576
-     - 368
-     - 948
+     - 524
+     - 333
+     - 869
    * - VREG above tap 7 on the clamp (mV)
-     - 10.6
-     - 36.2
-     - 8.7
+     - 17.2
+     - 36.6
+     - 7.3
    * - Step overshoot, worst band (%)
-     - 2.69
-     - 2.50
-     - 2.83
+     - 1.66
+     - 1.53
+     - 1.71
    * - Step settling, worst band (ns)
-     - 1.15
-     - 1.75
-     - 0.72
+     - 1.24
+     - 1.90
+     - 0.78
    * - Regulator and bias current (mA)
-     - 1.847
-     - 1.872
-     - 2.002
+     - 1.846
+     - 1.870
+     - 2.001
 
 The error amplifier has input pairs of 192 fins on tails of twelve bias
 units and a mirror of 768 fins, sized for its noise (``noise`` bench). At
-three times the band 0 load of the present ring the regulator keeps 72.0
-degrees of margin at worst, and its small-signal PSR at 20 MHz is -43.9,
--39.2 and -46.8 dB at tt, ss and ff. The step overshoot, which no row
-judges, is 2.5 to 2.8 % against about 1.5 % with the first amplifier. Note
-that at ss the PSR falls to about -30 dB as VCTRL nears tap 6, where the
-clamp leaves its off state (first regulator alone, run by hand), so the
-supply row depends on the ss lock point, which lies near tap 4 at N = 14.
+three times the band 0 load of the present ring the regulator keeps 73.9
+degrees of margin at worst, and its small-signal PSR at 20 MHz is -39.40,
+-33.19 and -43.17 dB at tt, ss and ff. The step overshoot, which no row
+judges, is 1.5 to 1.7 % on the present ring's load, against 2.5 to 2.8 % on
+the earlier ring's in the CI run of commit 7f5485f. Note that at ss the PSR
+falls to about -30 dB as VCTRL nears tap 6, where the clamp leaves its off
+state (first regulator alone, run by hand), so the supply row depends on the
+ss lock point, which lies between taps 4 and 5 at N = 14 (VCTRL 469.5 mV,
+``noise`` bench of the same run).
 
 Pump
 ----
@@ -1153,9 +1171,8 @@ Pump
 The pump figures come from the ``pump`` bench, whose lock runs hold VCTRL at
 mid-window with trim 8 and move the feedback edge, at -40 and 125 C, over
 seeds 1 to 16. It also prints every seed's UP and DN current from DC runs of
-pump and bias. Each figure is the worst of both temperatures from
-``signoff sim signoff/skirl.toml pump --corner C -j 1`` on commit 5ff8df9
-(schematic).
+pump and bias. Each figure is the worst of both temperatures in the CI run
+of commit 09db0e6 (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1165,35 +1182,38 @@ pump and bias. Each figure is the worst of both temperatures from
      - ss
      - ff
    * - Worst seed's current from the mean, trim 8 (%)
-     - 4.66
-     - 4.63
-     - 4.68
+     - 4.30
+     - 4.23
+     - 4.35
    * - Same at trim 0 (%)
-     - 6.46
-     - 6.30
-     - 6.59
+     - 4.71
+     - 4.66
+     - 4.76
    * - Same at trim 15 (%)
-     - 4.84
-     - 4.81
-     - 4.84
+     - 3.98
+     - 3.90
+     - 4.03
    * - Nominal current over the window, trim 8 (%)
      - 2.88
      - 1.36
      - 4.00
    * - Static phase error, worst seed (ps)
-     - 13.92
-     - 18.84
-     - 11.59
+     - 12.45
+     - 13.51
+     - 11.37
    * - Reference spur, worst seed (dBc)
-     - -49.63
-     - -51.73
-     - -47.52
+     - -50.06
+     - -54.38
+     - -50.58
 
 The pump and its bias are built of 1.1 uA units of long devices (16 NMOS
 fingers or 32 PMOS fingers), and every copy of the reference is made of whole
 units, so each instance averages the threshold draws of its fingers. Every
-seed then stays within 5 % of the mean at trims 8 and 15. At trim 0 only the
-eight fixed units carry the current, and the worst seed lies 6.6 % off. The
+seed then stays within 5 % of the mean at every trim, and trim 0, at which
+only the eight fixed units carry the current, lies furthest off (4.76 % at
+ff). On commit 5ff8df9 the worst seed at trim 0 lay 6.6 % off. The present
+detector has more transistor lines, and every block placed after it in the
+netlist takes new threshold draws, so the seeds are new samples. The
 UP gate line is set by a loop of its own that compares the replica node with
 VCTRL. It is compensated by 8 kOhm in series with 30 pF at the amplifier
 output and 30 kOhm in series with 10 pF on the replica node, which gives 69
@@ -1207,7 +1227,19 @@ replica buffer moves the lock point by about 2.7 ps a millivolt, and the
 NMOS steering pair's threshold difference moves it through the sink node.
 The replica buffer's input pair is therefore 512 fingers with a 128-finger
 load at l = 300n, and each NMOS steering device 8 fingers. The margin is
-least at ss and -40 C (18.84 ps against 20 ps).
+least at ss and -40 C (13.51 ps against 20 ps).
+
+The detector's flip-flops clear at once through four parallel PMOS devices
+and two parallel master-output NMOS devices, and a clear buffer of four
+inverters that both flip-flops share sets the pulse length, so its delay
+and its draws move UP and DN alike. The devices that time the UP and DN
+edges (the slave set stacks and the first inverters of both output paths)
+are four parallel 1-fin devices each, because the mismatch draw gives one
+line of m parallel devices sigma/sqrt(m). In lock the UP pulse is 45 to
+91 ps wide over the seeds, corners and temperatures of the same run, the
+longest at ss and 125 C. The detector of commit 7f5485f cleared each
+flip-flop through a chain of 2-fin and 1-fin devices, which set most of the
+static phase error's growth with the wire load (``doc/failures.rst``).
 
 Divider
 -------
@@ -1234,19 +1266,17 @@ state. The reset skew is judged over eight releases at 3.5 GHz, each a
 further eighth of a cycle from the clock, and over the release of each of
 the other runs. The period error is judged in all three runs.
 
-Three more figures are printed and not judged. The held-low rise is the
+Two more figures are printed and not judged. The held-low rise is the
 highest level of a counter output (a1, a0, load, b1, b0, MC and handb of
 both instances) over the counter clock cycles in which it reads low one
 oscillator cycle after the clock edge. The hand-off margin is the time from
 each ``handb`` transition to the oscillator edge after the one that launched
-it, the worst of both instances. The highest frequency with exact counts
-comes from a search of four runs from 1.1 to 2 times the ring's maximum,
-three halvings after a first run at the top, each run counting N = 12 and
-14 on each instance after one release, so it is known to within one eighth
-of that span.
+it, the worst of both instances. The bench no longer searches for the
+highest frequency with exact counts, which ``make divider-margin`` runs
+(below).
 
-The figures below are from ``make wires`` runs of the ``divider`` bench on
-commit 3ad329b at 0.15 fF (schematic).
+The figures below are from the CI run of commit 09db0e6 (``divider`` bench,
+schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1256,13 +1286,13 @@ commit 3ad329b at 0.15 fF (schematic).
      - ss
      - ff
    * - Ring maximum, band 0 on the clamp (GHz)
-     - 9.22
-     - 6.41
-     - 12.60
+     - 7.16
+     - 5.26
+     - 10.00
    * - Period error, worst of the three runs (ps)
-     - 0.032
-     - 0.054
-     - 0.039
+     - 0.035
+     - 0.042
+     - 0.030
    * - Reset skew, worst release (ps)
      - 1.110
      - 1.283
@@ -1289,24 +1319,39 @@ commit 3ad329b at 0.15 fF (schematic).
      - 88.6
    * - Held-low rise of a counter output, worst run (mV)
      - 7.98
-     - 9.56
-     - 9.54
+     - 9.86
+     - 10.21
    * - Hand-off margin at 1.1 times the ring's maximum (ps)
-     - 26.3
-     - 42.9
-     - 17.3
+     - 54.1
+     - 73.5
+     - 35.7
 
 The reset skew moved from the 0.17 ps of the earlier counters to 1.11 ps at
 tt. Every transistor's threshold draw follows the netlist order, so the new
 counter devices changed the draws of the retimer that follows them, and the
-cause of the change was not looked up further.
+cause of the change was not looked up further. With the earlier ring the
+hand-off margin was 26.3, 42.9 and 17.3 ps at tt, ss and ff (``make wires``
+runs of commit 3ad329b). The present ring is slower, so the 1.1-times run
+now clocks the divider at 7.88, 5.78 and 11.00 GHz, against about 10.1, 7.1
+and 13.9 GHz then.
 
 Highest frequency with exact counts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each figure is the highest frequency of the search at which both instances
+The search runs only under ``make divider-margin`` (``python3
+benches/divider.py --margin`` under its own configuration
+``benches/divider_margin.toml``), outside signoff CI. It makes four runs
+from 1.1 to 2 times the ring's maximum, three halvings after a first run at
+the top, each run counting N = 12 and 14 on each instance after one
+release, so the figure is known to within one eighth of that span. Each
+figure is the highest frequency of the search at which both instances
 counted N = 12 and 14 exactly, the next step of the search failed, and the
-resolution is the gap to that step (``divider`` bench, schematic).
+resolution is the gap to that step (schematic).
+
+Every figure of this section was made with the earlier ring of commit
+7f5485f, and the present ring has had no search. The last run was ``make
+divider-margin`` at tt on commit da5a9f6, which has that ring, and it gave
+14.29 GHz at 0.15 fF.
 
 .. list-table::
    :header-rows: 1
@@ -1332,12 +1377,10 @@ resolution is the gap to that step (``divider`` bench, schematic).
      - 16.00
      - 1.36
 
-All six come from the ``make wires`` runs of commit 3ad329b (``divider`` bench,
-``signoff sim signoff/skirl.toml divider --corner C``, with ``--at
-cwire=3e-16`` for 0.30 fF). From commit da5a9f6 on, the figure comes from
-``make divider-margin`` and no longer from the ``divider`` bench of signoff CI,
-and its tt run at 0.15 fF on that commit gave 14.29 GHz again.
-The study marks the 0.30 fF runs "with
+All six come from the ``make wires`` runs of commit 3ad329b, when the
+``divider`` bench still ran the search (``signoff sim signoff/skirl.toml
+divider --corner C``, with ``--at cwire=3e-16`` for 0.30 fF). The study
+marks the 0.30 fF runs "with
 uncommitted changes", which were edits to ``doc/failures.rst`` and this
 file. Their netlists match the committed circuits device for device, and
 the bench was unchanged. In each of the six the 1.1-times run counted
