@@ -1085,11 +1085,12 @@ are silent in a transient.
      - 18.04
 
 The filter resistor is now the largest source. The ring's main inverters are
-eight times the width of the first design, and the error amplifier has large input pairs and
-a mirror that carries twice the pair current, because the first amplifier's
-mirror and boost sinks gave most of its noise (``doc/failures.rst``). The
-stretch row of 3.5 ps at typical is met. Every figure in this table is a
-model estimate from simulated sensitivities and device noise.
+eight times the width of the first design, and the error amplifier has large
+input pairs and a mirror that carries twice the pair current, because the
+first amplifier's mirror and boost sinks gave most of its noise
+(``doc/failures.rst``). The stretch row of 3.5 ps at typical is met. Every
+figure in this table is a model estimate from simulated sensitivities and
+device noise.
 
 The noise bench also runs the model with the filter scaled for the same
 bandwidth and damping (R divided by a, C1, C2 and the pump current
@@ -1456,49 +1457,39 @@ its duty cycle against the regulated run is printed.
      - Spacing error, N = 14 (degrees)
      - Duty-cycle error, N = 12 (%)
      - Spacing error, N = 12 (degrees)
-   * - tt, CI run of commit 7f5485f
-     - 6.86
-     - 21.97
-     - 6.86
-     - 22.89
-   * - tt, 0.30 fF, 42713aa
-     - 6.78
-     - 21.57
-     - 6.83
-     - 22.36
-   * - ss, 42713aa
-     - 6.67
-     - 17.40
-     - 7.48
-     - 19.38
-   * - ff, 3963d27
-     - 7.25
-     - 24.85
-     - 8.75
-     - 29.57
+   * - tt, CI run of commit 09db0e6
+     - 3.195
+     - 8.603
+     - 3.295
+     - 8.581
    * - tt, nominal netlist, no mismatch (CI)
-     - 0.09
-     - 0.06
-     - 0.22
-     - 0.06
+     - 0.47
+     - 0.05
+     - 0.50
+     - 0.05
 
-At tt the nominal ring ran at 3.4985 GHz in band 4 (VCTRL 484.5 mV) and at
-2.9903 GHz in band 5, and the ideal VREG moved the nominal duty cycle by
-0.03 % at most. The row is held at tt only, so CI runs the bench at tt; the
-other rows of the table are ``signoff sim signoff/skirl.toml phases
---corner C -j 1`` runs, with ``--at cwire=3e-16`` for the doubled wire
-load.
+At tt the nominal ring ran at 3.4924 GHz in band 3 (VCTRL 482.4 mV) and at
+2.9922 GHz in band 4, and the ideal VREG moved the nominal duty cycle by
+0.02 % at most. The row is held at tt only, so CI runs the bench at tt.
+With the wire load doubled the present design gives 3.274 % and 8.57
+degrees at worst (``signoff sim signoff/skirl.toml phases --corner tt -j 1
+--at cwire=3e-16``, commit 3e6fdec, schematic), and the same bench at
+0.15 fF on that commit repeats 3.295 % and 8.60 degrees
+(``doc/failures.rst``). The present design has not been run at ss or ff.
 
 The duty cycle is a stretch row (50 % within 2 %), printed and judged by
-nothing. It is missed: the worst seed is about 7 % from 50 %, and the worst
-spacing error is about 22 degrees (18 ps at 3.5 GHz), against 0.1 % and
-0.06 degrees without mismatch. Every ring stage and buffer is a few fins of
-minimum-length devices at VREG near 0.48 V, where a 15 mV threshold shift
-moves an edge by a few picoseconds. If your slices need a tighter phase
-spacing, plan a duty-cycle corrector or a per-phase deskew after the
-buffers. The runs with mismatch drawn on the ring alone or on the buffers
-alone were made before each cell had its own copy, so their figures (3.9 %
-and 3.8 %) stand for shared draws and do not split the figure reliably.
+nothing. It is missed: the worst seed is 3.3 % from 50 %, and the worst
+spacing error is 8.6 degrees (6.8 ps at 3.5 GHz), against 0.5 % and 0.05
+degrees without mismatch. The ring stages and the phase buffers share the
+figure. With the earlier ring of commit 7f5485f, which gave 6.86 % in CI,
+mismatch on the ring stages alone gave 5.27 %, on the buffers alone 4.92 %
+and on the level shifters alone 0.10 % at N = 14 (commit 64ad4e5,
+``doc/failures.rst``). The present ring has twice the stage devices and
+bank capacitance of that ring, with latches of half the main inverter, and
+each phase buffer is four parallel devices, for about 0.39 mW more at tt.
+That is the second of three recorded attempts, and it gave the lowest
+figure (``doc/failures.rst``). If your slices need a tighter phase spacing,
+plan a duty-cycle corrector or a per-phase deskew after the buffers.
 
 Logic implementation
 --------------------
@@ -1524,8 +1515,10 @@ installed, so no LVS of the block was run.
    * - ``ref_clk``
      - 4000 ps (250 MHz)
    * - ``fcount``
-     - 288 ps, 1.1 times a quarter of the ring's highest frequency at ff
-       (12.60 GHz, band 0 on the clamp)
+     - 288 ps, 1.1 times a quarter of 12.60 GHz, the highest frequency at
+       ff (band 0 on the clamp) of the ring of commit 7f5485f. The present
+       ring reaches 10.00 GHz there (``divider`` bench, CI run of commit
+       09db0e6), so the clock is kept at the faster rate, which closes
    * - ``fdiv``
      - 865 ps, 1.1 times that frequency over N = 12
    * - Ports on ``ref_clk``
@@ -1544,7 +1537,7 @@ installed, so no LVS of the block was run.
    * - Trip to the hold flop's asynchronous set
      - Not timed. The set acts only after ``ref_clk`` has stopped
 
-.. list-table:: Routed logic, CI run of commit 7f5485f
+.. list-table:: Routed logic, CI run of commit 09db0e6
    :header-rows: 1
 
    * - Figure
@@ -1564,9 +1557,10 @@ installed, so no LVS of the block was run.
    * - Power, vectorless, slow and fast corner (mW)
      - 1.02 and 1.71
 
-Every cell is a regular-threshold cell. The setup margin is least on the
-``fcount`` counter, whose count steps in three-bit groups on carries
-decoded a cycle ahead, because a 12-bit increment does not settle in
+The figures equal those of the CI run of commit 7f5485f. The flow now runs
+on four threads. Every cell is a regular-threshold cell. The setup margin is
+least on the ``fcount`` counter, whose count steps in three-bit groups on
+carries decoded a cycle ahead, because a 12-bit increment does not settle in
 288 ps at the slow corner (``doc/failures.rst``).
 
 ``doc/flow_layout.png`` shows the routed block.
@@ -1577,41 +1571,82 @@ Doubled wire loads
 ``make wires`` ran every analog bench at every corner with the local wire load
 on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
 each row's figure and margin at both loads (schematic, or model for the
-model rows). Doubling removes these margins:
+model rows). Those runs were made on commits 1fc9dca, b0b2db1, ba92edb and
+3ad329b, before the present pump, detector and ring, and the present ring
+has been run at 0.30 fF only with the phase bench (Phases). Doubling
+removes these margins:
 
 - The divider keeps both its rows. Its worst period error is 0.052 ps and
   its worst reset skew 1.369 ps (ss), and the hand-off margin falls from
   17.3 to 12.7 ps at ff, its smallest (``make wires`` runs of the divider
-  bench on commit 3ad329b, schematic). The divider of commit b0b2db1 missed
-  both rows at 0.30 fF, which the counters' held nodes and the retimer's
-  hand-off caused (``doc/failures.rst``).
+  bench on commit 3ad329b, the earlier ring, schematic). The divider of
+  commit b0b2db1 missed both rows at 0.30 fF, which the counters' held
+  nodes and the retimer's hand-off caused (``doc/failures.rst``).
 - The jitter at ss rises from 3.43 to 4.18 ps, so its margin to 5 ps falls
-  from 1.57 to 0.82 ps (model estimate).
+  from 1.57 to 0.82 ps (model estimate, ``make wires`` on commit b0b2db1,
+  the earlier ring).
 - ``doc/wire_loads.rst`` holds the first pump, whose static phase error
-  missed the row at both loads. The present pump (commit 5ff8df9) was run
-  at 0.30 fF with ``signoff sim signoff/skirl.toml pump --corner C --at
-  cwire=3e-16 -j 1`` (schematic): its worst seed gives 16.09 ps at tt (on
-  5ff8df9), 21.83 ps at ss and 12.22 ps at ff (on 7f5485f), against 13.92,
-  18.84 and 11.59 ps at 0.15 fF. The row is therefore missed at ss and
-  -40 C with the doubled load, and this stands on the pending list. Runs
-  with mismatch on one device group at a time put the growth mostly on the
-  detector, whose UP pulse grows from 59.5 to 68.8 ps with the load
-  (``doc/failures.rst``). The spur holds at -49.95, -51.03 and
-  -47.42 dBc. Before the bench repeated a lock run whose operating point
-  failed, the first pump's seed 9 at ss and -40 C gave no figure.
+  missed the row at both loads. The present pump now holds the row at
+  0.30 fF with the present detector. The pump bench on commit 3949278,
+  which has the present detector and the earlier ring (``signoff sim
+  signoff/skirl.toml pump --corner C -j 2``, with and without ``--at
+  cwire=3e-16``, schematic), gives these figures, each the worst of
+  seeds 1 to 16:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Static phase error, 0.15 fF (ps)
+       - Static phase error, 0.30 fF (ps)
+       - Reference spur, worst of both loads (dBc)
+     * - tt, -40 C
+       - 10.37
+       - 11.37
+       - -47.93
+     * - tt, 125 C
+       - 12.45
+       - 13.36
+       - -56.64
+     * - ss, -40 C
+       - 15.00
+       - 15.02
+       - -52.16
+     * - ss, 125 C
+       - 13.20
+       - 14.23
+       - -56.95
+     * - ff, -40 C
+       - 8.38
+       - 9.11
+       - -48.32
+     * - ff, 125 C
+       - 11.37
+       - 12.13
+       - -54.44
+
+  The detector of commit 7f5485f missed the row at ss and -40 C with the
+  doubled load (21.83 ps against 18.84 ps at 0.15 fF), because its
+  flip-flops cleared through a slow chain of small devices whose draws each
+  moved the end of a pulse. The cause and the three attempts are in
+  ``doc/failures.rst``. Before the bench repeated a lock run whose operating
+  point failed, the first pump's seed 9 at ss and -40 C gave no figure.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
-  supply TIE at ss falls from 3.33 to 1.09 ps.
+  supply TIE at ss falls from 3.33 to 1.09 ps (``make wires`` on commit
+  b0b2db1, the first pump and the earlier ring and detector).
 
 Bench run time
 --------------
 
 Each figure is the wall time of one bench at one corner in the CI run of
-commit 7f5485f on a clean clone, on the 8-core machine with ``make
-lock-long`` sharing it, from the bench's own log. The pump bench runs once
-for each temperature, and the flow and logic benches once for the whole
-run.
+commit 09db0e6 on a clean clone, on the 8-core machine, from the first to
+the last file written in the bench's folder. The pump bench runs once for
+each temperature, and the flow and logic benches once for the whole run.
+The divider bench no longer runs the search for the highest frequency with
+exact counts, the model and noise benches no longer repeat solver attempts
+known to fail, and the flow runs on four threads.
 
 .. list-table::
    :header-rows: 1
@@ -1621,49 +1656,50 @@ run.
      - ss (s)
      - ff (s)
    * - vco
-     - 360
-     - 338
-     - 411
+     - 414
+     - 391
+     - 591
    * - pump, -40 C and 125 C
-     - 268 and 254
-     - 268 and 257
-     - 279 and 273
+     - 336 and 315
+     - 348 and 314
+     - 346 and 303
    * - divider
-     - 875
-     - 808
-     - 935
+     - 443
+     - 424
+     - 462
    * - startup
-     - 86
+     - 87
      - 82
-     - 77
+     - 79
    * - model
-     - 393
-     - 356
-     - 683
+     - 314
+     - 278
+     - 281
    * - noise
-     - 809
-     - 804
-     - 1145
+     - 572
+     - 570
+     - 626
    * - loop
-     - 1097
-     - 960
-     - 1193
+     - 847
+     - 841
+     - 994
    * - phases
-     - 327
+     - 215
      -
      -
    * - logic
-     - 136
+     - 87
      -
      -
    * - flow
-     - 834
+     - 558
      -
      -
 
 signoff starts the benches in the order of the specification's rows, so
-the ``loop`` bench started 13 minutes into the run and its ff corner set
-the end of the specification rows, 38 minutes after the start. The four planted faults then
+the ``loop`` bench started 12.5 minutes after the first bench and its ff
+corner set the end of the specification rows, 1755 s (29 minutes) after
+their start. The four planted faults then
 took 1174 s, and each was caught by its row on the patched copy: the tied
 prescaler phase gave a reset skew of 572.7 ps (ss), the C1 a decade low a
 peaking of 6.28 dB (ff), the 31-edge lock window one failed case of the
@@ -1699,19 +1735,21 @@ commit and the run folder.
    * - ``doc/flow_layout.png``
      - The routed start-up logic (``make flow``)
 
-The tuning, lock and phase-noise plots come from the CI run of commit
-7f5485f (``python3 doc/plots.py --runs build/signoff/skirl``), the cold
-start from the RTL of that commit, and the layout from a ``signoff sim
-signoff/skirl.toml flow -j 1`` run of the same tree, whose figures equal the
-CI run's.
+The plots come from the CI run of commit 09db0e6 (``python3 doc/plots.py
+--runs build/signoff/skirl``). The cold start is the RTL of that commit
+with the plant of ``tests/cases/plant_tt.toml``, which was made from the
+earlier ring, and the layout is the block routed in that run's flow bench,
+whose figures equal those of the CI run of commit 7f5485f.
 
 Release run
 -----------
 
 ``signoff run signoff/skirl.toml --release`` ran once, on a clean clone of
 commit d2654ee, whose circuits, benches and logic are those of 7f5485f, with
-an empty HOME. It printed these lines, after the checks that have nothing
-to judge (no Liberty, no rebuilt view, no goal):
+an empty HOME. That is the earlier design, with the ring, phase buffers and
+detector from before their present sizes, and no release run has been made
+on the present design. It printed these lines, after the checks that have
+nothing to judge (no Liberty, no rebuilt view, no goal):
 
 .. code-block:: text
 
@@ -1720,9 +1758,9 @@ to judge (no Liberty, no rebuilt view, no goal):
    PASS  faults       4 of 4 items passed, 1199 s
    SIGNOFF PASS skirl: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Its notes were those of the CI run, among them the duty-cycle stretch row
-missed at 6.862 %. Every figure of its ``spec/values.csv`` equals the CI
-run's.
+Its notes were those of the CI run of commit 7f5485f, among them the
+duty-cycle stretch row missed at 6.862 %. Every figure of its
+``spec/values.csv`` equals that CI run's.
 
 What was run and what was not
 -----------------------------
@@ -1736,8 +1774,10 @@ What was run and what was not
   settling run with a behavioural ring and divider and ten reference cycles
   of the whole PLL on transistors.
 - The whole acquisition on transistors is a recorded target at tt only
-  (``make lock-long``, ``doc/lock_long.txt``, schematic). Its run on
-  commit 7f5485f took 5255 s of CPU for the 600 ns transient. The phase
+  (``make lock-long``, ``doc/lock_long.txt``, schematic). It was last run
+  on commit 7f5485f, which has the earlier ring and detector, and has not
+  been run on the present design. That run took 5255 s of CPU for the
+  600 ns transient. The phase
   error settles from a 150 ps step to 4.06 ps over the last ten of 150
   cycles, against 0.25 ps in the settling run of the same bench run, whose
   ring and divider are behavioural, and the model built from that run's
@@ -1748,8 +1788,14 @@ What was run and what was not
   on where the error is read: the reference reaches the detector with a
   12.1 ps edge (20 to 80 %) through the bench's source and the retimed
   ``fdiv`` with a 6.3 ps one, and the settled error reads 5.69, 3.99 and
-  2.54 ps at 0.25, 0.35 and 0.45 V (36, 50 and 64 % of VDD). The settling run drives both inputs
-  alike and shows no such offset.
+  2.54 ps at 0.25, 0.35 and 0.45 V (36, 50 and 64 % of VDD). The settling
+  run of that design drives both inputs alike and showed no such offset.
+- The settled phase error of the settling run at tt is 4.97 ps in the CI
+  run of commit 09db0e6, against 0.25 ps in the CI run of 7f5485f. The same
+  shift (+5.02 ps) came with the present detector on the earlier ring
+  (commit 3949278), and the pump bench's lock runs without mismatch move by
+  only 0.9 and 1.1 ps at tt between the two detectors. The shift is
+  recorded in ``doc/failures.rst`` and was not split further.
 - Jitter and phase noise are estimates from simulated sensitivities and
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
@@ -1769,4 +1815,10 @@ What was run and what was not
   analog blocks and the divider), not the start-up logic.
 - The phase bench runs its seeds on an ideal VREG at their own searched
   level, and only the nominal netlist on the regulator.
-- The duty-cycle stretch row is missed, and no attempt was made at it.
+- The duty-cycle stretch row is missed at 3.30 % after three recorded
+  attempts (``doc/failures.rst``), and it stands on the pending list.
+- The divider's search for the highest frequency with exact counts
+  (``make divider-margin``) has not been run on the present ring.
+- With the wire load doubled, the present ring has been run only in the
+  phase bench at tt, and the present detector only in the pump bench with
+  the earlier ring.
