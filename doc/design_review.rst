@@ -34,7 +34,7 @@ worked through by reading and arithmetic before it was run.
        carries the regulator's measured response and sets the trim constant.
        The regulator bandwidth is held to 150 to 300 MHz.
      - ``model`` bench rows ``bandwidth`` and ``peaking``
-     - The ``model`` bench carries C2, the regulator's measured pole pair and the divider delay, and A = 98.25 is fixed from it. With the pump of matched units the bandwidth lies within 9.00 to 11.32 MHz at every corner and N, for the nominal current and the lowest and highest seed, and peaking is 1.02 dB at worst. ``bandwidth`` and ``peaking`` are met.
+     - The ``model`` bench carries C2, the regulator's measured pole pair and the divider delay, and A = 98.25 is fixed from it. With the pump of matched units and the present ring the bandwidth lies within 9.08 to 11.05 MHz at every corner and N, for the nominal current and the lowest and highest seed, and peaking is 0.97 dB at worst (CI run of commit 09db0e6, model). ``bandwidth`` and ``peaking`` are met.
    * - 2
      - The Kvco count at tap 6 drives the ring to 4.1 to 4.9 GHz at N = 14,
        above the divider's rating, so a dropped pulse shrinks the count and
@@ -46,7 +46,7 @@ worked through by reading and arithmetic before it was run.
        calibration.
      - ``divider`` bench at 1.1 times the ring's measured maximum; logic
        bench case of loss of lock
-     - Clamp built. VREG stays 11.5 mV (tt), 13.6 mV (ss) and 9.1 mV (ff) above tap 7 at VCTRL = 0.9 VDD (``vco`` bench). The ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the ring's maximum (7.77, 5.64 and 10.90 GHz) with 0.057 ps of period error at worst, and the common release within 4.54 ps, met at every corner. Logic bench case ``frequency_jump`` shows the restart on loss of lock: sticky loss of lock, recalibration and relock with the new band and trim.
+     - Clamp built. On the clamp VREG stays 17.2 mV (tt), 36.6 mV (ss) and 7.3 mV (ff) above tap 7 (``vco`` bench, CI run of commit 09db0e6, schematic). In the same run the ``divider`` bench counts N = 12, 13 and 14 at 1.1 times the present ring's maximum (7.88, 5.78 and 11.00 GHz) with 0.042 ps of period error at worst over its runs, and the common release within 1.283 ps, met at every corner. Logic bench case ``frequency_jump`` shows the restart on loss of lock: sticky loss of lock, recalibration and relock with the new band and trim.
    * - 3
      - With -35 dB of PSR the supply TIE is 6.5 to 7.9 ps at tt and ss
        before the divider's own delay modulation, which leaves no margin.
@@ -66,7 +66,7 @@ worked through by reading and arithmetic before it was run.
        referred to vdd, unity-gain frequency of 200 MHz or more with 60
        degrees in every band, decoupling sized for the margin.
      - ``vco`` bench regulator step and PSR runs
-     - Built. The regulator cancels the Miller capacitor's rail current at the pass gate with a feed-forward capacitor, which is what limited its PSR (the pass device's output resistance and the decoupling did not move it). The ``vco`` bench measures at least 66 degrees of margin in every band, a unity-gain frequency of 229 MHz at ss and a PSR at 20 MHz of -44 dB at ss and better elsewhere. Dropout at 5 mA with VCTRL at vdd is 100 mV at ss, from runs of the regulator alone by hand, above the 80 mV planned.
+     - Built. The regulator cancels the Miller capacitor's rail current at the pass gate with a feed-forward capacitor, which is what limited its PSR (the pass device's output resistance and the decoupling did not move it). On the present ring's load the ``vco`` bench measures at least 67.2 degrees of margin in every band, a unity-gain frequency of 215 MHz at ss and a PSR at 20 MHz of -44.1 dB at ss in the ripple run and better elsewhere (CI run of commit 09db0e6, schematic). Dropout at 5 mA with VCTRL at vdd is 100 mV at ss, from runs of the regulator alone by hand, above the 80 mV planned.
    * - 5
      - Bank switches driven at VDD level move their on-resistance by 2.2 %
        for 10 mV of ripple, a path around the regulator worth 1.8 times the
@@ -115,7 +115,7 @@ worked through by reading and arithmetic before it was run.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 7f5485f: the whole PLL on transistors settles from 150 ps to 4.06 ps and lies within 6.1 % of the step from the model (``doc/lock_long.txt``, datasheet, what was run).
+     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 7f5485f, with the earlier ring and detector, and has not been run on the present design: the whole PLL on transistors settles from 150 ps to 4.06 ps and lies within 6.1 % of the step from the model (``doc/lock_long.txt``, datasheet, what was run).
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and
@@ -125,14 +125,14 @@ worked through by reading and arithmetic before it was run.
        15 mV / sqrt(m) for an instance with multiplier m, the least PFD reset
        on-time.
      - ``pump`` bench row ``static_phase_error`` at -40 and 125 C
-     - Built, row met. The ``pump`` bench draws every transistor's offset from seeds 1 to 16. The replica buffer's offset and the NMOS steering pair's threshold difference set most of the error, so the buffer's pair grew to 512 fingers with a 128-finger load at l = 300n and the steering pair to 8 fingers. The worst seed then gave 13.92 ps at tt, 18.84 ps at ss and 11.59 ps at ff on commit 5ff8df9 (schematic, both temperatures), against 30.7, 38.2 and 24.8 ps before. The attempts are in ``doc/failures.rst``.
+     - Built, row met. The ``pump`` bench draws every transistor's offset from seeds 1 to 16. The replica buffer's offset and the NMOS steering pair's threshold difference set most of the error, so the buffer's pair grew to 512 fingers with a 128-finger load at l = 300n and the steering pair to 8 fingers. The worst seed then gave 13.92 ps at tt, 18.84 ps at ss and 11.59 ps at ff on commit 5ff8df9 (schematic, both temperatures), against 30.7, 38.2 and 24.8 ps before. With the wire load doubled that design gave 21.83 ps at ss and -40 C, mostly from the detector's flip-flop clear, so the detector now clears its flip-flops at once through larger devices, sets the pulse length in a clear buffer that both share, and writes its edge-timing devices as parallel devices. In the CI run of commit 09db0e6 the worst seed gives 12.45, 13.51 and 11.37 ps at tt, ss and ff, and with 0.30 fF the present detector on the earlier ring gives 13.36, 15.02 and 12.13 ps (``pump`` bench, commit 3949278, schematic). The attempts are in ``doc/failures.rst``.
    * - 11
      - The jitter budget left out the filter resistor's 4kTR noise and the
        error amplifier.
      - minor
      - Both are in the budget and must be in the noise model.
      - ``noise`` bench row ``jitter``
-     - Met. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. After the ring was widened and the error amplifier redesigned for noise (row 15), ``jitter`` is 3.11 ps at tt, 3.43 ps at ss and 3.00 ps at ff, with the filter resistor the largest share (2.31 to 2.43 ps), all model estimates from simulated sensitivities and device noise.
+     - Met. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. After the ring was widened and the error amplifier redesigned for noise (row 15), ``jitter`` is 2.94 ps at tt, 3.23 ps at ss and 2.46 ps at ff with the present ring, with the filter resistor the largest share (1.95 to 2.41 ps), all model estimates from simulated sensitivities and device noise (CI run of commit 09db0e6).
    * - 12
      - A pump window fixed in volts leaves only 105 mV for the UP source at
        ss, because the taps scale with VDD.
@@ -166,7 +166,7 @@ worked through by reading and arithmetic before it was run.
      - Measure the ring's phase noise first, size the ring from it, and
        design the regulator at the final load.
      - ``noise`` bench row ``jitter`` with its shares
-     - Confirmed and repaired. The ``noise`` bench put the first ring at 2.5 ps at tt and 3.4 ps at ss, mostly white noise of the main inverters, and the error amplifier at 4.7 and 5.1 ps, mostly its mirror and boost sinks. The ring is now four times wider (1.21, 1.62 and 1.02 ps at tt, ss and ff), and the amplifier was redesigned with larger pairs and a smaller boost and then run on the wider ring's load (1.58, 1.75 and 1.49 ps), which meets ``jitter`` at every corner (``noise`` bench, model estimates). Each attempt is in ``doc/failures.rst``.
+     - Confirmed and repaired. The ``noise`` bench put the first ring at 2.5 ps at tt and 3.4 ps at ss, mostly white noise of the main inverters, and the error amplifier at 4.7 and 5.1 ps, mostly its mirror and boost sinks. The ring was made four times wider, and the amplifier was redesigned with larger pairs and a smaller boost and then run on the wider ring's load. The ring's main inverters were later doubled again for the duty cycle, to eight times the first cut, and the regulator was not redesigned for that load. In the CI run of commit 09db0e6 the ring gives 0.92, 1.25 and 0.67 ps at tt, ss and ff and the amplifier 1.53, 1.70 and 1.24 ps, which meets ``jitter`` at every corner (``noise`` bench, model estimates), and the ``vco`` bench keeps at least 67.2 degrees of regulator margin in every band. Each attempt is in ``doc/failures.rst``.
    * - 16
      - The trim corrects Kvco and N only, so each seed's pump-current error
        goes straight into the loop gain. A 10 % spread takes the bandwidth
@@ -176,7 +176,7 @@ worked through by reading and arithmetic before it was run.
        the model carries the lowest and highest seed.
      - ``model`` bench bandwidth at the lowest and highest seed; ``pump``
        bench current per seed
-     - Confirmed and repaired. The ``pump`` bench prints every seed's UP and DN current and the ``model`` bench the bandwidth at the extreme seeds. The first pump's seeds spread from about 6 to 37 uA. The pump of long matched units, with its gate-line loop now compensated to 69 degrees or more, holds every seed within 4.7 % of the mean at trim 8 (6.6 % at trim 0), and ``bandwidth`` is met at every corner (``doc/failures.rst``).
+     - Confirmed and repaired. The ``pump`` bench prints every seed's UP and DN current and the ``model`` bench the bandwidth at the extreme seeds. The first pump's seeds spread from about 6 to 37 uA. The pump of long matched units, with its gate-line loop now compensated to 69 degrees or more, holds every seed within 4.35 % of the mean at trim 8 (4.76 % at trim 0), and ``bandwidth`` is met at every corner (CI run of commit 09db0e6, schematic and model, ``doc/failures.rst``).
    * - 17
      - At 60 degrees of margin the VCTRL to VREG bandwidth is about 1.4
        times the unity-gain frequency, and the spread moves that frequency
@@ -186,7 +186,7 @@ worked through by reading and arithmetic before it was run.
      - Unity-gain frequency of 200 MHz or more at ss, and the top set by
        the loop rows with the regulator's measured response in the model.
      - ``vco`` bench regulator runs; ``model`` bench rows at ff
-     - Met. The unity-gain frequency is 229 MHz at ss and 567 MHz at ff (``vco`` bench). The ``model`` bench carries the measured pole pair, which lies near 430 MHz at tt, 220 MHz at ss and 780 MHz at ff, and meets ``peaking`` at ff.
+     - Met. The unity-gain frequency is 215 MHz at ss and 586 MHz at ff (``vco`` bench, CI run of commit 09db0e6, schematic). The ``model`` bench carries the measured pole pair, which lies near 650 MHz at tt, 410 MHz at ss and 1070 MHz at ff in that run, and meets ``peaking`` at ff.
    * - 18
      - With ``sync_in`` the AND of every ``ready``, an instance that fails
        never raises ``ready`` and the others wait for ever. If ``ref`` stops
@@ -230,7 +230,11 @@ worked through by reading and arithmetic before it was run.
        0.30 fF runs carried uncommitted edits to the documents only,
        schematic). With 0.30 fF the bench also holds
        both divider rows at -40 C at tt and ss and at 125 C at tt and ff,
-       with a held-low rise of 11.0 mV at worst (ff, 125 C).
+       with a held-low rise of 11.0 mV at worst (ff, 125 C). These 0.30 fF
+       runs had the earlier ring, and the present ring has not been run
+       with the divider at 0.30 fF. At 0.15 fF the CI run of commit
+       09db0e6 gives a held-low rise of 10.21 mV at worst (ff, the
+       1.1-times run, schematic).
    * - 20
      - The retimer's input is NAND(tcb, loadb), and terminal count ends 14
        to 20 ps before load starts, so the input dips at every hand-off. At
@@ -243,8 +247,9 @@ worked through by reading and arithmetic before it was run.
      - The retimer takes one registered signal that is high in exactly
        the terminal-count and load states, and the counter clock driver is
        sized for its fan-out.
-     - ``divider`` bench's 1.1-times run at 0.30 fF; figures
-       ``retimer_setup_fast_ps`` and ``exact_count_max_ghz``
+     - ``divider`` bench's 1.1-times run at 0.30 fF, figure
+       ``retimer_setup_fast_ps``; ``exact_count_max_ghz`` from ``make
+       divider-margin``
      - Repaired. A fourth flip-flop in counter A registers bit 1, and the
        retimer takes its output ``handb`` alone. The counter clock driver
        is 6 fins (12 and 12 in the pull-up stack) for 40 fins of clock
@@ -255,7 +260,13 @@ worked through by reading and arithmetic before it was run.
        tt, ss and ff with 0.30 fF and 14.3, 9.9 and 19.5 GHz with 0.15 fF,
        and ``doc/wire_loads.rst`` shows both divider rows met at every
        corner at both loads (``make wires``, commit 3ad329b, whose 0.30 fF runs
-       carried uncommitted edits to the documents only, schematic).
+       carried uncommitted edits to the documents only, schematic). All of
+       these had the earlier ring. The search for exact counts now runs only
+       under ``make divider-margin``, whose last run, at tt on commit
+       da5a9f6 with the earlier ring, gave 14.29 GHz again, and the present
+       ring has had no search. In the CI run of commit 09db0e6 the
+       1.1-times run (7.88, 5.78 and 11.00 GHz) gives hand-off margins of
+       54.1, 73.5 and 35.7 ps at tt, ss and ff at 0.15 fF (schematic).
    * - 21
      - With ``ref`` stopped the detector holds DN on at the full pump
        current, and the watchdog needed 64 ``fcount`` cycles (116 ns in the
@@ -317,7 +328,7 @@ worked through by reading and arithmetic before it was run.
        are idle while ``div_rst_n`` is low.
      - ``divider`` bench, ``fcount`` in reset and the release from differing
        states
-     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.61 ps while ``div_rst_n`` is low, and every instance leaves reset with counter B loaded and MC low.
+     - Already handled by the plan, now shown. The ``divider`` bench holds ``fcount`` at f/4 within 0.51 ps while ``div_rst_n`` is low (CI run of commit 09db0e6, schematic), and every instance leaves reset with counter B loaded and MC low.
    * - B
      - With a precharge half a tap off, both lock windows count 32 edges
        while the phase error is still about 310 ps, so lock is asserted on a
