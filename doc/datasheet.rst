@@ -567,7 +567,8 @@ them. Rows with one figure are held at tt only.
      - 
      - ``flow``, routed logic
 
-Every binding row is met, and the run's last line was ``SIGNOFF PASS``.
+Every binding row is met, but the run ended in ``SIGNOFF FAIL``, because the
+planted fault ``prescaler_phase_tied`` was not caught (Bench run time).
 The duty-cycle stretch row, which gates nothing, is missed (Phases). The
 loop, model, noise, regulator, pump and divider tables below come from the
 same CI run. The sections on the highest frequency with exact counts, the
@@ -1699,14 +1700,20 @@ known to fail, and the flow runs on four threads.
 signoff starts the benches in the order of the specification's rows, so
 the ``loop`` bench started 12.5 minutes after the first bench and its ff
 corner set the end of the specification rows, 1755 s (29 minutes) after
-their start. The four planted faults then
-took 1174 s, and each was caught by its row on the patched copy: the tied
-prescaler phase gave a reset skew of 572.7 ps (ss), the C1 a decade low a
-peaking of 6.28 dB (ff), the 31-edge lock window one failed case of the
-logic bench, and the skipped hold repair a hold slack of -0.226 ns. The
-whole CI run, with installing and unit
-tests, took about 59 minutes, against the 30 minutes aimed at. Its last line
-was ``SIGNOFF PASS``.
+their start. The four planted faults then took 764 s. Three were caught by
+their rows on the patched copy: the C1 a decade low gave a peaking of
+6.04 dB (ff), the 31-edge lock window one failed case of the logic bench,
+and the skipped hold repair a hold slack of -0.226 ns. The tied prescaler
+phase was not caught. Its divider bench printed reset skews of up to 572.5,
+572.7 and 572.4 ps at tt, ss and ff, but at tt its run at 1.1 times the
+ring's maximum (7.88 GHz) also miscounted, and the bench then stopped with
+an error ("the 1.1-times run miscounts, so the search has no passing end"),
+although the search no longer runs in CI. signoff therefore found no value
+for ``divider_reset`` at tt and reported that no item went from pass to
+fail. The run ended in ``SIGNOFF FAIL`` (failed: faults), and ``make test``
+exited with status 2. The console log gives no time for the whole run, and
+the specification rows and the faults together took 2519 s, against the
+30 minutes aimed at for the whole run.
 
 Plots
 -----
