@@ -296,9 +296,9 @@ release (ss), and the lock flag comes 0.90 us after release. With three band
 counts the lock flag comes 2.69 us after ``enable``, and a search that also
 counts band 0 adds 0.18 us. In the CI run of commit 09db0e6 (the logic's RTL
 with the model) the lock time is 2.69 us at tt and ff and at ss for N = 12.
-At ss the searches of N = 13 and 14 also count band 0, and at N = 14 the
-error settles 0.96 us after release, after the flag, so the lock time there
-is 2.92 us.
+At ss it is 2.87 us for N = 13, 0.18 us more, which matches a search that
+also counts band 0. For N = 14 at ss it is 2.92 us, because the error
+settles 0.96 us after release, after the flag.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
