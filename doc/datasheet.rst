@@ -1807,9 +1807,12 @@ What was run and what was not
   device noise. The reference is taken as noiseless. Noise of the phase
   buffers' own outputs and of the retimer and counters is not counted, and
   the ISF's linearity in kick size was not checked.
-- Mismatch is a threshold shift alone (15 mV for one fin, scaled by
-  1 / sqrt(m)), drawn from seeds 1 to 16, because the kit has no mismatch
-  models. The kit logic cells placed more than once inside the pump and
+- Mismatch is a threshold shift alone, drawn from seeds 1 to 16, because
+  the kit has no mismatch models. Each transistor line draws 15 mV of sigma
+  whatever its fins, scaled by 1 / sqrt(m), so a device written as m
+  parallel one-fin devices draws as m devices while one of m fins draws as
+  one. The detector's edge-timing devices and the ring and buffer devices
+  are written with m for this reason. The kit logic cells placed more than once inside the pump and
   bias share their draws.
 - The start-up logic is RTL in Icarus. Its bench and the cold starts of the
   ``model`` bench close the loop around the phase-domain model as the
