@@ -567,9 +567,12 @@ them. Rows with one figure are held at tt only.
      - 
      - ``flow``, routed logic
 
-Every binding row is met, but the run ended in ``SIGNOFF FAIL``, because the
-planted fault ``prescaler_phase_tied`` was not caught (Bench run time).
-The duty-cycle stretch row, which gates nothing, is missed (Phases). The
+Every binding row is met. That run ended in ``SIGNOFF FAIL``, because the
+planted fault ``prescaler_phase_tied`` was not caught (Bench run time). With
+the divider bench mended, the CI run of commit 5751097 on a clean clone gave
+the same worst figure in every row, caught all four faults and ended in
+``SIGNOFF PASS``. The duty-cycle stretch row, which gates nothing, is missed
+(Phases). The
 loop, model, noise, regulator, pump and divider tables below come from the
 same CI run. The sections on the highest frequency with exact counts, the
 phases and the doubled wire loads name their own runs.
@@ -1710,10 +1713,21 @@ ring's maximum (7.88 GHz) also miscounted, and the bench then stopped with
 an error ("the 1.1-times run miscounts, so the search has no passing end"),
 although the search no longer runs in CI. signoff therefore found no value
 for ``divider_reset`` at tt and reported that no item went from pass to
-fail. The run ended in ``SIGNOFF FAIL`` (failed: faults), and ``make test``
-exited with status 2. The console log gives no time for the whole run, and
-the specification rows and the faults together took 2519 s, against the
-30 minutes aimed at for the whole run.
+fail, and the run ended in ``SIGNOFF FAIL``.
+
+The divider bench now stops on that miscount only in its margin mode
+(``doc/failures.rst``). The CI run of commit 5751097 on a clean clone, with
+an empty HOME and ``make lock-long`` sharing the machine, passed its 327 unit
+tests and ended in ``SIGNOFF PASS``. Its specification rows took 1748 s, with
+the same worst figure in every row as the run above, and its faults 807 s,
+each caught by its row on the patched copy (``prescaler_phase_tied`` with a
+reset skew of 572.7 ps at ss, ``filter_c1_decade_low`` with a peaking of
+6.04 dB at ff, ``lock_window_31_edges`` with one failed case and
+``flow_hold_repair_skipped`` with a hold slack of -0.226 ns). The whole
+``.ci/run`` took about 43 minutes, against the 30 minutes aimed at. The ``loop`` bench alone takes 14 to 17 minutes a
+corner and cannot start before the benches of the rows ahead of it free
+their cores, and the tied-prescaler fault reruns the divider bench at three
+corners on two cores.
 
 Plots
 -----

@@ -355,7 +355,7 @@ worked through by reading and arithmetic before it was run.
      - Start the instances in different states, show that they differ, and
        sweep the release over one oscillator period in eight steps.
      - ``divider`` row ``divider_reset``; fault ``prescaler_phase_tied``
-     - Fixed. The instances are at least one cycle apart before every release, the eight releases are judged, and the fault with the prescaler's phase set tied off gives skews of 280 to 580 ps and fails ``divider_reset``. In the CI run of commit 09db0e6 the fault gave skews of 287 to 573 ps at every corner, but at tt its 1.1-times run also miscounted and the bench stopped with an error, so signoff reported the fault as not caught and the run ended in ``SIGNOFF FAIL``.
+     - Fixed. The instances are at least one cycle apart before every release, the eight releases are judged, and the fault with the prescaler's phase set tied off gives skews of 280 to 580 ps and fails ``divider_reset``. In the CI run of commit 09db0e6 the fault gave skews of 287 to 573 ps at every corner, but at tt its 1.1-times run also miscounted and the bench stopped with an error, so signoff reported the fault as not caught. The bench now stops on that miscount only in its margin mode, and in the CI run of commit 5751097 the fault failed ``divider_reset`` (572.7 ps at ss) and was caught.
    * - E
      - A pump of single reference devices in weak inversion spreads its
        current from 8 to 35 uA over the seeds.

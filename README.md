@@ -48,7 +48,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.008 | | | `flow`, routed logic |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.024 | | | `flow`, routed logic |
 
-Every binding row is met, but that CI run ended in `SIGNOFF FAIL` and `make test` exited with rc=2, because only three of the four planted faults were caught. The patched divider bench of `prescaler_phase_tied` printed reset skews of up to 573 ps at every corner, but at tt its run at 1.1 times the ring's maximum also miscounted, and the bench then stopped with an error, so signoff took the row as giving no value rather than failing. The specification rows took 1755 s and the faults 764 s on 8 cores, against the 30 minutes aimed at for the whole run. `signoff run signoff/skirl.toml --release` has run once, on a clean clone of d2654ee, which has the earlier ring and detector of commit 7f5485f, and ended in `SIGNOFF PASS`. No release run has been made on the present design. The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 3.3 % from 50 % and the worst phase spacing 8.6 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. At tt that run now settles 4.97 ps off zero, against 0.25 ps with the earlier detector, and the cause of that shift has not been split further (`doc/failures.rst`). Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+Every binding row is met. That CI run ended in `SIGNOFF FAIL`, because the divider bench of the `prescaler_phase_tied` fault stopped with an error at tt after its 1.1-times run miscounted, so signoff had no value there to fail. The bench now stops on that miscount only in its margin mode, and the CI run of commit 5751097 on a clean clone gave the same worst figure in every row, caught all four planted faults and ended in `SIGNOFF PASS`, in about 43 minutes on 8 cores (specification rows 1748 s, faults 807 s) against the 30 minutes aimed at. `signoff run signoff/skirl.toml --release` has run once, on a clean clone of d2654ee, which has the earlier ring and detector of commit 7f5485f, and ended in `SIGNOFF PASS`. No release run has been made on the present design. The duty-cycle row is a stretch row, which gates nothing, and it is missed: under mismatch the worst phase lies 3.3 % from 50 % and the worst phase spacing 8.6 degrees from 45 at tt. The loop bench's settled phase error and the model's agreement come from its settling run, in which the ring and divider are behavioural models fitted at the corner and every other block is on transistors. At tt that run now settles 4.97 ps off zero, against 0.25 ps with the earlier detector, and the cause of that shift has not been split further (`doc/failures.rst`). Its count, sign and power figures come from ten reference cycles of the whole PLL on transistors, started from the settling run's state. `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the present pump, detector and ring. With the present detector at 0.30 fF the pump bench gives a static phase error of 15.02 ps at worst (ss, -40 C) against its 20 ps limit, on commit 3949278, which has the earlier ring (datasheet, Doubled wire loads).
 
