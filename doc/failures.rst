@@ -2372,9 +2372,18 @@ wire load doubled to 0.30 fF the phase bench gives 3.274 % and 8.57 degrees
 (``--at cwire=3e-16``, commit 3e6fdec, schematic), and the bench at 0.15 fF
 on the same commit repeats 3.295 % and 8.60 degrees.
 
-The noise and loop benches were not run on the kept design, so its jitter
-and power rows wait for CI. The figure still misses 2 %, and the row stays
-on the pending list.
+The noise and loop benches were not run on the kept design while it was
+built. The CI runs of commits 09db0e6 and 5751097 then ran them: the jitter
+is 2.94, 3.23 and 2.46 ps at tt, ss and ff (model estimate, against 3.11,
+3.43 and 2.99 ps before), and the power at tt is 2.434 mW (schematic,
+against 2.041 mW). The cold-start lock at ss rises to 2.924 us against its
+3 us limit (2.692 us before), because the precharge starts about a
+millivolt farther from the lock point with the regulator carrying twice the
+ring current, and the settling at divide by 14 then outlasts the
+acquisition wait. With the wire load doubled it is 2.872 us (``signoff sim
+signoff/skirl.toml model --corner ss --at cwire=3e-16 -j 1`` on commit
+f26d845, model with the logic's RTL). The figure still misses 2 %, and the
+row stays on the pending list.
 
 Pump lock run without an operating point
 ----------------------------------------
