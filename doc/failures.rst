@@ -2377,10 +2377,11 @@ built. The CI runs of commits 09db0e6 and 5751097 then ran them: the jitter
 is 2.94, 3.23 and 2.46 ps at tt, ss and ff (model estimate, against 3.11,
 3.43 and 2.99 ps before), and the power at tt is 2.434 mW (schematic,
 against 2.041 mW). The cold-start lock at ss rises to 2.924 us against its
-3 us limit (2.692 us before), because the precharge starts about a
-millivolt farther from the lock point with the regulator carrying twice the
-ring current, and the settling at divide by 14 then outlasts the
-acquisition wait. With the wire load doubled it is 2.872 us (``signoff sim
+3 us limit (2.692 us before). At divide by 14 the precharge starts about a
+millivolt farther from the lock point (the offset that the model bench adds
+grew from 4.81 to 5.77 mV), the settling within 20 ps takes 0.956 us
+against 0.652 us, and it then outlasts the acquisition wait. Which part of
+the ring change moved that offset was not measured. With the wire load doubled it is 2.872 us (``signoff sim
 signoff/skirl.toml model --corner ss --at cwire=3e-16 -j 1`` on commit
 f26d845, model with the logic's RTL). The figure still misses 2 %, and the
 row stays on the pending list.
