@@ -1353,10 +1353,14 @@ figure is the highest frequency of the search at which both instances
 counted N = 12 and 14 exactly, the next step of the search failed, and the
 resolution is the gap to that step (schematic).
 
-Every figure of this section was made with the earlier ring of commit
-7f5485f, and the present ring has had no search. The last run was ``make
-divider-margin`` at tt on commit da5a9f6, which has that ring, and it gave
-14.29 GHz at 0.15 fF.
+The table below was made with the earlier ring of commit 7f5485f. With the
+present ring the search spans 7.88 to 14.33 GHz at tt, because the ring's
+maximum fell to 7.16 GHz, and the divider counts exactly at the top of it
+(``signoff sim benches/divider_margin.toml divider_margin --corner tt -j 1``
+on commit 58f159f, schematic), so the figure lies above 14.33 GHz and is not
+printed. The divider itself is unchanged, and its earlier figure at tt,
+14.29 GHz, lay inside the earlier ring's span. The present ring was not
+searched at ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -1577,8 +1581,8 @@ on every net doubled to 0.30 fF, and ``doc/wire_loads.rst`` (generated) gives
 each row's figure and margin at both loads (schematic, or model for the
 model rows). Those runs were made on commits 1fc9dca, b0b2db1, ba92edb and
 3ad329b, before the present pump, detector and ring, and the present ring
-has been run at 0.30 fF only with the phase bench (Phases). Doubling
-removes these margins:
+has been run at 0.30 fF with the benches listed after the pump table
+below. Doubling removes these margins:
 
 - The divider keeps both its rows. Its worst period error is 0.052 ps and
   its worst reset skew 1.369 ps (ss), and the hand-off margin falls from
@@ -1635,6 +1639,17 @@ removes these margins:
   moved the end of a pulse. The cause and the three attempts are in
   ``doc/failures.rst``. Before the bench repeated a lock run whose operating
   point failed, the first pump's seed 9 at ss and -40 C gave no figure.
+- The present design, with the resized ring as well, holds its rows at
+  0.30 fF in these runs (``signoff sim signoff/skirl.toml BENCH --corner C
+  --at cwire=3e-16``, schematic unless marked). The pump bench on commit
+  58f159f gives a static phase error of at most 13.36, 15.02 and 12.13 ps
+  and a spur of at most -50.26, -53.78 and -50.52 dBc at tt, ss and ff,
+  both temperatures. The ``vco`` bench on 58f159f reaches 0.847 to
+  5.145 GHz with 65.3 % band overlap at ss and 1.842 to 9.829 GHz with
+  115.9 % at ff. The model bench at ss on commit f26d845 gives a cold-start
+  lock of at most 2.872 us, a bandwidth of 9.79 to 11.45 MHz and a peaking
+  of at most 0.53 dB (model). The phase bench at tt on 3e6fdec gives
+  3.274 %, still missing the stretch row.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
@@ -1842,7 +1857,9 @@ What was run and what was not
 - The duty-cycle stretch row is missed at 3.30 % after three recorded
   attempts (``doc/failures.rst``), and it stands on the pending list.
 - The divider's search for the highest frequency with exact counts
-  (``make divider-margin``) has not been run on the present ring.
-- With the wire load doubled, the present ring has been run only in the
-  phase bench at tt, and the present detector only in the pump bench with
-  the earlier ring.
+  (``make divider-margin``) was run on the present ring at tt only, where
+  the divider counts exactly at the top of its span.
+- With the wire load doubled, the present design has been run in the pump
+  bench and the ``vco`` bench at ss and ff, the pump bench at tt, the phase
+  bench at tt and the model bench at ss (Doubled wire loads). The divider,
+  startup, noise and loop benches have not been run at 0.30 fF on it.
