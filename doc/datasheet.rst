@@ -1646,7 +1646,7 @@ below. Doubling removes these margins:
   and a spur of at most -50.26, -53.78 and -50.52 dBc at tt, ss and ff,
   both temperatures. The ``vco`` bench on 58f159f reaches 0.847 to
   5.145 GHz with 65.3 % band overlap at ss and 1.842 to 9.829 GHz with
-  115.9 % at ff. The model bench at ss on commit f26d845 gives a cold-start
+  115.9 % at ff. The model bench at ss on commit f26d845 (present ring, earlier detector) gives a cold-start
   lock of at most 2.872 us, a bandwidth of 9.79 to 11.45 MHz and a peaking
   of at most 0.53 dB (model). The phase bench at tt on 3e6fdec gives
   3.274 %, still missing the stretch row.

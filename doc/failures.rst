@@ -2383,7 +2383,8 @@ grew from 4.81 to 5.77 mV), the settling within 20 ps takes 0.956 us
 against 0.652 us, and it then outlasts the acquisition wait. Which part of
 the ring change moved that offset was not measured. With the wire load doubled it is 2.872 us (``signoff sim
 signoff/skirl.toml model --corner ss --at cwire=3e-16 -j 1`` on commit
-f26d845, model with the logic's RTL). The figure still misses 2 %, and the
+f26d845, which has the present ring and the earlier detector, model with the
+logic's RTL). The figure still misses 2 %, and the
 row stays on the pending list.
 
 Pump lock run without an operating point
