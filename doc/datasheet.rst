@@ -1810,22 +1810,22 @@ What was run and what was not
   settling run with a behavioural ring and divider and ten reference cycles
   of the whole PLL on transistors.
 - The whole acquisition on transistors is a recorded target at tt only
-  (``make lock-long``, ``doc/lock_long.txt``, schematic). It was last run
-  on commit 7f5485f, which has the earlier ring and detector, and has not
-  been run on the present design. That run took 5255 s of CPU for the
-  600 ns transient. The phase
-  error settles from a 150 ps step to 4.06 ps over the last ten of 150
-  cycles, against 0.25 ps in the settling run of the same bench run, whose
-  ring and divider are behavioural, and the model built from that run's
-  block figures lies within 6.1 % of the step. Every cycle counts exactly 14
-  ring cycles. The bench counts 101 cycles as wrong-signed, because the
-  loop settles about 4 ps off zero, so each cycle between zero and that
-  offset moves the error towards it rather than to zero. The offset depends
-  on where the error is read: the reference reaches the detector with a
-  12.1 ps edge (20 to 80 %) through the bench's source and the retimed
-  ``fdiv`` with a 6.3 ps one, and the settled error reads 5.69, 3.99 and
-  2.54 ps at 0.25, 0.35 and 0.45 V (36, 50 and 64 % of VDD). The settling
-  run of that design drives both inputs alike and showed no such offset.
+  (``make lock-long``, ``doc/lock_long.txt``, schematic), last run on
+  commit 07e11fc, which has the present ring and detector. Its lock run
+  took 5159 s of CPU for the 600 ns transient. The phase error settles from
+  a 150 ps step to 3.89 ps over the last ten of 150 cycles, against 4.97 ps
+  in the settling run of the same bench run, whose ring and divider are
+  behavioural, and the model built from that run's block figures lies
+  within 3.8 % of the step. Every cycle counts exactly 14 ring cycles, and
+  the power is 2.433 mW. The bench counts 80 cycles as wrong-signed,
+  because the loop settles about 4 ps off zero, so each cycle between zero
+  and that offset moves the error towards it rather than to zero. On the
+  earlier ring and detector (commit 7f5485f) the same run settled to
+  4.06 ps with 101 such cycles, while its settling run settled to 0.25 ps.
+  There the settled error read 5.69, 3.99 and 2.54 ps at 0.25, 0.35 and
+  0.45 V (36, 50 and 64 % of VDD), with the reference reaching the
+  detector on a 12.1 ps edge (20 to 80 %) and the retimed ``fdiv`` on a
+  6.3 ps one, so the offset depends on where the error is read.
 - The settled phase error of the settling run at tt is 4.97 ps in the CI
   run of commit 09db0e6, against 0.25 ps in the CI run of 7f5485f. The same
   shift (+5.02 ps) came with the present detector on the earlier ring
