@@ -1649,7 +1649,10 @@ below. Doubling removes these margins:
   115.9 % at ff. The model bench at ss on commit f26d845 (present ring, earlier detector) gives a cold-start
   lock of at most 2.872 us, a bandwidth of 9.79 to 11.45 MHz and a peaking
   of at most 0.53 dB (model). The phase bench at tt on 3e6fdec gives
-  3.274 %, still missing the stretch row.
+  3.274 %, still missing the stretch row. On commit 7b98a6e the divider
+  bench gives a period error of at most 0.047 and 0.039 ps and a reset skew
+  of at most 1.396 and 0.613 ps at ss and ff, and the startup bench a tap
+  error of 1.803 and 1.363 mV there.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
@@ -1859,7 +1862,7 @@ What was run and what was not
 - The divider's search for the highest frequency with exact counts
   (``make divider-margin``) was run on the present ring at tt only, where
   the divider counts exactly at the top of its span.
-- With the wire load doubled, the present design has been run in the pump
-  bench and the ``vco`` bench at ss and ff, the pump bench at tt, the phase
-  bench at tt and the model bench at ss (Doubled wire loads). The divider,
-  startup, noise and loop benches have not been run at 0.30 fF on it.
+- With the wire load doubled, the present design has been run in the pump,
+  ``vco``, divider and startup benches at ss and ff, the pump bench at tt,
+  the phase bench at tt and the model bench at ss (Doubled wire loads). The
+  noise and loop benches have not been run at 0.30 fF on it.
