@@ -168,10 +168,11 @@ def main():
                         help="output folder of signoff sim with the vco, loop and noise benches at tt")
     parser.add_argument("--plant", type=pathlib.Path, default=spice.ROOT / "tests" / "cases" / "plant_tt.toml")
     parser.add_argument("--commit", help="commit that the runs were made on, if not HEAD")
+    parser.add_argument("--run", default="make plot-runs",
+                        help="name of the run that made the bench outputs, for the titles (never a path)")
     arguments = parser.parse_args()
     runs = arguments.runs.resolve()
-    RUN = "commit %s, bench runs in %s" % (arguments.commit or commit(), runs.relative_to(spice.ROOT) if runs.is_relative_to(
-        spice.ROOT) else runs)
+    RUN = "commit %s, %s" % (arguments.commit or commit(), arguments.run)
     bench = runs / "spec"
     cold_start(arguments.plant.resolve(), runs / "cold_start", DOC / "cold_start_tt.png")
     tuning(bench / "vco" / "tt" / "tuning.csv", DOC / "tuning_tt.png")

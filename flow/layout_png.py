@@ -4,14 +4,27 @@ import os
 import pathlib
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 SIZE = 800
-# GDS layers of M2 to M7 and V2 to V6, and of the die outline
-ROUTING = {(layer, 0) for layer in (20, 25, 30, 35, 40, 45, 50, 55, 60, 65, 70)}
+# GDS layers shown: cell outlines, M1 to M7 with V1 to V6, their pins, and the die outline. The
+# devices' own layers (fins, gates, active, implants) would cover the wires at this scale.
+METALS = (19, 20, 30, 40, 50, 60, 70)
+VIAS = (21, 25, 35, 45, 55, 65)
+BOUNDARY = 100
 OUTLINE = 235
+DRAWING = 0
+PIN = 251
 HOLLOW = 1
+
+
+def shown(layer, datatype):
+    """Whether a layer of the kit's layer table is drawn in the picture."""
+    if layer in METALS:
+        return datatype in (DRAWING, PIN)
+    if layer in VIAS:
+        return datatype == DRAWING
+    return layer in (BOUNDARY, OUTLINE)
 
 
 def main(argv):
@@ -20,36 +33,36 @@ def main(argv):
         return 1
     gds = pathlib.Path(argv[1])
     png = pathlib.Path(argv[2])
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        print("layout_png.py: FLOW_HOME is not set", file=sys.stderr)
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        print("layout_png.py: PDK_ROOT is not set", file=sys.stderr)
         return 1
-    kit = pathlib.Path(home) / "platforms" / "asap7" / "KLayout"
-    for needed in (gds, kit / "asap7.lyt", kit / "asap7.lyp"):
+    colours = pathlib.Path(kit) / "asap7" / "klayout" / "asap7.lyp"
+    for needed in (gds, colours):
         if not needed.is_file():
             print("layout_png.py: %s not found" % needed, file=sys.stderr)
             return 1
 
-    # Load the GDS under the platform's technology and colours
-    technology = db.Technology()
-    technology.load(str(kit / "asap7.lyt"))
-    technology.layer_properties_file = str(kit / "asap7.lyp")
-    db.Technology.register_technology(technology)
+    # Load the GDS with the kit's layer colours
     view = lay.LayoutView()
-    view.load_layout(str(gds), technology.name, True)
-    view.load_layer_props(str(kit / "asap7.lyp"))
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(colours))
     view.max_hier()
 
-    # Show only the routing and the die outline, because the cells' own layers hide the wires at this
-    # scale
+    # Keep the outlines, metals, vias and pins, with cells and the die hollow
+    drawn = 0
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        node.visible = (node.source_layer, node.source_datatype) in ROUTING or node.source_layer == OUTLINE
-        if node.source_layer == OUTLINE:
+        node.visible = shown(node.source_layer, node.source_datatype)
+        if node.source_layer in (BOUNDARY, OUTLINE):
             node.dither_pattern = HOLLOW
+        drawn += node.visible
         view.set_layer_properties(layers, node)
         layers.next()
+    if not drawn:
+        print("layout_png.py: no layer of %s is in the picture's set" % colours, file=sys.stderr)
+        return 1
     view.zoom_fit()
 
     # Draw it without grid or text, which only add noise at this size

@@ -56,7 +56,8 @@ Every binding row is met. That CI run ended in `SIGNOFF FAIL`, because the divid
 
 | Command | What it does |
 |---|---|
-| `make lock` | The loop bench at the typical corner, printing its figures |
+| `bash .ci/run` | On a fresh machine: installs Icarus Verilog, make and the Python packages of `requirements.txt`, checks for the other tools, then runs `make test` |
+| `make lock` | The loop bench at the typical corner, printing its figures. It needs NumPy and SciPy from `requirements.txt`, which `bash .ci/run` installs (or `python3 -m pip install -r requirements.txt`) |
 | `make test` | The unit tests, then `signoff run signoff/skirl.toml` whole, then `signoff/pending` |
 | `make lock-long` | The whole closed loop on transistors from a 150 ps step at typical, under its own configuration `benches/lock_long.toml` with a longer time-out, recorded in `doc/lock_long.txt` (not part of CI) |
 | `make mutants` | The logic bench on patched copies of the RTL, one for each mutant under `tests/mutants/`, reporting each as caught or missed (not part of CI) |
