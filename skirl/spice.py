@@ -3,6 +3,7 @@
 import os
 import pathlib
 import subprocess
+import zlib
 
 import numpy as np
 
@@ -88,23 +89,30 @@ def mismatch(netlist, seed, sigma=0.015):
     """Give every transistor line of a netlist a random threshold shift.
 
     An instance with multiplier m stands for m devices, so its shift has
-    sigma / sqrt(m).  The draw follows the order of the netlist, so a fixed
-    seed gives the same shifts on every run.  A subcircuit is written once
-    however often it is placed, so all its placements share its lines'
-    shifts; a bench that needs a draw for each placement gives each one a
-    renamed copy first, as the phase bench does for its stages and
-    buffers and the divider bench for its second divider.
+    sigma / sqrt(m).  Each shift is drawn from the seed and the line's own
+    subcircuit and device name, so a fixed seed gives the same shifts on every
+    run, and a line added to one block moves no other block's draw.  A
+    subcircuit is written once however often it is placed, so all its
+    placements share its lines' shifts; a bench that needs a draw for each
+    placement gives each one a renamed copy first, as the phase bench does for
+    its stages and buffers and the divider bench for its second divider.
     """
-    rng = np.random.default_rng(seed)
     lines = []
+    block = ""
     for line in netlist.splitlines():
         line, _, comment = line.partition("$")
         words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            block = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            block = ""
         if words and words[0][0] in "Nn" and len(words) >= 6 and "mos" in words[5].lower():
             m = 1.0
             for word in words[6:]:
                 if word.lower().startswith("m="):
                     m = float(word[2:])
-            line = "%s delvtrand=%.6g" % (line.rstrip(), rng.normal(0.0, sigma / np.sqrt(m)))
+            key = zlib.crc32(("%s/%s" % (block, words[0].lower())).encode())
+            shift = np.random.default_rng([seed, key]).normal(0.0, sigma / np.sqrt(m))
+            line = "%s delvtrand=%.6g" % (line.rstrip(), shift)
         lines.append(line + (" $" + comment if comment else ""))
     return "\n".join(lines) + "\n"

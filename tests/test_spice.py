@@ -77,3 +77,34 @@ def test_run_gives_the_known_answer(tmp_path):
 def test_run_with_an_error_fails(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run(DECK.replace("R2 b 0 3k", "R2 b 0 {missing}"), "broken", tmp_path)
+
+
+def shifts_of(text):
+    """Threshold shift of each device line, by subcircuit and device name."""
+    found = {}
+    block = ""
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            block = words[1]
+        if "delvtrand=" in line:
+            found[(block, words[0])] = float(line.split("delvtrand=")[1].split()[0])
+    return found
+
+
+def test_a_line_added_to_one_block_moves_no_other_draw():
+    first = ".subckt one a b\nNa a b 0 0 nmos_lvt nfin=1 l=20n\n.ends\n"
+    second = ".subckt two a b\nNa a b 0 0 nmos_lvt nfin=1 l=20n\nNb a b 0 0 pmos_lvt nfin=1 l=20n\n.ends\n"
+    grown = first.replace(".ends", "Nextra a b 0 0 nmos_lvt nfin=1 l=20n\n.ends")
+    before = shifts_of(spice.mismatch(first + second, 7))
+    after = shifts_of(spice.mismatch(grown + second, 7))
+    assert after[("two", "Na")] == before[("two", "Na")]
+    assert after[("two", "Nb")] == before[("two", "Nb")]
+    assert after[("one", "Na")] == before[("one", "Na")]
+
+
+def test_same_device_name_in_two_blocks_draws_apart():
+    netlist = (".subckt one a b\nNa a b 0 0 nmos_lvt nfin=1 l=20n\n.ends\n"
+               ".subckt two a b\nNa a b 0 0 nmos_lvt nfin=1 l=20n\n.ends\n")
+    shifts = shifts_of(spice.mismatch(netlist, 2))
+    assert shifts[("one", "Na")] != shifts[("two", "Na")]
