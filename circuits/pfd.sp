@@ -13,15 +13,19 @@ Numn umc clear vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 Nump umb clear vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears the master at once, four devices so the draw is sigma/2
 Numip um umb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
 Numin um umb vss vss nmos_lvt nfin=1 l=20n m=2 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output, two devices drop it fast on clear
-Numkp umb um vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Numkn umb um vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Numkp1 umb um umkp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Numkp2 umkp_1 um vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Numkn1 umb um umkn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Numkn2 umkn_1 um vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 Nusa qnu ref usc vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ takes the master on the rising edge, four devices as its threshold sets the output edge
 Nusn usc um vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes only a set master, four devices in series with the clock device
 Nusp qnu clear vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears the output at once, four devices so the draw is sigma/2
 Nusip uq qnu vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
 Nusin uq qnu vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
-Nuskp qnu uq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Nuskn qnu uq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nuskp1 qnu uq uskp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nuskp2 uskp_1 uq vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Nuskn1 qnu uq uskn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nuskn2 uskn_1 uq vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 
 * down flop, set on the feedback edge
 Ndcp dclkb fdiv vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ local clock complement
@@ -31,15 +35,19 @@ Ndmn dmc clear vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 Ndmp dmb clear vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears the master at once, four devices so the draw is sigma/2
 Ndmip dm dmb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
 Ndmin dm dmb vss vss nmos_lvt nfin=1 l=20n m=2 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output, two devices drop it fast on clear
-Ndmkp dmb dm vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Ndmkn dmb dm vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Ndmkp1 dmb dm dmkp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Ndmkp2 dmkp_1 dm vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Ndmkn1 dmb dm dmkn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Ndmkn2 dmkn_1 dm vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 Ndsa qnd fdiv dsc vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ takes the master on the rising edge, four devices as its threshold sets the output edge
 Ndsn dsc dm vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes only a set master, four devices in series with the clock device
 Ndsp qnd clear vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clears the output at once, four devices so the draw is sigma/2
 Ndsip dq qnd vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
 Ndsin dq qnd vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
-Ndskp qnd dq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Ndskn qnd dq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Ndskp1 qnd dq dskp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Ndskp2 dskp_1 dq vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Ndskn1 qnd dq dskn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Ndskn2 dskn_1 dq vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 
 * reset when both are up, also held by rst_n
 Nclear_a clear_g da clear_s vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ both up, series pair
@@ -70,15 +78,19 @@ Nhmn hmc rst_n vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 Nhmp hmb rst_n vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the master at once
 Nhmip hm hmb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
 Nhmin hm hmb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ master output
-Nhmkp hmb hm vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Nhmkn hmb hm vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nhmkp1 hmb hm hmkp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nhmkp2 hmkp_1 hm vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Nhmkn1 hmb hm hmkn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nhmkn2 hmkn_1 hm vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 Nhsa hold ref hsc vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ takes the master on the rising edge, beats the keeper
 Nhsn hsc hm vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes only a set master
 Nhsp hold rst_n vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clears the output at once
 Nhsip hq hold vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
 Nhsin hq hold vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ slave output
-Nhskp hold hq vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
-Nhskn hold hq vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, long so set and clear win
+Nhskp1 hold hq hskp_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nhskp2 hskp_1 hq vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
+Nhskn1 hold hq hskn_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, two one-fin gates so that set and clear win
+Nhskn2 hskn_1 hq vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 2
 
 * up outputs, three inverters against two and a pass gate
 Ninv_uap ua qnu vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ first of the delay chain, also the reset feedback, four devices so the draw is sigma/2
