@@ -33,8 +33,10 @@ Rfilter_dn vc1_dn vctrl_dn {2.8k*rspread}
 
 * High-gain replica nodes are seeded, as the search can miss them at -40 C.
 .nodeset v(xpump_up.rep)=${vctrl} v(xpump_up.match)=${vctrl} v(xpump_dn.rep)=${vctrl} v(xpump_dn.match)=${vctrl}
+${nodeset}
 .control
 op
+print all
 let up_amps = i(vhold_up)
 let dn_amps = -i(vhold_dn)
 print up_amps dn_amps

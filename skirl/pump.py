@@ -135,15 +135,36 @@ def read_currents(text):
     return found["up_amps"], found["dn_amps"]
 
 
-def seed_currents(settings, seed, trim, vctrl, workdir):
-    """UP and DN currents of the bias generator and pump with one seed's mismatch.
+def read_nodes(text):
+    """Node voltages of an operating point from the lines that print all writes."""
+    nodes = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0] or words[0].startswith("n."):
+            continue
+        if words[0] in ("up_amps", "dn_amps"):
+            continue
+        try:
+            nodes[words[0]] = float(words[2])
+        except ValueError:
+            raise MeasurementError("unreadable voltage of %s: %s" % (words[0], words[2])) from None
+    if not nodes:
+        raise MeasurementError("no node voltages in the run output")
+    return nodes
 
-    settings are the corner settings of a signoff bench (skirl.spice.corner).
-    The seed's threshold shifts are drawn over the whole netlist of the bench,
-    as the lock runs draw them, so a seed means the same devices in both.  A
-    seed of None runs the netlist without mismatch.  One DC run at VCTRL =
-    vctrl volts gives both currents, in amperes.
-    """
+
+def nodeset_lines(nodes, per_line=8):
+    """.nodeset lines that seed a deck with the given node voltages."""
+    names = sorted(nodes)
+    lines = []
+    for start in range(0, len(names), per_line):
+        chosen = names[start:start + per_line]
+        lines.append(".nodeset " + " ".join("v(%s)=%.6g" % (name, nodes[name]) for name in chosen))
+    return "\n".join(lines)
+
+
+def currents_run(settings, seed, trim, vctrl, workdir, nodeset=None):
+    """Output of one pump current run, with nodeset as the operating point's first guess."""
     if not (isinstance(trim, (int, np.integer)) and 0 <= trim <= 15):
         raise MeasurementError("trim must be an integer from 0 to 15, not %r" % (trim,))
     if not 0 < vctrl < settings["vdd"]:
@@ -152,18 +173,33 @@ def seed_currents(settings, seed, trim, vctrl, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
 
     # draw the seed's shifts
-    library = pathlib.Path(settings["netlist"]).read_text()
     tag = "nominal" if seed is None else "seed%d" % seed
     netlist = workdir / ("pump_currents_%s.sp" % tag)
-    netlist.write_text(library if seed is None else spice.mismatch(library, seed))
+    if not netlist.exists():
+        library = pathlib.Path(settings["netlist"]).read_text()
+        netlist.write_text(library if seed is None else spice.mismatch(library, seed))
 
     # fill and run the deck
     bits = {"trim%d" % k: ("high" if trim >> k & 1 else "0") for k in range(4)}
     template = string.Template((spice.ROOT / "benches" / "pump_currents.sp").read_text())
     deck = template.substitute(preamble=".include %s\n.include %s" % (settings["header"], netlist),
-                               vctrl="%.6g" % vctrl, **bits)
+                               vctrl="%.6g" % vctrl, nodeset=nodeset_lines(nodeset) if nodeset else "",
+                               **bits)
     name = "pump_currents_%s_trim%d_%dmv" % (tag, trim, round(vctrl * 1e3))
-    return read_currents(spice.run(deck, name, workdir))
+    return spice.run(deck, name, workdir)
+
+
+def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None):
+    """UP and DN currents of the bias generator and pump with one seed's mismatch.
+
+    settings are the corner settings of a signoff bench (skirl.spice.corner).
+    The seed's threshold shifts are drawn over the whole netlist of the bench,
+    as the lock runs draw them, so a seed means the same devices in both.  A
+    seed of None runs the netlist without mismatch.  One DC run at VCTRL =
+    vctrl volts gives both currents, in amperes.  nodeset, node voltages
+    from read_nodes, seeds the operating point search.
+    """
+    return read_currents(currents_run(settings, seed, trim, vctrl, workdir, nodeset))
 
 
 def current_spread(up, dn):
@@ -182,3 +218,70 @@ def current_spread(up, dn):
 def nominal_current(trim, vdd, rspread):
     """Pump current that the bias sets without mismatch, (8 + trim) x 1.1 uA at 0.7 V."""
     return (8 + trim) * 1.1e-6 * (vdd / 0.7) / rspread
+
+
+def local_slopes(offsets, charges, points=5):
+    """Least-squares slope of each run of consecutive points, centred on its middle offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if points < 2 or offsets.size < points:
+        raise MeasurementError("%d or more offsets are needed for a local slope" % points)
+    centres, slopes = [], []
+    for start in range(offsets.size - points + 1):
+        chosen = slice(start, start + points)
+        slopes.append(np.polyfit(offsets[chosen], charges[chosen], 1)[0])
+        centres.append(np.mean(offsets[chosen]))
+    return np.array(centres), np.array(slopes)
+
+
+def transfer(offsets, charges, current, near=5e-12, points=5):
+    """Zero-charge offset and slopes of the detector and pump's charge against edge offset.
+
+    offsets are the feedback delays of the cycles and charges their net
+    charge into the filter.  Slopes are returned as fractions of current,
+    the pump current, so that 1.0 is an ideal detector.  The near slope is
+    fitted over the points within near of the zero-charge offset, the span
+    slope over every point, and the departure is the largest distance of a
+    local slope (points consecutive offsets) from their mean, in percent.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasurementError("one charge for each offset is needed")
+    if offsets.size < 2 * points:
+        raise MeasurementError("%d offsets are too few for a transfer" % offsets.size)
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("a charge or offset is not finite")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasurementError("the pump current must be positive")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("the offsets must differ")
+
+    # start from the line through the whole span
+    if not (charges[0] < 0 < charges[-1]):
+        raise MeasurementError("the charge does not rise through zero over the offsets")
+    slope_span, intercept = np.polyfit(offsets, charges, 1)
+    if not slope_span > 0:
+        raise MeasurementError("the charge falls with the offset")
+    first = -intercept / slope_span
+
+    # fit the line near the crossing twice, the second time around its own zero
+    zero = first
+    for _ in range(2):
+        close = np.abs(offsets - zero) <= near * (1 + 1e-9)
+        if np.count_nonzero(close) < 3:
+            raise MeasurementError("fewer than three offsets within %.3g s of zero charge" % near)
+        slope_near, intercept = np.polyfit(offsets[close], charges[close], 1)
+        if not slope_near > 0:
+            raise MeasurementError("the charge falls with the offset near zero")
+        zero = -intercept / slope_near
+
+    _, slopes = local_slopes(offsets, charges, points)
+    mean = np.mean(slopes)
+    if not mean > 0:
+        raise MeasurementError("the mean local slope is not positive")
+    departure = 100 * np.max(np.abs(slopes / mean - 1))
+    return {"offset": float(zero), "slope_near": float(slope_near / current),
+            "slope_span": float(slope_span / current), "departure_pct": float(departure)}

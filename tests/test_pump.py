@@ -227,3 +227,104 @@ def test_seed_currents_refuse_a_bad_trim_or_voltage(tmp_path):
         pump.seed_currents(settings, 1, 16, 0.45, tmp_path)
     with pytest.raises(MeasurementError):
         pump.seed_currents(settings, 1, 8, 0.75, tmp_path)
+
+
+def test_nodes_read_from_a_run():
+    nodes = pump.read_nodes((CASES / "pump_nodes_good.log").read_text())
+    assert nodes == pytest.approx({"enable": 0.69999999697, "iref_up": 0.24081098068,
+                                   "xpump_up.pbias": 0.4538, "xpump_up.sink0_1": 0.12})
+
+
+def test_garbled_or_missing_nodes_fail():
+    with pytest.raises(MeasurementError):
+        pump.read_nodes((CASES / "pump_nodes_garbled.log").read_text())
+    with pytest.raises(MeasurementError):
+        pump.read_nodes((CASES / "pump_currents_good.log").read_text())
+
+
+def test_nodeset_lines_hold_every_node():
+    lines = pump.nodeset_lines({"b": 0.2, "a": 0.1, "c.d": 0.3}, per_line=2).splitlines()
+    assert lines == [".nodeset v(a)=0.1 v(b)=0.2", ".nodeset v(c.d)=0.3"]
+
+
+OFFSETS_PS = np.arange(-30, 31)
+
+
+def line(current, zero_ps, slope=1.0):
+    """Charge per cycle of a detector with the given zero-charge offset and slope."""
+    offsets = OFFSETS_PS * 1e-12
+    return offsets, slope * current * (offsets - zero_ps * 1e-12)
+
+
+def test_transfer_of_an_ideal_detector():
+    offsets, charges = line(14.4e-6, 3.7)
+    figures = pump.transfer(offsets, charges, 14.4e-6)
+    assert figures["offset"] == pytest.approx(3.7e-12, abs=1e-15)
+    assert figures["slope_near"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["slope_span"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["departure_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_keeps_the_sign_of_the_offset():
+    offsets, charges = line(17.6e-6, -4.3)
+    assert pump.transfer(offsets, charges, 17.6e-6)["offset"] == pytest.approx(-4.3e-12, abs=1e-15)
+
+
+def test_transfer_slope_is_a_fraction_of_the_current():
+    offsets, charges = line(17.6e-6, 0.0, slope=0.5)
+    figures = pump.transfer(offsets, charges, 17.6e-6)
+    assert figures["slope_near"] == pytest.approx(0.5, rel=1e-6)
+    assert pump.transfer(offsets, charges, 8.8e-6)["slope_span"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_transfer_in_any_order():
+    offsets, charges = line(17.6e-6, 2.0)
+    order = np.random.default_rng(3).permutation(offsets.size)
+    figures = pump.transfer(offsets[order], charges[order], 17.6e-6)
+    assert figures["offset"] == pytest.approx(2.0e-12, abs=1e-15)
+
+
+def test_transfer_of_a_dead_zone():
+    # no charge within 3 ps of zero, the full slope outside
+    offsets = OFFSETS_PS * 1e-12
+    charges = 17.6e-6 * np.sign(offsets) * np.maximum(np.abs(offsets) - 3e-12, 0.0)
+    figures = pump.transfer(offsets, charges, 17.6e-6)
+    assert figures["offset"] == pytest.approx(0.0, abs=1e-15)
+    assert figures["slope_near"] < 0.6
+    # least squares over the span: sum of k (k - 3) for k = 4..30 over sum of k squared for 1..30
+    assert figures["slope_span"] == pytest.approx(8064 / 9455, rel=1e-6)
+    assert figures["departure_pct"] > 50
+
+
+def test_transfer_near_slope_is_local():
+    # half the slope above +10 ps leaves the near slope at 1
+    offsets = OFFSETS_PS * 1e-12
+    charges = 17.6e-6 * np.where(offsets > 10e-12, 10e-12 + 0.5 * (offsets - 10e-12), offsets)
+    figures = pump.transfer(offsets, charges, 17.6e-6)
+    assert figures["slope_near"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["slope_span"] < 0.95
+    assert figures["departure_pct"] > 25
+
+
+def test_reversed_or_stuck_transfer_fails():
+    offsets, charges = line(17.6e-6, 1.0)
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets, -charges, 17.6e-6)
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets, np.full(offsets.size, 1e-16), 17.6e-6)
+
+
+def test_garbled_transfer_fails():
+    offsets, charges = line(17.6e-6, 1.0)
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets, charges[:-1], 17.6e-6)
+    bad = charges.copy()
+    bad[7] = np.nan
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets, bad, 17.6e-6)
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets[:6], charges[:6], 17.6e-6)
+    with pytest.raises(MeasurementError):
+        pump.transfer(offsets, charges, 0.0)
+    with pytest.raises(MeasurementError):
+        pump.transfer(np.zeros(offsets.size), charges, 17.6e-6)
