@@ -48,7 +48,7 @@ test: unit
 PLOT_RUN := build/plots
 plot-runs:
 	rm -rf $(PLOT_RUN)
-	-signoff sim $(CONFIG) vco loop noise --corner tt -j 3 --out $(PLOT_RUN)
+	-signoff sim $(CONFIG) vco loop noise pump --corner tt -j 3 --out $(PLOT_RUN)
 
 plots: plot-runs flow
 	$(PYTHON) doc/plots.py --runs $(PLOT_RUN)

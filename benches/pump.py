@@ -30,7 +30,7 @@ EDGE = 25e-12
 LEAD = 1e-9
 LOCK_STEP = 50e-12
 TICK = 4e-12
-RISE_WINDOW = (-40e-12, 320e-12)
+RISE_WINDOW = (-40e-12, 140e-12)
 FALL_WINDOW = (-40e-12, 150e-12)
 C1 = 70e-12
 C2 = 1e-12
@@ -38,6 +38,11 @@ C2 = 1e-12
 # A lock run whose operating point fails is repeated with node shunts, which
 # found the point of seed 9 at ss, -40 C with the wire load doubled.
 LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"))
+
+# Transfer run: the nominal netlist at the lock point, the feedback delay
+# stepped once a reference cycle over the span, one settling cycle first.
+TRANSFER_OFFSETS = np.arange(-30, 31) * 1e-12
+TRANSFER_NEAR = 5e-12
 
 # Current runs: every seed at three trims, and the nominal netlist over the
 # control window.
@@ -129,13 +134,11 @@ def ticks(edges):
     return " ".join(points)
 
 
-def lock_run(settings, netlist, seed, ohms):
-    """Net charge per cycle and VREG ripple at each offset for one draw."""
+def filter_run(settings, netlist, name, edges, delays, ohms):
+    """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
-    edges, delays, measured = schedule()
     tstop = edges[-1] + period - LEAD + 0.1e-9
-    name = "pump_lock%d" % seed
     preamble = ".include %s\n.include %s" % (settings["header"], netlist)
     fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
@@ -144,27 +147,66 @@ def lock_run(settings, netlist, seed, ohms):
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
         fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]))
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
+    charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
+                                 period, C1 * settings["cspread"], C2 * settings["cspread"])
+    return table, charges
+
+
+def lock_run(settings, netlist, seed, ohms):
+    """Net charge per cycle and VREG ripple at each offset for one draw."""
+    edges, delays, measured = schedule()
+    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms)
     t = table["time"]
-    charges = pump.cycle_charges(t, table["v(vctrl)"], table["v(vc1)"], edges, LEAD, period,
-                                 C1 * settings["cspread"], C2 * settings["cspread"])
     mean_charges, tones = [], []
     for offset in OFFSETS:
         chosen = measured & (delays == offset)
         mean_charges.append(float(np.mean(charges[chosen])))
         start = edges[chosen][0] - LEAD
         tones.append(waveform.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
-    widths = pump.pulse_widths(t, table["v(up)"], vdd / 2)
+    widths = pump.pulse_widths(t, table["v(up)"], settings["vdd"] / 2)
     return mean_charges, tones, widths
 
 
+def transfer_run(settings, ohms, current):
+    """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
+    delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
+    edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
+    offsets, charges = delays[1:], charges[1:]
+    with (settings["dir"] / "transfer.csv").open("w") as handle:
+        handle.write("offset_ps,charge_fc\n")
+        for offset, charge in zip(offsets, charges):
+            handle.write("%.1f,%.6g\n" % (offset * 1e12, charge * 1e15))
+    figures = pump.transfer(offsets, charges, current, TRANSFER_NEAR)
+    print("transfer: zero charge at %+.2f ps, slope %.3f of Icp near it and %.3f over the span"
+          % (figures["offset"] * 1e12, figures["slope_near"], figures["slope_span"]), flush=True)
+    print("transfer_offset_ps = %.3f" % (figures["offset"] * 1e12))
+    print("transfer_slope_near = %.4f" % figures["slope_near"])
+    print("transfer_slope_span = %.4f" % figures["slope_span"])
+    print("transfer_slope_departure_pct = %.2f" % figures["departure_pct"], flush=True)
+
+
 def current_runs(settings):
-    """UP and DN currents of every seed at mid-window, and the nominal ones over the window."""
+    """UP and DN currents of every seed at mid-window, and the nominal ones over the window.
+
+    Returns the nominal pump current at the lock trim and mid-window.
+    """
     vdd, folder = settings["vdd"], settings["dir"]
+
+    # Every run starts its search from the nominal operating point, because
+    # the stacked mirrors leave the default search in gmin stepping for
+    # seconds and some draws at -40 C without a solution.
+    nodes, middle = {}, {}
+    for trim in CURRENT_TRIMS:
+        text = pump.currents_run(settings, None, trim, MID_WINDOW * vdd, folder)
+        nodes[trim] = pump.read_nodes(text)
+        middle[trim] = pump.read_currents(text)
+
     spreads = {}
     for trim in CURRENT_TRIMS:
         ups, dns = [], []
         for seed in SEEDS:
-            up, dn = pump.seed_currents(settings, seed, trim, MID_WINDOW * vdd, folder)
+            up, dn = pump.seed_currents(settings, seed, trim, MID_WINDOW * vdd, folder, nodes[trim])
             ups.append(up)
             dns.append(dn)
             label = "seed %d" % seed if trim == TRIM else "seed %d trim %d" % (seed, trim)
@@ -178,7 +220,10 @@ def current_runs(settings):
         nominal = pump.nominal_current(trim, vdd, settings["rspread"])
         worst = 0.0
         for share in WINDOW:
-            up, dn = pump.seed_currents(settings, None, trim, share * vdd, folder)
+            if share == MID_WINDOW:
+                up, dn = middle[trim]
+            else:
+                up, dn = pump.seed_currents(settings, None, trim, share * vdd, folder, nodes[trim])
             worst = max(worst, abs(up / nominal - 1), abs(dn / nominal - 1))
             print("nominal trim %d at %.3f V: up %.2f uA dn %.2f uA against %.2f uA"
                   % (trim, share * vdd, up * 1e6, dn * 1e6, nominal * 1e6), flush=True)
@@ -188,6 +233,7 @@ def current_runs(settings):
     print("current_spread_trim15_pct = %.2f" % spreads[15])
     print("window_error_pct = %.2f" % errors[TRIM])
     print("window_error_trims_pct = %.2f" % max(errors.values()), flush=True)
+    return float(np.mean(middle[TRIM]))
 
 
 def main():
@@ -196,8 +242,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
                                               settings["temp"]), flush=True)
-    current_runs(settings)
+    current = current_runs(settings)
     kvco, ohms = ring_run(settings)
+    transfer_run(settings, ohms, current)
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()

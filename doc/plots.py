@@ -152,6 +152,31 @@ def cold_start(table, folder, target, ratio=14):
     print("wrote %s" % target)
 
 
+def transfer(folder, target):
+    """Charge per reference cycle against edge offset, one curve per run of the pump bench."""
+    sources = sorted(folder.glob("*/transfer.csv"))
+    if not sources:
+        raise SystemExit("no transfer.csv under %s" % folder)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    for source in sources:
+        rows = list(csv.DictReader(source.open()))
+        if not rows:
+            raise SystemExit("%s holds no rows" % source)
+        offsets = [float(row["offset_ps"]) for row in rows]
+        charges = [float(row["charge_fc"]) for row in rows]
+        axes.plot(offsets, charges, marker=".", markersize=3, label=source.parent.name.replace("_", " "))
+    axes.axhline(0.0, color="0.5", linewidth=0.8)
+    axes.axvline(0.0, color="0.5", linewidth=0.8)
+    axes.set_xlabel("fdiv edge after ref edge (ps)")
+    axes.set_ylabel("charge per cycle (fC)")
+    axes.set_title("Detector and pump transfer, schematic, nominal netlist, pump bench\n%s" % RUN, fontsize=8)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    print("wrote %s" % target)
+
+
 def commit():
     """Short hash of HEAD, marked when the tree holds changes."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
@@ -177,6 +202,7 @@ def main():
     tuning(bench / "vco" / "tt" / "tuning.csv", DOC / "tuning_tt.png")
     lock(bench / "loop" / "tt" / "settle.dat", DOC / "lock_tt.png")
     phase_noise(bench / "noise" / "tt" / "spectra.txt", DOC / "phase_noise_tt.png")
+    transfer(bench / "pump", DOC / "transfer_tt.png")
 
 
 if __name__ == "__main__":
