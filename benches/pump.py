@@ -120,15 +120,21 @@ def schedule():
     return edges, np.array(CYCLE_OFFSETS), np.array(CYCLE_MEASURED)
 
 
-def ticks(edges):
-    """PWL points of a breakpoint train around the reset release and every clock edge."""
+def ticks(edges, delays):
+    """PWL points of a breakpoint train around the reset release and every clock edge.
+
+    Each window runs from before the earlier to after the later of the two
+    inputs' edges, because the detector resets and the switches settle
+    after the later one.
+    """
     half = 0.5 / REFERENCE_HZ
-    windows = [(RESET_RELEASE, FALL_WINDOW)]
-    for edge in edges:
-        windows += [(edge, RISE_WINDOW), (edge + half, FALL_WINDOW)]
+    windows = [(RESET_RELEASE, RESET_RELEASE, FALL_WINDOW)]
+    for edge, delay in zip(edges, delays):
+        first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
+        windows += [(first, last, RISE_WINDOW), (first + half, last + half, FALL_WINDOW)]
     points, level = ["0 0"], 0.0
-    for centre, (before, after) in windows:
-        for time in np.arange(centre + before, centre + after, TICK):
+    for first, last, (before, after) in windows:
+        for time in np.arange(first + before, last + after, TICK):
             level = 1e-6 - level
             points.append("%.6g %g" % (time, level))
     return " ".join(points)
@@ -142,7 +148,7 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
     preamble = ".include %s\n.include %s" % (settings["header"], netlist)
     fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
-                  ticks=ticks(edges), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
+                  ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
         fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]))
