@@ -250,7 +250,6 @@ def main():
                                               settings["temp"]), flush=True)
     current = current_runs(settings)
     kvco, ohms = ring_run(settings)
-    transfer_run(settings, ohms, current)
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
@@ -265,6 +264,7 @@ def main():
               % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
         print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
         print("ref_spur_dbc = %.2f" % spur, flush=True)
+    transfer_run(settings, ohms, current)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
