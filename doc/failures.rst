@@ -2590,3 +2590,116 @@ copy of the tree). Without mismatch the pump bench's lock
 run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
 feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
 apart, so the cause of the rest is not found yet.
+
+Pump current runs with stacked mirrors
+--------------------------------------
+
+With every pump mirror written as stacks of 20 nm gates (commit a2dd23d),
+each DC run of the pump current deck fell into gmin stepping and took 6 to
+7 s in place of about 1 s, so the 57 runs of one bench temperature took
+about 6 minutes. At tt and -40 C seed 6 found no operating point at all
+("Transient op failed, timestep too small"), in a run of the bench's own
+current deck over seeds 1 to 16 on that netlist (schematic). The bench now
+runs the nominal netlist first at each trim and passes its node voltages
+to every seed's run at that trim as ``.nodeset`` values. The same 16 seeds
+then took 5.5 s in all, and seed 6 found its point.
+
+Pump mirror density at 20 nm
+----------------------------
+
+An eight-gate stack of one fin carries about 0.3 uA at 0.3 V on the gate
+(tt, 25 C), so a 1.1 uA unit cannot reach the low gm/Id of the former
+12 um devices. Three unit sizes were run through the bench's current deck
+at tt and -40 C over seeds 1 to 16 (trim 8, schematic, trial netlists on
+commit cc9b02c with the tails of the first trial). The worst distance of
+any seed's UP or DN current from its mean was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fins a unit (eight-gate stacks)
+     - Current spread (%)
+   * - 4
+     - 6.94
+   * - 8
+     - 5.70
+   * - 16
+     - 4.41
+
+Every gate line draws its threshold with sigma 15 mV / sqrt(m), and near
+weak inversion gm/Id stops rising, so more fins at a lower current density
+match better although gm/Id is higher. The pump uses 16 fins a unit. Note
+that the line order of the netlist sets which draw each device gets, so
+each trial drew the bias block's devices afresh as well.
+
+Pump current over the window at 125 C
+-------------------------------------
+
+At tt and 125 C the nominal pump current lies 5.0 to 8.5 % above
+(8 + trim) x 1.1 uA over the control window (``window_error_trims_pct``
+8.46 on commit e211ca3, against 6.05 before the conversion on commit
+cc9b02c, pump bench at tt, schematic). The current changes by at most 2 %
+over the window, so the error is mostly a fixed ratio. About 2.5 % comes from the bias block, as before.
+The rest is the pump's own mirror ratio: the reference diode's stack sits
+at 0.20 V on its drain while each sink's stack sits near VCTRL (0.41 V at
+the lock point), and in weak inversion at 125 C eight gates do not hold the
+current flat against that difference. A cascode on the sinks and the diode,
+so that every stack sees the same drain voltage, is the fix. It is not
+built yet, and this figure is not a row of the specification.
+
+Zero-charge offset of the detector and pump
+-------------------------------------------
+
+The pump bench's transfer run (nominal netlist, trim 8, VCTRL at mid-window)
+puts the zero-charge offset at +0.90 ps at tt and -40 C and at -2.69 ps at
+tt and 125 C (``signoff sim signoff/skirl.toml pump --corner tt -j 2`` on
+commit e211ca3, schematic). To find what sets it, the same deck was run
+with the feedback offset stepped from -8 to +8 ps at tt and -40 C, with
+one suspect moved at a time in a scratch copy of that run's netlist
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Zero charge (ps)
+     - UP switch drive low (ps after ``ref``)
+     - DN switch drive high (ps after ``ref``)
+   * - none
+     - +0.93
+     - 46.3 to 103.8
+     - 47.7 to 105.0
+   * - replica buffer input gates (``Nba``) 5 mV higher in threshold
+     - -7.31
+     - 46.3 to 103.8
+     - 47.7 to 105.0
+   * - DN driver (``Ninv_dcp``, ``Ninv_dcn``) 30 mV higher in threshold
+     - +0.76
+     - 46.3 to 103.8
+     - 47.3 to 104.6
+   * - steering switches (``Nstdn``, ``Nstdr``, ``Nstup``, ``Nstur``) at half their fins
+     - +2.89
+     - 45.8 to 103.1
+     - 46.4 to 103.8
+
+The UP and DN switches are driven within 1.4 ps of each other and for the
+same 57.5 ps, so the detector's two paths move the offset by a few tenths
+of a ps at most. The replica buffer's offset moves it by 1.6 ps per mV,
+because every switching connects the source and sink nodes, held at the
+replica voltage while idle, to VCTRL and shares the difference onto the
+filter. The switches' own charge moves it by about 2 ps when their fins
+are halved. The offset of the replica buffer is therefore the cause. By
+estimate its random part is also the largest share of the static phase
+error under mismatch, because the pair and loads of four-gate stacks draw
+about 1.9 mV of sigma, which is about 3 ps. Four times the fins in the pair
+and loads would cost no device line and should halve that share. That
+change has not been run at every corner, so the design keeps the buffer as
+it was verified. The effect of the inputs' loads has not been run.
+
+The transfer's local slope departs from its mean by 12.8 % at tt and
+-40 C and 8.5 % at tt and 125 C, and at -40 C it ripples with a period of
+4 ps. That is the breakpoint train, which is laid every 4 ps from the
+reference edge, so the feedback edge meets it at a phase that repeats every
+4 offsets. The lock runs' offsets of 0 and 20 ps fall on the same phase of
+the train. A train laid from each of the two edges would remove the ripple,
+at about 1.6 times the transfer run's time.
