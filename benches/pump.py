@@ -140,7 +140,7 @@ def ticks(edges, delays):
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, ohms, nodes):
+def filter_run(settings, netlist, name, edges, delays, ohms):
     """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
@@ -149,8 +149,7 @@ def filter_run(settings, netlist, name, edges, delays, ohms, nodes):
     fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
-                  step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat",
-                  nodeset=pump.nodeset_lines(nodes))
+                  step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
         fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]))
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
@@ -159,10 +158,10 @@ def filter_run(settings, netlist, name, edges, delays, ohms, nodes):
     return table, charges
 
 
-def lock_run(settings, netlist, seed, ohms, nodes):
+def lock_run(settings, netlist, seed, ohms):
     """Net charge per cycle and VREG ripple at each offset for one draw."""
     edges, delays, measured = schedule()
-    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms, nodes)
+    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -174,11 +173,11 @@ def lock_run(settings, netlist, seed, ohms, nodes):
     return mean_charges, tones, widths
 
 
-def transfer_run(settings, ohms, current, nodes):
+def transfer_run(settings, ohms, current):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms, nodes)
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
@@ -240,18 +239,7 @@ def current_runs(settings):
     print("current_spread_trim15_pct = %.2f" % spreads[15])
     print("window_error_pct = %.2f" % errors[TRIM])
     print("window_error_trims_pct = %.2f" % max(errors.values()), flush=True)
-    return float(np.mean(middle[TRIM])), lock_nodes(nodes[TRIM])
-
-
-def lock_nodes(nodes):
-    """Bias and pump node voltages of the sourcing pair of a current run, named as in the lock deck."""
-    names = {"iref_up": "iref"}
-    for name in nodes:
-        for prefix in ("xpump_up.", "xbias_up."):
-            inner = name[len(prefix):]
-            if name.startswith(prefix) and inner.replace("_", "").isalnum():
-                names[name] = prefix.replace("_up", "") + inner
-    return {new: nodes[old] for old, new in names.items() if old in nodes}
+    return float(np.mean(middle[TRIM]))
 
 
 def main():
@@ -260,7 +248,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
                                               settings["temp"]), flush=True)
-    current, nodes = current_runs(settings)
+    current = current_runs(settings)
     kvco, ohms = ring_run(settings)
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
@@ -268,7 +256,7 @@ def main():
     for seed in SEEDS:
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
-        charges, tones, widths = lock_run(settings, netlist, seed, ohms, nodes)
+        charges, tones, widths = lock_run(settings, netlist, seed, ohms)
         offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
         spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
@@ -276,7 +264,7 @@ def main():
               % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
         print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
         print("ref_spur_dbc = %.2f" % spur, flush=True)
-    transfer_run(settings, ohms, current, nodes)
+    transfer_run(settings, ohms, current)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))

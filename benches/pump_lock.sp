@@ -59,8 +59,6 @@ Rtick tick 0 1meg
 * search can miss at -40 C, so they are seeded at the filter voltage. VREG,
 * which follows VCTRL, is seeded too, because the regulator's wide pairs leave
 * the search without a solution for some draws at ss and -40 C.
-* The bias and pump nodes start from the nominal current run at the same trim.
-${nodeset}
 .nodeset v(xpump.rep)=${vstart} v(xpump.match)=${vstart} v(vreg)=${vstart}
 .ic v(vctrl)=${vstart} v(vc1)=${vstart}
 .tran ${step} ${tstop}
