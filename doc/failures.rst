@@ -2703,3 +2703,18 @@ reference edge, so the feedback edge meets it at a phase that repeats every
 4 offsets. The lock runs' offsets of 0 and 20 ps fall on the same phase of
 the train. A train laid from each of the two edges would remove the ripple,
 at about 1.6 times the transfer run's time.
+
+Pump lock runs repeated at -40 C
+--------------------------------
+
+With the stacked pump, fifteen of the sixteen lock runs at tt and -40 C
+found no operating point with the default solver and were run again with
+KLU and node shunts (pump bench at tt on commit e211ca3, schematic), so
+most lock decks at -40 C run twice. Seeding the bias and pump nodes of the
+lock deck from the nominal current run at the lock trim (commit 5cdba42)
+did not cure it: at ss and -40 C seeds 1 and 2 still needed the repeat and
+seed 3 found no point with either solver, so the bench gave no figure for
+the other seeds (pump bench at ss on commit 4c377d7, schematic). That
+change is reverted, and the repeats stay until the lock deck gets a
+starting point that holds at every corner, for example one taken from a
+nominal lock run of its own.
