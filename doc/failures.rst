@@ -2681,6 +2681,14 @@ one suspect moved at a time in a scratch copy of that run's netlist
      - +2.89
      - 45.8 to 103.1
      - 46.4 to 103.8
+   * - 0.5 fF more on the ``fdiv`` input (5.5 fF behind 500 Ohm)
+     - +0.67
+     - 46.3 to 104.0
+     - 47.9 to 105.2
+   * - replica buffer pair and loads at four times their fins
+     - +0.19
+     - 46.3 to 103.8
+     - 47.7 to 105.0
 
 The UP and DN switches are driven within 1.4 ps of each other and for the
 same 57.5 ps, so the detector's two paths move the offset by a few tenths
@@ -2688,13 +2696,14 @@ of a ps at most. The replica buffer's offset moves it by 1.6 ps per mV,
 because every switching connects the source and sink nodes, held at the
 replica voltage while idle, to VCTRL and shares the difference onto the
 filter. The switches' own charge moves it by about 2 ps when their fins
-are halved. The offset of the replica buffer is therefore the cause. By
+are halved. A heavier feedback input only delays that edge, by about
+0.5 ps a fF. The offset of the replica buffer is therefore the cause. By
 estimate its random part is also the largest share of the static phase
 error under mismatch, because the pair and loads of four-gate stacks draw
 about 1.9 mV of sigma, which is about 3 ps. Four times the fins in the pair
-and loads would cost no device line and should halve that share. That
-change has not been run at every corner, so the design keeps the buffer as
-it was verified. The effect of the inputs' loads has not been run.
+and loads cost no device line, move the nominal offset to +0.19 ps and
+should halve that share. That change has not been run under mismatch or at
+the other corners, so the design keeps the buffer as it was verified.
 
 The transfer's local slope departs from its mean by 12.8 % at tt and
 -40 C and 8.5 % at tt and 125 C, and at -40 C it ripples with a period of
