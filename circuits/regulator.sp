@@ -10,71 +10,100 @@ Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 
 * bias, beta multiplier
 * The current is about n Vt ln(4) / Rbias, so gm of the weak-inversion pairs follows 1 / Rbias
-* and not the temperature. Rstart keeps it off the zero-current state; at 300 kOhm or more
-* ngspice finds no operating point for the bias block and the regulator together.
-Nbias vbn vbn vss vss nmos_lvt nfin=8 l=60n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ weak inversion, unit of every tail and sink
-Nbias_k vbp vbn rsrc vss nmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ four times Nbias
-Rbias rsrc vss {3k*rspread}
-Nbiasp_d vbp vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, saturated at 0.665 V
-Nbiasp_m vbn vbp vdd vdd pmos_lvt nfin=32 l=60n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nbiasp_d
-Rstart vdd vbn {150k*rspread}
+* and not the temperature. Every device is a two-gate stack of one-fin units, so that a draw
+* moves vbn by a few mV and not by tens.
+Nbias1 vbn vbn vbn_s vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates against DIBL, two bias units of eight fins, each fin a unit of its own for matching
+Nbias2 vbn_s vbn vss vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nbias
+Nbias_k1 vbp vbn vbk_s vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four times Nbias
+Nbias_k2 vbk_s vbn rsrc vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nbias_k
+Rbias rsrc vss {1.5k*rspread}
+Nbiasp_d1 vbp vbp vbp_s vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, sixty-four fins, as matched as Nbias_k
+Nbiasp_d2 vbp_s vbp vdd vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ upper gate of Nbiasp_d
+Nbiasp_m1 vbn vbp vbm_s vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ matches Nbiasp_d
+Nbiasp_m2 vbm_s vbp vdd vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ upper gate of Nbiasp_m
 Nbiasp_off vbp enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the mirror off when disabled
 Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds tails off when disabled
 
+* bias start-up
+* An inverter on vbn pulls vbp down while vbn is low, which leaves the zero-current state, and
+* lets go once the bias runs, since one bias unit then outruns the one-fin pull-up.
+Nkick_en kick_s enb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pull-up on while enabled
+Nkick_p kick vbn kick_s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak pull-up
+Nkick_n kick vbn vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit, holds kick low at the bias point
+Nkick_off kick enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ kick off when disabled
+Nkick vbp kick vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ start-up pull on the mirror
+
 * reference select
-Nsela_pass vbna calb vbn vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes tail bias when cal low
-Nsela_off vbna cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the vctrl pair off
-Nselb_pass vbnb cal vbn vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes tail bias when cal high
-Nselb_off vbnb calb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the vtap pair off
+* The mux carries no DC current, so the tap and VCTRL reach the same input pair with the same
+* offset, and calibration counts through the path of the closed loop.
+Nsel_ctrl_n vctrl calb vref vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vctrl when cal low
+Nsel_ctrl_p vctrl cal vref vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vctrl when cal low
+Nsel_tap_n vtap cal vref vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vtap when cal high
+Nsel_tap_p vtap calb vref vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vtap when cal high
 
-* error amplifier, vctrl pair
+* error amplifier
 * The amplifier's white noise reaches VREG across the whole regulator bandwidth, so the
-* pairs run at twelve bias units for gm over that of the mirror and the sinks.
-Ntaila taila vbna vss vss nmos_lvt nfin=96 l=60n asej=1.296e-13 adej=1.296e-13 psej=5.284e-06 pdej=5.284e-06 $ twelve bias units, sets the input gm for noise
-Nina_ref gate vctrl taila vss nmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ weak inversion keeps the tail saturated at the window bottom
-Nina_fb mirror vreg taila vss nmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ matches Nina_ref
-
-* error amplifier, vtap pair
-Ntailb tailb vbnb vss vss nmos_lvt nfin=96 l=60n asej=1.296e-13 adej=1.296e-13 psej=5.284e-06 pdej=5.284e-06 $ matches Ntaila
-Ninb_ref gate vtap tailb vss nmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ matches the vctrl pair
-Ninb_fb mirror vreg tailb vss nmos_lvt nfin=192 l=60n asej=2.592e-13 adej=2.592e-13 psej=1.047e-05 pdej=1.047e-05 $ matches the vctrl pair
+* pair runs at twelve bias units for gm over that of the mirror and the sinks.
+Ntail1 tail vbn tail_s vss nmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, twelve bias units, sets the input gm for noise
+Ntail2 tail_s vbn vss vss nmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Ntail
+Nin_ref1 gate vref in_ref_s vss nmos_lvt nfin=3 l=20n m=64 asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ two gates for gain, sixty-four units for matching, weak inversion keeps the tail saturated at the window bottom
+Nin_ref2 in_ref_s vref tail vss nmos_lvt nfin=3 l=20n m=64 asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ lower gate of Nin_ref
+Nin_fb1 mirror vreg in_fb_s vss nmos_lvt nfin=3 l=20n m=64 asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ matches Nin_ref
+Nin_fb2 in_fb_s vreg tail vss nmos_lvt nfin=3 l=20n m=64 asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ lower gate of Nin_fb
 
 * mirror load referred to vdd
 * Both input drains follow vdd, so their drain modulation by the rail cancels only as far
-* as the two drains sit at the same voltage; the wide mirror keeps its node within 30 to
-* 50 mV of the gate at the ring load.
-Nload_diode mirror mirror vdd vdd pmos_lvt nfin=768 l=60n asej=1.037e-12 adej=1.037e-12 psej=4.157e-05 pdej=4.157e-05 $ wide and long, near the gate voltage
-Nload_out gate mirror vdd vdd pmos_lvt nfin=768 l=60n asej=1.037e-12 adej=1.037e-12 psej=4.157e-05 pdej=4.157e-05 $ matches Nload_diode
+* as the two drains sit at the same voltage; the wide mirror keeps its node near the gate.
+Nload_diode1 mirror mirror load_d_s vdd pmos_lvt nfin=6 l=20n m=128 asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ two gates, wide, near the gate voltage
+Nload_diode2 load_d_s mirror vdd vdd pmos_lvt nfin=6 l=20n m=128 asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ upper gate of Nload_diode
+Nload_out1 gate mirror load_o_s vdd pmos_lvt nfin=6 l=20n m=128 asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ matches Nload_diode
+Nload_out2 load_o_s mirror vdd vdd pmos_lvt nfin=6 l=20n m=128 asej=8.1e-15 adej=8.1e-15 psej=4.24e-07 pdej=4.24e-07 $ upper gate of Nload_out
 * The sinks double the mirror current, which puts the mirror pole at about twice the unity-gain
 * frequency. Each adds its own noise and raises the mirror's, so they are no larger.
-Nboost_m mirror vbn vss vss nmos_lvt nfin=48 l=60n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ six units, as much as one input carries
-Nboost_g gate vbn vss vss nmos_lvt nfin=48 l=60n asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ balances Nboost_m
+Nboost_m1 mirror vbn boost_m_s vss nmos_lvt nfin=1 l=20n m=48 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, six units, as much as one input carries
+Nboost_m2 boost_m_s vbn vss vss nmos_lvt nfin=1 l=20n m=48 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nboost_m
+Nboost_g1 gate vbn boost_g_s vss nmos_lvt nfin=1 l=20n m=48 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ balances Nboost_m
+Nboost_g2 boost_g_s vbn vss vss nmos_lvt nfin=1 l=20n m=48 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nboost_g
 
 * clamp at vtap7
-Ntailc tailc vbn vss vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ two units, slews the clamp output against the wider pull-up
-Nclamp_fb clampout vreg tailc vss nmos_lvt nfin=14 l=60n asej=1.89e-14 adej=1.89e-14 psej=8.56e-07 pdej=8.56e-07 $ two fins fewer, trips about 10 mV above vtap7
-Nclamp_ref clampmirror vtap7 tailc vss nmos_lvt nfin=16 l=60n asej=2.16e-14 adej=2.16e-14 psej=9.64e-07 pdej=9.64e-07 $ reference side
-Nclamp_diode clampmirror clampmirror vdd vdd pmos_lvt nfin=32 l=40n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ wide, keeps the idle clamp output near vdd
-Nclamp_load clampout clampmirror vdd vdd pmos_lvt nfin=32 l=40n asej=4.32e-14 adej=4.32e-14 psej=1.828e-06 pdej=1.828e-06 $ matches Nclamp_diode
+Ntailc1 tailc vbn tailc_s vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, two units, slews the clamp output against the wider pull-up
+Ntailc2 tailc_s vbn vss vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Ntailc
+Nclamp_fb clampout vreg tailc vss nmos_lvt nfin=1 l=20n m=14 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two fins fewer, trips about 10 mV above vtap7
+Nclamp_ref clampmirror vtap7 tailc vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ reference side
+Nclamp_diode clampmirror clampmirror vdd vdd pmos_lvt nfin=1 l=20n m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ wide, keeps the idle clamp output near vdd
+Nclamp_load clampout clampmirror vdd vdd pmos_lvt nfin=1 l=20n m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ matches Nclamp_diode
 * Idle, the clamp output follows vtap7 and not vdd, so any drop across the load leaks
 * rail ripple into the gate through the pull-up at 125 C.
-Nclamp_pull gate clampout vdd vdd pmos_lvt nfin=224 l=60n asej=3.024e-13 adej=3.024e-13 psej=1.22e-05 pdej=1.22e-05 $ outruns the eighteen-unit amplifier sink, holds vreg within 20 mV of vtap7
+Nclamp_pull gate clampout vdd vdd pmos_lvt nfin=7 l=20n m=32 asej=9.45e-15 adej=9.45e-15 psej=4.78e-07 pdej=4.78e-07 $ outruns the amplifier sink, holds vreg within 20 mV of vtap7
 * Cclamp makes the clamp output the clamp loop's dominant pole; without it the clamp
-* loop rings at tt and ff. It grows with the clamp current for the same reason.
+* loop rings at tt and ff.
 Cclamp clampout vdd {0.25p*cspread}
 
 * pass device and compensation
-Npass vreg gate vdd vdd pmos_lvt nfin=4200 l=60n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ three times minimum length, deep weak inversion at the ring load for its output resistance
-* Ccomp scales with the input gm, so the unity-gain frequency stays near 240 MHz at ss.
+Npass1 pass_a gate vdd vdd pmos_lvt nfin=4200 l=20n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ three gates in series for output resistance, deep weak inversion at the ring load
+Npass2 pass_b gate pass_a vdd pmos_lvt nfin=4200 l=20n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ middle gate of Npass
+Npass3 vreg gate pass_b vdd pmos_lvt nfin=4200 l=20n asej=5.67e-12 adej=5.67e-12 psej=0.0002269 pdej=0.0002269 $ lower gate of Npass
+* Ccomp scales with the input gm, so the unity-gain frequency stays above 200 MHz at ss.
 * A zero resistor in series would add margin, but its inner node starts at 0 V in the
 * benches' runs from a partial initial state, and the model fits a pole pair.
-Ccomp gate vreg {1.2p*cspread}
+Ccomp gate vreg {1.05p*cspread}
 * Ccomp ties the gate to vreg, so at 20 MHz it draws the rail ripple out of the gate. Cff draws
 * the same current from the mirror, which the mirror returns into the gate. Cff also covers
 * the pass device's own gate-drain capacitance.
-Cff mirror vss {1.5p*cspread}
+Cff mirror vss {1.3p*cspread}
 Cdecap vreg vss {0.7p*cspread}
-Nbleed vreg vbn vss vss nmos_lvt nfin=256 l=60n asej=3.456e-13 adej=3.456e-13 psej=1.392e-05 pdej=1.392e-05 $ minimum load, keeps the pass gm and the margin up in the lightest band
+Nbleed1 vreg vbn bleed_s vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, thirty-two units, minimum load, keeps the pass gm and the margin up in the lightest band
+Nbleed2 bleed_s vbn vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nbleed
+
+* start-up of vreg
+* While VREG is low an inverter on it pulls the pass gate down past the amplifier, so no
+* state of the amplifier can hold VREG at 0 V. The pull-up is one fin against four, so the
+* kick is off well below the window bottom.
+Nvkick_en vkick_s enb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pull-up on while enabled
+Nvkick_p vkick vreg vkick_s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak pull-up
+Nvkick_n vkick vreg vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four fins, holds vkick low above about 0.25 V
+Nvkick_off vkick enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ kick off when disabled
+Nvstart gate vkick vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ start-up pull on the pass gate
 
 * shutdown
 Ngate_off gate enable vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ pass device off when disabled
@@ -86,15 +115,15 @@ Cw_calb calb vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_rsrc rsrc vss {cwire}
-Cw_vbna vbna vss {cwire}
-Cw_vbnb vbnb vss {cwire}
-Cw_taila taila vss {cwire}
-Cw_tailb tailb vss {cwire}
+Cw_kick kick vss {cwire}
+Cw_vref vref vss {cwire}
+Cw_tail tail vss {cwire}
 Cw_tailc tailc vss {cwire}
 Cw_gate gate vss {cwire}
 Cw_mirror mirror vss {cwire}
 Cw_clampout clampout vss {cwire}
 Cw_clampmirror clampmirror vss {cwire}
+Cw_vkick vkick vss {cwire}
 Cw_vreg vreg vss {cwire}
 
 .ends regulator
