@@ -64,17 +64,31 @@ Rr1 rtop rref {20.8k*rspread}
 Rr2 rref vss {79.2k*rspread}
 * The pass device carries the current of Rb into the pump, so no mirror stands
 * between the resistor and the pump. Only the amplifier offset reaches IREF.
-Nra rgd vrb rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, 1024 fingers for 0.7 mV of offset on 0.146 V
-Nrb rgo rref rgt vss nmos_lvt nfin=1 l=100n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
-Nrc rgd rgd vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode, as many fingers as the pair, since the input common mode leaves it little gate drive
-Nrd rgo rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode
-Nre rgate rgo vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output source, a copy of its load
-Nrf rgm rgd vdd vdd pmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the other load into the output sink mirror
-Nrg rgm rgm vss vss nmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink mirror diode
-Nrh rgate rgm vss vss nmos_lvt nfin=1 l=300n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink, takes the pass gate low
+Nra1 rgd vrb ra_1 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, two gates, 1024 units for 0.7 mV of offset on 0.146 V
+Nra2 ra_1 vrb rgt vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nra
+Nrb1 rgo rref rb_1 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
+Nrb2 rb_1 rref rgt vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrb
+Nrc1 rgd rgd rc_1 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode, three gates, 256 units, dense enough that its drain leaves triode at 125 C
+Nrc2 rc_1 rgd rc_2 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrc
+Nrc3 rc_2 rgd vdd vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrc
+Nrd1 rgo rgo rd_1 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode
+Nrd2 rd_1 rgo rd_2 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrd
+Nrd3 rd_2 rgo vdd vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrd
+Nre1 rgate rgo re_1 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output source, three gates for output resistance, a copy of its load
+Nre2 re_1 rgo re_2 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nre
+Nre3 re_2 rgo vdd vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nre
+Nrf1 rgm rgd rf_1 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the other load into the output sink mirror
+Nrf2 rf_1 rgd rf_2 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrf
+Nrf3 rf_2 rgd vdd vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrf
+Nrg1 rgm rgm rg_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink mirror diode
+Nrg2 rg_1 rgm rg_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrg
+Nrg3 rg_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrg
+Nrh1 rgate rgm rh_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink, takes the pass gate low
+Nrh2 rh_1 rgm rh_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrh
+Nrh3 rh_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrh
 Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
 Crg rgate vdd {10p*cspread}
-Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=40n m=4 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ pass device, in triode at the ss top of the pump diode voltage
+Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=20n m=3 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ pass device, twelve fins, in triode at the ss top of the pump diode voltage
 Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
 Rb vdd vrb {8.27k*rspread}
 
