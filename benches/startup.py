@@ -24,6 +24,62 @@ BAND_LOAD = (0.0, 40e-6, -40e-6, 20e-6)
 EDGE = 25e-12
 STEP = 0.1e-9
 
+# Mismatch runs: the bias and regulator alone from rest (the supply ramped
+# from 0 V, then enable), tap 4 selected,
+# VCTRL held at the same tap by a source and 388 Ohm on VREG (the band 3
+# ring at tt). cal is high first, so the regulator follows vtap, and then
+# low, so it follows vctrl.
+SEEDS = range(1, 17)
+SEED_TAP = 4
+SEED_OHMS = 388
+SEED_ENABLE = 12e-9
+CALIBRATION_END = 130e-9
+CLOSED_END = 180e-9
+START_LIMIT = 100e-9
+START_TOLERANCE = 20e-3
+SEED_STEP = 0.5e-9
+
+SEED_DECK = """* Bias and regulator from rest, seed ${seed}
+${header}
+.include ${netlist}
+.options method=trap
+
+* supply, controls and the held VCTRL
+Vdd vdd 0 PWL(0 0 ${ramp} {vdd})
+Venable enable_src 0 PWL(0 0 ${enable} 0 ${enabled} {vdd})
+Renable enable_src enable 1k
+Cenable enable 0 5f
+Vcal cal_src 0 PWL(0 0 ${ramp} {vdd} ${cal_end} {vdd} ${cal_low} 0)
+Rcal cal_src cal 1k
+Ccal cal 0 5f
+Vregcode2 regcode2_src 0 PWL(0 0 ${ramp} {vdd})
+Rregcode2 regcode2_src regcode2 1k
+Rregcode1 regcode1 0 1k
+Rregcode0 regcode0 0 1k
+Rprecharge precharge 0 1k
+Vctrl vctrl_src 0 PWL(0 0 ${ramp} ${level})
+Rctrl vctrl_src vctrl 1k
+Cctrl vctrl 0 5f
+Rvc1 vc1 vctrl 1g
+
+* the pump reference diode stand-in, and vlevel on vtap while precharge is low
+Rrefload iref 0 20k
+Rlevel vlevel vtap 1k
+
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd 0 bias
+Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
+Rring vreg 0 ${ohms}
+
+.tran ${step} ${tstop} 0 ${step} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ${data} v(vtap) v(vctrl) v(vreg)
+.endc
+.end
+"""
+
 
 def pwl(changes, vdd):
     """PWL points of a logic level that steps at the given (time, level) changes."""
@@ -45,6 +101,50 @@ def band_load(steps):
         points.append("%.6g %.6g %.6g %.6g" % (step["start"], level, step["start"] + EDGE, current))
         level = current
     return " ".join(points)
+
+
+def seed_run(settings, library, seed, folder):
+    """VREG less its input at the end of both windows, and when it settled."""
+    vdd = settings["vdd"]
+    name = "startup_seed%d" % seed
+    netlist = folder / ("netlist_seed%d.sp" % seed)
+    netlist.write_text(spice.mismatch(library, seed))
+    deck = string.Template(SEED_DECK).substitute(
+        seed=seed, header=".include %s" % settings["header"], netlist=netlist.name,
+        ramp="%.6g" % RAMP,
+        enable="%.6g" % SEED_ENABLE, enabled="%.6g" % (SEED_ENABLE + EDGE),
+        cal_end="%.6g" % CALIBRATION_END, cal_low="%.6g" % (CALIBRATION_END + EDGE),
+        level="%.6g" % startup.tap_voltage(vdd, SEED_TAP), ohms="%g" % SEED_OHMS,
+        step="%.3g" % SEED_STEP, tstop="%.6g" % CLOSED_END, data=name + ".dat")
+    spice.run(deck, name, folder)
+    table = spice.read_table(folder / (name + ".dat"), stop=CLOSED_END)
+    t, vreg = table["time"], table["v(vreg)"]
+    settle = startup.settle_time(t, vreg, table["v(vtap)"], SEED_ENABLE, CALIBRATION_END,
+                                 START_TOLERANCE)
+    return dict(settle=None if settle is None else settle - SEED_ENABLE,
+                calibration=startup.offset_at(t, vreg, table["v(vtap)"], CALIBRATION_END),
+                closed=startup.offset_at(t, vreg, table["v(vctrl)"], CLOSED_END))
+
+
+def seed_runs(settings, folder):
+    """Every seed from rest; prints each seed and the summary figures."""
+    library = pathlib.Path(settings["netlist"]).read_text()
+    results = {}
+    for seed in SEEDS:
+        result = seed_run(settings, library, seed, folder)
+        results[seed] = result
+        settled = "never" if result["settle"] is None else "%.1f ns" % (result["settle"] * 1e9)
+        print("seed %d: VREG within %.0f mV of vtap after %s, %+.2f mV on vtap, %+.2f mV on vctrl"
+              % (seed, START_TOLERANCE * 1e3, settled, result["calibration"] * 1e3,
+                 result["closed"] * 1e3), flush=True)
+    summary = startup.seed_summary(results, START_LIMIT)
+    print("seeds not started within %.0f ns: %s" % (START_LIMIT * 1e9,
+                                                    ", ".join(map(str, summary["failed"])) or "none"))
+    print("largest VREG error on seed %d, largest path difference on seed %d"
+          % (summary["error_seed"], summary["path_seed"]))
+    print("seeds_not_started = %d" % len(summary["failed"]))
+    print("vreg_error_mv = %.3f" % (summary["error"] * 1e3))
+    print("path_difference_mv = %.3f" % (summary["path"] * 1e3), flush=True)
 
 
 def main():
@@ -97,7 +197,10 @@ def main():
     step_name, signal, error = startup.worst(rows)
     print("largest error on %s in %s" % (signal, step_name))
     print("tap_error_mv = %.3f" % (error * 1e3))
-    print("lock_level_error_mv = %.3f" % (abs(lock_error) * 1e3))
+    print("lock_level_error_mv = %.3f" % (abs(lock_error) * 1e3), flush=True)
+
+    print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
+    seed_runs(settings, folder)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))

@@ -160,3 +160,53 @@ def worst(rows):
     if not rows:
         raise MeasurementError("no errors to compare")
     return max(rows, key=lambda row: row[2])
+
+
+def settle_time(t, v, target, start, stop, tolerance):
+    """First time in [start, stop] after which v stays within tolerance of target.
+
+    target is a waveform of the same length as v.  Returns None when v is
+    still outside the band at stop.
+    """
+    t, v = _checked(t, v)
+    t, target = _checked(t, target)
+    if not start < stop or start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise MeasurementError("window outside the run")
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    inside = (t >= start) & (t <= stop)
+    times = t[inside]
+    away = np.abs(v[inside] - target[inside]) > tolerance
+    if away[-1]:
+        return None
+    if not away.any():
+        return float(times[0])
+    return float(times[np.nonzero(away)[0][-1] + 1])
+
+
+def offset_at(t, v, reference, time):
+    """Signed distance of v from reference at one time of the run."""
+    t, v = _checked(t, v)
+    t, reference = _checked(t, reference)
+    if not t[0] <= time <= t[-1] * (1 + 1e-12):
+        raise MeasurementError("time outside the run")
+    return float(np.interp(time, t, v) - np.interp(time, t, reference))
+
+
+def seed_summary(results, limit):
+    """Seeds that did not start, the worst VREG error and the worst path difference.
+
+    results maps a seed to a dict with settle (seconds from enable, or None),
+    calibration and closed (VREG less its input, in volts).  A seed that did
+    not start within limit still counts in the errors.
+    """
+    if not results:
+        raise MeasurementError("no seed results")
+    failed = sorted(seed for seed, r in results.items()
+                    if r["settle"] is None or r["settle"] > limit)
+    errors = {seed: max(abs(r["calibration"]), abs(r["closed"])) for seed, r in results.items()}
+    paths = {seed: abs(r["calibration"] - r["closed"]) for seed, r in results.items()}
+    error_seed = max(errors, key=errors.get)
+    path_seed = max(paths, key=paths.get)
+    return dict(failed=failed, error=errors[error_seed], error_seed=error_seed,
+                path=paths[path_seed], path_seed=path_seed)

@@ -185,3 +185,74 @@ def test_garbled_waveform_fails():
     v[5] = np.nan
     with pytest.raises(MeasurementError):
         startup.window_error(t, v, 0.0, 10e-9, 90e-9)
+
+
+def test_settle_time_of_a_late_start():
+    t = np.linspace(0.0, 200e-9, 2001)
+    target = np.full_like(t, 0.45)
+    vreg = np.where(t < 60e-9, 0.0, 0.45)
+    assert startup.settle_time(t, vreg, target, 10e-9, 150e-9, 20e-3) == pytest.approx(60e-9, abs=0.2e-9)
+
+    # a ring that leaves the band late restarts the count
+    ringing = vreg + np.where((t > 90e-9) & (t < 100e-9), 0.03, 0.0)
+    assert startup.settle_time(t, ringing, target, 10e-9, 150e-9, 20e-3) == pytest.approx(100e-9, abs=0.2e-9)
+
+    # already inside at the window start
+    assert startup.settle_time(t, target, target, 10e-9, 150e-9, 20e-3) == pytest.approx(10e-9, abs=0.2e-9)
+
+
+def test_settle_time_of_a_regulator_that_never_starts():
+    t = np.linspace(0.0, 200e-9, 2001)
+    target = np.full_like(t, 0.45)
+    assert startup.settle_time(t, np.zeros_like(t), target, 10e-9, 150e-9, 20e-3) is None
+    low = np.full_like(t, 0.45 - 25e-3)
+    assert startup.settle_time(t, low, target, 10e-9, 150e-9, 20e-3) is None
+
+
+def test_settle_time_with_bad_input_fails():
+    t = np.linspace(0.0, 200e-9, 2001)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        startup.settle_time(t, v, v, 10e-9, 300e-9, 20e-3)
+    with pytest.raises(MeasurementError):
+        startup.settle_time(t, v, v, 10e-9, 150e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        startup.settle_time(t, v, v[:-1], 10e-9, 150e-9, 20e-3)
+    v[7] = np.nan
+    with pytest.raises(MeasurementError):
+        startup.settle_time(t, v, np.zeros_like(t), 10e-9, 150e-9, 20e-3)
+
+
+def test_offset_at_has_its_sign():
+    t = np.linspace(0.0, 100e-9, 101)
+    vin = np.full_like(t, 0.45)
+    assert startup.offset_at(t, vin + 3e-3, vin, 50e-9) == pytest.approx(3e-3)
+    assert startup.offset_at(t, vin - 3e-3, vin, 50e-9) == pytest.approx(-3e-3)
+    with pytest.raises(MeasurementError):
+        startup.offset_at(t, vin, vin, 150e-9)
+
+
+def seed_results():
+    return {1: dict(settle=5e-9, calibration=2e-3, closed=1e-3),
+            2: dict(settle=None, calibration=-0.45, closed=-0.45),
+            3: dict(settle=8e-9, calibration=-4e-3, closed=3e-3),
+            4: dict(settle=120e-9, calibration=1e-3, closed=1e-3)}
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
+def test_seed_summary_in_either_order(order):
+    results = seed_results()
+    summary = startup.seed_summary({seed: results[seed] for seed in order}, 100e-9)
+    assert summary["failed"] == [2, 4]
+    assert (summary["error"], summary["error_seed"]) == (pytest.approx(0.45), 2)
+    assert (summary["path"], summary["path_seed"]) == (pytest.approx(7e-3), 3)
+
+
+def test_seed_summary_of_every_seed_started():
+    results = seed_results()
+    del results[2], results[4]
+    summary = startup.seed_summary(results, 100e-9)
+    assert summary["failed"] == []
+    assert summary["error"] == pytest.approx(4e-3)
+    with pytest.raises(MeasurementError):
+        startup.seed_summary({}, 100e-9)
