@@ -2590,3 +2590,67 @@ copy of the tree). Without mismatch the pump bench's lock
 run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
 feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
 apart, so the cause of the rest is not found yet.
+
+Precharge buffer at 20 nm gates
+-------------------------------
+
+The bias block's pump reference amplifier now has 20 nm gates, but its
+precharge buffer and the bias diode and tails that feed it (``Nbdio``,
+``Nrt`` and 14 devices of the buffer) still have their 40 to 400 nm
+lengths, because no 20 nm version found so far holds the calibration tap
+error. Every figure below is the error of ``vc1`` against its tap from an
+operating point of the bias block alone with ``precharge`` high and ``vc1``
+unloaded (scratch decks on the netlist of the tree, schematic), at taps 2, 4
+and 6, in mV. The present buffer gives 0.75, 1.11 and 0.55 at tt, 0.44,
+0.70 and -2.00 at ss and 0.91, 1.22 and 1.38 at ff, against the
+specification's 2 mV. The same decks reproduce the startup bench: attempt 1
+gives -9.48 mV at tap 6 there and 9.667 mV in the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1: every buffer device one 20 nm gate, the bias diode two gates of four
+       units on 50 kOhm (``signoff sim signoff/skirl.toml startup --corner tt
+       -j 1`` gives ``tap_error_mv`` 9.667 on that tree)
+     - 4.21, 3.02, -9.48
+     - not run
+     - not run
+   * - 2: output source (72 fins) and sink as two-gate stacks, servo pair,
+       loads and output gate as three-gate stacks, a 24-fin servo bound, the
+       first pair and the servo tail as two-gate stacks
+     - 0.72, 1.12, 0.39
+     - 0.34, 0.32, -3.32
+     - 0.91, 1.24, 1.48
+   * - 3: as 2 with an 80-fin source and a four-gate servo output device
+     - 0.80, 1.46, 1.27
+     - 0.46, 0.92, -2.17
+     - 0.98, 1.46, 2.13
+   * - 4: as 2 with a 76-fin source
+     - 0.94, 1.58, 1.37
+     - 0.74, 1.16, -2.05
+     - 1.08, 1.56, 2.31
+   * - 5: as 4 with the first-stage loads as two-gate stacks, to match the
+       source
+     - 18.91, 36.54, 52.28
+     - 26.66, 44.46, 31.10
+     - 15.65, 26.35, 61.85
+
+The cause was traced by moving one group at a time. With single gates the
+servo's output moves only 60 mV for 9 mV of error at tt (a gain of about 7),
+and its one-fin bound limits the current it can add at tap 6. Three-gate
+servo loads and pair raise that gain to about 20, which still leaves 2 to
+3.4 mV at ss and 125 C on tap 6, where the source runs in triode with about
+0.14 V across it. The servo can only add source current, so a source wide
+enough for tap 6 at ss leaves the fast path high at taps 2 and 4 at ff, and
+the width trades one against the other (attempts 2 to 4). Servo loads of
+six or eight gates starve the servo pair of headroom and leave up to 24 and
+39 mV at ss on tap 6. Every version with stacks in the servo loads, its output device or its
+bound also has no operating point at 25 C or -40 C with ``precharge`` low
+(gmin and source stepping fail), so the vco and pump benches, which start
+from an operating point, could not run it. The buffer stays pending until it
+gets a servo that can remove as well as add current, or more gain than a
+stack of eight gates gives.
