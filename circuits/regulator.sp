@@ -101,7 +101,7 @@ Nbleed2 bleed_s vbn vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e
 * kick is off well below the window bottom.
 Nvkick_en vkick_s enb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pull-up on while enabled
 Nvkick_p vkick vreg vkick_s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak pull-up
-Nvkick_n vkick vreg vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four fins, holds vkick low above about 0.25 V
+Nvkick_n vkick vreg vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four fins, trips at 0.24 to 0.29 V over the corners, under the window bottom
 Nvkick_off vkick enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ kick off when disabled
 Nvstart gate vkick vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ start-up pull on the pass gate
 
