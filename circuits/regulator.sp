@@ -11,27 +11,21 @@ Ncalb_n calb cal vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=
 * bias, beta multiplier
 * The current is about n Vt ln(4) / Rbias, so gm of the weak-inversion pairs follows 1 / Rbias
 * and not the temperature. Every device is a two-gate stack of one-fin units, so that a draw
-* moves vbn by a few mV and not by tens.
+* moves vbn by a few mV and not by tens. Rstart keeps the core off its zero-current state; an
+* inverter on vbn pulling vbp down did the same, but together with the VREG kick it stopped
+* the ss, -40 C start-up run of seed 12 with a time step too small.
 Nbias1 vbn vbn vbn_s vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates against DIBL, two bias units of eight fins, each fin a unit of its own for matching
 Nbias2 vbn_s vbn vss vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nbias
 Nbias_k1 vbp vbn vbk_s vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four times Nbias
 Nbias_k2 vbk_s vbn rsrc vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ lower gate of Nbias_k
 Rbias rsrc vss {1.5k*rspread}
+Rstart vdd vbn {150k*rspread}
 Nbiasp_d1 vbp vbp vbp_s vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two gates, sixty-four fins, as matched as Nbias_k
 Nbiasp_d2 vbp_s vbp vdd vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ upper gate of Nbiasp_d
 Nbiasp_m1 vbn vbp vbm_s vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ matches Nbiasp_d
 Nbiasp_m2 vbm_s vbp vdd vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ upper gate of Nbiasp_m
 Nbiasp_off vbp enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the mirror off when disabled
 Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds tails off when disabled
-
-* bias start-up
-* An inverter on vbn pulls vbp down while vbn is low, which leaves the zero-current state, and
-* lets go once the bias runs, since one bias unit then outruns the one-fin pull-up.
-Nkick_en kick_s enb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pull-up on while enabled
-Nkick_p kick vbn kick_s vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak pull-up
-Nkick_n kick vbn vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit, holds kick low at the bias point
-Nkick_off kick enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ kick off when disabled
-Nkick vbp kick vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ start-up pull on the mirror
 
 * reference select
 * The mux carries no DC current, so the tap and VCTRL reach the same input pair with the same
@@ -115,7 +109,6 @@ Cw_calb calb vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_rsrc rsrc vss {cwire}
-Cw_kick kick vss {cwire}
 Cw_vref vref vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_tailc tailc vss {cwire}
