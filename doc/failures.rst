@@ -2654,3 +2654,43 @@ bound also has no operating point at 25 C or -40 C with ``precharge`` low
 from an operating point, could not run it. The buffer stays pending until it
 gets a servo that can remove as well as add current, or more gain than a
 stack of eight gates gives.
+
+Regulator at 20 nm gates under mismatch
+---------------------------------------
+
+The regulator now has one input pair whose reference gate is fed from
+``vctrl`` or ``vtap`` through a pass-gate mux under ``cal``, so calibration
+and lock share every offset of the amplifier. Each input, mirror and sink is
+a two-gate stack of 48 to 256 units, the bias core a two-gate stack of 16 to
+64 units, and the pass device three gates of 4200 fins. An inverter on VREG
+pulls the pass gate down while VREG is below 0.24 to 0.29 V. The startup
+bench runs seeds 1 to 16 from rest (``signoff sim signoff/skirl.toml startup
+--corner C -j 1``, schematic). On commit a89dbc3 no seed failed to start at
+tt, ff and ss at 125 C. The worst VREG error against its input was 11.4 to
+13.6 mV and the two paths differed by at most 0.014 mV. The same design with
+the old two-pair input stage left seed 1 at -48 mV and seed 2 without an
+operating point at tt and -40 C (scratch run, schematic).
+
+At ss and -40 C seed 12 stopped 5 ns after ``enable`` with a time step too
+small. Removing either start-up circuit (the inverter on ``vbn`` that pulled
+``vbp`` down, or the one on VREG) let it run, so the bias kick was replaced
+by ``Rstart`` as in the earlier regulator (commit 9ed75f2).
+
+The vco bench's small-signal deck, which holds 18 copies of the regulator,
+finds no operating point at ss or ff on commit 9ed75f2 (gmin and source
+stepping fail and ngspice falls back to a transient operating point). At tt
+it converged on the regulator of commit 890c88a with Ccomp at 1.2 pF and Cff
+at 1.5 pF. The following copies of the ss deck of that run were tried, one
+change each: both start-up circuits removed, the VREG kick removed, the mux
+removed, the bias core as single gates, every amplifier stack as single
+gates, and the earlier clamp devices. None converged. With the earlier
+regulator and the new bias block the same deck converges, and the present
+regulator converged once on the node sets of an earlier run. The cause is not
+found, so the regulator rows of the vco bench at ss and ff are not confirmed.
+
+Dropout was read from operating points of the regulator alone with 5 mA of
+load and its input 80 mV below VDD (scratch decks, schematic). VREG sits 124,
+148 and 111 mV below VDD at tt, ss and ff, against 105, 124 and 95 mV for the
+regulator of commit cc9b02c. Neither holds 80 mV, because the amplifier takes
+the pass gate only down to 0.27 to 0.37 V. A pass device of 5600 fins a gate
+gives 93 mV at tt and 113 mV at ss.
