@@ -2613,6 +2613,20 @@ An eight-gate stack of one fin carries about 0.3 uA at 0.3 V on the gate
 at tt and -40 C over seeds 1 to 16 (trim 8, schematic, trial netlists on
 commit cc9b02c with the tails of the first trial). The worst distance of
 any seed's UP or DN current from its mean was:
+Precharge buffer at 20 nm gates
+-------------------------------
+
+The bias block's pump reference amplifier now has 20 nm gates, but its
+precharge buffer and the bias diode and tails that feed it (``Nbdio``,
+``Nrt`` and 14 devices of the buffer) still have their 40 to 400 nm
+lengths, because no 20 nm version found so far holds the calibration tap
+error. Every figure below is the error of ``vc1`` against its tap from an
+operating point of the bias block alone with ``precharge`` high and ``vc1``
+unloaded (scratch decks on the netlist of the tree, schematic), at taps 2, 4
+and 6, in mV. The present buffer gives 0.75, 1.11 and 0.55 at tt, 0.44,
+0.70 and -2.00 at ss and 0.91, 1.22 and 1.38 at ff, against the
+specification's 2 mV. The same decks reproduce the startup bench: attempt 1
+gives -9.48 mV at tap 6 there and 9.667 mV in the bench.
 
 .. list-table::
    :header-rows: 1
@@ -2727,3 +2741,88 @@ the other seeds (pump bench at ss on commit 4c377d7, schematic). That
 change is reverted, and the repeats stay until the lock deck gets a
 starting point that holds at every corner, for example one taken from a
 nominal lock run of its own.
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1: every buffer device one 20 nm gate, the bias diode two gates of four
+       units on 50 kOhm (``signoff sim signoff/skirl.toml startup --corner tt
+       -j 1`` gives ``tap_error_mv`` 9.667 on that tree)
+     - 4.21, 3.02, -9.48
+     - not run
+     - not run
+   * - 2: output source (72 fins) and sink as two-gate stacks, servo pair,
+       loads and output gate as three-gate stacks, a 24-fin servo bound, the
+       first pair and the servo tail as two-gate stacks
+     - 0.72, 1.12, 0.39
+     - 0.34, 0.32, -3.32
+     - 0.91, 1.24, 1.48
+   * - 3: as 2 with an 80-fin source and a four-gate servo output device
+     - 0.80, 1.46, 1.27
+     - 0.46, 0.92, -2.17
+     - 0.98, 1.46, 2.13
+   * - 4: as 2 with a 76-fin source
+     - 0.94, 1.58, 1.37
+     - 0.74, 1.16, -2.05
+     - 1.08, 1.56, 2.31
+   * - 5: as 4 with the first-stage loads as two-gate stacks, to match the
+       source
+     - 18.91, 36.54, 52.28
+     - 26.66, 44.46, 31.10
+     - 15.65, 26.35, 61.85
+
+The cause was traced by moving one group at a time. With single gates the
+servo's output moves only 60 mV for 9 mV of error at tt (a gain of about 7),
+and its one-fin bound limits the current it can add at tap 6. Three-gate
+servo loads and pair raise that gain to about 20, which still leaves 2 to
+3.4 mV at ss and 125 C on tap 6, where the source runs in triode with about
+0.14 V across it. The servo can only add source current, so a source wide
+enough for tap 6 at ss leaves the fast path high at taps 2 and 4 at ff, and
+the width trades one against the other (attempts 2 to 4). Servo loads of
+six or eight gates starve the servo pair of headroom and leave up to 24 and
+39 mV at ss on tap 6. Every version with stacks in the servo loads, its output device or its
+bound also has no operating point at 25 C or -40 C with ``precharge`` low
+(gmin and source stepping fail), so the vco and pump benches, which start
+from an operating point, could not run it. The buffer stays pending until it
+gets a servo that can remove as well as add current, or more gain than a
+stack of eight gates gives.
+
+Regulator at 20 nm gates under mismatch
+---------------------------------------
+
+The regulator now has one input pair whose reference gate is fed from
+``vctrl`` or ``vtap`` through a pass-gate mux under ``cal``, so calibration
+and lock share every offset of the amplifier. Each input, mirror and sink is
+a two-gate stack of 48 to 256 units, the bias core a two-gate stack of 16 to
+64 units, and the pass device three gates of 4200 fins. An inverter on VREG
+pulls the pass gate down while VREG is below 0.24 to 0.29 V. The startup
+bench runs seeds 1 to 16 from rest (``signoff sim signoff/skirl.toml startup
+--corner C -j 1``, schematic). On commit a89dbc3 no seed failed to start at
+tt, ff and ss at 125 C. The worst VREG error against its input was 11.4 to
+13.6 mV and the two paths differed by at most 0.014 mV. The same design with
+the old two-pair input stage left seed 1 at -48 mV and seed 2 without an
+operating point at tt and -40 C (scratch run, schematic).
+
+At ss and -40 C seed 12 stopped 5 ns after ``enable`` with a time step too
+small. Removing either start-up circuit (the inverter on ``vbn`` that pulled
+``vbp`` down, or the one on VREG) let it run, so the bias kick was replaced
+by ``Rstart`` as in the earlier regulator (commit 9ed75f2).
+
+The vco bench's small-signal deck, which holds 18 copies of the regulator,
+finds no operating point at ss or ff on commit 9ed75f2 (gmin and source
+stepping fail and ngspice falls back to a transient operating point). At tt
+it converged on the regulator of commit 890c88a with Ccomp at 1.2 pF and Cff
+at 1.5 pF. The following copies of the ss deck of that run were tried, one
+change each: both start-up circuits removed, the VREG kick removed, the mux
+removed, the bias core as single gates, every amplifier stack as single
+gates, and the earlier clamp devices. None converged. With the earlier
+regulator and the new bias block the same deck converges, and the present
+regulator converged once on the node sets of an earlier run. The cause is not
+found, so the regulator rows of the vco bench at ss and ff are not confirmed.
+
+Dropout was read from operating points of the regulator alone with 5 mA of
+load and its input 80 mV below VDD (scratch decks, schematic). VREG sits 124,
+148 and 111 mV below VDD at tt, ss and ff, against 105, 124 and 95 mV for the
+regulator of commit cc9b02c. Neither holds 80 mV, because the amplifier takes
+the pass gate only down to 0.27 to 0.37 V. A pass device of 5600 fins a gate
+gives 93 mV at tt and 113 mV at ss.
