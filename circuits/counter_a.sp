@@ -14,9 +14,9 @@ Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Na4 at a0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Na5 m0 na0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Na6 au load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na6 au load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Na7 m0 a0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Na8 av loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na8 av loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Naq3 ab fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Naq4 ab m0 ae vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Naq5 ae fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
@@ -26,29 +26,29 @@ Naq8 af ab vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07
 Nar a0 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a0 while fps is held low in reset
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
-Nak1 ab a0 ak1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab high while a0 is low
-Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nak3 ab a0 ak3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab low while a0 is high, only with the clock high
-Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on ab at the clock edge
-Nak7 a0 a0b ak7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
-Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nak9 a0 a0b ak9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
-Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nak1 ab a0 ak1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak3 ab a0 ak3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak7 a0 a0b ak7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak9 a0 a0b ak9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * bit 1, a1 = load ? na1 : a1 and a0, set in reset
-Nnpx c10 a1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnpy c10 a0 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnnx c10 a1 ns vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnny ns a0 vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
+Nnpx c10 a1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnpy c10 a0 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnnx c10 a1 ns vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnny ns a0 vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
 Nb1 bs load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb2 bs na1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb4 bt c10 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Nb5 m1 na1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Nb6 bu load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb6 bu load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nb7 m1 c10 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Nb8 bv loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb8 bv loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nbq3 bb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Nbq4 bb m1 be vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Nbq5 be fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
@@ -58,14 +58,14 @@ Nbq8 bf bb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07
 Nbr a1 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a1 while fps is held low in reset
 
 * bit 1 keepers
-Nbk1 bb a1 bk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb high while a1 is low
-Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nbk3 bb a1 bk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb low while a1 is high, only with the clock high
-Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on bb at the clock edge
-Nbk7 a1 a1b bk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
-Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nbk9 a1 a1b bk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
-Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nbk1 bb a1 bk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk3 bb a1 bk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk7 a1 a1b bk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk9 a1 a1b bk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * complements
 Nup a1b a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
@@ -90,14 +90,14 @@ Nwp loadb load vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 Nwn loadb load vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates
 
 * load keepers
-Nlk1 lb load lk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb high while load is low
-Nlk2 lk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nlk3 lb load lk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb low while load is high, only with the clock high
-Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on lb at the clock edge
-Nlk7 load loadb lk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
-Nlk8 lk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nlk9 load loadb lk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
-Nlk0 lk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nlk1 lb load lk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk2 lk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nlk3 lb load lk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nlk7 load loadb lk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk8 lk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nlk9 load loadb lk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk0 lk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * hand-off to the retimer, handb low in the terminal-count and load states (A = 2 and 1)
 Nh1 hs a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
@@ -114,14 +114,14 @@ Nhp hand handb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 Nhn hand handb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
 
 * hand-off keepers
-Nhk1 hb handb hk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb high while handb is low
-Nhk2 hk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nhk3 hb handb hk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb low while handb is high, only with the clock high
-Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on hb at the clock edge
-Nhk7 handb hand hk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
-Nhk8 hk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nhk9 handb hand hk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
-Nhk0 hk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nhk1 hb handb hk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk2 hk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nhk3 hb handb hk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nhk7 handb hand hk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk8 hk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nhk9 handb hand hk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk0 hk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * wire load
 Cwna0b na0b vss {cwire}

@@ -14,19 +14,19 @@ Nvp b0b b0 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-
 Nvn b0b b0 vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
 
 * bit 0, b0 = load ? nb0 : b1 and not b0
-Nnpx d0 b1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nnpy d0 b0b vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nnnx d0 b1 ns vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nnny ns b0b vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nnpx d0 b1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nnpy d0 b0b vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nnnx d0 b1 ns vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nnny ns b0b vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
 Na1 as load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na2 as nb0b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na4 at d0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Na5 m0 nb0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Na6 au load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na6 au load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Na7 m0 d0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Na8 av loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na8 av loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Naq3 ab fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
 Naq4 ab m0 ae vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
 Naq5 ae fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
@@ -39,29 +39,29 @@ Nat b0 rst b0r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-
 Nau b0r nb0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b0 down in reset when nb0 is low
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
-Nak1 ab b0 ak1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab high while b0 is low
-Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nak3 ab b0 ak3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab low while b0 is high, only with the clock high
-Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on ab at the clock edge
-Nak7 b0 b0b ak7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds b0 while the clock is low
-Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nak9 b0 b0b ak9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds b0 while the clock is low
-Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nak1 ab b0 ak1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak3 ab b0 ak3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak7 b0 b0b ak7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak9 b0 b0b ak9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * bit 1, b1 = load ? nb1 : b1 and b0
-Nopx d1 b1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nopy d1 b0 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nonx d1 b1 os vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
-Nony os b0 vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, long to hold the flip-flop input past the edge
+Nopx d1 b1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nopy d1 b0 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nonx d1 b1 os vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
+Nony os b0 vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
 Nb1 bs load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb2 bs nb1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb4 bt d1 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Nb5 m1 nb1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Nb6 bu load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb6 bu load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nb7 m1 d1 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Nb8 bv loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb8 bv loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nbq3 bb fps vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ precharge, counter TSPC at a quarter rate
 Nbq4 bb m1 be vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, counter TSPC at a quarter rate
 Nbq5 be fps vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, counter TSPC at a quarter rate
@@ -74,14 +74,14 @@ Nbt b1 rst b1r vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-
 Nbu b1r nb1b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ pulls b1 down in reset when nb1 is low
 
 * bit 1 keepers
-Nbk1 bb b1 bk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb high while b1 is low
-Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nbk3 bb b1 bk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb low while b1 is high, only with the clock high
-Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on bb at the clock edge
-Nbk7 b1 b1b bk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds b1 while the clock is low
-Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nbk9 b1 b1b bk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds b1 while the clock is low
-Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nbk1 bb b1 bk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk3 bb b1 bk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk7 b1 b1b bk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk9 b1 b1b bk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * modulus control, registered, mc = b1 or b0 one cycle late
 Nm1 ms b1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
@@ -100,14 +100,14 @@ Nmr mc rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-
 * modulus control keepers and the complement that they need
 Nmcp mcb mc vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
 Nmcn mcb mc vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
-Nmk1 mb mc mk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds mb high while mc is low
-Nmk2 mk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nmk3 mb mc mk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds mb low while mc is high, only with the clock high
-Nmk4 mk3 vdd me vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on mb at the clock edge
-Nmk7 mc mcb mk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds mc while the clock is low
-Nmk8 mk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nmk9 mc mcb mk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds mc while the clock is low
-Nmk0 mk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nmk1 mb mc mk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nmk2 mk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nmk3 mb mc mk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nmk4 mk3 vdd me vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nmk7 mc mcb mk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nmk8 mk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nmk9 mc mcb mk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nmk0 mk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
 
 * wire load
 Cwnb0b nb0b vss {cwire}
