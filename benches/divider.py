@@ -89,6 +89,13 @@ SEARCH_STEPS = 3
 SEARCH_RELEASE = 2.0e-9
 SEARCH_RATIOS = ([12, 14], [14, 12])
 
+# Release run (--release, the divider_release bench): the 3.5 GHz run cut to
+# one output period on each instance and two releases after parting, one with
+# each instance ahead, so that a fault run judges the reset skew in a short
+# deck. It needs no ring run, since it never clocks above 3.5 GHz.
+RELEASE_RATIOS = ([12], [14])
+RELEASE_COUNT = 3
+
 
 def taps_bias():
     """Bias block at tap 7 with precharge off and its pump output loaded."""
@@ -149,16 +156,16 @@ def renamed_copy(netlist, suffix):
     return text
 
 
-def netlists(settings):
+def netlists(settings, seeds=SEEDS):
     """Two netlists with their own threshold draws, the second renamed."""
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     library = pathlib.Path(settings["netlist"]).read_text()
     parent = (spice.ROOT / "circuits" / "divider.sp").read_text()
     first = folder / "netlist_a.sp"
-    first.write_text(spice.mismatch(library + "\n" + parent, SEEDS[0]))
+    first.write_text(spice.mismatch(library + "\n" + parent, seeds[0]))
     second = folder / "netlist_b.sp"
-    second.write_text(renamed_copy(spice.mismatch(library + "\n" + parent, SEEDS[1]), "_b"))
+    second.write_text(renamed_copy(spice.mismatch(library + "\n" + parent, seeds[1]), "_b"))
     return ".include %s\n.include %s" % (first, second)
 
 
@@ -426,11 +433,30 @@ def cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def main(margin):
+def release_only(settings, seeds):
+    vdd = settings["vdd"]
+    files = netlists(settings, seeds)
+    print("seeds %d and %d" % seeds, flush=True)
+    print("two instances at %.3f GHz, phases of %.3f V, one period of N = %d and %d, %d releases"
+          % (SLOW_HZ / 1e9, WINDOW_LEVEL * vdd, RELEASE_RATIOS[0][0], RELEASE_RATIOS[1][0],
+             RELEASE_COUNT), flush=True)
+    result = divider_run(settings, "divider_release", SLOW_HZ, WINDOW_LEVEL * vdd, files,
+                         RELEASE_COUNT, RELEASE_RATIOS, SEARCH_RELEASE)
+    for skew in result["skews"]:
+        print("reset_skew_ps = %.3f" % (1e12 * skew))
+    print("parted_release_cycles = %.2f" % (min(result["offsets"]) * SLOW_HZ))
+    print("period_error_release_ps = %.3f" % (1e12 * result["period_error"]))
+    print("release run done, %.0f s of cpu" % cpu(), flush=True)
+
+
+def main(margin, release, seeds):
     settings = spice.corner()
     vdd = settings["vdd"]
-    print("divider bench at corner %s, vdd %.3f V%s"
-          % (settings["corner"], vdd, ", margin search" if margin else ""), flush=True)
+    mode = ", margin search" if margin else ", release run" if release else ""
+    print("divider bench at corner %s, vdd %.3f V%s" % (settings["corner"], vdd, mode), flush=True)
+    if release:
+        release_only(settings, seeds)
+        return
 
     print("ring in band 0 with VREG on its clamp", flush=True)
     ring, vreg = ring_maximum(settings)
@@ -506,9 +532,17 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Divider bench")
     parser.add_argument("--margin", action="store_true",
                         help="search for the highest frequency with exact counts")
+    parser.add_argument("--release", action="store_true",
+                        help="judge only the reset skew, in one short run at 3.5 GHz")
+    parser.add_argument("--seeds", type=int, nargs=2, default=SEEDS, metavar="SEED",
+                        help="threshold draws of the two instances in the release run")
     arguments = parser.parse_args()
+    if arguments.margin and arguments.release:
+        parser.error("--margin and --release are separate runs")
+    if tuple(arguments.seeds) != SEEDS and not arguments.release:
+        parser.error("--seeds applies to the release run only")
     try:
-        main(arguments.margin)
+        main(arguments.margin, arguments.release, tuple(arguments.seeds))
     except (spice.SimulationError, waveform.MeasurementError) as error:
         print("divider bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)
