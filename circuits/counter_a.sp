@@ -27,13 +27,16 @@ Nar a0 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
 Nak1 ab a0 ak1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak2 ak1 vss ak1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nak2b ak1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nak3 ab a0 ak3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nak7 a0 a0b ak7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak8 ak7 vss ak7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nak8b ak7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nak9 a0 a0b ak9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak0 ak9 vdd ak9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nak0b ak9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * bit 1, a1 = load ? na1 : a1 and a0, set in reset
 Nnpx c10 a1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
@@ -59,13 +62,16 @@ Nbr a1 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 
 * bit 1 keepers
 Nbk1 bb a1 bk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk2 bk1 vss bk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nbk2b bk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nbk3 bb a1 bk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nbk7 a1 a1b bk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk8 bk7 vss bk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nbk8b bk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nbk9 a1 a1b bk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk0 bk9 vdd bk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nbk0b bk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * complements
 Nup a1b a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
@@ -91,13 +97,16 @@ Nwn loadb load vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 
 * load keepers
 Nlk1 lb load lk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nlk2 lk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nlk2 lk1 vss lk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nlk2b lk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nlk3 lb load lk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nlk7 load loadb lk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nlk8 lk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nlk8 lk7 vss lk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nlk8b lk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nlk9 load loadb lk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nlk0 lk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nlk0 lk9 vdd lk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nlk0b lk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * hand-off to the retimer, handb low in the terminal-count and load states (A = 2 and 1)
 Nh1 hs a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
@@ -115,13 +124,16 @@ Nhn hand handb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 
 * hand-off keepers
 Nhk1 hb handb hk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nhk2 hk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nhk2 hk1 vss hk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nhk2b hk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nhk3 hb handb hk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nhk7 handb hand hk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nhk8 hk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nhk8 hk7 vss hk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nhk8b hk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 Nhk9 handb hand hk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nhk0 hk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nhk0 hk9 vdd hk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nhk0b hk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * wire load
 Cwna0b na0b vss {cwire}
@@ -156,18 +168,6 @@ Cwle le vss {cwire}
 Cwlf lf vss {cwire}
 Cwload load vss {cwire}
 Cwloadb loadb vss {cwire}
-Cwak1 ak1 vss {cwire}
-Cwak3 ak3 vss {cwire}
-Cwak7 ak7 vss {cwire}
-Cwak9 ak9 vss {cwire}
-Cwbk1 bk1 vss {cwire}
-Cwbk3 bk3 vss {cwire}
-Cwbk7 bk7 vss {cwire}
-Cwbk9 bk9 vss {cwire}
-Cwlk1 lk1 vss {cwire}
-Cwlk3 lk3 vss {cwire}
-Cwlk7 lk7 vss {cwire}
-Cwlk9 lk9 vss {cwire}
 Cwhs hs vss {cwire}
 Cwmh mh vss {cwire}
 Cwhb hb vss {cwire}
@@ -175,8 +175,4 @@ Cwhe he vss {cwire}
 Cwhf hf vss {cwire}
 Cwhandb handb vss {cwire}
 Cwhand hand vss {cwire}
-Cwhk1 hk1 vss {cwire}
-Cwhk3 hk3 vss {cwire}
-Cwhk7 hk7 vss {cwire}
-Cwhk9 hk9 vss {cwire}
 .ends counter_a

@@ -40,13 +40,19 @@ Nau b0r nb0b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
 Nak1 ab b0 ak1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak2 ak1 vss ak1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt against 22 uA of one-fin evaluate stack
+Nak2b ak1a vss ak1b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nak2c ak1b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nak3 ab b0 ak3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nak7 b0 b0b ak7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak8 ak7 vss ak7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nak8b ak7a vss ak7b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nak8c ak7b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nak9 b0 b0b ak9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nak0 ak9 vdd ak9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nak0b ak9a vdd ak9b vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nak0c ak9b vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 
 * bit 1, b1 = load ? nb1 : b1 and b0
 Nopx d1 b1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ decrement, SRAM threshold holds the flip-flop input past the edge
@@ -75,13 +81,19 @@ Nbu b1r nb1b vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54
 
 * bit 1 keepers
 Nbk1 bb b1 bk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk2 bk1 vss bk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt against 22 uA of one-fin evaluate stack
+Nbk2b bk1a vss bk1b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nbk2c bk1b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nbk3 bb b1 bk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nbk7 b1 b1b bk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk8 bk7 vss bk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nbk8b bk7a vss bk7b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nbk8c bk7b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nbk9 b1 b1b bk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nbk0 bk9 vdd bk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nbk0b bk9a vdd bk9b vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nbk0c bk9b vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 
 * modulus control, registered, mc = b1 or b0 one cycle late
 Nm1 ms b1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
@@ -101,13 +113,19 @@ Nmr mc rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-
 Nmcp mcb mc vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
 Nmcn mcb mc vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
 Nmk1 mb mc mk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nmk2 mk1 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nmk2 mk1 vss mk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt against 22 uA of one-fin evaluate stack
+Nmk2b mk1a vss mk1b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nmk2c mk1b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nmk3 mb mc mk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nmk4 mk3 vdd me vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, against 45 uA of evaluate stack
+Nmk4 mk3 vdd me vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
 Nmk7 mc mcb mk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nmk8 mk7 vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nmk8 mk7 vss mk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nmk8b mk7a vss mk7b vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nmk8c mk7b vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 Nmk9 mc mcb mk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
-Nmk0 mk9 vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, about 13 uA at tt with its gate device, loses to the output and reset devices
+Nmk0 mk9 vdd mk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 4 SRAM gates with the gated one, about 7 uA at tt, loses to the one-fin output stage
+Nmk0b mk9a vdd mk9b vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 4
+Nmk0c mk9b vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 4 of 4
 
 * wire load
 Cwnb0b nb0b vss {cwire}
@@ -147,17 +165,5 @@ Cwmb mb vss {cwire}
 Cwme me vss {cwire}
 Cwmf mf vss {cwire}
 Cwmc mc vss {cwire}
-Cwak1 ak1 vss {cwire}
-Cwak3 ak3 vss {cwire}
-Cwak7 ak7 vss {cwire}
-Cwak9 ak9 vss {cwire}
-Cwbk1 bk1 vss {cwire}
-Cwbk3 bk3 vss {cwire}
-Cwbk7 bk7 vss {cwire}
-Cwbk9 bk9 vss {cwire}
 Cwmcb mcb vss {cwire}
-Cwmk1 mk1 vss {cwire}
-Cwmk3 mk3 vss {cwire}
-Cwmk7 mk7 vss {cwire}
-Cwmk9 mk9 vss {cwire}
 .ends counter_b
