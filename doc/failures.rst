@@ -2590,3 +2590,31 @@ copy of the tree). Without mismatch the pump bench's lock
 run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
 feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
 apart, so the cause of the rest is not found yet.
+
+Divider keepers at 20 nm
+------------------------
+
+The counters' keepers were limited by a 300 nm SRAM-flavour device, 4.1 uA
+at tt and 0.35 V on the drain, and the load gates (80 nm), borrow and
+decrement gates (40 nm) and retimer keepers (40 nm) were long as well. In
+the first conversion every one of them became a single 20 nm gate, with the
+SRAM threshold in place of the length and each keeper a pair of SRAM gates
+(13.3 uA for the NMOS pair, 11 uA for the PMOS pair at tt). The ``divider``
+bench at tt (``signoff sim signoff/skirl.toml divider --corner tt -j 1``,
+commit 9e7d37d, schematic) then miscounted in its 3.5 GHz run. The first
+instance gave 12 12 12 12 for N = 12 13 14 12, and the second 14 12 12 14
+for 14 12 13 14. Read from that run, b0 and b1 of counter B never left 0
+on a load, so the keepers held the old state against the one-fin stages
+of counter B (about 22 uA of evaluate or output stack).
+
+The keeper limits were then moved alone, in copies of that run's 3.5 GHz
+deck cut to 20 ns with the same draws (scratch, schematic). Three SRAM gates
+in each keeper of counter B gave 12 13 12 12 and 14 12 13 14, and four gave
+12 13 14 12 and 14 12 13 14. The load, borrow and decrement gates were not
+changed back, and the counts follow the keepers alone. Every keeper that
+fights a stage (the PMOS keeper of the precharged node and both output
+keepers) is now a stack of four SRAM gates in counter B and three in
+counter A, whose stages have two fins. The NMOS keeper of the precharged
+node acts only through the clocked evaluate foot, so it never fights the
+precharge and stays a pair. This adds 12 device lines to counter A and 18
+to counter B.
