@@ -14,9 +14,9 @@ Na3 at loadb as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e
 Na4 at a0 as vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Na9 m0 fps at vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Na5 m0 na0b au vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Na6 au load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na6 au load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Na7 m0 a0 av vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Na8 av loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Na8 av loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Naq3 ab fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Naq4 ab m0 ae vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Naq5 ae fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
@@ -26,29 +26,32 @@ Naq8 af ab vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07
 Nar a0 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a0 while fps is held low in reset
 
 * bit 0 keepers, for the two or three cycles that each clock phase lasts
-Nak1 ab a0 ak1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab high while a0 is low
-Nak2 ak1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nak3 ab a0 ak3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds ab low while a0 is high, only with the clock high
-Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on ab at the clock edge
-Nak7 a0 a0b ak7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
-Nak8 ak7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nak9 a0 a0b ak9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a0 while the clock is low
-Nak0 ak9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nak1 ab a0 ak1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak2 ak1 vss ak1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nak2b ak1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nak3 ab a0 ak3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak4 ak3 vdd ae vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
+Nak7 a0 a0b ak7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak8 ak7 vss ak7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nak8b ak7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nak9 a0 a0b ak9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nak0 ak9 vdd ak9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nak0b ak9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * bit 1, a1 = load ? na1 : a1 and a0, set in reset
-Nnpx c10 a1 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnpy c10 a0 vdd vdd pmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnnx c10 a1 ns vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
-Nnny ns a0 vss vss nmos_lvt nfin=1 l=40n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, long to hold the flip-flop input past the edge
+Nnpx c10 a1 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnpy c10 a0 vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnnx c10 a1 ns vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
+Nnny ns a0 vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ borrow, SRAM threshold holds the flip-flop input past the edge
 Nb1 bs load vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb2 bs na1b vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb3 bt loadb bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb4 bt c10 bs vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ stack, counter TSPC at a quarter rate
 Nb9 m1 fps bt vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ clock, counter TSPC at a quarter rate
 Nb5 m1 na1b bu vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ static port bit at the storage node, so no floating mid node shares onto it
-Nb6 bu load vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb6 bu load vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nb7 m1 c10 bv vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ count input at the storage node, load gate below it
-Nb8 bv loadb vss vss nmos_lvt nfin=1 l=80n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, long so that the load edge reaches the storage node after the evaluate stage has fallen
+Nb8 bv loadb vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load gate at the rail, SRAM threshold delays the load edge at the storage node until the evaluate stage has fallen
 Nbq3 bb fps vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, two fins to win the hold race with the end of the load pulse
 Nbq4 bb m1 be vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, two fins to win the hold race with the end of the load pulse
 Nbq5 be fps vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, two fins to win the hold race with the end of the load pulse
@@ -58,14 +61,17 @@ Nbq8 bf bb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07
 Nbr a1 rstb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets a1 while fps is held low in reset
 
 * bit 1 keepers
-Nbk1 bb a1 bk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb high while a1 is low
-Nbk2 bk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nbk3 bb a1 bk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds bb low while a1 is high, only with the clock high
-Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on bb at the clock edge
-Nbk7 a1 a1b bk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
-Nbk8 bk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nbk9 a1 a1b bk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds a1 while the clock is low
-Nbk0 bk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nbk1 bb a1 bk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk2 bk1 vss bk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nbk2b bk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nbk3 bb a1 bk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk4 bk3 vdd be vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
+Nbk7 a1 a1b bk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk8 bk7 vss bk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nbk8b bk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nbk9 a1 a1b bk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nbk0 bk9 vdd bk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nbk0b bk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * complements
 Nup a1b a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ minimum
@@ -90,14 +96,17 @@ Nwp loadb load vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08
 Nwn loadb load vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ drives four mux gates
 
 * load keepers
-Nlk1 lb load lk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb high while load is low
-Nlk2 lk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nlk3 lb load lk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds lb low while load is high, only with the clock high
-Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on lb at the clock edge
-Nlk7 load loadb lk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
-Nlk8 lk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nlk9 load loadb lk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds load while the clock is low
-Nlk0 lk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nlk1 lb load lk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk2 lk1 vss lk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nlk2b lk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nlk3 lb load lk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk4 lk3 vdd le vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
+Nlk7 load loadb lk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk8 lk7 vss lk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nlk8b lk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nlk9 load loadb lk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nlk0 lk9 vdd lk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nlk0b lk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * hand-off to the retimer, handb low in the terminal-count and load states (A = 2 and 1)
 Nh1 hs a1 vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input, counter TSPC at a quarter rate
@@ -114,14 +123,17 @@ Nhp hand handb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 Nhn hand handb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives the output keeper only, minimum
 
 * hand-off keepers
-Nhk1 hb handb hk1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb high while handb is low
-Nhk2 hk1 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, a few uA against the evaluate stack
-Nhk3 hb handb hk3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, holds hb low while handb is high, only with the clock high
-Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, small droop on hb at the clock edge
-Nhk7 handb hand hk7 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
-Nhk8 hk7 vss vdd vdd pmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
-Nhk9 handb hand hk9 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output keeper, holds handb while the clock is low
-Nhk0 hk9 vdd vss vss nmos_sram nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper current limit, loses to the output and reset devices
+Nhk1 hb handb hk1 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk2 hk1 vss hk1a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt against 45 uA of two-fin evaluate stack
+Nhk2b hk1a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nhk3 hb handb hk3 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk4 hk3 vdd he vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, SRAM, never fights the precharge because the clocked foot is off then
+Nhk7 handb hand hk7 vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk8 hk7 vss hk7a vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nhk8b hk7a vss vdd vdd pmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
+Nhk9 handb hand hk9 vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper, SRAM threshold keeps it weak
+Nhk0 hk9 vdd hk9a vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, 3 SRAM gates with the gated one, about 9 uA at tt, loses to the two-fin output stage
+Nhk0b hk9a vdd vss vss nmos_sram nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ keeper limit, gate 3 of 3
 
 * wire load
 Cwna0b na0b vss {cwire}
@@ -156,18 +168,6 @@ Cwle le vss {cwire}
 Cwlf lf vss {cwire}
 Cwload load vss {cwire}
 Cwloadb loadb vss {cwire}
-Cwak1 ak1 vss {cwire}
-Cwak3 ak3 vss {cwire}
-Cwak7 ak7 vss {cwire}
-Cwak9 ak9 vss {cwire}
-Cwbk1 bk1 vss {cwire}
-Cwbk3 bk3 vss {cwire}
-Cwbk7 bk7 vss {cwire}
-Cwbk9 bk9 vss {cwire}
-Cwlk1 lk1 vss {cwire}
-Cwlk3 lk3 vss {cwire}
-Cwlk7 lk7 vss {cwire}
-Cwlk9 lk9 vss {cwire}
 Cwhs hs vss {cwire}
 Cwmh mh vss {cwire}
 Cwhb hb vss {cwire}
@@ -175,8 +175,4 @@ Cwhe he vss {cwire}
 Cwhf hf vss {cwire}
 Cwhandb handb vss {cwire}
 Cwhand hand vss {cwire}
-Cwhk1 hk1 vss {cwire}
-Cwhk3 hk3 vss {cwire}
-Cwhk7 hk7 vss {cwire}
-Cwhk9 hk9 vss {cwire}
 .ends counter_a
