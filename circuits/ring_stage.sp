@@ -3,16 +3,20 @@
 .subckt ring_stage inp inn outp outn sel0 sel1 sel2 vreg vss
 
 * main inverters
-Nmainp_p outp inn vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ eight times the first cut for the ring's jitter share, in two devices because their rise and fall mismatch sets the duty error; the draw gives the line sigma/sqrt(2)
-Nmainp_n outp inn vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
-Nmainn_p outn inp vreg vreg pmos_lvt nfin=48 l=40n m=2 asej=6.48e-14 adej=6.48e-14 psej=2.692e-06 pdej=2.692e-06 $ eight times the first cut for the ring's jitter share, in two devices because their rise and fall mismatch sets the duty error; the draw gives the line sigma/sqrt(2)
-Nmainn_n outn inp vss vss nmos_lvt nfin=24 l=40n m=2 asej=3.24e-14 adej=3.24e-14 psej=1.396e-06 pdej=1.396e-06 $ half the pull-up, even duty
+Nmainp_p1 outp inn outp_pullup vreg pmos_lvt nfin=60 l=20n m=2 asej=8.1e-14 adej=8.1e-14 psej=3.34e-06 pdej=3.34e-06 $ stack of two for flicker noise and matched edges, ten times the first cut so that 3.5 GHz sits near tap 4 of band 0 at ss
+Nmainp_p2 outp_pullup inn vreg vreg pmos_lvt nfin=60 l=20n m=2 asej=8.1e-14 adej=8.1e-14 psej=3.34e-06 pdej=3.34e-06 $ stack of two for flicker noise and matched edges, ten times the first cut so that 3.5 GHz sits near tap 4 of band 0 at ss
+Nmainp_n1 outp inn outp_pulldown vss nmos_lvt nfin=30 l=20n m=2 asej=4.05e-14 adej=4.05e-14 psej=1.72e-06 pdej=1.72e-06 $ stack of two as the pull-up, half its fins for even duty
+Nmainp_n2 outp_pulldown inn vss vss nmos_lvt nfin=30 l=20n m=2 asej=4.05e-14 adej=4.05e-14 psej=1.72e-06 pdej=1.72e-06 $ stack of two as the pull-up, half its fins for even duty
+Nmainn_p1 outn inp outn_pullup vreg pmos_lvt nfin=60 l=20n m=2 asej=8.1e-14 adej=8.1e-14 psej=3.34e-06 pdej=3.34e-06 $ stack of two for flicker noise and matched edges, ten times the first cut so that 3.5 GHz sits near tap 4 of band 0 at ss
+Nmainn_p2 outn_pullup inp vreg vreg pmos_lvt nfin=60 l=20n m=2 asej=8.1e-14 adej=8.1e-14 psej=3.34e-06 pdej=3.34e-06 $ stack of two for flicker noise and matched edges, ten times the first cut so that 3.5 GHz sits near tap 4 of band 0 at ss
+Nmainn_n1 outn inp outn_pulldown vss nmos_lvt nfin=30 l=20n m=2 asej=4.05e-14 adej=4.05e-14 psej=1.72e-06 pdej=1.72e-06 $ stack of two as the pull-up, half its fins for even duty
+Nmainn_n2 outn_pulldown inp vss vss nmos_lvt nfin=30 l=20n m=2 asej=4.05e-14 adej=4.05e-14 psej=1.72e-06 pdej=1.72e-06 $ stack of two as the pull-up, half its fins for even duty
 
 * cross-coupled latch
-Nlatchp_p outp outn vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
-Nlatchp_n outp outn vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
-Nlatchn_p outn outp vreg vreg pmos_lvt nfin=12 l=40n m=4 asej=1.62e-14 adej=1.62e-14 psej=7.48e-07 pdej=7.48e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
-Nlatchn_n outn outp vss vss nmos_lvt nfin=8 l=40n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ half the main inverter, which cut the ring's duty error by a fifth against a quarter
+Nlatchp_p outp outn vreg vreg pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ one gate, since a stack here would slow the ring, at about half the main inverter's drive
+Nlatchp_n outp outn vss vss nmos_lvt nfin=5 l=20n m=4 asej=6.75e-15 adej=6.75e-15 psej=3.7e-07 pdej=3.7e-07 $ one gate, since a stack here would slow the ring, at about half the main inverter's drive
+Nlatchn_p outn outp vreg vreg pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ one gate, since a stack here would slow the ring, at about half the main inverter's drive
+Nlatchn_n outn outp vss vss nmos_lvt nfin=5 l=20n m=4 asej=6.75e-15 adej=6.75e-15 psej=3.7e-07 pdej=3.7e-07 $ one gate, since a stack here would slow the ring, at about half the main inverter's drive
 
 * capacitor bank, scaled with the inverters so that the band steps stay
 Coutp_bank0 outp outp_plate0 {8f*cspread}
