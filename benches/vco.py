@@ -22,13 +22,20 @@ BANDS = range(8)
 LEVELS = [0.54, 0.635, 0.695, 0.792]
 CLAMP_LEVEL = 0.9
 KVCO_PAIR = (1, 2)
-FIRST_HOLD = 4.0e-9
+FIRST_HOLD = 4.4e-9
 HOLD = 4.0e-9
 RAMP = 0.1e-9
-# The slowest band at the window bottom runs near 0.85 GHz at ss, and the
-# frequency fit needs nine phase edges, so the window must hold 1.6 ns.
 MEASURE = 1.6e-9
+# The slowest band at the window bottom runs near 0.78 GHz at ss, and the
+# frequency fit needs nine phase edges, so the first window holds 2 ns.
+FIRST_MEASURE = 2.0e-9
+
+# Band 0 runs on a 2 ps step.  Every later band is slower than the one
+# before, so its step is set from that band's fastest run to give at least
+# STEPS_PER_CYCLE steps a cycle, up to the ripple run's step.
 STEP = 2e-12
+STEPS_PER_CYCLE = 60
+MAX_STEP = 5e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
 # whole cycles in one 50 ns window, at mid-window in band 0.
@@ -114,28 +121,37 @@ def mean_current(t, current, start, stop):
     return -waveform.average_power(t, current, 1.0, start, stop)
 
 
-def run_band(settings, band, taps):
+def band_step(rows):
+    """Maximum time step for the next band from the fastest run of this one."""
+    frequencies = [row["frequency"] for row in rows]
+    if not frequencies or not all(np.isfinite(f) and f > 0 for f in frequencies):
+        raise waveform.MeasurementError("no ring frequency to set the next band's step")
+    return min(MAX_STEP, max(STEP, 1 / (STEPS_PER_CYCLE * max(frequencies))))
+
+
+def run_band(settings, band, taps, step=STEP):
     vdd = settings["vdd"]
     levels, points, holds, tstop = staircase(vdd, band)
     name = "vco_band%d" % band
     text = deck(settings, name, band, taps, "Vdd vdd 0 {vdd}",
                 "Vctrl vctrl_src 0 PWL(%s)" % " ".join("%.6g %.6g" % p for p in points),
-                levels[0] * vdd, tstop)
+                levels[0] * vdd, tstop, step)
     spice.run(text, name, settings["dir"])
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     t = table["time"]
     phases = [table["v(ph%d)" % k] for k in range(8)]
     rows = []
-    for level, (start, stop) in zip(levels, holds):
+    for k, (level, (start, stop)) in enumerate(zip(levels, holds)):
         stop = min(stop, t[-1])
-        window = (t >= stop - MEASURE) & (t <= stop)
+        begin = stop - (FIRST_MEASURE if k == 0 else MEASURE)
+        window = (t >= begin) & (t <= stop)
         vreg = float(np.mean(table["v(vreg)"][window]))
         rows.append(dict(
             level=level, vctrl=level * vdd, vreg=vreg,
             vtap7=float(np.mean(table["v(vtap7)"][window])),
-            frequency=oscillator.phase_frequency(t, phases, vreg / 2, stop - MEASURE, stop),
-            ring_current=mean_current(t, table["i(vring_probe)"], stop - MEASURE, stop),
-            buffer_current=mean_current(t, table["i(vbuffer_probe)"], stop - MEASURE, stop)))
+            frequency=oscillator.phase_frequency(t, phases, vreg / 2, begin, stop),
+            ring_current=mean_current(t, table["i(vring_probe)"], begin, stop),
+            buffer_current=mean_current(t, table["i(vbuffer_probe)"], begin, stop)))
     return rows, table, holds
 
 
@@ -339,10 +355,11 @@ def main():
     taps = taps_bias()
     print("oscillator bench at corner %s, vdd %.3f V" % (settings["corner"], vdd), flush=True)
 
-    results = {}
+    results, step = {}, STEP
     for band in BANDS:
-        print("band %d over the control window" % band, flush=True)
-        results[band] = run_band(settings, band, taps)
+        print("band %d over the control window, %.2f ps step" % (band, step * 1e12), flush=True)
+        results[band] = run_band(settings, band, taps, step)
+        step = band_step(results[band][0])
     print("ripple and control tones in band %d" % RIPPLE_BAND, flush=True)
     psr, gains, regulator = run_ripple(settings, taps)
 

@@ -109,3 +109,26 @@ def test_operating_point_steps_tell_a_direct_point_from_a_stepped_one():
 def test_operating_point_steps_of_a_cut_or_foreign_log_fail(name):
     with pytest.raises(MeasurementError):
         vco.operating_point_steps((CASES / name).read_text())
+
+
+def test_band_step_gives_sixty_steps_a_cycle_of_the_fastest_run():
+    print("setting the next band's step from 2 and 4 GHz runs")
+    for frequencies in ([2e9, 4e9], [4e9, 2e9]):
+        step = vco.band_step([dict(frequency=f) for f in frequencies])
+        assert step == pytest.approx(1 / (60 * 4e9), rel=1e-9)
+
+
+def test_band_step_stays_between_the_band0_and_ripple_steps():
+    print("limiting the step for a fast and a slow band")
+    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2e-12)
+    assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(5e-12)
+
+
+def test_band_step_without_a_frequency_fails():
+    print("setting a step from no runs and from a run without a frequency")
+    with pytest.raises(MeasurementError):
+        vco.band_step([])
+    with pytest.raises(MeasurementError):
+        vco.band_step([dict(frequency=3e9), dict(frequency=float("nan"))])
+    with pytest.raises(MeasurementError):
+        vco.band_step([dict(frequency=0.0)])
