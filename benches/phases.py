@@ -71,6 +71,11 @@ SETTLED = 0.1
 SETTLE_REPEATS = 2
 SETTLE_REGULATED = 4e-9
 
+# A run from a state on an ideal VREG has no regulator tail to wait for.
+# The seeds settled within a few periods (drift at most 0.002 % at tt), so
+# such runs settle for two periods of the target.
+SETTLE_PERIODS_IDEAL = 2
+
 # Phases in ring order.  Each stage drives n(k+1) from n(k) and n(k+4), and
 # the last one closes the ring with a crossing (n4, n0), so n(k+1) lags n(k)
 # by one stage delay, 45 degrees.  Every buffer inverts, so ph(k+1) lags
@@ -123,6 +128,17 @@ def deck(settings, name, preamble, ring, band, supply, start, tstop):
         data=name + ".dat")
 
 
+def settle_time(start, regulator, target):
+    """Time a run settles before its measured window."""
+    if not target > 0:
+        raise waveform.MeasurementError("no target frequency to settle for")
+    if start is None:
+        return SETTLE_FROM_REST
+    if regulator:
+        return SETTLE_FROM_STATE
+    return SETTLE_PERIODS_IDEAL / target
+
+
 def run_ring(settings, name, preamble, ring, band, level, target, start=None, regulator=True, copies=False,
              settle=None):
     """One run at a VCTRL (regulator) or VREG (ideal supply) level.
@@ -131,10 +147,8 @@ def run_ring(settings, name, preamble, ring, band, level, target, start=None, re
     ring held unbalanced; with one, from that state file.  Returns the
     phases, the measured window, the mean VREG and the ring frequency.
     """
-    if start is None:
-        text, settle = ".ic v(n0)=0 v(n4)=%.6g" % level, settle or SETTLE_FROM_REST
-    else:
-        text, settle = ".include %s" % start, settle or SETTLE_FROM_STATE
+    text = ".ic v(n0)=0 v(n4)=%.6g" % level if start is None else ".include %s" % start
+    settle = settle or settle_time(start, regulator, target)
     window = PERIODS / target
     tstop = settle + window
     supply = regulated(settings, level) if regulator else ideal(level)

@@ -283,3 +283,19 @@ def test_state_without_a_ring_fails(tmp_path):
     state.write_text((CASES / "phases_state_no_ring.ic").read_text())
     with pytest.raises(MeasurementError, match="no ring nodes"):
         bench.ring_side(state)
+
+
+def test_settle_time_by_start_and_supply():
+    print("settling times from rest, from a regulated state and from an ideal-supply state")
+    assert bench.settle_time(None, True, 3.5e9) == pytest.approx(1.5e-9)
+    assert bench.settle_time("state.ic", True, 3.5e9) == pytest.approx(1.0e-9)
+    assert bench.settle_time("state.ic", False, 3.5e9) == pytest.approx(2 / 3.5e9)
+    assert bench.settle_time("state.ic", False, 3.0e9) == pytest.approx(2 / 3.0e9)
+
+
+def test_settle_time_without_a_target_fails():
+    print("settling for a zero and an undefined target")
+    with pytest.raises(MeasurementError):
+        bench.settle_time("state.ic", False, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.settle_time("state.ic", False, float("nan"))
