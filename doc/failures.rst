@@ -2590,3 +2590,60 @@ copy of the tree). Without mismatch the pump bench's lock
 run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
 feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
 apart, so the cause of the rest is not found yet.
+
+Duty cycle on the 20 nm ring stage
+----------------------------------
+
+With every gate of the ring stage at 20 nm (commit 73efb16), each main
+inverter device is a stack of two gates of ``m=2`` and each latch device one
+gate of ``m=4``. A stack draws a shift for each of its gates, so a main
+inverter device now averages two draws of 10.6 mV sigma, against one draw
+before. The duty-cycle stretch row is still missed, by about as much as
+before (``signoff sim signoff/skirl.toml phases --corner tt -j 1``,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Duty-cycle error, N = 14 / N = 12 (%)
+     - Spacing error, N = 14 / N = 12 (degrees)
+   * - 40 nm ring, CI run of commit 09db0e6
+     - 3.195 / 3.295
+     - 8.603 / 8.581
+   * - 20 nm ring, commit 152081e, 0.15 fF
+     - 3.085 / 3.145
+     - 8.853 / 9.080
+   * - 20 nm ring, commit 152081e, 0.30 fF
+     - 3.063 / 3.132
+     - 8.764 / 9.048
+
+The bench was then run at N = 14 with the draws kept in one device group
+(``python3 benches/phases.py --ratios 14 --groups G`` in the corner
+environment that signoff set for the phase bench at tt, commit e2bb759):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - Worst duty-cycle error (%)
+     - Sigma of the 128 duty cycles (%)
+     - Worst spacing error (degrees)
+   * - Every group
+     - 3.085
+     - 1.03
+     - 8.853
+   * - Ring stages
+     - 2.765
+     - 0.89
+     - 8.589
+   * - Phase buffers
+     - 1.710
+     - 0.43
+     - 3.743
+
+The ring stages now carry most of the figure, and the nominal netlist adds
+0.65 % at ``ph7`` before any draw. Splitting the same fins into more
+parallel devices would lower the drawn sigma without adding area, because
+the draw counts only ``m``, so that was not done. The row gates nothing, and
+the duty-cycle corrector planned for each channel is what will meet it.
