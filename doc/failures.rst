@@ -2629,7 +2629,7 @@ environment that signoff set for the phase bench at tt, commit e2bb759):
      - Worst duty-cycle error (%)
      - Sigma of the 128 duty cycles (%)
      - Worst spacing error (degrees)
-   * - Every group
+   * - Every group (the 0.15 fF run above)
      - 3.085
      - 1.03
      - 8.853
