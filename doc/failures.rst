@@ -2627,6 +2627,16 @@ and 6, in mV. The present buffer gives 0.75, 1.11 and 0.55 at tt, 0.44,
 0.70 and -2.00 at ss and 0.91, 1.22 and 1.38 at ff, against the
 specification's 2 mV. The same decks reproduce the startup bench: attempt 1
 gives -9.48 mV at tap 6 there and 9.667 mV in the bench.
+Duty cycle on the 20 nm ring stage
+----------------------------------
+
+With every gate of the ring stage at 20 nm (commit 73efb16), each main
+inverter device is a stack of two gates of ``m=2`` and each latch device one
+gate of ``m=4``. A stack draws a shift for each of its gates, so a main
+inverter device now averages two draws of 10.6 mV sigma, against one draw
+before. The duty-cycle stretch row is still missed, by about as much as
+before (``signoff sim signoff/skirl.toml phases --corner tt -j 1``,
+schematic):
 
 .. list-table::
    :header-rows: 1
@@ -2671,6 +2681,22 @@ commit e211ca3, schematic). To find what sets it, the same deck was run
 with the feedback offset stepped from -8 to +8 ps at tt and -40 C, with
 one suspect moved at a time in a scratch copy of that run's netlist
 (schematic):
+   * - Run
+     - Duty-cycle error, N = 14 / N = 12 (%)
+     - Spacing error, N = 14 / N = 12 (degrees)
+   * - 40 nm ring, CI run of commit 09db0e6
+     - 3.195 / 3.295
+     - 8.603 / 8.581
+   * - 20 nm ring, commit 152081e, 0.15 fF
+     - 3.085 / 3.145
+     - 8.853 / 9.080
+   * - 20 nm ring, commit 152081e, 0.30 fF
+     - 3.063 / 3.132
+     - 8.764 / 9.048
+
+The bench was then run at N = 14 with the draws kept in one device group
+(``python3 benches/phases.py --ratios 14 --groups G`` in the corner
+environment that signoff set for the phase bench at tt, commit e2bb759):
 
 .. list-table::
    :header-rows: 1
@@ -2853,3 +2879,25 @@ counter A, whose stages have two fins. The NMOS keeper of the precharged
 node acts only through the clocked evaluate foot, so it never fights the
 precharge and stays a pair. This adds 12 device lines to counter A and 18
 to counter B.
+   * - Devices given mismatch
+     - Worst duty-cycle error (%)
+     - Sigma of the 128 duty cycles (%)
+     - Worst spacing error (degrees)
+   * - Every group (the 0.15 fF run above)
+     - 3.085
+     - 1.03
+     - 8.853
+   * - Ring stages
+     - 2.765
+     - 0.89
+     - 8.589
+   * - Phase buffers
+     - 1.710
+     - 0.43
+     - 3.743
+
+The ring stages now carry most of the figure, and the nominal netlist adds
+0.65 % at ``ph7`` before any draw. Splitting the same fins into more
+parallel devices would lower the drawn sigma without adding area, because
+the draw counts only ``m``, so that was not done. The row gates nothing, and
+the duty-cycle corrector planned for each channel is what will meet it.
