@@ -168,3 +168,66 @@ def read_measures(text, names):
     if missing:
         raise MeasurementError("measures missing from the log: %s" % ", ".join(missing[:4]))
     return found
+
+
+def cycle_charges(t, vctrl, vc1, c1, c2, reference, feedback, lead=1e-9):
+    """Phase error and net filter charge of each reference cycle.
+
+    Cycle k runs from lead before reference edge k to lead before edge k + 1,
+    so it holds the pump's whole response to the feedback edge paired with
+    edge k.  Returns the errors (s) and charges (C) of the cycles that lie
+    inside the run.
+    """
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    t = np.asarray(t, dtype=float)
+    if reference.size < 2 or feedback.size < 1 or t.size < 2:
+        raise MeasurementError("too few edges or samples for cycle charges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasurementError("an edge time is not finite")
+    if not 0 < lead < np.min(np.diff(reference)):
+        raise MeasurementError("the lead must lie inside a reference cycle")
+
+    # pair each feedback edge with its nearest reference edge
+    k = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
+    nearest = np.where(np.abs(feedback - reference[k - 1]) <= np.abs(feedback - reference[k]), k - 1, k)
+    if np.any(np.diff(nearest) <= 0):
+        raise MeasurementError("two feedback edges share a reference edge")
+
+    # keep the cycles whose both samples lie inside the run
+    whole = (nearest + 1 < reference.size) & (reference[nearest] - lead >= t[0])
+    whole &= reference[np.minimum(nearest + 1, reference.size - 1)] - lead <= t[-1]
+    nearest, feedback = nearest[whole], feedback[whole]
+    if nearest.size < 1:
+        raise MeasurementError("no whole reference cycle inside the run")
+
+    before = filter_charge(t, vctrl, vc1, c1, c2, reference[nearest] - lead)
+    after = filter_charge(t, vctrl, vc1, c1, c2, reference[nearest + 1] - lead)
+    return feedback - reference[nearest], after - before
+
+
+def charge_slope(errors, charges, centre, window=5e-12, fewest=8, narrowest=2e-12):
+    """Straight line of cycle charge against phase error within window of centre.
+
+    Returns the slope (C per s of error, so a current), the error at which the
+    line gives no charge, and the number of cycles fitted.  A window with
+    fewer than fewest cycles, or whose errors span less than narrowest,
+    cannot fix a slope and fails.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape:
+        raise MeasurementError("each cycle needs one phase error and one charge")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges)) and np.isfinite(centre)):
+        raise MeasurementError("a phase error or charge is not finite")
+    near = np.abs(errors - centre) <= window
+    if np.count_nonzero(near) < fewest:
+        raise MeasurementError("%d cycles within %.1f ps of %.1f ps, %d wanted"
+                               % (np.count_nonzero(near), window * 1e12, centre * 1e12, fewest))
+    if np.ptp(errors[near]) < narrowest:
+        raise MeasurementError("cycles near %.1f ps span only %.2f ps of phase error"
+                               % (centre * 1e12, np.ptp(errors[near]) * 1e12))
+    slope, intercept = np.polyfit(errors[near], charges[near], 1)
+    if slope == 0:
+        raise MeasurementError("cycle charge does not change with the phase error")
+    return float(slope), float(-intercept / slope), int(np.count_nonzero(near))

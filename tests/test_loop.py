@@ -278,3 +278,88 @@ def test_settling_run_repeats_its_deck_with_vreg_seeded(tmp_path):
     assert table == "table" and len(decks) == 2
     assert ".nodeset v(vreg)=0.48" in decks[1][1] and ".nodeset" not in decks[0][1]
     assert "maxstep=10p" in decks[1][1]
+
+
+def synthetic_cycles(slope, offset, errors, lead=1e-9, c1=70e-12, c2=1e-12):
+    """A run whose filter charge steps by slope x (error - offset) just after each feedback edge."""
+    reference = 1e-9 + np.arange(errors.size + 1) * TREF
+    feedback = reference[:-1] + errors
+    steps = slope * (errors - offset)
+    t = np.sort(np.concatenate([reference - lead, reference - lead + 1e-12, feedback + 50e-12,
+                                feedback + 51e-12, [0.0, reference[-1] + TREF]]))
+    charge = np.zeros_like(t)
+    for edge, step in zip(feedback, steps):
+        charge += np.where(t >= edge + 51e-12, step, 0.0)
+    # put a fifth of the charge on C2 and the rest on C1
+    vctrl = 0.45 + 0.2 * charge / c2
+    vc1 = 0.45 + 0.8 * charge / c1
+    return t, vctrl, vc1, c1, c2, reference, feedback
+
+
+@pytest.mark.parametrize("slope, offset", [(14.4e-6, 3.7e-12), (14.4e-6, -2.5e-12), (-7e-6, 1.0e-12)])
+def test_charge_slope_of_a_known_line(slope, offset):
+    print("checking a slope of %.1f uA with no charge at %.1f ps" % (slope * 1e6, offset * 1e12))
+    errors = np.linspace(-12e-12, 14e-12, 40)
+    t, vctrl, vc1, c1, c2, reference, feedback = synthetic_cycles(slope, offset, errors)
+    found, charges = loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, feedback)
+    assert np.allclose(found, errors, atol=1e-16)
+    assert np.allclose(charges, slope * (errors - offset), rtol=1e-6, atol=1e-22)
+    fitted, zero, count = loop.charge_slope(found, charges, offset, window=5e-12)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+    assert zero == pytest.approx(offset, abs=1e-15)
+    assert count == np.count_nonzero(np.abs(found - offset) <= 5e-12) > 10
+
+
+def test_charge_slope_keeps_to_its_window():
+    print("checking that a flat band outside the window is left out")
+    errors = np.linspace(-20e-12, 20e-12, 81)
+    charges = 14.4e-6 * (errors - 4e-12)
+    charges[np.abs(errors - 4e-12) > 5e-12] = -0.05e-15
+    slope, zero, _ = loop.charge_slope(errors, charges, 4e-12, window=5e-12)
+    assert slope == pytest.approx(14.4e-6, rel=1e-6) and zero == pytest.approx(4e-12, abs=1e-15)
+    flat, _, _ = loop.charge_slope(errors, charges, -14e-12, window=5e-12)
+    assert abs(flat) < 1e-9
+
+
+def test_a_late_feedback_edge_gives_a_positive_error():
+    print("checking the sign of a cycle's error and charge")
+    errors = np.full(12, 6e-12)
+    errors[::2] = -6e-12
+    t, vctrl, vc1, c1, c2, reference, feedback = synthetic_cycles(14e-6, 0.0, errors)
+    found, charges = loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, feedback)
+    assert np.all(found[1::2] > 0) and np.all(charges[1::2] > 0)
+    assert np.all(found[::2] < 0) and np.all(charges[::2] < 0)
+
+
+def test_charge_slope_needs_enough_spread_cycles():
+    print("checking that too few or too close cycles fail")
+    errors = np.linspace(-4e-12, 4e-12, 7)
+    with pytest.raises(MeasurementError, match="7 cycles"):
+        loop.charge_slope(errors, 14e-6 * errors, 0.0)
+    with pytest.raises(MeasurementError, match="span"):
+        loop.charge_slope(np.full(12, 1e-12) + np.arange(12) * 1e-14, np.zeros(12), 1e-12)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (np.linspace(-4e-12, 4e-12, 10), np.zeros(9)),
+    (np.append(np.linspace(-4e-12, 4e-12, 9), np.nan), np.zeros(10)),
+    (np.linspace(-4e-12, 4e-12, 10), np.full(10, np.inf)),
+])
+def test_charge_slope_refuses_garbled_input(errors, charges):
+    with pytest.raises(MeasurementError):
+        loop.charge_slope(errors, charges, 0.0)
+
+
+def test_cycle_charges_refuse_garbled_edges():
+    errors = np.linspace(-4e-12, 4e-12, 10)
+    t, vctrl, vc1, c1, c2, reference, feedback = synthetic_cycles(14e-6, 0.0, errors)
+    with pytest.raises(MeasurementError, match="share"):
+        loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, np.sort(np.append(feedback, feedback[3] + 1e-12)))
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(t, vctrl, vc1, c1, c2, reference[:1], feedback)
+    with pytest.raises(MeasurementError, match="finite"):
+        loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, np.append(feedback[:-1], np.nan))
+    with pytest.raises(MeasurementError, match="lead"):
+        loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, feedback, lead=5e-9)
+    with pytest.raises(MeasurementError, match="no whole"):
+        loop.cycle_charges(t[:3], vctrl[:3], vc1[:3], c1, c2, reference, feedback)
