@@ -42,10 +42,13 @@ class Loop:
     icp is the pump current (A), kvco the ring's gain (Hz per volt of VREG),
     regulator the VCTRL to VREG response as (numerator, denominator)
     polynomials in s, and delay the divider's delay (s), taken as a
-    first-order Pade term in the time domain.
+    first-order Pade term in the time domain.  offset is the phase error (s)
+    at which the detector and pump deliver no net charge, where the loop
+    settles.
     """
 
-    def __init__(self, icp, kvco, ratio, r=R, c1=C1, c2=C2, regulator=((1.0,), (1.0,)), delay=0.0):
+    def __init__(self, icp, kvco, ratio, r=R, c1=C1, c2=C2, regulator=((1.0,), (1.0,)), delay=0.0,
+                 offset=0.0):
         self.icp = float(icp)
         self.kvco = float(kvco)
         self.ratio = float(ratio)
@@ -53,6 +56,9 @@ class Loop:
         self.regulator = (np.atleast_1d(np.asarray(regulator[0], dtype=float)),
                           np.atleast_1d(np.asarray(regulator[1], dtype=float)))
         self.delay = float(delay)
+        self.offset = float(offset)
+        if not np.isfinite(self.offset):
+            raise ValueError("loop offset must be finite, not %r" % (offset,))
         for name in ("icp", "kvco", "ratio", "r", "c1"):
             if not getattr(self, name) > 0:
                 raise ValueError("loop %s must be positive, not %r" % (name, getattr(self, name)))
@@ -119,13 +125,13 @@ class Loop:
         return numerator, denominator
 
     def step_error(self, t, step):
-        """Phase error after a phase step, e = step x L^-1{1 / (s (1 + G))}."""
+        """Phase error after a step to step, e = offset + (step - offset) x L^-1{1 / (s (1 + G))}."""
         numerator, denominator = self.open_loop_polynomials()
         closed = np.polyadd(denominator, numerator)
         system = signal.lti(denominator, closed)
         t = np.asarray(t, dtype=float)
         _, response = signal.step(system, T=t - t[0])
-        return step * response
+        return self.offset + (step - self.offset) * response
 
     # noise transfer, output phase (rad at f_out) per unit of each source
 

@@ -66,6 +66,24 @@ def test_step_error_starts_at_the_step_and_decays():
     assert abs(error[-1]) < 1e-12
 
 
+@pytest.mark.parametrize("offset", [4.3e-12, -3.7e-12])
+def test_step_error_settles_at_the_offset(offset):
+    print("checking a loop that settles at %.1f ps" % (offset * 1e12))
+    loop = model.Loop.at_corner(17.6e-6, 12e9, 13, delay=50e-12, offset=offset)
+    plain = model.Loop.at_corner(17.6e-6, 12e9, 13, delay=50e-12)
+    t = np.linspace(0, 3e-6, 3001)
+    error = loop.step_error(t, 150e-12)
+    assert error[0] == pytest.approx(150e-12, rel=1e-3)
+    assert error[-1] == pytest.approx(offset, abs=0.2e-12)
+    expected = offset + (150e-12 - offset) * plain.step_error(t, 1.0)
+    assert np.allclose(error, expected, atol=1e-18)
+
+
+def test_loop_refuses_an_infinite_offset():
+    with pytest.raises(ValueError):
+        model.Loop(17.6e-6, 12e9, 13, offset=np.inf)
+
+
 def test_plan_loop_figures():
     # first values of the plan: N = 13, 12 GHz/V, 17.6 uA, 150 MHz regulator
     pole = 2 * np.pi * 150e6
