@@ -1,5 +1,6 @@
 """Skirl model bench"""
 
+import pathlib
 import resource
 import sys
 
@@ -13,6 +14,11 @@ from skirl.run import Corner, FREF, bits, code_sources, fill, until_converged
 RATIOS = (12, 13, 14)
 SEEDS = range(1, 17)
 STEP = 150e-12
+
+# inputs swept either side of the lock points in the path runs, and the
+# slopes of VREG on its input that count as regulating
+PATH_SWEEP = 0.02
+PATH_GAINS = (0.5, 1.5)
 
 # fit limits
 FILTER_TOLERANCE = 0.01
@@ -133,6 +139,60 @@ def current_range(currents):
     return (seeds[low], float(values[low].min())), (seeds[high], float(values[high].max()))
 
 
+# calibration and lock paths over the seeds
+
+class Unregulated(waveform.MeasurementError):
+    pass
+
+
+def path_shifts(vinput, vreg_tap, vreg_lock, points, gains=PATH_GAINS):
+    """VCTRL that the lock path needs above the calibration tap, at each input voltage.
+
+    Both paths are swept on one input.  The VREG difference at each point is
+    referred to the input through the lock path's own slope there.  A path
+    whose slope at a point lies outside gains does not regulate, and raises
+    Unregulated.
+    """
+    vinput, vreg_tap, vreg_lock = (np.asarray(x, dtype=float) for x in (vinput, vreg_tap, vreg_lock))
+    if vinput.ndim != 1 or vinput.size < 3 or vinput.shape != vreg_tap.shape or vinput.shape != vreg_lock.shape:
+        raise waveform.MeasurementError("path sweep needs three or more points with both VREG values")
+    if not (np.all(np.isfinite(vinput)) and np.all(np.isfinite(vreg_tap)) and np.all(np.isfinite(vreg_lock))):
+        raise waveform.MeasurementError("path sweep holds a non-finite value")
+    if np.any(np.diff(vinput) <= 0):
+        raise waveform.MeasurementError("path sweep input must rise")
+    points = np.atleast_1d(np.asarray(points, dtype=float))
+    if np.any(points < vinput[0]) or np.any(points > vinput[-1]):
+        raise waveform.MeasurementError("a lock point lies outside the path sweep")
+
+    # both paths must follow their input at every lock point
+    for name, vreg in (("calibration", vreg_tap), ("lock", vreg_lock)):
+        slope = np.interp(points, vinput, np.gradient(vreg, vinput))
+        if np.any(slope < gains[0]) or np.any(slope > gains[1]):
+            raise Unregulated("the %s path's VREG moves %.2f V a volt of input at %.1f mV, at %.1f mV"
+                              % (name, slope[np.argmax(np.abs(slope - 1))], points[np.argmax(np.abs(slope - 1))]
+                                 * 1e3, np.interp(points[0], vinput, vreg) * 1e3))
+
+    slope = np.gradient(vreg_lock, vinput)
+    return np.interp(points, vinput, (vreg_tap - vreg_lock) / slope)
+
+
+def worst_shift(nominal_offset, nominal, seeds):
+    """Seed and precharge shift farthest from zero, over the nominal run and every seed.
+
+    nominal_offset is the nominal netlist's VCTRL less its calibration tap at
+    the lock point, from the ring runs.  A seed moves it by its own path
+    shift less the nominal path shift.
+    """
+    if not seeds:
+        raise waveform.MeasurementError("no seeds")
+    values = [nominal_offset] + [nominal_offset + shift - nominal for shift in seeds.values()]
+    if not np.all(np.isfinite(values)):
+        raise waveform.MeasurementError("a path shift is not finite")
+    labels = ["nominal"] + ["seed %d" % seed for seed in seeds]
+    k = int(np.argmax(np.abs(values)))
+    return labels[k], float(values[k])
+
+
 # model against the settling run
 
 def trajectory_error(times, errors, model_errors, step):
@@ -242,6 +302,30 @@ class Blocks:
         self.pole_pair = (k, f0, q)
         return pole_pair_polynomials(k, f0, q)
 
+    def path_shifts(self, fit, points, seed=None):
+        """path_shifts of one seed at each lock point, from a DC sweep of bias and regulator.
+
+        The seed's draw is over the whole netlist, as the pump currents' is, so
+        a seed means the same devices in both.  The ring load is the fitted one
+        of fit.
+        """
+        library = pathlib.Path(self.settings["netlist"]).read_text()
+        tag = "nominal" if seed is None else "seed%d" % seed
+        netlist = self.workdir / ("paths_%s.sp" % tag)
+        netlist.write_text(library if seed is None else spice.mismatch(library, seed))
+
+        codes = dict(enable=1, precharge=0)
+        codes.update(bits("regcode", 4, 3))
+        low, high = min(points) - PATH_SWEEP, max(points) + PATH_SWEEP
+        fields = dict(preamble=".include %s\n.include %s\n" % (self.settings["header"], netlist),
+                      codes=code_sources(self.settings, codes), vinput="%.6g" % low,
+                      g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1], g2="%.6g" % fit["g"][0],
+                      v0="%.6g" % fit["v0"], vreg="%.6g" % (fit["vreg_lock"] - fit["vlock"] + low),
+                      low="%.6g" % low, high="%.6g" % high)
+        table = self.converged("paths_%s" % tag, "model_paths.sp", fields, "paths.dat",
+                               fit["vreg_lock"] - fit["vlock"] + low)
+        return path_shifts(table[list(table)[0]], table["v(vreg_tap)"], table["v(vreg)"], points)
+
     def pump_currents(self, points, seed=None):
         """UP and DN currents for each (trim, VCTRL) point, from DC runs of bias and pump."""
         currents = []
@@ -265,7 +349,7 @@ def lock_kvco(fit):
     return float(slope)
 
 
-def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl=None):
+def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl=None, offset=0.0):
     """Phase-domain loop of one run's own block results, with the nominal pump."""
     r, c1, c2 = filter_values or blocks.filter_values()
     if vctrl is None:
@@ -275,19 +359,21 @@ def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl
     kvco = lock_kvco(fit)
     print("model of band %d, trim %d: UP %.3f uA, DN %.3f uA, Kvco %.2f GHz/V at the lock point, "
           "divider delay %.1f ps" % (band, trim, up * 1e6, dn * 1e6, kvco / 1e9, delay * 1e12), flush=True)
-    return model.Loop(0.5 * (up + dn), kvco, corner.ratio, r=r, c1=c1, c2=c2, regulator=regulator, delay=delay)
+    return model.Loop(0.5 * (up + dn), kvco, corner.ratio, r=r, c1=c1, c2=c2, regulator=regulator, delay=delay,
+                      offset=offset)
 
 
-def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run"):
-    """Loop bench: model_error_pct of one of its runs."""
+def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run", offset=0.0):
+    """Loop bench: model_error_pct of one of its runs, and the model's pump current."""
     # the settling run's own VCTRL preset, from the same regulator sweep
     blocks = Blocks(corner)
-    loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset)
+    loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset, offset=offset)
     percent, expected = compare_settling(loop, feedback, errors)
+    print("model offset %.2f ps, the zero-charge error of the settling run" % (offset * 1e12), flush=True)
     for k in range(0, errors.size, 20):
         print("at %.0f ns the %s holds %.1f ps and the model %.1f ps"
               % (feedback[k] * 1e9, name, errors[k] * 1e12, expected[k] * 1e12), flush=True)
-    return percent
+    return percent, loop.icp
 
 
 # cold start
@@ -336,20 +422,27 @@ def plant_bands(corner, chosen):
     return bands
 
 
-def plant_parameters(corner, bands, part, filter_values, delay, first_edge):
-    """Plant of one N from this run's block results."""
+def plant_parameters(corner, bands, part, filter_values, delay, first_edge, icp=None, shift=None):
+    """Plant of one N from this run's block results.
+
+    icp is the pump current (nominal by default) and shift the precharge's
+    distance from the lock point in VCTRL (the nominal path offset by default).
+    """
     from skirl import plant
 
     r, c1, c2 = filter_values
     k, f0, q = part["pole_pair"]
     up, dn = part["nominal"]
+    if icp is None:
+        icp = 0.5 * (up + dn)
     # The plant's regulator follows the tap map in closed loop too, so the
     # offset between the VCTRL and tap inputs joins the precharge error.
-    offset = abs(part["fit"]["vlock"] - part["vctrl"])
+    if shift is None:
+        shift = part["vctrl"] - part["fit"]["vlock"]
     return plant.PlantParameters(
         vdd=corner.vdd, bands=bands, regulator_gain=k, regulator_f0=f0, regulator_q=q,
-        r=r, c1=c1, c2=c2, unit_current=0.5 * (up + dn) / (8 + part["trim"]), up_dn_ratio=up / dn,
-        divider_delay=delay, first_edge_latency=first_edge, precharge_error=PRECHARGE_ALLOWANCE + offset)
+        r=r, c1=c1, c2=c2, unit_current=icp / (8 + part["trim"]), up_dn_ratio=up / dn,
+        divider_delay=delay, first_edge_latency=first_edge, precharge_error=PRECHARGE_ALLOWANCE + abs(shift))
 
 
 def run():
@@ -399,6 +492,31 @@ def run():
               "highest %.3f uA (seed %d)" % (ratio, parts[ratio]["trim"], up * 1e6, dn * 1e6,
                                               low * 1e6, low_seed, high * 1e6, high_seed), flush=True)
 
+    # calibration against lock path over the seeds, on the load of the last N
+    lock_points = [parts[ratio]["fit"]["vlock"] for ratio in RATIOS]
+    load = parts[RATIOS[-1]]["fit"]
+    nominal_paths = blocks.path_shifts(load, lock_points)
+    seed_paths, unregulated = {}, []
+    for seed in SEEDS:
+        try:
+            seed_paths[seed] = blocks.path_shifts(load, lock_points, seed)
+        except Unregulated as error:
+            print("seed %d does not regulate: %s" % (seed, error), flush=True)
+            unregulated.append(seed)
+    # A seed whose regulator does not follow its input has no lock point to
+    # precharge to, so it is counted here and left out of the worst shift.
+    print("path_unregulated_seeds = %d" % len(unregulated))
+    for k, ratio in enumerate(RATIOS):
+        part = parts[ratio]
+        offset = part["vctrl"] - part["fit"]["vlock"]
+        label, shift = worst_shift(offset, nominal_paths[k], {seed: paths[k] for seed, paths in seed_paths.items()})
+        part["shift"] = (label, shift)
+        spread = [paths[k] - nominal_paths[k] for paths in seed_paths.values()]
+        print("divide by %d: lock path %.2f mV above the calibration tap on the nominal netlist, seeds move it "
+              "%.2f to %.2f mV, worst %.2f mV (%s)" % (ratio, offset * 1e3, min(spread) * 1e3, max(spread) * 1e3,
+                                                       shift * 1e3, label), flush=True)
+        print("path_shift_mv = %.3f" % (shift * 1e3))
+
     # closed loop for every N and pump current
     print("bandwidth_mhz and peaking_db come from the phase-domain model, with the filter, ring, "
           "regulator, divider and pump taken from this run's transistor simulations at this corner")
@@ -424,9 +542,10 @@ def run():
 def cold_start(first, parts, filter_values, delay):
     """model bench: lock_time_us, the RTL in Icarus with this corner's plant, for every N.
 
-    Each N has its own plant, from its own regulator and pump current.  A
-    band that the logic picks without runs at taps 2 and 6 is measured there
-    and the cold start is repeated.
+    Each N has its own plant, from its own regulator, at the lowest and the
+    highest pump current of the seeds and with the worst seed's path shift
+    added to the precharge error.  A band that the logic picks without runs at
+    taps 2 and 6 is measured there and the cold start is repeated.
     """
     sys.path.insert(0, str(spice.ROOT / "tb"))
     import runner
@@ -435,43 +554,51 @@ def cold_start(first, parts, filter_values, delay):
     results = {}
     for ratio in RATIOS:
         part = parts[ratio]
-        for attempt in range(2):
-            bands = plant_bands(first, chosen)
-            parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"])
-            table = first.workdir / ("plant_n%d.toml" % ratio)
-            table.write_text(parameters.to_toml(
-                "Plant of divide by %d at %s, written by skirl/modelbench.py from this run's block runs"
-                % (ratio, first.settings["corner"])))
-            try:
-                found = runner.cold_start(table, parameters.precharge_error, ratios=(ratio,),
-                                          build_dir=first.workdir / ("cold_start_n%d" % ratio))[ratio]
-            except runner.SimulationError as error:
-                raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
-            if found["lock_time"] is None:
-                raise waveform.MeasurementError("the logic did not lock at divide by %d (band %s, trim %s)"
-                                                % (ratio, found["band"], found["trim"]))
-            if found["band"] in chosen:
-                break
-            print("the logic picked band %d at divide by %d, which has no runs at taps 2 and 6; "
-                  "measuring it and starting again" % (found["band"], ratio), flush=True)
-            chosen.add(found["band"])
-        else:
-            raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
-                                            % (ratio, found["band"]))
-        results[ratio] = found
-        if found["trim"] != part["trim"]:
-            print("the logic's trim %d at divide by %d differs from the %d that the model takes from the ring "
-                  "runs' frequencies, because the logic counts whole fcount edges"
-                  % (found["trim"], ratio, part["trim"]), flush=True)
-        print("cold start at divide by %d: band %d, trim %d, precharge %.2f mV from the lock point at release "
-              "(%.2f mV added), settled phase error %.1f ps, within 20 ps of it %.3f us after release, "
-              "locked %.3f us after enable"
-              % (ratio, found["band"], found["trim"], found["precharge_error"] * 1e3,
-                 parameters.precharge_error * 1e3, found["settled"] * 1e12, found["settling"] * 1e6,
-                 found["lock_time"] * 1e6), flush=True)
+        for end, (label, icp) in zip(("lowest", "highest"), part["currents"][1:]):
+            found, parameters = cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values,
+                                               delay)
+            results[(ratio, end)] = found
+            if found["trim"] != part["trim"]:
+                print("the logic's trim %d at divide by %d differs from the %d that the model takes from the "
+                      "ring runs' frequencies, because the logic counts whole fcount edges"
+                      % (found["trim"], ratio, part["trim"]), flush=True)
+            print("cold start at divide by %d, %s pump current %.3f uA (%s): band %d, trim %d, precharge "
+                  "%.2f mV from the lock point at release (%.2f mV added), settled phase error %.1f ps, within "
+                  "20 ps of it %.3f us after release, locked %.3f us after enable"
+                  % (ratio, end, icp * 1e6, label, found["band"], found["trim"], found["precharge_error"] * 1e3,
+                     parameters.precharge_error * 1e3, found["settled"] * 1e12, found["settling"] * 1e6,
+                     found["lock_time"] * 1e6), flush=True)
     print("lock_time_us comes from the start-up logic's RTL in Icarus, with the phase-domain model of this "
-          "corner, built from this run's block runs, as its plant")
-    for ratio in RATIOS:
-        print("lock_time_us = %.4f" % (results[ratio]["lock_time"] * 1e6))
-        print("settling_after_release_us = %.4f" % (results[ratio]["settling"] * 1e6))
+          "corner, built from this run's block runs, as its plant, at the lowest and highest pump current "
+          "of seeds 1 to 16 and the worst seed's path shift")
+    for found in results.values():
+        print("lock_time_us = %.4f" % (found["lock_time"] * 1e6))
+        print("settling_after_release_us = %.4f" % (found["settling"] * 1e6))
     return results
+
+
+def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, delay):
+    """One cold start, repeated once if the logic picks a band without its runs."""
+    for attempt in range(2):
+        bands = plant_bands(first, chosen)
+        parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"],
+                                      icp=icp, shift=part["shift"][1])
+        table = first.workdir / ("plant_n%d_%s.toml" % (ratio, end))
+        table.write_text(parameters.to_toml(
+            "Plant of divide by %d at %s with the %s pump current of the seeds, written by skirl/modelbench.py "
+            "from this run's block runs" % (ratio, first.settings["corner"], end)))
+        try:
+            found = runner.cold_start(table, parameters.precharge_error, ratios=(ratio,),
+                                      build_dir=first.workdir / ("cold_start_n%d_%s" % (ratio, end)))[ratio]
+        except runner.SimulationError as error:
+            raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
+        if found["lock_time"] is None:
+            raise waveform.MeasurementError("the logic did not lock at divide by %d with the %s pump current "
+                                            "(band %s, trim %s)" % (ratio, end, found["band"], found["trim"]))
+        if found["band"] in chosen:
+            return found, parameters
+        print("the logic picked band %d at divide by %d, which has no runs at taps 2 and 6; "
+              "measuring it and starting again" % (found["band"], ratio), flush=True)
+        chosen.add(found["band"])
+    raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
+                                    % (ratio, found["band"]))

@@ -202,6 +202,76 @@ def test_compare_settling_sees_a_static_offset():
     assert percent == pytest.approx(4.0, abs=0.05)
 
 
+def test_compare_settling_follows_the_model_offset():
+    print("comparing a run that settles 4 ps off with a model offset by 4 ps")
+    loop = plan_loop()
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    shifted = model.Loop(loop.icp, loop.kvco, loop.ratio, regulator=loop.regulator, delay=loop.delay,
+                         offset=4e-12)
+    errors = shifted.step_error(feedback, 150e-12)
+    assert errors[-1] == pytest.approx(4e-12, abs=1e-12)
+    percent, _ = modelbench.compare_settling(shifted, feedback, errors)
+    assert percent < 0.05
+    wrong, _ = modelbench.compare_settling(loop, feedback, errors)
+    assert wrong > 2
+
+
+def test_path_shifts_of_a_known_offset():
+    print("referring a 6 mV path difference through a gain of 0.8")
+    vinput = np.linspace(0.46, 0.50, 21)
+    lock = 0.8 * (vinput - 0.48) + 0.47
+    shifts = modelbench.path_shifts(vinput, lock + 6e-3, lock, [0.465, 0.483])
+    assert np.allclose(shifts, 7.5e-3, rtol=1e-9)
+    shifts = modelbench.path_shifts(vinput, lock - 4e-3, lock, [0.47])
+    assert shifts[0] == pytest.approx(-5e-3, rel=1e-9)
+
+
+def test_path_shifts_refuse_garbled_sweeps():
+    print("referring path differences from missing and garbled sweeps")
+    vinput = np.linspace(0.46, 0.50, 21)
+    lock = 0.8 * vinput
+    with pytest.raises(MeasurementError):
+        modelbench.path_shifts(vinput[:2], lock[:2], lock[:2], [0.47])
+    with pytest.raises(MeasurementError):
+        modelbench.path_shifts(vinput, np.append(lock[:-1], np.nan), lock, [0.47])
+    with pytest.raises(MeasurementError):
+        modelbench.path_shifts(vinput, lock, lock[:-1], [0.47])
+    with pytest.raises(MeasurementError):
+        modelbench.path_shifts(vinput, lock, lock, [0.52])
+    with pytest.raises(MeasurementError):
+        modelbench.path_shifts(vinput, lock, 0.5 - lock, [0.47])
+
+
+@pytest.mark.parametrize("stuck", ["calibration", "lock"])
+def test_path_shifts_refuse_a_path_that_does_not_regulate(stuck):
+    print("referring a path difference with the %s path pinned" % stuck)
+    vinput = np.linspace(0.46, 0.50, 21)
+    following = 0.98 * vinput
+    pinned = 0.568 + 0.01 * (vinput - 0.48)
+    tap, lock = (pinned, following) if stuck == "calibration" else (following, pinned)
+    with pytest.raises(modelbench.Unregulated, match=stuck):
+        modelbench.path_shifts(vinput, tap, lock, [0.47, 0.48])
+    assert modelbench.path_shifts(vinput, following, following, [0.47])[0] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_shift_picks_the_farthest_from_zero(order):
+    print("picking the worst seed's path shift")
+    seeds = dict(list({1: 2e-3, 2: -9e-3, 3: 6e-3, 4: 1e-3}.items())[::order])
+    assert modelbench.worst_shift(1e-3, 0.5e-3, seeds) == ("seed 2", pytest.approx(-8.5e-3))
+    seeds[3] = 12e-3
+    assert modelbench.worst_shift(1e-3, 0.5e-3, seeds) == ("seed 3", pytest.approx(12.5e-3))
+    assert modelbench.worst_shift(20e-3, 0.5e-3, seeds) == ("seed 3", pytest.approx(31.5e-3))
+    assert modelbench.worst_shift(-20e-3, 0.0, {1: 1e-3}) == ("nominal", pytest.approx(-20e-3))
+
+
+def test_worst_shift_refuses_missing_or_garbled_seeds():
+    with pytest.raises(MeasurementError):
+        modelbench.worst_shift(1e-3, 0.0, {})
+    with pytest.raises(MeasurementError):
+        modelbench.worst_shift(1e-3, 0.0, {1: np.nan})
+
+
 def test_compare_settling_refuses_a_wrong_start():
     print("comparing a run that starts with the wrong sign")
     loop = plan_loop()
