@@ -22,6 +22,17 @@ C2 = 1.0e-12
 SETTLE_STEPS = ("10p", "6p", "4p")
 LOCK_STEPS = ("2p", "1.5p", "1p")
 
+# Breakpoints every 2 ps from 25 ps before to 45 ps after each reference source
+# edge, because a 10 ps step loses the detector's response to a feedback edge a
+# few ps from the reference.  The behavioural divider's edges are not known in
+# advance, but near lock they fall inside this window.
+TICK = 2e-12
+TICK_WINDOW = (-25e-12, 45e-12)
+
+# charge-slope fit near lock
+SLOPE_WINDOW = 5e-12
+SETTLED_CYCLES = 10
+
 # settling-run nodes carried into the whole PLL, by block
 CARRIED = {"xpfd": "pfd", "up": "pfd", "upb": "pfd", "dn": "pfd", "dnb": "pfd",
            "xpump": "pump", "vctrl": "filter", "vc1": "filter",
@@ -99,6 +110,19 @@ def code_sources(settings, codes, release=None):
         lines.append("V%s %s_drive 0 %s" % (name, name, value))
         lines.append("R%s %s_drive %s 1k" % (name, name, name))
     return "\n".join(lines)
+
+
+def edge_ticks(first, period, stop, window=TICK_WINDOW, spacing=TICK, per_line=16):
+    """PWL points, alternately 0 and 1 uV, every spacing inside window of each edge."""
+    times = []
+    edge = first
+    while edge + window[0] < stop:
+        times += [edge + window[0] + k * spacing
+                  for k in range(int(round((window[1] - window[0]) / spacing)) + 1)]
+        edge += period
+    times = [time for time in times if 0 < time < stop]
+    points = ["0 0"] + ["%.9g %g" % (time, 1e-6 * (k % 2 == 0)) for k, time in enumerate(times)]
+    return "\n+ ".join(" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line))
 
 
 def bits(name, value, width):
@@ -339,7 +363,7 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_behavioural=".include %s\n" % path,
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
-                      stop="%.6g" % stop)
+                      ticks=edge_ticks(1e-9, TREF, stop), stop="%.6g" % stop)
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()
@@ -357,7 +381,18 @@ class Corner:
             print("settling at %.0f ns with %.1f ps of phase error" % (feedback[k] * 1e9, errors[k] * 1e12),
                   flush=True)
         end = {name: float(table[name][-1]) for name in ("v(vctrl)", "v(vc1)", "v(vreg)")}
-        return loop.settled_phase_error(reference, feedback, last=10), errors, feedback, end
+
+        # charge per cycle against phase error near the settled point
+        c1 = C1 * self.settings["cspread"]
+        c2 = C2 * self.settings["cspread"]
+        cycle_errors, charges = loop.cycle_charges(t, table["v(vctrl)"], table["v(vc1)"], c1, c2,
+                                                   reference, feedback)
+        centre = float(np.mean(errors[-SETTLED_CYCLES:]))
+        slope, zero, count = loop.charge_slope(cycle_errors, charges, centre, window=SLOPE_WINDOW)
+        print("%d cycles within %.0f ps of the settled %.2f ps: %.2f uA a second of error, no charge at %.2f ps"
+              % (count, SLOPE_WINDOW * 1e12, centre * 1e12, slope * 1e6, zero * 1e12), flush=True)
+        near = dict(settled=centre, slope=slope, zero=zero)
+        return loop.settled_phase_error(reference, feedback, last=SETTLED_CYCLES), errors, feedback, end, near
 
     def lock_codes(self, band, trim):
         codes = dict(enable=1, cal=0, precharge=0, div_rst_n=0)
@@ -497,19 +532,20 @@ def run_loop(long_run=False, ratio=14):
           % (band, fit["kvco"] / 1e9, fit["dcount"], trim, fit["vlock"] * 1e3), flush=True)
 
     delay = corner.divider_delay(corner.target, fit["vlock"])
-    settled, errors, feedback, end = corner.settle(band, trim, fit, delay, step=150e-12, stop=640e-9)
+    settled, errors, feedback, end, near = corner.settle(band, trim, fit, delay, step=150e-12, stop=640e-9)
 
     # phase-domain model of this run's own blocks against the settling run
     from skirl import modelbench
-    model_error = modelbench.agreement(corner, band, trim, fit, delay, feedback, errors)
+    model_error, icp = modelbench.agreement(corner, band, trim, fit, delay, feedback, errors,
+                                            offset=near["zero"])
 
     cycles = 150 if long_run else 10
     if long_run:
         # whole loop on transistors from a 150 ps step, for the record only
         counts, signs, power, settled_long, (edges, run_errors) = corner.lock(
             band, trim, end, early=150e-12, cycles=cycles)
-        long_error = modelbench.agreement(corner, band, trim, fit, delay, edges, run_errors,
-                                          name="transistor run")
+        long_error, _ = modelbench.agreement(corner, band, trim, fit, delay, edges, run_errors,
+                                             name="transistor run", offset=near["zero"])
         print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors")
         print("lock_long_phase_error_ps = %.3f" % (settled_long * 1e12))
         print("lock_long_model_error_pct = %.3f" % long_error)
@@ -520,9 +556,14 @@ def run_loop(long_run=False, ratio=14):
           "fitted at this corner and every other block on transistors")
     print("lock_count_errors, lock_sign_errors and power_mw come from the transistor run, "
           "%d reference cycles of the whole PLL on transistors" % cycles)
-    print("model_error_pct compares the phase-domain model, built from this run's block runs, "
-          "with the settling run's phase error")
+    print("model_error_pct compares the phase-domain model, built from this run's block runs and "
+          "offset to the settling run's zero-charge error, with the settling run's phase error")
+    print("lock_charge_slope is the settling run's charge per cycle against phase error within %.0f ps "
+          "of its settled error, over the nominal pump current" % (SLOPE_WINDOW * 1e12))
     print("lock_phase_error_ps = %.3f" % (settled * 1e12))
+    print("lock_settled_error_ps = %.3f" % (near["settled"] * 1e12))
+    print("lock_zero_charge_ps = %.3f" % (near["zero"] * 1e12))
+    print("lock_charge_slope = %.4f" % (near["slope"] / icp))
     print("model_error_pct = %.3f" % model_error)
     print("lock_count_errors = %d" % counts)
     print("lock_sign_errors = %d" % signs)
