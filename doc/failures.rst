@@ -2590,3 +2590,55 @@ copy of the tree). Without mismatch the pump bench's lock
 run moves by only 0.9 ps at tt and -40 C and 1.1 ps at tt and 125 C, and a
 feedback edge of 50 ps in place of 25 ps set the two detectors 1.1 ps
 apart, so the cause of the rest is not found yet.
+
+Settling run flat near lock
+---------------------------
+
+In the design review's row 26 the loop bench's settling run gave the same
+charge per reference cycle (about -0.05 fC) for every phase error between
+about -4 and +3.5 ps at tt, so it settled at the edge of that band
+(4.97 ps) rather than at the detector and pump's zero-charge point. The run had a 10 ps maximum step and no
+breakpoint on the behavioural divider's edges, so the detector's response
+to a feedback edge a few ps from the reference fell inside one step.
+
+A train of breakpoints 2 ps apart is now placed around every reference
+edge. The window must also hold the detector's reset, which ends the UP and
+DN pulses about 97 ps after the reference crossing at tt. The slope below
+is the fitted charge per cycle against phase error within 5 ps of the
+settled error, over the nominal pump current (14.44 uA at trim 5). All runs
+are schematic, at tt, with the settling run's own ring and divider fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoint window around the reference source edge
+     - Slope over Icp
+     - Zero charge (ps)
+     - Settled error (ps)
+     - Settling run CPU (s)
+     - Run
+   * - -25 to +45 ps
+     - 1.53
+     - +1.77
+     - +1.12
+     - 711
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 833e101
+   * - -30 to +160 ps
+     - 0.99
+     - +2.51
+     - +1.86
+     - 900
+     - the settling deck of that run alone, with the wider train
+   * - -30 to +200 ps
+     - 1.00
+     - +2.49
+     - +1.88
+     - 902
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 5187ef3
+
+With the first window the reset fell among long steps, and the charge per
+cycle curved with the error instead of following a line. The kept window
+ends 200 ps after the edge to leave room for the slower reset at ss. The
+model now takes the zero-charge point of the settling run as its offset, and
+its error against that run is 4.76 % of the step at tt in the last run
+above.

@@ -22,12 +22,12 @@ C2 = 1.0e-12
 SETTLE_STEPS = ("10p", "6p", "4p")
 LOCK_STEPS = ("2p", "1.5p", "1p")
 
-# Breakpoints every 2 ps from 30 ps before to 200 ps after each reference source
-# edge, because a 10 ps step loses the detector's response to a feedback edge a
-# few ps from the reference.  The window must hold the detector's reset too
-# (UP and DN fall about 100 ps after the reference crossing at tt); ending it
-# at 35 ps put the slope near lock at 1.5 times Icp.  The behavioural divider's
-# edges are not known in advance, but near lock they fall inside the window.
+# Place breakpoints every 2 ps from 30 ps before to 200 ps after each reference
+# source edge, because a 10 ps step loses the detector's response to a feedback
+# edge a few ps from the reference.  The window must also hold the detector's
+# reset, where UP and DN fall together, or the charge per cycle bends with the
+# error.  The behavioural divider's edges are not known in advance, but near
+# lock they fall inside the window.
 TICK = 2e-12
 TICK_WINDOW = (-30e-12, 200e-12)
 
