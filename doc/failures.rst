@@ -2642,3 +2642,64 @@ ends 200 ps after the edge to leave room for the slower reset at ss. The
 model now takes the zero-charge point of the settling run as its offset, and
 its error against that run is 4.76 % of the step at tt in the last run
 above.
+
+Cold start under mismatch at ss
+-------------------------------
+
+The model bench now starts the loop cold at the lowest and the highest
+pump current of seeds 1 to 16, with the worst seed's path shift added to
+the precharge error. The path shift is the VCTRL that the lock path (cal
+low, VCTRL input) needs above the calibration tap (cal high, tap input) for
+the same VREG, from a DC sweep of bias and regulator with each seed's
+draw. A seed whose regulator does not follow its input at the lock points
+is counted and left out, because it has no lock point to precharge to.
+
+At ss the worst seed (seed 7) needs 26.1 mV more than the nominal netlist
+at N = 14, so the precharge lands 28.1 mV from the lock point, and the
+cold-start row is missed at every N (``signoff sim signoff/skirl.toml model
+--corner ss -j 1``, commit 5187ef3, model with schematic block runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Lock time, lowest current (us)
+     - Lock time, highest current (us)
+   * - 12
+     - 3.076
+     - 3.064
+   * - 13
+     - 3.228
+     - 3.216
+   * - 14
+     - 3.252
+     - 3.240
+
+To find the cause, the plant of N = 14 at the lowest current was started
+again from that run with only the precharge error changed (RTL in Icarus,
+scratch). The pump current moves the lock time by 0.012 us, and the
+precharge error moves it by 0.32 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Precharge error (mV)
+     - Lock time (us)
+     - Settling after release (us)
+   * - 5.77 (nominal offset and allowance)
+     - 2.932
+     - 0.964
+   * - 15.0
+     - 3.116
+     - 1.148
+   * - 28.1 (worst seed)
+     - 3.252
+     - 1.284
+
+The row needs the two paths within about 9 mV at every seed, or one path
+for calibration and lock, which is the bias and regulator change of the
+design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and four
+at tt (2, 5, 6, 8) do not regulate on at least one path, with VREG held
+near 0 V or pinned between 490 and 570 mV whatever the input. These are the
+faults of the review's rows 32 and 33, and they are printed by the model
+bench as ``path_unregulated_seeds``.

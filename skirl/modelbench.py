@@ -168,9 +168,10 @@ def path_shifts(vinput, vreg_tap, vreg_lock, points, gains=PATH_GAINS):
     for name, vreg in (("calibration", vreg_tap), ("lock", vreg_lock)):
         slope = np.interp(points, vinput, np.gradient(vreg, vinput))
         if np.any(slope < gains[0]) or np.any(slope > gains[1]):
-            raise Unregulated("the %s path's VREG moves %.2f V a volt of input at %.1f mV, at %.1f mV"
-                              % (name, slope[np.argmax(np.abs(slope - 1))], points[np.argmax(np.abs(slope - 1))]
-                                 * 1e3, np.interp(points[0], vinput, vreg) * 1e3))
+            k = int(np.argmax(np.abs(slope - 1)))
+            raise Unregulated("with %.1f mV on its input the %s path holds VREG at %.1f mV, moving %.2f V "
+                              "a volt" % (points[k] * 1e3, name, np.interp(points[k], vinput, vreg) * 1e3,
+                                          slope[k]))
 
     slope = np.gradient(vreg_lock, vinput)
     return np.interp(points, vinput, (vreg_tap - vreg_lock) / slope)
