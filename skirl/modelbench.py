@@ -370,8 +370,8 @@ def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling r
     blocks = Blocks(corner)
     loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset, offset=offset)
     percent, expected = compare_settling(loop, feedback, errors)
-    print("model offset %.2f ps, the zero-charge error of the %s; the model departs from it by at most "
-          "%.2f %% of the step" % (offset * 1e12, name, percent), flush=True)
+    print("model offset %.2f ps, the settling run's zero-charge error; the model departs from the %s by "
+          "at most %.2f %% of the step" % (offset * 1e12, name, percent), flush=True)
     for k in range(0, errors.size, 20):
         print("at %.0f ns the %s holds %.1f ps and the model %.1f ps"
               % (feedback[k] * 1e9, name, errors[k] * 1e12, expected[k] * 1e12), flush=True)
