@@ -2696,10 +2696,10 @@ precharge error moves it by 0.32 us:
      - 3.252
      - 1.284
 
-The row needs the two paths within about 9 mV at every seed, or one path
-for calibration and lock, which is the bias and regulator change of the
-design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and four
-at tt (2, 5, 6, 8) do not regulate on at least one path, with VREG held
-near 0 V or pinned between 490 and 570 mV whatever the input. These are the
+The row needs the precharge within about 9 mV of the lock point at every
+seed, the 2 mV allowance included, or one path for calibration and lock, which is the bias and regulator change of the
+design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and six
+at tt (2, 5, 6, 8, 10 and 12) do not regulate on at least one path, with
+VREG held near 0 V or pinned between 490 and 590 mV whatever the input. These are the
 faults of the review's rows 32 and 33, and they are printed by the model
 bench as ``path_unregulated_seeds``.
