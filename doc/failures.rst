@@ -2637,6 +2637,73 @@ inverter device now averages two draws of 10.6 mV sigma, against one draw
 before. The duty-cycle stretch row is still missed, by about as much as
 before (``signoff sim signoff/skirl.toml phases --corner tt -j 1``,
 schematic):
+Settling run flat near lock
+---------------------------
+
+In the design review's row 26 the loop bench's settling run gave the same
+charge per reference cycle (about -0.05 fC) for every phase error between
+about -4 and +3.5 ps at tt, so it settled at the edge of that band
+(4.97 ps) rather than at the detector and pump's zero-charge point. The run had a 10 ps maximum step and no
+breakpoint on the behavioural divider's edges, so the detector's response
+to a feedback edge a few ps from the reference fell inside one step.
+
+A train of breakpoints 2 ps apart is now placed around every reference
+edge. The window must also hold the detector's reset, which ends the UP and
+DN pulses about 97 ps after the reference crossing at tt. The slope below
+is the fitted charge per cycle against phase error within 5 ps of the
+settled error, over the nominal pump current (14.44 uA at trim 5). All runs
+are schematic, at tt, with the settling run's own ring and divider fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoint window around the reference source edge
+     - Slope over Icp
+     - Zero charge (ps)
+     - Settled error (ps)
+     - Settling run CPU (s)
+     - Run
+   * - -25 to +45 ps
+     - 1.53
+     - +1.77
+     - +1.12
+     - 711
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 833e101
+   * - -30 to +160 ps
+     - 0.99
+     - +2.51
+     - +1.86
+     - 900
+     - the settling deck of that run alone, with the wider train
+   * - -30 to +200 ps
+     - 1.00
+     - +2.49
+     - +1.88
+     - 902
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 5187ef3
+
+With the first window the reset fell among long steps, and the charge per
+cycle curved with the error instead of following a line. The kept window
+ends 200 ps after the edge to leave room for the slower reset at ss. The
+model now takes the zero-charge point of the settling run as its offset, and
+its error against that run is 4.76 % of the step at tt in the last run
+above.
+
+Cold start under mismatch at ss
+-------------------------------
+
+The model bench now starts the loop cold at the lowest and the highest
+pump current of seeds 1 to 16, with the worst seed's path shift added to
+the precharge error. The path shift is the VCTRL that the lock path (cal
+low, VCTRL input) needs above the calibration tap (cal high, tap input) for
+the same VREG, from a DC sweep of bias and regulator with each seed's
+draw. A seed whose regulator does not follow its input at the lock points
+is counted and left out, because it has no lock point to precharge to.
+
+At ss the worst seed (seed 7) needs 26.1 mV more than the nominal netlist
+at N = 14, so the precharge lands 28.1 mV from the lock point, and the
+cold-start row is missed at every N (``signoff sim signoff/skirl.toml model
+--corner ss -j 1``, commit 5187ef3, model with schematic block runs):
 
 .. list-table::
    :header-rows: 1
@@ -2697,6 +2764,23 @@ one suspect moved at a time in a scratch copy of that run's netlist
 The bench was then run at N = 14 with the draws kept in one device group
 (``python3 benches/phases.py --ratios 14 --groups G`` in the corner
 environment that signoff set for the phase bench at tt, commit e2bb759):
+   * - N
+     - Lock time, lowest current (us)
+     - Lock time, highest current (us)
+   * - 12
+     - 3.076
+     - 3.064
+   * - 13
+     - 3.228
+     - 3.216
+   * - 14
+     - 3.252
+     - 3.240
+
+To find the cause, the plant of N = 14 at the lowest current was started
+again from that run with only the precharge error changed (RTL in Icarus,
+scratch). The pump current moves the lock time by 0.012 us, and the
+precharge error moves it by 0.32 us:
 
 .. list-table::
    :header-rows: 1
@@ -2901,3 +2985,23 @@ The ring stages now carry most of the figure, and the nominal netlist adds
 parallel devices would lower the drawn sigma without adding area, because
 the draw counts only ``m``, so that was not done. The row gates nothing, and
 the duty-cycle corrector planned for each channel is what will meet it.
+   * - Precharge error (mV)
+     - Lock time (us)
+     - Settling after release (us)
+   * - 5.77 (nominal offset and allowance)
+     - 2.932
+     - 0.964
+   * - 15.0
+     - 3.116
+     - 1.148
+   * - 28.1 (worst seed)
+     - 3.252
+     - 1.284
+
+The row needs the precharge within about 9 mV of the lock point at every
+seed, the 2 mV allowance included, or one path for calibration and lock, which is the bias and regulator change of the
+design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and six
+at tt (2, 5, 6, 8, 10 and 12) do not regulate on at least one path, with
+VREG held near 0 V or pinned between 490 and 590 mV whatever the input. These are the
+faults of the review's rows 32 and 33, and they are printed by the model
+bench as ``path_unregulated_seeds``.
