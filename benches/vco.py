@@ -275,8 +275,24 @@ def operating_point_steps(log):
     return steps
 
 
-def run_small_signal(settings, loads, seeds):
-    """Supply rejection, control response and loop gain at every load."""
+def run_small_signal(settings, loads, bias_state, state):
+    """Supply rejection, control response and loop gain at every load.
+
+    Each load has a deck of its own. With every copy in one deck the
+    operating point of the 20 nm regulator failed at every corner, while a
+    deck of one load converges by gmin stepping. Every copy starts from the
+    ripple run's node voltages, which sit at the same VCTRL.
+    """
+    results = {}
+    for tag, load in loads.items():
+        print("regulator small-signal run on the %s load" % tag, flush=True)
+        seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
+        results.update(run_small_signal_load(settings, {tag: load}, seeds, "vco_small_signal_%s" % tag))
+    return results
+
+
+def run_small_signal_load(settings, loads, seeds, deck):
+    """Supply rejection, control response and loop gain of the loads of one deck."""
     level = RIPPLE_LEVEL * settings["vdd"]
     netlist = pathlib.Path(settings["netlist"]).read_text()
 
@@ -287,10 +303,9 @@ def run_small_signal(settings, loads, seeds):
                                 ("control", "ac2.v(vreg_closed_%s)/ac2.v(vctrl_closed_%s)" % (tag, tag)),
                                 ("loop", "-ac1.v(vreg_open_%s)/ac1.v(sense_%s)" % (tag, tag))):
             for part in ("real", "imag"):
-                name = "%s_%s_%s" % (key, part, tag)
-                vectors.append("let %s = %s(%s)" % (name, part, expression))
-                names.append(name)
-    name = "vco_small_signal"
+                vector = "%s_%s_%s" % (key, part, tag)
+                vectors.append("let %s = %s(%s)" % (vector, part, expression))
+                names.append(vector)
     template = string.Template((HERE / "vco_regulator.sp").read_text())
     text = template.substitute(
         preamble=spice.preamble(settings).rstrip(),
@@ -302,16 +317,16 @@ def run_small_signal(settings, loads, seeds):
         operating=" ".join("v(vreg_%s_%s)" % (copy, tag) for tag in loads for copy in ("closed", "open")),
         vectors="\n".join(vectors),
         names=" ".join(names),
-        data=name + ".dat",
+        data=deck + ".dat",
     )
     # Start from the ring runs' node voltages, and repeat a failed operating
     # point with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
-        raise spice.SimulationError("%s: no options line to vary" % name)
+        raise spice.SimulationError("%s: no options line to vary" % deck)
     seeded = options + "\n" + nodeset_lines(seeds)
     solvers = [(seeded, "ring run seeds"), (seeded + "\n.options rshunt=1e9", "ring run seeds and node shunts")]
-    log = run.until_converged(name, solvers, lambda solver, _: spice.run(text.replace(options, solver), name,
+    log = run.until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
                                                                        settings["dir"]))
 
     print("small-signal operating points: %s" % ", ".join(operating_point_steps(log)), flush=True)
@@ -326,7 +341,7 @@ def run_small_signal(settings, loads, seeds):
                 raise waveform.MeasurementError("%s copy at %s sits at %.4f V, the band ran at %.4f V"
                                                 % (copy, tag, float(found[0]), load["vreg"]))
 
-    table = spice.read_table(settings["dir"] / (name + ".dat"))
+    table = spice.read_table(settings["dir"] / (deck + ".dat"))
     f = table["frequency"]
     results = {}
     for tag in loads:
@@ -368,10 +383,9 @@ def main():
     heavy.update(current=LOAD_SCALE * heavy["current"], resistance=heavy["resistance"] / LOAD_SCALE,
                  capacitance=LOAD_SCALE * heavy["capacitance"])
     print("regulator small-signal runs on every band's load and on three times band 0", flush=True)
-    states = {"band%d" % band: ring_state(settings["dir"] / ("vco_band%d.ic" % band)) for band in BANDS}
-    states["widened"] = states["band0"]
     small_loads = dict(loads, widened=heavy)
-    small = run_small_signal(settings, small_loads, small_signal_seeds(states["band0"], states, small_loads))
+    small = run_small_signal(settings, small_loads, ring_state(settings["dir"] / "vco_band0.ic"),
+                             ring_state(settings["dir"] / "vco_ripple.ic"))
     widened = small.pop("widened")
 
     # write the tuning table
