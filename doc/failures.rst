@@ -2674,7 +2674,51 @@ operating point at tt and -40 C (scratch run, schematic).
 At ss and -40 C seed 12 stopped 5 ns after ``enable`` with a time step too
 small. Removing either start-up circuit (the inverter on ``vbn`` that pulled
 ``vbp`` down, or the one on VREG) let it run, so the bias kick was replaced
-by ``Rstart`` as in the earlier regulator (commit 9ed75f2).
+by ``Rstart`` as in the earlier regulator (commit 9ed75f2). On that commit
+every seed starts at every corner and at both temperature ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run on commit 9ed75f2
+     - Seeds not started
+     - Worst VREG error (mV)
+     - Worst path difference (mV)
+   * - tt, 25 C
+     - 0
+     - 7.00
+     - 0.006
+   * - tt, -40 C
+     - 0
+     - 6.91
+     - 0.005
+   * - tt, 125 C
+     - 0
+     - 8.03
+     - 0.016
+   * - ss, -40 C
+     - 0
+     - 6.99
+     - 0.006
+   * - ss, 125 C
+     - 0
+     - 8.52
+     - 0.016
+   * - ff, -40 C
+     - 0
+     - 6.81
+     - 0.011
+   * - ff, 125 C
+     - 0
+     - 7.53
+     - 0.006
+
+``tap_error_mv`` stays 1.114, 1.803 and 1.364 mV at tt, ss and ff. The runs
+at the other temperature end print 2.499 mV (tt, 125 C) and 3.812 mV (ff,
+125 C), which the calibration row does not judge. With the wire load doubled
+only the seed runs were repeated, at ss and -40 C and at ff and 125 C (scratch
+runs of the bench's seed function, netlist of bias and regulator alone): no
+seed failed, with 8.6 and 7.4 mV of worst error.
 
 The vco bench's small-signal deck, which holds 18 copies of the regulator,
 finds no operating point at ss or ff on commit 9ed75f2 (gmin and source
