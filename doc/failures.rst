@@ -2721,7 +2721,7 @@ runs of the bench's seed function, netlist of bias and regulator alone): no
 seed failed, with 8.6 and 7.4 mV of worst error.
 
 The vco bench's small-signal deck, which holds 18 copies of the regulator,
-finds no operating point at ss or ff on commit 9ed75f2 (gmin and source
+finds no operating point at tt, ss or ff on commit 9ed75f2 (gmin and source
 stepping fail and ngspice falls back to a transient operating point). At tt
 it converged on the regulator of commit 890c88a with Ccomp at 1.2 pF and Cff
 at 1.5 pF. The following copies of the ss deck of that run were tried, one
