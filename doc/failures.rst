@@ -2618,3 +2618,24 @@ counter A, whose stages have two fins. The NMOS keeper of the precharged
 node acts only through the clocked evaluate foot, so it never fights the
 precharge and stays a pair. This adds 12 device lines to counter A and 18
 to counter B.
+
+Divider reset skew over more seeds
+----------------------------------
+
+The ``divider`` and ``divider_release`` benches draw seeds 1 and 2 for their
+two instances. The release run was also made with the seed pairs 3 and 4 up
+to 11 and 12 at ss with 0.30 fF (scratch configurations that run
+``python3 benches/divider.py --release --seeds K K+1``, commit 8a93089,
+schematic). It gave a worst reset skew of 0.285, 0.435, 3.23, 8.87 and
+3.51 ps for the pairs from 3 and 4 to 11 and 12, so the pair 9 and 10 is
+over the 5 ps limit. The pairs 13 to 16 were not run.
+
+The skew of that pair is the same at every release (8.83 to 8.87 ps), so it
+is a delay difference between the two output paths and not a count. With
+the retimer of commit cc9b02c (40 nm keepers) in place of the present one
+and the same draws, it gives 8.83 to 8.86 ps, so the retimer's SRAM keepers
+are not its cause. The circuits of cc9b02c as a whole give 2.60 ps for the
+same seeds, but their retimer lines draw other values, because the draw
+follows the netlist order and the counters before it have fewer lines. The
+device group whose draw sets the skew has not been found yet, and the
+judged rows, on seeds 1 and 2, do not see it.
