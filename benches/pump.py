@@ -36,8 +36,10 @@ C1 = 70e-12
 C2 = 1e-12
 
 # A lock run whose operating point fails is repeated with node shunts, which
-# found the point of seed 9 at ss, -40 C with the wire load doubled.
-LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"))
+# found the point of seed 9 at ss, -40 C with the wire load doubled. Seed 3 of
+# the stacked pump at ss, -40 C failed with those too and needs a larger gmin.
+LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"),
+                (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"))
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
