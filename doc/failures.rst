@@ -2721,9 +2721,12 @@ found no operating point with the default solver and were run again with
 KLU and node shunts (pump bench at tt on commit e211ca3, schematic), so
 most lock decks at -40 C run twice. Seeding the bias and pump nodes of the
 lock deck from the nominal current run at the lock trim (commit 5cdba42)
-did not cure it: at ss and -40 C seeds 1 and 2 still needed the repeat and
+did not cure it: at ss and -40 C seeds 1 and 2 still needed the repeat
+(pump bench at ss on commit 4c377d7, schematic), so that change is
+reverted. In the same run, and again without the seeding (commit a2118b1),
 seed 3 found no point with either solver, so the bench gave no figure for
-the other seeds (pump bench at ss on commit 4c377d7, schematic). That
-change is reverted, and the repeats stay until the lock deck gets a
+seeds 3 to 16 there. That deck converges with a gmin of 1e-10 and node
+shunts of 1 GOhm (scratch run of the bench's deck, schematic), which the
+bench now tries third. The repeats stay until the lock deck gets a
 starting point that holds at every corner, for example one taken from a
 nominal lock run of its own.
