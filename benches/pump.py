@@ -46,6 +46,10 @@ LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and
 TRANSFER_OFFSETS = np.arange(-30, 31) * 1e-12
 TRANSFER_NEAR = 5e-12
 
+# The transfer run at ss and -40 C stopped on a time step too small with the
+# default solver, so that failure also moves it on to the next solver.
+TRANSFER_FAILURES = ("op failed", "initial timepoint", "timestep too small")
+
 # Current runs: every seed at three trims, and the nominal netlist over the
 # control window.
 CURRENT_TRIMS = (8, 0, 15)
@@ -142,7 +146,7 @@ def ticks(edges, delays):
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, ohms):
+def filter_run(settings, netlist, name, edges, delays, ohms, failures=None):
     """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
@@ -152,8 +156,9 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
+    retry = {} if failures is None else {"failures": failures}
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]))
+        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), **retry)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
@@ -179,7 +184,8 @@ def transfer_run(settings, ohms, current):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms,
+                              TRANSFER_FAILURES)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
