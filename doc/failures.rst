@@ -2730,3 +2730,13 @@ shunts of 1 GOhm (scratch run of the bench's deck, schematic), which the
 bench now tries third. The repeats stay until the lock deck gets a
 starting point that holds at every corner, for example one taken from a
 nominal lock run of its own.
+
+Pump transfer run at ss and -40 C
+---------------------------------
+
+At ss and -40 C the transfer run stopped on a time step too small at
+29.7 ns, after every seed's figure had been printed, so the bench exited
+with an error (``signoff sim signoff/skirl.toml pump --corner ss --at
+temp=-40 -j 1`` on commit 15efb3c, schematic). The bench now moves the
+transfer run on to its next solver on that failure too. That has not been
+rerun yet.
