@@ -40,6 +40,9 @@ C2 = 1e-12
 # the stacked pump at ss, -40 C failed with those too and needs a larger gmin.
 LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"),
                 (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"))
+# Below 0 C the default solver found no operating point for most seeds of the
+# stacked pump, so those runs start with KLU and node shunts.
+COLD = 0.0
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -157,7 +160,8 @@ def filter_run(settings, netlist, name, edges, delays, ohms, failures=None):
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     retry = {} if failures is None else {"failures": failures}
-    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
+    solvers = LOCK_SOLVERS[1:] if settings["temp"] < COLD else LOCK_SOLVERS
+    until_converged(name, solvers, lambda solver, attempt: spice.run(
         fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), **retry)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
