@@ -2641,7 +2641,10 @@ cycle curved with the error instead of following a line. The kept window
 ends 200 ps after the edge to leave room for the slower reset at ss. The
 model now takes the zero-charge point of the settling run as its offset, and
 its error against that run is 4.76 % of the step at tt in the last run
-above.
+above. At ff (the same command at ff, commit 8d87dff) the kept window gives
+1.01 of Icp (17.60 uA against 17.48 uA), no charge at +0.92 ps, a settled
+error of +0.79 ps and 4.62 % of model error. That run stalled at 15 ns with
+the 10 ps maximum step and was repeated at 6 ps (947 s of CPU).
 
 Cold start under mismatch at ss
 -------------------------------
