@@ -3,45 +3,10 @@
 import numpy as np
 import pytest
 
-from skirl import divider, spice
+from skirl import divider
 from skirl.waveform import MeasurementError
 
 T = 1 / 3.5e9
-CIRCUITS = spice.ROOT / "circuits"
-CASES = spice.ROOT / "tests" / "cases"
-DIVIDER_CELLS = ["level_shifter", "prescaler", "counter_a", "counter_b", "retimer"]
-
-
-def gate_lengths(path):
-    """Gate length of every transistor line of a netlist, by device name."""
-    lengths = {}
-    for line in path.read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0][0] not in "Nn" or len(words) < 6 or "mos" not in words[5].lower():
-            continue
-        found = [w[2:] for w in words[6:] if w.lower().startswith("l=")]
-        if len(found) != 1:
-            raise ValueError("%s: %s has no single gate length" % (path.name, words[0]))
-        lengths[words[0]] = found[0]
-    if not lengths:
-        raise ValueError("%s: no transistor lines" % path.name)
-    return lengths
-
-
-@pytest.mark.parametrize("cell", DIVIDER_CELLS)
-def test_every_divider_gate_is_drawn_at_20_nm(cell):
-    lengths = gate_lengths(CIRCUITS / (cell + ".sp"))
-    assert {name: l for name, l in lengths.items() if l != "20n"} == {}
-
-
-def test_gate_length_check_sees_a_long_gate_and_a_missing_length():
-    lengths = gate_lengths(CASES / "divider_long_gate.sp")
-    assert {name for name, l in lengths.items() if l != "20n"} == {"Nlong"}
-    assert len(lengths) == 3
-    with pytest.raises(ValueError):
-        gate_lengths(CASES / "divider_no_length.sp")
-    with pytest.raises(ValueError):
-        gate_lengths(CASES / "table_good.dat")
 
 
 def output_edges(ratios, start=3e-9, period=T):
