@@ -108,3 +108,14 @@ def test_same_device_name_in_two_blocks_draws_apart():
                ".subckt two a b\nNa a b 0 0 nmos_lvt nfin=1 l=20n\n.ends\n")
     shifts = shifts_of(spice.mismatch(netlist, 2))
     assert shifts[("one", "Na")] != shifts[("two", "Na")]
+
+
+def test_template_decks_hold_no_stray_dollar():
+    import string
+
+    templates = [path for path in sorted((spice.ROOT / "benches").glob("*.sp")) if "${" in path.read_text()]
+    assert len(templates) >= 5
+    for path in templates:
+        invalid = [match.start() for match in string.Template.pattern.finditer(path.read_text())
+                   if match.group("invalid") is not None]
+        assert invalid == [], "%s has a $ that is no placeholder" % path.name
