@@ -42,7 +42,7 @@ test: unit
 	signoff run $(CONFIG); status=$$?; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# The plots' runs: vco, loop and noise at tt, about 35 minutes on three cores.
+# The plots' runs: vco, loop, noise and pump at tt, about 45 minutes on three cores.
 # signoff sim exits non-zero while a row is missed, so its status is ignored and
 # doc/plots.py fails on any output that a run did not write.
 PLOT_RUN := build/plots

@@ -10,7 +10,7 @@ come from a second review after the first loop was measured, and rows 19 to
 24 from a third review of the divider and the start-up logic as built, in
 which every failing case was shown by a run (the divider bench with the wire
 load doubled, and the logic bench with probe cases and mutants on a copy).
-Rows A to E come from a later review of the plan and of the first loop, each
+Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows A to E come from a later review of the plan and of the first loop, each
 worked through by reading and arithmetic before it was run.
 
 .. list-table::
@@ -318,6 +318,77 @@ worked through by reading and arithmetic before it was run.
      - logic bench with the review's mutants (``make mutants``), each
        recorded as caught or missed
      - Built. The flow's constraints (``flow/constraint.sdc``) bound every Gray bit from its register to its first synchroniser stage to one period of the launching clock, with the hold check cut, and the ``flow`` bench times them at the slow and fast corners. Every crossing samples through one first-stage module that the bench replaces with its model (50 ps either side, seed 1), the bench writes the datasheet's timing as its own, checks every sampled ``fcount`` count against the plant's, and ``fdiv`` drives a 3-bit Gray counter, so ``fdiv_one_edge_over`` reads 33. ``make mutants`` on commit 585ddcd caught all six of the review's mutants (datasheet, logic bench). The shortened watchdog sampler and the one-flip-flop synchronisers are caught by their latency, because the model does not hold a flop metastable.
+   * - 25
+     - 145 device lines had gate lengths of 40 nm to 12 um (pump 26, bias
+       25, counters 48, regulator 22, detector 12, ring stage 8, retimer
+       4). ASAP7 draws every gate 20 nm long and its model cards are fitted
+       at 21 nm, so those margins stood on devices that cannot be drawn.
+     - serious
+     - Every device ``l=20n``, a longer channel as a series stack of at
+       most eight 20 nm gates, one line a gate, only where length buys
+       matching, gain, output resistance or weakness.
+     - ``tests/test_gates.py`` (``skirl/gates.py``) on every netlist under
+       ``circuits/`` and every bench deck; every bench at every corner
+     - Built except the precharge buffer. ``python3 skirl/gates.py`` counts
+       @BIASLINES@ device lines at other lengths, all in the bias block's
+       precharge buffer and its bias diode, against 145 before. The pump's
+       mirrors are eight-gate stacks, the regulator's pass device a stack of
+       three, the ring's main inverters stacks of two, the divider's keepers
+       stacks of three or four SRAM gates. The test fails on a copy of the
+       ring stage with one 40 nm device. The top grew from 717 to @TOPLINES@
+       device lines (Gate lengths in the datasheet). Figures: @RUN25@.
+   * - 26
+     - The settling run, which judges lock and the model's agreement at every
+       corner, was flat from about -4 to +3.5 ps at tt (a fitted slope of
+       -3 uA against 14.4 uA outside the loop) and settled at the band's
+       edge, because its 10 ps maximum step lost the detector's response
+       near lock. The model had no offset.
+     - serious
+     - Breakpoints around every reference edge in the settling run, its
+       slope near lock printed at every corner, the detector and pump's
+       transfer outside the loop in the pump bench, and the model carrying
+       the measured offset.
+     - ``loop`` bench ``lock_charge_slope`` (project row, 0.8 to 1.2 of
+       Icp), ``lock_settled_error_ps``; ``pump`` bench ``transfer_*``;
+       ``model_error_pct``
+     - Built. The settling run has a breakpoint every 2 ps from 30 ps before
+       to 200 ps after each reference edge, which covers the detector's
+       reset. On the loop branch (commit 5187ef3, tt) the slope near lock is
+       0.9997 of Icp and the run settles at +1.88 ps, against 4.97 ps on the
+       10 ps step; at ff 1.0069 and +0.79 ps. The model settles at the
+       settling run's own zero-charge point. The pump bench's transfer
+       (nominal netlist, trim 8) has its zero at +0.90 and -2.69 ps at tt
+       and -40 and 125 C, a slope of 1.015 to 1.026 of Icp near it. Its
+       offset follows the replica buffer's offset, about 1.6 ps a mV
+       (``doc/failures.rst``). Figures of the merged design: @RUN26@.
+   * - 32
+     - With the pump bench's mismatch draws on the bias and regulator alone,
+       seed 2 did not start (VREG at 0 V after 600 ns at tt and -40 C) and
+       seed 5 had no operating point with VREG above 0 V at -40 C.
+     - serious
+     - Regulator bias devices as parallel units and two-gate stacks, a
+       start-up resistor that keeps the bias core off its zero state, a
+       kick of the pass gate while VREG is low, and the amplifier's input,
+       mirror and current-source devices as units.
+     - ``startup`` bench, seeds 1 to 16 from rest at every corner and both
+       temperature ends, project row ``startup_seeds`` (0)
+     - Built. Every seed starts at every corner and both temperature ends
+       (biasreg branch, commit 9ed75f2, schematic, worst VREG error 8.5 mV
+       from its input). Figures of the merged design: @RUN32@.
+   * - 33
+     - Over the other seeds VREG lay -43 to +118 mV from its input, and the
+       tap pair of calibration and the VCTRL pair of the closed loop
+       differed by up to 23 mV, so the precharge landed up to 23 mV from the
+       lock point.
+     - serious
+     - One input pair behind a pass-gate mux under ``cal``, so calibration
+       and lock share every offset of the amplifier; the model bench's cold
+       start takes the worst seed's path difference and pump current.
+     - ``startup`` bench ``path_difference_mv`` (project row, 3 mV) and
+       ``vreg_error_mv``; ``model`` bench ``path_shift_mv`` and cold start
+     - Built. The path difference is at most 0.016 mV over the seeds at
+       every corner (commit 9ed75f2), against 23 mV before. Figures of the
+       merged design: @RUN33@.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
