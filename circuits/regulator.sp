@@ -30,10 +30,10 @@ Nbias_off vbn enb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej
 * reference select
 * The mux carries no DC current, so the tap and VCTRL reach the same input pair with the same
 * offset, and calibration counts through the path of the closed loop.
-Nsel_ctrl_n vctrl calb vref vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vctrl when cal low
-Nsel_ctrl_p vctrl cal vref vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vctrl when cal low
-Nsel_tap_n vtap cal vref vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vtap when cal high
-Nsel_tap_p vtap calb vref vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ passes vtap when cal high
+Nsel_ctrl_n vctrl calb vref vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ passes vctrl when cal low; 2 fins bent the response off a pole pair by 3.7 % at ss
+Nsel_ctrl_p vctrl cal vref vdd pmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ passes vctrl when cal low
+Nsel_tap_n vtap cal vref vss nmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ passes vtap when cal high
+Nsel_tap_p vtap calb vref vdd pmos_lvt nfin=8 l=20n asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ passes vtap when cal high
 
 * error amplifier
 * The amplifier's white noise reaches VREG across the whole regulator bandwidth, so the

@@ -3086,3 +3086,18 @@ with an error (``signoff sim signoff/skirl.toml pump --corner ss --at
 temp=-40 -j 1`` on commit 15efb3c, schematic). The bench now moves the
 transfer run on to its next solver on that failure too. That has not been
 rerun yet.
+
+Regulator mux and the model's pole pair
+---------------------------------------
+
+The model bench fits the regulator's response from VCTRL to VREG with a
+pole pair up to 500 MHz and stops when the fit departs by more than 3 % of
+the gain. With the reference mux of the 20 nm regulator at 2 fins a side,
+the model bench at ss stopped there (3.7 %, ``signoff sim signoff/skirl.toml
+model --corner ss``, merged tree before commit of this note, schematic).
+The mux's on resistance, about 7 kOhm at ss and 125 C, and the input pair's
+gate form a pole that the pair does not carry. The same AC deck with the mux
+at 8 fins a side, and nothing else changed, fits within 1.2 %, with the
+pole pair at 428 MHz against 394 MHz. The mux is now 8 fins a side. Its off
+leakage grows with the width, which stays harmless because the tap and VCTRL
+differ by one tap at most while the off switch leaks.
