@@ -3098,6 +3098,7 @@ model --corner ss``, merged tree before commit of this note, schematic).
 The mux's on resistance, about 7 kOhm at ss and 125 C, and the input pair's
 gate form a pole that the pair does not carry. The same AC deck with the mux
 at 8 fins a side, and nothing else changed, fits within 1.2 %, with the
-pole pair at 428 MHz against 394 MHz. The mux is now 8 fins a side. Its off
-leakage grows with the width, which stays harmless because the tap and VCTRL
-differ by one tap at most while the off switch leaks.
+pole pair at 428 MHz against 394 MHz. The mux is now 8 fins a side. At 2
+fins the off switch leaked 42 pA for one tap of difference at ss and 125 C
+(scratch run), and four times that through the on switch moves the pair's
+gate by well under a microvolt.
