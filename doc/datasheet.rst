@@ -437,11 +437,26 @@ transistors, with the ring replaced by a phase integrator whose frequency and
 supply current are quadratic fits in VREG from the ring runs, and the divider
 replaced by a divide by N with the fitted delay. It starts with VCTRL and C1
 at the estimated lock point and the feedback edge 150 ps late, and runs for
-640 ns. ``lock_phase_error_ps`` is the largest error over its last ten
-reference cycles. ``model_error_pct`` is the largest difference between the
-settling run's phase error and the model's response to the same step, with
-the model built from this run's own filter, pump, regulator, ring and
-divider runs, as a percentage of the 150 ps step.
+640 ns with a maximum step of 10 ps and a breakpoint every 2 ps from 30 ps
+before to 200 ps after each reference edge, which covers the detector's
+reset. ``lock_phase_error_ps`` is the largest error over its last ten
+reference cycles. The filter's charge C1 v(vc1) + C2 v(vctrl), read 1 ns
+before each reference edge, gives the pump's net charge in every cycle, and
+a straight line through the cycles within 5 ps of the settled error gives
+``lock_charge_slope`` (the slope over the nominal Icp, a project row of 0.8
+to 1.2) and ``lock_zero_charge_ps``, the error at which the charge is zero.
+``model_error_pct`` is the largest difference between the settling run's
+phase error and the model's response to the same step, with the model built
+from this run's own filter, pump, regulator, ring and divider runs and
+settling at this run's zero-charge error, as a percentage of the 150 ps
+step.
+
+Before the breakpoints, with the 10 ps step alone, the detector's response
+to an edge a few ps from the reference was lost in the step. The run's
+charge was then flat from about -4 to +3.5 ps at tt, and it settled at the
+edge of that band, 4.97 / 0.54 / 1.98 ps at tt / ss / ff, with the model
+within 4.1 / 4.7 / 4.6 % of the step (CI run of commit 09db0e6). The model
+had no offset then.
 
 The transistor run starts the whole PLL from the end of the settling run.
 Every node of the detector, pump, filter, bias and regulator takes its

@@ -3094,7 +3094,7 @@ The model bench fits the regulator's response from VCTRL to VREG with a
 pole pair up to 500 MHz and stops when the fit departs by more than 3 % of
 the gain. With the reference mux of the 20 nm regulator at 2 fins a side,
 the model bench at ss stopped there (3.7 %, ``signoff sim signoff/skirl.toml
-model --corner ss``, merged tree before commit of this note, schematic).
+model --corner ss`` on the merged tree at commit 4953872, schematic).
 The mux's on resistance, about 7 kOhm at ss and 125 C, and the input pair's
 gate form a pole that the pair does not carry. The same AC deck with the mux
 at 8 fins a side, and nothing else changed, fits within 1.2 %, with the
