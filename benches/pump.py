@@ -39,13 +39,15 @@ C2 = 1e-12
 # found the point of seed 9 at ss, -40 C with the wire load doubled. Seed 3 of
 # the stacked pump at ss, -40 C failed with those too and needs a larger gmin.
 LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"),
-                (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"))
+                (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"),
+                (".options klu rshunt=1e9 reltol=1e-4 abstol=1e-13", "KLU, node shunts and tighter tolerances"))
 # Below 0 C the default solver found no operating point for most seeds of the
 # stacked pump, so those runs start with KLU and node shunts. That solver
 # stalled on a time step in one seed at ss, so a cold run that stalls moves on
-# to the default solver and then to the larger gmin.
+# to the default solver and then to the larger gmin. Seed 2 at ss and -40 C
+# stalled with all three and ran with KLU at tighter tolerances.
 COLD = 0.0
-COLD_SOLVERS = (LOCK_SOLVERS[1], LOCK_SOLVERS[0], LOCK_SOLVERS[2])
+COLD_SOLVERS = (LOCK_SOLVERS[1], LOCK_SOLVERS[0], LOCK_SOLVERS[2], LOCK_SOLVERS[3])
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
