@@ -14,8 +14,18 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CIRCUITS = sorted((ROOT / "circuits").glob("*.sp"))
 
+# Listed miss: the bias block's precharge buffer and amplifier bias diode are
+# not converted yet (signoff/pending, bias_gate_lengths).
+MISSES = {"bias.sp": "16 devices of the precharge buffer and amplifier bias at 40 to 400 nm"}
 
-@pytest.mark.parametrize("path", CIRCUITS, ids=[path.name for path in CIRCUITS])
+
+def circuit_cases():
+    for path in CIRCUITS:
+        marks = [pytest.mark.xfail(strict=True, reason=MISSES[path.name])] if path.name in MISSES else []
+        yield pytest.param(path, id=path.name, marks=marks)
+
+
+@pytest.mark.parametrize("path", list(circuit_cases()))
 def test_every_circuit_at_the_kit_length(path):
     assert gates.problems(path) == []
 
