@@ -2613,100 +2613,6 @@ An eight-gate stack of one fin carries about 0.3 uA at 0.3 V on the gate
 at tt and -40 C over seeds 1 to 16 (trim 8, schematic, trial netlists on
 commit cc9b02c with the tails of the first trial). The worst distance of
 any seed's UP or DN current from its mean was:
-Precharge buffer at 20 nm gates
--------------------------------
-
-The bias block's pump reference amplifier now has 20 nm gates, but its
-precharge buffer and the bias diode and tails that feed it (``Nbdio``,
-``Nrt`` and 14 devices of the buffer) still have their 40 to 400 nm
-lengths, because no 20 nm version found so far holds the calibration tap
-error. Every figure below is the error of ``vc1`` against its tap from an
-operating point of the bias block alone with ``precharge`` high and ``vc1``
-unloaded (scratch decks on the netlist of the tree, schematic), at taps 2, 4
-and 6, in mV. The present buffer gives 0.75, 1.11 and 0.55 at tt, 0.44,
-0.70 and -2.00 at ss and 0.91, 1.22 and 1.38 at ff, against the
-specification's 2 mV. The same decks reproduce the startup bench: attempt 1
-gives -9.48 mV at tap 6 there and 9.667 mV in the bench.
-Duty cycle on the 20 nm ring stage
-----------------------------------
-
-With every gate of the ring stage at 20 nm (commit 73efb16), each main
-inverter device is a stack of two gates of ``m=2`` and each latch device one
-gate of ``m=4``. A stack draws a shift for each of its gates, so a main
-inverter device now averages two draws of 10.6 mV sigma, against one draw
-before. The duty-cycle stretch row is still missed, by about as much as
-before (``signoff sim signoff/skirl.toml phases --corner tt -j 1``,
-schematic):
-Settling run flat near lock
----------------------------
-
-In the design review's row 26 the loop bench's settling run gave the same
-charge per reference cycle (about -0.05 fC) for every phase error between
-about -4 and +3.5 ps at tt, so it settled at the edge of that band
-(4.97 ps) rather than at the detector and pump's zero-charge point. The run had a 10 ps maximum step and no
-breakpoint on the behavioural divider's edges, so the detector's response
-to a feedback edge a few ps from the reference fell inside one step.
-
-A train of breakpoints 2 ps apart is now placed around every reference
-edge. The window must also hold the detector's reset, which ends the UP and
-DN pulses about 97 ps after the reference crossing at tt. The slope below
-is the fitted charge per cycle against phase error within 5 ps of the
-settled error, over the nominal pump current (14.44 uA at trim 5). All runs
-are schematic, at tt, with the settling run's own ring and divider fits.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Breakpoint window around the reference source edge
-     - Slope over Icp
-     - Zero charge (ps)
-     - Settled error (ps)
-     - Settling run CPU (s)
-     - Run
-   * - -25 to +45 ps
-     - 1.53
-     - +1.77
-     - +1.12
-     - 711
-     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 833e101
-   * - -30 to +160 ps
-     - 0.99
-     - +2.51
-     - +1.86
-     - 900
-     - the settling deck of that run alone, with the wider train
-   * - -30 to +200 ps
-     - 1.00
-     - +2.49
-     - +1.88
-     - 902
-     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 5187ef3
-
-With the first window the reset fell among long steps, and the charge per
-cycle curved with the error instead of following a line. The kept window
-ends 200 ps after the edge to leave room for the slower reset at ss. The
-model now takes the zero-charge point of the settling run as its offset, and
-its error against that run is 4.76 % of the step at tt in the last run
-above. At ff (the same command at ff, commit 8d87dff) the kept window gives
-1.01 of Icp (17.60 uA against 17.48 uA), no charge at +0.92 ps, a settled
-error of +0.79 ps and 4.62 % of model error. That run stalled at 15 ns with
-the 10 ps maximum step and was repeated at 6 ps (947 s of CPU).
-
-Cold start under mismatch at ss
--------------------------------
-
-The model bench now starts the loop cold at the lowest and the highest
-pump current of seeds 1 to 16, with the worst seed's path shift added to
-the precharge error. The path shift is the VCTRL that the lock path (cal
-low, VCTRL input) needs above the calibration tap (cal high, tap input) for
-the same VREG, from a DC sweep of bias and regulator with each seed's
-draw. A seed whose regulator does not follow its input at the lock points
-is counted and left out, because it has no lock point to precharge to.
-
-At ss the worst seed (seed 7) needs 26.1 mV more than the nominal netlist
-at N = 14, so the precharge lands 28.1 mV from the lock point, and the
-cold-start row is missed at every N (``signoff sim signoff/skirl.toml model
---corner ss -j 1``, commit 5187ef3, model with schematic block runs):
 
 .. list-table::
    :header-rows: 1
@@ -2751,39 +2657,6 @@ commit e211ca3, schematic). To find what sets it, the same deck was run
 with the feedback offset stepped from -8 to +8 ps at tt and -40 C, with
 one suspect moved at a time in a scratch copy of that run's netlist
 (schematic):
-   * - Run
-     - Duty-cycle error, N = 14 / N = 12 (%)
-     - Spacing error, N = 14 / N = 12 (degrees)
-   * - 40 nm ring, CI run of commit 09db0e6
-     - 3.195 / 3.295
-     - 8.603 / 8.581
-   * - 20 nm ring, commit 152081e, 0.15 fF
-     - 3.085 / 3.145
-     - 8.853 / 9.080
-   * - 20 nm ring, commit 152081e, 0.30 fF
-     - 3.063 / 3.132
-     - 8.764 / 9.048
-
-The bench was then run at N = 14 with the draws kept in one device group
-(``python3 benches/phases.py --ratios 14 --groups G`` in the corner
-environment that signoff set for the phase bench at tt, commit e2bb759):
-   * - N
-     - Lock time, lowest current (us)
-     - Lock time, highest current (us)
-   * - 12
-     - 3.076
-     - 3.064
-   * - 13
-     - 3.228
-     - 3.216
-   * - 14
-     - 3.252
-     - 3.240
-
-To find the cause, the plant of N = 14 at the lowest current was started
-again from that run with only the precharge error changed (RTL in Icarus,
-scratch). The pump current moves the lock time by 0.012 us, and the
-precharge error moves it by 0.32 us:
 
 .. list-table::
    :header-rows: 1
@@ -2857,6 +2730,35 @@ shunts of 1 GOhm (scratch run of the bench's deck, schematic), which the
 bench now tries third. The repeats stay until the lock deck gets a
 starting point that holds at every corner, for example one taken from a
 nominal lock run of its own.
+
+Pump transfer run at ss and -40 C
+---------------------------------
+
+At ss and -40 C the transfer run stopped on a time step too small at
+29.7 ns, after every seed's figure had been printed, so the bench exited
+with an error (``signoff sim signoff/skirl.toml pump --corner ss --at
+temp=-40 -j 1`` on commit 15efb3c, schematic). The bench now moves the
+transfer run on to its next solver on that failure too. That has not been
+rerun yet.
+
+Precharge buffer at 20 nm gates
+-------------------------------
+
+The bias block's pump reference amplifier now has 20 nm gates, but its
+precharge buffer and the bias diode and tails that feed it (``Nbdio``,
+``Nrt`` and 14 devices of the buffer) still have their 40 to 400 nm
+lengths, because no 20 nm version found so far holds the calibration tap
+error. Every figure below is the error of ``vc1`` against its tap from an
+operating point of the bias block alone with ``precharge`` high and ``vc1``
+unloaded (scratch decks on the netlist of the tree, schematic), at taps 2, 4
+and 6, in mV. The present buffer gives 0.75, 1.11 and 0.55 at tt, 0.44,
+0.70 and -2.00 at ss and 0.91, 1.22 and 1.38 at ff, against the
+specification's 2 mV. The same decks reproduce the startup bench: attempt 1
+gives -9.48 mV at tap 6 there and 9.667 mV in the bench.
+
+.. list-table::
+   :header-rows: 1
+
    * - Attempt
      - tt
      - ss
@@ -2986,6 +2888,7 @@ load and its input 80 mV below VDD (scratch decks, schematic). VREG sits 124,
 regulator of commit cc9b02c. Neither holds 80 mV, because the amplifier takes
 the pass gate only down to 0.27 to 0.37 V. A pass device of 5600 fins a gate
 gives 93 mV at tt and 113 mV at ss.
+
 Divider keepers at 20 nm
 ------------------------
 
@@ -3013,48 +2916,6 @@ counter A, whose stages have two fins. The NMOS keeper of the precharged
 node acts only through the clocked evaluate foot, so it never fights the
 precharge and stays a pair. This adds 12 device lines to counter A and 18
 to counter B.
-   * - Devices given mismatch
-     - Worst duty-cycle error (%)
-     - Sigma of the 128 duty cycles (%)
-     - Worst spacing error (degrees)
-   * - Every group (the 0.15 fF run above)
-     - 3.085
-     - 1.03
-     - 8.853
-   * - Ring stages
-     - 2.765
-     - 0.89
-     - 8.589
-   * - Phase buffers
-     - 1.710
-     - 0.43
-     - 3.743
-
-The ring stages now carry most of the figure, and the nominal netlist adds
-0.65 % at ``ph7`` before any draw. Splitting the same fins into more
-parallel devices would lower the drawn sigma without adding area, because
-the draw counts only ``m``, so that was not done. The row gates nothing, and
-the duty-cycle corrector planned for each channel is what will meet it.
-   * - Precharge error (mV)
-     - Lock time (us)
-     - Settling after release (us)
-   * - 5.77 (nominal offset and allowance)
-     - 2.932
-     - 0.964
-   * - 15.0
-     - 3.116
-     - 1.148
-   * - 28.1 (worst seed)
-     - 3.252
-     - 1.284
-
-The row needs the precharge within about 9 mV of the lock point at every
-seed, the 2 mV allowance included, or one path for calibration and lock, which is the bias and regulator change of the
-design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and six
-at tt (2, 5, 6, 8, 10 and 12) do not regulate on at least one path, with
-VREG held near 0 V or pinned between 490 and 590 mV whatever the input. These are the
-faults of the review's rows 32 and 33, and they are printed by the model
-bench as ``path_unregulated_seeds``.
 
 Divider reset skew over more seeds
 ----------------------------------
@@ -3077,15 +2938,178 @@ follows the netlist order and the counters before it have fewer lines. The
 device group whose draw sets the skew has not been found yet, and the
 judged rows, on seeds 1 and 2, do not see it.
 
-Pump transfer run at ss and -40 C
----------------------------------
+Duty cycle on the 20 nm ring stage
+----------------------------------
 
-At ss and -40 C the transfer run stopped on a time step too small at
-29.7 ns, after every seed's figure had been printed, so the bench exited
-with an error (``signoff sim signoff/skirl.toml pump --corner ss --at
-temp=-40 -j 1`` on commit 15efb3c, schematic). The bench now moves the
-transfer run on to its next solver on that failure too. That has not been
-rerun yet.
+With every gate of the ring stage at 20 nm (commit 73efb16), each main
+inverter device is a stack of two gates of ``m=2`` and each latch device one
+gate of ``m=4``. A stack draws a shift for each of its gates, so a main
+inverter device now averages two draws of 10.6 mV sigma, against one draw
+before. The duty-cycle stretch row is still missed, by about as much as
+before (``signoff sim signoff/skirl.toml phases --corner tt -j 1``,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Duty-cycle error, N = 14 / N = 12 (%)
+     - Spacing error, N = 14 / N = 12 (degrees)
+   * - 40 nm ring, CI run of commit 09db0e6
+     - 3.195 / 3.295
+     - 8.603 / 8.581
+   * - 20 nm ring, commit 152081e, 0.15 fF
+     - 3.085 / 3.145
+     - 8.853 / 9.080
+   * - 20 nm ring, commit 152081e, 0.30 fF
+     - 3.063 / 3.132
+     - 8.764 / 9.048
+
+The bench was then run at N = 14 with the draws kept in one device group
+(``python3 benches/phases.py --ratios 14 --groups G`` in the corner
+environment that signoff set for the phase bench at tt, commit e2bb759):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices given mismatch
+     - Worst duty-cycle error (%)
+     - Sigma of the 128 duty cycles (%)
+     - Worst spacing error (degrees)
+   * - Every group (the 0.15 fF run above)
+     - 3.085
+     - 1.03
+     - 8.853
+   * - Ring stages
+     - 2.765
+     - 0.89
+     - 8.589
+   * - Phase buffers
+     - 1.710
+     - 0.43
+     - 3.743
+
+The ring stages now carry most of the figure, and the nominal netlist adds
+0.65 % at ``ph7`` before any draw. Splitting the same fins into more
+parallel devices would lower the drawn sigma without adding area, because
+the draw counts only ``m``, so that was not done. The row gates nothing, and
+the duty-cycle corrector planned for each channel is what will meet it.
+
+Settling run flat near lock
+---------------------------
+
+In the design review's row 26 the loop bench's settling run gave the same
+charge per reference cycle (about -0.05 fC) for every phase error between
+about -4 and +3.5 ps at tt, so it settled at the edge of that band
+(4.97 ps) rather than at the detector and pump's zero-charge point. The run had a 10 ps maximum step and no
+breakpoint on the behavioural divider's edges, so the detector's response
+to a feedback edge a few ps from the reference fell inside one step.
+
+A train of breakpoints 2 ps apart is now placed around every reference
+edge. The window must also hold the detector's reset, which ends the UP and
+DN pulses about 97 ps after the reference crossing at tt. The slope below
+is the fitted charge per cycle against phase error within 5 ps of the
+settled error, over the nominal pump current (14.44 uA at trim 5). All runs
+are schematic, at tt, with the settling run's own ring and divider fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoint window around the reference source edge
+     - Slope over Icp
+     - Zero charge (ps)
+     - Settled error (ps)
+     - Settling run CPU (s)
+     - Run
+   * - -25 to +45 ps
+     - 1.53
+     - +1.77
+     - +1.12
+     - 711
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 833e101
+   * - -30 to +160 ps
+     - 0.99
+     - +2.51
+     - +1.86
+     - 900
+     - the settling deck of that run alone, with the wider train
+   * - -30 to +200 ps
+     - 1.00
+     - +2.49
+     - +1.88
+     - 902
+     - ``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit 5187ef3
+
+With the first window the reset fell among long steps, and the charge per
+cycle curved with the error instead of following a line. The kept window
+ends 200 ps after the edge to leave room for the slower reset at ss. The
+model now takes the zero-charge point of the settling run as its offset, and
+its error against that run is 4.76 % of the step at tt in the last run
+above. At ff (the same command at ff, commit 8d87dff) the kept window gives
+1.01 of Icp (17.60 uA against 17.48 uA), no charge at +0.92 ps, a settled
+error of +0.79 ps and 4.62 % of model error. That run stalled at 15 ns with
+the 10 ps maximum step and was repeated at 6 ps (947 s of CPU).
+
+Cold start under mismatch at ss
+-------------------------------
+
+The model bench now starts the loop cold at the lowest and the highest
+pump current of seeds 1 to 16, with the worst seed's path shift added to
+the precharge error. The path shift is the VCTRL that the lock path (cal
+low, VCTRL input) needs above the calibration tap (cal high, tap input) for
+the same VREG, from a DC sweep of bias and regulator with each seed's
+draw. A seed whose regulator does not follow its input at the lock points
+is counted and left out, because it has no lock point to precharge to.
+
+At ss the worst seed (seed 7) needs 26.1 mV more than the nominal netlist
+at N = 14, so the precharge lands 28.1 mV from the lock point, and the
+cold-start row is missed at every N (``signoff sim signoff/skirl.toml model
+--corner ss -j 1``, commit 5187ef3, model with schematic block runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Lock time, lowest current (us)
+     - Lock time, highest current (us)
+   * - 12
+     - 3.076
+     - 3.064
+   * - 13
+     - 3.228
+     - 3.216
+   * - 14
+     - 3.252
+     - 3.240
+
+To find the cause, the plant of N = 14 at the lowest current was started
+again from that run with only the precharge error changed (RTL in Icarus,
+scratch). The pump current moves the lock time by 0.012 us, and the
+precharge error moves it by 0.32 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Precharge error (mV)
+     - Lock time (us)
+     - Settling after release (us)
+   * - 5.77 (nominal offset and allowance)
+     - 2.932
+     - 0.964
+   * - 15.0
+     - 3.116
+     - 1.148
+   * - 28.1 (worst seed)
+     - 3.252
+     - 1.284
+
+The row needs the precharge within about 9 mV of the lock point at every
+seed, the 2 mV allowance included, or one path for calibration and lock, which is the bias and regulator change of the
+design review's row 33. Six seeds at ss (2, 6, 8, 10, 12 and 14) and six
+at tt (2, 5, 6, 8, 10 and 12) do not regulate on at least one path, with
+VREG held near 0 V or pinned between 490 and 590 mV whatever the input. These are the
+faults of the review's rows 32 and 33, and they are printed by the model
+bench as ``path_unregulated_seeds``.
 
 Regulator mux and the model's pole pair
 ---------------------------------------
@@ -3102,3 +3126,172 @@ pole pair at 428 MHz against 394 MHz. The mux is now 8 fins a side. At 2
 fins the off switch leaked 42 pA for one tap of difference at ss and 125 C
 (scratch run), and four times that through the on switch moves the pair's
 gate by well under a microvolt.
+
+Precharge buffer with a steering servo
+--------------------------------------
+
+The bias diode, the reference amplifier tail and the precharge buffer are now
+20 nm gates (commit cbfc70c). Every mirror off ``nbias`` is a stack of four
+one-fin gates like the diode. The servo no longer sinks current from ``pg``
+alone. Its output pair steers one bias unit between ``pg`` and ``pd1``, and the
+load mirror turns current taken from ``pd1`` into current into ``pg``, so the
+servo can lower the source current as well as raise it. The output source is
+one gate of 80 fins. The figures below are from scratch decks on the netlist
+of commit 7b4e6ab with each change (schematic).
+
+The static error of ``vc1`` against its tap comes from operating points of the
+bias block alone with ``precharge`` high and ``vc1`` unloaded, in mV at taps 2,
+4 and 6. On the same decks the tree before the conversion gives 0.75, 1.11 and
+0.55 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - 1: steering tail of eight one-fin gates, source of 56 fins
+     - -0.56, -0.74, -1.88
+     - -1.89, -2.46, -5.77
+     - -0.33, -0.42, -0.93
+   * - 2: as 1 with a steering tail of four one-fin gates
+     - -0.30, -0.42, -1.24
+     - -1.20, -1.61, -3.96
+     - -0.18, -0.24, -0.58
+   * - 3: as 2 with the servo into ``pg`` alone, as before
+     - 2.15, 3.30, 3.69
+     - 3.32, 4.24, 1.32
+     - 1.73, 2.61, 3.93
+   * - 4: as 2 with two-fin tail gates
+     - -0.16, -0.23, -0.79
+     - -0.85, -1.10, -2.80
+     - -0.09, -0.12, -0.35
+   * - 5: as 4 with a source of 80 fins
+     - 0.07, 0.13, 0.26
+     - -0.30, -0.07, 0.08
+     - 0.07, 0.08, 0.13
+   * - 6: as 4 with a source of 112 fins
+     - 0.28, 0.48, 1.29
+     - 0.21, 1.03, 2.96
+     - 0.20, 0.26, 0.59
+
+The servo current and the source width each move the figure. Without
+steering the fast path leaves ``vc1`` high at every tap, and the servo cannot
+pull it down (change 3). With steering, a larger servo current and a source
+wide enough to keep ``pg`` in range at tap 6 bring every tap within 0.3 mV.
+
+Change 5, with the idle pull-up of ``sout`` described below, on the bench
+(``signoff sim signoff/skirl.toml startup --corner tt -j 1``, commit bc87164,
+schematic) gave ``tap_error_mv`` 4.255, all of it in
+the tap 2 window. On the step from tap 4 down to tap 2 the servo swings
+``sout`` from 0.36 V to 0.22 V while C1 slews, and it holds ``pg`` high for
+about 35 ns after ``vc1`` reaches its tap, so ``vc1`` undershoots. That was
+traced in a transient deck of the bias block and the loop filter, stepped
+from tap 4 to tap 2 and on to tap 6 (scratch, schematic). Its worst error in
+the window 40 ns after the tap 2 step, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - 5 with ``Cs`` at 50 fF
+     - -4.27
+     - not run
+     - not run
+   * - ``Cs`` at 200 fF
+     - -5.32
+     - not run
+     - not run
+   * - ``Cs`` at 20 fF
+     - 0.46
+     - -9.87
+     - 0.07
+   * - ``Cs`` at 10 fF
+     - 0.21
+     - -2.87
+     - not run
+   * - ``Cs`` at 3 fF
+     - not run
+     - 1.82
+     - not run
+   * - ``Cs`` at 3 fF and a one-fin steering tail
+     - 0.10
+     - 1.19
+     - 0.05
+
+The last row is the design. At 3 fF the servo rings once after the step and
+has settled when the window opens. Two further copies at ss (``Cs`` at 5 fF,
+and 10 fF with the one-fin tail) did not finish in that deck and were not
+pursued.
+
+With ``precharge`` low the operating point of change 5 was not found at ff
+and -40 C, even with KLU and node shunts, while the tree before converges
+there with them. The default solver fails at -40 C on both. Single-gate
+servo loads or a single-gate servo pair cured it. The stacked servo is kept,
+and ``sout`` is now pulled to vdd while idle (``Nsoff``), so that no servo
+stack holds the whole supply. With that, the operating point with
+``precharge`` low converges at tt, ss and ff at -40, 25 and 125 C with KLU and
+node shunts (scratch decks, schematic).
+
+The design of commit cbfc70c on the bench (``signoff sim
+signoff/skirl.toml startup --corner C -j 1``, schematic) gives the figures
+below. The tree before the conversion (commit 7b4e6ab) gave 1.117, 0.658 and
+2.499 mV at tt and 25, -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ``tap_error_mv``
+     - Seeds not started
+     - Path difference (mV)
+   * - tt, 25 C
+     - 0.340
+     - 0
+     - 0.006
+   * - tt, -40 C
+     - 0.299
+     - 0
+     - 0.005
+   * - tt, 125 C
+     - 0.619
+     - 0
+     - 0.013
+   * - ss, 125 C
+     - 1.596
+     - 0
+     - 0.013
+   * - ss, -40 C
+     - 0.808
+     - 0
+     - 0.006
+   * - ss, -40 C, ``--at cwire=3e-16``
+     - 0.897
+     - 0
+     - 0.005
+   * - ff at -40 and 125 C, and ss at 125 C with ``--at cwire=3e-16``
+     - no value
+     - no value
+     - no value
+
+In the runs without a value the calibration sequence stops on a time step
+too small about 70 to 110 ps after enable rises at 20 ns (trouble with node
+``enable``), so the calibration row is not met at ff. The first 40 ns of that
+run's ff deck were rerun with one change each (scratch, schematic). The bias
+block of commit 7b4e6ab passes. Still failing were ``Cs`` at 50 fF,
+``Nsoff`` back to an NMOS to vss, every mirror off ``nbias`` as one gate, the
+servo into ``pg`` alone, a one-gate first pair, and KLU or node shunts on
+their own. One-gate servo pairs and loads pass, and so do output sources of
+56 and 64 fins. With 64 fins the ss deck at doubled wire load passes too, but
+the static error at ss on tap 6 is -2.28 mV, and 72 fins fails again. A
+one-gate servo pair with the stacked loads passes at ff but fails the ss
+deck at doubled wire load. The cause of the stop is not found, so the
+buffer stays pending at ff.
+
+This buffer (commit cbfc70c) is not taken into the design, because it has no
+figure at ff. The bias block keeps its earlier buffer, whose 16 devices stay
+at 40 to 400 nm and on the pending list (``bias_gate_lengths``).
