@@ -41,13 +41,10 @@ C2 = 1e-12
 LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"),
                 (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"),
                 (".options klu rshunt=1e9 reltol=1e-4 abstol=1e-13", "KLU, node shunts and tighter tolerances"))
-# Below 0 C the default solver found no operating point for most seeds of the
-# stacked pump, so those runs start with KLU and node shunts. That solver
-# stalled on a time step in one seed at ss, so a cold run that stalls moves on
-# to the default solver and then to the larger gmin. Seed 2 at ss and -40 C
-# stalled with all three and ran with KLU at tighter tolerances.
-COLD = 0.0
-COLD_SOLVERS = (LOCK_SOLVERS[1], LOCK_SOLVERS[0], LOCK_SOLVERS[2], LOCK_SOLVERS[3])
+# A lock run that stalls on its time step moves on to the next solver as well.
+# With the stacked pump, seed 2 at ss and -40 C stalled with the first three
+# and ran with KLU at tighter tolerances.
+LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small")
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -164,13 +161,8 @@ def filter_run(settings, netlist, name, edges, delays, ohms, failures=None):
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
-    cold = settings["temp"] < COLD
-    solvers = COLD_SOLVERS if cold else LOCK_SOLVERS
-    if failures is None and cold:
-        failures = TRANSFER_FAILURES
-    retry = {} if failures is None else {"failures": failures}
-    until_converged(name, solvers, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), **retry)
+    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
+        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), failures=failures or LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])

@@ -3295,3 +3295,23 @@ buffer stays pending at ff.
 This buffer (commit cbfc70c) is not taken into the design, because it has no
 figure at ff. The bias block keeps its earlier buffer, whose 16 devices stay
 at 40 to 400 nm and on the pending list (``bias_gate_lengths``).
+
+Stacked pump in the noise bench's divider ripple run
+----------------------------------------------------
+
+With the pump of eight-gate stacks (branch commit ea53e91) in the merged
+tree, the noise bench at tt spent over 26 minutes in its divider ripple run
+without finishing (``signoff sim signoff/skirl.toml noise --corner tt -j 1``
+on commit 4953872, stopped by hand), against a bench time-out of 22 minutes.
+That run holds the divider, the detector and the pump as the detector's load
+from a ``uic`` start, with a 1 ps maximum step over 17.4 ns. The same deck
+with the earlier pump, and nothing else changed, ran in 255 s (scratch,
+schematic). Its first 2 ns took 43 s with the stacked pump, so the run slows
+later, after the detector starts to switch the stacked sources. The stacked
+pump also doubled the pump bench (Pump, 22 minutes at tt against 10) and
+raised the model bench's seed runs, and with both the whole CI would have
+come near its two-hour limit. The design therefore keeps the earlier pump
+for now, with its 26 devices of 300 nm to 12 um on the pending list
+(``charge_pump_gate_lengths``), and the stacked pump stays on its branch
+until the ripple run is made to start from an operating point.
+
