@@ -1458,13 +1458,14 @@ each block before the conversion (commit 09db0e6) and after it.
      - Twelve 40 nm keepers as stacks of two one-fin gates
    * - ``charge_pump``
      - 44
-     - 157
-     - Mirrors, sinks, sources and replica devices as eight-gate stacks of
-       16 fins a 1.1 uA unit; amplifier and tails as stacks of two to four
+     - 44
+     - Not converted yet: its 26 devices of 300 nm to 12 um stay, because the
+       pump of eight-gate stacks stalled the noise bench (``doc/failures.rst``)
    * - ``bias``
      - 72
-     - @BIAS_AFTER@
-     - Pump reference amplifier as stacks of two and three gates; @BIAS_PRECHARGE@
+     - 86
+     - Pump reference amplifier as stacks of two and three gates; the precharge buffer and its bias
+       diode (16 devices) still at 40 to 400 nm
    * - ``regulator``
      - 34
      - 51
@@ -1486,12 +1487,15 @@ each block before the conversion (commit 09db0e6) and after it.
      - Keepers in the SRAM flavour at 20 nm
    * - ``skirl`` (the top, with everything it places)
      - 717
-     - @TOP_AFTER@
+     - 806
      -
 
-Every gate line costs about 10 us of CPU per Newton iteration, so the pump,
-which every loop, pump, startup, model and noise deck holds, sets most of
-the added CPU. The bench run times before and after are in Bench run time.
+Every gate line costs about 10 us of CPU per Newton iteration in every
+transistor run. The pump of eight-gate stacks (157 lines) doubled the pump
+bench at tt and stalled the noise bench's divider ripple run, so it is not in
+the design yet, and neither is the precharge buffer at 20 nm, which found no
+operating point at ff. Both stand on the pending list, and
+``tests/test_gates.py`` lists their files as known misses.
 
 Doubled wire loads
 ------------------

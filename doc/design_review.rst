@@ -329,14 +329,18 @@ worked through by reading and arithmetic before it was run.
        matching, gain, output resistance or weakness.
      - ``tests/test_gates.py`` (``skirl/gates.py``) on every netlist under
        ``circuits/`` and every bench deck; every bench at every corner
-     - Built except the precharge buffer. ``python3 skirl/gates.py`` counts
-       @BIASLINES@ device lines at other lengths, all in the bias block's
-       precharge buffer and its bias diode, against 145 before. The pump's
-       mirrors are eight-gate stacks, the regulator's pass device a stack of
+     - Built in part. ``python3 skirl/gates.py`` counts 42 device lines at
+       other lengths, against 145 before: the charge pump's 26 and the bias
+       block's precharge buffer and its bias diode (16). Both were converted
+       on their own (a pump of eight-gate stacks, a buffer with a steering
+       servo) and are kept off the design, because the stacked pump stalled
+       the noise bench and the buffer found no operating point at ff
+       (``doc/failures.rst``). The regulator's pass device is a stack of
        three, the ring's main inverters stacks of two, the divider's keepers
-       stacks of three or four SRAM gates. The test fails on a copy of the
-       ring stage with one 40 nm device. The top grew from 717 to @TOPLINES@
-       device lines (Gate lengths in the datasheet). Figures: @RUN25@.
+       stacks of three or four SRAM gates, the detector's keepers stacks of
+       two. The test fails on a copy of the ring stage with one 40 nm device
+       and lists the pump and bias files as known misses. The top has 806
+       device lines against 717 (Gate lengths in the datasheet).
    * - 26
      - The settling run, which judges lock and the model's agreement at every
        corner, was flat from about -4 to +3.5 ps at tt (a fitted slope of
@@ -360,7 +364,7 @@ worked through by reading and arithmetic before it was run.
        (nominal netlist, trim 8) has its zero at +0.90 and -2.69 ps at tt
        and -40 and 125 C, a slope of 1.015 to 1.026 of Icp near it. Its
        offset follows the replica buffer's offset, about 1.6 ps a mV
-       (``doc/failures.rst``). Figures of the merged design: @RUN26@.
+       (``doc/failures.rst``). The figures of the design at every corner are in the datasheet (Results, Loop bench, Pump).
    * - 32
      - With the pump bench's mismatch draws on the bias and regulator alone,
        seed 2 did not start (VREG at 0 V after 600 ns at tt and -40 C) and
@@ -374,7 +378,7 @@ worked through by reading and arithmetic before it was run.
        temperature ends, project row ``startup_seeds`` (0)
      - Built. Every seed starts at every corner and both temperature ends
        (biasreg branch, commit 9ed75f2, schematic, worst VREG error 8.5 mV
-       from its input). Figures of the merged design: @RUN32@.
+       from its input). The figures of the design at every corner are in the datasheet (Results, Startup).
    * - 33
      - Over the other seeds VREG lay -43 to +118 mV from its input, and the
        tap pair of calibration and the VCTRL pair of the closed loop
@@ -388,7 +392,7 @@ worked through by reading and arithmetic before it was run.
        ``vreg_error_mv``; ``model`` bench ``path_shift_mv`` and cold start
      - Built. The path difference is at most 0.016 mV over the seeds at
        every corner (commit 9ed75f2), against 23 mV before. Figures of the
-       merged design: @RUN33@.
+       design at every corner are in the datasheet (Results, Startup, Model bench).
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
