@@ -39,10 +39,14 @@ START_LIMIT = 100e-9
 START_TOLERANCE = 20e-3
 SEED_STEP = 0.5e-9
 
+# Seed 3 at tt and -40 C stalled on its time step with the default
+# tolerances and ran with these, so a stalled seed run is repeated with them.
+TIGHT = " reltol=1e-4 abstol=1e-13"
+
 SEED_DECK = """* Bias and regulator from rest, seed ${seed}
 ${header}
 .include ${netlist}
-.options method=trap
+.options method=trap${tolerances}
 
 * supply, controls and the held VCTRL
 Vdd vdd 0 PWL(0 0 ${ramp} {vdd})
@@ -109,14 +113,20 @@ def seed_run(settings, library, seed, folder):
     name = "startup_seed%d" % seed
     netlist = folder / ("netlist_seed%d.sp" % seed)
     netlist.write_text(spice.mismatch(library, seed))
-    deck = string.Template(SEED_DECK).substitute(
+    fields = dict(
         seed=seed, header=".include %s" % settings["header"], netlist=netlist.name,
         ramp="%.6g" % RAMP,
         enable="%.6g" % SEED_ENABLE, enabled="%.6g" % (SEED_ENABLE + EDGE),
         cal_end="%.6g" % CALIBRATION_END, cal_low="%.6g" % (CALIBRATION_END + EDGE),
         level="%.6g" % startup.tap_voltage(vdd, SEED_TAP), ohms="%g" % SEED_OHMS,
         step="%.3g" % SEED_STEP, tstop="%.6g" % CLOSED_END, data=name + ".dat")
-    spice.run(deck, name, folder)
+    try:
+        spice.run(string.Template(SEED_DECK).substitute(tolerances="", **fields), name, folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("%s stalled on its time step, repeating at tighter tolerances" % name, flush=True)
+        spice.run(string.Template(SEED_DECK).substitute(tolerances=TIGHT, **fields), name, folder)
     table = spice.read_table(folder / (name + ".dat"), stop=CLOSED_END)
     t, vreg = table["time"], table["v(vreg)"]
     settle = startup.settle_time(t, vreg, table["v(vtap)"], SEED_ENABLE, CALIBRATION_END,

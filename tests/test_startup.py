@@ -256,3 +256,38 @@ def test_seed_summary_of_every_seed_started():
     assert summary["error"] == pytest.approx(4e-3)
     with pytest.raises(MeasurementError):
         startup.seed_summary({}, 100e-9)
+
+
+def seed_bench():
+    import importlib.util
+
+    path = pathlib.Path(__file__).resolve().parents[1] / "benches" / "startup.py"
+    spec = importlib.util.spec_from_file_location("startup_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("message, decks", [("doAnalyses: TRAN:  Timestep too small; time = 1.6e-08", 2),
+                                            ("Error: unknown subckt", 1)])
+def test_seed_run_repeats_a_stall_only(tmp_path, monkeypatch, message, decks):
+    bench = seed_bench()
+    written = []
+
+    def run(deck, name, folder):
+        written.append(deck)
+        if len(written) == 1:
+            raise bench.spice.SimulationError("%s: %s" % (name, message))
+        raise Stop()
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    with pytest.raises((Stop, bench.spice.SimulationError)):
+        bench.seed_run(dict(vdd=0.7, header="header.spice"), "* no devices\n", 3, tmp_path)
+    assert len(written) == decks
+    assert ".options method=trap\n" in written[0]
+    if decks == 2:
+        assert ".options method=trap%s\n" % bench.TIGHT in written[1]
