@@ -563,19 +563,19 @@ specification's rows.
      - at most 3
      - 2.692
      - 2.944
-     - no figure
+     - 2.692
      - ``model``, the logic's RTL with the model
    * - Closed-loop bandwidth after trim (MHz)
      - 7 to 13
      - 9.279 to 10.39
      - 9.439 to 11.15
-     - no figure
+     - 9.080 to 10.13
      - ``model``, model
    * - Closed-loop peaking after trim (dB)
      - at most 2
      - 0.715
      - 0.544
-     - no figure
+     - 1.026
      - ``model``, model
    * - Error of the regulator reference and of C1 from their tap in every count window (mV)
      - at most 2
@@ -618,9 +618,13 @@ specification's rows.
 
 That run did not end in ``SIGNOFF PASS``. The noise bench ran past its
 time-out of 22 minutes at every corner, under the load of the whole run, so
-the three noise rows have no figure. The time-outs of every bench were then
-raised for a full machine (commit e6bd76e), and no whole run has been made on
-that commit. Every other row has its figure above. The planted faults of that
+the three noise rows have no figure. The startup bench at tt and -40 C
+stopped on seed 3, whose run stalled on its time step, so the two startup
+project rows have no figure at tt. The time-outs of every bench were then
+raised for a full machine (commit e6bd76e), a stalled seed run of the
+startup bench is now repeated at tighter tolerances (commit 34bacaf, checked
+on that seed's deck alone), and no whole run has been made on either
+commit. Every other row has its figure above. The planted faults of that
 run had not ended when this page was written.
 
 The tables of the block sections below (loop, model, noise, regulator, pump
@@ -808,21 +812,21 @@ Before and after
      - 2.92
      - 2.944
      - 2.69
-     - no figure
+     - 2.692
    * - Closed-loop bandwidth after trim (MHz)
      - 9.08 to 10.14
      - 9.279 to 10.39
      - 9.79 to 11.05
      - 9.439 to 11.15
      - 9.72 to 10.58
-     - no figure
+     - 9.080 to 10.13
    * - Closed-loop peaking after trim (dB)
      - 0.73
      - 0.715
      - 0.53
      - 0.544
      - 0.97
-     - no figure
+     - 1.026
    * - Error of the regulator reference and of C1 from their tap in every count window (mV)
      - 1.11
      - 1.114
@@ -1487,12 +1491,15 @@ off its zero-current state by a 150 kOhm start-up resistor, and an inverter on
 VREG pulls the pass gate down while VREG is below about 0.25 V, so VREG cannot
 stay at 0 V. The input, mirror, tail and bleed devices are two-gate stacks of
 48 to 256 units, and the pass device is a stack of three 20 nm gates of 4200
-fins. In the startup bench of the CI run of commit af114c9 every one of seeds 1
-to 16 starts from rest at every corner and at both temperature ends (project
-row ``startup_seeds``), VREG lies at most 8.1 mV from its input at
-tap 4, and the calibration and closed-loop paths differ by at most
-0.020 mV (project row ``startup_path_difference``, at most 3 mV),
-against up to 23 mV with the two input pairs before. The dropout at 5 mA is
+fins. In the startup bench of the CI run of commit af114c9 every seed from
+1 to 16 started from rest at ss and ff at both temperature ends and at tt and
+125 C, VREG lay at most 8.1 mV from its input at tap 4, and the calibration
+and closed-loop paths differed by at most 0.027 mV (project rows
+``startup_seeds`` and ``startup_path_difference``, at most 0 and 3 mV). At tt
+and -40 C the run of seed 3 stalled on its time step and the bench stopped,
+so signoff has no figure for those two rows. That seed's deck runs through at
+tighter tolerances, which the bench now tries after a stall (commit 34bacaf).
+The two paths differed by up to 23 mV with the two input pairs before. The dropout at 5 mA is
 124, 148 and 111 mV at tt, ss and ff (scratch runs on commit 9ed75f2), against
 105, 124 and 95 mV before and 80 mV in the plan, because the amplifier pulls
 the pass gate down only to 0.27 to 0.37 V. No row judges it.
@@ -2088,90 +2095,115 @@ below. Doubling removes these margins:
 Bench run time
 --------------
 
-Each figure is the wall time of one bench at one corner in the CI run of
-commit 09db0e6 on a clean clone, on the 8-core machine, from the first to
-the last file written in the bench's folder. The pump bench runs once for
-each temperature, and the flow and logic benches once for the whole run.
-The divider bench no longer runs the search for the highest frequency with
-exact counts, the model and noise benches no longer repeat solver attempts
-known to fail, and the flow runs on four threads.
+Each figure is the wall time of one bench at one corner, in seconds, from
+the first to the last file written in its folder, in the CI runs of commit
+09db0e6 (before the 20 nm conversion) and of commit af114c9 on clean clones
+of the 8-core machine. A bench that judges rows at both temperature ends
+runs once for each, and its figures are given in the order of the corner's
+own temperature, -40 C and 125 C (the pump bench judges only the two ends).
+The noise figures of af114c9 end at the bench's 22-minute time-out.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt (s)
-     - ss (s)
-     - ff (s)
-   * - vco
-     - 414
-     - 391
-     - 591
-   * - pump, -40 C and 125 C
-     - 336 and 315
-     - 348 and 314
-     - 346 and 303
-   * - divider
-     - 443
-     - 424
-     - 462
-   * - startup
-     - 87
-     - 82
-     - 79
-   * - model
-     - 314
-     - 278
-     - 281
-   * - noise
-     - 572
-     - 570
-     - 626
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+     - ff before
+     - ff after
    * - loop
      - 847
+     - 2911
      - 841
+     - 2862
      - 994
+     - 3290
+   * - noise
+     - 572
+     - 1165
+     - 570
+     - 1172
+     - 626
+     - 1318
+   * - vco
+     - 414
+     - 1099
+     - 391
+     - 610
+     - 591
+     - 995
+   * - pump
+     - 336 and 315
+     - 1073 and 765
+     - 348 and 314
+     - 1447 and 813
+     - 346 and 303
+     - 914 and 782
+   * - divider
+     - 443
+     - 811
+     - 424
+     - 783
+     - 462
+     - 853
+   * - divider_release
+     - new
+     - 141
+     -
+     - 135
+     -
+     - 159
+   * - startup
+     - 87
+     - 201 and 197 and 222
+     - 82
+     - 182 and 229 and 224
+     - 79
+     - 197 and 226 and 203
+   * - model
+     - 314
+     - 762
+     - 278
+     - 703
+     - 281
+     - 972
    * - phases
      - 215
+     - 390
+     -
+     -
      -
      -
    * - logic
      - 87
+     - 216
+     -
+     -
      -
      -
    * - flow
      - 558
+     - 1396
+     -
+     -
      -
      -
 
-signoff starts the benches in the order of the specification's rows, so
-the ``loop`` bench started 12.5 minutes after the first bench and its ff
-corner set the end of the specification rows, 1755 s (29 minutes) after
-their start. The four planted faults then took 764 s. Three were caught by
-their rows on the patched copy: the C1 a decade low gave a peaking of
-6.04 dB (ff), the 31-edge lock window one failed case of the logic bench,
-and the skipped hold repair a hold slack of -0.226 ns. The tied prescaler
-phase was not caught. Its divider bench printed reset skews of up to 572.5,
-572.7 and 572.4 ps at tt, ss and ff, but at tt its run at 1.1 times the
-ring's maximum (7.88 GHz) also miscounted, and the bench then stopped with
-an error ("the 1.1-times run miscounts, so the search has no passing end"),
-although the search no longer runs in CI. signoff therefore found no value
-for ``divider_reset`` at tt and reported that no item went from pass to
-fail, and the run ended in ``SIGNOFF FAIL``.
-
-The divider bench now stops on that miscount only in its margin mode
-(``doc/failures.rst``). The CI run of commit 5751097 on a clean clone, with
-an empty HOME and ``make lock-long`` sharing the machine, passed its 327 unit
-tests and ended in ``SIGNOFF PASS``. Its specification rows took 1748 s, with
-the same worst figure in every row as the run above, and its faults 807 s,
-each caught by its row on the patched copy (``prescaler_phase_tied`` with a
-reset skew of 572.7 ps at ss, ``filter_c1_decade_low`` with a peaking of
-6.04 dB at ff, ``lock_window_31_edges`` with one failed case and
-``flow_hold_repair_skipped`` with a hold slack of -0.226 ns). The whole
-``.ci/run`` took about 43 minutes, against the 30 minutes aimed at. The ``loop`` bench alone takes 14 to 17 minutes a
-corner and cannot start before the benches of the rows ahead of it free
-their cores, and the tied-prescaler fault reruns the divider bench at three
-corners on two cores.
+The loop bench's three corners start at once, since its rows come first in
+the locked limits. At ff its settling run stalled on the 10 ps step at 35 ns
+and ran again on a 6 ps step, so the ff corner set the end of the
+specification rows, about 66 minutes after their start. The
+transistor benches grew with the 20 nm blocks and the new runs: the
+settling run's breakpoints (about 1600 s of CPU at tt against 900 s), the
+pump bench's transfer run at every corner and temperature, the startup
+bench's 16 seeds at both temperature ends, the model bench's path sweeps
+and cold starts at both ends of the pump current, and one small-signal deck
+a load in the ``vco`` bench. The prescaler fault now runs the 2-minute
+``divider_release`` bench in place of the whole divider bench. The whole
+``.ci/run`` takes well over the 45 minutes aimed at, and the bench
+time-outs were raised for a full machine after this run (commit e6bd76e).
 
 Plots
 -----

@@ -46,9 +46,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | Skew of instances released on the same reference edge (ps) | at most 5 | 2.176 | 3.108 | 2.403 | `divider`, schematic |
 | Reference spur (dBc) | at most -35 | -53.61 | -54.75 | -53.56 | `pump`, schematic |
 | Static phase error under mismatch, before trim (ps) | at most 20 | 13.57 | 18.44 | 12.03 | `pump`, schematic |
-| Cold-start lock with band search and trim (us) | at most 3 | 2.692 | 2.944 | no figure | `model`, the logic's RTL with the model |
-| Closed-loop bandwidth after trim (MHz) | 7 to 13 | 9.279 to 10.39 | 9.439 to 11.15 | no figure | `model`, model |
-| Closed-loop peaking after trim (dB) | at most 2 | 0.715 | 0.544 | no figure | `model`, model |
+| Cold-start lock with band search and trim (us) | at most 3 | 2.692 | 2.944 | 2.692 | `model`, the logic's RTL with the model |
+| Closed-loop bandwidth after trim (MHz) | 7 to 13 | 9.279 to 10.39 | 9.439 to 11.15 | 9.080 to 10.13 | `model`, model |
+| Closed-loop peaking after trim (dB) | at most 2 | 0.715 | 0.544 | 1.026 | `model`, model |
 | Error of the regulator reference and of C1 from their tap in every count window (mV) | at most 2 | 1.114 | 1.803 | 1.364 | `startup`, schematic |
 | Output duty-cycle error from 50 % under mismatch (%), stretch | at most 2 | 3.188, missed |  |  | `phases`, schematic |
 | Settling run's charge per cycle against phase error near lock, over the pump current, project row | 0.8 to 1.2 | 0.991 | 1.027 | 0.965 | `loop`, schematic |
@@ -57,7 +57,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | VREG on the tap (cal high) against VREG on VCTRL (cal low), worst seed (mV), project row | at most 3 | no figure | no figure | no figure | `startup`, schematic |
 <!-- end of the generated results table -->
 
-The CI run of af114c9 did not end in `SIGNOFF PASS`: the noise bench ran past its 22-minute time-out at every corner under the load of the whole run, so the jitter rows have no figure there. Every bench's time-out was then raised for a full machine (commit e6bd76e), and no whole run has been made on it. Every transistor of the ring, phase buffers, regulator, detector, divider and ladder is drawn at the kit's one gate length of 20 nm, and so is the bias block's pump reference amplifier but for its tail, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump (26 devices) and 16 devices of the bias block (its precharge buffer, the amplifier bias diode and the tail it feeds) keep their earlier lengths for now: each was converted on its own, but the stacked pump stalled the noise bench and the converted buffer found no operating point at ff (`doc/failures.rst`, `signoff/pending`). The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around every reference edge, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+The CI run of af114c9 did not end in `SIGNOFF PASS`: the noise bench ran past its 22-minute time-out at every corner under the load of the whole run, so the jitter rows have no figure there. The startup bench at tt and -40 C stopped on seed 3, whose run stalled on its time step, so two project rows have no figure at tt. Every bench's time-out was then raised for a full machine (commit e6bd76e), a stalled seed run of the startup bench is now repeated at tighter tolerances (commit 34bacaf, checked on that seed's deck alone), and no whole run has been made on either commit. Every transistor of the ring, phase buffers, regulator, detector, divider and ladder is drawn at the kit's one gate length of 20 nm, and so is the bias block's pump reference amplifier but for its tail, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump (26 devices) and 16 devices of the bias block (its precharge buffer, the amplifier bias diode and the tail it feeds) keep their earlier lengths for now: each was converted on its own, but the stacked pump stalled the noise bench and the converted buffer found no operating point at ff (`doc/failures.rst`, `signoff/pending`). The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around every reference edge, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF are in the datasheet (Doubled wire loads).
 
