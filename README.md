@@ -59,7 +59,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 
 The CI run of af114c9 did not end in `SIGNOFF PASS`: the noise bench ran past its 22-minute time-out at every corner under the load of the whole run, so the jitter rows have no figure there. The startup bench at tt and -40 C stopped on seed 3, whose run stalled on its time step, so two project rows have no figure at tt. Every bench's time-out was then raised for a full machine (commit e6bd76e), a stalled seed run of the startup bench is now repeated at tighter tolerances (commit 34bacaf, checked on that seed's deck alone), and no whole run has been made on either commit. Every transistor of the ring, phase buffers, regulator, detector, divider and ladder is drawn at the kit's one gate length of 20 nm, and so is the bias block's pump reference amplifier but for its tail, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump (26 devices) and 16 devices of the bias block (its precharge buffer, the amplifier bias diode and the tail it feeds) keep their earlier lengths for now: each was converted on its own, but the stacked pump stalled the noise bench and the converted buffer found no operating point at ff (`doc/failures.rst`, `signoff/pending`). The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around every reference edge, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
-`doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF are in the datasheet (Doubled wire loads).
+`doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF, made on their branches before the merge, are listed in the datasheet (What was run and what was not).
 
 ## Commands
 
