@@ -54,7 +54,10 @@ Nmup mhigh sel2b vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej
 * amplifier bias, a resistor into a diode
 Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ enable switch
 Rbias btop nbias {200k*rspread}
-Nbdio nbias nbias vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 1.8 uA at tt, mirrored into the amplifier tails
+Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ diode, four gates like each of its copies, about 1.7 uA at tt
+Nbdio2 bdio_1 nbias bdio_2 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nbdio
+Nbdio3 bdio_2 nbias bdio_3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nbdio
+Nbdio4 bdio_3 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nbdio
 
 * pump reference, 0.208 VDD across Rb
 * The reference has a divider of its own at the ratio of tap 7, because the
@@ -86,7 +89,10 @@ Nrg3 rg_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 ps
 Nrh1 rgate rgm rh_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink, takes the pass gate low
 Nrh2 rh_1 rgm rh_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrh
 Nrh3 rh_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrh
-Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
+Nrt1 rgt nbias rt_1 vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
+Nrt2 rt_1 nbias rt_2 vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrt
+Nrt3 rt_2 nbias rt_3 vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrt
+Nrt4 rt_3 nbias vss vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nrt
 Crg rgate vdd {10p*cspread}
 Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=20n m=3 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ pass device, twelve fins, in triode at the ss top of the pump diode voltage
 Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
@@ -95,34 +101,64 @@ Rb vdd vrb {8.27k*rspread}
 * precharge buffer, first stage with a resistive load for a fast second pole
 * The buffer follows vlevel, the precharge level, which can lie between taps,
 * so it takes its input from a port of its own rather than from vtap.
-Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
-Npb pg vlevel pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
-Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
-Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Npa1 pd1 vc1 pa_1 vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, two gates of 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
+Npa2 pa_1 vc1 pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ gate 2 of Npa
+Npb1 pg vlevel pb_1 vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
+Npb2 pb_1 vlevel pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ gate 2 of Npb
+Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Rpl pg pd1 {200k*rspread}
-Npt pt skg vss vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Npt1 pt skg pt_1 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Npt2 pt_1 skg pt_2 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npt
+Npt3 pt_2 skg pt_3 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Npt
+Npt4 pt_3 skg vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Npt
 Nptup pt pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the pair off while precharge is low
 Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle mirror node, which is otherwise held by a diode at zero current
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
 * precharge buffer, slow servo that trims the static error of the fast path
-Nsa sd vlevel st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
-Nsb sout vc1 st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
-Nsc sd sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
-Nsd sout sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
-Nst st skg vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
-Nsi pg sout sit vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo current into the output stage gate
-Nsit sit skg vss vss nmos_lvt nfin=1 l=400n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long, bounds the servo to a few tenths of a uA against windup
-Nsoff sout preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo off
+* The servo steers its tail between pg and pd1, so it can lower the source
+* current as well as raise it.
+Nsa1 sd vlevel sa_1 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair, three gates for gain
+Nsa2 sa_1 vlevel sa_2 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 2 of Nsa
+Nsa3 sa_2 vlevel st vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 3 of Nsa
+Nsb1 sout vc1 sb_1 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
+Nsb2 sb_1 vc1 sb_2 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 2 of Nsb
+Nsb3 sb_2 vc1 st vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 3 of Nsb
+Nsc1 sd sd sc_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo load, four gates for gain
+Nsc2 sc_1 sd sc_2 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nsc
+Nsc3 sc_2 sd sc_3 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nsc
+Nsc4 sc_3 sd vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nsc
+Nsd1 sout sd sd_1 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo load
+Nsd2 sd_1 sd sd_2 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nsd
+Nsd3 sd_2 sd sd_3 vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nsd
+Nsd4 sd_3 sd vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nsd
+Nst1 st skg st_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
+Nst2 st_1 skg st_2 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nst
+Nst3 st_2 skg st_3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nst
+Nst4 st_3 skg vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nst
+Nsi pg sout sit vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ steering pair, pulls pg down while vc1 is low
+Nsj pd1 sd sit vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ steering pair, pulls pd1 down while vc1 is high, so the load mirror raises pg
+Nsit1 sit skg sit_1 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ steering tail, two bias units, bounds the servo against windup
+Nsit2 sit_1 skg sit_2 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 2 of Nsit
+Nsit3 sit_2 skg sit_3 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 3 of Nsit
+Nsit4 sit_3 skg vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 4 of Nsit
+* While idle sout is pulled to vdd with sd, so no servo stack holds the
+* whole supply. Otherwise the operating point at -40 C with precharge low
+* is not found.
+Nsoff sout pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo off
 Nstup st pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo pair off
 Nsdup sd pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle servo mirror node
 Nsitup sit pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo output off
 Cs sout vss {50f*cspread}
 
 * precharge buffer, output stage into C1
-Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins, sized against the sink for the least static error on C1 from tap 2 to tap 6
+Nps pod pg vdd vdd pmos_lvt nfin=8 l=20n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins in one gate, so pg keeps its headroom at tap 6 at ss
 Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
-Nsk nod skg vss vss nmos_lvt nfin=8 l=200n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
+Nsk1 nod skg sk_1 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
+Nsk2 sk_1 skg sk_2 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nsk
+Nsk3 sk_2 skg sk_3 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 3 of Nsk
+Nsk4 sk_3 skg vss vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 4 of Nsk
 Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
 Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias
 Nskoff skg preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sink off
