@@ -139,10 +139,10 @@ Nst3 st_2 skg st_3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 Nst4 st_3 skg vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nst
 Nsi pg sout sit vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ steering pair, pulls pg down while vc1 is low
 Nsj pd1 sd sit vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ steering pair, pulls pd1 down while vc1 is high, so the load mirror raises pg
-Nsit1 sit skg sit_1 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ steering tail, two bias units, bounds the servo against windup
-Nsit2 sit_1 skg sit_2 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 2 of Nsit
-Nsit3 sit_2 skg sit_3 vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 3 of Nsit
-Nsit4 sit_3 skg vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ gate 4 of Nsit
+Nsit1 sit skg sit_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ steering tail, one bias unit, bounds the servo against windup
+Nsit2 sit_1 skg sit_2 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nsit
+Nsit3 sit_2 skg sit_3 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nsit
+Nsit4 sit_3 skg vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nsit
 * While idle sout is pulled to vdd with sd, so no servo stack holds the
 * whole supply. Otherwise the operating point at -40 C with precharge low
 * is not found.
@@ -150,7 +150,9 @@ Nsoff sout pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.
 Nstup st pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo pair off
 Nsdup sd pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle servo mirror node
 Nsitup sit pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo output off
-Cs sout vss {50f*cspread}
+* Cs is small so that the servo recovers from its swing on a tap step
+* before the count window opens 40 ns later.
+Cs sout vss {3f*cspread}
 
 * precharge buffer, output stage into C1
 Nps pod pg vdd vdd pmos_lvt nfin=8 l=20n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins in one gate, so pg keeps its headroom at tap 6 at ss
