@@ -3083,3 +3083,166 @@ with an error (``signoff sim signoff/skirl.toml pump --corner ss --at
 temp=-40 -j 1`` on commit 15efb3c, schematic). The bench now moves the
 transfer run on to its next solver on that failure too. That has not been
 rerun yet.
+
+Precharge buffer with a steering servo
+--------------------------------------
+
+The bias diode, the reference amplifier tail and the precharge buffer are now
+20 nm gates (commit cbfc70c). Every mirror off ``nbias`` is a stack of four
+one-fin gates like the diode. The servo no longer sinks current from ``pg``
+alone. Its output pair steers one bias unit between ``pg`` and ``pd1``, and the
+load mirror turns current taken from ``pd1`` into current into ``pg``, so the
+servo can lower the source current as well as raise it. The output source is
+one gate of 80 fins. The figures below are from scratch decks on the netlist
+of commit 7b4e6ab with each change (schematic).
+
+The static error of ``vc1`` against its tap comes from operating points of the
+bias block alone with ``precharge`` high and ``vc1`` unloaded, in mV at taps 2,
+4 and 6. On the same decks the tree before the conversion gives 0.75, 1.11 and
+0.55 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - 1: steering tail of eight one-fin gates, source of 56 fins
+     - -0.56, -0.74, -1.88
+     - -1.89, -2.46, -5.77
+     - -0.33, -0.42, -0.93
+   * - 2: as 1 with a steering tail of four one-fin gates
+     - -0.30, -0.42, -1.24
+     - -1.20, -1.61, -3.96
+     - -0.18, -0.24, -0.58
+   * - 3: as 2 with the servo into ``pg`` alone, as before
+     - 2.15, 3.30, 3.69
+     - 3.32, 4.24, 1.32
+     - 1.73, 2.61, 3.93
+   * - 4: as 2 with two-fin tail gates
+     - -0.16, -0.23, -0.79
+     - -0.85, -1.10, -2.80
+     - -0.09, -0.12, -0.35
+   * - 5: as 4 with a source of 80 fins
+     - 0.07, 0.13, 0.26
+     - -0.30, -0.07, 0.08
+     - 0.07, 0.08, 0.13
+   * - 6: as 4 with a source of 112 fins
+     - 0.28, 0.48, 1.29
+     - 0.21, 1.03, 2.96
+     - 0.20, 0.26, 0.59
+
+The servo current and the source width each move the figure. Without
+steering the fast path leaves ``vc1`` high at every tap, and the servo cannot
+pull it down (change 3). With steering, a larger servo current and a source
+wide enough to keep ``pg`` in range at tap 6 bring every tap within 0.3 mV.
+
+Change 5, with the idle pull-up of ``sout`` described below, on the bench
+(``signoff sim signoff/skirl.toml startup --corner tt -j 1``, commit bc87164,
+schematic) gave ``tap_error_mv`` 4.255, all of it in
+the tap 2 window. On the step from tap 4 down to tap 2 the servo swings
+``sout`` from 0.36 V to 0.22 V while C1 slews, and it holds ``pg`` high for
+about 35 ns after ``vc1`` reaches its tap, so ``vc1`` undershoots. That was
+traced in a transient deck of the bias block and the loop filter, stepped
+from tap 4 to tap 2 and on to tap 6 (scratch, schematic). Its worst error in
+the window 40 ns after the tap 2 step, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss
+     - ff
+   * - 5 with ``Cs`` at 50 fF
+     - -4.27
+     - not run
+     - not run
+   * - ``Cs`` at 200 fF
+     - -5.32
+     - not run
+     - not run
+   * - ``Cs`` at 20 fF
+     - 0.46
+     - -9.87
+     - 0.07
+   * - ``Cs`` at 10 fF
+     - 0.21
+     - -2.87
+     - not run
+   * - ``Cs`` at 3 fF
+     - not run
+     - 1.82
+     - not run
+   * - ``Cs`` at 3 fF and a one-fin steering tail
+     - 0.10
+     - 1.19
+     - 0.05
+
+The last row is the design. At 3 fF the servo rings once after the step and
+has settled when the window opens. Two further copies at ss (``Cs`` at 5 fF,
+and 10 fF with the one-fin tail) did not finish in that deck and were not
+pursued.
+
+With ``precharge`` low the operating point of change 5 was not found at ff
+and -40 C, even with KLU and node shunts, while the tree before converges
+there with them. The default solver fails at -40 C on both. Single-gate
+servo loads or a single-gate servo pair cured it. The stacked servo is kept,
+and ``sout`` is now pulled to vdd while idle (``Nsoff``), so that no servo
+stack holds the whole supply. With that, the operating point with
+``precharge`` low converges at tt, ss and ff at -40, 25 and 125 C with KLU and
+node shunts (scratch decks, schematic).
+
+The design of commit cbfc70c on the bench (``signoff sim
+signoff/skirl.toml startup --corner C -j 1``, schematic) gives the figures
+below. The tree before the conversion (commit 7b4e6ab) gave 1.117, 0.658 and
+2.499 mV at tt and 25, -40 and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ``tap_error_mv``
+     - Seeds not started
+     - Path difference (mV)
+   * - tt, 25 C
+     - 0.340
+     - 0
+     - 0.006
+   * - tt, -40 C
+     - 0.299
+     - 0
+     - 0.005
+   * - tt, 125 C
+     - 0.619
+     - 0
+     - 0.013
+   * - ss, 125 C
+     - 1.596
+     - 0
+     - 0.013
+   * - ss, -40 C
+     - 0.808
+     - 0
+     - 0.006
+   * - ss, -40 C, ``--at cwire=3e-16``
+     - 0.897
+     - 0
+     - 0.005
+   * - ff at -40 and 125 C, and ss at 125 C with ``--at cwire=3e-16``
+     - no value
+     - no value
+     - no value
+
+In the runs without a value the calibration sequence stops on a time step
+too small about 70 to 110 ps after enable rises at 20 ns (trouble with node
+``enable``), so the calibration row is not met at ff. The first 40 ns of that
+run's ff deck were rerun with one change each (scratch, schematic). The bias
+block of commit 7b4e6ab passes. Still failing were ``Cs`` at 50 fF,
+``Nsoff`` back to an NMOS to vss, every mirror off ``nbias`` as one gate, the
+servo into ``pg`` alone, a one-gate first pair, and KLU or node shunts on
+their own. One-gate servo pairs and loads pass, and so do output sources of
+56 and 64 fins. With 64 fins the ss deck at doubled wire load passes too, but
+the static error at ss on tap 6 is -2.28 mV, and 72 fins fails again. The
+cause of the stop is not found, so the buffer stays pending at ff.
