@@ -3244,5 +3244,7 @@ block of commit 7b4e6ab passes. Still failing were ``Cs`` at 50 fF,
 servo into ``pg`` alone, a one-gate first pair, and KLU or node shunts on
 their own. One-gate servo pairs and loads pass, and so do output sources of
 56 and 64 fins. With 64 fins the ss deck at doubled wire load passes too, but
-the static error at ss on tap 6 is -2.28 mV, and 72 fins fails again. The
+the static error at ss on tap 6 is -2.28 mV, and 72 fins fails again. A
+one-gate servo pair with the stacked loads passes at ff but fails the ss
+deck at doubled wire load. The
 cause of the stop is not found, so the buffer stays pending at ff.
