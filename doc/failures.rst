@@ -3246,5 +3246,5 @@ their own. One-gate servo pairs and loads pass, and so do output sources of
 56 and 64 fins. With 64 fins the ss deck at doubled wire load passes too, but
 the static error at ss on tap 6 is -2.28 mV, and 72 fins fails again. A
 one-gate servo pair with the stacked loads passes at ff but fails the ss
-deck at doubled wire load. The
-cause of the stop is not found, so the buffer stays pending at ff.
+deck at doubled wire load. The cause of the stop is not found, so the
+buffer stays pending at ff.
