@@ -3315,3 +3315,20 @@ for now, with its 26 devices of 300 nm to 12 um on the pending list
 (``charge_pump_gate_lengths``), and the stacked pump stays on its branch
 until the ripple run is made to start from an operating point.
 
+
+Time-outs and a stalled seed in the CI run of af114c9
+-----------------------------------------------------
+
+In the CI run of commit af114c9 on a clean clone the noise bench ran past
+its 22-minute time-out at every corner, because under the load of the whole
+run its ripple and divider runs took longer than the 10 minutes a corner of
+the earlier CI runs, so the jitter rows had no figure. Every bench's
+time-out was raised for a full machine (commit e6bd76e), from the wall times
+of that run. In the same run the startup bench at tt and -40 C stopped when
+the run of seed 3 stalled on its time step ("trouble with node enable", at
+16 ns). That seed's deck from the run, alone, stalls with the default
+tolerances and runs through with ``reltol=1e-4 abstol=1e-13``, with KLU and
+node shunts as well, and with gear integration (scratch, schematic), so the
+bench now repeats a stalled seed run at the tighter tolerances (commit
+34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
+has been made since.
