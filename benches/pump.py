@@ -41,19 +41,16 @@ C2 = 1e-12
 LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and node shunts"),
                 (".options gmin=1e-10 rshunt=1e9", "a gmin of 1e-10 and node shunts"),
                 (".options klu rshunt=1e9 reltol=1e-4 abstol=1e-13", "KLU, node shunts and tighter tolerances"))
-# A lock run that stalls on its time step moves on to the next solver as well.
-# With the stacked pump, seed 2 at ss and -40 C stalled with the first three
-# and ran with KLU at tighter tolerances.
+# A lock or transfer run that stalls on its time step moves on to the next
+# solver as well. The transfer run at ss and -40 C stalled with the default
+# solver, and with the stacked pump seed 2 at ss and -40 C stalled with the
+# first three and ran with KLU at tighter tolerances.
 LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small")
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
 TRANSFER_OFFSETS = np.arange(-30, 31) * 1e-12
 TRANSFER_NEAR = 5e-12
-
-# The transfer run at ss and -40 C stopped on a time step too small with the
-# default solver, so that failure also moves it on to the next solver.
-TRANSFER_FAILURES = ("op failed", "initial timepoint", "timestep too small")
 
 # Current runs: every seed at three trims, and the nominal netlist over the
 # control window.
@@ -151,7 +148,7 @@ def ticks(edges, delays):
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, ohms, failures=None):
+def filter_run(settings, netlist, name, edges, delays, ohms):
     """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
@@ -162,7 +159,7 @@ def filter_run(settings, netlist, name, edges, delays, ohms, failures=None):
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), failures=failures or LOCK_FAILURES)
+        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
@@ -188,8 +185,7 @@ def transfer_run(settings, ohms, current):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms,
-                              TRANSFER_FAILURES)
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
