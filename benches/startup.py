@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from skirl import spice, startup, waveform
+from skirl.run import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
 
@@ -42,6 +43,7 @@ SEED_STEP = 0.5e-9
 # Seed 3 at tt and -40 C stalled on its time step with the default
 # tolerances and ran with these, so a stalled seed run is repeated with them.
 TIGHT = " reltol=1e-4 abstol=1e-13"
+SEED_SOLVERS = (("", "the default tolerances"), (TIGHT, "tighter tolerances"))
 
 SEED_DECK = """* Bias and regulator from rest, seed ${seed}
 ${header}
@@ -120,13 +122,9 @@ def seed_run(settings, library, seed, folder):
         cal_end="%.6g" % CALIBRATION_END, cal_low="%.6g" % (CALIBRATION_END + EDGE),
         level="%.6g" % startup.tap_voltage(vdd, SEED_TAP), ohms="%g" % SEED_OHMS,
         step="%.3g" % SEED_STEP, tstop="%.6g" % CLOSED_END, data=name + ".dat")
-    try:
-        spice.run(string.Template(SEED_DECK).substitute(tolerances="", **fields), name, folder)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        print("%s stalled on its time step, repeating at tighter tolerances" % name, flush=True)
-        spice.run(string.Template(SEED_DECK).substitute(tolerances=TIGHT, **fields), name, folder)
+    until_converged(name, SEED_SOLVERS, lambda tolerances, attempt: spice.run(
+        string.Template(SEED_DECK).substitute(tolerances=tolerances, **fields), name, folder),
+        failures=("timestep too small",))
     table = spice.read_table(folder / (name + ".dat"), stop=CLOSED_END)
     t, vreg = table["time"], table["v(vreg)"]
     settle = startup.settle_time(t, vreg, table["v(vtap)"], SEED_ENABLE, CALIBRATION_END,
