@@ -41,8 +41,8 @@ def logical_lines(path):
     return joined
 
 
-def subcircuits(path):
-    """Each subcircuit of a file as its ports and its transistors."""
+def parsed(path):
+    """Each subcircuit of a file as its ports, its transistors and the subcircuits it places."""
     blocks = {}
     current = None
     for number, text in logical_lines(path):
@@ -55,7 +55,7 @@ def subcircuits(path):
             if len(words) < 2:
                 raise NetlistError("%s: .subckt without a name" % where)
             current = words[1]
-            blocks[current] = (set(words[2:]), [])
+            blocks[current] = (set(words[2:]), [], [])
         elif head == ".ends":
             if current is None:
                 raise NetlistError("%s: .ends without .subckt" % where)
@@ -64,9 +64,19 @@ def subcircuits(path):
             if current is None:
                 raise NetlistError("%s: device outside a subcircuit" % where)
             blocks[current][1].append(device(words, where))
+        elif head.startswith("x") and current is not None:
+            names = [word for word in words[1:] if "=" not in word]
+            if not names:
+                raise NetlistError("%s: %s places no subcircuit" % (path.name, words[0]))
+            blocks[current][2].append(names[-1])
     if current is not None:
         raise NetlistError("%s: subcircuit %s has no .ends" % (path.name, current))
     return blocks
+
+
+def subcircuits(path):
+    """Each subcircuit of a file as its ports and its transistors."""
+    return {name: (ports, devices) for name, (ports, devices, _) in parsed(path).items()}
 
 
 def device(words, where):
@@ -125,34 +135,14 @@ def problems(path):
     return found
 
 
-def instances(path):
-    """The subcircuits that each subcircuit of a file places, one entry a placement."""
-    placed = {}
-    current = None
-    for _, text in logical_lines(path):
-        words = text.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            current = words[1]
-            placed[current] = []
-        elif head == ".ends":
-            current = None
-        elif head.startswith("x") and current is not None:
-            names = [word for word in words[1:] if "=" not in word]
-            if not names:
-                raise NetlistError("%s: %s places no subcircuit" % (path.name, words[0]))
-            placed[current].append(names[-1])
-    return placed
-
-
 def device_lines(paths, top):
     """Transistor lines of a subcircuit with everything it places, kit cells left out."""
     own = {}
     placed = {}
     for path in paths:
-        for name, (_, devices) in subcircuits(path).items():
+        for name, (_, devices, children) in parsed(path).items():
             own[name] = len(devices)
-        placed.update(instances(path))
+            placed[name] = children
 
     def count(name):
         return own.get(name, 0) + sum(count(child) for child in placed.get(name, []) if child in own)
