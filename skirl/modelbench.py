@@ -258,16 +258,11 @@ class Blocks:
               % (r / 1e3, c1 * 1e12, c2 * 1e12), flush=True)
         return r, c1, c2
 
-    def converged(self, name, template, fields, data, vreg, shunted=False):
-        """Table of a deck, repeated with the next solver while its operating point fails.
-
-        With shunted set, only the solver with node shunts is tried, under
-        its own attempt number.
-        """
+    def converged(self, name, template, fields, data, vreg):
+        """Table of a deck, repeated with the next solver while its operating point fails."""
         solvers = [(solver % dict(vreg=vreg), label) for solver, label in SOLVERS]
-        first = len(solvers) - 1 if shunted else 0
-        return until_converged(name, solvers[first:], lambda solver, attempt: self.corner.timed(
-            "%s_%d" % (name, first + attempt), fill(template, solver=solver, **fields), data, None),
+        return until_converged(name, solvers, lambda solver, attempt: self.corner.timed(
+            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields), data, None),
             failures=("op failed", "timestep too small"))
 
     def lock_vctrl(self, fit, name="regulator_dc"):
@@ -278,11 +273,8 @@ class Blocks:
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % fit["vlock"], g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1],
                       g2="%.6g" % fit["g"][0], v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        # Sweep with the node shunts below 0 C. With precharge low the C1 plate
-        # (vc1) is held by the leakage of off switches and gates alone, too little
-        # at -40 C for the sweep's operating points to converge without shunts.
         table = self.converged(name, "model_regulator_dc.sp", fields, "regulator.dat",
-                               fit["vreg_lock"] - fit["vlock"] + low, shunted=self.settings["temp"] < 0)
+                               fit["vreg_lock"] - fit["vlock"] + low)
         vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
         if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
             raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"

@@ -343,24 +343,25 @@ class SolverCorner:
         return {"deck": deck}
 
 
-def solver_attempts(monkeypatch, failing, shunted):
+def solver_attempts(monkeypatch, failing):
     corner = SolverCorner(failing)
     blocks = object.__new__(modelbench.Blocks)
     blocks.corner = corner
     monkeypatch.setattr(modelbench, "fill", lambda template, solver, **fields: solver)
-    blocks.converged("regulator_dc", "model_regulator_dc.sp", {}, "regulator.dat", 0.5, shunted=shunted)
+    blocks.converged("regulator_dc", "model_regulator_dc.sp", {}, "regulator.dat", 0.5)
     return [(name, deck.splitlines()[-1]) for name, deck in corner.tried]
 
 
 def test_regulator_solvers_in_turn(monkeypatch):
     failing = {".options klu", ".options klu\n.nodeset v(vreg)=0.5", ".nodeset v(vreg)=0.5"}
-    assert solver_attempts(monkeypatch, failing, shunted=False) == [
+    assert solver_attempts(monkeypatch, failing) == [
         ("regulator_dc_0", ".options klu"), ("regulator_dc_1", ".nodeset v(vreg)=0.5"),
         ("regulator_dc_2", ".nodeset v(vreg)=0.5"), ("regulator_dc_3", ".options klu rshunt=1e9")]
-    assert solver_attempts(monkeypatch, set(), shunted=False) == [("regulator_dc_0", ".options klu")]
+    assert solver_attempts(monkeypatch, set()) == [("regulator_dc_0", ".options klu")]
 
 
-def test_shunted_regulator_run_takes_the_shunts_alone(monkeypatch):
-    assert solver_attempts(monkeypatch, set(), shunted=True) == [("regulator_dc_3", ".options klu rshunt=1e9")]
+def test_regulator_run_fails_when_every_solver_fails(monkeypatch):
+    failing = {".options klu", ".options klu\n.nodeset v(vreg)=0.5", ".nodeset v(vreg)=0.5",
+               ".options klu rshunt=1e9"}
     with pytest.raises(modelbench.spice.SimulationError):
-        solver_attempts(monkeypatch, {".options klu rshunt=1e9"}, shunted=True)
+        solver_attempts(monkeypatch, failing)
