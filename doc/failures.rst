@@ -3332,3 +3332,24 @@ node shunts as well, and with gear integration (scratch, schematic), so the
 bench now repeats a stalled seed run at the tighter tolerances (commit
 34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
 has been made since.
+
+
+A longer step in the loop bench's settling run
+----------------------------------------------
+
+The settling run takes about 27 minutes of the loop bench's 48 at each
+corner in a full CI run, so a longer step away from the reference edges was
+tried on its tt deck from the CI run of commit af114c9 (scratch runs of that
+deck alone, schematic). With a maximum step of 20, 30 or 40 ps outside the
+2 ps breakpoints the run stalls on its time step at the first falling edge
+of the behavioural divider ("trouble with node ref", 3.04 or 7.14 ns). With
+breakpoints every 4 ps around every falling reference edge as well it stalls
+40 ps past the end of the rising window at 5.24 ns, where the detector
+resets after the first feedback edge of the 150 ps step, and with the first
+twenty rising windows stretched to 400 ps it stalls at the divider's falling
+edge at 7.15 ns. Gear integration at 40 ps stalls at 3.04 ns as well. The
+breakpoints at a 4 ps pitch instead of 2 ps, with the 10 ps step, take 26 %
+fewer points but move the charge slope near lock from 16.5 to 15.5 uA and
+the settled error from 2.13 to 2.28 ps, so the detector's response near lock
+is again partly lost in the step. The settling run keeps its 2 ps
+breakpoints and its 10 ps step.
