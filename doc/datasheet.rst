@@ -993,6 +993,9 @@ and bias, nominal and over seeds 1 to 16. The model is the third-order loop
 with that regulator response and delay. For N = 12, 13 and 14, each with the
 band and trim that the calibration rule picks, it gives the bandwidth and
 peaking for the nominal pump current and for the lowest and highest seed.
+The regulator's DC and AC decks hold the loop filter between VCTRL and the
+C1 plate, as the loop does, so that the plate has a DC path while the
+precharge switches are off.
 
 .. list-table::
    :header-rows: 1

@@ -3353,3 +3353,26 @@ fewer points but move the charge slope near lock from 16.5 to 15.5 uA and
 the settled error from 2.13 to 2.28 ps, so the detector's response near lock
 is again partly lost in the step. The settling run keeps its 2 ps
 breakpoints and its 10 ps step.
+
+
+The model bench's regulator sweep at ff on another machine
+----------------------------------------------------------
+
+The landing CI run of commit 9af7db9 failed its C1 fault, because the model
+bench at ff (-40 C) found no operating point for the regulator sweep at
+divide by 13 ("Transient op failed, timestep too small", singular matrix at
+a bias inverter's gate), so the peaking row gave no figure. The same sweep
+failed here on the patched copy (``signoff sim ... model --corner ff``,
+commit 9af7db9 with the fault's patch, schematic), where C1 at 7 pF moves the
+ring runs' frequencies in the fourth digit and the sweep's start by 21 uV.
+In that deck the C1 plate was held by a capacitor alone, with the precharge
+switches off, so in DC it hung on the leakage of off devices, and below 0 C
+the bench swept with 1 GOhm node shunts for that reason. Run by hand, the
+failing deck converged with the filter's resistor from the plate to VCTRL
+and no shunts (KLU or the default solver, within 10 nV of each other), and
+failed again when the shunts were added back. The regulator's DC and AC
+decks now hold the loop filter, as the loop does, and the sweep takes the
+solvers in their normal order at every temperature. On commit 2ec620a the
+model bench at ff needed no repeated solver at all (it had needed four for
+the AC run at divide by 14), and the patched copy's peaking row gave
+6.24 dB at ff, a catch.
