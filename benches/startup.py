@@ -155,13 +155,24 @@ def seed_runs(settings, folder):
     print("path_difference_mv = %.3f" % (summary["path"] * 1e3), flush=True)
 
 
-def main():
+def main(argv):
     settings = spice.corner()
     vdd = settings["vdd"]
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     print("startup bench at %s, %.3f V, %g C" % (settings["corner"], vdd, settings["temp"]),
           flush=True)
+
+    # The seed runs are a bench of their own, because their rows are held at
+    # both temperature ends and the calibration rows at the corners alone.
+    if argv == ["--seeds"]:
+        print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
+        seed_runs(settings, folder)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
+        return
+    if argv:
+        raise ValueError("usage: startup.py [--seeds]")
 
     timing = startup.constants()
     print("sequence from %s: %s" % (startup.PACKAGE.name,
@@ -207,16 +218,13 @@ def main():
     print("tap_error_mv = %.3f" % (error * 1e3))
     print("lock_level_error_mv = %.3f" % (abs(lock_error) * 1e3), flush=True)
 
-    print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
-    seed_runs(settings, folder)
-
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spice.SimulationError, waveform.MeasurementError, OSError) as error:
+        main(sys.argv[1:])
+    except (spice.SimulationError, waveform.MeasurementError, OSError, ValueError) as error:
         print("startup bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

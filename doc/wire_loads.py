@@ -12,7 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/skirl.toml"
 LIMITS = ROOT / "signoff" / "skirl.limits.toml"
-BENCHES = ("loop", "noise", "pump", "vco", "divider", "model", "startup")
+BENCHES = ("loop", "noise", "pump", "vco", "divider", "model", "startup", "startup_seeds")
 CORNERS = ("tt", "ss", "ff")
 NOMINAL = 0.15e-15
 DOUBLED = 0.30e-15
