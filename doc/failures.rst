@@ -3332,3 +3332,47 @@ node shunts as well, and with gear integration (scratch, schematic), so the
 bench now repeats a stalled seed run at the tighter tolerances (commit
 34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
 has been made since.
+
+
+A longer step in the loop bench's settling run
+----------------------------------------------
+
+The settling run takes about 27 minutes of the loop bench's 48 at each
+corner in a full CI run, so a longer step away from the reference edges was
+tried on its tt deck from the CI run of commit af114c9 (scratch runs of that
+deck alone, schematic). With a maximum step of 20, 30 or 40 ps outside the
+2 ps breakpoints the run stalls on its time step at the first falling edge
+of the behavioural divider ("trouble with node ref", 3.04 or 7.14 ns). With
+breakpoints every 4 ps around every falling reference edge as well it stalls
+40 ps past the end of the rising window at 5.24 ns, where the detector
+resets after the first feedback edge of the 150 ps step, and with the first
+twenty rising windows stretched to 400 ps it stalls at the divider's falling
+edge at 7.15 ns. Gear integration at 40 ps stalls at 3.04 ns as well. The
+breakpoints at a 4 ps pitch instead of 2 ps, with the 10 ps step, take 26 %
+fewer points but move the charge slope near lock from 16.5 to 15.5 uA and
+the settled error from 2.13 to 2.28 ps, so the detector's response near lock
+is again partly lost in the step. The settling run keeps its 2 ps
+breakpoints and its 10 ps step.
+
+
+The model bench's regulator sweep at ff on another machine
+----------------------------------------------------------
+
+The landing CI run of commit 9af7db9 failed its C1 fault, because the model
+bench at ff (-40 C) found no operating point for the regulator sweep at
+divide by 13 ("Transient op failed, timestep too small", singular matrix at
+a bias inverter's gate), so the peaking row gave no figure. The same sweep
+failed here on the patched copy (``signoff sim ... model --corner ff``,
+commit 9af7db9 with the fault's patch, schematic), where C1 at 7 pF moves the
+ring runs' frequencies in the fourth digit and the sweep's start by 21 uV.
+In that deck the C1 plate was held by a capacitor alone, with the precharge
+switches off, so in DC it hung on the leakage of off devices, and below 0 C
+the bench swept with 1 GOhm node shunts for that reason. Run by hand, the
+failing deck converged with the filter's resistor from the plate to VCTRL
+and no shunts (KLU or the default solver, within 10 nV of each other), and
+failed again when the shunts were added back. The regulator's DC and AC
+decks now hold the loop filter, as the loop does, and the sweep takes the
+solvers in their normal order at every temperature. On commit 2ec620a the
+model bench at ff needed no repeated solver at all (it had needed four for
+the AC run at divide by 14), and the patched copy's peaking row gave
+6.24 dB at ff, a catch.
