@@ -282,19 +282,47 @@ def operating_point_steps(log):
     return steps
 
 
+def operating_point_seeds(state, source, tag, load):
+    """Node voltages for one load's deck from the operating point of another load's deck.
+
+    The bias copies keep their nodes, the regulator copies of source are
+    renamed to tag, and VREG takes the load's own mean VREG.
+    """
+    names = {}
+    for copy in ("closed", "open"):
+        names.update({net + "_" + copy: net + "_" + copy for net in BIAS_NETS})
+        names["xbias_" + copy] = "xbias_" + copy
+        for prefix in ("xregulator", "vctrl"):
+            names["%s_%s_%s" % (prefix, copy, source)] = "%s_%s_%s" % (prefix, copy, tag)
+    seeds = loop.renamed_state(state, names)
+    for copy in ("closed", "open"):
+        seeds["vreg_%s_%s" % (copy, tag)] = load["vreg"]
+    seeds["sense_" + tag] = load["vreg"]
+    return seeds
+
+
 def run_small_signal(settings, loads, bias_state, state):
     """Supply rejection, control response and loop gain at every load.
 
     Each load has a deck of its own. With every copy in one deck the
     operating point of the 20 nm regulator failed at every corner, while a
-    deck of one load converges by gmin stepping. Every copy starts from the
-    ripple run's node voltages, which sit at the same VCTRL.
+    deck of one load converges by gmin stepping. The first load starts from
+    the ripple run's node voltages, which sit at the same VCTRL.
     """
-    results = {}
+    results, first = {}, None
     for tag, load in loads.items():
         print("regulator small-signal run on the %s load" % tag, flush=True)
-        seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
-        results.update(run_small_signal_load(settings, {tag: load}, seeds, "vco_small_signal_%s" % tag))
+        ring_seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
+        solvers = [(ring_seeds, "ring run seeds")]
+        # Seed every later load from the first deck's operating point, which
+        # differs only in the load, so that its three analyses converge at once
+        # instead of by gmin stepping each.
+        if first is not None:
+            seeds = operating_point_seeds(ring_state(settings["dir"] / ("vco_small_signal_%s.ic" % first)),
+                                          first, tag, load)
+            solvers.insert(0, (seeds, "the %s operating point" % first))
+        results.update(run_small_signal_load(settings, {tag: load}, solvers, "vco_small_signal_%s" % tag))
+        first = first or tag
     return results
 
 
@@ -325,14 +353,15 @@ def run_small_signal_load(settings, loads, seeds, deck):
         vectors="\n".join(vectors),
         names=" ".join(names),
         data=deck + ".dat",
+        state=deck + ".ic",
     )
-    # Start from the ring runs' node voltages, and repeat a failed operating
-    # point with 1 GOhm on every node.
+    # Start from the first seeds that converge, and repeat a failed operating
+    # point from the ring runs' seeds with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % deck)
-    seeded = options + "\n" + nodeset_lines(seeds)
-    solvers = [(seeded, "ring run seeds"), (seeded + "\n.options rshunt=1e9", "ring run seeds and node shunts")]
+    solvers = [(options + "\n" + nodeset_lines(values), name) for values, name in seeds]
+    solvers.append((solvers[-1][0] + "\n.options rshunt=1e9", "%s and node shunts" % seeds[-1][1]))
     log = run.until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
                                                                        settings["dir"]))
 

@@ -36,6 +36,7 @@ set wr_singlescale
 set wr_vecnames
 op
 print ${operating}
+wrnodev ${state}
 ac dec 25 1e6 1e10
 alter @vdd_ripple[acmag] = 0
 alter @vctrl_test[acmag] = 1
