@@ -132,3 +132,69 @@ def test_band_step_without_a_frequency_fails():
         vco.band_step([dict(frequency=3e9), dict(frequency=float("nan"))])
     with pytest.raises(MeasurementError):
         vco.band_step([dict(frequency=0.0)])
+
+
+def operating_seeds(name="vco_small_signal_state.ic", tag="band3"):
+    state = vco.ring_state(CASES / name)
+    return vco.operating_point_seeds(state, "band0", tag, dict(vreg=0.4641))
+
+
+def test_operating_point_seeds_rename_the_first_load_to_the_next():
+    print("seeding the band3 deck from the band0 operating point")
+    seeds = operating_seeds()
+    for copy in ("closed", "open"):
+        assert seeds["xregulator_%s_band3.gate" % copy] == pytest.approx(0.408149)
+        assert seeds["xregulator_%s_band3.mirror" % copy] == pytest.approx(0.434571)
+        assert seeds["vctrl_%s_band3" % copy] == pytest.approx(0.4655)
+        assert seeds["xbias_%s.tap3" % copy] == pytest.approx(0.453308)
+        assert seeds["iref_%s" % copy] == pytest.approx(0.241339)
+    assert seeds["vc1_closed"] == pytest.approx(0.430949)
+    assert seeds["vc1_open"] == pytest.approx(0.430805)
+    assert not any("band0" in node for node in seeds)
+
+
+def test_operating_point_seeds_take_the_load_vreg_and_skip_sources():
+    print("seeding VREG from the next load and leaving source nodes out")
+    seeds = operating_seeds()
+    assert seeds["vreg_closed_band3"] == pytest.approx(0.4641)
+    assert seeds["vreg_open_band3"] == pytest.approx(0.4641)
+    assert seeds["sense_band3"] == pytest.approx(0.4641)
+    for node in ("vdd", "vdd_ripple", "vctrl_test", "load_closed_band3", "load_open_band3"):
+        assert node not in seeds
+
+
+def test_operating_point_seeds_need_the_first_load_regulators():
+    print("seeding from a state without regulator and from the wrong first load")
+    with pytest.raises(MeasurementError, match="xregulator"):
+        operating_seeds("vco_small_signal_state_no_regulator.ic")
+    state = vco.ring_state(CASES / "vco_small_signal_state.ic")
+    with pytest.raises(MeasurementError, match="band1"):
+        vco.operating_point_seeds(state, "band1", "band3", dict(vreg=0.4641))
+
+
+def small_signal_solvers(tmp_path, monkeypatch, state=True):
+    runs = []
+
+    def fake_load(settings, loads, solvers, deck):
+        runs.append((deck, [name for _, name in solvers]))
+        if state and deck.endswith("band0"):
+            (tmp_path / (deck + ".ic")).write_text((CASES / "vco_small_signal_state.ic").read_text())
+        return {tag: {} for tag in loads}
+
+    monkeypatch.setattr(vco, "run_small_signal_load", fake_load)
+    ring = vco.ring_state(CASES / "vco_ring_state.ic")
+    vco.run_small_signal(dict(dir=tmp_path), LOADS, ring, ring)
+    return runs
+
+
+def test_later_small_signal_decks_start_from_the_first_operating_point(tmp_path, monkeypatch):
+    print("ordering the seeds of the band0 and widened decks")
+    runs = small_signal_solvers(tmp_path, monkeypatch)
+    assert runs == [("vco_small_signal_band0", ["ring run seeds"]),
+                    ("vco_small_signal_widened", ["the band0 operating point", "ring run seeds"])]
+
+
+def test_small_signal_without_the_first_operating_point_fails(tmp_path, monkeypatch):
+    print("running the widened deck after a band0 deck that wrote no state")
+    with pytest.raises(SimulationError):
+        small_signal_solvers(tmp_path, monkeypatch, state=False)
