@@ -30,12 +30,14 @@ MEASURE = 1.6e-9
 # frequency fit needs nine phase edges, so the first window holds 2 ns.
 FIRST_MEASURE = 2.0e-9
 
-# Band 0 runs on a 2 ps step.  Every later band is slower than the one
-# before, so its step is set from that band's fastest run to give at least
-# STEPS_PER_CYCLE steps a cycle, up to the ripple run's step.
-STEP = 2e-12
-STEPS_PER_CYCLE = 60
-MAX_STEP = 5e-12
+# Every band runs at STEPS_PER_CYCLE steps a cycle of its fastest level.
+# Band 0 starts on 2.4 ps, which gives that at ff's clamp (8.2 GHz), and a
+# band that runs faster than its step allows is repeated at the finer step.
+# Every later band is slower than the one before, so its step is set from
+# that band's fastest run, up to the ripple run's step.
+STEP = 2.4e-12
+STEPS_PER_CYCLE = 50
+MAX_STEP = 10e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
 # whole cycles in one 50 ns window, at mid-window in band 0.
@@ -49,7 +51,10 @@ SETTLE = 4e-9
 WINDOW = 50e-9
 
 # The ripple run measures no ring frequency, so it takes a coarser step.
-RIPPLE_STEP = 5e-12
+# Its 20 MHz PSR moves by about 1 dB between steps of 2.5, 5 and 10 ps,
+# because ring ripple leaks into the one-cycle tone window, while the
+# control gains hold within 0.03 dB.
+RIPPLE_STEP = 10e-12
 
 # Small-signal runs: every band at mid-window with the ring and buffers as
 # their measured load, and band 0 again at the widened ring's three times
@@ -128,12 +133,17 @@ def mean_current(t, current, start, stop):
     return -waveform.average_power(t, current, 1.0, start, stop)
 
 
-def band_step(rows):
-    """Maximum time step for the next band from the fastest run of this one."""
+def cycle_step(rows):
+    """Time step that gives STEPS_PER_CYCLE steps a cycle of the fastest run."""
     frequencies = [row["frequency"] for row in rows]
     if not frequencies or not all(np.isfinite(f) and f > 0 for f in frequencies):
         raise waveform.MeasurementError("no ring frequency to set the next band's step")
-    return min(MAX_STEP, max(STEP, 1 / (STEPS_PER_CYCLE * max(frequencies))))
+    return 1 / (STEPS_PER_CYCLE * max(frequencies))
+
+
+def band_step(rows):
+    """Maximum time step for the next band from the fastest run of this one."""
+    return min(MAX_STEP, max(STEP, cycle_step(rows)))
 
 
 def run_band(settings, band, taps, step=STEP):
@@ -410,6 +420,11 @@ def main():
     for band in BANDS:
         print("band %d over the control window, %.2f ps step" % (band, step * 1e12), flush=True)
         results[band] = run_band(settings, band, taps, step)
+        if cycle_step(results[band][0]) < step:
+            step = cycle_step(results[band][0])
+            print("band %d ran faster than its step allows, repeating it on %.2f ps" % (band, step * 1e12),
+                  flush=True)
+            results[band] = run_band(settings, band, taps, step)
         step = band_step(results[band][0])
     print("ripple and control tones in band %d" % RIPPLE_BAND, flush=True)
     psr, gains, regulator = run_ripple(settings, taps)

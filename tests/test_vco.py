@@ -111,17 +111,44 @@ def test_operating_point_steps_of_a_cut_or_foreign_log_fail(name):
         vco.operating_point_steps((CASES / name).read_text())
 
 
-def test_band_step_gives_sixty_steps_a_cycle_of_the_fastest_run():
+def test_band_step_gives_fifty_steps_a_cycle_of_the_fastest_run():
     print("setting the next band's step from 2 and 4 GHz runs")
     for frequencies in ([2e9, 4e9], [4e9, 2e9]):
         step = vco.band_step([dict(frequency=f) for f in frequencies])
-        assert step == pytest.approx(1 / (60 * 4e9), rel=1e-9)
+        assert step == pytest.approx(1 / (50 * 4e9), rel=1e-9)
+        assert vco.cycle_step([dict(frequency=f) for f in frequencies]) == pytest.approx(5e-12, rel=1e-9)
 
 
 def test_band_step_stays_between_the_band0_and_ripple_steps():
     print("limiting the step for a fast and a slow band")
-    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2e-12)
-    assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(5e-12)
+    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2.4e-12)
+    assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(10e-12)
+    assert vco.band_step([dict(frequency=2.5e9)]) == pytest.approx(8e-12)
+
+
+def test_cycle_step_is_not_limited():
+    print("setting the step of a band faster than band 0's start")
+    assert vco.cycle_step([dict(frequency=1e10), dict(frequency=9e9)]) == pytest.approx(2e-12)
+    assert vco.cycle_step([dict(frequency=1e9)]) == pytest.approx(20e-12)
+
+
+def test_a_band_faster_than_its_step_is_repeated(monkeypatch, capsys):
+    print("repeating band 0 when its clamp runs at 10 GHz")
+    steps = []
+
+    def fake_band(settings, band, taps, step):
+        steps.append((band, step))
+        return [dict(frequency=1e10 / (band + 1))], None, None
+
+    monkeypatch.setattr(vco, "run_band", fake_band)
+    monkeypatch.setattr(vco, "BANDS", range(2))
+    monkeypatch.setattr(vco, "run_ripple", lambda settings, taps: (_ for _ in ()).throw(SimulationError("stop")))
+    monkeypatch.setattr(vco.spice, "corner", lambda: dict(corner="tt", vdd=0.7))
+    with pytest.raises(SimulationError, match="stop"):
+        vco.main()
+    assert [band for band, _ in steps] == [0, 0, 1]
+    assert [step for _, step in steps] == pytest.approx([2.4e-12, 2e-12, 2.4e-12])
+    assert "repeating it on 2.00 ps" in capsys.readouterr().out
 
 
 def test_band_step_without_a_frequency_fails():
