@@ -52,6 +52,9 @@ Cload7 ph7 0 {20f*cspread}
 * start from vreg at the first level and the ring unbalanced
 .ic v(vreg)=${vreg_start} v(n0)=0 v(n4)=${vreg_start} v(xregulator.gate)=${gate_start} v(xregulator.mirror)=${gate_start} v(vctrl)=${vreg_start}
 
+* keep only the written vectors
+.save v(vdd) v(vctrl) v(vreg) v(vtap7) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vring_probe) i(vbuffer_probe) i(vdd)
+
 .tran ${step} ${tstop} uic
 .control
 set wr_singlescale
