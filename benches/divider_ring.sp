@@ -47,6 +47,9 @@ Cload7 ph7 0 {20f*cspread}
 * start the ring unbalanced
 .ic v(vreg)=${vreg_start} v(n0)=0 v(n4)=${vreg_start}
 
+* keep only the written vectors
+.save v(vreg) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+
 .tran ${step} ${tstop} uic
 .control
 set wr_singlescale

@@ -50,6 +50,9 @@ Xb ph0 ph4 ref na0 na1 nbb0 nbb1 rst_n fdiv_b fcount_b vddb 0 divider_b
 * detector and logic inputs as loads
 ${loads}
 
+* keep only the written vectors
+.save ${vectors}
+
 .tran ${step} ${tstop} uic
 .control
 set wr_singlescale
