@@ -3332,3 +3332,28 @@ node shunts as well, and with gear integration (scratch, schematic), so the
 bench now repeats a stalled seed run at the tighter tolerances (commit
 34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
 has been made since.
+
+
+A coarser step in the divider runs
+----------------------------------
+
+The divider bench spends most of its time in its three divider runs, whose
+maximum step is a fiftieth of the clock period. Two coarser steps were tried
+at tt (divider bench of commit 9af7db9 with only the step changed, scratch
+runs, schematic), and neither is kept.
+
+With 25 steps a cycle (11.4 ps at 3.5 GHz) the 3.5 GHz run stopped at
+16.0 ns with "Timestep too small", trouble with node ``ph0``. That node is
+driven through 500 Ohm into 20 fF, a time constant of 10 ps, which the step
+then exceeds.
+
+With 35 steps a cycle (8.2 ps at 3.5 GHz) every run went through, but the
+figures moved far beyond their noise. The reset skew at 3.5 GHz went from
+2.176 to 3.315 ps against its limit of 5 ps, the delay from 59.03 to
+61.41 ps and the counter low rise from 8.48 to 5.96 mV. The release run at
+100 steps a cycle (divider_release bench, tt, the same scratch setup) gives
+a skew of 2.206 and 2.192 ps against 2.176 and 2.161 ps at 50 steps, so
+50 steps a cycle hold the skew within 0.03 ps and 35 steps do not. The
+divider runs keep 50 steps a cycle, and only the ring run was made
+cheaper, so the divider and divider_release benches stay well above 40 %
+of their former CPU.
