@@ -3357,3 +3357,24 @@ a skew of 2.206 and 2.192 ps against 2.176 and 2.161 ps at 50 steps, so
 divider runs keep 50 steps a cycle, and only the ring run was made
 cheaper, so the divider and divider_release benches stay well above 40 %
 of their former CPU.
+
+
+Shorter holds in the oscillator runs
+------------------------------------
+
+The band runs of the vco bench hold each control level for 4.0 ns (4.4 ns
+for the first) and measure the ring over the last 1.6 ns (2.0 ns). A shorter
+hold was judged without new runs, from the band waveforms of the CI run of
+commit af114c9 (schematic): up to the end of a shortened hold the waveform is
+the same, so the window can be moved earlier in the stored run.
+
+Moving the window 0.4 ns earlier changes the frequency of some band and level
+by up to 0.28 % at tt and 1.6 % at ss against the present window, and at the
+first level the frequency is still moving at the end of the hold. In band 3
+at tt it changes by 0.42 % between windows ending 0.4 ns apart at the first
+level and by at most 0.013 % at the later levels. In band 5 at ss it changes
+by 0.79 % at the first level and by 0.09 to 0.2 % at the later ones. The
+holds therefore stay as they are, and the bands keep most of the bench's CPU.
+Note that the first level, which gives ``f_low_ghz`` and the band spans, is
+read while the bias and regulator are still settling from the ``uic``
+start.
