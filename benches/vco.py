@@ -336,8 +336,11 @@ def run_small_signal(settings, loads, bias_state, state):
     return results
 
 
-def run_small_signal_load(settings, loads, seeds, deck):
-    """Supply rejection, control response and loop gain of the loads of one deck."""
+def run_small_signal_load(settings, loads, seed_sets, deck):
+    """Supply rejection, control response and loop gain of the loads of one deck.
+
+    seed_sets holds (node voltages, name) pairs, tried in turn.
+    """
     level = RIPPLE_LEVEL * settings["vdd"]
     netlist = pathlib.Path(settings["netlist"]).read_text()
 
@@ -370,8 +373,8 @@ def run_small_signal_load(settings, loads, seeds, deck):
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % deck)
-    solvers = [(options + "\n" + nodeset_lines(values), name) for values, name in seeds]
-    solvers.append((solvers[-1][0] + "\n.options rshunt=1e9", "%s and node shunts" % seeds[-1][1]))
+    solvers = [(options + "\n" + nodeset_lines(values), name) for values, name in seed_sets]
+    solvers.append((solvers[-1][0] + "\n.options rshunt=1e9", "%s and node shunts" % seed_sets[-1][1]))
     log = run.until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
                                                                        settings["dir"]))
 
