@@ -22,12 +22,11 @@ CELLS = ["level_shifter", "prescaler", "counter_a", "counter_b", "retimer", "div
 SEEDS = (1, 2)
 
 # Ring run: band 0 with the control above the window, so VREG sits on its clamp.
-# A 2 ps step still gives 60 steps a cycle at ff's 8.1 GHz.
 CLAMP_LEVEL = 0.9
 TAP7_LEVEL = 0.792
 RING_STOP = 5e-9
 RING_MEASURE = 1.5e-9
-RING_STEP = 2e-12
+RING_STEP = 1e-12
 
 # Divider runs: N = 4 NA + NB with NA = 3, stepped up through every ratio and back.
 # The 3.5 GHz run takes its phases at the bottom of the control window, the

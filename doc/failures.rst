@@ -3354,9 +3354,15 @@ figures moved far beyond their noise. The reset skew at 3.5 GHz went from
 100 steps a cycle (divider_release bench, tt, the same scratch setup) gives
 a skew of 2.206 and 2.192 ps against 2.176 and 2.161 ps at 50 steps, so
 50 steps a cycle hold the skew within 0.03 ps and 35 steps do not. The
-divider runs keep 50 steps a cycle, and only the ring run was made
-cheaper, so the divider and divider_release benches stay well above 40 %
-of their former CPU.
+divider runs keep 50 steps a cycle.
+
+The ring run was tried on a 2 ps step instead of 1 ps (divider bench of
+commit 057a126, tt, ss and ff, schematic). It saved about 35 s of CPU a
+corner, but the ring maximum fell by 0.056 % at tt and 0.165 % at ff, and
+with it the clock of the 1.1-times run, whose counter low rise then moved
+from 10.17 to 10.47 mV at ff. The ring run keeps its 1 ps step, so the
+divider and divider_release benches run the same decks as before and stay
+near their former CPU.
 
 
 Shorter holds in the oscillator runs
