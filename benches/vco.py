@@ -30,12 +30,14 @@ MEASURE = 1.6e-9
 # frequency fit needs nine phase edges, so the first window holds 2 ns.
 FIRST_MEASURE = 2.0e-9
 
-# Band 0 runs on a 2 ps step.  Every later band is slower than the one
-# before, so its step is set from that band's fastest run to give at least
-# STEPS_PER_CYCLE steps a cycle, up to the ripple run's step.
-STEP = 2e-12
-STEPS_PER_CYCLE = 60
-MAX_STEP = 5e-12
+# Every band runs at STEPS_PER_CYCLE steps a cycle of its fastest level.
+# Band 0 starts on 2.4 ps, which gives that at ff's clamp (8.2 GHz), and a
+# band that runs faster than its step allows is repeated at the finer step.
+# Every later band is slower than the one before, so its step is set from
+# that band's fastest run, up to the ripple run's step.
+STEP = 2.4e-12
+STEPS_PER_CYCLE = 50
+MAX_STEP = 10e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
 # whole cycles in one 50 ns window, at mid-window in band 0.
@@ -49,7 +51,10 @@ SETTLE = 4e-9
 WINDOW = 50e-9
 
 # The ripple run measures no ring frequency, so it takes a coarser step.
-RIPPLE_STEP = 5e-12
+# Its 20 MHz PSR moves by about 1 dB between steps of 2.5, 5 and 10 ps,
+# because ring ripple leaks into the one-cycle tone window, while the
+# control gains hold within 0.03 dB.
+RIPPLE_STEP = 10e-12
 
 # Small-signal runs: every band at mid-window with the ring and buffers as
 # their measured load, and band 0 again at the widened ring's three times
@@ -128,12 +133,17 @@ def mean_current(t, current, start, stop):
     return -waveform.average_power(t, current, 1.0, start, stop)
 
 
-def band_step(rows):
-    """Maximum time step for the next band from the fastest run of this one."""
+def cycle_step(rows):
+    """Time step that gives STEPS_PER_CYCLE steps a cycle of the fastest run."""
     frequencies = [row["frequency"] for row in rows]
     if not frequencies or not all(np.isfinite(f) and f > 0 for f in frequencies):
         raise waveform.MeasurementError("no ring frequency to set the next band's step")
-    return min(MAX_STEP, max(STEP, 1 / (STEPS_PER_CYCLE * max(frequencies))))
+    return 1 / (STEPS_PER_CYCLE * max(frequencies))
+
+
+def band_step(rows):
+    """Maximum time step for the next band from the fastest run of this one."""
+    return min(MAX_STEP, max(STEP, cycle_step(rows)))
 
 
 def run_band(settings, band, taps, step=STEP):
@@ -282,24 +292,55 @@ def operating_point_steps(log):
     return steps
 
 
+def operating_point_seeds(state, source, tag, load):
+    """Node voltages for one load's deck from the operating point of another load's deck.
+
+    The bias copies keep their nodes, the regulator copies of source are
+    renamed to tag, and VREG takes the load's own mean VREG.
+    """
+    names = {}
+    for copy in ("closed", "open"):
+        names.update({net + "_" + copy: net + "_" + copy for net in BIAS_NETS})
+        names["xbias_" + copy] = "xbias_" + copy
+        for prefix in ("xregulator", "vctrl"):
+            names["%s_%s_%s" % (prefix, copy, source)] = "%s_%s_%s" % (prefix, copy, tag)
+    seeds = loop.renamed_state(state, names)
+    for copy in ("closed", "open"):
+        seeds["vreg_%s_%s" % (copy, tag)] = load["vreg"]
+    seeds["sense_" + tag] = load["vreg"]
+    return seeds
+
+
 def run_small_signal(settings, loads, bias_state, state):
     """Supply rejection, control response and loop gain at every load.
 
     Each load has a deck of its own. With every copy in one deck the
     operating point of the 20 nm regulator failed at every corner, while a
-    deck of one load converges by gmin stepping. Every copy starts from the
-    ripple run's node voltages, which sit at the same VCTRL.
+    deck of one load converges by gmin stepping. The first load starts from
+    the ripple run's node voltages, which sit at the same VCTRL.
     """
-    results = {}
+    results, first = {}, None
     for tag, load in loads.items():
         print("regulator small-signal run on the %s load" % tag, flush=True)
-        seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
-        results.update(run_small_signal_load(settings, {tag: load}, seeds, "vco_small_signal_%s" % tag))
+        ring_seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
+        solvers = [(ring_seeds, "ring run seeds")]
+        # Seed every later load from the first deck's operating point, which
+        # differs only in the load, so that its three analyses converge at once
+        # instead of by gmin stepping each.
+        if first is not None:
+            seeds = operating_point_seeds(ring_state(settings["dir"] / ("vco_small_signal_%s.ic" % first)),
+                                          first, tag, load)
+            solvers.insert(0, (seeds, "the %s operating point" % first))
+        results.update(run_small_signal_load(settings, {tag: load}, solvers, "vco_small_signal_%s" % tag))
+        first = first or tag
     return results
 
 
-def run_small_signal_load(settings, loads, seeds, deck):
-    """Supply rejection, control response and loop gain of the loads of one deck."""
+def run_small_signal_load(settings, loads, seed_sets, deck):
+    """Supply rejection, control response and loop gain of the loads of one deck.
+
+    seed_sets holds (node voltages, name) pairs, tried in turn.
+    """
     level = RIPPLE_LEVEL * settings["vdd"]
     netlist = pathlib.Path(settings["netlist"]).read_text()
 
@@ -325,14 +366,15 @@ def run_small_signal_load(settings, loads, seeds, deck):
         vectors="\n".join(vectors),
         names=" ".join(names),
         data=deck + ".dat",
+        state=deck + ".ic",
     )
-    # Start from the ring runs' node voltages, and repeat a failed operating
-    # point with 1 GOhm on every node.
+    # Start from the first seeds that converge, and repeat a failed operating
+    # point from the ring runs' seeds with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
     if options not in text:
         raise spice.SimulationError("%s: no options line to vary" % deck)
-    seeded = options + "\n" + nodeset_lines(seeds)
-    solvers = [(seeded, "ring run seeds"), (seeded + "\n.options rshunt=1e9", "ring run seeds and node shunts")]
+    solvers = [(options + "\n" + nodeset_lines(values), name) for values, name in seed_sets]
+    solvers.append((solvers[-1][0] + "\n.options rshunt=1e9", "%s and node shunts" % seed_sets[-1][1]))
     log = run.until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
                                                                        settings["dir"]))
 
@@ -381,6 +423,11 @@ def main():
     for band in BANDS:
         print("band %d over the control window, %.2f ps step" % (band, step * 1e12), flush=True)
         results[band] = run_band(settings, band, taps, step)
+        if cycle_step(results[band][0]) < step:
+            step = cycle_step(results[band][0])
+            print("band %d ran faster than its step allows, repeating it on %.2f ps" % (band, step * 1e12),
+                  flush=True)
+            results[band] = run_band(settings, band, taps, step)
         step = band_step(results[band][0])
     print("ripple and control tones in band %d" % RIPPLE_BAND, flush=True)
     psr, gains, regulator = run_ripple(settings, taps)

@@ -3376,3 +3376,55 @@ solvers in their normal order at every temperature. On commit 2ec620a the
 model bench at ff needed no repeated solver at all (it had needed four for
 the AC run at divide by 14), and the patched copy's peaking row gave
 6.24 dB at ff, a catch.
+
+
+A coarser step in the divider runs
+----------------------------------
+
+The divider bench spends most of its time in its three divider runs, whose
+maximum step is a fiftieth of the clock period. Two coarser steps were tried
+at tt (divider bench of commit 9af7db9 with only the step changed, scratch
+runs, schematic), and neither is kept.
+
+With 25 steps a cycle (11.4 ps at 3.5 GHz) the 3.5 GHz run stopped at
+16.0 ns with "Timestep too small", trouble with node ``ph0``. That node is
+driven through 500 Ohm into 20 fF, a time constant of 10 ps, which the step
+then exceeds.
+
+With 35 steps a cycle (8.2 ps at 3.5 GHz) every run went through, but the
+figures moved far beyond their noise. The reset skew at 3.5 GHz went from
+2.176 to 3.315 ps against its limit of 5 ps, the delay from 59.03 to
+61.41 ps and the counter low rise from 8.48 to 5.96 mV. The release run at
+100 steps a cycle (divider_release bench, tt, the same scratch setup) gives
+a skew of 2.206 and 2.192 ps against 2.176 and 2.161 ps at 50 steps, so
+50 steps a cycle hold the skew within 0.03 ps and 35 steps do not. The
+divider runs keep 50 steps a cycle.
+
+The ring run was tried on a 2 ps step instead of 1 ps (divider bench of
+commit 057a126, tt, ss and ff, schematic). It saved about 35 s of CPU a
+corner, but the ring maximum fell by 0.056 % at tt and 0.165 % at ff, and
+with it the clock of the 1.1-times run, whose counter low rise then moved
+from 10.17 to 10.47 mV at ff. The ring run keeps its 1 ps step, so the
+divider and divider_release benches run the same decks as before and stay
+near their former CPU.
+
+
+Shorter holds in the oscillator runs
+------------------------------------
+
+The band runs of the vco bench hold each control level for 4.0 ns (4.4 ns
+for the first) and measure the ring over the last 1.6 ns (2.0 ns). A shorter
+hold was judged without new runs, from the band waveforms of the CI run of
+commit af114c9 (schematic): up to the end of a shortened hold the waveform is
+the same, so the window can be moved earlier in the stored run.
+
+Moving the window 0.4 ns earlier changes the frequency of some band and level
+by up to 0.28 % at tt and 1.6 % at ss against the present window, and at the
+first level the frequency is still moving at the end of the hold. In band 3
+at tt it changes by 0.42 % between windows ending 0.4 ns apart at the first
+level and by at most 0.013 % at the later levels. In band 5 at ss it changes
+by 0.79 % at the first level and by 0.09 to 0.2 % at the later ones. The
+holds therefore stay as they are, and the bands keep most of the bench's CPU.
+Note that the first level, which gives ``f_low_ghz`` and the band spans, is
+read while the bias and regulator are still settling from the ``uic``
+start.

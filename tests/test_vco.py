@@ -111,17 +111,44 @@ def test_operating_point_steps_of_a_cut_or_foreign_log_fail(name):
         vco.operating_point_steps((CASES / name).read_text())
 
 
-def test_band_step_gives_sixty_steps_a_cycle_of_the_fastest_run():
+def test_band_step_gives_fifty_steps_a_cycle_of_the_fastest_run():
     print("setting the next band's step from 2 and 4 GHz runs")
     for frequencies in ([2e9, 4e9], [4e9, 2e9]):
         step = vco.band_step([dict(frequency=f) for f in frequencies])
-        assert step == pytest.approx(1 / (60 * 4e9), rel=1e-9)
+        assert step == pytest.approx(1 / (50 * 4e9), rel=1e-9)
+        assert vco.cycle_step([dict(frequency=f) for f in frequencies]) == pytest.approx(5e-12, rel=1e-9)
 
 
 def test_band_step_stays_between_the_band0_and_ripple_steps():
     print("limiting the step for a fast and a slow band")
-    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2e-12)
-    assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(5e-12)
+    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2.4e-12)
+    assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(10e-12)
+    assert vco.band_step([dict(frequency=2.5e9)]) == pytest.approx(8e-12)
+
+
+def test_cycle_step_is_not_limited():
+    print("setting the step of a band faster than band 0's start")
+    assert vco.cycle_step([dict(frequency=1e10), dict(frequency=9e9)]) == pytest.approx(2e-12)
+    assert vco.cycle_step([dict(frequency=1e9)]) == pytest.approx(20e-12)
+
+
+def test_a_band_faster_than_its_step_is_repeated(monkeypatch, capsys):
+    print("repeating band 0 when its clamp runs at 10 GHz")
+    steps = []
+
+    def fake_band(settings, band, taps, step):
+        steps.append((band, step))
+        return [dict(frequency=1e10 / (band + 1))], None, None
+
+    monkeypatch.setattr(vco, "run_band", fake_band)
+    monkeypatch.setattr(vco, "BANDS", range(2))
+    monkeypatch.setattr(vco, "run_ripple", lambda settings, taps: (_ for _ in ()).throw(SimulationError("stop")))
+    monkeypatch.setattr(vco.spice, "corner", lambda: dict(corner="tt", vdd=0.7))
+    with pytest.raises(SimulationError, match="stop"):
+        vco.main()
+    assert [band for band, _ in steps] == [0, 0, 1]
+    assert [step for _, step in steps] == pytest.approx([2.4e-12, 2e-12, 2.4e-12])
+    assert "repeating it on 2.00 ps" in capsys.readouterr().out
 
 
 def test_band_step_without_a_frequency_fails():
@@ -132,3 +159,69 @@ def test_band_step_without_a_frequency_fails():
         vco.band_step([dict(frequency=3e9), dict(frequency=float("nan"))])
     with pytest.raises(MeasurementError):
         vco.band_step([dict(frequency=0.0)])
+
+
+def operating_seeds(name="vco_small_signal_state.ic", tag="band3"):
+    state = vco.ring_state(CASES / name)
+    return vco.operating_point_seeds(state, "band0", tag, dict(vreg=0.4641))
+
+
+def test_operating_point_seeds_rename_the_first_load_to_the_next():
+    print("seeding the band3 deck from the band0 operating point")
+    seeds = operating_seeds()
+    for copy in ("closed", "open"):
+        assert seeds["xregulator_%s_band3.gate" % copy] == pytest.approx(0.408149)
+        assert seeds["xregulator_%s_band3.mirror" % copy] == pytest.approx(0.434571)
+        assert seeds["vctrl_%s_band3" % copy] == pytest.approx(0.4655)
+        assert seeds["xbias_%s.tap3" % copy] == pytest.approx(0.453308)
+        assert seeds["iref_%s" % copy] == pytest.approx(0.241339)
+    assert seeds["vc1_closed"] == pytest.approx(0.430949)
+    assert seeds["vc1_open"] == pytest.approx(0.430805)
+    assert not any("band0" in node for node in seeds)
+
+
+def test_operating_point_seeds_take_the_load_vreg_and_skip_sources():
+    print("seeding VREG from the next load and leaving source nodes out")
+    seeds = operating_seeds()
+    assert seeds["vreg_closed_band3"] == pytest.approx(0.4641)
+    assert seeds["vreg_open_band3"] == pytest.approx(0.4641)
+    assert seeds["sense_band3"] == pytest.approx(0.4641)
+    for node in ("vdd", "vdd_ripple", "vctrl_test", "load_closed_band3", "load_open_band3"):
+        assert node not in seeds
+
+
+def test_operating_point_seeds_need_the_first_load_regulators():
+    print("seeding from a state without regulator and from the wrong first load")
+    with pytest.raises(MeasurementError, match="xregulator"):
+        operating_seeds("vco_small_signal_state_no_regulator.ic")
+    state = vco.ring_state(CASES / "vco_small_signal_state.ic")
+    with pytest.raises(MeasurementError, match="band1"):
+        vco.operating_point_seeds(state, "band1", "band3", dict(vreg=0.4641))
+
+
+def small_signal_solvers(tmp_path, monkeypatch, state=True):
+    runs = []
+
+    def fake_load(settings, loads, solvers, deck):
+        runs.append((deck, [name for _, name in solvers]))
+        if state and deck.endswith("band0"):
+            (tmp_path / (deck + ".ic")).write_text((CASES / "vco_small_signal_state.ic").read_text())
+        return {tag: {} for tag in loads}
+
+    monkeypatch.setattr(vco, "run_small_signal_load", fake_load)
+    ring = vco.ring_state(CASES / "vco_ring_state.ic")
+    vco.run_small_signal(dict(dir=tmp_path), LOADS, ring, ring)
+    return runs
+
+
+def test_later_small_signal_decks_start_from_the_first_operating_point(tmp_path, monkeypatch):
+    print("ordering the seeds of the band0 and widened decks")
+    runs = small_signal_solvers(tmp_path, monkeypatch)
+    assert runs == [("vco_small_signal_band0", ["ring run seeds"]),
+                    ("vco_small_signal_widened", ["the band0 operating point", "ring run seeds"])]
+
+
+def test_small_signal_without_the_first_operating_point_fails(tmp_path, monkeypatch):
+    print("running the widened deck after a band0 deck that wrote no state")
+    with pytest.raises(SimulationError):
+        small_signal_solvers(tmp_path, monkeypatch, state=False)
