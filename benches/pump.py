@@ -28,10 +28,18 @@ FIRST_EDGE = 1.5e-9
 RESET_RELEASE = 1e-9
 EDGE = 25e-12
 LEAD = 1e-9
-LOCK_STEP = 50e-12
 TICK = 4e-12
 RISE_WINDOW = (-40e-12, 140e-12)
-FALL_WINDOW = (-40e-12, 150e-12)
+RESET_WINDOW = (-40e-12, 150e-12)
+
+# Hold ticks for 60 ps after a falling clock edge, where only the flip-flops'
+# master latches switch. A 30 ps window left a lock run at tt and -40 C
+# stalled on its time step.
+FALL_WINDOW = (-20e-12, 60e-12)
+
+# Outside the tick windows the solver's own error control sets the step, and
+# a 100 ps maximum gave the figures of a 50 ps one.
+LOCK_STEP = 100e-12
 C1 = 70e-12
 C2 = 1e-12
 
@@ -46,6 +54,12 @@ LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and
 # solver, and with the stacked pump seed 2 at ss and -40 C stalled with the
 # first three and ran with KLU at tighter tolerances.
 LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small")
+
+# Start each lock or transfer run at the solver that served the run before it,
+# because at -40 C the default solver fails on most seeds after about 10 s of
+# operating point search. Note that the 1 GOhm node shunts move the zero-charge
+# offset by about +2 ps at -40 C, so the seeds after the first failure are all
+# judged with them.
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -136,7 +150,7 @@ def ticks(edges, delays):
     after the later one.
     """
     half = 0.5 / REFERENCE_HZ
-    windows = [(RESET_RELEASE, RESET_RELEASE, FALL_WINDOW)]
+    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW)]
     for edge, delay in zip(edges, delays):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
         windows += [(first, last, RISE_WINDOW), (first + half, last + half, FALL_WINDOW)]
@@ -148,8 +162,17 @@ def ticks(edges, delays):
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, ohms):
-    """One run of the lock deck; returns the table and the net charge of every cycle."""
+def solver_order(first):
+    """The lock solvers in turn from the one at index first."""
+    return LOCK_SOLVERS[first:] + LOCK_SOLVERS[:first]
+
+
+def filter_run(settings, netlist, name, edges, delays, ohms, first=0):
+    """One run of the lock deck from solver first.
+
+    Returns the table, the net charge of every cycle and the index of the
+    solver that ran it.
+    """
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
     tstop = edges[-1] + period - LEAD + 0.1e-9
@@ -158,18 +181,21 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
-    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), failures=LOCK_FAILURES)
+    attempts = until_converged(name, solver_order(first), lambda solver, attempt: (attempt, spice.run(
+        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"])), failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
-    return table, charges
+    return table, charges, (first + attempts[0]) % len(LOCK_SOLVERS)
 
 
-def lock_run(settings, netlist, seed, ohms):
-    """Net charge per cycle and VREG ripple at each offset for one draw."""
+def lock_run(settings, netlist, seed, ohms, first=0):
+    """Net charge per cycle, VREG ripple and UP pulse widths at each offset for one draw.
+
+    Returns those and the index of the solver that ran it.
+    """
     edges, delays, measured = schedule()
-    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms)
+    table, charges, solver = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms, first)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -178,14 +204,14 @@ def lock_run(settings, netlist, seed, ohms):
         start = edges[chosen][0] - LEAD
         tones.append(waveform.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
     widths = pump.pulse_widths(t, table["v(up)"], settings["vdd"] / 2)
-    return mean_charges, tones, widths
+    return mean_charges, tones, widths, solver
 
 
-def transfer_run(settings, ohms, current):
+def transfer_run(settings, ohms, current, first=0):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
+    _, charges, _ = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms, first)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
@@ -261,10 +287,11 @@ def main():
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
+    solver = 0
     for seed in SEEDS:
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
-        charges, tones, widths = lock_run(settings, netlist, seed, ohms)
+        charges, tones, widths, solver = lock_run(settings, netlist, seed, ohms, solver)
         offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
         spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
@@ -272,7 +299,7 @@ def main():
               % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
         print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
         print("ref_spur_dbc = %.2f" % spur, flush=True)
-    transfer_run(settings, ohms, current)
+    transfer_run(settings, ohms, current, solver)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))

@@ -1,14 +1,20 @@
 """Detector and pump measurement tests"""
 
+import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-from skirl import pump, waveform
+from skirl import pump, spice, waveform
 from skirl.waveform import MeasurementError
 
 PERIOD = 4e-9
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("pump_bench", ROOT / "benches" / "pump.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def ramps(slopes, vstart=0.45, c1=70e-12, step=1e-12):
@@ -328,3 +334,83 @@ def test_garbled_transfer_fails():
         pump.transfer(offsets, charges, 0.0)
     with pytest.raises(MeasurementError):
         pump.transfer(np.zeros(offsets.size), charges, 17.6e-6)
+
+
+def tick_times(text):
+    """Breakpoint times of a tick train, checking that its level alternates."""
+    words = text.split()
+    times = np.array([float(word) for word in words[0::2]])
+    levels = np.array([float(word) for word in words[1::2]])
+    assert np.all(levels[1:] != levels[:-1])
+    return times[1:]
+
+
+def test_ticks_cover_each_window_at_the_tick_spacing():
+    edge = 2.5e-9
+    times = tick_times(bench.ticks(np.array([edge]), np.array([0.0])))
+    half = 0.5 / bench.REFERENCE_HZ
+    expected = []
+    for centre, (before, after) in ((bench.RESET_RELEASE, bench.RESET_WINDOW), (edge, bench.RISE_WINDOW),
+                                    (edge + half, bench.FALL_WINDOW)):
+        expected.append(np.arange(centre + before, centre + after, bench.TICK))
+    assert np.allclose(times, np.concatenate(expected), rtol=0, atol=1e-15)
+
+
+def test_ticks_span_both_edges_of_a_late_or_early_feedback():
+    edge = 2.5e-9
+    for delay in (30e-12, -30e-12):
+        times = tick_times(bench.ticks(np.array([edge]), np.array([delay])))
+        rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
+        assert rise[0] == pytest.approx(edge + min(delay, 0.0) + bench.RISE_WINDOW[0], abs=1e-15)
+        assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.TICK
+
+
+def test_solver_order_starts_at_the_given_solver():
+    assert bench.solver_order(0) == bench.LOCK_SOLVERS
+    order = bench.solver_order(2)
+    assert order[0] == bench.LOCK_SOLVERS[2]
+    assert sorted(order) == sorted(bench.LOCK_SOLVERS)
+
+
+def fake_lock_run(monkeypatch, tmp_path, failing):
+    """Lock runs in which the solvers at the failing indices find no operating point."""
+    lines = [solver for solver, _ in bench.LOCK_SOLVERS]
+    tried = []
+
+    def run(deck, name, workdir):
+        index = next((k for k in range(len(lines) - 1, 0, -1) if lines[k] in deck), 0)
+        tried.append(index)
+        if index in failing:
+            raise spice.SimulationError("%s: Error: Transient op failed" % name)
+        return ""
+
+    def read_table(path, stop=None):
+        t = np.linspace(0.0, stop, 1001)
+        return {"time": t, "v(vctrl)": np.full(t.size, 0.45), "v(vc1)": np.full(t.size, 0.45)}
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "read_table", read_table)
+    settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0}
+    edges, delays, _ = bench.schedule()
+    return tried, lambda first: bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays,
+                                                 400.0, first)
+
+
+def test_filter_run_reports_the_solver_that_ran(monkeypatch, tmp_path):
+    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing={0, 1})
+    assert attempt(0)[2] == 2
+    assert tried == [0, 1, 2]
+
+
+def test_filter_run_wraps_round_the_solvers(monkeypatch, tmp_path):
+    last = len(bench.LOCK_SOLVERS) - 1
+    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing={last})
+    assert attempt(last)[2] == 0
+    assert tried == [last, 0]
+
+
+def test_filter_run_fails_when_every_solver_fails(monkeypatch, tmp_path):
+    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing=set(range(len(bench.LOCK_SOLVERS))))
+    with pytest.raises(spice.SimulationError):
+        attempt(1)
+    assert sorted(tried) == list(range(len(bench.LOCK_SOLVERS)))
