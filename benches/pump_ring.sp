@@ -31,6 +31,8 @@ Rctrl vctrl_src vctrl 1k
 Cctrl vctrl 0 5f
 
 * bias, regulator, ring and phase buffers
+* The C1 plate has no filter resistor, because this run starts from uic and
+* the resistor would load the control source with C1 through every hold.
 Cvc1 vc1 0 {70p*cspread}
 * the pump reference diode, the bias output's real load
 Nrefloadg1 iref iref refload_1 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07

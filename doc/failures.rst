@@ -3332,3 +3332,95 @@ node shunts as well, and with gear integration (scratch, schematic), so the
 bench now repeats a stalled seed run at the tighter tolerances (commit
 34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
 has been made since.
+
+
+Pump bench run time
+-------------------
+
+The pump bench's CPU was cut by starting each lock and transfer run at the
+solver that served the run before it, by a falling-edge tick window of -20 to
++60 ps in place of -40 to +150 ps, and by a 100 ps maximum step outside the
+windows (commit a3afb69). The attempts below were not taken. Each was a scratch
+run of the bench's own lock deck (schematic, tt unless named, seed 1, the CI
+run of af114c9 as the reference), with one setting changed, and each figure is
+set against the same deck with a 1 ps tick train, four times finer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Zero-charge offset (ps)
+     - Spur (dBc)
+     - Outcome
+   * - 1 ps ticks, -40 C and 125 C
+     - 6.669 and 2.111
+     - -54.61 and -61.19
+     - reference
+   * - 4 ps ticks as before, -40 C and 125 C
+     - 6.413 and 2.140
+     - -54.58 and -61.12
+     - the bench's own error
+   * - 8 ps ticks, -40 C and 125 C
+     - 6.443 and 2.384
+     - -55.18 and -60.92
+     - spur 0.6 dB from the reference at -40 C and offset 0.27 ps at 125 C
+   * - 16 ps ticks, -40 C and 125 C
+     - 6.446 and 1.908
+     - -54.67 and -62.20
+     - offset 0.2 ps and spur 1 dB from the reference at 125 C
+   * - falling-edge window -10 to +30 ps, -40 C
+     - none
+     - none
+     - stalled on its time step at 11.55 ns, 55 ps after a falling edge
+   * - rising-edge window from -10 ps, -40 C
+     - 6.784
+     - -54.67
+     - offset moved 0.35 ps from the bench's own
+   * - rising-edge window to +110 ps, 125 C
+     - 2.088
+     - -61.05
+     - UP pulse moved from 65.5 to 65.9 ps
+
+The breakpoint train was also replaced by a 100 GHz sine of 0.1 V on an
+isolated 1 pF capacitor, switched on over the same windows by a B-source
+envelope, so that the charge error control holds the step near 1 ps without
+breakpoints. Seed 1 needed 1070 time points instead of 1751 and came within
+0.10 ps of the reference at -40 C (6.571 ps) and 0.01 ps at 125 C (2.101 ps),
+and seed 16 at ss and -40 C within 0.08 ps (18.497 against 18.581 ps). It
+saved no CPU, because about a fifth of its time points were rejected and each
+took more Newton iterations (4067 transient iterations against 4552 for seed
+1 at 125 C). The whole bench at tt took 633 and 612 s of simulation CPU at
+-40 and 125 C against 521 and 516 s for commit a3afb69, on a more heavily
+loaded machine, and the transfer run's slope departure at -40 C rose from
+35.25 to 44.57 %. It was not taken.
+
+The oscillator gain run was tried with holds of 3 ns in place of 4 ns. The
+first control level had not settled by its measurement window (4.159 GHz at
+446.1 mV against 4.075 GHz at 443.4 mV), and Kvco fell from 24.05 to
+23.59 GHz/V (scratch run at tt and -40 C), so the holds stay at 4 ns. The same
+run with the filter resistor between VCTRL and the C1 plate (``Rfilter``,
+with the plate started at VCTRL) loads the 1 kOhm control source with C1, so
+the second control level sat 11 mV low through its whole hold (VREG 474.1
+against 484.9 mV), the ring load rose from 407 to 421 Ohm and Kvco from 24.05
+to 24.27 GHz/V. That deck starts from ``uic`` and solves no operating point,
+so the floating plate holds no convergence hazard there, and it keeps its
+plate capacitor alone.
+
+Node shunts at -40 C
+--------------------
+
+At -40 C the default solver finds no operating point for most seeds, and the
+lock runs move on to KLU with 1 GOhm node shunts (``rshunt=1e9``). Those shunts
+move the figures. Seed 1 at tt and -40 C gives a zero-charge offset of 6.43 ps
+and a spur of -54.6 dBc with them, and 4.47 ps and -56.8 dBc with
+``rshunt=1e12``. Seeds 9 and 10, whose operating points the default solver
+found by dynamic gmin stepping in the CI run of af114c9, gave -0.36 and
+-0.05 ps there, and give +1.41 and +1.98 ps with the shunts (signoff sim at tt,
+commit a3afb69). The default solver's operating point of seed 9 is not
+robust either, because it fails in the same deck with only the maximum step
+or the falling-edge windows changed. KLU without shunts and KLU with
+``rshunt=1e12`` found no operating point for seed 9 (scratch runs), so the
+bench keeps its solvers, and every seed after the first failure at -40 C is
+now judged with the shunts. A solver that converges at -40 C without shunts
+would move the -40 C static phase errors by about -2 ps and remains to be
+found.
