@@ -33,8 +33,8 @@ RISE_WINDOW = (-40e-12, 140e-12)
 RESET_WINDOW = (-40e-12, 150e-12)
 
 # Hold ticks for 60 ps after a falling clock edge, where only the flip-flops'
-# master latches switch. A 30 ps window left a lock run at tt and -40 C
-# stalled on its time step.
+# master latches switch. A window that ended 30 ps after the edge left a lock
+# run at tt and -40 C stalled on its time step.
 FALL_WINDOW = (-20e-12, 60e-12)
 
 # Outside the tick windows the solver's own error control sets the step, and
@@ -53,13 +53,16 @@ LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and
 # solver as well. The transfer run at ss and -40 C stalled with the default
 # solver, and with the stacked pump seed 2 at ss and -40 C stalled with the
 # first three and ran with KLU at tighter tolerances.
-LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small")
+LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
+                 "operating point could not be simulated")
 
-# Start each lock or transfer run at the solver that served the run before it,
-# because at -40 C the default solver fails on most seeds after about 10 s of
-# operating point search. Note that the 1 GOhm node shunts move the zero-charge
-# offset by about +2 ps at -40 C, so the seeds after the first failure are all
-# judged with them.
+# Stop the default solver's search after gmin stepping, which then fails with
+# the last of the failures above. Every operating point that it found in CI
+# came from dynamic gmin stepping, while its source stepping and transient
+# operating point only failed, after about 6 s at -40 C. Every run still starts
+# at the default solver, because the 1 GOhm node shunts of the others move the
+# zero-charge offset by about +2 ps at -40 C.
+DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -162,17 +165,8 @@ def ticks(edges, delays):
     return " ".join(points)
 
 
-def solver_order(first):
-    """The lock solvers in turn from the one at index first."""
-    return LOCK_SOLVERS[first:] + LOCK_SOLVERS[:first]
-
-
-def filter_run(settings, netlist, name, edges, delays, ohms, first=0):
-    """One run of the lock deck from solver first.
-
-    Returns the table, the net charge of every cycle and the index of the
-    solver that ran it.
-    """
+def filter_run(settings, netlist, name, edges, delays, ohms):
+    """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
     tstop = edges[-1] + period - LEAD + 0.1e-9
@@ -181,21 +175,19 @@ def filter_run(settings, netlist, name, edges, delays, ohms, first=0):
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
-    attempts = until_converged(name, solver_order(first), lambda solver, attempt: (attempt, spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"])), failures=LOCK_FAILURES)
+    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
+        fill("pump_lock.sp", solver=solver, search="" if solver else DEFAULT_SEARCH, **fields),
+        name, settings["dir"]), failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
-    return table, charges, (first + attempts[0]) % len(LOCK_SOLVERS)
+    return table, charges
 
 
-def lock_run(settings, netlist, seed, ohms, first=0):
-    """Net charge per cycle, VREG ripple and UP pulse widths at each offset for one draw.
-
-    Returns those and the index of the solver that ran it.
-    """
+def lock_run(settings, netlist, seed, ohms):
+    """Net charge per cycle and VREG ripple at each offset for one draw."""
     edges, delays, measured = schedule()
-    table, charges, solver = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms, first)
+    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -204,14 +196,14 @@ def lock_run(settings, netlist, seed, ohms, first=0):
         start = edges[chosen][0] - LEAD
         tones.append(waveform.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
     widths = pump.pulse_widths(t, table["v(up)"], settings["vdd"] / 2)
-    return mean_charges, tones, widths, solver
+    return mean_charges, tones, widths
 
 
-def transfer_run(settings, ohms, current, first=0):
+def transfer_run(settings, ohms, current):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges, _ = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms, first)
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
@@ -287,11 +279,10 @@ def main():
 
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
-    solver = 0
     for seed in SEEDS:
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
-        charges, tones, widths, solver = lock_run(settings, netlist, seed, ohms, solver)
+        charges, tones, widths = lock_run(settings, netlist, seed, ohms)
         offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
         spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
@@ -299,7 +290,7 @@ def main():
               % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
         print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
         print("ref_spur_dbc = %.2f" % spur, flush=True)
-    transfer_run(settings, ohms, current, solver)
+    transfer_run(settings, ohms, current)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))

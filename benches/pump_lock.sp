@@ -65,6 +65,7 @@ Rtick tick 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+${search}
 run
 wrdata ${data} v(ref) v(fdiv) v(up) v(dn) v(vctrl) v(vc1) v(vreg)
 .endc

@@ -365,23 +365,16 @@ def test_ticks_span_both_edges_of_a_late_or_early_feedback():
         assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.TICK
 
 
-def test_solver_order_starts_at_the_given_solver():
-    assert bench.solver_order(0) == bench.LOCK_SOLVERS
-    order = bench.solver_order(2)
-    assert order[0] == bench.LOCK_SOLVERS[2]
-    assert sorted(order) == sorted(bench.LOCK_SOLVERS)
-
-
 def fake_lock_run(monkeypatch, tmp_path, failing):
     """Lock runs in which the solvers at the failing indices find no operating point."""
     lines = [solver for solver, _ in bench.LOCK_SOLVERS]
-    tried = []
+    decks = []
 
     def run(deck, name, workdir):
         index = next((k for k in range(len(lines) - 1, 0, -1) if lines[k] in deck), 0)
-        tried.append(index)
+        decks.append((index, deck))
         if index in failing:
-            raise spice.SimulationError("%s: Error: Transient op failed" % name)
+            raise spice.SimulationError("%s: Error: The operating point could not be simulated successfully." % name)
         return ""
 
     def read_table(path, stop=None):
@@ -392,25 +385,18 @@ def fake_lock_run(monkeypatch, tmp_path, failing):
     monkeypatch.setattr(bench.spice, "read_table", read_table)
     settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0}
     edges, delays, _ = bench.schedule()
-    return tried, lambda first: bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays,
-                                                 400.0, first)
+    bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, 400.0)
+    return decks
 
 
-def test_filter_run_reports_the_solver_that_ran(monkeypatch, tmp_path):
-    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing={0, 1})
-    assert attempt(0)[2] == 2
-    assert tried == [0, 1, 2]
+def test_only_the_default_solver_stops_after_gmin_stepping(monkeypatch, tmp_path):
+    decks = fake_lock_run(monkeypatch, tmp_path, failing={0, 1})
+    assert [index for index, _ in decks] == [0, 1, 2]
+    assert [bench.DEFAULT_SEARCH in deck for _, deck in decks] == [True, False, False]
+    control = decks[0][1].split(".control")[1]
+    assert control.index(bench.DEFAULT_SEARCH) < control.index("\nrun\n")
 
 
-def test_filter_run_wraps_round_the_solvers(monkeypatch, tmp_path):
-    last = len(bench.LOCK_SOLVERS) - 1
-    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing={last})
-    assert attempt(last)[2] == 0
-    assert tried == [last, 0]
-
-
-def test_filter_run_fails_when_every_solver_fails(monkeypatch, tmp_path):
-    tried, attempt = fake_lock_run(monkeypatch, tmp_path, failing=set(range(len(bench.LOCK_SOLVERS))))
+def test_lock_run_fails_when_every_solver_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
-        attempt(1)
-    assert sorted(tried) == list(range(len(bench.LOCK_SOLVERS)))
+        fake_lock_run(monkeypatch, tmp_path, failing=set(range(len(bench.LOCK_SOLVERS))))
