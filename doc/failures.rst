@@ -3337,13 +3337,15 @@ has been made since.
 Pump bench run time
 -------------------
 
-The pump bench's CPU was cut by starting each lock and transfer run at the
-solver that served the run before it, by a falling-edge tick window of -20 to
-+60 ps in place of -40 to +150 ps, and by a 100 ps maximum step outside the
-windows (commit a3afb69). The attempts below were not taken. Each was a scratch
-run of the bench's own lock deck (schematic, tt unless named, seed 1, the CI
-run of af114c9 as the reference), with one setting changed, and each figure is
-set against the same deck with a 1 ps tick train, four times finer.
+The pump bench's lock and transfer runs were made cheaper by a falling-edge
+tick window of -20 to +60 ps in place of -40 to +150 ps, by a 100 ps maximum
+step outside the windows, and by ending the default solver's operating point
+search after gmin stepping (commit da5e2b6). A lock deck then takes 4552
+transient iterations and 1751 time points in place of 5777 and 2378 (seed 1,
+tt, 125 C). The attempts below were not taken. Each was a scratch run of the
+bench's own lock deck (schematic, tt unless named, seed 1, the CI run of
+af114c9 as the reference), with one setting changed, and each figure is set
+against the same deck with a 1 ps tick train, four times finer.
 
 .. list-table::
    :header-rows: 1
@@ -3389,10 +3391,12 @@ breakpoints. Seed 1 needed 1070 time points instead of 1751 and came within
 and seed 16 at ss and -40 C within 0.08 ps (18.497 against 18.581 ps). It
 saved no CPU, because about a fifth of its time points were rejected and each
 took more Newton iterations (4067 transient iterations against 4552 for seed
-1 at 125 C). The whole bench at tt took 633 and 612 s of simulation CPU at
--40 and 125 C against 521 and 516 s for commit a3afb69, on a more heavily
-loaded machine, and the transfer run's slope departure at -40 C rose from
-35.25 to 44.57 %. It was not taken.
+1 at 125 C, 17.3 s against 21.4 s of CPU). The whole bench at tt took 633
+and 612 s of simulation CPU at -40 and 125 C against 521 and 516 s for commit
+a3afb69, but the shared machine's load alone moves that figure by half (the
+same decks at tt and 125 C took 516 s and 764 s at different times). The
+transfer run's slope departure at -40 C rose from 35.25 to 44.57 %. It was
+not taken.
 
 The oscillator gain run was tried with holds of 3 ns in place of 4 ns. The
 first control level had not settled by its measurement window (4.159 GHz at
@@ -3406,6 +3410,15 @@ to 24.27 GHz/V. That deck starts from ``uic`` and solves no operating point,
 so the floating plate holds no convergence hazard there, and it keeps its
 plate capacitor alone.
 
+Each lock and transfer run was also started at the solver that had served the
+run before it (commit a3afb69), which saves the failed default search of most
+seeds at -40 C. It moved figures, because the seeds that the default solver
+serves were then run with node shunts. At ff and -40 C seeds 4, 8 to 11 and 13
+to 16 moved by +1.46 to +1.60 ps (seed 8 from 8.61 to 10.16 ps) and the
+transfer's zero-charge offset from 2.225 to 3.605 ps, and at tt and -40 C
+seeds 9 and 10 moved by +1.8 and +2.0 ps (signoff sim at ff and tt, commit
+a3afb69). Every run starts at the default solver again (commit da5e2b6).
+
 Node shunts at -40 C
 --------------------
 
@@ -3414,13 +3427,12 @@ lock runs move on to KLU with 1 GOhm node shunts (``rshunt=1e9``). Those shunts
 move the figures. Seed 1 at tt and -40 C gives a zero-charge offset of 6.43 ps
 and a spur of -54.6 dBc with them, and 4.47 ps and -56.8 dBc with
 ``rshunt=1e12``. Seeds 9 and 10, whose operating points the default solver
-found by dynamic gmin stepping in the CI run of af114c9, gave -0.36 and
--0.05 ps there, and give +1.41 and +1.98 ps with the shunts (signoff sim at tt,
-commit a3afb69). The default solver's operating point of seed 9 is not
-robust either, because it fails in the same deck with only the maximum step
-or the falling-edge windows changed. KLU without shunts and KLU with
-``rshunt=1e12`` found no operating point for seed 9 (scratch runs), so the
-bench keeps its solvers, and every seed after the first failure at -40 C is
-now judged with the shunts. A solver that converges at -40 C without shunts
-would move the -40 C static phase errors by about -2 ps and remains to be
-found.
+finds by dynamic gmin stepping, give -0.36 and -0.05 ps that way (CI run of
+af114c9) and +1.41 and +1.98 ps with the shunts (signoff sim at tt, commit
+a3afb69). The default solver's operating point of seed 9 is not robust
+either, because it fails when the ring load of the deck moves from 406.502 to
+407 Ohm. KLU without shunts and KLU with ``rshunt=1e12`` found no operating
+point for seed 9 (scratch runs), so the bench keeps its solvers, and the
+seeds that the default solver cannot serve at -40 C are judged with the
+shunts. A solver that converges at -40 C without shunts would move most -40 C
+static phase errors by about -2 ps and remains to be found.
