@@ -28,10 +28,18 @@ FIRST_EDGE = 1.5e-9
 RESET_RELEASE = 1e-9
 EDGE = 25e-12
 LEAD = 1e-9
-LOCK_STEP = 50e-12
 TICK = 4e-12
 RISE_WINDOW = (-40e-12, 140e-12)
-FALL_WINDOW = (-40e-12, 150e-12)
+RESET_WINDOW = (-40e-12, 150e-12)
+
+# Hold ticks for 60 ps after a falling clock edge, where only the flip-flops'
+# master latches switch. A window that ended 30 ps after the edge left a lock
+# run at tt and -40 C stalled on its time step.
+FALL_WINDOW = (-20e-12, 60e-12)
+
+# Outside the tick windows the solver's own error control sets the step, and
+# a 100 ps maximum gave the figures of a 50 ps one.
+LOCK_STEP = 100e-12
 C1 = 70e-12
 C2 = 1e-12
 
@@ -45,7 +53,16 @@ LOCK_SOLVERS = (("", "the default solver"), (".options klu rshunt=1e9", "KLU and
 # solver as well. The transfer run at ss and -40 C stalled with the default
 # solver, and with the stacked pump seed 2 at ss and -40 C stalled with the
 # first three and ran with KLU at tighter tolerances.
-LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small")
+LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
+                 "operating point could not be simulated")
+
+# Stop the default solver's search after gmin stepping, which then fails with
+# the last of the failures above. Every operating point that it found in CI
+# came from dynamic gmin stepping, while its source stepping and transient
+# operating point only failed, after about 6 s at -40 C. Every run still starts
+# at the default solver, because the 1 GOhm node shunts of the others move the
+# zero-charge offset by about +2 ps at -40 C.
+DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -136,7 +153,7 @@ def ticks(edges, delays):
     after the later one.
     """
     half = 0.5 / REFERENCE_HZ
-    windows = [(RESET_RELEASE, RESET_RELEASE, FALL_WINDOW)]
+    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW)]
     for edge, delay in zip(edges, delays):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
         windows += [(first, last, RISE_WINDOW), (first + half, last + half, FALL_WINDOW)]
@@ -159,7 +176,8 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
                   ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, **fields), name, settings["dir"]), failures=LOCK_FAILURES)
+        fill("pump_lock.sp", solver=solver, search="" if solver else DEFAULT_SEARCH, **fields),
+        name, settings["dir"]), failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
