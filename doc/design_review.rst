@@ -374,7 +374,7 @@ worked through by reading and arithmetic before it was run.
        start-up resistor that keeps the bias core off its zero state, a
        kick of the pass gate while VREG is low, and the amplifier's input,
        mirror and current-source devices as units.
-     - ``startup`` bench, seeds 1 to 16 from rest at every corner and both
+     - ``startup_seeds`` bench, seeds 1 to 16 from rest at every corner and both
        temperature ends, project row ``startup_seeds`` (0)
      - Built. Every seed starts at every corner and both temperature ends
        (biasreg branch, commit 9ed75f2, schematic, worst VREG error 8.5 mV
@@ -388,7 +388,7 @@ worked through by reading and arithmetic before it was run.
      - One input pair behind a pass-gate mux under ``cal``, so calibration
        and lock share every offset of the amplifier; the model bench's cold
        start takes the worst seed's path difference and pump current.
-     - ``startup`` bench ``path_difference_mv`` (project row, 3 mV) and
+     - ``startup_seeds`` bench ``path_difference_mv`` (project row, 3 mV) and
        ``vreg_error_mv``; ``model`` bench ``path_shift_mv`` and cold start
      - Built. The path difference is at most 0.016 mV over the seeds at
        every corner (commit 9ed75f2), against 23 mV before. Figures of the
