@@ -30,6 +30,7 @@ Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring
 
 * ring nodes held at the frozen state, each current sensed as a voltage
 @holds@
+@start@
 
 * The noise input is a dummy source, so that no held node carries an AC value.
 Vnoise_in noise_in 0 dc 0 ac 1

@@ -12,6 +12,8 @@ import numpy as np
 from scipy import constants
 
 from skirl import model, modelbench, spice, waveform
+from skirl.loop import read_state
+from skirl.pump import nodeset_lines
 from skirl.run import FREF, TREF, Corner, bits, code_sources, fill, until_converged
 from skirl.waveform import MeasurementError
 
@@ -439,28 +441,46 @@ class NoiseCorner(Corner):
         return points
 
     def ring_noise(self, band, vctrl, vreg, points):
-        holds = "\n".join("Vhold%d n%d 0 @hold%d@\nHsense%d sense%d 0 Vhold%d 1" % (k, k, k, k, k, k)
-                          for k in range(PHASES))
-        analyses = []
-        plot = 1
-        files = []
+        """Noise into every held ring node and into VREG at each bias point.
+
+        Every .noise analysis solves its own operating point, which from the
+        default start takes about a thousand Newton iterations of gmin
+        stepping.  The first point is therefore solved once, and each point's
+        deck is seeded with that state and with every buffer output where its
+        inverter drives it, which converges in a few iterations.
+        """
+        seeds = (".nodeset v(vreg)=%.6g" % vreg,)
+
+        def fields(volts, analyses, start=""):
+            holds = "\n".join("Vhold%d n%d 0 %.6g\nHsense%d sense%d 0 Vhold%d 1" % (k, k, v, k, k, k)
+                              for k, v in enumerate(volts))
+            return dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                        codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
+                        vctrl="%.6g" % vctrl, holds=holds, start=start, analyses="\n".join(analyses))
+
+        # solve the first point
+        self.converged("points_op", "noise_points.sp", fields(points[0][0], ["op", "wrnodev points_op.ic"]), seeds)
+        path = self.workdir / "points_op.ic"
+        if not path.exists():
+            raise MeasurementError("the operating point run wrote no node state")
+        state = read_state(path.read_text())
+        held = re.compile(r"(n|sense)\d")
+        state = {name: v for name, v in state.items() if not held.fullmatch(name)}
+
+        # noise at every point
+        groups = []
         for j, (volts, _) in enumerate(points):
-            analyses += ["alter vhold%d dc = %.6g" % (k, v) for k, v in enumerate(volts)]
-            for k in range(PHASES):
-                analyses += ["noise v(sense%d) vnoise_in %s 1" % (k, NOISE_SWEEP),
-                             "setplot noise%d" % plot, "write point%d_node%d.raw" % (j, k)]
-                plot += 2
-            analyses += ["noise v(vreg) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
-                         "write point%d_vreg.raw" % j]
-            plot += 2
-            files.append(["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j])
-        for k, v in enumerate(points[0][0]):
-            holds = holds.replace("@hold%d@" % k, "%.6g" % v)
-        fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
-                      codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
-                      vctrl="%.6g" % vctrl, holds=holds, analyses="\n".join(analyses))
-        self.converged("points", "noise_points.sp", fields, (".nodeset v(vreg)=%.6g" % vreg,))
-        return [[read_noise(self.workdir / name) for name in group] for group in files]
+            guess = dict(state)
+            guess.update({"ph%d" % k: 0.0 if v > vreg / 2 else vreg for k, v in enumerate(volts)})
+            analyses = []
+            files = ["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j]
+            for plot, (node, raw) in enumerate(zip(["sense%d" % k for k in range(PHASES)] + ["vreg"], files)):
+                analyses += ["noise v(%s) vnoise_in %s 1" % (node, NOISE_SWEEP), "setplot noise%d" % (2 * plot + 1),
+                             "write %s" % raw]
+            self.converged("points%d" % j, "noise_points.sp", fields(volts, analyses, nodeset_lines(guess)),
+                           seeds)
+            groups.append([read_noise(self.workdir / raw) for raw in files])
+        return groups
 
     def converged(self, name, template, fields, seeds=(), shunted=False):
         """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
