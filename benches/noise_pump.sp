@@ -23,6 +23,8 @@ Rdnb dnb_drive dnb 1k
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Cvc1 vc1 0 {70p*cspread}
+* the filter resistor gives the C1 plate its DC level, which leakage alone does not set
+Rfilter vc1 vctrl {2.8k*rspread}
 Vhold vctrl 0 @vctrl@
 Hsense sense 0 Vhold 1
 
