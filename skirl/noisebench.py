@@ -27,6 +27,10 @@ PHASES = 8
 KICKS = 40
 KICK_CHARGE = 0.05e-15
 KICK_WIDTH = 6e-12
+# The fit takes only the edges from KICK_SETTLE after a kick to the next
+# kick, so the kicks are a cycle and 1 / KICKS apart, which also steps each
+# kind of kick through the cycle in 2 / KICKS.
+KICK_SPACING = 1 + 1.0 / KICKS
 # VREG settles from its operating point within about 4 ns at ss
 KICK_LEAD = 5.5e-9
 KICK_FIT_START = 4.5e-9
@@ -377,12 +381,12 @@ class NoiseCorner(Corner):
                       flush=True)
 
     def kicks(self, period):
-        """Triangular current pulses into n0, each spaced two cycles and a fraction apart.
+        """Triangular current pulses into n0, each a cycle and a fraction after the last.
 
         Even kicks come from ground and odd kicks from VREG, so each kind
         covers the cycle in steps of 2 / KICKS.
         """
-        times = KICK_LEAD + np.arange(KICKS) * (2 + 1.0 / KICKS) * period
+        times = KICK_LEAD + np.arange(KICKS) * KICK_SPACING * period
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         sources = []
         for name, start in (("ground", "0"), ("vreg", "vreg")):
