@@ -323,6 +323,19 @@ def filter_table(paths):
     return {scale: worst_corner(by_corner) for scale, by_corner in sorted(rows.items())}
 
 
+def point_guess(state, volts, vreg):
+    """First guess of a frozen point's operating point from another point's node state.
+
+    The held ring nodes and their sense outputs are left to their sources,
+    and every buffer output is set where its inverter drives it.
+    """
+    if len(volts) != PHASES:
+        raise MeasurementError("a frozen point holds %d nodes, not %d" % (len(volts), PHASES))
+    guess = {name: v for name, v in state.items() if not re.fullmatch(r"(n|sense)\d", name)}
+    guess.update({"ph%d" % k: 0.0 if v > vreg / 2 else vreg for k, v in enumerate(volts)})
+    return guess
+
+
 # transistor runs
 
 class NoiseCorner(Corner):
@@ -468,14 +481,11 @@ class NoiseCorner(Corner):
         if not path.exists():
             raise MeasurementError("the operating point run wrote no node state")
         state = read_state(path.read_text())
-        held = re.compile(r"(n|sense)\d")
-        state = {name: v for name, v in state.items() if not held.fullmatch(name)}
 
         # noise at every point
         groups = []
         for j, (volts, _) in enumerate(points):
-            guess = dict(state)
-            guess.update({"ph%d" % k: 0.0 if v > vreg / 2 else vreg for k, v in enumerate(volts)})
+            guess = point_guess(state, volts, vreg)
             analyses = []
             files = ["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j]
             for plot, (node, raw) in enumerate(zip(["sense%d" % k for k in range(PHASES)] + ["vreg"], files)):

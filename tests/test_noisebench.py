@@ -265,3 +265,44 @@ def test_noise_deck_fails_when_every_solver_fails(monkeypatch):
         ladder(monkeypatch, every, shunted=True)
     with pytest.raises(noisebench.spice.SimulationError):
         ladder(monkeypatch, every, shunted=False)
+
+
+def test_kicks_step_through_the_cycle_a_cycle_apart():
+    corner = object.__new__(noisebench.NoiseCorner)
+    times, sources = corner.kicks(PERIOD)
+    assert times.size == noisebench.KICKS
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, noisebench.KICK_SPACING * PERIOD))
+    phases = np.mod((times - times[0]) / PERIOD, 1.0)
+    step = 2.0 / noisebench.KICKS
+    assert np.sort(phases[0::2]) == pytest.approx(np.arange(noisebench.KICKS // 2) * step, abs=1e-9)
+    assert np.sort(phases[1::2]) == pytest.approx(np.arange(noisebench.KICKS // 2) * step + step / 2, abs=1e-9)
+    ground, supply = sources.splitlines()
+    assert ground.startswith("Ikick_ground 0 n0 pwl(") and supply.startswith("Ikick_vreg vreg n0 pwl(")
+    values = np.array(ground[ground.index("(") + 1:-1].split(), dtype=float).reshape(-1, 2)
+    charge = np.trapezoid(values[:, 1], values[:, 0])
+    assert charge == pytest.approx(noisebench.KICKS // 2 * noisebench.KICK_CHARGE, rel=1e-4)
+
+
+def test_point_guess_sets_buffer_outputs_from_held_nodes():
+    state = {"n0": 0.1, "n3": 0.4, "sense0": 1e-4, "sense7": 2e-4, "vreg": 0.48, "ph0": 0.48, "ph1": 0.0,
+             "xring.xstage0.outp_pullup": 0.46, "n10": 0.3}
+    volts = [0.45, 0.02, 0.3, 0.1, 0.03, 0.46, 0.2, 0.25]
+    guess = noisebench.point_guess(state, volts, 0.48)
+    assert "n0" not in guess and "n3" not in guess and "sense0" not in guess and "sense7" not in guess
+    assert guess["vreg"] == 0.48 and guess["xring.xstage0.outp_pullup"] == 0.46 and guess["n10"] == 0.3
+    assert [guess["ph%d" % k] for k in range(8)] == [0.0, 0.48, 0.0, 0.48, 0.48, 0.0, 0.48, 0.0]
+    with pytest.raises(MeasurementError):
+        noisebench.point_guess(state, volts[:7], 0.48)
+
+
+def test_ring_noise_fails_without_the_operating_point(monkeypatch, tmp_path):
+    corner = object.__new__(noisebench.NoiseCorner)
+    corner.settings = dict(header="header.spice", netlist="cells.spice", vdd=0.7)
+    corner.workdir = tmp_path
+    monkeypatch.setattr(corner, "converged", lambda *args, **kwargs: "", raising=False)
+    points = [([0.1] * 8, [0.0] * 8)] * noisebench.BIAS_POINTS
+    with pytest.raises(MeasurementError):
+        corner.ring_noise(2, 0.48, 0.48, points)
+    (tmp_path / "points_op.ic").write_text("* state\n.ic v(vreg) = 0.48\nv(n0) 0.1\n")
+    with pytest.raises(MeasurementError):
+        corner.ring_noise(2, 0.48, 0.48, points)
