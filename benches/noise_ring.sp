@@ -29,7 +29,7 @@ Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 vreg 0 ring
 * charge kicks into n0
 @kicks@
 
-.ic v(vctrl)=@vctrl@ v(vc1)=@vctrl@ v(n0)=0 v(n4)=@vreg@
+@initial@
 .tran 0.5p @stop@ 0 @max_step@
 .control
 set wr_singlescale

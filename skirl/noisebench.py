@@ -371,40 +371,55 @@ class NoiseCorner(Corner):
     def ripple_source(self):
         return "Vdd vdd 0 sin({vdd} %.6g %.6g)" % (RIPPLE_PP / 2, RIPPLE_HZ)
 
-    def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False):
+    def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False, start=None, origin=0.0,
+                       save=None):
         """Ring run at the first maximum step that gets through.
 
         A kick that lands on a fast edge can stall Newton, so a stalled run
-        is repeated with the next smaller maximum step.
+        is repeated with the next smaller maximum step.  A run given a start
+        state begins from it at time origin, and its table is on the time of
+        the run that saved the state.
         """
+        if start is None:
+            initial = ".ic v(vctrl)=%.6g v(vc1)=%.6g v(n0)=0 v(n4)=%.6g" % (vctrl, vctrl, vreg)
+        elif not (self.workdir / start).exists():
+            raise MeasurementError("%s: no start state %s" % (name, start))
+        else:
+            initial = ".include %s" % start
         codes = self.ring_codes(band)
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       vdd_source=self.ripple_source() if ripple else "Vdd vdd 0 {vdd}",
                       codes=self.rippled_codes(codes) if ripple else code_sources(self.settings, codes),
-                      buffers=self.buffers(), kicks=kicks, vctrl="%.6g" % vctrl, vreg="%.6g" % vreg,
-                      stop="%.6g" % stop, data=name + ".dat")
+                      buffers=self.buffers(), kicks=kicks, initial=initial,
+                      stop="%.6g" % (stop - origin), data=name + ".dat")
         for attempt, step in enumerate(steps):
+            deck = fill("noise_ring.sp", max_step=step, **fields)
+            if save:
+                deck = deck.replace("\nrun\n", "\nrun\nwrnodev %s\n" % save)
             try:
-                return self.timed("%s_%d" % (name, attempt), fill("noise_ring.sp", max_step=step, **fields),
-                                  name + ".dat", stop)
+                table = self.timed("%s_%d" % (name, attempt), deck, name + ".dat", stop - origin)
             except spice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
                     raise
                 print("%s stalled at a %s maximum step, repeating with %s" % (name, step, steps[attempt + 1]),
                       flush=True)
+                continue
+            table["time"] = table["time"] + origin
+            return table
 
-    def kicks(self, period):
+    def kicks(self, period, origin=0.0):
         """Triangular current pulses into n0, each a cycle and a fraction after the last.
 
         Even kicks come from ground and odd kicks from VREG, so each kind
         covers the cycle in steps of 2 / KICKS.
         """
         times = KICK_LEAD + np.arange(KICKS) * KICK_SPACING * period
+        shifted = times - origin
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         sources = []
         for name, start in (("ground", "0"), ("vreg", "vreg")):
             points = ["0 0"]
-            for t in times[0 if name == "ground" else 1::2]:
+            for t in shifted[0 if name == "ground" else 1::2]:
                 points.append("%.9g 0 %.9g %.6g %.9g 0" % (t - KICK_WIDTH / 2, t, peak, t + KICK_WIDTH / 2))
             sources.append("Ikick_%s %s n0 pwl(%s)" % (name, start, " ".join(points)))
         return times, "\n".join(sources)
@@ -412,10 +427,15 @@ class NoiseCorner(Corner):
     def isf(self, band, vctrl, vreg):
         """Kick run and a run without kicks from the same start."""
         period = 1.0 / self.target
-        times, kicks = self.kicks(period)
+        times, kicks = self.kicks(period, origin=KICK_FIT_START)
         stop = times[-1] + 4 * period
-        reference = self.ring_transient("still", band, vctrl, vreg, stop, ISF_STEPS)
-        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks)
+
+        # Run the settling lead once, and start both runs from its last state,
+        # which they share exactly up to the first kick.
+        self.ring_transient("lead", band, vctrl, vreg, KICK_FIT_START, ISF_STEPS, save="lead.ic")
+        runs = dict(start="lead.ic", origin=KICK_FIT_START)
+        reference = self.ring_transient("still", band, vctrl, vreg, stop, ISF_STEPS, **runs)
+        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks, **runs)
         level = float(np.mean(reference["v(vreg)"][reference["time"] > KICK_FIT_START])) / 2
         runs = []
         for run in (table, reference):
