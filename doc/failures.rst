@@ -3332,3 +3332,76 @@ node shunts as well, and with gear integration (scratch, schematic), so the
 bench now repeats a stalled seed run at the tighter tolerances (commit
 34bacaf). Seeds 4 to 16 at tt and -40 C did not run there, and no whole run
 has been made since.
+
+
+Noise bench run time
+--------------------
+
+The noise bench took 874 s of CPU at tt on 9af7db9 (signoff sim, one run on
+a shared machine, schematic), of which the kick run and its reference took
+321 s, the frozen-point noise deck 71 s, the ring ripple run 119 s and the
+divider ripple run and its probe 256 s. The aim was 40 % of that at every
+corner. Its cheaper form (commits 209cf95 to bdda8b3) solves the frozen
+points from one operating point, spaces the kicks a cycle apart and runs the
+settling lead once. The attempts below were tried at tt on the bench's own
+decks (scratch, schematic) and left out, because they moved a printed figure
+by more than its numerical error or saved no CPU. Where a figure's error is
+given, it is taken against a run of the same deck at a 0.5 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Reference
+     - Kept
+   * - Kick run and reference at a 2 ps maximum step instead of 1 ps
+     - sensitivities 1.90 rad/pC rms from the 0.5 ps run (ground), 2.49 rad/pC
+       (VREG), against 0.59 and 0.43 at 1 ps, ISF mean from ground 0.77
+       mrad/fC, against 1.01 at 1 ps and 0.79 at 0.5 ps
+     - 0.5 ps kick runs
+     - 1 ps
+   * - The same with the kick breakpoints at zero current in the reference, so
+       that both runs take the same steps
+     - 1.85 and 2.40 rad/pC
+     - 0.5 ps kick runs
+     - 1 ps, no dummy kicks
+   * - Ring ripple run at a 5 ps maximum step instead of 3 ps
+     - 132 s of CPU against 119 s (11,211 steps against 18,677, more Newton
+       iterations a step), ring gain 3.907 against 3.882 rad/V, PSR -46.46
+       against -46.30 dB
+     - 3 ps run of 9af7db9
+     - 3 ps
+   * - Ring ripple run at 4 ps
+     - ring gain 3.914 rad/V, PSR -46.31 dB, about 15 % less CPU on a loaded
+       machine
+     - 3 ps run of 9af7db9
+     - 3 ps
+   * - Ring ripple run from the settled lead state with 2 ns of settling
+       instead of 6 ns from the operating point
+     - ring gain 4.162 rad/V against 3.882 rad/V, PSR -46.37 dB
+     - 3 ps run of 9af7db9
+     - 6 ns from the operating point
+   * - Divider ripple run at a 2 ps maximum step instead of 1 ps
+     - 158 s against 235 s of CPU, delay 48.16 ps against 47.95 ps (0.5 ps run
+       47.92 ps), delay gain 207.6 against 212.7 ps/V (211.0 ps/V), input
+       slopes 1 to 4 % low
+     - 0.5 ps divider run
+     - 1 ps
+   * - The same with ``trtol=1``
+     - the same figures and steps, since the maximum step alone sets the step
+       there
+     - 0.5 ps divider run
+     - 1 ps
+   * - All four frozen points in one deck seeded from the first point's state
+     - the point where the buffer outputs of ph0 and ph4 flip still took about
+       a thousand gmin iterations for each analysis, 30 s against 68 s
+     - noise by device of 9af7db9
+     - a deck for each point, its buffer outputs seeded
+
+The ring ripple run with the shorter settling is the one case in which the
+figure moved by several percent. It was not run long enough to say which of
+the two settlings is nearer the ripple's steady state, so the bench keeps the
+settling it had. The ring ripple and divider ripple runs now make up most of
+the bench's CPU, and neither has a shorter form that keeps its figures, so
+the 40 % aim is not met.
