@@ -516,20 +516,16 @@ class NoiseCorner(Corner):
             groups.append([read_noise(self.workdir / raw) for raw in files])
         return groups
 
-    def converged(self, name, template, fields, seeds=(), shunted=False):
+    def converged(self, name, template, fields, seeds=()):
         """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
 
         KLU breaks .noise, so the kit inverters' singular operating points are
-        met with seeds and with rshunt instead of another solver.  At ff the
-        pump deck needs 1 GOhm; its current noise, 4 fA/rtHz, is far below
-        that of any device it shunts.  With shunted set, the attempts without
-        shunts are left out and the others keep their numbers.
+        met with seeds and with rshunt instead of another solver.  The current
+        noise of 1 GOhm, 4 fA/rtHz, is far below that of any device it shunts.
         """
-        lines = ("",) + tuple(seeds)
-        first = len(lines) if shunted else 0
-        lines = (lines + (".options rshunt=1e12", ".options rshunt=1e9"))[first:]
+        lines = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
         return until_converged(name, [(line, line) for line in lines], lambda solver, attempt: self.simulate(
-            "%s_%d" % (name, first + attempt), fill(template, solver=solver, **fields)),
+            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields)),
             failures=("op failed", "operating point", "timestep too small"))
 
     def simulate(self, name, deck):
@@ -560,12 +556,8 @@ class NoiseCorner(Corner):
                   "write resistor.raw"]
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
-        # Start with the shunts below 0 C. With precharge low the C1 plate (vc1)
-        # has no DC path but the leakage of off switches and gates, which is too
-        # small there to set its voltage, so no seed finds an operating point.
         self.converged("pump", "noise_pump.sp", fields,
-                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),),
-                       shunted=self.settings["temp"] < 0)
+                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):

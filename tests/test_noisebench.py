@@ -229,7 +229,7 @@ def test_pull_up_roles_take_the_supply_isf():
     assert noisebench.pull_up("n.xring.nlatchp_p") and not noisebench.pull_up("n.xring.noutp_switch0")
 
 
-def ladder(monkeypatch, failing, shunted):
+def ladder(monkeypatch, failing):
     """Attempts of a noise deck whose operating point fails under the given solver lines."""
     tried = []
 
@@ -242,29 +242,22 @@ def ladder(monkeypatch, failing, shunted):
     corner = object.__new__(noisebench.NoiseCorner)
     monkeypatch.setattr(corner, "simulate", simulate, raising=False)
     monkeypatch.setattr(noisebench, "fill", lambda template, solver, **fields: solver)
-    corner.converged("pump", "noise_pump.sp", {}, (".nodeset v(a)=1",), shunted=shunted)
+    corner.converged("pump", "noise_pump.sp", {}, (".nodeset v(a)=1",))
     return tried
 
 
 def test_noise_deck_solvers_in_turn(monkeypatch):
-    tried = ladder(monkeypatch, {"", ".nodeset v(a)=1", ".options rshunt=1e12"}, shunted=False)
+    tried = ladder(monkeypatch, {"", ".nodeset v(a)=1", ".options rshunt=1e12"})
     assert tried == [("pump_0", ""), ("pump_1", ".nodeset v(a)=1"), ("pump_2", ".options rshunt=1e12"),
                      ("pump_3", ".options rshunt=1e9")]
-    assert ladder(monkeypatch, set(), shunted=False) == [("pump_0", "")]
-
-
-def test_shunted_noise_deck_skips_the_unshunted_solvers(monkeypatch):
-    tried = ladder(monkeypatch, {".options rshunt=1e12"}, shunted=True)
-    assert tried == [("pump_2", ".options rshunt=1e12"), ("pump_3", ".options rshunt=1e9")]
-    assert ladder(monkeypatch, set(), shunted=True) == [("pump_2", ".options rshunt=1e12")]
+    assert ladder(monkeypatch, set()) == [("pump_0", "")]
+    assert ladder(monkeypatch, {""}) == [("pump_0", ""), ("pump_1", ".nodeset v(a)=1")]
 
 
 def test_noise_deck_fails_when_every_solver_fails(monkeypatch):
     every = {"", ".nodeset v(a)=1", ".options rshunt=1e12", ".options rshunt=1e9"}
     with pytest.raises(noisebench.spice.SimulationError):
-        ladder(monkeypatch, every, shunted=True)
-    with pytest.raises(noisebench.spice.SimulationError):
-        ladder(monkeypatch, every, shunted=False)
+        ladder(monkeypatch, every)
 
 
 def test_kicks_step_through_the_cycle_a_cycle_apart():
