@@ -3405,3 +3405,32 @@ the two settlings is nearer the ripple's steady state, so the bench keeps the
 settling it had. The ring ripple and divider ripple runs now make up most of
 the bench's CPU, and neither has a shorter form that keeps its figures, so
 the 40 % aim is not met.
+
+The CI run of af114c9 gives the only other runs at a comparable load, where
+its ring runs took about as long as they do now. Against it the kick runs
+take 60 % of their CPU at every corner (368 s against 619 s at ff, signoff
+sim on bdda8b3 and 9ffa62d, schematic) and the frozen-point decks 12 to 25 %
+(20 s against 167 s at ff). The ripple runs did not finish in that CI run.
+
+At ss the new kick spacing moved the 40 sensitivities by 1.3 rad/pC rms from
+those of the two-cycle spacing in that CI run, against 0.2 to 0.3 rad/pC at
+tt. A 0.5 ps run of the new spacing at ss is within 0.5 rad/pC of the 1 ps
+run, so the move is not step noise. It may be a recovery from each kick that
+is slower at 125 C than at 25 C. It moves ``noise.jitter_rms_ps`` at ss by
+0.002 ps (3.7375 ps with the sensitivities of the CI run, 3.7392 ps with
+the new ones, every other input the same). No 0.5 ps run of the two-cycle
+spacing at ss was made, so it is not known which spacing is nearer the
+sensitivity of a single kick.
+
+At ff the bench now gets past the kick, frozen-point, pump and ripple runs,
+which the CI run of af114c9 never reached there, and then fails in its
+divider ripple run (signoff sim on 9ffa62d, schematic). The probe's first
+``fdiv`` edge comes at 1.008 ns, but the next one follows it by 15 oscillator
+cycles (4.286 ns) instead of 14, and only the later ones come every 4 ns. The
+reference edges, placed a reference period apart from the first edge, are
+then 286 ps early for DN, and the bench stops with "no edge within 150 ps
+after 5.008 ns". The divider deck and the code that builds it are those of
+9af7db9, so that commit fails there in the same way. Whether the longer
+first cycle comes from the divider's release or from the short first
+reference pulse of this deck (about 90 ps, against 2 ns in the probe) was not
+found, so the jitter and supply rows have no figure at ff.
