@@ -3430,7 +3430,9 @@ cycles (4.286 ns) instead of 14, and only the later ones come every 4 ns. The
 reference edges, placed a reference period apart from the first edge, are
 then 286 ps early for DN, and the bench stops with "no edge within 150 ps
 after 5.008 ns". The divider deck and the code that builds it are those of
-9af7db9, so that commit fails there in the same way. Whether the longer
-first cycle comes from the divider's release or from the short first
-reference pulse of this deck (about 90 ps, against 2 ns in the probe) was not
-found, so the jitter and supply rows have no figure at ff.
+9af7db9, so that commit fails there in the same way. The probe deck run on
+to 5.6 ns (scratch, schematic, ff) gives the same two edges, so the longer
+first cycle comes from the divider after its release at ff and not from the
+short first reference pulse of the ripple deck. The jitter and supply rows
+have no figure at ff until the bench places its reference edges from a
+later ``fdiv`` edge or the divider's first cycle is mended.
