@@ -28,9 +28,10 @@ KICKS = 40
 KICK_CHARGE = 0.05e-15
 KICK_WIDTH = 6e-12
 # The fit takes only the edges from KICK_SETTLE after a kick to the next
-# kick, so the kicks are a cycle and 1 / KICKS apart, which also steps each
-# kind of kick through the cycle in 2 / KICKS.
-KICK_SPACING = 1 + 1.0 / KICKS
+# kick, so the kicks are two cycles and 1 / KICKS apart, which also steps each
+# kind of kick through the cycle in 2 / KICKS. One cycle apart moved the
+# sensitivities at ss by 1.3 rad/pC rms, against 0.2 to 0.3 at tt.
+KICK_SPACING = 2 + 1.0 / KICKS
 # VREG settles from its operating point within about 4 ns at ss
 KICK_LEAD = 5.5e-9
 KICK_FIT_START = 4.5e-9
@@ -49,6 +50,13 @@ RIPPLE_SETTLE = 6e-9
 RIPPLE_STEPS = ("3p", "2p")
 DIVIDER_EDGES = 5
 DIVIDER_STEP = "1p"
+
+# Clock the divider for 2 ns in reset before its release and the releasing
+# reference edge, as the loop bench does. Released 0.2 ns after a uic start,
+# it counted 15 cycles in its first period at ff.
+DIVIDER_RELEASE = 2.0e-9
+DIVIDER_FIRST_REFERENCE = 2.3e-9
+DIVIDER_PROBE_STOP = DIVIDER_FIRST_REFERENCE + 2.5e-9
 
 FILTER_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0)
 SPECTRUM = np.logspace(3, 9, 241)
@@ -408,7 +416,7 @@ class NoiseCorner(Corner):
             return table
 
     def kicks(self, period, origin=0.0):
-        """Triangular current pulses into n0, each a cycle and a fraction after the last.
+        """Triangular current pulses into n0, each two cycles and a fraction after the last.
 
         Even kicks come from ground and odd kicks from VREG, so each kind
         covers the cycle in steps of 2 / KICKS.
@@ -571,7 +579,7 @@ class NoiseCorner(Corner):
             points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
         fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
-                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=0.3e-9),
+                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=DIVIDER_RELEASE),
                       ref_points=" ".join("%.6g %.6g" % p for p in points), vreg="%.6g" % vreg,
                       clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
                       clock_period="%.6g" % period, vctrl="%.6g" % vctrl, stop="%.6g" % stop,
@@ -727,12 +735,12 @@ def run():
           % (psr, abs(ring_gain)), flush=True)
 
     # divider and detector on the same ripple
-    probe = corner.divider_ripple(vctrl, vreg, trim, 1.7e-9, [0.8e-9])
+    probe = corner.divider_ripple(vctrl, vreg, trim, DIVIDER_PROBE_STOP, [DIVIDER_FIRST_REFERENCE])
     first = waveform.crossings(probe["time"], probe["v(fdiv)"], corner.vdd / 2, "rise")
-    first = first[first > 0.85e-9]
+    first = first[first > DIVIDER_FIRST_REFERENCE + 0.05e-9]
     if not first.size:
         raise MeasurementError("the divider gave no edge in the probe run")
-    ref_edges = [0.8e-9] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
+    ref_edges = [DIVIDER_FIRST_REFERENCE] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
     table = corner.divider_ripple(vctrl, vreg, trim, ref_edges[-1] + 0.4e-9, ref_edges)
     t = table["time"]
     half = corner.vdd / 2
@@ -757,7 +765,7 @@ def run():
                         ("feedback", "v(xpfd.dclkb)")):
         v = table[node]
         edges = waveform.crossings(t, v, half, "both")
-        edges = edges[edges > 1e-9]
+        edges = edges[edges > DIVIDER_FIRST_REFERENCE]
         slope = np.gradient(v, t)
         slopes[label] = float(np.mean(np.abs(np.interp(edges, t, slope))))
     edge_variance = sum(integrated(delays[label]) / slopes[label] ** 2 for label in delays)

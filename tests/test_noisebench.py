@@ -260,7 +260,7 @@ def test_noise_deck_fails_when_every_solver_fails(monkeypatch):
         ladder(monkeypatch, every)
 
 
-def test_kicks_step_through_the_cycle_a_cycle_apart():
+def test_kicks_step_through_the_cycle():
     corner = object.__new__(noisebench.NoiseCorner)
     times, sources = corner.kicks(PERIOD)
     assert times.size == noisebench.KICKS
