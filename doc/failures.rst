@@ -3436,3 +3436,22 @@ first cycle comes from the divider after its release at ff and not from the
 short first reference pulse of the ripple deck. The jitter and supply rows
 have no figure at ff until the bench places its reference edges from a
 later ``fdiv`` edge or the divider's first cycle is mended.
+
+
+The noise bench's divider released from a uic start
+---------------------------------------------------
+
+At ff the noise bench stopped in its divider ripple run ("no edge within
+150 ps after 5.008 ns"), because the divider's first period after release
+was 15 oscillator cycles instead of 14. That deck starts from ``uic`` and
+released the divider 0.2 ns after the clock started, so its counters left
+reset from no settled state. The same deck at ff with the divider clocked
+for 2 ns in reset and the releasing reference edge at 2.3 ns, as in the loop
+bench's divider run, gives its first ``fdiv`` edge 1.65 ns after that edge
+(scratch run, schematic), against 1.585 ns in the loop bench at tt. The
+noise bench now releases the divider that way. At tt (``signoff sim ...
+noise --corner tt``, commit a8108fb, schematic) the divider delay stays at
+47.9 ps, and the delay's gain on the ripple moves from 212.7 to 134.7 ps/V,
+so ``supply_tie_pp_ps`` moves from 1.143 to 1.413 ps (at most 8 ps). That
+gain is fitted to five edges over a third of the ripple's period, which the
+later release moves along the ripple, so its change is partly the fit's own.
