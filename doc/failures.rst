@@ -3532,3 +3532,126 @@ point for seed 9 (scratch runs), so the bench keeps its solvers, and the
 seeds that the default solver cannot serve at -40 C are judged with the
 shunts. A solver that converges at -40 C without shunts would move most -40 C
 static phase errors by about -2 ps and remains to be found.
+
+
+Noise bench run time
+--------------------
+
+The noise bench took 874 s of CPU at tt on 9af7db9 (signoff sim, one run on
+a shared machine, schematic), of which the kick run and its reference took
+321 s, the frozen-point noise deck 71 s, the ring ripple run 119 s and the
+divider ripple run and its probe 256 s. The aim was 40 % of that at every
+corner. Its cheaper form (commits 209cf95 to bdda8b3) solves the frozen
+points from one operating point, spaces the kicks a cycle apart and runs the
+settling lead once. The attempts below were tried at tt on the bench's own
+decks (scratch, schematic) and left out, because they moved a printed figure
+by more than its numerical error or saved no CPU. Where a figure's error is
+given, it is taken against a run of the same deck at a 0.5 ps maximum step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Reference
+     - Kept
+   * - Kick run and reference at a 2 ps maximum step instead of 1 ps
+     - sensitivities 1.90 rad/pC rms from the 0.5 ps run (ground), 2.49 rad/pC
+       (VREG), against 0.59 and 0.43 at 1 ps, ISF mean from ground 0.77
+       mrad/fC, against 1.01 at 1 ps and 0.79 at 0.5 ps
+     - 0.5 ps kick runs
+     - 1 ps
+   * - The same with the kick breakpoints at zero current in the reference, so
+       that both runs take the same steps
+     - 1.85 and 2.40 rad/pC
+     - 0.5 ps kick runs
+     - 1 ps, no dummy kicks
+   * - Ring ripple run at a 5 ps maximum step instead of 3 ps
+     - 132 s of CPU against 119 s (11,211 steps against 18,677, more Newton
+       iterations a step), ring gain 3.907 against 3.882 rad/V, PSR -46.46
+       against -46.30 dB
+     - 3 ps run of 9af7db9
+     - 3 ps
+   * - Ring ripple run at 4 ps
+     - ring gain 3.914 rad/V, PSR -46.31 dB, about 15 % less CPU on a loaded
+       machine
+     - 3 ps run of 9af7db9
+     - 3 ps
+   * - Ring ripple run from the settled lead state with 2 ns of settling
+       instead of 6 ns from the operating point
+     - ring gain 4.162 rad/V against 3.882 rad/V, PSR -46.37 dB
+     - 3 ps run of 9af7db9
+     - 6 ns from the operating point
+   * - Divider ripple run at a 2 ps maximum step instead of 1 ps
+     - 158 s against 235 s of CPU, delay 48.16 ps against 47.95 ps (0.5 ps run
+       47.92 ps), delay gain 207.6 against 212.7 ps/V (211.0 ps/V), input
+       slopes 1 to 4 % low
+     - 0.5 ps divider run
+     - 1 ps
+   * - The same with ``trtol=1``
+     - the same figures and steps, since the maximum step alone sets the step
+       there
+     - 0.5 ps divider run
+     - 1 ps
+   * - All four frozen points in one deck seeded from the first point's state
+     - the point where the buffer outputs of ph0 and ph4 flip still took about
+       a thousand gmin iterations for each analysis, 30 s against 68 s
+     - noise by device of 9af7db9
+     - a deck for each point, its buffer outputs seeded
+
+The ring ripple run with the shorter settling is the one case in which the
+figure moved by several percent. It was not run long enough to say which of
+the two settlings is nearer the ripple's steady state, so the bench keeps the
+settling it had. The ring ripple and divider ripple runs now make up most of
+the bench's CPU, and neither has a shorter form that keeps its figures, so
+the 40 % aim is not met.
+
+The CI run of af114c9 gives the only other runs at a comparable load, where
+its ring runs took about as long as they do now. Against it the kick runs
+take 60 % of their CPU at every corner (368 s against 619 s at ff, signoff
+sim on bdda8b3 and 9ffa62d, schematic) and the frozen-point decks 12 to 25 %
+(20 s against 167 s at ff). The ripple runs did not finish in that CI run.
+
+At ss the new kick spacing moved the 40 sensitivities by 1.3 rad/pC rms from
+those of the two-cycle spacing in that CI run, against 0.2 to 0.3 rad/pC at
+tt. A 0.5 ps run of the new spacing at ss is within 0.5 rad/pC of the 1 ps
+run, so the move is not step noise. It may be a recovery from each kick that
+is slower at 125 C than at 25 C. It moves ``noise.jitter_rms_ps`` at ss by
+0.002 ps (3.7375 ps with the sensitivities of the CI run, 3.7392 ps with
+the new ones, every other input the same). No 0.5 ps run of the two-cycle
+spacing at ss was made, so it is not known which spacing is nearer the
+sensitivity of a single kick.
+
+At ff the bench now gets past the kick, frozen-point, pump and ripple runs,
+which the CI run of af114c9 never reached there, and then fails in its
+divider ripple run (signoff sim on 9ffa62d, schematic). The probe's first
+``fdiv`` edge comes at 1.008 ns, but the next one follows it by 15 oscillator
+cycles (4.286 ns) instead of 14, and only the later ones come every 4 ns. The
+reference edges, placed a reference period apart from the first edge, are
+then 286 ps early for DN, and the bench stops with "no edge within 150 ps
+after 5.008 ns". The divider deck and the code that builds it are those of
+9af7db9, so that commit fails there in the same way. The probe deck run on
+to 5.6 ns (scratch, schematic, ff) gives the same two edges, so the longer
+first cycle comes from the divider after its release at ff and not from the
+short first reference pulse of the ripple deck. The jitter and supply rows
+have no figure at ff until the bench places its reference edges from a
+later ``fdiv`` edge or the divider's first cycle is mended.
+
+
+The noise bench's divider released from a uic start
+---------------------------------------------------
+
+At ff the noise bench stopped in its divider ripple run ("no edge within
+150 ps after 5.008 ns"), because the divider's first period after release
+was 15 oscillator cycles instead of 14. That deck starts from ``uic`` and
+released the divider 0.2 ns after the clock started, so its counters left
+reset from no settled state. The same deck at ff with the divider clocked
+for 2 ns in reset and the releasing reference edge at 2.3 ns, as in the loop
+bench's divider run, gives its first ``fdiv`` edge 1.65 ns after that edge
+(scratch run, schematic), against 1.585 ns in the loop bench at tt. The
+noise bench now releases the divider that way. At tt (``signoff sim ...
+noise --corner tt``, commit a8108fb, schematic) the divider delay stays at
+47.9 ps, and the delay's gain on the ripple moves from 212.7 to 134.7 ps/V,
+so ``supply_tie_pp_ps`` moves from 1.143 to 1.413 ps (at most 8 ps). That
+gain is fitted to five edges over a third of the ripple's period, which the
+later release moves along the ripple, so its change is partly the fit's own.

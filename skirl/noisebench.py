@@ -12,6 +12,8 @@ import numpy as np
 from scipy import constants
 
 from skirl import model, modelbench, spice, waveform
+from skirl.loop import read_state
+from skirl.pump import nodeset_lines
 from skirl.run import FREF, TREF, Corner, bits, code_sources, fill, until_converged
 from skirl.waveform import MeasurementError
 
@@ -25,6 +27,11 @@ PHASES = 8
 KICKS = 40
 KICK_CHARGE = 0.05e-15
 KICK_WIDTH = 6e-12
+# The fit takes only the edges from KICK_SETTLE after a kick to the next
+# kick, so the kicks are two cycles and 1 / KICKS apart, which also steps each
+# kind of kick through the cycle in 2 / KICKS. One cycle apart moved the
+# sensitivities at ss by 1.3 rad/pC rms, against 0.2 to 0.3 at tt.
+KICK_SPACING = 2 + 1.0 / KICKS
 # VREG settles from its operating point within about 4 ns at ss
 KICK_LEAD = 5.5e-9
 KICK_FIT_START = 4.5e-9
@@ -43,6 +50,13 @@ RIPPLE_SETTLE = 6e-9
 RIPPLE_STEPS = ("3p", "2p")
 DIVIDER_EDGES = 5
 DIVIDER_STEP = "1p"
+
+# Clock the divider for 2 ns in reset before its release and the releasing
+# reference edge, as the loop bench does. Released 0.2 ns after a uic start,
+# it counted 15 cycles in its first period at ff.
+DIVIDER_RELEASE = 2.0e-9
+DIVIDER_FIRST_REFERENCE = 2.3e-9
+DIVIDER_PROBE_STOP = DIVIDER_FIRST_REFERENCE + 2.5e-9
 
 FILTER_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0)
 SPECTRUM = np.logspace(3, 9, 241)
@@ -317,6 +331,19 @@ def filter_table(paths):
     return {scale: worst_corner(by_corner) for scale, by_corner in sorted(rows.items())}
 
 
+def point_guess(state, volts, vreg):
+    """First guess of a frozen point's operating point from another point's node state.
+
+    The held ring nodes and their sense outputs are left to their sources,
+    and every buffer output is set where its inverter drives it.
+    """
+    if len(volts) != PHASES:
+        raise MeasurementError("a frozen point holds %d nodes, not %d" % (len(volts), PHASES))
+    guess = {name: v for name, v in state.items() if not re.fullmatch(r"(n|sense)\d", name)}
+    guess.update({"ph%d" % k: 0.0 if v > vreg / 2 else vreg for k, v in enumerate(volts)})
+    return guess
+
+
 # transistor runs
 
 class NoiseCorner(Corner):
@@ -352,40 +379,55 @@ class NoiseCorner(Corner):
     def ripple_source(self):
         return "Vdd vdd 0 sin({vdd} %.6g %.6g)" % (RIPPLE_PP / 2, RIPPLE_HZ)
 
-    def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False):
+    def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False, start=None, origin=0.0,
+                       save=None):
         """Ring run at the first maximum step that gets through.
 
         A kick that lands on a fast edge can stall Newton, so a stalled run
-        is repeated with the next smaller maximum step.
+        is repeated with the next smaller maximum step.  A run given a start
+        state begins from it at time origin, and its table is on the time of
+        the run that saved the state.
         """
+        if start is None:
+            initial = ".ic v(vctrl)=%.6g v(vc1)=%.6g v(n0)=0 v(n4)=%.6g" % (vctrl, vctrl, vreg)
+        elif not (self.workdir / start).exists():
+            raise MeasurementError("%s: no start state %s" % (name, start))
+        else:
+            initial = ".include %s" % start
         codes = self.ring_codes(band)
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       vdd_source=self.ripple_source() if ripple else "Vdd vdd 0 {vdd}",
                       codes=self.rippled_codes(codes) if ripple else code_sources(self.settings, codes),
-                      buffers=self.buffers(), kicks=kicks, vctrl="%.6g" % vctrl, vreg="%.6g" % vreg,
-                      stop="%.6g" % stop, data=name + ".dat")
+                      buffers=self.buffers(), kicks=kicks, initial=initial,
+                      stop="%.6g" % (stop - origin), data=name + ".dat")
         for attempt, step in enumerate(steps):
+            deck = fill("noise_ring.sp", max_step=step, **fields)
+            if save:
+                deck = deck.replace("\nrun\n", "\nrun\nwrnodev %s\n" % save)
             try:
-                return self.timed("%s_%d" % (name, attempt), fill("noise_ring.sp", max_step=step, **fields),
-                                  name + ".dat", stop)
+                table = self.timed("%s_%d" % (name, attempt), deck, name + ".dat", stop - origin)
             except spice.SimulationError as error:
                 if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
                     raise
                 print("%s stalled at a %s maximum step, repeating with %s" % (name, step, steps[attempt + 1]),
                       flush=True)
+                continue
+            table["time"] = table["time"] + origin
+            return table
 
-    def kicks(self, period):
-        """Triangular current pulses into n0, each spaced two cycles and a fraction apart.
+    def kicks(self, period, origin=0.0):
+        """Triangular current pulses into n0, each two cycles and a fraction after the last.
 
         Even kicks come from ground and odd kicks from VREG, so each kind
         covers the cycle in steps of 2 / KICKS.
         """
-        times = KICK_LEAD + np.arange(KICKS) * (2 + 1.0 / KICKS) * period
+        times = KICK_LEAD + np.arange(KICKS) * KICK_SPACING * period
+        shifted = times - origin
         peak = 2 * KICK_CHARGE / KICK_WIDTH
         sources = []
         for name, start in (("ground", "0"), ("vreg", "vreg")):
             points = ["0 0"]
-            for t in times[0 if name == "ground" else 1::2]:
+            for t in shifted[0 if name == "ground" else 1::2]:
                 points.append("%.9g 0 %.9g %.6g %.9g 0" % (t - KICK_WIDTH / 2, t, peak, t + KICK_WIDTH / 2))
             sources.append("Ikick_%s %s n0 pwl(%s)" % (name, start, " ".join(points)))
         return times, "\n".join(sources)
@@ -393,10 +435,15 @@ class NoiseCorner(Corner):
     def isf(self, band, vctrl, vreg):
         """Kick run and a run without kicks from the same start."""
         period = 1.0 / self.target
-        times, kicks = self.kicks(period)
+        times, kicks = self.kicks(period, origin=KICK_FIT_START)
         stop = times[-1] + 4 * period
-        reference = self.ring_transient("still", band, vctrl, vreg, stop, ISF_STEPS)
-        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks)
+
+        # Run the settling lead once, and start both runs from its last state,
+        # which they share exactly up to the first kick.
+        self.ring_transient("lead", band, vctrl, vreg, KICK_FIT_START, ISF_STEPS, save="lead.ic")
+        runs = dict(start="lead.ic", origin=KICK_FIT_START)
+        reference = self.ring_transient("still", band, vctrl, vreg, stop, ISF_STEPS, **runs)
+        table = self.ring_transient("isf", band, vctrl, vreg, stop, ISF_STEPS, kicks=kicks, **runs)
         level = float(np.mean(reference["v(vreg)"][reference["time"] > KICK_FIT_START])) / 2
         runs = []
         for run in (table, reference):
@@ -439,43 +486,54 @@ class NoiseCorner(Corner):
         return points
 
     def ring_noise(self, band, vctrl, vreg, points):
-        holds = "\n".join("Vhold%d n%d 0 @hold%d@\nHsense%d sense%d 0 Vhold%d 1" % (k, k, k, k, k, k)
-                          for k in range(PHASES))
-        analyses = []
-        plot = 1
-        files = []
-        for j, (volts, _) in enumerate(points):
-            analyses += ["alter vhold%d dc = %.6g" % (k, v) for k, v in enumerate(volts)]
-            for k in range(PHASES):
-                analyses += ["noise v(sense%d) vnoise_in %s 1" % (k, NOISE_SWEEP),
-                             "setplot noise%d" % plot, "write point%d_node%d.raw" % (j, k)]
-                plot += 2
-            analyses += ["noise v(vreg) vnoise_in %s 1" % NOISE_SWEEP, "setplot noise%d" % plot,
-                         "write point%d_vreg.raw" % j]
-            plot += 2
-            files.append(["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j])
-        for k, v in enumerate(points[0][0]):
-            holds = holds.replace("@hold%d@" % k, "%.6g" % v)
-        fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
-                      codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
-                      vctrl="%.6g" % vctrl, holds=holds, analyses="\n".join(analyses))
-        self.converged("points", "noise_points.sp", fields, (".nodeset v(vreg)=%.6g" % vreg,))
-        return [[read_noise(self.workdir / name) for name in group] for group in files]
+        """Noise into every held ring node and into VREG at each bias point.
 
-    def converged(self, name, template, fields, seeds=(), shunted=False):
+        Every .noise analysis solves its own operating point, which from the
+        default start takes about a thousand Newton iterations of gmin
+        stepping.  The first point is therefore solved once, and each point's
+        deck is seeded with that state and with every buffer output where its
+        inverter drives it, which converges in a few iterations.
+        """
+        seeds = (".nodeset v(vreg)=%.6g" % vreg,)
+
+        def fields(volts, analyses, start=""):
+            holds = "\n".join("Vhold%d n%d 0 %.6g\nHsense%d sense%d 0 Vhold%d 1" % (k, k, v, k, k, k)
+                              for k, v in enumerate(volts))
+            return dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
+                        codes=code_sources(self.settings, self.ring_codes(band)), buffers=self.buffers(),
+                        vctrl="%.6g" % vctrl, holds=holds, start=start, analyses="\n".join(analyses))
+
+        # solve the first point
+        self.converged("points_op", "noise_points.sp", fields(points[0][0], ["op", "wrnodev points_op.ic"]), seeds)
+        path = self.workdir / "points_op.ic"
+        if not path.exists():
+            raise MeasurementError("the operating point run wrote no node state")
+        state = read_state(path.read_text())
+
+        # noise at every point
+        groups = []
+        for j, (volts, _) in enumerate(points):
+            guess = point_guess(state, volts, vreg)
+            analyses = []
+            files = ["point%d_node%d.raw" % (j, k) for k in range(PHASES)] + ["point%d_vreg.raw" % j]
+            for plot, (node, raw) in enumerate(zip(["sense%d" % k for k in range(PHASES)] + ["vreg"], files)):
+                analyses += ["noise v(%s) vnoise_in %s 1" % (node, NOISE_SWEEP), "setplot noise%d" % (2 * plot + 1),
+                             "write %s" % raw]
+            self.converged("points%d" % j, "noise_points.sp", fields(volts, analyses, nodeset_lines(guess)),
+                           seeds)
+            groups.append([read_noise(self.workdir / raw) for raw in files])
+        return groups
+
+    def converged(self, name, template, fields, seeds=()):
         """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
 
         KLU breaks .noise, so the kit inverters' singular operating points are
-        met with seeds and with rshunt instead of another solver.  At ff the
-        pump deck needs 1 GOhm; its current noise, 4 fA/rtHz, is far below
-        that of any device it shunts.  With shunted set, the attempts without
-        shunts are left out and the others keep their numbers.
+        met with seeds and with rshunt instead of another solver.  The current
+        noise of 1 GOhm, 4 fA/rtHz, is far below that of any device it shunts.
         """
-        lines = ("",) + tuple(seeds)
-        first = len(lines) if shunted else 0
-        lines = (lines + (".options rshunt=1e12", ".options rshunt=1e9"))[first:]
+        lines = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
         return until_converged(name, [(line, line) for line in lines], lambda solver, attempt: self.simulate(
-            "%s_%d" % (name, first + attempt), fill(template, solver=solver, **fields)),
+            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields)),
             failures=("op failed", "operating point", "timestep too small"))
 
     def simulate(self, name, deck):
@@ -506,12 +564,8 @@ class NoiseCorner(Corner):
                   "write resistor.raw"]
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
-        # Start with the shunts below 0 C. With precharge low the C1 plate (vc1)
-        # has no DC path but the leakage of off switches and gates, which is too
-        # small there to set its voltage, so no seed finds an operating point.
         self.converged("pump", "noise_pump.sp", fields,
-                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),),
-                       shunted=self.settings["temp"] < 0)
+                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
@@ -525,7 +579,7 @@ class NoiseCorner(Corner):
             points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
         fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
-                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=0.3e-9),
+                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=DIVIDER_RELEASE),
                       ref_points=" ".join("%.6g %.6g" % p for p in points), vreg="%.6g" % vreg,
                       clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
                       clock_period="%.6g" % period, vctrl="%.6g" % vctrl, stop="%.6g" % stop,
@@ -681,12 +735,12 @@ def run():
           % (psr, abs(ring_gain)), flush=True)
 
     # divider and detector on the same ripple
-    probe = corner.divider_ripple(vctrl, vreg, trim, 1.7e-9, [0.8e-9])
+    probe = corner.divider_ripple(vctrl, vreg, trim, DIVIDER_PROBE_STOP, [DIVIDER_FIRST_REFERENCE])
     first = waveform.crossings(probe["time"], probe["v(fdiv)"], corner.vdd / 2, "rise")
-    first = first[first > 0.85e-9]
+    first = first[first > DIVIDER_FIRST_REFERENCE + 0.05e-9]
     if not first.size:
         raise MeasurementError("the divider gave no edge in the probe run")
-    ref_edges = [0.8e-9] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
+    ref_edges = [DIVIDER_FIRST_REFERENCE] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
     table = corner.divider_ripple(vctrl, vreg, trim, ref_edges[-1] + 0.4e-9, ref_edges)
     t = table["time"]
     half = corner.vdd / 2
@@ -711,7 +765,7 @@ def run():
                         ("feedback", "v(xpfd.dclkb)")):
         v = table[node]
         edges = waveform.crossings(t, v, half, "both")
-        edges = edges[edges > 1e-9]
+        edges = edges[edges > DIVIDER_FIRST_REFERENCE]
         slope = np.gradient(v, t)
         slopes[label] = float(np.mean(np.abs(np.interp(edges, t, slope))))
     edge_variance = sum(integrated(delays[label]) / slopes[label] ** 2 for label in delays)
