@@ -20,8 +20,7 @@ Cph4 ph4 0 20f
 Xdivider ph0 ph4 ref na0 na1 nb0 nb1 div_rst_n fdiv fcount vdd 0 divider
 Cfdiv fdiv 0 1f
 
-* A 2 ps step moves the delay by 0.2 ps from a 1 ps step
-.tran 1p @stop@ 0 2p uic
+.tran 0.5p @stop@ 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,8 +30,7 @@ Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 ring_supply 0 ring
 * start the ring from one side
 .ic v(n0)=0 v(n4)=@vtap@
 
-* A 2 ps step, the transistor run's own, puts the ring 0.03 % below a 0.5 ps step
-.tran 1p @stop@ 0 2p
+.tran 0.5p @stop@ 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
