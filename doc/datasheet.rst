@@ -2089,6 +2089,14 @@ below. Doubling removes these margins:
   bench gives a period error of at most 0.047 and 0.039 ps and a reset skew
   of at most 1.396 and 0.613 ps at ss and ff, and the startup bench a tap
   error of 1.803 and 1.363 mV there.
+- The design with every block but the pump and the precharge buffer at
+  20 nm gates holds its rows at 0.30 fF in these runs (schematic). The loop
+  bench at ss on commit de365de gives a phase error of 1.844 ps, a charge
+  slope of 1.016, a model agreement of 5.218 %, no count or sign error and
+  2.219 mW. The ``vco`` bench at ff on commit 5ddc6e6 reaches 1.625 to
+  7.918 GHz with 105.4 % band overlap. The loop bench at tt on commit
+  9804528 gives 3.173 ps, a charge slope of 0.981, a model agreement of
+  4.472 %, no count or sign error and 2.509 mW.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
@@ -2340,6 +2348,16 @@ What was run and what was not
   divider bench at tt, ss and ff (commit d64d4e8, period error at most
   0.069 ps, reset skew at most 2.088 ps), the phase bench at tt (3.132 %)
   and the startup bench's seeds at ss and -40 C and ff and 125 C (scratch,
-  commit 9ed75f2, every seed started). The pump, loop, noise and model
-  benches have not been run at 0.30 fF on the 20 nm design, and neither has
-  any bench on the merged design.
+  commit 9ed75f2, every seed started). On the merged design the loop bench
+  at tt and ss and the ``vco`` bench at ff ran at 0.30 fF (Doubled wire
+  loads). The pump, noise and model benches have not been run at 0.30 fF on
+  the 20 nm design, and the loop bench not at ff.
+- At -40 C the default solver finds no operating point for most seeds of
+  the pump bench's lock runs, which then run with 1 GOhm node shunts. The
+  shunts move a seed's zero-charge offset by about +2 ps (seed 1 at tt and
+  -40 C, 6.43 against 4.47 ps with 1 TOhm shunts), so the static phase
+  error at -40 C stands about 2 ps above the unshunted circuit's for those
+  seeds (``doc/failures.rst``, Node shunts at -40 C).
+- ``signoff run signoff/skirl.toml --release`` has not been run on the
+  present design. Its one run was on commit d2654ee, before the 20 nm
+  conversion (Release run).
