@@ -3655,3 +3655,26 @@ noise --corner tt``, commit a8108fb, schematic) the divider delay stays at
 so ``supply_tie_pp_ps`` moves from 1.143 to 1.413 ps (at most 8 ps). That
 gain is fitted to five edges over a third of the ripple's period, which the
 later release moves along the ripple, so its change is partly the fit's own.
+
+
+The transistor run's last cycle at ff on a 2 ps ring fit
+--------------------------------------------------------
+
+With the ring and divider runs of the loop bench on a 2 ps step (commit
+2ec620a), the CI run of commit 41b4170 on a clean clone missed
+``lock_sign_corners`` at ff with one sign error. Its ten transistor cycles
+at ff fall from 28.6 to 4.6 ps of phase error, with 0.448, 0.388, 0.315,
+0.249, 0.188, 0.140, 0.095, 0.057, 0.024 and -0.004 fC into the filter. A
+line through those charges crosses zero at about +4.8 ps, so the whole PLL
+on transistors balances its pump there, and the tenth cycle lands on that
+point, where the charge has no sign to judge. The settling run, whose ring
+and divider are behavioural, puts the same point at +2.22 ps. The rule
+counts a cycle whose charge does not oppose the error from zero, so any
+cycle between zero and +4.8 ps can read as wrong. On the 1 ps step of the
+CI run of commit af114c9 the same run gave no sign error at ff, and the
+2 ps fit moved the ring's frequencies by 0.03 % and the divider delay by
+0.2 ps, enough to move the tenth cycle across that point. The ring and
+divider runs are back on their 1 ps step (commit f7aeecb). The tenth cycle
+at ff stays within a few tenths of a ps of the loop's own balance point, so
+the row at ff rests on a margin that this run cannot show, and a sign rule
+that allows for the loop's offset is still to be written.
