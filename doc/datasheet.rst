@@ -2358,6 +2358,11 @@ What was run and what was not
   -40 C, 6.43 against 4.47 ps with 1 TOhm shunts), so the static phase
   error at -40 C stands about 2 ps above the unshunted circuit's for those
   seeds (``doc/failures.rst``, Node shunts at -40 C).
+- The ten transistor cycles at ff end on the whole PLL's own balance
+  point, about +4.8 ps, where the tenth cycle's charge is a few thousandths
+  of a fC. The sign row counts from zero error, so that cycle's sign rests
+  on no margin, and a 0.03 % move of the ring fit turned it (CI run of
+  commit 41b4170, ``doc/failures.rst``).
 - ``signoff run signoff/skirl.toml --release`` has not been run on the
   present design. Its one run was on commit d2654ee, before the 20 nm
   conversion (Release run).
