@@ -249,6 +249,7 @@ class Blocks:
         self.settings = corner.settings
         self.workdir = corner.workdir
         self.pole_pair = None
+        self.pump_nodes = {}
 
     def filter_values(self):
         deck = fill("model_filter.sp", preamble=spice.preamble(self.settings))
@@ -320,12 +321,23 @@ class Blocks:
         return path_shifts(table[list(table)[0]], table["v(vreg_tap)"], table["v(vreg)"], points)
 
     def pump_currents(self, points, seed=None):
-        """UP and DN currents for each (trim, VCTRL) point, from DC runs of bias and pump."""
+        """UP and DN currents for each (trim, VCTRL) point, from DC runs of bias and pump.
+
+        A seed's run starts from the nominal run's operating point at the same
+        point, as the pump bench's do, because at -40 C the search from the
+        deck's own first guess can fail on a seed (seed 8 at ff).
+        """
         currents = []
         for trim, vctrl in points:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             try:
-                currents.append(pump.seed_currents(self.settings, seed, trim, vctrl, self.workdir))
+                if seed is None:
+                    text = pump.currents_run(self.settings, None, trim, vctrl, self.workdir)
+                    self.pump_nodes[(trim, vctrl)] = pump.read_nodes(text)
+                    currents.append(pump.read_currents(text))
+                else:
+                    currents.append(pump.seed_currents(self.settings, seed, trim, vctrl, self.workdir,
+                                                       self.pump_nodes.get((trim, vctrl))))
             finally:
                 after = resource.getrusage(resource.RUSAGE_CHILDREN)
                 name = "pump_%s_trim%d" % ("nominal" if seed is None else "seed%d" % seed, trim)

@@ -365,3 +365,26 @@ def test_regulator_run_fails_when_every_solver_fails(monkeypatch):
                ".options klu rshunt=1e9"}
     with pytest.raises(modelbench.spice.SimulationError):
         solver_attempts(monkeypatch, failing)
+
+
+def test_seed_pump_runs_start_from_the_nominal_operating_point(monkeypatch):
+    calls = []
+
+    def nominal_run(settings, seed, trim, vctrl, workdir):
+        calls.append(("nominal", trim, vctrl, None))
+        return "v(a) = %g\nup_amps = 1e-05\ndn_amps = 2e-05\n" % (trim + vctrl)
+
+    def seed_run(settings, seed, trim, vctrl, workdir, nodeset=None):
+        calls.append((seed, trim, vctrl, nodeset))
+        return 3e-05, 4e-05
+
+    monkeypatch.setattr(modelbench.pump, "currents_run", nominal_run)
+    monkeypatch.setattr(modelbench.pump, "read_nodes", lambda text: {"a": float(text.split()[2])})
+    monkeypatch.setattr(modelbench.pump, "seed_currents", seed_run)
+    blocks = object.__new__(modelbench.Blocks)
+    blocks.settings, blocks.workdir, blocks.pump_nodes = {}, None, {}
+    blocks.corner = type("Corner", (), {"cpu": {}})()
+    points = [(5, 0.49), (6, 0.51)]
+    assert blocks.pump_currents(points) == [(1e-05, 2e-05), (1e-05, 2e-05)]
+    assert blocks.pump_currents(points, seed=8) == [(3e-05, 4e-05), (3e-05, 4e-05)]
+    assert calls[2] == (8, 5, 0.49, {"a": 5.49}) and calls[3] == (8, 6, 0.51, {"a": 6.51})
