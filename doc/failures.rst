@@ -3678,3 +3678,16 @@ divider runs are back on their 1 ps step (commit f7aeecb). The tenth cycle
 at ff stays within a few tenths of a ps of the loop's own balance point, so
 the row at ff rests on a margin that this run cannot show, and a sign rule
 that allows for the loop's offset is still to be written.
+
+
+The model bench's seed pump currents at ff
+------------------------------------------
+
+With the ring and divider runs back on their 1 ps step, the model bench at
+ff found no operating point for the pump current run of seed 8 at trim 6
+and 511 mV ("Timestep too small", trouble with node trim3; ``signoff sim
+... model --corner ff`` on commit adcbf8e, schematic). Its deck from that
+run converged when seeded with the nominal run's node voltages, to 20.07 uA
+up and 20.51 uA down, as the pump bench seeds its own seed runs. The model
+bench now starts every seed's pump current run from the nominal run's
+operating point at the same trim and VCTRL (commit ce9b590).
