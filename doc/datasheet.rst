@@ -625,7 +625,11 @@ missed ``lock_sign_corners`` at ff by one cycle. Its tenth transistor cycle
 at ff carried -0.004 fC at 4.6 ps of phase error, the point at which the
 whole PLL on transistors balances its pump (``doc/failures.rst``). That run
 had the ring and divider runs of the loop, model and noise benches on a 2 ps
-step, and they are back on 1 ps since (commit f7aeecb). @LOOP_FF@
+step, and they are back on 1 ps since (commit f7aeecb). The loop bench at ff on that
+tree gives no sign error, a phase error of 2.127 ps, a charge slope of
+0.965, a model agreement of 4.198 % and 3.096 mW (``signoff sim ... loop
+--corner ff``, commit 24a729c, schematic), with a margin that rests on the
+1 ps fit (What was run and what was not).
 
 The tables of the block sections below (loop, model, noise, regulator, pump
 and divider) come from the CI run of commit 09db0e6, before the 20 nm
@@ -2372,11 +2376,14 @@ What was run and what was not
   -40 C, 6.43 against 4.47 ps with 1 TOhm shunts), so the static phase
   error at -40 C stands about 2 ps above the unshunted circuit's for those
   seeds (``doc/failures.rst``, Node shunts at -40 C).
-- The ten transistor cycles at ff end on the whole PLL's own balance
-  point, about +4.8 ps, where the tenth cycle's charge is a few thousandths
-  of a fC. The sign row counts from zero error, so that cycle's sign rests
-  on no margin, and a 0.03 % move of the ring fit turned it (CI run of
-  commit 41b4170, ``doc/failures.rst``).
+- The sign row counts each transistor cycle's charge against zero error,
+  while the whole PLL on transistors balances its pump at about +4.8 ps at
+  ff. On a ring fit that matches the transistor run's 2 ps step the tenth
+  cycle at ff lands on that point and reads as wrong (CI run of commit
+  41b4170). On the 1 ps fit the transistor ring runs 0.03 % slow, and that
+  drift of about 1.1 ps a cycle keeps the error at 9.2 ps in the tenth
+  cycle, so the row is met with a margin that is not the loop's own
+  (``doc/failures.rst``).
 - ``signoff run signoff/skirl.toml --release`` has not been run on the
   present design. Its one run was on commit d2654ee, before the 20 nm
   conversion (Release run).

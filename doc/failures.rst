@@ -3674,10 +3674,16 @@ cycle between zero and +4.8 ps can read as wrong. On the 1 ps step of the
 CI run of commit af114c9 the same run gave no sign error at ff, and the
 2 ps fit moved the ring's frequencies by 0.03 % and the divider delay by
 0.2 ps, enough to move the tenth cycle across that point. The ring and
-divider runs are back on their 1 ps step (commit f7aeecb). The tenth cycle
-at ff stays within a few tenths of a ps of the loop's own balance point, so
-the row at ff rests on a margin that this run cannot show, and a sign rule
-that allows for the loop's offset is still to be written.
+divider runs are back on their 1 ps step (commit f7aeecb), and the loop
+bench at ff on that tree (``signoff sim ... loop --corner ff``, schematic)
+gives no sign error again, its ten cycles falling from 28.6 to 9.2 ps with
+0.45 to 0.09 fC. That margin is not the loop's own. The transistor run
+steps at 2 ps, so its ring runs 0.03 % below the 1 ps fit from which the
+settled VCTRL comes, about 1.1 ps of phase a reference cycle, and that drift
+holds the error above the balance point for the ten cycles. On the 2 ps
+fit, which matches the transistor run, the loop reaches its balance point in
+the tenth cycle. A sign rule that judges each cycle against the loop's own
+balance point, or a run whose cycles stay clear of it, is still to be made.
 
 
 The model bench's seed pump currents at ff
