@@ -155,25 +155,9 @@ def seed_runs(settings, folder):
     print("path_difference_mv = %.3f" % (summary["path"] * 1e3), flush=True)
 
 
-def main(argv):
-    settings = spice.corner()
+def calibration_run(settings, folder):
+    """The calibration sequence from the supply ramp; prints its tap errors."""
     vdd = settings["vdd"]
-    folder = settings["dir"]
-    folder.mkdir(parents=True, exist_ok=True)
-    print("startup bench at %s, %.3f V, %g C" % (settings["corner"], vdd, settings["temp"]),
-          flush=True)
-
-    # The seed runs are a bench of their own, because their rows are held at
-    # both temperature ends and the calibration rows at the corners alone.
-    if argv == ["--seeds"]:
-        print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
-        seed_runs(settings, folder)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
-        return
-    if argv:
-        raise ValueError("usage: startup.py [--seeds]")
-
     timing = startup.constants()
     print("sequence from %s: %s" % (startup.PACKAGE.name,
                                     ", ".join("%s %d" % (k, timing[k]) for k in startup.TIMING)))
@@ -217,6 +201,24 @@ def main(argv):
     print("largest error on %s in %s" % (signal, step_name))
     print("tap_error_mv = %.3f" % (error * 1e3))
     print("lock_level_error_mv = %.3f" % (abs(lock_error) * 1e3), flush=True)
+
+
+def main(argv):
+    if argv not in ([], ["--seeds"]):
+        raise ValueError("usage: startup.py [--seeds]")
+    settings = spice.corner()
+    folder = settings["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print("startup bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"], settings["temp"]),
+          flush=True)
+
+    # The seed runs are a bench of their own, because their rows are held at
+    # both temperature ends and the calibration rows at the corners alone.
+    if argv:
+        print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
+        seed_runs(settings, folder)
+    else:
+        calibration_run(settings, folder)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
