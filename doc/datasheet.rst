@@ -629,7 +629,14 @@ step, and they are back on 1 ps since (commit f7aeecb). The loop bench at ff on 
 tree gives no sign error, a phase error of 2.127 ps, a charge slope of
 0.965, a model agreement of 4.198 % and 3.096 mW (``signoff sim ... loop
 --corner ff``, commit 24a729c, schematic), with a margin that rests on the
-1 ps fit (What was run and what was not).
+1 ps fit (What was run and what was not). On the 1 ps fit the model bench
+found no operating point for one seed's pump current run at ff, so each
+seed's run now starts from the nominal run's operating point, and on commit
+ce9b590 the model bench gives a cold-start lock of 2.692, 2.944 and
+2.692 us, a bandwidth of 9.28 to 10.39, 9.44 to 11.15 and 9.08 to
+10.13 MHz and a peaking of at most 0.715, 0.545 and 1.027 dB at tt, ss and
+ff (``signoff sim ... model``, model). No whole CI run was made on the
+commits after 41b4170.
 
 The tables of the block sections below (loop, model, noise, regulator, pump
 and divider) come from the CI run of commit 09db0e6, before the 20 nm
