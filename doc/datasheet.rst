@@ -2108,7 +2108,15 @@ below. Doubling removes these margins:
   2.219 mW. The ``vco`` bench at ff on commit 5ddc6e6 reaches 1.625 to
   7.918 GHz with 105.4 % band overlap. The loop bench at tt on commit
   9804528 gives 3.173 ps, a charge slope of 0.981, a model agreement of
-  4.472 %, no count or sign error and 2.509 mW.
+  4.472 %, no count or sign error and 2.509 mW. On commit f743c0c the model
+  bench at ss gives a cold-start lock of 2.924 us, a bandwidth of 9.80 to
+  10.94 MHz and a peaking of 0.531 dB (model), and the noise bench at ss a
+  jitter of 3.70 ps and a supply TIE of 4.39 ps (model estimates).
+- The pump bench at ss and -40 C on commit f743c0c misses its row at
+  0.30 fF: the worst seed gives 20.02 ps of static phase error against
+  20 ps, every seed ran with node shunts that add about 2 ps, and the
+  transfer run stalled with every solver, so the bench gave no row figure.
+  It stands on the pending list (``pump_wire_load_ss_cold``).
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
@@ -2375,8 +2383,10 @@ What was run and what was not
   and the startup bench's seeds at ss and -40 C and ff and 125 C (scratch,
   commit 9ed75f2, every seed started). On the merged design the loop bench
   at tt and ss and the ``vco`` bench at ff ran at 0.30 fF (Doubled wire
-  loads). The pump, noise and model benches have not been run at 0.30 fF on
-  the 20 nm design, and the loop bench not at ff.
+  loads). The model and noise benches ran at 0.30 fF at ss only, the pump bench
+  at ss and -40 C only, where it misses its row, and the loop bench at ff
+  on commit f743c0c, where it holds every row (2.684 ps, a charge slope of
+  0.968, no count or sign error, 3.114 mW).
 - At -40 C the default solver finds no operating point for most seeds of
   the pump bench's lock runs, which then run with 1 GOhm node shunts. The
   shunts move a seed's zero-charge offset by about +2 ps (seed 1 at tt and

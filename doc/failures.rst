@@ -3697,3 +3697,21 @@ run converged when seeded with the nominal run's node voltages, to 20.07 uA
 up and 20.51 uA down, as the pump bench seeds its own seed runs. The model
 bench now starts every seed's pump current run from the nominal run's
 operating point at the same trim and VCTRL (commit ce9b590).
+
+
+The pump bench at ss and -40 C with the wire load doubled
+---------------------------------------------------------
+
+With the wire load doubled (``signoff sim signoff/skirl.toml pump --corner
+ss --at temp=-40 --at cwire=3e-16``, commit f743c0c, schematic) the worst
+seed's static phase error is 20.02 ps (seed 16, then seed 8 at 19.19 ps),
+over the 20 ps limit, against 18.41 ps at 0.15 fF in the CI run of commit
+41b4170 and 15.02 ps at 0.30 fF on commit 58f159f, before the 20 nm
+conversion of the detector, regulator and bias amplifier. Every seed of
+that run found no operating point with the default solver and ran with
+1 GOhm node shunts, which move a seed's zero-charge offset by about +2 ps
+(Node shunts at -40 C), so part of the figure is the solver's own. The
+bench then stopped in its transfer run, which stalled on its time step at
+25.7 ns ("trouble with node enable") with every solver, so the run gave no
+row figure. Neither cause was separated in this run, and the row at 0.30 fF
+stays open on the pending list.
