@@ -54,7 +54,8 @@ Nmup mhigh sel2b vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej
 * amplifier bias, a resistor into a diode
 Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ enable switch
 Rbias btop nbias {200k*rspread}
-Nbdio nbias nbias vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 1.8 uA at tt, mirrored into the amplifier tails
+Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ bias unit, two gates for output resistance in the mirrored tails and sink, about 1.8 uA at tt
+Nbdio2 bdio_1 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nbdio
 
 * pump reference, 0.208 VDD across Rb
 * The reference has a divider of its own at the ratio of tap 7, because the
@@ -86,7 +87,8 @@ Nrg3 rg_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 ps
 Nrh1 rgate rgm rh_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output sink, takes the pass gate low
 Nrh2 rh_1 rgm rh_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrh
 Nrh3 rh_2 rgm vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nrh
-Nrt rgt nbias vss vss nmos_lvt nfin=1 l=200n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
+Nrt1 rgt nbias rt_1 vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, sixteen bias units, so that each finger runs well above its leakage at 125 C
+Nrt2 rt_1 nbias vss vss nmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nrt
 Crg rgate vdd {10p*cspread}
 Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=20n m=3 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ pass device, twelve fins, in triode at the ss top of the pump diode voltage
 Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
@@ -95,34 +97,23 @@ Rb vdd vrb {8.27k*rspread}
 * precharge buffer, first stage with a resistive load for a fast second pole
 * The buffer follows vlevel, the precharge level, which can lie between taps,
 * so it takes its input from a port of its own rather than from vtap.
-Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
-Npb pg vlevel pt vss nmos_lvt nfin=4 l=60n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
-Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
-Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=40n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
+Npb pg vlevel pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
+Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
+Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
 Rpl pg pd1 {200k*rspread}
-Npt pt skg vss vss nmos_lvt nfin=1 l=200n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Npt1 pt skg pt_1 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
+Npt2 pt_1 skg vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npt
 Nptup pt pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the pair off while precharge is low
 Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle mirror node, which is otherwise held by a diode at zero current
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
-* precharge buffer, slow servo that trims the static error of the fast path
-Nsa sd vlevel st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
-Nsb sout vc1 st vss nmos_lvt nfin=2 l=100n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ servo input pair
-Nsc sd sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
-Nsd sout sd vdd vdd pmos_lvt nfin=1 l=300n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long load for gain
-Nst st skg vss vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo tail, one bias unit
-Nsi pg sout sit vss nmos_lvt nfin=1 l=200n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo current into the output stage gate
-Nsit sit skg vss vss nmos_lvt nfin=1 l=400n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ long, bounds the servo to a few tenths of a uA against windup
-Nsoff sout preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo off
-Nstup st pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo pair off
-Nsdup sd pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle servo mirror node
-Nsitup sit pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ servo output off
-Cs sout vss {50f*cspread}
-
 * precharge buffer, output stage into C1
-Nps pod pg vdd vdd pmos_lvt nfin=8 l=40n m=10 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 80 fins, sized against the sink for the least static error on C1 from tap 2 to tap 6
+Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=22 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 176 fins a gate, wide enough to stay in weak inversion and out of triode at tap 6 at ss, sized against the sink for the least static error from tap 2 to tap 6
+Nps2 ps_1 pg vdd vdd pmos_lvt nfin=8 l=20n m=22 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nps, two gates for output resistance
 Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
-Nsk nod skg vss vss nmos_lvt nfin=8 l=200n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
+Nsk1 nod skg sk_1 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
+Nsk2 sk_1 skg vss vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nsk
 Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
 Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias
 Nskoff skg preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sink off
@@ -173,9 +164,5 @@ Cw31 pg vss {cwire}
 Cw32 pt vss {cwire}
 Cw33 pod vss {cwire}
 Cw34 nod vss {cwire}
-Cw35 sd vss {cwire}
-Cw36 sout vss {cwire}
-Cw37 st vss {cwire}
-Cw38 sit vss {cwire}
 Cw39 skg vss {cwire}
 .ends bias
