@@ -53,8 +53,8 @@ Nmup mhigh sel2b vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej
 
 * amplifier bias, a resistor into a diode
 Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ enable switch
-Rbias btop nbias {200k*rspread}
-Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ bias unit, two gates for output resistance in the mirrored tails and sink, about 1.8 uA at tt
+Rbias btop nbias {240k*rspread}
+Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ bias unit, two gates for output resistance in the mirrored tails and sink, about 1.6 uA at tt on Rbias
 Nbdio2 bdio_1 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nbdio
 
 * pump reference, 0.208 VDD across Rb
@@ -109,8 +109,8 @@ Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.5
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
 * precharge buffer, output stage into C1
-Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=22 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 176 fins a gate, wide enough to stay in weak inversion and out of triode at tap 6 at ss, sized against the sink for the least static error from tap 2 to tap 6
-Nps2 ps_1 pg vdd vdd pmos_lvt nfin=8 l=20n m=22 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nps, two gates for output resistance
+Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 168 fins a gate, wide enough to stay in weak inversion and out of triode at tap 6 at ss, sized against the sink for the least static error from tap 2 to tap 6
+Nps2 ps_1 pg vdd vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nps, two gates for output resistance
 Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
 Nsk1 nod skg sk_1 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
 Nsk2 sk_1 skg vss vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nsk
