@@ -3715,3 +3715,126 @@ bench then stopped in its transfer run, which stalled on its time step at
 25.7 ns ("trouble with node enable") with every solver, so the run gave no
 row figure. Neither cause was separated in this run, and the row at 0.30 fF
 stays open on the pending list.
+
+
+Precharge buffer at 20 nm gates, servo removed
+-----------------------------------------------
+
+The precharge buffer, the bias diode ``Nbdio`` and the reference tail
+``Nrt`` now have 20 nm gates. The buffer is its fast path alone, with no
+servo: the input pair and loads are single gates, the tail, the sink and
+the bias diode are two-gate stacks of one-fin units, and the output source
+is a two-gate stack of 168 fins a gate. ``Rbias`` is 240 kOhm, so the
+two-gate diode keeps the unit current of the 200 nm diode (1.59 uA at tt
+against 1.57 uA, 1.27 against 1.19 uA at ss, 2.12 against 2.16 uA at ff).
+The block has 80 device lines, against 86 before. The attempts that led
+there are below. Unless a run is named, each figure is the error of
+``vc1`` against ``vlevel`` in mV from an operating point of the bias block
+alone with ``precharge`` high, ``vlevel`` held at the ideal tap through
+1 kOhm and ``vc1`` unloaded (scratch decks on the circuits of commit
+cf7da1a with the buffer changed, schematic), at taps 2, 4 and 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+   * - 1: fast path at 20 nm gates as above, the servo's output device
+       removed, source 72 fins a gate, bias diode on 200 kOhm
+     - -10.0, -12.9, -25.5
+     - -17.0, -24.8, -46.7
+     - -7.5, -8.9, -16.4
+   * - 2: as 1 with a 96-fin source
+     - -6.0, -7.1, -12.5
+     - -9.7, -12.8, -24.5
+     - -4.7, -5.3, -8.2
+   * - 3: as 1 with a 128-fin source
+     - -2.8, -3.2, -5.2
+     - -4.3, -5.3, -10.4
+     - -2.3, -2.5, -3.6
+   * - 4: as 3 with a servo that can add and remove source current, its
+       output and mirror node driving a trim pair that steers a four-unit
+       tail between ``pd1`` and ``pg``, servo pair and loads three-gate
+       stacks
+     - 0.02, 0.03, 0.04
+     - -0.33, -0.28, -0.53
+     - 0.02, 0.02, 0.01
+   * - 5: as 4 with single-gate servo pair and loads
+     - 0.09, 0.10, 0.08
+     - -0.01, 0.01, -0.36
+     - 0.05, 0.05, 0.04
+   * - 6: as 1 with a 160-fin source
+     - -0.66, -0.72, -1.38
+     - -0.70, -0.94, -3.13
+     - -0.68, -0.75, -1.12
+   * - 7: as 1 with a 176-fin source (commit 0141a75)
+     - 0.18, 0.23, -0.06
+     - 0.70, 0.70, -0.61
+     - -0.06, -0.07, -0.23
+   * - 8: as 1 with a 192-fin source
+     - 0.92, 1.04, 1.04
+     - 1.92, 2.10, 1.47
+     - 0.49, 0.53, 0.52
+   * - 9: as 1 with a 168-fin source and the bias diode on 240 kOhm
+       (commit 3c4732e)
+     - -0.13, -0.14, -0.46
+     - 0.27, 0.18, -0.98
+     - -0.31, -0.35, -0.55
+
+Attempt 4 holds 0.53 mV at every corner and at both temperature ends (its
+trim tail at two units leaves -1.72 mV and at eight units 1.29 mV), but it
+has no operating point at -40 C with ``precharge`` low at tt, ss or ff
+(gmin and source stepping fail). Three-gate stacks in the servo pair alone
+or in its loads alone are enough to lose it at ss and ff. Attempt 5 finds
+every operating point with ``precharge`` low at -40, 25 and 125 C, but the
+startup bench on that tree (``signoff sim signoff/skirl.toml startup
+--corner C -j 1``, not committed, schematic) gives ``tap_error_mv`` 0.342
+at tt and 14.406 at ss, in the tap 2 window. There ``vc1`` undershoots the
+tap by 19 mV 30 ns after the step from tap 4, and at tt it overshoots tap 6
+by 23 mV. On a scratch transient of the block with the loop filter (tap 4
+to tap 2 to tap 6, schematic) the ringing follows the servo's output
+capacitor, which was the one part moved: 100, 200 and 500 fF in place of
+50 fF leave 13.5, 9.7 and 5.0 mV in the windows at ss. A small capacitor
+puts the servo's gain inside the fast path's crossover, and a large one
+lets the servo wind up during the slew and recover inside the window. With
+the trim pair removed the same deck settles to the fast path's own error
+within 60 ns.
+
+So the servo was dropped and the source was widened. The error of the fast
+path follows the ratio of source width to sink current, and a wider source
+needs less gate drive. At ss the 72-fin source runs at 0.396 V of gate
+drive at tap 2 and 0.413 V at tap 6, while the 168-fin source runs at
+0.287 and 0.297 V, so the first stage has less to move from tap to tap.
+Attempt 7 gives ``tap_error_mv`` 0.342 at tt and 1.102 at ss in the startup
+bench (commit 0141a75, schematic). Its two-gate diode on 200 kOhm carries
+1.86 uA at tt, so ``Rbias`` was raised to keep the unit current, and the
+source was narrowed to 168 fins to center the error again (attempt 9).
+
+For attempt 9 over the temperature range, in mV at taps 2, 4 and 6 on the
+same decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 25 C
+     - 125 C
+   * - tt
+     - -0.29, -0.28, -0.43
+     - -0.13, -0.14, -0.46
+     - 0.41, 0.25, -0.83
+   * - ss
+     - -0.32, -0.23, -0.34
+     - not run
+     - 0.27, 0.18, -0.98
+   * - ff
+     - -0.31, -0.35, -0.55
+     - not run
+     - 0.46, 0.26, -0.79
+
+The buffer of main gives 2.21 mV at tt and 3.51 mV at ff at 125 C on the
+same decks. Every operating point of attempt 9 with ``precharge`` low at
+-40, 25 and 125 C is found by the default solver at tt, ss and ff.
