@@ -109,7 +109,7 @@ Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.5
 Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
 
 * precharge buffer, output stage into C1
-Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 168 fins a gate, wide enough to stay in weak inversion and out of triode at tap 6 at ss, sized against the sink for the least static error from tap 2 to tap 6
+Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 168 fins a gate, wide so that its gate drive changes little from tap 2 to tap 6, sized against the sink for the least static error there
 Nps2 ps_1 pg vdd vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nps, two gates for output resistance
 Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
 Nsk1 nod skg sk_1 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
