@@ -3838,3 +3838,28 @@ same decks:
 The buffer of main gives 2.21 mV at tt and 3.51 mV at ff at 125 C on the
 same decks. Every operating point of attempt 9 with ``precharge`` low at
 -40, 25 and 125 C is found by the default solver at tt, ss and ff.
+
+On commit 3c4732e (``signoff sim signoff/skirl.toml BENCH --corner C -j 1``,
+schematic) the startup bench gives ``tap_error_mv`` 0.461, 0.968 and 0.567
+at tt, ss and ff, against 1.114, 1.803 and 1.364 in the CI run of commit
+41b4170, and ``lock_level_error_mv`` 0.131, 0.184 and 0.286. With
+``--at cwire=3e-16`` it gives 0.461, 0.960 and 0.567. The startup seed
+bench starts every seed at every corner and at both temperature ends, at
+0.15 and 0.30 fF, with path differences of 0.027 mV at most. At tt the vco
+bench gives the figures of main (1.0601 and 6.055 GHz, 92.52 % of overlap).
+
+The pump bench at tt gives the same figures as main for 14 of the 16 seeds
+at -40 C, within 0.01 ps, and a worst static phase error of 13.573 ps.
+Seeds 9 and 10 lose the default solver's operating point at -40 C, and
+their runs with 1 GOhm node shunts give 1.412 and 1.982 ps against 0.397
+and 0.044 ps on main (Node shunts at -40 C). The cause was looked for on
+operating points of that bench's seed 9 deck at tt and -40 C, with groups
+of the new bias block put into the bias block of main one at a time (scratch
+decks, schematic). The reference tail alone keeps the operating point, but
+the bias diode and ``Rbias`` alone lose it, and so does the new buffer
+alone. Putting back any one of the old source, sink, tail, input stage or
+servo into the new buffer does not restore it, nor does 200 kOhm on
+``Rbias``. ngspice reports a singular matrix at the internal nodes of the
+filter switches ``Nvcn`` and ``Nvcp``, which did not change. No single part
+of the block was found to cause it, which fits the fragile operating point
+of seed 9 noted under Node shunts at -40 C.
