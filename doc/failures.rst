@@ -3865,6 +3865,6 @@ of the block was found to cause it, which fits the fragile operating point
 of seed 9 noted under Node shunts at -40 C. The same bench's transfer run at
 -40 C goes the other way: main needs the node shunts there and gives a
 zero-charge offset of 5.074 ps, while the new block is served by the
-default solver and gives 3.163 ps. At 125 C the phase and spur figures of the pump bench
-are within 0.01 ps and 0.05 dB of main (worst static phase error 12.558 ps
-against 12.552 ps, worst spur -60.72 against -60.75 dBc).
+default solver and gives 3.163 ps. At 125 C the phase and spur figures of
+the pump bench are within 0.01 ps and 0.05 dB of main (worst static phase
+error 12.558 ps against 12.552 ps, worst spur -60.72 against -60.75 dBc).
