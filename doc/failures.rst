@@ -3843,7 +3843,11 @@ On commit 3c4732e (``signoff sim signoff/skirl.toml BENCH --corner C -j 1``,
 schematic) the startup bench gives ``tap_error_mv`` 0.461, 0.968 and 0.567
 at tt, ss and ff, against 1.114, 1.803 and 1.364 in the CI run of commit
 41b4170, and ``lock_level_error_mv`` 0.131, 0.184 and 0.286. With
-``--at cwire=3e-16`` it gives 0.461, 0.960 and 0.567. The startup seed
+``--at cwire=3e-16`` it gives 0.461, 0.960 and 0.567. At the other
+temperature end (``--at temp=-40`` or ``--at temp=125``) it gives 0.458 at
+tt and -40 C, 0.696 at tt and 125 C, 0.363 at ss and -40 C and 0.765 at ff
+and 125 C, where main printed 2.499 (tt, 125 C) and 3.812 mV (ff, 125 C).
+The startup seed
 bench starts every seed at every corner and at both temperature ends, at
 0.15 and 0.30 fF, with path differences of 0.027 mV at most. At tt the vco
 bench gives the figures of main (1.0601 and 6.055 GHz, 92.52 % of overlap).
