@@ -1,35 +1,70 @@
 * Current-steering charge pump
 .subckt charge_pump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd vss
 
-* A 1.1 uA unit is 16 NMOS fingers (nfin=1, l=12u) or 32 PMOS fingers (nfin=1, l=5u),
-* and every copy of the reference is made of whole units. Each instance then averages
-* the threshold draws of its fingers, and the long channels keep gm/Id near 9 at tt.
-* The NMOS length is the most that leaves the diode 50 mV under the bias pass device
-* at ss, and the PMOS length the most that still reaches the top of the window at ss.
+* A 1.1 uA unit is 64 fins of a four-gate NMOS stack or of a three-gate PMOS stack,
+* and every copy of the reference is made of whole units. The mirrors run in weak
+* inversion, where gm/Id is near its limit at any density, so their matching comes
+* from the number of fins on each gate line and from the gates of a stack.
+* Each sink and the reference diode have a cascode of the same density, so every
+* sink sits at the diode's drain voltage over the control window and at every trim.
+* The sources need no cascode, because the gate-line amplifier holds the replica
+* node at vctrl and every source then sits at the drain voltage of its replica.
 
-* reference diode, sixteen units for the 17.6 uA of the bias
-Nref iref iref vss vss nmos_lvt nfin=1 l=12u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sixteen units
+* reference diode and its cascode, sixteen units for the 17.6 uA of the bias
+Nrefc iref iref nbias vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode diode, 32 fins a unit, sets the cascode gates
+Nref1 nbias nbias ref_1 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sixteen units, four gates for matching
+Nref2 ref_1 nbias ref_2 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nref3 ref_2 nbias ref_3 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nref4 ref_3 nbias vss vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
 
 * down sources, 8 units always on and trim weights 1 2 4 8
-Nsink0 nd0 iref vss vss nmos_lvt nfin=1 l=12u m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units
-Nsink1 nd1 iref vss vss nmos_lvt nfin=1 l=12u m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit
-Nsink2 nd2 iref vss vss nmos_lvt nfin=1 l=12u m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two units
-Nsink3 nd3 iref vss vss nmos_lvt nfin=1 l=12u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four units
-Nsink4 nd4 iref vss vss nmos_lvt nfin=1 l=12u m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units
-Nnen0 ns vdd nd0 vss nmos_lvt nfin=2 l=20n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ always on, matches the trim switch drop
-Nnen1 ns trim0 nd1 vss nmos_lvt nfin=2 l=20n m=1 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch, a few mV at the unit current
-Nnen2 ns trim1 nd2 vss nmos_lvt nfin=2 l=20n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
-Nnen3 ns trim2 nd3 vss nmos_lvt nfin=2 l=20n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
-Nnen4 ns trim3 nd4 vss nmos_lvt nfin=2 l=20n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
+Nsink01 nd0 nbias sink0_1 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units, four gates as the diode
+Nsink02 sink0_1 nbias sink0_2 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nsink03 sink0_2 nbias sink0_3 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nsink04 sink0_3 nbias vss vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nsink11 nd1 nbias sink1_1 vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit, four gates as the diode
+Nsink12 sink1_1 nbias sink1_2 vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nsink13 sink1_2 nbias sink1_3 vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nsink14 sink1_3 nbias vss vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nsink21 nd2 nbias sink2_1 vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two units, four gates as the diode
+Nsink22 sink2_1 nbias sink2_2 vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nsink23 sink2_2 nbias sink2_3 vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nsink24 sink2_3 nbias vss vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nsink31 nd3 nbias sink3_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four units, four gates as the diode
+Nsink32 sink3_1 nbias sink3_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nsink33 sink3_2 nbias sink3_3 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nsink34 sink3_3 nbias vss vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nsink41 nd4 nbias sink4_1 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units, four gates as the diode
+Nsink42 sink4_1 nbias sink4_2 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nsink43 sink4_2 nbias sink4_3 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nsink44 sink4_3 nbias vss vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Ncas0 ns iref nd0 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode at the density of the diode's, so the sink drain sits at the diode voltage
+Ncas1 nc1 iref nd1 vss nmos_lvt nfin=1 l=20n m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode
+Ncas2 nc2 iref nd2 vss nmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode
+Ncas3 nc3 iref nd3 vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode
+Ncas4 nc4 iref nd4 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ cascode
+Nnen1 ns trim0 nc1 vss nmos_lvt nfin=2 l=20n m=1 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch, the cascode takes up its drop
+Nnen2 ns trim1 nc2 vss nmos_lvt nfin=2 l=20n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
+Nnen3 ns trim2 nc3 vss nmos_lvt nfin=2 l=20n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
+Nnen4 ns trim3 nc4 vss nmos_lvt nfin=2 l=20n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
 
 * up sources, the same weights on the matched gate line
-Nsrc0 pd0 pbias vdd vdd pmos_lvt nfin=1 l=5u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units
-Nsrc1 pd1 pbias vdd vdd pmos_lvt nfin=1 l=5u m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit
-Nsrc2 pd2 pbias vdd vdd pmos_lvt nfin=1 l=5u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two units
-Nsrc3 pd3 pbias vdd vdd pmos_lvt nfin=1 l=5u m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four units
-Nsrc4 pd4 pbias vdd vdd pmos_lvt nfin=1 l=5u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units
-Npen0 ps vss pd0 vdd pmos_lvt nfin=2 l=20n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ always on, matches the trim switch drop
-Npen1 ps trimb0 pd1 vdd pmos_lvt nfin=2 l=20n m=1 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
+Nsrc01 ps pbias src0_1 vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units, three gates for matching
+Nsrc02 src0_1 pbias src0_2 vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nsrc03 src0_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Nsrc11 pd1 pbias src1_1 vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one unit, three gates for matching
+Nsrc12 src1_1 pbias src1_2 vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nsrc13 src1_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Nsrc21 pd2 pbias src2_1 vdd pmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ two units, three gates for matching
+Nsrc22 src2_1 pbias src2_2 vdd pmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nsrc23 src2_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Nsrc31 pd3 pbias src3_1 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ four units, three gates for matching
+Nsrc32 src3_1 pbias src3_2 vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nsrc33 src3_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Nsrc41 pd4 pbias src4_1 vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight units, three gates for matching
+Nsrc42 src4_1 pbias src4_2 vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nsrc43 src4_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Npen1 ps trimb0 pd1 vdd pmos_lvt nfin=2 l=20n m=1 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch, a few mV at the unit current
 Npen2 ps trimb1 pd2 vdd pmos_lvt nfin=2 l=20n m=2 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
 Npen3 ps trimb2 pd3 vdd pmos_lvt nfin=2 l=20n m=4 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
 Npen4 ps trimb3 pd4 vdd pmos_lvt nfin=2 l=20n m=8 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ trim switch
@@ -39,45 +74,55 @@ Xtrim2 vss vdd trim2 trimb2 INVxp33_ASAP7_75t_L
 Xtrim3 vss vdd trim3 trimb3 INVxp33_ASAP7_75t_L
 
 * steering switches
-Nstdn vctrl dn ns vss nmos_lvt nfin=8 l=20n m=8 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ eight fingers, as the pair's threshold difference shifts ns between its paths, and a cascode near the top of the window
-Nstdr rep dnb ns vss nmos_lvt nfin=8 l=20n m=8 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ mirror of the vctrl switch
-Nstup vctrl upb ps vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 16 fins keep the drop near 10 mV at 25 uA and ss
-Nstur rep up ps vdd pmos_lvt nfin=8 l=20n m=2 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ mirror of the vctrl switch
+Nstdn vctrl dn ns vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ 64 fins on 32 lines, as the pair's threshold difference shifts ns between its paths, and a cascode near the top of the window
+Nstdr rep dnb ns vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror of the vctrl switch
+Nstup vctrl upb ps vdd pmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 16 fins keep the drop near 10 mV at 25 uA and ss, one a line for matching
+Nstur rep up ps vdd pmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror of the vctrl switch
 
-* replica pair of 32 units, its node held at vctrl by the gate-line loop
-Nrsink nr1 iref vss vss nmos_lvt nfin=1 l=12u m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units
-Nrnen nr2 vdd nr1 vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the trim switch
-Nrnst match vdd nr2 vss nmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
-Nrsrc pr1 pbias vdd vdd pmos_lvt nfin=1 l=5u m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units
-Nrpen pr2 vss pr1 vdd pmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the trim switch
-Nrpst match vss pr2 vdd pmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ copy of the steering switch
+* replica pair of 32 units, its node held at vctrl by the gate-line amplifier
+Nrsink1 nr1 nbias rsink_1 vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units, four gates as the diode
+Nrsink2 rsink_1 nbias rsink_2 vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nrsink3 rsink_2 nbias rsink_3 vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nrsink4 rsink_3 nbias vss vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nrcas nr2 iref nr1 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the sink cascodes
+Nrnst match vdd nr2 vss nmos_lvt nfin=2 l=20n m=64 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the steering switch
+Nrsrc1 pr2 pbias rsrc_1 vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units, three gates as the sources
+Nrsrc2 rsrc_1 pbias rsrc_2 vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
+Nrsrc3 rsrc_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
+Nrpst match vss pr2 vdd pmos_lvt nfin=1 l=20n m=32 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the steering switch
 
-* gate-line amplifier, drives the source diode through a transconductor
-Nla vla vctrl vlt vss nmos_lvt nfin=1 l=3u m=64 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair, long so that its tail stays low enough for saturation at the top of the window
-Nlb vlo match vlt vss nmos_lvt nfin=1 l=3u m=64 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input pair
-Nlc vla vla vdd vdd pmos_lvt nfin=2 l=300n m=16 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load, long for gain
-Nld vlo vla vdd vdd pmos_lvt nfin=2 l=300n m=16 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror load
-Nlt vlt iref vss vss nmos_lvt nfin=1 l=1u m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about four units, short as its current needs no precision
-Nlg pbias vlo vss vss nmos_lvt nfin=1 l=500n m=6 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sets the source diode current, sized to hold vlo between the pair's tail and the load's limit
-Nlp pbias pbias vdd vdd pmos_lvt nfin=1 l=5u m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ source diode, eight units, for a faster gate line
-Nlk pbias iref vss vss nmos_lvt nfin=1 l=1u m=2 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about one unit keeps the source diode conducting, so the operating point is found at -40 C
-Clp pbias vdd {0.2p*cspread}
-
-* gate-line compensation
-* Between its two long sources the replica node has a slow pole of its own, lowest at the
-* bottom of the window, beside the 1 MHz pole of the source gate line. Rm and Cz make that
-* node resistive above about 0.5 MHz without touching its DC balance.
-Rz vlo vlz {8k*rspread} $ zero near 0.7 MHz with Cla, below the gate-line pole
-Cla vlz vss {30p*cspread} $ dominant pole, 69 degrees or more of margin at every corner, temperature and trim
-Rm match mz {30k*rspread} $ replica node impedance at the crossover
-Cz mz vss {10p*cspread} $ blocks DC, so the replica balance is untouched
+* gate-line amplifier
+* The replica node drives the diode side of the mirror, so a high replica node
+* raises pbias and lowers the replica's up current. Cla on pbias and Cm on the
+* replica node make two integrators, and Rz puts the loop's zero near 2 MHz, below
+* the crossover.
+Nla vla match vlt vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, about 140 nA a fin, so that its tail stays above 0.1 V at the bottom of the window at ss and -40 C
+Nlb pbias vctrl vlt vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
+Nlc vla vla vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load
+Nld pbias vla vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, drives the source gate line
+Nlt vlt nbias vss vss nmos_lvt nfin=1 l=20n m=14 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about one unit, a small gm keeps the loop slow
+Rz pbias vlz {5k*rspread} $ zero near 2 MHz with Cla
+Cla vlz vdd {16p*cspread} $ dominant pole, to vdd so that the sources follow the supply
+Cm match vss {3p*cspread} $ crossover 3.4 to 9.2 MHz with 69 degrees or more of margin over the corners and the window
 
 * replica buffer, follows vctrl
-Nba vba vctrl vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 512 fingers, as its offset sets the charge shared at each switching
-Nbb rep rep vbt vss nmos_lvt nfin=4 l=300n m=512 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, unity feedback
-Nbc vba vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, 128 fingers for offset, long so that its drain sits near the output
-Nbd rep vba vdd vdd pmos_lvt nfin=4 l=300n m=128 asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ mirror load, sources the steered down current
-Nbt vbt iref vss vss nmos_lvt nfin=1 l=1u m=64 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 43 units at tt and 125 C, short to keep the gate line small, so that the idle up and down difference moves the replica by a few mV only
+Nba1 vba vctrl ba_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, four gates of 256 fins, as its offset sets the charge shared at each switching
+Nba2 ba_1 vctrl ba_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nba3 ba_2 vctrl ba_3 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nba4 ba_3 vctrl vbt vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nbb1 rep rep bb_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, unity feedback
+Nbb2 bb_1 rep bb_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nbb3 bb_2 rep bb_3 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nbb4 bb_3 rep vbt vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nbc1 vba vba bc_1 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, four gates, dense enough that the diode stays out of triode at ff and 125 C
+Nbc2 bc_1 vba bc_2 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nbc3 bc_2 vba bc_3 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nbc4 bc_3 vba vdd vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nbd1 rep vba bd_1 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, sources the steered down current
+Nbd2 bd_1 vba bd_2 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
+Nbd3 bd_2 vba bd_3 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
+Nbd4 bd_3 vba vdd vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+Nbt vbt nbias vss vss nmos_lvt nfin=1 l=20n m=600 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 43 units on one gate
 Crep rep vss {1p*cspread}
 * wire loads
 Cw1 vctrl vss {cwire}
@@ -87,28 +132,29 @@ Cw4 rep vss {cwire}
 Cw5 match vss {cwire}
 Cw6 pbias vss {cwire}
 Cw7 vla vss {cwire}
-Cw8 vlo vss {cwire}
-Cw9 vlt vss {cwire}
-Cw10 vba vss {cwire}
-Cw11 vbt vss {cwire}
+Cw8 vlt vss {cwire}
+Cw9 vba vss {cwire}
+Cw10 vbt vss {cwire}
+Cw11 nbias vss {cwire}
 Cw12 nd0 vss {cwire}
 Cw13 nd1 vss {cwire}
 Cw14 nd2 vss {cwire}
 Cw15 nd3 vss {cwire}
 Cw16 nd4 vss {cwire}
-Cw17 pd0 vss {cwire}
-Cw18 pd1 vss {cwire}
-Cw19 pd2 vss {cwire}
-Cw20 pd3 vss {cwire}
-Cw21 pd4 vss {cwire}
-Cw22 trimb0 vss {cwire}
-Cw23 trimb1 vss {cwire}
-Cw24 trimb2 vss {cwire}
-Cw25 trimb3 vss {cwire}
-Cw26 nr1 vss {cwire}
-Cw27 nr2 vss {cwire}
-Cw28 pr1 vss {cwire}
-Cw29 pr2 vss {cwire}
-Cw30 vlz vss {cwire}
-Cw31 mz vss {cwire}
+Cw17 pd1 vss {cwire}
+Cw18 pd2 vss {cwire}
+Cw19 pd3 vss {cwire}
+Cw20 pd4 vss {cwire}
+Cw21 trimb0 vss {cwire}
+Cw22 trimb1 vss {cwire}
+Cw23 trimb2 vss {cwire}
+Cw24 trimb3 vss {cwire}
+Cw25 nr1 vss {cwire}
+Cw26 nr2 vss {cwire}
+Cw27 nc1 vss {cwire}
+Cw28 nc2 vss {cwire}
+Cw29 nc3 vss {cwire}
+Cw30 nc4 vss {cwire}
+Cw31 pr2 vss {cwire}
+Cw32 vlz vss {cwire}
 .ends charge_pump

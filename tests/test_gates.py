@@ -14,10 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CIRCUITS = sorted((ROOT / "circuits").glob("*.sp"))
 
-# Listed misses, not converted yet (signoff/pending, bias_gate_lengths and
-# charge_pump_gate_lengths)
-MISSES = {"bias.sp": "16 devices of the precharge buffer and amplifier bias at 40 to 400 nm",
-          "charge_pump.sp": "26 devices of the pump at 300 nm to 12 um"}
+# Listed misses, not converted yet (signoff/pending, bias_gate_lengths)
+MISSES = {"bias.sp": "16 devices of the precharge buffer and amplifier bias at 40 to 400 nm"}
 
 
 def circuit_cases():
