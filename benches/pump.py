@@ -29,8 +29,13 @@ RESET_RELEASE = 1e-9
 EDGE = 25e-12
 LEAD = 1e-9
 TICK = 4e-12
-RISE_WINDOW = (-40e-12, 140e-12)
 RESET_WINDOW = (-40e-12, 150e-12)
+
+# Hold ticks for 200 ps after a rising edge, past the end of the detector's
+# reset. At ss and -40 C with the wire load doubled the UP pulse lasts 85 to
+# 88 ps, and a window that ended at 140 ps left a lock run there stalled on
+# its time step with every solver.
+RISE_WINDOW = (-40e-12, 200e-12)
 
 # Hold ticks for 60 ps after a falling clock edge, where only the flip-flops'
 # master latches switch. A window that ended 30 ps after the edge left a lock
