@@ -3715,3 +3715,159 @@ bench then stopped in its transfer run, which stalled on its time step at
 25.7 ns ("trouble with node enable") with every solver, so the run gave no
 row figure. Neither cause was separated in this run, and the row at 0.30 fF
 stays open on the pending list.
+
+
+The charge pump on 20 nm gates
+------------------------------
+
+The pump of commit 7ce21f0 has every device at ``l=20n`` and no stack over
+four gates, in 89 device lines against 44 before (``python3 skirl/gates.py``).
+Its mirrors run in weak inversion, where gm/Id stays near its limit at any
+density, so a gate line's current error is gm/Id times its draw of
+15 mV / sqrt(m), and a stack of k gates averages k draws. Matching therefore
+comes from m and from the gate count, and the gate count is set by the
+lowest gate voltage that each mirror can stand at ff and 125 C. A 1.1 uA unit
+is 64 fins of a four-gate NMOS stack or of a three-gate PMOS stack. Each sink
+has a one-gate cascode at the density of the diode's own cascode, so every
+sink drain sits at the diode voltage at every trim and over the window. The
+sources have no cascode, because the gate-line amplifier holds the replica at
+VCTRL, and the amplifier now drives the source gate line itself, with its
+dominant pole there. Broken at the gate of ``Nla`` (AC, scratch, schematic),
+the gate-line loop crosses over at 3.4 to 9.2 MHz with 69 to 83 degrees of
+margin at tt, ss and ff, both temperature ends and both ends of the window.
+
+Two attempts were changed before the bench runs. Each figure comes from the
+bench's own current deck or an idle transient of the pump with its bias
+(scratch, schematic, nominal netlist unless seeds are named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+     - Cause and change
+   * - One cascode shared by the sinks, above the trim switches
+     - at ff and 125 C the DN current at trim 0 lay 3.3 % further above
+       nominal than at trim 8 (8.53 % against 5.22 %)
+     - the shared cascode's gate voltage falls with the trim current, which
+       raises the sink drains, and at 0.11 V these sit where a weak-inversion
+       device is not yet saturated. One cascode a sink left 1.45 %, which is
+       the off trim switches' leakage, as before the conversion (1.35 %).
+   * - Replica buffer pair of one gate and 2048 fins, loads of two gates and
+       2048 fins
+     - ``rep`` 3.4 mV above VCTRL at tt and 25 C and 19.8 mV at ff and 125 C
+     - a sweep of one stack at ff and 125 C puts the load diode near 45 mV
+       at 11 nA a fin, below the four thermal voltages that a device in weak
+       inversion needs to saturate, so the diode and its copy carry different
+       currents. Pair and loads of four gates at 92 and 122 nA a fin give
+       +1.56, -0.10 and -0.53 mV at ff and 125 C, tt and 25 C, and ss and
+       -40 C.
+
+In the pump bench's current runs at tt and -40 C the spread over seeds 1 to
+16 at trim 8 is 3.71 % against 4.12 % for commit cf7da1a, and the window
+error at trim 8 is 0.79 % against 0.37 % (commits 8e3a9be and cf7da1a,
+schematic).
+
+At -40 C most lock runs still find no operating point with the default
+solver and run with node shunts, as before. The pump is not the cause. The
+lock deck of seed 1 at tt and -40 C, with the draws of the pump alone,
+converges by dynamic gmin stepping, and with the draws of every block but
+the pump it fails as the full draw does (scratch runs of the bench's deck,
+commit 7ce21f0, schematic).
+
+With the wire load doubled at ss and -40 C, the lock run of seed 7 stalled
+on its time step with every solver (11.58 ns with the last, 5.68 ns with
+KLU and node shunts, "trouble with node enable"), each time 16 to 40 ps
+after a breakpoint window had closed. The UP pulse lasts 85 to 88 ps there,
+so the detector's reset still settled when the rising-edge window ended at
+140 ps. With the window held to 200 ps the same deck ran (KLU and node
+shunts, scratch), so the bench now holds it there (commit 8e3a9be).
+
+The pump bench then gives, as the worst of seeds 1 to 16 (``signoff sim
+signoff/skirl.toml pump --corner C --at temp=T -j 1``, with and without
+``--at cwire=3e-16``, commit 8e3a9be, schematic). The transfer offset is the
+nominal netlist's zero-charge offset at 0.15 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Static phase error, 0.15 fF (ps)
+     - Static phase error, 0.30 fF (ps)
+     - Reference spur, worst of both loads (dBc)
+     - Transfer offset (ps)
+   * - tt, -40 C
+     - 13.29
+     - 14.23
+     - -54.14
+     - +2.77
+   * - tt, 125 C
+     - 8.68
+     - 9.29
+     - -61.15
+     - -2.14
+   * - ss, -40 C
+     - 15.86
+     - 17.30
+     - -55.18
+     - +4.93
+   * - ss, 125 C
+     - 9.52
+     - 10.21
+     - -62.21
+     - -1.64
+   * - ff, -40 C
+     - 9.36
+     - 11.60
+     - -54.88
+     - +3.06
+   * - ff, 125 C
+     - 7.40
+     - 7.89
+     - -62.00
+     - -2.07
+
+The CI run of commit 41b4170 gave 13.57, 18.41 and 12.03 ps at tt, ss and
+ff, and at ss and -40 C with 0.30 fF commit f743c0c gave 20.02 ps and no
+transfer figure. Every lock run at ss and -40 C still ran with node shunts,
+and the transfer run there completed with KLU and node shunts. At tt the
+bench took 977 and 772 s of wall time at -40 and 125 C (942 and 739 s of
+simulation CPU) against 976 and 706 s (861 and 698 s) for commit cf7da1a in
+the same worktree on the same shared machine, and 1238 s at ss and -40 C with
+0.30 fF, its longest run, so its time-out stays.
+
+With this pump the other benches at tt hold their rows (``signoff sim
+signoff/skirl.toml BENCH --corner tt -j 1``, commit 8e3a9be, schematic, and
+model estimates for the noise bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Wall time (s)
+   * - noise
+     - jitter 3.03 ps, supply TIE 1.44 ps, pump share 0.63 ps,
+       ``cpu_divider_ripple_s`` 358, ``cpu_total_s`` 1316
+     - 1364
+   * - loop
+     - settled error 0.655 ps, model error 5.45 %, no count or sign errors,
+       2.476 mW, ``cpu_settle_0_s`` 1425, ``cpu_lock_0_s`` 655
+     - 2512
+   * - model
+     - cold start 2.692 us, bandwidth 9.31 to 10.49 MHz, peaking 0.713 dB
+       at most, 600 s of simulation CPU
+     - 611
+   * - startup
+     - tap error 1.117 mV, 180 s of simulation CPU
+     - 185
+   * - startup_seeds, -40 and 125 C
+     - no seed left unstarted, path difference 0.014 and 0.027 mV
+     - 32 and 29
+
+The CI run of commit 41b4170 gave a jitter of 2.99 ps with a pump share of
+0.40 ps, 330 s for the divider ripple run, and 2737, 1544, 485 and 158 s for
+the loop, noise, model and startup benches at tt. No run has separated the
+cause of the larger pump share. The mirrors now run in weak inversion, where
+gm/Id, and with it a mirror's noise current for its bias current, is at its
+largest, which is the likely cause.
