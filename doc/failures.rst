@@ -3837,8 +3837,9 @@ the same worktree on the same shared machine, and 1238 s at ss and -40 C with
 0.30 fF, its longest run, so its time-out stays.
 
 With this pump the other benches at tt hold their rows (``signoff sim
-signoff/skirl.toml BENCH --corner tt -j 1``, commit 8e3a9be, schematic, and
-model estimates for the noise bench):
+signoff/skirl.toml BENCH --corner tt -j 1``, schematic, and model estimates
+for the noise bench). The noise and loop benches ran on commit 7ce21f0 and
+the others on commit 8e3a9be, which differ only in the pump bench:
 
 .. list-table::
    :header-rows: 1
@@ -3867,7 +3868,11 @@ model estimates for the noise bench):
 
 The CI run of commit 41b4170 gave a jitter of 2.99 ps with a pump share of
 0.40 ps, 330 s for the divider ripple run, and 2737, 1544, 485 and 158 s for
-the loop, noise, model and startup benches at tt. No run has separated the
+the loop, noise, model and startup benches at tt. A copy of commit cf7da1a
+run on the same machine gave the same cold start (2.692 us), bandwidths of
+9.28 to 10.39 MHz, 0.715 dB of peaking at most and 1.114 mV of tap error,
+in 559 s for the model bench and 136 s for the startup bench, whose
+calibration sequence holds the pump throughout. No run has separated the
 cause of the larger pump share. The mirrors now run in weak inversion, where
 gm/Id, and with it a mirror's noise current for its bias current, is at its
 largest, which is the likely cause.
