@@ -25,10 +25,12 @@ Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 Xring vreg 0 phase behavioural_ring
 Xdivider phase fdiv 0 behavioural_divider
 
-* Breakpoints around each reference edge keep the step short near lock, where
-* the detector sees two edges a few ps apart.
-Vtick tick 0 pwl(@ticks@)
-Rtick tick 0 1meg
+* step guide
+* These sources and capacitors belong to the testbench, not to any block.
+* Their charge forces a short time step near each reference edge without
+* the restarts that breakpoints cause, so the detector's response near lock
+* is resolved and the rest of the cycle can take long steps.
+@guide@
 
 .ic v(vctrl)=@vctrl@ v(vc1)=@vctrl@ v(phase)=0
 .tran 1p @stop@ 0 @max_step@
