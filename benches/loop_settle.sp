@@ -26,10 +26,9 @@ Xring vreg 0 phase behavioural_ring
 Xdivider phase fdiv 0 behavioural_divider
 
 * step guide
-* These sources and capacitors belong to the testbench, not to any block.
-* Their charge forces a short time step near each reference edge without
-* the restarts that breakpoints cause, so the detector's response near lock
-* is resolved and the rest of the cycle can take long steps.
+* These testbench sources drive a windowed fast sinusoid onto their own
+* capacitors, so the truncation control keeps a short step near each
+* reference edge without the integration restarts that breakpoints cause.
 @guide@
 
 .ic v(vctrl)=@vctrl@ v(vc1)=@vctrl@ v(phase)=0

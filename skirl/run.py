@@ -19,16 +19,17 @@ C1 = 70e-12
 C2 = 1.0e-12
 
 # maximum steps, tried in turn
-SETTLE_STEPS = ("40p", "10p", "6p")
+SETTLE_STEPS = ("20p", "10p", "6p")
 LOCK_STEPS = ("2p", "1.5p", "1p")
 
-# Guide the settling run's step with a fast sinusoid on a bench capacitor,
-# windowed around each reference source edge.  A 10 ps step loses the
-# detector's response to a feedback edge a few ps from the reference, and
-# breakpoints would restart the integration at a tenth of their spacing.  The
-# fine window must also hold the detector's reset, where UP and DN fall
-# together.  The coarse windows hold the step near 10 ps around the reset of a
-# late feedback edge and around the falling edges, where a 40 ps step stalls.
+# Guide the settling run's step with fast sinusoids on bench capacitors,
+# windowed around each reference source edge, in place of breakpoints, which
+# restart the integration at a tenth of their spacing.  A 10 ps step loses the
+# detector's response to a feedback edge a few ps from the reference, and the
+# fine window must also hold the detector's reset.  The coarse windows keep
+# the step near 10 ps at the reset of a late feedback edge and at the falling
+# edges, where a longer step stalls.  Between the windows a 40 ps step moved
+# the charge slope at ss by 5 %, so the step there stays at 20 ps.
 GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),
                  (-100e-12, 500e-12, 10e-12),
                  (1800e-12, 2400e-12, 10e-12))
@@ -36,7 +37,7 @@ GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),
 # Trap truncation control at the default reltol and trtol takes about eight
 # steps a period of a sinusoidal charge above chgtol, whatever its amplitude.
 # With one phase the step swings through each period and a third of the
-# points are rejected, and six phases bring that to a twentieth.
+# guide's own points are rejected, and six phases bring that to a twentieth.
 GUIDE_STEPS_PER_PERIOD = 8.0
 GUIDE_PHASES = 6
 GUIDE_SHARPNESS = 2500
