@@ -3715,3 +3715,140 @@ bench then stopped in its transfer run, which stalled on its time step at
 25.7 ns ("trouble with node enable") with every solver, so the run gave no
 row figure. Neither cause was separated in this run, and the row at 0.30 fF
 stays open on the pending list.
+
+
+
+A step guide in the loop bench's settling run
+---------------------------------------------
+
+The settling run's 2 ps breakpoints make ngspice restart at first order with
+a tenth of their spacing after each one, so the run takes about 440 points in
+the 200 ps after every reference edge and 360 more at the 10 ps step, 895 a
+reference cycle. In place of the breakpoints a step guide was tried: six
+behavioural sources, each driving a windowed sinusoid onto a 1 pF testbench
+capacitor, whose charge the truncation control follows with a step of about
+an eighth of the sinusoid's period (``edge_guide`` in ``skirl/run.py`` at
+commit 5e1e6c2, with its unit tests). A fine window from 30 ps before to
+200 ps after each reference source edge asked for 0.8 ps. Coarse windows
+from -100 to +500 ps and from 1.8 to 2.4 ns after each edge asked for 10 ps,
+and the step between the windows was longer. The settling run keeps its
+breakpoints, because the guide stalled at ff.
+
+The candidates were first run on the first 120 ns of the settling deck from
+the CI run of commit 41b4170 at tt, alone and with that run's fits
+(scratch, schematic). The deck with its breakpoints took 255 s of CPU and
+26,890 points there.
+
+- One guide source took the points to 15,059 and the CPU to 198 s, but the
+  step swung through each period of the sinusoid and 22 % of the time points
+  were rejected. On the guide alone one phase rejects a third of the points
+  and six phases about a twentieth, so six were used.
+- A guide step of 15 to 20 ps in the coarse window after the edge stalled at
+  5.23 or 5.25 ns ("trouble with node ref"), where the detector resets after
+  the first feedback edge of the 150 ps step. With 10 ps there it ran
+  through, with a 40 ps step between the windows.
+- Six phases, 0.8 ps, 10 ps and 40 ps took 156 s and 13,569 points, and its
+  phase error stayed within 0.56 ps of the deck with breakpoints in every
+  cycle.
+
+The whole settling decks of that CI run were then run alone with the guide
+(scratch, schematic), and the whole bench with the 40 ps step
+(``signoff sim signoff/skirl.toml loop --corner tt -j 1``, commit c61d3db,
+schematic). The CI figures are those of the CI run of 41b4170.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Settling CPU (s)
+     - Points
+     - Phase error (ps)
+     - Settled error (ps)
+     - Zero charge (ps)
+     - Charge slope (uA)
+   * - CI run of 41b4170, breakpoints
+     - tt / ss / ff
+     - 1232 / 1244 / 1229
+     - 143,189 / 143,189 / 143,193
+     - 2.200 / 2.961 / 2.130
+     - 2.133 / -2.871 / 2.111
+     - 2.733 / -1.647 / 2.223
+     - 16.51 / 15.41 / 19.71
+   * - Its tt deck alone, breakpoints
+     - tt
+     - 1108
+     - 143,189
+     - 2.201
+     - 2.133
+     - 2.733
+     - 16.51
+   * - Bench, 40 ps between the windows, commit c61d3db
+     - tt / ss
+     - 769 / 744
+     - 72,152 / 72,152
+     - 2.245 / 2.936
+     - 2.181 / -2.848
+     - 2.765 / -1.707
+     - 16.38 / 16.17
+   * - CI ss deck, 40 ps between the windows
+     - ss
+     - 631
+     - 72,152
+     - 2.934
+     - -2.845
+     - -1.699
+     - 16.17
+   * - The same with a 0.5 ps fine window
+     - ss
+     - 960
+     - 97,748
+     - 2.952
+     - -2.865
+     - -1.688
+     - 16.00
+   * - The same with 0.8 ps and a 10 ps step between the windows
+     - ss
+     - 951
+     - 107,438
+     - 2.951
+     - -2.863
+     - -1.652
+     - 15.53
+   * - CI decks, 20 ps between the windows, commit 5e1e6c2
+     - tt / ss
+     - 790 / 888
+     - 85,507 / 85,505
+     - 2.246 / 2.954
+     - 2.182 / -2.864
+     - 2.768 / -1.644
+     - 16.36 / 15.42
+
+With the 40 ps step the charge slope at ss moved by 4.9 % from the CI run,
+over the 3 % allowed. The same ss deck with a finer window moved it by
+3.8 %, and with a 10 ps step between the windows by 0.8 %, so the cause is
+the step between the windows and not the fine window. With 40 ps, the
+cycles more than 6 ps from lock at ss deliver about 0.003 fC more charge than
+the line through the CI run's cycles. A 20 ps step between the windows
+brought every settling figure within 0.05 ps and the slope within 0.9 % of
+the CI run at tt and ss. Side by side with the tt deck on its breakpoints
+it took 28.7 % less CPU (790 against 1108 s) and 26.6 % fewer Newton
+iterations (248,561 against 338,794). About a sixth of its time points were
+still rejected.
+
+At ff the same 20 ps deck stalled at 539.04 ns ("trouble with node ref"),
+about 40 ps after a falling reference edge and inside the coarse window, after
+667 s of CPU. The bench would then repeat the whole run at 10 ps, which costs
+more than the run with breakpoints.
+
+The bench's transistor run does not depend on the step guide. With the ring
+and divider runs on the 2 ps step of the CI run, the bench on commit c61d3db
+at tt gave the CI run's ten transistor cycles within 0.1 ps (28.7 to 8.3 ps,
+0.37 to 0.06 fC), a model error of 4.30 % against 4.588 %, band 2 and
+trim 7, and no count or sign error. On the 1 ps ring and divider runs of the
+present tree the ten cycles end at 12.8 ps at tt and 18.9 ps at ss (8.3 and
+14.3 ps in the CI run), because the transistor ring runs 0.03 % slow
+against that fit (The transistor run's last cycle at ff on a 2 ps ring fit).
+The model error there is 4.30 % at tt and 5.49 % at ss (4.588 and 5.358 % in
+the CI run), with the same bands and trims and no count or sign error. The
+whole bench was not run with the 20 ps step, nor at ff with any guide.
