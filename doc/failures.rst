@@ -3775,14 +3775,14 @@ schematic). The CI figures are those of the CI run of 41b4170.
      - 2.133 / -2.871 / 2.111
      - 2.733 / -1.647 / 2.223
      - 16.51 / 15.41 / 19.71
-   * - Its tt deck alone, breakpoints
-     - tt
-     - 1108
-     - 143,189
-     - 2.201
-     - 2.133
-     - 2.733
-     - 16.51
+   * - Its tt and ss decks alone, breakpoints
+     - tt / ss
+     - 1108 / 1241
+     - 143,189 / 143,189
+     - 2.201 / 2.961
+     - 2.133 / -2.871
+     - 2.733 / -1.647
+     - 16.51 / 15.41
    * - Bench, 40 ps between the windows, commit c61d3db
      - tt / ss
      - 769 / 744
@@ -3833,13 +3833,18 @@ the line through the CI run's cycles. A 20 ps step between the windows
 brought every settling figure within 0.05 ps and the slope within 0.9 % of
 the CI run at tt and ss. Side by side with the tt deck on its breakpoints
 it took 28.7 % less CPU (790 against 1108 s) and 26.6 % fewer Newton
-iterations (248,561 against 338,794). About a sixth of its time points were
-still rejected.
+iterations (248,561 against 338,794), and at ss 28.4 % less CPU (888
+against 1241 s) and 26.4 % fewer iterations. About a sixth of its time
+points were still rejected.
 
 At ff the same 20 ps deck stalled at 539.04 ns ("trouble with node ref"),
 about 40 ps after a falling reference edge and inside the coarse window, after
-667 s of CPU. The bench would then repeat the whole run at 10 ps, which costs
-more than the run with breakpoints.
+667 s of CPU. The bench would then repeat the whole run at 10 ps, and the
+same ff deck with a 10 ps step between the windows stalled in the same way
+at 135.03 ns, about 30 ps after a falling reference edge, after 250 s. The
+deck with its breakpoints runs through at 10 ps at ff. A few breakpoints
+after each falling edge, with the guide elsewhere, were not tried, so the
+settling run keeps its breakpoints.
 
 The bench's transistor run does not depend on the step guide. With the ring
 and divider runs on the 2 ps step of the CI run, the bench on commit c61d3db
