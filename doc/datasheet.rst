@@ -1560,28 +1560,29 @@ of commit 09db0e6 (schematic).
      - -54.38
      - -50.58
 
-The pump and its bias are built of 1.1 uA units of long devices (16 NMOS
-fingers or 32 PMOS fingers), and every copy of the reference is made of whole
-units, so each instance averages the threshold draws of its fingers. Every
-seed then stays within 5 % of the mean at every trim, and trim 0, at which
-only the eight fixed units carry the current, lies furthest off (4.76 % at
-ff). On commit 5ff8df9 the worst seed at trim 0 lay 6.6 % off. The present
-detector has more transistor lines, and every block placed after it in the
-netlist takes new threshold draws, so the seeds are new samples. The
-UP gate line is set by a loop of its own that compares the replica node with
-VCTRL. It is compensated by 8 kOhm in series with 30 pF at the amplifier
-output and 30 kOhm in series with 10 pF on the replica node, which gives 69
-degrees or more of margin at every corner, temperature and trim in AC runs
-of scratch decks outside signoff (``doc/failures.rst``).
+The pump and its bias are built of 1.1 uA units, each 64 fins of a
+four-gate NMOS stack or of a three-gate PMOS stack, and every copy of the
+reference is made of whole units. The mirrors run in weak inversion, where
+gm/Id is near its limit at any density, so their matching comes from the
+fins on each gate line and from the gates of each stack. Each sink and the
+reference diode carry a one-gate cascode at the same density, so every sink
+sits at the diode's drain voltage over the control window and at every trim.
+The sources need no cascode, because a gate-line amplifier holds the replica
+node at VCTRL and every source then sits at the drain voltage of its
+replica. That loop is compensated by 16 pF from the source gate line to VDD
+with 5 kOhm in series and 3 pF on the replica node, which gives a crossover of
+3.4 to 9.2 MHz with 69 degrees or more of margin at every corner, temperature
+and end of the window in AC runs of scratch decks outside signoff
+(``doc/failures.rst``).
 
 While the pump idles, the switched source and sink nodes sit at levels set
 by the replica node, and during a pulse they move towards levels set by
 VCTRL. The charge that they give up reaches the filter, so an offset of the
-replica buffer moves the lock point by about 2.7 ps a millivolt, and the
-NMOS steering pair's threshold difference moves it through the sink node.
-The replica buffer's input pair is therefore 512 fingers with a 128-finger
-load at l = 300n, and each NMOS steering device 8 fingers. The margin is
-least at ss and -40 C (13.51 ps against 20 ps).
+replica buffer moves the lock point, and the NMOS steering pair's threshold
+difference moves it through the sink node. The replica buffer's input pair
+and loads are therefore four-gate stacks of 256 and 192 fins, and each
+steering device is 32 or 16 lines of one or two fins. The margin is least at
+ss and -40 C.
 
 The detector's flip-flops clear at once through four parallel PMOS devices
 and two parallel master-output NMOS devices, and a clear buffer of four
@@ -1982,14 +1983,16 @@ each block before the conversion (commit 09db0e6) and after it.
      - Twelve 40 nm keepers as stacks of two one-fin gates
    * - ``charge_pump``
      - 44
-     - 44
-     - Not converted yet: its 26 devices of 300 nm to 12 um stay, because the
-       pump of eight-gate stacks stalled the noise bench (``doc/failures.rst``)
+     - 89
+     - Units of 64 fins as four-gate NMOS and three-gate PMOS stacks, a one-gate
+       cascode on every sink and on the reference diode, replica buffer pair
+       and loads as four-gate stacks
    * - ``bias``
      - 72
-     - 86
-     - Pump reference amplifier as stacks of two and three gates; the precharge buffer and its bias
-       diode (16 devices) still at 40 to 400 nm
+     - 80
+     - Pump reference amplifier as stacks of two and three gates, precharge
+       buffer without its servo, its output source a two-gate stack of 168 fins
+       a gate, bias diode and tails as two-gate stacks
    * - ``regulator``
      - 34
      - 51
@@ -2011,15 +2014,18 @@ each block before the conversion (commit 09db0e6) and after it.
      - Keepers in the SRAM flavour at 20 nm
    * - ``skirl`` (the top, with everything it places)
      - 717
-     - 806
+     - 845
      -
 
 Every gate line costs about 10 us of CPU per Newton iteration in every
-transistor run. The pump of eight-gate stacks (157 lines) doubled the pump
-bench at tt and stalled the noise bench's divider ripple run, so it is not in
-the design yet, and neither is the precharge buffer at 20 nm, which found no
-operating point at ff. Both stand on the pending list, and
-``tests/test_gates.py`` lists their files as known misses.
+transistor run. A first pump of eight-gate stacks (157 lines) doubled the
+pump bench at tt and stalled the noise bench's divider ripple run, so the
+pump takes its output resistance from cascodes and its stacks stop at four
+gates. Its mirrors run in weak inversion, where gm/Id is near its limit at
+any density, and their matching comes from the fins on each gate line and
+the gates of each stack. The precharge buffer lost its servo, whose stacked
+stages found no operating point at -40 C, and a wider output source holds
+the static error on its own (``doc/failures.rst``).
 
 Doubled wire loads
 ------------------
@@ -2369,9 +2375,6 @@ What was run and what was not
   level, and only the nominal netlist on the regulator.
 - The duty-cycle stretch row is missed after three recorded attempts
   (``doc/failures.rst``), and it stands on the pending list.
-- The charge pump (26 devices) and 16 devices of the bias block keep their
-  earlier lengths of 40 nm to 12 um (Gate lengths), and so do the results
-  that rest on them.
 - The divider's search for the highest frequency with exact counts
   (``make divider-margin``) was run on the present ring at tt only, where
   the divider counts exactly at the top of its span.
@@ -2383,10 +2386,15 @@ What was run and what was not
   and the startup bench's seeds at ss and -40 C and ff and 125 C (scratch,
   commit 9ed75f2, every seed started). On the merged design the loop bench
   at tt and ss and the ``vco`` bench at ff ran at 0.30 fF (Doubled wire
-  loads). The model and noise benches ran at 0.30 fF at ss only, the pump bench
-  at ss and -40 C only, where it misses its row, and the loop bench at ff
-  on commit f743c0c, where it holds every row (2.684 ps, a charge slope of
-  0.968, no count or sign error, 3.114 mW).
+  loads). The model and noise benches ran at 0.30 fF at ss only, and the loop
+  bench at ff on commit f743c0c, where it holds every row (2.684 ps, a
+  charge slope of 0.968, no count or sign error, 3.114 mW). The charge pump
+  at 20 nm gates ran the pump bench at 0.30 fF at every corner and both
+  temperatures before it was merged (branch commit 8e3a9be, worst 17.30 ps
+  at ss and -40 C), and the precharge buffer at 20 nm gates the startup and
+  startup_seeds benches at every corner (branch commit 3c4732e). Neither
+  the loop, noise nor model bench has run at 0.30 fF on the design with
+  both.
 - At -40 C the default solver finds no operating point for most seeds of
   the pump bench's lock runs, which then run with 1 GOhm node shunts. The
   shunts move a seed's zero-charge offset by about +2 ps (seed 1 at tt and

@@ -329,18 +329,20 @@ worked through by reading and arithmetic before it was run.
        matching, gain, output resistance or weakness.
      - ``tests/test_gates.py`` (``skirl/gates.py``) on every netlist under
        ``circuits/`` and every bench deck; every bench at every corner
-     - Built in part. ``python3 skirl/gates.py`` counts 42 device lines at
-       other lengths, against 145 before: the charge pump's 26 and the bias
-       block's precharge buffer and its bias diode (16). Both were converted
-       on their own (a pump of eight-gate stacks, a buffer with a steering
-       servo) and are kept off the design, because the stacked pump stalled
-       the noise bench and the buffer found no operating point at ff
-       (``doc/failures.rst``). The regulator's pass device is a stack of
-       three, the ring's main inverters stacks of two, the divider's keepers
-       stacks of three or four SRAM gates, the detector's keepers stacks of
-       two. The test fails on a copy of the ring stage with one 40 nm device
-       and lists the pump and bias files as known misses. The top has 806
-       device lines against 717 (Gate lengths in the datasheet).
+     - Built. ``python3 skirl/gates.py`` counts no device line at another
+       length and no stack over eight gates, against 145 lines before. The
+       charge pump's units are stacks of four (NMOS) and three (PMOS) gates
+       with a one-gate cascode on every sink, and the precharge buffer lost
+       its servo to a wider output source. The first versions of both (a pump
+       of eight-gate stacks, a buffer with a stacked servo) stalled the noise
+       bench or found no operating point at -40 C (``doc/failures.rst``). The
+       regulator's pass device is a stack of three, the ring's main inverters
+       stacks of two, the divider's keepers stacks of three or four SRAM
+       gates, the detector's keepers stacks of two. The test fails on a copy
+       of the ring stage with one 40 nm device. The top has 845 device lines
+       against 717 (Gate lengths in the datasheet), and every bench ran at
+       every corner on these netlists in the CI run named in the datasheet's
+       Results.
    * - 26
      - The settling run, which judges lock and the model's agreement at every
        corner, was flat from about -4 to +3.5 ps at tt (a fitted slope of

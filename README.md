@@ -57,7 +57,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | VREG on the tap (cal high) against VREG on VCTRL (cal low), worst seed (mV), project row | at most 3 | 0.027 | 0.014 | 0.027 | `startup_seeds`, schematic |
 <!-- end of the generated results table -->
 
-The CI run of 41b4170 on a clean clone did not end in `SIGNOFF PASS`: it passed 29 of the 30 specification items in 57 minutes and caught all four planted faults in 16, 74 minutes in all, and it missed `lock_sign_corners` at ff by one cycle, whose charge of -0.004 fC at 4.6 ps of phase error sits at the whole PLL's own balance point (`doc/failures.rst`). That run had the ring and divider runs of the loop, model and noise benches on a 2 ps step, and they are back on 1 ps since. On that tree the loop bench at ff gives no sign error (`signoff sim`, commit 24a729c, schematic), but its margin comes from the 1 ps ring fit's 0.03 % offset from the transistor run, not from the loop (`doc/datasheet.rst`, What was run and what was not). Every transistor of the ring, phase buffers, regulator, detector, divider and ladder is drawn at the kit's one gate length of 20 nm, and so is the bias block's pump reference amplifier but for its tail, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump (26 devices) and 16 devices of the bias block (its precharge buffer, the amplifier bias diode and the tail it feeds) keep their earlier lengths for now: each was converted on its own, but the stacked pump stalled the noise bench and the converted buffer found no operating point at ff (`doc/failures.rst`, `signoff/pending`). The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around every reference edge, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+The CI run of 41b4170 on a clean clone did not end in `SIGNOFF PASS`: it passed 29 of the 30 specification items in 57 minutes and caught all four planted faults in 16, 74 minutes in all, and it missed `lock_sign_corners` at ff by one cycle, whose charge of -0.004 fC at 4.6 ps of phase error sits at the whole PLL's own balance point (`doc/failures.rst`). That run had the ring and divider runs of the loop, model and noise benches on a 2 ps step, and they are back on 1 ps since. On that tree the loop bench at ff gives no sign error (`signoff sim`, commit 24a729c, schematic), but its margin comes from the 1 ps ring fit's 0.03 % offset from the transistor run, not from the loop (`doc/datasheet.rst`, What was run and what was not). Every transistor is drawn at the kit's one gate length of 20 nm, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump takes its output resistance from cascodes, with stacks of three and four gates in its mirrors, and the precharge buffer holds its static error with a wide output source instead of a servo. The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around every reference edge, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF, made on their branches before the merge, are listed in the datasheet (What was run and what was not).
 
