@@ -4175,3 +4175,21 @@ against that fit (The transistor run's last cycle at ff on a 2 ps ring fit).
 The model error there is 4.30 % at tt and 5.49 % at ss (4.588 and 5.358 % in
 the CI run), with the same bands and trims and no count or sign error. The
 whole bench was not run with the 20 ps step, nor at ff with any guide.
+
+
+The settling run at ff with the 20 nm pump
+------------------------------------------
+
+On the design with the 20 nm charge pump and precharge buffer (commit
+08b74ed, ``signoff sim signoff/skirl.toml loop --corner ff -j 1``,
+schematic) the settling run at its 10 ps maximum step stalled at 195 ns
+("Timestep too small", trouble with node ``ref``) after about 380 s, and
+the bench repeated it at its next step of 6 ps, as it does for any stall.
+That run took 1722 s of CPU against 1229 s for the whole settling run at
+10 ps in the CI run of 41b4170, and the loop bench at ff took 64 minutes on
+a shared machine. Its figures hold every row: settled error 1.99 ps, a
+charge slope of 0.950 of Icp, model error 4.51 %, and ten transistor
+cycles from 28.6 to 9.5 ps with no count or sign error. At tt and ss the
+10 ps run went through (tt on the pump's branch, ss on 08b74ed, 3.51 ps,
+slope 1.009). The stall was not traced further. A settling run that
+starts at the step it needs at ff would save the 380 s of the failed run.
