@@ -4193,3 +4193,19 @@ cycles from 28.6 to 9.5 ps with no count or sign error. At tt and ss the
 10 ps run went through (tt on the pump's branch, ss on 08b74ed, 3.51 ps,
 slope 1.009). The stall was not traced further. A settling run that
 starts at the step it needs at ff would save the 380 s of the failed run.
+
+
+The pump current over the control window at 125 C
+-------------------------------------------------
+
+The plan holds the pump current within 5 % over the control window. With
+the 20 nm pump the nominal netlist's current at trim 8 moves by 4.66, 3.93
+and 5.16 % over the window at tt, ss and ff at 125 C, and by up to 6.95 %
+over the trims at ff (pump bench, CI run of commit bebe725, schematic),
+against 3.03, 1.65 and 4.18 % at trim 8 in the CI run of 41b4170. At -40 C
+it stays within 1.1 %. A scratch probe on the pump's branch put about 3.8
+points of the ff and 125 C figure on IREF itself, which the bias block moves
+with VCTRL, and about 1.4 on leakage through the off trim switches, both of
+which were there before the conversion. No repair has been tried. The
+figure is not a specification row, but it stands on the pending list
+(``pump_window_error``).
