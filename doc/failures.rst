@@ -4204,8 +4204,8 @@ and 5.16 % over the window at tt, ss and ff at 125 C, and by up to 6.95 %
 over the trims at ff (pump bench, CI run of commit bebe725, schematic),
 against 3.03, 1.65 and 4.18 % at trim 8 in the CI run of 41b4170. At -40 C
 it stays within 1.1 %. A scratch probe on the pump's branch put about 3.8
-points of the ff and 125 C figure on IREF itself, which the bias block moves
-with VCTRL, and about 1.4 on leakage through the off trim switches, both of
-which were there before the conversion. No repair has been tried. The
+points of the ff and 125 C figure on the reference current that the bias
+block delivers and about 1.4 on leakage through the off trim switches,
+both of which were there before the conversion. No repair has been tried. The
 figure is not a specification row, but it stands on the pending list
 (``pump_window_error``).
