@@ -29,8 +29,10 @@ Nrefloadg8 refload_7 iref 0 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.3
 * written into the subcircuit once.
 Xcalibration input input vtap7 cal_high enable vreg_tap vdd 0 regulator
 Xlock input input vtap7 cal_low enable vreg vdd 0 regulator
-Bload_tap vreg_tap 0 i={v(vreg_tap)*max(@g0@ + @g1@*(v(vreg_tap)-@v0@) + @g2@*(v(vreg_tap)-@v0@)^2, 1e-4)}
-Bload_lock vreg 0 i={v(vreg)*max(@g0@ + @g1@*(v(vreg)-@v0@) + @g2@*(v(vreg)-@v0@)^2, 1e-4)}
+* The fit's argument is held to 0 to 1 V, because a far Newton iterate during
+* gmin stepping once overflowed its square and stopped the run.
+Bload_tap vreg_tap 0 i={v(vreg_tap)*max(@g0@ + @g1@*(min(max(v(vreg_tap), 0), 1)-@v0@) + @g2@*(min(max(v(vreg_tap), 0), 1)-@v0@)^2, 1e-4)}
+Bload_lock vreg 0 i={v(vreg)*max(@g0@ + @g1@*(min(max(v(vreg), 0), 1)-@v0@) + @g2@*(min(max(v(vreg), 0), 1)-@v0@)^2, 1e-4)}
 
 .nodeset v(vreg_tap)=@vreg@
 .dc Vinput @low@ @high@ 2m

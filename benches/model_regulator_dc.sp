@@ -25,7 +25,9 @@ Nrefloadg8 refload_7 iref 0 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.3
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 * The fitted conductance turns negative well below the window, where Newton
 * can wander during the operating point search, so it is floored at 0.1 mS.
-Bload vreg 0 i={v(vreg)*max(@g0@ + @g1@*(v(vreg)-@v0@) + @g2@*(v(vreg)-@v0@)^2, 1e-4)}
+* The fit's argument is held to 0 to 1 V, because a far Newton iterate during
+* gmin stepping once overflowed its square and stopped the run.
+Bload vreg 0 i={v(vreg)*max(@g0@ + @g1@*(min(max(v(vreg), 0), 1)-@v0@) + @g2@*(min(max(v(vreg), 0), 1)-@v0@)^2, 1e-4)}
 
 .dc Vctrl @low@ @high@ 2m
 .control
