@@ -86,7 +86,7 @@ worked through by reading and arithmetic before it was run.
      - Taps loaded by gates only, a unity-gain precharge buffer on the C1
        plate and VCTRL, and the PFD held in reset with the divider.
      - ``startup`` bench row ``calibration_taps``
-     - Met. The taps are loaded by gates only, the precharge buffer sits in ``bias.sp`` and follows a level block with a ladder of its own, and the detector is held in reset with the divider. With the logic's settle times (200 ns after the four-tap step) and the buffer resized, the ``startup`` bench gives 1.11, 1.80 and 1.36 mV at tt, ss and ff against 2 mV (``doc/failures.rst`` records the attempts). The bench draws no mismatch, so the buffer's random offset is not judged.
+     - Met. The taps are loaded by gates only, the precharge buffer sits in ``bias.sp`` and follows a level block with a ladder of its own, and the detector is held in reset with the divider. With the logic's settle times (200 ns after the four-tap step) and the buffer resized, the ``startup`` bench gives 0.461, 0.964 and 0.567 mV at tt, ss and ff against 2 mV with the 20 nm buffer (CI run of commit bebe725, ``doc/failures.rst`` records the attempts). The bench draws no mismatch, so the buffer's random offset is not judged, and on scratch decks it reaches about 43 mV over seeds 1 to 16 (``signoff/pending``).
    * - 7
      - A three-step binary search never counts the band it ends on at the
        edge of the bank, and a target beyond band 0 closes the loop with

@@ -4209,3 +4209,34 @@ block delivers and about 1.4 on leakage through the off trim switches,
 both of which were there before the conversion. No repair has been tried. The
 figure is not a specification row, but it stands on the pending list
 (``pump_window_error``).
+
+
+Precharge buffer offset under mismatch
+--------------------------------------
+
+The precharge must land C1 within 3 mV of the lock point, but no bench runs
+the precharge buffer under mismatch with ``precharge`` high. On scratch
+operating points of the bias block alone, with ``precharge`` high at tap 4
+and tt over seeds 1 to 16 (schematic), the buffer's offset reaches about
+43 mV, on the 20 nm buffer and on the servo buffer before it alike, because
+each side of the input pair is one device line and draws the whole 15 mV of
+sigma. A first trial with each side as 32 one-fin units and loads of 16
+units moved the static error to -7 to -25 mV before any retuning, and it
+was left there. The fault stands on the pending list
+(``precharge_buffer_mismatch``) with no repair yet.
+
+
+The ring load's fit in the model bench's path sweep
+---------------------------------------------------
+
+In the CI run of commit bebe725 the C1 fault (C1 at 7 pF) stopped the model
+bench at tt in the regulator path sweep of seed 10: during dynamic gmin
+stepping a Newton iterate put VREG at about 2.5e201 V, the square in the
+behavioural ring load's conductance fit overflowed ("2.48861e+201, 2 out of
+range for ^"), and the bench stopped on the error line, so the peaking row
+had no figure at tt and the fault counted as missed although it was caught
+at ss and ff (6.23 and 6.25 dB). The same sweep on the unpatched netlist had
+gone through, because the fault moves the sweep's start by some tens of uV
+through the ring runs. The fit's argument is now held to 0 to 1 V in the
+model bench's three regulator decks (commit b4326ea), which leaves every
+value and slope inside the rails as it was.
