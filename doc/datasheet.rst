@@ -623,7 +623,7 @@ one failed logic case for the lock window and -0.226 ns of hold slack for
 the skipped hold repair). The C1 fault's model run at tt stopped in the
 regulator path sweep of seed 10, where a far Newton iterate of gmin stepping
 overflowed the square in the ring load's fit ("2.48861e+201, 2 out of range
-for ^"), so its peaking row had no figure at tt (6.23 and 6.25 dB at ss and
+for ^"), so its peaking row had no figure at tt (4.13 and 6.25 dB at ss and
 ff, caught there). The whole ``.ci/run`` took 85 minutes and exited with 2.
 The ring load's fit now holds its argument to 0 to 1 V (commit b4326ea),
 and on that commit the patched copy's model bench at tt and the model bench

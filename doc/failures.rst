@@ -4235,8 +4235,15 @@ stepping a Newton iterate put VREG at about 2.5e201 V, the square in the
 behavioural ring load's conductance fit overflowed ("2.48861e+201, 2 out of
 range for ^"), and the bench stopped on the error line, so the peaking row
 had no figure at tt and the fault counted as missed although it was caught
-at ss and ff (6.23 and 6.25 dB). The same sweep on the unpatched netlist had
+at ss and ff (4.13 and 6.25 dB). The same sweep on the unpatched netlist had
 gone through, because the fault moves the sweep's start by some tens of uV
 through the ring runs. The fit's argument is now held to 0 to 1 V in the
 model bench's three regulator decks (commit b4326ea), which leaves every
 value and slope inside the rails as it was.
+On commit c2590aa a ``signoff run signoff/skirl.toml --only faults`` on a
+clean clone was stopped after about ten minutes, because that command also
+runs the clean specification benches, which take over an hour. By then the
+patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
+the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
+fault one failed logic case. No whole run of the faults on the repaired
+deck was made.
