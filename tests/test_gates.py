@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CIRCUITS = sorted((ROOT / "circuits").glob("*.sp"))
 
-# Listed misses, not converted yet
+# Listed misses (netlists not at 20 nm gates yet), none at present
 MISSES = {}
 
 
