@@ -1573,7 +1573,8 @@ reference diode carry a one-gate cascode at the same density, so every sink
 sits at the diode's drain voltage over the control window and at every trim.
 The sources need no cascode, because a gate-line amplifier holds the replica
 node at VCTRL and every source then sits at the drain voltage of its
-replica. Every seed stays within 4.2 % of the mean at every trim. Over the
+replica. In the CI run of commit bebe725 (schematic) every seed stays within
+4.2 % of the mean at every trim. Over the
 control window the nominal current moves by less than 1.1 % at -40 C but by
 up to 5.16 % at trim 8 and 6.95 % over the trims at ff and 125 C, above the
 5 % of the plan, mostly through the reference current and the off trim
