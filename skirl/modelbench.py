@@ -451,6 +451,67 @@ def plant_parameters(corner, bands, part, filter_values, delay, first_edge, icp=
         divider_delay=delay, first_edge_latency=first_edge, precharge_error=PRECHARGE_ALLOWANCE + abs(shift))
 
 
+# bench runs
+
+RESPONSE_SOURCE = ("bandwidth_mhz and peaking_db come from the phase-domain model, with the filter, ring, "
+                   "regulator, divider and pump taken from this run's transistor simulations at this corner")
+
+
+def lock_part(corner, blocks):
+    """Band, ring fit, trim, lock VCTRL and regulator response of the corner's N."""
+    ratio = corner.ratio
+    band = corner.pick_band()
+    fit = corner.fit_ring(band)
+    trim = corner.trim(fit["dcount"])
+    vctrl = blocks.lock_vctrl(fit, "regulator_dc_n%d" % ratio)
+    regulator = blocks.regulator(fit, vctrl, "regulator_ac_n%d" % ratio)
+    kvco = lock_kvco(fit)
+    print("divide by %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
+          "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
+                             vctrl * 1e3), flush=True)
+    return dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco,
+                pole_pair=blocks.pole_pair)
+
+
+def closed_loop(ratio, part, label, icp, filter_values, delay):
+    """Print bandwidth_mhz and peaking_db of one N and pump current, and return them (Hz, dB)."""
+    r, c1, c2 = filter_values
+    loop = model.Loop(icp, part["kvco"], ratio, r=r, c1=c1, c2=c2, regulator=part["regulator"], delay=delay)
+    bandwidth, peaking = loop.bandwidth(), loop.peaking_db()
+    print("divide by %d, %s pump current %.3f uA: bandwidth %.2f MHz, peaking %.2f dB"
+          % (ratio, label, icp * 1e6, bandwidth / 1e6, peaking), flush=True)
+    print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
+    print("peaking_db = %.4f" % peaking)
+    return bandwidth, peaking
+
+
+def print_cpu(corner):
+    for name, seconds in corner.cpu.items():
+        print("cpu_%s_s = %.1f" % (name, seconds))
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("simulation CPU %.0f s, failed operating point attempts included" % (used.ru_utime + used.ru_stime))
+
+
+def run_response(ratio=RATIOS[-1]):
+    """Loop response bench: bandwidth and peaking of the nominal netlist at one N.
+
+    Every run and figure is the model bench's own for that N, so the two
+    benches print the same nominal figures at a corner.
+    """
+    corner = Corner(ratio)
+    print("loop response bench at %s, dividing by %d" % (corner.settings["corner"], ratio), flush=True)
+    blocks = Blocks(corner)
+    filter_values = blocks.filter_values()
+    part = lock_part(corner, blocks)
+    delay = corner.divider_delay(corner.target, part["fit"]["vlock"])
+    up, dn = blocks.pump_currents([(part["trim"], part["vctrl"])])[0]
+    print("divide by %d, trim %d: nominal UP %.3f uA and DN %.3f uA"
+          % (ratio, part["trim"], up * 1e6, dn * 1e6), flush=True)
+    print(RESPONSE_SOURCE)
+    closed_loop(ratio, part, "nominal", 0.5 * (up + dn), filter_values, delay)
+    print_cpu(corner)
+
+
 def run():
     corners = {ratio: Corner(ratio) for ratio in RATIOS}
     first = corners[RATIOS[0]]
@@ -462,20 +523,8 @@ def run():
     blocks = Blocks(first)
 
     # filter, ring, trim and regulator for every N
-    r, c1, c2 = blocks.filter_values()
-    parts = {}
-    for ratio, corner in corners.items():
-        band = corner.pick_band()
-        fit = corner.fit_ring(band)
-        trim = corner.trim(fit["dcount"])
-        vctrl = blocks.lock_vctrl(fit, "regulator_dc_n%d" % ratio)
-        regulator = blocks.regulator(fit, vctrl, "regulator_ac_n%d" % ratio)
-        kvco = lock_kvco(fit)
-        parts[ratio] = dict(band=band, fit=fit, trim=trim, vctrl=vctrl, regulator=regulator, kvco=kvco,
-                            pole_pair=blocks.pole_pair)
-        print("divide by %d: band %d, dcount %.1f, trim %d, Kvco %.2f GHz/V at the lock point (chord %.2f), "
-              "VCTRL %.1f mV" % (ratio, band, fit["dcount"], trim, kvco / 1e9, fit["kvco"] / 1e9,
-                                 vctrl * 1e3), flush=True)
+    filter_values = blocks.filter_values()
+    parts = {ratio: lock_part(corner, blocks) for ratio, corner in corners.items()}
 
     # divider delay and first edge after release, which the retimer sets whatever N is
     last = corners[RATIOS[-1]]
@@ -524,25 +573,13 @@ def run():
         print("path_shift_mv = %.3f" % (shift * 1e3))
 
     # closed loop for every N and pump current
-    print("bandwidth_mhz and peaking_db come from the phase-domain model, with the filter, ring, "
-          "regulator, divider and pump taken from this run's transistor simulations at this corner")
+    print(RESPONSE_SOURCE)
     for ratio in RATIOS:
-        part = parts[ratio]
-        for label, icp in part["currents"]:
-            loop = model.Loop(icp, part["kvco"], ratio, r=r, c1=c1, c2=c2,
-                              regulator=part["regulator"], delay=delay)
-            bandwidth, peaking = loop.bandwidth(), loop.peaking_db()
-            print("divide by %d, %s pump current %.3f uA: bandwidth %.2f MHz, peaking %.2f dB"
-                  % (ratio, label, icp * 1e6, bandwidth / 1e6, peaking), flush=True)
-            print("bandwidth_mhz = %.4f" % (bandwidth / 1e6))
-            print("peaking_db = %.4f" % peaking)
+        for label, icp in parts[ratio]["currents"]:
+            closed_loop(ratio, parts[ratio], label, icp, filter_values, delay)
 
-    cold_start(first, parts, (r, c1, c2), delay)
-
-    for name, seconds in first.cpu.items():
-        print("cpu_%s_s = %.1f" % (name, seconds))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation CPU %.0f s, failed operating point attempts included" % (used.ru_utime + used.ru_stime))
+    cold_start(first, parts, filter_values, delay)
+    print_cpu(first)
 
 
 def cold_start(first, parts, filter_values, delay):
