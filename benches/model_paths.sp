@@ -35,7 +35,9 @@ Bload_tap vreg_tap 0 i={v(vreg_tap)*max(@g0@ + @g1@*(min(max(v(vreg_tap), 0), 1)
 Bload_lock vreg 0 i={v(vreg)*max(@g0@ + @g1@*(min(max(v(vreg), 0), 1)-@v0@) + @g2@*(min(max(v(vreg), 0), 1)-@v0@)^2, 1e-4)}
 
 .nodeset v(vreg_tap)=@vreg@
-.dc Vinput @low@ @high@ 2m
+* A 4 mV step moves every seed's path shift by under 0.1 uV from a 2 mV step
+* at tt, ss and ff (commit bebe725 decks), with half the sweep points.
+.dc Vinput @low@ @high@ 4m
 .control
 set wr_singlescale
 set wr_vecnames

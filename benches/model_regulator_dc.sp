@@ -29,7 +29,9 @@ Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 * gmin stepping once overflowed its square and stopped the run.
 Bload vreg 0 i={v(vreg)*max(@g0@ + @g1@*(min(max(v(vreg), 0), 1)-@v0@) + @g2@*(min(max(v(vreg), 0), 1)-@v0@)^2, 1e-4)}
 
-.dc Vctrl @low@ @high@ 2m
+* A 4 mV step moves the lock VCTRL by under 0.6 uV from a 2 mV step at tt,
+* ss and ff (commit bebe725 decks), with half the sweep points.
+.dc Vctrl @low@ @high@ 4m
 .control
 set wr_singlescale
 set wr_vecnames
