@@ -4247,3 +4247,22 @@ patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
 the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
 fault one failed logic case. No whole run of the faults on the repaired
 deck was made.
+
+
+Model bench sweep steps
+-----------------------
+
+The model bench's own decks are DC and AC runs, whose CPU goes almost all
+into the operating point. On the decks of the CI run of commit bebe725 at
+tt, ss and ff (schematic), the regulator and path sweeps at a 4 mV step in
+place of 2 mV moved the lock VCTRL by at most 0.55 uV (ss) and every seed's
+path shift by at most 0.02 uV, and no seed changed between regulating and
+not. That step is kept, although it saves only 0.2 to 2.0 s of the 13 to
+23 s that these sweeps take at a corner.
+
+Stopping the regulator's AC run at 500 MHz, the top of its pole-pair fit,
+in place of 10 GHz was refused, because it saved no CPU (0.4 to 1.0 s a run
+either way) and it moved the fit. ngspice spreads the points of the shorter
+run evenly between its new ends, so they are not the first points of the
+longer run, and the fitted pole moved by up to 0.26 % (ss, 427.25 to
+428.31 MHz) and its Q by up to 0.19 %.
