@@ -36,8 +36,10 @@ KICK_SPACING = 2 + 1.0 / KICKS
 KICK_LEAD = 5.5e-9
 KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
-# maximum steps of the kick run, tried in turn
-ISF_STEPS = ("1p", "0.7p")
+# Maximum steps of the lead, still and kick runs, tried in turn. Against a
+# 0.7 ps run at tt the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and
+# by 1.4 % at 2 ps.
+ISF_STEPS = ("1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
 BIAS_POINTS = 4
@@ -47,9 +49,11 @@ NOISE_SWEEP = "dec 3 1k 10g"
 RIPPLE_HZ = 20e6
 RIPPLE_PP = 10e-3
 RIPPLE_SETTLE = 6e-9
-RIPPLE_STEPS = ("3p", "2p")
+# At 5 ps the ring's ripple gain moves by 0.8 % and the PSR by 0.14 dB from 3 ps (tt).
+RIPPLE_STEPS = ("5p", "3p")
 DIVIDER_EDGES = 5
-DIVIDER_STEP = "1p"
+# At 2 ps the divider's ripple delay gain moves by 4.5 % and its delay by 0.2 ps from 1 ps (tt).
+DIVIDER_STEP = "2p"
 
 # Clock the divider for 2 ns in reset before its release and the releasing
 # reference edge, as the loop bench does. Released 0.2 ns after a uic start,
@@ -524,15 +528,18 @@ class NoiseCorner(Corner):
             groups.append([read_noise(self.workdir / raw) for raw in files])
         return groups
 
-    def converged(self, name, template, fields, seeds=()):
+    def converged(self, name, template, fields, seeds=(), seeds_first=False):
         """Run a noise deck, repeated with node seeds and then with shunts while its operating point fails.
 
         KLU breaks .noise, so the kit inverters' singular operating points are
         met with seeds and with rshunt instead of another solver.  The current
         noise of 1 GOhm, 4 fA/rtHz, is far below that of any device it shunts.
         """
-        lines = ("",) + tuple(seeds) + (".options rshunt=1e12", ".options rshunt=1e9")
-        return until_converged(name, [(line, line) for line in lines], lambda solver, attempt: self.simulate(
+        plain = ("",)
+        lines = (tuple(seeds) + plain if seeds_first else plain + tuple(seeds)) \
+            + (".options rshunt=1e12", ".options rshunt=1e9")
+        labels = [(line, line or "no node seeds") for line in lines]
+        return until_converged(name, labels, lambda solver, attempt: self.simulate(
             "%s_%d" % (name, attempt), fill(template, solver=solver, **fields)),
             failures=("op failed", "operating point", "timestep too small"))
 
@@ -564,8 +571,10 @@ class NoiseCorner(Corner):
                   "write resistor.raw"]
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
+        # Seed the replica first, because the unseeded operating point fails at ff
+        # after about 47 s of gmin and source stepping.
         self.converged("pump", "noise_pump.sp", fields,
-                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),))
+                       (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),), seeds_first=True)
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
     def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):

@@ -229,7 +229,7 @@ def test_pull_up_roles_take_the_supply_isf():
     assert noisebench.pull_up("n.xring.nlatchp_p") and not noisebench.pull_up("n.xring.noutp_switch0")
 
 
-def ladder(monkeypatch, failing):
+def ladder(monkeypatch, failing, seeds_first=False):
     """Attempts of a noise deck whose operating point fails under the given solver lines."""
     tried = []
 
@@ -242,7 +242,7 @@ def ladder(monkeypatch, failing):
     corner = object.__new__(noisebench.NoiseCorner)
     monkeypatch.setattr(corner, "simulate", simulate, raising=False)
     monkeypatch.setattr(noisebench, "fill", lambda template, solver, **fields: solver)
-    corner.converged("pump", "noise_pump.sp", {}, (".nodeset v(a)=1",))
+    corner.converged("pump", "noise_pump.sp", {}, (".nodeset v(a)=1",), seeds_first=seeds_first)
     return tried
 
 
@@ -254,10 +254,20 @@ def test_noise_deck_solvers_in_turn(monkeypatch):
     assert ladder(monkeypatch, {""}) == [("pump_0", ""), ("pump_1", ".nodeset v(a)=1")]
 
 
+def test_seeded_noise_deck_tries_its_seeds_first(monkeypatch):
+    assert ladder(monkeypatch, set(), seeds_first=True) == [("pump_0", ".nodeset v(a)=1")]
+    tried = ladder(monkeypatch, {".nodeset v(a)=1"}, seeds_first=True)
+    assert tried == [("pump_0", ".nodeset v(a)=1"), ("pump_1", "")]
+    tried = ladder(monkeypatch, {"", ".nodeset v(a)=1", ".options rshunt=1e12"}, seeds_first=True)
+    assert [solver for _, solver in tried] == [".nodeset v(a)=1", "", ".options rshunt=1e12", ".options rshunt=1e9"]
+
+
 def test_noise_deck_fails_when_every_solver_fails(monkeypatch):
     every = {"", ".nodeset v(a)=1", ".options rshunt=1e12", ".options rshunt=1e9"}
     with pytest.raises(noisebench.spice.SimulationError):
         ladder(monkeypatch, every)
+    with pytest.raises(noisebench.spice.SimulationError):
+        ladder(monkeypatch, every, seeds_first=True)
 
 
 def test_kicks_step_through_the_cycle():
