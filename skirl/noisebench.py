@@ -37,8 +37,8 @@ KICK_LEAD = 5.5e-9
 KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # Maximum steps of the lead, still and kick runs, tried in turn. Against a
-# 0.7 ps run at tt the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and
-# by 1.4 % at 2 ps.
+# 0.7 ps run the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and by
+# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic).
 ISF_STEPS = ("1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
@@ -49,10 +49,13 @@ NOISE_SWEEP = "dec 3 1k 10g"
 RIPPLE_HZ = 20e6
 RIPPLE_PP = 10e-3
 RIPPLE_SETTLE = 6e-9
-# At 5 ps the ring's ripple gain moves by 0.8 % and the PSR by 0.14 dB from 3 ps (tt).
+# From 3 to 5 ps the ring's ripple gain moves by at most 0.8 % at tt, ss and ff
+# (noise bench on bf798d7 against the CI run of bebe725, schematic).
 RIPPLE_STEPS = ("5p", "3p")
 DIVIDER_EDGES = 5
-# At 2 ps the divider's ripple delay gain moves by 4.5 % and its delay by 0.2 ps from 1 ps (tt).
+# From 1 to 2 ps the divider's ripple delay gain moves by at most 1.8 % and its
+# delay by at most 0.3 ps at tt, ss and ff (the same runs). The probe takes the
+# same step, so that the reference edges sit on the divider run's own edge.
 DIVIDER_STEP = "2p"
 
 # Clock the divider for 2 ns in reset before its release and the releasing
@@ -572,7 +575,7 @@ class NoiseCorner(Corner):
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % vctrl, analyses="\n".join(lines))
         # Seed the replica first, because the unseeded operating point fails at ff
-        # after about 47 s of gmin and source stepping.
+        # after about 47 s of gmin and source stepping (CI deck of bebe725).
         self.converged("pump", "noise_pump.sp", fields,
                        (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),), seeds_first=True)
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
