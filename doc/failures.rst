@@ -4247,3 +4247,104 @@ patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
 the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
 fault one failed logic case. No whole run of the faults on the repaired
 deck was made.
+
+
+Maximum steps of the noise bench's transients
+---------------------------------------------
+
+The noise bench's transients are limited by their maximum step, so each
+deck of the CI run of commit bebe725 at tt was run again alone at other
+steps, and every figure that the bench takes from it was compared
+(schematic, one ngspice at a time on a machine loaded to about 8 on 8
+cores, CPU in seconds). The still and kick runs started from the 1 ps lead
+state. Decks rerun unchanged gave the same data to the last digit, so the
+figures below move by the step alone.
+
+The kick run needs its kicks resolved, so its step was judged on the ISF
+itself. The scatter is the rms over the 40 kicks of each kick's change
+against the 0.7 ps run.
+
+======  =========  ========  ===========  ===============  =============  ================
+Step    Still CPU  Kick CPU  Ring period  ISF rms, ground  ISF rms, VREG  Scatter of kicks
+======  =========  ========  ===========  ===============  =============  ================
+0.7 ps  227        261       285.736 ps   0.010562 rad/fC  0.010665       none
+1 ps    not rerun  152       285.748 ps   0.010651         0.010623       0.00035 rad/fC
+1.5 ps  104        115       285.777 ps   0.010639         0.010637       0.00114 rad/fC
+2 ps    88         102       285.820 ps   0.010410         0.010746       0.00171 rad/fC
+======  =========  ========  ===========  ===============  =============  ================
+
+A 2 ps step was refused. It moves the ISF's rms from ground by 2.3 % from
+1 ps (1.4 % from 0.7 ps), and single kicks by five times the scatter of
+1 ps. A still run at 2 ps that carried the kick sources at zero charge, so
+that both runs share their breakpoints, left the scatter at 0.0016 rad/fC,
+so the scatter does not come from differing time grids. At 1.5 ps the rms
+lies within 0.8 % of 0.7 ps, as at 1 ps, while single kicks scatter by about
+a tenth of the ISF's rms. The mean ISF (0.0007 to 0.0013 rad/fC from ground)
+moves by up to 0.0007 rad/fC between two steps. The bench now runs the
+lead, still and kick runs at 1.5 ps.
+
+The other runs were judged on the figures that the bench takes from them.
+
+==================  ======  ====  ===============================================================
+Run                 Step    CPU   Figures
+==================  ======  ====  ===============================================================
+ripple              3 ps    120   PSR -46.32 dB, ring ripple gain 3.879 rad/V
+ripple              5 ps    87    PSR -46.46 dB, ring ripple gain 3.910 rad/V
+divider_ripple      1 ps    272   delay 47.90 ps, duty 0.01547, ripple gain 126.5 ps/V, 137.4 fs
+divider_ripple      2 ps    182   delay 48.11 ps, duty 0.01547, ripple gain 120.8 ps/V, 139.7 fs
+divider_probe       1 ps    66    first ``fdiv`` edge at 3.88048 ns
+divider_probe       3 ps    27    first ``fdiv`` edge at 3.88106 ns
+==================  ======  ====  ===============================================================
+
+At ff, where VREG moves by only about 17 uV peak, the ripple run's PSR
+depends on the step by more than the change from 3 to 5 ps. The CI deck at
+ff gave -47.62, -49.24, -49.47 and -48.50 dB at 2, 3, 4 and 5 ps, and a
+ring ripple gain of 2.761, 2.765, 2.796 and 2.749 rad/V (the 5 ps figures
+from the whole bench below). The PSR is printed and judges nothing, and the
+ring's gain at 5 ps lies within 0.5 % of its 2 ps figure.
+
+The ripple run now takes 5 ps and the divider runs 2 ps. The 2 ps divider
+run above kept the reference edges of the 1 ps probe. A 3 ps probe was
+refused, because it places every reference edge 0.58 ps off the edge of the
+divider run that it serves, and the probe now takes the divider run's own
+2 ps step (first edge at 3.88069 ns in the 2 ps divider run). The last
+figure of each divider row is the delay noise of an edge. In the whole bench,
+with the probe at 2 ps, the divider's ripple gain is 127.3 ps/V at tt.
+
+At ff the pump deck's operating point failed without node seeds after 47 s
+of CPU, before the seeded deck went through in 11 s. With the seeds first
+the deck gave the same pump and resistor noise at tt and ss within 8e-6 of
+its figure, so the seeded deck now runs first.
+
+The whole bench on commit bf798d7 (``signoff sim signoff/skirl.toml noise
+--corner C -j 1``, schematic, the machine loaded to about 8 on 8 cores)
+against the CI run of bebe725 gave these figures. The jitter figures are
+estimates from simulated sensitivities and device noise, carried through
+the model. The ring runs, which did not change (five at tt and ff, six at
+ss), took 133, 152 and 150 s of CPU at tt, ss and ff against 190, 227 and
+205 s in the CI run, so the machine was more lightly loaded than in CI.
+Scaled by that ratio, the rest of the bench takes 744, 838 and 771 s
+against 1189, 1187 and 1191 s, 29 to 37 % less. The CI figure at ff leaves
+out the failed pump attempt, which the bench does not count.
+
+========================  ===========  ===========  ===========  ===========  ===========  ===========
+Figure                    tt, bebe725  tt, bf798d7  ss, bebe725  ss, bf798d7  ff, bebe725  ff, bf798d7
+========================  ===========  ===========  ===========  ===========  ===========  ===========
+jitter_rms_ps             3.0360       3.0370       3.7768       3.7758       2.3048       2.3046
+supply_tie_pp_ps          1.4437       1.4553       4.1198       4.0789       1.0074       1.0061
+ring_jitter_ps            0.9603       0.9629       1.3415       1.3384       0.6813       0.6797
+share_pump_ps             0.6336       0.6343       0.8204       0.8209       0.4419       0.4432
+share_delay_ps            0.0454       0.0461       0.1247       0.1256       0.0205       0.0215
+supply_tie_ring_ps        1.9356       1.9510       4.7624       4.7395       1.3209       1.3131
+supply_tie_delay_ps       0.4986       0.5016       0.7226       0.7358       0.3169       0.3118
+ISF rms, ground (rad/fC)  0.01065      0.01064      0.01603      0.016        0.006887     0.00691
+ISF rms, VREG (rad/fC)    0.01062      0.01065      0.01625      0.0162       0.006865     0.006886
+psr_db                    -46.32       -46.46       -38.44       -38.41       -49.24       -48.50
+divider_delay_ps          47.90        48.10        67.33        67.49        32.40        32.68
+pump_duty                 0.01547      0.01551      0.02155      0.02158      0.01163      0.01169
+cpu_total_s               1378.0       657.6        1414.3       715.0        1395.2       712.8
+========================  ===========  ===========  ===========  ===========  ===========  ===========
+
+Band, trim, Kvco, pump current and reference gain did not move. The
+bandwidth, the peaking and the bias, resistor and regulator shares moved by
+at most two units in their last printed digit.
