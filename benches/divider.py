@@ -26,7 +26,11 @@ CLAMP_LEVEL = 0.9
 TAP7_LEVEL = 0.792
 RING_STOP = 5e-9
 RING_MEASURE = 1.5e-9
-RING_STEP = 1e-12
+# A 2 ps step takes a third of the CPU of 1 ps and lowers the ring figure by
+# 0.06 % at tt and 0.17 % at ff (schematic, decks of the CI run of bebe725),
+# far less than the 1 to 3 % that it moves when its window is shifted 0.5 ns
+# earlier, since VREG still wanders on the clamp.
+RING_STEP = 2e-12
 
 # Divider runs: N = 4 NA + NB with NA = 3, stepped up through every ratio and back.
 # The 3.5 GHz run takes its phases at the bottom of the control window, the
@@ -40,6 +44,8 @@ MARGIN = 1.1
 WINDOW_LEVEL = 0.54
 EDGE = 25e-12
 SOURCE_OHMS = 500
+# Keep 50 steps a cycle, because the reset skew does not converge on coarser
+# steps: at 40 and 30 steps a cycle it fell by 0.4 and 0.8 ps at tt.
 STEPS_PER_CYCLE = 50
 CLOCK_START = 0.1e-9
 RESET_RISE = 0.5e-9

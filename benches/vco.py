@@ -31,12 +31,15 @@ MEASURE = 1.6e-9
 FIRST_MEASURE = 2.0e-9
 
 # Every band runs at STEPS_PER_CYCLE steps a cycle of its fastest level.
-# Band 0 starts on 2.4 ps, which gives that at ff's clamp (8.2 GHz), and a
+# Band 0 starts on 4.8 ps, which gives that at ff's clamp (8.2 GHz), and a
 # band that runs faster than its step allows is repeated at the finer step.
 # Every later band is slower than the one before, so its step is set from
 # that band's fastest run, up to the ripple run's step.
-STEP = 2.4e-12
-STEPS_PER_CYCLE = 50
+# 25 steps a cycle halve the CPU of 50 and lower the frequencies by up to
+# 1.0 % (band 0 at ff's clamp) and f_high at ss, its closest row, by 0.24 %
+# (schematic, decks of the CI run of bebe725).
+STEP = 4.8e-12
+STEPS_PER_CYCLE = 25
 MAX_STEP = 10e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all

@@ -111,25 +111,25 @@ def test_operating_point_steps_of_a_cut_or_foreign_log_fail(name):
         vco.operating_point_steps((CASES / name).read_text())
 
 
-def test_band_step_gives_fifty_steps_a_cycle_of_the_fastest_run():
-    print("setting the next band's step from 2 and 4 GHz runs")
-    for frequencies in ([2e9, 4e9], [4e9, 2e9]):
+def test_band_step_gives_25_steps_a_cycle_of_the_fastest_run():
+    print("setting the next band's step from 5 and 6 GHz runs")
+    for frequencies in ([5e9, 6e9], [6e9, 5e9]):
         step = vco.band_step([dict(frequency=f) for f in frequencies])
-        assert step == pytest.approx(1 / (50 * 4e9), rel=1e-9)
-        assert vco.cycle_step([dict(frequency=f) for f in frequencies]) == pytest.approx(5e-12, rel=1e-9)
+        assert step == pytest.approx(1 / (25 * 6e9), rel=1e-9)
+        assert vco.cycle_step([dict(frequency=f) for f in frequencies]) == pytest.approx(6.6667e-12, rel=1e-4)
 
 
 def test_band_step_stays_between_the_band0_and_ripple_steps():
     print("limiting the step for a fast and a slow band")
-    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(2.4e-12)
+    assert vco.band_step([dict(frequency=9e9)]) == pytest.approx(4.8e-12)
     assert vco.band_step([dict(frequency=1e9)]) == pytest.approx(10e-12)
-    assert vco.band_step([dict(frequency=2.5e9)]) == pytest.approx(8e-12)
+    assert vco.band_step([dict(frequency=5e9)]) == pytest.approx(8e-12)
 
 
 def test_cycle_step_is_not_limited():
     print("setting the step of a band faster than band 0's start")
-    assert vco.cycle_step([dict(frequency=1e10), dict(frequency=9e9)]) == pytest.approx(2e-12)
-    assert vco.cycle_step([dict(frequency=1e9)]) == pytest.approx(20e-12)
+    assert vco.cycle_step([dict(frequency=1e10), dict(frequency=9e9)]) == pytest.approx(4e-12)
+    assert vco.cycle_step([dict(frequency=1e9)]) == pytest.approx(40e-12)
 
 
 def test_a_band_faster_than_its_step_is_repeated(monkeypatch, capsys):
@@ -147,8 +147,8 @@ def test_a_band_faster_than_its_step_is_repeated(monkeypatch, capsys):
     with pytest.raises(SimulationError, match="stop"):
         vco.main()
     assert [band for band, _ in steps] == [0, 0, 1]
-    assert [step for _, step in steps] == pytest.approx([2.4e-12, 2e-12, 2.4e-12])
-    assert "repeating it on 2.00 ps" in capsys.readouterr().out
+    assert [step for _, step in steps] == pytest.approx([4.8e-12, 4e-12, 4.8e-12])
+    assert "repeating it on 4.00 ps" in capsys.readouterr().out
 
 
 def test_band_step_without_a_frequency_fails():
