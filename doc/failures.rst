@@ -4247,3 +4247,106 @@ patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
 the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
 fault one failed logic case. No whole run of the faults on the repaired
 deck was made.
+
+
+Coarser steps in the divider and oscillator benches
+---------------------------------------------------
+
+Every run below is schematic, on the netlists and headers of the CI run of
+commit bebe725, with the bench's own measurement code. CPU is that of the
+one ngspice run on this machine.
+
+The divider runs keep 50 steps an oscillator cycle. The release deck of the
+``divider_release`` bench was run alone at tt at other steps, and the reset
+skew did not converge on a coarser step. At 40 and 30 steps a cycle it fell
+by 0.4 and 0.8 ps, while 33.3 and 100 steps a cycle stayed within 0.04 ps of
+50. Every output edge moves later as the step grows (1.0 ps from 100 to 50
+steps a cycle and 2.6 ps at 33.3), and at 30 and 40 steps a cycle the two
+instances no longer move alike. At 25 and 12.5 steps a cycle the run
+stopped on "Timestep too small" at 4.0 ns and 0.17 ns. Half of the deck's
+time points follow the breakpoints of the clock sources, so a finer step
+costs little: 100 steps a cycle took only 22 % more CPU than 50. A step of
+33.3 would meet the 5 % rule at tt, but it lies between two steps where the
+skew fell by 0.4 and 0.8 ps, so it was refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps a cycle (maximum step)
+     - CPU
+     - Reset skew, two releases
+     - Period error
+     - fcount error
+     - Delay
+     - Retimer setup
+     - Low rise
+   * - 100 (2.86 ps)
+     - 145.1 s
+     - 2.206, 2.192 ps
+     - 0.018 ps
+     - 0.229 ps
+     - 58.03 ps
+     - 212.44 ps
+     - 8.71 mV
+   * - 50 (5.71 ps), as run
+     - 118.6 s
+     - 2.176, 2.161 ps
+     - 0.018 ps
+     - 0.223 ps
+     - 59.02 ps
+     - 211.46 ps
+     - 8.46 mV
+   * - 40 (7.14 ps)
+     - 121.8 s
+     - 1.760, 1.749 ps
+     - 0.019 ps
+     - 0.205 ps
+     - 59.61 ps
+     - 210.94 ps
+     - 5.86 mV
+   * - 33.3 (8.58 ps)
+     - 86.5 s
+     - 2.213, 2.201 ps
+     - 0.019 ps
+     - 0.313 ps
+     - 60.58 ps
+     - 210.08 ps
+     - 7.71 mV
+   * - 30 (9.52 ps)
+     - 80.3 s
+     - 1.375, 1.368 ps
+     - 0.018 ps
+     - 0.118 ps
+     - 61.64 ps
+     - 210.37 ps
+     - 6.14 mV
+   * - 25 (11.4 ps)
+     - stopped at 4.0 ns
+     -
+     -
+     -
+     -
+     -
+     -
+   * - 12.5 (22.9 ps)
+     - stopped at 0.17 ns
+     -
+     -
+     -
+     -
+     -
+     -
+
+The fcount parting held at 1.99 and 1.01 cycles at every step that ran.
+
+The divider bench's ring run now takes 2 ps. A 3 ps step was refused,
+because at tt it lowered the ring figure by 0.21 % against 1 ps (2 ps:
+0.06 %) and took 14.1 s of CPU against 12.8 s at 2 ps and 40.3 s at 1 ps.
+At ff the 2 ps step lowers the ring figure from 8.1359 to 8.1224 GHz
+(0.17 %), and the 1.1-times run moves down with it.
+
+The oscillator bench's ripple run keeps its 10 ps step. At 20 ps (ff) its
+20 MHz PSR moved from -50.61 to -50.88 dB and the control gains rose by up
+to 0.12 dB (800 MHz, -2.00 to -1.88 dB), four times the 0.03 dB that they
+held between 2.5 and 10 ps, and it took 56.6 s of CPU against 66 s of wall
+time for the 10 ps run in the bench's own run at ff on commit acb458e.
