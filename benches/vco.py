@@ -57,7 +57,8 @@ WINDOW = 50e-9
 # The ripple run measures no ring frequency, so it takes a coarser step.
 # Its 20 MHz PSR moves by about 1 dB between steps of 2.5, 5 and 10 ps,
 # because ring ripple leaks into the one-cycle tone window, while the
-# control gains hold within 0.03 dB.
+# control gains hold within 0.03 dB. At 20 ps they moved by up to 0.12 dB
+# (ff, schematic, netlist of the CI run of bebe725), so the run keeps 10 ps.
 RIPPLE_STEP = 10e-12
 
 # Small-signal runs: every band at mid-window with the ring and buffers as
