@@ -35,10 +35,10 @@ FIRST_MEASURE = 2.0e-9
 # band that runs faster than its step allows is repeated at the finer step.
 # Every later band is slower than the one before, so its step is set from
 # that band's fastest run, up to the ripple run's step.
-# 25 steps a cycle halve the CPU of 50. They lower the frequencies by up to
-# 1.03 % and Kvco by up to 1.7 % (band 0 at ff), and f_high at ss, its
-# closest row, by 0.24 % (schematic, this bench on acb458e against the CI
-# run of bebe725).
+# 25 steps a cycle take a third off the bench's CPU of 50 steps. They lower
+# the frequencies by up to 1.03 % and Kvco by up to 1.7 % (band 0 at ff),
+# and f_high at ss, its closest row, by 0.24 % (schematic, this bench on
+# acb458e against the CI run of bebe725).
 STEP = 4.8e-12
 STEPS_PER_CYCLE = 25
 MAX_STEP = 10e-12
