@@ -4263,9 +4263,10 @@ by 0.4 and 0.8 ps, while 33.3 and 100 steps a cycle stayed within 0.04 ps of
 50. Every output edge moves later as the step grows (1.0 ps from 100 to 50
 steps a cycle and 2.6 ps at 33.3), and at 30 and 40 steps a cycle the two
 instances no longer move alike. At 25 and 12.5 steps a cycle the run
-stopped on "Timestep too small" at 4.0 ns and 0.17 ns. Half of the deck's
-time points follow the breakpoints of the clock sources, so a finer step
-costs little: 100 steps a cycle took only 22 % more CPU than 50. A step of
+stopped on "Timestep too small" at 4.0 ns and 0.17 ns. At 50 steps a cycle
+a third of the time points are shorter than the maximum step, most of them
+just after the corners of the clock sources, so the step sets only part of
+the CPU: 100 steps a cycle took 22 % more than 50. A step of
 33.3 would meet the 5 % rule at tt, but it lies between two steps where the
 skew fell by 0.4 and 0.8 ps, so it was refused.
 
