@@ -4266,9 +4266,10 @@ instances no longer move alike. At 25 and 12.5 steps a cycle the run
 stopped on "Timestep too small" at 4.0 ns and 0.17 ns. At 50 steps a cycle
 a third of the time points are shorter than the maximum step, most of them
 just after the corners of the clock sources, so the step sets only part of
-the CPU: 100 steps a cycle took 22 % more than 50. A step of
-33.3 would meet the 5 % rule at tt, but it lies between two steps where the
-skew fell by 0.4 and 0.8 ps, so it was refused.
+the CPU: 100 steps a cycle took 22 % more than 50. At 33.3 steps a cycle
+every judged figure at tt moved by less than 5 % of its distance to its
+limit, but that step lies between two where the skew fell by 0.4 and
+0.8 ps, so it was refused.
 
 .. list-table::
    :header-rows: 1
