@@ -26,11 +26,10 @@ CLAMP_LEVEL = 0.9
 TAP7_LEVEL = 0.792
 RING_STOP = 5e-9
 RING_MEASURE = 1.5e-9
-# A 2 ps step takes a third of the CPU of 1 ps and lowers the ring figure by
-# 0.06 % at tt and 0.17 % at ff (schematic, decks of the CI run of bebe725),
-# far less than the 1 to 3 % that it moves when its window is shifted 0.5 ns
-# earlier, since VREG still wanders on the clamp.
-RING_STEP = 2e-12
+# Keep 1 ps, because a 2 ps step lowers the ring figure, and with it the
+# clock of the 1.1-times run, by 0.17 % at ff (schematic, decks of the CI run
+# of bebe725).
+RING_STEP = 1e-12
 
 # Divider runs: N = 4 NA + NB with NA = 3, stepped up through every ratio and back.
 # The 3.5 GHz run takes its phases at the bottom of the control window, the

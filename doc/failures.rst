@@ -4257,8 +4257,9 @@ commit bebe725, with the bench's own measurement code. CPU is that of the
 one ngspice run on this machine.
 
 The divider runs keep 50 steps an oscillator cycle. The release deck of the
-``divider_release`` bench was run alone at tt at other steps, and the reset
-skew did not converge on a coarser step. At 40 and 30 steps a cycle it fell
+``divider_release`` bench was run alone at tt at more steps than in "A
+coarser step in the divider runs", and the reset skew did not converge on a
+coarser step. At 40 and 30 steps a cycle it fell
 by 0.4 and 0.8 ps, while 33.3 and 100 steps a cycle stayed within 0.04 ps of
 50. Every output edge moves later as the step grows (1.0 ps from 100 to 50
 steps a cycle and 2.6 ps at 33.3), and at 30 and 40 steps a cycle the two
@@ -4341,11 +4342,18 @@ limit, but that step lies between two where the skew fell by 0.4 and
 
 The fcount parting held at 1.99 and 1.01 cycles at every step that ran.
 
-The divider bench's ring run now takes 2 ps. A 3 ps step was refused,
-because at tt it lowered the ring figure by 0.21 % against 1 ps (2 ps:
-0.06 %) and took 14.1 s of CPU against 12.8 s at 2 ps and 40.3 s at 1 ps.
-At ff the 2 ps step lowers the ring figure from 8.1359 to 8.1224 GHz
-(0.17 %), and the 1.1-times run moves down with it.
+The divider bench's ring run keeps its 1 ps step, as found before under
+"A coarser step in the divider runs". At tt a 2 ps step took 12.8 s of CPU
+against 40.3 s and lowered the ring figure by 0.06 %, and 3 ps took 14.1 s
+and lowered it by 0.21 %. At ff 2 ps lowered it from 8.1359 to 8.1224 GHz
+(0.17 %), and the clock of the 1.1-times run with it. The whole divider
+bench with the 2 ps ring (``signoff sim``, tt and ff, commit acb458e) still
+counted exactly at 8.9347 GHz, with a period error of 0.032 ps against
+0.033 ps and a reset skew of 1.377 ps against 1.383 ps in that run, but
+the 1.1-times run would then clock 0.17 % below 1.1 times the ring
+maximum found at 1 ps, so the step was not taken. Note that the ring figure
+itself moves by 1 to 3 % when its window is put 0.5 ns earlier, because
+VREG still wanders on the clamp at the end of the 5 ns run.
 
 The oscillator bench's ripple run keeps its 10 ps step. At 20 ps (ff) its
 20 MHz PSR moved from -50.61 to -50.88 dB and the control gains rose by up
