@@ -4360,3 +4360,9 @@ The oscillator bench's ripple run keeps its 10 ps step. At 20 ps (ff) its
 to 0.12 dB (800 MHz, -2.00 to -1.88 dB), four times the 0.03 dB that they
 held between 2.5 and 10 ps, and it took 56.6 s of CPU against 66 s of wall
 time for the 10 ps run in the bench's own run at ff on commit acb458e.
+
+The transient decks keep the default sparse solver. With ``.options klu``
+the divider ring deck (tt) took the same 5016 time points and gave the same
+ring figure to 2 kHz, and its CPU of 25.5 to 32.9 s over four runs lay
+within the 26.5 to 36.6 s of four runs on the default solver, so nothing was
+gained. On the release deck KLU gave the same skews to 0.001 ps.
