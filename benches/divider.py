@@ -26,6 +26,9 @@ CLAMP_LEVEL = 0.9
 TAP7_LEVEL = 0.792
 RING_STOP = 5e-9
 RING_MEASURE = 1.5e-9
+# Keep 1 ps, because a 2 ps step lowers the ring figure, and with it the
+# clock of the 1.1-times run, by 0.17 % at ff (schematic, decks of the CI run
+# of bebe725).
 RING_STEP = 1e-12
 
 # Divider runs: N = 4 NA + NB with NA = 3, stepped up through every ratio and back.
@@ -40,6 +43,8 @@ MARGIN = 1.1
 WINDOW_LEVEL = 0.54
 EDGE = 25e-12
 SOURCE_OHMS = 500
+# Keep 50 steps a cycle, because the reset skew does not converge on coarser
+# steps: at 40 and 30 steps a cycle it fell by 0.4 and 0.8 ps at tt.
 STEPS_PER_CYCLE = 50
 CLOCK_START = 0.1e-9
 RESET_RISE = 0.5e-9

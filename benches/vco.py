@@ -31,12 +31,16 @@ MEASURE = 1.6e-9
 FIRST_MEASURE = 2.0e-9
 
 # Every band runs at STEPS_PER_CYCLE steps a cycle of its fastest level.
-# Band 0 starts on 2.4 ps, which gives that at ff's clamp (8.2 GHz), and a
+# Band 0 starts on 4.8 ps, which gives that at ff's clamp (8.2 GHz), and a
 # band that runs faster than its step allows is repeated at the finer step.
 # Every later band is slower than the one before, so its step is set from
 # that band's fastest run, up to the ripple run's step.
-STEP = 2.4e-12
-STEPS_PER_CYCLE = 50
+# 25 steps a cycle take a third off the bench's CPU of 50 steps. They lower
+# the frequencies by up to 1.03 % and Kvco by up to 1.7 % (band 0 at ff),
+# and f_high at ss, its closest row, by 0.24 % (schematic, this bench on
+# acb458e against the CI run of bebe725).
+STEP = 4.8e-12
+STEPS_PER_CYCLE = 25
 MAX_STEP = 10e-12
 
 # Ripple run: 10 mV pk-pk at 20 MHz on vdd and small control tones, all
@@ -53,7 +57,8 @@ WINDOW = 50e-9
 # The ripple run measures no ring frequency, so it takes a coarser step.
 # Its 20 MHz PSR moves by about 1 dB between steps of 2.5, 5 and 10 ps,
 # because ring ripple leaks into the one-cycle tone window, while the
-# control gains hold within 0.03 dB.
+# control gains hold within 0.03 dB. At 20 ps they moved by up to 0.12 dB
+# (ff, schematic, netlist of the CI run of bebe725), so the run keeps 10 ps.
 RIPPLE_STEP = 10e-12
 
 # Small-signal runs: every band at mid-window with the ring and buffers as

@@ -4367,3 +4367,122 @@ cpu_total_s               1378.0       657.6        1414.3       715.0        13
 Band, trim, Kvco, pump current and reference gain did not move. The
 bandwidth, the peaking and the bias, resistor and regulator shares moved by
 at most two units in their last printed digit.
+
+
+Coarser steps in the divider and oscillator benches
+---------------------------------------------------
+
+Every run below is schematic, on the netlists and headers of the CI run of
+commit bebe725, with the bench's own measurement code. CPU is that of the
+one ngspice run on this machine.
+
+The divider runs keep 50 steps an oscillator cycle. The release deck of the
+``divider_release`` bench was run alone at tt at more steps than in "A
+coarser step in the divider runs", and the reset skew did not converge on a
+coarser step. At 40 and 30 steps a cycle it fell
+by 0.4 and 0.8 ps, while 33.3 and 100 steps a cycle stayed within 0.04 ps of
+50. Every output edge moves later as the step grows (1.0 ps from 100 to 50
+steps a cycle and 2.6 ps at 33.3), and at 30 and 40 steps a cycle the two
+instances no longer move alike. At 25 and 12.5 steps a cycle the run
+stopped on "Timestep too small" at 4.0 ns and 0.17 ns. At 50 steps a cycle
+a third of the time points are shorter than the maximum step, most of them
+just after the corners of the clock sources, so the step sets only part of
+the CPU: 100 steps a cycle took 22 % more than 50. At 33.3 steps a cycle
+every judged figure at tt moved by less than 5 % of its distance to its
+limit, but that step lies between two where the skew fell by 0.4 and
+0.8 ps, so it was refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Steps a cycle (maximum step)
+     - CPU
+     - Reset skew, two releases
+     - Period error
+     - fcount error
+     - Delay
+     - Retimer setup
+     - Low rise
+   * - 100 (2.86 ps)
+     - 145.1 s
+     - 2.206, 2.192 ps
+     - 0.018 ps
+     - 0.229 ps
+     - 58.03 ps
+     - 212.44 ps
+     - 8.71 mV
+   * - 50 (5.71 ps), as run
+     - 118.6 s
+     - 2.176, 2.161 ps
+     - 0.018 ps
+     - 0.223 ps
+     - 59.02 ps
+     - 211.46 ps
+     - 8.46 mV
+   * - 40 (7.14 ps)
+     - 121.8 s
+     - 1.760, 1.749 ps
+     - 0.019 ps
+     - 0.205 ps
+     - 59.61 ps
+     - 210.94 ps
+     - 5.86 mV
+   * - 33.3 (8.58 ps)
+     - 86.5 s
+     - 2.213, 2.201 ps
+     - 0.019 ps
+     - 0.313 ps
+     - 60.58 ps
+     - 210.08 ps
+     - 7.71 mV
+   * - 30 (9.52 ps)
+     - 80.3 s
+     - 1.375, 1.368 ps
+     - 0.018 ps
+     - 0.118 ps
+     - 61.64 ps
+     - 210.37 ps
+     - 6.14 mV
+   * - 25 (11.4 ps)
+     - stopped at 4.0 ns
+     -
+     -
+     -
+     -
+     -
+     -
+   * - 12.5 (22.9 ps)
+     - stopped at 0.17 ns
+     -
+     -
+     -
+     -
+     -
+     -
+
+The fcount parting held at 1.99 and 1.01 cycles at every step that ran.
+
+The divider bench's ring run keeps its 1 ps step, as found before under
+"A coarser step in the divider runs". At tt a 2 ps step took 12.8 s of CPU
+against 40.3 s and lowered the ring figure by 0.06 %, and 3 ps took 14.1 s
+and lowered it by 0.21 %. At ff 2 ps lowered it from 8.1359 to 8.1224 GHz
+(0.17 %), and the clock of the 1.1-times run with it. The whole divider
+bench with the 2 ps ring (``signoff sim``, tt and ff, commit acb458e) still
+counted exactly at 8.9347 GHz, with a period error of 0.032 ps against
+0.033 ps and a reset skew of 1.377 ps against 1.383 ps in that run, but
+the 1.1-times run would then clock 0.17 % below 1.1 times the ring
+maximum found at 1 ps, so the step was not taken. Note that the ring figure
+itself moves by 1 to 3 % when its window is put 0.5 ns earlier, because
+VREG still wanders on the clamp at the end of the 5 ns run.
+
+The oscillator bench's ripple run keeps its 10 ps step. At 20 ps (ff) its
+20 MHz PSR moved from -50.61 to -50.88 dB and the control gains rose by up
+to 0.12 dB (800 MHz, -2.00 to -1.88 dB), four times the 0.03 dB that they
+held between 2.5 and 10 ps, and it took 56.6 s of CPU against 66 s of wall
+time for the 10 ps run in the bench's own run at ff on commit acb458e.
+
+The transient decks keep the default sparse solver. With ``.options klu``
+the divider ring deck (tt) took the same 5016 time points and gave the same
+ring figure to 2 kHz, and its CPU of 25.5 to 32.9 s over four runs lay
+within the 26.5 to 36.6 s of four runs on the default solver, so nothing was
+gained. On the release deck KLU gave the same skews to 0.001 ps.
