@@ -31,6 +31,14 @@ LEAD = 1e-9
 TICK = 4e-12
 RESET_WINDOW = (-40e-12, 150e-12)
 
+# Lay the ticks 4 ps apart only where a measured cycle's charge flows, from
+# its earlier edge to 150 ps after the later one, and keep every second tick
+# elsewhere, so that the dense ticks stay on the same grid. The charge has
+# settled 140 ps after the later edge at ss and -40 C. A 16 ps spacing in the
+# falling-edge windows left the transfer run there stalled on its time step.
+CHARGE_WINDOW = 150e-12
+SPARSE = 2
+
 # Hold ticks for 200 ps after a rising edge, past the end of the detector's
 # reset. At ss and -40 C with the wire load doubled the UP pulse lasts 85 to
 # 88 ps, and a window that ended at 140 ps left a lock run there stalled on
@@ -42,9 +50,10 @@ RISE_WINDOW = (-40e-12, 200e-12)
 # run at tt and -40 C stalled on its time step.
 FALL_WINDOW = (-20e-12, 60e-12)
 
-# Outside the tick windows the solver's own error control sets the step, and
-# a 100 ps maximum gave the figures of a 50 ps one.
-LOCK_STEP = 100e-12
+# Outside the tick windows the solver's own error control sets the step. A
+# 200 ps maximum gave the figures of a 100 ps one, and 400 ps moved the VREG
+# ripple by 0.1 %.
+LOCK_STEP = 200e-12
 C1 = 70e-12
 C2 = 1e-12
 
@@ -84,7 +93,10 @@ WINDOW = (0.54, 0.665, 0.79)
 GAIN_LEVELS = (0.635, 0.695)
 GAIN_HOLD = 4e-9
 GAIN_MEASURE = 1.2e-9
-GAIN_STEP = 2e-12
+
+# A 4 ps step moves Kvco by -1.2 % from a 2 ps one at ff and -40 C, the fastest
+# ring, which is 0.1 dB of spur. A 6 ps step saves no more CPU.
+GAIN_STEP = 4e-12
 
 
 def fill(template, **values):
@@ -150,7 +162,7 @@ def schedule():
     return edges, np.array(CYCLE_OFFSETS), np.array(CYCLE_MEASURED)
 
 
-def ticks(edges, delays):
+def ticks(edges, delays, measured):
     """PWL points of a breakpoint train around the reset release and every clock edge.
 
     Each window runs from before the earlier to after the later of the two
@@ -158,19 +170,22 @@ def ticks(edges, delays):
     after the later one.
     """
     half = 0.5 / REFERENCE_HZ
-    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW)]
-    for edge, delay in zip(edges, delays):
+    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW, None)]
+    for edge, delay, dense in zip(edges, delays, measured):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
-        windows += [(first, last, RISE_WINDOW), (first + half, last + half, FALL_WINDOW)]
+        charge = (first, last + CHARGE_WINDOW) if dense else None
+        windows += [(first, last, RISE_WINDOW, charge), (first + half, last + half, FALL_WINDOW, None)]
     points, level = ["0 0"], 0.0
-    for first, last, (before, after) in windows:
-        for time in np.arange(first + before, last + after, TICK):
-            level = 1e-6 - level
-            points.append("%.6g %g" % (time, level))
+    for first, last, (before, after), charge in windows:
+        for index, time in enumerate(np.arange(first + before, last + after, TICK)):
+            inside = charge is not None and charge[0] - 1e-15 <= time < charge[1] - 1e-15
+            if inside or index % SPARSE == 0:
+                level = 1e-6 - level
+                points.append("%.6g %g" % (time, level))
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, ohms):
+def filter_run(settings, netlist, name, edges, delays, measured, ohms):
     """One run of the lock deck; returns the table and the net charge of every cycle."""
     vdd = settings["vdd"]
     period = 1 / REFERENCE_HZ
@@ -178,7 +193,7 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
     preamble = ".include %s\n.include %s" % (settings["header"], netlist)
     fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
-                  ticks=ticks(edges, delays), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
+                  ticks=ticks(edges, delays, measured), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
     until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
         fill("pump_lock.sp", solver=solver, search="" if solver else DEFAULT_SEARCH, **fields),
@@ -192,7 +207,7 @@ def filter_run(settings, netlist, name, edges, delays, ohms):
 def lock_run(settings, netlist, seed, ohms):
     """Net charge per cycle and VREG ripple at each offset for one draw."""
     edges, delays, measured = schedule()
-    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, ohms)
+    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, measured, ohms)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -208,7 +223,8 @@ def transfer_run(settings, ohms, current):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, ohms)
+    measured = np.arange(delays.size) > 0
+    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, measured, ohms)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")

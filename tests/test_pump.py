@@ -347,22 +347,55 @@ def tick_times(text):
 
 def test_ticks_cover_each_window_at_the_tick_spacing():
     edge = 2.5e-9
-    times = tick_times(bench.ticks(np.array([edge]), np.array([0.0])))
+    times = tick_times(bench.ticks(np.array([edge]), np.array([0.0]), np.array([True])))
     half = 0.5 / bench.REFERENCE_HZ
     expected = []
     for centre, (before, after) in ((bench.RESET_RELEASE, bench.RESET_WINDOW), (edge, bench.RISE_WINDOW),
                                     (edge + half, bench.FALL_WINDOW)):
-        expected.append(np.arange(centre + before, centre + after, bench.TICK))
+        grid = np.arange(centre + before, centre + after, bench.TICK)
+        dense = (grid >= edge - 1e-15) & (grid < edge + bench.CHARGE_WINDOW - 1e-15)
+        if centre != edge:
+            dense[:] = False
+        expected.append(grid[dense | (np.arange(grid.size) % bench.SPARSE == 0)])
     assert np.allclose(times, np.concatenate(expected), rtol=0, atol=1e-15)
+
+
+def test_ticks_are_dense_only_where_a_measured_charge_flows():
+    edge = 2.5e-9
+    for measured in (True, False):
+        times = tick_times(bench.ticks(np.array([edge]), np.array([0.0]), np.array([measured])))
+        rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
+        steps = np.diff(rise)
+        charge = (rise[:-1] >= edge - 1e-15) & (rise[1:] <= edge + bench.CHARGE_WINDOW)
+        sparse = bench.SPARSE * bench.TICK
+        assert np.allclose(steps[charge], bench.TICK if measured else sparse, rtol=1e-6)
+        assert np.allclose(steps[rise[1:] <= edge], sparse, rtol=1e-6)
+        assert steps[-1] == pytest.approx(sparse, rel=1e-6)
+        fall = times[times > edge + 1e-9]
+        assert np.allclose(np.diff(fall), sparse, rtol=1e-6)
+
+
+def test_dense_ticks_keep_the_grid_of_the_window():
+    edge = 2.5e-9
+    for delay in (-13e-12, 0.0, 17e-12):
+        times = tick_times(bench.ticks(np.array([edge]), np.array([delay]), np.array([True])))
+        rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
+        start = edge + min(delay, 0.0) + bench.RISE_WINDOW[0]
+        assert np.allclose(np.round((rise - start) / bench.TICK), (rise - start) / bench.TICK, atol=1e-6)
+        assert edge + min(delay, 0.0) == pytest.approx(rise[np.argmin(np.abs(rise - edge - min(delay, 0.0)))],
+                                                       abs=1e-15)
 
 
 def test_ticks_span_both_edges_of_a_late_or_early_feedback():
     edge = 2.5e-9
     for delay in (30e-12, -30e-12):
-        times = tick_times(bench.ticks(np.array([edge]), np.array([delay])))
+        times = tick_times(bench.ticks(np.array([edge]), np.array([delay]), np.array([True])))
         rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
         assert rise[0] == pytest.approx(edge + min(delay, 0.0) + bench.RISE_WINDOW[0], abs=1e-15)
-        assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.TICK
+        assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.SPARSE * bench.TICK
+        dense = rise[(rise >= edge + min(delay, 0.0) - 1e-15) & (rise < edge + max(delay, 0.0) + bench.CHARGE_WINDOW)]
+        assert np.allclose(np.diff(dense), bench.TICK, rtol=1e-6)
+        assert dense[-1] > edge + max(delay, 0.0) + bench.CHARGE_WINDOW - 1.01 * bench.TICK
 
 
 def fake_lock_run(monkeypatch, tmp_path, failing):
@@ -384,8 +417,8 @@ def fake_lock_run(monkeypatch, tmp_path, failing):
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "read_table", read_table)
     settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0}
-    edges, delays, _ = bench.schedule()
-    bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, 400.0)
+    edges, delays, measured = bench.schedule()
+    bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, measured, 400.0)
     return decks
 
 
