@@ -368,11 +368,11 @@ def test_ticks_are_dense_only_where_a_measured_charge_flows():
         steps = np.diff(rise)
         charge = (rise[:-1] >= edge - 1e-15) & (rise[1:] <= edge + bench.CHARGE_WINDOW)
         sparse = bench.SPARSE * bench.TICK
-        assert np.allclose(steps[charge], bench.TICK if measured else sparse, rtol=1e-6)
-        assert np.allclose(steps[rise[1:] <= edge], sparse, rtol=1e-6)
+        assert np.allclose(steps[charge], bench.TICK if measured else sparse, rtol=1e-6, atol=0)
+        assert np.allclose(steps[rise[1:] <= edge], sparse, rtol=1e-6, atol=0)
         assert steps[-1] == pytest.approx(sparse, rel=1e-6)
         fall = times[times > edge + 1e-9]
-        assert np.allclose(np.diff(fall), sparse, rtol=1e-6)
+        assert np.allclose(np.diff(fall), sparse, rtol=1e-6, atol=0)
 
 
 def test_dense_ticks_keep_the_grid_of_the_window():
@@ -394,7 +394,7 @@ def test_ticks_span_both_edges_of_a_late_or_early_feedback():
         assert rise[0] == pytest.approx(edge + min(delay, 0.0) + bench.RISE_WINDOW[0], abs=1e-15)
         assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.SPARSE * bench.TICK
         dense = rise[(rise >= edge + min(delay, 0.0) - 1e-15) & (rise < edge + max(delay, 0.0) + bench.CHARGE_WINDOW)]
-        assert np.allclose(np.diff(dense), bench.TICK, rtol=1e-6)
+        assert np.allclose(np.diff(dense), bench.TICK, rtol=1e-6, atol=0)
         assert dense[-1] > edge + max(delay, 0.0) + bench.CHARGE_WINDOW - 1.01 * bench.TICK
 
 
