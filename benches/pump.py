@@ -94,9 +94,11 @@ GAIN_LEVELS = (0.635, 0.695)
 GAIN_HOLD = 4e-9
 GAIN_MEASURE = 1.2e-9
 
-# A 4 ps step moves Kvco by -1.2 % from a 2 ps one at ff and -40 C, the fastest
-# ring, which is 0.1 dB of spur. A 6 ps step saves no more CPU.
-GAIN_STEP = 4e-12
+# Keep the ring load exactly as a 2 ps step gives it. A 4 ps step moved it by
+# 0.19 % at tt and -40 C, which was enough to let the default solver find the
+# operating point of two lock runs that it had missed, and so moved their
+# offsets by -2 ps, the node shunts' share.
+GAIN_STEP = 2e-12
 
 
 def fill(template, **values):
