@@ -31,11 +31,13 @@ LEAD = 1e-9
 TICK = 4e-12
 RESET_WINDOW = (-40e-12, 150e-12)
 
-# Lay the ticks 4 ps apart only where a measured cycle's charge flows, from
-# its earlier edge to 150 ps after the later one, and keep every second tick
-# elsewhere, so that the dense ticks stay on the same grid. The charge has
-# settled 140 ps after the later edge at ss and -40 C. A 16 ps spacing in the
-# falling-edge windows left the transfer run there stalled on its time step.
+# Lay the ticks 4 ps apart only where a measured cycle's charge flows, up to
+# 150 ps after the later edge, and keep every second tick of the same grid
+# elsewhere. The charge has settled 140 ps after the later edge at ss and
+# -40 C. The ticks before the edges stay dense, because sparse ones there
+# moved the transfer run's charge at four offsets by up to 3 aC. A 16 ps
+# spacing in the falling-edge windows left the transfer run at ss and -40 C
+# stalled on its time step.
 CHARGE_WINDOW = 150e-12
 SPARSE = 2
 
@@ -175,7 +177,7 @@ def ticks(edges, delays, measured):
     windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW, None)]
     for edge, delay, dense in zip(edges, delays, measured):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
-        charge = (first, last + CHARGE_WINDOW) if dense else None
+        charge = (first + RISE_WINDOW[0], last + CHARGE_WINDOW) if dense else None
         windows += [(first, last, RISE_WINDOW, charge), (first + half, last + half, FALL_WINDOW, None)]
     points, level = ["0 0"], 0.0
     for first, last, (before, after), charge in windows:

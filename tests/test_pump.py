@@ -353,7 +353,7 @@ def test_ticks_cover_each_window_at_the_tick_spacing():
     for centre, (before, after) in ((bench.RESET_RELEASE, bench.RESET_WINDOW), (edge, bench.RISE_WINDOW),
                                     (edge + half, bench.FALL_WINDOW)):
         grid = np.arange(centre + before, centre + after, bench.TICK)
-        dense = (grid >= edge - 1e-15) & (grid < edge + bench.CHARGE_WINDOW - 1e-15)
+        dense = (grid >= edge + bench.RISE_WINDOW[0] - 1e-15) & (grid < edge + bench.CHARGE_WINDOW - 1e-15)
         if centre != edge:
             dense[:] = False
         expected.append(grid[dense | (np.arange(grid.size) % bench.SPARSE == 0)])
@@ -366,10 +366,11 @@ def test_ticks_are_dense_only_where_a_measured_charge_flows():
         times = tick_times(bench.ticks(np.array([edge]), np.array([0.0]), np.array([measured])))
         rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
         steps = np.diff(rise)
-        charge = (rise[:-1] >= edge - 1e-15) & (rise[1:] <= edge + bench.CHARGE_WINDOW)
+        charge = rise[1:] <= edge + bench.CHARGE_WINDOW
         sparse = bench.SPARSE * bench.TICK
+        assert rise[0] == pytest.approx(edge + bench.RISE_WINDOW[0], abs=1e-15)
         assert np.allclose(steps[charge], bench.TICK if measured else sparse, rtol=1e-6, atol=0)
-        assert np.allclose(steps[rise[1:] <= edge], sparse, rtol=1e-6, atol=0)
+        assert np.allclose(steps[rise[:-1] >= edge + bench.CHARGE_WINDOW], sparse, rtol=1e-6, atol=0)
         assert steps[-1] == pytest.approx(sparse, rel=1e-6)
         fall = times[times > edge + 1e-9]
         assert np.allclose(np.diff(fall), sparse, rtol=1e-6, atol=0)
@@ -393,7 +394,7 @@ def test_ticks_span_both_edges_of_a_late_or_early_feedback():
         rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
         assert rise[0] == pytest.approx(edge + min(delay, 0.0) + bench.RISE_WINDOW[0], abs=1e-15)
         assert rise[-1] > edge + max(delay, 0.0) + bench.RISE_WINDOW[1] - 1.01 * bench.SPARSE * bench.TICK
-        dense = rise[(rise >= edge + min(delay, 0.0) - 1e-15) & (rise < edge + max(delay, 0.0) + bench.CHARGE_WINDOW)]
+        dense = rise[rise < edge + max(delay, 0.0) + bench.CHARGE_WINDOW]
         assert np.allclose(np.diff(dense), bench.TICK, rtol=1e-6, atol=0)
         assert dense[-1] > edge + max(delay, 0.0) + bench.CHARGE_WINDOW - 1.01 * bench.TICK
 
