@@ -35,7 +35,7 @@ RESET_WINDOW = (-40e-12, 150e-12)
 # 150 ps after the later edge, and keep every second tick of the same grid
 # elsewhere. The charge has settled 140 ps after the later edge at ss and
 # -40 C. The ticks before the edges stay dense, because sparse ones there
-# moved the transfer run's charge at four offsets by up to 3 aC. A 16 ps
+# moved the transfer run's charge at four offsets by up to 3.4 aC. A 16 ps
 # spacing in the falling-edge windows left the transfer run at ss and -40 C
 # stalled on its time step.
 CHARGE_WINDOW = 150e-12

@@ -4247,3 +4247,245 @@ patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
 the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
 fault one failed logic case. No whole run of the faults on the repaired
 deck was made.
+
+
+Pump bench ticks outside the charge windows
+-------------------------------------------
+
+In the CI run of commit bebe725 the pump bench took 758 to 993 s of
+simulation CPU at each of its six points. Nearly every time point of a lock
+or transfer run is set by the tick train, because ngspice starts again at a
+tenth of the tick spacing after each tick, so a 4 ps tick costs about four
+time points. The lock deck of seed 13 at ss and -40 C has 2012 time points,
+of which about 1800 lie in tick windows. The bench now keeps its 4 ps ticks
+only in the rising-edge windows of the measured cycles, up to 150 ps after
+the later edge, where the charge flows, and keeps every second tick of the
+same grid in the rest of those windows, in the falling-edge and reset windows
+and in the release cycle, whose edge gives no pulse. The maximum step between
+the windows is 200 ps in place of 100 ps (commit 4314ea5).
+
+The attempts below are scratch runs of the CI decks of bebe725 (schematic)
+with one setting changed, at ss and -40 C on seed 13, the worst seed there,
+with the solver that served it in CI (KLU and node shunts). CPU was taken on
+a shared machine and moves with its load, so the time points and Newton
+iterations are the figures to compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lock deck of seed 13
+     - Time points
+     - Iterations
+     - Offset (ps)
+     - Spur (dBc)
+     - Outcome
+   * - CI deck, 4 ps ticks, 100 ps step
+     - 2012
+     - 5886
+     - 15.867
+     - -55.19
+     - reference
+   * - 2 ps ticks
+     - 3748
+     - 9685
+     - 15.788
+     - -55.26
+     - the 4 ps train's own error
+   * - 6 ps ticks
+     - 1470
+     - 4623
+     - 14.952
+     - -55.35
+     - refused
+   * - 8 ps ticks
+     - 1169
+     - 3925
+     - 16.754
+     - -55.14
+     - refused
+   * - 8 ps in the falling-edge windows
+     - 1868
+     - 5534
+     - 15.867
+     - -55.18
+     - no change
+   * - 8 ps in the reset window and the release cycle
+     - 1732
+     - 5277
+     - 15.868
+     - -55.19
+     - no change
+   * - 16 ps everywhere but from each earlier edge to 150 ps after the later
+     - 1162
+     - 3981
+     - 15.867
+     - -55.19
+     - no change, but see the transfer run below
+   * - the same, 200 ps step
+     - 1096
+     - 3813
+     - 15.867
+     - -55.19
+     - no change
+   * - the same, 400 ps step
+     - 1072
+     - 3745
+     - 15.869
+     - -55.19
+     - ripple moved by 0.1 %, refused
+
+The 6 and 8 ps trains move the dense ticks off the edges' grid, and the offset
+then moves by about 0.9 ps either way, against a margin of 4.1 ps to the
+limit. With the dense ticks kept where they were, sparse ticks elsewhere left
+every lock figure within 0.002 ps and 0.01 dB. The transfer run at ss and -40
+C, whose 62 cycles give it 29123 time points, stalled on its time step
+("trouble with node enable") at 71.565 ns with 16 ps ticks outside the charge
+windows and at 7.565 ns with 16 ps ticks in the falling-edge and reset windows
+alone, each time 65 ps after a reference edge. With 8 ps ticks outside the
+charge windows it ran with 22788 time points. That train was run at all six
+points (signoff sim, commit f759734, schematic), and there it moved the
+transfer run's charge at offsets of -28, 0, +3 and +19 ps by up to 3.4 aC,
+with every other offset within 0.05 aC. The slope departure at tt and -40 C
+rose from 14.90 to 16.26 %, because the local slope around +5 ps starts at the
++3 ps cycle. The CI transfer deck of tt and -40 C run at a 101 ps step
+(scratch) moved no cycle by more than 0.02 aC, so those four cycles follow the
+steps with which ngspice enters the edge. The bench therefore keeps the 40 ps
+before each measured edge at 4 ps as well. Its lock decks then take 1436 time
+points and its transfer deck 23158 (tt and -40 C), and at tt and -40 C the
+transfer charge moved only at 0 and +19 ps (-0.28 and +2.35 aC).
+
+The bench on commit 4314ea5 gives the figures below. Each pair gives the CI
+run of bebe725 first and then a signoff sim -j 1 run of 4314ea5 on a shared
+machine (schematic). Every lock and transfer run took the solvers it took in CI. No
+seed's offset moved by more than 0.004 ps. The spur moved by -0.10 to +0.05
+dB, most at ff and 125 C, where the 200 ps step lowers the VREG ripple by up
+to 1 %, and the current figures are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Simulation CPU (s)
+     - Static phase error, worst seed (ps)
+     - Spur, worst seed (dBc)
+     - Transfer offset (ps)
+     - Near and span slope
+     - Slope departure (%)
+   * - tt, -40 C
+     - 938, 677
+     - 13.291, 13.291
+     - -54.14, -54.15
+     - 2.769, 2.770
+     - 0.9518 and 0.9895, 0.9523 and 0.9896
+     - 14.90, 14.88
+   * - tt, 125 C
+     - 758, 495
+     - 8.684, 8.684
+     - -61.16, -61.19
+     - -2.142, -2.136
+     - 0.9901 and 0.9766, 0.9886 and 0.9766
+     - 14.64, 14.67
+   * - ss, -40 C
+     - 993, 808
+     - 15.867, 15.868
+     - -55.18, -55.19
+     - 4.927, 4.924
+     - 0.9724 and 1.0009, 0.9699 and 1.0011
+     - 16.48, 16.50
+   * - ss, 125 C
+     - 764, 525
+     - 9.527, 9.529
+     - -62.22, -62.23
+     - -1.644, -1.643
+     - 0.9969 and 0.9880, 0.9966 and 0.9880
+     - 12.92, 12.92
+   * - ff, -40 C
+     - 914, 653
+     - 9.365, 9.365
+     - -54.88, -54.90
+     - 3.063, 3.074
+     - 1.0011 and 0.9572, 1.0050 and 0.9572
+     - 15.15, 15.16
+   * - ff, 125 C
+     - 768, 481
+     - 7.400, 7.400
+     - -62.01, -62.05
+     - -2.068, -2.062
+     - 0.9783 and 0.9517, 0.9766 and 0.9517
+     - 12.08, 12.09
+
+The CI run had eight benches on eight cores, and the bench of bebe725 took
+827 s at ss and -40 C on the shared machine against 993 s in CI, so the
+CPU pairs above overstate the saving by up to a fifth. Run side by side on
+that machine, the ss and -40 C decks of bebe725 and 4314ea5 (their KLU
+attempts) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU (s)
+     - Newton iterations
+     - Time points
+   * - Lock deck of seed 13
+     - 16.9, 14.0
+     - 5886, 4572
+     - 2012, 1437
+   * - Transfer deck
+     - 274, 204
+     - 78498, 64418
+     - 29123, 23180
+
+At -40 C each lock run also spends about 12 s on the failed default search,
+which is unchanged, so the bench saves least there (808 s for 4314ea5 at ss
+and -40 C, at another hour than the 827 s above).
+
+The ring run was also tried at larger steps (scratch runs of the CI deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring run
+     - Time points
+     - Kvco (GHz/V)
+     - Ring load (Ohm)
+   * - ss, -40 C, 2 ps as before
+     - 4022
+     - 21.593
+     - 554.36
+   * - ss, -40 C, 3 ps
+     - 2688
+     - 21.567
+     - 554.55
+   * - ss, -40 C, 4 ps
+     - 2022
+     - 21.523
+     - 554.77
+   * - ff, -40 C, 2 ps as before
+     - 4022
+     - 25.193
+     - 306.50
+   * - ff, -40 C, 4 ps
+     - 2022
+     - 24.899
+     - 307.16
+   * - ff, -40 C, 6 ps
+     - 1356
+     - 24.437
+     - 308.24
+
+A 4 ps step costs 0.1 dB of spur at most, but it was not kept. Its ring load
+at tt and -40 C (407.26 against 406.502 Ohm) let the default solver find the
+operating points of seeds 4 and 14, which it misses in CI, so their offsets
+moved from 5.921 and 5.461 ps to 3.893 and 3.575 ps (signoff sim at tt and
+-40 C, commit c4f30e6). The lock deck of seed 4 with nothing changed but that
+load takes the same turn. Any change to the ring run's figures therefore
+moves some -40 C figures by the node shunts' share, as noted under node
+shunts at -40 C above.
+
+The failed default search of the lock runs at -40 C was left as it is. It
+takes about 12 s for each run at ss and -40 C (9.4 s of dynamic gmin
+stepping, then 2.3 s of true gmin stepping for seed 1), which is now about
+half of a lock run's CPU there. It still serves the transfer run at tt and
+ff at -40 C, seed 15 at tt and seven seeds at ff, and ngspice cannot stop
+after dynamic gmin stepping alone.
