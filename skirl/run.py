@@ -20,7 +20,7 @@ C2 = 1.0e-12
 
 # maximum steps, tried in turn
 SETTLE_STEPS = ("10p", "6p", "4p")
-LOCK_STEPS = ("2p", "1.5p", "1p")
+LOCK_STEPS = ("3p", "2p", "1p")
 
 # Place breakpoints every 2 ps from 30 ps before to 200 ps after each reference
 # source edge, because a 10 ps step loses the detector's response to a feedback
@@ -30,6 +30,12 @@ LOCK_STEPS = ("2p", "1.5p", "1p")
 # lock they fall inside the window.
 TICK = 2e-12
 TICK_WINDOW = (-30e-12, 200e-12)
+
+# Place a breakpoint every 10 ps from 25 to 65 ps after each falling reference
+# source edge.  Near lock the divider falls with the reference, and a 10 ps
+# step just after that edge stalled Newton at ff (trouble with node ref).
+FALL_TICK = 10e-12
+FALL_WINDOW = (0.5 * TREF + 25e-12, 0.5 * TREF + 65e-12)
 
 # charge-slope fit near lock
 SLOPE_WINDOW = 5e-12
@@ -54,6 +60,10 @@ DIVIDER_NODES = {"xdivider": "xskirl.xdivider", "fdiv": "fdiv", "fcount": "fcoun
 # Hold the divider and detector in reset for a few ring cycles, because the
 # divider's state comes from a run whose clock phase differs from the ring's.
 WARMUP = 1e-9
+
+# End the probe run this long after the first divider edge of the divider run,
+# more than a ring cycle, because the transistor ring starts in another phase.
+PROBE_MARGIN = 0.5e-9
 
 
 def fill(template, **fields):
@@ -114,15 +124,18 @@ def code_sources(settings, codes, release=None):
     return "\n".join(lines)
 
 
-def edge_ticks(first, period, stop, window=TICK_WINDOW, spacing=TICK, per_line=16):
-    """PWL points, alternately 0 and 1 uV, every spacing inside window of each edge."""
-    times = []
+def edge_ticks(first, period, stop, windows=((TICK_WINDOW, TICK), (FALL_WINDOW, FALL_TICK)), per_line=16):
+    """PWL points, alternately 0 and 1 uV, at each spacing inside each window of every edge."""
+    if any(spacing <= 0 or window[1] < window[0] for window, spacing in windows) or period <= 0:
+        raise ValueError("tick windows need a positive spacing and period and an end after the start")
+    times = set()
     edge = first
-    while edge + window[0] < stop:
-        times += [edge + window[0] + k * spacing
-                  for k in range(int(round((window[1] - window[0]) / spacing)) + 1)]
+    while edge + min(window[0] for window, _ in windows) < stop:
+        for window, spacing in windows:
+            count = int(round((window[1] - window[0]) / spacing)) + 1
+            times.update(round(edge + window[0] + k * spacing, 15) for k in range(count))
         edge += period
-    times = [time for time in times if 0 < time < stop]
+    times = sorted(time for time in times if 0 < time < stop)
     points = ["0 0"] + ["%.9g %g" % (time, 1e-6 * (k % 2 == 0)) for k, time in enumerate(times)]
     return "\n+ ".join(" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line))
 
@@ -486,8 +499,10 @@ class Corner:
     def lock_from(self, band, trim, start, carried, warmup, early, cycles):
         release = warmup + 0.3e-9
         first = warmup + 0.8e-9
+        if self.first_edge is None:
+            raise spice.SimulationError("no first divider edge from the divider run to end the probe run")
         _, edges, _ = self.transistor_run("lock_probe", band, trim, start, carried, [first], release,
-                                          first + 1.2 * TREF)
+                                          first + self.first_edge + PROBE_MARGIN)
         if edges["feedback"].size < 1:
             raise waveform.MeasurementError("the divider gave no edge after release")
         aligned = edges["feedback"][0] - early

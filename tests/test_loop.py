@@ -363,3 +363,69 @@ def test_cycle_charges_refuse_garbled_edges():
         loop.cycle_charges(t, vctrl, vc1, c1, c2, reference, feedback, lead=5e-9)
     with pytest.raises(MeasurementError, match="no whole"):
         loop.cycle_charges(t[:3], vctrl[:3], vc1[:3], c1, c2, reference, feedback)
+
+
+# settling-run breakpoints
+
+def tick_times(text):
+    words = text.replace("\n+ ", " ").split()
+    return np.array([float(w) for w in words[0::2]]), np.array([float(w) for w in words[1::2]])
+
+
+def test_ticks_fill_each_window_of_every_edge():
+    from skirl import run
+    windows = (((-4e-12, 4e-12), 2e-12), ((10e-12, 30e-12), 10e-12))
+    times, values = tick_times(run.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows))
+    offsets = [-4, -2, 0, 2, 4, 10, 20, 30]
+    expected = [0.0] + [edge + k * 1e-12 for edge in (1e-9, 5e-9) for k in offsets] + [8.996e-9, 8.998e-9]
+    assert times == pytest.approx(expected, rel=0, abs=1e-18)
+    assert list(values) == [0.0] + [1e-6 * (k % 2 == 0) for k in range(times.size - 1)]
+
+
+def test_overlapping_tick_windows_give_each_time_once():
+    from skirl import run
+    windows = (((0.0, 20e-12), 2e-12), ((10e-12, 40e-12), 10e-12))
+    times, _ = tick_times(run.edge_ticks(1e-9, 4e-9, 4e-9, windows=windows))
+    assert np.all(np.diff(times) > 0)
+    assert times.size == 1 + 11 + 2
+
+
+def test_settling_ticks_keep_the_rising_window_at_2_ps():
+    from skirl import run
+    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 9e-9))
+    rising = times[(times > 1e-9 - 31e-12) & (times < 1e-9 + 201e-12)]
+    falling = times[(times > 3e-9) & (times < 3.1e-9)]
+    assert rising.size == 116 and np.diff(rising) == pytest.approx(2e-12, abs=1e-18)
+    assert falling - 3e-9 == pytest.approx([25e-12, 35e-12, 45e-12, 55e-12, 65e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("windows", [(((0.0, 20e-12), 0.0),), (((20e-12, 0.0), 2e-12),)])
+def test_garbled_tick_windows_fail(windows):
+    from skirl import run
+    with pytest.raises(ValueError):
+        run.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows)
+
+
+def test_probe_run_needs_the_divider_runs_first_edge():
+    from skirl import run, spice
+    corner = run.Corner.__new__(run.Corner)
+    corner.first_edge = None
+    corner.transistor_run = lambda *args: pytest.fail("the probe ran without an end")
+    with pytest.raises(spice.SimulationError, match="first divider edge"):
+        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, run.WARMUP, 30e-12, 10)
+
+
+def test_probe_run_ends_past_the_first_divider_edge():
+    from skirl import run, waveform
+    corner = run.Corner.__new__(run.Corner)
+    corner.first_edge = 1.585e-9
+    stops = []
+
+    def transistor_run(name, band, trim, start, carried, reference, release, stop):
+        stops.append(stop)
+        return None, {"feedback": np.array([])}, {}
+
+    corner.transistor_run = transistor_run
+    with pytest.raises(waveform.MeasurementError, match="no edge after release"):
+        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, run.WARMUP, 30e-12, 10)
+    assert stops == [pytest.approx(run.WARMUP + 0.8e-9 + 1.585e-9 + run.PROBE_MARGIN)]
