@@ -4247,3 +4247,149 @@ patched model bench had given 4.97 dB of peaking at tt and 4.13 dB at ss,
 the tied prescaler 287.4 to 288.8 ps of reset skew, and the lock-window
 fault one failed logic case. No whole run of the faults on the repaired
 deck was made.
+
+
+Run time of the loop bench
+--------------------------
+
+In the CI run of commit bebe725 the loop bench took 2642 s of CPU at tt and
+2961 s at ff, and at ff about 500 s more in a settling run that stalled on
+its 10 ps step at 195.035 ns ("trouble with node ref", 15 ps after the end of
+a falling reference edge, where near lock the behavioural divider falls as
+well) and was repeated at 6 ps. The settling run took 1443 s at tt, the
+transistor run 759 s and its probe run 118 s. The decks of that run were
+copied and run alone with one thing changed (scratch, schematic), and the
+changes kept were then run in the bench (commit 04d26cf,
+``signoff sim signoff/skirl.toml loop --corner C -j 1``, schematic). Those
+bench runs shared the machine with one other run of this bench and a few
+runs of other benches, a lighter load than the CI run's, so their CPU is
+compared through their time points as well.
+
+The transistor run was tried at a 4 ps maximum step on the CI decks at tt
+and ff. It took 11,292 points in place of 22,429 and gave no count or sign
+error, with 2.4702 and 3.0684 mW against 2.4694 and 3.0672 mW. Its ten cycles
+no longer pulled in, though. They held 30 to 35 ps of phase error, where the
+2 ps run falls from 28.8 to 11.6 ps at tt and from 28.6 to 9.5 ps at ff,
+because the ring on a 4 ps step runs slower than the 1 ps fit that sets the
+settled VCTRL (see the section on the transistor run's last cycle at ff on a
+2 ps ring fit). The transistor and probe runs now step at 3 ps, where the
+cycles fall to 19.2 ps at tt and 17.3 ps at ff.
+
+The probe run only has to find the first divider edge after the release, so
+it now ends 0.5 ns after the first edge of the divider run (1.585 ns after
+the releasing reference edge at tt) in place of 1.2 reference periods after
+that edge. ngspice takes the same time points up to the stop whatever the
+stop time. The CI probe deck at tt, ended at 3.885 ns in place of 6.6 ns,
+gave the same time points and values up to its stop and the same first
+feedback edge (3.381102 ns), for 57 s of CPU against 91 s.
+
+The settling run now has a breakpoint every 10 ps from 25 to 65 ps after
+each falling reference edge, which adds 2 % to its points. With them the ff
+deck ran through at 10 ps. Two further changes were tried and refused:
+
+- A tick window ending 150 ps after the reference edge in place of 200 ps
+  (CI decks at tt and ff with the falling breakpoints) took 9.6 % fewer
+  points and moved no settling figure by more than 0.002 ps or 0.2 % of the
+  charge slope. It moved the phase error of the first cycles by up to
+  1.56 ps at tt, though, where the 150 ps step puts the reset late, and in
+  the CI run at ss the pump current near lock lasts until 152 ps after the
+  reference edge, so the reset would leave the window.
+- A 20 ps maximum step between the windows (the same decks, first 80 ns)
+  stalled at 5.17 ns at tt and ff ("trouble with node ref"), at the
+  detector's reset after the first feedback edge of the 150 ps step.
+
+.. list-table:: CPU of each run (s) and its time points
+   :header-rows: 1
+
+   * - Run
+     - CI tt
+     - Bench tt
+     - CI ff
+     - Bench ff
+   * - Ring runs, five at 1 ps
+     - 188
+     - 114
+     - 208
+     - 135
+   * - Divider and divider reset runs
+     - 128
+     - 97
+     - 122
+     - 89
+   * - Settling run
+     - 1443 (143,189 points)
+     - 1128 (146,216)
+     - 1749 at 6 ps (183,265), after about 500 at 10 ps (43,805)
+     - 1117 (146,216)
+   * - Probe run
+     - 118 (3,327 points)
+     - 46 (1,324)
+     - 117 (3,327)
+     - 39 (1,318)
+   * - Transistor run
+     - 759 (22,429 points)
+     - 449 (15,013)
+     - 757 (22,405)
+     - 475 (14,999)
+   * - Whole bench
+     - 2642
+     - 1838
+     - 2961, and the stalled run
+     - 1862
+
+Scaled by its time points from the CI run, the bench now takes about 2350 s
+of CPU at tt and ff on a full machine, against 2642 s and about 3460 s.
+
+.. list-table:: Figures of the CI run of bebe725 and of the bench on 04d26cf
+   :header-rows: 1
+
+   * - Figure
+     - CI tt
+     - Bench tt
+     - CI ff
+     - Bench ff
+   * - ``lock_phase_error_ps``
+     - 0.655
+     - 0.656
+     - 1.989
+     - 1.989
+   * - ``lock_settled_error_ps``
+     - 0.587
+     - 0.588
+     - 1.969
+     - 1.969
+   * - ``lock_zero_charge_ps``
+     - 1.202
+     - 1.201
+     - 2.074
+     - 2.077
+   * - ``lock_charge_slope``
+     - 0.9867
+     - 0.9871
+     - 0.9498
+     - 0.9482
+   * - ``model_error_pct``
+     - 5.449
+     - 5.394
+     - 4.507
+     - 5.496
+   * - ``lock_count_errors``, ``lock_sign_errors``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``power_mw``
+     - 2.4694
+     - 2.4697
+     - 3.0672
+     - 3.0676
+
+Band, trim, Kvco and divider delay are unchanged, since the ring and divider
+runs are. The model error at ff rose by 0.99 points, more than a twentieth
+of its margin, because the CI figure came from the 6 ps repeat of the
+settling run. The bench's 10 ps run at ff departs from that 6 ps run by up
+to 1.52 ps in its first cycles (1.0 % of the 150 ps step, largest in the
+third cycle) and by about 0.05 ps at most from the twentieth on. At tt, where both
+runs step at 10 ps, the first cycles move by at most 0.52 ps. The model
+error therefore carries about a point of the settling run's step, and every
+corner now judges it at the same 10 ps step.
