@@ -4393,3 +4393,16 @@ third cycle) and by about 0.05 ps at most from the twentieth on. At tt, where bo
 runs step at 10 ps, the first cycles move by at most 0.52 ps. The model
 error therefore carries about a point of the settling run's step, and every
 corner now judges it at the same 10 ps step.
+
+At ss the bench (same commit and command) gave 3.505 ps of phase error,
+-3.415 ps settled, -2.175 ps of zero-charge error, a charge slope of 1.0089,
+6.118 % of model error, no count or sign error and 2.1841 mW, against 3.505,
+-3.415, -2.174, 1.0087, 6.198 %, 0, 0 and 2.1839 mW in the CI run. Its ten
+transistor cycles fall from 28.7 to 25.8 ps (18.1 ps in the CI run). It took
+1967 s of CPU against 2701 s, the settling run 1238 s (146,216 points)
+against 1506 s (143,189), the probe run 36 s against 110 s and the
+transistor run 443 s against 724 s. With the wire load doubled at ff
+(``--at cwire=3e-16``) the settling run went through at 10 ps as well, with
+2.407 ps of phase error, a slope of 0.9434, 4.701 % of model error, no count
+or sign error and 3.0862 mW, its cycles falling from 28.8 to 17.1 ps. The
+doubled wire load was not run at tt or ss.
