@@ -4258,15 +4258,15 @@ its 10 ps step at 195.035 ns ("trouble with node ref", 15 ps after the end of
 a falling reference edge, where near lock the behavioural divider falls as
 well) and was repeated at 6 ps. The settling run took 1443 s at tt, the
 transistor run 759 s and its probe run 118 s. The decks of that run were
-copied and run alone with one thing changed (scratch, schematic), and the
-changes kept were then run in the bench (commit 04d26cf,
+copied and run alone with their step or breakpoints changed (scratch,
+schematic), and the changes kept were then run in the bench (commit 04d26cf,
 ``signoff sim signoff/skirl.toml loop --corner C -j 1``, schematic). Those
 bench runs shared the machine with one other run of this bench and a few
 runs of other benches, a lighter load than the CI run's, so their CPU is
 compared through their time points as well.
 
 The transistor run was tried at a 4 ps maximum step on the CI decks at tt
-and ff. It took 11,292 points in place of 22,429 and gave no count or sign
+and ff, with their reference edges placed from the 2 ps probe runs. It took 11,292 points in place of 22,429 and gave no count or sign
 error, with 2.4702 and 3.0684 mW against 2.4694 and 3.0672 mW. Its ten cycles
 no longer pulled in, though. They held 30 to 35 ps of phase error, where the
 2 ps run falls from 28.8 to 11.6 ps at tt and from 28.6 to 9.5 ps at ff,
