@@ -4404,5 +4404,7 @@ against 1506 s (143,189), the probe run 36 s against 110 s and the
 transistor run 443 s against 724 s. With the wire load doubled at ff
 (``--at cwire=3e-16``) the settling run went through at 10 ps as well, with
 2.407 ps of phase error, a slope of 0.9434, 4.701 % of model error, no count
-or sign error and 3.0862 mW, its cycles falling from 28.8 to 17.1 ps. The
-doubled wire load was not run at tt or ss.
+or sign error and 3.0862 mW, its cycles falling from 28.8 to 17.1 ps. At tt
+and ss with the doubled wire load it went through at 10 ps too, with 1.124
+and 3.188 ps of phase error, slopes of 0.9719 and 0.9982, 5.179 and 5.725 %
+of model error, no count or sign error, and 2.4907 and 2.2084 mW.
