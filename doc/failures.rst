@@ -4889,3 +4889,33 @@ or sign error and 3.0862 mW, its cycles falling from 28.8 to 17.1 ps. At tt
 and ss with the doubled wire load it went through at 10 ps too, with 1.124
 and 3.188 ps of phase error, slopes of 0.9719 and 0.9982, 5.179 and 5.725 %
 of model error, no count or sign error, and 2.4907 and 2.2084 mW.
+
+The settling run's breakpoints and the flow's threads
+-----------------------------------------------------
+
+Each breakpoint of the settling run costs about four time points, not one.
+ngspice cuts the step to a tenth of the gap to the next breakpoint after
+every breakpoint, and then doubles it, so a 2 ps tick is followed by steps
+of about 0.15, 0.3, 0.6 and 1 ps (``settle.dat`` of the loop bench at tt in
+the CI run of bebe725, read from 400.00 to 400.25 ns). The window from -30
+to +200 ps of each reference edge holds about 440 of the run's 895 points
+a reference cycle, and the 10 ps step the rest. Three changes were tried on
+that deck at tt, run alone (schematic):
+
+- Ticks every 4 ps in the same window, 10 ps step: 677 points a cycle and
+  746 s of CPU. The settled error moved from 0.587 to 0.367 ps, the
+  zero-charge error from 1.202 to 0.943 ps and the charge slope from 0.9867
+  to 1.0309, a fifth of its margin to 1.2, so the 2 ps ticks were kept.
+- A 20 or 40 ps step outside the windows, with 2 or 4 ps ticks: the run
+  stopped at 5.22 ns, 220 ps after the second reference edge, with
+  "Timestep too small ... trouble with node ref". The reference input is a
+  1 ps RC node (500 Ohm, 2 fF), which trapezoidal steps of 20 ps and more
+  leave ringing. The same deck with Gear integration and a 40 ps step
+  stopped at 5.24 ns in the same way. The 10 ps step was kept.
+
+The flow bench was run with one thread instead of four (main at 6628e30,
+``python3 flow/run.py`` into a scratch folder, on a machine at a load of 7
+to 9). Synthesis to global routing took 256 s, and the detailed router was
+still running after 14 minutes, so the run was stopped. In the CI run of
+bebe725 the detailed router took 31 minutes of CPU in 14 minutes on four
+threads. The flow keeps four threads.

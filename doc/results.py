@@ -26,6 +26,7 @@ SOURCES = {
 }
 BENCH_SOURCES = {
     "model": "model",
+    "model_response": "model",
     "noise": "model estimate",
     "logic": "RTL",
     "flow": "routed logic",
