@@ -2368,25 +2368,21 @@ The cold-start plot runs the start-up RTL in Icarus on the model plant of
 Release run
 -----------
 
-No release run has been made on the 20 nm design: a whole run takes over an
-hour, and the one whole run of this design is the CI run named in Results.
-``signoff run signoff/skirl.toml --release`` ran once, on a clean clone of
-commit d2654ee, whose circuits, benches and logic are those of 7f5485f, with
-an empty HOME. That is the earlier design, with the ring, phase buffers and
-detector from before their present sizes, and no release run has been made
-on the present design. It printed these lines, after the checks that have
-nothing to judge (no Liberty, no rebuilt view, no goal):
+``signoff run signoff/skirl.toml --release`` ran once on the 20 nm design, on
+a clean clone of commit 33de3b7 with an empty HOME, after the CI run of the
+same commit, and took 62 minutes (417 minutes of CPU). It printed these
+lines, after the checks that have nothing to judge (no Liberty, no rebuilt view, no goal):
 
 .. code-block:: text
 
    PASS  lock         2 of 2 items passed, 0 s
-   PASS  spec         26 of 26 items passed, 1935 s
-   PASS  faults       4 of 4 items passed, 1199 s
+   PASS  spec         32 of 32 items passed, 2887 s
+   PASS  faults       4 of 4 items passed, 828 s
    SIGNOFF PASS skirl: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Its notes were those of the CI run of commit 7f5485f, among them the
-duty-cycle stretch row missed at 6.862 %. Every figure of its
-``spec/values.csv`` equals that CI run's.
+Every figure of its ``spec/values.csv`` equals that CI run's, and its notes
+are that run's, among them the duty-cycle stretch row missed at 3.188 %. It passed with the five rows of ``signoff/pending`` open, all of them the
+project's own (keys without a colon).
 
 What was run and what was not
 -----------------------------
@@ -2496,6 +2492,5 @@ What was run and what was not
 - The whole ``.ci/run`` took 62 minutes in the CI run of commit 33de3b7,
   over the 45 minutes asked and the 30 aimed at, and it stands on the
   pending list (Bench run time).
-- ``signoff run signoff/skirl.toml --release`` has not been run on the
-  present design. Its one run was on commit d2654ee, before the 20 nm
-  conversion (Release run).
+- ``signoff run signoff/skirl.toml --release`` ran once on the present
+  design, commit 33de3b7, and ended in ``SIGNOFF PASS`` (Release run).
