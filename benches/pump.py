@@ -75,10 +75,25 @@ LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
 # Stop the default solver's search after gmin stepping, which then fails with
 # the last of the failures above. Every operating point that it found in CI
 # came from dynamic gmin stepping, while its source stepping and transient
-# operating point only failed, after about 6 s at -40 C. Every run still starts
-# at the default solver, because the 1 GOhm node shunts of the others move the
-# zero-charge offset by about +2 ps at -40 C.
+# operating point only failed, after about 6 s at -40 C. Runs at tt and ff at
+# -40 C still start at the default solver, because the 1 GOhm node shunts of
+# the others move the zero-charge offset by about +2 ps there.
 DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
+
+# Start every run at ss and -40 C at KLU and node shunts. The default solver
+# found no operating point there for any seed's lock run or for the transfer
+# run, each time after about 6 s of search, while at tt and ff at -40 C it
+# serves some seeds and the transfer run. A change to the pump, bias or
+# regulator must be rerun there with the default solver first, because the
+# shunts move the zero-charge offset.
+SHUNTED_POINTS = (("ss", -40.0),)
+
+# Start every run at 125 C at KLU without shunts, with the default solver's
+# search. The default solver serves every run there, and KLU takes a tenth
+# less CPU over the same time points and moves the offset by 0.0002 ps.
+KLU = (".options klu", "KLU")
+KLU_TEMPERATURES = (125.0,)
+UNSHUNTED = ("", KLU[0])
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -101,6 +116,20 @@ GAIN_MEASURE = 1.2e-9
 # operating point of two lock runs that it had missed, and so moved their
 # offsets by -2 ps, the node shunts' share.
 GAIN_STEP = 2e-12
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def lock_solvers(corner, temp):
+    """Solvers of the lock and transfer runs at one corner and temperature, in the order tried."""
+    if (corner, temp) in SHUNTED_POINTS:
+        return LOCK_SOLVERS[1:]
+    if temp in KLU_TEMPERATURES:
+        return (KLU,) + LOCK_SOLVERS
+    return LOCK_SOLVERS
 
 
 def fill(template, **values):
@@ -199,9 +228,18 @@ def filter_run(settings, netlist, name, edges, delays, measured, ohms):
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
                   ticks=ticks(edges, delays, measured), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
-    until_converged(name, LOCK_SOLVERS, lambda solver, attempt: spice.run(
-        fill("pump_lock.sp", solver=solver, search="" if solver else DEFAULT_SEARCH, **fields),
-        name, settings["dir"]), failures=LOCK_FAILURES)
+
+    # count the CPU of attempts that fail
+    def attempt(solver, _):
+        start = cpu_seconds()
+        try:
+            return spice.run(fill("pump_lock.sp", solver=solver, search=DEFAULT_SEARCH if solver in UNSHUNTED else "",
+                                  **fields), name, settings["dir"])
+        except spice.SimulationError:
+            settings["cpu"]["failed"] += cpu_seconds() - start
+            raise
+
+    until_converged(name, lock_solvers(settings["corner"], settings["temp"]), attempt, failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
@@ -295,13 +333,17 @@ def current_runs(settings):
 
 def main():
     settings = spice.corner()
+    settings["cpu"] = dict(failed=0.0)
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
                                               settings["temp"]), flush=True)
     current = current_runs(settings)
+    settings["cpu"]["currents"] = cpu_seconds()
     kvco, ohms = ring_run(settings)
+    settings["cpu"]["ring"] = cpu_seconds() - settings["cpu"]["currents"]
 
+    start = cpu_seconds()
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
     for seed in SEEDS:
@@ -315,10 +357,16 @@ def main():
               % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
         print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
         print("ref_spur_dbc = %.2f" % spur, flush=True)
-    transfer_run(settings, ohms, current)
+    settings["cpu"]["lock"] = cpu_seconds() - start
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
+    start = cpu_seconds()
+    transfer_run(settings, ohms, current)
+    settings["cpu"]["transfer"] = cpu_seconds() - start
+
+    # print the simulation CPU by group, failed solver attempts included in theirs
+    for group in ("currents", "ring", "lock", "transfer", "failed"):
+        print("cpu_%s_s = %.1f" % (group, settings["cpu"][group]))
+    print("simulation CPU %.0f s" % cpu_seconds())
 
 
 if __name__ == "__main__":

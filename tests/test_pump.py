@@ -399,13 +399,14 @@ def test_ticks_span_both_edges_of_a_late_or_early_feedback():
         assert dense[-1] > edge + max(delay, 0.0) + bench.CHARGE_WINDOW - 1.01 * bench.TICK
 
 
-def fake_lock_run(monkeypatch, tmp_path, failing):
+def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0):
     """Lock runs in which the solvers at the failing indices find no operating point."""
-    lines = [solver for solver, _ in bench.LOCK_SOLVERS]
+    lines = [solver for solver, _ in bench.lock_solvers(corner, temp)]
     decks = []
 
     def run(deck, name, workdir):
-        index = next((k for k in range(len(lines) - 1, 0, -1) if lines[k] in deck), 0)
+        body = deck.split("\n")
+        index = lines.index(body[body.index(".options method=trap") + 1])
         decks.append((index, deck))
         if index in failing:
             raise spice.SimulationError("%s: Error: The operating point could not be simulated successfully." % name)
@@ -417,7 +418,8 @@ def fake_lock_run(monkeypatch, tmp_path, failing):
 
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "read_table", read_table)
-    settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0}
+    settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0,
+                "corner": corner, "temp": temp, "cpu": {"failed": 0.0}}
     edges, delays, measured = bench.schedule()
     bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, measured, 400.0)
     return decks
@@ -431,6 +433,32 @@ def test_only_the_default_solver_stops_after_gmin_stepping(monkeypatch, tmp_path
     assert control.index(bench.DEFAULT_SEARCH) < control.index("\nrun\n")
 
 
+def test_cold_runs_start_at_the_default_solver_but_at_ss():
+    for corner in ("tt", "ff"):
+        assert bench.lock_solvers(corner, -40.0) == bench.LOCK_SOLVERS
+    assert bench.lock_solvers("ss", -40.0) == bench.LOCK_SOLVERS[1:]
+    assert bench.lock_solvers("ss", 125.0)[1:] == bench.LOCK_SOLVERS
+
+
+def test_lock_run_at_ss_and_cold_starts_with_node_shunts(monkeypatch, tmp_path):
+    decks = fake_lock_run(monkeypatch, tmp_path, failing={0}, corner="ss", temp=-40.0)
+    assert len(decks) == 2
+    assert ".options klu rshunt=1e9\n" in decks[0][1]
+    assert "gmin=1e-10 rshunt=1e9" in decks[1][1]
+    assert not any(bench.DEFAULT_SEARCH in deck for _, deck in decks)
+
+
+def test_hot_lock_run_tries_klu_then_the_default_solver(monkeypatch, tmp_path):
+    decks = fake_lock_run(monkeypatch, tmp_path, failing={0, 1}, corner="ff", temp=125.0)
+    assert len(decks) == 3
+    assert ".options klu\n" in decks[0][1]
+    assert "\n.options method=trap\n\n" in decks[1][1]
+    assert ".options klu rshunt=1e9\n" in decks[2][1]
+    assert [bench.DEFAULT_SEARCH in deck for _, deck in decks] == [True, True, False]
+
+
 def test_lock_run_fails_when_every_solver_fails(monkeypatch, tmp_path):
-    with pytest.raises(spice.SimulationError):
-        fake_lock_run(monkeypatch, tmp_path, failing=set(range(len(bench.LOCK_SOLVERS))))
+    for corner, temp in (("tt", -40.0), ("ss", -40.0), ("tt", 125.0)):
+        count = len(bench.lock_solvers(corner, temp))
+        with pytest.raises(spice.SimulationError):
+            fake_lock_run(monkeypatch, tmp_path, failing=set(range(count)), corner=corner, temp=temp)
