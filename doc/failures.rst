@@ -4919,3 +4919,170 @@ to 9). Synthesis to global routing took 256 s, and the detailed router was
 still running after 14 minutes, so the run was stopped. In the CI run of
 bebe725 the detailed router took 31 minutes of CPU in 14 minutes on four
 threads. The flow keeps four threads.
+
+Pump bench solver order by corner and temperature
+-------------------------------------------------
+
+The pump bench now prints its simulation CPU by group: ``cpu_currents_s``,
+``cpu_ring_s``, ``cpu_lock_s``, ``cpu_transfer_s``, and ``cpu_failed_s`` for
+the solver attempts that found no operating point, which are counted in the
+lock and transfer groups as well. The reference runs below are ``signoff sim
+signoff/skirl.toml pump --corner C --at temp=T -j 1`` on commit 69547e7,
+whose pump bench is that of 33de3b7 (schematic). They gave the static
+phase error and spur rows of the CI run of 33de3b7 in the README, the
+current figures of the datasheet's pump table, and at every point the worst
+seed, spur and transfer figures of 4314ea5 in the section on ticks outside
+the charge windows, each to the printed digit. The bench of 69547e7
+prints only its total, so its groups were read from the times of its files. Every run shared the machine with one other pump run and with
+runs of other benches at a load of 5 to 7 on 8 cores, so CPU moves with the
+load. The ring run is the same deck in every run and took 12.4 to 14.8 s,
+except 22.0 s in the reference at tt and 125 C, which therefore overstates
+the saving there.
+
+.. list-table:: Simulation CPU of the reference (s), by group
+   :header-rows: 1
+
+   * - Point
+     - Currents
+     - Ring
+     - Lock runs, failed attempts within
+     - Transfer run, failed attempts within
+     - Whole bench
+   * - tt, -40 C
+     - 17
+     - 13
+     - 201, 83
+     - 115, 0
+     - 342
+   * - ss, -40 C
+     - 25
+     - 12
+     - 210, 96
+     - 104, 6
+     - 349
+   * - ff, -40 C
+     - 19
+     - 15
+     - 169, 46
+     - 103, 0
+     - 304
+   * - tt, 125 C
+     - 11
+     - 22
+     - 114, 0
+     - 98, 0
+     - 244
+   * - ss, 125 C
+     - 12
+     - 15
+     - 120, 0
+     - 100, 0
+     - 244
+   * - ff, 125 C
+     - 13
+     - 13
+     - 111, 0
+     - 99, 0
+     - 234
+
+Every operating point of a lock or transfer run comes from dynamic gmin
+stepping, because the direct Newton iteration fails at both temperatures.
+That search takes about 1.5 s at 125 C (seed 1 at tt, the lock deck run to
+1 ps alone). At -40 C the default solver takes about 4.5 s to find a point
+(seed 15 at tt) and 3 to 8 s to fail, ending in NaN on every node, so the
+failed attempts take 15 to 29 % of the CPU at -40 C. A failure costs about
+as much as a success, so a shorter search would only change which seeds the
+default solver serves.
+
+The bench now orders its solvers by corner and temperature (commit
+b98f49a):
+
+- At ss and -40 C every lock run and the transfer run start at KLU and
+  node shunts. The default solver served none of them there in the
+  reference, whose figures are those of the CI run of 33de3b7, so the decks
+  that give the figures are unchanged.
+- At 125 C every lock run and the transfer run start at KLU without
+  shunts, with the default solver's search, and go on to the default
+  solver if KLU finds no point (seed 7 at tt, 1.3 s). The lock deck of seed
+  1 at tt takes the same 1436 time points with either solver, 6.5 s with
+  KLU against 7.3 s run side by side, and its offset moves by 0.0002 ps.
+- At tt and ff at -40 C the order is unchanged. The default solver serves
+  seed 15 at tt, seeds 4, 8, 10, 11, 13, 14 and 15 at ff, and the transfer
+  run at both, and the node shunts of the other solvers would move those
+  offsets by about +2 ps. KLU without shunts found no point for the lock
+  deck of seed 15 or for the transfer deck at tt and -40 C (scratch runs,
+  4.1 and 3.2 s to fail), so it cannot stand in for the default solver's
+  search there.
+
+The bench of b98f49a was run at the six points in the same way. At -40 C
+every one of the 41 figures that it prints is the reference's. At 125 C no
+seed's offset moved by more than 0.004 ps (seed 6 at ss), no spur by more
+than 0.01 dB and no transfer figure by more than 0.001 ps, 0.0001 of Icp in
+slope or 0.02 points of slope departure, and the current and window figures
+are unchanged.
+
+.. list-table:: Reference on 69547e7 against b98f49a
+   :header-rows: 1
+
+   * - Point
+     - Simulation CPU (s)
+     - Static phase error, worst seed (ps)
+     - Spur, worst seed (dBc)
+     - Transfer offset (ps)
+   * - tt, -40 C
+     - 342, 336
+     - 13.291, 13.291 (seed 13)
+     - -54.15, -54.15 (seed 9)
+     - 2.770, 2.770
+   * - ss, -40 C
+     - 349, 259
+     - 15.868, 15.868 (seed 13)
+     - -55.19, -55.19 (seed 13)
+     - 4.924, 4.924
+   * - ff, -40 C
+     - 304, 301
+     - 9.365, 9.365 (seed 13)
+     - -54.90, -54.90 (seed 9)
+     - 3.074, 3.074
+   * - tt, 125 C
+     - 244, 220
+     - 8.684, 8.683 (seed 10)
+     - -61.19, -61.19 (seed 13)
+     - -2.136, -2.137
+   * - ss, 125 C
+     - 244, 212
+     - 9.529, 9.529 (seed 7)
+     - -62.23, -62.23 (seed 13)
+     - -1.643, -1.644
+   * - ff, 125 C
+     - 234, 210
+     - 7.400, 7.400 (seed 10)
+     - -62.05, -62.05 (seed 13)
+     - -2.062, -2.062
+
+The six points took 1538 s of CPU against 1717 s. At ss and -40 C the lock
+runs took 122 s in place of 210 s, of which 4.6 s is seed 5's failed
+attempt with KLU and node shunts before a gmin of 1e-10 serves it, and at
+125 C the lock runs took 98 to 101 s in place of 111 to 120 s and the
+transfer runs 89 to 96 s in place of 98 to 100 s. Scaled point by point
+from the CI run of 33de3b7, the bench would take about 3,650 s of worker
+time in place of about 4,100 s, with tt and -40 C still its longest point.
+
+Three further changes were tried on single decks (scratch runs of the
+reference's decks, schematic) and not taken:
+
+- Skipping the direct Newton iteration (``optran 0 1 0 0 1u 0``) saved
+  nothing measurable on the lock deck of seed 1 at tt and 125 C (1.87 s
+  against 1.51 s for the operating point alone), and it moved VREG at time
+  zero by 4 nV, so the point is no longer the same to the last digit.
+- Seeding every node of the lock deck of seed 2 at tt and 125 C with the
+  operating point of seed 1 (``wrnodev`` after an ``op``, written as
+  ``.nodeset`` lines) let the direct iteration converge, so the run took
+  6.1 s against 7.2 s, and moved the offset from -2.2302 to -2.2253 ps. It
+  needs an operating point run of its own at each point (2.9 s), so it
+  would save about 15 s at each 125 C point. At -40 C a seeded search with
+  KLU and node shunts could serve seed 5 at ss and ff, which now needs a
+  gmin of 1e-10, and move its offset.
+- KLU without shunts as the first solver at -40 C fails for the decks that
+  the default solver serves there (above), so it would only add a failed
+  attempt to them.
