@@ -5086,3 +5086,11 @@ reference's decks, schematic) and not taken:
 - KLU without shunts as the first solver at -40 C fails for the decks that
   the default solver serves there (above), so it would only add a failed
   attempt to them.
+
+With the wire load doubled at ss and -40 C (the same command with ``--at
+cwire=3e-16``), the reference found no operating point with the default
+solver for any lock run either, and b98f49a gives the same 37 figures, the
+worst seed 13 at 17.297 ps and -55.21 dBc. Both runs then stop in the
+transfer run, whose operating point no solver finds there ("Transient op
+failed, timestep too small", trouble with node ``enable``), so that point
+still gives no row figure.
