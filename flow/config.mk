@@ -34,3 +34,11 @@ export SETUP_SLACK_MARGIN = 10
 
 # Fix the router's seed
 export OR_SEED = 1
+
+# Leave two free sites on each side of every cell
+# Abutting cells share their pin access search, which took 16 s of the global and 16 s of the
+# detailed router's time, and their pins left the router markers that took extra iterations.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# Skip the stages' metrics reports, because the bench times the routed block in sessions of its own
+export SKIP_REPORT_METRICS = 1

@@ -154,7 +154,8 @@ def flow(out):
         shutil.rmtree(out / folder, ignore_errors=True)
 
     # Keep TMPDIR short, because abc hangs on a long one where TERM is unset or dumb
-    env = dict(os.environ, TMPDIR="/tmp")
+    # Let idle OpenMP threads sleep, because spinning ones take cores from the other benches in CI.
+    env = dict(os.environ, TMPDIR="/tmp", OMP_WAIT_POLICY="PASSIVE")
     make = ["make", "-f", str(pathlib.Path(home) / "Makefile"), "DESIGN_CONFIG=%s" % (FLOW / "config.mk"),
             "WORK_HOME=%s" % out, "NUM_CORES=%d" % CORES]
 
