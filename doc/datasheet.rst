@@ -1919,7 +1919,9 @@ The start-up logic goes through the stock OpenROAD flow for ASAP7
 (``flow/run.py`` with ``flow/config.mk`` and ``flow/constraint.sdc``,
 ``make flow``). Synthesis uses the slow corner's regular-threshold cells
 (CORNER = WC), repair covers the slow and fast corners (CORNERS = slow
-fast), and the router's seed is fixed (OR_SEED = 1). The bench then times
+fast), the detailed placer leaves two free sites on each side of every cell
+(CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2), and the router's seed is fixed
+(OR_SEED = 1). The bench then times
 the routed block with its extracted parasitics (``6_final.spef``) once at
 each corner, one Liberty corner a session, with a 5 % derate on every cell
 and net, and counts the routing and design-rule violations (detailed-route
@@ -1958,7 +1960,7 @@ installed, so no LVS of the block was run.
    * - Trip to the hold flop's asynchronous set
      - Not timed. The set acts only after ``ref_clk`` has stopped
 
-.. list-table:: Routed logic, CI run of commit 09db0e6
+.. list-table:: Routed logic, flow bench on commit 6d8bf71
    :header-rows: 1
 
    * - Figure
@@ -1966,25 +1968,29 @@ installed, so no LVS of the block was run.
    * - Violations (route DRC, antenna, unrouted, open)
      - 0 (0, 0, 0, 0)
    * - Setup slack, slow and fast corner (ps)
-     - 8.1 and 159.4
+     - 9.1 and 160.0
    * - Hold slack, slow and fast corner (ps)
-     - 51.4 and 23.7
+     - 49.4 and 22.2
    * - Die and core area (um2)
      - 1538 and 1224
    * - Standard-cell area (um2)
-     - 534.7
+     - 533.8
    * - Standard cells, without fill, decap and tap
-     - 4442
+     - 4437
    * - Power, vectorless, slow and fast corner (mW)
-     - 1.02 and 1.71
+     - 1.03 and 1.72
 
-The figures equal those of the CI run of commit 7f5485f. The flow now runs
-on four threads. Every cell is a regular-threshold cell. The setup margin is
+The figures come from ``signoff sim signoff/skirl.toml flow`` on commit
+6d8bf71, the first with the padded cells, which took 339 s on four threads
+against 401 s for the flow of 33de3b7 on the same machine
+(``doc/failures.rst``, Flow run time). The CI run of commit 33de3b7 gave
+8.1 and 159.4 ps of setup slack, 51.4 and 23.7 ps of hold slack and 4442
+cells on the same die. Every cell is a regular-threshold cell. The setup margin is
 least on the ``fcount`` counter, whose count steps in three-bit groups on
 carries decoded a cycle ahead, because a 12-bit increment does not settle in
 288 ps at the slow corner (``doc/failures.rst``).
 
-``doc/flow_layout.png`` shows the routed block.
+``doc/flow_layout.png`` shows the routed block of that run.
 
 Gate lengths
 ------------

@@ -4919,3 +4919,135 @@ to 9). Synthesis to global routing took 256 s, and the detailed router was
 still running after 14 minutes, so the run was stopped. In the CI run of
 bebe725 the detailed router took 31 minutes of CPU in 14 minutes on four
 threads. The flow keeps four threads.
+
+Flow run time
+-------------
+
+The flow bench's time was measured stage by stage on the configuration of
+commit 69547e7, which holds the flow of 33de3b7 (``signoff sim
+signoff/skirl.toml flow --out build/f-base``, four threads, on the 8-core
+machine at a load of 4 to 8 from other runs). It took 401 s of wall time and
+938 s of CPU, and gave the figures of the CI run of 33de3b7 to the printed
+digit (0 violations, 8.085 ps of setup slack, 23.69 ps of hold slack). In
+that CI run the flow shared the machine with seven benches and took 1229 s
+for the same routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Wall (s)
+     - CPU (s)
+   * - Synthesis
+     - 14
+     - 14
+   * - Floorplan
+     - 18
+     - 18
+   * - Placement
+     - 40
+     - 56
+   * - Clock tree
+     - 17
+     - 25
+   * - Global route (16 s of it pin access)
+     - 30
+     - 70
+   * - Detailed route
+     - 214
+     - 681
+   * - Fill and final report
+     - 30
+     - 34
+   * - Timing at the slow and fast corners
+     - 18
+     - 18
+
+The detailed router left 956, 74, 33, 1, 1 and 0 markers after its
+iterations 0 to 5. Iterations 0 and 1 reroute every net and took 59 and
+61 s (3.3 and 3.7 CPU-minutes), iteration 2 took 28 s, and the last marker
+took a "stubborn tiles" iteration of 27 s. Its own pin access took another
+16 s. These changes were each run once with ``python3 flow/run.py`` on a copy
+of the tree, at loads of 4 to 8 (one flow at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the flow of 69547e7
+     - Markers after each iteration
+     - Detailed route, wall and CPU (s)
+     - Flow, wall and CPU (s)
+     - Setup and hold slack (ps)
+   * - None (``signoff sim`` above)
+     - 956, 74, 33, 1, 1, 0
+     - 214, 681
+     - 401, 938
+     - 8.1, 23.7
+   * - Idle OpenMP threads sleep (OMP_WAIT_POLICY = PASSIVE)
+     - 956, 74, 33, 1, 1, 0
+     - 217, 666
+     - 423, 948
+     - 8.1, 23.7
+   * - MAX_ROUTING_LAYER = M5
+     - 931, 70, 42, 0
+     - 224, 623
+     - 409, 877
+     - 14.3, 21.1
+   * - CORE_UTILIZATION = 55, PLACE_DENSITY = 0.60 (core 890 um2)
+     - 1096, 90, 43, 0
+     - 224, 628
+     - 426, 947
+     - 11.9, 22.2
+   * - CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+     - 932, 45, 15, 0
+     - 174, 562
+     - 386, 885
+     - 8.6, 19.7
+   * - CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+     - 1010, 129, 43, 0
+     - 169, 540
+     - 337, 754
+     - 9.1, 22.2
+   * - The same, with SKIP_REPORT_METRICS = 1 and OMP_WAIT_POLICY = PASSIVE
+     - 1010, 129, 43, 0
+     - 174, 590
+     - 315, 763
+     - 9.1, 22.2
+
+Iterations 0 and 1 cost about 3.3 to 4 CPU-minutes each in every run,
+whether the core was 890 or 1224 um2 and whether M6 and M7 were offered, so
+no floorplan or layer setting tried makes the router's full passes cheaper.
+Two free sites beside each cell make every cell its own group in pin
+access, which then takes 2 to 4 s instead of 16 s in each router. The
+padded runs of the bench's netlist reached 0 markers in iteration 3 without
+the stubborn pass, but that pass comes and goes with the placement (the
+fault runs below). Skipping
+the stages' metrics reports saved about 25 s of wall time outside the
+router, and the bench reads none of them. Sleeping OpenMP threads left the
+routing unchanged to the marker and kept the idle threads of global
+placement from spinning (4.5 s of CPU in 4.4 s of wall against 7.2 s in
+4.5 s, and up to 56 s in 21 s at a higher load). Its effect on a full
+machine, where the flow shares the cores with seven benches, was not
+measured.
+
+The flow now pads cells by two sites, skips the metrics reports and lets
+idle OpenMP threads sleep (commit 6d8bf71). ``signoff sim
+signoff/skirl.toml flow --out build/f-pad2`` on that commit took 339 s of
+wall time and 793 s of CPU against 401 s and 938 s, with 182 s and 599 s in
+the detailed router, and gave 0 violations, 9.069 ps of setup slack and
+22.18 ps of hold slack. The die, the core and the routing layers are
+unchanged, and the cell count moved from 4442 to 4437.
+
+The planted fault ``tests/faults/flow_hold_repair_skipped.patch`` was applied
+to a copy of the tree of 6d8bf71, and the flow bench run there with
+``signoff sim``. The hunk applied 5 lines off its header, which now gives
+the file's own line numbers. The fault still
+misses the hold row with -0.2268 ns (-0.2268 ns at slow, -0.1169 ns at fast),
+with 0 violations and 9.161 ps of setup slack, in 371 s of wall time and
+840 s of CPU. Its router needed the stubborn pass (880, 98, 59, 1, 1 and 0
+markers, 222 s). The same fault on a copy of the tree of 69547e7 gave
+-0.2259 ns in 429 s and 975 s of CPU, and its router reached 0 markers in
+iteration 3 (912, 91, 52, 0, 196 s). Both fault runs met loads of 4 to 8.
+Without sleeping threads the global placement took 62 s of wall and 156 s
+of CPU at a load of 6 to 7, against 18 s and 23 s in the padded fault run at
+a load of 4 to 5.
