@@ -25,8 +25,13 @@ Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 Xring vreg 0 phase behavioural_ring
 Xdivider phase fdiv 0 behavioural_divider
 
-* Breakpoints around each reference edge keep the step short near lock, where
-* the detector sees two edges a few ps apart.
+* step guide
+* These testbench sources drive a windowed fast sinusoid onto their own
+* capacitors, so the truncation control keeps a short step near each
+* reference edge without the integration restarts that breakpoints cause.
+@guide@
+
+* breakpoints after each falling reference edge
 Vtick tick 0 pwl(@ticks@)
 Rtick tick 0 1meg
 

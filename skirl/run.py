@@ -19,21 +19,33 @@ C1 = 70e-12
 C2 = 1.0e-12
 
 # maximum steps, tried in turn
-SETTLE_STEPS = ("10p", "6p", "4p")
+SETTLE_STEPS = ("20p", "10p", "6p")
 LOCK_STEPS = ("3p", "2p", "1p")
 
-# Place breakpoints every 2 ps from 30 ps before to 200 ps after each reference
-# source edge, because a 10 ps step loses the detector's response to a feedback
-# edge a few ps from the reference.  The window must also hold the detector's
-# reset, where UP and DN fall together, or the charge per cycle bends with the
-# error.  The behavioural divider's edges are not known in advance, but near
-# lock they fall inside the window.
-TICK = 2e-12
-TICK_WINDOW = (-30e-12, 200e-12)
+# Guide the settling run's step with fast sinusoids on bench capacitors,
+# windowed around each reference source edge, in place of breakpoints every
+# 2 ps, which restart the integration at a tenth of their spacing.  A 10 ps
+# step loses the detector's response to a feedback edge a few ps from the
+# reference, and the fine window must also hold the detector's reset.  The
+# coarse windows keep the step near 10 ps at the reset of a late feedback edge
+# and at the falling edges, where a longer step stalls.  Between the windows a
+# 40 ps step moved the charge slope at ss by 5 %, so the step there is 20 ps.
+GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),
+                 (-100e-12, 500e-12, 10e-12),
+                 (1800e-12, 2400e-12, 10e-12))
+
+# Trap truncation control at the default reltol and trtol takes about eight
+# steps a period of a sinusoidal charge above chgtol, whatever its amplitude.
+# With one phase the step swings through each period and a third of the
+# guide's own points are rejected, and six phases bring that to a twentieth.
+GUIDE_STEPS_PER_PERIOD = 8.0
+GUIDE_PHASES = 6
+GUIDE_SHARPNESS = 2500
 
 # Place a breakpoint every 10 ps from 25 to 65 ps after each falling reference
-# source edge.  Near lock the divider falls with the reference, and a 10 ps
-# step just after that edge stalled Newton at ff (trouble with node ref).
+# source edge.  Near lock the divider falls with the reference, and the step
+# just after that edge stalled Newton at ff (trouble with node ref) until the
+# breakpoints restarted the integration there at first order.
 FALL_TICK = 10e-12
 FALL_WINDOW = (0.5 * TREF + 25e-12, 0.5 * TREF + 65e-12)
 
@@ -124,7 +136,7 @@ def code_sources(settings, codes, release=None):
     return "\n".join(lines)
 
 
-def edge_ticks(first, period, stop, windows=((TICK_WINDOW, TICK), (FALL_WINDOW, FALL_TICK)), per_line=16):
+def edge_ticks(first, period, stop, windows=((FALL_WINDOW, FALL_TICK),), per_line=16):
     """PWL points, alternately 0 and 1 uV, at each spacing inside each window of every edge."""
     if any(spacing <= 0 or window[1] < window[0] for window, spacing in windows) or period <= 0:
         raise ValueError("tick windows need a positive spacing and period and an end after the start")
@@ -138,6 +150,38 @@ def edge_ticks(first, period, stop, windows=((TICK_WINDOW, TICK), (FALL_WINDOW, 
     times = sorted(time for time in times if 0 < time < stop)
     points = ["0 0"] + ["%.9g %g" % (time, 1e-6 * (k % 2 == 0)) for k, time in enumerate(times)]
     return "\n+ ".join(" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line))
+
+
+def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES):
+    """Behavioural sources and capacitors that set the step near every edge.
+
+    Each window (start, end, step) is placed relative to the edges at first,
+    first + period and so on.  Its envelope is a tanh of the cosine of the
+    edge phase, so it repeats with no breakpoint, and it carries a sinusoid
+    whose period gives the step.  The phases share out the sinusoid's cycle,
+    so the step stays even through it.
+    """
+    if not (np.isfinite(first) and np.isfinite(period) and period > 0):
+        raise ValueError("edge guide needs a finite first edge and a positive period")
+    if not windows or phases < 1:
+        raise ValueError("edge guide needs at least one window and one phase")
+    omega = 2 * np.pi / period
+    terms = []
+    for window in windows:
+        start, end, step = (float(value) for value in window)
+        if not (np.isfinite(start) and np.isfinite(end) and 0 < end - start < period and 0 < step):
+            raise ValueError("edge guide window %r is not inside one period" % (window,))
+        centre = first + 0.5 * (start + end)
+        terms.append(("(1+tanh(%g*(cos(%.9g*(time-%.9g))-%.9g)))" % (
+            GUIDE_SHARPNESS, omega, centre, np.cos(0.5 * omega * (end - start))),
+            2 * np.pi / (step * GUIDE_STEPS_PER_PERIOD)))
+    lines = []
+    for k in range(phases):
+        shift = np.pi * k / phases
+        wave = "\n+ + ".join("%s*sin(%.9g*time+%.6g)" % (envelope, rate, shift) for envelope, rate in terms)
+        lines.append("Bguide%d guide%d 0 v={0.05*(%s)}" % (k, k, wave))
+        lines.append("Cguide%d guide%d 0 1p" % (k, k))
+    return "\n".join(lines)
 
 
 def bits(name, value, width):
@@ -378,7 +422,8 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_behavioural=".include %s\n" % path,
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
-                      ticks=edge_ticks(1e-9, TREF, stop), stop="%.6g" % stop)
+                      ticks=edge_ticks(1e-9, TREF, stop), guide=edge_guide(1e-9, TREF),
+                      stop="%.6g" % stop)
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()

@@ -1,0 +1,109 @@
+"""Settling-run step guide tests"""
+
+import re
+
+import numpy as np
+import pytest
+
+from skirl import run
+
+TREF = 4e-9
+FIRST = 1e-9
+
+
+def guide_waves(text, t):
+    """Voltage of every guide source at the times t."""
+    waves = []
+    for line in re.split(r"\n(?!\+)", text):
+        if line.startswith("Bguide"):
+            expression = re.search(r"v=\{(.*)\}", line.replace("\n+", " "), re.S).group(1)
+            waves.append(eval(expression, {"tanh": np.tanh, "cos": np.cos, "sin": np.sin, "time": t}))
+    return np.array(waves)
+
+
+def envelope(text, t, phases):
+    """Window level from 0 outside to 2 inside, from the phases' summed power."""
+    waves = guide_waves(text, t)
+    assert len(waves) == phases
+    return np.sqrt(np.sum(waves ** 2, axis=0) / (0.05 ** 2 * phases / 2))
+
+
+def half_levels(t, level):
+    above = level > 1.0
+    return t[1:][above[1:] != above[:-1]]
+
+
+def test_window_is_placed_around_every_edge():
+    text = run.edge_guide(FIRST, TREF, windows=((-30e-12, 200e-12, 0.8e-12),), phases=6)
+    for edge in (FIRST, FIRST + 7 * TREF, FIRST + 159 * TREF):
+        t = edge + np.arange(-400e-12, 600e-12, 0.05e-12)
+        level = envelope(text, t, 6)
+        print("window at %.0f ns spans %s ps" % (edge * 1e9, np.round((half_levels(t, level) - edge) * 1e12, 1)))
+        assert (half_levels(t, level) - edge) == pytest.approx([-30e-12, 200e-12], abs=1e-12)
+        assert np.all(level[(t > edge - 10e-12) & (t < edge + 180e-12)] > 1.99)
+        assert np.all(level[(t < edge - 50e-12) | (t > edge + 220e-12)] < 1e-3)
+
+
+def test_window_is_absent_between_edges():
+    text = run.edge_guide(FIRST, TREF, windows=((-30e-12, 200e-12, 0.8e-12),), phases=6)
+    t = FIRST + 3 * TREF + np.linspace(0.3e-9, 3.9e-9, 2001)
+    assert np.max(envelope(text, t, 6)) < 1e-6
+
+
+def test_sinusoid_period_gives_the_step():
+    for step in (0.8e-12, 1.6e-12):
+        text = run.edge_guide(FIRST, TREF, windows=((-30e-12, 200e-12, step),), phases=1)
+        t = FIRST + 2 * TREF + np.arange(0.0, 160e-12, 0.01e-12)
+        wave = guide_waves(text, t)[0]
+        crossings = t[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
+        period = 2 * np.mean(np.diff(crossings))
+        print("a %.1f ps step gives a %.2f ps period" % (step * 1e12, period * 1e12))
+        assert period == pytest.approx(step * run.GUIDE_STEPS_PER_PERIOD, rel=0.01)
+
+
+def test_default_windows_are_fine_at_the_rising_edge_and_coarse_at_the_fall():
+    text = run.edge_guide(FIRST, TREF)
+    rising = FIRST + 10 * TREF + np.arange(0.0, 150e-12, 0.01e-12)
+    falling = FIRST + 10 * TREF + 0.5 * TREF + np.arange(0.0, 300e-12, 0.05e-12)
+    periods = []
+    for t in (rising, falling):
+        wave = guide_waves(text, t)[0]
+        crossings = t[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
+        periods.append(2 * np.mean(np.diff(crossings)))
+    print("guide periods %.2f ps at the rising edge and %.1f ps at the fall" % (periods[0] * 1e12, periods[1] * 1e12))
+    assert periods[0] == pytest.approx(0.8e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
+    assert periods[1] == pytest.approx(10e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
+
+
+def test_guide_has_a_capacitor_on_every_phase():
+    text = run.edge_guide(FIRST, TREF)
+    assert len(re.findall(r"^Bguide\d+ ", text, re.M)) == run.GUIDE_PHASES
+    assert len(re.findall(r"^Cguide\d+ guide\d+ 0 1p$", text, re.M)) == run.GUIDE_PHASES
+
+
+def test_settling_deck_takes_the_guide_and_the_falling_ticks():
+    deck = run.fill("loop_settle.sp", preamble="", include_behavioural="", codes="", ref_start="1n",
+                    ref_high="1.98n", ref_period="4n", vctrl="0.48", guide=run.edge_guide(FIRST, TREF),
+                    ticks=run.edge_ticks(FIRST, TREF, 9e-9), stop="640n", max_step=run.SETTLE_STEPS[0])
+    assert deck.count("Bguide") == run.GUIDE_PHASES
+    ticks = re.search(r"^Vtick tick 0 pwl\((.*?)\)$", deck, re.M | re.S).group(1)
+    times = np.array([float(word) for word in ticks.replace("\n+", " ").split()[0::2]])
+    print("the deck ticks at %s ns" % np.round(times * 1e9, 3))
+    assert np.all((times == 0) | ((times - FIRST) % TREF > 0.5 * TREF))
+    assert times.size == 11
+
+
+@pytest.mark.parametrize("windows", [(), ((200e-12, -30e-12, 0.8e-12),), ((-30e-12, 200e-12, 0.0),),
+                                     ((-30e-12, 200e-12, -1e-12),), ((0.0, 5e-9, 1e-12),),
+                                     ((-30e-12, float("nan"), 1e-12),), (("early", 200e-12, 1e-12),),
+                                     ((-30e-12, 200e-12),)])
+def test_garbled_windows_fail(windows):
+    with pytest.raises(ValueError):
+        run.edge_guide(FIRST, TREF, windows=windows)
+
+
+@pytest.mark.parametrize("first, period, phases", [(FIRST, 0.0, 6), (FIRST, -TREF, 6), (float("nan"), TREF, 6),
+                                                   (FIRST, TREF, 0)])
+def test_garbled_timing_fails(first, period, phases):
+    with pytest.raises(ValueError):
+        run.edge_guide(first, period, phases=phases)
