@@ -19,20 +19,29 @@ C1 = 70e-12
 C2 = 1.0e-12
 
 # maximum steps, tried in turn
-SETTLE_STEPS = ("20p", "10p", "6p")
+SETTLE_STEPS = ("10p", "6p", "4p")
 LOCK_STEPS = ("3p", "2p", "1p")
 
-# Guide the settling run's step with fast sinusoids on bench capacitors,
-# windowed around each reference source edge, in place of breakpoints every
-# 2 ps, which restart the integration at a tenth of their spacing.  A 10 ps
-# step loses the detector's response to a feedback edge a few ps from the
-# reference, and the fine window must also hold the detector's reset.  The
-# coarse windows keep the step near 10 ps at the reset of a late feedback edge
-# and at the falling edges, where a longer step stalls.  Between the windows a
-# 40 ps step moved the charge slope at ss by 5 %, so the step there is 20 ps.
-GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),
-                 (-100e-12, 500e-12, 10e-12),
-                 (1800e-12, 2400e-12, 10e-12))
+# Place breakpoints every 2 ps from 30 ps before to 200 ps after each of the
+# first reference source edges, because a 10 ps step loses the detector's
+# response to a feedback edge a few ps from the reference.  The window must
+# also hold the detector's reset, where UP and DN fall together, or the charge
+# per cycle bends with the error.  The behavioural divider's edges are not
+# known in advance, but near lock they fall inside the window.
+TICK = 2e-12
+TICK_WINDOW = (-30e-12, 200e-12)
+
+# Keep those breakpoints for the first 20 edges only.  In the first cycles of
+# the 150 ps step the reset falls past the window, and any other step pattern
+# there moves the phase error of the next cycles and with it the model error
+# by about a point at ff.
+TICKED_EDGES = 20
+
+# From then on a step guide takes the breakpoints' place: fast sinusoids on
+# bench capacitors, windowed around each edge, whose truncation error keeps
+# the step near 0.8 ps without the restart at a tenth of the breakpoint
+# spacing that costs each breakpoint about four time points.
+GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),)
 
 # Trap truncation control at the default reltol and trtol takes about eight
 # steps a period of a sinusoidal charge above chgtol, whatever its amplitude.
@@ -42,10 +51,14 @@ GUIDE_STEPS_PER_PERIOD = 8.0
 GUIDE_PHASES = 6
 GUIDE_SHARPNESS = 2500
 
+# Switch the guide on over 20 ps, 1 ns ahead of its first window, where the
+# loop is quiet.
+GUIDE_LEAD = 1e-9
+GUIDE_RAMP = 20e-12
+
 # Place a breakpoint every 10 ps from 25 to 65 ps after each falling reference
-# source edge.  Near lock the divider falls with the reference, and the step
-# just after that edge stalled Newton at ff (trouble with node ref) until the
-# breakpoints restarted the integration there at first order.
+# source edge.  Near lock the divider falls with the reference, and a 10 ps
+# step just after that edge stalled Newton at ff (trouble with node ref).
 FALL_TICK = 10e-12
 FALL_WINDOW = (0.5 * TREF + 25e-12, 0.5 * TREF + 65e-12)
 
@@ -136,33 +149,47 @@ def code_sources(settings, codes, release=None):
     return "\n".join(lines)
 
 
-def edge_ticks(first, period, stop, windows=((FALL_WINDOW, FALL_TICK),), per_line=16):
-    """PWL points, alternately 0 and 1 uV, at each spacing inside each window of every edge."""
-    if any(spacing <= 0 or window[1] < window[0] for window, spacing in windows) or period <= 0:
-        raise ValueError("tick windows need a positive spacing and period and an end after the start")
+def edge_ticks(first, period, stop, windows=((TICK_WINDOW, TICK, TICKED_EDGES), (FALL_WINDOW, FALL_TICK)),
+               per_line=16):
+    """PWL points, alternately 0 and 1 uV, at each spacing inside each window of every edge.
+
+    A window given a third entry is placed at that many edges from the first.
+    """
+    if period <= 0:
+        raise ValueError("tick windows need a positive period")
+    for window, spacing, *edges in windows:
+        if spacing <= 0 or window[1] < window[0] or any(count < 1 for count in edges):
+            raise ValueError("tick windows need a positive spacing and edge count and an end after the start")
     times = set()
     edge = first
-    while edge + min(window[0] for window, _ in windows) < stop:
-        for window, spacing in windows:
+    index = 0
+    while edge + min(window[0] for window, *_ in windows) < stop:
+        for window, spacing, *edges in windows:
+            if edges and index >= edges[0]:
+                continue
             count = int(round((window[1] - window[0]) / spacing)) + 1
             times.update(round(edge + window[0] + k * spacing, 15) for k in range(count))
         edge += period
+        index += 1
     times = sorted(time for time in times if 0 < time < stop)
     points = ["0 0"] + ["%.9g %g" % (time, 1e-6 * (k % 2 == 0)) for k, time in enumerate(times)]
     return "\n+ ".join(" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line))
 
 
-def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES):
+def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES, switch_on=None):
     """Behavioural sources and capacitors that set the step near every edge.
 
     Each window (start, end, step) is placed relative to the edges at first,
     first + period and so on.  Its envelope is a tanh of the cosine of the
     edge phase, so it repeats with no breakpoint, and it carries a sinusoid
     whose period gives the step.  The phases share out the sinusoid's cycle,
-    so the step stays even through it.
+    so the step stays even through it.  Given a switch_on time the guide is
+    off before it and switches on over GUIDE_RAMP.
     """
     if not (np.isfinite(first) and np.isfinite(period) and period > 0):
         raise ValueError("edge guide needs a finite first edge and a positive period")
+    if switch_on is not None and not np.isfinite(switch_on):
+        raise ValueError("edge guide needs a finite switch-on time")
     if not windows or phases < 1:
         raise ValueError("edge guide needs at least one window and one phase")
     omega = 2 * np.pi / period
@@ -179,6 +206,8 @@ def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES):
     for k in range(phases):
         shift = np.pi * k / phases
         wave = "\n+ + ".join("%s*sin(%.9g*time+%.6g)" % (envelope, rate, shift) for envelope, rate in terms)
+        if switch_on is not None:
+            wave = "0.5*(1+tanh((time-%.9g)/%.6g))*(%s)" % (switch_on, GUIDE_RAMP, wave)
         lines.append("Bguide%d guide%d 0 v={0.05*(%s)}" % (k, k, wave))
         lines.append("Cguide%d guide%d 0 1p" % (k, k))
     return "\n".join(lines)
@@ -422,8 +451,8 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_behavioural=".include %s\n" % path,
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
-                      ticks=edge_ticks(1e-9, TREF, stop), guide=edge_guide(1e-9, TREF),
-                      stop="%.6g" % stop)
+                      ticks=edge_ticks(1e-9, TREF, stop), stop="%.6g" % stop,
+                      guide=edge_guide(1e-9, TREF, switch_on=1e-9 + TICKED_EDGES * TREF - GUIDE_LEAD))
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()

@@ -390,15 +390,35 @@ def test_overlapping_tick_windows_give_each_time_once():
     assert times.size == 1 + 11 + 2
 
 
-def test_settling_ticks_fall_only_after_the_falling_edge():
+def test_settling_ticks_keep_the_rising_window_for_the_first_edges():
     from skirl import run
-    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 9e-9))
-    print("settling ticks at %s ns" % np.round(times[1:] * 1e9, 3))
-    assert times[1:] - 1e-9 == pytest.approx([2.025e-9, 2.035e-9, 2.045e-9, 2.055e-9, 2.065e-9,
-                                              6.025e-9, 6.035e-9, 6.045e-9, 6.055e-9, 6.065e-9], abs=1e-18)
+    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 100e-9))
+    last = 1e-9 + (run.TICKED_EDGES - 1) * run.TREF
+    rising = times[(times > last - 31e-12) & (times < last + 201e-12)]
+    print("%d ticks at the last ticked rising edge, %.0f ns" % (rising.size, last * 1e9))
+    assert rising.size == 116 and np.diff(rising) == pytest.approx(2e-12, abs=1e-18)
+    assert not np.any((times > last + run.TREF - 31e-12) & (times < last + run.TREF + 201e-12))
+    assert np.count_nonzero(times < last + 1e-9) == 1 + 116 * run.TICKED_EDGES + 5 * (run.TICKED_EDGES - 1)
 
 
-@pytest.mark.parametrize("windows", [(((0.0, 20e-12), 0.0),), (((20e-12, 0.0), 2e-12),)])
+def test_settling_ticks_follow_every_falling_edge():
+    from skirl import run
+    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 100e-9))
+    for edge in (1e-9 + 0.5 * run.TREF, 1e-9 + 21.5 * run.TREF, 1e-9 + 24.5 * run.TREF):
+        falling = times[(times > edge) & (times < edge + 100e-12)]
+        assert falling - edge == pytest.approx([25e-12, 35e-12, 45e-12, 55e-12, 65e-12], abs=1e-18)
+
+
+def test_tick_window_can_stop_after_some_edges():
+    from skirl import run
+    windows = (((0.0, 4e-12), 2e-12, 2), ((10e-12, 10e-12), 1e-12))
+    times, _ = tick_times(run.edge_ticks(1e-9, 4e-9, 13e-9, windows=windows))
+    offsets = [edge + k * 1e-12 for edge in (1e-9, 5e-9) for k in (0, 2, 4, 10)] + [9.01e-9]
+    assert times == pytest.approx([0.0] + offsets, rel=0, abs=1e-18)
+
+
+@pytest.mark.parametrize("windows", [(((0.0, 20e-12), 0.0),), (((20e-12, 0.0), 2e-12),),
+                                     (((0.0, 20e-12), 2e-12, 0),)])
 def test_garbled_tick_windows_fail(windows):
     from skirl import run
     with pytest.raises(ValueError):

@@ -61,18 +61,28 @@ def test_sinusoid_period_gives_the_step():
         assert period == pytest.approx(step * run.GUIDE_STEPS_PER_PERIOD, rel=0.01)
 
 
-def test_default_windows_are_fine_at_the_rising_edge_and_coarse_at_the_fall():
+def test_default_window_is_fine_at_the_rising_edge_and_absent_at_the_fall():
     text = run.edge_guide(FIRST, TREF)
     rising = FIRST + 10 * TREF + np.arange(0.0, 150e-12, 0.01e-12)
-    falling = FIRST + 10 * TREF + 0.5 * TREF + np.arange(0.0, 300e-12, 0.05e-12)
-    periods = []
-    for t in (rising, falling):
-        wave = guide_waves(text, t)[0]
-        crossings = t[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
-        periods.append(2 * np.mean(np.diff(crossings)))
-    print("guide periods %.2f ps at the rising edge and %.1f ps at the fall" % (periods[0] * 1e12, periods[1] * 1e12))
-    assert periods[0] == pytest.approx(0.8e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
-    assert periods[1] == pytest.approx(10e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
+    wave = guide_waves(text, rising)[0]
+    crossings = rising[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
+    period = 2 * np.mean(np.diff(crossings))
+    print("guide period %.2f ps at the rising edge" % (period * 1e12))
+    assert period == pytest.approx(0.8e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
+    falling = FIRST + 10 * TREF + 0.5 * TREF + np.linspace(-300e-12, 300e-12, 601)
+    assert np.max(envelope(text, falling, run.GUIDE_PHASES)) < 1e-6
+
+
+def test_guide_is_off_before_it_switches_on():
+    switch_on = FIRST + 20 * TREF - 1e-9
+    text = run.edge_guide(FIRST, TREF, switch_on=switch_on)
+    for edge in (FIRST, FIRST + 19 * TREF):
+        t = edge + np.arange(-30e-12, 200e-12, 0.1e-12)
+        assert np.max(np.abs(guide_waves(text, t))) == 0.0
+    t = FIRST + 20 * TREF + np.arange(-10e-12, 180e-12, 0.05e-12)
+    level = envelope(text, t, run.GUIDE_PHASES)
+    print("guide level %.3f to %.3f after it switches on" % (level.min(), level.max()))
+    assert np.all(level > 1.99)
 
 
 def test_guide_has_a_capacitor_on_every_phase():
@@ -84,13 +94,12 @@ def test_guide_has_a_capacitor_on_every_phase():
 def test_settling_deck_takes_the_guide_and_the_falling_ticks():
     deck = run.fill("loop_settle.sp", preamble="", include_behavioural="", codes="", ref_start="1n",
                     ref_high="1.98n", ref_period="4n", vctrl="0.48", guide=run.edge_guide(FIRST, TREF),
-                    ticks=run.edge_ticks(FIRST, TREF, 9e-9), stop="640n", max_step=run.SETTLE_STEPS[0])
+                    ticks=run.edge_ticks(FIRST, TREF, 8.5e-9), stop="640n", max_step=run.SETTLE_STEPS[0])
     assert deck.count("Bguide") == run.GUIDE_PHASES
     ticks = re.search(r"^Vtick tick 0 pwl\((.*?)\)$", deck, re.M | re.S).group(1)
     times = np.array([float(word) for word in ticks.replace("\n+", " ").split()[0::2]])
-    print("the deck ticks at %s ns" % np.round(times * 1e9, 3))
-    assert np.all((times == 0) | ((times - FIRST) % TREF > 0.5 * TREF))
-    assert times.size == 11
+    print("the deck has %d ticks" % times.size)
+    assert times.size == 1 + 2 * 116 + 2 * 5
 
 
 @pytest.mark.parametrize("windows", [(), ((200e-12, -30e-12, 0.8e-12),), ((-30e-12, 200e-12, 0.0),),
@@ -102,8 +111,9 @@ def test_garbled_windows_fail(windows):
         run.edge_guide(FIRST, TREF, windows=windows)
 
 
-@pytest.mark.parametrize("first, period, phases", [(FIRST, 0.0, 6), (FIRST, -TREF, 6), (float("nan"), TREF, 6),
-                                                   (FIRST, TREF, 0)])
-def test_garbled_timing_fails(first, period, phases):
+@pytest.mark.parametrize("first, period, phases, switch_on", [(FIRST, 0.0, 6, None), (FIRST, -TREF, 6, None),
+                                                              (float("nan"), TREF, 6, None), (FIRST, TREF, 0, None),
+                                                              (FIRST, TREF, 6, float("inf"))])
+def test_garbled_timing_fails(first, period, phases, switch_on):
     with pytest.raises(ValueError):
-        run.edge_guide(first, period, phases=phases)
+        run.edge_guide(first, period, phases=phases, switch_on=switch_on)
