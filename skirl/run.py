@@ -39,9 +39,10 @@ TICKED_EDGES = 20
 
 # From then on a step guide takes the breakpoints' place: fast sinusoids on
 # bench capacitors, windowed around each edge, whose truncation error keeps
-# the step near 0.8 ps without the restart at a tenth of the breakpoint
-# spacing that costs each breakpoint about four time points.
-GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.8e-12),)
+# the step near 0.6 ps without the restart at a tenth of the breakpoint
+# spacing that costs each breakpoint about four time points.  At 0.8 ps the
+# charge slope at ff moved by 0.9 % from the run on breakpoints.
+GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.6e-12),)
 
 # Trap truncation control at the default reltol and trtol takes about eight
 # steps a period of a sinusoidal charge above chgtol, whatever its amplitude.

@@ -68,7 +68,7 @@ def test_default_window_is_fine_at_the_rising_edge_and_absent_at_the_fall():
     crossings = rising[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
     period = 2 * np.mean(np.diff(crossings))
     print("guide period %.2f ps at the rising edge" % (period * 1e12))
-    assert period == pytest.approx(0.8e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
+    assert period == pytest.approx(0.6e-12 * run.GUIDE_STEPS_PER_PERIOD, rel=0.05)
     falling = FIRST + 10 * TREF + 0.5 * TREF + np.linspace(-300e-12, 300e-12, 601)
     assert np.max(envelope(text, falling, run.GUIDE_PHASES)) < 1e-6
 
