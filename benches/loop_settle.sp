@@ -27,11 +27,12 @@ Xdivider phase fdiv 0 behavioural_divider
 
 * step guide
 * These testbench sources drive a windowed fast sinusoid onto their own
-* capacitors, so the truncation control keeps a short step near each
-* reference edge without the integration restarts that breakpoints cause.
+* capacitors from the 21st reference edge on, so the truncation control keeps
+* a short step near each edge without the integration restarts that
+* breakpoints cause.
 @guide@
 
-* breakpoints after each falling reference edge
+* breakpoints around the first rising edges and after every falling edge
 Vtick tick 0 pwl(@ticks@)
 Rtick tick 0 1meg
 

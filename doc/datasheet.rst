@@ -911,10 +911,13 @@ transistors, with the ring replaced by a phase integrator whose frequency and
 supply current are quadratic fits in VREG from the ring runs, and the divider
 replaced by a divide by N with the fitted delay. It starts with VCTRL and C1
 at the estimated lock point and the feedback edge 150 ps late, and runs for
-640 ns with a maximum step of 10 ps and a breakpoint every 2 ps from 30 ps
-before to 200 ps after each reference edge, which covers the detector's
-reset. ``lock_phase_error_ps`` is the largest error over its last ten
-reference cycles. The filter's charge C1 v(vc1) + C2 v(vctrl), read 1 ns
+640 ns with a maximum step of 10 ps. Around each of the first 20 reference
+edges a breakpoint every 2 ps from 30 ps before to 200 ps after the edge
+covers the detector's reset, and over the same window of every later edge a
+step guide (windowed sinusoids on testbench capacitors) holds the step near
+0.6 ps. Breakpoints every 10 ps from 25 to 65 ps after each falling
+reference edge keep the run from stalling at ff. ``lock_phase_error_ps`` is
+the largest error over its last ten reference cycles. The filter's charge C1 v(vc1) + C2 v(vctrl), read 1 ns
 before each reference edge, gives the pump's net charge in every cycle, and
 a straight line through the cycles within 5 ps of the settled error gives
 ``lock_charge_slope`` (the slope over the nominal Icp, a project row of 0.8
@@ -2313,8 +2316,9 @@ The divider benches keep their steps, because the reset skew does not
 converge on coarser steps, and the ring and divider runs that the loop,
 noise and model benches share stay at 1 ps. A 4 ps step in the settling
 run's breakpoint window moved the charge slope by a fifth of its margin,
-and a step over 10 ps outside the window stalls on the reference input's
-1 ps RC node (``doc/failures.rst``).
+and a step over 10 ps outside the window stalls Newton at the detector's
+reset after the late feedback edges of the first cycles
+(``doc/failures.rst``).
 
 The run of 33de3b7 passed all 32 specification items in 2953 s and caught
 all four planted faults in 733 s, and the whole ``.ci/run`` took 62 minutes
@@ -2413,8 +2417,9 @@ What was run and what was not
   0.45 V (36, 50 and 64 % of VDD), with the reference reaching the
   detector on a 12.1 ps edge (20 to 80 %) and the retimed ``fdiv`` on a
   6.3 ps one, so the offset depends on where the error is read.
-- The settling run's breakpoints cover 30 ps before to 200 ps after every
-  reference edge. Before them, on its 10 ps step alone, the run settled at
+- The settling run's breakpoints cover 30 ps before to 200 ps after each of
+  the first 20 reference edges, and its step guide the same window of every
+  later edge. Before them, on its 10 ps step alone, the run settled at
   4.97 / 0.54 / 1.98 ps at tt / ss / ff (CI run of commit 09db0e6) at the
   edge of a band in which its charge did not follow the error (Loop bench).
 - Jitter and phase noise are estimates from simulated sensitivities and

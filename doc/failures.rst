@@ -4919,3 +4919,203 @@ to 9). Synthesis to global routing took 256 s, and the detailed router was
 still running after 14 minutes, so the run was stopped. In the CI run of
 bebe725 the detailed router took 31 minutes of CPU in 14 minutes on four
 threads. The flow keeps four threads.
+
+A step guide after the settling run's first edges
+-------------------------------------------------
+
+The settling run now keeps its 2 ps breakpoints around the first 20
+reference edges only (to 77.2 ns). From 1 ns before the 21st edge a step
+guide holds the step near 0.6 ps from 30 ps before to 200 ps after every
+later edge, in place of the breakpoints there. The guide is the set of
+windowed sinusoids on testbench capacitors of the section "A step guide in
+the loop bench's settling run" (``edge_guide`` in ``skirl/run.py``, switched
+on over 20 ps). The breakpoints after each falling reference edge and the
+10 ps maximum step stay. A reference cycle on the guide takes about 760
+time points in place of 914, and the run 124,450 in place of 146,216.
+
+Whether the reference input's 1 ps RC node limits the step was tried first,
+on the first 30 ns of the ff settling deck of ``signoff sim
+signoff/skirl.toml loop --corner ff -j 1`` (commit 69547e7) at a 20 ps
+maximum step, run alone (scratch, schematic). With the RC the run stopped
+at 5.2197 ns ("Timestep too small", trouble with node ``ref``). With ``ref``
+driven straight from its pulse source it stopped at the same time with
+trouble at node ``cal``, and with every static code driven straight as well,
+at ``div_rst_n``. The node voltages written up to the stop show the
+detector's reset nodes (``xpfd.ua``, ``xpfd.da``) falling from 0.75 to
+0.15 V within the single 9.9 ps step before it. The step is limited by the
+detector's reset after the late feedback edges of the first cycles, which
+falls outside the breakpoint window, and not by the RC, so the RC stays.
+
+Three step patterns were then run in the whole bench (``signoff sim
+signoff/skirl.toml loop --corner C -j 1``, schematic), and two further ones
+on the ff settling deck alone (scratch, schematic). The slope of the scratch
+runs is taken over the ff run's Icp of 20.43 uA. No run stalled, and every
+bench run gave the ten transistor cycles of the run on breakpoints (19.2, 25.8
+and 17.3 ps in the tenth cycle at tt, ss and ff), no count or sign error and
+its power to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Settling CPU (s)
+     - Points
+     - Phase error (ps)
+     - Settled error (ps)
+     - Zero charge (ps)
+     - Charge slope
+     - Model error (%)
+   * - Breakpoints, bench on 69547e7
+     - tt
+     - 545
+     - 146,216
+     - 0.656
+     - 0.588
+     - 1.201
+     - 0.9871
+     - 5.394
+   * - Breakpoints, its ff deck alone
+     - ff
+     - 533
+     - 146,216
+     - 1.989
+     - 1.969
+     - 2.077
+     - 0.9482
+     -
+   * - Guide windows of 5e1e6c2 and the falling breakpoints, 20 ps step, bench on 8445417
+     - tt / ff
+     - 420 / 419
+     - 89,903
+     - 0.660 / 2.007
+     - 0.594 / 1.988
+     - 1.210 / 2.078
+     - 0.9791 / 0.9453
+     - 5.120 / 4.318
+   * - Breakpoints on 20 edges, then a 0.8 ps guide, bench on 385b1ba
+     - tt / ff
+     - 415 / 414
+     - 112,690
+     - 0.652 / 1.998
+     - 0.588 / 1.975
+     - 1.209 / 2.079
+     - 0.9859 / 0.9572
+     - 5.395 / 5.496
+   * - The same ff deck with a breakpoint 200 ps after every edge
+     - ff
+     - 398
+     - 113,111
+     - 1.998
+     - 1.975
+     - 2.079
+     - 0.9573
+     -
+   * - The same ff deck with a 0.6 ps guide
+     - ff
+     - 439
+     - 124,451
+     - 2.027
+     - 2.009
+     - 2.106
+     - 0.9545
+     -
+   * - Breakpoints on 20 edges, then a 0.6 ps guide, bench on 23088d0
+     - tt / ss / ff
+     - 470 / 506 / 476
+     - 124,450
+     - 0.661 / 3.499 / 2.027
+     - 0.596 / -3.410 / 2.009
+     - 1.214 / -2.173 / 2.106
+     - 0.9885 / 1.0107 / 0.9545
+     - 5.396 / 6.118 / 5.498
+
+The guide of 5e1e6c2 with the falling breakpoints ran through at ff, where
+that guide alone had stalled, and took 23 % less settling CPU at tt. It was
+refused because the model error at ff fell by 1.18 points, over the 0.73 of
+a twentieth of its margin. Its first cycle after the step ends 1.8 ps away
+from the run on breakpoints, because the detector's reset of the 150 ps
+error falls past the fine window, where the two runs take different steps.
+From the 20th cycle on the two runs stay within 0.11 ps.
+
+With the breakpoints kept for the first 20 edges, the first 20 cycles match
+the run on breakpoints within 0.02 ps and the model error holds. The 0.8 ps
+guide after them was refused because the charge slope at ff rose by 0.0090,
+over the 0.0074 of a twentieth of its margin. A breakpoint at the end of
+each guided window changed nothing. At 0.6 ps the slope at ff rose by
+0.0063, and every other figure at every corner moved by less than a
+twentieth of its margin:
+
+.. list-table:: Figures of the CI run of 33de3b7 and of the bench on 23088d0
+   :header-rows: 1
+
+   * - Figure
+     - CI tt
+     - tt
+     - CI ss
+     - ss
+     - CI ff
+     - ff
+   * - ``lock_phase_error_ps``
+     - 0.656
+     - 0.661
+     - 3.505
+     - 3.499
+     - 1.989
+     - 2.027
+   * - ``lock_settled_error_ps``
+     - 0.588
+     - 0.596
+     - -3.415
+     - -3.410
+     - 1.969
+     - 2.009
+   * - ``lock_zero_charge_ps``
+     - 1.201
+     - 1.214
+     - -2.175
+     - -2.173
+     - 2.077
+     - 2.106
+   * - ``lock_charge_slope``
+     - 0.9871
+     - 0.9885
+     - 1.0089
+     - 1.0107
+     - 0.9482
+     - 0.9545
+   * - ``model_error_pct``
+     - 5.394
+     - 5.396
+     - 6.118
+     - 6.118
+     - 5.496
+     - 5.498
+   * - ``lock_count_errors``, ``lock_sign_errors``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``power_mw``
+     - 2.4697
+     - 2.4697
+     - 2.1841
+     - 2.1841
+     - 3.0676
+     - 3.0676
+
+The CI run prints three digits of the slope and the settled and zero-charge
+errors not at all, so those columns give the bench on 04d26cf (Run time of
+the loop bench), whose decks the CI run of 33de3b7 merged. The bench on
+69547e7 and the ff deck alone gave the same figures to the printed digit.
+The whole bench on 23088d0 took 830 s of CPU at tt against 910 s on
+69547e7, and 876 and 862 s at ss and ff. Every run of this section shared
+the machine with other benches at a load of about 6 to 8, and the ss and ff
+benches ran side by side, so their CPU is less certain than their points,
+which fell by 14.9 % at every corner. The settling CPU fell by 14 % at tt
+and by 11 % at ff against the ff deck alone, less than the points, so a
+point on the guide costs more CPU than a point on breakpoints.
+The bench keeps its 95-minute time-out. The doubled wire load, the
+temperature ends and ``make lock-long`` were not run on the guide.
