@@ -5115,7 +5115,12 @@ The whole bench on 23088d0 took 830 s of CPU at tt against 910 s on
 the machine with other benches at a load of about 6 to 8, and the ss and ff
 benches ran side by side, so their CPU is less certain than their points,
 which fell by 14.9 % at every corner. The settling CPU fell by 14 % at tt
-and by 11 % at ff against the ff deck alone, less than the points, so a
-point on the guide costs more CPU than a point on breakpoints.
+and by 11 % at ff against the ff deck alone. On the first 120 ns of the two
+ff decks alone (``rusage all``, scratch), where ten of the 30 cycles are
+guided, both took about 2.35 Newton iterations a time point and 1.3 ms of
+device load time an iteration, and the guide rejected 90 of 26,000 points.
+The CPU there follows the points, so the rest of the difference in the
+whole runs is most likely the machine's load, which was not measured.
+
 The bench keeps its 95-minute time-out. The doubled wire load, the
 temperature ends and ``make lock-long`` were not run on the guide.
