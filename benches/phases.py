@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE))
 import numpy as np
 
 from skirl import loop, oscillator, phases, spice, waveform
-from skirl.run import SOLVER_LINE, transient_solvers, until_converged
+from skirl.corner import SOLVER_LINE, transient_solvers, until_converged
 from vco import taps_bias
 
 SEEDS = range(1, 17)

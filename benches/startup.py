@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import numpy as np
 
 from skirl import spice, startup, waveform
-from skirl.run import until_converged
+from skirl.corner import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
 

@@ -11,7 +11,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from skirl import loop, oscillator, run, spice, waveform
+from skirl import loop, oscillator, spice, waveform
+from skirl.corner import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
 BANDS = range(8)
@@ -380,7 +381,7 @@ def run_small_signal_load(settings, loads, seed_sets, deck):
         raise spice.SimulationError("%s: no options line to vary" % deck)
     solvers = [(options + "\n" + nodeset_lines(values), name) for values, name in seed_sets]
     solvers.append((solvers[-1][0] + "\n.options rshunt=1e9", "%s and node shunts" % seed_sets[-1][1]))
-    log = run.until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
+    log = until_converged(deck, solvers, lambda solver, _: spice.run(text.replace(options, solver), deck,
                                                                        settings["dir"]))
 
     print("small-signal operating points: %s" % ", ".join(operating_point_steps(log)), flush=True)

@@ -9,7 +9,7 @@ from scipy import optimize
 
 from skirl import model, pump, spice, waveform
 from skirl.startup import KVCO_TAPS, SEARCH_TAP
-from skirl.run import Corner, FREF, bits, code_sources, fill, until_converged
+from skirl.corner import Corner, FREF, bits, code_sources, fill
 
 RATIOS = (12, 13, 14)
 SEEDS = range(1, 17)
@@ -232,15 +232,6 @@ def compare_settling(loop, feedback, errors, step=STEP):
     return trajectory_error(feedback, errors, expected, step), expected
 
 
-# DC and AC decks have no transient solver line, so their own solver lines are
-# varied the same way.  A DC sweep that loses convergence part-way reports a
-# step that is too small, and is repeated too.
-SOLVERS = ((".options klu", "KLU"),
-           (".options klu\n.nodeset v(vreg)=%(vreg).6g", "KLU and VREG seeded"),
-           (".nodeset v(vreg)=%(vreg).6g", "the default solver and VREG seeded"),
-           (".options klu rshunt=1e9", "KLU and node shunts"))
-
-
 class Blocks:
     """Block runs that the model takes, at one corner."""
 
@@ -260,27 +251,10 @@ class Blocks:
         return r, c1, c2
 
     def converged(self, name, template, fields, data, vreg):
-        """Table of a deck, repeated with the next solver while its operating point fails."""
-        solvers = [(solver % dict(vreg=vreg), label) for solver, label in SOLVERS]
-        return until_converged(name, solvers, lambda solver, attempt: self.corner.timed(
-            "%s_%d" % (name, attempt), fill(template, solver=solver, **fields), data, None),
-            failures=("op failed", "timestep too small"))
+        return self.corner.converged(name, template, fields, data, vreg)
 
     def lock_vctrl(self, fit, name="regulator_dc"):
-        """VCTRL that puts VREG at the lock point, from a DC sweep on the fitted load."""
-        codes = dict(enable=1, cal=0, precharge=0)
-        codes.update(bits("regcode", 4, 3))
-        low, high = fit["vlock"] - 0.04, fit["vlock"] + 0.04
-        fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
-                      vctrl="%.6g" % fit["vlock"], g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1],
-                      g2="%.6g" % fit["g"][0], v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        table = self.converged(name, "model_regulator_dc.sp", fields, "regulator.dat",
-                               fit["vreg_lock"] - fit["vlock"] + low)
-        vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
-        if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
-            raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"
-                                            % (fit["vreg_lock"] * 1e3))
-        return float(np.interp(fit["vreg_lock"], vreg, vctrl))
+        return self.corner.regulator_preset(fit, name)
 
     def regulator(self, fit, vctrl, name="regulator_ac"):
         codes = dict(enable=1, cal=0, precharge=0)

@@ -14,7 +14,7 @@ from scipy import constants
 from skirl import model, modelbench, spice, waveform
 from skirl.loop import read_state
 from skirl.pump import nodeset_lines
-from skirl.run import FREF, TREF, Corner, bits, code_sources, fill, until_converged
+from skirl.corner import FREF, TREF, Corner, bits, code_sources, fill, until_converged
 from skirl.waveform import MeasurementError
 
 RATIO = 14

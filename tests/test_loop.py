@@ -207,8 +207,8 @@ def test_renamed_state_moves_instances_and_nets():
 # ring run solver repeats
 
 def ring_corner(failures):
-    from skirl import run, spice
-    corner = run.Corner.__new__(run.Corner)
+    from skirl import corner as corners, spice
+    corner = corners.Corner.__new__(corners.Corner)
     decks = []
 
     def timed(name, deck, data, stop):
@@ -222,19 +222,19 @@ def ring_corner(failures):
 
 
 def test_ring_run_repeats_with_vreg_seeded():
-    from skirl import run
+    from skirl import corner as corners
     corner, decks = ring_corner(1)
-    deck = "* ring\n%s\n.tran 1p 3n\n" % run.SOLVER_LINE
+    deck = "* ring\n%s\n.tran 1p 3n\n" % corners.SOLVER_LINE
     assert corner.ring_converged("ring_b7_t6", deck, 0.555, 3e-9) == "table"
     assert len(decks) == 2
     assert ".nodeset v(vreg)=0.555" in decks[1] and ".nodeset" not in decks[0]
 
 
 def test_ring_run_fails_after_every_solver():
-    from skirl import run, spice
+    from skirl import corner as corners, spice
     corner, decks = ring_corner(10)
     with pytest.raises(spice.SimulationError):
-        corner.ring_converged("ring_b7_t6", "* ring\n%s\n" % run.SOLVER_LINE, 0.555, 3e-9)
+        corner.ring_converged("ring_b7_t6", "* ring\n%s\n" % corners.SOLVER_LINE, 0.555, 3e-9)
     assert len(decks) == 4
 
 
@@ -247,7 +247,7 @@ def test_ring_run_without_solver_line_fails():
 
 
 def test_a_failure_other_than_the_operating_point_is_not_repeated():
-    from skirl import run, spice
+    from skirl import corner as corners, spice
     tried = []
 
     def attempt(solver, _):
@@ -255,13 +255,13 @@ def test_a_failure_other_than_the_operating_point_is_not_repeated():
         raise spice.SimulationError("settle_0: Error: no such vector v(ref)")
 
     with pytest.raises(spice.SimulationError, match="no such vector"):
-        run.until_converged("settle", run.transient_solvers(0.48), attempt)
+        corners.until_converged("settle", corners.transient_solvers(0.48), attempt)
     assert len(tried) == 1
 
 
 def test_settling_run_repeats_its_deck_with_vreg_seeded(tmp_path):
-    from skirl import run, spice
-    corner = run.Corner.__new__(run.Corner)
+    from skirl import corner as corners, spice
+    corner = corners.Corner.__new__(corners.Corner)
     decks = []
 
     def timed(name, deck, data, stop):
@@ -272,8 +272,8 @@ def test_settling_run_repeats_its_deck_with_vreg_seeded(tmp_path):
 
     corner.timed = timed
     template = tmp_path / "settle.sp"
-    template.write_text("* settle\n%s\n.tran 1p 10n\n.options maxstep=@max_step@\n" % run.SOLVER_LINE)
-    table = run.until_converged("settle", run.transient_solvers(0.48), lambda solver, _: corner.stepped(
+    template.write_text("* settle\n%s\n.tran 1p 10n\n.options maxstep=@max_step@\n" % corners.SOLVER_LINE)
+    table = corners.until_converged("settle", corners.transient_solvers(0.48), lambda solver, _: corner.stepped(
         "settle", str(template), {}, "settle.dat", 10e-9, ("10p", "6p"), solver=solver))
     assert table == "table" and len(decks) == 2
     assert ".nodeset v(vreg)=0.48" in decks[1][1] and ".nodeset" not in decks[0][1]
@@ -373,9 +373,9 @@ def tick_times(text):
 
 
 def test_ticks_fill_each_window_of_every_edge():
-    from skirl import run
+    from skirl import corner as corners
     windows = (((-4e-12, 4e-12), 2e-12), ((10e-12, 30e-12), 10e-12))
-    times, values = tick_times(run.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows))
+    times, values = tick_times(corners.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows))
     offsets = [-4, -2, 0, 2, 4, 10, 20, 30]
     expected = [0.0] + [edge + k * 1e-12 for edge in (1e-9, 5e-9) for k in offsets] + [8.996e-9, 8.998e-9]
     assert times == pytest.approx(expected, rel=0, abs=1e-18)
@@ -383,36 +383,36 @@ def test_ticks_fill_each_window_of_every_edge():
 
 
 def test_overlapping_tick_windows_give_each_time_once():
-    from skirl import run
+    from skirl import corner as corners
     windows = (((0.0, 20e-12), 2e-12), ((10e-12, 40e-12), 10e-12))
-    times, _ = tick_times(run.edge_ticks(1e-9, 4e-9, 4e-9, windows=windows))
+    times, _ = tick_times(corners.edge_ticks(1e-9, 4e-9, 4e-9, windows=windows))
     assert np.all(np.diff(times) > 0)
     assert times.size == 1 + 11 + 2
 
 
 def test_settling_ticks_keep_the_rising_window_for_the_first_edges():
-    from skirl import run
-    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 100e-9))
-    last = 1e-9 + (run.TICKED_EDGES - 1) * run.TREF
+    from skirl import corner as corners
+    times, _ = tick_times(corners.edge_ticks(1e-9, corners.TREF, 100e-9))
+    last = 1e-9 + (corners.TICKED_EDGES - 1) * corners.TREF
     rising = times[(times > last - 31e-12) & (times < last + 201e-12)]
     print("%d ticks at the last ticked rising edge, %.0f ns" % (rising.size, last * 1e9))
     assert rising.size == 116 and np.diff(rising) == pytest.approx(2e-12, abs=1e-18)
-    assert not np.any((times > last + run.TREF - 31e-12) & (times < last + run.TREF + 201e-12))
-    assert np.count_nonzero(times < last + 1e-9) == 1 + 116 * run.TICKED_EDGES + 5 * (run.TICKED_EDGES - 1)
+    assert not np.any((times > last + corners.TREF - 31e-12) & (times < last + corners.TREF + 201e-12))
+    assert np.count_nonzero(times < last + 1e-9) == 1 + 116 * corners.TICKED_EDGES + 5 * (corners.TICKED_EDGES - 1)
 
 
 def test_settling_ticks_follow_every_falling_edge():
-    from skirl import run
-    times, _ = tick_times(run.edge_ticks(1e-9, run.TREF, 100e-9))
-    for edge in (1e-9 + 0.5 * run.TREF, 1e-9 + 21.5 * run.TREF, 1e-9 + 24.5 * run.TREF):
+    from skirl import corner as corners
+    times, _ = tick_times(corners.edge_ticks(1e-9, corners.TREF, 100e-9))
+    for edge in (1e-9 + 0.5 * corners.TREF, 1e-9 + 21.5 * corners.TREF, 1e-9 + 24.5 * corners.TREF):
         falling = times[(times > edge) & (times < edge + 100e-12)]
         assert falling - edge == pytest.approx([25e-12, 35e-12, 45e-12, 55e-12, 65e-12], abs=1e-18)
 
 
 def test_tick_window_can_stop_after_some_edges():
-    from skirl import run
+    from skirl import corner as corners
     windows = (((0.0, 4e-12), 2e-12, 2), ((10e-12, 10e-12), 1e-12))
-    times, _ = tick_times(run.edge_ticks(1e-9, 4e-9, 13e-9, windows=windows))
+    times, _ = tick_times(corners.edge_ticks(1e-9, 4e-9, 13e-9, windows=windows))
     offsets = [edge + k * 1e-12 for edge in (1e-9, 5e-9) for k in (0, 2, 4, 10)] + [9.01e-9]
     assert times == pytest.approx([0.0] + offsets, rel=0, abs=1e-18)
 
@@ -420,23 +420,23 @@ def test_tick_window_can_stop_after_some_edges():
 @pytest.mark.parametrize("windows", [(((0.0, 20e-12), 0.0),), (((20e-12, 0.0), 2e-12),),
                                      (((0.0, 20e-12), 2e-12, 0),)])
 def test_garbled_tick_windows_fail(windows):
-    from skirl import run
+    from skirl import corner as corners
     with pytest.raises(ValueError):
-        run.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows)
+        corners.edge_ticks(1e-9, 4e-9, 9e-9, windows=windows)
 
 
 def test_probe_run_needs_the_divider_runs_first_edge():
-    from skirl import run, spice
-    corner = run.Corner.__new__(run.Corner)
+    from skirl import corner as corners, spice
+    corner = corners.Corner.__new__(corners.Corner)
     corner.first_edge = None
     corner.transistor_run = lambda *args: pytest.fail("the probe ran without an end")
     with pytest.raises(spice.SimulationError, match="first divider edge"):
-        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, run.WARMUP, 30e-12, 10)
+        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, corners.WARMUP, 30e-12, 10)
 
 
 def test_probe_run_ends_past_the_first_divider_edge():
-    from skirl import run, waveform
-    corner = run.Corner.__new__(run.Corner)
+    from skirl import corner as corners, waveform
+    corner = corners.Corner.__new__(corners.Corner)
     corner.first_edge = 1.585e-9
     stops = []
 
@@ -446,5 +446,5 @@ def test_probe_run_ends_past_the_first_divider_edge():
 
     corner.transistor_run = transistor_run
     with pytest.raises(waveform.MeasurementError, match="no edge after release"):
-        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, run.WARMUP, 30e-12, 10)
-    assert stops == [pytest.approx(run.WARMUP + 0.8e-9 + 1.585e-9 + run.PROBE_MARGIN)]
+        corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, corners.WARMUP, 30e-12, 10)
+    assert stops == [pytest.approx(corners.WARMUP + 0.8e-9 + 1.585e-9 + corners.PROBE_MARGIN)]

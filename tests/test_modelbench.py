@@ -344,12 +344,15 @@ class SolverCorner:
 
 
 def solver_attempts(monkeypatch, failing):
-    corner = SolverCorner(failing)
+    from skirl import corner as corners
+    stand_in = SolverCorner(failing)
+    corner = object.__new__(corners.Corner)
+    corner.timed = stand_in.timed
     blocks = object.__new__(modelbench.Blocks)
     blocks.corner = corner
-    monkeypatch.setattr(modelbench, "fill", lambda template, solver, **fields: solver)
+    monkeypatch.setattr(corners, "fill", lambda template, solver, **fields: solver)
     blocks.converged("regulator_dc", "model_regulator_dc.sp", {}, "regulator.dat", 0.5)
-    return [(name, deck.splitlines()[-1]) for name, deck in corner.tried]
+    return [(name, deck.splitlines()[-1]) for name, deck in stand_in.tried]
 
 
 def test_regulator_solvers_in_turn(monkeypatch):
