@@ -4919,3 +4919,179 @@ to 9). Synthesis to global routing took 256 s, and the detailed router was
 still running after 14 minutes, so the run was stopped. In the CI run of
 bebe725 the detailed router took 31 minutes of CPU in 14 minutes on four
 threads. The flow keeps four threads.
+
+
+Run time of the noise and divider benches
+-----------------------------------------
+
+The noise bench was run whole at tt on the benches of commit 33de3b7
+(``signoff sim signoff/skirl.toml noise --corner tt -j 1``, schematic, one
+ngspice at a time on a machine that other runs loaded to 3 to 6 on 8 cores).
+It gave every figure of the CI run of 33de3b7 to the printed digit, in 352 s
+of wall time and 348 s of simulation CPU. Every transient is set by its
+maximum step, since its time points are within a few percent of the run's
+length over that step.
+
+.. list-table:: CPU of each run at tt, and its time points
+   :header-rows: 1
+
+   * - Run
+     - CPU (s)
+     - Points
+   * - Five ring runs, 3 ns at 1 ps
+     - 60
+     - 3,010 each
+   * - Lead, still and kick runs at 1.5 ps
+     - 10, 52 and 56
+     - 3,011, 16,482 and 16,853
+   * - Frozen-point noise decks, regulator, pump and delay decks
+     - 17
+     -
+   * - Ring ripple run, 56 ns at 5 ps
+     - 45
+     - 11,212
+   * - Divider probe, 4.8 ns at 2 ps
+     - 20
+     -
+   * - Divider ripple run, 20.3 ns at 2 ps
+     - 88
+     - 11,020
+
+The divider probe and the divider ripple run are the same deck from zero to
+the probe's first ``fdiv`` edge, about 3.9 ns, since the probe only finds
+that edge and the ripple run then places its reference edges on it. The
+release is now run once, up to 3.459 ns, 70 ps before a clock rise, and
+both runs start from its node state (commit of this section). The releasing
+reference pulse now falls 0.75 ns after its edge in every run, where the
+ripple run let it fall halfway to the next edge (about 0.79 ns at tt). The
+later runs move the clock, the ripple's phase and the reference to their
+start time and solve an operating point that holds every saved node. A
+first try under ``uic`` left the device charges at zero, so every node
+jumped in the first 5 fs (``dn`` from 0.5 uV to 0.15 V at ff), and the
+delay gain at tt moved from 127.3 to 117.8 ps/V. With the held operating
+point the first point of a later run equals the saved state to its six
+printed digits.
+
+The reference edges keep their six-digit rounding on the time of a run from
+zero, as the deck always wrote them. Written to ten digits, the later edges
+at tt moved by up to 21 fs, which moved each ``dn`` minus ``up`` difference
+by the same amount and the delay gain from 127.3 to 123.8 ps/V (scratch run
+of the three divider decks at tt, schematic). The rounding is therefore part
+of the figure's own error, which is a few percent of the gain.
+
+The whole bench with the shared release (``signoff sim ... noise --corner
+C -j 1``, schematic, the same machine) gave the figures below. The tt
+column of the CI run is the run of 33de3b7 above, which matched the CI run
+to the printed digit. Its ss and ff columns come from the bench run of
+commit bf798d7 (see "Maximum steps of the noise bench's transients"), which
+runs the decks of 33de3b7 and whose jitter and supply TIE are those of the
+CI run in the README. At tt every printed line but one is equal to that of
+the run of 33de3b7. The ring, kick, frozen-point, pump and ring ripple runs
+are the same decks as before at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI
+     - tt
+     - ss, CI
+     - ss
+     - ff, CI
+     - ff
+   * - ``jitter_rms_ps`` (model estimate)
+     - 3.0370
+     - 3.0370
+     - 3.7758
+     - 3.7758
+     - 2.3046
+     - 2.3046
+   * - ``supply_tie_pp_ps`` (model on transistor runs)
+     - 1.4553
+     - 1.4553
+     - 4.0789
+     - 4.0789
+     - 1.0061
+     - 1.0017
+   * - ``supply_tie_delay_ps``
+     - 0.5016
+     - 0.5016
+     - 0.7358
+     - 0.7358
+     - 0.3118
+     - 0.3172
+   * - ``supply_tie_ring_ps``, ``ring_jitter_ps``
+     - 1.9510, 0.9629
+     - 1.9510, 0.9629
+     - 4.7395, 1.3384
+     - 4.7395, 1.3384
+     - 1.3131, 0.6797
+     - 1.3131, 0.6797
+   * - ``share_pump_ps``, ``share_delay_ps``
+     - 0.6343, 0.0461
+     - 0.6343, 0.0461
+     - 0.8209, 0.1256
+     - 0.8209, 0.1256
+     - 0.4432, 0.0215
+     - 0.4432, 0.0215
+   * - ISF rms from ground and VREG (rad/fC)
+     - 0.01064, 0.01065
+     - 0.01064, 0.01065
+     - 0.016, 0.0162
+     - 0.016, 0.0162
+     - 0.00691, 0.006886
+     - 0.00691, 0.006886
+   * - ``psr_db``
+     - -46.46
+     - -46.46
+     - -38.41
+     - -38.41
+     - -48.50
+     - -48.50
+   * - ``divider_delay_ps``, ``pump_duty``
+     - 48.10, 0.01551
+     - 48.10, 0.01551
+     - 67.49, 0.02158
+     - 67.49, 0.02158
+     - 32.68, 0.01169
+     - 32.68, 0.01169
+   * - Divider runs' CPU (s)
+     - 108, on this machine
+     - 85
+     - not run
+     - 81
+     - 88, on this machine
+     - 78
+   * - ``cpu_total_s``
+     - 348, on this machine
+     - 320
+     -
+     - 330
+     -
+     - 336
+
+At ff the delay gain moved from 83.6 to 85.0 ps/V, with it the closed-loop
+supply TIE by 0.0044 ps against a limit of 8 ps. The old probe and ripple
+decks, run alone at ff (scratch, schematic), give the first ``fdiv`` edge at
+3.865285 ns, and the shared release gives it a fraction of a femtosecond
+earlier, so its six-digit reference edges fall 10 fs earlier at the first
+two edges. Every ``fdiv`` edge of the two runs lies within 0.2 fs of the
+other. At tt the only other printed line that moved is the delay noise of an
+edge, from 139.7 to 139.8 fs, through the slope of the releasing reference
+pulse's earlier fall. The divider runs now simulate 21.6 ns in place of
+25.1 ns, and the ripple run takes 9,132 points in place of 11,020 at tt.
+
+Two shorter transients were judged on the stored runs of the tt bench
+above, whose time points are the same as those of a shorter run up to its
+stop, and neither is kept:
+
+- The kick and still runs end four ring periods after the last kick. Ending
+  them two periods after it would save about 2 % of their CPU, and moved the
+  rms of the ISF from VREG from 0.010651 to 0.010621 rad/fC, a change in its
+  printed digit.
+- The probe ends 0.9 to 0.94 ns after its first edge (3.865, 3.881 and
+  3.900 ns at ff, tt and ss). Ending it at 4.3 ns would save about 2 s.
+
+The kick run also repeats the first nanosecond of the still run, up to the
+first kick. Starting both runs from a longer lead would save about 2 s at
+tt and was not tried.

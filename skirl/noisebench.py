@@ -63,7 +63,15 @@ DIVIDER_STEP = "2p"
 # it counted 15 cycles in its first period at ff.
 DIVIDER_RELEASE = 2.0e-9
 DIVIDER_FIRST_REFERENCE = 2.3e-9
+DIVIDER_FIRST_HIGH = 0.75e-9
 DIVIDER_PROBE_STOP = DIVIDER_FIRST_REFERENCE + 2.5e-9
+# Run the release once, up to 70 ps before the twelfth clock rise, in the
+# clock's low phase and about 0.4 ns before the first fdiv edge, and start the
+# probe and the ripple run from its last state. Both are then the same deck up
+# to the probe's fdiv edge, as when each ran from zero. The releasing reference
+# pulse falls before that state is saved.
+DIVIDER_LEAD_CYCLES = 12
+DIVIDER_LEAD_EARLY = 70e-12
 
 FILTER_SCALES = (1.0, 1.5, 2.0, 3.0, 4.0)
 SPECTRUM = np.logspace(3, 9, 241)
@@ -383,7 +391,10 @@ class NoiseCorner(Corner):
             lines.append("R%s %s_drive %s 1k" % (name, name, name))
         return "\n".join(lines)
 
-    def ripple_source(self):
+    def ripple_source(self, origin=0.0):
+        if origin:
+            return "Vdd vdd 0 sin({vdd} %.6g %.6g 0 0 %.10g)" % (RIPPLE_PP / 2, RIPPLE_HZ,
+                                                              360.0 * RIPPLE_HZ * origin)
         return "Vdd vdd 0 sin({vdd} %.6g %.6g)" % (RIPPLE_PP / 2, RIPPLE_HZ)
 
     def ring_transient(self, name, band, vctrl, vreg, stop, steps, kicks="", ripple=False, start=None, origin=0.0,
@@ -580,24 +591,59 @@ class NoiseCorner(Corner):
                        (".nodeset v(xpump.rep)=%.6g v(xpump.match)=%.6g" % (vctrl, vctrl),), seeds_first=True)
         return [read_noise(self.workdir / n) for n in ("pump_on.raw", "pump_idle.raw", "resistor.raw")]
 
-    def divider_ripple(self, vctrl, vreg, trim, stop, ref_edges):
-        period = 1.0 / self.target
+    def divider_period(self):
+        """Clock period as the deck prints it, so that a later start keeps the clock's phase."""
+        return float("%.6g" % (1.0 / self.target))
+
+    def divider_origin(self):
+        return 0.1e-9 + DIVIDER_LEAD_CYCLES * self.divider_period() - DIVIDER_LEAD_EARLY
+
+    def divider_ripple(self, name, vctrl, vreg, trim, stop, pulses, start=None, origin=0.0, save=None):
+        """Divider and detector run on the rippled rail, with a reference pulse at each (edge, high).
+
+        A run given a start state begins from it at time origin, with its
+        sources moved to that time, and its table is on the time of the run
+        that saved the state.
+        """
+        if start is not None and not (self.workdir / start).exists():
+            raise MeasurementError("%s: no start state %s" % (name, start))
+        period = self.divider_period()
         codes = self.divider_codes()
         codes.update(bits("trim", trim, 4))
         codes["div_rst_n"] = 1
+        # Round each corner to six digits on the time of a run from zero, as the
+        # reference was always written, so that a later start keeps its edges.
         points = [(0.0, 0.0)]
-        for edge, following in zip(ref_edges, list(ref_edges[1:]) + [np.inf]):
-            high = min(0.5 * TREF, 0.5 * (following - edge))
-            points += [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
+        for edge, high in pulses:
+            if edge - 10e-12 <= origin:
+                raise MeasurementError("%s: a reference edge at %.3f ns comes before the start at %.3f ns"
+                                       % (name, edge * 1e9, origin * 1e9))
+            corners = [(edge - 10e-12, 0.0), (edge + 10e-12, self.vdd),
                        (edge + high - 10e-12, self.vdd), (edge + high + 10e-12, 0.0)]
+            points += [(float("%.6g" % time) - origin, level) for time, level in corners]
+        if not pulses:
+            points.append((stop - origin, 0.0))
+        clock_start = 0.1e-9 if start is None else 0.1e-9 + DIVIDER_LEAD_CYCLES * period - origin
+        # Start from zero with uic, and from a saved state through an operating
+        # point that holds every node, because under uic the device charges
+        # do not follow the saved node voltages and the nodes jump.
+        if start is None:
+            initial, mode = ".ic v(vctrl)=%.6g v(vc1)=%.6g" % (vctrl, vctrl), "uic"
+        else:
+            initial, mode = ".include %s" % start, ""
+        release = DIVIDER_RELEASE if start is None else None
         fields = dict(preamble=spice.preamble(self.settings), include_divider=spice.include("divider"),
-                      vdd_source=self.ripple_source(), codes=self.rippled_codes(codes, release=DIVIDER_RELEASE),
-                      ref_points=" ".join("%.6g %.6g" % p for p in points), vreg="%.6g" % vreg,
-                      clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
-                      clock_period="%.6g" % period, vctrl="%.6g" % vctrl, stop="%.6g" % stop,
+                      vdd_source=self.ripple_source(origin), codes=self.rippled_codes(codes, release=release),
+                      ref_points=" ".join("%.10g %.6g" % p for p in points), vreg="%.6g" % vreg,
+                      clock_start="%.10g" % clock_start, clock_high="%.6g" % (0.5 * period - 25e-12),
+                      clock_period="%.6g" % period, initial=initial, start=mode, stop="%.10g" % (stop - origin),
                       max_step=DIVIDER_STEP, data="divider.dat")
-        name = "divider_probe" if len(ref_edges) == 1 else "divider_ripple"
-        return self.timed(name, fill("noise_divider.sp", **fields), "divider.dat", stop)
+        deck = fill("noise_divider.sp", **fields)
+        if save:
+            deck = deck.replace("\nrun\n", "\nrun\nwrnodev %s\n" % save)
+        table = self.timed(name, deck, "divider.dat", stop - origin)
+        table["time"] = table["time"] + origin
+        return table
 
     def delay_noise(self, vreg, ref_level, fdiv_level):
         analyses = []
@@ -641,6 +687,19 @@ def ring_sources(noise, points, f_out):
                 flicker.setdefault(role, []).append(onto(frequency, slow))
     return (np.array(phases), {r: np.array(v) for r, v in white.items()},
             {r: np.array(v) for r, v in flicker.items()})
+
+
+def joined(lead, table):
+    """A run's table after the lead run's table, up to the time at which the run starts."""
+    if set(lead) != set(table):
+        raise MeasurementError("the lead and later runs wrote different vectors")
+    # allow a short first step, as a uic run writes its first point after its start
+    gap = table["time"][0] - lead["time"][-1]
+    if not 0 <= gap < 1e-13:
+        raise MeasurementError("the lead run ends at %.6g s, not where the later run starts"
+                               % lead["time"][-1])
+    keep = lead["time"] < table["time"][0] - 1e-18
+    return {name: np.concatenate((lead[name][keep], table[name])) for name in table}
 
 
 def edge_sets(table, names, level, start):
@@ -747,16 +806,23 @@ def run():
           % (psr, abs(ring_gain)), flush=True)
 
     # divider and detector on the same ripple
-    probe = corner.divider_ripple(vctrl, vreg, trim, DIVIDER_PROBE_STOP, [DIVIDER_FIRST_REFERENCE])
+    origin = corner.divider_origin()
+    lead = corner.divider_ripple("divider_lead", vctrl, vreg, trim, origin,
+                                 [(DIVIDER_FIRST_REFERENCE, DIVIDER_FIRST_HIGH)], save="divider_lead.ic")
+    early = waveform.crossings(lead["time"], lead["v(fdiv)"], corner.vdd / 2, "rise")
+    if early[early > DIVIDER_FIRST_REFERENCE].size or lead["v(fdiv)"][-1] > 0.1 * corner.vdd:
+        raise MeasurementError("fdiv rose before the end of the divider's lead run at %.3f ns" % (origin * 1e9))
+    runs = dict(start="divider_lead.ic", origin=origin)
+    probe = corner.divider_ripple("divider_probe", vctrl, vreg, trim, DIVIDER_PROBE_STOP, [], **runs)
     first = waveform.crossings(probe["time"], probe["v(fdiv)"], corner.vdd / 2, "rise")
-    first = first[first > DIVIDER_FIRST_REFERENCE + 0.05e-9]
     if not first.size:
         raise MeasurementError("the divider gave no edge in the probe run")
-    ref_edges = [DIVIDER_FIRST_REFERENCE] + [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
-    table = corner.divider_ripple(vctrl, vreg, trim, ref_edges[-1] + 0.4e-9, ref_edges)
+    ref_edges = [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
+    table = joined(lead, corner.divider_ripple("divider_ripple", vctrl, vreg, trim, ref_edges[-1] + 0.4e-9,
+                                               [(edge, 0.5 * TREF) for edge in ref_edges], **runs))
     t = table["time"]
     half = corner.vdd / 2
-    reference = np.array(ref_edges[1:])
+    reference = np.array(ref_edges)
     up = paired(waveform.crossings(t, table["v(up)"], half, "rise"), reference, 150e-12)
     down = paired(waveform.crossings(t, table["v(dn)"], half, "rise"), reference, 150e-12)
     up_fall = paired(waveform.crossings(t, table["v(up)"], half, "fall"), up, 300e-12)

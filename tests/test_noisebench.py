@@ -309,3 +309,102 @@ def test_ring_noise_fails_without_the_operating_point(monkeypatch, tmp_path):
     (tmp_path / "points_op.ic").write_text("* state\n.ic v(vreg) = 0.48\nv(n0) 0.1\n")
     with pytest.raises(MeasurementError):
         corner.ring_noise(2, 0.48, 0.48, points)
+
+
+def test_joined_table_drops_the_shared_point():
+    lead = {"time": np.array([0.0, 1e-9, 2e-9]), "v(fdiv)": np.array([0.0, 0.1, 0.2])}
+    later = {"time": np.array([2e-9, 3e-9]), "v(fdiv)": np.array([0.25, 0.5])}
+    table = noisebench.joined(lead, later)
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9, 3e-9]
+    assert list(table["v(fdiv)"]) == [0.0, 0.1, 0.25, 0.5]
+    later["time"][0] += 5e-15
+    table = noisebench.joined(lead, later)
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9, 2e-9 + 5e-15, 3e-9]
+    assert list(table["v(fdiv)"]) == [0.0, 0.1, 0.2, 0.25, 0.5]
+    with pytest.raises(MeasurementError):
+        noisebench.joined({"time": lead["time"]}, later)
+    with pytest.raises(MeasurementError):
+        noisebench.joined({"time": lead["time"] * 0.9, "v(fdiv)": lead["v(fdiv)"]}, later)
+    with pytest.raises(MeasurementError):
+        noisebench.joined({"time": lead["time"] * 1.1, "v(fdiv)": lead["v(fdiv)"]}, later)
+
+
+def test_ripple_source_keeps_its_phase_at_a_later_start():
+    corner = object.__new__(noisebench.NoiseCorner)
+    assert corner.ripple_source() == "Vdd vdd 0 sin({vdd} 0.005 2e+07)"
+    line = corner.ripple_source(12.5e-9)
+    assert line == "Vdd vdd 0 sin({vdd} 0.005 2e+07 0 0 90)"
+    origin = 3.2e-9
+    words = corner.ripple_source(origin)[:-1].split()
+    phase = np.radians(float(words[-1]))
+    times = np.linspace(0, 40e-9, 9)
+    assert np.sin(2 * np.pi * 2e7 * times + phase) == pytest.approx(np.sin(2 * np.pi * 2e7 * (times + origin)))
+
+
+def test_divider_origin_lies_in_the_clock_low_phase():
+    corner = object.__new__(noisebench.NoiseCorner)
+    corner.target = 3.5e9
+    period = corner.divider_period()
+    assert period == 2.85714e-10
+    origin = corner.divider_origin()
+    assert origin == pytest.approx(0.1e-9 + 12 * period - 70e-12, abs=1e-18)
+    assert 3.3e-9 < origin < 3.6e-9
+    # the clock rises 70 ps after the origin and fell half a period before that rise
+    assert (origin - 0.1e-9) % period == pytest.approx(period - 70e-12, abs=1e-18)
+
+
+def divider_deck(monkeypatch, tmp_path, pulses, start="lead.ic", origin=3.4e-9, stop=6e-9):
+    corner = object.__new__(noisebench.NoiseCorner)
+    corner.target = 3.5e9
+    corner.vdd = 0.7
+    corner.settings = dict(header="header.spice", netlist="cells.spice", vdd=0.7)
+    corner.workdir = tmp_path
+    corner.ratio = 14
+    seen = {}
+
+    def fill(template, **fields):
+        seen.update(fields)
+        return "deck\nrun\n.end\n"
+
+    def timed(name, deck, data, local_stop):
+        seen.update(name=name, deck=deck, local_stop=local_stop)
+        return {"time": np.array([0.0, local_stop])}
+
+    monkeypatch.setattr(noisebench, "fill", fill)
+    monkeypatch.setattr(corner, "timed", timed, raising=False)
+    table = corner.divider_ripple("divider_ripple", 0.48, 0.47, 7, stop, pulses, start=start, origin=origin,
+                                  save="state.ic")
+    return seen, table
+
+
+def test_divider_run_from_a_later_start(monkeypatch, tmp_path):
+    (tmp_path / "lead.ic").write_text(".ic v(fdiv) = 0\n")
+    seen, table = divider_deck(monkeypatch, tmp_path, [(3.9e-9, 2e-9)])
+    points = np.array(seen["ref_points"].split(), dtype=float).reshape(-1, 2)
+    assert points[:, 0] == pytest.approx([0.0, 0.49e-9, 0.51e-9, 2.49e-9, 2.51e-9], abs=1e-18)
+    assert list(points[:, 1]) == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert float(seen["stop"]) == pytest.approx(2.6e-9, abs=1e-18)
+    assert seen["initial"] == ".include lead.ic"
+    assert "Bdiv_rst_n" not in seen["codes"] and "Vdiv_rst_n vdd div_rst_n_drive 0" in seen["codes"]
+    assert float(seen["clock_start"]) == pytest.approx(0.1e-9 + 12 * 2.85714e-10 - 3.4e-9, abs=1e-18)
+    assert "sin({vdd} 0.005 2e+07 0 0 " in seen["vdd_source"]
+    assert "wrnodev state.ic" in seen["deck"]
+    assert list(table["time"]) == pytest.approx([3.4e-9, 6e-9], abs=1e-18)
+
+
+def test_divider_run_from_zero(monkeypatch, tmp_path):
+    seen, table = divider_deck(monkeypatch, tmp_path, [(2.3e-9, 0.75e-9)], start=None, origin=0.0, stop=3.4e-9)
+    points = np.array(seen["ref_points"].split(), dtype=float).reshape(-1, 2)
+    assert points[:, 0] == pytest.approx([0.0, 2.29e-9, 2.31e-9, 3.04e-9, 3.06e-9], abs=1e-18)
+    assert seen["initial"] == ".ic v(vctrl)=0.48 v(vc1)=0.48"
+    assert "Bdiv_rst_n div_rst_n_drive 0 v=v(vdd)*min(max((time-2e-09)/25p, 0), 1)" in seen["codes"]
+    assert seen["clock_start"] == "1e-10"
+    assert seen["vdd_source"] == "Vdd vdd 0 sin({vdd} 0.005 2e+07)"
+
+
+def test_divider_run_refuses_an_early_edge_or_a_missing_start(monkeypatch, tmp_path):
+    with pytest.raises(MeasurementError):
+        divider_deck(monkeypatch, tmp_path, [(3.9e-9, 2e-9)])
+    (tmp_path / "lead.ic").write_text(".ic v(fdiv) = 0\n")
+    with pytest.raises(MeasurementError):
+        divider_deck(monkeypatch, tmp_path, [(3.405e-9, 2e-9)])
