@@ -4929,8 +4929,8 @@ The noise bench was run whole at tt on the benches of commit 33de3b7
 ngspice at a time on a machine that other runs loaded to 3 to 6 on 8 cores).
 It gave every figure of the CI run of 33de3b7 to the printed digit, in 352 s
 of wall time and 348 s of simulation CPU. Every transient is set by its
-maximum step, since its time points are within a few percent of the run's
-length over that step.
+maximum step, since it takes at most 10 % more time points than its length
+over that step.
 
 .. list-table:: CPU of each run at tt, and its time points
    :header-rows: 1
@@ -4961,16 +4961,17 @@ The divider probe and the divider ripple run are the same deck from zero to
 the probe's first ``fdiv`` edge, about 3.9 ns, since the probe only finds
 that edge and the ripple run then places its reference edges on it. The
 release is now run once, up to 3.459 ns, 70 ps before a clock rise, and
-both runs start from its node state (commit of this section). The releasing
+both runs start from its node state. The releasing
 reference pulse now falls 0.75 ns after its edge in every run, where the
 ripple run let it fall halfway to the next edge (about 0.79 ns at tt). The
 later runs move the clock, the ripple's phase and the reference to their
 start time and solve an operating point that holds every saved node. A
-first try under ``uic`` left the device charges at zero, so every node
-jumped in the first 5 fs (``dn`` from 0.5 uV to 0.15 V at ff), and the
-delay gain at tt moved from 127.3 to 117.8 ps/V. With the held operating
-point the first point of a later run equals the saved state to its six
-printed digits.
+first try under ``uic`` did not start the device charges from the saved
+voltages, so the nodes jumped in the first 5 fs (``dn`` from 0.5 uV to
+0.15 V at ff), and with the reference edges written to ten digits the delay
+gain at tt came out at 117.8 ps/V against 127.3 ps/V. With the held
+operating point the first point of a later run equals the saved state to
+its six printed digits.
 
 The reference edges keep their six-digit rounding on the time of a run from
 zero, as the deck always wrote them. Written to ten digits, the later edges
@@ -5055,6 +5056,13 @@ are the same decks as before at every corner.
      - 67.49, 0.02158
      - 32.68, 0.01169
      - 32.68, 0.01169
+   * - Divider runs' simulated time (ns)
+     - 25.1
+     - 21.6
+     - 25.1
+     - 21.6
+     - 25.1
+     - 21.6
    * - Divider runs' CPU (s)
      - 108, on this machine
      - 85
@@ -5070,28 +5078,76 @@ are the same decks as before at every corner.
      -
      - 336
 
-At ff the delay gain moved from 83.6 to 85.0 ps/V, with it the closed-loop
-supply TIE by 0.0044 ps against a limit of 8 ps. The old probe and ripple
+At ff the delay gain moved from 83.6 to 85.0 ps/V, and the closed-loop
+supply TIE with it by 0.0044 ps against a limit of 8 ps. The old probe and ripple
 decks, run alone at ff (scratch, schematic), give the first ``fdiv`` edge at
 3.865285 ns, and the shared release gives it a fraction of a femtosecond
 earlier, so its six-digit reference edges fall 10 fs earlier at the first
 two edges. Every ``fdiv`` edge of the two runs lies within 0.2 fs of the
-other. At tt the only other printed line that moved is the delay noise of an
-edge, from 139.7 to 139.8 fs, through the slope of the releasing reference
-pulse's earlier fall. The divider runs now simulate 21.6 ns in place of
-25.1 ns, and the ripple run takes 9,132 points in place of 11,020 at tt.
+other. At tt the delay noise of an edge moved from 139.7 to 139.8 fs,
+through the slope of the releasing reference pulse's earlier fall. It is the
+one printed line at tt that moved. The ripple run takes 9,132 points in
+place of 11,020 at tt. The old divider CPU at ff in the table is that of
+these scratch runs, and other runs loaded the machine to between 3 and 8 on
+8 cores, so the CPU of a run moved by up to 20 % between runs of the same
+deck.
 
-Two shorter transients were judged on the stored runs of the tt bench
-above, whose time points are the same as those of a shorter run up to its
-stop, and neither is kept:
+A run takes the same time points up to its stop whatever the stop, so a
+shorter end can be judged on the stored data of a longer run. The probe
+found its edge at 3.865, 3.881 and 3.900 ns at ff, tt and ss, and now ends at
+4.3 ns in place of 4.8 ns, so the divider runs simulate 21.1 ns. The bench
+at tt with that end (same command) gave every printed line of the run with
+the 4.8 ns probe, with 97 s of CPU in the divider runs at a load of 8 on
+8 cores. The kick and still runs end four ring periods after the last
+kick. Ending them two periods after it would save about 2 % of their CPU, but moved the rms of the ISF from VREG at tt from 0.010651 to
+0.010621 rad/fC, a change in its printed digit, so they keep their end. The
+kick run also repeats the first nanosecond of the still run, up to the first
+kick. Starting both from a longer lead would save about 2 s at tt, and was
+not tried.
 
-- The kick and still runs end four ring periods after the last kick. Ending
-  them two periods after it would save about 2 % of their CPU, and moved the
-  rms of the ISF from VREG from 0.010651 to 0.010621 rad/fC, a change in its
-  printed digit.
-- The probe ends 0.9 to 0.94 ns after its first edge (3.865, 3.881 and
-  3.900 ns at ff, tt and ss). Ending it at 4.3 ns would save about 2 s.
+The divider bench at tt, ss and ff on the benches of 33de3b7 (``signoff sim
+signoff/skirl.toml divider --corner C -j 1``, schematic, the same machine)
+gave the CPU and time points below. Its worst period error and reset skew
+are those of the CI run in the README at every corner (0.034, 0.039 and
+0.033 ps, and 2.176, 3.108 and 2.403 ps, at tt, ss and ff).
 
-The kick run also repeats the first nanosecond of the still run, up to the
-first kick. Starting both runs from a longer lead would save about 2 s at
-tt and was not tried.
+.. list-table:: CPU of each run (s) and its time points
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss
+     - ff
+   * - Ring, 5 ns at 1 ps
+     - 17 (5,016)
+     - 19 (5,016)
+     - 18 (5,016)
+   * - 3.5 GHz, nine releases, 60.5 ns
+     - 169 (13,621)
+     - 176 (13,621)
+     - 174 (13,621)
+   * - 3.0 GHz, one release, 23.4 ns
+     - 55 (4,464)
+     - 55 (4,464)
+     - 71 (4,480)
+   * - 1.1 times the ring maximum, one release
+     - 61 (5,160)
+     - 54 (4,780)
+     - 70 (5,551)
+   * - Whole bench
+     - 302
+     - 304
+     - 333
+
+Each divider run takes about 29 % more points than its length over the
+maximum step, because ngspice cuts the step to a tenth of the 25 ps clock
+edge at each of the four corners of a clock cycle and then doubles it back.
+No part of the bench was cut, because every part of each run is judged or
+printed. The 3 ns before the first release hold the counters in reset,
+where the fcount period is judged from 0.6 ns on, and the two or three
+cycles after the last output edge are counting cycles over which the
+held-low rise and the hand-off margin are taken. The four runs clock at
+their own frequencies from zero, so they share no lead. A clock source
+without breakpoints at its corners would save most of the extra points,
+but it moves every edge on the time grid, as a coarser step does, and was
+not tried.

@@ -64,7 +64,10 @@ DIVIDER_STEP = "2p"
 DIVIDER_RELEASE = 2.0e-9
 DIVIDER_FIRST_REFERENCE = 2.3e-9
 DIVIDER_FIRST_HIGH = 0.75e-9
-DIVIDER_PROBE_STOP = DIVIDER_FIRST_REFERENCE + 2.5e-9
+# The first fdiv edge comes 1.565 to 1.600 ns after the releasing edge at ff,
+# tt and ss, and a run takes the same time points up to its stop whatever the
+# stop, so the probe ends 0.4 ns after the latest of them.
+DIVIDER_PROBE_STOP = DIVIDER_FIRST_REFERENCE + 2.0e-9
 # Run the release once, up to 70 ps before the twelfth clock rise, in the
 # clock's low phase and about 0.4 ns before the first fdiv edge, and start the
 # probe and the ripple run from its last state. Both are then the same deck up
