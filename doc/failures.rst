@@ -5096,9 +5096,10 @@ A run takes the same time points up to its stop whatever the stop, so a
 shorter end can be judged on the stored data of a longer run. The probe
 found its edge at 3.865, 3.881 and 3.900 ns at ff, tt and ss, and now ends at
 4.3 ns in place of 4.8 ns, so the divider runs simulate 21.1 ns. The bench
-at tt with that end (same command) gave every printed line of the run with
-the 4.8 ns probe, with 97 s of CPU in the divider runs at a load of 8 on
-8 cores. The kick and still runs end four ring periods after the last
+with that end (same command, commit e51e81c) gave every printed line of the
+runs with the 4.8 ns probe at tt, ss and ff, with 97, 78 and 77 s of CPU in
+the divider runs and 350, 318 and 337 s in the whole bench, at tt under a
+load of 8 on 8 cores. The kick and still runs end four ring periods after the last
 kick. Ending them two periods after it would save about 2 % of their CPU, but moved the rms of the ISF from VREG at tt from 0.010651 to
 0.010621 rad/fC, a change in its printed digit, so they keep their end. The
 kick run also repeats the first nanosecond of the still run, up to the first
