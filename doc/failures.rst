@@ -5148,7 +5148,13 @@ printed. The 3 ns before the first release hold the counters in reset,
 where the fcount period is judged from 0.6 ns on, and the two or three
 cycles after the last output edge are counting cycles over which the
 held-low rise and the hand-off margin are taken. The four runs clock at
-their own frequencies from zero, so they share no lead. A clock source
-without breakpoints at its corners would save most of the extra points,
-but it moves every edge on the time grid, as a coarser step does, and was
-not tried.
+their own frequencies from zero, so they share no lead.
+
+A clock without breakpoints at its corners was tried on the release run of
+the ``divider_release`` bench at tt (``benches/divider.py --release`` with
+the two clock sources written as B sources of the same trapezoid, scratch,
+schematic) and refused. It took 3,416 points and 44 s of CPU against 4,403
+points and 50 s, but the reset skews moved from 2.176 and 2.161 ps to 2.608
+and 2.658 ps and the period error from 0.018 to 0.636 ps, because the clock
+edges then fall between time points and each clock period differs from the
+next on the time grid.
