@@ -52,6 +52,14 @@ RISE_WINDOW = (-40e-12, 200e-12)
 # run at tt and -40 C stalled on its time step.
 FALL_WINDOW = (-20e-12, 60e-12)
 
+# Hold the falling-edge ticks 40 ps longer for each 0.15 fF of wire load above
+# 0.15 fF, because the detector's master latches set later. At ss and -40 C
+# they pass half swing 61 ps after their clock edge with 0.15 fF and 70 ps with
+# 0.30 fF, and 98 % at 86 and 100 ps. With 0.30 fF a window that ended at 60 ps
+# left the transfer run there stalled on its time step in one cycle's up latch.
+NOMINAL_WIRE = 0.15e-15
+FALL_PER_WIRE = 40e-12 / 0.15e-15
+
 # Outside the tick windows the solver's own error control sets the step. A
 # 200 ps maximum moves no offset and lowers the VREG ripple by up to 1 % at
 # 125 C (0.1 dB of spur at ff). A 400 ps one saved only 2 % more time points.
@@ -195,19 +203,26 @@ def schedule():
     return edges, np.array(CYCLE_OFFSETS), np.array(CYCLE_MEASURED)
 
 
-def ticks(edges, delays, measured):
+def fall_window(cwire):
+    """Tick window around a falling clock edge at a wire load of cwire farads."""
+    if not (np.isfinite(cwire) and cwire >= 0):
+        raise ValueError("wire load %r is not a capacitance" % (cwire,))
+    return FALL_WINDOW[0], FALL_WINDOW[1] + max(cwire - NOMINAL_WIRE, 0.0) * FALL_PER_WIRE
+
+
+def ticks(edges, delays, measured, fall=FALL_WINDOW):
     """PWL points of a breakpoint train around the reset release and every clock edge.
 
     Each window runs from before the earlier to after the later of the two
     inputs' edges, because the detector resets and the switches settle
-    after the later one.
+    after the later one. fall is the window around the falling edges.
     """
     half = 0.5 / REFERENCE_HZ
     windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW, None)]
     for edge, delay, dense in zip(edges, delays, measured):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
         charge = (first + RISE_WINDOW[0], last + CHARGE_WINDOW) if dense else None
-        windows += [(first, last, RISE_WINDOW, charge), (first + half, last + half, FALL_WINDOW, None)]
+        windows += [(first, last, RISE_WINDOW, charge), (first + half, last + half, fall, None)]
     points, level = ["0 0"], 0.0
     for first, last, (before, after), charge in windows:
         for index, time in enumerate(np.arange(first + before, last + after, TICK)):
@@ -226,7 +241,8 @@ def filter_run(settings, netlist, name, edges, delays, measured, ohms):
     preamble = ".include %s\n.include %s" % (settings["header"], netlist)
     fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
                   reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
-                  ticks=ticks(edges, delays, measured), ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
+                  ticks=ticks(edges, delays, measured, fall_window(settings["cwire"])),
+                  ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
                   step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
 
     # count the CPU of attempts that fail

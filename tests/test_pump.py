@@ -399,7 +399,31 @@ def test_ticks_span_both_edges_of_a_late_or_early_feedback():
         assert dense[-1] > edge + max(delay, 0.0) + bench.CHARGE_WINDOW - 1.01 * bench.TICK
 
 
-def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0):
+def test_fall_window_grows_with_the_wire_load():
+    assert bench.fall_window(0.15e-15) == pytest.approx(bench.FALL_WINDOW, abs=1e-18)
+    assert bench.fall_window(0.3e-15) == pytest.approx((-20e-12, 100e-12), abs=1e-18)
+    assert bench.fall_window(0.45e-15)[1] == pytest.approx(140e-12, abs=1e-18)
+    assert bench.fall_window(0.0) == pytest.approx(bench.FALL_WINDOW, abs=1e-18)
+    for bad in (-0.15e-15, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            bench.fall_window(bad)
+
+
+def test_ticks_hold_the_falling_edge_for_the_given_window():
+    edge = 2.5e-9
+    fall = edge + 0.5 / bench.REFERENCE_HZ
+    for delay in (-23e-12, 0.0, 17e-12):
+        late = fall + max(delay, 0.0)
+        short = tick_times(bench.ticks(np.array([edge]), np.array([delay]), np.array([True])))
+        wide = tick_times(bench.ticks(np.array([edge]), np.array([delay]), np.array([True]),
+                                      bench.fall_window(0.3e-15)))
+        assert short.max() < late + 60e-12 <= short.max() + bench.SPARSE * bench.TICK + 1e-15
+        assert wide.max() < late + 100e-12 <= wide.max() + bench.SPARSE * bench.TICK + 1e-15
+        assert np.allclose(wide[wide <= short.max()], short, rtol=0, atol=1e-18)
+        assert np.allclose(np.diff(wide[wide > fall - 0.1e-9]), bench.SPARSE * bench.TICK, rtol=1e-6, atol=0)
+
+
+def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0, cwire=0.15e-15):
     """Lock runs in which the solvers at the failing indices find no operating point."""
     lines = [solver for solver, _ in bench.lock_solvers(corner, temp)]
     decks = []
@@ -419,7 +443,7 @@ def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0):
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "read_table", read_table)
     settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0,
-                "corner": corner, "temp": temp, "cpu": {"failed": 0.0}}
+                "corner": corner, "temp": temp, "cwire": cwire, "cpu": {"failed": 0.0}}
     edges, delays, measured = bench.schedule()
     bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, measured, 400.0)
     return decks
@@ -462,3 +486,11 @@ def test_lock_run_fails_when_every_solver_fails(monkeypatch, tmp_path):
         count = len(bench.lock_solvers(corner, temp))
         with pytest.raises(spice.SimulationError):
             fake_lock_run(monkeypatch, tmp_path, failing=set(range(count)), corner=corner, temp=temp)
+
+
+def test_lock_deck_ticks_follow_the_wire_load(monkeypatch, tmp_path):
+    edges, delays, measured = bench.schedule()
+    for cwire, fall in ((0.15e-15, bench.FALL_WINDOW), (0.3e-15, (-20e-12, 100e-12))):
+        deck = fake_lock_run(monkeypatch, tmp_path, failing=set(), cwire=cwire)[0][1]
+        assert "PWL(%s)" % bench.ticks(edges, delays, measured, fall) in deck
+    assert "PWL(%s)" % bench.ticks(edges, delays, measured) not in deck
