@@ -5094,3 +5094,217 @@ worst seed 13 at 17.297 ps and -55.21 dBc. Both runs then stop in the
 transfer run, whose operating point no solver finds there ("Transient op
 failed, timestep too small", trouble with node ``enable``), so that point
 still gives no row figure.
+
+
+Falling-edge ticks of the pump bench at the doubled wire load
+-------------------------------------------------------------
+
+The transfer run of the pump bench at ss and -40 C with 0.30 fF does find
+its operating point. With KLU and node shunts, and again with a gmin of
+1e-10 and node shunts, it stops on its time step at 35.573 ns
+("Timestep too small", trouble with node ``enable``), and the bench reports
+such a stop as an operating point that was not found. Only its last solver,
+KLU with tighter tolerances, fails the operating point, and its log is the
+one that the bench leaves, which is where "Transient op failed" came from.
+The node that ngspice names is not the one that fails. ``enable`` is a DC
+input held through 1 kOhm and the first node of the deck that no source
+holds, and in the failed operating point every node that no source holds
+is NaN.
+
+The stop lies in cycle 8 (offset -23 ps), 73 ps after the falling reference
+edge and 13 ps after the falling-edge tick window has closed, 60 ps after
+the later of the two falling edges. There the master latch of the
+detector's up flip-flop (``xpfd.um`` and ``xpfd.umb``, devices ``Numa`` to
+``Numkn2``) is setting. Over the last five accepted steps ``xpfd.um`` rose
+from 0.03 to 0.42 V, the last step being 10.5 ps long, and no step from that
+point converged. The masters of both flip-flops pass 10, 50, 90 and 98 % of
+their swing at these times after their clock's falling source edge (scratch
+runs of the first three cycles of the transfer deck at ss and -40 C with
+the window held to 100 ps, read in cycles 1 and 2, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire load
+     - 10 %
+     - 50 %
+     - 90 %
+     - 98 %
+   * - 0.15 fF
+     - 52 ps
+     - 61 ps
+     - 76 ps
+     - 86 ps
+   * - 0.30 fF
+     - 57 ps
+     - 70 ps
+     - 86 ps
+     - 100 ps
+
+At 0.15 fF the window closes about at the masters' half swing, and at
+0.30 fF 10 ps before it, where they switch fastest. Neither the netlist nor
+the sources single out the transfer deck. Seed 13's netlist in the same
+deck stopped at the same time, and the deck is filled from the lock deck's
+template, with its codes driven in the same way. It has 62 cycles at 62
+offsets where a lock deck has four, so its step grows through a setting
+master in more ways. The lock decks at 0.30 fF stop in the same way. In the
+run of a29fc72 below, seeds 1, 3, 5 and 12 went on to KLU at tighter
+tolerances, and the decks of seeds 1 and 3 run alone with KLU and node
+shunts stopped at 7.576 and 15.596 ns, each 75.8 ps after the later falling
+edge.
+
+The window around the falling edges now closes 40 ps later for each 0.15 fF
+of wire load above 0.15 fF (``fall_window`` in ``benches/pump.py``, commit
+01452ae), so 100 ps after the later edge at 0.30 fF and 60 ps, as before, at
+0.15 fF. The attempts on the transfer deck of the failing run (ngspice run
+alone, ss and -40 C with 0.30 fF, schematic) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+     - CPU (s)
+   * - KLU and node shunts, as in the bench, run to 36 ns
+     - stopped at 35.573 ns after 3496 time points
+     - 17.0
+   * - A gmin of 1e-10 and node shunts
+     - stopped at 35.573 ns
+     - 17.6
+   * - Seed 13's netlist, KLU and node shunts
+     - stopped at 35.573 ns
+     - 15.6
+   * - The nominal netlist, KLU and node shunts, run to 5 ps
+     - operating point found
+     - 1.4
+   * - Falling-edge window to 80 ps
+     - ran, 23843 time points, zero charge at 5.503 ps
+     - 105.9
+   * - Falling-edge window to 100 ps
+     - ran, 24508 time points, zero charge at 5.503 ps, no cycle's charge
+       more than 0.014 aC from the 80 ps run
+     - 104.3
+
+The 80 ps window ends short of the masters' 90 % point, so the bench takes
+100 ps, which covers 98 % of the set at ss and -40 C.
+
+The bench was run with ``signoff sim signoff/skirl.toml pump --corner C
+--at temp=T [--at cwire=3e-16] -j 1``, on a29fc72 (the bench of b98f49a)
+and on the tree of 01452ae, which differed from it only in a comment
+(schematic, one or two runs at a time on a shared machine at a load of
+about 6 on 8 cores). The transfer offset is the nominal netlist's
+zero-charge offset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Commit
+     - Static phase error, worst seed (ps)
+     - Spur, worst seed (dBc)
+     - Transfer offset (ps)
+     - Near and span slope
+     - Slope departure (%)
+     - Simulation CPU (s), wall (s)
+   * - ss, -40 C, 0.30 fF
+     - a29fc72
+     - 17.297 (seed 13)
+     - -55.21 (seed 13)
+     - none, the bench stops
+     - none
+     - none
+     - 265 wall
+   * - ss, -40 C, 0.30 fF
+     - 01452ae
+     - 17.297 (seed 13)
+     - -55.21 (seed 13)
+     - 5.503
+     - 0.9871 and 0.9956
+     - 20.84
+     - 260, 263
+   * - tt, -40 C, 0.30 fF
+     - 01452ae
+     - 12.287 (seed 13)
+     - -54.44 (seed 9)
+     - 5.193
+     - 0.9733 and 0.9824
+     - 16.45
+     - 353, 358
+   * - ff, -40 C, 0.30 fF
+     - 01452ae
+     - 10.055 (seed 13)
+     - -55.14 (seed 9)
+     - 3.520
+     - 0.9865 and 0.9478
+     - 14.98
+     - 290, 298
+   * - ss, -40 C, 0.15 fF
+     - a29fc72
+     - 15.868 (seed 13)
+     - -55.19 (seed 13)
+     - 4.924
+     - 0.9699 and 1.0011
+     - 16.50
+     - 261, 268
+   * - ss, -40 C, 0.15 fF
+     - 01452ae
+     - 15.868 (seed 13)
+     - -55.19 (seed 13)
+     - 4.924
+     - 0.9699 and 1.0011
+     - 16.50
+     - 247, 253
+   * - tt, 125 C, 0.30 fF
+     - a29fc72
+     - 9.296 (seed 10)
+     - -61.56 (seed 13)
+     - -2.240
+     - 0.9775 and 0.9683
+     - 17.90
+     - 242, 244
+   * - tt, 125 C, 0.30 fF
+     - 01452ae
+     - 9.296 (seed 10)
+     - -61.56 (seed 13)
+     - -2.240
+     - 0.9775 and 0.9683
+     - 17.88
+     - 247, 250
+   * - ss, 125 C, 0.30 fF
+     - 01452ae
+     - 10.223 (seed 7)
+     - -62.41 (seed 13)
+     - -1.782
+     - 0.9760 and 0.9783
+     - 24.31
+     - 241, 244
+   * - ff, 125 C, 0.30 fF
+     - 01452ae
+     - 7.890 (seed 10)
+     - -62.58 (seed 13)
+     - -2.144
+     - 0.9516 and 0.9424
+     - 11.38
+     - 237, 240
+
+At ss and -40 C with 0.30 fF every lock run and the transfer run now run
+with KLU and node shunts, the first solver there, and no attempt fails. In
+the run of a29fc72 seeds 1, 3, 5 and 12 took KLU at tighter tolerances, so
+their offsets moved by -0.006, -0.030, -0.018 and -0.026 ps. Every other
+seed moved by 0.001 ps at most, and no spur by more than 0.01 dB. At tt and
+125 C with 0.30 fF, where every run keeps its solver, the longer window
+moved no offset by more than 0.001 ps, no spur by more than 0.01 dB and the
+slope departure by 0.02 points, and it took the lock decks from 1437 to
+1519 time points and the transfer deck from 23184 to 24508. At tt and -40 C
+with 0.30 fF the default solver found no operating point for the transfer
+run or for 14 of the 16 lock runs (gmin stepping failed on the transfer
+deck run alone, 5.4 s), so they ran with KLU and node shunts and carry the
+shunts' share of the offset, noted under node shunts at -40 C. At ff and
+-40 C with 0.30 fF the default solver served the transfer run and 11 seeds.
+
+The window at 0.15 fF is exactly the one before, so no deck of the six
+0.15 fF points changes (``tests/test_pump.py``). At ss and -40 C all 108
+decks of the run of 01452ae are those of a29fc72 apart from the run folder
+in their paths, and every printed figure is the same. The other five
+0.15 fF points were not run. The 0.30 fF points each took 240 to 358 s of
+wall time, well inside the bench's 30 minutes.
