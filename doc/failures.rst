@@ -5305,6 +5305,10 @@ shunts' share of the offset, noted under node shunts at -40 C. At ff and
 The window at 0.15 fF is exactly the one before, so no deck of the six
 0.15 fF points changes (``tests/test_pump.py``). At ss and -40 C all 108
 decks of the run of 01452ae are those of a29fc72 apart from the run folder
-in their paths, and every printed figure is the same. The other five
-0.15 fF points were not run. The 0.30 fF points each took 240 to 358 s of
-wall time, well inside the bench's 30 minutes.
+in their paths, and every printed figure is the same. At tt and ff at -40 C
+the bench of 01452ae gave every figure of b98f49a in the table of the
+previous section to the printed digit (worst seed 13 at 13.291 and 9.365 ps,
+spur -54.15 and -54.90 dBc, transfer offset 2.770 and 3.074 ps), in 318 and
+282 s of simulation CPU. The three 125 C points at 0.15 fF were not run. The
+0.30 fF points each took 240 to 358 s of wall time, well inside the bench's
+30 minutes.
