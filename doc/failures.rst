@@ -5312,5 +5312,5 @@ spur -54.15 and -54.90 dBc, transfer offset 2.770 and 3.074 ps), in 318 and
 282 s of simulation CPU. At tt, ss and ff at 125 C it gave the worst seeds
 at 8.683, 9.529 and 7.400 ps, spurs of -61.19, -62.23 and -62.05 dBc and
 transfer offsets of -2.137, -1.644 and -2.062 ps, those of b98f49a, in 215
-to 216 s of simulation CPU. The 0.30 fF points each took 240 to 358 s of wall time, well inside the bench's
-30 minutes.
+to 216 s of simulation CPU. The 0.30 fF points each took 240 to 358 s of
+wall time, well inside the bench's 30 minutes.
