@@ -137,7 +137,16 @@ def until_converged(name, solvers, attempt, failures=OPERATING_POINT_FAILURES):
             text = str(error).lower()
             if not any(f in text for f in failures) or k == len(solvers) - 1:
                 raise
-            print("%s found no operating point, repeating with %s" % (name, solvers[k + 1][1]), flush=True)
+            print("%s %s, repeating with %s" % (name, failure_name(text), solvers[k + 1][1]), flush=True)
+
+
+def failure_name(text):
+    """What stopped a run, from its lower-case error text."""
+    if any(words in text for words in OPERATING_POINT_FAILURES):
+        return "found no operating point"
+    if "timestep too small" in text:
+        return "stalled on its time step"
+    return "failed"
 
 
 def code_sources(settings, codes, release=None):

@@ -448,3 +448,24 @@ def test_probe_run_ends_past_the_first_divider_edge():
     with pytest.raises(waveform.MeasurementError, match="no edge after release"):
         corner.lock_from(2, 7, {"v(vreg)": 0.48}, {}, corners.WARMUP, 30e-12, 10)
     assert stops == [pytest.approx(corners.WARMUP + 0.8e-9 + 1.585e-9 + corners.PROBE_MARGIN)]
+
+
+def test_failure_names_tell_a_stall_from_an_operating_point():
+    from skirl import corner as corners
+    assert corners.failure_name("error: transient op failed, timestep too small") == "found no operating point"
+    assert corners.failure_name("warning: initial timepoint not converged") == "found no operating point"
+    assert corners.failure_name("error: timestep too small; time = 3.5573e-08") == "stalled on its time step"
+    assert corners.failure_name("no such vector") == "failed"
+
+
+def test_repeats_say_why_the_run_stopped(capsys):
+    from skirl import corner as corners, spice
+
+    def attempt(solver, k):
+        if k == 0:
+            raise spice.SimulationError("transfer: Error: timestep too small")
+        return solver
+
+    solvers = [("a", "first"), ("b", "second")]
+    assert corners.until_converged("transfer", solvers, attempt, failures=("timestep too small",)) == "b"
+    assert "transfer stalled on its time step, repeating with second" in capsys.readouterr().out
