@@ -2168,11 +2168,20 @@ below. Doubling removes these margins:
   1.37, 4.42 and 0.98 ps at tt, ss and ff (ss with the bench code of
   6628e30, tt and ff with the noise bench's steps of commit f4021db). The
   model bench has not run at 0.30 fF on this design.
-- The pump bench at ss and -40 C on commit f743c0c misses its row at
-  0.30 fF: the worst seed gives 20.02 ps of static phase error against
-  20 ps, every seed ran with node shunts that add about 2 ps, and the
-  transfer run stalled with every solver, so the bench gave no row figure.
-  It stands on the pending list (``pump_wire_load_ss_cold``).
+- The pump bench at ss and -40 C on commit f743c0c, with the earlier
+  pump, missed its row at 0.30 fF (20.02 ps against 20 ps). With the 20 nm
+  pump its lock runs hold there, but its transfer run stalled on its time
+  step 73 ps after a falling reference edge, where the detector's master
+  latch was still switching, so the bench gave no row figure. The
+  falling-edge tick window now closes 40 ps later for each 0.15 fF of wire
+  load above 0.15 fF (commit 01452ae). The pump bench at 0.30 fF on that
+  commit gives a worst seed of 12.287, 17.297 and 10.055 ps and a spur of at
+  most -54.44 dBc at tt, ss and ff and -40 C, and 9.296, 10.223 and 7.890 ps
+  at 125 C (``signoff sim signoff/skirl.toml pump --corner C --at temp=T
+  --at cwire=3e-16 -j 1``, schematic). Its figures at 0.15 fF are unchanged.
+  At tt and -40 C with 0.30 fF the default solver finds no operating point
+  for the transfer run or for 14 of the 16 lock runs, which then run with
+  node shunts that add about 2 ps of offset.
 - The settled phase error of the settling run grows by 0.7 to 3.7 ps. The
   range, bandwidth, peaking, calibration taps, cold-start lock, power and
   model agreement move by about a tenth of their margin at most, and the
