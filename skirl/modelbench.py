@@ -394,9 +394,11 @@ def plant_bands(corner, chosen):
     """The plant's bands from this run's ring runs.
 
     A chosen band has runs at taps 2, 4 and 6, and at tap 0 where the logic
-    counts it.  Any other band has only its run at tap 4, which is all that
-    the band search counts, so its curve is the nearest chosen band's, scaled
-    in frequency and moved in VREG onto that one run.
+    counts it.  Any other band with a run at tap 4, which is all that the
+    band search counts, takes the nearest chosen band's curve, scaled in
+    frequency and moved in VREG onto that one run.  A band without that run
+    takes the nearest chosen band's curve as it is, so the cold start must
+    never run the plant in it (unmeasured_bands).
     """
     from skirl import plant
 
@@ -419,6 +421,10 @@ def plant_bands(corner, chosen):
             continue
         nearest = min(measured, key=lambda b: (abs(b - band), b))
         shape = measured[nearest]
+        if (band, SEARCH_TAP) not in corner.ring_cache:
+            bands.append(plant.Band(shape["vreg"], shape["frequency"], shape["regulator_input"],
+                                    shape["vreg"]))
+            continue
         frequency, _, vreg = corner.ring(band, SEARCH_TAP)
         scale = frequency / shape["frequency"][shape["centre"]]
         shift = vreg - shape["vreg"][shape["centre"]]
@@ -426,6 +432,14 @@ def plant_bands(corner, chosen):
         bands.append(plant.Band(moved, [f * scale for f in shape["frequency"]], shape["regulator_input"],
                                 moved))
     return bands
+
+
+def unmeasured_bands(ran, ring_cache):
+    """Bands that a cold start ran the plant in without a ring run at tap 4 behind them."""
+    ran = list(ran)
+    if not ran or not all(isinstance(band, int) and 0 <= band < 8 for band in ran):
+        raise waveform.MeasurementError("the cold start reported no valid band codes: %r" % (ran,))
+    return sorted({band for band in ran if (band, SEARCH_TAP) not in ring_cache})
 
 
 def plant_parameters(corner, bands, part, filter_values, delay, first_edge, icp=None, shift=None):
@@ -588,10 +602,15 @@ def cold_start(first, parts, filter_values, delay):
     Each N has its own plant, from its own regulator, at the lowest and the
     highest pump current of the seeds and with the worst seed's path shift
     added to the precharge error.  A band that the logic picks without runs at
-    taps 2 and 6 is measured there and the cold start is repeated.
+    taps 2 and 6 is measured there and the cold start is repeated, as is one
+    that the plant runs in without a run at tap 4.
     """
     sys.path.insert(0, str(spice.ROOT / "tb"))
     import runner
+
+    # measure the band that the plant starts in, which every cold start runs in
+    from skirl import plant
+    first.ring(plant.Controls().band, SEARCH_TAP)
 
     chosen = {part["band"] for part in parts.values()}
     results = {}
@@ -621,8 +640,13 @@ def cold_start(first, parts, filter_values, delay):
 
 
 def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, delay):
-    """One cold start, repeated once if the logic picks a band without its runs."""
-    for attempt in range(2):
+    """One cold start, repeated while the logic runs in a band without its runs.
+
+    The plant's curve of a band without a run at tap 4 is a stand-in, so a
+    run that went through such a band is measured there and started again,
+    as is one whose chosen band has no runs at taps 2 and 6.
+    """
+    for attempt in range(3):
         bands = plant_bands(first, chosen)
         parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"],
                                       icp=icp, shift=part["shift"][1])
@@ -635,6 +659,13 @@ def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, 
                                       build_dir=first.workdir / ("cold_start_n%d_%s" % (ratio, end)))[ratio]
         except runner.SimulationError as error:
             raise spice.SimulationError("cold start at divide by %d: %s" % (ratio, error)) from None
+        unmeasured = unmeasured_bands(found["bands"], first.ring_cache)
+        if unmeasured:
+            print("the cold start at divide by %d ran in band %s, which had no run at tap 4; measuring it and "
+                  "starting again" % (ratio, ", ".join(map(str, unmeasured))), flush=True)
+            for band in unmeasured:
+                first.ring(band, SEARCH_TAP)
+            continue
         if found["lock_time"] is None:
             raise waveform.MeasurementError("the logic did not lock at divide by %d with the %s pump current "
                                             "(band %s, trim %s)" % (ratio, end, found["band"], found["trim"]))
@@ -643,5 +674,5 @@ def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, 
         print("the logic picked band %d at divide by %d, which has no runs at taps 2 and 6; "
               "measuring it and starting again" % (found["band"], ratio), flush=True)
         chosen.add(found["band"])
-    raise waveform.MeasurementError("cold start at divide by %d picked band %d twice without its runs"
-                                    % (ratio, found["band"]))
+    raise waveform.MeasurementError("cold start at divide by %d still ran in bands without their runs after "
+                                    "three attempts (band %d chosen)" % (ratio, found["band"]))

@@ -6,6 +6,7 @@ import cocotb
 
 from cases import cold_start, table
 from driver import record
+from skirl import plant
 
 
 @cocotb.test()
@@ -17,8 +18,14 @@ async def cold_starts(dut):
             write_trace(os.environ["SKIRL_TRACE"], ratio, single, result)
         figures = dict(ratio=ratio, lock_time=result.get("lock_time"), band=result.get("band"),
                        trim=result.get("trim"), precharge_error=result.get("precharge_error"),
-                       settled=result.get("settled"), settling=result.get("settling"))
+                       settled=result.get("settled"), settling=result.get("settling"),
+                       bands=bands_run(single))
         record("cold_start_n%d" % ratio, "14", result["locked"], figures)
+
+
+def bands_run(single):
+    """Every band code that the plant ran in, from its reset code on."""
+    return sorted({plant.Controls().band} | {value for _, value in single.instance.changes["band"]})
 
 
 def write_trace(folder, ratio, single, result):

@@ -67,6 +67,10 @@ def simulate(build_dir, toplevel, module, results, testcase=None, extra_sources=
     except (SystemExit, Exception) as error:
         raise SimulationError("build of %s failed: %s" % (toplevel, error)) from None
     xml = build_dir / ("%s.results.xml" % module)
+    # Rewrite the assertions of the test module alone. cocotb rewrites every
+    # module that it imports by default, NumPy and SciPy too, which took about
+    # 4 s of each run's start.
+    extra.setdefault("COCOTB_REWRITE_ASSERTION_FILES", "%s.py" % module)
     try:
         runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=str(build_dir),
                     test_dir=str(build_dir), testcase=testcase, results_xml=str(xml),
@@ -114,7 +118,8 @@ def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14), 
     value, or None without lock), band, trim, precharge_error (V, VCTRL less
     the lock point at release), settled (s, the mean phase error of the
     last 40 cycles of a run that goes on 1 us past lock) and settling (s,
-    from release to the last time the phase error leaves that band).  A build or
+    from release to the last time the phase error leaves that band) and bands
+    (every band code that the plant ran in, the reset code first).  A build or
     simulation that cannot run raises SimulationError.  With a trace folder,
     each N also writes the run's trace there (cold_start_nN.json).
     """
@@ -131,7 +136,8 @@ def cold_start(table, precharge_error=0.0, build_dir=None, ratios=(12, 13, 14), 
     for row in read_results(results):
         figures = row["figures"]
         found[figures["ratio"]] = {key: figures[key] for key in
-                                   ("lock_time", "band", "trim", "precharge_error", "settled", "settling")}
+                                   ("lock_time", "band", "trim", "precharge_error", "settled", "settling",
+                                    "bands")}
     missing = [n for n in ratios if n not in found]
     if missing:
         raise SimulationError("cold start gave no result for N = %s" % missing)

@@ -319,7 +319,7 @@ def test_plant_bands_use_every_run_of_a_chosen_band():
 
 @pytest.mark.parametrize("chosen, other", [({2}, 3), ({5}, 3)])
 def test_plant_bands_scale_the_nearest_chosen_band_onto_a_tap4_run(chosen, other):
-    corner = RingRuns([])
+    corner = RingRuns([(other, 4)])
     bands = modelbench.plant_bands(corner, chosen)
     source = next(iter(chosen))
     # the scaled band passes through its own tap-4 run and keeps the chosen band's shape
@@ -327,6 +327,29 @@ def test_plant_bands_scale_the_nearest_chosen_band_onto_a_tap4_run(chosen, other
     assert np.interp(0.6, bands[other].vreg, bands[other].frequency) == pytest.approx(f4)
     ratio = bands[other].frequency / bands[source].frequency
     assert ratio == pytest.approx(np.full(3, 1.1 ** (source - other)))
+
+
+def test_plant_bands_copy_the_nearest_chosen_band_without_a_tap4_run():
+    corner = RingRuns([(3, 4)])
+    bands = modelbench.plant_bands(corner, {5})
+    assert list(bands[7].frequency) == pytest.approx(list(bands[5].frequency))
+    assert list(bands[0].vreg) == pytest.approx(list(bands[5].vreg))
+    # no run was made for the copied bands, and band 3 keeps its own run
+    assert sorted(corner.ring_cache) == [(3, 4), (5, 2), (5, 4), (5, 6)]
+    assert np.interp(0.6, bands[3].vreg, bands[3].frequency) == pytest.approx(corner.ring(3, 4)[0])
+
+
+def test_unmeasured_bands_are_those_without_a_tap4_run():
+    cache = {(2, 4): None, (3, 4): None, (5, 2): None, (5, 6): None}
+    assert modelbench.unmeasured_bands([3, 2], cache) == []
+    assert modelbench.unmeasured_bands([3, 5, 2, 5], cache) == [5]
+    assert modelbench.unmeasured_bands([7, 3, 0], cache) == [0, 7]
+
+
+@pytest.mark.parametrize("ran", [[], [3, 8], [-1], [3, "4"], None])
+def test_unmeasured_bands_refuse_missing_or_garbled_codes(ran):
+    with pytest.raises((modelbench.waveform.MeasurementError, TypeError)):
+        modelbench.unmeasured_bands(ran, {(3, 4): None})
 
 
 class SolverCorner:
