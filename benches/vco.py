@@ -329,22 +329,36 @@ def run_small_signal(settings, loads, bias_state, state):
         print("regulator small-signal run on the %s load" % tag, flush=True)
         ring_seeds = small_signal_seeds(bias_state, {tag: state}, {tag: load})
         solvers = [(ring_seeds, "ring run seeds")]
-        # Seed every later load from the first deck's operating point, which
-        # differs only in the load, so that its three analyses converge at once
-        # instead of by gmin stepping each.
-        if first is not None:
-            seeds = operating_point_seeds(ring_state(settings["dir"] / ("vco_small_signal_%s.ic" % first)),
-                                          first, tag, load)
-            solvers.insert(0, (seeds, "the %s operating point" % first))
+        # Seed every load from the first load's operating point, found once by
+        # gmin stepping in a deck that stops there, so that each deck's three
+        # analyses converge at once instead of by gmin stepping each. The
+        # later decks differ from the first only in the load.
+        if first is None:
+            run_small_signal_load(settings, {tag: load}, solvers, "vco_small_signal_%s_op" % tag, analyses=False)
+        source = first or tag
+        seeds = operating_point_seeds(ring_state(settings["dir"] / ("vco_small_signal_%s_op.ic" % source)),
+                                      source, tag, load)
+        name = "its own operating point" if source == tag else "the %s operating point" % source
+        solvers.insert(0, (seeds, name))
         results.update(run_small_signal_load(settings, {tag: load}, solvers, "vco_small_signal_%s" % tag))
         first = first or tag
     return results
 
 
-def run_small_signal_load(settings, loads, seed_sets, deck):
+def operating_point_deck(text, deck):
+    """The small-signal deck cut after its operating point and node state."""
+    head, found, _ = text.partition("\nac dec")
+    if not found or "\nwrnodev " not in head or "\n.control" not in head:
+        raise spice.SimulationError("%s: no operating point and AC analysis to part" % deck)
+    return head + "\n.endc\n.end\n"
+
+
+def run_small_signal_load(settings, loads, seed_sets, deck, analyses=True):
     """Supply rejection, control response and loop gain of the loads of one deck.
 
-    seed_sets holds (node voltages, name) pairs, tried in turn.
+    seed_sets holds (node voltages, name) pairs, tried in turn.  Without
+    analyses the deck stops after its operating point and node state, and
+    only the operating point is checked.
     """
     level = RIPPLE_LEVEL * settings["vdd"]
     netlist = pathlib.Path(settings["netlist"]).read_text()
@@ -373,6 +387,8 @@ def run_small_signal_load(settings, loads, seed_sets, deck):
         data=deck + ".dat",
         state=deck + ".ic",
     )
+    if not analyses:
+        text = operating_point_deck(text, deck)
     # Start from the first seeds that converge, and repeat a failed operating
     # point from the ring runs' seeds with 1 GOhm on every node.
     options = ".options itl1=1000 vntol=1e-5"
@@ -394,6 +410,8 @@ def run_small_signal_load(settings, loads, seed_sets, deck):
             if abs(float(found[0]) - load["vreg"]) > OPERATING_TOLERANCE:
                 raise waveform.MeasurementError("%s copy at %s sits at %.4f V, the band ran at %.4f V"
                                                 % (copy, tag, float(found[0]), load["vreg"]))
+    if not analyses:
+        return {}
 
     table = spice.read_table(settings["dir"] / (deck + ".dat"))
     f = table["frequency"]

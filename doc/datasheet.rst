@@ -1054,9 +1054,14 @@ the nominal run's operating point.
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.
 
-The same bench then runs the cold start. It measures every band at tap 4, as
-the band search counts them, and builds a plant for each N from its own ring,
-regulator, filter, pump and divider runs (``skirl/plant.py``). The start-up
+The same bench then runs the cold start. It builds a plant for each N from
+its own ring, regulator, filter, pump and divider runs (``skirl/plant.py``).
+The plant has a ring run at tap 4, as the band search counts it, for every
+band that it runs in: the bands that the bench's own search measured and the
+band that the logic holds from reset (band 3). Any other band takes the
+nearest chosen band's curve as a stand-in. A cold start that runs in a band
+without its tap-4 run measures that band and starts again, so no figure
+comes from a stand-in. The start-up
 logic's RTL runs in Icarus with that plant in the loop (``tb/runner.py``),
 from ``enable`` through the search, the Kvco counts, the precharge, the release
 and the lock flag, and the bench prints ``lock_time_us``, the time from

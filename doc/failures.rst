@@ -5227,3 +5227,132 @@ iteration 3 (912, 91, 52, 0, 196 s). Both fault runs met loads of 4 to 8.
 Without sleeping threads the global placement took 62 s of wall and 156 s
 of CPU at a load of 6 to 7, against 18 s and 23 s in the padded fault run at
 a load of 4 to 5.
+
+
+Model, model_response and vco bench run time
+--------------------------------------------
+
+Each bench below was run whole with ``signoff sim signoff/skirl.toml BENCH
+--corner C -j 1``, three corners at a time on a machine shared with other
+runs, first on commit de6a057, whose model, model_response and vco benches
+are those of commit 33de3b7, and then on the changed tree. Every figure is
+from the schematic, and the model bench's bandwidth, peaking and lock time
+come from the model and the logic's RTL built on it. The runs before the
+change gave the CI run's figures of 33de3b7 at every corner (for example a
+bandwidth of 9.3159 to 10.487 MHz at tt, a peaking of 1.0319 dB at ff and a
+lock time of 2.936 us at ss).
+
+The model bench ran a ring at tap 4 in every band, because the plant took
+a curve for each. The logic's search runs the plant only in the bands that
+it counts and in band 3, which it holds from reset, and the bench's own
+search had measured the first of these. The four other bands took 45 to
+50 s of the bench's 233 to 247 s of simulation CPU. The plant now takes
+the nearest chosen band's curve as it is for a band without a tap-4 run,
+the bench measures band 3 before the cold starts, and each cold start
+reports the bands that it ran in. A cold start that ran in a band without
+its run measures it and starts again, so no figure rests on a stand-in
+curve. None of the runs below needed that.
+
+Each cold start took about 7 s of CPU, of which the RTL run was 1.3 s.
+cocotb rewrites the assertions of every module that it imports, NumPy and
+SciPy as well, and with ``PYTHONDONTWRITEBYTECODE`` set nothing is cached.
+With the rewriting limited to the test module a cold start of the N = 14
+plant at tt took 2.8 s, with the same result to the last digit. The logic
+bench takes the same setting, and ``signoff sim signoff/skirl.toml logic
+-j 1`` on the changed tree gave 0 failed cases and 0 unknown output bits
+after reset in 51 s (160 s in the CI run of 33de3b7 on a full machine; the
+logic bench was not run before the change here).
+
+The first small-signal deck of the vco bench solved its operating point by
+gmin stepping for each of its three analyses, 6.1 s at tt and 12.8 s at ff.
+A deck that stops after the operating point now finds it once, and the
+small-signal deck of every load, the first too, starts from the node state
+that it writes. That state is the same, to the last digit, as the one that
+the first deck wrote before, so the later decks start where they did. The
+first load's deck then converges at once. Seeding the later decks from the
+first deck's own state instead moved the widened load's unity-gain
+frequency at ss from 197.9 to 198.0 MHz and its PSR from -33.33 to
+-33.28 dB, because that deck's node ``vc1_closed``, held by 1 GOhm, settled
+0.29 mV away, so that order was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Simulation CPU before
+     - After
+     - Wall before
+     - After
+     - Ring runs before
+     - After
+   * - model, tt
+     - 244 s
+     - 166 s
+     - 247 s
+     - 169 s
+     - 12
+     - 8
+   * - model, ss
+     - 233 s
+     - 175 s
+     - 235 s
+     - 177 s
+     - 12
+     - 9
+   * - model, ff
+     - 247 s
+     - 190 s
+     - 250 s
+     - 192 s
+     - 12
+     - 9
+
+Every line that the model bench prints with a figure, and every cold start
+line, is the same before and after at tt, ss and ff (commit 5eaaba7).
+
+The model_response bench was not changed. At tt it took 96 s of
+simulation CPU, of which 61 s went into five ring runs (bands 4, 2 and 1 at
+tap 4 and band 2 at taps 2 and 6) and 33 s into the divider run, and every
+one of them feeds its figures. These cuts were studied on its decks and
+refused:
+
+- A shorter ring run. In band 2 at tap 6 (tt) the frequency over 1 to 2 ns
+  is 4.0765 GHz and over 2 to 3 ns 4.0904 GHz, against 4.0840 GHz over the
+  present 1 to 3 ns, because VREG still rises by about 1 mV a nanosecond.
+  A change of that size moves the dcount by about half a count.
+- Ending the divider run after its first ``fdiv`` edge. The delay is
+  52.511 ps at the first and the second edge (tt), but the bench checks
+  that the divider counts N between the two, and that check would go.
+- Skipping gmin stepping in the ring's operating point. It fails only in
+  band 0 at tap 4 at tt, where source stepping then completes. Going to
+  source stepping at once saved 1.5 s of that run and moved its frequency
+  by 2e-5 of itself, and every other ring deck at tt, ss and ff completes
+  dynamic gmin stepping in well under a second.
+
+The vco bench's band and ripple runs were left as they are, because every
+figure that it prints (Kvco and the regulator figures too) would move with
+their steps or holds. With the operating point deck, every line that it
+prints with a figure is the same before and after at tt, ss and ff. The
+first load's decks took the times below, and the whole bench's wall moved
+with the machine's load by more than they saved (114 and 110 s at tt, 93
+and 98 s at ss, 146 and 142 s at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First small-signal deck before
+     - Operating point deck after
+     - First small-signal deck after
+   * - tt
+     - 6.1 s
+     - 1.9 s
+     - 1.2 s
+   * - ss
+     - 4.7 s
+     - 2.0 s
+     - 0.6 s
+   * - ff
+     - 12.8 s
+     - 4.3 s
+     - 1.3 s

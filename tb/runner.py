@@ -67,9 +67,9 @@ def simulate(build_dir, toplevel, module, results, testcase=None, extra_sources=
     except (SystemExit, Exception) as error:
         raise SimulationError("build of %s failed: %s" % (toplevel, error)) from None
     xml = build_dir / ("%s.results.xml" % module)
-    # Rewrite the assertions of the test module alone. cocotb rewrites every
-    # module that it imports by default, NumPy and SciPy too, which took about
-    # 4 s of each run's start.
+    # Rewrite the assertions of the test module alone. By default cocotb
+    # rewrites every module that it imports, NumPy and SciPy too, and with no
+    # bytecode cache (PYTHONDONTWRITEBYTECODE) that took about 4 s at each start.
     extra.setdefault("COCOTB_REWRITE_ASSERTION_FILES", "%s.py" % module)
     try:
         runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=str(build_dir),

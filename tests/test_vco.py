@@ -202,9 +202,9 @@ def test_operating_point_seeds_need_the_first_load_regulators():
 def small_signal_solvers(tmp_path, monkeypatch, state=True):
     runs = []
 
-    def fake_load(settings, loads, solvers, deck):
-        runs.append((deck, [name for _, name in solvers]))
-        if state and deck.endswith("band0"):
+    def fake_load(settings, loads, solvers, deck, analyses=True):
+        runs.append((deck, [name for _, name in solvers], analyses))
+        if state and deck.endswith("band0_op"):
             (tmp_path / (deck + ".ic")).write_text((CASES / "vco_small_signal_state.ic").read_text())
         return {tag: {} for tag in loads}
 
@@ -215,13 +215,30 @@ def small_signal_solvers(tmp_path, monkeypatch, state=True):
 
 
 def test_later_small_signal_decks_start_from_the_first_operating_point(tmp_path, monkeypatch):
-    print("ordering the seeds of the band0 and widened decks")
+    print("ordering the seeds of the band0 operating point, band0 and widened decks")
     runs = small_signal_solvers(tmp_path, monkeypatch)
-    assert runs == [("vco_small_signal_band0", ["ring run seeds"]),
-                    ("vco_small_signal_widened", ["the band0 operating point", "ring run seeds"])]
+    assert runs == [("vco_small_signal_band0_op", ["ring run seeds"], False),
+                    ("vco_small_signal_band0", ["its own operating point", "ring run seeds"], True),
+                    ("vco_small_signal_widened", ["the band0 operating point", "ring run seeds"], True)]
 
 
 def test_small_signal_without_the_first_operating_point_fails(tmp_path, monkeypatch):
-    print("running the widened deck after a band0 deck that wrote no state")
+    print("running the band0 deck after an operating point deck that wrote no state")
     with pytest.raises(SimulationError):
         small_signal_solvers(tmp_path, monkeypatch, state=False)
+
+
+def test_operating_point_deck_stops_after_the_node_state():
+    print("cutting a small-signal deck after its operating point")
+    text = ("* deck\n.control\nop\nprint v(vreg_closed_band0)\nwrnodev band0.ic\nac dec 25 1e6 1e10\n"
+            "alter @vdd_ripple[acmag] = 0\nac dec 25 1e6 1e10\nwrdata band0.dat x\n.endc\n.end\n")
+    cut = vco.operating_point_deck(text, "band0")
+    assert cut.endswith("wrnodev band0.ic\n.endc\n.end\n")
+    assert "ac dec" not in cut and "wrdata" not in cut and "alter" not in cut
+
+
+@pytest.mark.parametrize("text", ["", ".control\nop\nwrnodev a.ic\n.endc\n.end\n",
+                                  ".control\nop\nac dec 25 1e6 1e10\n.endc\n"])
+def test_operating_point_deck_refuses_a_deck_it_cannot_part(text):
+    with pytest.raises(SimulationError):
+        vco.operating_point_deck(text, "band0")
