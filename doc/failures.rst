@@ -5331,8 +5331,9 @@ refused:
 
 The vco bench's band and ripple runs were left as they are, because every
 figure that it prints (Kvco and the regulator figures too) would move with
-their steps or holds. With the operating point deck, every line that it
-prints with a figure is the same before and after at tt, ss and ff. The
+their steps or holds. With the operating point deck (commit 6bf1565), every
+line that it prints with a figure is the same before and after at tt, ss and
+ff. The
 first load's decks took the times below, and the whole bench's wall moved
 with the machine's load by more than they saved (114 and 110 s at tt, 93
 and 98 s at ss, 146 and 142 s at ff).
