@@ -367,7 +367,7 @@ class Corner:
             raise waveform.MeasurementError("no %s gives %.3f GHz" % (what, self.target / 1e9))
         return float(inside[0])
 
-    def converged(self, name, template, fields, data, vreg):
+    def solved_table(self, name, template, fields, data, vreg):
         """Table of a deck, repeated with the next solver while its operating point fails."""
         solvers = [(solver % dict(vreg=vreg), label) for solver, label in SOLVERS]
         return until_converged(name, solvers, lambda solver, attempt: self.timed(
@@ -382,8 +382,8 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), codes=code_sources(self.settings, codes),
                       vctrl="%.6g" % fit["vlock"], g0="%.6g" % fit["g"][2], g1="%.6g" % fit["g"][1],
                       g2="%.6g" % fit["g"][0], v0="%.6g" % fit["v0"], low="%.6g" % low, high="%.6g" % high)
-        table = self.converged(name, "model_regulator_dc.sp", fields, "regulator.dat",
-                               fit["vreg_lock"] - fit["vlock"] + low)
+        table = self.solved_table(name, "model_regulator_dc.sp", fields, "regulator.dat",
+                                 fit["vreg_lock"] - fit["vlock"] + low)
         vctrl, vreg = table[list(table)[0]], table["v(vreg)"]
         if not (vreg[0] < fit["vreg_lock"] < vreg[-1]) or np.any(np.diff(vreg) <= 0):
             raise waveform.MeasurementError("regulator does not reach %.1f mV monotonically"

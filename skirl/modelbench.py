@@ -251,7 +251,7 @@ class Blocks:
         return r, c1, c2
 
     def converged(self, name, template, fields, data, vreg):
-        return self.corner.converged(name, template, fields, data, vreg)
+        return self.corner.solved_table(name, template, fields, data, vreg)
 
     def lock_vctrl(self, fit, name="regulator_dc"):
         return self.corner.regulator_preset(fit, name)

@@ -408,3 +408,24 @@ def test_divider_run_refuses_an_early_edge_or_a_missing_start(monkeypatch, tmp_p
     (tmp_path / "lead.ic").write_text(".ic v(fdiv) = 0\n")
     with pytest.raises(MeasurementError):
         divider_deck(monkeypatch, tmp_path, [(3.405e-9, 2e-9)])
+
+
+@pytest.mark.parametrize("corner_class", ["Corner", "NoiseCorner"])
+def test_lock_preset_comes_from_the_regulator_sweep(monkeypatch, corner_class):
+    from skirl import corner as corners
+    runs = []
+
+    def timed(name, deck, data, stop):
+        runs.append((name, data))
+        sweep = np.linspace(0.44, 0.52, 9)
+        return {"v(vctrl)": sweep, "v(vreg)": sweep - 0.01}
+
+    cls = corners.Corner if corner_class == "Corner" else noisebench.NoiseCorner
+    corner = object.__new__(cls)
+    corner.settings = {"vdd": 0.7}
+    corner.timed = timed
+    monkeypatch.setattr(corners.spice, "preamble", lambda settings: "")
+    monkeypatch.setattr(corners, "fill", lambda template, **fields: template)
+    fit = {"vlock": 0.48, "vreg_lock": 0.475, "g": [0.0, 0.0, 1e-3], "v0": 0.47}
+    assert corner.lock_vctrl(fit) == pytest.approx(0.485)
+    assert runs == [("regulator_0", "regulator.dat")]
