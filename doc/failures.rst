@@ -6022,3 +6022,19 @@ and 98 s at ss, 146 and 142 s at ff).
      - 12.8 s
      - 4.3 s
      - 1.3 s
+
+
+The regulator preset sweep and the noise bench's corner
+-------------------------------------------------------
+
+The corner runs moved from ``skirl/run.py`` into ``skirl/corner.py`` so that
+the model and noise benches no longer import the bench command, and the
+regulator's DC sweep for the VCTRL preset moved from the model bench's
+block runs into the corner as a method ``converged``. The noise bench's
+corner already had a ``converged`` method with another signature, so its
+preset sweep called that one and the bench stopped with a type error
+(``signoff sim signoff/skirl.toml noise --corner C --at cwire=3e-16 -j 1``
+on commit dab8b73, every corner). The unit tests passed, because none ran
+the preset through the noise bench's corner. The method is now
+``solved_table``, and ``tests/test_noisebench.py`` takes the preset through
+both corners (it fails with the old name).
