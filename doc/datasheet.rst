@@ -2173,6 +2173,14 @@ below. Doubling removes these margins:
   1.37, 4.42 and 0.98 ps at tt, ss and ff (ss with the bench code of
   6628e30, tt and ff with the noise bench's steps of commit f4021db). The
   model bench has not run at 0.30 fF on this design.
+- With the settling run's step guide and the noise bench's single divider
+  release, the loop bench at 0.30 fF gives a phase error of 1.134, 3.194
+  and 2.408 ps, a charge slope of 0.972, 1.000 and 0.944, a model agreement
+  of 5.18, 5.74 and 4.70 %, no count or sign error and 2.491, 2.208 and
+  3.086 mW at tt, ss and ff (ff on commit 1cd6b04, tt and ss on 247b9c3),
+  and the noise bench a jitter of 3.03, 3.75 and 2.31 ps and a supply TIE
+  of 1.37, 4.38 and 0.98 ps (commit ac8cf19, model estimates). Every
+  settling run went through at its first step.
 - The pump bench at ss and -40 C on commit f743c0c, with the earlier
   pump, missed its row at 0.30 fF (20.02 ps against 20 ps). With the 20 nm
   pump its lock runs hold there, but its transfer run stalled on its time
