@@ -2461,21 +2461,26 @@ The cold-start plot runs the start-up RTL in Icarus on the model plant of
 Release run
 -----------
 
-``signoff run signoff/skirl.toml --release`` ran once on the 20 nm design, on
-a clean clone of commit 33de3b7 with an empty HOME, after the CI run of the
-same commit, and took 62 minutes (417 minutes of CPU). It printed these
-lines, after the checks that have nothing to judge (no Liberty, no rebuilt view, no goal):
+``signoff run signoff/skirl.toml --release`` ran on a clean clone of commit
+245ff47 with an empty HOME, after the CI run of commit eba4099 (the same
+benches and circuits, only documents differ), and took 31 minutes
+(211 minutes of CPU) on the machine of that CI run. It printed these lines,
+after the checks that have nothing to judge (no Liberty, no rebuilt view,
+no goal):
 
 .. code-block:: text
 
    PASS  lock         2 of 2 items passed, 0 s
-   PASS  spec         32 of 32 items passed, 2887 s
-   PASS  faults       4 of 4 items passed, 828 s
+   PASS  spec         32 of 32 items passed, 1476 s
+   PASS  faults       4 of 4 items passed, 387 s
    SIGNOFF PASS skirl: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-Every figure of its ``spec/values.csv`` equals that CI run's, and its notes
-are that run's, among them the duty-cycle stretch row missed at 3.188 %. It passed with the five rows of ``signoff/pending`` open, all of them the
-project's own (keys without a colon).
+Every figure of its ``spec/values.csv`` equals the CI run's of eba4099, and
+its notes are that run's, among them the duty-cycle stretch row missed at
+3.188 %. It passed with the four rows of ``signoff/pending`` open, all of
+them the project's own (keys without a colon). An earlier release run, on
+commit 33de3b7 on the earlier machine, also ended in ``SIGNOFF PASS`` and
+took 62 minutes.
 
 What was run and what was not
 -----------------------------
@@ -2589,5 +2594,5 @@ What was run and what was not
   on the earlier machine of the CI run of 33de3b7 they took 62, so the
   time of a run depends on its machine by a factor of two or more
   (Bench run time).
-- ``signoff run signoff/skirl.toml --release`` ran once on the present
-  design, commit 33de3b7, and ended in ``SIGNOFF PASS`` (Release run).
+- ``signoff run signoff/skirl.toml --release`` ran on commit 245ff47, with
+  the benches of eba4099, and ended in ``SIGNOFF PASS`` (Release run).
