@@ -358,8 +358,11 @@ worked through by reading and arithmetic before it was run.
        Icp), ``lock_settled_error_ps``; ``pump`` bench ``transfer_*``;
        ``model_error_pct``
      - Built. The settling run has a breakpoint every 2 ps from 30 ps before
-       to 200 ps after each reference edge, which covers the detector's
-       reset. On the loop branch (commit 5187ef3, tt) the slope near lock is
+       to 200 ps after each of its first 20 reference edges, and a step guide
+       holds the step near 0.6 ps over the same window of every later edge,
+       which covers the detector's reset. In the CI run of commit eba4099
+       the slope near lock is 0.989, 1.011 and 0.955 of Icp at tt, ss and
+       ff. On the loop branch (commit 5187ef3, tt) the slope near lock is
        0.9997 of Icp and the run settles at +1.88 ps, against 4.97 ps on the
        10 ps step; at ff 1.0069 and +0.79 ps. The model settles at the
        settling run's own zero-charge point. The pump bench's transfer
