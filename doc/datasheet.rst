@@ -2202,7 +2202,7 @@ below. Doubling removes these margins:
 Bench run time
 --------------
 
-The whole ``.ci/run`` takes 25 minutes on a quiet 8-core machine. Each
+The whole ``.ci/run`` takes 25 to 29 minutes on a quiet 8-core machine. Each
 figure below is the wall time of one bench at one corner, in seconds, from
 the first to the last file written in its folder, in three CI runs on clean
 clones with an empty HOME. The runs of commits 69547e7 and eba4099 were made
@@ -2390,7 +2390,10 @@ The logic and flow benches run at no corner.
 The run of 69547e7 passed all 32 specification items in 1257 s and caught
 all four planted faults in 396 s, 28 minutes in all. The run of eba4099
 passed them in 1141 s and 332 s, 25 minutes in all, with every figure equal
-to the printed digit or moved as given under Results. The drop from the
+to the printed digit or moved as given under Results. A later CI run of
+commit d574cc6, with the same benches, passed them in 1328 s and 368 s,
+28.5 minutes in all, with the same figures, so a run's time on one machine
+varies by about a sixth. The drop from the
 62 minutes of the CI run of 33de3b7 comes mostly from the machine, and the
 bench changes of eba4099 took about a tenth off the specification rows and
 a sixth off the faults on the same machine:
@@ -2589,7 +2592,10 @@ What was run and what was not
   the balance point for the same reason. A sign rule judged against the
   loop's own balance point has not been made.
 - The whole ``.ci/run`` took 25 minutes in the CI run of commit eba4099 on
-  a quiet 8-core machine, within the 45 minutes asked and the 30 aimed at.
+  a quiet 8-core machine, within the 45 minutes asked and the 30 aimed at,
+  and 28.5 minutes in a later CI run of commit d574cc6 (the same benches,
+  the same figures), whose loop bench took 1038 to 1110 s a corner against
+  877 to 904 s.
   On the same machine the benches of commit 33de3b7 took 28 minutes, and
   on the earlier machine of the CI run of 33de3b7 they took 62, so the
   time of a run depends on its machine by a factor of two or more

@@ -59,7 +59,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | Closed-loop bandwidth after trim, nominal netlist at N = 14, short run (MHz), project row | 7 to 13 | 9.860 | 10.63 | 9.344 | `model_response`, model |
 <!-- end of the generated results table -->
 
-The CI run of eba4099 on a clean clone with an empty HOME ended in `SIGNOFF PASS`: it passed all 32 specification items in 1141 s and caught all four planted faults in 332 s, and the whole `bash .ci/run` took 25 minutes on a quiet 8-core machine, within the 45 minutes asked and the 30 aimed at. On the same machine the benches of commit 33de3b7 took 28 minutes, and they took 62 on the earlier machine of that commit's CI run, so most of that drop comes from the machine. The benches' steps come from convergence studies of their own decks, and the C1 fault is caught by a short loop response bench (`doc/datasheet.rst`, Bench run time). The sign row holds at ff with 0.26 fC in the tenth transistor cycle at 17.3 ps of phase error, a margin that depends on how far from the whole PLL's own balance point that cycle lands (`doc/datasheet.rst`, What was run and what was not). Every transistor is drawn at the kit's one gate length of 20 nm, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump takes its output resistance from cascodes, with stacks of three and four gates in its mirrors, and the precharge buffer holds its static error with a wide output source instead of a servo. The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around its first 20 reference edges and a step guide after them, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
+The CI run of eba4099 on a clean clone with an empty HOME ended in `SIGNOFF PASS`: it passed all 32 specification items in 1141 s and caught all four planted faults in 332 s, and the whole `bash .ci/run` took 25 minutes on a quiet 8-core machine, within the 45 minutes asked and the 30 aimed at. A later CI run on the same machine, of commit d574cc6 with the same benches, took 28.5 minutes with the same figures. On the same machine the benches of commit 33de3b7 took 28 minutes, and they took 62 on the earlier machine of that commit's CI run, so most of that drop comes from the machine. The benches' steps come from convergence studies of their own decks, and the C1 fault is caught by a short loop response bench (`doc/datasheet.rst`, Bench run time). The sign row holds at ff with 0.26 fC in the tenth transistor cycle at 17.3 ps of phase error, a margin that depends on how far from the whole PLL's own balance point that cycle lands (`doc/datasheet.rst`, What was run and what was not). Every transistor is drawn at the kit's one gate length of 20 nm, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump takes its output resistance from cascodes, with stacks of three and four gates in its mirrors, and the precharge buffer holds its static error with a wide output source instead of a servo. The regulator now takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around its first 20 reference edges and a step guide after them, prints its charge slope near lock, and the model settles at its measured zero-charge error. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF, made on their branches before the merge, and the loop and noise benches at every corner on the present design are listed in the datasheet (Doubled wire loads, and What was run and what was not).
 
