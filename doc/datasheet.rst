@@ -2394,9 +2394,12 @@ to the printed digit or moved as given under Results. A later CI run of
 commit d574cc6, with the same benches, passed them in 1328 s and 368 s,
 28.5 minutes in all, with the same figures, so a run's time on one machine
 varies by about a sixth. The drop from the
-62 minutes of the CI run of 33de3b7 comes mostly from the machine, and the
-bench changes of eba4099 took about a tenth off the specification rows and
-a sixth off the faults on the same machine:
+62 minutes of the CI run of 33de3b7 comes mostly from the machine. The
+runs of 69547e7 and eba4099 differ by about a tenth in the specification
+rows and a sixth in the faults, which is no more than the spread between
+two runs of the same benches, so the saving of each change below is given
+by its own time points or CPU, measured bench by bench
+(``doc/failures.rst``):
 
 - ``loop``: the settling run keeps its 2 ps breakpoints around the first 20
   reference edges only and a step guide holds the step near 0.6 ps around
