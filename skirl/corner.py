@@ -140,9 +140,14 @@ def until_converged(name, solvers, attempt, failures=OPERATING_POINT_FAILURES):
             print("%s %s, repeating with %s" % (name, failure_name(text), solvers[k + 1][1]), flush=True)
 
 
+def operating_point_failed(text):
+    """Whether a run's lower-case error text tells of a failed operating point."""
+    return any(words in text for words in OPERATING_POINT_FAILURES)
+
+
 def failure_name(text):
     """What stopped a run, from its lower-case error text."""
-    if any(words in text for words in OPERATING_POINT_FAILURES):
+    if operating_point_failed(text):
         return "found no operating point"
     if "timestep too small" in text:
         return "stalled on its time step"
@@ -272,7 +277,7 @@ class Corner:
                 return self.timed("%s_%d" % (name, attempt), deck.replace(SOLVER_LINE, solver), data, stop)
             except spice.SimulationError as error:
                 text = str(error).lower()
-                if "op failed" in text or "initial timepoint" in text:
+                if operating_point_failed(text):
                     raise OperatingPointError(str(error)) from None
                 if "timestep too small" not in text or attempt == len(steps) - 1:
                     raise
