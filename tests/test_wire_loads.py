@@ -99,6 +99,12 @@ def test_one_bench_rerun_keeps_the_other_rows(tmp_path, monkeypatch):
     row = wire_loads.limits()["divider_reset"]
     table += [("divider_reset", corner, row, (1.0, 4.0), (6.0, -1.0)) for corner in wire_loads.CORNERS]
     kept = wire_loads.recorded(HERE / "cases" / "wire_report_recorded.rst")
+    # give the rows that the locked limits took after the record was written an entry of their own
+    added = [(name, corner) for name, row in wire_loads.limits().items() if row["bench"] in wire_loads.BENCHES
+             and row["bench"] != "divider" for corner in row["corners"] if (name, corner) not in kept[0]]
+    assert ("lock_charge_slope", "tt") in added
+    for key in added:
+        kept[0][key] = ["at most 1", "0.5", "0.5", "0.5", "0.5", "+0"]
     out = tmp_path / "report.rst"
     missing = wire_loads.write(table, path=out, benches=("divider",), kept=kept)
     rows, commits, failures = wire_loads.recorded(out)
