@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import numpy as np
 
-from skirl import spice, startup, waveform
+from skirl import precharge, spice, startup, waveform
 from skirl.corner import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -155,6 +155,31 @@ def seed_runs(settings, folder):
     print("path_difference_mv = %.3f" % (summary["path"] * 1e3), flush=True)
 
 
+def precharge_runs(settings, folder):
+    """The precharge buffer with precharge high over every seed; prints its figures."""
+    library = pathlib.Path(settings["netlist"]).read_text()
+    levels = ["tap %d" % tap + (" and %d eighths" % fine if fine else "") for tap, fine in precharge.LEVELS]
+    nominal = precharge.seed_errors(settings, library, 0, folder)
+    print("nominal netlist: C1 less vlevel %s" % ", ".join("%+.3f mV at %s" % (e * 1e3, level)
+                                                          for e, level in zip(nominal, levels)), flush=True)
+    errors = {}
+    for seed in list(precharge.DESIGN_SEEDS) + list(precharge.JUDGING_SEEDS):
+        errors[seed] = precharge.seed_errors(settings, library, seed, folder)
+        print("seed %d: C1 less vlevel %s mV" % (seed, ", ".join("%+.3f" % (e * 1e3) for e in errors[seed])),
+              flush=True)
+    rows = precharge.summary(errors)
+    for row, level in zip(rows, levels):
+        print("%s: worst of seeds %d to %d %+.3f mV (seed %d); seeds %d to %d mean %+.3f mV, sigma %.3f mV, "
+              "abs(mean) + 3 sigma %.3f mV" % (level, precharge.DESIGN_SEEDS[0], precharge.DESIGN_SEEDS[-1],
+                                             row["worst"] * 1e3, row["worst_seed"], precharge.JUDGING_SEEDS[0],
+                                             precharge.JUDGING_SEEDS[-1], row["mean"] * 1e3, row["sigma"] * 1e3,
+                                             row["three_sigma"] * 1e3))
+    for row in rows:
+        print("precharge_error_mv = %.3f" % (abs(row["worst"]) * 1e3))
+    for row in rows:
+        print("precharge_error_3sigma_mv = %.3f" % (row["three_sigma"] * 1e3), flush=True)
+
+
 def calibration_run(settings, folder):
     """The calibration sequence from the supply ramp; prints its tap errors."""
     vdd = settings["vdd"]
@@ -217,6 +242,9 @@ def main(argv):
     if argv:
         print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
         seed_runs(settings, folder)
+        print("precharge buffer with precharge high over seeds %d to %d" % (precharge.DESIGN_SEEDS[0],
+                                                                          precharge.JUDGING_SEEDS[-1]), flush=True)
+        precharge_runs(settings, folder)
     else:
         calibration_run(settings, folder)
 

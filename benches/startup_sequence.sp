@@ -53,7 +53,7 @@ Xpfd ref fdiv rst_n up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Xfilter vctrl vc1 0 loop_filter
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd 0 bias
-Xlevel precharge regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd 0 precharge_level
+Xlevel enable regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd 0 precharge_level
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 
 * ring load on vreg, stepped at every band change

@@ -53,9 +53,9 @@ Nmup mhigh sel2b vtap vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej
 
 * amplifier bias, a resistor into a diode
 Nbsw btop enb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ enable switch
-Rbias btop nbias {240k*rspread}
-Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ bias unit, two gates for output resistance in the mirrored tails and sink, about 1.6 uA at tt on Rbias
-Nbdio2 bdio_1 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nbdio
+Rbias btop nbias {30k*rspread}
+Nbdio1 nbias nbias bdio_1 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ eight bias units, about 1.6 uA each at tt, two gates for output resistance in the mirrored tails and sink, eight so that their draw moves the buffer's tails and sink together by a third as much
+Nbdio2 bdio_1 nbias vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nbdio
 
 * pump reference, 0.208 VDD across Rb
 * The reference has a divider of its own at the ratio of tap 7, because the
@@ -94,29 +94,66 @@ Nrs iref rgate vrb vdd pmos_lvt nfin=4 l=20n m=3 asej=5.4e-15 adej=5.4e-15 psej=
 Nroff rgate enable vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the reference off while disabled
 Rb vdd vrb {8.27k*rspread}
 
-* precharge buffer, first stage with a resistive load for a fast second pole
-* The buffer follows vlevel, the precharge level, which can lie between taps,
-* so it takes its input from a port of its own rather than from vtap.
-Npa pd1 vc1 pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair, 4 fins in weak inversion, so pt sits low enough for pg to reach the source's drive at tap 6
-Npb pg vlevel pt vss nmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ input pair
-Npc pd1 pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
-Npd pg pd1 vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ load at the output stage current density
-Rpl pg pd1 {200k*rspread}
-Npt1 pt skg pt_1 vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, eight bias units
-Npt2 pt_1 skg vss vss nmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npt
-Nptup pt pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds the pair off while precharge is low
-Npdup pd1 pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ defines the idle mirror node, which is otherwise held by a diode at zero current
-Npoff pg pre vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ turns the output source off
+* precharge buffer, input stage with resistor loads
+* Each side of this pair draws 4480 gates, which sets the buffer's offset to
+* about 0.3 mV (sigma). The loads are resistors, so they add no offset, and the
+* offset of the stage after it is divided by this stage's gain of about 6.
+Nqa1 qa vc1 qa_1 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, eight gates of 560 units, weak inversion at 0.1 uA a unit
+Nqa2 qa_1 vc1 qa_2 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nqa
+Nqa3 qa_2 vc1 qa_3 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nqa
+Nqa4 qa_3 vc1 qa_4 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nqa
+Nqa5 qa_4 vc1 qa_5 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of Nqa
+Nqa6 qa_5 vc1 qa_6 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of Nqa
+Nqa7 qa_6 vc1 qa_7 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of Nqa
+Nqa8 qa_7 vc1 qt vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of Nqa
+Nqb1 qb vlevel qb_1 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair
+Nqb2 qb_1 vlevel qb_2 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nqb
+Nqb3 qb_2 vlevel qb_3 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Nqb
+Nqb4 qb_3 vlevel qb_4 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Nqb
+Nqb5 qb_4 vlevel qb_5 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of Nqb
+Nqb6 qb_5 vlevel qb_6 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of Nqb
+Nqb7 qb_6 vlevel qb_7 vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of Nqb
+Nqb8 qb_7 vlevel qt vss nmos_lvt nfin=1 l=20n m=560 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of Nqb
+Rqa vdd qa {4.5k*rspread} $ 0.22 V at the tail current, the most that leaves the pair saturated at tap 6
+Rqb vdd qb {4.5k*rspread}
+* The tail keeps one unit on while precharge is low, so that the stacks
+* conduct and their inner nodes are defined. Without it no operating point
+* is found at -40 C. The two tails share their middle node for the same reason.
+Nqt1 qt skg qt_1 vss nmos_lvt nfin=1 l=20n m=63 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, 63 bias units while precharging
+Nqt2 qt_1 skg vss vss nmos_lvt nfin=1 l=20n m=63 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nqt
+Nqk1 qt nbias qt_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one bias unit, always on
+Nqk2 qt_1 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nqk
+
+* precharge buffer, second stage
+Npa1 pd1 qb pa_1 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ second pair, four gates of 160 units
+Npa2 pa_1 qb pa_2 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npa
+Npa3 pa_2 qb pa_3 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Npa
+Npa4 pa_3 qb pt vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Npa
+Npb1 pg qa pb_1 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ second pair
+Npb2 pb_1 qa pb_2 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npb
+Npb3 pb_2 qa pb_3 vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of Npb
+Npb4 pb_3 qa pt vss nmos_lvt nfin=1 l=20n m=160 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of Npb
+Npc1 pd1 pd1 pc_1 vdd pmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load diode, two-gate units at the output source's density, so pg sits where the source carries the sink current
+Npc2 pc_1 pd1 vdd vdd pmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npc
+Npd1 pg pd1 pd_1 vdd pmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ load mirror
+Npd2 pd_1 pd1 vdd vdd pmos_lvt nfin=1 l=20n m=96 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npd
+Rpl pg pd1 {4k*rspread} $ sets the gain to pg, about 30, for 58 degrees of margin at ff
+Npt1 pt skg pt_1 vss nmos_lvt nfin=1 l=20n m=164 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, 164 bias units while precharging
+Npt2 pt_1 skg vss vss nmos_lvt nfin=1 l=20n m=164 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npt
+Npk1 pt nbias pt_1 vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ one bias unit, always on, as in the input stage
+Npk2 pt_1 nbias vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Npk
 
 * precharge buffer, output stage into C1
-Nps1 pod pg ps_1 vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 168 fins a gate, wide so that its gate drive changes little from tap 2 to tap 6, sized against the sink for the least static error there
-Nps2 ps_1 pg vdd vdd pmos_lvt nfin=8 l=20n m=21 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nps, two gates for output resistance
+* While precharge is low the source mirrors the always-on tail units, about
+* 2 uA into Npodoff, and both output switches are open.
+Nps1 pod pg ps_1 vdd pmos_lvt nfin=1 l=20n m=186 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 186 two-gate units at the load's density, sized against the sink for the least static error over the taps
+Nps2 ps_1 pg vdd vdd pmos_lvt nfin=1 l=20n m=186 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nps
 Npsw vc1 preb pod vdd pmos_lvt nfin=8 l=20n m=16 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch, 15 mV drop
-Nsk1 nod skg sk_1 vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ 144 bias units, the current of the source at tap 4
-Nsk2 sk_1 skg vss vss nmos_lvt nfin=8 l=20n m=18 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ gate 2 of Nsk
+Nsk1 nod skg sk_1 vss nmos_lvt nfin=1 l=20n m=144 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 144 bias units, the current of the source at tap 4
+Nsk2 sk_1 skg vss vss nmos_lvt nfin=1 l=20n m=144 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of Nsk
 Nsksw vc1 pre nod vss nmos_lvt nfin=8 l=20n m=4 asej=1.08e-14 adej=1.08e-14 psej=5.32e-07 pdej=5.32e-07 $ output switch
-Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the sink bias
-Nskoff skg preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ sink off
+Nskon skg pre nbias vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ passes the tail and sink bias
+Nskoff skg preb vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tails and sink off
 
 * While off, the inner ends of both output switches are pulled to the far rail,
 * so each switch sees a reverse gate drive and C1 is not discharged by leakage at 125 C.
@@ -165,4 +202,7 @@ Cw32 pt vss {cwire}
 Cw33 pod vss {cwire}
 Cw34 nod vss {cwire}
 Cw39 skg vss {cwire}
+Cw44 qa vss {cwire}
+Cw45 qb vss {cwire}
+Cw46 qt vss {cwire}
 .ends bias

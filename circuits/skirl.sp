@@ -10,7 +10,7 @@ Xfilter vctrl vc1 vss loop_filter
 
 * bias, ladder and precharge
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd vss bias
-Xlevel precharge regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd vss precharge_level
+Xlevel enable regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd vss precharge_level
 
 * oscillator supply
 Xregulator vctrl vtap vtap7 cal enable vreg vdd vss regulator

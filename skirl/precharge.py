@@ -1,0 +1,136 @@
+"""Precharge buffer error under mismatch."""
+
+import math
+import re
+
+import numpy as np
+
+from skirl import spice, startup
+from skirl.corner import until_converged
+from skirl.waveform import MeasurementError
+
+# levels as (tap, eighths above it): taps 2, 4 and 6 and a level between taps
+LEVELS = ((2, 0), (4, 0), (6, 0), (4, 5))
+DESIGN_SEEDS = range(1, 17)
+JUDGING_SEEDS = range(17, 33)
+
+# The first level is solved from scratch and the others from it. A seed whose
+# operating point fails is solved again with KLU, then with 1 TOhm node shunts,
+# which move no node by more than a pA through them.
+SOLVERS = (("", "the default solver"), (".options klu", "KLU"), (".options klu rshunt=1e12", "KLU and node shunts"))
+
+DECK = """* Precharge buffer with precharge high, %(title)s
+.include %(header)s
+.include %(netlist)s
+%(solver)s
+
+* supply and codes through their source impedance
+Vdd vdd 0 %(vdd).6g
+%(sources)s
+
+* bias, precharge level and filter, with the pump reference diode stand-in
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd 0 bias
+Xlevel enable regcode0 regcode1 regcode2 fine0 fine1 fine2 vlevel vdd 0 precharge_level
+Xfilter vctrl vc1 0 loop_filter
+Rrefload iref 0 20k
+
+.control
+%(steps)s
+.endc
+.end
+"""
+
+CODES = ("regcode0", "regcode1", "regcode2", "fine0", "fine1", "fine2")
+RESULT = re.compile(r"^precharge_level_(\d+)_(\d+)\s*=\s*(\S+)\s*$")
+
+
+def code_bits(tap, fine):
+    """Levels of the six code inputs for a tap and eighths of a tap above it."""
+    startup.level_voltage(1.0, tap, fine)
+    return {"regcode%d" % k: tap >> k & 1 for k in range(3)} | {"fine%d" % k: fine >> k & 1 for k in range(3)}
+
+
+def deck(settings, netlist, title, levels=LEVELS, solver=""):
+    """Operating points at every level, each printed as precharge_level_TAP_FINE."""
+    vdd = settings["vdd"]
+    sources = []
+    for name in ("enable", "precharge") + CODES:
+        sources.append("V%s %s_drive 0 %.6g" % (name, name, vdd if name in ("enable", "precharge") else 0.0))
+        sources.append("R%s %s_drive %s 1k" % (name, name, name))
+    steps = []
+    for tap, fine in levels:
+        for name, bit in code_bits(tap, fine).items():
+            steps.append("alter V%s dc = %.6g" % (name, vdd * bit))
+        steps.append("op")
+        steps.append("let precharge_level_%d_%d = v(vc1) - v(vlevel)" % (tap, fine))
+        steps.append("print precharge_level_%d_%d" % (tap, fine))
+    return DECK % dict(title=title, header=settings["header"], netlist=netlist, solver=solver, vdd=vdd,
+                       sources="\n".join(sources), steps="\n".join(steps))
+
+
+def parse(text, levels=LEVELS):
+    """C1 less vlevel at every level, in volts, from a run's printed lines."""
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        level = (int(match.group(1)), int(match.group(2)))
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise MeasurementError("unparsed precharge error %r" % line.strip()) from None
+        if not math.isfinite(value):
+            raise MeasurementError("precharge error at tap %d and %d eighths is %r" % (level + (value,)))
+        if level in found:
+            raise MeasurementError("precharge error at tap %d and %d eighths printed twice" % level)
+        found[level] = value
+    missing = [level for level in levels if level not in found]
+    if missing:
+        raise MeasurementError("no precharge error at %s" % ", ".join("tap %d and %d eighths" % m for m in missing))
+    return [found[level] for level in levels]
+
+
+def seed_errors(settings, library, seed, folder, levels=LEVELS):
+    """C1 less vlevel at every level for one seed (0 for the nominal netlist)."""
+    name = "precharge_seed%d" % seed
+    netlist = folder / ("netlist_precharge_seed%d.sp" % seed)
+    netlist.write_text(spice.mismatch(library, seed) if seed else library)
+    title = "seed %d" % seed if seed else "nominal netlist"
+    text = until_converged(name, SOLVERS, lambda solver, attempt: spice.run(
+        deck(settings, netlist.name, title, levels, solver), name, folder))
+    return parse(text, levels)
+
+
+def three_sigma(values):
+    """Mean, sample sigma and abs(mean) + 3 sigma of a set of errors."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a three-sigma figure needs two or more finite values")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
+
+
+def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):
+    """Each level's worst design seed and its judging seeds' three-sigma figure.
+
+    errors maps a seed to its list of errors, one a level.  Returns one dict a
+    level with level, worst (signed), worst_seed, mean, sigma and three_sigma.
+    """
+    missing = [seed for seed in list(design) + list(judging) if seed not in errors]
+    if missing:
+        raise MeasurementError("no precharge errors for seed %s" % ", ".join(map(str, missing)))
+    rows = []
+    for k, level in enumerate(levels):
+        worst_seed = max(design, key=lambda seed: abs(errors[seed][k]))
+        mean, sigma, figure = three_sigma([errors[seed][k] for seed in judging])
+        rows.append(dict(level=level, worst=errors[worst_seed][k], worst_seed=worst_seed, mean=mean, sigma=sigma,
+                         three_sigma=figure))
+    return rows
+
+
+def judged(settings, library, folder, seeds=JUDGING_SEEDS, levels=LEVELS):
+    """The largest abs(mean) + 3 sigma of the judging seeds over the levels, in volts."""
+    errors = {seed: seed_errors(settings, library, seed, folder, levels) for seed in seeds}
+    figures = [three_sigma([errors[seed][k] for seed in seeds])[2] for k in range(len(levels))]
+    return max(figures)
