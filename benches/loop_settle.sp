@@ -16,9 +16,9 @@ Cref ref 0 2f
 Xpfd ref fdiv div_rst_n up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Xfilter vctrl vc1 0 loop_filter
-* vlevel is tied to vtap, because precharge stays low in this deck and the
-* level block would only add devices
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
+* vlevel is tied to C1, as close as the level block holds it in the PLL, because
+* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vc1 iref vdd 0 bias
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 
 * behavioural ring and divider fitted at this corner

@@ -8,9 +8,9 @@ Vdd vdd 0 {vdd}
 Vctrl vctrl 0 dc @vctrl@ ac 1
 
 * bias and regulator with cal low, loaded by the fitted ring current
-* vlevel is tied to vtap, because precharge stays low in this deck and the
-* level block would only add devices
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
+* vlevel is tied to C1, as close as the level block holds it in the PLL, because
+* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vc1 iref vdd 0 bias
 * The filter ties the C1 plate to VCTRL, as in the loop, so that the operating
 * point has a path on vc1 that the off precharge switches alone do not give.
 Xfilter vctrl vc1 0 loop_filter

@@ -18,9 +18,9 @@ Vdnb dnb_drive 0 {vdd}
 Rdnb dnb_drive dnb 1k
 
 * pump fed by the bias, VCTRL held at the lock point and its current sensed
-* vlevel is tied to vtap, because precharge stays low in this deck and the
-* level block would only add devices
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
+* vlevel is tied to C1, as close as the level block holds it in the PLL, because
+* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vc1 iref vdd 0 bias
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Cvc1 vc1 0 {70p*cspread}
 * the filter resistor gives the C1 plate its DC level, which leakage alone does not set

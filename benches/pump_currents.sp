@@ -18,11 +18,11 @@ Roff off 0 1k
 
 * Two bias and pump pairs, one sourcing and one sinking. Both carry the same
 * threshold draws, because the shifts are written into the subcircuits.
-* vlevel is tied to vtap, because precharge stays low in this deck and the
-* level block would only add devices
-Xbias_up enable regcode0 regcode1 regcode2 precharge vctrl_up vc1_up vtap_up vtap7_up vtap_up iref_up vdd 0 bias
+* vlevel is tied to C1, as close as the level block holds it in the PLL, because
+* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
+Xbias_up enable regcode0 regcode1 regcode2 precharge vctrl_up vc1_up vtap_up vtap7_up vc1_up iref_up vdd 0 bias
 Xpump_up on off off on iref_up trim0 trim1 trim2 trim3 vctrl_up vdd 0 charge_pump
-Xbias_dn enable regcode0 regcode1 regcode2 precharge vctrl_dn vc1_dn vtap_dn vtap7_dn vtap_dn iref_dn vdd 0 bias
+Xbias_dn enable regcode0 regcode1 regcode2 precharge vctrl_dn vc1_dn vtap_dn vtap7_dn vc1_dn iref_dn vdd 0 bias
 Xpump_dn off on on off iref_dn trim0 trim1 trim2 trim3 vctrl_dn vdd 0 charge_pump
 
 * filter node held at the control voltage, C1 plate through the filter resistor

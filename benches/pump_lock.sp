@@ -41,9 +41,9 @@ Crst rst_n 0 5f
 * detector, pump, bias and regulator input
 Xpfd ref fdiv rst_n up upb dn dnb vdd 0 pfd
 Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
-* vlevel is tied to vtap, because precharge stays low in this deck and the
-* level block would only add devices
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
+* vlevel is tied to C1, as close as the level block holds it in the PLL, because
+* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vc1 iref vdd 0 bias
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 Rring vreg 0 ${ring_ohms}
 

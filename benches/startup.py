@@ -68,9 +68,9 @@ Rctrl vctrl_src vctrl 1k
 Cctrl vctrl 0 5f
 Rvc1 vc1 vctrl 1g
 
-* the pump reference diode stand-in, and vlevel on vtap while precharge is low
+* the pump reference diode stand-in, and vlevel on C1 while precharge is low
 Rrefload iref 0 20k
-Rlevel vlevel vtap 1k
+Rlevel vlevel vc1 1k
 
 Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vlevel iref vdd 0 bias
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator

@@ -90,8 +90,8 @@ def taps_bias(suffix="", supply="vdd"):
         "Nrefload@g6 refload@_5 iref@ refload@_6 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of 8",
         "Nrefload@g7 refload@_6 iref@ refload@_7 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of 8",
         "Nrefload@g8 refload@_7 iref@ 0 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of 8",
-        "* vlevel is tied to vtap, because precharge stays low here",
-        "Xbias@ enable regcode0@ regcode1@ regcode2@ precharge@ vctrl@ vc1@ vtap@ vtap7@ vtap@ iref@ %s 0 bias"
+        "* vlevel is tied to C1, because precharge stays low here",
+        "Xbias@ enable regcode0@ regcode1@ regcode2@ precharge@ vctrl@ vc1@ vtap@ vtap7@ vc1@ iref@ %s 0 bias"
         % supply,
     ])
 
@@ -248,6 +248,10 @@ def small_signal_seeds(bias_state, band_states, loads):
     for copy in ("closed", "open"):
         seeds.update(loop.renamed_state(bias_state, dict(
             {net: net + "_" + copy for net in BIAS_NETS}, xbias="xbias_" + copy)))
+        # The ring runs start from rest, and C1 on its 1 GOhm tie is still at 0 V when they end.
+        # Seed it at VCTRL, where the deck holds it, so that the precharge buffer's input pair
+        # starts balanced: from 0 V its idle stacks leave no operating point at ff.
+        seeds["vc1_" + copy] = seeds["vctrl_" + copy]
     for tag, load in loads.items():
         if tag not in band_states:
             raise waveform.MeasurementError("no ring run state for the %s load" % tag)

@@ -1548,6 +1548,138 @@ The two paths differed by up to 23 mV with the two input pairs before. The dropo
 105, 124 and 95 mV before and 80 mV in the plan, because the amplifier pulls
 the pass gate down only to 0.27 to 0.37 V. No row judges it.
 
+Precharge buffer
+----------------
+
+The precharge buffer in the bias block drives C1 and VCTRL to ``vlevel``, the
+output of the precharge level block, while ``precharge`` is high. It is a
+unity-gain amplifier of three stages. The input pair is two stacks of eight
+20 nm gates with 560 one-fin units a gate line, in weak inversion at about
+0.1 uA a unit, on 4.5 kOhm resistor loads. The resistors add no offset, so
+the input pair sets most of it, and the second stage's offset is divided by
+the first stage's gain of about 6. The second stage is a four-gate pair of
+160 units with a two-gate load mirror of 96 units, which runs at the output
+source's current density, so that ``pg`` sits where the source carries the
+sink current, and 4 kOhm across the mirror sets the gain to ``pg`` at about
+30. The output source is 186 two-gate units against a sink of 144 bias units
+(0.23 mA at tt), so C1 moves down at about 3 mV/ns and up faster. While
+precharge is low the buffer idles with one tail unit of each stage on, so
+that every stack conducts and its inner nodes are defined. Without them no
+operating point was found at -40 C (``doc/failures.rst``, Precharge buffer
+of parallel units). The level block's ladder (48 kOhm) stays on while the
+PLL is enabled for the same reason, and it holds ``vlevel`` under 20 kOhm,
+which keeps the pair's gates (about 90 fF) from taking phase margin.
+
+The table gives C1 less ``vlevel`` at taps 2, 4 and 6 and at tap 4 plus 5/8,
+at the worst level, from ``signoff sim signoff/skirl.toml startup_seeds
+--corner C`` on commit 01858a2 (schematic, operating points with precharge
+high, the project's name-keyed draws). Seeds 1 to 16 are the design seeds,
+on which the buffer was sized, and seeds 17 to 32 the judging seeds, which
+were not used for sizing. A sigma from sixteen draws is good to about 18 %,
+so each three-sigma figure can lie about 0.3 mV from the part's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal netlist (mV)
+     - Worst of seeds 1 to 16 (mV)
+     - Seeds 17 to 32, mean and sigma (mV)
+     - abs(mean) + 3 sigma (mV)
+   * - tt, -40 C
+     - +0.057 to -0.037
+     - +0.723 (seed 14, tap 2)
+     - -0.239, 0.354 (tap 6)
+     - 1.300
+   * - tt, 125 C
+     - +0.275 to -0.245
+     - +1.070 (seed 14, tap 2)
+     - -0.471, 0.432 (tap 6)
+     - 1.767
+   * - ss, -40 C
+     - +0.071 to -0.030
+     - +0.779 (seed 14, tap 2)
+     - -0.237, 0.370 (tap 6)
+     - 1.348
+   * - ss, 125 C
+     - +0.301 to -0.323
+     - +1.146 (seed 14, tap 2)
+     - -0.554, 0.447 (tap 6)
+     - 1.895
+   * - ff, -40 C
+     - +0.051 to -0.046
+     - +0.695 (seed 14, tap 2)
+     - -0.246, 0.347 (tap 6)
+     - 1.286
+   * - ff, 125 C
+     - +0.268 to -0.214
+     - +1.036 (seed 14, tap 2)
+     - -0.440, 0.432 (tap 6)
+     - 1.736
+
+The rows ``precharge_error`` and ``precharge_error_3sigma`` (project rows,
+each at most 3 mV at both temperature ends) hold the worst design seed and
+the judging seeds' figure at every level. The budget came first, from
+drawing one group of devices at a time over seeds 1 to 16 at ss and 125 C
+(scratch operating points, schematic): the input pair 0.30 mV (sigma), the
+second pair 0.16, its load 0.20, the output source and sink 0.11, the tails
+0.08 and the bias diode 0.07 mV, 0.43 mV together, and 0.44 mV with every
+device drawn. With the nominal error within 0.32 mV over the levels, that
+gives about 1.6 mV at three sigma, which the judging seeds bear out. The
+nominal error grows toward tap 6 at 125 C, where the output source nears
+triode, and the source's width centres it over the taps.
+
+The buffer draws 0.64 mA while precharging at tt, against 0.32 mA before,
+and its idle tail units, its eight-unit bias diode and the level block's
+ladder add 26 uA while the PLL runs. The table gives the settling of C1
+after the largest steps that the sequence makes (scratch transients of the
+bias, precharge level and filter blocks on commit 01858a2, schematic), from
+the code change to the last time C1 is farther from its final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Within
+     - tt
+     - ss, -40 C
+     - ss, 125 C
+     - ff, -40 C
+     - ff, 125 C
+   * - Tap 6 to tap 2
+     - 0.1 mV
+     - 51 ns
+     - 76 ns
+     - 77 ns
+     - 33 ns
+     - 32 ns
+   * - Tap 4 to tap 2
+     - 2 mV
+     - 17 ns
+     - 26 ns
+     - 28 ns
+     - 13 ns
+     - 11 ns
+   * - Tap 2 to tap 6
+     - 2 mV
+     - 12 ns
+     - 18 ns
+     - 24 ns
+     - 8 ns
+     - 8 ns
+   * - Tap 0 to tap 4
+     - 2 mV
+     - 15 ns
+     - 22 ns
+     - 24 ns
+     - 9 ns
+     - 9 ns
+
+On scratch AC runs of the same blocks, with the loop broken at the input
+pair's C1 gates, the buffer's loop has a unity-gain frequency of 39 to
+329 MHz and 58 to 81 degrees of margin at taps 0 and 6, at every corner and
+both temperature ends, and the same with the wire load doubled.
+
 Pump
 ----
 
@@ -2058,6 +2190,10 @@ each block before the conversion (commit 09db0e6) and after it.
      - 845
      -
 
+The precharge buffer of parallel units took ``bias`` from 80 to 107 device
+lines and the top from 845 to 872, about 3 % more CPU in every transistor run
+of the whole PLL, and ``precharge_level`` has 33.
+
 Every gate line costs about 10 us of CPU per Newton iteration in every
 transistor run. A first pump of eight-gate stacks (157 lines) doubled the
 pump bench at tt and stalled the noise bench's divider ripple run, so the
@@ -2547,11 +2683,11 @@ What was run and what was not
   analog blocks and the divider), not the start-up logic.
 - The phase bench runs its seeds on an ideal VREG at their own searched
   level, and only the nominal netlist on the regulator.
-- The precharge buffer is run without mismatch in every bench. On scratch
-  operating points of the bias block alone over seeds 1 to 16 its offset
-  reaches about 43 mV at tt and tap 4, against the 3 mV to which the
-  precharge must land, because each side of its input pair is one device
-  line (``signoff/pending``).
+- The precharge buffer runs under mismatch in operating points only, with
+  precharge high, over seeds 1 to 32 in the ``startup_seeds`` bench. Its
+  settling runs and every transient that it takes part in use the nominal
+  netlist, and the decks that hold precharge low tie ``vlevel`` to C1
+  rather than place the precharge level block.
 - The duty-cycle stretch row is missed after three recorded attempts
   (``doc/failures.rst``), and it stands on the pending list.
 - The divider's search for the highest frequency with exact counts

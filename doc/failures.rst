@@ -6038,3 +6038,80 @@ on commit dab8b73, every corner). The unit tests passed, because none ran
 the preset through the noise bench's corner. The method is now
 ``solved_table``, and ``tests/test_noisebench.py`` takes the preset through
 both corners (it fails with the old name).
+
+
+Precharge buffer of parallel units
+----------------------------------
+
+The precharge buffer's input pair and load were one device line a side, so
+each drew the whole 15 mV, and over seeds 1 to 16 C1 landed with a sigma of
+21.8 mV from its level (mean +7.2 mV, seed 12 at +43.4 mV, tap 4 at tt).
+Drawing one group at a time (scratch operating points of the bias and
+precharge level blocks alone with precharge high, seeds 1 to 16, tt, tap 4,
+schematic of commit a105011) gave these sigmas, in mV: input pair 19.5,
+load 13.6, tail 0.65, output source and sink 0.55, bias diode 0.08, the
+switches, the level block and the kit cells under 0.01. The load's share
+follows from its gm/Id, about 0.64 of the pair's, and the output stage's from
+the low gain to the output source's gate (about 7), at which the replica of
+the source that the load forms holds the static error.
+
+Scaling the pair and load as units at the same current a fin needs about
+1,100 times the current for 3 mV at three sigma, because a one-gate line
+draws one threshold for 3.2 uA. A gate line of an eight-gate stack draws
+eight for about a tenth of the current, so the new input stage is an
+eight-gate pair on resistor loads, which add no offset, and the replica stage
+follows it with its own offset divided by the input stage's gain. Each
+attempt below is a scratch run on the netlists of the tree with the buffer
+changed (bias and precharge level blocks alone, precharge high, seeds 1 to
+16, schematic); a figure is C1 less vlevel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figures
+   * - 1: eight-gate pair of 412 units on 3.3 kOhm, replica stage of four-gate
+       pairs and two-gate loads on a 1 kOhm Rpl, source and sink as one-fin units
+     - sigma 0.75 mV at tt (seeds 1 to 4); nominal -1.36 to -2.95 mV over the
+       taps at tt and down to -7.74 mV at ss, because the gain to the
+       source's gate fell to about 5; 44 to 52 degrees of loop margin
+   * - 2: as 1 with Rpl at 10 kOhm
+     - nominal -0.12 to -1.13 mV; 75 degrees with vlevel held by an ideal
+       source but 47 to 52 with the precharge ladder, whose 290 to 490 kOhm
+       on the pair's 90 fF puts a pole near 6 MHz inside the loop
+   * - 3: ladder at a thirtieth of its resistance with 0.3 pF on vlevel, first
+       stage on 4.5 kOhm, replica stage 160 and 96 units, Rpl 4 kOhm, a 180-unit
+       source
+     - worst abs(mean) + 3 sigma of seeds 1 to 16 2.71 mV (ss, 125 C, tap 6)
+       and 2.78 mV (ff, 125 C, tap 6); 55 to 82 degrees. At tap 6 and 125 C
+       the bias diode's draw alone moved C1 by 0.46 mV (sigma), as the source
+       nears triode there
+   * - 4: as 3 with 560 units in the first pair, a 190-unit source and the bias
+       diode as eight units on 30 kOhm
+     - no operating point with precharge low at -40 C: 108 of 198 runs
+       failed (tt, ss and ff, seeds 0 to 32), where the buffer before had none
+   * - 5: as 4 with one tail unit of each stage always on, the tails' middle
+       nodes shared, no pull-ups on the second stage's nodes and the ladder on
+       while enabled
+     - every operating point found with precharge low (198 of 198) and high
+       at taps 2 and 4 (198 of 198 each), one of 198 failed at tap 6 (tt,
+       -40 C, seed 2) as a first operating point; worst abs(mean) + 3 sigma
+       of seeds 1 to 16 1.82 mV (ss, 125 C, tap 2)
+
+Attempt 4's failures came from stacks whose every channel is off while the
+buffer idles. Their inner nodes are then held by nothing but leakage, which
+at -40 C lies below gmin, so gmin and source stepping both fail. It was found
+by moving one group at a time: single gates in the replica stage passed 24 of
+24 runs, and every stacked version failed some, until the stages idled with
+current flowing. A ladder switched off with precharge left vlevel at vdd,
+which turns one side of the input pair off, and failed 99 of 198 runs. The
+design is attempt 5 with a 186-unit source, which centres the static error
+over the taps (+0.30 to -0.32 mV at ss and 125 C on the nominal netlist).
+
+The vco bench then found no operating point at ff for its first regulator
+small-signal deck (``signoff sim signoff/skirl.toml vco --corner ff``, commit
+01858a2), with the ring runs' seeds and again with node shunts. Its seeds
+came from ring runs that start from rest, in which C1 on its 1 GOhm tie is
+still at 0 V at the end, so the seeds put the buffer's input pair 0.45 V out
+of balance, with one side off. The bench now seeds C1 at VCTRL, where the
+deck holds it, and the deck converges at once without shunts.

@@ -53,6 +53,13 @@ def test_seeds_copy_bias_and_regulator_nodes():
     assert not any(node.startswith(("xring", "xbuffer", "n0", "ph0")) for node in seeds)
 
 
+def test_seeds_hold_c1_at_vctrl_not_at_the_run_end():
+    print("seeding C1 at VCTRL")
+    seeds = seeds_of()
+    for copy in ("closed", "open"):
+        assert seeds["vc1_%s" % copy] == pytest.approx(0.582121)
+
+
 def test_seeds_take_each_load_vreg_not_the_run_end():
     print("seeding VREG from the loads")
     seeds = seeds_of()
