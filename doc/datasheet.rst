@@ -250,18 +250,18 @@ or more edges counts each of them (up to seven).
      - Cycles
      - Time
    * - Wake
-     - 50
-     - 200 ns
-   * - Band search, three or four counts, each 10 to settle, 2 to
+     - 32
+     - 128 ns
+   * - Band search, three or four counts, each 2 to settle, 2 to
        synchronise and 32 to count
-     - 132 or 176
-     - 528 or 704 ns
-   * - Kvco at tap 2 (10 + 2 + 64) and at tap 6 (50 + 2 + 64)
-     - 192
-     - 768 ns
+     - 108 or 144
+     - 432 or 576 ns
+   * - Kvco at tap 2 (10 + 2 + 64) and at tap 6 (10 + 2 + 64)
+     - 152
+     - 608 ns
    * - Level division, then precharge to the level (trim divided meanwhile)
-     - at most 25 + 50
-     - at most 300 ns
+     - at most 25 + 40
+     - at most 260 ns
    * - Release, from ``sync_in`` rising to the third reference edge
      - 3
      - 12 ns
@@ -288,6 +288,23 @@ or more edges counts each of them (up to seven).
        ``ref`` edge)
      - 13 ``fcount`` cycles
      - 17.3 ns at 0.75 GHz
+
+The waits before the counts and the precharge were set to about twice the
+settling that the ``startup`` bench measured on the schematic of commit
+01858a2 (nominal netlist, 0.15 fF wire load), rounded up to whole reference
+cycles, and the slowest settling came at ss. In the wake C1 rises from 0 V to
+within 2 mV of tap 4 in 63 ns at ss, 33 ns at tt and 19 ns at ff, and VREG
+starts within 11 ns at every seed of the ``startup_seeds`` bench. VREG is
+within 0.2 mV of its new value 2.2 ns after each of the bench's 40 uA band
+load steps at ss. At ss and 125 C, C1 moves from tap 4 to within 2 mV of tap
+2 in 28 ns and from tap 2 to within 2 mV of tap 6 in 24 ns. The precharge
+from tap 6 down to tap 2, the largest step that the sequence makes to a lock
+level inside the chord, ends within 0.1 mV of the level in 77 ns at ss (at
+125 C and at -40 C), 51 ns at tt and 33 ns at ff. The synchroniser's two
+cycles come on top of every settle before a count. The settle at tap 2 keeps
+its 10 cycles and is not cut, because its count starts 48 ns after the
+change, already less than twice its need. The trim division ends within the
+precharge, whose wait the package holds above 18 cycles.
 
 The acquisition wait was set from the ``model`` bench's cold starts at tt,
 ss and ff with the ring of commit 7f5485f (row ``cold_start_lock``): the
@@ -1267,11 +1284,11 @@ so the logic bench runs on plants of the earlier ring.
      - pass
    * - ``reference_and_fcount_stopped``
      - 22
-     - ref stops in lock, then fcount and fdiv stop, then ref returns: one calibration, ``ready`` with cal_fail within 1.98 us (the report and the longest calibration of the timing table), ``ready`` held, loop open
+     - ref stops in lock, then fcount and fdiv stop, then ref returns: one calibration, ``ready`` with cal_fail within 1.58 us (the report and the longest calibration of the timing table), ``ready`` held, loop open
      - pass
    * - ``fdiv_dead_from_start``
      - 23
-     - fdiv dead from enable: ``ready`` rises three times, lock_fail within 11.33 us of enable (three calibrations without lock), ``ready`` held high, loop open
+     - fdiv dead from enable: ``ready`` rises three times, lock_fail within 10.13 us of enable (three calibrations without lock), ``ready`` held high, loop open
      - pass
    * - ``registers``
      - 13

@@ -4,13 +4,15 @@
 /* verilator lint_off MODDUP */  // The lint command lists this file twice, so the second read is a duplicate.
 package skirl_pkg;
 
-  localparam int WAKE_CYCLES = 50;   // bias and regulator start
-  localparam int BAND_SETTLE_CYCLES = 10;   // settle after band change
+  // The waits are about twice the settling at ss in the startup bench's schematic runs (C1 within 2 mV
+  // of its tap, or 0.1 mV of the precharge level). The sequencer adds two cycles to every settle timer.
+  localparam int WAKE_CYCLES = 32;   // C1 to tap 4 in 63 ns
+  localparam int BAND_SETTLE_CYCLES = 2;   // VREG after a band's load step in 2.2 ns
   localparam int BAND_WINDOW_CYCLES = 32;   // band count window
-  localparam int KVCO_SETTLE_CYCLES = 10;   // settle at tap 2
-  localparam int KVCO_STEP_SETTLE_CYCLES = 50;   // settle after tap step
+  localparam int KVCO_SETTLE_CYCLES = 10;   // C1 tap 4 to tap 2 in 28 ns
+  localparam int KVCO_STEP_SETTLE_CYCLES = 10;   // C1 tap 2 to tap 6 in 24 ns
   localparam int KVCO_WINDOW_CYCLES = 64;   // Kvco count window
-  localparam int PRECHARGE_CYCLES = 50;   // precharge to lock point
+  localparam int PRECHARGE_CYCLES = 40;   // C1 tap 6 to tap 2 in 77 ns
   localparam int RELEASE_TIMEOUT_CYCLES = 256;   // longest wait for sync_in
   // The slowest settling after release in the model bench runs at tt, ss and ff was 0.80 us (ss),
   // and the lock flag comes 2 windows after the wait, 0.90 us after release.

@@ -16,10 +16,10 @@ OUTSIDE_EVERY_BAND = 1.3
 
 # Start-up timing from the datasheet's table, in reference cycles. The bench never reads
 # rtl/skirl_pkg.sv, so that a wrong constant in the logic fails a case.
-WAKE_CYCLES = 50
-SEARCH_CYCLES = 176
-KVCO_CYCLES = 192
-LEVEL_CYCLES = 75
+WAKE_CYCLES = 32
+SEARCH_CYCLES = 144
+KVCO_CYCLES = 152
+LEVEL_CYCLES = 65
 RELEASE_CYCLES = 3
 RELEASE_TIMEOUT_CYCLES = 256
 ACQUIRE_CYCLES = 160
