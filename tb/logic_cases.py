@@ -279,7 +279,7 @@ async def fdiv_stopped_in_lock(dut):
         seen = await single.until(lambda: single.has(LOSS_OF_LOCK) and not single.has(LOCK), limit + 0.1e-6)
         dropped, _ = single.status.rises(LOSS_OF_LOCK, stopped_at)
         checks += [("loss of lock and lock cleared", seen),
-                   ("within three windows", seen and dropped - stopped_at <= limit + 8 * TREF)]
+                   ("within three windows", seen and dropped is not None and dropped - stopped_at <= limit + 8 * TREF)]
         figures = "loss of lock %s after fdiv stopped" % (us(dropped - stopped_at) if dropped else "never")
     single.status.stop()
     judged("fdiv_stopped_in_lock", 8, checks, figures)
@@ -336,7 +336,7 @@ async def run_miscount(dut, name, change):
         read = [count for t, count in windows.counts if t > begun]
         checks += [("the detector reads %d edges in a window" % wanted, wanted in read),
                    ("loss of lock and lock cleared", seen),
-                   ("within three windows", seen and dropped - begun <= limit + 8 * TREF)]
+                   ("within three windows", seen and dropped is not None and dropped - begun <= limit + 8 * TREF)]
         figures = "%d edges forced a window, the detector read %s, loss of lock %s after" % (
             wanted, ", ".join(str(count) for count in read) or "none", us(dropped - begun) if dropped else "never")
     single.status.stop()
