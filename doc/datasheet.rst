@@ -306,16 +306,28 @@ its 10 cycles and is not cut, because its count starts 48 ns after the
 change, already less than twice its need. The trim division ends within the
 precharge, whose wait the package holds above 18 cycles.
 
+With these waits (commit 46a03c0) the ``startup`` bench kept the regulator
+reference and C1 within 0.342, 0.579 and 0.317 mV of their tap in every
+count window at tt, ss and ff (row ``calibration_taps``, at most 2 mV,
+schematic), and within 0.579 and 0.316 mV at ss and ff with the wire load
+doubled to 0.30 fF. The largest error is on C1 in the tap-2 count at ss, the
+one settle that was not cut, and on the regulator reference in the tap-6
+count at tt and ff. C1 ends the precharge within 0.068 mV of its level at
+every one of these runs.
+
 The acquisition wait was set from the ``model`` bench's cold starts at tt,
 ss and ff with the ring of commit 7f5485f (row ``cold_start_lock``): the
 slowest settling within 20 ps of the settled phase error came 0.80 us after
 release (ss), and the lock flag comes 0.90 us after release. With three band
-counts the lock flag comes 2.69 us after ``enable``, and a search that also
-counts band 0 adds 0.18 us. In the CI run of commit 09db0e6 (the logic's RTL
-with the model) the lock time is 2.69 us at tt and ff and at ss for N = 12.
-At ss it is 2.87 us for N = 13, 0.18 us more, which matches a search that
-also counts band 0. For N = 14 at ss it is 2.92 us, because the error
-settles 0.96 us after release, after the flag.
+counts the lock flag comes 2.33 us after ``enable`` (logic bench on the tt
+plant, run of commit 63d6879), and a search that also counts band 0 adds
+0.14 us. The CI run of commit 09db0e6 (the logic's RTL with the model) had
+the earlier waits, which took 0.36 us more with three band counts and
+0.18 us for band 0. There the lock time is 2.69 us at tt and ff and at ss
+for N = 12. At ss it is 2.87 us for N = 13, which matches a search that also
+counts band 0. For N = 14 at ss it is 2.92 us, because the error settles
+0.96 us after release, after the flag. The ``model`` bench has not been run
+with the present waits.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
@@ -1136,10 +1148,14 @@ RTL, no corners) met both rows, with 0 failed cases and 0 unknown output bits
 after reset (55 before it), in about 160 s. The ss and ff plants of N = 14
 were written by the ``model`` bench's runs at ss and ff on commit 16f13ec,
 and N = 14 takes the highest pump current over C1 and C2 of the three N at
-tt, ss and ff. The figures of the start-up supervision cases in that run
-were these. The present RTL, whose ``fcount`` count steps in three-bit
+tt, ss and ff. The present RTL, whose ``fcount`` count steps in three-bit
 groups and whose watchdog counts in a thermometer code, met both rows again
-in the CI runs of commits 7f5485f and 09db0e6. The plant tables of
+in the CI runs of commits 7f5485f and 09db0e6, and with the present
+start-up waits in the run of commit 63d6879 (the same command, 117 s). The
+figures of the start-up supervision cases in that run were these. Its cold
+starts on the tt plant raised the lock flag 2.332 us after ``enable`` at
+every N, against 2.692 us with the earlier waits (the same bench on commit
+01858a2, RTL). The plant tables of
 ``tests/cases/`` were made before the ring was resized for the duty cycle,
 so the logic bench runs on plants of the earlier ring.
 
@@ -1160,19 +1176,19 @@ so the logic bench runs on plants of the earlier ring.
    * - ``fcount_fast``
      - ``fcount`` up to 2.60 GHz with no trip
    * - ``reference_and_fcount_stopped``
-     - ``ready`` with cal_fail 1.900 us after ``ref`` returned, after one
+     - ``ready`` with cal_fail 1.500 us after ``ref`` returned, after one
        calibration
    * - ``fdiv_dead_from_start``
-     - ``ready`` rose 1.78, 5.36 and 8.94 us after ``enable``, lock_fail at
-       10.77 us
+     - ``ready`` rose 1.41, 4.62 and 7.84 us after ``enable``, lock_fail at
+       9.67 us
    * - ``two_instances_partner_never_ready``
      - Release 256 cycles after ``ready``
    * - ``fdiv_one_edge_over``, ``fdiv_one_edge_short``
      - The detector read 33 and 31 edges in a window
    * - ``synchronizer_model``
-     - 5778 samples of the ``fcount`` count and 7614 of the watchdog's ``ref``
+     - 4985 samples of the ``fcount`` count and 6548 of the watchdog's ``ref``
        sampler fell within the aperture, and the first stages in the ``ref``
-       domain stayed in reset one more cycle 12 to 16 times each, because
+       domain stayed in reset one more cycle 6 to 18 times each, because
        each of their resets is released at a ``ref`` edge
 
 .. list-table::
@@ -1328,7 +1344,8 @@ fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
 
 The run of ``make mutants`` on commit 585ddcd (RTL, the bench as above)
 caught all six mutants and missed none, and so did the run on commit
-3c6197b, which has the present RTL. Note that the shortened watchdog
+3c6197b and, with the present start-up waits, the run on commit 63d6879,
+whose failed checks the table gives. Note that the shortened watchdog
 sampler is caught only because its hold comes one ``fcount`` edge early,
 with VCTRL still within 5 mV, and that the synchronisers cut to one
 flip-flop are caught by their latency, not by a value that the model drew.
@@ -1342,7 +1359,7 @@ flip-flop are caught by their latency, not by a value that the model drew.
    * - ``gray_coding_removed``, binary count across domains
      - caught
      - The sampled ``fcount`` counts in all 24 cases that run one instance
-       through a calibration, and the band and trim of ``cold_start_n13``
+       through a calibration, and the band and trim of ``nsel_while_running``
    * - ``synchronizers_one_flop``, every synchroniser cut to one flip-flop
      - caught
      - The sampled ``fcount`` counts in the same 24 cases, the release on
@@ -1366,8 +1383,11 @@ flip-flop are caught by their latency, not by a value that the model drew.
    * - ``fdiv_sampled_on_rising_edge``, the ``fdiv`` count sampled on the
        rising ``ref`` edge
      - caught
-     - Loss of lock after the flag in every cold start and the window
-       counts of ``fdiv_one_edge_short`` and ``fdiv_one_edge_over``, 16
+     - Loss of lock after the flag in the six cold starts, no lock before
+       the jump of ``frequency_jump`` or after the release in two pair
+       cases, 32 edges a window at -50 ps in ``fdiv_near_reference``, the
+       window count of ``fdiv_one_edge_over``, and the hold in
+       ``reference_stopped_ff`` and ``reference_and_fcount_stopped``, 13
        cases in all
 
 Noise bench
@@ -2013,7 +2033,12 @@ least on the ``fcount`` counter, whose count steps in three-bit groups on
 carries decoded a cycle ahead, because a 12-bit increment does not settle in
 288 ps at the slow corner (``doc/failures.rst``).
 
-``doc/flow_layout.png`` shows the routed block of that run.
+With the present start-up waits the same command on commit 63d6879 gave no
+violation, 15.0 and 162.7 ps of setup slack, 48.5 and 21.3 ps of hold slack,
+4386 cells in 531.8 um2 on the same die, and 0.758 and 1.26 mW. It took
+934 s, with the flow's four threads held to three cores.
+
+``doc/flow_layout.png`` shows the routed block of the run of 6d8bf71.
 
 Gate lengths
 ------------
@@ -2559,6 +2584,11 @@ What was run and what was not
   reset on-time (30 ps) and the precharge buffer's time constant (40 ns) as
   assumed values rather than measured ones. No gate-level simulation of the
   routed logic was run.
+- The present start-up waits (commit 46a03c0) were run on the ``startup``
+  bench at tt, ss and ff and, with 0.30 fF, at ss and ff, on the logic
+  bench, ``make mutants`` and the flow. The ``model`` bench, whose cold
+  starts run the logic's RTL, was not run with them, so its cold-start row
+  in the tables above has the earlier waits.
 - The logic's power (Logic implementation) is a vectorless estimate of the
   flow at its two corners. The power row covers the transistor blocks (the
   analog blocks and the divider), not the start-up logic.

@@ -6038,3 +6038,29 @@ on commit dab8b73, every corner). The unit tests passed, because none ran
 the preset through the noise bench's corner. The method is now
 ``solved_table``, and ``tests/test_noisebench.py`` takes the preset through
 both corners (it fails with the old name).
+
+
+Mutant context after the start-up waits were cut
+------------------------------------------------
+
+``tests/mutants/release_timeout_4000_cycles.patch`` changes one line of
+``rtl/skirl_pkg.sv``, and its context held the ``KVCO_STEP_SETTLE_CYCLES``
+and ``PRECHARGE_CYCLES`` lines. Once those waits were cut to 10 and 40
+cycles, ``patch --dry-run -p1`` of it failed on its only hunk, so ``make
+mutants`` would have reported that mutant as not run. The hunk was made
+again against the new package with the same change (commit 46a03c0), and
+every mutant applies.
+
+A miscount case that crashed on a stale loss of lock
+----------------------------------------------------
+
+In ``make mutants`` on commit 46a03c0 every mutant was caught, but under
+``fdiv_sampled_on_rising_edge`` the case ``fdiv_one_edge_over`` stopped on a
+TypeError instead of failing its checks. The mutant had already set the
+sticky STATUS.loss_of_lock, so the wait for it returned before any STATUS
+sample was taken after ``fdiv`` was forced, and the time of the loss was
+None. The window check of that case and of ``fdiv_stopped_in_lock`` now
+fails when no sample after the change shows the loss (commit 63d6879). In
+``make mutants`` on 63d6879 all six mutants were caught, with
+``fdiv_one_edge_over`` failing on its window count and on the three-window
+limit, and the logic bench without a mutant met both rows.
