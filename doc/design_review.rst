@@ -10,7 +10,7 @@ come from a second review after the first loop was measured, and rows 19 to
 24 from a third review of the divider and the start-up logic as built, in
 which every failing case was shown by a run (the divider bench with the wire
 load doubled, and the logic bench with probe cases and mutants on a copy).
-Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows A to E come from a later review of the plan and of the first loop, each
+Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows 34, 37 and 38 come from a later review that ran the blocks under the benches' draws and read the plan's repairs. Rows A to E come from a later review of the plan and of the first loop, each
 worked through by reading and arithmetic before it was run.
 
 .. list-table::
@@ -398,6 +398,39 @@ worked through by reading and arithmetic before it was run.
      - Built. The path difference is at most 0.016 mV over the seeds at
        every corner (commit 9ed75f2), against 23 mV before. Figures of the
        design at every corner are in the datasheet (Results, Startup, Model bench).
+   * - 34
+     - The precharge buffer's input pair was one device line a side, so C1
+       landed with a sigma of 21.8 mV from its level (seed 12 at +43 mV) at
+       every corner, against the 3 mV that the cold start needs, and no bench
+       drew it. At ss the cold start crosses 3 us from about 8 mV of total
+       error, so about nine parts in ten miss it.
+     - serious
+     - An input pair of eight-gate stacks of 560 units on resistor loads,
+       ahead of a replica stage of units whose offset it divides by about 6;
+       the ``startup_seeds`` bench runs the buffer with precharge high over
+       seeds 1 to 32.
+     - ``startup_seeds`` project rows ``precharge_error`` and
+       ``precharge_error_3sigma`` (3 mV, both temperature ends)
+     - Built. The worst design seed is 1.146 mV and the judging seeds' abs(mean)
+       + 3 sigma at most 1.895 mV, at ss and 125 C on tap 6
+       (``signoff sim signoff/skirl.toml startup_seeds --corner C`` on
+       commit 01858a2, schematic), against 21.8 mV of sigma before.
+   * - 37
+     - Scaling the one-fin-line pair up on the same tail raises its common
+       node by about 0.16 V at 125 C, so the output source loses its gate
+       drive at tap 6 and C1 lands low there, where the locked
+       ``calibration_taps`` row would fail, while a check at tap 4 passes.
+     - serious
+     - Keep each stage at its own current density: the input pair drives
+       resistor loads, and the replica stage sees a fixed common mode from
+       them, so its common node no longer follows the tap. Judge the buffer
+       at taps 2, 4 and 6 and a level between taps, at both temperature ends.
+     - ``startup_seeds`` precharge figures at the four levels; ``startup``
+       bench windows
+     - Built. The nominal error is +0.30 to -0.32 mV over the levels at ss
+       and 125 C, and ``calibration_taps`` is 0.342, 0.710 and 0.316 mV at
+       tt, ss and ff (``startup`` bench on commit 01858a2 with the sequence
+       before its cuts, schematic).
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
