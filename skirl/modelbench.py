@@ -7,7 +7,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from skirl import model, pump, spice, waveform
+from skirl import model, precharge, prechargestep, pump, spice, startup, waveform
 from skirl.startup import KVCO_TAPS, SEARCH_TAP
 from skirl.corner import Corner, FREF, bits, code_sources, fill
 
@@ -250,6 +250,35 @@ class Blocks:
               % (r / 1e3, c1 * 1e12, c2 * 1e12), flush=True)
         return r, c1, c2
 
+    def charged(self, name, call):
+        """call(), with the simulation CPU that it takes booked under name."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            return call()
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.corner.cpu[name] = (self.corner.cpu.get(name, 0.0) + (after.ru_utime + after.ru_stime)
+                                     - (before.ru_utime + before.ru_stime))
+
+    def precharge_step(self):
+        """Equivalent time constant of the precharge buffer's step from tap 6 to tap 2, in seconds."""
+        found = self.charged("precharge_step", lambda: prechargestep.measure(self.settings, self.workdir))
+        print("precharge step from tap %d to tap %d: C1 moved %.2f mV, within %.1f mV of its final value %.2f ns "
+              "after the step, an equivalent time constant of %.3f ns"
+              % (prechargestep.STEP_TAPS + (found["step"] * 1e3, prechargestep.TOLERANCE * 1e3,
+                                            found["settling"] * 1e9, found["time_constant"] * 1e9)), flush=True)
+        return found["time_constant"]
+
+    def precharge_buffer(self):
+        """The precharge buffer's judged error over the judging seeds at this corner, in volts."""
+        library = pathlib.Path(self.settings["netlist"]).read_text()
+        figure = self.charged("precharge_buffer", lambda: precharge.judged(self.settings, library, self.workdir))
+        seeds = precharge.JUDGING_SEEDS
+        print("precharge buffer at %g C: abs(mean) + 3 sigma of seeds %d to %d %.3f mV, the largest over taps 2, 4 "
+              "and 6 and tap 4 and 5 eighths" % (self.settings["temp"], seeds[0], seeds[-1], figure * 1e3),
+              flush=True)
+        return figure
+
     def converged(self, name, template, fields, data, vreg):
         return self.corner.solved_table(name, template, fields, data, vreg)
 
@@ -358,12 +387,6 @@ def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling r
 
 # cold start
 
-# The precharge is allowed to sit as far from its level as the calibration-tap
-# limit (2 mV), on top of the logic's own rounding, and the run takes that
-# error in the direction away from the lock point.
-PRECHARGE_ALLOWANCE = 2e-3
-
-
 def plant_bands(corner, chosen):
     """The plant's bands from this run's ring runs.
 
@@ -416,27 +439,38 @@ def unmeasured_bands(ran, ring_cache):
     return sorted({band for band in ran if (band, SEARCH_TAP) not in ring_cache})
 
 
-def plant_parameters(corner, bands, part, filter_values, delay, first_edge, icp=None, shift=None):
+def precharge_budget(buffer, shift):
+    """Precharge error at release that the cold start takes, in volts.
+
+    buffer is the buffer's judged figure and shift the worst seed's path
+    shift, whose sign is dropped because the plant takes the whole budget
+    away from the lock point.  The plant's regulator follows the tap map in
+    closed loop too, so the shift holds the nominal offset between the VCTRL
+    and tap inputs as well as the seed's own.
+    """
+    if not (np.isfinite(buffer) and buffer >= 0 and np.isfinite(shift)):
+        raise waveform.MeasurementError("precharge budget needs a buffer figure of zero or more and a finite shift, "
+                                        "not %r and %r" % (buffer, shift))
+    return float(buffer + abs(shift))
+
+
+def plant_parameters(corner, bands, part, filter_values, delay, first_edge, icp, precharge_error, time_constant):
     """Plant of one N from this run's block results.
 
-    icp is the pump current (nominal by default) and shift the precharge's
-    distance from the lock point in VCTRL (the nominal path offset by default).
+    icp is the pump current, precharge_error the budget taken away from the
+    lock point on top of the logic's own level rounding, and time_constant
+    the precharge buffer's measured equivalent time constant.
     """
     from skirl import plant
 
     r, c1, c2 = filter_values
     k, f0, q = part["pole_pair"]
     up, dn = part["nominal"]
-    if icp is None:
-        icp = 0.5 * (up + dn)
-    # The plant's regulator follows the tap map in closed loop too, so the
-    # offset between the VCTRL and tap inputs joins the precharge error.
-    if shift is None:
-        shift = part["vctrl"] - part["fit"]["vlock"]
     return plant.PlantParameters(
         vdd=corner.vdd, bands=bands, regulator_gain=k, regulator_f0=f0, regulator_q=q,
         r=r, c1=c1, c2=c2, unit_current=icp / (8 + part["trim"]), up_dn_ratio=up / dn,
-        divider_delay=delay, first_edge_latency=first_edge, precharge_error=PRECHARGE_ALLOWANCE + abs(shift))
+        divider_delay=delay, first_edge_latency=first_edge, precharge_time_constant=time_constant,
+        precharge_error=precharge_error)
 
 
 # bench runs
@@ -560,24 +594,45 @@ def run():
                                                        shift * 1e3, label), flush=True)
         print("path_shift_mv = %.3f" % (shift * 1e3))
 
+    # precharge buffer, its step and its error over the judging seeds
+    time_constant = blocks.precharge_step()
+    buffer = blocks.precharge_buffer()
+    print("precharge_time_constant_ns = %.3f" % (time_constant * 1e9))
+    print("precharge_buffer_mv = %.3f" % (buffer * 1e3))
+    for ratio in RATIOS:
+        part = parts[ratio]
+        label, shift = part["shift"]
+        part["budget"] = precharge_budget(buffer, shift)
+        print("divide by %d: precharge budget %.3f mV, the buffer's %.3f mV and the path shift's %.3f mV (%s)"
+              % (ratio, part["budget"] * 1e3, buffer * 1e3, abs(shift) * 1e3, label), flush=True)
+        print("precharge_budget_mv = %.3f" % (part["budget"] * 1e3))
+
     # closed loop for every N and pump current
     print(RESPONSE_SOURCE)
     for ratio in RATIOS:
         for label, icp in parts[ratio]["currents"]:
             closed_loop(ratio, parts[ratio], label, icp, filter_values, delay)
 
-    cold_start(first, parts, filter_values, delay)
+    cold_start(first, parts, filter_values, delay, time_constant)
     print_cpu(first)
 
 
-def cold_start(first, parts, filter_values, delay):
+def lock_flag_delay(timing=None):
+    """Time from release to the lock flag: the acquisition wait and the lock windows."""
+    if timing is None:
+        timing = startup.constants(needed=("ACQUIRE_CYCLES", "LOCK_WINDOW_CYCLES", "LOCK_WINDOWS"))
+    return (timing["ACQUIRE_CYCLES"] + timing["LOCK_WINDOWS"] * timing["LOCK_WINDOW_CYCLES"]) / FREF
+
+
+def cold_start(first, parts, filter_values, delay, time_constant):
     """model bench: lock_time_us, the RTL in Icarus with this corner's plant, for every N.
 
     Each N has its own plant, from its own regulator, at the lowest and the
-    highest pump current of the seeds and with the worst seed's path shift
-    added to the precharge error.  A band that the logic picks without runs at
-    taps 2 and 6 is measured there and the cold start is repeated, as is one
-    that the plant runs in without a run at tap 4.
+    highest pump current of the seeds, with its precharge budget taken away
+    from the lock point and the buffer's measured time constant.  A band that
+    the logic picks without runs at taps 2 and 6 is measured there and the
+    cold start is repeated, as is one that the plant runs in without a run at
+    tap 4.
     """
     sys.path.insert(0, str(spice.ROOT / "tb"))
     import runner
@@ -587,33 +642,38 @@ def cold_start(first, parts, filter_values, delay):
     first.ring(plant.Controls().band, SEARCH_TAP)
 
     chosen = {part["band"] for part in parts.values()}
+    flag = lock_flag_delay()
     results = {}
     for ratio in RATIOS:
         part = parts[ratio]
         for end, (label, icp) in zip(("lowest", "highest"), part["currents"][1:]):
             found, parameters = cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values,
-                                               delay)
+                                               delay, time_constant)
             results[(ratio, end)] = found
             if found["trim"] != part["trim"]:
                 print("the logic's trim %d at divide by %d differs from the %d that the model takes from the "
                       "ring runs' frequencies, because the logic counts whole fcount edges"
                       % (found["trim"], ratio, part["trim"]), flush=True)
             print("cold start at divide by %d, %s pump current %.3f uA (%s): band %d, trim %d, precharge "
-                  "%.2f mV from the lock point at release (%.2f mV added), settled phase error %.1f ps, within "
+                  "%.2f mV from the lock point at release (budget %.2f mV), settled phase error %.1f ps, within "
                   "20 ps of it %.3f us after release, locked %.3f us after enable"
                   % (ratio, end, icp * 1e6, label, found["band"], found["trim"], found["precharge_error"] * 1e3,
                      parameters.precharge_error * 1e3, found["settled"] * 1e12, found["settling"] * 1e6,
                      found["lock_time"] * 1e6), flush=True)
+            print("the lock flag comes %.3f us after release, %.3f us %s the settling"
+                  % (flag * 1e6, abs(flag - found["settling"]) * 1e6,
+                     "after" if flag >= found["settling"] else "before"), flush=True)
     print("lock_time_us comes from the start-up logic's RTL in Icarus, with the phase-domain model of this "
           "corner, built from this run's block runs, as its plant, at the lowest and highest pump current "
-          "of seeds 1 to 16 and the worst seed's path shift")
+          "of seeds 1 to 16, with the precharge budget of the buffer's judging seeds and the worst seed's "
+          "path shift, and the buffer's measured time constant")
     for found in results.values():
         print("lock_time_us = %.4f" % (found["lock_time"] * 1e6))
         print("settling_after_release_us = %.4f" % (found["settling"] * 1e6))
     return results
 
 
-def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, delay):
+def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, delay, time_constant):
     """One cold start, repeated while the logic runs in a band without its runs.
 
     The plant's curve of a band without a run at tap 4 is a stand-in, so a
@@ -622,8 +682,8 @@ def cold_start_one(runner, first, chosen, part, ratio, end, icp, filter_values, 
     """
     for attempt in range(3):
         bands = plant_bands(first, chosen)
-        parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"],
-                                      icp=icp, shift=part["shift"][1])
+        parameters = plant_parameters(first, bands, part, filter_values, delay, part["first_edge"], icp,
+                                      part["budget"], time_constant)
         table = first.workdir / ("plant_n%d_%s.toml" % (ratio, end))
         table.write_text(parameters.to_toml(
             "Plant of divide by %d at %s with the %s pump current of the seeds, written by skirl/modelbench.py "

@@ -272,6 +272,27 @@ def test_worst_shift_refuses_missing_or_garbled_seeds():
         modelbench.worst_shift(1e-3, 0.0, {1: np.nan})
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_precharge_budget_adds_the_buffer_and_the_path_shift(sign):
+    print("precharge budget of a 1.5 mV buffer and a %+.1f mV shift" % (sign * 0.8))
+    assert modelbench.precharge_budget(1.5e-3, sign * 0.8e-3) == pytest.approx(2.3e-3)
+    assert modelbench.precharge_budget(0.0, sign * 4e-3) == pytest.approx(4e-3)
+
+
+def test_precharge_budget_refuses_garbled_parts():
+    for buffer, shift in ((-1e-3, 1e-3), (np.nan, 1e-3), (1e-3, np.inf)):
+        with pytest.raises(MeasurementError):
+            modelbench.precharge_budget(buffer, shift)
+
+
+def test_lock_flag_delay_of_known_constants():
+    print("lock flag after the acquisition wait and the lock windows")
+    timing = dict(ACQUIRE_CYCLES=160, LOCK_WINDOW_CYCLES=32, LOCK_WINDOWS=2)
+    assert modelbench.lock_flag_delay(timing) == pytest.approx(0.896e-6)
+    timing["LOCK_WINDOWS"] = 3
+    assert modelbench.lock_flag_delay(timing) == pytest.approx(1.024e-6)
+
+
 def test_compare_settling_refuses_a_wrong_start():
     print("comparing a run that starts with the wrong sign")
     loop = plan_loop()
