@@ -18,11 +18,9 @@ RATIO = 14
 # the divider bench's first_edge figure at 3.5 GHz at tt (datasheet) stands in.
 FIRST_EDGE_LATENCY = 1.636e-9
 
-# No bench measures these two; both are the values that the plan assumes.
-# The detector's reset on-time is a few tens of picoseconds, and 40 ns puts
-# the precharge within 0.3 mV of a 50 mV step in its 200 ns.
+# No bench measures the detector's reset on-time, so the plan's few tens of
+# picoseconds stand in.
 RESET_TIME = 30e-12
-PRECHARGE_TIME_CONSTANT = 40e-9
 
 TUNING_COLUMNS = ("band", "vctrl_v", "vreg_v", "frequency_ghz")
 NUMBER = r"([-+0-9.eE]+)"
@@ -31,6 +29,8 @@ REGULATOR_LINE = re.compile(r"regulator at VCTRL %s mV: gain %s, pole pair at %s
 RATIO_LINE = re.compile(r"divide by (\d+): band (\d+), dcount")
 PUMP_LINE = re.compile(r"divide by (\d+), trim (\d+): nominal UP %s uA and DN %s uA" % ((NUMBER,) * 2))
 DIVIDER_LINE = re.compile(r"divider delay from ph0 to fdiv is %s ps" % NUMBER)
+PRECHARGE_LINE = re.compile(r"precharge step from tap \d+ to tap \d+: .*an equivalent time constant of %s ns"
+                            % NUMBER)
 
 
 class InputError(ValueError):
@@ -60,7 +60,7 @@ def read_tuning(path):
 
 
 def read_model_log(path, ratio=RATIO):
-    """Filter, regulator, pump and divider figures from the model bench's log."""
+    """Filter, regulator, pump, divider and precharge figures from the model bench's log."""
     text = pathlib.Path(path).read_text(errors="replace")
     figures = {}
 
@@ -97,6 +97,14 @@ def read_model_log(path, ratio=RATIO):
     if len(found) != 1:
         raise InputError("%s: %d divider delay lines, one wanted" % (path, len(found)))
     figures.update(divider_delay=float(found[0]) * 1e-12)
+
+    found = PRECHARGE_LINE.findall(text)
+    if len(found) != 1:
+        raise InputError("%s: %d precharge time constant lines, one wanted" % (path, len(found)))
+    try:
+        figures.update(precharge_time_constant=float(found[0]) * 1e-9)
+    except ValueError:
+        raise InputError("%s: unreadable precharge time constant %r" % (path, found[0])) from None
     return figures
 
 
@@ -113,8 +121,7 @@ def parameters(tuning_path, log_path, vdd):
             raise InputError("%s: band %d: %s" % (tuning_path, band, error)) from None
     try:
         return plant.PlantParameters(vdd=vdd, bands=bands, first_edge_latency=FIRST_EDGE_LATENCY,
-                                     reset_time=RESET_TIME, precharge_time_constant=PRECHARGE_TIME_CONSTANT,
-                                     **figures)
+                                     reset_time=RESET_TIME, **figures)
     except plant.TableError as error:
         raise InputError("%s: %s" % (log_path, error)) from None
 

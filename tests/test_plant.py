@@ -182,6 +182,7 @@ def test_table_from_the_bench_outputs():
     assert p.unit_current == pytest.approx(0.5 * (14.427 + 14.414) * 1e-6 / 13)
     assert p.up_dn_ratio == pytest.approx(14.427 / 14.414)
     assert p.divider_delay == pytest.approx(52.2e-12)
+    assert p.precharge_time_constant == pytest.approx(7.353e-9)
     assert p.bands[4].frequency[2] == pytest.approx(3.5454e9)
     assert p.bands[0].regulator_input[-1] == pytest.approx(0.63)
     written = plant.PlantParameters.from_toml(CASES / "plant_tt.toml")
@@ -205,6 +206,32 @@ def test_model_log_without_divider_fails(tmp_path):
     path.write_text("\n".join(line for line in text.splitlines() if "divider delay" not in line))
     with pytest.raises(planttable.InputError, match="divider"):
         planttable.read_model_log(path)
+
+
+def test_model_log_without_one_precharge_step_fails(tmp_path):
+    print("model logs with no precharge step line, two of them and a garbled one")
+    text = (CASES / "plant_model_good.log").read_text()
+    lines = text.splitlines()
+    step = [line for line in lines if line.startswith("precharge step")]
+    assert len(step) == 1
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(line for line in lines if line not in step))
+    with pytest.raises(planttable.InputError, match="precharge"):
+        planttable.read_model_log(path)
+    path.write_text(text + step[0] + "\n")
+    with pytest.raises(planttable.InputError, match="precharge"):
+        planttable.read_model_log(path)
+    path.write_text(text.replace("time constant of ", "time constant of 1.2."))
+    with pytest.raises(planttable.InputError, match="precharge"):
+        planttable.read_model_log(path)
+
+
+def test_negative_precharge_time_constant_fails(tmp_path):
+    text = (CASES / "plant_model_good.log").read_text()
+    path = tmp_path / "command.log"
+    path.write_text(text.replace("time constant of ", "time constant of -"))
+    with pytest.raises(planttable.InputError, match="precharge_time_constant"):
+        planttable.parameters(CASES / "plant_tuning_good.csv", path, 0.7)
 
 
 def test_tuning_without_a_band_fails(tmp_path):
