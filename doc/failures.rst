@@ -6038,3 +6038,71 @@ on commit dab8b73, every corner). The unit tests passed, because none ran
 the preset through the noise bench's corner. The method is now
 ``solved_table``, and ``tests/test_noisebench.py`` takes the preset through
 both corners (it fails with the old name).
+
+
+Vco deck's tap ladder charging into the precharge buffer's input pair
+----------------------------------------------------------------------
+
+``make plant-table`` on commit f231965 (the schematic of 01858a2) ran the
+vco bench at tt, which stopped with ``response has not settled by
+1.26e-08 s``. In every band the filtered VREG at the end of the Kvco pair's
+step was 3.7 to 4.8 mV from its mean at the end of that hold, against a
+5 % band of about 3 mV, so the bench printed none of its rows. The vco
+deck ties vlevel to vtap and starts from ``uic``. Since 01858a2 vlevel
+carries the precharge buffer's input pair of 4480 gates a side, so the
+tap ladder and its one-fin mux charge that pair from 0 V at the start of
+the run. A scratch run of the band 3 deck with vtap and the regulator's
+reference saved showed vtap at 158 mV at 4 ns and 413 mV at 12.5 ns, and
+vtap7 at 514 mV against its 554 mV, while the clamp held VREG close to
+vtap7. The same deck with the bias block of commit a105011, or with
+vlevel on a source of its own, held VREG at 484.9 mV from 10.6 ns on,
+where the bench's run read 461.1 mV at 10.6 ns and 482.6 mV at 12.5 ns.
+
+The make target writes the plant table whatever signoff returns, so
+``tests/cases/plant_tt.toml`` (commit cba9f37) was generated from that
+run's tuning table, which the bench had written before the failed check.
+Its band curves carry the error. At band 3 and a VCTRL of 444.5 mV the run
+read VREG 417.0 mV and 2.163 GHz, against 443.4 mV and 2.513 GHz in the
+scratch run with vlevel on its own source. The table's filter, regulator,
+pump, divider and precharge figures come from the model run, whose ring
+decks start from their operating point and are not affected. With that
+table the logic bench (``signoff sim signoff/skirl.toml logic``) gave 0
+failed cases and 0 unknown output bits after reset.
+
+No repair was made on this branch. The vco deck must take vlevel from the
+precharge level block, as the top does, or start the ladder from its
+operating point, and the plant table must then be generated again. The
+divider and pump decks also tie vlevel to vtap under ``uic`` and were not
+checked.
+
+
+Lock flag ahead of the settling at ss
+-------------------------------------
+
+The phase error must stay within 20 ps of its settled value from the lock
+flag on. ``signoff sim signoff/skirl.toml model --corner ss`` on commit
+f231965, with the start-up waits cut and the cold start taking the
+precharge budget and the measured time constant, gave a settling after
+release of 0.900 to 0.932 us in the six cold starts. The bench compares
+that with the end of the acquisition wait and the two lock windows, 0.896
+us after release by the logic's constants, and all six settled 4 to 36 ns
+later. The lock times (2.472 to 2.500 us, model) fit a release 1.568 us
+after enable and a flag 0.904 us after release, so the flag itself came 8
+to 28 ns before the settling in five of the six cases. The row still holds.
+The same bench before the merge of the cut waits (commit 92225fb) settled
+in 0.496 to 0.632 us with the same bands, trims and budgets.
+
+The difference is the side of the lock point that the precharge lands on.
+The budget at ss is 3.01 to 3.21 mV (1.895 mV from the buffer and 1.11 to
+1.31 mV of path shift). Before the merge the logic's level lay 0.73 to
+1.43 mV above the lock point and the error at release was +3.90 to +4.44
+mV. With the cut waits the level lay one fine step (3.0 mV) lower, 1.55 to
+2.25 mV below the lock point, and the error at release was -4.56 to -5.42
+mV, from which the loop settles more slowly. With the wire load doubled
+(``--at cwire=3e-16``) the N = 14 cold starts landed at -3.46 mV and settled
+in 0.848 and 0.860 us, and every lock time was 2.472 us. At tt and ff the
+settling ends 0.284 to 0.796 us before the end of the windows.
+
+No repair was made on this branch, because the wait is a constant of the
+logic. The flag must come at least 0.932 us after release at ss, about
+seven cycles more than the present wait gives.
