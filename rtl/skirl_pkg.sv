@@ -14,9 +14,9 @@ package skirl_pkg;
   localparam int KVCO_WINDOW_CYCLES = 64;   // Kvco count window
   localparam int PRECHARGE_CYCLES = 40;   // C1 tap 6 to tap 2 in 77 ns
   localparam int RELEASE_TIMEOUT_CYCLES = 256;   // longest wait for sync_in
-  // The slowest settling after release in the model bench runs at tt, ss and ff was 0.80 us (ss),
-  // and the lock flag comes 2 windows after the wait, 0.90 us after release.
-  localparam int ACQUIRE_CYCLES = 160;   // closed-loop acquisition wait
+  // The slowest settling after release in the model bench runs at tt, ss and ff was 0.932 us (ss, with
+  // the whole precharge budget), and the lock flag comes 2 windows after the wait, about 1.00 us after release.
+  localparam int ACQUIRE_CYCLES = 184;   // closed-loop acquisition wait
   localparam int LOCK_WINDOW_CYCLES = 32;   // lock window length
   localparam int LOCK_WINDOWS = 2;   // good windows for lock
   localparam int LOCK_ATTEMPTS = 8;   // windows allowed before lock
