@@ -6172,11 +6172,16 @@ decks start from their operating point and are not affected. With that
 table the logic bench (``signoff sim signoff/skirl.toml logic``) gave 0
 failed cases and 0 unknown output bits after reset.
 
-No repair was made on this branch. The vco deck must take vlevel from the
-precharge level block, as the top does, or start the ladder from its
-operating point, and the plant table must then be generated again. The
-divider and pump decks also tie vlevel to vtap under ``uic`` and were not
-checked.
+The same cause stopped the vco bench at ff (commit 01858a2, where its
+ripple run gave a PSR of +7.7 dB and a VCTRL to VREG gain of 20 dB at
+40 MHz, because vtap7 was still moving from 0.41 to 0.57 V in its 54 ns).
+Every deck that holds precharge low now ties vlevel to C1 instead of vtap
+(commit 7a30137), since the level block holds it within a tap of C1 in the
+PLL, and the pair's gates cost C1 nothing on its 70 pF. The vco bench then
+gave 1.6262 GHz, 7.9373 GHz and 102.85 % at ff and a PSR of -50.63 dB, and
+1.0597 GHz, 6.024 GHz and 91.48 % at tt, the figures of the CI run of
+commit eba4099 within a few digits. The plant table and its generator's
+test inputs were then generated again from those tt runs.
 
 
 Lock flag ahead of the settling at ss
@@ -6209,3 +6214,21 @@ settling ends 0.284 to 0.796 us before the end of the windows.
 No repair was made on this branch, because the wait is a constant of the
 logic. The flag must come at least 0.932 us after release at ss, about
 seven cycles more than the present wait gives.
+
+
+The logic bench's rule on the regenerated plant table
+-----------------------------------------------------
+
+With the plant table generated again from the repaired vco decks and the
+acquisition wait at 184 cycles (commit 5288c39), the logic bench failed one
+case, ``nsel_while_running`` (``signoff sim signoff/skirl.toml logic``, RTL):
+after the write of N = 12 the logic chose band 3 with trim 7, and the bench's
+rule allowed band 3 with trim 6 alone. The table puts band 3's counts at
+147.209 (tap 2) and 229.161 (tap 6) over 64 cycles, so dcount is 82 when both
+round the same way and 81 when the tap-6 count rounds down and the tap-2
+count up, and 98.25 x 12 / 81 rounds to a trim of 7. The rule rounded every
+count the same way at once, so it never allowed a mixed rounding, which the
+logic's whole-edge counts can give. The rule now takes every rounding of each
+count that the decision reads, on its own (``tb/driver.py``), and
+``tests/test_plant.py`` has a case with these two counts that fails on the
+rule before.

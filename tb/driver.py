@@ -348,17 +348,40 @@ def count(p, band, code, cycles, scale=1.0):
     return scale * frequency * cycles * TREF / 4
 
 
+class Unrounded(Exception):
+    """A count that decide() read before its rounding was chosen."""
+
+
+class RoundedCounts:
+    """Counts with a chosen rounding each, raising Unrounded for any other."""
+
+    def __init__(self, chosen):
+        self.chosen = chosen
+
+    def __getitem__(self, key):
+        if key not in self.chosen:
+            raise Unrounded(key)
+        return self.chosen[key]
+
+
 def rule(p, ratio, manual_band=None):
     """Band, trim and cal_fail that the calibration must choose, with every count rounding.
 
-    Each window count may come out at its value rounded either way, so the
-    answer is the set of outcomes over those roundings.
+    Each window count may come out at its value rounded either way, whatever
+    the others do, so the answer is the set of outcomes over every rounding of
+    the counts that the decision reads.
     """
     outcomes = set()
     exact = {(b, c, n): count(p, b, c, n) for b in range(8) for c in (0, 2, 4, 6) for n in (32, 64)}
-    for rounding in (math.floor, math.ceil):
-        counts = {key: rounding(value) for key, value in exact.items()}
-        outcomes.add(decide(counts, ratio, manual_band))
+    pending = [{}]
+    while pending:
+        chosen = pending.pop()
+        try:
+            outcomes.add(decide(RoundedCounts(chosen), ratio, manual_band))
+        except Unrounded as read:
+            key = read.args[0]
+            for value in {math.floor(exact[key]), math.ceil(exact[key])}:
+                pending.append({**chosen, key: value})
     return outcomes, exact
 
 

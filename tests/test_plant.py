@@ -1,4 +1,5 @@
 # Plant tests
+import math
 import pathlib
 
 import numpy as np
@@ -263,8 +264,10 @@ def test_rule_picks_the_band_nearest_the_target():
     # tap 4 runs band 4 at 3.534 GHz and band 5 at 3.155 GHz, target 3.5 GHz
     outcomes, exact = driver.rule(p, 14)
     assert exact[(4, 4, 32)] == pytest.approx((3.5e9 + KVCO * (plant.tap_level(0.7, 4) + OFFSET - 0.4788)) * 32e-9)
-    dcount = exact[(4, 6, 64)] - exact[(4, 2, 64)]
-    assert {o[:2] for o in outcomes} == {(4, model.trim_code(14, round(dcount)))}
+    # each count rounds either way on its own, so dcount may come out one count either side
+    c2, c6 = exact[(4, 2, 64)], exact[(4, 6, 64)]
+    dcounts = {high - low for high in (math.floor(c6), math.ceil(c6)) for low in (math.floor(c2), math.ceil(c2))}
+    assert {o[:2] for o in outcomes} == {(4, model.trim_code(14, d)) for d in dcounts}
     assert not any(o[2] for o in outcomes)
     # at a fifth of the frequency the target lies above band 0 at tap 6
     assert all(o[2] for o in driver.rule(p.scaled(0.2), 14)[0])
@@ -275,6 +278,18 @@ def band7_counts(c0, c2, c4, c6):
     counts = {(b, 4, 32): 200 for b in range(7)}
     counts.update({(7, 0, 64): c0, (7, 2, 64): c2, (7, 4, 32): c4, (7, 6, 64): c6})
     return counts
+
+
+def test_rule_rounds_each_count_on_its_own(monkeypatch):
+    _, driver = bench_driver()
+    # the search ends on band 7; dcount 229.161 - 147.209 = 81.95 gives trim 6 when both counts round
+    # the same way (82) and trim 7 when c6 rounds down and c2 up (81), since 98.25 x 12 / 81 = 14.56
+    exact = {(b, 4, 32): 200.0 for b in range(7)}
+    exact.update({(7, 0, 64): 100.0, (7, 2, 64): 147.209, (7, 4, 32): 130.0, (7, 6, 64): 229.161})
+    monkeypatch.setattr(driver, "count", lambda p, band, tap, cycles: exact.get((band, tap, cycles), 0.0))
+    outcomes, _ = driver.rule(None, 12)
+    assert outcomes == {(7, 6, False), (7, 7, False)}
+    assert driver.decide({key: round(value) for key, value in exact.items()}, 12) == (7, 6, False)
 
 
 def test_rule_takes_taps_0_and_4_below_tap_2():
