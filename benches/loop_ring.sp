@@ -8,9 +8,9 @@ Vdd vdd 0 {vdd}
 @codes@
 
 * bias, filter and regulator following the tap, as during calibration
-* vlevel is tied to C1, as close as the level block holds it in the PLL, because
-* precharge stays low here. On vtap the buffer's input pair would slow the ladder.
-Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vc1 iref vdd 0 bias
+* vlevel is tied to vtap, because the ring runs at a plain tap (fine 0) and the
+* level block would only add devices
+Xbias enable regcode0 regcode1 regcode2 precharge vctrl vc1 vtap vtap7 vtap iref vdd 0 bias
 Xfilter vctrl vc1 0 loop_filter
 Xregulator vctrl vtap vtap7 cal enable vreg vdd 0 regulator
 Nrefloadg1 iref iref refload_1 0 nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ the pump reference diode, the bias output's real load, an eight-gate stack of 20 nm gates
