@@ -315,19 +315,84 @@ one settle that was not cut, and on the regulator reference in the tap-6
 count at tt and ff. C1 ends the precharge within 0.068 mV of its level at
 every one of these runs.
 
-The acquisition wait was set from the ``model`` bench's cold starts at tt,
-ss and ff with the ring of commit 7f5485f (row ``cold_start_lock``): the
-slowest settling within 20 ps of the settled phase error came 0.80 us after
-release (ss), and the lock flag comes 0.90 us after release. With three band
-counts the lock flag comes 2.33 us after ``enable`` (logic bench on the tt
-plant, run of commit 63d6879), and a search that also counts band 0 adds
-0.14 us. The CI run of commit 09db0e6 (the logic's RTL with the model) had
-the earlier waits, which took 0.36 us more with three band counts and
-0.18 us for band 0. There the lock time is 2.69 us at tt and ff and at ss
-for N = 12. At ss it is 2.87 us for N = 13, which matches a search that also
-counts band 0. For N = 14 at ss it is 2.92 us, because the error settles
-0.96 us after release, after the flag. The ``model`` bench has not been run
-with the present waits.
+The acquisition wait covers the slowest settling after release from the
+whole precharge error. The precharge error at release is one budget, taken
+away from the lock point: the logic's own rounding of the level to an eighth
+of a tap, the worst seed's offset between the regulator's VCTRL and tap
+inputs, and the precharge buffer at three sigma of its judging seeds
+(Precharge buffer). The ``model`` bench's cold starts take the whole of it,
+at the lowest and highest pump current of the seeds and for N = 12, 13 and
+14. At ss the error lands on the side that settles slowest, and the slowest
+cold start came within 20 ps of its settled phase error 0.936 us after
+release (N = 14, lowest pump current). The wait of 184 cycles puts the lock
+flag about 1.00 us after release.
+
+.. list-table:: Precharge error at release at ss, from ``signoff sim signoff/skirl.toml model --corner ss`` on commit 8f092ea (model on schematic block runs)
+   :header-rows: 1
+
+   * - N
+     - Buffer, abs(mean) + 3 sigma of seeds 17 to 32 (mV)
+     - Path shift, worst seed (mV)
+     - Budget (mV)
+     - Error at release, with the logic's rounding (mV)
+     - Settling after release (us)
+   * - 12
+     - 1.895
+     - 1.314 (seed 10)
+     - 3.208
+     - -5.09
+     - 0.916 to 0.924
+   * - 13
+     - 1.895
+     - 1.111 (seed 1)
+     - 3.006
+     - -4.56
+     - 0.904 to 0.912
+   * - 14
+     - 1.895
+     - 1.270 (seed 4)
+     - 3.165
+     - -5.42
+     - 0.924 to 0.936
+
+At ss the search counts four bands (it ends on band 0 or 1 and counts the
+band below it too), so the sequence takes the following steps, in reference
+cycles of 4 ns. The level division takes at most 25 cycles.
+
+.. list-table:: Cold start at ss
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Ends after ``enable``
+   * - Wake
+     - 32
+     - 0.128 us
+   * - Band search, four counts
+     - 144
+     - 0.704 us
+   * - Kvco at taps 2 and 6
+     - 152
+     - 1.312 us
+   * - Level division and precharge
+     - at most 25 + 40
+     - 1.572 us
+   * - Release
+     - 3
+     - 1.584 us
+   * - Acquisition wait
+     - 184
+     - 2.320 us
+   * - Lock detection, two windows
+     - 64
+     - 2.576 us
+
+The ``model`` bench gives a lock time of 2.572 us at ss for every N and pump
+current (run of commit 8f092ea, the logic's RTL with the model), against
+2.94 us in the CI run of commit eba4099 with the waits before their cuts and
+a precharge allowance of 2 mV. The cuts took 0.40 us off the sequence at ss,
+and the longer acquisition wait gave 0.10 us of it back. The figures at
+every corner are in the results table.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
@@ -1352,8 +1417,14 @@ fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
 
 The run of ``make mutants`` on commit 585ddcd (RTL, the bench as above)
 caught all six mutants and missed none, and so did the run on commit
-3c6197b and, with the present start-up waits, the run on commit 63d6879,
-whose failed checks the table gives. Note that the shortened watchdog
+3c6197b and, with the cut start-up waits, the run on commit 63d6879,
+whose failed checks the table gives. The run on commit 15aeefb, with the
+acquisition wait at 184 cycles, the bench's rule of independent count
+roundings and the plant table generated again, caught all six too. There
+``fdiv_sampled_on_rising_edge`` failed 9 cases (the six cold starts,
+``fdiv_near_reference``, ``reference_stopped_ss`` and
+``reference_and_fcount_stopped``), and ``gray_coding_removed`` failed
+``registers`` as well. Note that the shortened watchdog
 sampler is caught only because its hold comes one ``fcount`` edge early,
 with VCTRL still within 5 mV, and that the synchronisers cut to one
 flip-flop are caught by their latency, not by a value that the model drew.

@@ -431,6 +431,28 @@ worked through by reading and arithmetic before it was run.
        and 125 C, and ``calibration_taps`` is 0.342, 0.710 and 0.316 mV at
        tt, ss and ff (``startup`` bench on commit 01858a2 with the sequence
        before its cuts, schematic).
+   * - 38
+     - The precharge error was budgeted twice, 3 mV for the whole error at
+       release and 3 mV for the buffer alone. The logic's level error and the
+       path shift already take about 5.4 mV at ss, so a buffer at its limit
+       leaves the cold start at about 2.99 us there, and the 4 GHz mode has no
+       room for its extra count.
+     - serious
+     - One budget at release (the logic's rounding, the worst path shift and
+       the buffer at three sigma of its judging seeds), which the model
+       bench's cold start takes at the lowest and highest pump current for
+       N = 12 to 14, with the buffer's measured time constant; the waits cut
+       to twice their measured need, and the acquisition wait set to cover
+       the slowest settling from that budget.
+     - ``model`` bench row ``cold_start_lock`` with ``precharge_budget_mv``;
+       logic bench timings from the datasheet; ``make mutants``
+     - Built. At ss the budget is 3.01 to 3.21 mV, the error at release -4.56
+       to -5.42 mV, the slowest settling 0.936 us after release and the lock
+       time 2.572 us for every N (``signoff sim signoff/skirl.toml model
+       --corner ss`` on commit 8f092ea, model on schematic block runs),
+       against 2.94 us before. The waits took 0.40 us off the sequence, the
+       acquisition wait 184 cycles gave 0.10 us back, and all six mutants are
+       caught (``make mutants`` on commit 15aeefb).
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
