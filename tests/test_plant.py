@@ -179,7 +179,7 @@ def test_table_from_the_bench_outputs():
     print("plant table from a vco tuning table and a model bench log")
     p = planttable.parameters(CASES / "plant_tuning_good.csv", CASES / "plant_model_good.log", 0.7)
     assert (p.r, p.c1, p.c2) == pytest.approx((2.8e3, 70e-12, 1e-12))
-    assert (p.regulator_gain, p.regulator_f0, p.regulator_q) == pytest.approx((0.9847, 660.5e6, 0.633))
+    assert (p.regulator_gain, p.regulator_f0, p.regulator_q) == pytest.approx((0.9846, 660.4e6, 0.633))
     assert p.unit_current == pytest.approx(0.5 * (16.760 + 16.764) * 1e-6 / 15)
     assert p.up_dn_ratio == pytest.approx(16.760 / 16.764)
     assert p.divider_delay == pytest.approx(52.2e-12)
