@@ -1418,9 +1418,10 @@ fault of CI stays ``tests/faults/lock_window_31_edges.patch``.
 The run of ``make mutants`` on commit 585ddcd (RTL, the bench as above)
 caught all six mutants and missed none, and so did the run on commit
 3c6197b and, with the cut start-up waits, the run on commit 63d6879,
-whose failed checks the table gives. The run on commit 15aeefb, with the
-acquisition wait at 184 cycles, the bench's rule of independent count
-roundings and the plant table generated again, caught all six too. There
+whose failed checks the table gives. The runs on commits 15aeefb and
+7f02ce6, with the acquisition wait at 184 cycles, the bench's rule of
+independent count roundings and the plant table generated again, caught all
+six too. There
 ``fdiv_sampled_on_rising_edge`` failed 9 cases (the six cold starts,
 ``fdiv_near_reference``, ``reference_stopped_ss`` and
 ``reference_and_fcount_stopped``), and ``gray_coding_removed`` failed

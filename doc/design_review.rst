@@ -452,7 +452,7 @@ worked through by reading and arithmetic before it was run.
        --corner ss`` on commit 8f092ea, model on schematic block runs),
        against 2.94 us before. The waits took 0.40 us off the sequence, the
        acquisition wait 184 cycles gave 0.10 us back, and all six mutants are
-       caught (``make mutants`` on commit 15aeefb).
+       caught (``make mutants`` on commits 15aeefb and 7f02ce6).
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances
