@@ -2804,21 +2804,24 @@ What was run and what was not
   constant, so the plant's precharge is faster than the buffer's slew early
   in a step and slower near its end. No gate-level simulation of the
   routed logic was run.
-- The present start-up waits (commit 46a03c0) were run on the ``startup``
-  bench at tt, ss and ff and, with 0.30 fF, at ss and ff, on the logic
-  bench, ``make mutants`` and the flow. The ``model`` bench, whose cold
-  starts run the logic's RTL, was not run with them, so its cold-start row
-  in the tables above has the earlier waits.
+- The present start-up waits were run on the ``startup`` bench at tt, ss
+  and ff and, with 0.30 fF, at ss and ff (commit 46a03c0, before the
+  acquisition wait grew to 184 cycles, which that bench does not reach),
+  on the logic bench, ``make mutants`` and the flow, and on the ``model``
+  bench at ss (commit 8f092ea). The ``model`` bench with the whole precharge
+  budget was run at ss with the wire load doubled only before the
+  acquisition wait grew (2.472 us, branch commit f231965).
 - The logic's power (Logic implementation) is a vectorless estimate of the
   flow at its two corners. The power row covers the transistor blocks (the
   analog blocks and the divider), not the start-up logic.
 - The phase bench runs its seeds on an ideal VREG at their own searched
   level, and only the nominal netlist on the regulator.
 - The precharge buffer runs under mismatch in operating points only, with
-  precharge high, over seeds 1 to 32 in the ``startup_seeds`` bench. Its
-  settling runs and every transient that it takes part in use the nominal
-  netlist, and the decks that hold precharge low tie ``vlevel`` to C1
-  rather than place the precharge level block.
+  precharge high, over seeds 1 to 32 in the ``startup_seeds`` bench and over
+  the judging seeds in the ``model`` bench. Its settling runs and every
+  transient that it takes part in use the nominal netlist, and the decks
+  that hold precharge low tie ``vlevel`` to C1 rather than place the
+  precharge level block.
 - The duty-cycle stretch row is missed after three recorded attempts
   (``doc/failures.rst``), and it stands on the pending list.
 - The divider's search for the highest frequency with exact counts
