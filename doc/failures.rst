@@ -6232,3 +6232,39 @@ logic's whole-edge counts can give. The rule now takes every rounding of each
 count that the decision reads, on its own (``tb/driver.py``), and
 ``tests/test_plant.py`` has a case with these two counts that fails on the
 rule before.
+
+
+CI run time after the 20 nm conversion
+--------------------------------------
+
+The CI run of commit 9b096f9 on a clean clone with an empty HOME ended in
+``SIGNOFF PASS`` and took 80 minutes on an 8-core machine (spec 3971 s,
+faults 775 s), against the 45 minutes that the project asks. Its benches
+took 28,264 s of worker time in all, as the sum of each bench folder's first
+to last file, so the eight workers are full for 59 minutes before the
+faults start, whatever their order. The CI run of eba4099, before the 20 nm
+conversion, took about 8,700 s.
+
+Cause. The 20 nm stacks raised the number of transistor instances in every
+block (pfd 98, charge_pump 97, bias 121, regulator 51 in the loop bench's
+settling deck), and each time point now costs about three times as much.
+The loop bench's settling run at tt took 1471 s of CPU for 124,450 time
+points in this run, against 470 s for the same number of points on commit
+23088d0 (A step guide after the settling run's first edges). The
+precharge buffer's 27 added bias lines cost 4 % of it: the first 60 ns of
+the tt settling deck of this run took 156.7 s of CPU with the present bias
+block and 150.3 s with the bias block of commit a105011 (scratch, run
+side by side on the loaded machine, schematic).
+
+At ff the settling run stalled on its time step at a 10 ps maximum step
+(7.167 ns, trouble at node ``ref``, the same with the earlier bias block)
+and at 6 ps (60.97 ns, at ``xpump.xtrim0.n_m0_d``), and ran at 4 ps in
+2435 s of CPU, so the ff loop bench took 3970 s and set the end of the
+specification rows. The first 70 ns of the same ff deck ran through at
+maximum steps of 9, 8, 7 and 5 ps, in 163, 174, 218 and 258 s of CPU
+(scratch, KLU as in the bench, schematic). Without KLU the deck finds no
+operating point (every node NaN), as the bench's solver order expects.
+
+The time is not met. The stall is the part that a repair of the bench's
+step ladder removes, about 1300 s of the ff bench, and the rest is bound by
+the CPU that the stacked netlists take, which no change of order removes.
