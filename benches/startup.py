@@ -30,7 +30,7 @@ STEP = 0.1e-9
 # VCTRL held at the same tap by a source and 388 Ohm on VREG (the band 3
 # ring at tt). cal is high first, so the regulator follows vtap, and then
 # low, so it follows vctrl.
-SEEDS = range(1, 17)
+SEEDS = spice.DESIGN_SEEDS
 SEED_TAP = 4
 SEED_OHMS = 388
 SEED_ENABLE = 12e-9
@@ -138,14 +138,16 @@ def seed_runs(settings, folder):
     """Every seed from rest; prints each seed and the summary figures."""
     library = pathlib.Path(settings["netlist"]).read_text()
     results = {}
-    for seed in SEEDS:
+    for seed in list(SEEDS) + list(spice.JUDGING_SEEDS):
         result = seed_run(settings, library, seed, folder)
         results[seed] = result
         settled = "never" if result["settle"] is None else "%.1f ns" % (result["settle"] * 1e9)
         print("seed %d: VREG within %.0f mV of vtap after %s, %+.2f mV on vtap, %+.2f mV on vctrl"
               % (seed, START_TOLERANCE * 1e3, settled, result["calibration"] * 1e3,
                  result["closed"] * 1e3), flush=True)
-    summary = startup.seed_summary(results, START_LIMIT)
+
+    # design seeds: the locked rows
+    summary = startup.seed_summary({seed: results[seed] for seed in SEEDS}, START_LIMIT)
     print("seeds not started within %.0f ns: %s" % (START_LIMIT * 1e9,
                                                     ", ".join(map(str, summary["failed"])) or "none"))
     print("largest VREG error on seed %d, largest path difference on seed %d"
@@ -153,6 +155,19 @@ def seed_runs(settings, folder):
     print("seeds_not_started = %d" % len(summary["failed"]))
     print("vreg_error_mv = %.3f" % (summary["error"] * 1e3))
     print("path_difference_mv = %.3f" % (summary["path"] * 1e3), flush=True)
+
+    # judging seeds: the three-sigma figures
+    spread = startup.seed_spread(results, spice.JUDGING_SEEDS, START_LIMIT)
+    first, last = spice.JUDGING_SEEDS[0], spice.JUDGING_SEEDS[-1]
+    print("seeds %d to %d not started within %.0f ns: %s" % (first, last, START_LIMIT * 1e9,
+                                                             ", ".join(map(str, spread["failed"])) or "none"))
+    for name, what in (("error", "VREG less vtap"), ("path", "path difference")):
+        print("seeds %d to %d: %s mean %+.3f mV, sigma %.3f mV, abs(mean) + 3 sigma %.3f mV"
+              % (first, last, what, spread[name + "_mean"] * 1e3, spread[name + "_sigma"] * 1e3,
+                 spread[name + "_three_sigma"] * 1e3))
+    print("judging_seeds_not_started = %d" % len(spread["failed"]))
+    print("vreg_error_3sigma_mv = %.3f" % (spread["error_three_sigma"] * 1e3))
+    print("path_difference_3sigma_mv = %.3f" % (spread["path_three_sigma"] * 1e3), flush=True)
 
 
 def precharge_runs(settings, folder):
@@ -240,7 +255,7 @@ def main(argv):
     # The seed runs are a bench of their own, because their rows are held at
     # both temperature ends and the calibration rows at the corners alone.
     if argv:
-        print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], SEEDS[-1]), flush=True)
+        print("bias and regulator from rest over seeds %d to %d" % (SEEDS[0], spice.JUDGING_SEEDS[-1]), flush=True)
         seed_runs(settings, folder)
         print("precharge buffer with precharge high over seeds %d to %d" % (precharge.DESIGN_SEEDS[0],
                                                                           precharge.JUDGING_SEEDS[-1]), flush=True)

@@ -11,8 +11,8 @@ from skirl.waveform import MeasurementError
 
 # levels as (tap, eighths above it): taps 2, 4 and 6 and a level between taps
 LEVELS = ((2, 0), (4, 0), (6, 0), (4, 5))
-DESIGN_SEEDS = range(1, 17)
-JUDGING_SEEDS = range(17, 33)
+DESIGN_SEEDS = spice.DESIGN_SEEDS
+JUDGING_SEEDS = spice.JUDGING_SEEDS
 
 # The first level is solved from scratch and the others from it. A seed whose
 # operating point fails is solved again with KLU, then with 1 TOhm node shunts,
@@ -102,15 +102,6 @@ def seed_errors(settings, library, seed, folder, levels=LEVELS):
     return parse(text, levels)
 
 
-def three_sigma(values):
-    """Mean, sample sigma and abs(mean) + 3 sigma of a set of errors."""
-    values = np.asarray(values, dtype=float)
-    if values.size < 2 or not np.all(np.isfinite(values)):
-        raise MeasurementError("a three-sigma figure needs two or more finite values")
-    mean, sigma = float(values.mean()), float(values.std(ddof=1))
-    return mean, sigma, abs(mean) + 3 * sigma
-
-
 def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):
     """Each level's worst design seed and its judging seeds' three-sigma figure.
 
@@ -123,7 +114,7 @@ def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):
     rows = []
     for k, level in enumerate(levels):
         worst_seed = max(design, key=lambda seed: abs(errors[seed][k]))
-        mean, sigma, figure = three_sigma([errors[seed][k] for seed in judging])
+        mean, sigma, figure = spice.three_sigma([errors[seed][k] for seed in judging])
         rows.append(dict(level=level, worst=errors[worst_seed][k], worst_seed=worst_seed, mean=mean, sigma=sigma,
                          three_sigma=figure))
     return rows
@@ -132,5 +123,5 @@ def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):
 def judged(settings, library, folder, seeds=JUDGING_SEEDS, levels=LEVELS):
     """The largest abs(mean) + 3 sigma of the judging seeds over the levels, in volts."""
     errors = {seed: seed_errors(settings, library, seed, folder, levels) for seed in seeds}
-    figures = [three_sigma([errors[seed][k] for seed in seeds])[2] for k in range(len(levels))]
+    figures = [spice.three_sigma([errors[seed][k] for seed in seeds])[2] for k in range(len(levels))]
     return max(figures)

@@ -7,6 +7,8 @@ import zlib
 
 import numpy as np
 
+from skirl.waveform import MeasurementError
+
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -83,6 +85,21 @@ def read_table(path, stop=None):
             raise SimulationError("%s: run ended at %.4g s, short of %.4g s"
                                   % (path.name, scale[-1], stop))
     return table
+
+
+# Mismatch draws: the design seeds size and tune a block, the judging seeds
+# only judge it
+DESIGN_SEEDS = range(1, 17)
+JUDGING_SEEDS = range(17, 33)
+
+
+def three_sigma(values):
+    """Mean, sample sigma and abs(mean) + 3 sigma of one figure over seeds."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a three-sigma figure needs two or more finite values")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    return mean, sigma, abs(mean) + 3 * sigma
 
 
 def mismatch(netlist, seed, sigma=0.015):

@@ -5,6 +5,7 @@ import re
 
 import numpy as np
 
+from skirl import spice
 from skirl.waveform import MeasurementError, _checked
 
 PACKAGE = pathlib.Path(__file__).resolve().parents[1] / "rtl" / "skirl_pkg.sv"
@@ -191,6 +192,28 @@ def offset_at(t, v, reference, time):
     if not t[0] <= time <= t[-1] * (1 + 1e-12):
         raise MeasurementError("time outside the run")
     return float(np.interp(time, t, v) - np.interp(time, t, reference))
+
+
+def seed_spread(results, seeds, limit):
+    """Seeds that did not start, and the spread of the regulator's errors over seeds.
+
+    The regulator's error is VREG less vtap at the end of calibration, and its
+    path difference that error less VREG less VCTRL with cal low, both signed.
+    Returns failed, then mean, sigma and three_sigma of each as error_* and
+    path_*.
+    """
+    missing = [seed for seed in seeds if seed not in results]
+    if missing:
+        raise MeasurementError("no start-up results for seed %s" % ", ".join(map(str, missing)))
+    failed = sorted(seed for seed in seeds
+                    if results[seed]["settle"] is None or results[seed]["settle"] > limit)
+    spread = dict(failed=failed)
+    figures = dict(error=[results[seed]["calibration"] for seed in seeds],
+                   path=[results[seed]["calibration"] - results[seed]["closed"] for seed in seeds])
+    for name, values in figures.items():
+        mean, sigma, figure = spice.three_sigma(values)
+        spread.update({name + "_mean": mean, name + "_sigma": sigma, name + "_three_sigma": figure})
+    return spread
 
 
 def seed_summary(results, limit):

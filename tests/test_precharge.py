@@ -63,21 +63,6 @@ def test_code_outside_the_ladder_fails():
         precharge.deck(SETTINGS, "netlist.sp", "seed 1", levels=((4, 8),))
 
 
-def test_three_sigma_of_known_values():
-    mean, sigma, figure = precharge.three_sigma([1e-3, 2e-3, 3e-3, 4e-3])
-    assert mean == pytest.approx(2.5e-3)
-    assert sigma == pytest.approx(1.2909944e-3)
-    assert figure == pytest.approx(2.5e-3 + 3 * 1.2909944e-3)
-    assert precharge.three_sigma([-1e-3, -2e-3, -3e-3, -4e-3])[2] == pytest.approx(figure)
-
-
-def test_three_sigma_needs_finite_values():
-    with pytest.raises(MeasurementError):
-        precharge.three_sigma([1e-3])
-    with pytest.raises(MeasurementError):
-        precharge.three_sigma([1e-3, float("nan")])
-
-
 def errors(design_values, judging_values):
     table = {seed: [value, -value] for seed, value in zip(range(1, 17), design_values)}
     table.update({seed: [value, value] for seed, value in zip(range(17, 33), judging_values)})

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from skirl import spice
+from skirl.waveform import MeasurementError
 
 CASES = spice.ROOT / "tests" / "cases"
 
@@ -119,3 +120,18 @@ def test_template_decks_hold_no_stray_dollar():
         invalid = [match.start() for match in string.Template.pattern.finditer(path.read_text())
                    if match.group("invalid") is not None]
         assert invalid == [], "%s has a $ that is no placeholder" % path.name
+
+
+def test_three_sigma_of_known_values():
+    mean, sigma, figure = spice.three_sigma([1e-3, 2e-3, 3e-3, 4e-3])
+    assert mean == pytest.approx(2.5e-3)
+    assert sigma == pytest.approx(1.2909944e-3)
+    assert figure == pytest.approx(2.5e-3 + 3 * 1.2909944e-3)
+    assert spice.three_sigma([-1e-3, -2e-3, -3e-3, -4e-3])[2] == pytest.approx(figure)
+
+
+def test_three_sigma_needs_finite_values():
+    with pytest.raises(MeasurementError):
+        spice.three_sigma([1e-3])
+    with pytest.raises(MeasurementError):
+        spice.three_sigma([1e-3, float("nan")])

@@ -258,6 +258,38 @@ def test_seed_summary_of_every_seed_started():
         startup.seed_summary({}, 100e-9)
 
 
+def test_seed_spread_of_signed_errors():
+    results = {1: dict(settle=5e-9, calibration=1e-3, closed=0.0),
+               2: dict(settle=6e-9, calibration=3e-3, closed=0.0),
+               3: dict(settle=None, calibration=-1e-3, closed=-2e-3),
+               4: dict(settle=7e-9, calibration=5e-3, closed=1e-3)}
+    spread = startup.seed_spread(results, (1, 2, 3, 4), 100e-9)
+    assert spread["failed"] == [3]
+
+    # errors 1, 3, -1, 5 mV and paths 1, 3, 1, 4 mV
+    assert spread["error_mean"] == pytest.approx(2e-3)
+    assert spread["error_sigma"] == pytest.approx(2.5819889e-3)
+    assert spread["error_three_sigma"] == pytest.approx(2e-3 + 3 * 2.5819889e-3)
+    assert spread["path_mean"] == pytest.approx(2.25e-3)
+    assert spread["path_three_sigma"] == pytest.approx(2.25e-3 + 3 * 1.5e-3)
+
+    # a swapped sign of every path gives the same figure
+    swapped = {seed: dict(r, calibration=r["closed"], closed=r["calibration"]) for seed, r in results.items()}
+    assert startup.seed_spread(swapped, (4, 3, 2, 1), 100e-9)["path_three_sigma"] == \
+        pytest.approx(spread["path_three_sigma"])
+
+
+def test_seed_spread_needs_every_seed():
+    results = {1: dict(settle=5e-9, calibration=1e-3, closed=0.0)}
+    with pytest.raises(MeasurementError):
+        startup.seed_spread(results, (1, 2), 100e-9)
+    with pytest.raises(MeasurementError):
+        startup.seed_spread(results, (1,), 100e-9)
+    results[2] = dict(settle=5e-9, calibration=float("nan"), closed=0.0)
+    with pytest.raises(MeasurementError):
+        startup.seed_spread(results, (1, 2), 100e-9)
+
+
 def seed_bench():
     import importlib.util
 
