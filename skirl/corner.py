@@ -13,8 +13,9 @@ TAPS = [0.54 + 0.036 * code for code in range(8)]
 C1 = 70e-12
 C2 = 1.0e-12
 
-# maximum steps, tried in turn
-SETTLE_STEPS = ("10p", "6p", "4p")
+# Try the maximum steps in turn. The ff settling deck of the CI run of 9b096f9
+# stalled at 10 and 6 ps and ran through at 9 and 8 ps, where 4 ps took 60 % more CPU.
+SETTLE_STEPS = ("10p", "9p", "8p", "6p", "4p")
 LOCK_STEPS = ("3p", "2p", "1p")
 
 # Place breakpoints every 2 ps from 30 ps before to 200 ps after each of the
