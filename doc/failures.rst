@@ -6268,3 +6268,10 @@ operating point (every node NaN), as the bench's solver order expects.
 The time is not met. The stall is the part that a repair of the bench's
 step ladder removes, about 1300 s of the ff bench, and the rest is bound by
 the CPU that the stacked netlists take, which no change of order removes.
+
+Attempt 1, the step ladder. The whole 640 ns of that ff deck ran through at
+a 9 ps maximum step in 1518 s of CPU and at 8 ps in 1617 s (scratch, run
+beside other benches at a load of about 10, schematic), against 2435 s at
+4 ps in the CI run. The settling run now tries 10, 9, 8, 6 and 4 ps in turn
+(``SETTLE_STEPS`` in ``skirl/corner.py``), so the ff bench should lose about
+1300 s. The whole CI was not run on this ladder when this was written.
