@@ -44,11 +44,14 @@ class Loop:
     polynomials in s, and delay the divider's delay (s), taken as a
     first-order Pade term in the time domain.  offset is the phase error (s)
     at which the detector and pump deliver no net charge, where the loop
-    settles.
+    settles.  drift is the ring's frequency over N x fref, less one, that
+    the start state holds, so that a ring started fast (drift above zero)
+    brings the feedback edge in earlier by drift x TREF a reference cycle
+    until the loop takes it out.
     """
 
     def __init__(self, icp, kvco, ratio, r=R, c1=C1, c2=C2, regulator=((1.0,), (1.0,)), delay=0.0,
-                 offset=0.0):
+                 offset=0.0, drift=0.0):
         self.icp = float(icp)
         self.kvco = float(kvco)
         self.ratio = float(ratio)
@@ -57,8 +60,10 @@ class Loop:
                           np.atleast_1d(np.asarray(regulator[1], dtype=float)))
         self.delay = float(delay)
         self.offset = float(offset)
-        if not np.isfinite(self.offset):
-            raise ValueError("loop offset must be finite, not %r" % (offset,))
+        self.drift = float(drift)
+        for name in ("offset", "drift"):
+            if not np.isfinite(getattr(self, name)):
+                raise ValueError("loop %s must be finite, not %r" % (name, getattr(self, name)))
         for name in ("icp", "kvco", "ratio", "r", "c1"):
             if not getattr(self, name) > 0:
                 raise ValueError("loop %s must be positive, not %r" % (name, getattr(self, name)))
@@ -113,25 +118,66 @@ class Loop:
 
     # time domain
 
-    def open_loop_polynomials(self):
-        """G(s) as numerator and denominator polynomials, delay as Pade."""
+    def open_loop_polynomials(self, pade=True):
+        """G(s) as numerator and denominator polynomials, delay as Pade unless told otherwise."""
         ctotal = self.c1 + self.c2
         numerator = self.icp * self.kvco * np.polymul([self.r * self.c1, 1.0], self.regulator[0])
         denominator = self.ratio * ctotal * np.polymul(
             [self.r * self.c1 * self.c2 / ctotal, 1.0, 0.0, 0.0], self.regulator[1])
-        if self.delay > 0:
+        if pade and self.delay > 0:
             numerator = np.polymul(numerator, [-self.delay / 2, 1.0])
             denominator = np.polymul(denominator, [self.delay / 2, 1.0])
         return numerator, denominator
 
     def step_error(self, t, step):
-        """Phase error after a step to step, e = offset + (step - offset) x L^-1{1 / (s (1 + G))}."""
+        """Phase error after a step to step, from a start that holds the loop's drift.
+
+        e = offset + (step - offset) x L^-1{1 / (s (1 + G))} - drift x L^-1{1 / (s^2 (1 + G))}
+        """
         numerator, denominator = self.open_loop_polynomials()
         closed = np.polyadd(denominator, numerator)
-        system = signal.lti(denominator, closed)
         t = np.asarray(t, dtype=float)
-        _, response = signal.step(system, T=t - t[0])
-        return self.offset + (step - self.offset) * response
+        _, response = signal.step(signal.lti(denominator, closed), T=t - t[0])
+        error = self.offset + (step - self.offset) * response
+        if self.drift == 0:
+            return error
+
+        # The filter's integrator puts s^2 in G's denominator, so it is divided out
+        # before the drift's response, which is then the impulse response of the rest.
+        if np.any(denominator[-2:] != 0):
+            raise ValueError("open loop without a double pole at zero")
+        _, ramp = signal.impulse(signal.lti(denominator[:-2], closed), T=t - t[0])
+        return error - self.drift * ramp
+
+    def cycle_errors(self, count, step, period=None):
+        """Phase error at the first count feedback edges after a step to step.
+
+        The detector acts once a reference cycle, so each cycle's charge,
+        icp x (error - offset), is taken as an impulse at its reference edge.
+        A pulse of the 150 ps step is short against the cycle and the C2
+        pole, and the continuous-time step_error, which spreads the charge
+        over the cycle, answers about half a cycle late.  The feedback edge k
+        cycles on is moved by period x (error - offset) x g(k period - delay),
+        where g is the impulse response of G without its delay, and a start
+        that holds drift brings each edge in by drift x period a cycle.
+        """
+        period = 1 / FREF if period is None else float(period)
+        if not (isinstance(count, (int, np.integer)) and count >= 1 and period > 0 and np.isfinite(step)):
+            raise ValueError("cycle errors need a whole count, a positive period and a finite step")
+        numerator, denominator = self.open_loop_polynomials(pade=False)
+        lags = np.arange(1, count) * period - self.delay
+        if np.any(lags <= 0):
+            raise ValueError("divider delay %.3g s is not shorter than the period" % self.delay)
+        response = np.zeros(count)
+        if count > 1:
+            _, impulse = signal.impulse(signal.lti(numerator, denominator), T=np.concatenate([[0.0], lags]))
+            response[1:] = impulse[1:]
+
+        errors = np.zeros(count)
+        for k in range(count):
+            pulled = np.dot(errors[:k] - self.offset, response[k:0:-1]) if k else 0.0
+            errors[k] = step - self.drift * k * period - period * pulled
+        return errors
 
     # noise transfer, output phase (rad at f_out) per unit of each source
 

@@ -213,10 +213,11 @@ def trajectory_error(times, errors, model_errors, step):
 
 
 def compare_settling(loop, feedback, errors, step=STEP):
-    """Model's error trajectory against the settling run's, from its first edge.
+    """Model's error at each feedback edge against a run's, from its first edge.
 
     The model starts from the run's own first phase error, which should sit
-    within a fifth of the step that the run was given.
+    within a fifth of the step that the run was given, and takes one edge a
+    reference cycle from there.
     """
     feedback = np.asarray(feedback, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -226,9 +227,9 @@ def compare_settling(loop, feedback, errors, step=STEP):
     if abs(start - step) > 0.2 * abs(step):
         raise waveform.MeasurementError("settling run starts %.1f ps from its %.1f ps step"
                                         % ((start - step) * 1e12, step * 1e12))
-    # evaluate on an even grid, because the edges drift by picoseconds
-    grid = np.linspace(feedback[0], feedback[-1], 8 * feedback.size + 1)
-    expected = np.interp(feedback, grid, loop.step_error(grid, start))
+    if np.any(np.abs(np.diff(feedback) * FREF - 1) > 0.25):
+        raise waveform.MeasurementError("feedback edges are not one a reference cycle")
+    expected = loop.cycle_errors(feedback.size, start, 1 / FREF)
     return trajectory_error(feedback, errors, expected, step), expected
 
 

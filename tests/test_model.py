@@ -79,9 +79,71 @@ def test_step_error_settles_at_the_offset(offset):
     assert np.allclose(error, expected, atol=1e-18)
 
 
-def test_loop_refuses_an_infinite_offset():
+@pytest.mark.parametrize("drift", [2e-3, -0.7e-3])
+def test_critically_damped_drift_error(drift):
+    print("checking a ring started %.2f %% off its lock frequency" % (drift * 100))
+    fn = 2.4e6
+    plain = second_order(1.0, fn)
+    loop = model.Loop(plain.icp, plain.kvco, plain.ratio, r=plain.r, c1=plain.c1, c2=0.0, drift=drift)
+    t = np.linspace(0, 1e-6, 2001)
+    wn = 2 * np.pi * fn
+    # a fast ring brings the feedback edge in early, so the error first falls
+    expected = -drift * t * np.exp(-wn * t)
+    assert np.max(np.abs(loop.step_error(t, 0.0) - expected)) < 1e-3 * np.max(np.abs(expected))
+    both = loop.step_error(t, 150e-12) - plain.step_error(t, 150e-12)
+    assert np.allclose(both, expected, atol=1e-16)
+
+
+def test_drift_of_a_full_loop_dies_away():
+    pole = 2 * np.pi * 200e6
+    loop = model.Loop.at_corner(17.6e-6, 12e9, 13, regulator=((pole,), (1, pole)), delay=50e-12, drift=1e-3)
+    t = np.linspace(0, 3e-6, 3001)
+    error = loop.step_error(t, 0.0)
+    assert abs(error[0]) < 1e-15
+    assert error[100] < -1e-12
+    assert abs(error[-1]) < 0.05e-12
+
+
+@pytest.mark.parametrize("offset, drift", [(0.0, 0.0), (3e-12, 1e-3), (-2e-12, -0.5e-3)])
+def test_cycle_errors_of_a_loop_without_c2(offset, drift):
+    print("three cycles of a loop without C2 at %.0f ps offset and %.2f %% drift" % (offset * 1e12, drift * 100))
+    icp, kvco, ratio, r, c1, delay, period = 16e-6, 15e9, 14, 2.8e3, 70e-12, 50e-12, 4e-9
+    loop = model.Loop(icp, kvco, ratio, r=r, c1=c1, c2=0.0, delay=delay, offset=offset, drift=drift)
+    errors = loop.cycle_errors(3, 150e-12, period)
+
+    # a charge impulse moves the feedback edge by K (t + R C1) a second of error, t after it
+    gain = icp * kvco / (ratio * c1)
+    def pull(lag):
+        return period * gain * (lag - delay + r * c1)
+    first = 150e-12 - drift * period - (150e-12 - offset) * pull(period)
+    second = 150e-12 - 2 * drift * period - (150e-12 - offset) * pull(2 * period) - (first - offset) * pull(period)
+    assert errors[0] == 150e-12
+    assert errors[1] == pytest.approx(first, rel=1e-6)
+    assert errors[2] == pytest.approx(second, rel=1e-6)
+    assert errors[1] < errors[0]
+
+
+def test_cycle_errors_settle_at_the_offset_and_lead_the_continuous_model():
+    pole = 2 * np.pi * 600e6
+    loop = model.Loop.at_corner(16.8e-6, 14.7e9, 14, regulator=((pole ** 2,), (1.0, pole / 0.63, pole ** 2)),
+                                delay=52e-12, offset=1.2e-12, drift=0.2e-3)
+    errors = loop.cycle_errors(400, 150e-12)
+    assert errors[-1] == pytest.approx(1.2e-12, abs=0.1e-12)
+    # the charge lands at the edge, so the first cycle corrects more than the spread-out charge does
+    plain = model.Loop.at_corner(16.8e-6, 14.7e9, 14, regulator=loop.regulator, delay=52e-12, offset=1.2e-12)
+    assert plain.cycle_errors(2, 150e-12)[1] < plain.step_error(np.array([0.0, 4e-9]), 150e-12)[1] - 3e-12
+
+
+@pytest.mark.parametrize("count, delay", [(0, 50e-12), (2.5, 50e-12), (10, 5e-9)])
+def test_cycle_errors_refuse_a_bad_count_or_delay(count, delay):
     with pytest.raises(ValueError):
-        model.Loop(17.6e-6, 12e9, 13, offset=np.inf)
+        model.Loop(16e-6, 15e9, 14, delay=delay).cycle_errors(count, 150e-12)
+
+
+@pytest.mark.parametrize("name", ["offset", "drift"])
+def test_loop_refuses_an_infinite_offset_or_drift(name):
+    with pytest.raises(ValueError):
+        model.Loop(17.6e-6, 12e9, 13, **{name: np.inf})
 
 
 def test_plan_loop_figures():

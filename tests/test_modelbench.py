@@ -173,7 +173,7 @@ def test_compare_settling_matches_the_model_itself():
     print("comparing the model with its own trajectory")
     loop = plan_loop()
     feedback = 1.8e-9 + np.arange(160) * 4e-9
-    errors = loop.step_error(feedback, 148e-12)
+    errors = loop.cycle_errors(feedback.size, 148e-12)
     percent, expected = modelbench.compare_settling(loop, feedback, errors)
     assert percent < 0.05
     assert np.allclose(expected, errors, atol=0.05e-12)
@@ -184,11 +184,11 @@ def test_compare_settling_sees_a_slower_loop():
     loop = plan_loop()
     slow = model.Loop(loop.icp / 2, loop.kvco, loop.ratio, regulator=loop.regulator, delay=loop.delay)
     feedback = 1.8e-9 + np.arange(160) * 4e-9
-    errors = slow.step_error(feedback, 150e-12)
+    errors = slow.cycle_errors(feedback.size, 150e-12)
     percent, _ = modelbench.compare_settling(loop, feedback, errors)
     assert percent > 10
     # and the other way round
-    reverse, _ = modelbench.compare_settling(slow, feedback, loop.step_error(feedback, 150e-12))
+    reverse, _ = modelbench.compare_settling(slow, feedback, loop.cycle_errors(feedback.size, 150e-12))
     assert reverse > 10
 
 
@@ -196,7 +196,7 @@ def test_compare_settling_sees_a_static_offset():
     print("comparing a run that settles 6 ps off")
     loop = plan_loop()
     feedback = 1.8e-9 + np.arange(160) * 4e-9
-    errors = loop.step_error(feedback, 150e-12)
+    errors = loop.cycle_errors(feedback.size, 150e-12)
     errors[1:] += 6e-12
     percent, _ = modelbench.compare_settling(loop, feedback, errors)
     assert percent == pytest.approx(4.0, abs=0.05)
@@ -208,12 +208,21 @@ def test_compare_settling_follows_the_model_offset():
     feedback = 1.8e-9 + np.arange(160) * 4e-9
     shifted = model.Loop(loop.icp, loop.kvco, loop.ratio, regulator=loop.regulator, delay=loop.delay,
                          offset=4e-12)
-    errors = shifted.step_error(feedback, 150e-12)
+    errors = shifted.cycle_errors(feedback.size, 150e-12)
     assert errors[-1] == pytest.approx(4e-12, abs=1e-12)
     percent, _ = modelbench.compare_settling(shifted, feedback, errors)
     assert percent < 0.05
     wrong, _ = modelbench.compare_settling(loop, feedback, errors)
     assert wrong > 2
+
+
+def test_compare_settling_refuses_a_missing_edge():
+    print("comparing a run that lost a feedback edge")
+    loop = plan_loop()
+    feedback = 1.8e-9 + np.arange(160) * 4e-9
+    errors = loop.cycle_errors(feedback.size, 150e-12)
+    with pytest.raises(MeasurementError):
+        modelbench.compare_settling(loop, np.delete(feedback, 40), np.delete(errors, 40))
 
 
 def test_path_shifts_of_a_known_offset():
@@ -298,9 +307,9 @@ def test_compare_settling_refuses_a_wrong_start():
     loop = plan_loop()
     feedback = 1.8e-9 + np.arange(160) * 4e-9
     with pytest.raises(MeasurementError):
-        modelbench.compare_settling(loop, feedback, loop.step_error(feedback, -150e-12))
+        modelbench.compare_settling(loop, feedback, loop.cycle_errors(feedback.size, -150e-12))
     with pytest.raises(MeasurementError):
-        modelbench.compare_settling(loop, feedback[:5], loop.step_error(feedback[:5], 150e-12))
+        modelbench.compare_settling(loop, feedback[:5], loop.cycle_errors(5, 150e-12))
 
 
 def test_lock_kvco_is_the_slope_at_the_lock_point():
