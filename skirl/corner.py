@@ -82,6 +82,10 @@ DIVIDER_NODES = {"xdivider": "xskirl.xdivider", "fdiv": "fdiv", "fcount": "fcoun
 # divider's state comes from a run whose clock phase differs from the ring's.
 WARMUP = 1e-9
 
+# The transistor run's start drift is read while VCTRL holds its start value
+# to this much, before the pump's first pulse.
+START_HOLD = 0.1e-3
+
 # End the probe run this long after the first divider edge of the divider run,
 # more than a ring cycle, because the transistor ring starts in another phase.
 PROBE_MARGIN = 0.5e-9
@@ -521,7 +525,14 @@ class Corner:
         slope, zero, count = loop.charge_slope(cycle_errors, charges, centre, window=SLOPE_WINDOW)
         print("%d cycles within %.0f ps of the settled %.2f ps: %.2f uA a second of error, no charge at %.2f ps"
               % (count, SLOPE_WINDOW * 1e12, centre * 1e12, slope * 1e6, zero * 1e12), flush=True)
-        near = dict(settled=centre, slope=slope, zero=zero)
+        # the behavioural ring's drift on the start state, from the ignored release edge to the first pulse
+        start = (t > 1.2e-9) & (t < feedback[0] - 0.5e-9)
+        if np.count_nonzero(start) < 10:
+            raise waveform.MeasurementError("too few settling-run samples before the first paired edge")
+        vreg = float(np.mean(table["v(vreg)"][start]))
+        drift = float(np.polyval(fit["f"], vreg - fit["v0"]) / self.target - 1)
+        print("on its start state the behavioural ring runs %+.4f %% off N x fref" % (drift * 100), flush=True)
+        near = dict(settled=centre, slope=slope, zero=zero, drift=drift)
         return loop.settled_phase_error(reference, feedback, last=SETTLED_CYCLES), errors, feedback, end, near
 
     def lock_codes(self, band, trim):
@@ -639,6 +650,14 @@ class Corner:
         judged = edges["reference"][edges["reference"] > first + 0.1e-9]
         feedback = edges["feedback"]
         counts = loop.count_errors(judged, feedback, edges["oscillator"], self.ratio, cycles)
+
+        # ring frequency on the start state, from the release to the first edge that the pump acts on
+        vctrl = np.interp([release, judged[0]], t, table["v(xskirl.vctrl)"])
+        if abs(vctrl[1] - vctrl[0]) > START_HOLD:
+            raise waveform.MeasurementError("VCTRL moved %.2f mV before the first paired reference edge"
+                                            % ((vctrl[1] - vctrl[0]) * 1e3))
+        drift = loop.start_drift(edges["oscillator"], release, judged[0], self.target)
+        print("on its start state the transistor ring runs %+.4f %% off N x fref" % (drift * 100), flush=True)
         c1 = C1 * self.settings["cspread"]
         c2 = C2 * self.settings["cspread"]
         charge = loop.filter_charge(t, table["v(xskirl.vctrl)"], table["v(xskirl.vc1)"], c1, c2,
@@ -650,4 +669,4 @@ class Corner:
                   % (k, errors[k] * 1e12, (charge[k + 1] - charge[k]) * 1e15), flush=True)
         power = waveform.average_power(t, table["i(Vdd)"], self.vdd, judged[0], judged[cycles])
         settled = loop.settled_phase_error(judged, feedback, last=10)
-        return counts, signs, power, settled, (feedback[:cycles], errors)
+        return counts, signs, power, settled, (feedback[:cycles], errors, drift)

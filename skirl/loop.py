@@ -15,6 +15,24 @@ def settled_phase_error(reference, feedback, last=10):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def start_drift(oscillator, start, stop, target, fewest=4):
+    """Ring frequency over target, less one, from its edges between two instants.
+
+    The run must hold its start state over the window, so that the figure
+    is the drift that the loop starts from.  Fewer than fewest edges, or a
+    window that the edges do not span, cannot fix a frequency and fail.
+    """
+    oscillator = np.asarray(oscillator, dtype=float)
+    if not (np.all(np.isfinite(oscillator)) and np.isfinite(target) and target > 0 and stop > start):
+        raise MeasurementError("start drift needs finite edges, a positive target and a window")
+    inside = oscillator[(oscillator >= start) & (oscillator <= stop)]
+    if inside.size < fewest:
+        raise MeasurementError("%d ring edges between %.4g s and %.4g s, %d wanted"
+                               % (inside.size, start, stop, fewest))
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return float(frequency / target - 1)
+
+
 def oscillator_cycles(oscillator, start, stop):
     """Oscillator cycles between two instants, from its interpolated phase.
 

@@ -358,7 +358,7 @@ def lock_kvco(fit):
     return float(slope)
 
 
-def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl=None, offset=0.0):
+def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl=None, offset=0.0, drift=0.0):
     """Phase-domain loop of one run's own block results, with the nominal pump."""
     r, c1, c2 = filter_values or blocks.filter_values()
     if vctrl is None:
@@ -369,17 +369,22 @@ def loop_model(corner, blocks, band, trim, fit, delay, filter_values=None, vctrl
     print("model of band %d, trim %d: UP %.3f uA, DN %.3f uA, Kvco %.2f GHz/V at the lock point, "
           "divider delay %.1f ps" % (band, trim, up * 1e6, dn * 1e6, kvco / 1e9, delay * 1e12), flush=True)
     return model.Loop(0.5 * (up + dn), kvco, corner.ratio, r=r, c1=c1, c2=c2, regulator=regulator, delay=delay,
-                      offset=offset)
+                      offset=offset, drift=drift)
 
 
-def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run", offset=0.0):
-    """Loop bench: model_error_pct of one of its runs, and the model's pump current."""
+def agreement(corner, band, trim, fit, delay, feedback, errors, name="settling run", offset=0.0, drift=0.0):
+    """Loop bench: model_error_pct of one of its runs, and the model's pump current.
+
+    drift is the run's own ring frequency error on its start state.
+    """
     # the settling run's own VCTRL preset, from the same regulator sweep
     blocks = Blocks(corner)
-    loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset, offset=offset)
+    loop = loop_model(corner, blocks, band, trim, fit, delay, vctrl=corner.vctrl_preset, offset=offset,
+                      drift=drift)
     percent, expected = compare_settling(loop, feedback, errors)
-    print("model offset %.2f ps, the settling run's zero-charge error; the model departs from the %s by "
-          "at most %.2f %% of the step" % (offset * 1e12, name, percent), flush=True)
+    print("model offset %.2f ps, the settling run's zero-charge error, and start drift %+.4f %%, the %s's own; "
+          "the model departs from the %s by at most %.2f %% of the step"
+          % (offset * 1e12, drift * 100, name, name, percent), flush=True)
     for k in range(0, errors.size, 20):
         print("at %.0f ns the %s holds %.1f ps and the model %.1f ps"
               % (feedback[k] * 1e9, name, errors[k] * 1e12, expected[k] * 1e12), flush=True)

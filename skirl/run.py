@@ -25,16 +25,17 @@ def run_loop(long_run=False, ratio=14):
 
     # phase-domain model of this run's own blocks against the settling run
     model_error, icp = modelbench.agreement(corner, band, trim, fit, delay, feedback, errors,
-                                            offset=near["zero"])
+                                            offset=near["zero"], drift=near["drift"])
 
     cycles = 150 if long_run else 10
     if long_run:
         # whole loop on transistors from a 150 ps step, for the record only
-        counts, signs, power, settled_long, (edges, run_errors) = corner.lock(
+        counts, signs, power, settled_long, (edges, run_errors, drift) = corner.lock(
             band, trim, end, early=150e-12, cycles=cycles)
         long_error, _ = modelbench.agreement(corner, band, trim, fit, delay, edges, run_errors,
-                                             name="transistor run", offset=near["zero"])
-        print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors")
+                                             name="transistor run", offset=near["zero"], drift=drift)
+        print("lock_long_phase_error_ps comes from 600 ns of the whole PLL on transistors, and "
+              "lock_long_model_error_pct from the model started at that run's own start drift")
         print("lock_long_phase_error_ps = %.3f" % (settled_long * 1e12))
         print("lock_long_model_error_pct = %.3f" % long_error)
     else:
@@ -44,8 +45,9 @@ def run_loop(long_run=False, ratio=14):
           "fitted at this corner and every other block on transistors")
     print("lock_count_errors, lock_sign_errors and power_mw come from the transistor run, "
           "%d reference cycles of the whole PLL on transistors" % cycles)
-    print("model_error_pct compares the phase-domain model, built from this run's block runs and "
-          "offset to the settling run's zero-charge error, with the settling run's phase error")
+    print("model_error_pct compares the phase-domain model, built from this run's block runs, offset to the "
+          "settling run's zero-charge error and started at its ring's start drift, with the settling run's "
+          "phase error at each feedback edge")
     print("lock_charge_slope is the settling run's charge per cycle against phase error within %.0f ps "
           "of its settled error, over the nominal pump current" % (SLOPE_WINDOW * 1e12))
     print("lock_phase_error_ps = %.3f" % (settled * 1e12))

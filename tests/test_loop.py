@@ -108,6 +108,33 @@ def test_oscillator_cycles_known_answer_and_span():
         loop.oscillator_cycles(oscillator, 5e-9, 200e-9)
 
 
+@pytest.mark.parametrize("period, drift", [(285.880e-12, -0.0571e-2), (285.551e-12, 0.0579e-2)])
+def test_start_drift_of_a_known_ring(period, drift):
+    print("a ring with a %.3f ps period against 3.5 GHz" % (period * 1e12))
+    oscillator = 0.1e-9 + np.arange(20) * period
+    found = loop.start_drift(oscillator, 1.3e-9, 3.3e-9, 3.5e9)
+    assert found == pytest.approx(1 / (period * 3.5e9) - 1, rel=1e-9)
+    assert found == pytest.approx(drift, abs=0.002e-2)
+
+
+def test_start_drift_keeps_to_its_window():
+    print("a ring that speeds up after the window")
+    slow = 0.1e-9 + np.arange(12) * 286e-12
+    fast = slow[-1] + np.arange(1, 12) * 285e-12
+    found = loop.start_drift(np.concatenate([slow, fast]), 0.2e-9, slow[-1] + 1e-12, 3.5e9)
+    assert found == pytest.approx(1 / (286e-12 * 3.5e9) - 1, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges, start, stop, target", [
+    (np.arange(3) * 286e-12, 0.0, 1e-9, 3.5e9),
+    (np.arange(20) * 286e-12, 2e-9, 1e-9, 3.5e9),
+    (np.arange(20) * 286e-12, 0.0, 3e-9, 0.0),
+    (np.array([0.0, np.nan, 572e-12, 858e-12, 1144e-12]), 0.0, 2e-9, 3.5e9)])
+def test_start_drift_refuses_too_few_or_garbled_edges(edges, start, stop, target):
+    with pytest.raises(MeasurementError):
+        loop.start_drift(edges, start, stop, target)
+
+
 CASES = pathlib.Path(__file__).parent / "cases"
 OWNERS = {"xpfd": "pfd", "up": "pfd", "xpump": "pump", "vctrl": "filter", "vc1": "filter",
           "xbias": "bias", "iref": "bias", "xregulator": "regulator", "vreg": "regulator"}
