@@ -477,6 +477,53 @@ def test_probe_run_ends_past_the_first_divider_edge():
     assert stops == [pytest.approx(corners.WARMUP + 0.8e-9 + 1.585e-9 + corners.PROBE_MARGIN)]
 
 
+def stub_lock_corner(period, vctrl_step_at=None):
+    """A corner whose transistor runs return a steady loop with its ring at period."""
+    from skirl import corner as corners
+    corner = corners.Corner.__new__(corners.Corner)
+    corner.first_edge = 1.585e-9
+    corner.ratio = 14
+    corner.target = 14 * corners.FREF
+    corner.vdd = 0.7
+    corner.settings = {"cspread": 1.0}
+    state = {"xskirl.up": 0.0, "xskirl.xpump.vba": 0.3, "xskirl.vctrl": 0.486, "xskirl.iref": 0.3,
+             "xskirl.vreg": 0.4845}
+    corner.watched = lambda: dict(state)
+    tref = corners.TREF
+
+    def transistor_run(name, band, trim, start, carried, reference, release, stop):
+        feedback = np.array(reference[1:]) + 30e-12 if name == "lock" else np.array([3.385e-9])
+        if name != "lock":
+            return None, {"feedback": feedback}, {}
+        t = np.linspace(0.0, stop, 20001)
+        vctrl = np.full(t.size, 0.486)
+        if vctrl_step_at is not None:
+            vctrl[t > vctrl_step_at] += 0.5e-3
+        table = {"time": t, "v(xskirl.vctrl)": vctrl, "v(xskirl.vc1)": vctrl.copy(), "i(Vdd)": np.full(t.size, -3e-3)}
+        edges = {"reference": np.array(reference), "feedback": feedback,
+                 "oscillator": np.arange(0.1e-9, stop, period)}
+        return table, edges, dict(state)
+
+    corner.transistor_run = transistor_run
+    return corner, tref
+
+
+def test_transistor_run_reads_its_start_drift():
+    from skirl import corner as corners
+    corner, tref = stub_lock_corner(285.880e-12)
+    _, _, _, _, (_, errors, drift) = corner.lock_from(2, 7, {"v(vreg)": 0.4845}, {}, corners.WARMUP, 30e-12, 10)
+    assert drift == pytest.approx(1 / (285.880e-12 * 14 / tref) - 1, rel=1e-6)
+    assert drift == pytest.approx(-0.0571e-2, abs=0.002e-2)
+    assert errors == pytest.approx(np.full(10, 30e-12))
+
+
+def test_transistor_run_drift_needs_a_held_vctrl():
+    from skirl import corner as corners, waveform
+    corner, _ = stub_lock_corner(285.880e-12, vctrl_step_at=2.5e-9)
+    with pytest.raises(waveform.MeasurementError, match="VCTRL moved"):
+        corner.lock_from(2, 7, {"v(vreg)": 0.4845}, {}, corners.WARMUP, 30e-12, 10)
+
+
 def test_failure_names_tell_a_stall_from_an_operating_point():
     from skirl import corner as corners
     assert corners.failure_name("error: transient op failed, timestep too small") == "found no operating point"
