@@ -1023,10 +1023,12 @@ a straight line through the cycles within 5 ps of the settled error gives
 ``lock_charge_slope`` (the slope over the nominal Icp, a project row of 0.8
 to 1.2) and ``lock_zero_charge_ps``, the error at which the charge is zero.
 ``model_error_pct`` is the largest difference between the settling run's
-phase error and the model's response to the same step, with the model built
-from this run's own filter, pump, regulator, ring and divider runs and
-settling at this run's zero-charge error, as a percentage of the 150 ps
-step.
+phase error and the model's at each feedback edge, as a percentage of the
+150 ps step. The model is built from this run's own filter, pump, regulator,
+ring and divider runs, settles at this run's zero-charge error and starts
+at the ring drift that the run holds on its start state. For the settling
+run that drift is the behavioural ring's frequency at its VREG before the
+first pump pulse, over N x fref, less one.
 
 Before the breakpoints, with the 10 ps step alone, the detector's response
 to an edge a few ps from the reference was lost in the step. The run's
@@ -1047,6 +1049,10 @@ divider puts its first edge, and a second places every later reference edge
 cycles the bench counts the cycles without exactly 14 ring cycles (between
 reference edges and between feedback edges), the cycles whose net filter
 charge does not oppose the phase error, and the mean power drawn from VDD.
+It also reads the transistor ring's start drift, the frequency of ``ph0``
+from the release to the first reference edge that the pump acts on, over
+N x fref, less one. VCTRL must hold within 0.1 mV over that window, or the
+run fails.
 
 The figures below come from the CI run of commit bebe725 (schematic).
 
@@ -1108,6 +1114,71 @@ The figures below come from the CI run of commit bebe725 (schematic).
 
 The power at tt is 2.469 mW, against 2.434 mW in the CI run of commit 09db0e6 before the 20 nm conversion. At ff the settling run stalled at its 10 ps step and ran again at 6 ps (``doc/failures.rst``).
 
+The model errors in the table come from the continuous-time model, which
+spreads each cycle's charge over the cycle and starts every run with no
+drift. At tt the loop bench on commit 89b00f9 (``signoff sim
+signoff/skirl.toml loop --corner tt``, schematic) picked band 2 and trim 7
+with Kvco 14.79 GHz/V, settled at +0.60 ps with no charge at +1.22 ps and a
+charge slope of 0.989, held 0.668 ps over the last ten cycles, gave no count
+or sign error and 2.488 mW, and a model error of 5.389 %. The present model, which delivers each cycle's charge at
+its reference edge, lies 2.23 % of the step from that run's saved settling
+run (scratch, model against schematic). The bench has not been run again
+with the present model.
+
+Model against the whole PLL on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transistor run starts from the settled state of the settling run,
+where the behavioural ring runs at exactly N x fref. The transistor ring
+does not. On the transistor run's 3 ps maximum step it runs about 0.06 %
+below the 1 ps ring runs that the fit comes from, about 2.3 ps of phase a
+reference cycle at tt, so the loop starts with a frequency error as well as
+the phase step. The model takes that drift from the run that it is
+compared with.
+
+The figures below come from a scratch run at tt on commit 89b00f9: the loop
+bench's own functions, with the whole PLL on transistors from the 150 ps
+step for 28 reference cycles (111 ns) in place of the 150 cycles of ``make
+lock-long`` (schematic, and model where the row says so). The pump,
+detector and divider of that commit are being repaired, so the run must be
+made again on the repaired design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Start drift of the transistor ring (%)
+     - -0.0582
+   * - Phase error after 1, 10 and 20 cycles (ps)
+     - 132.19, 18.01 and -3.01
+   * - Phase error at the end, 111 ns (ps)
+     - -4.78
+   * - Zero-charge error over the cycles within 20 ps (ps)
+     - 3.05
+   * - Count errors, 28 cycles
+     - 0
+   * - Sign errors, 28 cycles
+     - 2
+   * - Power (mW)
+     - 2.489
+   * - CPU of the lock run (s)
+     - 1488
+   * - Present model against this run (% of 150 ps, model)
+     - 2.35
+   * - Present model against its settling run (% of 150 ps, model)
+     - 2.23
+   * - Continuous-time model with no drift against this run (%, model)
+     - 5.24
+
+The run has not settled after 28 cycles, so it gives no settled error.
+Its two wrong-signed cycles (2.4 and 0.9 ps) lie between zero and the
+transistor detector's zero-charge error, which sits about 1.8 ps above the
+settling run's 1.22 ps because the retimed ``fdiv`` edge reaches the
+detector in place of the behavioural one. The model keeps the settling
+run's zero-charge error, which agrees better over these 28 cycles
+(``doc/failures.rst``, The model against the whole PLL on transistors).
+
 Model bench
 -----------
 
@@ -1153,6 +1224,15 @@ the nominal run's operating point.
      - 0.68
      - 0.96
      - 0.42
+
+In the time domain, where the loop bench compares it with its runs, the
+model delivers each reference cycle's charge, Icp times the phase error less
+the zero-charge error, at the reference edge, and moves every later
+feedback edge by the loop's impulse response at that lag less the divider
+delay. A run that starts off N x fref adds its drift to each cycle. A
+continuous-time response spreads the charge over the cycle and answers about
+half a cycle late. The bandwidth, peaking and cold-start figures do not use
+the time response, so they do not depend on it.
 
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.
@@ -2751,6 +2831,11 @@ What was run and what was not
   0.45 V (36, 50 and 64 % of VDD), with the reference reaching the
   detector on a 12.1 ps edge (20 to 80 %) and the retimed ``fdiv`` on a
   6.3 ps one, so the offset depends on where the error is read.
+  A shortened form of the run, 28 reference cycles from the 150 ps step,
+  was made at tt as a scratch run on commit 89b00f9, with the present model
+  within 2.35 % of the step from it (Loop bench, Model against the whole PLL
+  on transistors). It must be made again on the repaired pump, detector and
+  divider, and the 150-cycle run has not been made on the 20 nm blocks.
 - The settling run's breakpoints cover 30 ps before to 200 ps after each of
   the first 20 reference edges, and its step guide the same window of every
   later edge. Before them, on its 10 ps step alone, the run settled at

@@ -6268,3 +6268,104 @@ operating point (every node NaN), as the bench's solver order expects.
 The time is not met. The stall is the part that a repair of the bench's
 step ladder removes, about 1300 s of the ff bench, and the rest is bound by
 the CPU that the stacked netlists take, which no change of order removes.
+
+
+The model against the whole PLL on transistors
+----------------------------------------------
+
+``make lock-long`` has not run since the 20 nm conversion, so a shortened
+form of its run was made at tt as a scratch run: the loop bench's own
+functions on commit 89b00f9 (ring, divider and settling runs as in the
+bench, then the whole PLL on transistors from the settled state with the
+150 ps step, for 28 reference cycles), schematic. Its lock run took 1488 s
+of CPU. The loop bench itself ran beside it on the same commit
+(``signoff sim signoff/skirl.toml loop --corner tt``, schematic), and both
+picked band 2 and trim 7 with the same settling run. Every model figure
+below was computed afterwards from the saved waveforms of these two runs.
+Both runs are on the present pump, detector and divider, which are being
+repaired, so they must be made again on the repaired design.
+
+The model of that commit, a continuous-time step response offset to the
+settling run's zero-charge error (1.22 ps), lay 5.39 % of the step from the
+settling run (the ``model_error_pct`` row) and 5.24 % from the 28-cycle
+transistor run. The suspects were moved one at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Settling run (%)
+     - Transistor run, 28 cycles (%)
+   * - Continuous-time, as on 89b00f9
+     - 5.39
+     - 5.24
+   * - Charge delivered at each reference edge
+     - 2.23
+     - 7.74
+   * - Continuous-time, with the run's start drift
+     - 5.39
+     - 5.49
+   * - Charge at each edge, with the run's start drift
+     - 2.23
+     - 2.35
+   * - The same, with the ring gain read in the transistor run
+     - not applied
+     - 2.16
+   * - The same as row 4, with the transistor run's zero-charge error
+     - not applied
+     - 3.45
+   * - The same as row 4, with the transistor run's charge slope
+     - not applied
+     - 2.15
+
+Sampling. The detector acts once a reference cycle, and its charge is
+delivered within the pulse, about 150 ps at the start. The continuous-time
+model spreads that charge over the cycle and answers about half a cycle
+late, so it lay 7.6 ps above the settling run after the first cycle. The
+model now delivers each cycle's charge at its reference edge and moves each
+later feedback edge by the loop's impulse response at that lag
+(``Loop.cycle_errors``). Against the settling run this alone took the
+figure from 5.39 to 2.23 %.
+
+Start drift. The settling run ends where the behavioural ring runs at
+exactly N x fref, and the transistor run starts from that state. On it the
+transistor ring runs 0.0582 % slow in the 28-cycle run and 0.0576 % slow in
+the loop bench's ten-cycle run, read from ``ph0`` between the release and the
+first reference edge that the pump acts on, while VCTRL holds within
+0.003 mV (ten-cycle run). That is about 2.3 ps of phase a reference cycle, which the model
+did not have. The cause is the transistor run's 3 ps maximum step. The ring
+deck of the loop bench at the same VCTRL (486.25 mV, the calibration
+switched off) runs at 3.50034 GHz on its own 1 ps step, within 0.003 % of
+the quadratic fit, and at 3.49796 GHz on a 3 ps step, 0.066 % below. With
+the divider in reset on the ``ph0`` shifter in place of the bare shifter
+it runs at 3.50029 GHz, so the divider's load is not the cause (scratch,
+the bench's ring deck, schematic). The model now starts each run at that
+run's own drift, and the settling run takes its behavioural ring's drift
+at its VREG before the first pulse, -0.00005 %. With the drift, the
+ten-cycle transistor run from its 28.6 ps start lies within 1.19 ps of the
+model, against 8.81 ps without it.
+
+Ring gain. The ring's frequency against the cycle mean of VREG over the 28
+cycles gives 14.03 GHz/V, against 14.66 GHz/V from the ring runs. It moves
+the figure by 0.2 points, and the model keeps the ring runs' gain.
+
+Detector offset. The filter charge against the phase error over the 18
+transistor cycles within 20 ps of zero gives 16.17 uA a second of error
+(0.965 of the nominal Icp) and no charge at 3.05 ps, against 1.22 ps in the
+settling run. The retimed ``fdiv`` edge therefore sets an offset about
+1.8 ps above that of the behavioural edge, and the run's two wrong-signed
+cycles lie between zero and that point (2.4 and 0.9 ps). Over 28 cycles
+the offset makes the agreement worse (3.45 %), because the run is still in
+its undershoot, so the model keeps the settling run's zero-charge error.
+The charge slope moves the figure by 0.2 points.
+
+The model with both repairs lies 2.23 % of the step from the settling run
+and 2.35 % from the 28-cycle transistor run. The largest difference from
+the transistor run falls in cycle 4 (74.60 ps in the run, 71.07 ps in the
+model). At the end of the run the transistors hold -4.78 ps and the model
+-1.74 ps, still in the undershoot, and over the last ten cycles the run's
+largest error is 4.80 ps, so the run shows no settled error. The ten-cycle
+run's drift (with its ring 0.06 % slow) also explains why its cycles fall
+only from 28.6 to 12.1 ps. The 3 ps step of the transistor run is left as
+it is, because a 1 ps step would remove the drift only at a CPU cost that
+was not measured here, and the model now carries the drift.
