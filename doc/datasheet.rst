@@ -1120,10 +1120,11 @@ drift. At tt the loop bench on commit 89b00f9 (``signoff sim
 signoff/skirl.toml loop --corner tt``, schematic) picked band 2 and trim 7
 with Kvco 14.79 GHz/V, settled at +0.60 ps with no charge at +1.22 ps and a
 charge slope of 0.989, held 0.668 ps over the last ten cycles, gave no count
-or sign error and 2.488 mW, and a model error of 5.389 %. The present model, which delivers each cycle's charge at
-its reference edge, lies 2.23 % of the step from that run's saved settling
-run (scratch, model against schematic). The bench has not been run again
-with the present model.
+or sign error and 2.488 mW, and a model error of 5.389 %. The present
+model, which delivers each cycle's charge at its reference edge, lies
+2.23 % of the step from that run's saved settling run (scratch, model
+against schematic). The loop bench has not been run again with the present
+model.
 
 Model against the whole PLL on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1173,10 +1174,13 @@ made again on the repaired design.
 
 The run has not settled after 28 cycles, so it gives no settled error.
 Its two wrong-signed cycles (2.4 and 0.9 ps) lie between zero and the
-transistor detector's zero-charge error, which sits about 1.8 ps above the
-settling run's 1.22 ps because the retimed ``fdiv`` edge reaches the
-detector in place of the behavioural one. The model keeps the settling
-run's zero-charge error, which agrees better over these 28 cycles
+transistor run's zero-charge error, which sits about 1.8 ps above the
+settling run's 1.22 ps. At the detector the two runs differ in the retimed
+``fdiv`` edge, which replaces the behavioural one, and in the step, 3 ps in
+the transistor run against about 0.6 ps around each edge in the settling
+run. Which of the two sets the offset was not separated. The model keeps
+the settling run's zero-charge error, which agrees better over these 28
+cycles
 (``doc/failures.rst``, The model against the whole PLL on transistors).
 
 Model bench

@@ -6342,8 +6342,9 @@ it runs at 3.50029 GHz, so the divider's load is not the cause (scratch,
 the bench's ring deck, schematic). The model now starts each run at that
 run's own drift, and the settling run takes its behavioural ring's drift
 at its VREG before the first pulse, -0.00005 %. With the drift, the
-ten-cycle transistor run from its 28.6 ps start lies within 1.19 ps of the
-model, against 8.81 ps without it.
+ten-cycle transistor run of the loop bench, from its 28.6 ps start, lies
+within 1.28 ps of the model, against 8.81 ps without the drift and 8.17 ps
+with the continuous-time model of 89b00f9.
 
 Ring gain. The ring's frequency against the cycle mean of VREG over the 28
 cycles gives 14.03 GHz/V, against 14.66 GHz/V from the ring runs. It moves
@@ -6352,9 +6353,10 @@ the figure by 0.2 points, and the model keeps the ring runs' gain.
 Detector offset. The filter charge against the phase error over the 18
 transistor cycles within 20 ps of zero gives 16.17 uA a second of error
 (0.965 of the nominal Icp) and no charge at 3.05 ps, against 1.22 ps in the
-settling run. The retimed ``fdiv`` edge therefore sets an offset about
-1.8 ps above that of the behavioural edge, and the run's two wrong-signed
-cycles lie between zero and that point (2.4 and 0.9 ps). Over 28 cycles
+settling run. The two runs differ at the detector in the retimed ``fdiv``
+edge and in the step (3 ps against about 0.6 ps around each edge), and
+which of the two moves the offset by 1.8 ps was not separated. The run's
+two wrong-signed cycles lie between zero and that point (2.4 and 0.9 ps). Over 28 cycles
 the offset makes the agreement worse (3.45 %), because the run is still in
 its undershoot, so the model keeps the settling run's zero-charge error.
 The charge slope moves the figure by 0.2 points.
