@@ -1236,7 +1236,14 @@ feedback edge by the loop's impulse response at that lag less the divider
 delay. A run that starts off N x fref adds its drift to each cycle. A
 continuous-time response spreads the charge over the cycle and answers about
 half a cycle late. The bandwidth, peaking and cold-start figures do not use
-the time response, so they do not depend on it.
+the time response, so they do not depend on it. At tt the model bench gave
+the same figures on commit 89b00f9 (scratch copy of the tree) and on
+commit a7c1af0, which holds the present time response (``signoff sim
+signoff/skirl.toml model --corner tt``, model): bandwidth 9.326 to
+10.486 MHz, peaking 0.653 to 0.712 dB, a cold-start lock of 2.432 us and
+settling within 20 ps 0.100 to 0.612 us after release. These differ from
+the table, whose CI run of commit bebe725 is older than both. The model
+bench was not run at ss or ff with the present time response.
 
 The trim constant A = 98.25 was fixed from the model bench's runs so that the
 nominal bandwidth sits near 10 MHz over N and corners.

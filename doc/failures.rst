@@ -6371,3 +6371,12 @@ run's drift (with its ring 0.06 % slow) also explains why its cycles fall
 only from 28.6 to 12.1 ps. The 3 ps step of the transistor run is left as
 it is, because a 1 ps step would remove the drift only at a CPU cost that
 was not measured here, and the model now carries the drift.
+
+The repair does not touch the model's frequency response or the cold
+start. The model bench at tt gave bandwidths of 9.326 to 10.486 MHz, peaking
+of 0.653 to 0.712 dB and a cold-start lock of 2.432 us both on commit
+89b00f9 (scratch copy of the tree) and on commit a7c1af0 (``signoff sim
+signoff/skirl.toml model --corner tt``, model). The loop bench's
+``model_error_pct`` at tt goes from 5.389 to 2.23 % on the saved runs of
+89b00f9. The loop bench was not run again, and neither bench ran at ss or
+ff with the repair.
