@@ -14,6 +14,7 @@ from skirl.corner import until_converged
 
 HERE = pathlib.Path(__file__).resolve().parent
 SEEDS = range(1, 17)
+JUDGING_SEEDS = range(17, 33)
 
 # Lock runs: trim 8 (17.6 uA at typical), VCTRL at mid-window, the feedback
 # delayed by each offset for a block of reference cycles, the first cycles of
@@ -83,18 +84,12 @@ LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
 # Stop the default solver's search after gmin stepping, which then fails with
 # the last of the failures above. Every operating point that it found in CI
 # came from dynamic gmin stepping, while its source stepping and transient
-# operating point only failed, after about 6 s at -40 C. Runs at tt and ff at
-# -40 C still start at the default solver, because the 1 GOhm node shunts of
-# the others move the zero-charge offset by about +2 ps there.
+# operating point only failed, after about 6 s at -40 C. Every run at -40 C
+# starts at the default solver, because the 1 GOhm node shunts of the others
+# move the zero-charge offset by about +2 ps there. Each seed's line names the
+# solver that served it. A change to the pump, bias or regulator must be
+# rerun at ss and -40 C to see which seeds still need the shunts.
 DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
-
-# Start every run at ss and -40 C at KLU and node shunts. The default solver
-# found no operating point there for any seed's lock run or for the transfer
-# run, each time after about 6 s of search, while at tt and ff at -40 C it
-# serves some seeds and the transfer run. A change to the pump, bias or
-# regulator must be rerun there with the default solver first, because the
-# shunts move the zero-charge offset.
-SHUNTED_POINTS = (("ss", -40.0),)
 
 # Start every run at 125 C at KLU without shunts, with the default solver's
 # search. The default solver serves every run there, and KLU takes a tenth
@@ -108,8 +103,9 @@ UNSHUNTED = ("", KLU[0])
 TRANSFER_OFFSETS = np.arange(-30, 31) * 1e-12
 TRANSFER_NEAR = 5e-12
 
-# Current runs: every seed at three trims, and the nominal netlist over the
-# control window.
+# Current runs: every design seed at three trims, and the nominal netlist over
+# the control window, each on the lock runs' solvers in their order. The
+# judging seeds run only the lock runs, which give their offsets.
 CURRENT_TRIMS = (8, 0, 15)
 WINDOW = (0.54, 0.665, 0.79)
 
@@ -132,9 +128,7 @@ def cpu_seconds():
 
 
 def lock_solvers(corner, temp):
-    """Solvers of the lock and transfer runs at one corner and temperature, in the order tried."""
-    if (corner, temp) in SHUNTED_POINTS:
-        return LOCK_SOLVERS[1:]
+    """Solvers of the lock, transfer and current runs at one corner and temperature, in the order tried."""
     if temp in KLU_TEMPERATURES:
         return (KLU,) + LOCK_SOLVERS
     return LOCK_SOLVERS
@@ -255,17 +249,25 @@ def filter_run(settings, netlist, name, edges, delays, measured, ohms):
             settings["cpu"]["failed"] += cpu_seconds() - start
             raise
 
-    until_converged(name, lock_solvers(settings["corner"], settings["temp"]), attempt, failures=LOCK_FAILURES)
+    served = []
+
+    def attempt_served(solver, index):
+        text = attempt(solver, index)
+        served.append(index)
+        return text
+
+    solvers = lock_solvers(settings["corner"], settings["temp"])
+    until_converged(name, solvers, attempt_served, failures=LOCK_FAILURES)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
-    return table, charges
+    return table, charges, solvers[served[0]][1]
 
 
 def lock_run(settings, netlist, seed, ohms):
     """Net charge per cycle and VREG ripple at each offset for one draw."""
     edges, delays, measured = schedule()
-    table, charges = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, measured, ohms)
+    table, charges, solver = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, measured, ohms)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -274,7 +276,7 @@ def lock_run(settings, netlist, seed, ohms):
         start = edges[chosen][0] - LEAD
         tones.append(waveform.tone(t, table["v(vreg)"], REFERENCE_HZ, start, 1))
     widths = pump.pulse_widths(t, table["v(up)"], settings["vdd"] / 2)
-    return mean_charges, tones, widths
+    return mean_charges, tones, widths, solver
 
 
 def transfer_run(settings, ohms, current):
@@ -282,7 +284,8 @@ def transfer_run(settings, ohms, current):
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
     measured = np.arange(delays.size) > 0
-    _, charges = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, measured, ohms)
+    _, charges, solver = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, measured, ohms)
+    print("transfer run on %s" % solver, flush=True)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
         handle.write("offset_ps,charge_fc\n")
@@ -297,19 +300,29 @@ def transfer_run(settings, ohms, current):
     print("transfer_slope_departure_pct = %.2f" % figures["departure_pct"], flush=True)
 
 
+def solved_currents(settings, seed, trim, vctrl, nodeset=None):
+    """Output of a current run from the first of the lock runs' solvers that finds its operating point."""
+    def attempt(solver, _):
+        return pump.currents_run(settings, seed, trim, vctrl, settings["dir"], nodeset, solver)
+
+    name = "pump_currents_%s_trim%d" % ("nominal" if seed is None else "seed%d" % seed, trim)
+    return until_converged(name, lock_solvers(settings["corner"], settings["temp"]), attempt,
+                           failures=LOCK_FAILURES)
+
+
 def current_runs(settings):
     """UP and DN currents of every seed at mid-window, and the nominal ones over the window.
 
     Returns the nominal pump current at the lock trim and mid-window.
     """
-    vdd, folder = settings["vdd"], settings["dir"]
+    vdd = settings["vdd"]
 
     # Every run starts its search from the nominal operating point, because
     # the stacked mirrors leave the default search in gmin stepping for
     # seconds and some draws at -40 C without a solution.
     nodes, middle = {}, {}
     for trim in CURRENT_TRIMS:
-        text = pump.currents_run(settings, None, trim, MID_WINDOW * vdd, folder)
+        text = solved_currents(settings, None, trim, MID_WINDOW * vdd)
         nodes[trim] = pump.read_nodes(text)
         middle[trim] = pump.read_currents(text)
 
@@ -317,7 +330,7 @@ def current_runs(settings):
     for trim in CURRENT_TRIMS:
         ups, dns = [], []
         for seed in SEEDS:
-            up, dn = pump.seed_currents(settings, seed, trim, MID_WINDOW * vdd, folder, nodes[trim])
+            up, dn = pump.read_currents(solved_currents(settings, seed, trim, MID_WINDOW * vdd, nodes[trim]))
             ups.append(up)
             dns.append(dn)
             label = "seed %d" % seed if trim == TRIM else "seed %d trim %d" % (seed, trim)
@@ -334,7 +347,7 @@ def current_runs(settings):
             if share == MID_WINDOW:
                 up, dn = middle[trim]
             else:
-                up, dn = pump.seed_currents(settings, None, trim, share * vdd, folder, nodes[trim])
+                up, dn = pump.read_currents(solved_currents(settings, None, trim, share * vdd, nodes[trim]))
             worst = max(worst, abs(up / nominal - 1), abs(dn / nominal - 1))
             print("nominal trim %d at %.3f V: up %.2f uA dn %.2f uA against %.2f uA"
                   % (trim, share * vdd, up * 1e6, dn * 1e6, nominal * 1e6), flush=True)
@@ -362,18 +375,28 @@ def main():
     start = cpu_seconds()
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
-    for seed in SEEDS:
+    offsets = {}
+    for seed in list(SEEDS) + list(JUDGING_SEEDS):
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
-        charges, tones, widths = lock_run(settings, netlist, seed, ohms)
+        charges, tones, widths, solver = lock_run(settings, netlist, seed, ohms)
         offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
+        offsets[seed] = offset
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
-        spur = pump.spur_dbc(kvco, ripple, REFERENCE_HZ)
-        print("seed %d: zero charge at %+.2f ps, slope %.2f uA, up pulse %.1f ps, VREG ripple %.3g V"
-              % (seed, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
-        print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
-        print("ref_spur_dbc = %.2f" % spur, flush=True)
+        print("seed %d on %s: zero charge at %+.2f ps, slope %.2f uA, up pulse %.1f ps, VREG ripple %.3g V"
+              % (seed, solver, offset * 1e12, slope * 1e6, np.median(widths) * 1e12, ripple), flush=True)
+
+        # judging seeds give only their offsets
+        if seed in SEEDS:
+            print("static_phase_error_ps = %.3f" % abs(offset * 1e12))
+            print("ref_spur_dbc = %.2f" % pump.spur_dbc(kvco, ripple, REFERENCE_HZ), flush=True)
     settings["cpu"]["lock"] = cpu_seconds() - start
+    summary = pump.offset_summary(offsets, SEEDS, JUDGING_SEEDS)
+    print("zero charge: worst of seeds %d to %d %+.2f ps (seed %d); seeds %d to %d mean %+.2f ps, sigma %.2f ps, "
+          "abs(mean) + 3 sigma %.2f ps" % (SEEDS[0], SEEDS[-1], summary["worst"] * 1e12, summary["worst_seed"],
+                                           JUDGING_SEEDS[0], JUDGING_SEEDS[-1], summary["mean"] * 1e12,
+                                           summary["sigma"] * 1e12, summary["three_sigma"] * 1e12))
+    print("static_phase_error_3sigma_ps = %.3f" % (summary["three_sigma"] * 1e12), flush=True)
 
     start = cpu_seconds()
     transfer_run(settings, ohms, current)

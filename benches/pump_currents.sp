@@ -1,5 +1,6 @@
 * Pump currents at one control voltage
 ${preamble}
+${solver}
 
 * supply and codes through source impedances
 Vdd vdd 0 {vdd}

@@ -6,6 +6,7 @@ import string
 import numpy as np
 
 from skirl import spice
+from skirl.precharge import three_sigma
 from skirl.waveform import MeasurementError, _checked
 
 
@@ -163,8 +164,13 @@ def nodeset_lines(nodes, per_line=8):
     return "\n".join(lines)
 
 
-def currents_run(settings, seed, trim, vctrl, workdir, nodeset=None):
-    """Output of one pump current run, with nodeset as the operating point's first guess."""
+def currents_run(settings, seed, trim, vctrl, workdir, nodeset=None, solver=""):
+    """Output of one pump current run, with nodeset as the operating point's first guess.
+
+    solver is an options line for the deck.  A run that ends with its
+    currents not a number found no operating point, and raises as a failed
+    operating point does, so that the caller can try the next solver.
+    """
     if not (isinstance(trim, (int, np.integer)) and 0 <= trim <= 15):
         raise MeasurementError("trim must be an integer from 0 to 15, not %r" % (trim,))
     if not 0 < vctrl < settings["vdd"]:
@@ -184,12 +190,28 @@ def currents_run(settings, seed, trim, vctrl, workdir, nodeset=None):
     template = string.Template((spice.ROOT / "benches" / "pump_currents.sp").read_text())
     deck = template.substitute(preamble=".include %s\n.include %s" % (settings["header"], netlist),
                                vctrl="%.6g" % vctrl, nodeset=nodeset_lines(nodeset) if nodeset else "",
-                               **bits)
+                               solver=solver, **bits)
     name = "pump_currents_%s_trim%d_%dmv" % (tag, trim, round(vctrl * 1e3))
-    return spice.run(deck, name, workdir)
+    text = spice.run(deck, name, workdir)
+    if unsolved(text):
+        raise spice.SimulationError("%s: the operating point could not be simulated (currents not a number)" % name)
+    return text
 
 
-def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None):
+def unsolved(text):
+    """Whether a current run printed a current that is not a number."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("up_amps", "dn_amps") and words[1] == "=":
+            try:
+                if not np.isfinite(float(words[2])):
+                    return True
+            except ValueError:
+                return False
+    return False
+
+
+def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None, solver=""):
     """UP and DN currents of the bias generator and pump with one seed's mismatch.
 
     settings are the corner settings of a signoff bench (skirl.spice.corner).
@@ -197,9 +219,10 @@ def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None):
     as the lock runs draw them, so a seed means the same devices in both.  A
     seed of None runs the netlist without mismatch.  One DC run at VCTRL =
     vctrl volts gives both currents, in amperes.  nodeset, node voltages
-    from read_nodes, seeds the operating point search.
+    from read_nodes, seeds the operating point search, and solver is the
+    deck's options line.
     """
-    return read_currents(currents_run(settings, seed, trim, vctrl, workdir, nodeset))
+    return read_currents(currents_run(settings, seed, trim, vctrl, workdir, nodeset, solver))
 
 
 def current_spread(up, dn):
@@ -285,3 +308,21 @@ def transfer(offsets, charges, current, near=5e-12, points=5):
     departure = 100 * np.max(np.abs(slopes / mean - 1))
     return {"offset": float(zero), "slope_near": float(slope_near / current),
             "slope_span": float(slope_span / current), "departure_pct": float(departure)}
+
+
+def offset_summary(offsets, design, judging):
+    """Worst design seed and the judging seeds' abs(mean) + 3 sigma of zero-charge offsets.
+
+    offsets maps a seed to its offset.  Returns worst (signed), worst_seed,
+    mean, sigma and three_sigma, the last three over the judging seeds.
+    """
+    missing = [seed for seed in list(design) + list(judging) if seed not in offsets]
+    if missing:
+        raise MeasurementError("no zero-charge offset for seed %s" % ", ".join(map(str, missing)))
+    values = [offsets[seed] for seed in list(design) + list(judging)]
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasurementError("a zero-charge offset is not a finite number")
+    worst_seed = max(design, key=lambda seed: abs(offsets[seed]))
+    mean, sigma, figure = three_sigma([offsets[seed] for seed in judging])
+    return dict(worst=float(offsets[worst_seed]), worst_seed=worst_seed, mean=mean, sigma=sigma,
+                three_sigma=figure)

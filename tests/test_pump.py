@@ -457,19 +457,18 @@ def test_only_the_default_solver_stops_after_gmin_stepping(monkeypatch, tmp_path
     assert control.index(bench.DEFAULT_SEARCH) < control.index("\nrun\n")
 
 
-def test_cold_runs_start_at_the_default_solver_but_at_ss():
-    for corner in ("tt", "ff"):
+def test_cold_runs_start_at_the_default_solver_at_every_corner():
+    for corner in ("tt", "ss", "ff"):
         assert bench.lock_solvers(corner, -40.0) == bench.LOCK_SOLVERS
-    assert bench.lock_solvers("ss", -40.0) == bench.LOCK_SOLVERS[1:]
-    assert bench.lock_solvers("ss", 125.0)[1:] == bench.LOCK_SOLVERS
+        assert bench.lock_solvers(corner, 125.0)[1:] == bench.LOCK_SOLVERS
 
 
-def test_lock_run_at_ss_and_cold_starts_with_node_shunts(monkeypatch, tmp_path):
+def test_lock_run_at_ss_and_cold_takes_node_shunts_only_after_the_default_solver(monkeypatch, tmp_path):
     decks = fake_lock_run(monkeypatch, tmp_path, failing={0}, corner="ss", temp=-40.0)
     assert len(decks) == 2
-    assert ".options klu rshunt=1e9\n" in decks[0][1]
-    assert "gmin=1e-10 rshunt=1e9" in decks[1][1]
-    assert not any(bench.DEFAULT_SEARCH in deck for _, deck in decks)
+    assert "\n.options method=trap\n\n" in decks[0][1]
+    assert ".options klu rshunt=1e9\n" in decks[1][1]
+    assert [bench.DEFAULT_SEARCH in deck for _, deck in decks] == [True, False]
 
 
 def test_hot_lock_run_tries_klu_then_the_default_solver(monkeypatch, tmp_path):
@@ -494,3 +493,85 @@ def test_lock_deck_ticks_follow_the_wire_load(monkeypatch, tmp_path):
         deck = fake_lock_run(monkeypatch, tmp_path, failing=set(), cwire=cwire)[0][1]
         assert "PWL(%s)" % bench.ticks(edges, delays, measured, fall) in deck
     assert "PWL(%s)" % bench.ticks(edges, delays, measured) not in deck
+
+
+def offsets_of(design, judging):
+    table = dict(zip(range(1, 17), design))
+    table.update(zip(range(17, 33), judging))
+    return table
+
+
+def test_offset_summary_of_known_offsets():
+    # judging seeds alternate +2 and +6 ps: mean 4 ps, sigma 2.0656 ps
+    design = [1e-12] * 16
+    design[4] = -9e-12
+    summary = pump.offset_summary(offsets_of(design, [2e-12, 6e-12] * 8), range(1, 17), range(17, 33))
+    assert summary["worst"] == pytest.approx(-9e-12)
+    assert summary["worst_seed"] == 5
+    assert summary["mean"] == pytest.approx(4e-12)
+    assert summary["sigma"] == pytest.approx(2.0655911e-12)
+    assert summary["three_sigma"] == pytest.approx(4e-12 + 3 * 2.0655911e-12)
+
+
+def test_offset_summary_in_both_orders_and_signs():
+    design = [0.5e-12] * 16
+    design[2], design[11] = 7e-12, -8e-12
+    judging = [-2e-12, -6e-12] * 8
+    forward = pump.offset_summary(offsets_of(design, judging), range(1, 17), range(17, 33))
+    backward = pump.offset_summary(offsets_of(design[::-1], judging[::-1]), range(1, 17), range(17, 33))
+    assert (forward["worst"], forward["worst_seed"]) == (-8e-12, 12)
+    assert (backward["worst"], backward["worst_seed"]) == (-8e-12, 5)
+    assert forward["mean"] == pytest.approx(-4e-12)
+    assert forward["three_sigma"] == pytest.approx(backward["three_sigma"])
+    assert forward["three_sigma"] == pytest.approx(4e-12 + 3 * 2.0655911e-12)
+
+
+def test_offset_summary_of_garbled_or_missing_offsets_fails():
+    table = offsets_of([1e-12] * 16, [2e-12, 6e-12] * 8)
+    del table[23]
+    with pytest.raises(MeasurementError, match="23"):
+        pump.offset_summary(table, range(1, 17), range(17, 33))
+    for bad in (float("nan"), float("inf"), "3e-12", None):
+        table = offsets_of([1e-12] * 16, [2e-12, 6e-12] * 8)
+        table[20] = bad
+        with pytest.raises(MeasurementError):
+            pump.offset_summary(table, range(1, 17), range(17, 33))
+    with pytest.raises(MeasurementError):
+        pump.offset_summary(offsets_of([1e-12] * 16, [2e-12]), range(1, 17), range(17, 18))
+
+
+def fake_current_runs(monkeypatch, tmp_path, outputs, corner="ss", temp=-40.0):
+    """Current runs that print the given output for each solver in turn."""
+    solvers = []
+
+    def run(deck, name, workdir):
+        solvers.append(deck.split("\n")[3])
+        text = outputs[len(solvers) - 1]
+        if text is None:
+            raise spice.SimulationError("%s: Error: The operating point could not be simulated successfully." % name)
+        return text
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    (tmp_path / "netlist.sp").write_text("* netlist\n")
+    settings = {"vdd": 0.665, "header": "header.spice", "netlist": str(tmp_path / "netlist.sp"), "dir": tmp_path,
+                "corner": corner, "temp": temp}
+    return pump.read_currents(bench.solved_currents(settings, 3, 8, 0.44)), solvers
+
+
+def test_current_run_of_no_number_takes_the_next_solver(monkeypatch, tmp_path):
+    good = (CASES / "pump_currents_good.log").read_text()
+    currents, solvers = fake_current_runs(monkeypatch, tmp_path, ["up_amps = nan\ndn_amps = nan\n", good])
+    assert currents == pytest.approx((17.523e-6, 17.491e-6))
+    assert solvers == [bench.LOCK_SOLVERS[0][0], bench.LOCK_SOLVERS[1][0]]
+
+
+def test_current_runs_follow_the_lock_solvers_when_hot(monkeypatch, tmp_path):
+    good = (CASES / "pump_currents_good.log").read_text()
+    _, solvers = fake_current_runs(monkeypatch, tmp_path, [None, good], corner="tt", temp=125.0)
+    assert solvers == [bench.KLU[0], bench.LOCK_SOLVERS[0][0]]
+
+
+def test_current_run_that_no_solver_solves_fails(monkeypatch, tmp_path):
+    count = len(bench.LOCK_SOLVERS)
+    with pytest.raises(spice.SimulationError):
+        fake_current_runs(monkeypatch, tmp_path, ["up_amps = nan\ndn_amps = 1e-05\n"] * (count - 1) + [None])
