@@ -74,8 +74,11 @@ Xtrim2 vss vdd trim2 trimb2 INVxp33_ASAP7_75t_L
 Xtrim3 vss vdd trim3 trimb3 INVxp33_ASAP7_75t_L
 
 * steering switches
-Nstdn vctrl dn ns vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ 64 fins on 32 lines, as the pair's threshold difference shifts ns between its paths, and a cascode near the top of the window
-Nstdr rep dnb ns vss nmos_lvt nfin=2 l=20n m=32 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror of the vctrl switch
+* The NMOS pair runs below threshold as a cascode, so its threshold difference
+* moves ns between its paths and shares that step onto VCTRL at every pulse.
+* It set nearly all of the static phase error's sigma on 64 fins (doc/failures.rst).
+Nstdn vctrl dn ns vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 128 one-fin lines, which leave the pair 1.9 mV of threshold difference (sigma)
+Nstdr rep dnb ns vss nmos_lvt nfin=1 l=20n m=128 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror of the vctrl switch
 Nstup vctrl upb ps vdd pmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 16 fins keep the drop near 10 mV at 25 uA and ss, one a line for matching
 Nstur rep up ps vdd pmos_lvt nfin=1 l=20n m=16 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror of the vctrl switch
 
@@ -85,7 +88,7 @@ Nrsink2 rsink_1 nbias rsink_2 vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 ade
 Nrsink3 rsink_2 nbias rsink_3 vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
 Nrsink4 rsink_3 nbias vss vss nmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
 Nrcas nr2 iref nr1 vss nmos_lvt nfin=1 l=20n m=1024 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the sink cascodes
-Nrnst match vdd nr2 vss nmos_lvt nfin=2 l=20n m=64 asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ copy of the steering switch
+Nrnst match vdd nr2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ copy of the steering switch at its density
 Nrsrc1 pr2 pbias rsrc_1 vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ 32 units, three gates as the sources
 Nrsrc2 rsrc_1 pbias rsrc_2 vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 3
 Nrsrc3 rsrc_2 pbias vdd vdd pmos_lvt nfin=1 l=20n m=2048 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 3
