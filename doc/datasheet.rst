@@ -1811,9 +1811,10 @@ Pump
 
 The pump figures come from the ``pump`` bench, whose lock runs hold VCTRL at
 mid-window with trim 8 and move the feedback edge, at -40 and 125 C, over
-seeds 1 to 16. It also prints every seed's UP and DN current from DC runs of
-pump and bias. Each figure is the worst of both temperatures in the CI run
-of commit bebe725 (schematic).
+seeds 1 to 32. It also prints the UP and DN current of seeds 1 to 16 from DC
+runs of pump and bias. Each current figure below is the worst of both
+temperatures in the CI run of commit bebe725 (schematic), and the static
+phase error and spur follow under Static phase error.
 
 .. list-table::
    :header-rows: 1
@@ -1838,14 +1839,6 @@ of commit bebe725 (schematic).
      - 4.66
      - 3.93
      - 5.16
-   * - Static phase error, worst seed (ps)
-     - 13.29
-     - 15.87
-     - 9.37
-   * - Reference spur, worst seed (dBc)
-     - -54.14
-     - -55.18
-     - -54.88
 
 The pump and its bias are built of 1.1 uA units, each 64 fins of a
 four-gate NMOS stack or of a three-gate PMOS stack, and every copy of the
@@ -1871,10 +1864,12 @@ While the pump idles, the switched source and sink nodes sit at levels set
 by the replica node, and during a pulse they move towards levels set by
 VCTRL. The charge that they give up reaches the filter, so an offset of the
 replica buffer moves the lock point, and the NMOS steering pair's threshold
-difference moves it through the sink node. The replica buffer's input pair
-and loads are therefore four-gate stacks of 256 and 192 fins, and each
-steering device is 32 or 16 lines of one or two fins. The margin is least at
-ss and -40 C.
+difference moves it through the sink node. The NMOS pair runs below
+threshold as a cascode with its gates at VDD, so the sink node follows each
+device's own threshold, while the PMOS pair drops about 11 mV in triode. The
+replica buffer's input pair and loads are therefore four-gate stacks of 256
+and 192 fins, each NMOS steering device is 128 one-fin lines and each PMOS
+one 16. The margin is least at ss and -40 C.
 
 The detector's flip-flops clear at once through four parallel PMOS devices
 and two parallel master-output NMOS devices, and a clear buffer of four
@@ -1904,6 +1899,164 @@ Icp. The offset follows the replica buffer's offset, by about 1.6 ps a mV
 because the switch nodes idle at the replica voltage and share the difference
 onto VCTRL at every switching. The departure of the local slope, 8 to 13 %,
 is mostly the bench's 4 ps breakpoint grid.
+
+Static phase error
+~~~~~~~~~~~~~~~~~~
+
+The static phase error is each seed's zero-charge offset in the lock runs,
+where the line through the net charge of the cycles at -20, 0 and +20 ps
+crosses zero. The locked row ``static_phase_error`` takes the worst of the
+design seeds 1 to 16. The project row ``static_phase_error_3sigma``
+(``static_phase_error_3sigma_ps``) holds abs(mean) + 3 sigma of the judging
+seeds 17 to 32 to the same 20 ps at every corner and both temperature ends.
+The judging seeds were never used while sizing, and they run only the lock
+runs, which give their offsets. A sigma from sixteen draws is good to about
+18 %, so a three-sigma figure of 18 ps with a sigma of 5 ps can lie about
+2.7 ps from the part's own.
+
+The pump's NMOS steering pair set the sigma. Its gates sit at VDD and its
+sources near 0.40 V, so it runs below threshold, and the sink node steps by
+the pair's threshold difference at every switching. The table gives each
+block's share, found by drawing one block at a time with every other
+block's draws taken out of the seed's netlist, over seeds 1 to 16 at ss and
+-40 C (scratch lock runs of the bench's deck on commit 89b00f9 and, for the
+last row, with the pair as built, KLU and node shunts, schematic). The
+nominal netlist's offset in the same runs is +5.55 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws
+     - Mean (ps)
+     - Sigma (ps)
+     - Worst seed (ps)
+   * - Every block, pair of 32 two-fin lines
+     - +4.61
+     - 7.29
+     - 15.86
+   * - Detector alone
+     - +5.76
+     - 1.82
+     - 8.50
+   * - Pump alone
+     - +4.43
+     - 7.40
+     - 15.86
+   * - Pump's NMOS steering pair alone
+     - +4.34
+     - 6.31
+     - 14.82
+   * - Bias alone (seeds 1 to 9)
+     - +5.54
+     - 0.009
+     - 5.56
+   * - Every block, pair of 128 one-fin lines
+     - +2.67
+     - 5.12
+     - 11.37
+
+The pair is now 128 one-fin lines a side, which halves its threshold
+difference. What is left of the sigma comes from the rest of the pump (about
+3.9 ps) and from the detector (1.8 ps), whose parts were not drawn apart.
+
+The next table gives the design as built, from ``signoff sim
+signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c
+(schematic). The nominal offset is the transfer run's zero-charge offset.
+Each sigma is good to about 18 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nominal (ps)
+     - Worst of seeds 1 to 16 (ps)
+     - Seeds 17 to 32, mean and sigma (ps)
+     - abs(mean) + 3 sigma (ps)
+     - Worst spur (dBc)
+   * - tt, -40 C
+     - +2.21
+     - +11.98 (seed 13)
+     - +5.18, 4.20
+     - 17.77
+     - -54.66
+   * - tt, 125 C
+     - -1.62
+     - -8.51 (seed 10)
+     - -1.35, 4.86
+     - 15.93
+     - -61.91
+   * - ss, -40 C
+     - +1.85
+     - +11.37 (seed 13)
+     - +2.93, 5.08
+     - 18.17
+     - -55.58
+   * - ss, 125 C
+     - -1.72
+     - -9.75 (seed 10)
+     - -1.62, 5.64
+     - 18.55
+     - -61.23
+   * - ff, -40 C
+     - +5.84
+     - +11.84 (seed 13)
+     - +6.02, 4.05
+     - 18.15
+     - -55.52
+   * - ff, 125 C
+     - -1.04
+     - -6.65 (seed 10)
+     - -0.69, 4.00
+     - 12.70
+     - -62.92
+
+At -40 C the default solver finds no operating point for many lock runs,
+which then run with KLU and 1 GOhm node shunts. The shunts add about 2 ps to
+a seed's offset (at tt and -40 C the transfer run on the default solver
+gives +2.21 ps, and the seeds' mean on the shunts is +5.18 ps), so the
+figures at -40 C stand above the unshunted circuit's. Every run at -40 C
+starts at the default solver, and each seed's line names the solver that
+served it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Runs on KLU and node shunts
+   * - tt, -40 C
+     - seeds 1 to 32 (seeds 12 and 23 with a gmin of 1e-10 in place of KLU), not the transfer run
+   * - ss, -40 C
+     - seeds 1 to 32 (seed 13 with a gmin of 1e-10 in place of KLU) and the transfer run
+   * - ff, -40 C
+     - seeds 6, 8, 9, 12, 13, 18, 20, 23, 26, 29, 30, 31 and 32 (seed 32 with a gmin of 1e-10 in place of KLU) and the transfer run
+   * - 125 C, every corner
+     - none, every lock run on KLU
+
+The current runs take the lock runs' solvers in the same order, and a
+current run that prints no number for its currents moves on to the next
+solver. At ss and -40 C every current run of commit d5dba6c was served by
+the default solver. A seed that no solver serves fails the bench.
+
+The offset still swings with temperature, from +1.85 to +5.84 ps on the
+nominal netlist at -40 C (two of the three on node shunts) to -1.04 to
+-1.72 ps at 125 C, and the judging seeds' mean with it. The swing was not
+repaired, and its block was not found.
+
+The extra seeds add 16 lock runs to every point and no current run. A
+point took 849 to 1519 s of CPU in the runs above, the most at tt and
+-40 C, where the default solver's failed attempts took 510 s of it.
+
+These runs were made for the repair: the pump bench at tt, ss and ff at
+both temperature ends, and with the wire load doubled (``--at
+cwire=3e-16``) at ss and ff at -40 C, but not at 125 C. The loop bench
+(about 45 minutes a corner) and the noise, model, startup and
+startup_seeds benches, which also hold the pump, were not run on this
+design. The steering pair's change can move them
+through the detector's DN drivers, which now drive twice the gate fins,
+through the larger capacitance on the sink node and through the replica
+copy at the replica pair's node. The loop bench's lock phase error, charge
+slope, sign count and model agreement, and the noise bench's pump noise,
+must be run again.
 
 Divider
 -------

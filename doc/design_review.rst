@@ -10,7 +10,7 @@ come from a second review after the first loop was measured, and rows 19 to
 24 from a third review of the divider and the start-up logic as built, in
 which every failing case was shown by a run (the divider bench with the wire
 load doubled, and the logic bench with probe cases and mutants on a copy).
-Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows 34, 37 and 38 come from a later review that ran the blocks under the benches' draws and read the plan's repairs. Rows A to E come from a later review of the plan and of the first loop, each
+Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows 34, 35, 37, 38 and 41 come from a later review that ran the blocks under the benches' draws and read the plan's repairs. Rows A to E come from a later review of the plan and of the first loop, each
 worked through by reading and arithmetic before it was run.
 
 .. list-table::
@@ -415,6 +415,29 @@ worked through by reading and arithmetic before it was run.
        + 3 sigma at most 1.895 mV, at ss and 125 C on tap 6
        (``signoff sim signoff/skirl.toml startup_seeds --corner C`` on
        commit 01858a2, schematic), against 21.8 mV of sigma before.
+   * - 35
+     - The static phase error was met on the worst of sixteen seeds (15.87 ps
+       at ss and -40 C), but over the same seeds its mean was +4.6 ps and its
+       sigma 7.3 ps there (tt and -40 C: +4.5 and 5.6 ps), so abs(mean) + 3
+       sigma reached 26.5 ps (21.4 ps at tt) and about 1.8 % of parts lie
+       beyond 20 ps at ss and -40 C. The nominal offset also swings from
+       about +3 to +5 ps at -40 C to about -2 ps at 125 C.
+     - serious
+     - The pump bench prints the judging seeds' mean, sigma and abs(mean) + 3
+       sigma at every point, held at 20 ps. Each block's share is found by
+       drawing one block at a time, and the largest is repaired first.
+     - ``pump`` bench project row ``static_phase_error_3sigma``
+       (``static_phase_error_3sigma_ps``, 20 ps, every corner and both
+       temperature ends)
+     - Built. Drawn alone at ss and -40 C, the pump's NMOS steering pair
+       gave 6.31 ps of the 7.29 ps sigma, the detector 1.82 ps and the bias
+       none (scratch, schematic). The pair is now 128 one-fin lines a side,
+       and the judging seeds' abs(mean) + 3 sigma is 17.77, 18.17 and
+       18.15 ps at tt, ss and ff and -40 C and 15.93, 18.55 and 12.70 ps at
+       125 C (``signoff sim signoff/skirl.toml pump --corner C --at temp=T``
+       on commit d5dba6c, schematic). The nominal offset's swing with
+       temperature (+1.85 to +5.84 ps at -40 C, -1.04 to -1.72 ps at 125 C) is
+       not repaired.
    * - 37
      - Scaling the one-fin-line pair up on the same tail raises its common
        node by about 0.16 V at 125 C, so the output source loses its gate
@@ -453,6 +476,25 @@ worked through by reading and arithmetic before it was run.
        against 2.94 us before. The waits took 0.40 us off the sequence, the
        acquisition wait 184 cycles gave 0.10 us back, and all six mutants are
        caught (``make mutants`` on commits 15aeefb and 7f02ce6).
+   * - 41
+     - A three-sigma figure on the same sixteen seeds that the repairs are
+       tuned on is biased low, and from sixteen draws its standard error is
+       about 0.6 sigma (4.4 ps at ss and -40 C). At ss and -40 C every seed
+       also ran with 1 GOhm node shunts, which move a seed's offset by about
+       2 ps.
+     - serious
+     - Seeds 1 to 16 for design and seeds 17 to 32 for judging, never used
+       while designing, with the sigma's 18 % uncertainty stated beside each
+       figure. The ss and -40 C lock runs start at the default solver, as the
+       bench's own note asks.
+     - Every three-sigma row on seeds 17 to 32
+     - Built. The pump bench runs seeds 17 to 32 for their offsets alone,
+       and the datasheet states the sigma's 18 % beside each figure. At ss
+       and -40 C the default solver, now tried first, served none of seeds
+       1 to 32 on commit d5dba6c, so they still run with node shunts, which add
+       about 2 ps to a seed's offset. The current runs
+       take the lock runs' solver order, and a seed that no solver serves
+       fails the bench.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances

@@ -6268,3 +6268,83 @@ operating point (every node NaN), as the bench's solver order expects.
 The time is not met. The stall is the part that a repair of the bench's
 step ladder removes, about 1300 s of the ff bench, and the rest is bound by
 the CPU that the stacked netlists take, which no change of order removes.
+
+
+Static phase error at three sigma
+---------------------------------
+
+The static phase error was met on the worst of seeds 1 to 16 (15.87 ps at
+ss and -40 C) but not at three sigma. At ss and -40 C the seeds' zero-charge
+offsets had a mean of +4.61 ps and a sigma of 7.29 ps, so abs(mean) + 3
+sigma reached 26.5 ps (21.4 ps at tt and -40 C).
+
+Cause. Each block's share was found by drawing one block at a time, with
+the draws of every other block taken out of the same seed's netlist, over
+seeds 1 to 16 at ss and -40 C (scratch lock runs of the pump bench's own
+deck on the netlist of commit 89b00f9, KLU and node shunts as the bench
+then ran them there, schematic). The nominal netlist's offset in the same
+runs is +5.55 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws
+     - Mean (ps)
+     - Sigma (ps)
+     - Worst seed (ps)
+   * - Every block (the bench)
+     - +4.61
+     - 7.29
+     - 15.86
+   * - Detector alone
+     - +5.76
+     - 1.82
+     - 8.50
+   * - Pump alone
+     - +4.43
+     - 7.40
+     - 15.86
+   * - Pump's NMOS steering pair alone
+     - +4.34
+     - 6.31
+     - 14.82
+   * - Bias alone (seeds 1 to 9)
+     - +5.54
+     - 0.009
+     - 5.56
+
+The pump sets the sigma, and within it the NMOS steering pair (Nstdn and
+Nstdr, 32 lines of two fins each). The pair's gates sit at VDD and its
+sources near 0.40 V at ss and -40 C, so it runs below threshold as a
+cascode, and its source node ns follows each device's own threshold rather
+than the drain. The threshold difference of the pair (3.75 mV, sigma) then
+steps ns at every switching between the replica path and VCTRL, and that
+charge reaches the filter. The PMOS pair drops about 11 mV in triode at the
+same point, so its threshold difference moves ps by a small fraction of
+itself. The bias moves both currents alike and takes no share.
+
+Attempt 1. The NMOS steering pair and its replica copy Nrnst as one-fin
+lines at twice the fins (128 and 256 lines), which halves the pair's
+threshold difference. The same scratch runs with every block drawn give a
+mean of +2.67 ps, a sigma of 5.12 ps, the worst seed at 11.37 ps and abs(mean)
++ 3 sigma 18.0 ps over seeds 1 to 16 (netlist of commit 89b00f9 with the
+pair changed, KLU and node shunts). The rest of the pump (about 3.9 ps of
+sigma, from the pump's and the pair's shares) and the detector (1.8 ps) are
+left, and their parts were not drawn apart.
+
+The pump bench on commit d5dba6c, which holds attempt 1, gives abs(mean) +
+3 sigma of the judging seeds 17 to 32 of 17.77, 18.17 and 18.15 ps at tt,
+ss and ff and -40 C, and 15.93, 18.55 and 12.70 ps at 125 C, and the worst
+design seed at most 11.98 ps (``signoff sim signoff/skirl.toml pump
+--corner C --at temp=T``, schematic). The row is met at every point, with
+1.5 to 2.2 ps of margin at ss and at -40 C, which is less than the sigma's
+18 % uncertainty gives (about 2.7 ps at a sigma of 5 ps). At 125 C the
+repair moved the design seeds' sigma at ss from 5.08 to 5.24 ps, so the
+steering pair sets little of it there, and the block that does was not
+found.
+
+At ss and -40 C the lock runs now start at the default solver. It found no
+operating point for any of seeds 1 to 32 or for the transfer run, so every
+one of them still runs with node shunts, and the failed attempts took 511 s
+of the point's 1494 s of CPU.
+
