@@ -1956,8 +1956,42 @@ nominal netlist's offset in the same runs is +5.55 ps.
      - 11.37
 
 The pair is now 128 one-fin lines a side, which halves its threshold
-difference. What is left of the sigma comes from the rest of the pump (about
-3.9 ps) and from the detector (1.8 ps), whose parts were not drawn apart.
+difference. What is left of the sigma at ss and -40 C comes from the rest of
+the pump (about 3.9 ps) and from the detector (1.8 ps). At ss and 125 C the
+pair sets little, and the replica buffer sets the sigma. With the pair as
+built the figures there are the following (scratch lock runs of the bench's
+deck on commit d5dba6c, KLU, seeds 1 to 16, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws at ss and 125 C
+     - Mean (ps)
+     - Sigma (ps)
+     - Worst seed (ps)
+   * - Every block (the bench)
+     - -1.02
+     - 5.24
+     - 9.75
+   * - Pump alone
+     - -1.54
+     - 4.55
+     - 11.32
+   * - Replica buffer alone
+     - -0.88
+     - 5.08
+     - 9.41
+   * - NMOS steering pair alone
+     - -1.84
+     - 0.87
+     - 3.03
+   * - Gate-line amplifier alone
+     - -1.78
+     - 1.08
+     - 4.27
+
+The replica buffer is the next repair: its offset sets the charge that the
+switch nodes share onto VCTRL at every switching, about 1.6 ps a mV.
 
 The next table gives the design as built, from ``signoff sim
 signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c
@@ -2037,6 +2071,19 @@ current run that prints no number for its currents moves on to the next
 solver. At ss and -40 C every current run of commit d5dba6c was served by
 the default solver. A seed that no solver serves fails the bench.
 
+With the wire load doubled (``--at cwire=3e-16 --at temp=-40``, same
+commit) the worst design seed is 13.63 and 13.27 ps at ss and ff, and the
+judging seeds give a mean of +4.45 and +6.99 ps, a sigma of 5.61 and
+4.26 ps and abs(mean) + 3 sigma of 21.26 and 19.77 ps. The row
+``static_phase_error_3sigma`` is missed at ss and -40 C with 0.30 fF, mostly
+through the mean, which grows with the wire load. The spur stays at
+-55.45 dBc or below.
+
+In the same runs the transfer slope near zero charge is 0.951 to 1.011 of
+Icp at 0.15 fF and 0.934 at ff and -40 C with 0.30 fF, below the 0.985 of
+the CI run of af114c9, because the DN drivers now drive twice the NMOS
+steering fins.
+
 The offset still swings with temperature, from +1.85 to +5.84 ps on the
 nominal netlist at -40 C (two of the three on node shunts) to -1.04 to
 -1.72 ps at 125 C, and the judging seeds' mean with it. The swing was not
@@ -2047,8 +2094,8 @@ point took 849 to 1519 s of CPU in the runs above, the most at tt and
 -40 C, where the default solver's failed attempts took 510 s of it.
 
 These runs were made for the repair: the pump bench at tt, ss and ff at
-both temperature ends, and with the wire load doubled (``--at
-cwire=3e-16``) at ss and ff at -40 C, but not at 125 C. The loop bench
+both temperature ends, and with the wire load doubled at ss and ff at
+-40 C, but not at 125 C. The loop bench
 (about 45 minutes a corner) and the noise, model, startup and
 startup_seeds benches, which also hold the pump, were not run on this
 design. The steering pair's change can move them

@@ -6348,3 +6348,16 @@ operating point for any of seeds 1 to 32 or for the transfer run, so every
 one of them still runs with node shunts, and the failed attempts took 511 s
 of the point's 1494 s of CPU.
 
+With the wire load doubled the row is missed at ss and -40 C: the judging
+seeds give a mean of +4.45 ps, a sigma of 5.61 ps and abs(mean) + 3 sigma
+of 21.26 ps, and 19.77 ps at ff and -40 C (``signoff sim
+signoff/skirl.toml pump --corner C --at temp=-40 --at cwire=3e-16`` on
+commit d5dba6c, schematic). The mean at -40 C is the larger lever there,
+and part of it is the node shunts' +2 ps. At ss and 125 C the pump drawn
+alone gives 4.55 ps of the 5.24 ps sigma of every block, its replica buffer
+alone 5.08 ps, the NMOS steering pair as built 0.87 ps and the gate-line
+amplifier 1.08 ps (scratch lock runs on commit d5dba6c, KLU, seeds 1 to 16,
+schematic). The replica buffer is therefore the next share to repair, as
+units or with less charge a mV on the switch nodes. One attempt is
+recorded, and the row at 0.30 fF stays open.
+
