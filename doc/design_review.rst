@@ -437,7 +437,10 @@ worked through by reading and arithmetic before it was run.
        125 C (``signoff sim signoff/skirl.toml pump --corner C --at temp=T``
        on commit d5dba6c, schematic). The nominal offset's swing with
        temperature (+1.85 to +5.84 ps at -40 C, -1.04 to -1.72 ps at 125 C) is
-       not repaired.
+       not repaired. With the wire load doubled the figure is 21.26 ps at ss
+       and -40 C, over the limit, and 19.77 ps at ff. The replica buffer,
+       which drawn alone gives 5.08 ps of sigma at ss and 125 C, is the
+       next repair.
    * - 37
      - Scaling the one-fin-line pair up on the same tail raises its common
        node by about 0.16 V at 125 C, so the output source loses its gate
