@@ -66,17 +66,22 @@ RESTART = 3
 # Release sweep at 3.5 GHz, in oscillator cycles.  The two instances are
 # released with different NB, so their prescalers and counters part before
 # each reset is asserted.  The counter clock stops FROZEN cycles after an
-# assertion, and the first hold is long enough to judge fcount in reset after
-# a reset asserted while counting.
+# assertion, and the first hold leaves FCOUNT_WINDOW fcount periods after
+# that to judge fcount in reset after a reset asserted while counting.
 RELEASES = 8
 ASSERT_AFTER = 10.5
 HOLD = 6
-LONG_HOLD = 13
+FROZEN = 5
+LONG_HOLD = 15
 RISE_AFTER = 3
 REF_HIGH = 3
 NB_SET = 1
 PARTED_NB = [(0, 2), (2, 0)]
-FROZEN = 5
+
+# Every window in which fcount is judged holds at least this many of its
+# periods, so that at least two edges fall inside whatever phase the
+# prescaler powered up in.
+FCOUNT_WINDOW = 2.5
 
 # Counter and prescaler nodes read from each instance
 STATE_NODES = ["xcounta.a1", "xcounta.a0", "load", "xcountb.b1", "xcountb.b0",
@@ -95,11 +100,18 @@ SEARCH_RELEASE = 2.0e-9
 SEARCH_RATIOS = ([12, 14], [14, 12])
 
 # Release run (--release, the divider_release bench): the 3.5 GHz run cut to
-# one output period on each instance and two releases after parting, one with
-# each instance ahead, so that a fault run judges the reset skew in a short
-# deck. It needs no ring run, since it never clocks above 3.5 GHz.
+# one output period on each instance and one release after parting, so that a
+# fault run judges the reset skew in a short deck, then one instance a seed
+# released once against the common reference edge. It needs no ring run,
+# since it never clocks above 3.5 GHz.
 RELEASE_RATIOS = ([12], [14])
-RELEASE_COUNT = 3
+RELEASE_COUNT = 2
+DESIGN_SEEDS = range(1, 17)
+JUDGING_SEEDS = range(17, 33)
+# The instance run stops four cycles after the first output edge is due, so
+# that an instance leaving reset up to three cycles late is still timed.
+INSTANCE_RELEASE = SEARCH_RELEASE
+INSTANCE_STOP = FIRST_EDGE + 4
 
 
 def taps_bias():
@@ -168,23 +180,48 @@ def renamed_copy(netlist, suffix):
     return text
 
 
-def netlists(settings, seeds=SEEDS):
+def drawn(netlist, seed, blocks=None):
+    """A netlist with threshold draws in the named blocks only, or in every block.
+
+    Each block is drawn on its own, and a draw is keyed by block and device
+    name, so a block drawn alone gets the same shifts as in the whole draw.
+    """
+    if blocks is None:
+        return spice.mismatch(netlist, seed)
+    pieces, block = [], []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            pieces.append("\n".join(block))
+            block = []
+        block.append(line)
+        if words and words[0].lower() == ".ends":
+            text = "\n".join(block)
+            name = block[0].split()[1].lower()
+            pieces.append(spice.mismatch(text, seed).rstrip("\n") if name in blocks else text)
+            block = []
+    pieces.append("\n".join(block))
+    return "\n".join(pieces) + "\n"
+
+
+def netlists(settings, seeds=SEEDS, blocks=None):
     """Two netlists with their own threshold draws, the second renamed."""
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     library = pathlib.Path(settings["netlist"]).read_text()
     parent = (spice.ROOT / "circuits" / "divider.sp").read_text()
     first = folder / "netlist_a.sp"
-    first.write_text(spice.mismatch(library + "\n" + parent, seeds[0]))
+    first.write_text(drawn(library + "\n" + parent, seeds[0], blocks))
     second = folder / "netlist_b.sp"
-    second.write_text(renamed_copy(spice.mismatch(library + "\n" + parent, seeds[1]), "_b"))
+    second.write_text(renamed_copy(drawn(library + "\n" + parent, seeds[1], blocks), "_b"))
     return ".include %s\n.include %s" % (first, second)
 
 
-def loads():
+def loads(suffixes=("a", "b")):
     """Two gate loads on each fdiv (detector and logic) and one on each fcount."""
     lines = []
-    for net, count in (("fdiv_a", 2), ("fdiv_b", 2), ("fcount_a", 1), ("fcount_b", 1)):
+    nets = [("fdiv_" + suffix, 2) for suffix in suffixes] + [("fcount_" + suffix, 1) for suffix in suffixes]
+    for net, count in nets:
         for k in range(count):
             out = "%s_load%d" % (net, k)
             lines.append("Nl%sp%d %s %s vdd vdd pmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 "
@@ -206,6 +243,7 @@ def plan(frequency, releases, ratios=(RATIOS, PARTED_RATIOS), release_near=RELEA
     period = 1.0 / frequency
     first_crossing = CLOCK_START + EDGE / 2
     cycle = round((release_near - first_crossing) / period)
+    cycle = max(cycle, math.ceil((SETTLE + 4 * FCOUNT_WINDOW * period - first_crossing) / period - 0.5))
     times = [first_crossing + (cycle + 0.5) * period]
 
     # ratios stepped after the first release, in another order on the second instance
@@ -425,6 +463,9 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
     fcount_error = []
     for edges, side in zip(fcount, windows):
         for start, stop in side:
+            if stop - start < 4 * FCOUNT_WINDOW * clock_period:
+                raise waveform.MeasurementError("%s: fcount window from %.4g to %.4g s holds fewer than %.1f "
+                                                "of its periods" % (name, start, stop, FCOUNT_WINDOW))
             inside = edges[(edges > start) & (edges < stop)]
             fcount_error.append(divider.period_errors(inside, clock_period, [4] * (inside.size - 1)))
     fcount_error = np.concatenate(fcount_error)
@@ -440,15 +481,98 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
                 low_rise=max(rises), setup=float(np.min(np.concatenate(margins))))
 
 
+def instance_deck(seed):
+    """One instance with its own source impedances, NB = 0 and its loads."""
+    suffix = "s%d" % seed
+    lines = ["* seed %d" % seed]
+    for net, source, value in (("ph0", "ph0_src", "{%d*rspread}" % SOURCE_OHMS),
+                               ("ph4", "ph4_src", "{%d*rspread}" % SOURCE_OHMS),
+                               ("ref", "ref_src", "1k"), ("rst_n", "rst_src", "1k"),
+                               ("na0", "na_src", "1k"), ("na1", "na_src", "1k"),
+                               ("nb0", "0", "1k"), ("nb1", "0", "1k")):
+        lines.append("R%s_%s %s %s_%s %s" % (net, suffix, source, net, suffix, value))
+        load = "{20f*cspread}" if net.startswith("ph") else "1f"
+        lines.append("C%s_%s %s_%s 0 %s" % (net, suffix, net, suffix, load))
+    ports = " ".join("%s_%s" % (net, suffix) for net in ("ph0", "ph4", "ref", "na0", "na1", "nb0", "nb1",
+                                                          "rst_n", "fdiv", "fcount"))
+    lines.append("X%s %s vdd 0 divider_%s" % (suffix, ports, suffix))
+    lines.append(loads([suffix]))
+    return "\n".join(lines)
+
+
+def instance_delays(settings, seeds, blocks):
+    """Release delay of one instance a seed from one common reference edge."""
+    vdd = settings["vdd"]
+    folder = settings["dir"]
+    library = pathlib.Path(settings["netlist"]).read_text()
+    parent = (spice.ROOT / "circuits" / "divider.sp").read_text()
+    includes = []
+    for seed in seeds:
+        path = folder / ("netlist_s%d.sp" % seed)
+        path.write_text(renamed_copy(drawn(library + "\n" + parent, seed, blocks), "_s%d" % seed))
+        includes.append(".include %s" % path)
+
+    # one release after the search runs' hold, and a stop before the second output edge
+    period = 1.0 / SLOW_HZ
+    first_crossing = CLOCK_START + EDGE / 2
+    release = first_crossing + (round((INSTANCE_RELEASE - first_crossing) / period) + 0.5) * period
+    timing = dict(period=period, releases=[release], asserts=[])
+    tstop = release + INSTANCE_STOP * period
+    swing = WINDOW_LEVEL * vdd
+    vectors = ["v(ref_src)"]
+    for seed in seeds:
+        vectors.append("v(fdiv_s%d)" % seed)
+        vectors += ["v(xs%d.%s)" % (seed, node) for node in STATE_NODES[:6]]
+    name = "divider_instances"
+    text = string.Template((HERE / "divider_instances.sp").read_text()).substitute(
+        header=settings["header"],
+        netlists="\n".join(includes),
+        swing="%.6g" % swing,
+        delay="%.6g" % CLOCK_START,
+        edge="%.3g" % EDGE,
+        width="%.6g" % (period / 2 - EDGE),
+        period="%.6g" % period,
+        vdd="%.6g" % vdd,
+        ref=reference_source(timing, vdd),
+        rst=reset_source(timing, vdd),
+        instances="\n".join(instance_deck(seed) for seed in seeds),
+        step="%.3g" % (period / STEPS_PER_CYCLE),
+        tstop="%.6g" % tstop,
+        vectors=" ".join(vectors),
+        data=name + ".dat")
+    spice.run(text, name, folder)
+    table = spice.read_table(folder / (name + ".dat"), stop=tstop)
+    t = table["time"]
+
+    # each instance held and in reset up to the edge, then one output edge
+    reference = waveform.crossings(t, table["v(ref_src)"], vdd / 2, "rise")
+    if reference.size != 1 or abs(reference[0] - release) > period / 4:
+        raise waveform.MeasurementError("%d reference edges, one release planned" % reference.size)
+    delays = {}
+    for seed in seeds:
+        output = table["v(fdiv_s%d)" % seed]
+        divider.held_low(t, output, CLOCK_START, reference[0], 0.1 * vdd)
+        reset_state(table, "xs%d" % seed, reference[0] - period / 4, vdd, 0)
+        edges = waveform.crossings(t, output, vdd / 2, "rise")
+        edges = edges[edges > reference[0]]
+        if edges.size != 1:
+            raise waveform.MeasurementError("seed %d: %d output edges after the release, one expected"
+                                            % (seed, edges.size))
+        delays[seed] = float(edges[0] - reference[0])
+        print("seed %d: release delay %.3f ps" % (seed, delays[seed] * 1e12), flush=True)
+    return delays
+
+
 def cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def release_only(settings, seeds):
+def release_only(settings, seeds, blocks):
     vdd = settings["vdd"]
-    files = netlists(settings, seeds)
-    print("seeds %d and %d" % seeds, flush=True)
+    files = netlists(settings, seeds, blocks)
+    print("seeds %d and %d, drawn in %s" % (seeds + (", ".join(blocks) if blocks else "every block",)),
+          flush=True)
     print("two instances at %.3f GHz, phases of %.3f V, one period of N = %d and %d, %d releases"
           % (SLOW_HZ / 1e9, WINDOW_LEVEL * vdd, RELEASE_RATIOS[0][0], RELEASE_RATIOS[1][0],
              RELEASE_COUNT), flush=True)
@@ -460,14 +584,33 @@ def release_only(settings, seeds):
     print("period_error_release_ps = %.3f" % (1e12 * result["period_error"]))
     print("release run done, %.0f s of cpu" % cpu(), flush=True)
 
+    print("one instance a seed, seeds %d to %d, released once at %.3f GHz"
+          % (DESIGN_SEEDS[0], JUDGING_SEEDS[-1], SLOW_HZ / 1e9), flush=True)
+    delays = instance_delays(settings, list(DESIGN_SEEDS) + list(JUDGING_SEEDS), blocks)
 
-def main(margin, release, seeds):
+    # design pairs as skews, judging seeds as the spread of one instance
+    skews = divider.pair_skews(delays, DESIGN_SEEDS)
+    for k, skew in enumerate(skews):
+        print("pair %d/%d: skew %.3f ps" % (DESIGN_SEEDS[2 * k], DESIGN_SEEDS[2 * k + 1], skew * 1e12))
+    for skew in skews:
+        print("reset_skew_ps = %.3f" % (1e12 * skew))
+    design_sigma = divider.skew_sigma([delays[seed] for seed in DESIGN_SEEDS])
+    sigma, figure = divider.skew_sigma([delays[seed] for seed in JUDGING_SEEDS])
+    print("seeds %d to %d: instance delay sigma %.3f ps, 3 sqrt(2) sigma %.3f ps"
+          % (DESIGN_SEEDS[0], DESIGN_SEEDS[-1], design_sigma[0] * 1e12, design_sigma[1] * 1e12))
+    print("design_pair_skew_ps = %.3f" % (1e12 * np.max(skews)))
+    print("instance_delay_sigma_ps = %.3f" % (1e12 * sigma))
+    print("reset_skew_3sigma_ps = %.3f" % (1e12 * figure))
+    print("instance run done, %.0f s of cpu" % cpu(), flush=True)
+
+
+def main(margin, release, seeds, blocks):
     settings = spice.corner()
     vdd = settings["vdd"]
     mode = ", margin search" if margin else ", release run" if release else ""
     print("divider bench at corner %s, vdd %.3f V%s" % (settings["corner"], vdd, mode), flush=True)
     if release:
-        release_only(settings, seeds)
+        release_only(settings, seeds, blocks)
         return
 
     print("ring in band 0 with VREG on its clamp", flush=True)
@@ -548,13 +691,17 @@ if __name__ == "__main__":
                         help="judge only the reset skew, in one short run at 3.5 GHz")
     parser.add_argument("--seeds", type=int, nargs=2, default=SEEDS, metavar="SEED",
                         help="threshold draws of the two instances in the release run")
+    parser.add_argument("--draw", nargs="+", choices=CELLS[:-1], metavar="BLOCK",
+                        help="draw thresholds in these blocks only, in the release run")
     arguments = parser.parse_args()
     if arguments.margin and arguments.release:
         parser.error("--margin and --release are separate runs")
     if tuple(arguments.seeds) != SEEDS and not arguments.release:
         parser.error("--seeds applies to the release run only")
+    if arguments.draw and not arguments.release:
+        parser.error("--draw applies to the release run only")
     try:
-        main(arguments.margin, arguments.release, tuple(arguments.seeds))
+        main(arguments.margin, arguments.release, tuple(arguments.seeds), arguments.draw)
     except (spice.SimulationError, waveform.MeasurementError) as error:
         print("divider bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -8,10 +8,13 @@ Rfa ga xa {30k*rspread}
 Rfb gb xb {30k*rspread}
 * The feedback resistor biases each inverter at its own switching point, so a
 * threshold offset moves the bias with it and the phases need no VDD-level swing.
-Nia xa ga vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ balanced with the NMOS so the bias sits near VDD/2
-Nna xa ga vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ two fins, about 30 ps at a 0.36 V swing on ss
-Nib xb gb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror of the ph0 side
-Nnb xb gb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ mirror of the ph0 side
+* The bias still moves against the clock driver's threshold, so the input
+* inverters' draw set most of the reset skew as two-fin lines. Each is now
+* four one-fin units, twice the gate area on ph0 and ph4.
+Nia xa ga vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ balanced with the NMOS so the bias sits near VDD/2
+Nna xa ga vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ about 30 ps at a 0.36 V swing on ss
+Nib xb gb vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror of the ph0 side
+Nnb xb gb vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror of the ph0 side
 
 * cross-coupled keepers hold the pair complementary
 Nka xa xb vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak keeper, sharpens xa from the ph4 side
@@ -20,10 +23,10 @@ Nkb xb xa vdd vdd pmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-0
 Njb xb xa vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ weak keeper, mirror
 
 * clock driver, and a matching load on the other side
-Ndp clk xa vdd vdd pmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ drives about 8 fF of TSPC clock gates
-Ndn clk xa vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ drives about 8 fF of TSPC clock gates
-Nmp xdummy xb vdd vdd pmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ same load on xb as on xa keeps the pair balanced
-Nmn xdummy xb vss vss nmos_lvt nfin=3 l=20n asej=4.05e-15 adej=4.05e-15 psej=2.62e-07 pdej=2.62e-07 $ same load on xb as on xa keeps the pair balanced
+Ndp clk xa vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives about 8 fF of TSPC clock gates, as units
+Ndn clk xa vss vss nmos_lvt nfin=1 l=20n m=3 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ drives about 8 fF of TSPC clock gates, as units
+Nmp xdummy xb vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ same load on xb as on xa keeps the pair balanced
+Nmn xdummy xb vss vss nmos_lvt nfin=1 l=20n m=3 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ same load on xb as on xa keeps the pair balanced
 Cdummy xdummy vss {8f*cspread}
 
 * wire load

@@ -78,18 +78,18 @@ Nf1 fs handb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-
 Nf9 fa clk fs vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ clock, output path TSPC
 Nf0 fa handb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ input, output path TSPC
 Nfq3 fb clk vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ precharge, output path TSPC
-Nfq4 fb fa fe vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate, output path TSPC
-Nfq5 fe clk vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ evaluate foot, output path TSPC
-Nfq6 fq fb vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-up, output path TSPC
-Nfq7 fq clk ff vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output clock, output path TSPC
-Nfq8 ff fb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, output path TSPC
+Nfq4 fb fa fe vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate, units at twice the fins because the output path sets the release delay
+Nfq5 fe clk vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ evaluate foot, units at twice the fins because the output path sets the release delay
+Nfq6 fq fb vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, units at twice the fins because the output path sets the release delay
+Nfq7 fq clk ff vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output clock, units at twice the fins because the output path sets the release delay
+Nfq8 ff fb vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, units at twice the fins because the output path sets the release delay
 
 * output driver, low at once in reset
-Nxp fqb fq vdd vdd pmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ first of two output inverters
-Nxn fqb fq vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ first of two output inverters
-Nyp ys rst vdd vdd pmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ reset gate of the output NOR, doubled for the stack
-Nyq fdiv fqb ys vdd pmos_lvt nfin=4 l=20n asej=5.4e-15 adej=5.4e-15 psej=3.16e-07 pdej=3.16e-07 $ output pull-up, doubled for the stack, drives about 3 fF
-Nyn fdiv fqb vss vss nmos_lvt nfin=2 l=20n asej=2.7e-15 adej=2.7e-15 psej=2.08e-07 pdej=2.08e-07 $ output pull-down, drives about 3 fF
+Nxp fqb fq vdd vdd pmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ first of two output inverters, units at twice the fins
+Nxn fqb fq vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ first of two output inverters, units at twice the fins
+Nyp ys rst vdd vdd pmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ reset gate of the output NOR, doubled for the stack, units at twice the fins
+Nyq fdiv fqb ys vdd pmos_lvt nfin=1 l=20n m=8 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-up, doubled for the stack, units at twice the fins, drives about 3 fF
+Nyn fdiv fqb vss vss nmos_lvt nfin=1 l=20n m=4 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ output pull-down, units at twice the fins, drives about 3 fF
 Nyr fdiv rst vss vss nmos_lvt nfin=1 l=20n asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ holds fdiv low while rst_n is low, even with no clock
 
 * wire load

@@ -229,3 +229,34 @@ def bisect(passes, low, high, steps):
         else:
             high = middle
     return low, high
+
+
+def pair_skews(delays, seeds):
+    """Skew of each pair of instances, seeds K and K + 1 for every odd K, from their release delays.
+
+    `delays` maps each seed to its instance's delay from the common reference
+    edge, so a pair's skew is the difference of its two delays.
+    """
+    seeds = list(seeds)
+    if not seeds or len(seeds) % 2 or any(b != a + 1 or a % 2 == 0 for a, b in zip(seeds[::2], seeds[1::2])):
+        raise MeasurementError("pairs need seeds K and K + 1 with K odd, got %s" % seeds)
+    missing = [seed for seed in seeds if seed not in delays]
+    if missing:
+        raise MeasurementError("no release delay for seeds %s" % missing)
+    values = np.array([delays[seed] for seed in seeds], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("non-finite release delay")
+    return np.abs(values[0::2] - values[1::2])
+
+
+def skew_sigma(delays):
+    """Sample sigma of the instances' release delays and the pair skew's 3 sqrt(2) sigma.
+
+    The two instances of a pair draw alike and apart, so their difference has
+    no mean and sqrt(2) times the instances' sigma.
+    """
+    values = np.asarray(delays, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a sigma needs two or more finite release delays")
+    sigma = float(values.std(ddof=1))
+    return sigma, 3 * np.sqrt(2) * sigma

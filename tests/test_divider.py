@@ -1,5 +1,7 @@
 """Divider measurement tests"""
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -290,3 +292,67 @@ def test_bisection_without_a_failing_top_or_range_fails():
         divider.bisect(lambda x: False, 9.0, 5.0, 4)
     with pytest.raises(MeasurementError):
         divider.bisect(lambda x: False, 5.0, 9.0, 0)
+
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def release_delays(name):
+    table = np.loadtxt(CASES / name, delimiter=",", ndmin=2)
+    return {int(seed): delay * 1e-12 for seed, delay in table}
+
+
+def test_pair_skews_of_the_design_seeds():
+    print("pair skews of the design seeds from a table with pair 7/8 6 ps apart")
+    delays = release_delays("divider_delays.csv")
+    skews = divider.pair_skews(delays, range(1, 17))
+    assert skews * 1e12 == pytest.approx([1.5, 3.0, 0.5, 6.0, 0.0, 2.0, 2.0, 0.5])
+    assert int(np.argmax(skews)) == 3
+
+
+def test_pair_skews_in_both_orders():
+    print("pair skews with the late instance first and second, and the worst pair first and last")
+    early, late = {1: 1.0e-9, 2: 1.004e-9, 3: 1.0e-9, 4: 1.001e-9}, {1: 1.004e-9, 2: 1.0e-9, 3: 1.001e-9, 4: 1.0e-9}
+    for delays in (early, late):
+        assert divider.pair_skews(delays, [1, 2, 3, 4]) * 1e12 == pytest.approx([4.0, 1.0])
+    swapped = {1: 1.0e-9, 2: 1.001e-9, 3: 1.0e-9, 4: 1.004e-9}
+    assert np.max(divider.pair_skews(swapped, [1, 2, 3, 4])) == pytest.approx(4e-12)
+
+
+def test_pair_skews_refuse_bad_input():
+    print("pair skews with a missing seed, a broken pair and a garbled delay")
+    delays = release_delays("divider_delays.csv")
+    with pytest.raises(MeasurementError):
+        divider.pair_skews({k: v for k, v in delays.items() if k != 6}, range(1, 17))
+    for seeds in ([1, 2, 3], [2, 3], [1, 3], []):
+        with pytest.raises(MeasurementError):
+            divider.pair_skews(delays, seeds)
+    with pytest.raises(MeasurementError):
+        divider.pair_skews(release_delays("divider_delays_garbled.csv"), [1, 2, 3, 4])
+
+
+def test_skew_sigma_of_the_judging_seeds():
+    print("judging seeds 1 ps either side of their mean: sigma sqrt(16/15) ps, 3 sqrt(2) sigma 4.38 ps")
+    delays = release_delays("divider_delays.csv")
+    sigma, figure = divider.skew_sigma([delays[seed] for seed in range(17, 33)])
+    assert sigma * 1e12 == pytest.approx(np.sqrt(16 / 15))
+    assert figure * 1e12 == pytest.approx(4.382, abs=1e-3)
+
+
+def test_skew_sigma_ignores_the_mean_and_follows_the_spread():
+    print("sigma of shifted, reversed and doubled delays")
+    values = np.array([1.0, 3.0, 2.0, 6.0]) * 1e-12
+    sigma = divider.skew_sigma(values)[0]
+    assert divider.skew_sigma(values + 1e-9)[0] == pytest.approx(sigma)
+    assert divider.skew_sigma(values[::-1])[0] == pytest.approx(sigma)
+    assert divider.skew_sigma(2 * values)[0] == pytest.approx(2 * sigma)
+    assert divider.skew_sigma([0.0, 2e-12])[1] == pytest.approx(6e-12)
+
+
+def test_skew_sigma_refuses_bad_input():
+    print("sigma of one delay, no delays, a garbled table and a nested list")
+    for values in ([1e-9], [], [[1e-9, 2e-9]]):
+        with pytest.raises(MeasurementError):
+            divider.skew_sigma(values)
+    with pytest.raises(MeasurementError):
+        divider.skew_sigma(list(release_delays("divider_delays_garbled.csv").values()))
