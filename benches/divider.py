@@ -108,6 +108,11 @@ RELEASE_RATIOS = ([12], [14])
 RELEASE_COUNT = 2
 DESIGN_SEEDS = range(1, 17)
 JUDGING_SEEDS = range(17, 33)
+# The first assertion of the two-instance run waits RELEASE_SLACK cycles
+# more, so that an instance that left reset up to three cycles late still
+# shows its planned edges and its skew is printed for the row to judge.
+RELEASE_SLACK = 3
+
 # The instance run stops four cycles after the first output edge is due, so
 # that an instance leaving reset up to three cycles late is still timed.
 INSTANCE_RELEASE = SEARCH_RELEASE
@@ -233,7 +238,7 @@ def loads(suffixes=("a", "b")):
     return "\n".join(lines)
 
 
-def plan(frequency, releases, ratios=(RATIOS, PARTED_RATIOS), release_near=RELEASE_NEAR):
+def plan(frequency, releases, ratios=(RATIOS, PARTED_RATIOS), release_near=RELEASE_NEAR, slack=0):
     """Release, assertion and ratio timing for one run, with the predicted output edges.
 
     The first release comes after power-up, where both instances start alike,
@@ -263,7 +268,7 @@ def plan(frequency, releases, ratios=(RATIOS, PARTED_RATIOS), release_near=RELEA
     asserts = []
     pairs = [(ratios[0][0] - 4 * NA, ratios[1][0] - 4 * NA)]
     for j in range(1, releases):
-        asserts.append(tstop - period if j == 1 else times[-1] + ASSERT_AFTER * period)
+        asserts.append(tstop + (slack - 1) * period if j == 1 else times[-1] + ASSERT_AFTER * period)
         hold = LONG_HOLD if j == 1 else HOLD
         cycle = math.ceil((asserts[-1] - first_crossing) / period + hold - 0.5 - (j - 1) / (releases - 1))
         times.append(first_crossing + (cycle + 0.5 + (j - 1) / (releases - 1)) * period)
@@ -328,9 +333,9 @@ def reset_state(table, instance, at, vdd, nb):
 
 
 def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIOS, PARTED_RATIOS),
-                release_near=RELEASE_NEAR):
+                release_near=RELEASE_NEAR, slack=0):
     vdd = settings["vdd"]
-    timing = plan(frequency, releases, ratios, release_near)
+    timing = plan(frequency, releases, ratios, release_near, slack)
     period = timing["period"]
     tstop = timing["tstop"]
     vectors = ["v(ph0)", "v(ref)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
@@ -577,7 +582,7 @@ def release_only(settings, seeds, blocks):
           % (SLOW_HZ / 1e9, WINDOW_LEVEL * vdd, RELEASE_RATIOS[0][0], RELEASE_RATIOS[1][0],
              RELEASE_COUNT), flush=True)
     result = divider_run(settings, "divider_release", SLOW_HZ, WINDOW_LEVEL * vdd, files,
-                         RELEASE_COUNT, RELEASE_RATIOS, SEARCH_RELEASE)
+                         RELEASE_COUNT, RELEASE_RATIOS, SEARCH_RELEASE, RELEASE_SLACK)
     for skew in result["skews"]:
         print("reset_skew_ps = %.3f" % (1e12 * skew))
     print("parted_release_cycles = %.2f" % (min(result["offsets"]) * SLOW_HZ))
