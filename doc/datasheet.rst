@@ -1924,17 +1924,86 @@ keepers that fight a stage are stacks of three (counter A) or four (counter
 B) one-fin SRAM gates, because pairs held the old state against counter B's
 one-fin stages and miscounted (``doc/failures.rst``).
 
-A short run of its own, the ``divider_release`` bench (``python3
-benches/divider.py --release``), makes three releases of the two instances
-at 3.5 GHz on the same cells and draws and prints their reset skew, which the
-project row ``divider_release_skew`` holds to the same 5 ps. It takes about
-2 minutes a corner, so the planted fault ``prescaler_phase_tied`` is aimed at
-it rather than at the whole divider bench. In the CI run of commit af114c9 it
-gives 2.176, 3.069, 1.673 ps at tt, ss and ff. The divider rows draw the two instances
-from seeds 1 and 2 only. Over seed pairs 3 and 4 to 11 and 12 at ss with
-0.30 fF, on the earlier draw in netlist order, the release run gave 0.29 to
-8.87 ps, the pair 9 and 10 over the limit (commit 8a93089, schematic). Its
-cause is not found, and it stands on the pending list.
+The level shifter's input inverters, clock driver and dummy and the
+retimer's output flip-flop, output inverter and output NOR are written as
+one-fin units, because their draws set the delay from ``ph0`` to ``fdiv``
+that differs from one instance to the next. The input inverters are four
+units each, twice the gate area of the two-fin devices before, and the
+retimer's devices have twice their fins (``doc/failures.rst``, Divider reset
+skew from the level shifter and the retimer).
+
+Reset skew under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two instances released on the same reference edge leave reset apart by the
+difference of their delays from that edge to the first ``fdiv`` edge. The
+delay is static, so a pair's skew is the same at every release, and it
+comes almost wholly from the level shifter and the retimer. Before the
+repair, the draws of the level shifter alone gave 5.80 ps of the pair 13
+and 14's 5.42 ps at ss (its input inverters 4.38 ps, its clock driver
+1.33 ps, its keepers 0.19 ps), the retimer 0.42 ps, and the prescaler and
+counters 0.02 ps or less. Over the design seeds the retimer alone gave a
+delay sigma of 1.22 ps of the 1.81 ps with every block drawn (scratch
+instance runs at ss on commit 89b00f9, schematic).
+
+The ``divider_release`` bench (``python3 benches/divider.py --release``)
+is a short run in two parts. It first releases the instances of seeds 1
+and 2 at 3.5 GHz after power-up and once more after their prescalers have
+parted, and prints that reset skew, so that the planted fault
+``prescaler_phase_tied`` is aimed at it rather than at the whole divider
+bench. It then places one instance a seed, seeds 1 to 32, each behind its
+own copy of the phase, reference and reset source impedances, releases
+them once on one reference edge and times each first ``fdiv`` edge from
+that edge. The skew of a pair of design seeds (1 and 2 to 15 and 16) is
+the difference of their delays, and the project row
+``divider_release_skew`` holds the eight pairs and the two-instance
+releases to 5 ps. Two instances draw apart, so a pair's sigma is sqrt(2)
+times one instance's, and the project row ``reset_skew_3sigma`` holds
+3 sqrt(2) times the sigma of the judging seeds 17 to 32 to 5 ps. A sigma
+from sixteen draws is known to about 18 %.
+
+The figures below come from ``signoff sim signoff/skirl.toml
+divider_release`` on commit 4309b23 (schematic). A judging sigma from
+sixteen draws is known to about 18 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Two-instance release after parting, seeds 1 and 2 (ps)
+     - 1.403
+     - 1.494
+     - FF_TWO
+   * - Worst of the eight design pairs (ps)
+     - 1.711
+     - 2.418
+     - FF_PAIR
+   * - Release delay sigma, design seeds 1 to 16 (ps)
+     - 0.644
+     - 0.817
+     - FF_DSIG
+   * - Release delay sigma, judging seeds 17 to 32 (ps)
+     - 1.087
+     - 1.492
+     - FF_JSIG
+   * - 3 sqrt(2) sigma of the judging seeds (ps), at most 5
+     - 4.611
+     - 6.332
+     - FF_3SIG
+
+The judging seeds spread 1.8 times as wide as the design seeds at ss, more
+than the 18 % by which either sigma is known, so the design seeds
+understated the sigma that the repair was sized on, and
+``reset_skew_3sigma`` is missed at ss (``signoff/pending``). Every
+instance of the instance run leaves reset on the same cycle, so the spread
+is a delay spread and not a slip. The bench takes about 15 minutes a corner
+on a loaded machine, about 100 s of CPU for the two-instance run and about
+830 s for the instance run, against about 2.5 minutes before.
+
+The divider rows of the ``divider`` bench still draw seeds 1 and 2 alone.
 
 The divider figures come from the ``divider`` bench. It runs two divider
 instances at 3.5 GHz, at 3.0 GHz and at 1.1 times the ring's highest
@@ -1946,6 +2015,12 @@ and MC states, and at each release their counters must hold the reset
 state. The reset skew is judged over eight releases at 3.5 GHz, each a
 further eighth of a cycle from the clock, and over the release of each of
 the other runs. The period error is judged in all three runs.
+Every window in which ``fcount`` is judged at a quarter of the clock holds
+at least two and a half of its periods, so the first release of a run comes
+at least ten oscillator cycles after the prescaler has started, and the
+first hold after counting lasts 15 cycles. With fewer, whether two
+``fcount`` edges fell inside a window depended on the prescaler's phase at
+power-up.
 
 Two more figures are printed and not judged. The held-low rise is the
 highest level of a counter output (a1, a0, load, b1, b0, MC and handb of
@@ -2762,12 +2837,14 @@ What was run and what was not
   the ISF's linearity in kick size was not checked.
 - Mismatch is a threshold shift alone, drawn from the design seeds 1 to 16
   (and from the judging seeds 17 to 32 for the precharge buffer's
-  three-sigma figure, in the ``startup_seeds`` and ``model`` benches), because
+  three-sigma figure, in the ``startup_seeds`` and ``model`` benches, and
+  for the divider's release delay in the ``divider_release`` bench), because
   the kit has no mismatch models. Each transistor line draws 15 mV of sigma
   whatever its fins, scaled by 1 / sqrt(m), so a device written as m
   parallel one-fin devices draws as m devices while one of m fins draws as
-  one. The detector's edge-timing devices and the ring and buffer devices
-  are written with m for this reason. Each shift is drawn from the seed and
+  one. The detector's edge-timing devices, the divider's level shifter and
+  output path, and the ring and buffer devices are written with m for this
+  reason. Each shift is drawn from the seed and
   the line's own subcircuit and device name, so a line added to one block
   moves no other block's draw. Runs before commit d04fe6b drew in netlist
   order, so their seeds are other samples. The kit logic cells placed more than once inside the pump and

@@ -415,6 +415,30 @@ worked through by reading and arithmetic before it was run.
        + 3 sigma at most 1.895 mV, at ss and 125 C on tap 6
        (``signoff sim signoff/skirl.toml startup_seeds --corner C`` on
        commit 01858a2, schematic), against 21.8 mV of sigma before.
+   * - 36
+     - The divider rows draw one pair of instances (seeds 1 and 2). The
+       release run over the pairs 1 and 2 to 15 and 16 at ss gives 3.07, 0.49,
+       1.53, 2.59, 0.47, 0.98, 5.42 and 1.06 ps, the same at every release of
+       a pair, so the pair 13 and 14 is over 5 ps (4.38 ps at tt, 3.89 ps at
+       ff). It is a static delay difference between the two output paths,
+       which in a PHY is a phase skew between instances.
+     - serious
+     - The output path's delay-setting devices as units, and the release run
+       over all eight pairs with the row on the worst.
+     - ``divider_release`` bench over the eight design pairs, row
+       ``divider_release_skew``
+     - Built, and met on the design pairs. The draws of one block at a time
+       on the pair 13 and 14 at ss put 5.80 ps in the level shifter (4.38 ps
+       in its input inverters) and 0.42 ps in the retimer, and over the
+       design seeds the retimer carries 1.22 ps of the 1.81 ps delay sigma
+       (scratch release and instance runs, commit 89b00f9, schematic). Those
+       devices are now one-fin units, the input inverters at twice their gate
+       area. The ``divider_release`` bench times the eight design pairs from
+       its instance run, worst 1.711, 2.418 and FF_PAIR ps at tt, ss and ff,
+       and its two-instance release of seeds 1 and 2 gives 1.403, 1.494 and
+       FF_TWO ps (``signoff sim signoff/skirl.toml divider_release`` on
+       commit 4309b23, schematic). A patched copy with the prescaler's phase
+       set tied fails ``divider_release_skew`` at 569.87 ps at ss.
    * - 37
      - Scaling the one-fin-line pair up on the same tail raises its common
        node by about 0.16 V at 125 C, so the output source loses its gate
@@ -453,6 +477,45 @@ worked through by reading and arithmetic before it was run.
        against 2.94 us before. The waits took 0.40 us off the sequence, the
        acquisition wait 184 cycles gave 0.10 us back, and all six mutants are
        caught (``make mutants`` on commits 15aeefb and 7f02ce6).
+   * - 39
+     - Holding the worst of eight pairs at 5 ps does not give three sigma.
+       The eight skews at ss have an RMS of 2.5 ps (7.5 ps at three sigma),
+       and the worst of eight sits near 1.7 sigma, so a sigma of 2.9 ps
+       passes half the time. Eight unsigned skews are also the wrong sample
+       for a sigma.
+     - serious
+     - One instance a seed timed against a common reference in one short
+       release. The pair's sigma is sqrt(2) times the instances', held at
+       5 ps at three sigma at every corner. One two-instance release is kept
+       for the prescaler fault.
+     - ``divider_release`` bench instance delays, seeds 1 to 32, project row
+       ``reset_skew_3sigma``
+     - Built, and missed at ss. The instance run gives 3 sqrt(2) sigma of
+       the judging seeds of 4.611, 6.332 and FF_3SIG ps at tt, ss and ff
+       (sigma 1.087, 1.492 and FF_JSIG ps, each known to about 18 %),
+       against 0.644, 0.817 and FF_DSIG ps of design-seed sigma in the same
+       runs (``signoff sim signoff/skirl.toml divider_release`` on commit
+       4309b23, schematic). The row stands on ``signoff/pending``, and the
+       attempts are in ``doc/failures.rst``.
+   * - 40
+     - The duty corrector's fixed divider-tap buffers were planned in the top
+       netlist, where the divider benches drive both instances from one
+       source and draw the tap buffers once. Buffers of four units moved the
+       duty by 1.7 % at worst, about 1.2 ps of edge sigma each, which no
+       release run would see, against about 1.2 ps allowed for the whole
+       path.
+     - serious
+     - The tap buffers belong to the divider's block, with a ``vreg`` port,
+       written as units, so that each instance draws its own.
+     - ``divider_release`` bench with the tap buffers in place
+     - Open, because the duty-cycle corrector is not built. The two tap
+       buffers will be placed in the divider's own block (``divider.sp``),
+       which gains a ``vreg`` port for them, and every device in them will
+       be written as one-fin units. Each instance then draws its own
+       buffers. The ``divider_release`` bench takes the divider block whole
+       for every instance of its instance run and its two-instance run, so
+       the buffers will be in those runs and in ``reset_skew_3sigma``
+       without a change to the bench.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances

@@ -6268,3 +6268,106 @@ operating point (every node NaN), as the bench's solver order expects.
 The time is not met. The stall is the part that a repair of the bench's
 step ladder removes, about 1300 s of the ff bench, and the rest is bound by
 the CPU that the stacked netlists take, which no change of order removes.
+
+
+Divider reset skew from the level shifter and the retimer
+---------------------------------------------------------
+
+The release run over the seed pairs 1 and 2 to 15 and 16 at ss gave 3.07,
+0.49, 1.53, 2.59, 0.47, 0.98, 5.42 and 1.06 ps of reset skew, the same at
+every release of a pair, so the skew is a static delay difference between
+the two instances' output paths. The pair 13 and 14 was over the 5 ps limit.
+
+Cause. The release run of that pair at ss was repeated with the threshold
+draws in one block at a time (``python3 benches/divider.py --release
+--seeds 13 14 --draw BLOCK``, scratch configuration with signoff's ss
+settings, circuits of commit 89b00f9, schematic). The level shifter alone
+gives the whole skew:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocks drawn
+     - Reset skew over the three releases (ps)
+   * - Every block
+     - 5.42
+   * - Level shifter
+     - 5.801 to 5.825
+   * - Prescaler
+     - 0.001 to 0.023
+   * - Counters A and B
+     - 0.012
+   * - Retimer
+     - 0.415 to 0.444
+
+Within the level shifter, the same run with one device group drawn at a
+time (scratch copy of the bench) gave 4.380 to 4.405 ps for the four input
+inverter devices, 1.331 to 1.359 ps for the clock driver and its dummy, and
+0.187 to 0.216 ps for the keepers. The feedback resistor sets each input
+inverter at its own switching point, so its draw does not shift the
+crossing at ``ga``, but it does shift the bias of ``xa`` against the clock
+driver's threshold and the balance of the inverter's pull-up and
+pull-down. Each of these devices was one two-fin line, which draws the
+whole 15 mV.
+
+The pair 13 and 14 is a poor sample of the retimer. The release delay of
+one instance a seed (the new instance run, seeds 1 to 16 at ss, scratch on
+the same circuits) reproduces the eight pair skews within 0.13 ps (3.092,
+0.483, 1.408, 2.572, 0.437, 1.013, 5.295 and 1.044 ps), and its sigma over
+the design seeds is 1.808 ps, or 7.67 ps at 3 sqrt(2) sigma. With the draws
+in the retimer alone the design seeds' sigma is 1.222 ps, so the retimer's
+output flip-flop, inverter and NOR, also one line a device, are the second
+group.
+
+Each attempt below is a scratch instance run on seeds 1 to 16 at ss
+(schematic). A figure is the design seeds' sigma of the release delay, its
+3 sqrt(2) multiple and the worst of the eight pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figures
+   * - 1: level shifter inputs as four one-fin units each (two fins before),
+       clock driver and dummy as 4 and 3 units of the same fins
+     - 1.182 ps, 5.02 ps, worst pair 2.39 ps; with the draws in the level
+       shifter alone 0.758 ps
+   * - 2: as 1 with the inputs as two units, the same gate area as before
+     - 1.381 ps, 5.86 ps, worst pair 3.55 ps
+   * - 3: inputs as six units, keepers as three, driver and dummy as 8 and 6
+     - 1.111 ps, 4.71 ps, worst pair 2.68 ps
+   * - 4: as 1, with the retimer's output flip-flop (second and third
+       stages), output inverter and output NOR as units of twice their fins
+     - 0.817 ps, 3.47 ps, worst pair 2.42 ps
+   * - 5: as 3, with the retimer as in 4
+     - 0.643 ps, 2.73 ps, worst pair 1.95 ps
+   * - 6: as 4, with the retimer units at three times their fins
+     - 0.727 ps, 3.08 ps, worst pair 2.10 ps
+
+The design is attempt 4 (commit 839696b). Attempts 5 and 6 gain less than
+the 18 % by which a sigma from sixteen draws is known, for 1.5 times the
+input gate area on ``ph0`` and ``ph4`` or a third more retimer area.
+
+With the release run cut to one release after parting and its first release
+moved later for the ``fcount`` window, the patched copy with the prescaler's
+phase-set input tied stopped at ss with "1 output edges after the first
+release, 2 planned" (``signoff sim signoff/skirl.toml divider_release
+--corner ss`` on a patched copy of commit 839696b, schematic). One instance
+left the power-up release a cycle late, so its second output edge fell after
+the next assertion, the bench exited with an error and signoff saw no value,
+which would have left the fault uncaught. The first assertion of the
+two-instance run now waits three cycles more, so a late instance still shows
+its planned edges and its skew is printed.
+
+With attempt 4 in place the ``divider_release`` bench (``signoff sim
+signoff/skirl.toml divider_release`` on commit 4309b23, schematic) gives a
+judging seeds' sigma of 1.087 ps at tt and 1.492 ps at ss, so
+``reset_skew_3sigma`` reads 4.611 ps at tt and 6.332 ps at ss against 5 ps.
+ff reads FF_JSIG ps of sigma and FF_3SIG ps. The design seeds gave 0.644 and
+0.817 ps in the same runs, and the worst of the eight design pairs is 1.711
+and 2.418 ps. Every instance leaves reset on the same cycle (delays within
+5.5 ps of each other at ss), so the judging seeds carry a wider spread of the
+same static delay. The limit is missed at ss after the six attempts above,
+and it stays on the pending list with the cause found (the level shifter's
+input inverters and the retimer's output path). The judging seeds were not
+used to choose among the attempts.
