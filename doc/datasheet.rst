@@ -1976,30 +1976,34 @@ sixteen draws is known to about 18 %.
    * - Two-instance release after parting, seeds 1 and 2 (ps)
      - 1.403
      - 1.494
-     - FF_TWO
+     - 1.838
    * - Worst of the eight design pairs (ps)
      - 1.711
      - 2.418
-     - FF_PAIR
+     - 2.121
    * - Release delay sigma, design seeds 1 to 16 (ps)
      - 0.644
      - 0.817
-     - FF_DSIG
+     - 0.858
    * - Release delay sigma, judging seeds 17 to 32 (ps)
      - 1.087
      - 1.492
-     - FF_JSIG
+     - 1.180
    * - 3 sqrt(2) sigma of the judging seeds (ps), at most 5
      - 4.611
      - 6.332
-     - FF_3SIG
+     - 5.006
 
 The judging seeds spread 1.8 times as wide as the design seeds at ss, more
 than the 18 % by which either sigma is known, so the design seeds
 understated the sigma that the repair was sized on, and
-``reset_skew_3sigma`` is missed at ss (``signoff/pending``). Every
+``reset_skew_3sigma`` is missed at ss and, by 0.006 ps, at ff
+(``signoff/pending``). Every
 instance of the instance run leaves reset on the same cycle, so the spread
-is a delay spread and not a slip. The bench takes about 15 minutes a corner
+is a delay spread and not a slip. On a copy with the planted fault
+``prescaler_phase_tied`` the two-instance release after parting gives
+569.87 ps at ss, so ``divider_release_skew`` fails there (``signoff sim``
+on a patched copy of commit 4309b23). The bench takes about 15 minutes a corner
 on a loaded machine, about 100 s of CPU for the two-instance run and about
 830 s for the instance run, against about 2.5 minutes before.
 
@@ -2090,6 +2094,74 @@ hand-off margin was 26.3, 42.9 and 17.3 ps at tt, ss and ff (``make wires``
 runs of commit 3ad329b). The present ring is slower, so the 1.1-times run
 now clocks the divider at 7.88, 5.78 and 11.00 GHz, against about 10.1, 7.1
 and 13.9 GHz then.
+
+With the level shifter and retimer written as units, the ``divider`` bench
+gives the figures below (``signoff sim signoff/skirl.toml divider --corner
+C``, with ``--at cwire=3e-16`` for 0.30 fF, on commit 4309b23, and at ss on
+commit 839696b, whose divider decks are the same, schematic). Against the
+table above, from an earlier commit, the delay from ``ph0`` is 7 to 13 ps
+shorter and the supply current at 3.5 GHz 11 to 13 % higher. No divider
+bench run of the same commit without the units was made, so the units'
+share of these changes is not known. The search for the highest frequency
+with exact counts was not run on this design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, 0.30 fF
+     - ff, 0.30 fF
+   * - Ring maximum, band 0 on the clamp (GHz)
+     - 6.27
+     - 4.38
+     - 8.14
+     - 4.24
+     - 7.95
+   * - Period error, worst of the three runs (ps)
+     - 0.036
+     - 0.043
+     - 0.039
+     - 0.046
+     - 0.041
+   * - Reset skew, worst release (ps)
+     - 1.612
+     - 1.820
+     - 1.838
+     - 1.983
+     - 1.005
+   * - fcount period error in reset, 3.5 GHz (ps)
+     - 0.197
+     - 0.541
+     - 0.160
+     - 0.639
+     - 0.187
+   * - Delay ph0 to fdiv at 3.5 GHz (ps)
+     - 50.28
+     - 72.88
+     - 32.80
+     - 79.85
+     - 35.21
+   * - Supply current at 3.5 GHz (uA)
+     - 88.59
+     - 84.54
+     - 100.37
+     - 92.82
+     - 109.71
+   * - Held-low rise of a counter output, worst run (mV)
+     - 8.65
+     - 8.52
+     - 8.44
+     - 7.23
+     - 7.37
+   * - Hand-off margin at 1.1 times the ring's maximum (ps)
+     - 72.13
+     - 107.01
+     - 56.85
+     - 97.99
+     - 51.76
 
 Highest frequency with exact counts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2928,3 +3000,12 @@ What was run and what was not
   (Bench run time).
 - ``signoff run signoff/skirl.toml --release`` ran on commit 245ff47, with
   the benches of eba4099, and ended in ``SIGNOFF PASS`` (Release run).
+- The divider's level shifter and retimer units were run on the
+  ``divider_release`` bench at tt, ss and ff, on the ``divider`` bench at
+  tt, ss and ff and with 0.30 fF at ss and ff, and with the planted
+  prescaler fault on the ``divider_release`` bench at ss alone (commit
+  4309b23, schematic). The benches that place the level shifter behind the
+  ring's phase buffers (``phases``, ``model``, ``noise`` and ``loop``) were
+  not run with its larger input inverters, and neither was the divider's
+  margin search (``make divider-margin``). No CI run has timed the longer
+  ``divider_release`` bench.

@@ -434,9 +434,9 @@ worked through by reading and arithmetic before it was run.
        (scratch release and instance runs, commit 89b00f9, schematic). Those
        devices are now one-fin units, the input inverters at twice their gate
        area. The ``divider_release`` bench times the eight design pairs from
-       its instance run, worst 1.711, 2.418 and FF_PAIR ps at tt, ss and ff,
+       its instance run, worst 1.711, 2.418 and 2.121 ps at tt, ss and ff,
        and its two-instance release of seeds 1 and 2 gives 1.403, 1.494 and
-       FF_TWO ps (``signoff sim signoff/skirl.toml divider_release`` on
+       1.838 ps (``signoff sim signoff/skirl.toml divider_release`` on
        commit 4309b23, schematic). A patched copy with the prescaler's phase
        set tied fails ``divider_release_skew`` at 569.87 ps at ss.
    * - 37
@@ -490,10 +490,10 @@ worked through by reading and arithmetic before it was run.
        for the prescaler fault.
      - ``divider_release`` bench instance delays, seeds 1 to 32, project row
        ``reset_skew_3sigma``
-     - Built, and missed at ss. The instance run gives 3 sqrt(2) sigma of
-       the judging seeds of 4.611, 6.332 and FF_3SIG ps at tt, ss and ff
-       (sigma 1.087, 1.492 and FF_JSIG ps, each known to about 18 %),
-       against 0.644, 0.817 and FF_DSIG ps of design-seed sigma in the same
+     - Built, and missed at ss and ff. The instance run gives 3 sqrt(2) sigma of
+       the judging seeds of 4.611, 6.332 and 5.006 ps at tt, ss and ff
+       (sigma 1.087, 1.492 and 1.180 ps, each known to about 18 %),
+       against 0.644, 0.817 and 0.858 ps of design-seed sigma in the same
        runs (``signoff sim signoff/skirl.toml divider_release`` on commit
        4309b23, schematic). The row stands on ``signoff/pending``, and the
        attempts are in ``doc/failures.rst``.

@@ -6363,11 +6363,11 @@ With attempt 4 in place the ``divider_release`` bench (``signoff sim
 signoff/skirl.toml divider_release`` on commit 4309b23, schematic) gives a
 judging seeds' sigma of 1.087 ps at tt and 1.492 ps at ss, so
 ``reset_skew_3sigma`` reads 4.611 ps at tt and 6.332 ps at ss against 5 ps.
-ff reads FF_JSIG ps of sigma and FF_3SIG ps. The design seeds gave 0.644 and
-0.817 ps in the same runs, and the worst of the eight design pairs is 1.711
-and 2.418 ps. Every instance leaves reset on the same cycle (delays within
+At ff the sigma is 1.180 ps and the figure 5.006 ps, just over. The design
+seeds gave 0.644, 0.817 and 0.858 ps in the same runs, and the worst of the
+eight design pairs is 1.711, 2.418 and 2.121 ps. Every instance leaves reset on the same cycle (delays within
 5.5 ps of each other at ss), so the judging seeds carry a wider spread of the
-same static delay. The limit is missed at ss after the six attempts above,
+same static delay. The limit is missed at ss and ff after the six attempts above,
 and it stays on the pending list with the cause found (the level shifter's
 input inverters and the retimer's output path). The judging seeds were not
 used to choose among the attempts.
