@@ -2774,6 +2774,217 @@ the gates of each stack. The precharge buffer lost its servo, whose stacked
 stages found no operating point at -40 C, and a wider output source holds
 the static error on its own (``doc/failures.rst``).
 
+Mismatch yield
+--------------
+
+Every figure that device mismatch moves is judged twice. The design seeds 1
+to 16 are the draws on which the blocks are sized and tuned, and the rows of
+the specification take their worst. The judging seeds 17 to 32 are never
+used while designing: their mean, sample sigma and abs(mean) + 3 sigma are
+held to the same limit by rows of the project. The worst of sixteen draws
+sits near 1.9 sigma, so a figure met on the worst design seed can still fail
+about one part in thirty. A sigma from sixteen draws is good to about 18 %
+(one standard error), so a three-sigma figure within a fifth of its limit
+is not a margin. Each draw shifts every transistor line's threshold with a
+sigma of 15 mV over the square root of its multiplier, keyed by the seed and
+the line's subcircuit and device name (``skirl/spice.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Corner, temperature
+     - Worst of seeds 1 to 16
+     - Seeds 17 to 32: mean, sigma
+     - abs(mean) + 3 sigma
+     - Run
+   * - Precharge error, C1 less its level (3 mV)
+     - tt, -40 C
+     - +0.723 mV (seed 14, tap 2)
+     - -0.239, 0.354 mV (tap 6)
+     - 1.300 mV
+     - CI run of commit 9b096f9, schematic
+   * - Precharge error, C1 less its level (3 mV)
+     - tt, 125 C
+     - +1.070 mV (seed 14, tap 2)
+     - -0.471, 0.432 mV (tap 6)
+     - 1.767 mV
+     - CI run of commit 9b096f9, schematic
+   * - Precharge error, C1 less its level (3 mV)
+     - ss, -40 C
+     - +0.779 mV (seed 14, tap 2)
+     - -0.237, 0.370 mV (tap 6)
+     - 1.348 mV
+     - CI run of commit 9b096f9, schematic
+   * - Precharge error, C1 less its level (3 mV)
+     - ss, 125 C
+     - +1.146 mV (seed 14, tap 2)
+     - -0.554, 0.447 mV (tap 6)
+     - 1.895 mV
+     - CI run of commit 9b096f9, schematic
+   * - Precharge error, C1 less its level (3 mV)
+     - ff, -40 C
+     - +0.695 mV (seed 14, tap 2)
+     - -0.246, 0.347 mV (tap 6)
+     - 1.286 mV
+     - CI run of commit 9b096f9, schematic
+   * - Precharge error, C1 less its level (3 mV)
+     - ff, 125 C
+     - +1.036 mV (seed 14, tap 2)
+     - -0.440, 0.432 mV (tap 6)
+     - 1.736 mV
+     - CI run of commit 9b096f9, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - tt, -40 C
+     - 7.840 mV
+     - -2.227, 3.260 mV
+     - 12.006 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - tt, 125 C
+     - 7.446 mV
+     - -3.742, 3.248 mV
+     - 13.488 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - ss, -40 C
+     - 7.697 mV
+     - -2.339, 3.256 mV
+     - 12.106 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - ss, 125 C
+     - 7.927 mV
+     - -4.301, 3.246 mV
+     - 14.039 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - ff, -40 C
+     - 8.081 mV
+     - -2.075, 3.296 mV
+     - 11.962 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator error, VREG less vtap (no limit)
+     - ff, 125 C
+     - 8.006 mV
+     - -3.200, 3.307 mV
+     - 13.120 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - tt, -40 C
+     - 0.014 mV
+     - +0.011, 0.003 mV
+     - 0.021 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - tt, 125 C
+     - 0.028 mV
+     - +0.024, 0.004 mV
+     - 0.036 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - ss, -40 C
+     - 0.010 mV
+     - +0.007, 0.002 mV
+     - 0.012 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - ss, 125 C
+     - 0.015 mV
+     - +0.011, 0.003 mV
+     - 0.020 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - ff, -40 C
+     - 0.019 mV
+     - +0.013, 0.005 mV
+     - 0.028 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Regulator path difference, tap against VCTRL (3 mV)
+     - ff, 125 C
+     - 0.027 mV
+     - +0.021, 0.003 mV
+     - 0.031 mV
+     - ``signoff sim signoff/skirl.toml startup_seeds --corner C`` on commit c0606af, schematic
+   * - Static phase error (20 ps)
+     - tt, -40 C
+     - +11.98 ps (seed 13)
+     - +5.18, 4.20 ps
+     - 17.77 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Static phase error (20 ps)
+     - tt, 125 C
+     - -8.51 ps (seed 10)
+     - -1.35, 4.86 ps
+     - 15.93 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Static phase error (20 ps)
+     - ss, -40 C
+     - +11.37 ps (seed 13)
+     - +2.93, 5.08 ps
+     - 18.17 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Static phase error (20 ps)
+     - ss, 125 C
+     - -9.75 ps (seed 10)
+     - -1.62, 5.64 ps
+     - 18.55 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Static phase error (20 ps)
+     - ff, -40 C
+     - +11.84 ps (seed 13)
+     - +6.02, 4.05 ps
+     - 18.15 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Static phase error (20 ps)
+     - ff, 125 C
+     - -6.65 ps (seed 10)
+     - -0.69, 4.00 ps
+     - 12.70 ps
+     - ``signoff sim signoff/skirl.toml pump --corner C --at temp=T`` on commit d5dba6c, schematic
+   * - Reset skew between instances (5 ps), three-sigma figure 3 sqrt(2) sigma
+     - tt
+     - 1.711 ps (worst of eight pairs)
+     - instance delay sigma 1.087 ps
+     - 4.611 ps
+     - ``signoff sim signoff/skirl.toml divider_release --corner C`` on commit 4309b23, schematic
+   * - Reset skew between instances (5 ps), three-sigma figure 3 sqrt(2) sigma
+     - ss
+     - 2.418 ps (worst of eight pairs)
+     - instance delay sigma 1.492 ps
+     - 6.332 ps, missed
+     - ``signoff sim signoff/skirl.toml divider_release --corner C`` on commit 4309b23, schematic
+   * - Reset skew between instances (5 ps), three-sigma figure 3 sqrt(2) sigma
+     - ff
+     - 2.121 ps (worst of eight pairs)
+     - instance delay sigma 1.180 ps
+     - 5.006 ps, missed
+     - ``signoff sim signoff/skirl.toml divider_release --corner C`` on commit 4309b23, schematic
+   * - Output duty-cycle error (2 %, stretch)
+     - tt
+     - 3.188 % (missed)
+     - not run
+     - not run
+     - CI run of commit 9b096f9, schematic
+
+The reset skew of two instances has no mean, because both draw from the
+same distribution, so its three-sigma figure is 3 sqrt(2) times the sigma of
+one instance's release delay against a common reference edge. The static
+phase error at -40 C runs on node shunts wherever the default solver finds
+no operating point, which adds about 2 ps to a seed's offset (Pump). The
+regulator's own error is shared by calibration and lock, so only its path
+difference is held. The duty cycle is judged on the design seeds alone,
+because its stretch row already misses there and the duty-cycle corrector
+is not built. The pump current spread of the judging seeds was not run
+(Model bench), and the cold start takes the design seeds' lowest and
+highest pump current.
+
+Two three-sigma figures miss. The reset skew misses at ss and ff, where the
+judging seeds' sigma is about 1.8 times the design seeds' (0.817 ps at ss),
+more than the 18 % uncertainty explains, and the static phase error misses
+at ss and -40 C with the wire load doubled (21.26 ps). Both stand on
+``signoff/pending`` with their attempts in ``doc/failures.rst``.
+
 Doubled wire loads
 ------------------
 
@@ -3286,15 +3497,10 @@ What was run and what was not
   17.3 ps with 0.27, 0.42 and 0.26 fC at tt, ss and ff, further still from
   the balance point for the same reason. A sign rule judged against the
   loop's own balance point has not been made.
-- The whole ``.ci/run`` took 25 minutes in the CI run of commit eba4099 on
-  a quiet 8-core machine, within the 45 minutes asked and the 30 aimed at,
-  and 28.5 minutes in a later CI run of commit d574cc6 (the same benches,
-  the same figures), whose loop bench took 1038 to 1110 s a corner against
-  877 to 904 s.
-  On the same machine the benches of commit 33de3b7 took 28 minutes, and
-  on the earlier machine of the CI run of 33de3b7 they took 62, so the
-  time of a run depends on its machine by a factor of two or more
-  (Bench run time).
+- The whole ``.ci/run`` took 80 minutes in the CI run of commit 9b096f9,
+  over the 45 minutes asked, against 25 minutes in the CI run of commit
+  eba4099 before the 20 nm conversion (Bench run time, and
+  ``ci_run_time`` on ``signoff/pending``).
 - ``signoff run signoff/skirl.toml --release`` ran on commit 245ff47, with
   the benches of eba4099, and ended in ``SIGNOFF PASS`` (Release run).
 - The divider's level shifter and retimer units were run on the
@@ -3306,3 +3512,18 @@ What was run and what was not
   not run with its larger input inverters, and neither was the divider's
   margin search (``make divider-margin``). No CI run has timed the longer
   ``divider_release`` bench.
+- ``make lock-long`` has not run since the 20 nm conversion. In its place a
+  28-cycle run of the whole PLL on transistors from the 150 ps step was made
+  at tt on commit 89b00f9 (scratch, schematic), before the repairs of the
+  pump's steering pair and the divider's units, and the model was compared
+  with it (Loop bench). Neither it nor ``make lock-long`` has run on the
+  repaired design.
+- The pump's steering pair of one-fin lines was run on the ``pump`` bench at
+  tt, ss and ff at both temperature ends and with 0.30 fF at ss and ff at
+  -40 C (commit d5dba6c, schematic). Its 125 C points at 0.30 fF were not
+  run. The loop, noise and model benches, which the pump change can move,
+  were not run on it before the CI run.
+- The judging seeds 17 to 32 are run by the ``pump``, ``divider_release``
+  and ``startup_seeds`` benches. The model bench's pump current and path
+  shift and the phase bench's duty cycle run on the design seeds 1 to 16
+  alone (Mismatch yield).
