@@ -6276,6 +6276,17 @@ beside other benches at a load of about 10, schematic), against 2435 s at
 (``SETTLE_STEPS`` in ``skirl/corner.py``), so the ff bench should lose about
 1300 s. The whole CI was not run on this ladder when this was written.
 
+The CI run of commit c436446, with that ladder, the pump and divider repairs
+and the judging seeds of the pump, ``divider_release`` and ``startup_seeds``
+benches, took 90 minutes (spec 3543 s, faults 1806 s). Its ff settling run
+stalled at 10 ps and ran through at 9 ps in 1274 s of CPU, and the ff loop
+bench no longer set the end of the specification rows. Its benches took
+26,481 s of worker time. The faults took 1806 s against 775 s, because the
+tied-prescaler fault runs the whole ``divider_release`` bench at every
+corner, whose instance run over seeds 1 to 32 takes about 870 s of CPU after
+the two-instance release has already caught the fault. The time is still
+not met.
+
 
 The model against the whole PLL on transistors
 ----------------------------------------------
