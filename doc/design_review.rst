@@ -115,7 +115,7 @@ worked through by reading and arithmetic before it was run.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 07e11fc, the present design: the whole PLL on transistors settles from 150 ps to 3.89 ps, counts exactly 14 ring cycles in each of 150 reference cycles and lies within 3.8 % of the step from the model (``doc/lock_long.txt``, schematic, datasheet, what was run).
+     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 07e11fc, before the 20 nm conversion: the whole PLL on transistors settled from 150 ps to 3.89 ps, counted exactly 14 ring cycles in each of 150 reference cycles and lay within 3.8 % of the step from the model (``doc/lock_long.txt``, schematic). It has not run on the 20 nm blocks. A 28-cycle run of the whole PLL on transistors from the 150 ps step at tt (scratch, commit 89b00f9, before the pump and divider repairs) lies within 2.35 % of the step from the present model (datasheet, Loop bench).
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and
