@@ -106,8 +106,8 @@ SEARCH_RATIOS = ([12, 14], [14, 12])
 # since it never clocks above 3.5 GHz.
 RELEASE_RATIOS = ([12], [14])
 RELEASE_COUNT = 2
-DESIGN_SEEDS = range(1, 17)
-JUDGING_SEEDS = range(17, 33)
+DESIGN_SEEDS = spice.DESIGN_SEEDS
+JUDGING_SEEDS = spice.JUDGING_SEEDS
 # The first assertion of the two-instance run waits RELEASE_SLACK cycles
 # more, so that an instance that left reset up to three cycles late still
 # shows its planned edges and its skew is printed for the row to judge.
@@ -186,27 +186,8 @@ def renamed_copy(netlist, suffix):
 
 
 def drawn(netlist, seed, blocks=None):
-    """A netlist with threshold draws in the named blocks only, or in every block.
-
-    Each block is drawn on its own, and a draw is keyed by block and device
-    name, so a block drawn alone gets the same shifts as in the whole draw.
-    """
-    if blocks is None:
-        return spice.mismatch(netlist, seed)
-    pieces, block = [], []
-    for line in netlist.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            pieces.append("\n".join(block))
-            block = []
-        block.append(line)
-        if words and words[0].lower() == ".ends":
-            text = "\n".join(block)
-            name = block[0].split()[1].lower()
-            pieces.append(spice.mismatch(text, seed).rstrip("\n") if name in blocks else text)
-            block = []
-    pieces.append("\n".join(block))
-    return "\n".join(pieces) + "\n"
+    """A netlist with threshold draws in the named blocks only, or in every block."""
+    return spice.mismatch(netlist, seed, keep=None if blocks is None else blocks.__contains__)
 
 
 def netlists(settings, seeds=SEEDS, blocks=None):

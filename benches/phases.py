@@ -304,21 +304,11 @@ def mismatch_library(settings, seed, groups=None):
     """
     library = pathlib.Path(settings["netlist"]).read_text()
     ring = per_instance((spice.ROOT / "circuits" / "ring.sp").read_text())
-    drawn = spice.mismatch(library + "\n" + instance_copies(library) + ring, seed)
-    if groups is None:
-        return drawn
-    kept = {cell for group in groups for cell in GROUPS[group]}
-    lines, inside = [], None
-    for line in drawn.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = re.sub(r"_\d+$", "", words[1].lower())
-        elif words and words[0].lower() == ".ends":
-            inside = None
-        if inside not in kept:
-            line = re.sub(r" delvtrand=\S+", "", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    keep = None
+    if groups is not None:
+        kept = {cell for group in groups for cell in GROUPS[group]}
+        keep = lambda block: re.sub(r"_\d+$", "", block) in kept
+    return spice.mismatch(library + "\n" + instance_copies(library) + ring, seed, keep=keep)
 
 
 def measure(run):

@@ -102,7 +102,7 @@ def three_sigma(values):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
-def mismatch(netlist, seed, sigma=0.015):
+def mismatch(netlist, seed, sigma=0.015, keep=None):
     """Give every transistor line of a netlist a random threshold shift.
 
     An instance with multiplier m stands for m devices, so its shift has
@@ -113,6 +113,8 @@ def mismatch(netlist, seed, sigma=0.015):
     placements share its lines' shifts; a bench that needs a draw for each
     placement gives each one a renamed copy first, as the phase bench does for
     its stages and buffers and the divider bench for its second divider.
+    With keep, a predicate on a subcircuit's name, only the lines of the
+    subcircuits that it keeps are shifted, each by its shift in the whole draw.
     """
     lines = []
     block = ""
@@ -123,7 +125,8 @@ def mismatch(netlist, seed, sigma=0.015):
             block = words[1].lower()
         elif words and words[0].lower() == ".ends":
             block = ""
-        if words and words[0][0] in "Nn" and len(words) >= 6 and "mos" in words[5].lower():
+        drawn = keep is None or (block and keep(block))
+        if drawn and words and words[0][0] in "Nn" and len(words) >= 6 and "mos" in words[5].lower():
             m = 1.0
             for word in words[6:]:
                 if word.lower().startswith("m="):
