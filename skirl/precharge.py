@@ -111,13 +111,9 @@ def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):
     missing = [seed for seed in list(design) + list(judging) if seed not in errors]
     if missing:
         raise MeasurementError("no precharge errors for seed %s" % ", ".join(map(str, missing)))
-    rows = []
-    for k, level in enumerate(levels):
-        worst_seed = max(design, key=lambda seed: abs(errors[seed][k]))
-        mean, sigma, figure = spice.three_sigma([errors[seed][k] for seed in judging])
-        rows.append(dict(level=level, worst=errors[worst_seed][k], worst_seed=worst_seed, mean=mean, sigma=sigma,
-                         three_sigma=figure))
-    return rows
+    return [dict(level=level, **spice.seed_figures({seed: values[k] for seed, values in errors.items()},
+                                                   design, judging))
+            for k, level in enumerate(levels)]
 
 
 def judged(settings, library, folder, seeds=JUDGING_SEEDS, levels=LEVELS):

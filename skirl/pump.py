@@ -321,7 +321,4 @@ def offset_summary(offsets, design, judging):
     values = [offsets[seed] for seed in list(design) + list(judging)]
     if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
         raise MeasurementError("a zero-charge offset is not a finite number")
-    worst_seed = max(design, key=lambda seed: abs(offsets[seed]))
-    mean, sigma, figure = spice.three_sigma([offsets[seed] for seed in judging])
-    return dict(worst=float(offsets[worst_seed]), worst_seed=worst_seed, mean=mean, sigma=sigma,
-                three_sigma=figure)
+    return spice.seed_figures(offsets, design, judging)

@@ -102,6 +102,18 @@ def three_sigma(values):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
+
+def seed_figures(values, design=DESIGN_SEEDS, judging=JUDGING_SEEDS):
+    """The worst design seed's value and the judging seeds' mean, sigma and three-sigma figure.
+
+    values maps a seed to one signed figure.  Returns worst, worst_seed,
+    mean, sigma and three_sigma.
+    """
+    worst_seed = max(design, key=lambda seed: abs(values[seed]))
+    mean, sigma, figure = three_sigma([values[seed] for seed in judging])
+    return dict(worst=float(values[worst_seed]), worst_seed=worst_seed, mean=mean, sigma=sigma,
+                three_sigma=figure)
+
 def mismatch(netlist, seed, sigma=0.015, keep=None):
     """Give every transistor line of a netlist a random threshold shift.
 
