@@ -210,7 +210,7 @@ def unsolved(text):
     return False
 
 
-def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None, solver=""):
+def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None):
     """UP and DN currents of the bias generator and pump with one seed's mismatch.
 
     settings are the corner settings of a signoff bench (skirl.spice.corner).
@@ -218,10 +218,9 @@ def seed_currents(settings, seed, trim, vctrl, workdir, nodeset=None, solver="")
     as the lock runs draw them, so a seed means the same devices in both.  A
     seed of None runs the netlist without mismatch.  One DC run at VCTRL =
     vctrl volts gives both currents, in amperes.  nodeset, node voltages
-    from read_nodes, seeds the operating point search, and solver is the
-    deck's options line.
+    from read_nodes, seeds the operating point search.
     """
-    return read_currents(currents_run(settings, seed, trim, vctrl, workdir, nodeset, solver))
+    return read_currents(currents_run(settings, seed, trim, vctrl, workdir, nodeset))
 
 
 def current_spread(up, dn):
