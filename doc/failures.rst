@@ -6309,39 +6309,6 @@ settling run's zero-charge error (1.22 ps), lay 5.39 % of the step from the
 settling run (the ``model_error_pct`` row) and 5.24 % from the 28-cycle
 transistor run. The suspects were moved one at a time.
 
-
-
-Static phase error at three sigma
----------------------------------
-
-The static phase error was met on the worst of seeds 1 to 16 (15.87 ps at
-ss and -40 C) but not at three sigma. At ss and -40 C the seeds' zero-charge
-offsets had a mean of +4.61 ps and a sigma of 7.29 ps, so abs(mean) + 3
-sigma reached 26.5 ps (21.4 ps at tt and -40 C).
-
-Cause. Each block's share was found by drawing one block at a time, with
-the draws of every other block taken out of the same seed's netlist, over
-seeds 1 to 16 at ss and -40 C (scratch lock runs of the pump bench's own
-deck on the netlist of commit 89b00f9, KLU and node shunts as the bench
-then ran them there, schematic). The nominal netlist's offset in the same
-runs is +5.55 ps.
-
-
-
-Divider reset skew from the level shifter and the retimer
----------------------------------------------------------
-
-The release run over the seed pairs 1 and 2 to 15 and 16 at ss gave 3.07,
-0.49, 1.53, 2.59, 0.47, 0.98, 5.42 and 1.06 ps of reset skew, the same at
-every release of a pair, so the skew is a static delay difference between
-the two instances' output paths. The pair 13 and 14 was over the 5 ps limit.
-
-Cause. The release run of that pair at ss was repeated with the threshold
-draws in one block at a time (``python3 benches/divider.py --release
---seeds 13 14 --draw BLOCK``, scratch configuration with signoff's ss
-settings, circuits of commit 89b00f9, schematic). The level shifter alone
-gives the whole skew:
-
 .. list-table::
    :header-rows: 1
 
@@ -6434,6 +6401,24 @@ signoff/skirl.toml model --corner tt``, model). The loop bench's
 ff with the repair.
 
 
+Static phase error at three sigma
+---------------------------------
+
+The static phase error was met on the worst of seeds 1 to 16 (15.87 ps at
+ss and -40 C) but not at three sigma. At ss and -40 C the seeds' zero-charge
+offsets had a mean of +4.61 ps and a sigma of 7.29 ps, so abs(mean) + 3
+sigma reached 26.5 ps (21.4 ps at tt and -40 C).
+
+Cause. Each block's share was found by drawing one block at a time, with
+the draws of every other block taken out of the same seed's netlist, over
+seeds 1 to 16 at ss and -40 C (scratch lock runs of the pump bench's own
+deck on the netlist of commit 89b00f9, KLU and node shunts as the bench
+then ran them there, schematic). The nominal netlist's offset in the same
+runs is +5.55 ps.
+
+.. list-table::
+   :header-rows: 1
+
    * - Draws
      - Mean (ps)
      - Sigma (ps)
@@ -6506,6 +6491,24 @@ amplifier 1.08 ps (scratch lock runs on commit d5dba6c, KLU, seeds 1 to 16,
 schematic). The replica buffer is therefore the next share to repair, as
 units or with less charge a mV on the switch nodes. One attempt is
 recorded, and the row at 0.30 fF stays open.
+
+
+Divider reset skew from the level shifter and the retimer
+---------------------------------------------------------
+
+The release run over the seed pairs 1 and 2 to 15 and 16 at ss gave 3.07,
+0.49, 1.53, 2.59, 0.47, 0.98, 5.42 and 1.06 ps of reset skew, the same at
+every release of a pair, so the skew is a static delay difference between
+the two instances' output paths. The pair 13 and 14 was over the 5 ps limit.
+
+Cause. The release run of that pair at ss was repeated with the threshold
+draws in one block at a time (``python3 benches/divider.py --release
+--seeds 13 14 --draw BLOCK``, scratch configuration with signoff's ss
+settings, circuits of commit 89b00f9, schematic). The level shifter alone
+gives the whole skew:
+
+.. list-table::
+   :header-rows: 1
 
    * - Blocks drawn
      - Reset skew over the three releases (ps)
