@@ -101,9 +101,10 @@ SEARCH_RATIOS = ([12, 14], [14, 12])
 
 # Release run (--release, the divider_release bench): the 3.5 GHz run cut to
 # one output period on each instance and one release after parting, so that a
-# fault run judges the reset skew in a short deck, then one instance a seed
-# released once against the common reference edge. It needs no ring run,
-# since it never clocks above 3.5 GHz.
+# fault run judges the reset skew in a short deck. The instance run
+# (--instances, the divider_instances bench) releases one instance a seed
+# once against the common reference edge. Neither needs a ring run, since
+# neither clocks above 3.5 GHz.
 RELEASE_RATIOS = ([12], [14])
 RELEASE_COUNT = 2
 DESIGN_SEEDS = spice.DESIGN_SEEDS
@@ -570,6 +571,9 @@ def release_only(settings, seeds, blocks):
     print("period_error_release_ps = %.3f" % (1e12 * result["period_error"]))
     print("release run done, %.0f s of cpu" % cpu(), flush=True)
 
+
+def instances_only(settings, blocks):
+    print("drawn in %s" % (", ".join(blocks) if blocks else "every block"), flush=True)
     print("one instance a seed, seeds %d to %d, released once at %.3f GHz"
           % (DESIGN_SEEDS[0], JUDGING_SEEDS[-1], SLOW_HZ / 1e9), flush=True)
     delays = instance_delays(settings, list(DESIGN_SEEDS) + list(JUDGING_SEEDS), blocks)
@@ -579,24 +583,28 @@ def release_only(settings, seeds, blocks):
     for k, skew in enumerate(skews):
         print("pair %d/%d: skew %.3f ps" % (DESIGN_SEEDS[2 * k], DESIGN_SEEDS[2 * k + 1], skew * 1e12))
     for skew in skews:
-        print("reset_skew_ps = %.3f" % (1e12 * skew))
+        print("design_pair_skew_ps = %.3f" % (1e12 * skew))
     design_sigma = divider.skew_sigma([delays[seed] for seed in DESIGN_SEEDS])
     sigma, figure = divider.skew_sigma([delays[seed] for seed in JUDGING_SEEDS])
     print("seeds %d to %d: instance delay sigma %.3f ps, 3 sqrt(2) sigma %.3f ps"
           % (DESIGN_SEEDS[0], DESIGN_SEEDS[-1], design_sigma[0] * 1e12, design_sigma[1] * 1e12))
-    print("design_pair_skew_ps = %.3f" % (1e12 * np.max(skews)))
+    print("worst design pair %.3f ps" % (1e12 * np.max(skews)))
     print("instance_delay_sigma_ps = %.3f" % (1e12 * sigma))
     print("reset_skew_3sigma_ps = %.3f" % (1e12 * figure))
     print("instance run done, %.0f s of cpu" % cpu(), flush=True)
 
 
-def main(margin, release, seeds, blocks):
+def main(margin, release, instances, seeds, blocks):
     settings = spice.corner()
     vdd = settings["vdd"]
-    mode = ", margin search" if margin else ", release run" if release else ""
+    mode = (", margin search" if margin else ", release run" if release
+            else ", instance run" if instances else "")
     print("divider bench at corner %s, vdd %.3f V%s" % (settings["corner"], vdd, mode), flush=True)
     if release:
         release_only(settings, seeds, blocks)
+        return
+    if instances:
+        instances_only(settings, blocks)
         return
 
     print("ring in band 0 with VREG on its clamp", flush=True)
@@ -675,19 +683,22 @@ if __name__ == "__main__":
                         help="search for the highest frequency with exact counts")
     parser.add_argument("--release", action="store_true",
                         help="judge only the reset skew, in one short run at 3.5 GHz")
+    parser.add_argument("--instances", action="store_true",
+                        help="judge the spread of the release delay, one instance a seed for seeds 1 to 32")
     parser.add_argument("--seeds", type=int, nargs=2, default=SEEDS, metavar="SEED",
                         help="threshold draws of the two instances in the release run")
     parser.add_argument("--draw", nargs="+", choices=CELLS[:-1], metavar="BLOCK",
-                        help="draw thresholds in these blocks only, in the release run")
+                        help="draw thresholds in these blocks only, in the release or instance run")
     arguments = parser.parse_args()
-    if arguments.margin and arguments.release:
-        parser.error("--margin and --release are separate runs")
+    if arguments.margin + arguments.release + arguments.instances > 1:
+        parser.error("--margin, --release and --instances are separate runs")
     if tuple(arguments.seeds) != SEEDS and not arguments.release:
         parser.error("--seeds applies to the release run only")
-    if arguments.draw and not arguments.release:
-        parser.error("--draw applies to the release run only")
+    if arguments.draw and not (arguments.release or arguments.instances):
+        parser.error("--draw applies to the release and instance runs only")
     try:
-        main(arguments.margin, arguments.release, tuple(arguments.seeds), arguments.draw)
+        main(arguments.margin, arguments.release, arguments.instances, tuple(arguments.seeds),
+             arguments.draw)
     except (spice.SimulationError, waveform.MeasurementError) as error:
         print("divider bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -18,7 +18,8 @@ from skirl import loop, oscillator, phases, spice, waveform
 from skirl.corner import SOLVER_LINE, transient_solvers, until_converged
 from vco import taps_bias
 
-SEEDS = range(1, 17)
+SEEDS = spice.DESIGN_SEEDS
+JUDGING_SEEDS = spice.JUDGING_SEEDS
 WORKERS = 2
 FREF = 250e6
 
@@ -388,7 +389,7 @@ def main(argv):
     if args.groups:
         print("mismatch in %s only" % ", ".join(args.groups), flush=True)
 
-    cache, worst = {}, {}
+    cache, worst, judged_worst = {}, {}, {}
     for ratio in args.ratios:
         target = ratio * FREF
         band, run, gain = lock_point(settings, ratio, cache)
@@ -412,13 +413,17 @@ def main(argv):
               % (ratio, 100 * (check["frequency"] / run["frequency"] - 1)), flush=True)
 
         # every seed at its own lock point, two runs at a time
+        seeds = list(SEEDS) + ([] if args.groups else list(JUDGING_SEEDS))
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = [pool.submit(seed_run, settings, ratio, band, run, gain, seed, args.groups) for seed in SEEDS]
-            results = []
-            for seed, job in zip(SEEDS, jobs):
+            jobs = [pool.submit(seed_run, settings, ratio, band, run, gain, seed, args.groups) for seed in seeds]
+            results, judged = [], []
+            for seed, job in zip(seeds, jobs):
                 found, count, (duties, spacing, drift) = job.result()
                 result = summary(duties, spacing)
-                results.append(result)
+                if seed in SEEDS:
+                    results.append(result)
+                else:
+                    judged.append(duties)
                 print("seed %d, divide by %d: %.4f GHz at VREG %.2f mV after %d runs, %s, drift %.3f %%"
                       % (seed, ratio, found["frequency"] / 1e9, found["level"] * 1e3, count,
                          describe(result), drift), flush=True)
@@ -428,8 +433,18 @@ def main(argv):
         print("duty_error_n%d_pct = %.3f" % (ratio, worst[ratio][0]))
         print("spacing_error_n%d_deg = %.3f" % (ratio, worst[ratio][1]), flush=True)
 
+        # judging seeds, each phase's duty as its own figure
+        if judged:
+            phase, mean, sigma, figure = phases.worst_three_sigma(judged, 50.0)
+            print("seeds %d to %d, divide by %d: ph%d duty %+.3f %% from 50 %% on the mean, sigma %.3f %%"
+                  % (JUDGING_SEEDS[0], JUDGING_SEEDS[-1], ratio, phase, mean, sigma), flush=True)
+            print("duty_error_3sigma_n%d_pct = %.3f" % (ratio, figure))
+            judged_worst[ratio] = figure
+
     print("duty_error_pct = %.3f" % max(w[0] for w in worst.values()))
     print("spacing_error_deg = %.3f" % max(w[1] for w in worst.values()))
+    if judged_worst:
+        print("duty_error_3sigma_pct = %.3f" % max(judged_worst.values()))
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
 

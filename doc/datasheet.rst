@@ -2268,24 +2268,27 @@ counters 0.02 ps or less. Over the design seeds the retimer alone gave a
 delay sigma of 1.22 ps of the 1.81 ps with every block drawn (scratch
 instance runs at ss on commit 89b00f9, schematic).
 
-The ``divider_release`` bench (``python3 benches/divider.py --release``)
-is a short run in two parts. It first releases the instances of seeds 1
-and 2 at 3.5 GHz after power-up and once more after their prescalers have
-parted, and prints that reset skew, so that the planted fault
-``prescaler_phase_tied`` is aimed at it rather than at the whole divider
-bench. It then places one instance a seed, seeds 1 to 32, each behind its
+Two benches time the release. The ``divider_release`` bench (``python3
+benches/divider.py --release``) is a short run that releases the instances
+of seeds 1 and 2 at 3.5 GHz after power-up and once more after their
+prescalers have parted, and prints that reset skew, so that the planted
+fault ``prescaler_phase_tied`` is aimed at it rather than at the whole
+divider bench. The row ``divider_release_skew`` holds those releases to
+5 ps. The ``divider_instances`` bench (``python3 benches/divider.py
+--instances``) places one instance a seed, seeds 1 to 32, each behind its
 own copy of the phase, reference and reset source impedances, releases
 them once on one reference edge and times each first ``fdiv`` edge from
 that edge. The skew of a pair of design seeds (1 and 2 to 15 and 16) is
-the difference of their delays, and the project row
-``divider_release_skew`` holds the eight pairs and the two-instance
-releases to 5 ps. Two instances draw apart, so a pair's sigma is sqrt(2)
-times one instance's, and the project row ``reset_skew_3sigma`` holds
-3 sqrt(2) times the sigma of the judging seeds 17 to 32 to 5 ps. A sigma
-from sixteen draws is known to about 18 %.
+the difference of their delays, and the project row ``design_pair_skew``
+holds the eight pairs to 5 ps. Two instances draw apart, so a pair's sigma
+is sqrt(2) times one instance's, and the project row ``reset_skew_3sigma``
+holds 3 sqrt(2) times the sigma of the judging seeds 17 to 32 to 5 ps. A
+sigma from sixteen draws is known to about 18 %. Up to commit 32ad312 one
+bench (``divider_release``) made both runs, and ``divider_release_skew``
+judged the eight design pairs with the two-instance releases.
 
 The figures below come from ``signoff sim signoff/skirl.toml
-divider_release`` on commit 4309b23 (schematic). A judging sigma from
+divider_release`` on commit 4309b23 (schematic), which then made both runs. A judging sigma from
 sixteen draws is known to about 18 %.
 
 .. list-table::
@@ -2325,9 +2328,10 @@ instance of the instance run leaves reset on the same cycle, so the spread
 is a delay spread and not a slip. On a copy with the planted fault
 ``prescaler_phase_tied`` the two-instance release after parting gives
 569.87 ps at ss, so ``divider_release_skew`` fails there (``signoff sim``
-on a patched copy of commit 4309b23). The bench takes about 15 minutes a corner
-on a loaded machine, about 100 s of CPU for the two-instance run and about
-830 s for the instance run, against about 2.5 minutes before.
+on a patched copy of commit 4309b23). The two-instance run takes about
+100 s of CPU a corner and the instance run about 830 s, so the fault, which
+reruns ``divider_release`` at every corner, no longer waits on the
+instance run.
 
 The divider rows of the ``divider`` bench still draw seeds 1 and 2 alone.
 

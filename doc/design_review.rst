@@ -451,19 +451,20 @@ worked through by reading and arithmetic before it was run.
      - serious
      - The output path's delay-setting devices as units, and the release run
        over all eight pairs with the row on the worst.
-     - ``divider_release`` bench over the eight design pairs, row
-       ``divider_release_skew``
+     - ``divider_instances`` bench over the eight design pairs, row
+       ``design_pair_skew`` (up to commit 32ad312 the ``divider_release``
+       bench, row ``divider_release_skew``)
      - Built, and met on the design pairs. The draws of one block at a time
        on the pair 13 and 14 at ss put 5.80 ps in the level shifter (4.38 ps
        in its input inverters) and 0.42 ps in the retimer, and over the
        design seeds the retimer carries 1.22 ps of the 1.81 ps delay sigma
        (scratch release and instance runs, commit 89b00f9, schematic). Those
        devices are now one-fin units, the input inverters at twice their gate
-       area. The ``divider_release`` bench times the eight design pairs from
-       its instance run, worst 1.711, 2.418 and 2.121 ps at tt, ss and ff,
-       and its two-instance release of seeds 1 and 2 gives 1.403, 1.494 and
-       1.838 ps (``signoff sim signoff/skirl.toml divider_release`` on
-       commit 4309b23, schematic). A patched copy with the prescaler's phase
+       area. The instance run times the eight design pairs, worst 1.711,
+       2.418 and 2.121 ps at tt, ss and ff, and the two-instance release of
+       seeds 1 and 2 gives 1.403, 1.494 and 1.838 ps (``signoff sim
+       signoff/skirl.toml divider_release`` on commit 4309b23, which then
+       made both runs, schematic). A patched copy with the prescaler's phase
        set tied fails ``divider_release_skew`` at 569.87 ps at ss.
    * - 37
      - Scaling the one-fin-line pair up on the same tail raises its common
@@ -514,8 +515,8 @@ worked through by reading and arithmetic before it was run.
        release. The pair's sigma is sqrt(2) times the instances', held at
        5 ps at three sigma at every corner. One two-instance release is kept
        for the prescaler fault.
-     - ``divider_release`` bench instance delays, seeds 1 to 32, project row
-       ``reset_skew_3sigma``
+     - ``divider_instances`` bench instance delays, seeds 1 to 32, project
+       row ``reset_skew_3sigma``
      - Built, and missed at ss and ff. The instance run gives 3 sqrt(2) sigma of
        the judging seeds of 4.611, 6.332 and 5.006 ps at tt, ss and ff
        (sigma 1.087, 1.492 and 1.180 ps, each known to about 18 %),
@@ -533,13 +534,14 @@ worked through by reading and arithmetic before it was run.
      - serious
      - The tap buffers belong to the divider's block, with a ``vreg`` port,
        written as units, so that each instance draws its own.
-     - ``divider_release`` bench with the tap buffers in place
+     - ``divider_release`` and ``divider_instances`` benches with the tap
+       buffers in place
      - Open, because the duty-cycle corrector is not built. The two tap
        buffers will be placed in the divider's own block (``divider.sp``),
        which gains a ``vreg`` port for them, and every device in them will
        be written as one-fin units. Each instance then draws its own
-       buffers. The ``divider_release`` bench takes the divider block whole
-       for every instance of its instance run and its two-instance run, so
+       buffers. The ``divider_instances`` and ``divider_release`` benches
+       take the divider block whole for every instance they place, so
        the buffers will be in those runs and in ``reset_skew_3sigma``
        without a change to the bench.
    * - 41

@@ -139,6 +139,24 @@ def current_range(currents):
     return (seeds[low], float(values[low].min())), (seeds[high], float(values[high].max()))
 
 
+def current_three_sigma(nominal, currents):
+    """Direction, mean, sigma and three-sigma figure of the pump current's spread, in percent.
+
+    nominal is the nominal netlist's (UP, DN) pair and currents maps each
+    judging seed to its own pair.  Each direction is taken against its own
+    nominal current, and the direction with the larger figure is returned.
+    """
+    values = np.array(list(currents.values()), dtype=float)
+    reference = np.asarray(nominal, dtype=float)
+    if values.ndim != 2 or values.shape[1] != 2 or reference.shape != (2,):
+        raise waveform.MeasurementError("each seed and the nominal netlist need one UP and one DN current")
+    if not np.all(reference > 0):
+        raise waveform.MeasurementError("a nominal pump current is not positive")
+    figures = [spice.three_sigma(100 * (values[:, k] / reference[k] - 1)) for k in range(2)]
+    k = int(np.argmax([figure[2] for figure in figures]))
+    return ("UP", "DN")[k], figures[k][0], figures[k][1], figures[k][2]
+
+
 # calibration and lock paths over the seeds
 
 class Unregulated(waveform.MeasurementError):
@@ -564,6 +582,7 @@ def run():
     points = [(parts[ratio]["trim"], parts[ratio]["vctrl"]) for ratio in RATIOS]
     nominal = blocks.pump_currents(points)
     seeds = {seed: blocks.pump_currents(points, seed) for seed in SEEDS}
+    judged = {seed: blocks.pump_currents(points, seed) for seed in spice.JUDGING_SEEDS}
     for k, ratio in enumerate(RATIOS):
         up, dn = nominal[k]
         parts[ratio]["nominal"] = (up, dn)
@@ -574,6 +593,11 @@ def run():
         print("divide by %d, trim %d: nominal UP %.3f uA and DN %.3f uA, lowest %.3f uA (seed %d), "
               "highest %.3f uA (seed %d)" % (ratio, parts[ratio]["trim"], up * 1e6, dn * 1e6,
                                               low * 1e6, low_seed, high * 1e6, high_seed), flush=True)
+        direction, mean, sigma, figure = current_three_sigma((up, dn), {seed: currents[k] for seed, currents
+                                                                       in judged.items()})
+        print("divide by %d, seeds %d to %d: %s current %+.3f %% from nominal on the mean, sigma %.3f %%"
+              % (ratio, spice.JUDGING_SEEDS[0], spice.JUDGING_SEEDS[-1], direction, mean, sigma), flush=True)
+        print("pump_current_3sigma_pct = %.3f" % figure)
 
     # calibration against lock path over the seeds, on the load of the last N
     lock_points = [parts[ratio]["fit"]["vlock"] for ratio in RATIOS]

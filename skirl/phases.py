@@ -90,6 +90,22 @@ def worst_deviation(values, target):
     return k, float(abs(values[k] - target))
 
 
+def worst_three_sigma(rows, target):
+    """Phase, mean, sigma and three-sigma figure of the phase with the largest abs(mean) + 3 sigma.
+
+    rows holds one list of phase values for each seed, and each phase is
+    taken as its own figure against target over the seeds.
+    """
+    values = np.asarray(rows, dtype=float)
+    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a three-sigma figure needs two or more seeds of finite phase values")
+    errors = values - target
+    mean, sigma = errors.mean(axis=0), errors.std(axis=0, ddof=1)
+    figures = np.abs(mean) + 3 * sigma
+    k = int(np.argmax(figures))
+    return k, float(mean[k]), float(sigma[k]), float(figures[k])
+
+
 def phase_table(table, names):
     """Time and the named phase columns of a simulated table."""
     missing = [n for n in ["time"] + list(names) if n not in table]

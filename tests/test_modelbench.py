@@ -119,6 +119,40 @@ def test_current_range_picks_the_ends_in_either_order(order):
     assert high == (3, 14.5e-6)
 
 
+@pytest.mark.parametrize("swap", [False, True])
+def test_current_three_sigma_takes_the_wider_direction(swap):
+    # UP sits 2 % high on every seed, DN swings 1 % either side of nominal
+    nominal = (10e-6, 20e-6)
+    currents = {17: (10.2e-6, 19.8e-6), 18: (10.2e-6, 20.2e-6), 19: (10.2e-6, 19.8e-6), 20: (10.2e-6, 20.2e-6)}
+    if swap:
+        nominal = nominal[::-1]
+        currents = {seed: pair[::-1] for seed, pair in currents.items()}
+    direction, mean, sigma, figure = modelbench.current_three_sigma(nominal, currents)
+    assert direction == ("UP" if swap else "DN")
+    assert mean == pytest.approx(0.0, abs=1e-9)
+    assert sigma == pytest.approx(np.std([-1.0, 1.0, -1.0, 1.0], ddof=1))
+    assert figure == pytest.approx(3 * sigma)
+
+
+def test_current_three_sigma_of_a_low_current():
+    direction, mean, sigma, figure = modelbench.current_three_sigma(
+        (10e-6, 10e-6), {17: (9.6e-6, 10e-6), 18: (9.4e-6, 10e-6), 19: (9.5e-6, 10e-6)})
+    assert direction == "UP"
+    assert mean == pytest.approx(-5.0)
+    assert sigma == pytest.approx(1.0)
+    assert figure == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("nominal, currents", [((10e-6, 10e-6), {17: (10e-6, 10e-6)}),
+                                               ((0.0, 10e-6), {17: (10e-6, 10e-6), 18: (10e-6, 10e-6)}),
+                                               ((10e-6,), {17: (10e-6, 10e-6), 18: (10e-6, 10e-6)}),
+                                               ((10e-6, 10e-6), {17: (10e-6,), 18: (10e-6,)}),
+                                               ((10e-6, 10e-6), {17: (np.nan, 10e-6), 18: (10e-6, 10e-6)})])
+def test_current_three_sigma_refuses_bad_currents(nominal, currents):
+    with pytest.raises(MeasurementError):
+        modelbench.current_three_sigma(nominal, currents)
+
+
 def test_current_range_refuses_bad_currents():
     print("picking from missing and garbled currents")
     with pytest.raises(MeasurementError):

@@ -103,6 +103,34 @@ def test_worst_deviation_in_both_orders(values, index):
     assert error == pytest.approx(abs(values[index] - 50.0))
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_three_sigma_takes_the_phase_with_the_widest_spread(order):
+    # phase 0 holds 51 % on every seed, phase 1 swings 49 to 51 %, phase 2 sits at 50 %
+    columns = [[51.0, 51.0, 51.0, 51.0], [49.0, 51.0, 49.0, 51.0], [50.0, 50.0, 50.0, 50.0]]
+    rows = np.array([columns[k] for k in order]).T
+    print("phases in the order %s" % (order,))
+    k, mean, sigma, figure = phases.worst_three_sigma(rows, 50.0)
+    assert order[k] == 1
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(np.std([-1.0, 1.0, -1.0, 1.0], ddof=1))
+    assert figure == pytest.approx(3 * sigma)
+
+
+def test_worst_three_sigma_keeps_the_sign_of_the_mean():
+    rows = [[47.0, 50.0], [47.5, 50.0], [46.5, 50.0]]
+    k, mean, sigma, figure = phases.worst_three_sigma(rows, 50.0)
+    assert k == 0
+    assert mean == pytest.approx(-3.0)
+    assert sigma == pytest.approx(0.5)
+    assert figure == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("rows", [[[50.0, 51.0]], [], [[50.0, np.nan], [50.0, 51.0]], [50.0, 51.0]])
+def test_worst_three_sigma_needs_two_seeds_of_finite_values(rows):
+    with pytest.raises(MeasurementError):
+        phases.worst_three_sigma(rows, 50.0)
+
+
 def test_wrong_ring_order_fails():
     print("phases in reverse order")
     t, columns = ring()
