@@ -2333,6 +2333,66 @@ on a patched copy of commit 4309b23). The two-instance run takes about
 reruns ``divider_release`` at every corner, no longer waits on the
 instance run.
 
+At the temperature ends and with the wire load doubled the instance run
+gives the figures below (``signoff sim signoff/skirl.toml
+divider_instances --corner C --at temp=T`` or ``--at cwire=3e-16`` on
+commit dca3eef, schematic). The ss corner runs at 125 C and the ff corner
+at -40 C, so their nominal points are the CI figures above. The row misses
+at ss at both ends, with 0.30 fF at tt and ss, and holds at tt at both ends
+and at ff at 125 C. With 0.30 fF the spread at ff halves (0.561 ps against
+1.180 ps of judging sigma) while it grows at tt and ss, which was not
+explained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Design sigma (ps)
+     - Worst design pair (ps)
+     - Judging sigma (ps)
+     - 3 sqrt(2) sigma (ps), at most 5
+   * - tt, -40 C
+     - 0.502
+     - 1.756
+     - 0.918
+     - 3.893
+   * - tt, 125 C
+     - 0.603
+     - 1.646
+     - 1.069
+     - 4.536
+   * - tt, 0.30 fF
+     - 0.668
+     - 1.986
+     - 1.209
+     - 5.131, missed
+   * - ss, -40 C
+     - 0.734
+     - 2.275
+     - 1.376
+     - 5.839, missed
+   * - ss, 0.30 fF
+     - 0.946
+     - 2.512
+     - 1.624
+     - 6.891, missed
+   * - ff, 125 C
+     - 0.578
+     - 1.690
+     - 1.049
+     - 4.451
+   * - ff, 0.30 fF
+     - 0.292
+     - 0.902
+     - 0.561
+     - 2.382
+
+The two-instance release holds ``divider_release_skew`` at the same
+points, with 0.685 and 1.255 ps at tt and -40 and 125 C, 1.101 ps at ss
+and -40 C, 1.289 ps at ff and 125 C, and 1.155, 1.936 and 0.502 ps with
+0.30 fF at tt, ss and ff (``signoff sim signoff/skirl.toml
+divider_release`` on commit dca3eef, schematic).
+
 The divider rows of the ``divider`` bench still draw seeds 1 and 2 alone.
 
 The divider figures come from the ``divider`` bench. It runs two divider

@@ -522,7 +522,11 @@ worked through by reading and arithmetic before it was run.
        (sigma 1.087, 1.492 and 1.180 ps, each known to about 18 %),
        against 0.644, 0.817 and 0.858 ps of design-seed sigma in the same
        runs (``signoff sim signoff/skirl.toml divider_release`` on commit
-       4309b23, schematic). The row stands on ``signoff/pending``, and the
+       4309b23, schematic). At the temperature ends it gives 3.893 and
+       4.536 ps at tt, 5.839 ps at ss and -40 C and 4.451 ps at ff and
+       125 C, and with 0.30 fF 5.131, 6.891 and 2.382 ps at tt, ss and ff
+       (``signoff sim signoff/skirl.toml divider_instances`` on commit
+       dca3eef, schematic). The row stands on ``signoff/pending``, and the
        attempts are in ``doc/failures.rst``.
    * - 40
      - The duty corrector's fixed divider-tap buffers were planned in the top
