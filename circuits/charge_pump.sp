@@ -109,22 +109,41 @@ Cla vlz vdd {16p*cspread} $ dominant pole, to vdd so that the sources follow the
 Cm match vss {3p*cspread} $ crossover 3.4 to 9.2 MHz with 69 degrees or more of margin over the corners and the window
 
 * replica buffer, follows vctrl
-Nba1 vba vctrl ba_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, four gates of 256 fins, as its offset sets the charge shared at each switching
-Nba2 ba_1 vctrl ba_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
-Nba3 ba_2 vctrl ba_3 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
-Nba4 ba_3 vctrl vbt vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
-Nbb1 rep rep bb_1 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, unity feedback
-Nbb2 bb_1 rep bb_2 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
-Nbb3 bb_2 rep bb_3 vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
-Nbb4 bb_3 rep vbt vss nmos_lvt nfin=1 l=20n m=256 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
-Nbc1 vba vba bc_1 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, four gates, dense enough that the diode stays out of triode at ff and 125 C
-Nbc2 bc_1 vba bc_2 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
-Nbc3 bc_2 vba bc_3 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
-Nbc4 bc_3 vba vdd vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
-Nbd1 rep vba bd_1 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, sources the steered down current
-Nbd2 bd_1 vba bd_2 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 4
-Nbd3 bd_2 vba bd_3 vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 4
-Nbd4 bd_3 vba vdd vdd pmos_lvt nfin=1 l=20n m=192 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 4
+* Its offset moves ps by the same step at every switching, about 4.4 ps of
+* static phase error a mV at ss and -40 C, so the pair and the loads are eight
+* gates deep, which also holds down the offset that the drain difference sets.
+Nba1 vba vctrl ba_1 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, eight gates of 512 fins for a 0.42 mV offset (sigma)
+Nba2 ba_1 vctrl ba_2 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 8
+Nba3 ba_2 vctrl ba_3 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 8
+Nba4 ba_3 vctrl ba_4 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 8
+Nba5 ba_4 vctrl ba_5 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of 8
+Nba6 ba_5 vctrl ba_6 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of 8
+Nba7 ba_6 vctrl ba_7 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of 8
+Nba8 ba_7 vctrl vbt vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of 8
+Nbb1 rep rep bb_1 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ input pair, unity feedback
+Nbb2 bb_1 rep bb_2 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 8
+Nbb3 bb_2 rep bb_3 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 8
+Nbb4 bb_3 rep bb_4 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 8
+Nbb5 bb_4 rep bb_5 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of 8
+Nbb6 bb_5 rep bb_6 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of 8
+Nbb7 bb_6 rep bb_7 vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of 8
+Nbb8 bb_7 rep vbt vss nmos_lvt nfin=1 l=20n m=512 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of 8
+Nbc1 vba vba bc_1 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, the pair's density ratio kept, so vba and the tail sit where they did
+Nbc2 bc_1 vba bc_2 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 8
+Nbc3 bc_2 vba bc_3 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 8
+Nbc4 bc_3 vba bc_4 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 8
+Nbc5 bc_4 vba bc_5 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of 8
+Nbc6 bc_5 vba bc_6 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of 8
+Nbc7 bc_6 vba bc_7 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of 8
+Nbc8 bc_7 vba vdd vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of 8
+Nbd1 rep vba bd_1 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ mirror load, sources the steered down current
+Nbd2 bd_1 vba bd_2 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 2 of 8
+Nbd3 bd_2 vba bd_3 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 3 of 8
+Nbd4 bd_3 vba bd_4 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 4 of 8
+Nbd5 bd_4 vba bd_5 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 5 of 8
+Nbd6 bd_5 vba bd_6 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 6 of 8
+Nbd7 bd_6 vba bd_7 vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 7 of 8
+Nbd8 bd_7 vba vdd vdd pmos_lvt nfin=1 l=20n m=384 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ gate 8 of 8
 Nbt vbt nbias vss vss nmos_lvt nfin=1 l=20n m=600 asej=1.35e-15 adej=1.35e-15 psej=1.54e-07 pdej=1.54e-07 $ tail, about 43 units on one gate
 Crep rep vss {1p*cspread}
 * wire loads
