@@ -6492,6 +6492,189 @@ schematic). The replica buffer is therefore the next share to repair, as
 units or with less charge a mV on the switch nodes. One attempt is
 recorded, and the row at 0.30 fF stays open.
 
+Block shares with the wire load doubled. The same one-group-at-a-time draws
+were repeated at ss and -40 C with 0.30 fF over seeds 1 to 16 (scratch lock
+runs of the pump bench's lock deck, in its solver order, on signoff's netlist
+of commit 32ad312, whose pump is that of d5dba6c, schematic). The default
+solver found no operating point in any of them, so every run is on KLU and
+node shunts (one detector seed with a gmin of 1e-10). The nominal netlist
+gives +4.27 ps in the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws
+     - Mean (ps)
+     - Sigma (ps)
+     - Worst seed (ps)
+   * - Every block
+     - +4.21
+     - 5.72
+     - +13.62 (seed 13)
+   * - Pump alone
+     - +3.70
+     - 5.46
+     - +11.08 (seed 16)
+   * - Pump's replica buffer alone (Nba, Nbb, Nbc, Nbd, Nbt)
+     - +4.95
+     - 4.12
+     - +11.15 (seed 3)
+   * - Pump's NMOS steering pair alone (Nstdn, Nstdr)
+     - +3.55
+     - 3.62
+     - +9.73 (seed 16)
+   * - Pump's gate-line amplifier alone (Nla, Nlb, Nlc, Nld, Nlt)
+     - +4.20
+     - 0.79
+     - +5.82 (seed 5)
+   * - Detector alone
+     - +4.80
+     - 2.06
+     - +7.53 (seed 13)
+
+The four groups add in quadrature to 5.91 ps, close to the 5.72 ps of every
+block, so the replica buffer and the steering pair set most of the sigma at
+this point. With the buffer's draws alone, each seed's offset is 1.77 ps
+minus 4.45 ps for each mV of buffer offset (v(rep) - v(vctrl) in an operating
+point at the lock point with the same draw), with a correlation better than
+0.9999, and the buffer offset has a sigma of 0.93 mV. The node ps idles at
+the replica voltage and moves to VCTRL for every UP pulse, so each mV of
+buffer offset moves about 62 aC a cycle.
+
+The mean. The nominal buffer sits 0.57 mV below VCTRL at the lock point,
+and that offset gives +2.5 ps of the nominal +4.27 ps. The drain of Nbb
+follows VCTRL while that of Nba stays at vba (0.39 V), and the nominal offset
+moves over the control window from +0.28 to -1.70 mV at ss and -40 C and from
++2.27 to -1.47 mV at ss and 125 C (operating points at 0.54, 0.665 and 0.79
+of VDD, scratch, schematic). An ideal follower in place of the buffer (a
+voltage source copying VCTRL onto rep) gives +1.50 ps in the same scratch
+lock run. Most of the rest comes from the node shunts. On the netlist of
+attempt 2 below, the nominal lock run gives +3.12 ps with the bench's 1 GOhm
+shunts and +1.05 ps with 10 GOhm shunts, both on KLU. If the shunts' share
+goes as one over their resistance, the bench's shunts add about +2.3 ps at
+ss and -40 C with 0.30 fF. With 100 GOhm shunts the operating point failed.
+
+Attempt 2. The buffer's input pair (Nba, Nbb) and mirror loads (Nbc, Nbd)
+are eight-gate stacks of 512 and 384 one-fin lines, in place of four-gate
+stacks of 256 and 192, which gives each side four times the gate area at the
+same density (commit 801d995). vba and vbt move by less than 2 mV at ss and
+ff, at both temperature ends and over the control window. In operating
+points with the buffer's draws alone (seeds 1 to 16, ss and -40 C, 0.30 fF)
+the buffer offset falls from 0.93 to 0.42 mV (sigma) and its nominal value
+from -0.57 to -0.32 mV. Four-gate stacks of four times the fins gave 0.48 mV
+and -0.19 mV there, and eight-gate stacks of the old fins 0.60 and -0.49 mV.
+The deeper stacks were chosen for the lowest sigma and because they hold
+the nominal offset lower at 125 C (+0.71 mV at ss, against +1.00 mV before
+and +2.96 mV for the four-gate stacks of four times the fins). The scratch lock runs at ss, -40 C and 0.30 fF on
+commit 801d995 give these figures over seeds 1 to 16 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws
+     - Mean (ps)
+     - Sigma (ps)
+     - Worst seed (ps)
+     - abs(mean) + 3 sigma (ps)
+   * - Every block
+     - +2.74
+     - 4.94
+     - +10.47 (seed 13)
+     - 17.56
+   * - Replica buffer alone
+     - +3.46
+     - 1.89
+     - +6.39 (seed 3)
+     - 9.13
+
+The larger pair puts more gate on VCTRL. An AC run of the pump between
+pulses at ss and -40 C gives 74 to 106 fF into VCTRL from 0.1 to 1 GHz,
+against 24 to 35 fF before, which is about 6 % of C2 at ss.
+
+The pump bench on commit 801d995 meets the row at every point with the wire
+load doubled (``signoff sim signoff/skirl.toml pump --corner C --at
+temp=-40,125 --at cwire=3e-16`` at ss and tt with ``-j 2`` and at ff with
+``-j 1``, schematic). Mean and sigma are those of the judging seeds 17 to 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (0.30 fF)
+     - Mean (ps)
+     - Sigma (ps)
+     - abs(mean) + 3 sigma (ps)
+     - Worst design seed (ps)
+     - Worst spur (dBc)
+   * - ss, -40 C
+     - +2.68
+     - 4.07
+     - 14.89
+     - +10.46 (seed 13)
+     - -55.62
+   * - ss, 125 C
+     - -0.33
+     - 4.10
+     - 12.62
+     - +8.72 (seed 12)
+     - -60.22
+   * - ff, -40 C
+     - +5.51
+     - 2.81
+     - 13.95
+     - +10.65 (seed 12)
+     - -55.38
+   * - ff, 125 C
+     - +0.59
+     - 2.81
+     - 9.01
+     - +6.59 (seed 12)
+     - -63.02
+   * - tt, -40 C
+     - +4.40
+     - 3.67
+     - 15.42
+     - +10.41 (seed 13)
+     - -54.81
+   * - tt, 125 C
+     - +0.04
+     - 3.45
+     - 10.39
+     - +7.60 (seed 12)
+     - -61.10
+
+At ss and -40 C the figure was 21.26 ps on d5dba6c, and at ff and -40 C
+19.77 ps. The least margin, 4.6 ps at tt and -40 C, is larger than the 18 %
+by which a sigma from sixteen draws is known. At -40 C the lock runs at ss
+all ran on node shunts (one with a gmin of 1e-10), at tt 27 of 32 and at ff
+16 of 32, so those means carry the shunts' +2 ps for most seeds. In the same
+runs the transfer run's zero-charge offset is +0.28 to +5.89 ps, its slope
+near zero charge 0.947 to 1.004 of Icp and over the span 0.948 to 1.029, and
+the departure of the local slope 11.7 to 30.6 %.
+
+The departure was 8 to 13 % in the CI run of af114c9. Scratch transfer runs
+at ss, 125 C and 0.15 fF on the pump of d5dba6c and of 801d995 give 13.75
+and 28.42 %, and the whole difference lies in the first two cycles after the
+transfer run's single settling cycle (local slopes of 0.86 and 0.72 of their
+mean at -28 ps). From -26 ps on, the two runs' local slopes agree within
+0.02, so the deeper buffer settles more slowly from the run's start and the
+transfer within the run is unchanged.
+
+At the nominal wire load the bench on the same commit (``signoff sim
+signoff/skirl.toml pump --corner ss --at temp=-40,125 -j 2``, schematic)
+gives abs(mean) + 3 sigma of 12.37 ps at -40 C (mean +1.34 ps, sigma 3.68
+ps) and 11.73 ps at 125 C (mean -0.76 ps, sigma 3.66 ps), against 18.17 and
+18.55 ps on d5dba6c. The worst design seed is -9.29 ps (seed 15) and +7.28
+ps (seed 12), and the spur -55.76 dBc at worst. The transfer run gives a
+zero-charge offset of +0.75 and -0.29 ps, a slope near it of 1.009 and 1.013
+of Icp, 1.045 and 0.992 over the span, and a departure of 23.46 and 28.48 %.
+
+Not run: the pump bench at tt and ff with 0.15 fF, every other bench with
+the new buffer (the loop bench among them, which sees the added gate on
+VCTRL), and the whole ``signoff run``. The judging seeds were not used to
+choose the buffer. The NMOS steering pair (3.62 ps) and the detector (2.06
+ps) are now the largest shares at ss and -40 C with 0.30 fF, and no third
+attempt was made, because every point at 0.30 fF holds 20 ps.
+
 
 Divider reset skew from the level shifter and the retimer
 ---------------------------------------------------------
