@@ -6548,9 +6548,9 @@ moves over the control window from +0.28 to -1.70 mV at ss and -40 C and from
 +2.27 to -1.47 mV at ss and 125 C (operating points at 0.54, 0.665 and 0.79
 of VDD, scratch, schematic). An ideal follower in place of the buffer (a
 voltage source copying VCTRL onto rep) gives +1.50 ps in the same scratch
-lock run. Most of the rest comes from the node shunts. On the netlist of
+lock run (schematic otherwise). Most of the rest comes from the node shunts. On the netlist of
 attempt 2 below, the nominal lock run gives +3.12 ps with the bench's 1 GOhm
-shunts and +1.05 ps with 10 GOhm shunts, both on KLU. If the shunts' share
+shunts and +1.05 ps with 10 GOhm shunts, both on KLU (scratch, schematic). If the shunts' share
 goes as one over their resistance, the bench's shunts add about +2.3 ps at
 ss and -40 C with 0.30 fF. With 100 GOhm shunts the operating point failed.
 
@@ -6587,8 +6587,8 @@ commit 801d995 give these figures over seeds 1 to 16 (schematic):
      - +6.39 (seed 3)
      - 9.13
 
-The larger pair puts more gate on VCTRL. An AC run of the pump between
-pulses at ss and -40 C gives 74 to 106 fF into VCTRL from 0.1 to 1 GHz,
+The larger pair puts more gate on VCTRL. A scratch AC run of the pump's
+schematic between pulses at ss and -40 C gives 74 to 106 fF into VCTRL from 0.1 to 1 GHz,
 against 24 to 35 fF before, which is about 6 % of C2 at ss.
 
 The pump bench on commit 801d995 meets the row at every point with the wire
@@ -6652,7 +6652,8 @@ near zero charge 0.947 to 1.004 of Icp and over the span 0.948 to 1.029, and
 the departure of the local slope 11.7 to 30.6 %.
 
 The departure was 8 to 13 % in the CI run of af114c9. Scratch transfer runs
-at ss, 125 C and 0.15 fF on the pump of d5dba6c and of 801d995 give 13.75
+at ss, 125 C and 0.15 fF on the pump of d5dba6c and of 801d995 (schematic)
+give 13.75
 and 28.42 %, and the whole difference lies in the first two cycles after the
 transfer run's single settling cycle (local slopes of 0.86 and 0.72 of their
 mean at -28 ps). From -26 ps on, the two runs' local slopes agree within
@@ -6660,20 +6661,76 @@ mean at -28 ps). From -26 ps on, the two runs' local slopes agree within
 transfer within the run is unchanged.
 
 At the nominal wire load the bench on the same commit (``signoff sim
-signoff/skirl.toml pump --corner ss --at temp=-40,125 -j 2``, schematic)
-gives abs(mean) + 3 sigma of 12.37 ps at -40 C (mean +1.34 ps, sigma 3.68
-ps) and 11.73 ps at 125 C (mean -0.76 ps, sigma 3.66 ps), against 18.17 and
-18.55 ps on d5dba6c. The worst design seed is -9.29 ps (seed 15) and +7.28
-ps (seed 12), and the spur -55.76 dBc at worst. The transfer run gives a
-zero-charge offset of +0.75 and -0.29 ps, a slope near it of 1.009 and 1.013
-of Icp, 1.045 and 0.992 over the span, and a departure of 23.46 and 28.48 %.
+signoff/skirl.toml pump --corner C --at temp=-40,125``, ss and ff with ``-j
+2`` and tt with ``-j 1``, schematic) meets the row, the worst-seed row and the
+spur at every point. The last column is the figure on d5dba6c.
 
-Not run: the pump bench at tt and ff with 0.15 fF, every other bench with
-the new buffer (the loop bench among them, which sees the added gate on
-VCTRL), and the whole ``signoff run``. The judging seeds were not used to
-choose the buffer. The NMOS steering pair (3.62 ps) and the detector (2.06
-ps) are now the largest shares at ss and -40 C with 0.30 fF, and no third
-attempt was made, because every point at 0.30 fF holds 20 ps.
+.. list-table::
+   :header-rows: 1
+
+   * - Point (0.15 fF)
+     - Mean (ps)
+     - Sigma (ps)
+     - abs(mean) + 3 sigma (ps)
+     - Worst design seed (ps)
+     - Worst spur (dBc)
+     - Before (ps)
+   * - ss, -40 C
+     - +1.34
+     - 3.68
+     - 12.37
+     - -9.29 (seed 15)
+     - -55.76
+     - 18.17
+   * - ss, 125 C
+     - -0.76
+     - 3.66
+     - 11.73
+     - +7.28 (seed 12)
+     - -60.84
+     - 18.55
+   * - ff, -40 C
+     - +4.28
+     - 2.84
+     - 12.79
+     - +9.02 (seed 12)
+     - -54.95
+     - 18.15
+   * - ff, 125 C
+     - +0.34
+     - 2.58
+     - 8.09
+     - +5.86 (seed 12)
+     - -62.68
+     - 12.70
+   * - tt, -40 C
+     - +3.34
+     - 2.88
+     - 12.00
+     - +9.00 (seed 13)
+     - -54.44
+     - 17.77
+   * - tt, 125 C
+     - -0.25
+     - 3.13
+     - 9.65
+     - +6.54 (seed 12)
+     - -61.23
+     - 15.93
+
+In the same runs the transfer run's zero-charge offset is -0.29 to +3.22 ps,
+its slope near zero charge 0.988 to 1.013 of Icp and over the span 0.958 to
+1.045, and the departure of the local slope 13.5 to 28.5 %, above 20 % at ss
+at both ends and at tt and 125 C. The current runs give the same currents as
+the pump of d5dba6c (trim 8 at ff and 125 C within 0.01 %, scratch operating
+points, schematic).
+
+Not run: every other bench with the new buffer (the loop bench among them,
+which sees the added gate on VCTRL) and the whole ``signoff run``. The
+judging seeds were not used to choose the buffer. The NMOS steering pair
+(3.62 ps) and the detector (2.06 ps) are now the largest shares at ss and
+-40 C with 0.30 fF, and no third attempt was made, because every point at
+0.30 fF holds 20 ps.
 
 
 Divider reset skew from the level shifter and the retimer
