@@ -6548,16 +6548,17 @@ moves over the control window from +0.28 to -1.70 mV at ss and -40 C and from
 +2.27 to -1.47 mV at ss and 125 C (operating points at 0.54, 0.665 and 0.79
 of VDD, scratch, schematic). An ideal follower in place of the buffer (a
 voltage source copying VCTRL onto rep) gives +1.50 ps in the same scratch
-lock run (schematic otherwise). Most of the rest comes from the node shunts. On the netlist of
-attempt 2 below, the nominal lock run gives +3.12 ps with the bench's 1 GOhm
-shunts and +1.05 ps with 10 GOhm shunts, both on KLU (scratch, schematic). If the shunts' share
-goes as one over their resistance, the bench's shunts add about +2.3 ps at
-ss and -40 C with 0.30 fF. With 100 GOhm shunts the operating point failed.
+lock run (schematic otherwise). Most of the rest comes from the node
+shunts. On the netlist of attempt 2 below, the nominal lock run gives +3.12
+ps with the bench's 1 GOhm shunts and +1.05 ps with 10 GOhm shunts, both on
+KLU (scratch, schematic). If the shunts' share goes as one over their
+resistance, the bench's shunts add about +2.3 ps at ss and -40 C with
+0.30 fF. With 100 GOhm shunts the operating point failed.
 
 Attempt 2. The buffer's input pair (Nba, Nbb) and mirror loads (Nbc, Nbd)
 are eight-gate stacks of 512 and 384 one-fin lines, in place of four-gate
 stacks of 256 and 192, which gives each side four times the gate area at the
-same density (commit 801d995). vba and vbt move by less than 2 mV at ss and
+same ratio of fins to gates (commit 801d995). vba and vbt move by less than 2 mV at ss and
 ff, at both temperature ends and over the control window. In operating
 points with the buffer's draws alone (seeds 1 to 16, ss and -40 C, 0.30 fF)
 the buffer offset falls from 0.93 to 0.42 mV (sigma) and its nominal value
