@@ -115,7 +115,7 @@ worked through by reading and arithmetic before it was run.
        acquisition is the recorded target ``make lock-long``.
      - ``loop`` bench rows ``lock``, ``lock_count``, ``lock_sign`` and
        ``model_agreement``
-     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 07e11fc, before the 20 nm conversion: the whole PLL on transistors settled from 150 ps to 3.89 ps, counted exactly 14 ring cycles in each of 150 reference cycles and lay within 3.8 % of the step from the model (``doc/lock_long.txt``, schematic). It has not run on the 20 nm blocks. A 28-cycle run of the whole PLL on transistors from the 150 ps step at tt (scratch, commit 89b00f9, before the pump and divider repairs) lies within 2.35 % of the step from the present model (datasheet, Loop bench).
+     - The ``loop`` bench runs the two-run form at every corner, and its transistor run now starts from every node of the settling run's transistor blocks, so it needs no preset start at ff. ``lock_corners``, ``lock_count_corners``, ``lock_sign_corners`` and ``model_agreement`` are judged at every corner (Results table). ``make lock-long`` ran at tt on commit 41af633, on the 20 nm blocks with the repaired steering pair and divider units: the whole PLL on transistors settled from 150 ps to 2.443 ps, counted exactly 14 ring cycles in each of 150 reference cycles and lay within 2.90 % of the step from the model, which lies within 2.75 % of its settling run (``doc/lock_long.txt``, schematic). On commit 07e11fc, before the 20 nm conversion, it settled to 3.89 ps with the model within 3.8 %.
    * - 10
      - With 15 mV per instance a pump of single devices has about 38 % sigma
        in its UP/DN ratio, 11 to 22 ps of static phase error at ss and
@@ -437,10 +437,17 @@ worked through by reading and arithmetic before it was run.
        125 C (``signoff sim signoff/skirl.toml pump --corner C --at temp=T``
        on commit d5dba6c, schematic). The nominal offset's swing with
        temperature (+1.85 to +5.84 ps at -40 C, -1.04 to -1.72 ps at 125 C) is
-       not repaired. With the wire load doubled the figure is 21.26 ps at ss
-       and -40 C, over the limit, and 19.77 ps at ff. The replica buffer,
-       which drawn alone gives 5.08 ps of sigma at ss and 125 C, is the
-       next repair.
+       not repaired. With the wire load doubled the figure was 21.26 ps at
+       ss and -40 C, over the limit. Drawn alone there, the pump's replica
+       buffer gave 4.12 ps of the 5.72 ps sigma and the steering pair
+       3.62 ps (scratch, schematic), and the buffer's pair and mirror loads
+       are now eight-gate stacks at twice the fins, which takes its offset
+       from 0.93 to 0.42 mV (sigma). With 0.30 fF the figure is then 15.42,
+       14.89 and 13.95 ps at tt, ss and ff and -40 C and 10.39, 12.62 and
+       9.01 ps at 125 C (``signoff sim signoff/skirl.toml pump --corner C
+       --at temp=-40,125 --at cwire=3e-16`` on commit 801d995, schematic).
+       The figures at 0.15 fF are those of the CI run of commit d9061e7
+       (Results table).
    * - 36
      - The divider rows draw one pair of instances (seeds 1 and 2). The
        release run over the pairs 1 and 2 to 15 and 16 at ss gives 3.07, 0.49,
@@ -564,7 +571,10 @@ worked through by reading and arithmetic before it was run.
        and the datasheet states the sigma's 18 % beside each figure. At ss
        and -40 C the default solver, now tried first, served none of seeds
        1 to 32 on commit d5dba6c, so they still run with node shunts, which add
-       about 2 ps to a seed's offset. The current runs
+       about 2 ps to a seed's offset (+2.3 ps on the nominal netlist at ss,
+       -40 C and 0.30 fF, from runs with 1 and 10 GOhm shunts, scratch). With
+       0.30 fF on commit 801d995 the default solver served no seed at ss and
+       -40 C, 5 of 32 at tt and 16 of 32 at ff. The current runs
        take the lock runs' solver order, and a seed that no solver serves
        fails the bench.
    * - A

@@ -6287,6 +6287,24 @@ corner, whose instance run over seeds 1 to 32 takes about 870 s of CPU after
 the two-instance release has already caught the fault. The time is still
 not met.
 
+Attempt 2, the divider release in two benches. The two-instance release
+stays in the ``divider_release`` bench, at which the fault is aimed, and the
+instance run of seeds 1 to 32 moved to a bench of its own,
+``divider_instances`` (commit dca3eef). On a patched copy with the tied
+prescaler the ``divider_release`` bench alone gives 569.87 ps at ss, so the
+fault is still caught (``signoff sim signoff/skirl.toml divider_release
+--corner ss`` on a patched copy of commit dca3eef, schematic), and at tt the
+unpatched bench gives the same 1.403 ps as before the split. The CI run of
+commit d9061e7 took 72 minutes (spec 3674 s, faults 640 s). The faults took
+1166 s less, and the tied-prescaler fault's reruns take about 100 s a
+corner. The specification rows took 131 s more, with the eight-gate replica
+buffer in the pump and the judging seeds of the ``model`` and ``phases``
+benches, and their benches took 26,099 s of worker time. The machine also
+ran ``make lock-long`` on one core for the run's first 25 minutes. The
+time is still not met. What is left is bound by the CPU of the
+specification benches, whose longest, the loop bench, takes about 2300 s a
+corner, 1150 s of it the settling run.
+
 
 The model against the whole PLL on transistors
 ----------------------------------------------
@@ -6399,6 +6417,17 @@ signoff/skirl.toml model --corner tt``, model). The loop bench's
 ``model_error_pct`` at tt goes from 5.389 to 2.23 % on the saved runs of
 89b00f9. The loop bench was not run again, and neither bench ran at ss or
 ff with the repair.
+
+The 150-cycle run of ``make lock-long`` on commit 41af633, with the pump's
+steering pair and the divider's units repaired, settles at 2.443 ps against
+0.392 ps in its own settling run (zero-charge error 0.92 ps), counts 14
+ring cycles in every cycle and lies within 2.90 % of the step from the
+model, against 2.75 % for the settling run (``doc/lock_long.txt``,
+schematic, model). The transistor ring starts 0.0594 % slow. The
+transistors settle 1.5 ps above the settling run's zero-charge error, close
+to the 1.8 ps that the 28-cycle run showed, so the detector's offset in the
+whole transistor loop is the part that the model still does not take. The
+run was made before the eight-gate replica buffer (commit 801d995).
 
 
 Static phase error at three sigma
