@@ -3667,8 +3667,8 @@ commit and the run.
 The layout picture comes from the flow bench's GDS of the CI run of commit
 eba4099, drawn by ``flow/layout_png.py``. The tuning, lock, phase-noise,
 transfer and cold-start plots were drawn by ``doc/plots.py --runs`` from the
-build folder of the same CI run, on the 20 nm design (the
-transfer plot from the pump bench's runs at every corner and temperature).
+build folder of the CI run of commit d9061e7 (the transfer plot from the
+pump bench's runs at every corner and temperature).
 The cold-start plot runs the start-up RTL in Icarus on the model plant of
 ``tests/cases/plant_tt.toml``, which holds the earlier ring's plants.
 
