@@ -152,9 +152,8 @@ def current_three_sigma(nominal, currents):
         raise waveform.MeasurementError("each seed and the nominal netlist need one UP and one DN current")
     if not np.all(reference > 0):
         raise waveform.MeasurementError("a nominal pump current is not positive")
-    figures = [spice.three_sigma(100 * (values[:, k] / reference[k] - 1)) for k in range(2)]
-    k = int(np.argmax([figure[2] for figure in figures]))
-    return ("UP", "DN")[k], figures[k][0], figures[k][1], figures[k][2]
+    k, mean, sigma, figure = spice.worst_three_sigma(100 * (values / reference - 1))
+    return ("UP", "DN")[k], mean, sigma, figure
 
 
 # calibration and lock paths over the seeds

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from skirl import waveform
+from skirl import spice, waveform
 from skirl.waveform import MeasurementError
 
 # Whole periods that a duty cycle or a spacing is averaged over, at the least
@@ -97,13 +97,9 @@ def worst_three_sigma(rows, target):
     taken as its own figure against target over the seeds.
     """
     values = np.asarray(rows, dtype=float)
-    if values.ndim != 2 or values.shape[0] < 2 or values.shape[1] == 0 or not np.all(np.isfinite(values)):
-        raise MeasurementError("a three-sigma figure needs two or more seeds of finite phase values")
-    errors = values - target
-    mean, sigma = errors.mean(axis=0), errors.std(axis=0, ddof=1)
-    figures = np.abs(mean) + 3 * sigma
-    k = int(np.argmax(figures))
-    return k, float(mean[k]), float(sigma[k]), float(figures[k])
+    if values.ndim != 2:
+        raise MeasurementError("a three-sigma figure needs one list of phase values a seed")
+    return spice.worst_three_sigma(values - target)
 
 
 def phase_table(table, names):

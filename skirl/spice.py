@@ -102,6 +102,19 @@ def three_sigma(values):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
+def worst_three_sigma(rows):
+    """Column, mean, sigma and three-sigma figure of the column with the largest figure.
+
+    rows holds one row of figures for each seed, and each column is a figure
+    of its own over the seeds.
+    """
+    values = np.asarray(rows, dtype=float)
+    if values.ndim != 2 or values.shape[1] == 0:
+        raise MeasurementError("a three-sigma figure over columns needs one row of figures a seed")
+    figures = [three_sigma(values[:, k]) for k in range(values.shape[1])]
+    k = int(np.argmax([figure[2] for figure in figures]))
+    return (k,) + figures[k]
+
 
 def seed_figures(values, design=DESIGN_SEEDS, judging=JUDGING_SEEDS):
     """The worst design seed's value and the judging seeds' mean, sigma and three-sigma figure.

@@ -130,6 +130,24 @@ def test_three_sigma_of_known_values():
     assert spice.three_sigma([-1e-3, -2e-3, -3e-3, -4e-3])[2] == pytest.approx(figure)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_three_sigma_takes_the_wider_column_in_either_order(order):
+    # column 0 sits at -3 with a sigma of 0.5, column 1 at 0 with a sigma of 2
+    columns = [[-3.5, -3.0, -2.5], [-2.0, 0.0, 2.0]]
+    rows = np.array([columns[k] for k in order]).T
+    k, mean, sigma, figure = spice.worst_three_sigma(rows)
+    assert order[k] == 1
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(2.0)
+    assert figure == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("rows", [[1.0, 2.0], [[1.0, 2.0]], np.zeros((3, 0)), [[1.0, np.nan], [2.0, 3.0]]])
+def test_worst_three_sigma_refuses_short_or_garbled_rows(rows):
+    with pytest.raises(MeasurementError):
+        spice.worst_three_sigma(rows)
+
+
 def test_three_sigma_needs_finite_values():
     with pytest.raises(MeasurementError):
         spice.three_sigma([1e-3])
