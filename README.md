@@ -66,7 +66,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/skirl.toml` is sign
 | C1 against its precharge level with precharge high, abs(mean) + 3 sigma of seeds 17 to 32 (mV), project row | at most 3 | 1.767 | 1.895 | 1.736 | `startup_seeds`, schematic |
 <!-- end of the generated results table -->
 
-The CI run of d9061e7 on a clean clone with an empty HOME ended in `SIGNOFF OPEN`, exit 0: it passed 38 of the 39 specification items in 3674 s, and the one it missed, the reset skew at three sigma of the judging seeds (6.332 ps at ss and 5.006 ps at ff against 5 ps), stands on `signoff/pending` with its six recorded attempts. It caught all four planted faults in 640 s, and the whole `bash .ci/run` took 72 minutes on an 8-core machine, over the 45 minutes asked (`signoff/pending`, `ci_run_time`). The 20 nm stacks made every transistor time point about three times dearer, and the judging seeds 17 to 32 of the pump, divider instance, startup seed, model and phase benches add their own runs, so the specification benches' 26,099 s of wall time fill the eight cores for 54 minutes before the faults run (`doc/failures.rst`, CI run time after the 20 nm conversion). The divider release runs in two benches, so that the tied-prescaler fault reruns only the short two-instance release. The benches' steps come from convergence studies of their own decks, the loop bench's settling run tries 9 and 8 ps before 6 ps where a deck stalls at 10 ps, and the C1 fault is caught by a short loop response bench (`doc/datasheet.rst`, Bench run time). Every transistor is drawn at the kit's one gate length of 20 nm, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump takes its output resistance from cascodes, with stacks of three and four gates in its mirrors, its NMOS steering pair is written as 128 one-fin lines a side and its replica buffer as eight-gate stacks, so the static phase error holds 20 ps at three sigma of the judging seeds at every corner and temperature (12.79 ps at worst, at ff and -40 C), and with the wire load doubled (15.42 ps at worst). The divider's level shifter inputs and the retimer's output path are written as one-fin units. The precharge buffer is a two-stage amplifier whose input pair and loads are written as parallel units, so C1 lands within 1.9 mV of its level at three sigma of the judging seeds, and the cold start holds 3 us with the whole precharge budget at every corner. The regulator takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around its first 20 reference edges and a step guide after them, and prints its charge slope near lock. The model delivers each cycle's pump charge at its reference edge, starts at the run's own ring drift and settles at the run's zero-charge error, within 2.7 % of the settling run at every corner, and within 2.90 % of the step from 150 cycles of the whole PLL on transistors at tt (`make lock-long` on commit 41af633, `doc/lock_long.txt`), which settle at 2.443 ps with every cycle counting 14. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures and the mismatch yield of each figure that mismatch moves, and `signoff/pending` lists what is still open.
+The CI run of d9061e7 on a clean clone with an empty HOME ended in `SIGNOFF OPEN`, exit 0: it passed 38 of the 39 specification items in 3674 s, and the one it missed, the reset skew at three sigma of the judging seeds (6.332 ps at ss and 5.006 ps at ff against 5 ps, schematic), stands on `signoff/pending` with its six recorded attempts. It caught all four planted faults in 640 s, and the whole `bash .ci/run` took 72 minutes on an 8-core machine, over the 45 minutes asked (`signoff/pending`, `ci_run_time`). The 20 nm stacks made every transistor time point about three times dearer, and the judging seeds 17 to 32 of the pump, divider instance, startup seed, model and phase benches add their own runs, so the specification benches' 26,099 s of wall time fill the eight cores for 54 minutes before the faults run (`doc/failures.rst`, CI run time after the 20 nm conversion). The divider release runs in two benches, so that the tied-prescaler fault reruns only the short two-instance release. The benches' steps come from convergence studies of their own decks, the loop bench's settling run tries 9 and 8 ps before 6 ps where a deck stalls at 10 ps, and the C1 fault is caught by a short loop response bench (`doc/datasheet.rst`, Bench run time). Every transistor is drawn at the kit's one gate length of 20 nm, with longer channels written as stacks of at most eight 20 nm gates (`python3 skirl/gates.py`, `tests/test_gates.py`). The charge pump takes its output resistance from cascodes, with stacks of three and four gates in its mirrors, its NMOS steering pair is written as 128 one-fin lines a side and its replica buffer as eight-gate stacks, so the static phase error holds 20 ps at three sigma of the judging seeds at every corner and temperature (12.79 ps at worst, at ff and -40 C, `pump` bench in the CI run of d9061e7, schematic), and with the wire load doubled (15.42 ps at worst, `signoff sim` of the `pump` bench on commit 801d995, schematic). The divider's level shifter inputs and the retimer's output path are written as one-fin units. The precharge buffer is a two-stage amplifier whose input pair and loads are written as parallel units, so C1 lands within 1.9 mV of its level at three sigma of the judging seeds (`startup_seeds` bench in the CI run of d9061e7, schematic), and the cold start holds 3 us with the whole precharge budget at every corner. The regulator takes the tap and VCTRL through one input pair, so calibration and lock share its offset, and it starts and regulates at every mismatch seed from rest. The settling run of the loop bench has breakpoints around its first 20 reference edges and a step guide after them, and prints its charge slope near lock. The model delivers each cycle's pump charge at its reference edge, starts at the run's own ring drift and settles at the run's zero-charge error, within 2.7 % of the settling run at every corner (`loop` bench in the CI run of d9061e7, model against schematic), and within 2.90 % of the step from 150 cycles of the whole PLL on transistors at tt (`make lock-long` on commit 41af633, `doc/lock_long.txt`, model against schematic), which settle at 2.443 ps with every cycle counting 14. The duty-cycle row is a stretch row, which gates nothing, and it is missed (`signoff/pending`). `doc/datasheet.rst` is the user guide, with every block's figures and the mismatch yield of each figure that mismatch moves, and `signoff/pending` lists what is still open.
 
 `doc/wire_loads.rst` (`make wires`) gives the analog rows again with the wire load on every net doubled to 0.30 fF, from runs made before the 20 nm conversion; the converted blocks' own runs at 0.30 fF, made on their branches before the merge, and the loop and noise benches at every corner on the present design are listed in the datasheet (Doubled wire loads, and What was run and what was not).
 
