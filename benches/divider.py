@@ -699,6 +699,7 @@ if __name__ == "__main__":
     try:
         main(arguments.margin, arguments.release, arguments.instances, tuple(arguments.seeds),
              arguments.draw)
+        spice.print_cpu_total()
     except (spice.SimulationError, waveform.MeasurementError) as error:
         print("divider bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -10,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT))
 
+from skirl.spice import print_cpu_total
+
 TOOLS = ("iverilog", "vvp")
 
 
@@ -55,6 +57,7 @@ def main():
         return 1
     print("failures = %d" % failures)
     print("reset_unknowns = %d" % unknowns)
+    print_cpu_total()
     return 0
 
 

@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import pathlib
 import re
-import resource
 import string
 import sys
 
@@ -445,8 +444,7 @@ def main(argv):
     print("spacing_error_deg = %.3f" % max(w[1] for w in worst.values()))
     if judged_worst:
         print("duty_error_3sigma_pct = %.3f" % max(judged_worst.values()))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
+    spice.print_cpu_total()
 
 
 if __name__ == "__main__":

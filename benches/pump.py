@@ -405,7 +405,7 @@ def main():
     # print the simulation CPU by group, failed solver attempts included in theirs
     for group in ("currents", "ring", "lock", "transfer", "failed"):
         print("cpu_%s_s = %.1f" % (group, settings["cpu"][group]))
-    print("simulation CPU %.0f s" % cpu_seconds())
+    spice.print_cpu_total()
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Start-up bench
 import pathlib
-import resource
 import string
 import sys
 
@@ -263,8 +262,7 @@ def main(argv):
     else:
         calibration_run(settings, folder)
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation CPU %.0f s" % (used.ru_utime + used.ru_stime))
+    spice.print_cpu_total()
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import csv
 import pathlib
 import re
-import resource
 import string
 import sys
 
@@ -546,8 +545,7 @@ def main():
     print("regulator_psr_ac_widened_db = %.2f" % widened["psr"])
     print("regulator_bias_current_ma = %.4f" % (1e3 * regulator))
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation cpu %.0f s" % (usage.ru_utime + usage.ru_stime))
+    spice.print_cpu_total()
 
 
 if __name__ == "__main__":

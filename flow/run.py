@@ -8,6 +8,10 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from skirl.spice import print_cpu_total
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
@@ -228,6 +232,7 @@ def main(argv):
         return 1
     for name, value in printed:
         print("%s = %s" % (name, "%d" % value if isinstance(value, int) else "%.4g" % value))
+    print_cpu_total()
     return 0
 
 

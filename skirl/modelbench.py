@@ -533,8 +533,7 @@ def closed_loop(ratio, part, label, icp, filter_values, delay):
 def print_cpu(corner):
     for name, seconds in corner.cpu.items():
         print("cpu_%s_s = %.1f" % (name, seconds))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulation CPU %.0f s, failed operating point attempts included" % (used.ru_utime + used.ru_stime))
+    spice.print_cpu_total()
 
 
 def run_response(ratio=RATIOS[-1]):

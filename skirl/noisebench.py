@@ -948,7 +948,7 @@ def run():
     print("pump_duty = %.5f" % duty)
     for step, seconds in corner.cpu.items():
         print("cpu_%s_s = %.1f" % (step, seconds))
-    print("cpu_total_s = %.1f" % sum(corner.cpu.values()))
+    spice.print_cpu_total()
 
 
 def scaled_loop(loop, scale):

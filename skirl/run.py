@@ -64,6 +64,7 @@ def run_loop(long_run=False, ratio=14):
     print("divider_delay_ps = %.2f" % (delay * 1e12))
     for name, seconds in corner.cpu.items():
         print("cpu_%s_s = %.1f" % (name, seconds))
+    spice.print_cpu_total()
 
 
 def run_model():

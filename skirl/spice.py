@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import zlib
 
@@ -15,6 +16,19 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_total():
+    """CPU seconds, user and system, of this process and of every child it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        used = resource.getrusage(who)
+        total += used.ru_utime + used.ru_stime
+    return total
+
+
+def print_cpu_total():
+    print("cpu_total_s = %.1f" % cpu_total(), flush=True)
 
 
 def include(block):

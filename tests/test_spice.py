@@ -153,3 +153,29 @@ def test_three_sigma_needs_finite_values():
         spice.three_sigma([1e-3])
     with pytest.raises(MeasurementError):
         spice.three_sigma([1e-3, float("nan")])
+
+
+BUSY = "import time\nstart = time.process_time()\nwhile time.process_time() - start < %g:\n    pass\n"
+
+
+def test_cpu_total_counts_a_child_and_the_process_itself():
+    import subprocess
+    import sys
+    import time
+
+    before = spice.cpu_total()
+    subprocess.run([sys.executable, "-c", BUSY % 0.4], check=True)
+    child = spice.cpu_total() - before
+    assert 0.38 <= child < 0.7
+
+    before = spice.cpu_total()
+    start = time.process_time()
+    while time.process_time() - start < 0.3:
+        pass
+    assert 0.28 <= spice.cpu_total() - before < 0.55
+
+
+def test_cpu_total_is_printed_as_a_figure(capsys):
+    spice.print_cpu_total()
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "cpu_total_s" and float(value) > 0
