@@ -114,9 +114,13 @@ JUDGING_SEEDS = spice.JUDGING_SEEDS
 # shows its planned edges and its skew is printed for the row to judge.
 RELEASE_SLACK = 3
 
-# The instance run stops four cycles after the first output edge is due, so
-# that an instance leaving reset up to three cycles late is still timed.
-INSTANCE_RELEASE = SEARCH_RELEASE
+# The instance run releases on the fifth clock cycle. On the third the
+# counters of seed 1 were not yet in their reset state at tt, and a release on
+# the fourth moved the delays of seeds 1 to 4 by less than 0.01 ps from a
+# release on the seventh at tt, ss and ff. The run stops four cycles after the
+# first output edge is due, so that an instance leaving reset up to three
+# cycles late is still timed.
+INSTANCE_RELEASE = 1.6e-9
 INSTANCE_STOP = FIRST_EDGE + 4
 
 
@@ -493,50 +497,49 @@ def instance_delays(settings, seeds, blocks):
     folder = settings["dir"]
     library = pathlib.Path(settings["netlist"]).read_text()
     parent = (spice.ROOT / "circuits" / "divider.sp").read_text()
-    includes = []
-    for seed in seeds:
-        path = folder / ("netlist_s%d.sp" % seed)
-        path.write_text(renamed_copy(drawn(library + "\n" + parent, seed, blocks), "_s%d" % seed))
-        includes.append(".include %s" % path)
 
-    # one release after the search runs' hold, and a stop before the second output edge
+    # one release, and a stop before the second output edge
     period = 1.0 / SLOW_HZ
     first_crossing = CLOCK_START + EDGE / 2
     release = first_crossing + (round((INSTANCE_RELEASE - first_crossing) / period) + 0.5) * period
     timing = dict(period=period, releases=[release], asserts=[])
     tstop = release + INSTANCE_STOP * period
     swing = WINDOW_LEVEL * vdd
-    vectors = ["v(ref_src)"]
-    for seed in seeds:
-        vectors.append("v(fdiv_s%d)" % seed)
-        vectors += ["v(xs%d.%s)" % (seed, node) for node in STATE_NODES[:6]]
-    name = "divider_instances"
-    text = string.Template((HERE / "divider_instances.sp").read_text()).substitute(
-        header=settings["header"],
-        netlists="\n".join(includes),
-        swing="%.6g" % swing,
-        delay="%.6g" % CLOCK_START,
-        edge="%.3g" % EDGE,
-        width="%.6g" % (period / 2 - EDGE),
-        period="%.6g" % period,
-        vdd="%.6g" % vdd,
-        ref=reference_source(timing, vdd),
-        rst=reset_source(timing, vdd),
-        instances="\n".join(instance_deck(seed) for seed in seeds),
-        step="%.3g" % (period / STEPS_PER_CYCLE),
-        tstop="%.6g" % tstop,
-        vectors=" ".join(vectors),
-        data=name + ".dat")
-    spice.run(text, name, folder)
-    table = spice.read_table(folder / (name + ".dat"), stop=tstop)
-    t = table["time"]
 
-    # each instance held and in reset up to the edge, then one output edge
-    reference = waveform.crossings(t, table["v(ref_src)"], vdd / 2, "rise")
-    if reference.size != 1 or abs(reference[0] - release) > period / 4:
-        raise waveform.MeasurementError("%d reference edges, one release planned" % reference.size)
+    # Run each seed in its own deck, because the instances share only ideal
+    # sources, and one deck of all 32 took four times their CPU run apart.
     delays = {}
     for seed in seeds:
+        path = folder / ("netlist_s%d.sp" % seed)
+        path.write_text(renamed_copy(drawn(library + "\n" + parent, seed, blocks), "_s%d" % seed))
+        vectors = ["v(ref_src)", "v(fdiv_s%d)" % seed]
+        vectors += ["v(xs%d.%s)" % (seed, node) for node in STATE_NODES[:6]]
+        name = "divider_instance_s%d" % seed
+        text = string.Template((HERE / "divider_instances.sp").read_text()).substitute(
+            header=settings["header"],
+            netlists=".include %s" % path,
+            swing="%.6g" % swing,
+            delay="%.6g" % CLOCK_START,
+            edge="%.3g" % EDGE,
+            width="%.6g" % (period / 2 - EDGE),
+            period="%.6g" % period,
+            vdd="%.6g" % vdd,
+            ref=reference_source(timing, vdd),
+            rst=reset_source(timing, vdd),
+            instances=instance_deck(seed),
+            step="%.3g" % (period / STEPS_PER_CYCLE),
+            tstop="%.6g" % tstop,
+            vectors=" ".join(vectors),
+            data=name + ".dat")
+        spice.run(text, name, folder)
+        table = spice.read_table(folder / (name + ".dat"), stop=tstop)
+        t = table["time"]
+
+        # the instance held and in reset up to the edge, then one output edge
+        reference = waveform.crossings(t, table["v(ref_src)"], vdd / 2, "rise")
+        if reference.size != 1 or abs(reference[0] - release) > period / 4:
+            raise waveform.MeasurementError("seed %d: %d reference edges, one release planned"
+                                            % (seed, reference.size))
         output = table["v(fdiv_s%d)" % seed]
         divider.held_low(t, output, CLOCK_START, reference[0], 0.1 * vdd)
         reset_state(table, "xs%d" % seed, reference[0] - period / 4, vdd, 0)
@@ -546,7 +549,8 @@ def instance_delays(settings, seeds, blocks):
             raise waveform.MeasurementError("seed %d: %d output edges after the release, one expected"
                                             % (seed, edges.size))
         delays[seed] = float(edges[0] - reference[0])
-        print("seed %d: release delay %.3f ps" % (seed, delays[seed] * 1e12), flush=True)
+        print("seed %d: release delay %.3f ps, %.0f s of cpu so far"
+              % (seed, delays[seed] * 1e12, cpu()), flush=True)
     return delays
 
 
