@@ -196,7 +196,7 @@ def drawn(netlist, seed, blocks=None):
 
 
 def netlists(settings, seeds=SEEDS, blocks=None):
-    """Two netlists with their own threshold draws, the second renamed."""
+    """Two netlists with their own threshold draws, the second renamed, by instance."""
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     library = pathlib.Path(settings["netlist"]).read_text()
@@ -205,7 +205,7 @@ def netlists(settings, seeds=SEEDS, blocks=None):
     first.write_text(drawn(library + "\n" + parent, seeds[0], blocks))
     second = folder / "netlist_b.sp"
     second.write_text(renamed_copy(drawn(library + "\n" + parent, seeds[1], blocks), "_b"))
-    return ".include %s\n.include %s" % (first, second)
+    return {"a": first, "b": second}
 
 
 def loads(suffixes=("a", "b")):
@@ -324,47 +324,54 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
     timing = plan(frequency, releases, ratios, release_near, slack)
     period = timing["period"]
     tstop = timing["tstop"]
-    vectors = ["v(ph0)", "v(ref)", "v(fdiv_a)", "v(fdiv_b)", "v(fcount_a)",
-               "v(fcount_b)", "i(vdda)"]
-    vectors += ["v(%s.%s)" % (x, node) for x in ("xa", "xb") for node in STATE_NODES + ["handb", "fps", "clk"]]
-    fields = dict(
-        header=settings["header"],
-        netlists=files,
-        swing="%.6g" % swing,
-        delay="%.6g" % CLOCK_START,
-        edge="%.3g" % EDGE,
-        width="%.6g" % (period / 2 - EDGE),
-        period="%.6g" % period,
-        rsource="%g" % SOURCE_OHMS,
-        vdd="%.6g" % vdd,
-        ref=reference_source(timing, vdd),
-        rst=reset_source(timing, vdd),
-        loads=loads(),
-        step="%.3g" % (period / STEPS_PER_CYCLE),
-        tstop="%.6g" % tstop,
-        vectors=" ".join(vectors),
-        data=name + ".dat")
-    for side, source in zip("ab", timing["sources"]):
-        for bit in (0, 1):
-            fields["nb%s%d" % (side, bit)] = bit_source(source, bit, vdd)
-    text = string.Template((HERE / "divider_run.sp").read_text()).substitute(fields)
-    spice.run(text, name, settings["dir"])
-    table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
-    t = table["time"]
 
-    # input period from the phases themselves
-    clock = waveform.crossings(t, table["v(ph0)"], swing / 2, "rise")
+    # Run each instance in its own deck on the same sources, because one
+    # deck of both took about a third more CPU than the two apart.
+    tables = {}
+    for side, source in zip("ab", timing["sources"]):
+        vectors = ["v(ph0)", "v(ref)", "v(fdiv_%s)" % side, "v(fcount_%s)" % side, "i(vdd%s)" % side]
+        vectors += ["v(x%s.%s)" % (side, node) for node in STATE_NODES + ["handb", "fps", "clk"]]
+        deck = "%s_%s" % (name, side)
+        text = string.Template((HERE / "divider_run.sp").read_text()).substitute(
+            header=settings["header"],
+            netlist=files[side],
+            side=side,
+            subckt="divider" if side == "a" else "divider_" + side,
+            swing="%.6g" % swing,
+            delay="%.6g" % CLOCK_START,
+            edge="%.3g" % EDGE,
+            width="%.6g" % (period / 2 - EDGE),
+            period="%.6g" % period,
+            rsource="%g" % SOURCE_OHMS,
+            vdd="%.6g" % vdd,
+            ref=reference_source(timing, vdd),
+            rst=reset_source(timing, vdd),
+            nb0=bit_source(source, 0, vdd),
+            nb1=bit_source(source, 1, vdd),
+            loads=loads([side]),
+            step="%.3g" % (period / STEPS_PER_CYCLE),
+            tstop="%.6g" % tstop,
+            vectors=" ".join(vectors),
+            data=deck + ".dat")
+        spice.run(text, deck, settings["dir"])
+        tables["x" + side] = spice.read_table(settings["dir"] / (deck + ".dat"), stop=tstop)
+
+    # input period from the phases themselves, at the first instance
+    first_table = tables["xa"]
+    clock = waveform.crossings(first_table["time"], first_table["v(ph0)"], swing / 2, "rise")
     clock_period = float(np.mean(waveform.periods(clock[clock > CLOCK_START + period])))
 
-    # one reference edge for each planned release
-    ref_edges = waveform.crossings(t, table["v(ref)"], vdd / 2, "rise")
-    if ref_edges.size != releases or np.any(np.abs(ref_edges - timing["releases"]) > period / 4):
-        raise waveform.MeasurementError("%d reference edges, %d releases planned"
-                                        % (ref_edges.size, releases))
-    outputs = [waveform.crossings(t, table["v(%s)" % net], vdd / 2, "rise")
-               for net in ("fdiv_a", "fdiv_b")]
-    fcount = [waveform.crossings(t, table["v(%s)" % net], vdd / 2, "rise")
-              for net in ("fcount_a", "fcount_b")]
+    # one reference edge for each planned release, in each deck
+    for x, table in tables.items():
+        ref_edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+        if ref_edges.size != releases or np.any(np.abs(ref_edges - timing["releases"]) > period / 4):
+            raise waveform.MeasurementError("%s: %d reference edges, %d releases planned"
+                                            % (x, ref_edges.size, releases))
+    ref_edges = waveform.crossings(first_table["time"], first_table["v(ref)"], vdd / 2, "rise")
+    outputs = [waveform.crossings(tables["x" + side]["time"], tables["x" + side]["v(fdiv_%s)" % side],
+                                  vdd / 2, "rise") for side in "ab"]
+    fcount = [waveform.crossings(tables["x" + side]["time"], tables["x" + side]["v(fcount_%s)" % side],
+                                 vdd / 2, "rise") for side in "ab"]
 
     # every period of both instances after the first release against its ratio
     release = ref_edges[0]
@@ -396,7 +403,8 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
     ends = list(timing["asserts"][:releases - 1]) + [tstop]
     intervals = list(zip(ref_edges, ends))
     rises, margins = [], []
-    for x in ("xa", "xb"):
+    for x, table in tables.items():
+        t = table["time"]
         fps = waveform.crossings(t, table["v(%s.fps)" % x], vdd / 2, "rise")
         cycles = divider.counting_cycles(fps, intervals, LONGEST_CYCLE * clock_period)
         for node in COUNTER_OUTPUTS:
@@ -417,10 +425,10 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
     held = [(CLOCK_START, ref_edges[0])] + [(a + FROZEN * period, r) for a, r in
                                             zip(timing["asserts"], ref_edges[1:])]
     for j, release in enumerate(ref_edges):
-        for net in ("fdiv_a", "fdiv_b"):
-            divider.held_low(t, table["v(%s)" % net], held[j][0], release, 0.1 * vdd)
-        for instance, nb in zip(("xa", "xb"), timing["pairs"][j]):
-            reset_state(table, instance, release - period / 4, vdd, nb)
+        for side, nb in zip("ab", timing["pairs"][j]):
+            table = tables["x" + side]
+            divider.held_low(table["time"], table["v(fdiv_%s)" % side], held[j][0], release, 0.1 * vdd)
+            reset_state(table, "x" + side, release - period / 4, vdd, nb)
         stop = timing["asserts"][j] if j < releases - 1 else tstop
         skew = divider.reset_skew(*[edges[edges < stop] for edges in outputs], release, 1)
         phase = ((release - clock[0]) / clock_period) % 1
@@ -432,7 +440,7 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
         asserted = timing["asserts"][j - 1]
         offset = divider.edge_offset(fcount[0], fcount[1], ref_edges[j - 1] + RESTART * period, release)
         in_reset = divider.edge_offset(fcount[0], fcount[1], asserted + period, release)
-        before = [states(table, x, asserted - period / 4, vdd) for x in ("xa", "xb")]
+        before = [states(table, x, asserted - period / 4, vdd) for x, table in tables.items()]
         print("release %d, %.3f cycle after the clock: NB %d and %d, fcount up to %.2f cycles apart "
               "since the last release and %.2f in reset, states %s and %s when it was asserted, "
               "skew %.3f ps" % (j, phase, timing["pairs"][j][0], timing["pairs"][j][1],
@@ -465,7 +473,8 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
 
     # delay from the ph0 edge, and supply current over whole output periods
     delay = float(np.mean(divider.edge_delays(clock, first[0])))
-    current = waveform.average_power(t, table["i(vdda)"], 1.0, first[0][0], first[0][-1])
+    current = waveform.average_power(first_table["time"], first_table["i(vdda)"], 1.0,
+                                     first[0][0], first[0][-1])
     return dict(period_error=divider.worst(np.concatenate(errors)), skews=skews or [first_skew],
                 offsets=offsets, fcount_error=divider.worst(fcount_error), delay=delay,
                 current=current, latency=float(first[0][0] - ref_edges[0]), wrong=wrong_total,

@@ -1,11 +1,10 @@
-* Divider bench, two instances on one clock
+* Divider bench, one instance on the clock
 .include ${header}
-${netlists}
+.include ${netlist}
 .options method=trap
 
-* supplies, one for each instance and one for the loads
-Vdda vdda 0 {vdd}
-Vddb vddb 0 {vdd}
+* supplies, one for the instance and one for its loads
+Vdd${side} vdd${side} 0 {vdd}
 Vdd vdd 0 {vdd}
 
 * oscillator phases at VREG swing through the phase buffer impedance
@@ -24,28 +23,21 @@ Vrst rst_src 0 PWL(${rst})
 Rrst rst_src rst_n 1k
 Crst rst_n 0 1f
 
-* parallel ports, NA shared, NB for each instance
+* parallel ports, NA fixed and NB stepped
 Vna na_src 0 ${vdd}
 Rna0 na_src na0 1k
 Rna1 na_src na1 1k
 Cna0 na0 0 1f
 Cna1 na1 0 1f
-Vnba0 nba0_src 0 PWL(${nba0})
-Vnba1 nba1_src 0 PWL(${nba1})
-Vnbb0 nbb0_src 0 PWL(${nbb0})
-Vnbb1 nbb1_src 0 PWL(${nbb1})
-Rnba0 nba0_src nba0 1k
-Rnba1 nba1_src nba1 1k
-Rnbb0 nbb0_src nbb0 1k
-Rnbb1 nbb1_src nbb1 1k
-Cnba0 nba0 0 1f
-Cnba1 nba1 0 1f
-Cnbb0 nbb0 0 1f
-Cnbb1 nbb1 0 1f
+Vnb${side}0 nb${side}0_src 0 PWL(${nb0})
+Vnb${side}1 nb${side}1_src 0 PWL(${nb1})
+Rnb${side}0 nb${side}0_src nb${side}0 1k
+Rnb${side}1 nb${side}1_src nb${side}1 1k
+Cnb${side}0 nb${side}0 0 1f
+Cnb${side}1 nb${side}1 0 1f
 
-* two instances
-Xa ph0 ph4 ref na0 na1 nba0 nba1 rst_n fdiv_a fcount_a vdda 0 divider
-Xb ph0 ph4 ref na0 na1 nbb0 nbb1 rst_n fdiv_b fcount_b vddb 0 divider_b
+* the instance
+X${side} ph0 ph4 ref na0 na1 nb${side}0 nb${side}1 rst_n fdiv_${side} fcount_${side} vdd${side} 0 ${subckt}
 
 * detector and logic inputs as loads
 ${loads}
