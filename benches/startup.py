@@ -173,12 +173,12 @@ def precharge_runs(settings, folder):
     """The precharge buffer with precharge high over every seed; prints its figures."""
     library = pathlib.Path(settings["netlist"]).read_text()
     levels = ["tap %d" % tap + (" and %d eighths" % fine if fine else "") for tap, fine in precharge.LEVELS]
-    nominal = precharge.seed_errors(settings, library, 0, folder)
+    nominal, states = precharge.nominal_states(settings, library, folder)
     print("nominal netlist: C1 less vlevel %s" % ", ".join("%+.3f mV at %s" % (e * 1e3, level)
                                                           for e, level in zip(nominal, levels)), flush=True)
     errors = {}
     for seed in list(precharge.DESIGN_SEEDS) + list(precharge.JUDGING_SEEDS):
-        errors[seed] = precharge.seed_errors(settings, library, seed, folder)
+        errors[seed] = precharge.seed_errors(settings, library, seed, folder, states=states)
         print("seed %d: C1 less vlevel %s mV" % (seed, ", ".join("%+.3f" % (e * 1e3) for e in errors[seed])),
               flush=True)
     rows = precharge.summary(errors)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from skirl import spice, startup
+from skirl import loop, spice, startup
 from skirl.corner import until_converged
 from skirl.waveform import MeasurementError
 
@@ -18,6 +18,12 @@ JUDGING_SEEDS = spice.JUDGING_SEEDS
 # operating point fails is solved again with KLU, then with 1 TOhm node shunts,
 # which move no node by more than a pA through them.
 SOLVERS = (("", "the default solver"), (".options klu", "KLU"), (".options klu rshunt=1e12", "KLU and node shunts"))
+
+# Each seed's level is solved in a deck of its own, started from the nominal
+# netlist's operating point at that level. From zero every operating point
+# needs gmin stepping, about 0.4 s a level, against 0.03 s from the nominal
+# point, and the errors agree within 0.1 uV (seed 5, tt, -40 C).
+NOMINAL_START = "the nominal operating point"
 
 DECK = """* Precharge buffer with precharge high, %(title)s
 .include %(header)s
@@ -50,8 +56,17 @@ def code_bits(tap, fine):
     return {"regcode%d" % k: tap >> k & 1 for k in range(3)} | {"fine%d" % k: fine >> k & 1 for k in range(3)}
 
 
-def deck(settings, netlist, title, levels=LEVELS, solver=""):
-    """Operating points at every level, each printed as precharge_level_TAP_FINE."""
+def state_name(name, level):
+    """Node state file that a deck writes at one level."""
+    return "%s_%d_%d.ic" % ((name,) + tuple(level))
+
+
+def deck(settings, netlist, title, levels=LEVELS, solver="", state=None):
+    """Operating points at every level, each printed as precharge_level_TAP_FINE.
+
+    Given a state name, each level's node voltages are written to its own
+    state file.
+    """
     vdd = settings["vdd"]
     sources = []
     for name in ("enable", "precharge") + CODES:
@@ -64,6 +79,8 @@ def deck(settings, netlist, title, levels=LEVELS, solver=""):
         steps.append("op")
         steps.append("let precharge_level_%d_%d = v(vc1) - v(vlevel)" % (tap, fine))
         steps.append("print precharge_level_%d_%d" % (tap, fine))
+        if state is not None:
+            steps.append("wrnodev %s" % state_name(state, (tap, fine)))
     return DECK % dict(title=title, header=settings["header"], netlist=netlist, solver=solver, vdd=vdd,
                        sources="\n".join(sources), steps="\n".join(steps))
 
@@ -91,15 +108,59 @@ def parse(text, levels=LEVELS):
     return [found[level] for level in levels]
 
 
-def seed_errors(settings, library, seed, folder, levels=LEVELS):
-    """C1 less vlevel at every level for one seed (0 for the nominal netlist)."""
+def nodeset_lines(state):
+    """One .nodeset line for each node voltage of a state."""
+    if not state:
+        raise MeasurementError("no node voltages to start from")
+    lines = []
+    for node, value in state.items():
+        if not math.isfinite(value) or not re.fullmatch(r"[^()\s=]+", node):
+            raise MeasurementError("cannot start node %r at %r" % (node, value))
+        lines.append(".nodeset v(%s)=%.6g" % (node, value))
+    return "\n".join(lines)
+
+
+def nominal_states(settings, library, folder, levels=LEVELS):
+    """Errors of the nominal netlist at every level, and its node voltages at each."""
+    name = "precharge_seed0"
+    netlist = folder / "netlist_precharge_seed0.sp"
+    netlist.write_text(library)
+    text = until_converged(name, SOLVERS, lambda solver, attempt: spice.run(
+        deck(settings, netlist.name, "nominal netlist", levels, solver, state=name), name, folder))
+    errors = parse(text, levels)
+    states = {}
+    for level in levels:
+        path = folder / state_name(name, level)
+        if not path.exists():
+            raise spice.SimulationError("%s: no node state written at tap %d and %d eighths" % ((name,) + level))
+        states[level] = loop.read_state(path.read_text(errors="replace"))
+    return errors, states
+
+
+def seed_errors(settings, library, seed, folder, levels=LEVELS, states=None):
+    """C1 less vlevel at every level for one seed (0 for the nominal netlist).
+
+    Given the nominal netlist's states, each level runs in a deck of its own
+    from the state at that level, falling back to the solvers from zero.
+    """
     name = "precharge_seed%d" % seed
     netlist = folder / ("netlist_precharge_seed%d.sp" % seed)
     netlist.write_text(spice.mismatch(library, seed) if seed else library)
     title = "seed %d" % seed if seed else "nominal netlist"
-    text = until_converged(name, SOLVERS, lambda solver, attempt: spice.run(
-        deck(settings, netlist.name, title, levels, solver), name, folder))
-    return parse(text, levels)
+    if states is None:
+        text = until_converged(name, SOLVERS, lambda solver, attempt: spice.run(
+            deck(settings, netlist.name, title, levels, solver), name, folder))
+        return parse(text, levels)
+    errors = []
+    for level in levels:
+        if level not in states:
+            raise MeasurementError("no nominal state at tap %d and %d eighths" % level)
+        solvers = ((nodeset_lines(states[level]), NOMINAL_START),) + SOLVERS
+        deck_name = "%s_%d_%d" % ((name,) + tuple(level))
+        text = until_converged(deck_name, solvers, lambda solver, attempt: spice.run(
+            deck(settings, netlist.name, title, (level,), solver), deck_name, folder))
+        errors += parse(text, (level,))
+    return errors
 
 
 def summary(errors, design=DESIGN_SEEDS, judging=JUDGING_SEEDS, levels=LEVELS):

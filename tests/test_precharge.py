@@ -92,3 +92,99 @@ def test_missing_seed_fails():
     del table[20]
     with pytest.raises(MeasurementError, match="20"):
         precharge.summary(table, levels=((2, 0), (6, 0)))
+
+
+def test_deck_writes_a_state_after_each_level():
+    text = precharge.deck(SETTINGS, "netlist.sp", "nominal netlist", state="precharge_seed0")
+    steps = text.split(".control")[1].splitlines()
+    for tap, fine in precharge.LEVELS:
+        printed = steps.index("print precharge_level_%d_%d" % (tap, fine))
+        assert steps[printed + 1] == "wrnodev precharge_seed0_%d_%d.ic" % (tap, fine)
+    assert "wrnodev" not in precharge.deck(SETTINGS, "netlist.sp", "seed 3")
+
+
+def test_nodeset_lines_hold_every_node():
+    lines = precharge.nodeset_lines({"vc1": 0.6, "xbias.n1": 0.125}).splitlines()
+    assert lines == [".nodeset v(vc1)=0.6", ".nodeset v(xbias.n1)=0.125"]
+
+
+def test_nodeset_of_a_bad_state_fails():
+    with pytest.raises(MeasurementError):
+        precharge.nodeset_lines({})
+    with pytest.raises(MeasurementError):
+        precharge.nodeset_lines({"vc1": float("nan")})
+    with pytest.raises(MeasurementError):
+        precharge.nodeset_lines({"v(vc1)": 0.6})
+
+
+def fake_runs(monkeypatch, failing=()):
+    """spice.run stand-in: prints each level's error from its solver line, fails on the given solvers."""
+    calls = []
+
+    def run(deck, name, folder):
+        solver = deck.split("\n")[3]
+        calls.append((name, solver))
+        if solver in failing:
+            raise precharge.spice.SimulationError("%s: doAnalyses: op failed" % name)
+        lines = []
+        for line in deck.splitlines():
+            if line.startswith("let precharge_level_"):
+                level = line.split()[1]
+                tap, fine = map(int, level.split("_")[2:])
+                lines.append("%s = %.9e" % (level, 1e-4 * tap + 1e-5 * fine + (1e-3 if solver else 0.0)))
+        return "\n".join(lines)
+
+    monkeypatch.setattr(precharge.spice, "run", run)
+    monkeypatch.setattr(precharge.spice, "mismatch", lambda library, seed: library)
+    return calls
+
+
+def test_seed_from_the_nominal_states_runs_a_deck_a_level(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    states = {level: {"vc1": 0.5 + 0.01 * level[0]} for level in precharge.LEVELS}
+    errors = precharge.seed_errors(SETTINGS, "* netlist", 7, tmp_path, states=states)
+    assert [name for name, _ in calls] == ["precharge_seed7_2_0", "precharge_seed7_4_0", "precharge_seed7_6_0",
+                                           "precharge_seed7_4_5"]
+    assert calls[1][1] == ".nodeset v(vc1)=0.54"
+    assert errors == pytest.approx([1.2e-3, 1.4e-3, 1.6e-3, 1.45e-3])
+
+
+def test_seed_falls_back_to_the_solvers_from_zero(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, failing={".nodeset v(vc1)=0.56"})
+    states = {level: {"vc1": 0.5 + 0.01 * level[0]} for level in precharge.LEVELS}
+    errors = precharge.seed_errors(SETTINGS, "* netlist", 7, tmp_path, states=states)
+    assert [solver for name, solver in calls if name == "precharge_seed7_6_0"] == [".nodeset v(vc1)=0.56", ""]
+    assert errors == pytest.approx([1.2e-3, 1.4e-3, 0.6e-3, 1.45e-3])
+
+
+def test_seed_without_a_level_state_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+    states = {level: {"vc1": 0.5} for level in precharge.LEVELS[:2]}
+    with pytest.raises(MeasurementError, match="tap 6"):
+        precharge.seed_errors(SETTINGS, "* netlist", 7, tmp_path, states=states)
+
+
+def test_nominal_states_read_every_level(monkeypatch, tmp_path):
+    def run(deck, name, folder):
+        lines = []
+        for line in deck.splitlines():
+            if line.startswith("wrnodev "):
+                (tmp_path / line.split()[1]).write_text(".ic v(vc1) = %s\n" % line.split("_")[2])
+            if line.startswith("let precharge_level_"):
+                lines.append("%s = 1e-4" % line.split()[1])
+        return "\n".join(lines)
+
+    monkeypatch.setattr(precharge.spice, "run", run)
+    errors, states = precharge.nominal_states(SETTINGS, "* netlist", tmp_path)
+    assert errors == pytest.approx([1e-4] * 4)
+    assert states[(6, 0)] == {"vc1": 6.0} and states[(4, 5)] == {"vc1": 4.0}
+
+
+def test_nominal_state_missing_fails(monkeypatch, tmp_path):
+    def run(deck, name, folder):
+        return "\n".join("%s = 1e-4" % line.split()[1] for line in deck.splitlines()
+                         if line.startswith("let precharge_level_"))
+
+    monkeypatch.setattr(precharge.spice, "run", run)
+    with pytest.raises(precharge.spice.SimulationError, match="no node state"):
+        precharge.nominal_states(SETTINGS, "* netlist", tmp_path)
