@@ -22,7 +22,12 @@ LOCK_LEVEL = 29
 RING_OHMS = 1000
 BAND_LOAD = (0.0, 40e-6, -40e-6, 20e-6)
 EDGE = 25e-12
-STEP = 0.1e-9
+
+# A 0.2 ns maximum step halves the calibration run's points against 0.1 ns,
+# and moves tap_error_mv by 0.001 mV at tt and ss and by 0.023 mV at ff. At
+# 0.4 ns the ff figure moved by 0.23 mV, and at 0.8 ns the tt run stalled on
+# the supply ramp.
+STEP = 0.2e-9
 
 # Mismatch runs: the bias and regulator alone from rest (the supply ramped
 # from 0 V, then enable), tap 4 selected,
@@ -37,6 +42,10 @@ CALIBRATION_END = 130e-9
 CLOSED_END = 180e-9
 START_LIMIT = 100e-9
 START_TOLERANCE = 20e-3
+
+# The seeds keep a 0.5 ns maximum step. At 0.25 ns every seed's offsets move
+# by at most 0.02 mV, while at 1 ns the path difference moved by 0.11 mV and
+# half the seeds at -40 C stalled on their time step (tt).
 SEED_STEP = 0.5e-9
 
 # Seed 3 at tt and -40 C stalled on its time step with the default
