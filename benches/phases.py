@@ -61,7 +61,14 @@ RING_SIDE = re.compile(r"(xring|xbuffer\d|xshift\d|n\d|ph\d|shift\d)(\.|$)")
 SETTLE_FROM_REST = 1.5e-9
 SETTLE_FROM_STATE = 1.0e-9
 PERIODS = 8
-STEP = 2e-12
+
+# A 4 ps maximum step, 71 steps a period at 3.5 GHz, halves the points of a
+# run against 2 ps. Over the final run of every seed at both lock points it
+# moved no duty cycle by more than 0.012 points and the frequency by 0.03 to
+# 0.30 %, and 1 ps moved eight of them by at most 0.002 points against 2 ps
+# (tt). At 8 ps the duty cycles moved by up to 0.045 points, but the
+# frequency by up to 0.65 %, which the searches would carry into every seed.
+STEP = 4e-12
 SETTLED = 0.1
 
 # A regulated run that has not settled is repeated from its own end state
