@@ -21,9 +21,12 @@ SOLVERS = (("", "the default solver"), (".options klu", "KLU"), (".options klu r
 
 # Each seed's level is solved in a deck of its own, started from the nominal
 # netlist's operating point at that level. From zero every operating point
-# needs gmin stepping, about 0.4 s a level, against 0.03 s from the nominal
-# point, and the errors agree within 0.1 uV (seed 5, tt, -40 C).
+# needs gmin stepping, about 0.4 s a level, against 0.04 s from the nominal
+# point. At the default reltol Newton stops up to 0.03 mV short from that
+# start at 125 C (seed 11, ff), so these decks take reltol=1e-4, which puts
+# every seed within 0.5 uV of the stepped solution at every corner.
 NOMINAL_START = "the nominal operating point"
+NOMINAL_OPTIONS = ".options reltol=1e-4"
 
 DECK = """* Precharge buffer with precharge high, %(title)s
 .include %(header)s
@@ -155,7 +158,7 @@ def seed_errors(settings, library, seed, folder, levels=LEVELS, states=None):
     for level in levels:
         if level not in states:
             raise MeasurementError("no nominal state at tap %d and %d eighths" % level)
-        solvers = ((nodeset_lines(states[level]), NOMINAL_START),) + SOLVERS
+        solvers = ((NOMINAL_OPTIONS + "\n" + nodeset_lines(states[level]), NOMINAL_START),) + SOLVERS
         deck_name = "%s_%d_%d" % ((name,) + tuple(level))
         text = until_converged(deck_name, solvers, lambda solver, attempt: spice.run(
             deck(settings, netlist.name, title, (level,), solver), deck_name, folder))

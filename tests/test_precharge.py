@@ -118,12 +118,16 @@ def test_nodeset_of_a_bad_state_fails():
 
 
 def fake_runs(monkeypatch, failing=()):
-    """spice.run stand-in: prints each level's error from its solver line, fails on the given solvers."""
+    """spice.run stand-in: prints each level's error from its solver line, fails on the given solvers.
+
+    Each call is kept as (deck name, first line that is not an options line, whole deck).
+    """
     calls = []
 
     def run(deck, name, folder):
-        solver = deck.split("\n")[3]
-        calls.append((name, solver))
+        lines = deck.split("\n")
+        solver = lines[4] if lines[3] == precharge.NOMINAL_OPTIONS else lines[3]
+        calls.append((name, solver, deck))
         if solver in failing:
             raise precharge.spice.SimulationError("%s: doAnalyses: op failed" % name)
         lines = []
@@ -143,9 +147,10 @@ def test_seed_from_the_nominal_states_runs_a_deck_a_level(monkeypatch, tmp_path)
     calls = fake_runs(monkeypatch)
     states = {level: {"vc1": 0.5 + 0.01 * level[0]} for level in precharge.LEVELS}
     errors = precharge.seed_errors(SETTINGS, "* netlist", 7, tmp_path, states=states)
-    assert [name for name, _ in calls] == ["precharge_seed7_2_0", "precharge_seed7_4_0", "precharge_seed7_6_0",
+    assert [name for name, _, _ in calls] == ["precharge_seed7_2_0", "precharge_seed7_4_0", "precharge_seed7_6_0",
                                            "precharge_seed7_4_5"]
     assert calls[1][1] == ".nodeset v(vc1)=0.54"
+    assert all(".options reltol=1e-4\n.nodeset v(vc1)=" in deck for _, _, deck in calls)
     assert errors == pytest.approx([1.2e-3, 1.4e-3, 1.6e-3, 1.45e-3])
 
 
@@ -153,7 +158,8 @@ def test_seed_falls_back_to_the_solvers_from_zero(monkeypatch, tmp_path):
     calls = fake_runs(monkeypatch, failing={".nodeset v(vc1)=0.56"})
     states = {level: {"vc1": 0.5 + 0.01 * level[0]} for level in precharge.LEVELS}
     errors = precharge.seed_errors(SETTINGS, "* netlist", 7, tmp_path, states=states)
-    assert [solver for name, solver in calls if name == "precharge_seed7_6_0"] == [".nodeset v(vc1)=0.56", ""]
+    assert [solver for name, solver, _ in calls if name == "precharge_seed7_6_0"] == [".nodeset v(vc1)=0.56", ""]
+    assert "reltol" not in calls[3][2]
     assert errors == pytest.approx([1.2e-3, 1.4e-3, 0.6e-3, 1.45e-3])
 
 
