@@ -14,9 +14,10 @@ LEVELS = ((2, 0), (4, 0), (6, 0), (4, 5))
 DESIGN_SEEDS = spice.DESIGN_SEEDS
 JUDGING_SEEDS = spice.JUDGING_SEEDS
 
-# The first level is solved from scratch and the others from it. A seed whose
-# operating point fails is solved again with KLU, then with 1 TOhm node shunts,
-# which move no node by more than a pA through them.
+# ngspice solves every level of a deck from zero, by gmin stepping, and not
+# from the level before. A seed whose operating point fails is solved again
+# with KLU, then with 1 TOhm node shunts, which move no node by more than a
+# pA through them.
 SOLVERS = (("", "the default solver"), (".options klu", "KLU"), (".options klu rshunt=1e12", "KLU and node shunts"))
 
 # Each seed's level is solved in a deck of its own, started from the nominal
