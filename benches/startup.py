@@ -39,11 +39,7 @@ SEED_TAP = 4
 SEED_OHMS = 388
 SEED_ENABLE = 12e-9
 CALIBRATION_END = 130e-9
-
-# VREG has followed VCTRL within a few ns of cal falling. In runs to 180 ns
-# the offset at 140 ns lay within 0.014 mV of the one at 180 ns on every seed
-# at every corner and both temperatures, so the runs stop at 140 ns.
-CLOSED_END = 140e-9
+CLOSED_END = 180e-9
 START_LIMIT = 100e-9
 START_TOLERANCE = 20e-3
 
