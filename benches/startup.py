@@ -39,6 +39,11 @@ SEED_TAP = 4
 SEED_OHMS = 388
 SEED_ENABLE = 12e-9
 CALIBRATION_END = 130e-9
+
+# The closed-loop offset is read at the run's last point, where trap's last
+# step shifts it. Runs to 140 ns moved it by up to 0.07 mV against a point at
+# 140 ns inside the runs to 180 ns, so any change of CLOSED_END needs the seeds
+# rerun against today's.
 CLOSED_END = 180e-9
 START_LIMIT = 100e-9
 START_TOLERANCE = 20e-3
