@@ -22,7 +22,12 @@ LOCK_LEVEL = 29
 RING_OHMS = 1000
 BAND_LOAD = (0.0, 40e-6, -40e-6, 20e-6)
 EDGE = 25e-12
-STEP = 0.1e-9
+
+# A 0.2 ns maximum step halves the calibration run's points against 0.1 ns,
+# and moves tap_error_mv by 0.001 mV at tt and ss and by 0.023 mV at ff. At
+# 0.4 ns the ff figure moved by 0.23 mV, and at 0.8 ns the tt run stalled on
+# the supply ramp.
+STEP = 0.2e-9
 
 # Mismatch runs: the bias and regulator alone from rest (the supply ramped
 # from 0 V, then enable), tap 4 selected,
@@ -34,9 +39,18 @@ SEED_TAP = 4
 SEED_OHMS = 388
 SEED_ENABLE = 12e-9
 CALIBRATION_END = 130e-9
+
+# The closed-loop offset is read at the run's last point, where trap's last
+# step shifts it. Runs to 140 ns moved it by up to 0.07 mV against a point at
+# 140 ns inside the runs to 180 ns, so any change of CLOSED_END needs the seeds
+# rerun against today's.
 CLOSED_END = 180e-9
 START_LIMIT = 100e-9
 START_TOLERANCE = 20e-3
+
+# The seeds keep a 0.5 ns maximum step. At 0.25 ns every seed's offsets move
+# by at most 0.02 mV, while at 1 ns the path difference moved by 0.11 mV and
+# half the seeds at -40 C stalled on their time step (tt).
 SEED_STEP = 0.5e-9
 
 # Seed 3 at tt and -40 C stalled on its time step with the default
@@ -173,12 +187,12 @@ def precharge_runs(settings, folder):
     """The precharge buffer with precharge high over every seed; prints its figures."""
     library = pathlib.Path(settings["netlist"]).read_text()
     levels = ["tap %d" % tap + (" and %d eighths" % fine if fine else "") for tap, fine in precharge.LEVELS]
-    nominal = precharge.seed_errors(settings, library, 0, folder)
+    nominal, states = precharge.nominal_states(settings, library, folder)
     print("nominal netlist: C1 less vlevel %s" % ", ".join("%+.3f mV at %s" % (e * 1e3, level)
                                                           for e, level in zip(nominal, levels)), flush=True)
     errors = {}
     for seed in list(precharge.DESIGN_SEEDS) + list(precharge.JUDGING_SEEDS):
-        errors[seed] = precharge.seed_errors(settings, library, seed, folder)
+        errors[seed] = precharge.seed_errors(settings, library, seed, folder, states=states)
         print("seed %d: C1 less vlevel %s mV" % (seed, ", ".join("%+.3f" % (e * 1e3) for e in errors[seed])),
               flush=True)
     rows = precharge.summary(errors)
