@@ -91,12 +91,26 @@ LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
 # rerun at ss and -40 C to see which seeds still need the shunts.
 DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
 
+# From the nominal operating point an unshunted run goes straight to a
+# transient operating point of 200 ps at 1 ps steps. At -40 C Newton iteration
+# from there leaves the detector's stacked nodes a fraction of a mV from
+# convergence after 100 iterations and gmin stepping fails, while the
+# transient settles every node to within 3 uV of a 2 ns one (seed 1, tt).
+SEEDED_SEARCH = "optran 1 0 0 1p 200p 0"
+
+# Solve the nominal netlist once on a lock deck that stops after its first
+# steps, and give its operating point to every lock and transfer run as
+# .nodeset. The draws move each node by millivolts, so the default solver
+# converges at -40 C from that guess. The filter plates keep their .ic.
+START_STOP = 20e-12
+HELD = ("vctrl", "vc1")
+RUN_KINDS = ("start", "lock", "transfer", "current")
+
 # Start every run at 125 C at KLU without shunts, with the default solver's
 # search. The default solver serves every run there, and KLU takes a tenth
 # less CPU over the same time points and moves the offset by 0.0002 ps.
 KLU = (".options klu", "KLU")
 KLU_TEMPERATURES = (125.0,)
-UNSHUNTED = ("", KLU[0])
 
 # Transfer run: the nominal netlist at the lock point, the feedback delay
 # stepped once a reference cycle over the span, one settling cycle first.
@@ -132,6 +146,10 @@ def lock_solvers(corner, temp):
     if temp in KLU_TEMPERATURES:
         return (KLU,) + LOCK_SOLVERS
     return LOCK_SOLVERS
+
+
+def shunted(solver):
+    return "rshunt" in solver
 
 
 def fill(template, **values):
@@ -227,26 +245,45 @@ def ticks(edges, delays, measured, fall=FALL_WINDOW):
     return " ".join(points)
 
 
-def filter_run(settings, netlist, name, edges, delays, measured, ohms):
-    """One run of the lock deck; returns the table and the net charge of every cycle."""
+def lock_fields(settings, netlist, edges, delays, measured, ohms, tstop, data, nodes=None):
+    """Fields of the lock deck; nodes, node voltages of the nominal operating point, seed its search."""
     vdd = settings["vdd"]
-    period = 1 / REFERENCE_HZ
-    tstop = edges[-1] + period - LEAD + 0.1e-9
-    preamble = ".include %s\n.include %s" % (settings["header"], netlist)
-    fields = dict(preamble=preamble, ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
-                  reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
-                  ticks=ticks(edges, delays, measured, fall_window(settings["cwire"])),
-                  ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd),
-                  step="%.3g" % LOCK_STEP, tstop="%.6g" % tstop, data=name + ".dat")
+    if nodes is None:
+        guess = "v(xpump.rep)=%s v(xpump.match)=%s v(vreg)=%s" % ((("%.6g" % (MID_WINDOW * vdd)),) * 3)
+        nodeset = ".nodeset " + guess
+    else:
+        nodeset = pump.nodeset_lines({name: value for name, value in nodes.items() if name not in HELD})
+    return dict(preamble=".include %s\n.include %s" % (settings["header"], netlist),
+                ref=clock(edges, vdd), fdiv=clock(edges + delays, vdd),
+                reset="0 0 %.6g 0 %.6g %.6g" % (RESET_RELEASE, RESET_RELEASE + EDGE, vdd),
+                ticks=ticks(edges, delays, measured, fall_window(settings["cwire"])),
+                ring_ohms="%.6g" % ohms, vstart="%.6g" % (MID_WINDOW * vdd), nodeset=nodeset,
+                step="%.3g" % min(LOCK_STEP, tstop), tstop="%.6g" % tstop, data=data)
 
+
+def count_served(settings, kind, solver):
+    served = settings["served"].setdefault(solver, {})
+    served[kind] = served.get(kind, 0) + 1
+
+
+def search(solver, seeded):
+    """Operating point search of a lock deck, from the nominal operating point if seeded."""
+    if shunted(solver):
+        return ""
+    return SEEDED_SEARCH if seeded else DEFAULT_SEARCH
+
+
+def solved_lock(settings, name, fields, solvers, kind, seeded):
+    """Output of a lock deck from the first solver that runs it through, and that solver's name."""
     # count the CPU of attempts that fail
     def attempt(solver, _):
         start = cpu_seconds()
         try:
-            return spice.run(fill("pump_lock.sp", solver=solver, search=DEFAULT_SEARCH if solver in UNSHUNTED else "",
-                                  **fields), name, settings["dir"])
+            return spice.run(fill("pump_lock.sp", solver=solver, search=search(solver, seeded), **fields),
+                             name, settings["dir"])
         except spice.SimulationError:
             settings["cpu"]["failed"] += cpu_seconds() - start
+            settings["failed_attempts"] += 1
             raise
 
     served = []
@@ -256,18 +293,58 @@ def filter_run(settings, netlist, name, edges, delays, measured, ohms):
         served.append(index)
         return text
 
+    text = until_converged(name, solvers, attempt_served, failures=LOCK_FAILURES)
+    solver = solvers[served[0]][1]
+    count_served(settings, kind, solver)
+    return text, solver
+
+
+def operating_point(settings, ohms):
+    """Node voltages of the nominal netlist at the start of a lock run.
+
+    A solution found only with node shunts is solved again without them,
+    starting from it, because the shunts move the offsets.
+    """
+    edges, delays, measured = schedule()
+    name = "pump_start"
+    fields = lock_fields(settings, settings["netlist"], edges, delays, measured, ohms, START_STOP, name + ".dat")
     solvers = lock_solvers(settings["corner"], settings["temp"])
-    until_converged(name, solvers, attempt_served, failures=LOCK_FAILURES)
+    text, solver = solved_lock(settings, name, fields, solvers, "start", False)
+    spice.read_table(settings["dir"] / (name + ".dat"), stop=START_STOP)
+    nodes = pump.read_initial_solution(text)
+    if any(solver == description and shunted(line) for line, description in solvers):
+        fields = lock_fields(settings, settings["netlist"], edges, delays, measured, ohms, START_STOP,
+                             name + ".dat", nodes)
+        unshunted = [entry for entry in solvers if not shunted(entry[0])]
+        try:
+            text, solver = solved_lock(settings, name + "_unshunted", fields, unshunted, "start", True)
+        except spice.SimulationError as error:
+            print("%s, so the lock runs start from the solution on %s" % (error, solver), flush=True)
+        else:
+            spice.read_table(settings["dir"] / (name + ".dat"), stop=START_STOP)
+            nodes = pump.read_initial_solution(text)
+    print("nominal operating point on %s, %d nodes" % (solver, len(nodes)), flush=True)
+    return nodes
+
+
+def filter_run(settings, netlist, name, edges, delays, measured, ohms, nodes=None, kind="lock"):
+    """One run of the lock deck; returns the table and the net charge of every cycle."""
+    period = 1 / REFERENCE_HZ
+    tstop = edges[-1] + period - LEAD + 0.1e-9
+    fields = lock_fields(settings, netlist, edges, delays, measured, ohms, tstop, name + ".dat", nodes)
+    _, solver = solved_lock(settings, name, fields, lock_solvers(settings["corner"], settings["temp"]), kind,
+                            nodes is not None)
     table = spice.read_table(settings["dir"] / (name + ".dat"), stop=tstop)
     charges = pump.cycle_charges(table["time"], table["v(vctrl)"], table["v(vc1)"], edges, LEAD,
                                  period, C1 * settings["cspread"], C2 * settings["cspread"])
-    return table, charges, solvers[served[0]][1]
+    return table, charges, solver
 
 
-def lock_run(settings, netlist, seed, ohms):
+def lock_run(settings, netlist, seed, ohms, nodes):
     """Net charge per cycle and VREG ripple at each offset for one draw."""
     edges, delays, measured = schedule()
-    table, charges, solver = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, measured, ohms)
+    table, charges, solver = filter_run(settings, netlist, "pump_lock%d" % seed, edges, delays, measured, ohms,
+                                        nodes)
     t = table["time"]
     mean_charges, tones = [], []
     for offset in OFFSETS:
@@ -279,12 +356,13 @@ def lock_run(settings, netlist, seed, ohms):
     return mean_charges, tones, widths, solver
 
 
-def transfer_run(settings, ohms, current):
+def transfer_run(settings, ohms, current, nodes):
     """Charge per cycle against edge offset for the nominal netlist, written to transfer.csv."""
     delays = np.concatenate(([0.0], TRANSFER_OFFSETS))
     edges = FIRST_EDGE + np.arange(delays.size) / REFERENCE_HZ
     measured = np.arange(delays.size) > 0
-    _, charges, solver = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, measured, ohms)
+    _, charges, solver = filter_run(settings, settings["netlist"], "pump_transfer", edges, delays, measured, ohms,
+                                    nodes, "transfer")
     print("transfer run on %s" % solver, flush=True)
     offsets, charges = delays[1:], charges[1:]
     with (settings["dir"] / "transfer.csv").open("w") as handle:
@@ -302,12 +380,19 @@ def transfer_run(settings, ohms, current):
 
 def solved_currents(settings, seed, trim, vctrl, nodeset=None):
     """Output of a current run from the first of the lock runs' solvers that finds its operating point."""
-    def attempt(solver, _):
-        return pump.currents_run(settings, seed, trim, vctrl, settings["dir"], nodeset, solver)
+    solvers = lock_solvers(settings["corner"], settings["temp"])
+
+    def attempt(solver, index):
+        try:
+            text = pump.currents_run(settings, seed, trim, vctrl, settings["dir"], nodeset, solver)
+        except spice.SimulationError:
+            settings["failed_attempts"] += 1
+            raise
+        count_served(settings, "current", solvers[index][1])
+        return text
 
     name = "pump_currents_%s_trim%d" % ("nominal" if seed is None else "seed%d" % seed, trim)
-    return until_converged(name, lock_solvers(settings["corner"], settings["temp"]), attempt,
-                           failures=LOCK_FAILURES)
+    return until_converged(name, solvers, attempt, failures=LOCK_FAILURES)
 
 
 def current_runs(settings):
@@ -360,9 +445,26 @@ def current_runs(settings):
     return float(np.mean(middle[TRIM]))
 
 
+def print_served(settings):
+    """One line of the runs that each solver served at this point, every solver named."""
+    solvers = [description for _, description in lock_solvers(settings["corner"], settings["temp"])]
+    unknown = set(settings["served"]) - set(solvers)
+    if unknown:
+        raise spice.SimulationError("runs served by solvers outside the list: %s" % ", ".join(sorted(unknown)))
+    parts = []
+    for solver in solvers:
+        served = settings["served"].get(solver, {})
+        parts.append("%s %d (%s)" % (solver, sum(served.values()),
+                                     " ".join("%s %d" % (kind, served.get(kind, 0)) for kind in RUN_KINDS)))
+    print("runs served at %s and %g C: %s; %d failed attempts"
+          % (settings["corner"], settings["temp"], "; ".join(parts), settings["failed_attempts"]), flush=True)
+
+
 def main():
     settings = spice.corner()
     settings["cpu"] = dict(failed=0.0)
+    settings["served"] = {}
+    settings["failed_attempts"] = 0
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     print("pump bench at %s, %.3f V, %g C" % (settings["corner"], settings["vdd"],
@@ -373,13 +475,17 @@ def main():
     settings["cpu"]["ring"] = cpu_seconds() - settings["cpu"]["currents"]
 
     start = cpu_seconds()
+    nodes = operating_point(settings, ohms)
+    settings["cpu"]["start"] = cpu_seconds() - start
+
+    start = cpu_seconds()
     nominal = (8 + TRIM) * 1.1e-6 / settings["rspread"]
     library = pathlib.Path(settings["netlist"]).read_text()
     offsets = {}
     for seed in list(SEEDS) + list(JUDGING_SEEDS):
         netlist = folder / ("netlist_seed%d.sp" % seed)
         netlist.write_text(spice.mismatch(library, seed))
-        charges, tones, widths, solver = lock_run(settings, netlist, seed, ohms)
+        charges, tones, widths, solver = lock_run(settings, netlist, seed, ohms, nodes)
         offset, slope = pump.zero_charge_offset(OFFSETS, charges, (0.25 * nominal, 4 * nominal))
         offsets[seed] = offset
         ripple = abs(pump.interpolate(OFFSETS, tones, offset))
@@ -399,11 +505,13 @@ def main():
     print("static_phase_error_3sigma_ps = %.3f" % (summary["three_sigma"] * 1e12), flush=True)
 
     start = cpu_seconds()
-    transfer_run(settings, ohms, current)
+    transfer_run(settings, ohms, current, nodes)
     settings["cpu"]["transfer"] = cpu_seconds() - start
 
+    print_served(settings)
+
     # print the simulation CPU by group, failed solver attempts included in theirs
-    for group in ("currents", "ring", "lock", "transfer", "failed"):
+    for group in ("currents", "ring", "start", "lock", "transfer", "failed"):
         print("cpu_%s_s = %.1f" % (group, settings["cpu"][group]))
     spice.print_cpu_total()
 

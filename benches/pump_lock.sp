@@ -55,11 +55,10 @@ Xfilter vctrl vc1 0 loop_filter
 Vtick tick 0 PWL(${ticks})
 Rtick tick 0 1meg
 
-* The replica and matching nodes are high-gain nodes that the operating point
-* search can miss at -40 C, so they are seeded at the filter voltage. VREG,
-* which follows VCTRL, is seeded too, because the regulator's wide pairs leave
-* the search without a solution for some draws at ss and -40 C.
-.nodeset v(xpump.rep)=${vstart} v(xpump.match)=${vstart} v(vreg)=${vstart}
+* Every node is seeded from the nominal netlist's operating point. That run
+* itself seeds the replica and matching nodes, high-gain nodes that the search
+* can miss at -40 C, and VREG, which follows VCTRL, at the filter voltage.
+${nodeset}
 .ic v(vctrl)=${vstart} v(vc1)=${vstart}
 .tran ${step} ${tstop}
 .control

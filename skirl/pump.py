@@ -153,6 +153,43 @@ def read_nodes(text):
     return nodes
 
 
+def read_initial_solution(text):
+    """Node voltages of the operating point that a transient run prints before its first step.
+
+    Branch currents and the devices' inner nodes (names with #) are left out.
+    """
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution"]
+    if len(starts) != 1:
+        raise MeasurementError("%d initial transient solutions in the run output, not one" % len(starts))
+    rows = iter(lines[starts[0] + 1:])
+    for line in rows:
+        if line.split() == ["Node", "Voltage"]:
+            break
+    else:
+        raise MeasurementError("no table under the initial transient solution")
+    if not next(rows, "").startswith("----"):
+        raise MeasurementError("no rule under the head of the initial transient solution")
+    nodes = {}
+    for line in rows:
+        words = line.split()
+        if not words:
+            break
+        if len(words) != 2:
+            raise MeasurementError("unparsed line of the initial transient solution: %s" % line[:60])
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasurementError("unreadable voltage of %s: %s" % (words[0], words[1])) from None
+        if not np.isfinite(value):
+            raise MeasurementError("voltage of %s is not a number" % words[0])
+        if "#" not in words[0]:
+            nodes[words[0].lower()] = value
+    if not nodes:
+        raise MeasurementError("no node voltages in the initial transient solution")
+    return nodes
+
+
 def nodeset_lines(nodes, per_line=8):
     """.nodeset lines that seed a deck with the given node voltages."""
     names = sorted(nodes)

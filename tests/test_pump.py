@@ -253,6 +253,32 @@ def test_nodeset_lines_hold_every_node():
     assert lines == [".nodeset v(a)=0.1 v(b)=0.2", ".nodeset v(c.d)=0.3"]
 
 
+def test_initial_solution_read_from_a_run():
+    nodes = pump.read_initial_solution((CASES / "pump_start_good.log").read_text())
+    assert len(nodes) == 14
+    assert nodes["vdd"] == 0.7
+    assert nodes["trim2"] == pytest.approx(6.88703e-10, rel=1e-9)
+    assert nodes["xpump.match"] == pytest.approx(0.47641, rel=1e-9)
+    assert nodes["vreg"] == pytest.approx(0.464028, rel=1e-9)
+    assert nodes["xpfd.x_pm_invxp33_asap7_75t_l%a.1"] == pytest.approx(0.69999, rel=1e-9)
+    assert nodes["tick"] == 0.0
+    assert not [name for name in nodes if "#" in name]
+
+
+def test_garbled_or_missing_initial_solution_fails():
+    good = (CASES / "pump_start_good.log").read_text()
+    for bad in (good.replace("0.464028", "0.46x028"), good.replace("0.47641", "0.47641 V"),
+                good.replace("0.4655\nxpump.rep", "nan\nxpump.rep"), good.replace("Initial Transient", "Initial"),
+                good + good, good.replace("Node  ", "Nodes "), good.replace("----   ", "       "),
+                good.split("vdd ")[0], good.split("Initial Transient")[0]):
+        with pytest.raises(MeasurementError):
+            pump.read_initial_solution(bad)
+    branches = [line for line in good.splitlines() if "#" in line]
+    head = good.split("vdd ")[0]
+    with pytest.raises(MeasurementError):
+        pump.read_initial_solution(head + "\n".join(branches) + "\n\n")
+
+
 OFFSETS_PS = np.arange(-30, 31)
 
 
@@ -423,8 +449,12 @@ def test_ticks_hold_the_falling_edge_for_the_given_window():
         assert np.allclose(np.diff(wide[wide > fall - 0.1e-9]), bench.SPARSE * bench.TICK, rtol=1e-6, atol=0)
 
 
-def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0, cwire=0.15e-15):
-    """Lock runs in which the solvers at the failing indices find no operating point."""
+def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0, cwire=0.15e-15, nodes=None,
+                  output="", seeded_solves=False):
+    """Lock runs in which the solvers at the failing indices find no operating point.
+
+    With seeded_solves those solvers find it from the nominal operating point.
+    """
     lines = [solver for solver, _ in bench.lock_solvers(corner, temp)]
     decks = []
 
@@ -432,9 +462,9 @@ def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0, cwire
         body = deck.split("\n")
         index = lines.index(body[body.index(".options method=trap") + 1])
         decks.append((index, deck))
-        if index in failing:
+        if index in failing and not (seeded_solves and bench.SEEDED_SEARCH in deck):
             raise spice.SimulationError("%s: Error: The operating point could not be simulated successfully." % name)
-        return ""
+        return output
 
     def read_table(path, stop=None):
         t = np.linspace(0.0, stop, 1001)
@@ -443,9 +473,13 @@ def fake_lock_run(monkeypatch, tmp_path, failing, corner="tt", temp=-40.0, cwire
     monkeypatch.setattr(bench.spice, "run", run)
     monkeypatch.setattr(bench.spice, "read_table", read_table)
     settings = {"vdd": 0.7, "header": "header.spice", "dir": tmp_path, "cspread": 1.0,
-                "corner": corner, "temp": temp, "cwire": cwire, "cpu": {"failed": 0.0}}
+                "corner": corner, "temp": temp, "cwire": cwire, "cpu": {"failed": 0.0}, "served": {},
+                "failed_attempts": 0}
+    if output:
+        settings["netlist"] = "netlist.sp"
+        return decks, bench.operating_point(settings, 400.0), settings
     edges, delays, measured = bench.schedule()
-    bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, measured, 400.0)
+    bench.filter_run(settings, "netlist.sp", "pump_lock1", edges, delays, measured, 400.0, nodes)
     return decks
 
 
@@ -493,6 +527,55 @@ def test_lock_deck_ticks_follow_the_wire_load(monkeypatch, tmp_path):
         deck = fake_lock_run(monkeypatch, tmp_path, failing=set(), cwire=cwire)[0][1]
         assert "PWL(%s)" % bench.ticks(edges, delays, measured, fall) in deck
     assert "PWL(%s)" % bench.ticks(edges, delays, measured) not in deck
+
+
+def test_seeded_lock_run_holds_every_node_but_the_plates(monkeypatch, tmp_path):
+    nodes = {"vctrl": 0.46, "vc1": 0.45, "vreg": 0.464, "xpfd.umc": 0.65}
+    decks = fake_lock_run(monkeypatch, tmp_path, failing={0}, nodes=nodes)
+    for _, deck in decks:
+        assert ".nodeset v(vreg)=0.464 v(xpfd.umc)=0.65\n" in deck
+        assert "v(vctrl)=0.46 " not in deck and "v(vc1)=0.45 " not in deck
+        assert "v(xpump.rep)" not in deck
+    assert [bench.SEEDED_SEARCH in deck for _, deck in decks] == [True, False]
+    assert not [deck for _, deck in decks if bench.DEFAULT_SEARCH in deck]
+
+
+def test_unseeded_lock_run_seeds_the_replica_nodes(monkeypatch, tmp_path):
+    deck = fake_lock_run(monkeypatch, tmp_path, failing=set())[0][1]
+    assert ".nodeset v(xpump.rep)=0.4655 v(xpump.match)=0.4655 v(vreg)=0.4655\n" in deck
+    assert bench.DEFAULT_SEARCH in deck and bench.SEEDED_SEARCH not in deck
+
+
+def test_shunted_operating_point_is_solved_again_without_shunts(monkeypatch, tmp_path):
+    good = (CASES / "pump_start_good.log").read_text()
+    decks, nodes, settings = fake_lock_run(monkeypatch, tmp_path, failing={0}, output=good, seeded_solves=True)
+    assert [index for index, _ in decks] == [0, 1, 0]
+    assert [bench.SEEDED_SEARCH in deck for _, deck in decks] == [False, False, True]
+    assert ".nodeset v(enable)=0.699979 " in decks[2][1] and "v(enable)" not in decks[1][1]
+    assert nodes["xpump.match"] == pytest.approx(0.47641)
+    assert settings["served"] == {"KLU and node shunts": {"start": 1}, "the default solver": {"start": 1}}
+    assert settings["failed_attempts"] == 1
+
+
+def test_shunted_operating_point_is_kept_when_no_solver_finds_it_without_shunts(monkeypatch, tmp_path):
+    good = (CASES / "pump_start_good.log").read_text()
+    decks, nodes, settings = fake_lock_run(monkeypatch, tmp_path, failing={0}, output=good)
+    assert [index for index, _ in decks] == [0, 1, 0]
+    assert len(nodes) == 14
+    assert settings["served"] == {"KLU and node shunts": {"start": 1}}
+
+
+def test_unshunted_operating_point_is_kept(monkeypatch, tmp_path):
+    good = (CASES / "pump_start_good.log").read_text()
+    decks, nodes, _ = fake_lock_run(monkeypatch, tmp_path, failing={0}, temp=125.0, output=good)
+    assert [index for index, _ in decks] == [0, 1]
+    assert len(nodes) == 14
+
+
+def test_operating_point_that_no_solver_finds_fails(monkeypatch, tmp_path):
+    good = (CASES / "pump_start_good.log").read_text()
+    with pytest.raises(spice.SimulationError):
+        fake_lock_run(monkeypatch, tmp_path, failing=set(range(len(bench.LOCK_SOLVERS))), output=good)
 
 
 def offsets_of(design, judging):
@@ -554,7 +637,7 @@ def fake_current_runs(monkeypatch, tmp_path, outputs, corner="ss", temp=-40.0):
     monkeypatch.setattr(pump.spice, "run", run)
     (tmp_path / "netlist.sp").write_text("* netlist\n")
     settings = {"vdd": 0.665, "header": "header.spice", "netlist": str(tmp_path / "netlist.sp"), "dir": tmp_path,
-                "corner": corner, "temp": temp}
+                "corner": corner, "temp": temp, "served": {}, "failed_attempts": 0}
     return pump.read_currents(bench.solved_currents(settings, 3, 8, 0.44)), solvers
 
 
