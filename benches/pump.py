@@ -92,11 +92,12 @@ LOCK_FAILURES = ("op failed", "initial timepoint", "timestep too small",
 DEFAULT_SEARCH = "optran 1 1 0 0 1u 0"
 
 # From the nominal operating point an unshunted run goes straight to a
-# transient operating point of 200 ps at 1 ps steps. At -40 C Newton iteration
-# from there leaves the detector's stacked nodes a fraction of a mV from
-# convergence after 100 iterations and gmin stepping fails, while the
-# transient settles every node to within 3 uV of a 2 ns one (seed 1, tt).
-SEEDED_SEARCH = "optran 1 0 0 1p 200p 0"
+# transient operating point of 100 ps at steps of up to 5 ps. At -40 C Newton
+# iteration from there leaves the detector's stacked nodes a fraction of a mV
+# from convergence after 100 iterations and gmin stepping fails, while the
+# transient settles every node to within 3 uV of one of 2 ns at 1 ps steps
+# (seed 1, tt).
+SEEDED_SEARCH = "optran 1 0 0 5p 100p 0"
 
 # Solve the nominal netlist once on a lock deck that stops after its first
 # steps, and give its operating point to every lock and transfer run as
