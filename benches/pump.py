@@ -42,6 +42,12 @@ RESET_WINDOW = (-40e-12, 150e-12)
 CHARGE_WINDOW = 150e-12
 SPARSE = 2
 
+# Keep every fourth tick in the reset window and around the edges of the
+# release cycle, whose edge gives no pulse. That takes a tenth of the lock
+# run's time points and moves no offset by more than 0.001 ps (seeds 1, 13
+# and 15 at ss and -40 C).
+QUIET = 4
+
 # Hold ticks for 200 ps after a rising edge, past the end of the detector's
 # reset. At ss and -40 C with the wire load doubled the UP pulse lasts 85 to
 # 88 ps, and a window that ended at 140 ps left a lock run there stalled on
@@ -228,19 +234,23 @@ def ticks(edges, delays, measured, fall=FALL_WINDOW):
 
     Each window runs from before the earlier to after the later of the two
     inputs' edges, because the detector resets and the switches settle
-    after the later one. fall is the window around the falling edges.
+    after the later one. fall is the window around the falling edges. The
+    ticks are dense where a measured cycle's charge flows, every SPARSE-th
+    elsewhere around its edges and every QUIET-th in the reset window and
+    around the edges of a cycle that is not measured.
     """
     half = 0.5 / REFERENCE_HZ
-    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW, None)]
+    windows = [(RESET_RELEASE, RESET_RELEASE, RESET_WINDOW, None, QUIET)]
     for edge, delay, dense in zip(edges, delays, measured):
         first, last = edge + min(delay, 0.0), edge + max(delay, 0.0)
         charge = (first + RISE_WINDOW[0], last + CHARGE_WINDOW) if dense else None
-        windows += [(first, last, RISE_WINDOW, charge), (first + half, last + half, fall, None)]
+        spacing = SPARSE if dense else QUIET
+        windows += [(first, last, RISE_WINDOW, charge, spacing), (first + half, last + half, fall, None, spacing)]
     points, level = ["0 0"], 0.0
-    for first, last, (before, after), charge in windows:
+    for first, last, (before, after), charge, spacing in windows:
         for index, time in enumerate(np.arange(first + before, last + after, TICK)):
             inside = charge is not None and charge[0] - 1e-15 <= time < charge[1] - 1e-15
-            if inside or index % SPARSE == 0:
+            if inside or index % spacing == 0:
                 level = 1e-6 - level
                 points.append("%.6g %g" % (time, level))
     return " ".join(points)

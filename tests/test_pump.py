@@ -382,7 +382,8 @@ def test_ticks_cover_each_window_at_the_tick_spacing():
         dense = (grid >= edge + bench.RISE_WINDOW[0] - 1e-15) & (grid < edge + bench.CHARGE_WINDOW - 1e-15)
         if centre != edge:
             dense[:] = False
-        expected.append(grid[dense | (np.arange(grid.size) % bench.SPARSE == 0)])
+        spacing = bench.QUIET if centre == bench.RESET_RELEASE else bench.SPARSE
+        expected.append(grid[dense | (np.arange(grid.size) % spacing == 0)])
     assert np.allclose(times, np.concatenate(expected), rtol=0, atol=1e-15)
 
 
@@ -393,7 +394,7 @@ def test_ticks_are_dense_only_where_a_measured_charge_flows():
         rise = times[(times > edge - 0.5e-9) & (times < edge + 0.5e-9)]
         steps = np.diff(rise)
         charge = rise[1:] <= edge + bench.CHARGE_WINDOW
-        sparse = bench.SPARSE * bench.TICK
+        sparse = (bench.SPARSE if measured else bench.QUIET) * bench.TICK
         assert rise[0] == pytest.approx(edge + bench.RISE_WINDOW[0], abs=1e-15)
         assert np.allclose(steps[charge], bench.TICK if measured else sparse, rtol=1e-6, atol=0)
         assert np.allclose(steps[rise[:-1] >= edge + bench.CHARGE_WINDOW], sparse, rtol=1e-6, atol=0)
