@@ -107,8 +107,9 @@ SEEDED_SEARCH = "optran 1 0 0 5p 100p 0"
 
 # Solve the nominal netlist once on a lock deck that stops after its first
 # steps, and give its operating point to every lock and transfer run as
-# .nodeset. The draws move each node by millivolts, so the default solver
-# converges at -40 C from that guess. The filter plates keep their .ic.
+# .nodeset. The draws move each node by millivolts, so from that guess the
+# seeded search below converges at -40 C without shunts on the default
+# solver. The filter plates keep their .ic.
 START_STOP = 20e-12
 HELD = ("vctrl", "vc1")
 RUN_KINDS = ("start", "lock", "transfer", "current")
