@@ -20,7 +20,7 @@ Cph4 ph4 0 20f
 Xdivider ph0 ph4 ref na0 na1 nb0 nb1 div_rst_n fdiv fcount vdd 0 divider
 Cfdiv fdiv 0 1f
 
-.tran 0.5p @stop@ 0 1p uic
+.tran 0.5p @stop@ 0 @max_step@ uic
 .control
 set wr_singlescale
 set wr_vecnames

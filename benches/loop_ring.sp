@@ -30,7 +30,7 @@ Xring band0 band1 band2 n0 n1 n2 n3 n4 n5 n6 n7 ring_supply 0 ring
 * start the ring from one side
 .ic v(n0)=0 v(n4)=@vtap@
 
-.tran 0.5p @stop@ 0 1p
+.tran 0.5p @stop@ 0 @max_step@
 .control
 set wr_singlescale
 set wr_vecnames

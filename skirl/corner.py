@@ -18,6 +18,11 @@ C2 = 1.0e-12
 SETTLE_STEPS = ("10p", "9p", "8p", "6p", "4p")
 LOCK_STEPS = ("3p", "2p", "1p")
 
+# Maximum steps of the ring and divider runs. A bench may take coarser ones,
+# and a ring run that stalls is repeated at the next step.
+RING_STEPS = ("1p",)
+DIVIDER_STEP = "1p"
+
 # Place breakpoints every 2 ps from 30 ps before to 200 ps after each of the
 # first reference source edges, because a 10 ps step loses the detector's
 # response to a feedback edge a few ps from the reference.  The window must
@@ -246,6 +251,8 @@ class Corner:
 
     def __init__(self, ratio):
         self.settings = spice.corner()
+        self.ring_steps = RING_STEPS
+        self.divider_step = DIVIDER_STEP
         self.vdd = self.settings["vdd"]
         self.ratio = ratio
         self.target = ratio * FREF
@@ -305,9 +312,20 @@ class Corner:
         fields = dict(preamble=spice.preamble(self.settings), include_ring=spice.include("ring"),
                       codes=code_sources(self.settings, codes), buffers=buffers,
                       vtap="%.6g" % self.tap(code), stop=stop)
-        # keep the last node voltages, from which the transistor run starts its ring
-        deck = fill("loop_ring.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev ring_b%d_t%d.ic\n" % key)
-        table = self.ring_converged("ring_b%d_t%d" % key, deck, self.tap(code), stop)
+        name = "ring_b%d_t%d" % key
+        for attempt, step in enumerate(self.ring_steps):
+            # keep the last node voltages, from which the transistor run starts its ring
+            deck = fill("loop_ring.sp", max_step=step, **fields).replace(
+                "\nrun\n", "\nrun\nwrnodev %s.ic\n" % name)
+            try:
+                table = self.ring_converged(name if attempt == 0 else "%s_%d" % (name, attempt), deck,
+                                            self.tap(code), stop)
+                break
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or attempt == len(self.ring_steps) - 1:
+                    raise
+                print("%s stalled at a %s maximum step, repeating with %s"
+                      % (name, step, self.ring_steps[attempt + 1]), flush=True)
         t = table["time"]
         grid = t >= 1e-9
         vreg = float(np.mean(table["v(vreg)"][grid]))
@@ -440,7 +458,7 @@ class Corner:
                       ref_start="%.6g" % first, ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       vreg="%.6g" % vreg, clock_start="0.1n", clock_high="%.6g" % (0.5 * period - 25e-12),
                       clock_period="%.6g" % period, stop="%.6g" % stop,
-                      codes=code_sources(self.settings, codes, release=release))
+                      codes=code_sources(self.settings, codes, release=release), max_step=self.divider_step)
         table = self.timed("divider", fill("loop_divider.sp", **fields), "divider.dat", stop)
         t = table["time"]
         clock = waveform.crossings(t, table["v(ph0)"], vreg / 2, "rise")
@@ -468,7 +486,7 @@ class Corner:
                       ref_start="%.6g" % (2 * stop), ref_high="%.6g" % (0.5 * TREF - 20e-12),
                       ref_period="%.6g" % TREF, vreg="%.6g" % vreg, clock_start="0.1n",
                       clock_high="%.6g" % (0.5 * period - 25e-12), clock_period="%.6g" % period,
-                      stop="%.6g" % stop, codes=code_sources(self.settings, codes))
+                      stop="%.6g" % stop, codes=code_sources(self.settings, codes), max_step=DIVIDER_STEP)
         deck = fill("loop_divider.sp", **fields).replace("\nrun\n", "\nrun\nwrnodev divider_reset.ic\n")
         self.timed("divider_reset", deck, "divider.dat", stop)
         state = loop.read_state((self.workdir / "divider_reset.ic").read_text())

@@ -15,6 +15,15 @@ RATIOS = (12, 13, 14)
 SEEDS = range(1, 17)
 STEP = 150e-12
 
+# Maximum steps of the ring and divider runs, coarser than the loop bench's
+# 1 ps, and a ring run that stalls is repeated at the next step. Against
+# 0.5 ps the ring frequency falls by at most 0.10 % at 3 ps and 0.04 % at
+# 2 ps (taps 2 and 6 of the bands picked at tt, ss and ff), and the
+# divider delay at 3 ps is 0.3 ps longer than at 1 ps at tt. At 3 ps the
+# bandwidth falls by 0.17 to 0.25 % at tt and the peaking rises by 0.001 dB.
+RING_STEPS = ("3p", "2p", "1p")
+DIVIDER_STEP = "3p"
+
 # inputs swept either side of the lock points in the path runs, and the
 # slopes of VREG on its input that count as regulating
 PATH_SWEEP = 0.02
@@ -536,13 +545,21 @@ def print_cpu(corner):
     spice.print_cpu_total()
 
 
+def bench_corner(ratio):
+    """Corner runs at the model benches' own ring and divider steps."""
+    corner = Corner(ratio)
+    corner.ring_steps = RING_STEPS
+    corner.divider_step = DIVIDER_STEP
+    return corner
+
+
 def run_response(ratio=RATIOS[-1]):
     """Loop response bench: bandwidth and peaking of the nominal netlist at one N.
 
     Every run and figure is the model bench's own for that N, so the two
     benches print the same nominal figures at a corner.
     """
-    corner = Corner(ratio)
+    corner = bench_corner(ratio)
     print("loop response bench at %s, dividing by %d" % (corner.settings["corner"], ratio), flush=True)
     blocks = Blocks(corner)
     filter_values = blocks.filter_values()
@@ -557,7 +574,7 @@ def run_response(ratio=RATIOS[-1]):
 
 
 def run():
-    corners = {ratio: Corner(ratio) for ratio in RATIOS}
+    corners = {ratio: bench_corner(ratio) for ratio in RATIOS}
     first = corners[RATIOS[0]]
     for corner in corners.values():
         corner.ring_cache = first.ring_cache

@@ -368,6 +368,7 @@ class NoiseCorner(Corner):
 
     def __init__(self):
         super().__init__(RATIO)
+        self.ring_steps = modelbench.RING_STEPS
 
     def ring_codes(self, band):
         codes = dict(enable=1, cal=0, precharge=0)
