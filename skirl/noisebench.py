@@ -20,7 +20,9 @@ from skirl.waveform import MeasurementError
 RATIO = 14
 PHASES = 8
 
-# Charge kicks into n0, about 1 % of the node's swing charge each.  Kicks
+# Charge kicks into n0, about 0.2 % of the node's swing charge each. At tt
+# n0 swings 501 mV on 45 to 56 fF (AC runs of the first frozen point with n0
+# stepped over its swing and the other ring nodes held), about 24 fC.  Kicks
 # alternate between a source from ground and one from VREG, because an NMOS
 # noise current takes its charge from ground and a PMOS one from VREG, and
 # the regulator's answer to the charge is part of each one's sensitivity.
@@ -38,8 +40,11 @@ KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # Maximum steps of the lead, still and kick runs, tried in turn. Against a
 # 0.7 ps run the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and by
-# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic).
-ISF_STEPS = ("1.5p", "1p")
+# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). At 3 ps it rises by
+# 5 to 10 % against 1.5 ps at tt, but the ring holds about a tenth of the
+# jitter's variance, so jitter_rms_ps moves by 0.5 % and supply_tie_pp_ps,
+# from other runs, by 0.7 %.
+ISF_STEPS = ("3p", "2p", "1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
 BIAS_POINTS = 4
