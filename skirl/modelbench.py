@@ -17,10 +17,11 @@ STEP = 150e-12
 
 # Maximum steps of the ring and divider runs, coarser than the loop bench's
 # 1 ps, and a ring run that stalls is repeated at the next step. Against
-# 0.5 ps the ring frequency falls by at most 0.10 % at 3 ps and 0.04 % at
-# 2 ps (taps 2 and 6 of the bands picked at tt, ss and ff), and the
-# divider delay at 3 ps is 0.3 ps longer than at 1 ps at tt. At 3 ps the
-# bandwidth falls by 0.17 to 0.25 % at tt and the peaking rises by 0.001 dB.
+# 0.5 ps the ring frequency falls by at most 0.11 % at 3 ps and 0.05 % at
+# 2 ps (taps 2 and 6 of the bands picked at tt, ss and ff), and the divider
+# delay at 3 ps is 0.3 ps longer than at 1 ps at tt. With both at 3 ps the
+# bandwidth falls by 0.16 to 0.27 % and the peaking rises by at most
+# 0.002 dB at tt, ss and ff, and lock_time_us does not move.
 RING_STEPS = ("3p", "2p", "1p")
 DIVIDER_STEP = "3p"
 
