@@ -40,11 +40,9 @@ KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # Maximum steps of the lead, still and kick runs, tried in turn. Against a
 # 0.7 ps run the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and by
-# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). At 3 ps it rises by
-# 5 to 10 % against 1.5 ps at tt, but the ring holds about a tenth of the
-# jitter's variance, so jitter_rms_ps moves by 0.5 % and supply_tie_pp_ps,
-# from other runs, by 0.7 %.
-ISF_STEPS = ("3p", "2p", "1.5p", "1p")
+# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). At 3 ps it rose by
+# 30 % against 1.5 ps at ff and took jitter_rms_ps up by 3.3 %.
+ISF_STEPS = ("2p", "1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
 BIAS_POINTS = 4
