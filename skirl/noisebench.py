@@ -65,7 +65,7 @@ DIVIDER_STEP = "2p"
 # act, and between those windows, where the divider only counts, the step may
 # grow to DIVIDER_COARSE_STEP.
 DIVIDER_WINDOW = (-450e-12, 350e-12, 2e-12)
-DIVIDER_COARSE_STEP = "4p"
+DIVIDER_COARSE_STEP = "3p"
 
 # Clock the divider for 2 ns in reset before its release and the releasing
 # reference edge, as the loop bench does. Released 0.2 ns after a uic start,

@@ -458,7 +458,7 @@ def test_guided_divider_run_takes_fine_steps_only_around_reference_edges(monkeyp
     text = guided_deck(monkeypatch, tmp_path, [(edge, 2e-9) for edge in edges], guided=True)
     tran = re.search(r"^\.tran 0\.5p (\S+) 0 (\S+)", text, re.M)
     print("guided deck: %s, %d guide sources" % (tran.group(0), text.count("Bguide")))
-    assert tran.group(2) == noisebench.DIVIDER_COARSE_STEP == "4p"
+    assert tran.group(2) == noisebench.DIVIDER_COARSE_STEP == "3p"
     assert text.count("Bguide") == 6 and text.count("Cguide") == 6
     sources = [line.replace("\n+", " ") for line in re.split(r"\n(?!\+)", text) if line.startswith("Bguide")]
     start, end, step = noisebench.DIVIDER_WINDOW
