@@ -25,9 +25,6 @@ Xpump up upb dn dnb iref trim0 trim1 trim2 trim3 vctrl vdd 0 charge_pump
 Riref vdd iref {360k*rspread}
 Xfilter vctrl vc1 0 loop_filter
 
-* step guide around the reference edges
-@guide@
-
 @initial@
 .tran 0.5p @stop@ 0 @max_step@ @start@
 .control

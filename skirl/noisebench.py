@@ -14,7 +14,7 @@ from scipy import constants
 from skirl import model, modelbench, spice, waveform
 from skirl.loop import read_state
 from skirl.pump import nodeset_lines
-from skirl.corner import FREF, TREF, Corner, bits, code_sources, edge_guide, fill, until_converged
+from skirl.corner import FREF, TREF, Corner, bits, code_sources, fill, until_converged
 from skirl.waveform import MeasurementError
 
 RATIO = 14
@@ -60,12 +60,6 @@ DIVIDER_EDGES = 5
 # delay by at most 0.3 ps at tt, ss and ff (the same runs). The probe takes the
 # same step, so that the reference edges sit on the divider run's own edge.
 DIVIDER_STEP = "2p"
-# In the ripple run a step guide holds the step near 2 ps from 450 ps before
-# to 350 ps after each reference edge, where the retimer, detector and pump
-# act, and between those windows, where the divider only counts, the step may
-# grow to DIVIDER_COARSE_STEP.
-DIVIDER_WINDOW = (-450e-12, 350e-12, 2e-12)
-DIVIDER_COARSE_STEP = "3p"
 
 # Clock the divider for 2 ns in reset before its release and the releasing
 # reference edge, as the loop bench does. Released 0.2 ns after a uic start,
@@ -611,14 +605,12 @@ class NoiseCorner(Corner):
     def divider_origin(self):
         return 0.1e-9 + DIVIDER_LEAD_CYCLES * self.divider_period() - DIVIDER_LEAD_EARLY
 
-    def divider_ripple(self, name, vctrl, vreg, trim, stop, pulses, start=None, origin=0.0, save=None,
-                       guided=False):
+    def divider_ripple(self, name, vctrl, vreg, trim, stop, pulses, start=None, origin=0.0, save=None):
         """Divider and detector run on the rippled rail, with a reference pulse at each (edge, high).
 
         A run given a start state begins from it at time origin, with its
         sources moved to that time, and its table is on the time of the run
-        that saved the state.  A guided run takes the fine step only in a
-        window around each reference edge.
+        that saved the state.
         """
         if start is not None and not (self.workdir / start).exists():
             raise MeasurementError("%s: no start state %s" % (name, start))
@@ -652,12 +644,7 @@ class NoiseCorner(Corner):
                       ref_points=" ".join("%.10g %.6g" % p for p in points), vreg="%.6g" % vreg,
                       clock_start="%.10g" % clock_start, clock_high="%.6g" % (0.5 * period - 25e-12),
                       clock_period="%.6g" % period, initial=initial, start=mode, stop="%.10g" % (stop - origin),
-                      max_step=DIVIDER_STEP, data="divider.dat", guide="")
-        if guided:
-            if not pulses:
-                raise MeasurementError("%s: a guided run needs reference edges" % name)
-            fields.update(max_step=DIVIDER_COARSE_STEP,
-                          guide=edge_guide(pulses[0][0] - origin, TREF, windows=(DIVIDER_WINDOW,)))
+                      max_step=DIVIDER_STEP, data="divider.dat")
         deck = fill("noise_divider.sp", **fields)
         if save:
             deck = deck.replace("\nrun\n", "\nrun\nwrnodev %s\n" % save)
@@ -839,7 +826,7 @@ def run():
         raise MeasurementError("the divider gave no edge in the probe run")
     ref_edges = [first[0] + k * TREF for k in range(DIVIDER_EDGES)]
     table = joined(lead, corner.divider_ripple("divider_ripple", vctrl, vreg, trim, ref_edges[-1] + 0.4e-9,
-                                               [(edge, 0.5 * TREF) for edge in ref_edges], guided=True, **runs))
+                                               [(edge, 0.5 * TREF) for edge in ref_edges], **runs))
     t = table["time"]
     half = corner.vdd / 2
     reference = np.array(ref_edges)

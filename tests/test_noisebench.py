@@ -1,7 +1,6 @@
 """Noise bench measurement tests"""
 
 import pathlib
-import re
 
 import numpy as np
 import pytest
@@ -430,60 +429,3 @@ def test_lock_preset_comes_from_the_regulator_sweep(monkeypatch, corner_class):
     fit = {"vlock": 0.48, "vreg_lock": 0.475, "g": [0.0, 0.0, 1e-3], "v0": 0.47}
     assert corner.lock_vctrl(fit) == pytest.approx(0.485)
     assert runs == [("regulator_0", "regulator.dat")]
-
-
-def guided_deck(monkeypatch, tmp_path, pulses, guided, origin=3.0e-9):
-    """Deck text of a divider ripple run, captured before ngspice would run it."""
-    (tmp_path / "lead.ic").write_text(".ic v(fdiv)=0\n")
-    corner = object.__new__(noisebench.NoiseCorner)
-    corner.settings = dict(header="header.spice", netlist="cells.spice", vdd=0.7)
-    corner.vdd = 0.7
-    corner.ratio = 14
-    corner.target = 14 * 250e6
-    corner.workdir = tmp_path
-    decks = []
-
-    def timed(name, deck, data, stop):
-        decks.append(deck)
-        return {"time": np.array([0.0, stop])}
-
-    monkeypatch.setattr(corner, "timed", timed, raising=False)
-    corner.divider_ripple("divider_ripple", 0.49, 0.48, 7, 12e-9, pulses, start="lead.ic", origin=origin,
-                          guided=guided)
-    return decks[0]
-
-
-def test_guided_divider_run_takes_fine_steps_only_around_reference_edges(monkeypatch, tmp_path):
-    edges = [3.4e-9 + k * 4e-9 for k in range(2)]
-    text = guided_deck(monkeypatch, tmp_path, [(edge, 2e-9) for edge in edges], guided=True)
-    tran = re.search(r"^\.tran 0\.5p (\S+) 0 (\S+)", text, re.M)
-    print("guided deck: %s, %d guide sources" % (tran.group(0), text.count("Bguide")))
-    assert tran.group(2) == noisebench.DIVIDER_COARSE_STEP == "3p"
-    assert text.count("Bguide") == 6 and text.count("Cguide") == 6
-    sources = [line.replace("\n+", " ") for line in re.split(r"\n(?!\+)", text) if line.startswith("Bguide")]
-    start, end, step = noisebench.DIVIDER_WINDOW
-
-    def level(t):
-        waves = [eval(re.search(r"v=\{(.*)\}", line).group(1), {"tanh": np.tanh, "cos": np.cos, "sin": np.sin,
-                                                                "time": t}) for line in sources]
-        return np.sqrt(np.sum(np.square(waves), axis=0) / (0.05 ** 2 * len(waves) / 2))
-
-    for edge in edges:
-        local = edge - 3.0e-9
-        inside = local + np.linspace(start + 30e-12, end - 30e-12, 401)
-        outside = local + np.concatenate([np.linspace(end + 60e-12, 2e-9, 201), np.linspace(-2e-9, start - 60e-12, 201)])
-        print("edge at %.2f ns of the run: guide %.3f inside, %.2g outside" % (local * 1e9, level(inside).min(),
-                                                                             level(outside).max()))
-        assert np.all(level(inside) > 1.99) and np.all(level(outside) < 1e-3)
-    wave = re.search(r"\*sin\(([0-9.e+-]+)\*time", sources[0])
-    assert 2 * np.pi / float(wave.group(1)) == pytest.approx(8 * step)
-
-
-def test_unguided_divider_runs_keep_the_fine_step(monkeypatch, tmp_path):
-    text = guided_deck(monkeypatch, tmp_path, [(3.4e-9, 2e-9)], guided=False)
-    assert re.search(r"^\.tran 0\.5p \S+ 0 2p", text, re.M) and "Bguide" not in text
-
-
-def test_guided_divider_run_needs_reference_edges(monkeypatch, tmp_path):
-    with pytest.raises(MeasurementError):
-        guided_deck(monkeypatch, tmp_path, [], guided=True)
