@@ -40,8 +40,9 @@ KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # Maximum steps of the lead, still and kick runs, tried in turn. Against a
 # 0.7 ps run the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and by
-# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). At 3 ps it rose by
-# 30 % against 1.5 ps at ff and took jitter_rms_ps up by 3.3 %.
+# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). Against 1.5 ps,
+# jitter_rms_ps moves by at most 0.2 % at 2 ps at tt, ss and ff, while at
+# 3 ps the ISF's rms rose by 30 % at ff and jitter_rms_ps by 3.3 %.
 ISF_STEPS = ("2p", "1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
