@@ -20,7 +20,9 @@ from skirl.waveform import MeasurementError
 RATIO = 14
 PHASES = 8
 
-# Charge kicks into n0, about 1 % of the node's swing charge each.  Kicks
+# Charge kicks into n0, about 0.2 % of the node's swing charge each. At tt
+# n0 swings 501 mV on 45 to 56 fF (AC runs of the first frozen point with n0
+# stepped over its swing and the other ring nodes held), about 24 fC.  Kicks
 # alternate between a source from ground and one from VREG, because an NMOS
 # noise current takes its charge from ground and a PMOS one from VREG, and
 # the regulator's answer to the charge is part of each one's sensitivity.
@@ -38,8 +40,10 @@ KICK_FIT_START = 4.5e-9
 KICK_SETTLE = 0.6
 # Maximum steps of the lead, still and kick runs, tried in turn. Against a
 # 0.7 ps run the ISF's rms moves by at most 0.8 % at 1 and 1.5 ps, and by
-# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic).
-ISF_STEPS = ("1.5p", "1p")
+# 1.4 % at 2 ps (CI decks of bebe725 at tt, schematic). Against 1.5 ps,
+# jitter_rms_ps moves by at most 0.2 % at 2 ps at tt, ss and ff, while at
+# 3 ps the ISF's rms rose by 30 % at ff and jitter_rms_ps by 3.3 %.
+ISF_STEPS = ("2p", "1.5p", "1p")
 
 # frozen bias points, a quarter of a stage delay apart
 BIAS_POINTS = 4
@@ -368,6 +372,7 @@ class NoiseCorner(Corner):
 
     def __init__(self):
         super().__init__(RATIO)
+        self.ring_steps = modelbench.RING_STEPS
 
     def ring_codes(self, band):
         codes = dict(enable=1, cal=0, precharge=0)
