@@ -37,6 +37,7 @@ Vtick tick 0 pwl(@ticks@)
 Rtick tick 0 1meg
 
 .ic v(vctrl)=@vctrl@ v(vc1)=@vctrl@ v(phase)=0
+.save v(ref) v(fdiv) v(vctrl) v(vc1) v(vreg)
 .tran 1p @stop@ 0 @max_step@
 .control
 set wr_singlescale
