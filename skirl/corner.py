@@ -15,11 +15,10 @@ C2 = 1.0e-12
 
 # Try the maximum steps in turn. The ff settling deck of the CI run of 9b096f9
 # stalled at 10 and 6 ps and ran through at 9 and 8 ps, where 4 ps took 60 % more CPU.
-# Between the edges the settling run takes up to 40 ps, because the step guide
-# holds the step near the edges and over the ticked edges.  At tt, 20 and
-# 40 ps moved the phase error at any feedback edge by at most 0.08 and 0.16 ps
-# from the run at 10 ps.
-SETTLE_STEPS = ("40p", "20p", "10p", "9p", "8p", "6p", "4p")
+# Keep 10 ps between the edges too.  With 40 ps there, and a 10 ps step guide
+# over the ticked edges, the ff run's first cycle moved by 0.11 fC and its phase
+# error by up to 2.1 ps, because that cycle's reset falls past the tick window.
+SETTLE_STEPS = ("10p", "9p", "8p", "6p", "4p")
 
 # Keep the transistor run at 3 ps.  Its ring's frequency follows the step
 # (0.09 % slower at 6 ps), and over the ten cycles at tt the phase error moved
@@ -50,11 +49,6 @@ TICKED_EDGES = 20
 # 1.2 ps guide moved the phase error at any feedback edge by at most 0.02 ps
 # from 0.6 ps, and 2.4 ps moved it by 0.18 ps and the charge slope by 1.3 %.
 GUIDE_WINDOWS = ((-30e-12, 200e-12, 1.2e-12),)
-
-# Before the windows switch on the guide holds the step near 10 ps over the
-# ticked edges.  A 20 ps maximum step there stalled at 5.2 ns (trouble with
-# node ref), where the detector resets just past the second edge's last tick.
-TICKED_GUIDE_STEP = 10e-12
 
 # Trap truncation control at the default reltol and trtol takes about eight
 # steps a period of a sinusoidal charge above chgtol, whatever its amplitude.
@@ -216,23 +210,20 @@ def edge_ticks(first, period, stop, windows=((TICK_WINDOW, TICK, TICKED_EDGES), 
     return "\n+ ".join(" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line))
 
 
-def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES, switch_on=None, before=None):
+def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES, switch_on=None):
     """Behavioural sources and capacitors that set the step near every edge.
 
     Each window (start, end, step) is placed relative to the edges at first,
     first + period and so on.  Its envelope is a tanh of the cosine of the
     edge phase, so it repeats with no breakpoint, and it carries a sinusoid
     whose period gives the step.  The phases share out the sinusoid's cycle,
-    so the step stays even through it.  Given a switch_on time the windows
-    are off before it and switch on over GUIDE_RAMP; given a before step as
-    well, an unwindowed sinusoid holds that step until the windows switch on.
+    so the step stays even through it.  Given a switch_on time the guide is
+    off before it and switches on over GUIDE_RAMP.
     """
     if not (np.isfinite(first) and np.isfinite(period) and period > 0):
         raise ValueError("edge guide needs a finite first edge and a positive period")
     if switch_on is not None and not np.isfinite(switch_on):
         raise ValueError("edge guide needs a finite switch-on time")
-    if before is not None and (switch_on is None or not (np.isfinite(before) and before > 0)):
-        raise ValueError("a guide step before the windows needs a switch-on time and a positive step")
     if not windows or phases < 1:
         raise ValueError("edge guide needs at least one window and one phase")
     omega = 2 * np.pi / period
@@ -251,9 +242,6 @@ def edge_guide(first, period, windows=GUIDE_WINDOWS, phases=GUIDE_PHASES, switch
         wave = "\n+ + ".join("%s*sin(%.9g*time+%.6g)" % (envelope, rate, shift) for envelope, rate in terms)
         if switch_on is not None:
             wave = "0.5*(1+tanh((time-%.9g)/%.6g))*(%s)" % (switch_on, GUIDE_RAMP, wave)
-        if before is not None:
-            wave += "\n+ + 0.5*(1-tanh((time-%.9g)/%.6g))*sin(%.9g*time+%.6g)" % (
-                switch_on, GUIDE_RAMP, 2 * np.pi / (before * GUIDE_STEPS_PER_PERIOD), shift)
         lines.append("Bguide%d guide%d 0 v={0.05*(%s)}" % (k, k, wave))
         lines.append("Cguide%d guide%d 0 1p" % (k, k))
     return "\n".join(lines)
@@ -520,8 +508,7 @@ class Corner:
                       ref_start="1n", ref_high="%.6g" % (0.5 * TREF - 20e-12), ref_period="%.6g" % TREF,
                       codes=code_sources(self.settings, codes, release=0.5e-9), vctrl="%.6g" % vlock,
                       ticks=edge_ticks(1e-9, TREF, stop), stop="%.6g" % stop,
-                      guide=edge_guide(1e-9, TREF, switch_on=1e-9 + TICKED_EDGES * TREF - GUIDE_LEAD,
-                                       before=TICKED_GUIDE_STEP))
+                      guide=edge_guide(1e-9, TREF, switch_on=1e-9 + TICKED_EDGES * TREF - GUIDE_LEAD))
         state = self.workdir / "settle.ic"
         if state.exists():
             state.unlink()

@@ -85,37 +85,6 @@ def test_guide_is_off_before_it_switches_on():
     assert np.all(level > 1.99)
 
 
-def wave_period(wave, t):
-    crossings = t[1:][np.sign(wave[1:]) != np.sign(wave[:-1])]
-    return 2 * np.mean(np.diff(crossings))
-
-
-def test_guide_holds_the_ticked_step_until_the_windows_switch_on():
-    switch_on = FIRST + 20 * TREF - 1e-9
-    text = corners.edge_guide(FIRST, TREF, switch_on=switch_on, before=10e-12)
-    early = FIRST + 3 * TREF + np.arange(-30e-12, 2e-9, 0.05e-12)
-    period = wave_period(guide_waves(text, early)[0], early)
-    print("guide period %.2f ps over the ticked edges" % (period * 1e12))
-    assert period == pytest.approx(10e-12 * corners.GUIDE_STEPS_PER_PERIOD, rel=0.01)
-    assert np.all(envelope(text, early, corners.GUIDE_PHASES) > 0.99)
-
-    # only the windows after the switch-on, at their own step
-    rising = FIRST + 25 * TREF + np.arange(0.0, 150e-12, 0.01e-12)
-    period = wave_period(guide_waves(text, rising)[0], rising)
-    print("guide period %.2f ps at a rising edge after the switch-on" % (period * 1e12))
-    assert period == pytest.approx(corners.GUIDE_WINDOWS[0][2] * corners.GUIDE_STEPS_PER_PERIOD, rel=0.05)
-    between = FIRST + 25 * TREF + np.linspace(0.3e-9, 3.9e-9, 2001)
-    assert np.max(envelope(text, between, corners.GUIDE_PHASES)) < 1e-6
-
-
-@pytest.mark.parametrize("switch_on, before", [(None, 10e-12), (FIRST + 19 * TREF, 0.0),
-                                               (FIRST + 19 * TREF, -10e-12),
-                                               (FIRST + 19 * TREF, float("nan"))])
-def test_garbled_guide_step_before_the_windows_fails(switch_on, before):
-    with pytest.raises(ValueError):
-        corners.edge_guide(FIRST, TREF, switch_on=switch_on, before=before)
-
-
 def test_guide_has_a_capacitor_on_every_phase():
     text = corners.edge_guide(FIRST, TREF)
     assert len(re.findall(r"^Bguide\d+ ", text, re.M)) == corners.GUIDE_PHASES
