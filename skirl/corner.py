@@ -16,14 +16,16 @@ C2 = 1.0e-12
 # Try the maximum steps in turn. The ff settling deck of the CI run of 9b096f9
 # stalled at 10 and 6 ps and ran through at 9 and 8 ps, where 4 ps took 60 % more CPU.
 # Keep 10 ps between the edges too.  With 40 ps there, and a 10 ps step guide
-# over the ticked edges, the ff run's first cycle moved by 0.11 fC and its phase
-# error by up to 2.1 ps, because that cycle's reset falls past the tick window.
+# over the ticked edges, the first cycle's charge at ff moved by 0.11 fC, since
+# its reset falls past the tick window, and one phase error by 2.1 ps, since a
+# 40 ps step ran into the guide window up to 5 ps before the edge.
 SETTLE_STEPS = ("10p", "9p", "8p", "6p", "4p")
 
 # Keep the transistor run at 3 ps.  Its ring's frequency follows the step
 # (0.09 % slower at 6 ps), and over the ten cycles at tt the phase error moved
-# by up to 45 ps at 6 ps and 10 ps at 1.5 ps, where the last cycles reached the
-# detector's offset and two pump corrections changed sign.
+# by up to 45 ps at 6 ps and 10 ps at 1.5 ps (both on the 3 ps probe's reference
+# edges), where the last cycles reached the detector's offset and two pump
+# corrections changed sign.
 LOCK_STEPS = ("3p", "2p", "1p")
 
 # Place breakpoints every 2 ps from 30 ps before to 200 ps after each of the
