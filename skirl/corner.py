@@ -49,8 +49,8 @@ TICKED_EDGES = 20
 # spacing that costs each breakpoint about four time points.  At 0.8 ps the
 # charge slope at ff moved by 0.9 % from the run on breakpoints.  From 0.6 ps,
 # 1.2 ps moved the phase error at any feedback edge by at most 0.02 ps at tt
-# and ss and 0.08 ps at ff, and 2.4 ps moved it at tt by 0.18 ps and the
-# charge slope by 1.3 %.
+# and ss and 0.08 ps at ff, and 2.4 ps moved it by 0.18 ps at tt and 0.26 ps
+# at ff, and the charge slope by 1.3 and 6 %.
 GUIDE_WINDOWS = ((-30e-12, 200e-12, 1.2e-12),)
 
 # Trap truncation control at the default reltol and trtol takes about eight
