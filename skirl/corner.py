@@ -15,7 +15,17 @@ C2 = 1.0e-12
 
 # Try the maximum steps in turn. The ff settling deck of the CI run of 9b096f9
 # stalled at 10 and 6 ps and ran through at 9 and 8 ps, where 4 ps took 60 % more CPU.
+# Keep 10 ps between the edges too.  With 40 ps there, and a 10 ps step guide
+# over the ticked edges, the first cycle's charge at ff moved by 0.11 fC, since
+# its reset falls past the tick window, and one phase error by 2.1 ps, since a
+# 40 ps step ran into the guide window up to 5 ps before the edge.
 SETTLE_STEPS = ("10p", "9p", "8p", "6p", "4p")
+
+# Keep the transistor run at 3 ps.  Its ring's frequency follows the step
+# (0.09 % slower at 6 ps), and over the ten cycles at tt the phase error moved
+# by up to 45 ps at 6 ps and 10 ps at 1.5 ps (both on the 3 ps probe's reference
+# edges), where the last cycles reached the detector's offset and two pump
+# corrections changed sign.
 LOCK_STEPS = ("3p", "2p", "1p")
 
 # Maximum steps of the ring and divider runs. A bench may take coarser ones,
@@ -40,10 +50,13 @@ TICKED_EDGES = 20
 
 # From then on a step guide takes the breakpoints' place: fast sinusoids on
 # bench capacitors, windowed around each edge, whose truncation error keeps
-# the step near 0.6 ps without the restart at a tenth of the breakpoint
+# the step near 1.2 ps without the restart at a tenth of the breakpoint
 # spacing that costs each breakpoint about four time points.  At 0.8 ps the
-# charge slope at ff moved by 0.9 % from the run on breakpoints.
-GUIDE_WINDOWS = ((-30e-12, 200e-12, 0.6e-12),)
+# charge slope at ff moved by 0.9 % from the run on breakpoints.  From 0.6 ps,
+# 1.2 ps moved the phase error at any feedback edge by at most 0.02 ps at tt
+# and ss and 0.08 ps at ff, and 2.4 ps moved it by 0.18 ps at tt and 0.26 ps
+# at ff, and the charge slope by 1.3 and 6 %.
+GUIDE_WINDOWS = ((-30e-12, 200e-12, 1.2e-12),)
 
 # Trap truncation control at the default reltol and trtol takes about eight
 # steps a period of a sinusoidal charge above chgtol, whatever its amplitude.
