@@ -91,6 +91,7 @@ def test_cpu_table_sums_corners_temperatures_and_benches(tmp_path):
     assert lines["``loop``"] == ["``loop``", "900", "1000", "1200", "3100", "3300"]
     assert lines["``pump``"][1:5] == ["401", "1", "1", "403"]
     assert lines["``divider``, ``divider_release``, ``divider_instances``"][1:5] == ["3", "302", "3", "308"]
+    assert lines["``phases``, ``logic``, ``flow``"][1:5] == ["1", "1", "1", "9"]
     assert lines["Faults, each a rerun of its bench"][4:] == ["250", "800"]
     assert lines["Sum"][4] == "%.0f" % (3100 + 403 + 308 + 3 * (len(BENCHES) - 5) + 250)
     assert lines["Sum"][5] == "12700"
