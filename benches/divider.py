@@ -280,6 +280,14 @@ def bit_source(schedule, bit, vdd):
     return " ".join(points)
 
 
+def run_fields(settings, timing, swing, period, tstop):
+    """Template fields that every divider deck shares: header, clock, reference, reset and step."""
+    vdd = settings["vdd"]
+    return dict(header=settings["header"], swing="%.6g" % swing, delay="%.6g" % CLOCK_START,
+                edge="%.3g" % EDGE, width="%.6g" % (period / 2 - EDGE), period="%.6g" % period,
+                vdd="%.6g" % vdd, ref=reference_source(timing, vdd), rst=reset_source(timing, vdd),
+                step="%.3g" % (period / STEPS_PER_CYCLE), tstop="%.6g" % tstop)
+
 def reference_source(timing, vdd):
     """One reference edge for each release, low again well before the next rst_n rise."""
     points = ["0 0"]
@@ -333,26 +341,16 @@ def divider_run(settings, name, frequency, swing, files, releases, ratios=(RATIO
         vectors += ["v(x%s.%s)" % (side, node) for node in STATE_NODES + ["handb", "fps", "clk"]]
         deck = "%s_%s" % (name, side)
         text = string.Template((HERE / "divider_run.sp").read_text()).substitute(
-            header=settings["header"],
             netlist=files[side],
             side=side,
             subckt="divider" if side == "a" else "divider_" + side,
-            swing="%.6g" % swing,
-            delay="%.6g" % CLOCK_START,
-            edge="%.3g" % EDGE,
-            width="%.6g" % (period / 2 - EDGE),
-            period="%.6g" % period,
             rsource="%g" % SOURCE_OHMS,
-            vdd="%.6g" % vdd,
-            ref=reference_source(timing, vdd),
-            rst=reset_source(timing, vdd),
             nb0=bit_source(source, 0, vdd),
             nb1=bit_source(source, 1, vdd),
             loads=loads([side]),
-            step="%.3g" % (period / STEPS_PER_CYCLE),
-            tstop="%.6g" % tstop,
             vectors=" ".join(vectors),
-            data=deck + ".dat")
+            data=deck + ".dat",
+            **run_fields(settings, timing, swing, period, tstop))
         spice.run(text, deck, settings["dir"])
         tables["x" + side] = spice.read_table(settings["dir"] / (deck + ".dat"), stop=tstop)
 
@@ -525,21 +523,11 @@ def instance_delays(settings, seeds, blocks):
         vectors += ["v(xs%d.%s)" % (seed, node) for node in STATE_NODES[:6]]
         name = "divider_instance_s%d" % seed
         text = string.Template((HERE / "divider_instances.sp").read_text()).substitute(
-            header=settings["header"],
             netlists=".include %s" % path,
-            swing="%.6g" % swing,
-            delay="%.6g" % CLOCK_START,
-            edge="%.3g" % EDGE,
-            width="%.6g" % (period / 2 - EDGE),
-            period="%.6g" % period,
-            vdd="%.6g" % vdd,
-            ref=reference_source(timing, vdd),
-            rst=reset_source(timing, vdd),
             instances=instance_deck(seed),
-            step="%.3g" % (period / STEPS_PER_CYCLE),
-            tstop="%.6g" % tstop,
             vectors=" ".join(vectors),
-            data=name + ".dat")
+            data=name + ".dat",
+            **run_fields(settings, timing, swing, period, tstop))
         spice.run(text, name, folder)
         table = spice.read_table(folder / (name + ".dat"), stop=tstop)
         t = table["time"]

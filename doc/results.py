@@ -176,30 +176,19 @@ def cpu_table(found, faults):
     return lines
 
 
-def cpu_markdown(lines):
-    text = ["| Benches | tt | ss | ff | CPU (s) | Budget (s) |", "|---|---|---|---|---|---|"]
+RESULTS_HEADER = ("Row", "Limit", "tt", "ss", "ff", "Bench, source")
+CPU_HEADER = ("Benches", "tt", "ss", "ff", "CPU (s)", "Budget (s)")
+
+
+def markdown(lines, header=RESULTS_HEADER):
+    text = ["| %s |" % " | ".join(header), "|%s" % ("---|" * len(header))]
     text += ["| %s |" % " | ".join(entry.replace("``", "`") for entry in line) for line in lines]
     return text
 
 
-def cpu_restructured(lines):
-    text = [".. list-table::", "   :header-rows: 1", "", "   * - Benches", "     - tt", "     - ss", "     - ff",
-            "     - CPU (s)", "     - Budget (s)"]
-    for line in lines:
-        text.append("   * - %s" % line[0])
-        text += ["     - %s" % entry if entry else "     -" for entry in line[1:]]
-    return text
-
-
-def markdown(lines):
-    text = ["| Row | Limit | tt | ss | ff | Bench, source |", "|---|---|---|---|---|---|"]
-    text += ["| %s |" % " | ".join(entry.replace("``", "`") for entry in line) for line in lines]
-    return text
-
-
-def restructured(lines):
-    text = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit", "     - tt", "     - ss",
-            "     - ff", "     - Bench, source"]
+def restructured(lines, header=RESULTS_HEADER):
+    text = [".. list-table::", "   :header-rows: 1", "", "   * - %s" % header[0]]
+    text += ["     - %s" % name for name in header[1:]]
     for line in lines:
         text.append("   * - %s" % line[0])
         text += ["     - %s" % entry if entry else "     -" for entry in line[1:]]
@@ -234,9 +223,10 @@ def main(argv):
         folder = arguments.values.parent.parent
         cpu = cpu_table(bench_cpu(folder), fault_cpu(folder))
         if arguments.write:
-            replace(ROOT / "doc" / "datasheet.rst", "rst", arguments.run, cpu_restructured(cpu), CPU_START, CPU_END)
+            replace(ROOT / "doc" / "datasheet.rst", "rst", arguments.run, restructured(cpu, CPU_HEADER),
+                    CPU_START, CPU_END)
         else:
-            print("\n".join(cpu_markdown(cpu)))
+            print("\n".join(markdown(cpu, CPU_HEADER)))
         values = wire_loads.read_values(arguments.values)
         lines = table(values)
         if arguments.write:
