@@ -489,7 +489,7 @@ Results
 -------
 
 Each figure is the worst over the bench's cases at that corner, from the CI
-run of commit eba4099 on a clean clone (``bash .ci/run``, which runs
+run of commit @CI@ on a clean clone (``bash .ci/run``, which runs
 ``signoff run signoff/skirl.toml`` whole). The table is generated from that
 run's ``spec/values.csv`` by ``python3 doc/results.py``. A schematic figure
 comes from ngspice runs of the transistor netlists, since no analog layout
@@ -765,26 +765,18 @@ specification's rows.
 .. end of the generated results table
 
 That run ended in ``SIGNOFF OPEN`` with exit 0. It passed 38 of the 39
-specification items in 3674 s and missed one, the reset skew at three
-sigma of the judging seeds, which stands on ``signoff/pending``.
-It caught all four planted faults in 640 s
-(``divider_release_skew`` at up to 569.98 ps for the tied prescaler,
-``response_peaking`` at 4.00 to 6.14 dB for C1 a decade low, one failed
-logic case for the lock window and -0.232 ns of hold slack for the skipped
-hold repair), and the whole ``.ci/run`` took 72 minutes (Bench run time).
-Against the CI run of commit c436446 the pump's replica buffer has
-eight-gate stacks of twice the fins, the divider release is split into
-the ``divider_release`` and ``divider_instances`` benches, and the
-``model`` and ``phases`` benches also run the judging seeds. The settled
-phase error is 0.660, 2.821 and 0.343 ps at tt, ss and ff against 0.392,
-3.767 and 1.779 ps, the model error 2.338, 2.665 and 2.630 % against 2.747,
-2.515 and 3.672 %, the worst design seed's static phase error 9.00, 9.29
-and 9.03 ps against 11.98, 11.37 and 11.84 ps, and its three-sigma figure
-12.00, 12.37 and 12.79 ps against 17.77, 18.55 and 18.15 ps. The
-``divider_release_skew`` row now judges the two-instance release alone, and
-the eight design pairs stand under ``design_pair_skew``. Every settling run
-ran at a 10 ps maximum step, and the ten transistor cycles at every corner
-hold no count or sign error (What was run and what was not).
+specification items in @SPEC@ s and missed one, the reset skew at three
+sigma of the judging seeds, which stands on ``signoff/pending``. It caught
+all four planted faults in @FAULTS@ s (@FAULTFIGS@), and the whole
+``.ci/run`` took @MIN@ minutes and @CPU@ s of CPU (Bench CPU). Against the
+CI run of commit d9061e7 the benches take their steps and starting points
+from studies of their own decks (Bench CPU), and the pump bench's lock runs
+at -40 C run without node shunts, so the offsets and spurs there are the
+unshunted circuit's (Pump). Every other figure of the results table lies
+within the tolerances of that change: the settled phase error within
+0.2 ps, the model's agreement within 0.5 points, jitter and supply TIE
+within 2 %, frequencies within 0.2 %, the reset skew within 0.2 ps, cold
+start within 0.02 us and the precharge and regulator errors within 0.1 mV.
 
 The loop and pump tables below come from the CI run of commit bebe725, and
 the CI runs of 33de3b7 and eba4099 give the same loop and pump rows within
@@ -2063,6 +2055,19 @@ because the switch nodes idle at the replica voltage and share the difference
 onto VCTRL at every switching. The departure of the local slope, 8 to 13 %,
 is mostly the bench's 4 ps breakpoint grid.
 
+Every run of the bench at one point starts from the nominal netlist's
+operating point. The bench solves it once on a short lock deck, with node
+shunts only where the default solver finds no point, and then again without
+the shunts from that solution. Its node voltages seed every seed's lock run
+and the transfer run (``.nodeset``), and each seeded run goes straight to a
+short transient operating point. Each point prints one line of the runs that
+each solver served. @SOLVERS@ The shunts had added their own share to every
+offset that they served. At tt and -40 C, with both runs seeded from the
+nominal point, seeds 1 and 2 give +3.29 and +1.35 ps with 1 GOhm shunts and
++1.47 and -0.58 ps without them, and -55.20 and -56.23 dBc of spur against
+-57.78 and -59.78 dBc (scratch, schematic). The offsets and spurs at -40 C
+below are the unshunted circuit's.
+
 Static phase error
 ~~~~~~~~~~~~~~~~~~
 
@@ -2316,9 +2321,7 @@ while that of Nba stays at vba (scratch operating points, schematic). An
 ideal follower in place of the buffer gives +1.50 ps at ss and -40 C with
 0.30 fF against +4.27 ps with it. The swing was not repaired.
 
-The judging seeds add 16 lock runs to every point and no current run. A
-point took about 850 to 1650 s of CPU in the runs above, the most at tt and
--40 C, where the default solver's failed attempts took about 450 s of it.
+The judging seeds add 16 lock runs to every point and no current run.
 
 Divider
 -------
@@ -3332,307 +3335,56 @@ below. Doubling removes these margins:
   supply TIE at ss falls from 3.33 to 1.09 ps (``make wires`` on commit
   b0b2db1, the first pump and the earlier ring and detector).
 
-Bench run time
---------------
+Bench CPU
+---------
 
-The whole ``.ci/run`` took 72 minutes on an 8-core machine in the CI run
-of commit d9061e7, 90 minutes in that of commit c436446 and 80 minutes in
-that of commit 9b096f9, over the 45 minutes that the project asks, and 25
-to 29 minutes before the 20 nm conversion. Each figure below is the wall time of one bench at one corner,
-in seconds, from the first to the last file written in its folder, in CI
-runs on clean clones with an empty HOME, made on the same kind of machine.
-A bench that judges rows at both temperature ends runs once for each, and
-its figures are given as -40 C and 125 C (the pump and startup seed
-benches judge only the two ends). The logic and flow benches run at no
-corner. In the run of 9b096f9 the machine also ran up to four scratch
-transients of the loop bench's settling deck in its last 40 minutes, and
-the run of c436446 had the machine to itself. In the run of d9061e7 the
-machine also ran the long lock run (``make lock-long``) on one core for its
-first 25 minutes. Before commit dca3eef the ``divider_release`` bench also
-made the instance run that the ``divider_instances`` bench now makes.
+Every bench prints ``cpu_total_s``, the user and system CPU of its own
+process and of every simulator, Icarus or OpenROAD process it ran, and
+``doc/results.py`` sums them over corners, temperature ends and the fault
+runs. CPU, not wall time, is what a bench costs, because signoff runs one
+bench a core and a later machine may have only two cores. The budget of each
+line is the plan's (12,700 s in all). The table below gives the CPU of each
+bench in the CI run, in seconds. A bench that runs at both temperature ends
+is summed over them at each corner, and ``logic`` and ``flow`` run at no
+corner.
 
-.. list-table::
-   :header-rows: 1
+.. bench CPU table, generated by doc/results.py from
 
-   * - Bench
-     - Corner
-     - eba4099
-     - 9b096f9
-     - c436446
-     - d9061e7
-   * - ``loop``
-     - tt
-     - 877
-     - 2649
-     - 2273
-     - 2242
-   * - ``loop``
-     - ss
-     - 904
-     - 2718
-     - 2302
-     - 2288
-   * - ``loop``
-     - ff
-     - 887
-     - 3970
-     - 2413
-     - 2288
-   * - ``noise``
-     - tt
-     - 373
-     - 1201
-     - 899
-     - 1010
-   * - ``noise``
-     - ss
-     - 381
-     - 1232
-     - 936
-     - 1039
-   * - ``noise``
-     - ff
-     - 386
-     - 1214
-     - 951
-     - 1015
-   * - ``pump``
-     - tt
-     - 327 and 223
-     - 1091 and 771
-     - 1308 and 906
-     - 1303 and 831
-   * - ``pump``
-     - ss
-     - 279 and 240
-     - 766 and 724
-     - 1311 and 809
-     - 1300 and 816
-   * - ``pump``
-     - ff
-     - 332 and 251
-     - 893 and 699
-     - 1034 and 746
-     - 1092 and 774
-   * - ``divider``
-     - tt
-     - 277
-     - 808
-     - 759
-     - 641
-   * - ``divider``
-     - ss
-     - 267
-     - 783
-     - 729
-     - 621
-   * - ``divider``
-     - ff
-     - 318
-     - 903
-     - 765
-     - 687
-   * - ``divider_release``
-     - tt
-     - 55
-     - 139
-     - 880
-     - 113
-   * - ``divider_release``
-     - ss
-     - 56
-     - 145
-     - 869
-     - 94
-   * - ``divider_release``
-     - ff
-     - 61
-     - 159
-     - 997
-     - 99
-   * - ``divider_instances``
-     - tt
-     - not a bench
-     - not a bench
-     - not a bench
-     - 708
-   * - ``divider_instances``
-     - ss
-     - not a bench
-     - not a bench
-     - not a bench
-     - 691
-   * - ``divider_instances``
-     - ff
-     - not a bench
-     - not a bench
-     - not a bench
-     - 755
-   * - ``vco``
-     - tt
-     - 127
-     - 434
-     - 288
-     - 349
-   * - ``vco``
-     - ss
-     - 125
-     - 368
-     - 318
-     - 350
-   * - ``vco``
-     - ff
-     - 142
-     - 447
-     - 356
-     - 342
-   * - ``model``
-     - tt
-     - 202
-     - 629
-     - 365
-     - 429
-   * - ``model``
-     - ss
-     - 196
-     - 617
-     - 393
-     - 416
-   * - ``model``
-     - ff
-     - 211
-     - 818
-     - 447
-     - 443
-   * - ``model_response``
-     - tt
-     - 103
-     - 308
-     - 234
-     - 207
-   * - ``model_response``
-     - ss
-     - 115
-     - 345
-     - 266
-     - 204
-   * - ``model_response``
-     - ff
-     - 105
-     - 316
-     - 283
-     - 200
-   * - ``startup``
-     - tt
-     - 72
-     - 179
-     - 143
-     - 118
-   * - ``startup``
-     - ss
-     - 80
-     - 167
-     - 123
-     - 122
-   * - ``startup``
-     - ff
-     - 86
-     - 163
-     - 124
-     - 127
-   * - ``startup_seeds``
-     - tt
-     - 14 and 12
-     - 210 and 183
-     - 193 and 156
-     - 159 and 128
-   * - ``startup_seeds``
-     - ss
-     - 14 and 14
-     - 158 and 153
-     - 178 and 116
-     - 158 and 120
-   * - ``startup_seeds``
-     - ff
-     - 16 and 15
-     - 178 and 140
-     - 186 and 155
-     - 164 and 134
-   * - ``phases``
-     - tt
-     - 152
-     - 430
-     - 331
-     - 455
-   * - ``logic``
-     - tt
-     - 48
-     - 135
-     - 121
-     - 118
-   * - ``flow``
-     - tt
-     - 361
-     - 1017
-     - 818
-     - 950
+.. end of the generated bench CPU table
 
-The run of d9061e7 passed 38 of its 39 specification items in 3674 s and
-caught the four faults in 640 s. Its specification benches took 26,099 s of
-worker time, which fills the eight workers for 54 minutes. The faults took
-1166 s less than in the run of c436446, because the tied-prescaler fault now
-reruns only the ``divider_release`` bench's two-instance release, about
-100 s a corner, and no longer the instance run. The specification rows took
-131 s more, with the pump's eight-gate replica buffer (its lock runs at
-ss and -40 C took 1005 s of CPU against 923 s) and the judging seeds of the ``model`` and
-``phases`` benches (about 124 s more wall time for ``phases``).
+@CPUTEXT@
 
-The run of c436446 passed 37 of its 38 specification items in 3543 s and
-caught the four faults in 1806 s, of which the tied-prescaler fault's
-``divider_release`` runs took most, because the bench runs its instance run
-at every corner after the two-instance release has caught the fault. Its benches took 26,481 s of worker time, which fills the
-eight workers for 55 minutes. Against the run of 9b096f9 the loop bench at
-ff ran its settling run at 9 ps after the stall at 10 ps, and the pump,
-``divider_release`` and ``startup_seeds`` benches ran the judging seeds
-(the ``divider_release`` instance run took about 870 s of CPU a corner).
-The run of 9b096f9 passed all 34 specification items in 3971 s and caught
-all four planted faults in 775 s. Its benches took 28,264 s of worker time
-in all, which fills the eight workers for 59 minutes, against about 8,700 s
-in the run of eba4099. The 20 nm stacks make each transistor time point
-about three times as dear (the loop bench's settling run took 1471 s of CPU
-at tt for the same 124,450 time points that took 470 s before the
-conversion), and at ff that settling run stalled on its time step at a
-10 ps and a 6 ps maximum step and ran at 4 ps, so the loop bench there took
-66 minutes, the end of the specification rows (``doc/failures.rst``, CI run
-time after the 20 nm conversion). The run of 69547e7 passed the 32 items
-of that time in 1257 s and caught the faults in 396 s, 28 minutes in all.
-The run of eba4099
-passed them in 1141 s and 332 s, 25 minutes in all. The savings below
-were made before the conversion, each measured by its own time points or
-CPU, bench by bench (``doc/failures.rst``):
+What sets each bench's CPU, and how its steps were chosen:
 
-- ``loop``: the settling run keeps its 2 ps breakpoints around the first 20
-  reference edges only and a step guide holds the step near 0.6 ps around
-  every later edge, which takes 124,450 time points in place of 146,216.
-- ``pump``: the runs at ss and -40 C start at KLU with node shunts, where
-  the default solver found no operating point for any run, and those at
-  125 C start at KLU, which takes a tenth less CPU there. The figures at
-  -40 C are equal to the printed digit and those at 125 C within 0.004 ps.
-- ``noise``: the divider's release runs once, and the probe and the ripple
-  run start from its saved state.
-- ``model``: ring runs are made only in the bands that the cold-start plant
-  runs in, and the test harness rewrites the assertions of its test module
-  alone, which also shortens the ``logic`` bench.
-- ``vco``: the small-signal decks find their operating point once.
-- ``flow``: two free sites beside each cell, no stage metrics reports and
-  OpenMP threads that sleep when idle. The flow fault, which sets the end of
-  the faults, took 332 s against 396 s.
+- ``loop``: the settling run, 100,930 time points for 640 ns, 916 a
+  reference cycle over the 20 ticked edges and about 590 after them, of
+  which 411 are the 10 ps maximum step between edges. The guide holds the
+  step near 1.2 ps from 30 ps before to 200 ps after each later edge. The
+  transistor run takes 98 % of its steps at its 3 ps maximum.
+- ``pump``: the nominal netlist's operating point is solved once a point and
+  seeds every lock and transfer run (Pump), so no run fails before it
+  starts. What is left is 32 lock runs of 1302 time points (about 60 % of a
+  point) and the 62-cycle transfer run (about 30 %).
+- ``divider``, ``divider_release`` and ``divider_instances``: one instance a
+  deck, because a device costs about 1.8 times as much in a deck of 32
+  instances as in a deck of one. The step stays at 50 a cycle, because the
+  release delays move by 1.7 to 1.9 ps at 25 a cycle.
+- ``noise``, ``model`` and ``model_response``: the ring runs at a 3 ps
+  maximum step (the frequency within 0.11 % of a 0.5 ps run at every corner)
+  and the model benches' divider run at 3 ps. The ISF runs take 2 ps, because
+  3 ps moved the jitter by 3.3 % at ff.
+- ``startup`` and ``startup_seeds``: the calibration run at a 0.2 ns maximum
+  step, and each precharge level of a seed in a deck of its own, seeded from
+  the nominal netlist's operating point at that level with ``reltol=1e-4``.
+- ``phases``: a 4 ps maximum step (the duty cycles within 0.012 points of a
+  1 ps run).
+- ``vco`` and ``flow``: unchanged. The band holds at ss and 125 C have not
+  settled by the end of their 4 ns, so no shorter hold keeps the frequencies
+  within 0.2 %, and the flow's detailed router takes the same CPU on one
+  thread as on four.
 
-The specification rows are bound by the machine's CPU. Steps that were
-tried and refused, and the benches' remaining costs, are recorded in
-``doc/failures.rst``. The divider benches keep their steps, because the
-reset skew does not converge on coarser steps, and the ring and divider
-runs that the loop, noise and model benches share stay at 1 ps.
+Steps that were tried and refused are recorded in ``doc/failures.rst``
+(Bench CPU against the CPU budget).
 
 Plots
 -----

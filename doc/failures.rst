@@ -6305,6 +6305,9 @@ time is still not met. What is left is bound by the CPU of the
 specification benches, whose longest, the loop bench, takes about 2300 s a
 corner, 1150 s of it the settling run.
 
+Attempt 3, each deck's step and starting point from a study of the deck
+itself (Bench CPU against the CPU budget). @ATTEMPT3@
+
 
 The model against the whole PLL on transistors
 ----------------------------------------------
@@ -6864,3 +6867,95 @@ same static delay. The limit is missed at ss and ff after the six attempts above
 and it stays on the pending list with the cause found (the level shifter's
 input inverters and the retimer's output path). The judging seeds were not
 used to choose among the attempts.
+
+
+Bench CPU against the CPU budget
+--------------------------------
+
+The clean-clone CI run of d800c86 took 53 minutes on 8 cores and about
+19,000 s of CPU, and the project's own run of d9061e7 took 72 minutes,
+against the 45 minutes that ``ci_run_time`` allows and the 30 that CI aims
+at. On a 2-core machine the same CPU takes about three hours.
+
+Cause. Each bench's CPU was measured part by part at tt on commit 172498f
+(the benches unchanged, ``signoff sim`` on this 8-core machine, schematic).
+Every deck spends its time in device evaluations at each time point, so the
+levers are the number of time points and the operating-point searches that
+fail before a run starts. At -40 C nearly every lock run of the ``pump``
+bench failed on the default solver first, 107 to 240 s a point, and reran on
+KLU with 1 GOhm node shunts. The ``divider_instances`` bench ran all 32
+instances in one deck, where each device costs about 1.8 times what it costs
+in a deck of one instance (371 s against 32 decks of about 6 s). The ring
+runs of the model and noise benches, the calibration run, the phase bench and
+the settling run's guide held steps finer than their figures need.
+
+Fix. A convergence study of each deck at its step in use, at half and at
+twice it, at every corner where the figure can move, and the largest step
+within the figure's tolerance. The pump bench solves the nominal operating
+point once a point and seeds every seed's lock and transfer run with it. The
+divider benches run one instance a deck. The precharge levels of a seed run in
+decks of their own, seeded from the nominal point. Every bench prints
+``cpu_total_s``, and the datasheet gives each bench's CPU from the CI run
+beside its budget (Bench CPU).
+
+Attempts that moved a figure past its tolerance and were not kept:
+
+- ``loop``, 40 ps maximum step between edges after the ticked edges: the first cycle's charge at ff moved by 0.115 fC and one feedback edge by 2.12 ps (the first cycle's reset falls past the tick window, and a 40 ps step enters the guide window without it taking hold).
+- ``loop``, step guide at 2.4 ps: the charge slope moved by 1.3 % at tt and 6 % at ff, the phase error by up to 0.26 ps at ff.
+- ``loop``, stop at 600 ns: ``lock_phase_error_ps`` moved by +0.18 ps at tt, because the loop is still settling (-0.6 ps at 605 ns).
+- ``loop``, transistor run at 6 ps: the rows hold, but the ring runs 0.09 % slow and the error grows from its start instead of pulling in.
+- ``pump``, 8 ps ticks in the charge windows: seed 13 moved by +0.43 ps and one spur by 1.5 dB.
+- ``pump``, no settling cycle before the measured ones: the detector gives no pulse on its first edge after reset, so the offset fit fails its linearity check.
+- ``divider_instances``, 25 steps a cycle: every delay moved by +1.7 to +1.9 ps; release on the third clock cycle: one counter was not yet in its reset state.
+- ``noise``, ISF runs at 3 ps: ``jitter_rms_ps`` moved by +3.3 % at ff; a 2 ps step guide around each reference edge of the divider ripple run: ``supply_tie_pp_ps`` moved by +2.6 % at ff.
+- ``startup_seeds``, seed runs stopped at 140 ns: ``path_difference_3sigma_mv`` moved from 0.021 to 0.113 mV at tt and -40 C.
+- ``startup``, calibration run at 0.4 ns: the Kvco window's tap error moved by 0.23 mV at ff.
+- ``flow``, one thread in place of four: the detailed router took 596 s of CPU against 562 s, the same figures.
+- ``vco``: no cut found, because the band holds at ss and 125 C have not settled by the end of their 4 ns.
+
+The CI run that shows it is under ``ci_run_time`` in CI run time after the
+20 nm conversion (attempt 3), and the bench CPU table is in the datasheet
+(Bench CPU).
+
+Transistor run's sign row and its time step
+-------------------------------------------
+
+The loop bench's transistor run holds ``lock_sign_errors`` at 0 at every
+corner on its 3 ps maximum step. A scratch rerun of the tt transistor deck
+of commit 172498f at 1.5 ps, on the reference edges that the 3 ps probe run
+placed, gave 2 sign errors. At 3 ps the phase error falls from 28.6 to
+11.1 ps over the ten cycles, at 1.5 ps from 26.4 to 0.9 ps, and at 6 ps it
+grows from 37.8 to 56.1 ps, because the transistor ring's frequency follows
+the step (3.5015 GHz at 3 ps, 3.4983 GHz at 6 ps). At 1.5 ps the cycle
+charge crosses zero near 2.3 ps of phase error, inside the detector's own
+offset, so cycles near lock count as corrections of the wrong sign.
+
+Cause. The row's margin comes partly from the ring's step error at 3 ps,
+which keeps the error far from the detector's offset. Not mended. A whole
+transistor run at 1.5 ps with its own probe at every corner, about 490 s of
+CPU a corner for the lock run alone, would show the row's converged figure.
+It stands on ``signoff/pending`` as ``lock_sign_step``.
+
+Bench figures that are not converged in their steps
+---------------------------------------------------
+
+Found while the benches' steps were studied, and not mended:
+
+- ``divider_instances``: the release delays are not converged at 50 steps a
+  cycle. At 100 steps a cycle the delays of seeds 1 to 4 moved by -1.1 to
+  -1.4 ps and the skew of pair 1/2 by 0.29 ps at tt (scratch, one deck a
+  seed, schematic), so every reset skew figure carries a few tenths of a ps
+  of integration error.
+- ``divider``: ``ring_max_ghz`` is read while the regulator still rings
+  (VREG 0.603, 0.521, 0.571 and 0.554 V at 1.75, 3.0, 4.25 and 5.0 ns at tt),
+  so the 1.1-times clock sits about 0.4 % from where a settled run would put
+  it.
+- ``startup_seeds``: VREG less VCTRL rings by about 0.05 mV from point to
+  point with trap integration at the seeds' 0.5 ns step, more than the path
+  difference itself (0.01 to 0.03 mV), so that figure is mostly numerical.
+  The row holds 3 mV with a wide margin.
+- ``vco``: the band holds at ss and 125 C have not settled by the end of
+  their 4 ns. Ending the window 0.4 ns earlier moves the frequencies by 0.15
+  to 0.20 %.
+- ``noise``: at ff the pump noise run's operating point takes about 16 s in
+  place of about 4 s, because VCTRL moved by 0.18 mV with the 3 ps ring runs.
