@@ -10,7 +10,7 @@ come from a second review after the first loop was measured, and rows 19 to
 24 from a third review of the divider and the start-up logic as built, in
 which every failing case was shown by a run (the divider bench with the wire
 load doubled, and the logic bench with probe cases and mutants on a copy).
-Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows 34, 35, 37, 38 and 41 come from a later review that ran the blocks under the benches' draws and read the plan's repairs. Rows A to E come from a later review of the plan and of the first loop, each
+Rows 25, 26, 32 and 33 come from a review of the landed design, which read every circuit, the settling waveforms and the long transistor run and ran the bias and regulator under the benches' own draws. Rows 34, 35, 37, 38 and 41 come from a later review that ran the blocks under the benches' draws and read the plan's repairs. Rows 43 to 51 come from a review of the landed design's CI time and of the plan's CPU budget. Rows A to E come from a later review of the plan and of the first loop, each
 worked through by reading and arithmetic before it was run.
 
 .. list-table::
@@ -577,6 +577,118 @@ worked through by reading and arithmetic before it was run.
        -40 C, 5 of 32 at tt and 16 of 32 at ff. The current runs
        take the lock runs' solver order, and a seed that no solver serves
        fails the bench.
+   * - 43
+     - The whole CI took 72 to 90 minutes on 8 cores (the project's own runs
+       of d9061e7, c436446 and 9b096f9) against the 45 allowed and the 30
+       aimed at. The same CPU takes about three hours on a 2-core machine,
+       past CI's limit of 120 minutes, and the duty corrector and the 4 GHz
+       mode add runs at every corner.
+     - serious
+     - The present benches at about two thirds of their CPU, every bench
+       printing its own, each deck's step or length set by a convergence
+       study of the deck itself, the modes budgeted line by line before they
+       are built.
+     - Each bench's ``cpu_total_s``; the datasheet's bench CPU table from the
+       CI run; the ``.ci/run`` time
+     - Met for the time and the total CPU. The CI run of commit d33f94c on a
+       clean clone with an empty HOME took 29 minutes on 8 cores and 11,565 s
+       of CPU for the whole ``.ci/run``, against 35 minutes and 12,700 s
+       (Bench CPU), and the runs of a7cfbdd and fc7f2aa took 12,678 and
+       12,238 s. The cut is not a third on every bench. Side by side on this machine, against
+       commit 172498f, the loop bench's settling run takes 19 % fewer time
+       points, and the pump, divider, model, noise, start-up and phase benches
+       take 25, 34, 37, 20, 49 and 40 % less CPU, and the model response
+       bench 64 % (``doc/failures.rst``, Bench CPU against the CPU budget). The ``vco`` bench and the flow
+       are unchanged, and the lines of ``pump``, of ``phases``, ``logic`` and
+       ``flow`` and of the faults stay near or over their budgets, because the
+       flow and its fault take about 1,700 s between them.
+   * - 44
+     - At -40 C nearly every lock run of the pump bench failed on the default
+       solver and reran on KLU with 1 GOhm node shunts (29, 33 and 18 of 33
+       netlists at tt, ss and ff in the CI run of d800c86). The failed
+       attempts took about 400 s a point, and the shunts added about 2 ps to
+       each offset.
+     - minor
+     - One operating point of the nominal netlist, solved once a point, as
+       every seed's starting guess, so that the lock runs start on the
+       default solver without shunts; the offsets with and without shunts
+       compared on two seeds.
+     - ``pump`` bench's line of the runs that each solver served, at every
+       point
+     - Met. In the CI run of commit d33f94c every lock, transfer and current run
+       at -40 C ran on the default solver without shunts, and every one at
+       125 C on KLU, as the line of each point shows. Only the nominal start
+       run at tt and ss and -40 C needs the shunts, and its unshunted rerun
+       from that solution serves every seed. At tt and -40 C, seeds 1 and 2
+       give +3.29 and +1.35 ps with the shunts and +1.47 and -0.58 ps without
+       them (Pump).
+   * - 45
+     - The noise bench's comment gave its kicks as about 1 % of the node's
+       swing charge, where 0.05 fC is about 0.2 % of the widened ring's.
+     - minor
+     - The comment states the kick's share as it is.
+     - Reading ``skirl/noisebench.py``
+     - Mended. The comment gives 0.05 fC against about 24 fC, 45 to 56 fF
+       over the bench's own 501 mV swing at tt (AC runs of the bench's first
+       frozen point, scratch, schematic), about 0.2 %. The kick was not
+       resized.
+   * - 46
+     - The first budget counted wall time as CPU, where the flow runs four
+       threads, the phase bench two simulator processes, and the faults
+       rerun whole benches.
+     - serious
+     - Each bench prints its CPU with its children's, and each fault counts
+       as a rerun of its bench.
+     - Each bench's ``cpu_total_s``
+     - Met. Every bench prints ``cpu_total_s`` from ``skirl.spice.cpu_total``
+       (this process and its children), and ``doc/results.py`` sums them over
+       corners, temperatures and the fault runs into the bench CPU table.
+       ``.ci/run`` prints the CPU of the whole run at its end.
+   * - 47
+     - The loop line of 800 s a corner lay below the bench's own floor.
+     - serious
+     - The loop line set near the floor, 1,100 s a corner on the machine of
+       the d800c86 run.
+     - ``loop`` bench CPU
+     - Met. The loop bench took 911, 927 and 945 s at tt, ss and ff in the CI run of
+       commit d33f94c. Its settling run's guide holds 1.2 ps in place of 0.6 ps,
+       100,930 points in place of 124,450. A 40 ps step between the edges
+       (62,035 points) moved the first cycles at ff by 2.1 ps and was not
+       kept.
+   * - 48
+     - Splitting the loop bench would change its rows, because the transistor
+       run starts from the settling run's state.
+     - serious
+     - The two runs stay in one bench.
+     - ``loop`` bench
+     - Met. The two runs are one bench.
+   * - 49
+     - The room left for the modes was smaller than the 4 GHz mode alone.
+     - serious
+     - The modes budgeted line by line before they are built, the CI time
+       on ``signoff/pending`` until the total holds.
+     - The 4 GHz mode's bench times
+     - Open until the 4 GHz mode is built. The present total leaves about
+       1,180 s of CPU under 12,700 s, so the mode's second settling and
+       transistor run at every corner (about 2,800 s) does not fit without
+       further cuts.
+   * - 50
+     - The corrected duty cycle judged from one transient a code would take
+       about 9,000 s.
+     - serious
+     - The corrector steps its codes within one transient a seed, checked
+       against separate runs on a few design seeds.
+     - The duty benches' CPU
+     - Open until the duty-cycle corrector is built.
+   * - 51
+     - The pending row for the CI time cleared at 45 minutes on 8 cores,
+       which still allows about 21,600 s of CPU.
+     - minor
+     - The row holds while the summed CPU exceeds its budget or the run
+       exceeds 45 minutes.
+     - ``signoff/pending``
+     - Met. ``ci_run_time`` left ``signoff/pending`` after the CI run of
+       commit d33f94c, which took 29 minutes and 11,565 s of CPU.
    * - A
      - A divider reset that also stops the prescaler leaves ``fcount`` static
        during the counts, and one that leaves it running releases instances

@@ -6306,7 +6306,7 @@ specification benches, whose longest, the loop bench, takes about 2300 s a
 corner, 1150 s of it the settling run.
 
 Attempt 3, each deck's step and starting point from a study of the deck
-itself (Bench CPU against the CPU budget). @ATTEMPT3@
+itself (Bench CPU against the CPU budget). The CI run of commit d33f94c on a clean clone with an empty HOME took 29 minutes on 8 cores (spec 1388 s, faults 352 s) and 11,565 s of CPU for the whole ``.ci/run``, against 12,700 s and 35 minutes, and the runs of a7cfbdd and fc7f2aa took 32 and 33 minutes and 12,678 and 12,238 s. The time is met, and ``ci_run_time`` has left ``signoff/pending``.
 
 
 The model against the whole PLL on transistors
@@ -6877,14 +6877,15 @@ The clean-clone CI run of d800c86 took 53 minutes on 8 cores and about
 against the 45 minutes that ``ci_run_time`` allows and the 30 that CI aims
 at. On a 2-core machine the same CPU takes about three hours.
 
-Cause. Each bench's CPU was measured part by part at tt on commit 172498f
-(the benches unchanged, ``signoff sim`` on this 8-core machine, schematic).
+Cause. Each bench's CPU was measured part by part on commit 172498f at tt and,
+for most benches, at ss and ff (the benches unchanged, ``signoff sim`` on
+the 8-core machine of the CI runs below, schematic).
 Every deck spends its time in device evaluations at each time point, so the
 levers are the number of time points and the operating-point searches that
 fail before a run starts. At -40 C nearly every lock run of the ``pump``
 bench failed on the default solver first, 107 to 240 s a point, and reran on
 KLU with 1 GOhm node shunts. The ``divider_instances`` bench ran all 32
-instances in one deck, where each device costs about 1.8 times what it costs
+instances in one deck, where each device costs about 1.9 times what it costs
 in a deck of one instance (371 s against 32 decks of about 6 s). The ring
 runs of the model and noise benches, the calibration run, the phase bench and
 the settling run's guide held steps finer than their figures need.
@@ -6897,6 +6898,48 @@ divider benches run one instance a deck. The precharge levels of a seed run in
 decks of their own, seeded from the nominal point. Every bench prints
 ``cpu_total_s``, and the datasheet gives each bench's CPU from the CI run
 beside its budget (Bench CPU).
+
+Each bench before (commit 172498f) and after the change, run on the same
+8-core machine with ``signoff sim signoff/skirl.toml BENCH --corner C``
+beside other simulations, schematic. CPU on a shared machine moves by up
+to about a fifth with its load, so the loop bench is given by its settling
+run's time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points run
+     - Before
+     - After
+   * - ``loop``, settling run
+     - tt, ss, ff
+     - 124,450 points
+     - 100,930 points
+   * - ``pump``
+     - tt, ss, ff at -40 and 125 C
+     - 3,163 s
+     - 2,384 s
+   * - ``divider``, ``divider_release``, ``divider_instances``
+     - tt, ss, ff
+     - 2,359 s
+     - 1,567 s
+   * - ``model`` and ``model_response``
+     - tt
+     - 250.6 and 136.8 s
+     - 156.6 and 49.2 s
+   * - ``noise``
+     - tt, ss, ff
+     - 1,224 s
+     - 975 s
+   * - ``startup`` and ``startup_seeds``
+     - tt, ss, ff (both temperature ends)
+     - 669 s
+     - 341 s
+   * - ``phases``
+     - tt
+     - 394 s
+     - 239 s
 
 Attempts that moved a figure past its tolerance and were not kept:
 
@@ -6912,6 +6955,7 @@ Attempts that moved a figure past its tolerance and were not kept:
 - ``startup``, calibration run at 0.4 ns: the Kvco window's tap error moved by 0.23 mV at ff.
 - ``flow``, one thread in place of four: the detailed router took 596 s of CPU against 562 s, the same figures.
 - ``vco``: no cut found, because the band holds at ss and 125 C have not settled by the end of their 4 ns.
+- ``loop``, ring and divider runs at 3 ps: one sign error at tt and at ff (Transistor run's sign row and its time step).
 
 The CI run that shows it is under ``ci_run_time`` in CI run time after the
 20 nm conversion (attempt 3), and the bench CPU table is in the datasheet
@@ -6930,11 +6974,23 @@ the step (3.5015 GHz at 3 ps, 3.4983 GHz at 6 ps). At 1.5 ps the cycle
 charge crosses zero near 2.3 ps of phase error, inside the detector's own
 offset, so cycles near lock count as corrections of the wrong sign.
 
-Cause. The row's margin comes partly from the ring's step error at 3 ps,
-which keeps the error far from the detector's offset. Not mended. A whole
-transistor run at 1.5 ps with its own probe at every corner, about 490 s of
-CPU a corner for the lock run alone, would show the row's converged figure.
-It stands on ``signoff/pending`` as ``lock_sign_step``.
+The loop bench with its ring and divider runs at a 3 ps maximum step in
+place of 1 ps (the model benches' steps) gave one sign error at tt and one
+at ff (``signoff sim signoff/skirl.toml loop`` on a branch of commit
+d33f94c, schematic), with every other row met. At tt the transistor run's
+cycle 8 had +1.0 ps of phase error and -0.03 fC into the filter, and cycle
+9 -0.7 ps and -0.05 fC, so the loop pulls towards the detector's own
+zero-charge point, about +2 ps on transistors, and the bench counts the
+cycle between that point and zero as a correction of the wrong sign. The
+change was not kept.
+
+Cause. The row takes the sign of the charge against the sign of the phase
+error, not against the detector's zero-charge point, and its margin comes
+from the transistor run still being 11 ps or more from lock at its tenth
+cycle. Not mended. A whole transistor run at 1.5 ps with its own probe at
+every corner, about 490 s of CPU a corner for the lock run alone, would show
+the row's converged figure. It stands on ``signoff/pending`` as
+``lock_sign_step``.
 
 Bench figures that are not converged in their steps
 ---------------------------------------------------
