@@ -3397,7 +3397,7 @@ corner.
 
 .. end of the generated bench CPU table
 
-The CI run of commit d33f94c took 29 minutes on 8 cores and 11,565 s of CPU for the whole ``.ci/run``, which prints its own CPU at its end. The same benches took 11,523 s, 12,632 s and 12,193 s in the CI runs of d33f94c, a7cfbdd and fc7f2aa on the same machine (the last before the loop bench's guide change), because a bench's CPU rises with the load of the machine. The ``pump`` line sits just under its budget, and the ``phases``, ``logic`` and ``flow`` line and the faults lie over theirs, because the flow takes about 750 s and its fault's rerun about 980 s.
+The CI run of commit d33f94c took 29 minutes on 8 cores and 11,565 s of CPU for the whole ``.ci/run``, which prints its own CPU at its end. The same benches took 11,523 s, 12,362 s, 12,632 s and 12,193 s in the CI runs of d33f94c, 3ab2c28 (the same benches, with these documents), a7cfbdd and fc7f2aa on the same machine (the last before the loop bench's guide change), with the same figures, because a bench's CPU rises with the load of the machine. The ``pump`` line sits just under its budget, and the ``phases``, ``logic`` and ``flow`` line and the faults lie over theirs, because the flow takes about 750 s and its fault's rerun about 980 s.
 
 What sets each bench's CPU, and how its steps were chosen:
 

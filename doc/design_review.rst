@@ -593,8 +593,8 @@ worked through by reading and arithmetic before it was run.
      - Met for the time and the total CPU. The CI run of commit d33f94c on a
        clean clone with an empty HOME took 29 minutes on 8 cores and 11,565 s
        of CPU for the whole ``.ci/run``, against 35 minutes and 12,700 s
-       (Bench CPU), and the runs of a7cfbdd and fc7f2aa took 12,678 and
-       12,238 s. The cut is not a third on every bench. Side by side on this machine, against
+       (Bench CPU), and the runs of 3ab2c28, a7cfbdd and fc7f2aa took
+       12,416, 12,678 and 12,238 s and 31, 32 and 33 minutes. The cut is not a third on every bench. Side by side on this machine, against
        commit 172498f, the loop bench's settling run takes 19 % fewer time
        points, and the pump, divider, model, noise, start-up and phase benches
        take 25, 34, 37, 20, 49 and 40 % less CPU, and the model response
