@@ -12,7 +12,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/skirl.toml"
 LIMITS = ROOT / "signoff" / "skirl.limits.toml"
-BENCHES = ("loop", "noise", "pump", "vco", "divider", "model", "startup", "startup_seeds")
+BENCHES = ("loop", "noise", "pump", "vco", "divider", "divider_release", "divider_instances", "model", "model_response",
+           "startup", "startup_seeds")
 CORNERS = ("tt", "ss", "ff")
 NOMINAL = 0.15e-15
 DOUBLED = 0.30e-15

@@ -55,13 +55,13 @@ def test_document_without_markers_fails(tmp_path):
     document = tmp_path / "README.md"
     document.write_text("# Title\n\nno table here\n")
     with pytest.raises(results.ResultsError, match="table markers"):
-        results.replace(document, "md", "run", ["| a |"])
+        results.replace(document, "run", ["| a |"])
 
 
 def test_table_goes_between_its_markers(tmp_path):
     document = tmp_path / "README.md"
     document.write_text("before\n<!-- %s old -->\nold row\n<!-- %s -->\nafter\n" % (results.START, results.END))
-    results.replace(document, "md", "new run", ["| new row |"])
+    results.replace(document, "new run", ["| new row |"])
     text = document.read_text()
     assert "old row" not in text and "| new row |" in text and "new run" in text
     assert text.startswith("before\n") and text.endswith("after\n")
@@ -126,3 +126,142 @@ def test_fault_cpu_without_fault_logs_fails(tmp_path):
     cpu_run(tmp_path)
     with pytest.raises(results.ResultsError, match="fault"):
         results.fault_cpu(tmp_path)
+
+
+def written(tmp_path, text, name="command.log"):
+    path = tmp_path / name
+    path.write_text(text)
+    return results.Log(path)
+
+
+def test_log_reads_its_figures(tmp_path):
+    log = written(tmp_path, "bench at tt\nband = 2\nskew_ps = 1.5\nskew_ps = -2.5\nband 2 at tap 4\n")
+    assert log.one("band") == 2.0
+    assert log.values("skew_ps") == [1.5, -2.5]
+
+
+@pytest.mark.parametrize("text", ["skew_ps = 1.5\nskew_ps = 2.5\n", "nothing here\n"])
+def test_log_without_exactly_one_figure_fails(tmp_path, text):
+    with pytest.raises(results.ResultsError):
+        written(tmp_path, text).one("skew_ps")
+
+
+def test_log_with_a_garbled_figure_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="not a number"):
+        written(tmp_path, "skew_ps = 1.5ps\n")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(results.ResultsError, match="missing"):
+        results.Log(tmp_path / "none.log")
+
+
+@pytest.mark.parametrize("values", [[1.5, -2.5, 2.0], [2.0, -2.5, 1.5]])
+def test_largest_size_keeps_its_sign_in_either_order(values):
+    assert results.largest_size(values) == -2.5
+
+
+@pytest.mark.parametrize("text", ["spur_dbc = -59.6\nspur_dbc = -51.2\n", "spur_dbc = -51.2\nspur_dbc = -59.6\n"])
+def test_picked_figure_in_either_order(tmp_path, text):
+    assert results.figure("spur_dbc", "%.1f", max)(written(tmp_path, text)) == "-51.2"
+
+
+def pump_run(tmp_path, text):
+    for _, place in results.POINT_PLACES:
+        log = tmp_path / "spec" / "pump" / place / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+    return tmp_path
+
+
+def test_static_phase_table_reads_each_point(tmp_path):
+    text = (HERE / "cases" / "results_pump_point.log").read_text()
+    header, lines = results.by_point(pump_run(tmp_path, text), "pump", results.STATIC_PHASE)
+    assert header[0] == "Point" and len(lines) == 6
+    assert lines[2] == ["ss, -40 C", "-1.42", "-11.54 (seed 15)", "-0.91 and 3.68", "11.94", "-51.18"]
+
+
+def test_static_phase_table_without_its_summary_line_fails(tmp_path):
+    text = (HERE / "cases" / "results_pump_point.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("zero charge:"))
+    with pytest.raises(results.ResultsError, match="zero charge"):
+        results.by_point(pump_run(tmp_path, text), "pump", results.STATIC_PHASE)
+
+
+def start(ratio, current, settling, locked, precharge="-5.22"):
+    return ("cold start at divide by %s, %s pump current 15.107 uA (seed 4): band 1, trim 9, precharge %s mV "
+            "from the lock point at release (budget 3.22 mV), settled phase error 0.2 ps, within 20 ps of it "
+            "%s us after release, locked %s us after enable" % (ratio, current, precharge, settling, locked))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cold_starts_take_the_slower_current_in_either_order(tmp_path, order):
+    for corner in results.CORNERS:
+        lines = []
+        for ratio in ("12", "13", "14"):
+            pair = [start(ratio, "lowest", "0.932", "2.572", "-1.50"), start(ratio, "highest", "0.480", "2.432")]
+            lines += pair[::order]
+        log = tmp_path / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("\n".join(lines) + "\n")
+    header, lines = results.cold_starts(tmp_path)
+    assert len(lines) == 9
+    assert lines[0] == ["tt", "12", "1 and 9", "-5.22", "3.22", "0.932", "2.572"]
+
+
+def test_cold_starts_missing_a_current_fail(tmp_path):
+    for corner in results.CORNERS:
+        log = tmp_path / "spec" / "model" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("\n".join(start(ratio, "lowest", "0.9", "2.5") for ratio in ("12", "13", "14", "14", "13", "13")))
+    with pytest.raises(results.ResultsError, match="N = 12"):
+        results.cold_starts(tmp_path)
+
+
+def test_divider_margin_reads_each_corner():
+    header, lines = results.divider_margin(results.Log(HERE / "cases" / "results_margin.txt"))
+    assert lines[0] == ["tt", "6.893 to 12.533", "above 12.533, the top of the search"]
+    assert lines[1] == ["ss", "4.816 to 8.756", "7.771 (within 0.493)"]
+    assert lines[2][0] == "ff" and lines[2][2] == "14.444 (within 0.915)"
+
+
+def test_divider_margin_without_a_result_fails(tmp_path):
+    text = (HERE / "cases" / "results_margin.txt").read_text().replace("exact_count_max_ghz = 7.771\n", "")
+    with pytest.raises(results.ResultsError, match="ss"):
+        results.divider_margin(written(tmp_path, text))
+
+
+def test_mutants_not_run_fail(tmp_path):
+    text = "Generated by make mutants on commit 0000000\na_mutant: caught by cold_start_n12\n1 caught, 0 missed, 1 not run\n"
+    with pytest.raises(results.ResultsError, match="not run"):
+        results.mutants(written(tmp_path, text))
+
+
+def test_mutants_list_each_result(tmp_path):
+    text = "b_mutant: missed\na_mutant: caught by x, y\n1 caught, 1 missed, 0 not run\n"
+    header, lines = results.mutants(written(tmp_path, text))
+    assert lines == [["``a_mutant``", "caught", "x, y"], ["``b_mutant``", "missed", ""]]
+
+
+def test_tables_go_between_their_markers(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    document.write_text("before\n\n.. table loop, generated by doc/results.py from old run\n\nold\n\n"
+                        ".. end of the generated table loop\n\nafter\n")
+    results.write_tables(document, {"loop": ("Loop (new run)", ["Figure", "tt"], [["Band", '2 "a"']])})
+    text = document.read_text()
+    assert "old" not in text and ".. csv-table:: Loop (new run)" in text and '"Band", "2 ""a"""' in text
+    assert text.startswith("before\n") and text.endswith("after\n")
+
+
+def test_table_without_markers_fails(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    document.write_text("no tables\n")
+    with pytest.raises(results.ResultsError, match="no markers"):
+        results.write_tables(document, {"loop": ("Loop", ["Figure"], [])})
+
+
+def test_markers_of_an_unknown_table_fail(tmp_path):
+    document = tmp_path / "datasheet.rst"
+    document.write_text(".. table lop, generated by doc/results.py from run\n.. end of the generated table lop\n")
+    with pytest.raises(results.ResultsError, match="lop"):
+        results.write_tables(document, {})
