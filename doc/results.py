@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import math
 import pathlib
 import re
 import subprocess
@@ -197,6 +198,8 @@ class Log:
                 value = float(match.group(2))
             except ValueError:
                 raise ResultsError("%s: %r is not a number" % (path, line)) from None
+            if not math.isfinite(value):
+                raise ResultsError("%s: %r is not a finite number" % (path, line))
             self.figures.setdefault(match.group(1), []).append(value)
 
     def values(self, key):
@@ -441,7 +444,8 @@ DIVIDER = (
 )
 
 DIVIDER_RELEASE = (
-    ("Cycles between the two prescalers before that release", figure("parted_release_cycles", "%.0f")),
+    ("Two-instance release, cycles between the prescalers before the second release",
+     figure("parted_release_cycles", "%.0f")),
 )
 
 DIVIDER_INSTANCES = (
@@ -569,10 +573,20 @@ def gate_lines():
     result = subprocess.run([sys.executable, str(ROOT / "skirl" / "gates.py")], cwd=ROOT, capture_output=True,
                             text=True)
     counts = re.findall(r"^(\w+): (\d+) device lines with what it places$", result.stdout, re.M)
-    if result.returncode or not counts or "0 devices at another length" not in result.stdout:
+    if result.returncode or not counts or not re.search(r"^0 devices at another length", result.stdout, re.M):
         raise ResultsError("skirl/gates.py failed or found devices at another length:\n" + result.stdout
                            + result.stderr)
     return ["Block", "Device lines with what it places"], [["``%s``" % name, count] for name, count in counts]
+
+
+def netlist_commit():
+    """HEAD, marked when the netlists under circuits/ hold changes that are not committed."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT, capture_output=True,
+                             text=True)
+    if head.returncode or changed.returncode or not head.stdout.strip():
+        raise ResultsError("git could not name the commit of circuits/: " + head.stderr + changed.stderr)
+    return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def wire_misses(path=wire_loads.TARGET):
@@ -582,7 +596,11 @@ def wire_misses(path=wire_loads.TARGET):
         raise ResultsError("%s: runs failed: %s" % (path, ", ".join(run for run, _ in failures)))
     lines = []
     for (row, corner), (limit, nominal, _, doubled, margin, change) in table.items():
-        if float(margin) < 0:
+        try:
+            missed = float(margin) < 0
+        except ValueError:
+            raise ResultsError("%s: row %s at %s has no margin at 0.30 fF (%r)" % (path, row, corner, margin)) from None
+        if missed:
             lines.append(["``%s``" % row, corner, limit, nominal, doubled, change])
     return ["Row", "Corner", "Limit", "0.15 fF", "0.30 fF", "Change"], lines, sorted(commits)
 
@@ -666,7 +684,7 @@ def block_tables(folder, run):
     add("flow", "Routed start-up logic (%s, the flow's extracted parasitics)" % run,
         single(Log(folder / "spec" / "flow" / "tt" / "command.log"), FLOW))
     add("logic", "Logic bench cases (%s, RTL)" % run, logic_cases(Log(folder / "spec" / "logic" / "tt" / "command.log")))
-    add("gates", "Device lines of each block (``skirl/gates.py`` on the netlists of the commit of the %s)" % run,
+    add("gates", "Device lines of each block (``skirl/gates.py`` on the netlists of commit %s)" % netlist_commit(),
         gate_lines())
 
     long = Log(ROOT / "doc" / "lock_long.txt")

@@ -12,6 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/skirl.toml"
 LIMITS = ROOT / "signoff" / "skirl.limits.toml"
+PROJECT = ROOT / "signoff" / "skirl.toml"
 BENCHES = ("loop", "noise", "pump", "vco", "divider", "divider_release", "divider_instances", "model", "model_response",
            "startup", "startup_seeds")
 CORNERS = ("tt", "ss", "ff")
@@ -90,9 +91,10 @@ def read_values(path):
 
 
 def limits():
-    table = tomllib.loads(LIMITS.read_text())
+    """Every row of the locked limits and of the project, stretch rows left out."""
     rows = {}
-    for spec in table["spec"]:
+    specs = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(PROJECT.read_text()).get("spec", [])
+    for spec in specs:
         if spec.get("stretch"):
             continue
         rows[spec["name"]] = dict(bench=spec["figure"].split(".")[0], low=spec.get("min"),

@@ -127,3 +127,9 @@ def test_a_rerun_row_absent_from_the_record_fails(tmp_path, monkeypatch):
     del rows[("range_low", "tt")]
     with pytest.raises(wire_loads.StudyError):
         wire_loads.write([], path=tmp_path / "report.rst", benches=("divider",), kept=(rows, commits, failures))
+
+
+def test_limits_take_the_project_rows_and_leave_out_stretch_rows():
+    rows = wire_loads.limits()
+    assert rows["reset_skew_3sigma"]["bench"] == "divider_instances" and rows["reset_skew_3sigma"]["high"] == 5
+    assert "range_low" in rows and "duty_cycle" not in rows
