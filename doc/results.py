@@ -235,6 +235,11 @@ def figure(key, form="%.3f", pick=None):
     return read
 
 
+def joined(form, *keys):
+    """A cell of several `key = value` figures of a log, one line each."""
+    return lambda log: form % tuple(log.one(key) for key in keys)
+
+
 def printed(pattern, form, count=None, pick=None):
     """A cell from the groups of the lines that match a pattern, one line or the pick of several."""
     def read(log):
@@ -278,7 +283,7 @@ def worst_group(group, key=abs):
 
 
 LOOP = (
-    ("Band and trim picked", lambda log: "%d and %d" % (log.one("band"), log.one("trim"))),
+    ("Band and trim picked", joined("%d and %d", "band", "trim")),
     ("Kvco at taps 2 to 6 (GHz/V)", figure("kvco_ghz_per_v", "%.2f")),
     ("Divider delay, ph0 to fdiv (ps)", figure("divider_delay_ps", "%.1f")),
     ("Settling run, settled error (ps)", figure("lock_settled_error_ps", "%+.2f")),
@@ -295,16 +300,16 @@ LOOP = (
 LOCK_LONG = (
     ("Whole PLL on transistors, largest error over the last ten of 150 cycles (ps)",
      figure("lock_long_phase_error_ps", "%.3f")),
-    ("Model against the whole PLL on transistors (% of the step)", figure("lock_long_model_error_pct", "%.2f")),
+    ("Model against the whole PLL on transistors (% of the step)", figure("lock_long_model_error_pct", "%.3f")),
     ("Settling run, largest error over its last ten cycles (ps)", figure("lock_phase_error_ps", "%.3f")),
     ("Settling run, settled and zero-charge error (ps)",
-     lambda log: "%+.3f and %+.3f" % (log.one("lock_settled_error_ps"), log.one("lock_zero_charge_ps"))),
-    ("Model against the settling run (% of the step)", figure("model_error_pct", "%.2f")),
+     joined("%+.3f and %+.3f", "lock_settled_error_ps", "lock_zero_charge_ps")),
+    ("Model against the settling run (% of the step)", figure("model_error_pct", "%.3f")),
     ("Transistor ring's start drift off N x fref (%)",
      printed(r"^on its start state the transistor ring runs %s %% off N x fref$" % NUMBER,
              lambda match: "%+.4f" % float(match.group(1)))),
     ("Count and sign errors in 150 cycles",
-     lambda log: "%d and %d" % (log.one("lock_count_errors"), log.one("lock_sign_errors"))),
+     joined("%d and %d", "lock_count_errors", "lock_sign_errors")),
     ("Power (mW)", figure("power_mw", "%.3f")),
     ("CPU of the 150-cycle run (s)", figure("cpu_lock_0_s", "%.0f")),
 )
@@ -337,16 +342,16 @@ NOISE = (
     ("Supply TIE through divider and detector delay (ps pk-pk)", figure("supply_tie_delay_ps", "%.3f")),
     ("PSR at the lock point, 20 MHz (dB)", figure("psr_db", "%.1f")),
     ("Reference phase noise gain at low offsets (dB)", figure("reference_gain_db", "%.1f")),
-    ("Band and trim", lambda log: "%d and %d" % (log.one("band"), log.one("trim"))),
+    ("Band and trim", joined("%d and %d", "band", "trim")),
     ("Pump current (uA)", figure("icp_ua", "%.2f")),
     ("Kvco at the lock point (GHz/V)", figure("kvco_ghz_per_v", "%.2f")),
 )
 
 VCO = (
     ("Kvco in band 0 and band 7 (GHz/V)",
-     lambda log: "%.2f and %.2f" % (log.one("kvco_band0_ghz_per_v"), log.one("kvco_band7_ghz_per_v"))),
+     joined("%.2f and %.2f", "kvco_band0_ghz_per_v", "kvco_band7_ghz_per_v")),
     ("Tuning span over the control window in band 0 and band 7 (%)",
-     lambda log: "%.1f and %.1f" % (log.one("span_band0_pct"), log.one("span_band7_pct"))),
+     joined("%.1f and %.1f", "span_band0_pct", "span_band7_pct")),
     ("Band 0 with VREG on its clamp (GHz)", figure("f_clamp_ghz", "%.3f")),
 )
 
@@ -357,8 +362,7 @@ REGULATOR = (
     ("Unity-gain frequency, worst band (MHz)", figure("regulator_ugf_mhz", "%.0f")),
     ("VCTRL to VREG bandwidth, worst band (MHz)", figure("regulator_bandwidth_mhz", "%.0f")),
     ("Phase margin (degrees) and PSR at 20 MHz (dB) on three times band 0's load",
-     lambda log: "%.1f and %.2f" % (log.one("regulator_margin_widened_deg"),
-                                    log.one("regulator_psr_ac_widened_db"))),
+     joined("%.1f and %.2f", "regulator_margin_widened_deg", "regulator_psr_ac_widened_db")),
     ("VREG above tap 7 on the clamp (mV)", figure("regulator_clamp_mv", "%.1f")),
     ("Step overshoot, worst band (%)", figure("regulator_overshoot_pct", "%.2f")),
     ("Step settling, worst band (ns)", figure("regulator_settling_ns", "%.2f")),
@@ -408,12 +412,11 @@ STARTUP_SEEDS = (
 
 PUMP_CURRENT = (
     ("Worst seed from the mean at trim 8, 0 and 15 (%)",
-     lambda log: "%.2f, %.2f and %.2f" % (log.one("current_spread_pct"), log.one("current_spread_trim0_pct"),
-                                          log.one("current_spread_trim15_pct"))),
+     joined("%.2f, %.2f and %.2f", "current_spread_pct", "current_spread_trim0_pct", "current_spread_trim15_pct")),
     ("Nominal current over the control window, trim 8 and every trim (%)",
-     lambda log: "%.2f and %.2f" % (log.one("window_error_pct"), log.one("window_error_trims_pct"))),
+     joined("%.2f and %.2f", "window_error_pct", "window_error_trims_pct")),
     ("Transfer slope near zero charge and over the span, over Icp",
-     lambda log: "%.3f and %.3f" % (log.one("transfer_slope_near"), log.one("transfer_slope_span"))),
+     joined("%.3f and %.3f", "transfer_slope_near", "transfer_slope_span")),
     ("Departure of the local slope (%)", figure("transfer_slope_departure_pct", "%.1f")),
 )
 
@@ -431,8 +434,7 @@ STATIC_PHASE = (
 DIVIDER = (
     ("Ring's highest frequency, band 0 on the clamp (GHz)", figure("ring_max_ghz", "%.3f")),
     ("Clocks of the three runs (GHz)",
-     lambda log: "%.2f, %.2f and %.2f" % (log.one("clock_slow_ghz"), log.one("clock_low_ghz"),
-                                          log.one("clock_fast_ghz"))),
+     joined("%.2f, %.2f and %.2f", "clock_slow_ghz", "clock_low_ghz", "clock_fast_ghz")),
     ("Fewest cycles between the prescalers before a release", figure("parted_slow_cycles", "%.0f")),
     ("fcount period error in reset at 3.5 GHz (ps)", figure("fcount_error_slow_ps", "%.3f")),
     ("Delay ph0 to fdiv at 3.5 GHz (ps)", figure("delay_slow_ps", "%.1f")),
@@ -474,17 +476,16 @@ PHASES = tuple(
 
 FLOW = (
     ("Violations: route DRC, antenna, unrouted and open nets",
-     lambda log: "%d, %d, %d and %d" % tuple(log.one(key) for key in ("drc_violations", "antenna_violations",
-                                                                       "unrouted_nets", "open_nets"))),
+     joined("%d, %d, %d and %d", "drc_violations", "antenna_violations", "unrouted_nets", "open_nets")),
     ("Setup slack, slow and fast corner (ps)",
      lambda log: "%.1f and %.1f" % (1e3 * log.one("setup_slack_slow_ns"), 1e3 * log.one("setup_slack_fast_ns"))),
     ("Hold slack, slow and fast corner (ps)",
      lambda log: "%.1f and %.1f" % (1e3 * log.one("hold_slack_slow_ns"), 1e3 * log.one("hold_slack_fast_ns"))),
-    ("Die and core area (um2)", lambda log: "%.0f and %.0f" % (log.one("die_area_um2"), log.one("core_area_um2"))),
+    ("Die and core area (um2)", joined("%.0f and %.0f", "die_area_um2", "core_area_um2")),
     ("Standard-cell area (um2)", figure("cell_area_um2", "%.1f")),
     ("Standard cells, without fill, decap and tap", figure("cells", "%.0f")),
     ("Power, vectorless, slow and fast corner (mW)",
-     lambda log: "%.2f and %.2f" % (log.one("power_slow_mw"), log.one("power_fast_mw"))),
+     joined("%.2f and %.2f", "power_slow_mw", "power_fast_mw")),
 )
 
 CASE_LINE = re.compile(r"^(\w+), review row ([^,]+), (pass|fail): (.*)$")
@@ -683,7 +684,8 @@ def block_tables(folder, run):
         single(Log(folder / "spec" / "phases" / "tt" / "command.log"), PHASES))
     add("flow", "Routed start-up logic (%s, the flow's extracted parasitics)" % run,
         single(Log(folder / "spec" / "flow" / "tt" / "command.log"), FLOW))
-    add("logic", "Logic bench cases (%s, RTL)" % run, logic_cases(Log(folder / "spec" / "logic" / "tt" / "command.log")))
+    add("logic", "Logic bench cases (%s, RTL)" % run,
+        logic_cases(Log(folder / "spec" / "logic" / "tt" / "command.log")))
     add("gates", "Device lines of each block (``skirl/gates.py`` on the netlists of commit %s)" % netlist_commit(),
         gate_lines())
 
@@ -698,7 +700,8 @@ def block_tables(folder, run):
         % recorded_commit(record, "divider-margin"), divider_margin(record))
     header, lines, commits = wire_misses()
     add("wires", "Rows missed with the wire load doubled (``make wires`` on commit %s, schematic or model)"
-        % " and ".join(commits), (header, lines or [["No row of ``doc/wire_loads.rst`` misses"] + [""] * (len(header) - 1)]))
+        % " and ".join(commits),
+        (header, lines or [["No row of ``doc/wire_loads.rst`` misses"] + [""] * (len(header) - 1)]))
     return tables
 
 
