@@ -950,7 +950,9 @@ to about a tenth with the load of the machine.
 
 Each bench's step was set by a study of its own deck at half and at twice
 the step, and the steps that were refused are in ``doc/failures.rst`` (Bench
-CPU against the CPU budget).
+CPU against the CPU budget). The ``phases``, ``logic`` and ``flow`` line and
+the faults lie over their budget lines, because the flow and its fault's
+rerun of it were not cut.
 
 Plots
 -----
