@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/skirl.toml
 
-# The recorded targets pipe into tee, and a failure before the pipe must still fail them
+# The recorded targets pipe into tee, and a failure before the pipe must still fail them.
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 

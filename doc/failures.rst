@@ -1019,8 +1019,8 @@ lock deck from the nominal current run did not cure it (pump bench at ss on
 commit 4c377d7) and was reverted, and there seed 3 found no point with either solver, so
 seeds 3 to 16 gave no figure. That deck converges with a gmin of 1e-10 and
 1 GOhm node shunts (scratch, schematic), which the bench now tries third.
-The repeats stay until the lock deck gets a starting point that holds at
-every corner.
+The repeats stayed until the lock deck got a starting point that holds at
+every corner (Node shunts at -40 C).
 
 Pump transfer run at ss and -40 C
 ---------------------------------
@@ -1273,7 +1273,14 @@ fails when the deck's ring load moves from 406.502 to 407 Ohm, and KLU
 without shunts or with ``rshunt=1e12`` found no point for it (scratch),
 so seeds that the default solver cannot serve at -40 C are judged with the
 shunts. A solver that converges at -40 C without shunts would move most
--40 C static phase errors by about -2 ps, and it has not been found.
+-40 C static phase errors by about -2 ps.
+
+Fix. The bench solves the nominal netlist's operating point once a point and
+seeds every lock, transfer and current run with it (``.nodeset``), and in the
+CI run of commit d33f94c every run at -40 C went through on the default
+solver without shunts. With both runs seeded, seeds 1 and 2 at tt and -40 C
+give +3.29 and +1.35 ps with 1 GOhm shunts and +1.47 and -0.58 ps without
+them (scratch, schematic).
 
 Noise bench run time
 --------------------

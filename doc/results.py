@@ -1,4 +1,4 @@
-"""Skirl results tables from one signoff run"""
+"""Skirl document tables from one signoff run and the records of the make targets"""
 
 import argparse
 import importlib.util
@@ -645,7 +645,7 @@ def recorded_commit(log, target):
 
 
 def block_tables(folder, run):
-    """Every generated table of the datasheet but the results and CPU tables, as {name: (title, header, lines)}."""
+    """Every generated table of the datasheet, as {name: (title, header, lines)}."""
     folder = pathlib.Path(folder)
     schematic = "%s, schematic" % run
     tables = {}
