@@ -1,6 +1,7 @@
 """Skirl document tables from one signoff run and the records of the make targets"""
 
 import argparse
+import functools
 import importlib.util
 import math
 import pathlib
@@ -249,15 +250,21 @@ def printed(pattern, form, count=None, pick=None):
     return read
 
 
+@functools.lru_cache(maxsize=None)
+def bench_log(folder, bench, place):
+    """The log of one bench run in a signoff run folder, read once however many tables it feeds."""
+    return Log(pathlib.Path(folder) / "spec" / bench / place / "command.log")
+
+
 # places of the bench runs in a signoff run folder
-CORNER_PLACES = (("tt", "tt"), ("ss", "ss"), ("ff", "ff"))
+CORNER_PLACES = tuple((corner, corner) for corner in CORNERS)
 POINT_PLACES = tuple(("%s, %s C" % (corner, temperature), "%s_temp_%s" % (corner, temperature))
                      for corner in CORNERS for temperature in ("-40", "125"))
 
 
 def by_corner(folder, bench, figures, places=CORNER_PLACES):
     """Rows of figures, a column a place."""
-    logs = [Log(pathlib.Path(folder) / "spec" / bench / place / "command.log") for _, place in places]
+    logs = [bench_log(folder, bench, place) for _, place in places]
     return ["Figure"] + [name for name, _ in places], [[label] + [read(log) for log in logs]
                                                        for label, read in figures]
 
@@ -266,7 +273,7 @@ def by_point(folder, bench, figures, places=POINT_PLACES):
     """Rows of places, a column a figure."""
     lines = []
     for name, place in places:
-        log = Log(pathlib.Path(folder) / "spec" / bench / place / "command.log")
+        log = bench_log(folder, bench, place)
         lines.append([name] + [read(log) for _, read in figures])
     return ["Point"] + [label for label, _ in figures], lines
 
@@ -278,9 +285,14 @@ def single(log, figures):
 NUMBER = r"([-+]?[0-9.]+)"
 
 
-def worst_group(group, key=abs):
-    return lambda matches: max(matches, key=lambda match: key(float(match.group(group))))
+def worst_group(group):
+    """The match whose group is of largest magnitude."""
+    return lambda matches: max(matches, key=lambda match: abs(float(match.group(group))))
 
+
+START_DRIFT = ("Transistor ring's start drift off N x fref (%)",
+               printed(r"^on its start state the transistor ring runs %s %% off N x fref$" % NUMBER,
+                       lambda match: "%+.4f" % float(match.group(1))))
 
 LOOP = (
     ("Band and trim picked", joined("%d and %d", "band", "trim")),
@@ -288,9 +300,7 @@ LOOP = (
     ("Divider delay, ph0 to fdiv (ps)", figure("divider_delay_ps", "%.1f")),
     ("Settling run, settled error (ps)", figure("lock_settled_error_ps", "%+.2f")),
     ("Settling run, zero-charge error near lock (ps)", figure("lock_zero_charge_ps", "%+.2f")),
-    ("Transistor ring's start drift off N x fref (%)",
-     printed(r"^on its start state the transistor ring runs %s %% off N x fref$" % NUMBER,
-             lambda match: "%+.4f" % float(match.group(1)))),
+    START_DRIFT,
     ("Transistor run, tenth cycle: phase error (ps) and charge (fC)",
      printed(r"^transistor cycle 9 with %s ps of phase error and %s fC into the filter$" % (NUMBER, NUMBER),
              lambda match: "%s and %s" % (match.group(1), match.group(2)))),
@@ -305,9 +315,7 @@ LOCK_LONG = (
     ("Settling run, settled and zero-charge error (ps)",
      joined("%+.3f and %+.3f", "lock_settled_error_ps", "lock_zero_charge_ps")),
     ("Model against the settling run (% of the step)", figure("model_error_pct", "%.3f")),
-    ("Transistor ring's start drift off N x fref (%)",
-     printed(r"^on its start state the transistor ring runs %s %% off N x fref$" % NUMBER,
-             lambda match: "%+.4f" % float(match.group(1)))),
+    START_DRIFT,
     ("Count and sign errors in 150 cycles",
      joined("%d and %d", "lock_count_errors", "lock_sign_errors")),
     ("Power (mW)", figure("power_mw", "%.3f")),
@@ -488,14 +496,14 @@ FLOW = (
      joined("%.2f and %.2f", "power_slow_mw", "power_fast_mw")),
 )
 
-CASE_LINE = re.compile(r"^(\w+), review row ([^,]+), (pass|fail): (.*)$")
+CASE_LINE = r"^(\w+), review row ([^,]+), (pass|fail): (.*)$"
 PLANT_COUNTS = "; sampled fcount counts within the plant's"
 
 
 def logic_cases(log):
     """Case, review row, result and figures of each case that the logic bench printed."""
     lines = []
-    for match in log.find(CASE_LINE.pattern):
+    for match in log.find(CASE_LINE):
         name, row, result, details = match.groups()
         lines.append(["``%s``" % name, row, result, details.replace(PLANT_COUNTS, "")])
     return ["Case", "Review row", "Result", "Figures"], lines
@@ -517,7 +525,7 @@ def cold_starts(folder):
     """Each corner's and N's slower cold start of its two pump currents."""
     lines = []
     for corner in CORNERS:
-        log = Log(pathlib.Path(folder) / "spec" / "model" / corner / "command.log")
+        log = bench_log(folder, "model", corner)
         starts = log.find(COLD_START, 6)
         for ratio in ("12", "13", "14"):
             pair = [match for match in starts if match.group(1) == ratio]
@@ -538,7 +546,7 @@ FILTER_SCALE = (r"^filter R %s kOhm, C1 %s pF, Icp %s uA: bandwidth %s MHz, peak
 
 def filter_scale(folder, corner="ss"):
     """The noise bench's jitter with the filter scaled, at the corner of the largest jitter."""
-    log = Log(pathlib.Path(folder) / "spec" / "noise" / corner / "command.log")
+    log = bench_log(folder, "noise", corner)
     matches = log.find(FILTER_SCALE)
     first = float(matches[0].group(2))
     lines = [["%.1f" % (float(match.group(2)) / first)] + [match.group(group) for group in (1, 2, 3, 7, 6, 8)]
@@ -578,16 +586,6 @@ def gate_lines():
         raise ResultsError("skirl/gates.py failed or found devices at another length:\n" + result.stdout
                            + result.stderr)
     return ["Block", "Device lines with what it places"], [["``%s``" % name, count] for name, count in counts]
-
-
-def netlist_commit():
-    """HEAD, marked when the netlists under circuits/ hold changes that are not committed."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits"], cwd=ROOT, capture_output=True,
-                             text=True)
-    if head.returncode or changed.returncode or not head.stdout.strip():
-        raise ResultsError("git could not name the commit of circuits/: " + head.stderr + changed.stderr)
-    return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
 
 
 def wire_misses(path=wire_loads.TARGET):
@@ -681,12 +679,13 @@ def block_tables(folder, run):
     instances = by_corner(folder, "divider_instances", DIVIDER_INSTANCES)
     add("reset_skew", "Reset skew between instances (%s)" % schematic, (release[0], release[1] + instances[1]))
     add("phases", "Duty cycle and phase spacing at tt (%s)" % schematic,
-        single(Log(folder / "spec" / "phases" / "tt" / "command.log"), PHASES))
+        single(bench_log(folder, "phases", "tt"), PHASES))
     add("flow", "Routed start-up logic (%s, the flow's extracted parasitics)" % run,
-        single(Log(folder / "spec" / "flow" / "tt" / "command.log"), FLOW))
+        single(bench_log(folder, "flow", "tt"), FLOW))
     add("logic", "Logic bench cases (%s, RTL)" % run,
-        logic_cases(Log(folder / "spec" / "logic" / "tt" / "command.log")))
-    add("gates", "Device lines of each block (``skirl/gates.py`` on the netlists of commit %s)" % netlist_commit(),
+        logic_cases(bench_log(folder, "logic", "tt")))
+    add("gates", "Device lines of each block (``skirl/gates.py`` on the netlists of commit %s)"
+        % wire_loads.commit("circuits"),
         gate_lines())
 
     long = Log(ROOT / "doc" / "lock_long.txt")
@@ -758,7 +757,7 @@ def main(argv):
             for title, header, lines in tables.values():
                 print("\n%s\n" % title)
                 print("\n".join(markdown(lines, header)))
-    except (ResultsError, wire_loads.StudyError, OSError) as error:
+    except (ResultsError, wire_loads.StudyError, OSError, subprocess.CalledProcessError) as error:
         print("results.py: %s" % error, file=sys.stderr)
         return 1
     missing = sum(line.count("no figure") for line in results)

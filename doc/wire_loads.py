@@ -30,11 +30,11 @@ def load_folder(cwire):
     return BUILD / ("cwire-%.2f" % (cwire * 1e15))
 
 
-def commit():
-    """HEAD, marked when the tree has changes that are not committed."""
+def commit(*paths):
+    """HEAD, marked when the tree, or the given paths of it, has changes that are not committed."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *paths], cwd=ROOT,
                            capture_output=True, text=True, check=True).stdout.strip()
     return head + (" with uncommitted changes" if dirty else "")
 
