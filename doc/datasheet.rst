@@ -42,6 +42,14 @@ To change N, write NSEL again and wait for STATUS.lock. A STATUS.cal_fail or
 STATUS.lock_fail leaves the loop open with ``ready`` high, and you start
 again by writing CTRL.
 
+A calibration holds lock for a drift of supply and temperature about the
+conditions it was made at. A band calibrated cold at the top of the supply
+range for 3.0 or 3.5 GHz does not reach that frequency hot at the bottom of
+it, and the loop then loses lock and calibrates again (Start-up and
+calibration). If your application cannot take that gap, start a calibration
+(write CTRL) at a time of your choosing after a large change of supply or
+temperature.
+
 The reference is taken as noiseless in every jitter figure, so you must add
 your reference's own phase noise as it passes through the loop's bandwidth
 (Model bench). When the reference stops, the logic holds the detector within
@@ -136,11 +144,16 @@ takes these steps.
 In lock every window is still judged. A window with any other count clears
 lock, sets the sticky STATUS.loss_of_lock and restarts calibration, and so
 does a write of a new N to NSEL while calibration runs or the loop is locked.
+A calibration holds lock for a drift of supply and temperature about the
+conditions it was made at. The clamp at tap 7 is a fraction of VDD, while the
+ring needs a fixed VREG for a given frequency, and more of it hot, so a band
+calibrated cold at the top of the supply range for 3.0 or 3.5 GHz runs out hot
+at the bottom of it, and the loop rails, loses lock and calibrates again.
 Before lock, eight windows may pass without lock, and the ninth counts as a
-loss of lock. A loop that reaches no lock in three calibrations in a row
-gives up. The logic then sets STATUS.lock_fail, opens the loop with the
-regulator on tap 4, and keeps ``ready`` high, so that the partners of a
-failed instance are not released again and again. A lock resets the count.
+loss of lock. A loop that reaches no lock in three calibrations in a row gives
+up. The logic then sets STATUS.lock_fail, opens the loop with the regulator on
+tap 4, and keeps ``ready`` high, so that the partners of a failed instance are
+not released again and again. A lock resets the count.
 
 ``fcount`` and ``fdiv`` drive Gray-code counters in their own clock
 domains, sampled through two flip-flops, so a stopped ``fcount`` reads as no
@@ -238,7 +251,8 @@ Results
 
 Only a last line of ``SIGNOFF PASS`` from ``signoff run signoff/skirl.toml``
 is signed off. Each figure is the worst of the bench's cases at that corner,
-over both temperature ends where the bench runs them. The flow rows are held
+over both temperature ends where the bench runs them. The loop and noise
+benches run at N = 14 alone, and their rows say so. The flow rows are held
 at tt because no analog corner bears on them, and a row with one figure is
 held at tt only. A project row is one that the project added beside the
 specification's. The unmet rows stand in ``signoff/pending`` with their
@@ -248,18 +262,18 @@ reasons.
 .. csv-table:: Results, the worst of each bench's cases at each corner (CI run of commit 054f280)
    :header: "Row", "Limit", "tt", "ss", "ff", "Bench, source"
 
-   "Settled phase error, settling run, typical (ps)", "at most 20", "0.667", "", "", "``loop``, schematic"
-   "Reference cycles on transistors without exactly N oscillator cycles, typical", "at most 0", "0.000", "", "", "``loop``, schematic"
-   "Reference cycles on transistors whose pump correction has the wrong sign, typical", "at most 0", "0.000", "", "", "``loop``, schematic"
-   "Settled phase error, settling run (ps)", "at most 20", "0.667", "2.826", "0.268", "``loop``, schematic"
-   "Reference cycles on transistors without exactly N oscillator cycles", "at most 0", "0.000", "0.000", "0.000", "``loop``, schematic"
-   "Reference cycles on transistors whose pump correction has the wrong sign", "at most 0", "0.000", "0.000", "0.000", "``loop``, schematic"
-   "Model against transistors on the phase-step response (%)", "at most 20", "2.340", "2.666", "2.654", "``loop``, model and schematic"
-   "Power at 3.5 GHz (mW)", "at most 14", "2.506", "", "", "``loop``, schematic"
-   "Settling run's charge per cycle against phase error near lock, over the pump current", "0.8 to 1.2", "1.057", "1.038", "1.046", "``loop``, schematic"
-   "Integrated jitter, 10 kHz to 100 MHz, from device noise (ps)", "at most 5", "3.026", "3.760", "2.303", "``noise``, model estimate"
-   "Integrated jitter at typical (ps), stretch", "at most 3.5", "3.026", "", "", "``noise``, model estimate"
-   "Closed-loop TIE for 10 mV pk-pk ripple at 20 MHz on the 0.7 V rail (ps)", "at most 8", "1.476", "4.108", "1.026", "``noise``, model on transistor ripple runs"
+   "Settled phase error, settling run, typical, at N = 14 (ps)", "at most 20", "0.667", "", "", "``loop``, schematic"
+   "Reference cycles on transistors without exactly N oscillator cycles, typical, at N = 14", "at most 0", "0.000", "", "", "``loop``, schematic"
+   "Reference cycles on transistors whose pump correction has the wrong sign, typical, at N = 14", "at most 0", "0.000", "", "", "``loop``, schematic"
+   "Settled phase error, settling run, at N = 14 (ps)", "at most 20", "0.667", "2.826", "0.268", "``loop``, schematic"
+   "Reference cycles on transistors without exactly N oscillator cycles, at N = 14", "at most 0", "0.000", "0.000", "0.000", "``loop``, schematic"
+   "Reference cycles on transistors whose pump correction has the wrong sign, at N = 14", "at most 0", "0.000", "0.000", "0.000", "``loop``, schematic"
+   "Model against transistors on the phase-step response, at N = 14 (%)", "at most 20", "2.340", "2.666", "2.654", "``loop``, model and schematic"
+   "Power at 3.5 GHz, at N = 14 (mW)", "at most 14", "2.506", "", "", "``loop``, schematic"
+   "Settling run's charge per cycle against phase error near lock, over the pump current, at N = 14", "0.8 to 1.2", "1.057", "1.038", "1.046", "``loop``, schematic"
+   "Integrated jitter, 10 kHz to 100 MHz, from device noise, at N = 14 (ps)", "at most 5", "3.026", "3.760", "2.303", "``noise``, model estimate"
+   "Integrated jitter at typical, at N = 14 (ps), stretch", "at most 3.5", "3.026", "", "", "``noise``, model estimate"
+   "Closed-loop TIE for 10 mV pk-pk ripple at 20 MHz on the 0.7 V rail, at N = 14 (ps)", "at most 8", "1.476", "4.108", "1.026", "``noise``, model on transistor ripple runs"
    "Failed checks of the self-checking logic bench", "at most 0", "0.000", "", "", "``logic``, RTL"
    "Unknown outputs after reset", "at most 0", "0.000", "", "", "``logic``, RTL"
    "Routing and design-rule violations", "at most 0", "0.000", "", "", "``flow``, routed logic"
@@ -492,8 +506,9 @@ or an unknown output bit.
 Noise bench
 -----------
 
-The noise bench (``python3 skirl/run.py noise``) works at N = 14 in the band
-and trim that the calibration picks. Every jitter figure it gives is an
+The noise bench (``python3 skirl/run.py noise``) works at N = 14 alone
+(3.5 GHz), in the band and trim that the calibration picks, and gives its
+integrated jitter and supply TIE there. Every jitter figure it gives is an
 estimate from simulated sensitivities and device noise, carried to the output
 by the model.
 
@@ -503,7 +518,9 @@ frozen bias points. Every other source comes from ``.noise`` of its block.
 The reference is noiseless here, and its own phase noise reaches the output
 through the reference gain in the table. Ripple of 10 mV pk-pk at 20 MHz on
 the rail and on every code input gives the ripple gain to the ring's phase
-and the divider and detector's delay modulation in two transistor runs.
+and the divider and detector's delay modulation in two transistor runs at
+N = 14. A given FM of the ring is a larger TIE at a lower frequency, so the
+TIE at N = 14 does not bound that at N = 12 or 13.
 
 .. table noise, generated by doc/results.py
 .. csv-table:: Integrated jitter by source and supply TIE at N = 14 (CI run of commit 054f280, estimates from simulated sensitivities and device noise)
@@ -982,10 +999,11 @@ What was run and what was not
   Only the start-up logic is placed and routed. Its LVS was not run, because
   the flow's ``make lvs`` fails as installed, and no gate-level simulation
   of the routed logic was run.
-- The closed loop on transistors is judged at every corner in two runs, the
-  settling run with a behavioural ring and divider and ten reference cycles
-  of the whole PLL on transistors. The whole acquisition on transistors is a
-  recorded run at tt only.
+- The closed loop on transistors is judged at every corner at N = 14 alone,
+  in two runs, the settling run with a behavioural ring and divider and ten
+  reference cycles of the whole PLL on transistors. The whole acquisition on
+  transistors is a recorded run at tt only.
+- The noise bench's jitter and supply TIE were not run at N = 12 or 13.
 - Jitter is an estimate from simulated sensitivities and device noise, with
   a noiseless reference. Noise of the phase buffers' outputs and of the
   retimer and counters is not counted.
@@ -1005,6 +1023,12 @@ What was run and what was not
 - The doubled wire load was run at the corners' own temperatures. The
   phase bench, whose one row is a stretch row, is not part of ``make
   wires``.
+- No bench holds lock while supply or temperature drifts after a
+  calibration. The case fails for a band calibrated cold at the top of the
+  supply range for 3.0 or 3.5 GHz and then run hot at the bottom of it,
+  where the loop loses lock and calibrates again. It was seen in ring runs
+  at typical process outside the benches, which the project does not record
+  (``doc/failures.rst``, Lock over a drift after calibration).
 - ``signoff run signoff/skirl.toml --release`` was not run on this design.
 - Some figures carry integration error that no row judges. The divider's
   release delays are not converged at their step, its highest ring frequency

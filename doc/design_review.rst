@@ -55,7 +55,7 @@ worked through by reading and arithmetic before it was run.
        Kvco/f0, and the delay modulation of the VDD-domain divider and PFD
        measured and added.
      - ``noise`` bench row ``supply_jitter``
-     - Met. The ``noise`` bench closes the model around the measured ripple gain of the ring and the delay modulation of divider and detector, and ``supply_jitter`` is met at every corner (Results table of the datasheet).
+     - Met. The ``noise`` bench closes the model around the measured ripple gain of the ring and the delay modulation of divider and detector, and ``supply_jitter`` is met at every corner at N = 14 (Results table of the datasheet). The bench runs at N = 14 alone, so the worst Kvco/f0 that the fix names was not sought at N = 12 or 13.
    * - 4
      - With 5 mA of load and 100 pF of decoupling a Miller-compensated
        regulator has about 30 degrees of margin. Decoupling small enough for
@@ -132,7 +132,7 @@ worked through by reading and arithmetic before it was run.
      - minor
      - Both are in the budget and must be in the noise model.
      - ``noise`` bench row ``jitter``
-     - Met. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. After the ring was widened and the error amplifier redesigned for noise (row 15), ``jitter`` is 2.94 ps at tt, 3.23 ps at ss and 2.46 ps at ff with the present ring, with the filter resistor the largest share (1.95 to 2.41 ps), all model estimates from simulated sensitivities and device noise (CI run of commit 09db0e6).
+     - Met. The ``noise`` bench carries the filter resistor and the error amplifier with their own transfer functions. After the ring was widened and the error amplifier redesigned for noise (row 15), ``jitter`` at N = 14 is 2.94 ps at tt, 3.23 ps at ss and 2.46 ps at ff with the present ring, with the filter resistor the largest share (1.95 to 2.41 ps), all model estimates from simulated sensitivities and device noise (CI run of commit 09db0e6).
    * - 12
      - A pump window fixed in volts leaves only 105 mV for the UP source at
        ss, because the taps scale with VDD.

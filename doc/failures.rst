@@ -1919,3 +1919,40 @@ runs listed only ``doc/lock_long.txt`` and the study's own
 ``doc/wire_loads.rst``, so the netlists and benches were those of the commit.
 Run a recorded target in a tree of its own when another one runs.
 
+
+Lock over a drift after calibration
+-----------------------------------
+
+The datasheet said nothing of how far supply and temperature may move after
+a calibration. Ring runs on the transistor oscillator at typical process
+(bias, ladder, regulator on its taps, the ring with its eight buffers into
+20 fF, the divider's and the dummy level shifters as loads), made outside the
+benches and not recorded in the project, showed that a band calibrated at
+-40 C and the top of the supply range for 3.0 or 3.5 GHz does not reach that
+frequency at 125 C and the bottom of the range, with VREG on its clamp. The
+loop then rails, loses lock and calibrates again. The same move held for
+3.25 GHz, just below the clamp, and every move to either end held from a
+calibration at 25 C and 0.7 V. The taps and the clamp are fractions of VDD
+(tap 7 is 0.792 VDD), while the ring needs a fixed VREG for a given frequency
+and more of it hot, so a fall of the rail over its whole range takes about
+two tap steps of headroom on its own. No requirement asks for lock over such
+a drift, and the loop recovers by itself. The datasheet now says how far a
+calibration holds and that you can start one by writing CTRL, and lists the
+case as failing under What was run and what was not. No bench runs it.
+
+Jitter and supply TIE rows without their N
+------------------------------------------
+
+The results tables of the README and the datasheet gave the integrated
+jitter and the closed-loop TIE for 10 mV of rail ripple as the worst of the
+bench's cases at each corner and named no N, while the noise bench runs at
+N = 14 alone. The 4.108 ps at ss against 8 ps (CI run of commit 054f280)
+then read as a figure of 3.0 GHz too. A sinusoidal FM of peak df at fm
+gives df / (pi fm f0) of TIE pk-pk, so the same FM is a larger TIE at a lower
+f0, and at N = 12 the ring runs in another band with its own ripple gain. An
+estimate from ring runs outside the benches, not recorded in the project,
+put ss at N = 12 inside the row with much less margin than the figure at
+N = 14 suggests. ``doc/results.py`` now reads the ratio that the loop and
+noise benches print and names it in each of their rows, the noise bench's
+section names N = 14, and What was run and what was not says that N = 12 and
+13 were not run.

@@ -27,6 +27,8 @@ SOURCES = {
     "model_agreement": "model and schematic",
     "supply_jitter": "model on transistor ripple runs",
 }
+# benches that run at one divide ratio alone, which their rows name
+ONE_RATIO = ("loop", "noise")
 BENCH_SOURCES = {
     "model": "model",
     "model_response": "model",
@@ -99,12 +101,21 @@ def cell(values, row):
     return text + (", missed" if missed else "")
 
 
-def table(values):
-    """Rows of cells: about, limit, the three corners and the source."""
+def table(values, ratios=None):
+    """Rows of cells: about, limit, the three corners and the source.
+
+    `ratios` holds the one divide ratio of each bench that runs at one alone,
+    and each of that bench's rows names it.
+    """
+    ratios = ratios or {}
     lines = []
     for row in rows():
         limit = wire_loads.limit_text(row)
-        about = row["about"] + (" (%s)" % row["unit"] if row["unit"] else "")
+        about = row["about"]
+        if row["bench"] in ratios:
+            about += ", at N = %d" % ratios[row["bench"]]
+        if row["unit"]:
+            about += " (%s)" % row["unit"]
         if row["stretch"]:
             about += ", stretch"
         if row["project"]:
@@ -260,6 +271,19 @@ def bench_log(folder, bench, place):
 CORNER_PLACES = tuple((corner, corner) for corner in CORNERS)
 POINT_PLACES = tuple(("%s, %s C" % (corner, temperature), "%s_temp_%s" % (corner, temperature))
                      for corner in CORNERS for temperature in ("-40", "125"))
+
+
+def bench_ratio(folder, bench, places=CORNER_PLACES):
+    """The divide ratio that a bench printed at every place, which must be the same everywhere."""
+    found = {}
+    for _, place in places:
+        log = bench_log(folder, bench, place)
+        line = log.find(r"^%s bench at \w+, dividing by (\d+)$" % bench, 1)[0]
+        found[place] = int(line.group(1))
+    if len(set(found.values())) != 1:
+        raise ResultsError("%s bench divides by %s at its places, not by one ratio" % (
+            bench, ", ".join("%d at %s" % (ratio, place) for place, ratio in found.items())))
+    return next(iter(found.values()))
 
 
 def by_corner(folder, bench, figures, places=CORNER_PLACES):
@@ -652,7 +676,8 @@ def block_tables(folder, run):
         tables[name] = (title,) + tuple(built)
 
     add("results", "Results, the worst of each bench's cases at each corner (%s)" % run,
-        (RESULTS_HEADER, table(wire_loads.read_values(folder / "spec" / "values.csv"))))
+        (RESULTS_HEADER, table(wire_loads.read_values(folder / "spec" / "values.csv"),
+                               {bench: bench_ratio(folder, bench) for bench in ONE_RATIO})))
     add("cpu", "Bench CPU, each bench and its children (%s)" % run,
         (CPU_HEADER, cpu_table(bench_cpu(folder), fault_cpu(folder))))
     add("loop", "Loop bench at N = 14 (%s)" % schematic, by_corner(folder, "loop", LOOP))

@@ -46,6 +46,21 @@ def test_table_reads_a_run(tmp_path):
     assert spur[1] == "at most -35" and spur[3] == "-47.10" and spur[2] == "no figure"
 
 
+def test_rows_of_a_bench_at_one_ratio_name_it():
+    lines = [line[0] for line in results.table({}, {"noise": 14, "loop": 14})]
+    assert "Closed-loop TIE for 10 mV pk-pk ripple at 20 MHz on the 0.7 V rail, at N = 14 (ps)" in lines
+    assert "Integrated jitter at typical, at N = 14 (ps), stretch" in lines
+    assert "Power at 3.5 GHz, at N = 14 (mW)" in lines
+    assert "Reference spur (dBc)" in lines
+
+
+def test_rows_name_the_ratio_given_and_only_for_their_bench():
+    lines = [line[0] for line in results.table({}, {"noise": 12})]
+    assert "Integrated jitter, 10 kHz to 100 MHz, from device noise, at N = 12 (ps)" in lines
+    assert "Power at 3.5 GHz (mW)" in lines
+    assert not any("N = 14 (" in line for line in lines)
+
+
 def test_garbled_values_fail():
     with pytest.raises(results.wire_loads.StudyError):
         results.wire_loads.read_values(HERE / "cases" / "wire_values_garbled.csv")
@@ -187,6 +202,34 @@ def test_static_phase_table_without_its_summary_line_fails(tmp_path):
     text = "\n".join(line for line in text.splitlines() if not line.startswith("zero charge:"))
     with pytest.raises(results.ResultsError, match="zero charge"):
         results.by_point(pump_run(tmp_path, text), "pump", results.STATIC_PHASE)
+
+
+def ratio_run(tmp_path, lines):
+    for (_, place), line in zip(results.CORNER_PLACES, lines):
+        log = tmp_path / "spec" / "noise" / place / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("running ring.sp\n%s\njitter_rms_ps = 3.0\n" % line)
+    return tmp_path
+
+
+def test_bench_ratio_reads_every_corner(tmp_path):
+    folder = ratio_run(tmp_path, ["noise bench at %s, dividing by 13" % corner for corner in results.CORNERS])
+    assert results.bench_ratio(folder, "noise") == 13
+
+
+@pytest.mark.parametrize("ratios", [(14, 12, 14), (12, 14, 12)])
+def test_bench_ratio_that_differs_by_corner_fails(tmp_path, ratios):
+    folder = ratio_run(tmp_path, ["noise bench at %s, dividing by %d" % pair for pair in zip(results.CORNERS, ratios)])
+    with pytest.raises(results.ResultsError, match="one ratio"):
+        results.bench_ratio(folder, "noise")
+
+
+@pytest.mark.parametrize("line", ["noise bench at ss, dividing by fourteen", "loop bench at ss, dividing by 14",
+                                  "noise bench at ss"])
+def test_bench_ratio_missing_or_garbled_fails(tmp_path, line):
+    folder = ratio_run(tmp_path, ["noise bench at tt, dividing by 14", line, "noise bench at ff, dividing by 14"])
+    with pytest.raises(results.ResultsError, match="ss"):
+        results.bench_ratio(folder, "noise")
 
 
 def start(ratio, current, settling, locked, precharge="-5.22"):
