@@ -1919,7 +1919,6 @@ runs listed only ``doc/lock_long.txt`` and the study's own
 ``doc/wire_loads.rst``, so the netlists and benches were those of the commit.
 Run a recorded target in a tree of its own when another one runs.
 
-
 Lock over a drift after calibration
 -----------------------------------
 
@@ -1946,8 +1945,8 @@ Jitter and supply TIE rows without their N
 The results tables of the README and the datasheet gave the integrated
 jitter and the closed-loop TIE for 10 mV of rail ripple as the worst of the
 bench's cases at each corner and named no N, while the noise bench runs at
-N = 14 alone. The 4.108 ps at ss against 8 ps (CI run of commit 054f280)
-then read as a figure of 3.0 GHz too. A sinusoidal FM of peak df at fm
+N = 14 alone. The 4.108 ps at ss against 8 ps (CI run of commit 054f280, model on
+transistor ripple runs) then read as a figure of 3.0 GHz too. A sinusoidal FM of peak df at fm
 gives df / (pi fm f0) of TIE pk-pk, so the same FM is a larger TIE at a lower
 f0, and at N = 12 the ring runs in another band with its own ripple gain. An
 estimate from ring runs outside the benches, not recorded in the project,

@@ -27,8 +27,6 @@ SOURCES = {
     "model_agreement": "model and schematic",
     "supply_jitter": "model on transistor ripple runs",
 }
-# benches that run at one divide ratio alone, which their rows name
-ONE_RATIO = ("loop", "noise")
 BENCH_SOURCES = {
     "model": "model",
     "model_response": "model",
@@ -36,6 +34,9 @@ BENCH_SOURCES = {
     "logic": "RTL",
     "flow": "routed logic",
 }
+
+# benches that run at one divide ratio alone, which their rows and tables name
+ONE_RATIO = ("loop", "noise")
 
 
 # CPU budget of each group of benches over its corners and temperature ends
@@ -675,18 +676,18 @@ def block_tables(folder, run):
     def add(name, title, built):
         tables[name] = (title,) + tuple(built)
 
+    ratios = {bench: bench_ratio(folder, bench) for bench in ONE_RATIO}
     add("results", "Results, the worst of each bench's cases at each corner (%s)" % run,
-        (RESULTS_HEADER, table(wire_loads.read_values(folder / "spec" / "values.csv"),
-                               {bench: bench_ratio(folder, bench) for bench in ONE_RATIO})))
+        (RESULTS_HEADER, table(wire_loads.read_values(folder / "spec" / "values.csv"), ratios)))
     add("cpu", "Bench CPU, each bench and its children (%s)" % run,
         (CPU_HEADER, cpu_table(bench_cpu(folder), fault_cpu(folder))))
-    add("loop", "Loop bench at N = 14 (%s)" % schematic, by_corner(folder, "loop", LOOP))
+    add("loop", "Loop bench at N = %d (%s)" % (ratios["loop"], schematic), by_corner(folder, "loop", LOOP))
     add("model", "Model bench over N = 12 to 14 (%s, model on the schematic's block runs)" % run,
         by_corner(folder, "model", MODEL))
     add("cold_start", "Cold starts, the slower of the lowest and highest pump current (%s, the logic's RTL "
         "with the model)" % run, cold_starts(folder))
-    add("noise", "Integrated jitter by source and supply TIE at N = 14 (%s, estimates from simulated "
-        "sensitivities and device noise)" % run, by_corner(folder, "noise", NOISE))
+    add("noise", "Integrated jitter by source and supply TIE at N = %d (%s, estimates from simulated "
+        "sensitivities and device noise)" % (ratios["noise"], run), by_corner(folder, "noise", NOISE))
     add("filter_scale", "Jitter with the filter scaled at ss (%s, estimates from simulated sensitivities and "
         "device noise)" % run, filter_scale(folder))
     add("vco", "Ring over its bands (%s)" % schematic, by_corner(folder, "vco", VCO))
